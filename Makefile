@@ -1,0 +1,46 @@
+PYTHON ?= python3
+CONFIG := signoff/ondaq.toml
+CORNER ?= tt
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/%.spice)
+SIGNOFF_BENCHES := ring loop
+BLOCK_BENCHES := pump bias div outbuf
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
+.PHONY: all netlist test pytest signoff clean $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and exits 1 with no netlist without one
+build/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/sym/*.sym)
+	@mkdir -p build "$$HOME/.xschem"
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+test: netlist
+	status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
+
+signoff: netlist
+	@mkdir -p build
+	started=$$(date +%s); status=0; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log || status=$$?; \
+	echo "signoff run: wall time $$(( $$(date +%s) - started )) s"; \
+	exit $$status
+
+# one sign-off bench at one corner
+$(SIGNOFF_BENCHES): netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# block benches outside sign-off
+$(BLOCK_BENCHES): netlist
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m ondaq.bench_$@
+
+clean:
+	rm -rf build

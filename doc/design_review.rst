@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation. The
+first review found ten faults (DR1 to DR10), and the plan was changed for each before
+any block was drawn. The second review added five cases (SR1 to SR5) against the plan as
+fixed. This table keeps the failing case, its severity, the fix, and the test or run
+that covers it. A case whose part is not built yet says so, and its rule is on the
+pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - fatal
+     - With vctl on the whole triode load, Kvco is 11 to 28 GHz/V at 4.5 GHz. A 5 mV
+       ripple then gives a -19 dBc spur, and the loads cut off at ss with vctl at vhi.
+     - Each load is a fixed triode PMOS beside a small PMOS on vctl, which holds Kvco
+       between 0.5 and 1.2 GHz/V.
+     - ring bench (Kvco per band); loop bench (spur)
+   * - DR2
+     - fatal
+     - Holding Icp*Kvco at one target for every N moves the bandwidth from 11 MHz at
+       N = 18 to 17 MHz at N = 12.
+     - The target is Icp*Kvco/N.
+     - not built yet (model bench)
+   * - DR3
+     - fatal
+     - The first filter (10 k, 10 pF, C1/30, 120 uA) peaks 1.67 dB at ff, and its third
+       pole sits 3.2 times the bandwidth at ss.
+     - R1 = 20 k, C1 = 9.5 pF, C2 = C1/50, Icp = 50 uA at N = 18 in 2 uA steps.
+     - lpf and cp schematics; not built yet (model bench)
+   * - DR4
+     - fatal
+     - A single kit XOR for skew nulls 2.5 to 3.1 ps late, because its two arcs differ,
+       and chopping does not remove that.
+     - Compare XOR(I, Q) with XOR(Ib, Q) through identical gates.
+     - dsense check in the test suite (exact quadrature within 0.3 degrees at tt)
+   * - DR5
+     - serious
+     - Kvco from two 64-cycle counts is good to only 16 to 24 %.
+     - Search counts of 64 cycles, Kvco counts of 512 cycles or more.
+     - not built yet (logic bench)
+   * - DR6
+     - serious
+     - Running the calibration search on transistors costs 34 to 64 CPU-minutes a seed.
+     - Trims stepped in one transient a seed, the search replayed on short runs.
+     - not built yet (rbuf bench)
+   * - DR7
+     - serious
+     - Releasing vba at bgood while the ring amplitude is near zero is a cold start in
+       which both modes can grow.
+     - vba rises after bgood through an RC slower than the fast mode's build-up at ss.
+     - split schematic; ring bench (supply ramps at codes 0 and 31)
+   * - DR8
+     - serious
+     - The band plan assumed a ring spread of 1.33x from ss to ff, where the PMOS
+       mobility gives about 2x. The top code at ff then nears 8.3 GHz.
+     - 12.5 ps a stage at ss, a band span of 2.8x at tt, div2 to 9.5 GHz at ff, ck_div
+       timed at 1.3 ns.
+     - ring bench (stage delay, range); div2 bench (highest toggle rate)
+   * - DR9
+     - serious
+     - A lock detector of one count in 32 cycles misses frequency errors under 3.1 %.
+     - The count error is summed over 256 reference cycles, and an NDIV write restarts
+       the search.
+     - not built yet (logic bench)
+   * - DR10
+     - moderate
+     - Near the boundary the slow mode runs at 0.67 to 0.79 of the fast frequency, and
+       stage 5 sits 90 degrees from stage 1 in both modes.
+     - A jump is flagged when a higher code counts no more than a lower one. modedet
+       feeds the logic, and benches classify the mode by phase.
+     - ring bench (mode of every code, boundary)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR1
+     - serious
+     - The slow mode (theta = 3 pi/8) keeps a positive frequency until g2 = 2.41 g1, and
+       there stage 5 lags stage 1 by 90 degrees, exactly as in the fast mode. A sampler of
+       Q on I's edge reads 0 in both, so a supply ramp that ends in the slow mode would
+       count as fast.
+     - The benches classify the mode by the adjacent-stage phase as well (157.5 degrees
+       in the fast mode, 67.5 in the slow). modedet needs a second sampler of stage 3 on
+       stage 1's edge, which lags 45 degrees in the fast mode and leads 135 in the slow.
+     - ring bench (classification by both phases); the second sampler in modedet is
+       not built yet
+   * - SR2
+     - serious
+     - With a comparator offset of 30 mV, a one-bit decision and its chopped twin agree
+       for every input within 30 mV of balance, so the search has no valid decision
+       there.
+     - Run each search once in each chop state and take the mean of the two codes.
+     - not built yet (outcal)
+   * - SR3
+     - serious
+     - A band's fine range leaves about 0.25 of a band step for drift after the search,
+       which a tile warming from -40 to 125 C can exceed.
+     - Budget the drift at a fixed code over temperature and supply, and fit it inside
+       the vctl window.
+     - not built yet (ring bench drift row)
+   * - SR4
+     - serious
+     - Just past the band's range the loop slips a cycle every 1.8 us while a count error
+       of 0 or 1 per window keeps lock asserted.
+     - After lock, accumulate the count difference across windows and drop lock when it
+       moves by more than one count.
+     - not built yet (lockdet)
+   * - SR5
+     - moderate
+     - The search can keep a band that does not bracket the target, and a restart can
+       repeat the same choice.
+     - When the bracket check fails, step one band towards the target and check again,
+       and set a failure bit when no band within BANDMAX brackets it.
+     - not built yet (bandsearch)

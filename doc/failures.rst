@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each failure met while building the first loop, with its cause and the fix that went in.
+They are grouped by block, and the simulator traps come last.
+
+Loop
+----
+
+Pump drift before release
+   In the first closed loop (behavioural oscillator and divider around the transistor
+   pfd, cp, lpf and bias at tt), the divider ran from time zero while the reference was
+   still held low. The PFD saw only feedback edges, so the pump drove vctl from its 0.315 V
+   preset to 0.668 V before the reference started, and the loop spent 400 ns pulling back.
+   The loop bench now holds the dividers in reset and the reference low until release,
+   and starts both PFD flip-flops cleared.
+
+Time step lost in the transistor loop
+   With trap and a 4 ps maximum step the whole transistor loop stopped with "timestep too
+   small" at 4.4 ns, and the same happened with gear at 4 ps. Gear with a 2 ps maximum
+   step runs through. The reported node was a driver's input, not the cause.
+
+pfd, cp and lpf
+---------------
+
+Dummy-switch charge
+   The dn driver opened the dummy switch before closing the vctl switch, which dumped
+   stored charge into vctl and gave 17 ps of static offset. The drivers were reordered so
+   that dnb leads dn, which leaves 1.1 ps.
+
+Replica loop oscillation at ff
+   The replica loop that matches the source to the sink current oscillated at ff, since
+   pbias and the replica node were both high-impedance poles. pbias is now a 10 uA diode
+   trimmed by the amplifier's output current, with a MOS capacitor on the replica node.
+   It settles in 2 ns.
+
+Replica switch density
+   The replica switches ran at another current per fin than the main ones, which gave 4.0 %
+   up/dn mismatch at ss and vlo. With 15 and 3 fins the mismatch is 2.3 %.
+
+Dummy node sag
+   A 20 uA follower let the dummy node fall 0.17 V during a 100 ps pulse. The follower now
+   carries 60 uA, with a 400-fin MOS capacitor on the node.
+
+Force switch droop
+   8-fin force switches let vctl droop 56 mV with 50 uA sunk. 32 fins leave 15 mV.
+
+bias and modedet
+----------------
+
+Start-up kick at ff
+   ibr read 28 uA at ff because the start-up node sat at 0.25 V and the kick device added
+   current to the mirror diode. A 16-fin pull-down on that node and a weaker 320 nm pull-up
+   fixed it.
+
+Triode-MOS resistor
+   A triode MOS as the beta multiplier's resistor spread ibr by -18 % and +39 % over the
+   corners. An ideal resistor scaled by rfac gives about 4 %.
+
+bgood delay capacitor
+   A MOS capacitor with its drain, source and bulk on vss made the operating point fail at
+   tt and ff. It was removed.
+
+Dividers
+--------
+
+div2 floating at DC
+   With ck low, node x of the TSPC stage had no operating point. A weak keeper on x and a
+   reset PMOS that sets x high fixed it, and made the reset asynchronous.
+
+div69 stuck states
+   At ratios of 6, 8 and 9 the shift-register counter can sit in states outside its
+   counting cycle (all 32 states stepped through the logic). rstn must be pulsed once
+   after power-up. Changing msel while running keeps a valid state.
+
+Output path
+-----------
+
+XOR pin order in the skew sensor
+   Comparing XOR(A = Ib, B = Q) with XOR(A = I, B = Q) left the gate's A-versus-B arc gap
+   in the reading (-7.0 mV, about -0.9 degrees at tt). Putting the leading clock on pin A
+   in both gates, XOR(A = I, B = Q) against XOR(A = Q, B = Ib), reads 0.006 mV, and is
+   logically the same XOR(Ib, Q).
+
+Uneven clock loading
+   Uneven pin loading on the four clocks moved their edges by about 3 ps. Two dummy XORs
+   now give every clock one A pin and one B pin.
+
+cml2cmos skew trim
+   A larger skew-trim capacitor moved both outputs to 54 % duty with 9 ps of skew, because
+   the two single-ended stages distort both polarities alike. A cross-coupled 1-fin
+   inverter pair between the first driver stages brought tt back to 50.0 % and 0.1 ps.
+
+Simulator traps
+---------------
+
+Kit cell symbols
+   Kit-cell symbols of type subcircuit made xschem write an empty .subckt for the cell,
+   which shadows the kit's own. Every kit symbol is now of type primitive.
+
+Operating point with kit cells
+   ngspice's default sparse solver fails the operating point when kit cells sit at
+   opposite levels, and static kit-cell nodes stall Newton at the default abstol of
+   1 pA, so the step falls to femtoseconds (one 8 ns dsense run took 295 s). The benches
+   use KLU, abstol of 1e-10 or less and a shunt of 1e9 to 1e12 ohm on every node.
+
+Kit flip-flops with the clock low
+   DFFHQNx1 and DFFASRHQNx1 have no operating point at full supply with CLK low. The block
+   benches start such chains from supplies ramped from zero.

@@ -1,0 +1,136 @@
+"""Band map of the ring: fast-mode frequency and I-to-Q lag for each band code."""
+
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, sim
+
+DRIVER = "INVx1_ASAP7_75t_R"
+EDGE = 15e-12
+IBR = 20e-6
+SETTLE_NS = 3.0
+WINDOW_NS = 5.0
+MAX_STEP_PS = 1.0
+
+# Until the output buffers exist, the I and Q phases carry a few fF in their place.
+PHASE_LOAD = 2e-15
+
+PHASES = [f"ph{k}{side}" for k in range(1, 9) for side in "pn"]
+
+
+def _bit_driver(node, changes):
+    """Kit inverter driving node; its source carries the complement of each (time, bit) step."""
+    level = 1 - changes[0][1]
+    points = [(0.0, level)]
+    for time, bit in changes[1:]:
+        if 1 - bit != level:
+            points += [(time, level), (time + EDGE, 1 - bit)]
+            level = 1 - bit
+    wave = " ".join(f"{time:.6g} {{{value}*vdd}}" for time, value in points)
+    return [f"v{node}_src {node}_src 0 pwl({wave})", f"x{node}_drv 0 vdrv {node}_src {node} {DRIVER}"]
+
+
+def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns=0.0):
+    """Ring, split and drivers; schedule is [(time_s, code), ...] from time zero, bgood rises at bgood_ns."""
+    header, folder = Path(header).resolve(), Path(folder).resolve()
+    lines = [f"* ring band map, vctl {vctl:.4g} V", f'.include "{header}"',
+             sim.cells_text(netlist, folder, [DRIVER]).rstrip(),
+             f'.include "{sim.ROOT / "spice" / "ring8.spice"}"', "",
+             "vdd vdd 0 {vdd}", "vring vring 0 {vdd}", "vss vss 0 0", "vdrv vdrv 0 {vdd}",
+             f"vctl vctl 0 {vctl:.6g}",
+             f"ibr vdd ibr {IBR:.6g}"]
+
+    # codes and bgood through kit cells
+    for bit in range(5):
+        lines += _bit_driver(f"band{bit}", [(time, (code >> bit) & 1) for time, code in schedule])
+    lines += _bit_driver("bgood", [(0.0, 1)] if bgood_ns <= 0 else [(0.0, 0), (bgood_ns * 1e-9, 1)])
+
+    lines += ["xsplit band4 band3 band2 band1 band0 bgood ibr vbm vba vbl vdd vss split",
+              "xring " + " ".join(PHASES) + " vctl vbm vba vbl vring vss ring8"]
+    for node in ("ph1p", "ph1n", "ph5p", "ph5n"):
+        lines.append(f"cload_{node} {node} vss {PHASE_LOAD:.3g}")
+
+    # start-up kick
+    lines.append("ikick vss ph1p pulse(0 20u 50p 10p 10p 20p 1)")
+
+    data = f"{name}.dat"
+    lines += [".option method=trap", ".control",
+              f"tran 0.5p {stop_ns:.6g}n 0 {MAX_STEP_PS:g}p",
+              *sim.wrdata_lines(data, ["v(ph1p)", "v(ph1n)", "v(ph5p)", "v(ph5n)", "v(ph2p)", "v(ph2n)", "i(vring)", "v(vbl)", "v(vbm)", "v(vba)"]),
+              "rusage all", "stats all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", data
+
+
+def _read(folder, data):
+    t, waves = sim.read_wrdata(Path(folder) / data, ["ph1p", "ph1n", "ph5p", "ph5n", "ph2p", "ph2n", "idd", "vbl", "vbm", "vba"])
+    return t, waves["ph1p"] - waves["ph1n"], waves["ph5p"] - waves["ph5n"], waves["ph2p"] - waves["ph2n"], -waves["idd"], waves
+
+
+def _window(t, i_clock, q_clock, next_clock, supply, start, stop):
+    """Frequency, I-to-Q lag (negative when Q lags), stage 1 to 2 lag and supply current in [start, stop].
+
+    A lag that can't be measured (Q or stage 2 at another period while the ring changes mode) is NaN.
+    """
+    frequency = measure.frequency(t, i_clock, 0.0, start, stop)
+    lags = []
+    for other in (q_clock, next_clock):
+        try:
+            lags.append(-measure.phase_lag(t, i_clock, other, 0.0, 0.0, start, stop))
+        except ValueError:
+            lags.append(float("nan"))
+    inside = (t >= start) & (t <= stop)
+    current = np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    return frequency, lags[0], lags[1], current
+
+
+def band_map(header, netlist, folder, vctl_values, codes=range(32), step_ns=8, name="band"):
+    """One transient per vctl value, codes stepped every step_ns from code 0 up.
+
+    Returns {vctl: {"f_ghz": [...], "iq_deg": [...], "next_deg": [...], "power_mw": [...],
+    "cpu_s": ..., "points": ...}} with one entry a code in the order of codes. iq_deg is the
+    phase of stage 5 minus that of stage 1 (-90 in the fast mode), next_deg that of stage 2
+    minus stage 1 (+157.5 in the fast mode, which puts stage 2 22.5 degrees behind the inverse
+    of stage 1).
+    """
+    codes = list(codes)
+    if not codes or codes[0] != 0 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("codes must rise from 0, as the sequencer steps them")
+    vdd = sim.header_vdd(header)
+    results = {}
+    for index, vctl in enumerate(vctl_values):
+        schedule = [(k * step_ns * 1e-9, code) for k, code in enumerate(codes)]
+        run_name = f"{name}{index}"
+        text, data = deck(header, netlist, folder, schedule, vctl, len(codes) * step_ns, run_name)
+        log, _ = sim.run(text, folder, run_name)
+        t, i_clock, q_clock, next_clock, supply, _ = _read(folder, data)
+        entry = {"f_ghz": [], "iq_deg": [], "next_deg": [], "power_mw": []}
+        for k in range(len(codes)):
+            stop = (k + 1) * step_ns * 1e-9
+            start = max(stop - WINDOW_NS * 1e-9, k * step_ns * 1e-9 + SETTLE_NS * 1e-9)
+            try:
+                frequency, q_lag, next_lag, current = _window(t, i_clock, q_clock, next_clock, supply, start, stop)
+            except ValueError:
+                # no steady oscillation in this step (stopped, or hopping between modes)
+                frequency = q_lag = next_lag = current = float("nan")
+            entry["f_ghz"].append(frequency / 1e9)
+            entry["iq_deg"].append(q_lag)
+            entry["next_deg"].append(next_lag)
+            entry["power_mw"].append(current * vdd * 1e3)
+        entry["cpu_s"], entry["points"] = sim.cpu_seconds(log)
+        results[vctl] = entry
+    return results
+
+
+def measure_one(header, netlist, folder, code, vctl, stop_ns=6.0, name="one"):
+    """A short run held at one code from the start; the last half of it is measured."""
+    text, data = deck(header, netlist, folder, [(0.0, code)], vctl, stop_ns, name)
+    log, _ = sim.run(text, folder, name)
+    t, i_clock, q_clock, next_clock, supply, waves = _read(folder, data)
+    stop = stop_ns * 1e-9
+    frequency, q_lag, next_lag, current = _window(t, i_clock, q_clock, next_clock, supply, stop / 2, stop)
+    cpu, points = sim.cpu_seconds(log)
+    late = t >= stop / 2
+    return {"f_ghz": frequency / 1e9, "iq_deg": q_lag, "next_deg": next_lag,
+            "power_mw": current * sim.header_vdd(header) * 1e3, "swing_v": float(np.max(i_clock[late])),
+            "vbl_v": float(np.mean(waves["vbl"][late])), "cpu_s": cpu, "points": points}

@@ -1,0 +1,203 @@
+"""Closed loop on transistors at N = 18: lock, reference spur and power."""
+
+import resource
+import sys
+import time
+
+import numpy as np
+
+from . import drive, measure, sim
+
+N = 18
+MSEL = 3
+F_REF = 250e6
+T_REF = 1 / F_REF
+ICP_CODE = 25
+LATE = 200e-12
+TOLERANCE = 10e-12
+LOCK_EDGES = 20
+TAIL_CYCLES = 25
+
+# Start-up schedule (seconds)
+EN_AT = 1e-9
+STEP_FROM = 6e-9
+STEP_EVERY = 1e-9
+SETTLE = 20e-9
+RUN_AFTER_RELEASE = 400e-9
+MAX_STEP = 1.5e-12
+
+# vlo, vmid and vhi as shares of vdd, as the bias block's resistor string taps them
+WINDOW = (0.30, 0.45, 0.60)
+
+# Static kit-cell nodes stall Newton at the default abstol, and the default solver fails the
+# operating point of kit cells at opposite levels. With a 2 ps step, trap and gear both lost
+# the time step at the first band steps, so the step is 1.5 ps.
+OPTIONS = ".option method=trap klu rshunt=1e9 abstol=1e-10 itl4=50"
+
+
+def choose_band(header, netlist, folder, target, vdd):
+    """Band and vctl preset from ring runs at the corner: binary search at vmid, then both ends."""
+    from . import bench_band
+    low, high = 0, 31
+    found = {}
+    vmid = WINDOW[1] * vdd
+    while high - low > 1:
+        middle = (low + high) // 2
+        found[middle] = bench_band.measure_one(header, netlist, folder, middle, vmid, name=f"probe{middle}")["f_ghz"] * 1e9
+        if found[middle] < target:
+            low = middle
+        else:
+            high = middle
+    for code in (low, high):
+        if code not in found:
+            found[code] = bench_band.measure_one(header, netlist, folder, code, vmid, name=f"probe{code}")["f_ghz"] * 1e9
+    code = min((low, high), key=lambda k: abs(found[k] - target))
+    volts = [fraction * vdd for fraction in WINDOW]
+    frequencies = [bench_band.measure_one(header, netlist, folder, code, volts[0], name="probe_lo")["f_ghz"] * 1e9,
+                   found[code],
+                   bench_band.measure_one(header, netlist, folder, code, volts[2], name="probe_hi")["f_ghz"] * 1e9]
+    if not min(frequencies) <= target <= max(frequencies):
+        raise sim.SimulationError(f"band {code} runs {min(frequencies) / 1e9:.3f} to {max(frequencies) / 1e9:.3f} GHz "
+                                  f"and does not bracket {target / 1e9:.3f} GHz")
+    fit = np.polyfit(volts, frequencies, 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
+    vctl = min((root for root in roots if volts[0] <= root <= volts[2]), key=lambda root: abs(root - volts[1]))
+    kvco = (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
+    return {"code": code, "vctl": float(vctl), "kvco": float(kvco), "frequencies": frequencies}
+
+
+def divider_latency(header, cells, folder, frequency, vdd):
+    """Time from rstn's rising edge to ck_div's first rising edge, with ck at the target."""
+    release = 2e-9
+    lines = ["* divider latency from reset", f'.include "{header}"', cells, OPTIONS,
+             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties()]
+    lines += drive.bit_source("rstn", [(0.0, 0), (release, 1)])
+    lines += drive.clock_source("ck", frequency, 0.5e-9)
+    lines += ["xdiv2 ck rstn half halfb vdd 0 div2",
+              f"xdiv69 half {drive.static_code('msel', 2, MSEL)} rstn ck_div vdd 0 div69",
+              "cload ck_div 0 2f",
+              f".tran {MAX_STEP:.3g} {release + 12e-9:.6g} 0 {MAX_STEP:.3g}",
+              ".control", "run", "rusage all", *sim.wrdata_lines("latency.txt", ["v(rstn)", "v(ck_div)"]), ".endc", ".end"]
+    text, _ = sim.run("\n".join(lines) + "\n", folder, "latency")
+    t, waves = sim.read_wrdata(folder / "latency.txt", ["rstn", "ck_div"])
+    start = measure.crossings(t, waves["rstn"], vdd / 2, "rise")[0]
+    first = measure.crossings(t, waves["ck_div"], vdd / 2, "rise", start=start)[0]
+    return first - start
+
+
+def schedule(code):
+    """The band code stepped up one step at a time from 0, as the sequencer does."""
+    return [(0.0, 0)] + [(STEP_FROM + STEP_EVERY * (k - 1), k) for k in range(1, code + 1)]
+
+
+def deck(header, cells, code, vctl_preset, release, latency, stop, step, vdd):
+    lines = [f"* Ondaq loop, N = {N}, band {code}",
+             f'.include "{header}"',
+             cells,
+             f'.include "{sim.ROOT / "spice" / "ring8.spice"}"',
+             f'.include "{sim.ROOT / "spice" / "core.spice"}"',
+             OPTIONS,
+             "vdd vdd 0 {vdd}",
+             "vdrv vdrv 0 {vdd}"]
+
+    # static and stepped controls
+    lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
+    lines += drive.bit_source("rstn", [(0.0, 0), (release, 1)])
+    lines += drive.code_sources("band", 5, schedule(code))
+    lines += drive.ties()
+
+    # the reference comes 200 ps after the divider's first edge
+    lines += drive.clock_source("ref", F_REF, release + latency + LATE)
+
+    fixed = {name: drive.static_code(name, width, code) for name, width, code in
+             (("icp", 5, ICP_CODE), ("frc", 2, 0), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
+    trims = " ".join([fixed["trim"]] * 4)
+    lines += [f"xcore ref en rstn band4 band3 band2 band1 band0 {fixed['icp']} {fixed['frc']} {fixed['msel']}",
+              f"+ {trims}",
+              f"+ {fixed['sel']} tie_zero tie_zero ck_i ck_ib ck_q ck_qb ck_div mode cmpout bgood vctl vdd 0 core",
+              "cobs_i ck_i 0 20f", "cobs_q ck_q 0 20f",
+              # a short kick into one phase starts the ring once the bias is up
+              "ikick 0 xcore.ph1p pulse(0 20u 3n 10p 10p 20p 1)",
+              # vctl preset, and both PFD flip-flops cleared so the pump idles until release
+              f".ic v(vctl)={vctl_preset:.4f} v(xcore.xpfd.qnr)={vdd} v(xcore.xpfd.qnf)={vdd}",
+              f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+              ".control",
+              "run",
+              "rusage all",
+              *sim.wrdata_lines("loop.txt", ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "i(vdd)", "v(mode)"]),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def analyse(t, waves, vdd, release, folder):
+    level = vdd / 2
+    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], level)
+    keep = edges > release
+    edges, errors = edges[keep], errors[keep]
+    np.savetxt(folder / "phase_error.csv", np.column_stack([edges * 1e9, errors * 1e12]), fmt="%.4f",
+               delimiter=",", header="ref_edge_ns,error_ps", comments="")
+    locked = measure.locked_at(edges, errors, TOLERANCE, LOCK_EDGES)
+    if locked is None:
+        return {"phase_error_last_ps": float(errors[-1] * 1e12) if len(errors) else float("nan")}, None
+    first = int(np.searchsorted(edges, locked))
+    start = edges[first + LOCK_EDGES - 1]
+    stop = start + TAIL_CYCLES * T_REF
+    if stop > t[-1]:
+        return {"phase_error_last_ps": float(errors[-1] * 1e12)}, None
+    window = (t >= start) & (t <= stop)
+    supply = -waves["i_vdd"][window] * vdd
+    power_mw = float(np.trapezoid(supply, t[window]) / (t[window][-1] - t[window][0]) * 1e3)
+    f_out = measure.frequency(t, waves["ck_i"], level, start, stop)
+    spur = measure.spur_dbc(t, waves["ck_i"], f_out, F_REF, level, start, stop)
+    tail = errors[first:first + LOCK_EDGES]
+    figures = {"lock_ns": (locked - edges[0]) * 1e9,
+               "first_error_ps": float(errors[0] * 1e12),
+               "spur_dbc": spur,
+               "power_mw": power_mw,
+               "f_locked_ghz": f_out / 1e9,
+               "static_phase_ps": float(np.mean(tail) * 1e12)}
+    return figures, (start, stop)
+
+
+def main():
+    header, netlist, folder = sim.context()
+    vdd = sim.header_vdd(header)
+    cells = sim.cells_text(netlist, folder, extra_kit=[drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW])
+    started = time.time()
+
+    band = choose_band(header, netlist, folder, N * F_REF, vdd)
+    print(f"band_code = {band['code']}")
+    print(f"vctl_preset = {band['vctl']:.4f}")
+    print(f"kvco_ghz_per_v = {band['kvco'] / 1e9:.4f}")
+
+    from . import bench_pump
+    pump = bench_pump.measure(header, netlist, folder, code=ICP_CODE)
+    print(f"icp_up_ua = {pump['icp_up_ua']:.3f}")
+    print(f"icp_dn_ua = {pump['icp_dn_ua']:.3f}")
+
+    latency = divider_latency(header, cells, folder, N * F_REF, vdd)
+    print(f"divider_latency_ns = {latency * 1e9:.4f}")
+
+    release = STEP_FROM + STEP_EVERY * band["code"] + SETTLE
+    stop = release + RUN_AFTER_RELEASE
+    text, _ = sim.run(deck(header, cells, band["code"], band["vctl"], release, latency, stop, MAX_STEP, vdd), folder, "loop")
+    seconds, points = sim.cpu_seconds(text)
+    print(f"loop_cpu_s = {seconds:.1f}")
+    print(f"loop_points = {points}")
+
+    t, columns = sim.read_wrdata(folder / "loop.txt", ["ref", "ck_div", "ck_i", "vctl", "i_vdd", "mode"])
+    figures, window = analyse(t, columns, vdd, release, folder)
+    figures["mode_final"] = float(columns["mode"][-1] > vdd / 2)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"bench_wall_s = {time.time() - started:.1f}")
+    if window is None:
+        print("the loop did not hold |phase error| <= 10 ps on 20 reference edges with 25 cycles to follow", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,153 @@
+"""ngspice runs for the benches: corner header, deck, waveforms and printed values."""
+
+import hashlib
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Corners as the sign-off configuration states them, for runs made outside signoff
+CORNERS = {
+    "tt": dict(process="TT", vdd=0.70, temp=25, rfac=1.0, cfac=1.0),
+    "ss": dict(process="SS", vdd=0.665, temp=125, rfac=1.2, cfac=1.2),
+    "ff": dict(process="FF", vdd=0.735, temp=-40, rfac=0.8, cfac=0.8),
+}
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                     r"unable to open|no such vector|doAnalyses: .*failed|too (few|many) parameters")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def own_header(corner, folder, wires=1):
+    """A header equal in content to the one signoff writes, for runs outside it (tests, block studies)."""
+    values = CORNERS[corner]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    text = "\n".join([
+        f"* {corner} (own header)",
+        f".include {pdk}/asap7/models/ngspice/7nm_{values['process']}.pm",
+        ".option seed=1",
+        f".temp {values['temp']}",
+        f".param vdd={values['vdd']}",
+        f".param rfac={values['rfac']} cfac={values['cfac']} cw=0.15e-15 wmul={wires} svt=0.030",
+        f'.include "{ROOT / "spice" / "devices.spice"}"',
+    ]) + "\n"
+    path = Path(folder) / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def context(folder=None):
+    """Header, netlist and run folder: signoff's when it runs the bench, else our own for tt."""
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / corner_name()).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    header = Path(header).resolve() if header else own_header(corner_name(), folder)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlist = Path(netlist).resolve() if netlist else None
+    return header, netlist, folder
+
+
+def cells_text(netlist=None, folder=None, extra_kit=()):
+    """Our leaf netlists (signoff's cells file, or every leaf netlisted in build/), and any
+    kit cell that they or the bench use but that is not defined yet."""
+    from . import kit
+    if netlist is not None:
+        files = [Path(netlist)]
+    else:
+        files = sorted((ROOT / "build").glob("*.spice"))
+        if not files:
+            raise SimulationError("no netlisted leaf in build/: run make netlist")
+    texts = [path.read_text() for path in files]
+    defined = {name.lower() for text in texts for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    used = set(extra_kit) | {name for text in texts for name in kit.used_in(text)}
+    missing = sorted(name for name in used if name.lower() not in defined)
+    lines = [f'.include "{path}"' for path in files]
+    if missing:
+        # one file a set of cells, since several decks of one bench share the folder
+        digest = hashlib.sha1(" ".join(missing).encode()).hexdigest()[:8]
+        path = Path(folder or ROOT / "build") / f"kitcells_{digest}.spice"
+        path.write_text(kit.cells(missing))
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines) + "\n"
+
+
+def header_vdd(header):
+    """The corner's vdd, from the header's .param lines."""
+    found = re.search(r"(?im)^\s*\.param\b.*?\bvdd\s*=\s*([-+.\deE]+)", Path(header).read_text())
+    if not found:
+        raise SimulationError(f"no vdd parameter in {header}")
+    return float(found.group(1))
+
+
+def _spiceinit(folder):
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return {}
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (Path(folder) / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return {"SPICE_USERINIT_DIR": str(folder)}
+
+
+def run(deck, folder, name, timeout_minutes=60):
+    """Run one deck in batch mode; return the log text and the values it printed as 'name = number'.
+
+    Every failure raises: ngspice's exit code is not enough, because an aborted
+    transient can still exit 0.
+    """
+    folder = Path(folder)
+    path = folder / f"{name}.cir"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    environment = os.environ | _spiceinit(folder) | {"OMP_NUM_THREADS": "1"}
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                  env=environment, timeout=timeout_minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice had not finished after {timeout_minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    found = FAILURE.search(text)
+    if done.returncode != 0 or found:
+        where = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return text, values
+
+
+def cpu_seconds(text):
+    """The analysis time and number of time points that ngspice reports in its rusage and stats."""
+    seconds = re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", text)
+    points = re.findall(r"Transient timepoints\s*=?\s*(\d+)", text)
+    return (sum(map(float, seconds)), sum(map(int, points)))
+
+
+def read_wrdata(path, names):
+    """Columns written by wrdata with wr_singlescale: time first, then one column a vector."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
+        raise SimulationError(f"{path.name}: expected {len(names) + 1} columns, found shape {data.shape}")
+    return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
+
+
+def wrdata_lines(path, vectors):
+    """Control lines that write the given vectors to path, one column each, with one time column."""
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {path} " + " ".join(vectors)]

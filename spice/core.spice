@@ -1,0 +1,40 @@
+* Ondaq analog core: the whole loop on transistors
+* Include after the leaf netlists and spice/ring8.spice.
+
+.subckt core ref en rstn
++ band4 band3 band2 band1 band0
++ icp4 icp3 icp2 icp1 icp0 frc1 frc0 msel1 msel0
++ dtrimi3 dtrimi2 dtrimi1 dtrimi0 strimi3 strimi2 strimi1 strimi0
++ dtrimq3 dtrimq2 dtrimq1 dtrimq0 strimq3 strimq2 strimq1 strimq0
++ sel1 sel0 chop cmpclk
++ ck_i ck_ib ck_q ck_qb ck_div mode cmpout bgood vctl vdd vss
+
+* bias and band split
+xbias en ibr ibcp ibb vlo vmid vhi bgood vdd vss bias
+xsplit band4 band3 band2 band1 band0 bgood ibr vbm vba vbl vdd vss split
+
+* ring
+xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n
++ vctl vbm vba vbl vdd vss ring8
+
+* I and Q buffers
+xbufi ph1p ph1n dtrimi3 dtrimi2 dtrimi1 dtrimi0 strimi3 strimi2 strimi1 strimi0 ibb ck_i ck_ib vdd vss cml2cmos
+xbufq ph5p ph5n dtrimq3 dtrimq2 dtrimq1 dtrimq0 strimq3 strimq2 strimq1 strimq0 ibb ck_q ck_qb vdd vss cml2cmos
+
+* Q carries a copy of div2 held in reset, so that both buffers see the same load
+xdivdummy ck_q vss dummyq dummyqb vdd vss div2
+
+* feedback divider
+xdiv2 ck_i rstn ck_half ck_halfb vdd vss div2
+xdiv69 ck_half msel1 msel0 rstn ck_div vdd vss div69
+
+* phase detector, pump and filter
+xpfd ref ck_div up upb dn dnb vdd vss pfd
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0 ibcp vctl vlo vmid vhi vdd vss cp
+xlpf vctl vss lpf
+
+* mode detector and output calibration sensor
+xmodedet ck_i ck_q mode vdd vss modedet
+xdsense ck_i ck_ib ck_q ck_qb sel1 sel0 chop vsp vsn vdd vss dsense
+xcomp vsp vsn cmpclk cmpout vdd vss comp
+.ends core
