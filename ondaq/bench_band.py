@@ -58,7 +58,7 @@ def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns
     lines += [".option method=trap", ".control",
               f"tran 0.5p {stop_ns:.6g}n 0 {MAX_STEP_PS:g}p",
               *sim.wrdata_lines(data, ["v(ph1p)", "v(ph1n)", "v(ph5p)", "v(ph5n)", "v(ph2p)", "v(ph2n)", "i(vring)", "v(vbl)", "v(vbm)", "v(vba)"]),
-              "rusage all", "stats all", ".endc", ".end"]
+              "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", data
 
 

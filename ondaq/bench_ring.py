@@ -45,13 +45,6 @@ def reference_diode(netlist):
     raise sim.SimulationError("the split has no diode on vbm")
 
 
-def level_vdd(header):
-    found = re.search(r"(?im)^\.param\s+.*\bvdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
-    if not found:
-        raise sim.SimulationError(f"no vdd parameter in {header}")
-    return float(found.group(1))
-
-
 def header_lines(header, cells):
     return [f'.include "{header}"', cells, "vdd vdd 0 {vdd}", "vss vss 0 0"]
 
@@ -77,7 +70,7 @@ def sorted_pair(x, y):
 def levels(header, cells, netlist, folder):
     """vlo, vmid, vhi, the split's outputs at codes 0 and 31, the ring's common mode and I_tot."""
     diode = reference_diode(netlist)
-    supply = level_vdd(header)
+    supply = sim.header_vdd(header)
     deck = ["* ring bench: levels", *header_lines(header, cells),
             f"xen 0 vdd vdd en {drive.BUFFER}",
             "xbias0 en ibr0 ibcp0 ibb0 vlo vmid vhi bgood0 vdd vss bias",
@@ -297,11 +290,11 @@ def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, det
     steps = []
     for moment, share in zip(edges, shares):
         found = classify(t, waves, moment + dwell - 2e-9, moment + dwell)
-        found["power_mw"] = -1e3 * level_vdd(header) * average(t, waves["supply"], moment + dwell - 2e-9,
+        found["power_mw"] = -1e3 * sim.header_vdd(header) * average(t, waves["supply"], moment + dwell - 2e-9,
                                                                moment + dwell)
         if detector:
             level_mode = average(t, waves["mode"], moment + dwell - 1e-9, moment + dwell)
-            found["modedet"] = int(level_mode > 0.5 * level_vdd(header))
+            found["modedet"] = int(level_mode > 0.5 * sim.header_vdd(header))
         steps.append((share, found))
     return steps, run_cost(name, text)
 
@@ -363,7 +356,7 @@ def find_boundary(header, cells, netlist, folder, level, detector):
 
 def ramp_run(header, cells, folder, level, code, ramp, seed):
     """vdd from 0 over ramp with the band held at code; the mode at the end."""
-    supply = level_vdd(header)
+    supply = sim.header_vdd(header)
     # vba rises through the split's RC after bgood, so the end is read 30 ns after the ramp and 60 ns at least
     stop = max(ramp + 30e-9, 60e-9)
     bits = ["vdd" if (code >> bit) & 1 else "vss" for bit in (4, 3, 2, 1, 0)]
