@@ -26,7 +26,8 @@ First review
        ripple then gives a -19 dBc spur, and the loads cut off at ss with vctl at vhi.
      - Each load is a fixed triode PMOS beside a small PMOS on vctl, which holds Kvco
        between 0.5 and 1.2 GHz/V.
-     - ring bench (Kvco per band); loop bench (spur)
+     - ring bench (Kvco per band at each corner; outside 0.5 to 1.2 GHz/V at ss and ff,
+       listed); loop bench (spur)
    * - DR2
      - fatal
      - Holding Icp*Kvco at one target for every N moves the bandwidth from 11 MHz at
@@ -44,7 +45,8 @@ First review
      - A single kit XOR for skew nulls 2.5 to 3.1 ps late, because its two arcs differ,
        and chopping does not remove that.
      - Compare XOR(I, Q) with XOR(Ib, Q) through identical gates.
-     - dsense check in the test suite (exact quadrature within 0.3 degrees at tt)
+     - dsense check in the test suite (exact quadrature within 0.3 degrees at tt). The
+       plan's pin order left 0.9 degrees, so both gates take the leading clock on pin A
    * - DR5
      - serious
      - Kvco from two 64-cycle counts is good to only 16 to 24 %.
@@ -60,14 +62,16 @@ First review
      - Releasing vba at bgood while the ring amplitude is near zero is a cold start in
        which both modes can grow.
      - vba rises after bgood through an RC slower than the fast mode's build-up at ss.
-     - split schematic; ring bench (supply ramps at codes 0 and 31)
+     - split schematic; ring bench (10 and 100 ns supply ramps at codes 0 and 31, with a
+       kick shaped like the slow mode)
    * - DR8
      - serious
      - The band plan assumed a ring spread of 1.33x from ss to ff, where the PMOS
        mobility gives about 2x. The top code at ff then nears 8.3 GHz.
      - 12.5 ps a stage at ss, a band span of 2.8x at tt, div2 to 9.5 GHz at ff, ck_div
        timed at 1.3 ns.
-     - ring bench (stage delay, range); div2 bench (highest toggle rate)
+     - ring bench (stage delay at ss, range); divider bench (div2 toggles to 20 GHz at ff
+       with the bench's sharp edges)
    * - DR9
      - serious
      - A lock detector of one count in 32 cycles misses frequency errors under 3.1 %.
@@ -80,7 +84,8 @@ First review
        stage 5 sits 90 degrees from stage 1 in both modes.
      - A jump is flagged when a higher code counts no more than a lower one. modedet
        feeds the logic, and benches classify the mode by phase.
-     - ring bench (mode of every code, boundary)
+     - ring bench (mode of every code by both phases, the boundary against the amplitude
+       analysis, modedet against the classification)
 
 Second review
 -------------
@@ -103,8 +108,9 @@ Second review
      - The benches classify the mode by the adjacent-stage phase as well (157.5 degrees
        in the fast mode, 67.5 in the slow). modedet needs a second sampler of stage 3 on
        stage 1's edge, which lags 45 degrees in the fast mode and leads 135 in the slow.
-     - ring bench (classification by both phases); the second sampler in modedet is
-       not built yet
+     - The case held: a ring bench run left in a slow mode with Q lagging read 0 at
+       modedet. The ring bench classifies by both phases; the second sampler in modedet
+       is not built yet
    * - SR2
      - serious
      - With a comparator offset of 30 mV, a one-bit decision and its chopped twin agree

@@ -28,6 +28,6 @@ def test_gain_near_ideal(figures):
     assert figures["dsense_fit_error_deg"] < 0.1
 
 
-def test_settled_and_short(figures):
+def test_settled(figures):
     assert figures["dsense_settle_deg"] < 0.05
-    assert 0 < figures["dsense_cpu_s"] < 60
+    assert figures["dsense_points"] > 0

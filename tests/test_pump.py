@@ -104,4 +104,4 @@ def test_header_without_vdd_fails(tmp_path):
     path = tmp_path / "header.spice"
     path.write_text(".param rfac=1.0\n")
     with pytest.raises(sim.SimulationError):
-        bench_pump.corner_vdd(path)
+        sim.header_vdd(path)
