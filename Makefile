@@ -9,7 +9,7 @@ BLOCK_BENCHES := pump bias div outbuf
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all netlist test pytest signoff clean $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
+.PHONY: all netlist test pytest signoff clean loop-stand-ins $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
 
 all: netlist
 
@@ -37,6 +37,10 @@ signoff: netlist
 # one sign-off bench at one corner
 $(SIGNOFF_BENCHES): netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the loop's settling with a behavioural oscillator and divider, outside sign-off
+loop-stand-ins: netlist
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m ondaq.bench_loop --stand-ins
 
 # block benches outside sign-off
 $(BLOCK_BENCHES): netlist

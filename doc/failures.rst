@@ -17,8 +17,57 @@ Pump drift before release
 
 Time step lost in the transistor loop
    With trap and a 4 ps maximum step the whole transistor loop stopped with "timestep too
-   small" at 4.4 ns, and the same happened with gear at 4 ps. Gear with a 2 ps maximum
-   step runs through. The reported node was a driver's input, not the cause.
+   small" at 4.4 ns, and gear did the same at 4 ps. At 2 ps both got through the first
+   band steps and then stopped at 18 ns, in a kit flip-flop of modedet or a trim switch.
+   The loop bench runs trap at 1.5 ps with a larger iteration limit, which costs about
+   9 CPU-seconds a nanosecond of the whole loop.
+
+Ring
+----
+
+First sizing at 21 GHz
+   A CML stage on ASAP7 that loads only itself takes about 3 ps, so the first ring ran
+   near 21 GHz. Weak 150 nm loads, a lower current density and 46-fin pairs brought the
+   top band down to about 7 GHz at tt.
+
+No oscillation in an early ring
+   One early sizing had a small-signal gain of about 0.75 a stage at vmid and did not
+   start. The pairs and loads were resized before the band map was taken.
+
+Corner spread with the fixed load on vss
+   With vbl tied to vss, code 0 ran at 1.7 GHz at ss and 6.1 GHz at ff, because the
+   triode load's conductance and the headroom both drop at ss. A replica bias now sets
+   vbl to hold the swing, which cut the ss-to-ff spread at code 0 from 3.6x to 1.45x.
+
+Kvco too high
+   A 150 nm vctl device gave 1.3 to 1.6 GHz/V at tt. 200 nm brought it near 1 GHz/V.
+
+Drain and source swapped in the first netlist
+   The pfet symbol has its drain at the bottom pin, and the first drawing script put the
+   labels the other way round. The generator now reads the pin positions from the symbol.
+
+Wire load counted twice
+   dcell loads its outputs with {cw*wmul} by the leaf rule, and ring8 added a second one
+   on each phase net. The copy in ring8 was removed.
+
+Mode boundary
+-------------
+
+Cubic fit over a fixed range
+   A least-squares cubic over a fixed input range moved the predicted boundary between
+   0.67 and 0.97 of the share with the choice of range alone. The cubic is now fitted to
+   match the pair's describing function at the fast mode's own amplitude, found by
+   iterating the amplitude equation to a fixed point.
+
+Large kicks pick the mode
+   A kick near the full tail current flipped the ring into the slow mode at a share of
+   0.55, against 0.82 with small kicks, because both modes can be stable at once. The
+   boundary run kicks each step with 5 % of the tail reference, shaped like the slow mode.
+
+Quadrature sampler blind to a slow mode
+   A slow mode in which Q lags I (stage 2 at -67.5 degrees) also reads 0 at modedet. The
+   ring bench classifies by the I-to-Q lag and the stage 2 lag together, and modedet's
+   second sampler is on the pending list.
 
 pfd, cp and lpf
 ---------------

@@ -130,6 +130,51 @@ def deck(header, cells, code, vctl_preset, release, latency, stop, step, vdd):
     return "\n".join(lines) + "\n"
 
 
+def stand_in_deck(header, cells, band, vdd, first_edge, stop):
+    """The transistor pfd, cp, lpf and bias around a behavioural oscillator and divider
+    fitted to the band's probes at this corner; the divider's edge is released at first_edge."""
+    sharp = 60
+    lines = [f"* Ondaq loop with behavioural oscillator and divider, band {band['code']}",
+             f'.include "{header}"', cells,
+             f'.include "{sim.ROOT / "spice" / "behavioural_ring.spice"}"',
+             OPTIONS, "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties()]
+    lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
+    lines += drive.clock_source("ref", F_REF, first_edge + LATE - drive.EDGE)
+    lines += ["xbias en ibr ibcp ibb vlo vmid vhi bgood vdd 0 bias",
+              "xpfd ref ck_div up upb dn dnb vdd 0 pfd",
+              f"xcp up upb dn dnb {drive.static_code('icp', 5, ICP_CODE)} tie_zero tie_zero ibcp vctl vlo vmid vhi vdd 0 cp",
+              "xlpf vctl 0 lpf",
+              f"xring vctl ck_i ck_ib ck_q ck_qb vdd 0 ringbeh f0={N * F_REF:.6g} v0={band['vctl']:.5f} "
+              f"kvco={band['kvco']:.6g} sharp={sharp}",
+              # divider from the oscillator's phase, held low until its first edge is due
+              f"bdiv ck_div 0 v=(time > {first_edge - 1e-9:.6g} ? "
+              f"{vdd / 2}*(1+tanh({sharp}*sin(2*pi*(v(xring.cycles)-0.25)/{N}))) : 0)",
+              # the ring's and buffers' bias inputs, as diodes would load them
+              "rload_ibr ibr 0 10k", "rload_ibb ibb 0 10k",
+              f".ic v(vctl)={band['vctl']:.4f} v(xring.cycles)=0 v(xpfd.qnr)={vdd} v(xpfd.qnf)={vdd}",
+              f".tran 4p {stop:.6g} 0 4p",
+              ".control", "run", "rusage all",
+              *sim.wrdata_lines("stand_in.txt", ["v(ref)", "v(ck_div)", "v(vctl)", "v(ck_i)"]),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stand_in_run(header, cells, band, vdd, folder):
+    """Settling with the oscillator and divider as fitted behavioural models; lock time only."""
+    first_edge = (N * 5 + 0.25) / (N * F_REF)
+    text, _ = sim.run(stand_in_deck(header, cells, band, vdd, first_edge, first_edge + RUN_AFTER_RELEASE), folder, "stand_in")
+    seconds, points = sim.cpu_seconds(text)
+    t, waves = sim.read_wrdata(folder / "stand_in.txt", ["ref", "ck_div", "vctl", "ck_i"])
+    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], vdd / 2)
+    keep = edges > first_edge
+    edges, errors = edges[keep], errors[keep]
+    locked = measure.locked_at(edges, errors, TOLERANCE, LOCK_EDGES)
+    figures = {"stand_in_cpu_s": seconds, "stand_in_points": points, "stand_in_first_error_ps": errors[0] * 1e12}
+    if locked is not None:
+        figures["stand_in_lock_ns"] = (locked - edges[0]) * 1e9
+    return figures
+
+
 def analyse(t, waves, vdd, release, folder):
     level = vdd / 2
     edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], level)
@@ -175,6 +220,11 @@ def main():
     pump = bench_pump.measure(header, netlist, folder, code=ICP_CODE)
     print(f"icp_up_ua = {pump['icp_up_ua']:.3f}")
     print(f"icp_dn_ua = {pump['icp_dn_ua']:.3f}")
+
+    if "--stand-ins" in sys.argv:
+        for name, value in stand_in_run(header, cells, band, vdd, folder).items():
+            print(f"{name} = {value:.4f}")
+        return 0
 
     latency = divider_latency(header, cells, folder, N * F_REF, vdd)
     print(f"divider_latency_ns = {latency * 1e9:.4f}")
