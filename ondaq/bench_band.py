@@ -16,6 +16,7 @@ MAX_STEP_PS = 1.0
 # Until the output buffers exist, the I and Q phases carry a few fF in their place.
 PHASE_LOAD = 2e-15
 
+VECTORS = ["v(ph1p)", "v(ph1n)", "v(ph5p)", "v(ph5n)", "v(ph2p)", "v(ph2n)", "i(vring)", "v(vbl)", "v(vbm)", "v(vba)"]
 PHASES = [f"ph{k}{side}" for k in range(1, 9) for side in "pn"]
 
 
@@ -56,8 +57,9 @@ def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns
 
     data = f"{name}.dat"
     lines += [".option method=trap", ".control",
+              *sim.save_lines(VECTORS),
               f"tran 0.5p {stop_ns:.6g}n 0 {MAX_STEP_PS:g}p",
-              *sim.wrdata_lines(data, ["v(ph1p)", "v(ph1n)", "v(ph5p)", "v(ph5n)", "v(ph2p)", "v(ph2n)", "i(vring)", "v(vbl)", "v(vbm)", "v(vba)"]),
+              *sim.wrdata_lines(data, VECTORS),
               "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", data
 

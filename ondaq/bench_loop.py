@@ -26,6 +26,9 @@ SETTLE = 50e-9
 RUN_AFTER_RELEASE = 400e-9
 MAX_STEP = 1.5e-12
 
+LOOP_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "i(vdd)", "v(mode)"]
+STAND_IN_VECTORS = ["v(ref)", "v(ck_div)", "v(vctl)", "v(ck_i)"]
+
 # vlo, vmid and vhi as shares of vdd, as the bias block's resistor string taps them
 WINDOW = (0.30, 0.45, 0.60)
 
@@ -77,7 +80,8 @@ def divider_latency(header, cells, folder, frequency, vdd):
               f"xdiv69 half {drive.static_code('msel', 2, MSEL)} rstn ck_div vdd 0 div69",
               "cload ck_div 0 2f",
               f".tran {MAX_STEP:.3g} {release + 12e-9:.6g} 0 {MAX_STEP:.3g}",
-              ".control", "run", "rusage all", *sim.wrdata_lines("latency.txt", ["v(rstn)", "v(ck_div)"]), ".endc", ".end"]
+              ".control", *sim.save_lines(["v(rstn)", "v(ck_div)"]), "run", "rusage all",
+              *sim.wrdata_lines("latency.txt", ["v(rstn)", "v(ck_div)"]), ".endc", ".end"]
     text, _ = sim.run("\n".join(lines) + "\n", folder, "latency")
     t, waves = sim.read_wrdata(folder / "latency.txt", ["rstn", "ck_div"])
     start = measure.crossings(t, waves["rstn"], vdd / 2, "rise")[0]
@@ -122,9 +126,10 @@ def deck(header, cells, code, vctl_preset, release, latency, stop, step, vdd):
               f".ic v(vctl)={vctl_preset:.4f} v(xcore.xpfd.qnr)={vdd} v(xcore.xpfd.qnf)={vdd}",
               f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
               ".control",
+              *sim.save_lines(LOOP_VECTORS),
               "run",
               "rusage all",
-              *sim.wrdata_lines("loop.txt", ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "i(vdd)", "v(mode)"]),
+              *sim.wrdata_lines("loop.txt", LOOP_VECTORS),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -153,8 +158,8 @@ def stand_in_deck(header, cells, band, vdd, first_edge, stop):
               "rload_ibr ibr 0 10k", "rload_ibb ibb 0 10k",
               f".ic v(vctl)={band['vctl']:.4f} v(xring.cycles)=0 v(xpfd.qnr)={vdd} v(xpfd.qnf)={vdd}",
               f".tran 4p {stop:.6g} 0 4p",
-              ".control", "run", "rusage all",
-              *sim.wrdata_lines("stand_in.txt", ["v(ref)", "v(ck_div)", "v(vctl)", "v(ck_i)"]),
+              ".control", *sim.save_lines(STAND_IN_VECTORS), "run", "rusage all",
+              *sim.wrdata_lines("stand_in.txt", STAND_IN_VECTORS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -147,7 +147,8 @@ def pair_sweeps(header, cells, netlist, folder, level):
              f"ibra vdd bra dc {share * total:.6g}", diode.format(name="bra", node="bra"),
              "xload cm cm cm cm rp rn vctl brm bra vbl vdd vss dcell"]
     vectors += ["i(vrp)", "i(vrn)"]
-    deck += control([f"tran {SWEEP_TIME / 400:.4g} {SWEEP_TIME:.4g}", *sim.wrdata_lines("sweeps.dat", vectors)])
+    deck += control([*sim.save_lines(vectors), f"tran {SWEEP_TIME / 400:.4g} {SWEEP_TIME:.4g}",
+                     *sim.wrdata_lines("sweeps.dat", vectors)])
     sim.run("\n".join(deck) + "\n", folder, "sweeps")
     _, data = sim.read_wrdata(folder / "sweeps.dat", vectors)
 
@@ -284,7 +285,7 @@ def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, det
         deck += trim_lines()
         vectors.append("v(mode)")
         names.append("mode")
-    deck += control([*transient(stop), *sim.wrdata_lines(f"{name}.dat", vectors)])
+    deck += control([*sim.save_lines(vectors), *transient(stop), *sim.wrdata_lines(f"{name}.dat", vectors)])
     text, _ = sim.run("\n".join(deck) + "\n", folder, name)
     t, waves = sim.read_wrdata(folder / f"{name}.dat", names)
     steps = []
@@ -372,7 +373,8 @@ def ramp_run(header, cells, folder, level, code, ramp, seed):
             *kick_lines("slow", [ramp + delay for delay in (2e-9, 8e-9, 16e-9, 24e-9)], mode_shape(modes.SLOW),
                         KICK * level["total"]),
             ".option method=trap"]
-    deck += control([*transient(stop), *sim.wrdata_lines(f"{name}.dat", PHASES + ["v(bgood)", "v(vba)"])])
+    vectors = PHASES + ["v(bgood)", "v(vba)"]
+    deck += control([*sim.save_lines(vectors), *transient(stop), *sim.wrdata_lines(f"{name}.dat", vectors)])
     text, _ = sim.run("\n".join(deck) + "\n", folder, name)
     t, waves = sim.read_wrdata(folder / f"{name}.dat", PHASE_NAMES + ["bgood", "vba"])
     found = classify(t, waves, stop - 2e-9, stop)

@@ -148,6 +148,11 @@ def read_wrdata(path, names):
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
 
 
+def save_lines(vectors):
+    """Keep only these vectors: without it ngspice holds every node of the kit cells in memory."""
+    return ["save " + " ".join(vectors)]
+
+
 def wrdata_lines(path, vectors):
     """Control lines that write the given vectors to path, one column each, with one time column."""
     return ["set wr_singlescale", "set wr_vecnames", f"wrdata {path} " + " ".join(vectors)]
