@@ -34,8 +34,9 @@ WINDOW = (0.30, 0.45, 0.60)
 
 # Static kit-cell nodes stall Newton at the default abstol, and the default solver fails the
 # operating point of kit cells at opposite levels. With a 2 ps step, trap and gear both lost
-# the time step at the first band steps, so the step is 1.5 ps.
-OPTIONS = ".option method=trap klu rshunt=1e9 abstol=1e-10 itl4=50"
+# the time step at the first band steps, so the step is 1.5 ps. At ff the operating point
+# needs the 1e8 shunt and more iterations.
+OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500"
 
 
 def choose_band(header, netlist, folder, target, vdd):
