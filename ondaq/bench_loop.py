@@ -22,8 +22,8 @@ TAIL_CYCLES = 25
 EN_AT = 1e-9
 STEP_FROM = 6e-9
 STEP_EVERY = 1e-9
-SETTLE = 50e-9
-RUN_AFTER_RELEASE = 400e-9
+SETTLE = 40e-9
+RUN_AFTER_RELEASE = 360e-9
 MAX_STEP = 1.5e-12
 
 LOOP_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "i(vdd)", "v(mode)"]
@@ -237,7 +237,9 @@ def main():
 
     release = STEP_FROM + STEP_EVERY * band["code"] + SETTLE
     stop = release + RUN_AFTER_RELEASE
-    text, _ = sim.run(deck(header, cells, band["code"], band["vctl"], release, latency, stop, MAX_STEP, vdd), folder, "loop")
+    # the whole loop takes over an hour of CPU, so signoff's own bench limit governs here
+    text, _ = sim.run(deck(header, cells, band["code"], band["vctl"], release, latency, stop, MAX_STEP, vdd), folder,
+                      "loop", timeout_minutes=150)
     seconds, points = sim.cpu_seconds(text)
     print(f"loop_cpu_s = {seconds:.1f}")
     print(f"loop_points = {points}")

@@ -28,7 +28,38 @@ nonlinear amplitude analysis of the dual-mode ring study.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (transistors with estimated wire loads, no layout).
+The ring rows are from the ring bench (`python -m ondaq.bench_ring`, run of 2026-12-22 on
+the committed netlists at each corner), and the loop rows from the loop bench in the
+`signoff run` of 2026-12-22. `signoff/pending` lists every row not met, with its figure.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| range_low (f_low_ghz) | <= 3.0 GHz | 2.716 | 2.335 | 2.914 | met |
+| range_high (f_high_ghz) | >= 4.5 GHz | 7.246 | 5.771 | 8.703 | met |
+| band_overlap (overlap_min_pct) | >= 20 % | 23.0 | -17.8 | 128.4 | open at ss |
+| stage_delay (stage_delay_ps) | <= 13.9 ps at ss | | 10.83 | | met |
+| fast_mode_codes (fast_codes) | 32 of 32 | 32 | 32 | 32 | met |
+| supply_ramp (ramp_fast_runs) | 4 of 4 | 4 | 4 | 4 | met |
+| mode_prediction (mode_boundary_err_pct) | <= 20 % | 2.24 | 1.95 | 2.80 | met |
+| lock_typical, lock (lock_ns) | <= 1000 ns | not measured | not measured | not measured | open |
+| spur (spur_dbc) | <= -35 dBc | not measured | not measured | not measured | open |
+| power (power_mw) | <= 13 mW at tt | not measured | | | open |
+| step_agreement | <= 20 % | | | | model not built |
+| bandwidth, peaking, jitter, lock_from_reset | | | | | model not built |
+| quadrature, duty | | | | | rbuf bench not built |
+| logic rows | | | | | logic not built |
+
+The loop rows have no figure yet. In the session's run the loop bench chose bands 15, 22
+and 11 at tt, ss and ff and measured the pump at 50.3, 49.6 and 51.0 uA, but its own
+60-minute ngspice limit stopped the whole transistor loop at every corner before the end.
+With a behavioural oscillator and divider fitted at tt around the transistor pfd, cp, lpf
+and bias (`make loop-stand-ins`, run of 2026-12-22), the loop locks 120 ns after the
+reference starts 200 ps late.
+
+The mode boundary is the auxiliary share at which the fast mode is lost: 0.798 simulated
+against 0.815 predicted by the amplitude analysis at tt. The band code tops out at a share
+of 0.59, so every code keeps 1.35 times margin to the boundary.
 
 ## Use
 
