@@ -22,8 +22,8 @@ TAIL_CYCLES = 25
 EN_AT = 1e-9
 STEP_FROM = 6e-9
 STEP_EVERY = 1e-9
-SETTLE = 40e-9
-RUN_AFTER_RELEASE = 360e-9
+SETTLE = 60e-9
+RUN_AFTER_RELEASE = 440e-9
 MAX_STEP = 1.5e-12
 
 LOOP_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "i(vdd)", "v(mode)"]
