@@ -50,9 +50,13 @@ the committed netlists at each corner), and the loop rows from the loop bench in
 | quadrature, duty | | | | | rbuf bench not built |
 | logic rows | | | | | logic not built |
 
-The loop rows have no figure yet. In the session's run the loop bench chose bands 15, 22
-and 11 at tt, ss and ff and measured the pump at 50.3, 49.6 and 51.0 uA, but its own
-60-minute ngspice limit stopped the whole transistor loop at every corner before the end.
+The loop rows have no figure yet. The loop bench chose bands 15, 22 and 11 at tt, ss and
+ff and measured the pump at 50.3, 49.6 and 51.0 uA (signoff run of 2026-12-22, whose own
+60-minute ngspice limit stopped the whole loop before the end). A shorter own run of the
+whole loop at tt (60 ns after release) showed why it does not lock. With band 15 and the
+probes' vctl preset of 0.307 V the ring ran 4.77 GHz, not 4.5, and the pump drove vctl to
+0.67 V while the divider kept slipping cycles. The preset must come from the loop's own
+oscillator, not from the band map's probe.
 With a behavioural oscillator and divider fitted at tt around the transistor pfd, cp, lpf
 and bias (`make loop-stand-ins`, run of 2026-12-22), the loop locks 120 ns after the
 reference starts 200 ps late.
