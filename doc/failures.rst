@@ -15,6 +15,13 @@ Pump drift before release
    The loop bench now holds the dividers in reset and the reference low until release,
    and starts both PFD flip-flops cleared.
 
+Preset from the band probes (open)
+   The loop bench takes its band and vctl preset from short ring runs that feed ibr from
+   a bench source and load I and Q with 2 fF. In the whole transistor loop at tt the same
+   band and preset (15, 0.307 V) ran 4.77 GHz instead of 4.5, which is more than the
+   band's fine range, so vctl rose to 0.67 V and the divider kept slipping cycles. The fix
+   is to take the preset from the loop's own oscillator. It is not done yet.
+
 Time step lost in the transistor loop
    With trap and a 4 ps maximum step the whole transistor loop stopped with "timestep too
    small" at 4.4 ns, and gear did the same at 4 ps. At 2 ps both got through the first
