@@ -46,7 +46,7 @@ First review
        and chopping does not remove that.
      - Compare XOR(I, Q) with XOR(Ib, Q) through identical gates.
      - dsense check in the test suite (exact quadrature within 0.3 degrees at tt). The
-       plan's pin order left 0.9 degrees, so both gates take the leading clock on pin A
+       plan's pin order left 0.9 degrees in an XOR study deck at tt, so both gates take the leading clock on pin A
    * - DR5
      - serious
      - Kvco from two 64-cycle counts is good to only 16 to 24 %.

@@ -4,6 +4,11 @@ Design failures
 Each failure met while building the first loop, with its cause and the fix that went in.
 They are grouped by block, and the simulator traps come last.
 
+The figures come from the block benches (``python -m ondaq.bench_NAME`` with the
+project's own corner headers, tt unless a corner is named) and from the ring and loop
+benches, run on 2026-12-21 and 2026-12-22 while each block was drawn. A figure from an
+earlier sizing describes that sizing, not the committed one.
+
 Loop
 ----
 
