@@ -3,6 +3,7 @@
 import resource
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -22,21 +23,71 @@ TAIL_CYCLES = 25
 EN_AT = 1e-9
 STEP_FROM = 6e-9
 STEP_EVERY = 1e-9
-SETTLE = 60e-9
-RUN_AFTER_RELEASE = 440e-9
-MAX_STEP = 1.5e-12
+SETTLE = 40e-9
+RUN_AFTER_RELEASE = 400e-9
+MAX_STEP = 3e-12
 
 LOOP_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "i(vdd)", "v(mode)"]
+PROBE_VECTORS = ["v(ck_i)", "v(ck_q)", "v(mode)"]
+# the bias is up about 2 ns after en; the last 4 ns of the probe are measured
+PROBE_EN = 0.2e-9
+PROBE_KICK = 3e-9
+PROBE_NS = 10.0
+PROBE_WINDOW_NS = 4.0
+# at band 15, tt: 4.7678 GHz with a 3 ps step against 4.7699 with 1.5 ps (own runs, 2026-12-22)
+PROBE_STEP = 3e-12
+# runs of the held-open core that check the probes' choice, and how near the target it must be
+CORE_PROBES = 3
+CORE_TOLERANCE = 0.01
 STAND_IN_VECTORS = ["v(ref)", "v(ck_div)", "v(vctl)", "v(ck_i)"]
 
 # vlo, vmid and vhi as shares of vdd, as the bias block's resistor string taps them
 WINDOW = (0.30, 0.45, 0.60)
 
 # Static kit-cell nodes stall Newton at the default abstol, and the default solver fails the
-# operating point of kit cells at opposite levels. With a 2 ps step, trap and gear both lost
-# the time step at the first band steps, so the step is 1.5 ps. At ff the operating point
-# needs the 1e8 shunt and more iterations.
+# operating point of kit cells at opposite levels. At ff the operating point needs the 1e8
+# shunt and more iterations. Trap and gear both took the band steps to code 15 at tt with a
+# 3 ps step (own runs, 2026-12-22); an earlier sizing had lost the time step there at 2 ps.
 OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500"
+
+
+def probe_deck(header, cells, code, vctl, stop, vdd, data):
+    """The loop's own core held open: divider in reset, no reference, vctl from a source and the
+    band code static from the start. The core starts from its off state as in the loop, but with
+    split's vba hold node at zero: the 15 ns release of vba after bgood (DR7) is left out, since
+    only the settled frequency is wanted here."""
+    fixed = {name: drive.static_code(name, width, value) for name, width, value in
+             (("band", 5, code), ("icp", 5, ICP_CODE), ("frc", 2, 0), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
+    trims = " ".join([fixed["trim"]] * 4)
+    lines = [f"* Ondaq core held open, band {code}, vctl {vctl:.4g} V",
+             f'.include "{header}"', cells,
+             f'.include "{sim.ROOT / "spice" / "ring8.spice"}"',
+             f'.include "{sim.ROOT / "spice" / "core.spice"}"',
+             OPTIONS, "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties(),
+             f"vctl vctl 0 {vctl:.6g}",
+             *drive.bit_source("en", [(0.0, 0), (PROBE_EN, 1)]),
+             f"xcore tie_zero en tie_zero {fixed['band']} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
+             f"+ {trims}",
+             f"+ {fixed['sel']} tie_zero tie_zero ck_i ck_ib ck_q ck_qb ck_div mode cmpout bgood vctl vdd 0 core",
+             "cobs_i ck_i 0 20f", "cobs_q ck_q 0 20f",
+             f"ikick 0 xcore.ph1p pulse(0 20u {PROBE_KICK:.3g} 10p 10p 20p 1)",
+             f".ic v(xcore.xsplit.hold)=0 v(xcore.xpfd.qnr)={vdd} v(xcore.xpfd.qnf)={vdd}",
+             f".tran {PROBE_STEP:.3g} {stop:.6g} 0 {PROBE_STEP:.3g}",
+             ".control", *sim.save_lines(PROBE_VECTORS), "run", "rusage all",
+             *sim.wrdata_lines(data, PROBE_VECTORS), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def probe(header, cells, folder, code, vctl, vdd, name):
+    """Frequency of the loop's own oscillator at one band code and vctl, from the last half of a short run."""
+    stop = PROBE_NS * 1e-9
+    text, _ = sim.run(probe_deck(header, cells, code, vctl, stop, vdd, f"{name}.txt"), folder, name)
+    t, waves = sim.read_wrdata(Path(folder) / f"{name}.txt", ["ck_i", "ck_q", "mode"])
+    return measure.frequency(t, waves["ck_i"], vdd / 2, stop - PROBE_WINDOW_NS * 1e-9, stop)
+
+
+# ring probes already run in this bench, by (code, vctl)
+RING_PROBES = {}
 
 
 def choose_band(header, netlist, folder, target, vdd):
@@ -45,21 +96,26 @@ def choose_band(header, netlist, folder, target, vdd):
     low, high = 0, 31
     found = {}
     vmid = WINDOW[1] * vdd
+
+    def ring(code, vctl, name):
+        key = (code, round(vctl, 6))
+        if key not in RING_PROBES:
+            RING_PROBES[key] = bench_band.measure_one(header, netlist, folder, code, vctl, name=name)["f_ghz"] * 1e9
+        return RING_PROBES[key]
+
     while high - low > 1:
         middle = (low + high) // 2
-        found[middle] = bench_band.measure_one(header, netlist, folder, middle, vmid, name=f"probe{middle}")["f_ghz"] * 1e9
+        found[middle] = ring(middle, vmid, f"probe{middle}")
         if found[middle] < target:
             low = middle
         else:
             high = middle
     for code in (low, high):
         if code not in found:
-            found[code] = bench_band.measure_one(header, netlist, folder, code, vmid, name=f"probe{code}")["f_ghz"] * 1e9
+            found[code] = ring(code, vmid, f"probe{code}")
     code = min((low, high), key=lambda k: abs(found[k] - target))
     volts = [fraction * vdd for fraction in WINDOW]
-    frequencies = [bench_band.measure_one(header, netlist, folder, code, volts[0], name="probe_lo")["f_ghz"] * 1e9,
-                   found[code],
-                   bench_band.measure_one(header, netlist, folder, code, volts[2], name="probe_hi")["f_ghz"] * 1e9]
+    frequencies = [ring(code, volts[0], f"probe{code}_lo"), found[code], ring(code, volts[2], f"probe{code}_hi")]
     if not min(frequencies) <= target <= max(frequencies):
         raise sim.SimulationError(f"band {code} runs {min(frequencies) / 1e9:.3f} to {max(frequencies) / 1e9:.3f} GHz "
                                   f"and does not bracket {target / 1e9:.3f} GHz")
@@ -68,6 +124,32 @@ def choose_band(header, netlist, folder, target, vdd):
     vctl = min((root for root in roots if volts[0] <= root <= volts[2]), key=lambda root: abs(root - volts[1]))
     kvco = (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
     return {"code": code, "vctl": float(vctl), "kvco": float(kvco), "frequencies": frequencies}
+
+
+def choose(header, netlist, cells, folder, target, vdd):
+    """Band and vctl preset for the loop's own oscillator.
+
+    The ring probes (ideal ibr, 2 fF on I and Q) are cheap but miss the loop's oscillator, which
+    runs on the bias block and the buffers: at tt they put band 15 at 4.5 GHz where the loop
+    ran 4.77. So each choice of the probes is checked by a run of the whole core held open,
+    and the probes' aim is scaled by the ratio seen there, at most CORE_PROBES times. The last
+    check then moves vctl by the probes' slope, scaled by the same ratio.
+    """
+    aim = target
+    checks = []
+    for _ in range(CORE_PROBES):
+        band = choose_band(header, netlist, folder, aim, vdd)
+        seen = probe(header, cells, folder, band["code"], band["vctl"], vdd, f"core{len(checks)}")
+        ratio = seen / aim
+        checks.append({"code": band["code"], "vctl": band["vctl"], "f": seen, "ratio": ratio})
+        if abs(seen / target - 1) <= CORE_TOLERANCE:
+            break
+        aim = target / ratio
+    low, high = WINDOW[0] * vdd, WINDOW[2] * vdd
+    band["kvco"] *= ratio
+    band["vctl"] = float(np.clip(band["vctl"] + (target - seen) / band["kvco"], low, high))
+    band["checks"] = checks
+    return band
 
 
 def divider_latency(header, cells, folder, frequency, vdd):
@@ -217,7 +299,12 @@ def main():
     cells = sim.cells_text(netlist, folder, extra_kit=[drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW])
     started = time.time()
 
-    band = choose_band(header, netlist, folder, N * F_REF, vdd)
+    band = choose(header, netlist, cells, folder, N * F_REF, vdd)
+    for index, check in enumerate(band["checks"]):
+        print(f"core_check{index}_code = {check['code']}")
+        print(f"core_check{index}_vctl = {check['vctl']:.4f}")
+        print(f"core_check{index}_ghz = {check['f'] / 1e9:.4f}")
+        print(f"core_check{index}_ratio = {check['ratio']:.4f}")
     print(f"band_code = {band['code']}")
     print(f"vctl_preset = {band['vctl']:.4f}")
     print(f"kvco_ghz_per_v = {band['kvco'] / 1e9:.4f}")
