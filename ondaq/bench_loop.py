@@ -23,22 +23,26 @@ TAIL_CYCLES = 25
 EN_AT = 1e-9
 STEP_FROM = 6e-9
 STEP_EVERY = 1e-9
-SETTLE = 40e-9
+SETTLE = 25e-9
 RUN_AFTER_RELEASE = 400e-9
+CHECK_EVERY = 20e-9
 MAX_STEP = 3e-12
 
 LOOP_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "i(vdd)", "v(mode)"]
 PROBE_VECTORS = ["v(ck_i)", "v(ck_q)", "v(mode)"]
 # the bias is up about 2 ns after en; the last 4 ns of the probe are measured
+PROBE_RAMP = 100e-12
 PROBE_EN = 0.2e-9
 PROBE_KICK = 3e-9
 PROBE_NS = 10.0
 PROBE_WINDOW_NS = 4.0
-# at band 15, tt: 4.7678 GHz with a 3 ps step against 4.7699 with 1.5 ps (own runs, 2026-12-22)
+# The operating point fails at ff, so the probe starts from ramped supplies. At ff a 3 ps step
+# then loses Newton on an early ck_i or ck_q edge (1 ps gets through, at 2.5 times the CPU).
 PROBE_STEP = 3e-12
 # runs of the held-open core that check the probes' choice, and how near the target it must be
 CORE_PROBES = 3
 CORE_TOLERANCE = 0.01
+COLUMNS = ["ref", "ck_div", "ck_i", "vctl", "i_vdd", "mode"]
 STAND_IN_VECTORS = ["v(ref)", "v(ck_div)", "v(vctl)", "v(ck_i)"]
 
 # vlo, vmid and vhi as shares of vdd, as the bias block's resistor string taps them
@@ -53,7 +57,7 @@ OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500"
 
 def probe_deck(header, cells, code, vctl, stop, vdd, data):
     """The loop's own core held open: divider in reset, no reference, vctl from a source and the
-    band code static from the start. The core starts from its off state as in the loop, but with
+    band code static from the start. The core starts from zero with both supplies ramped, with
     split's vba hold node at zero: the 15 ns release of vba after bgood (DR7) is left out, since
     only the settled frequency is wanted here."""
     fixed = {name: drive.static_code(name, width, value) for name, width, value in
@@ -63,7 +67,9 @@ def probe_deck(header, cells, code, vctl, stop, vdd, data):
              f'.include "{header}"', cells,
              f'.include "{sim.ROOT / "spice" / "ring8.spice"}"',
              f'.include "{sim.ROOT / "spice" / "core.spice"}"',
-             OPTIONS, "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties(),
+             # no operating point, which does not converge at ff
+             OPTIONS, f"vdd vdd 0 pwl(0 0 {PROBE_RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {PROBE_RAMP:.3g} {{vdd}})",
+             *drive.ties(),
              f"vctl vctl 0 {vctl:.6g}",
              *drive.bit_source("en", [(0.0, 0), (PROBE_EN, 1)]),
              f"xcore tie_zero en tie_zero {fixed['band']} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
@@ -72,7 +78,7 @@ def probe_deck(header, cells, code, vctl, stop, vdd, data):
              "cobs_i ck_i 0 20f", "cobs_q ck_q 0 20f",
              f"ikick 0 xcore.ph1p pulse(0 20u {PROBE_KICK:.3g} 10p 10p 20p 1)",
              f".ic v(xcore.xsplit.hold)=0 v(xcore.xpfd.qnr)={vdd} v(xcore.xpfd.qnf)={vdd}",
-             f".tran {PROBE_STEP:.3g} {stop:.6g} 0 {PROBE_STEP:.3g}",
+             f".tran {PROBE_STEP:.3g} {stop:.6g} 0 {PROBE_STEP:.3g} uic",
              ".control", *sim.save_lines(PROBE_VECTORS), "run", "rusage all",
              *sim.wrdata_lines(data, PROBE_VECTORS), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -209,13 +215,32 @@ def deck(header, cells, code, vctl_preset, release, latency, stop, step, vdd):
               f".ic v(vctl)={vctl_preset:.4f} v(xcore.xpfd.qnr)={vdd} v(xcore.xpfd.qnf)={vdd}",
               f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
               ".control",
-              *sim.save_lines(LOOP_VECTORS),
-              "run",
-              "rusage all",
-              *sim.wrdata_lines("loop.txt", LOOP_VECTORS),
-              ".endc",
-              ".end"]
+              *sim.save_lines(LOOP_VECTORS)]
+
+    # the waveforms so far are written at each check, so that the bench can stop the run once
+    # it has the lock and the cycles after it
+    checks = check_times(release, stop)
+    for index, time_s in enumerate(checks):
+        lines += ["delete all", f"stop when time > {time_s:.6g}", "run" if index == 0 else "resume",
+                  *part_lines(index)]
+    lines += ["delete all", "resume" if checks else "run", *part_lines(len(checks)), "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def check_times(release, stop):
+    """Times at which the loop's waveforms are written: from the first at which a lock at the
+    first reference edge could be complete, every CHECK_EVERY up to the end."""
+    first = release + (LOCK_EDGES + TAIL_CYCLES) * T_REF
+    return [float(t) for t in np.arange(first, stop - CHECK_EVERY / 2, CHECK_EVERY)]
+
+
+def part_name(index):
+    return f"loop_{index:02d}.txt"
+
+
+def part_lines(index):
+    temporary = f"loop_{index:02d}.tmp"
+    return [*sim.wrdata_lines(temporary, LOOP_VECTORS), f"shell mv {temporary} {part_name(index)}"]
 
 
 def stand_in_deck(header, cells, band, vdd, first_edge, stop):
@@ -324,14 +349,25 @@ def main():
 
     release = STEP_FROM + STEP_EVERY * band["code"] + SETTLE
     stop = release + RUN_AFTER_RELEASE
-    # the whole loop takes over an hour of CPU, so signoff's own bench limit governs here
-    text, _ = sim.run(deck(header, cells, band["code"], band["vctl"], release, latency, stop, MAX_STEP, vdd), folder,
-                      "loop", timeout_minutes=150)
-    seconds, points = sim.cpu_seconds(text)
-    print(f"loop_cpu_s = {seconds:.1f}")
-    print(f"loop_points = {points}")
+    parts = [part_name(index) for index in range(len(check_times(release, stop)) + 1)]
 
-    t, columns = sim.read_wrdata(folder / "loop.txt", ["ref", "ck_div", "ck_i", "vctl", "i_vdd", "mode"])
+    def complete(path):
+        t, columns = sim.read_wrdata(path, COLUMNS)
+        try:
+            return analyse(t, columns, vdd, release, folder)[1] is not None
+        except ValueError:
+            # no steady feedback edges yet: judged again on the next part
+            return False
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text, path = sim.run_until(deck(header, cells, band["code"], band["vctl"], release, latency, stop, MAX_STEP, vdd),
+                               folder, "loop", parts, complete, timeout_minutes=150)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t, columns = sim.read_wrdata(path, COLUMNS)
+    print(f"loop_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+    print(f"loop_points = {len(t)}")
+    print(f"loop_simulated_ns = {t[-1] * 1e9:.1f}")
+
     figures, window = analyse(t, columns, vdd, release, folder)
     figures["mode_final"] = float(columns["mode"][-1] > vdd / 2)
     for name, value in figures.items():

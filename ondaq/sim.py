@@ -3,7 +3,9 @@
 import hashlib
 import os
 import re
+import signal
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -128,6 +130,58 @@ def run(deck, folder, name, timeout_minutes=60):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return text, values
+
+
+def run_until(deck, folder, name, parts, done, timeout_minutes=60):
+    """Run a deck whose control section writes the files parts, in order, as it goes; stop
+    ngspice once done(path) is true of the newest one. Returns the log text and that path.
+
+    The deck must write each part under a temporary name and move it into place, so that a
+    part is whole once it exists. A run stopped here is no failure; any other end is judged
+    as run() does.
+    """
+    folder = Path(folder)
+    path = folder / f"{name}.cir"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    for part in parts:
+        (folder / part).unlink(missing_ok=True)
+    environment = os.environ | _spiceinit(folder) | {"OMP_NUM_THREADS": "1"}
+    deadline = time.monotonic() + timeout_minutes * 60
+    newest = None
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   env=environment)
+        try:
+            while True:
+                finished = process.poll() is not None
+                ready = [part for part in parts if (folder / part).exists()]
+                if ready and ready[-1] != newest:
+                    if newest is not None:
+                        (folder / newest).unlink(missing_ok=True)
+                    newest = ready[-1]
+                    if done(folder / newest):
+                        if not finished:
+                            process.send_signal(signal.SIGTERM)
+                            process.wait()
+                        return log.read_text(errors="replace"), folder / newest
+                if finished:
+                    break
+                if time.monotonic() > deadline:
+                    raise SimulationError(f"{name}: ngspice had not finished after {timeout_minutes} minutes")
+                time.sleep(2)
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    text = log.read_text(errors="replace")
+    found = FAILURE.search(text)
+    if process.returncode != 0 or found:
+        where = found.group(0).strip() if found else f"exit code {process.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+    if newest is None:
+        raise SimulationError(f"{name}: ngspice wrote none of its parts; see {log}")
+    return text, folder / newest
 
 
 def cpu_seconds(text):
