@@ -20,22 +20,51 @@ Pump drift before release
    The loop bench now holds the dividers in reset and the reference low until release,
    and starts both PFD flip-flops cleared.
 
-Preset from the band probes (open)
-   The loop bench takes its band and vctl preset from short ring runs that feed ibr from
-   a bench source and load I and Q with 2 fF. In the whole transistor loop at tt the same
-   band and preset (15, 0.307 V) ran 4.77 GHz instead of 4.5, which is more than the
-   band's fine range, so vctl rose to 0.67 V and the divider kept slipping cycles. The fix
-   is to take the preset from the loop's own oscillator. It is not done yet.
+Preset from the band probes
+   The loop bench took its band and vctl preset from short ring runs that feed ibr from a
+   bench source and load I and Q with 2 fF. In the whole transistor loop at tt the same
+   band and preset (15, 0.307 V) ran 4.77 GHz instead of 4.5, more than the band's fine
+   range, so vctl rose to 0.67 V and the divider kept slipping cycles. The bias block and
+   the buffers make the loop's oscillator about 6 % faster than the probes. The bench now
+   checks each choice with a 10 ns run of the whole core held open (divider in reset, vctl
+   from a source) and scales the probes' aim by the ratio seen there. In the sign-off run
+   begun at 04:44 on 2026-12-22 the ratio was 1.060 and 1.061 at tt (band 15, then 13 at
+   4.505 GHz) and 1.064 and 1.066 at ss (band 22, then 20 at 4.509 GHz).
+
+Loop bench over its time limit
+   The whole loop at tt ran 459 ns with a fixed end, and did not finish within the
+   105-minute bench limit while about nine simulations shared the machine (sign-off run
+   begun at 04:44 on 2026-12-22, and ``signoff sim ... loop --corner tt`` begun at 04:43).
+   Nothing was written before the end. The deck now writes its waveforms at each check
+   point from 180 ns after release, every 20 ns, and the bench stops ngspice once the lock
+   and the 25 cycles after it are in. The settle before release went from 40 to 25 ns,
+   which still leaves split's hold node below 0.15 V at ss.
+
+Operating point and time step at ff
+   At ff the held-open core failed its operating point for some vctl values, and so did
+   the loop deck with band 15 and vctl 0.30 V. Started from ramped supplies instead, the
+   probe ran at tt and ss but lost Newton at ff on the first ck_i or ck_q edges with a
+   3 ps step. Each shorter retry starts from the failed iterate, so ngspice ends with
+   "timestep too small". A 1 ps step gets through (4.818 GHz at band 11 and 0.370 V), at
+   about 2.5 times the CPU. This is open: the whole loop at ff would need the same step,
+   which does not fit the bench's time, so the loop bench fails at ff.
 
 Time step lost in the transistor loop
-   With trap and a 4 ps maximum step the whole transistor loop stopped with "timestep too
-   small" at 4.4 ns, and gear did the same at 4 ps. At 2 ps both got through the first
-   band steps and then stopped at 18 ns, in a kit flip-flop of modedet or a trim switch.
-   The loop bench runs trap at 1.5 ps with a larger iteration limit, which costs about
-   9 CPU-seconds a nanosecond of the whole loop.
+   In earlier runs of the whole loop, trap with a 4 ps maximum step stopped with "timestep
+   too small" at 4.4 ns, and at 2 ps it stopped at 18 ns, in a kit flip-flop of modedet or
+   a trim switch. With the iteration limit raised to 50 and the committed blocks, trap and
+   gear both took the band steps to code 15 at tt with a 3 ps step (own runs to 26 ns,
+   2026-12-22), which the loop bench now uses.
 
 Ring
 ----
+
+Ring bench over its time limit
+   The ring bench takes about 13 minutes a corner on a quiet machine, but in the sign-off
+   run begun at 04:44 on 2026-12-22 its two band-map runs alone took 30 minutes while the
+   loop benches and other runs shared the cores, and all three corners were stopped at
+   the bench's 40-minute limit. The limit is now 90 minutes, which costs no wall time
+   because the loop bench runs longer.
 
 First sizing at 21 GHz
    A CML stage on ASAP7 that loads only itself takes about 3 ps, so the first ring ran

@@ -81,7 +81,7 @@ Block benches outside sign-off: `make pump`, `make bias`, `make div`, `make outb
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics, drawn by the scripts in `xschem/draw/`, and the device symbols |
+| `xschem/` | leaf schematics (the source, edited in xschem or as text) and the device symbols |
 | `spice/` | `ring8.spice` and `core.spice` above the leaves, the junction rule, behavioural stand-ins |
 | `ondaq/` | bench entry points, the amplitude analysis (`modes.py`) and the waveform measurements (`measure.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
