@@ -9,7 +9,7 @@ BLOCK_BENCHES := pump bias div outbuf
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all netlist test pytest signoff clean loop-stand-ins $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
+.PHONY: all netlist test pytest signoff clean loop-whole $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
 
 all: netlist
 
@@ -38,9 +38,11 @@ signoff: netlist
 $(SIGNOFF_BENCHES): netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the loop's settling with a behavioural oscillator and divider, outside sign-off
-loop-stand-ins: netlist
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m ondaq.bench_loop --stand-ins
+# the loop bench with the whole transistor loop from the 200 ps step to lock, outside CI
+loop-whole: netlist
+	@mkdir -p build/runs/whole_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/whole_$(CORNER) $(PYTHON) -u -m ondaq.bench_loop --whole \
+		| tee build/runs/whole_$(CORNER)/bench.log
 
 # block benches outside sign-off
 $(BLOCK_BENCHES): netlist

@@ -139,3 +139,92 @@ Second review
      - When the bracket check fails, step one band towards the target and check again,
        and set a failure bit when no band within BANDMAX brackets it.
      - not built yet (bandsearch)
+
+Review of the first loop
+------------------------
+
+The first landing was read as netlists, benches and logs, and parts of it were run: the
+CI run on a clean clone and the whole core held open at band 15 (tt models) at three
+temperature and supply points. A later reading of the plan as changed added DR16 to
+DR20, with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR11
+     - fatal
+     - At band 15 and vctl at vmid the held-open core runs 4.760 GHz at 25 C and 0.70 V,
+       4.808 GHz at -40 C and 0.735 V, and 4.462 GHz at 125 C and 0.665 V. That 7.3 %
+       span is wider than the fine range (4.0 % at 25 C, 2.6 % at 125 C), so a tile that
+       locks cold loses lock when it warms.
+     - A slow tracking path: two comparators hold vctl between vtl and vth by stepping a
+       6-bit trim of ibr while locked.
+     - not built yet (split trim, track, ring bench drift row)
+   * - DR12
+     - serious
+     - The band map runs the ring on an ideal 20 uA ibr with 2 fF on I and Q, and the
+       loop's own core runs 6 % faster at the same band and vctl.
+     - The ring bench runs the ring as the loop carries it.
+     - The loop bench takes its band and vctl from the held-open core itself. The ring
+       bench's own loads are not changed yet (listed)
+   * - DR13
+     - serious
+     - The whole transistor loop costs 8.4 CPU-s a simulated ns, so CI would not land on
+       two cores, and a reference placed "200 ps late" by a fixed time gave first errors
+       of -29 ps at tt and -124 ps at ss.
+     - CI runs the settling with a behavioural ring and dividers fitted to the held-open
+       core, beside ten reference cycles on transistors started in lock. The settling run
+       places the reference from ck_div's computed edge, and the transistor runs from a
+       pilot run that stops at ck_div's first edge.
+     - loop bench: first_error_ps checked within 20 ps of -200 ps, lock_count and
+       lock_correction at every corner; ``make loop-whole`` outside CI
+   * - DR14
+     - moderate
+     - At -40 C the held-open core stops with "timestep too small" at a 3 ps step.
+     - ``.option cshunt=1e-17`` (10 aF a node) in the loop decks.
+     - loop bench at ff in CI
+   * - DR15
+     - moderate
+     - During a 100 ns supply ramp bgood follows vdd and rises before ibr has settled,
+       and both buffers share one ibb.
+     - bgood waits for the supply and ibr, and each buffer has its own ibb mirror.
+     - listed (bias)
+   * - DR16
+     - serious
+     - With tracking, Kvco still moves from 0.91 GHz/V at 25 C to 0.55 GHz/V at 125 C,
+       which takes the bandwidth to about 6.4 MHz hot after a search at 25 C.
+     - Hold the fine device's gain over temperature, or let icp follow a compensated
+       current.
+     - not built yet (model bench)
+   * - DR17
+     - serious
+     - modedet clocks on ck_i, which comes through the buffer, while stage 3 comes
+       straight from the ring. At ss the buffer's delay eats the 28 ps margin of the
+       stage-3 sampler.
+     - Stage 3 reaches its sampler through an untrimmed copy of the I buffer.
+     - listed (modedet)
+   * - DR18
+     - serious
+     - With the replica holding the swing, a trim of the tails alone hardly moves the
+       frequency.
+     - The trim scales ibr ahead of both the tails and the replica.
+     - not built yet (split trim)
+   * - DR19
+     - serious
+     - A 0.7 % trim step moves the locked vctl by up to 70 mV, against a 93 mV inner
+       window narrowed by the comparators' offsets, so the trim can toggle.
+     - Steps of 0.4 % or less, each under a third of the window, slewed over about 1 us.
+     - not built yet (split trim, track)
+   * - DR20
+     - moderate
+     - A ten-cycle run from a preset vctl drifts by the preset's own frequency error
+       (about 7 ps a cycle), which swamps a 30 ps step.
+     - Run the ten cycles twice from the same preset, on time and 30 ps late, and compare
+       the difference of the two phase-error sequences.
+     - loop bench (correction_sign from the difference; step_err_pct waits for the model)

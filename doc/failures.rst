@@ -25,29 +25,65 @@ Preset from the band probes
    bench source and load I and Q with 2 fF. In the whole transistor loop at tt the same
    band and preset (15, 0.307 V) ran 4.77 GHz instead of 4.5, more than the band's fine
    range, so vctl rose to 0.67 V and the divider kept slipping cycles. The bias block and
-   the buffers make the loop's oscillator about 6 % faster than the probes. The bench now
-   checks each choice with a 10 ns run of the whole core held open (divider in reset, vctl
-   from a source) and scales the probes' aim by the ratio seen there. In the sign-off run
-   begun at 04:44 on 2026-12-22 the ratio was 1.060 and 1.061 at tt (band 15, then 13 at
-   4.505 GHz) and 1.064 and 1.066 at ss (band 22, then 20 at 4.509 GHz).
+   the buffers make the loop's oscillator about 6 % faster than the probes. The loop bench
+   now keeps the ring runs only for its binary search and checks the band on the whole
+   core held open, with vctl stepped through vlo, vmid and vhi in one run. A first miss of
+   that check scales the search's aim by the ratio seen there, and every later miss moves
+   one band towards the target.
 
 Loop bench over its time limit
    The whole loop at tt ran 459 ns with a fixed end, and did not finish within the
    105-minute bench limit while about nine simulations shared the machine (sign-off run
-   begun at 04:44 on 2026-12-22, and ``signoff sim ... loop --corner tt`` begun at 04:43).
-   Nothing was written before the end. The deck now writes its waveforms at each check
-   point from 180 ns after release, every 20 ns, and the bench stops ngspice once the lock
-   and the 25 cycles after it are in. The settle before release went from 40 to 25 ns,
-   which still leaves split's hold node below 0.15 V at ss.
+   begun at 04:44 on 2026-12-22). The whole transistor loop costs about 8.4 CPU-s a
+   simulated nanosecond, so it cannot settle from a 200 ps step in CI at every corner.
+   CI now runs the two runs that the specification allows in its place: the settling run
+   with a behavioural ring and dividers fitted to the held-open core, and ten reference
+   cycles on transistors started in lock. The whole loop is ``make loop-whole``.
 
-Operating point and time step at ff
-   At ff the held-open core failed its operating point for some vctl values, and so did
-   the loop deck with band 15 and vctl 0.30 V. Started from ramped supplies instead, the
-   probe ran at tt and ss but lost Newton at ff on the first ck_i or ck_q edges with a
-   3 ps step. Each shorter retry starts from the failed iterate, so ngspice ends with
-   "timestep too small". A 1 ps step gets through (4.818 GHz at band 11 and 0.370 V), at
-   about 2.5 times the CPU. This is open: the whole loop at ff would need the same step,
-   which does not fit the bench's time, so the loop bench fails at ff.
+Time step at ff
+   At ff the held-open core failed its operating point, so every transistor run starts
+   from ramped supplies. With ``.option cshunt=1e-17`` and a 3 ps step the held-open core
+   at band 11 still stopped with "timestep too small" at 8.3 ns, on the tie cell's
+   internal gate node, and gear stopped at 4.5 ns on the same node. A 2 ps step gets
+   through (162 CPU-s for 11.5 ns, own runs of 2026-12-22), so the loop bench takes 2 ps
+   below 0 C and 3 ps above it.
+
+Filter preset lost through C1
+   The transistor decks preset vctl with ``.ic`` and left C1's plate at zero. Through R1
+   that pulls vctl down within a few nanoseconds (R1 C2 is 3.8 ns), so the ring ran fast:
+   the ten-cycle run at tt started at 4.80 GHz instead of 4.5, and the pump took vctl to
+   0.43 V in 40 ns (own run of the loop bench at tt, 2026-12-22). The whole-loop runs of
+   the first landing started the same way. Both plates are now preset.
+
+Reference placed from a fixed latency
+   The first loop released the reference a fixed time after the dividers' reset, taken
+   from a separate divider run, and the first errors came out at -29 ps at tt and -124 ps
+   at ss against the 200 ps declared, because the ring's phase at release is not known
+   in advance. A pilot run of the same deck now stops at ck_div's first edge, and the
+   reference is placed from that edge. The ten-cycle runs then start within 0.1 ps of the
+   intended error (own runs at tt and ss, 2026-12-22).
+
+Ring start at ss
+   At ss the ring reaches its frequency only about 5.4 ns after the start, 1.5 ns later
+   than at tt, so the pilot read its preset frequency during the start-up (4.21 against
+   4.50 GHz). Release moved from 5.5 to 7.5 ns.
+
+Divider edge at power-up
+   At ss ck_div rises with the supply ramp and falls again before release, and the cycle
+   count took that edge as the start of a 12-cycle ck_div period. The count now starts at
+   release.
+
+Correction sign read on vctl
+   The first ten-cycle comparison read the pump's net charge as the change of vctl at the
+   end of the run, which still carried the last pulse's R1 drop. At tt it came out 0.25 mV
+   the wrong way while the ring's period had moved the right way. The net charge is now
+   read on C1's plate.
+
+Settling run step
+   The settling run has no ring edges to follow, so it can take longer steps than the
+   transistor runs. At a 10 ps maximum step it lost the time step on a tie cell's gate at
+   tt. At 8 ps it ran 300 ns in 169 CPU-s with the same first error and static phase offset
+   as at 4 ps within 0.5 ps (own runs, 2026-12-22).
 
 Time step lost in the transistor loop
    In earlier runs of the whole loop, trap with a 4 ps maximum step stopped with "timestep
@@ -197,3 +233,9 @@ Operating point with kit cells
 Kit flip-flops with the clock low
    DFFHQNx1 and DFFASRHQNx1 have no operating point at full supply with CLK low. The block
    benches start such chains from supplies ramped from zero.
+
+Repeated time points
+   At ff, after each edge of the reference source ngspice restarted with steps far below
+   the printed precision of time, so 63 points of the ten-cycle run printed with the time
+   of their neighbour and the measurements refused the waveform. The reader now keeps the
+   last point of each printed time and still fails on time that runs backwards.

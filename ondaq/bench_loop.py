@@ -1,8 +1,9 @@
-"""Closed loop on transistors at N = 18: lock, reference spur and power."""
+"""Loop bench at N = 18: settling with a behavioural ring and dividers, ten cycles on transistors."""
 
 import resource
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -14,308 +15,394 @@ MSEL = 3
 F_REF = 250e6
 T_REF = 1 / F_REF
 ICP_CODE = 25
-LATE = 200e-12
+
+# declared steps: the reference comes this much after ck_div's edge (error = fb - ref)
+SETTLING_STEP = -200e-12
+STEP_TOLERANCE = 20e-12
+TEN_CYCLE_STEP = -30e-12
+TEN_CYCLES = 10
+
+# lock: |error - settled| within TOLERANCE on LOCK_EDGES edges in a row
 TOLERANCE = 10e-12
 LOCK_EDGES = 20
-TAIL_CYCLES = 25
-
-# Start-up schedule (seconds)
-EN_AT = 1e-9
-STEP_FROM = 6e-9
-STEP_EVERY = 1e-9
-SETTLE = 25e-9
-RUN_AFTER_RELEASE = 400e-9
-CHECK_EVERY = 20e-9
-MAX_STEP = 3e-12
-
-LOOP_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "i(vdd)", "v(mode)"]
-PROBE_VECTORS = ["v(ck_i)", "v(ck_q)", "v(mode)"]
-# the bias is up about 2 ns after en; the last 4 ns of the probe are measured
-PROBE_RAMP = 100e-12
-PROBE_EN = 0.2e-9
-PROBE_KICK = 3e-9
-PROBE_NS = 10.0
-PROBE_WINDOW_NS = 4.0
-# The operating point fails at ff, so the probe starts from ramped supplies. At ff a 3 ps step
-# then loses Newton on an early ck_i or ck_q edge (1 ps gets through, at 2.5 times the CPU).
-PROBE_STEP = 3e-12
-# runs of the held-open core that check the probes' choice, and how near the target it must be
-CORE_PROBES = 3
-CORE_TOLERANCE = 0.01
-COLUMNS = ["ref", "ck_div", "ck_i", "vctl", "i_vdd", "mode"]
-STAND_IN_VECTORS = ["v(ref)", "v(ck_div)", "v(vctl)", "v(ck_i)"]
 
 # vlo, vmid and vhi as shares of vdd, as the bias block's resistor string taps them
 WINDOW = (0.30, 0.45, 0.60)
 
-# Static kit-cell nodes stall Newton at the default abstol, and the default solver fails the
-# operating point of kit cells at opposite levels. At ff the operating point needs the 1e8
-# shunt and more iterations. Trap and gear both took the band steps to code 15 at tt with a
-# 3 ps step (own runs, 2026-12-22); an earlier sizing had lost the time step there at 2 ps.
-OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500"
+# one band towards the target at most this many times, as bandsearch does
+BAND_MOVES = 4
+
+# Transistor runs start from ramped supplies, because the operating point of the core does
+# not converge at ff. en rises at 0.2 ns, the bias is up by about 2 ns, and a kick at 3 ns
+# starts the ring, which holds its frequency from about 4 ns at tt and ff and 5.5 ns at ss.
+RAMP = 100e-12
+EN_AT = 0.2e-9
+KICK_AT = 3e-9
+STEADY = 6.0e-9
+RELEASE = 7.5e-9
+
+# Below 0 C the core loses the time step at 3 ps on a kit cell's internal node (the tie
+# cell's gate at -40 C), even with cshunt; 2 ps gets through.
+MAX_STEP = 3e-12
+COLD_STEP = 2e-12
+
+# The settling run has no ring edges to follow, only the reference, ck_div and the pump,
+# so it takes 8 ps. At 10 ps it lost the time step on a tie cell's gate at tt.
+SETTLING_STEP_MAX = 8e-12
+
+# held-open probe: vctl at vmid for the start, then a plateau at each of vlo, vmid, vhi
+PLATEAU = 2e-9
+PLATEAU_READ = 1.5e-9
+
+# Static kit-cell nodes stall Newton at the default abstol, and the default solver fails
+# the operating point of kit cells at opposite levels. cshunt puts 10 aF on every node:
+# without it the core stops with "timestep too small" at -40 C with a 3 ps step.
+OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
+
+CORE_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "v(xcore.xlpf.zero)", "i(vdd)", "v(mode)"]
+CORE_COLUMNS = ["ref", "ck_div", "ck_i", "vctl", "plate", "i_vdd", "mode"]
+PROBE_VECTORS = ["v(ck_i)", "v(mode)"]
+STAND_IN_VECTORS = ["v(ref)", "v(ck_div)", "v(vctl)"]
 
 
-def probe_deck(header, cells, code, vctl, stop, vdd, data):
-    """The loop's own core held open: divider in reset, no reference, vctl from a source and the
-    band code static from the start. The core starts from zero with both supplies ramped, with
-    split's vba hold node at zero: the 15 ns release of vba after bgood (DR7) is left out, since
-    only the settled frequency is wanted here."""
+@dataclass
+class Setup:
+    """What every run of the bench at one corner shares."""
+    header: Path
+    netlist: Path
+    cells: str
+    folder: Path
+    vdd: float
+    ref_delay: float = 0.0
+    step: float = MAX_STEP
+    costs: dict = field(default_factory=dict)
+
+    def run(self, deck, name, **options):
+        text, values = sim.run(deck, self.folder, name, **options)
+        self.costs[name] = spent(text)
+        return text, values
+
+
+def spent(text):
+    seconds, points = sim.cpu_seconds(text)
+    return {"cpu_s": seconds, "points": points}
+
+
+# transistor core
+
+def core_deck(setup, title, code, stop, vctl=None, vctl_wave=None, release=None, ref_at=None,
+              vectors=CORE_VECTORS, data="core.txt", stop_on_div=False):
+    """The whole core at a static band code. vctl_wave forces vctl from a source (held open);
+    otherwise vctl starts at vctl on the filter. The dividers leave reset at release, and the
+    reference's first rising edge is due at ref_at."""
     fixed = {name: drive.static_code(name, width, value) for name, width, value in
              (("band", 5, code), ("icp", 5, ICP_CODE), ("frc", 2, 0), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
     trims = " ".join([fixed["trim"]] * 4)
-    lines = [f"* Ondaq core held open, band {code}, vctl {vctl:.4g} V",
-             f'.include "{header}"', cells,
-             f'.include "{sim.ROOT / "spice" / "ring8.spice"}"',
-             f'.include "{sim.ROOT / "spice" / "core.spice"}"',
-             # no operating point, which does not converge at ff
-             OPTIONS, f"vdd vdd 0 pwl(0 0 {PROBE_RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {PROBE_RAMP:.3g} {{vdd}})",
-             *drive.ties(),
-             f"vctl vctl 0 {vctl:.6g}",
-             *drive.bit_source("en", [(0.0, 0), (PROBE_EN, 1)]),
-             f"xcore tie_zero en tie_zero {fixed['band']} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
-             f"+ {trims}",
-             f"+ {fixed['sel']} tie_zero tie_zero ck_i ck_ib ck_q ck_qb ck_div mode cmpout bgood vctl vdd 0 core",
-             "cobs_i ck_i 0 20f", "cobs_q ck_q 0 20f",
-             f"ikick 0 xcore.ph1p pulse(0 20u {PROBE_KICK:.3g} 10p 10p 20p 1)",
-             f".ic v(xcore.xsplit.hold)=0 v(xcore.xpfd.qnr)={vdd} v(xcore.xpfd.qnf)={vdd}",
-             f".tran {PROBE_STEP:.3g} {stop:.6g} 0 {PROBE_STEP:.3g} uic",
-             ".control", *sim.save_lines(PROBE_VECTORS), "run", "rusage all",
-             *sim.wrdata_lines(data, PROBE_VECTORS), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def probe(header, cells, folder, code, vctl, vdd, name):
-    """Frequency of the loop's own oscillator at one band code and vctl, from the last half of a short run."""
-    stop = PROBE_NS * 1e-9
-    text, _ = sim.run(probe_deck(header, cells, code, vctl, stop, vdd, f"{name}.txt"), folder, name)
-    t, waves = sim.read_wrdata(Path(folder) / f"{name}.txt", ["ck_i", "ck_q", "mode"])
-    return measure.frequency(t, waves["ck_i"], vdd / 2, stop - PROBE_WINDOW_NS * 1e-9, stop)
-
-
-# ring probes already run in this bench, by (code, vctl)
-RING_PROBES = {}
-
-
-def choose_band(header, netlist, folder, target, vdd):
-    """Band and vctl preset from ring runs at the corner: binary search at vmid, then both ends."""
-    from . import bench_band
-    low, high = 0, 31
-    found = {}
-    vmid = WINDOW[1] * vdd
-
-    def ring(code, vctl, name):
-        key = (code, round(vctl, 6))
-        if key not in RING_PROBES:
-            RING_PROBES[key] = bench_band.measure_one(header, netlist, folder, code, vctl, name=name)["f_ghz"] * 1e9
-        return RING_PROBES[key]
-
-    while high - low > 1:
-        middle = (low + high) // 2
-        found[middle] = ring(middle, vmid, f"probe{middle}")
-        if found[middle] < target:
-            low = middle
-        else:
-            high = middle
-    for code in (low, high):
-        if code not in found:
-            found[code] = ring(code, vmid, f"probe{code}")
-    code = min((low, high), key=lambda k: abs(found[k] - target))
-    volts = [fraction * vdd for fraction in WINDOW]
-    frequencies = [ring(code, volts[0], f"probe{code}_lo"), found[code], ring(code, volts[2], f"probe{code}_hi")]
-    if not min(frequencies) <= target <= max(frequencies):
-        raise sim.SimulationError(f"band {code} runs {min(frequencies) / 1e9:.3f} to {max(frequencies) / 1e9:.3f} GHz "
-                                  f"and does not bracket {target / 1e9:.3f} GHz")
-    fit = np.polyfit(volts, frequencies, 2)
-    roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
-    vctl = min((root for root in roots if volts[0] <= root <= volts[2]), key=lambda root: abs(root - volts[1]))
-    kvco = (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
-    return {"code": code, "vctl": float(vctl), "kvco": float(kvco), "frequencies": frequencies}
-
-
-def choose(header, netlist, cells, folder, target, vdd):
-    """Band and vctl preset for the loop's own oscillator.
-
-    The ring probes (ideal ibr, 2 fF on I and Q) are cheap but miss the loop's oscillator, which
-    runs on the bias block and the buffers: at tt they put band 15 at 4.5 GHz where the loop
-    ran 4.77. So each choice of the probes is checked by a run of the whole core held open,
-    and the probes' aim is scaled by the ratio seen there, at most CORE_PROBES times. The last
-    check then moves vctl by the probes' slope, scaled by the same ratio.
-    """
-    aim = target
-    checks = []
-    for _ in range(CORE_PROBES):
-        band = choose_band(header, netlist, folder, aim, vdd)
-        seen = probe(header, cells, folder, band["code"], band["vctl"], vdd, f"core{len(checks)}")
-        ratio = seen / aim
-        checks.append({"code": band["code"], "vctl": band["vctl"], "f": seen, "ratio": ratio})
-        if abs(seen / target - 1) <= CORE_TOLERANCE:
-            break
-        aim = target / ratio
-    low, high = WINDOW[0] * vdd, WINDOW[2] * vdd
-    band["kvco"] *= ratio
-    band["vctl"] = float(np.clip(band["vctl"] + (target - seen) / band["kvco"], low, high))
-    band["checks"] = checks
-    return band
-
-
-def divider_latency(header, cells, folder, frequency, vdd):
-    """Time from rstn's rising edge to ck_div's first rising edge, with ck at the target."""
-    release = 2e-9
-    lines = ["* divider latency from reset", f'.include "{header}"', cells, OPTIONS,
-             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties()]
-    lines += drive.bit_source("rstn", [(0.0, 0), (release, 1)])
-    lines += drive.clock_source("ck", frequency, 0.5e-9)
-    lines += ["xdiv2 ck rstn half halfb vdd 0 div2",
-              f"xdiv69 half {drive.static_code('msel', 2, MSEL)} rstn ck_div vdd 0 div69",
-              "cload ck_div 0 2f",
-              f".tran {MAX_STEP:.3g} {release + 12e-9:.6g} 0 {MAX_STEP:.3g}",
-              ".control", *sim.save_lines(["v(rstn)", "v(ck_div)"]), "run", "rusage all",
-              *sim.wrdata_lines("latency.txt", ["v(rstn)", "v(ck_div)"]), ".endc", ".end"]
-    text, _ = sim.run("\n".join(lines) + "\n", folder, "latency")
-    t, waves = sim.read_wrdata(folder / "latency.txt", ["rstn", "ck_div"])
-    start = measure.crossings(t, waves["rstn"], vdd / 2, "rise")[0]
-    first = measure.crossings(t, waves["ck_div"], vdd / 2, "rise", start=start)[0]
-    return first - start
-
-
-def schedule(code):
-    """The band code stepped up one step at a time from 0, as the sequencer does."""
-    return [(0.0, 0)] + [(STEP_FROM + STEP_EVERY * (k - 1), k) for k in range(1, code + 1)]
-
-
-def deck(header, cells, code, vctl_preset, release, latency, stop, step, vdd):
-    lines = [f"* Ondaq loop, N = {N}, band {code}",
-             f'.include "{header}"',
-             cells,
+    lines = [f"* Ondaq core, {title}, band {code}",
+             f'.include "{setup.header}"', setup.cells,
              f'.include "{sim.ROOT / "spice" / "ring8.spice"}"',
              f'.include "{sim.ROOT / "spice" / "core.spice"}"',
              OPTIONS,
-             "vdd vdd 0 {vdd}",
-             "vdrv vdrv 0 {vdd}"]
+             f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
+             *drive.ties(),
+             *drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])]
 
-    # static and stepped controls
-    lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
-    lines += drive.bit_source("rstn", [(0.0, 0), (release, 1)])
-    lines += drive.code_sources("band", 5, schedule(code))
-    lines += drive.ties()
+    # dividers in reset until release
+    reset = "tie_zero"
+    if release is not None:
+        reset = "rstn"
+        lines += drive.bit_source("rstn", [(0.0, 0), (release, 1)])
 
-    # the reference comes 200 ps after the divider's first edge
-    lines += drive.clock_source("ref", F_REF, release + latency + LATE)
+    # The reference buffer is in every deck, idle past the end where there is no reference,
+    # so that decks differ only in when its first edge comes.
+    first = ref_at if ref_at is not None else stop + 10e-9
+    lines += drive.clock_source("ref", F_REF, first - setup.ref_delay - drive.EDGE / 2)
 
-    fixed = {name: drive.static_code(name, width, code) for name, width, code in
-             (("icp", 5, ICP_CODE), ("frc", 2, 0), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
-    trims = " ".join([fixed["trim"]] * 4)
-    lines += [f"xcore ref en rstn band4 band3 band2 band1 band0 {fixed['icp']} {fixed['frc']} {fixed['msel']}",
+    if vctl_wave is not None:
+        lines.append(f"vctl vctl 0 pwl({vctl_wave})")
+    lines += [f"xcore ref en {reset} {fixed['band']} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
               f"+ {trims}",
               f"+ {fixed['sel']} tie_zero tie_zero ck_i ck_ib ck_q ck_qb ck_div mode cmpout bgood vctl vdd 0 core",
               "cobs_i ck_i 0 20f", "cobs_q ck_q 0 20f",
-              # a short kick into one phase starts the ring once the bias is up
-              "ikick 0 xcore.ph1p pulse(0 20u 3n 10p 10p 20p 1)",
-              # vctl preset, and both PFD flip-flops cleared so the pump idles until release
-              f".ic v(vctl)={vctl_preset:.4f} v(xcore.xpfd.qnr)={vdd} v(xcore.xpfd.qnf)={vdd}",
-              f".tran {step:.3g} {stop:.6g} 0 {step:.3g}",
-              ".control",
-              *sim.save_lines(LOOP_VECTORS)]
+              f"ikick 0 xcore.ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)"]
 
-    # the waveforms so far are written at each check, so that the bench can stop the run once
-    # it has the lock and the cycles after it
-    checks = check_times(release, stop)
-    for index, time_s in enumerate(checks):
-        lines += ["delete all", f"stop when time > {time_s:.6g}", "run" if index == 0 else "resume",
-                  *part_lines(index)]
-    lines += ["delete all", "resume" if checks else "run", *part_lines(len(checks)), "rusage all", ".endc", ".end"]
+    # vba released at once (the 15 ns release after bgood is left out, as the band is preset),
+    # both PFD flip-flops cleared
+    # and both plates of the filter at the preset, since C1 would otherwise pull vctl to zero
+    vdd = setup.vdd
+    initial = ["v(xcore.xsplit.hold)=0", f"v(xcore.xpfd.qnr)={vdd}", f"v(xcore.xpfd.qnf)={vdd}"]
+    if vctl_wave is None:
+        initial += [f"v(vctl)={vctl:.5f}", f"v(xcore.xlpf.zero)={vctl:.5f}"]
+    lines += [".ic " + " ".join(initial),
+              f".tran {setup.step:.3g} {stop:.6g} 0 {setup.step:.3g} uic",
+              ".control", *sim.save_lines(vectors)]
+    if stop_on_div:
+        lines += [f"stop when time > {release:.6g} when v(ck_div) > {vdd / 2:.4f}"]
+    lines += ["run", "rusage all", *sim.wrdata_lines(data, vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def check_times(release, stop):
-    """Times at which the loop's waveforms are written: from the first at which a lock at the
-    first reference edge could be complete, every CHECK_EVERY up to the end."""
-    first = release + (LOCK_EDGES + TAIL_CYCLES) * T_REF
-    return [float(t) for t in np.arange(first, stop - CHECK_EVERY / 2, CHECK_EVERY)]
+def reference_delay(setup):
+    """The kit buffer's delay from its source's mid-edge to ref's crossing, loaded by the pfd as in the core."""
+    vdd = setup.vdd
+    lines = ["* reference buffer delay", f'.include "{setup.header}"', setup.cells, OPTIONS,
+             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties(),
+             *drive.clock_source("ref", F_REF, 1e-9),
+             "xpfd ref tie_zero up upb dn dnb vdd 0 pfd",
+             f".ic v(xpfd.qnr)={vdd} v(xpfd.qnf)={vdd}",
+             ".tran 1p 3n 0 1p",
+             ".control", *sim.save_lines(["v(ref)"]), "run", "rusage all",
+             *sim.wrdata_lines("reference.txt", ["v(ref)"]), ".endc", ".end"]
+    setup.run("\n".join(lines) + "\n", "reference")
+    t, waves = sim.read_wrdata(setup.folder / "reference.txt", ["ref"])
+    crossing = measure.crossings(t, waves["ref"], vdd / 2, "rise", start=0.5e-9)[0]
+    return float(crossing - 1e-9 - drive.EDGE / 2)
 
 
-def part_name(index):
-    return f"loop_{index:02d}.txt"
+def probe(setup, code, name):
+    """Frequency of the held-open core at vlo, vmid and vhi, from plateaus of one run."""
+    vdd = setup.vdd
+    volts = [share * vdd for share in WINDOW]
+    points, starts = [(0.0, volts[1])], []
+    moment = RELEASE
+    for level in volts:
+        points += [(moment, points[-1][1]), (moment + 20e-12, level)]
+        starts.append(moment)
+        moment += PLATEAU
+    wave = " ".join(f"{x:.6g} {y:.6g}" for x, y in points)
+    setup.run(core_deck(setup, "held open at vlo, vmid, vhi", code, moment, vctl_wave=wave,
+                        vectors=PROBE_VECTORS, data=f"{name}.txt"), name)
+    t, waves = sim.read_wrdata(setup.folder / f"{name}.txt", ["ck_i", "mode"])
+    frequencies = [measure.frequency(t, waves["ck_i"], vdd / 2, start + PLATEAU - PLATEAU_READ, start + PLATEAU)
+                   for start in starts]
+    mode = float(np.mean(waves["mode"][t > moment - PLATEAU]) > vdd / 2)
+    return volts, frequencies, mode
 
 
-def part_lines(index):
-    temporary = f"loop_{index:02d}.tmp"
-    return [*sim.wrdata_lines(temporary, LOOP_VECTORS), f"shell mv {temporary} {part_name(index)}"]
+def ring_probe(setup, code, vctl, cache):
+    """The ring alone at one code and vctl (ideal ibr, light loads): cheap, for the binary search only."""
+    from . import bench_band
+    key = (code, round(vctl, 6))
+    if key not in cache:
+        found = bench_band.measure_one(setup.header, setup.netlist, setup.folder, code, vctl, name=f"ring{code}")
+        cache[key] = (found["f_ghz"] * 1e9, found["cpu_s"])
+    return cache[key][0]
 
 
-def stand_in_deck(header, cells, band, vdd, first_edge, stop):
-    """The transistor pfd, cp, lpf and bias around a behavioural oscillator and divider
-    fitted to the band's probes at this corner; the divider's edge is released at first_edge."""
+def choose_band(setup, target):
+    """Band and vctl preset as bandsearch finds them: a binary search at vmid (on the ring alone,
+    which is cheap), then the held-open core's bracket check at vlo and vhi, moving one band
+    towards the target while the band does not bracket it."""
+    cache = {}
+    vmid = WINDOW[1] * setup.vdd
+
+    def search(aim):
+        low, high = 0, 31
+        while high - low > 1:
+            middle = (low + high) // 2
+            if ring_probe(setup, middle, vmid, cache) < aim:
+                low = middle
+            else:
+                high = middle
+        return min((low, high), key=lambda k: abs(ring_probe(setup, k, vmid, cache) - aim))
+
+    # The ring alone runs slower than the core (about 6 % at tt), so a first miss of the
+    # bracket check scales the search's aim by the ratio seen at vmid. Every later miss moves
+    # one band towards the target.
+    code = search(target)
+    checks = []
+    for move in range(BAND_MOVES + 1):
+        volts, frequencies, mode = probe(setup, code, f"core{move}")
+        checks.append({"code": code, "f": frequencies, "mode": mode})
+        if mode:
+            raise sim.SimulationError(f"the held-open core reads the slow mode at band {code}")
+        if min(frequencies) <= target <= max(frequencies):
+            break
+        towards = 1 if max(frequencies) < target else -1
+        if move == 0:
+            ratio = frequencies[1] / ring_probe(setup, code, vmid, cache)
+            aimed = search(target / ratio)
+            code = aimed if (aimed - code) * towards > 0 else code + towards
+        else:
+            code += towards
+        if not 0 <= code <= 31:
+            raise sim.SimulationError(f"no band brackets {target / 1e9:.3f} GHz")
+    else:
+        raise sim.SimulationError(f"no band brackets {target / 1e9:.3f} GHz after {BAND_MOVES} moves")
+    setup.costs["ring_probes"] = {"cpu_s": sum(cpu for _, cpu in cache.values()), "points": 0}
+
+    # f(vctl) through the three points; the preset is the root inside the window nearest vmid
+    fit = np.polyfit(volts, frequencies, 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if volts[0] <= root <= volts[2]]
+    if not inside:
+        raise sim.SimulationError(f"band {code}: no vctl in the window gives {target / 1e9:.3f} GHz")
+    vctl = min(inside, key=lambda root: abs(root - volts[1]))
+    kvco = float(np.polyval(np.polyder(fit), vctl))
+    return {"code": code, "vctl": float(vctl), "kvco": kvco, "fit": fit, "volts": volts,
+            "frequencies": frequencies, "checks": checks}
+
+
+def pilot(setup, band):
+    """The ten-cycle deck without a reference, stopped at ck_div's first edge: that edge's time,
+    the preset's frequency and the divider's delay from ck_i."""
+    stop = RELEASE + 3 * T_REF
+    setup.run(core_deck(setup, "pilot", band["code"], stop, vctl=band["vctl"], release=RELEASE, data="pilot.txt",
+                        stop_on_div=True), "pilot")
+    t, waves = sim.read_wrdata(setup.folder / "pilot.txt", CORE_COLUMNS)
+    vdd = setup.vdd
+    edges = measure.crossings(t, waves["ck_div"], vdd / 2, "rise", start=RELEASE)
+    clock = measure.crossings(t, waves["ck_i"], vdd / 2, "rise", start=RELEASE - 2e-9)
+    before = clock[clock < edges[0]]
+    frequency = measure.frequency(t, waves["ck_i"], vdd / 2, STEADY, RELEASE)
+    return {"first_div": float(edges[0]), "f_preset": frequency, "div_lag": float(edges[0] - before[-1])}
+
+
+def ten_cycles(setup, band, ref_at, name):
+    stop = ref_at + TEN_CYCLES * T_REF + 0.3e-9
+    setup.run(core_deck(setup, name, band["code"], stop, vctl=band["vctl"], release=RELEASE, ref_at=ref_at,
+                        data=f"{name}.txt"), name)
+    return sim.read_wrdata(setup.folder / f"{name}.txt", CORE_COLUMNS)
+
+
+def mean_period(t, clock, level, start, stop):
+    return 1.0 / measure.frequency(t, clock, level, start, stop)
+
+
+def transistor_runs(setup, band):
+    """Ten reference cycles started in lock, on time and 30 ps late, and their difference."""
+    first = pilot(setup, band)
+    vdd, level = setup.vdd, setup.vdd / 2
+    figures = {"preset_ghz": first["f_preset"] / 1e9,
+               "preset_error_pct": 100 * (first["f_preset"] / (N * F_REF) - 1),
+               "div_lag_ps": first["div_lag"] * 1e12}
+
+    runs = {}
+    for name, shift in (("on_time", 0.0), ("late", -TEN_CYCLE_STEP)):
+        t, waves = ten_cycles(setup, band, first["first_div"] + shift, name)
+        ref_edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], level)
+        runs[name] = {"t": t, "waves": waves, "edges": ref_edges, "errors": errors}
+        figures[f"{name}_first_error_ps"] = errors[0] * 1e12
+        counts = measure.cycle_counts(t, waves["ck_i"], waves["ck_div"], level, start=RELEASE)
+        figures[f"{name}_count_err"] = float(np.max(np.abs(counts - N)))
+        figures[f"{name}_ck_div_cycles"] = float(counts.size)
+        if runs[name]["edges"].size < TEN_CYCLES:
+            raise sim.SimulationError(f"{name}: {runs[name]['edges'].size} reference edges, {TEN_CYCLES} expected")
+
+    late, on_time = runs["late"], runs["on_time"]
+    count = min(late["errors"].size, on_time["errors"].size)
+    difference = late["errors"][:count] - on_time["errors"][:count]
+    np.savetxt(setup.folder / "step_difference.csv",
+               np.column_stack([late["edges"][:count] * 1e9, on_time["errors"][:count] * 1e12,
+                                late["errors"][:count] * 1e12, difference * 1e12]),
+               fmt="%.4f", delimiter=",", header="ref_edge_ns,on_time_ps,late_ps,difference_ps", comments="")
+    figures["difference_first_ps"] = difference[0] * 1e12
+    figures["difference_last_ps"] = difference[-1] * 1e12
+
+    # The late reference means ck_div came early, so the ring must slow down: its period
+    # rises, and the pump's net charge moves vctl against Kvco's sign. The net charge is read
+    # on C1's plate, since vctl itself carries each cycle's R1 drop.
+    window_start, window_stop = late["edges"][count - 3], late["edges"][count - 1]
+    periods = {name: mean_period(run["t"], run["waves"]["ck_i"], level, window_start, window_stop)
+               for name, run in runs.items()}
+    period_change = periods["late"] - periods["on_time"]
+    plate_change = late["waves"]["plate"][-1] - np.interp(late["t"][-1], on_time["t"], on_time["waves"]["plate"])
+    figures["period_change_fs"] = period_change * 1e15
+    figures["plate_change_mv"] = plate_change * 1e3
+    right = period_change > 0 and plate_change * band["kvco"] < 0
+    figures["correction_sign"] = 1.0 if right else -1.0
+    figures["count_err"] = max(figures["on_time_count_err"], figures["late_count_err"])
+
+    # spur and power of the late run, from its second reference edge to the end
+    t, waves = late["t"], late["waves"]
+    start, stop = late["edges"][1], t[-1] - 0.1e-9
+    f_out = measure.frequency(t, waves["ck_i"], level, start, stop)
+    figures["f_out_ghz"] = f_out / 1e9
+    figures["spur_dbc"] = measure.spur_dbc(t, waves["ck_i"], f_out, F_REF, level, start, stop)
+    inside = (t >= start) & (t <= stop)
+    figures["power_mw"] = float(-np.trapezoid(waves["i_vdd"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+                                * vdd * 1e3)
+    figures["mode_final"] = float(waves["mode"][-1] > level)
+    return figures, first
+
+
+# behavioural ring and dividers around the transistor pfd, cp, lpf and bias
+
+def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
     sharp = 60
-    lines = [f"* Ondaq loop with behavioural oscillator and divider, band {band['code']}",
-             f'.include "{header}"', cells,
+    vdd = setup.vdd
+    a2, a1, a0 = band["fit"]
+    lines = [f"* Ondaq loop with behavioural ring and dividers, band {band['code']}",
+             f'.include "{setup.header}"', setup.cells,
              f'.include "{sim.ROOT / "spice" / "behavioural_ring.spice"}"',
              OPTIONS, "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties()]
     lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
-    lines += drive.clock_source("ref", F_REF, first_edge + LATE - drive.EDGE)
+    lines += drive.clock_source("ref", F_REF, ref_at - setup.ref_delay - drive.EDGE / 2)
     lines += ["xbias en ibr ibcp ibb vlo vmid vhi bgood vdd 0 bias",
               "xpfd ref ck_div up upb dn dnb vdd 0 pfd",
               f"xcp up upb dn dnb {drive.static_code('icp', 5, ICP_CODE)} tie_zero tie_zero ibcp vctl vlo vmid vhi vdd 0 cp",
               "xlpf vctl 0 lpf",
-              f"xring vctl ck_i ck_ib ck_q ck_qb vdd 0 ringbeh f0={N * F_REF:.6g} v0={band['vctl']:.5f} "
-              f"kvco={band['kvco']:.6g} sharp={sharp}",
-              # divider from the oscillator's phase, held low until its first edge is due
-              f"bdiv ck_div 0 v=(time > {first_edge - 1e-9:.6g} ? "
-              f"{vdd / 2}*(1+tanh({sharp}*sin(2*pi*(v(xring.cycles)-0.25)/{N}))) : 0)",
-              # the ring's and buffers' bias inputs, as diodes would load them
+              f"xring vctl cycles vdd 0 ringfit a0={a0:.8g} a1={a1:.8g} a2={a2:.8g}",
+              # ck_div from the ring's phase, delayed as the transistor dividers are, and low
+              # until its first edge is near
+              f"bdiv ck_div 0 v=(time > {first_div - 1e-9:.6g} ? "
+              f"{vdd / 2}*(1+tanh({sharp}*sin(2*pi*(v(cycles)-{delay_cycles:.6f})/{N}))) : 0)",
+              # the ring's and buffers' bias inputs, as their diodes would load them
               "rload_ibr ibr 0 10k", "rload_ibb ibb 0 10k",
-              f".ic v(vctl)={band['vctl']:.4f} v(xring.cycles)=0 v(xpfd.qnr)={vdd} v(xpfd.qnf)={vdd}",
-              f".tran 4p {stop:.6g} 0 4p",
+              f".ic v(vctl)={band['vctl']:.5f} v(xlpf.zero)={band['vctl']:.5f} v(cycles)=0 v(xpfd.qnr)={vdd} "
+              f"v(xpfd.qnf)={vdd}",
+              f".tran {SETTLING_STEP_MAX:.3g} {stop:.6g} 0 {SETTLING_STEP_MAX:.3g}",
               ".control", *sim.save_lines(STAND_IN_VECTORS), "run", "rusage all",
-              *sim.wrdata_lines("stand_in.txt", STAND_IN_VECTORS),
+              *sim.wrdata_lines("settling.txt", STAND_IN_VECTORS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def stand_in_run(header, cells, band, vdd, folder):
-    """Settling with the oscillator and divider as fitted behavioural models; lock time only."""
-    first_edge = (N * 5 + 0.25) / (N * F_REF)
-    text, _ = sim.run(stand_in_deck(header, cells, band, vdd, first_edge, first_edge + RUN_AFTER_RELEASE), folder, "stand_in")
-    seconds, points = sim.cpu_seconds(text)
-    t, waves = sim.read_wrdata(folder / "stand_in.txt", ["ref", "ck_div", "vctl", "ck_i"])
-    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], vdd / 2)
-    keep = edges > first_edge
-    edges, errors = edges[keep], errors[keep]
-    locked = measure.locked_at(edges, errors, TOLERANCE, LOCK_EDGES)
-    figures = {"stand_in_cpu_s": seconds, "stand_in_points": points, "stand_in_first_error_ps": errors[0] * 1e12}
+def settling_run(setup, band, div_lag, length=300e-9):
+    """Settling from the declared step with the fitted ring and dividers: lock_ns. ck_div lags
+    the ring's edge as the transistor dividers' does (modulo a ring period)."""
+    f_preset = np.polyval(band["fit"], band["vctl"])
+    delay_cycles = div_lag * f_preset
+
+    # ck_div's first edge after 20 ns, where the bias has long settled
+    cycles = delay_cycles + N * np.ceil((20e-9 * f_preset - delay_cycles) / N)
+    first_div = cycles / f_preset
+    ref_at = first_div - SETTLING_STEP
+    setup.run(stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ref_at + length), "settling")
+    t, waves = sim.read_wrdata(setup.folder / "settling.txt", ["ref", "ck_div", "vctl"])
+    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2)
+    figures = {"first_error_ps": errors[0] * 1e12}
+    if abs(errors[0] - SETTLING_STEP) > STEP_TOLERANCE:
+        raise sim.SimulationError(f"settling run: first error {errors[0] * 1e12:.1f} ps, "
+                                  f"{SETTLING_STEP * 1e12:.0f} ps declared")
+    np.savetxt(setup.folder / "settling_error.csv", np.column_stack([edges * 1e9, errors * 1e12]), fmt="%.4f",
+               delimiter=",", header="ref_edge_ns,error_ps", comments="")
+    locked, settled = measure.settled_lock(edges, errors, TOLERANCE, LOCK_EDGES)
+    figures["static_phase_ps"] = settled * 1e12
     if locked is not None:
-        figures["stand_in_lock_ns"] = (locked - edges[0]) * 1e9
+        figures["lock_ns"] = (locked - edges[0]) * 1e9
     return figures
 
 
-def analyse(t, waves, vdd, release, folder):
-    level = vdd / 2
-    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], level)
-    keep = edges > release
-    edges, errors = edges[keep], errors[keep]
-    np.savetxt(folder / "phase_error.csv", np.column_stack([edges * 1e9, errors * 1e12]), fmt="%.4f",
+# the whole transistor loop, outside CI
+
+def whole_loop(setup, band, first, length=400e-9):
+    ref_at = first["first_div"] - SETTLING_STEP
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup.run(core_deck(setup, "whole loop", band["code"], ref_at + length, vctl=band["vctl"], release=RELEASE,
+                        ref_at=ref_at, data="whole.txt"), "whole", timeout_minutes=240)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t, waves = sim.read_wrdata(setup.folder / "whole.txt", CORE_COLUMNS)
+    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2)
+    np.savetxt(setup.folder / "whole_error.csv", np.column_stack([edges * 1e9, errors * 1e12]), fmt="%.4f",
                delimiter=",", header="ref_edge_ns,error_ps", comments="")
-    locked = measure.locked_at(edges, errors, TOLERANCE, LOCK_EDGES)
-    if locked is None:
-        return {"phase_error_last_ps": float(errors[-1] * 1e12) if len(errors) else float("nan")}, None
-    first = int(np.searchsorted(edges, locked))
-    start = edges[first + LOCK_EDGES - 1]
-    stop = start + TAIL_CYCLES * T_REF
-    if stop > t[-1]:
-        return {"phase_error_last_ps": float(errors[-1] * 1e12)}, None
-    window = (t >= start) & (t <= stop)
-    supply = -waves["i_vdd"][window] * vdd
-    power_mw = float(np.trapezoid(supply, t[window]) / (t[window][-1] - t[window][0]) * 1e3)
-    f_out = measure.frequency(t, waves["ck_i"], level, start, stop)
-    spur = measure.spur_dbc(t, waves["ck_i"], f_out, F_REF, level, start, stop)
-    tail = errors[first:first + LOCK_EDGES]
-    figures = {"lock_ns": (locked - edges[0]) * 1e9,
-               "first_error_ps": float(errors[0] * 1e12),
-               "spur_dbc": spur,
-               "power_mw": power_mw,
-               "f_locked_ghz": f_out / 1e9,
-               "static_phase_ps": float(np.mean(tail) * 1e12)}
-    return figures, (start, stop)
+    locked, settled = measure.settled_lock(edges, errors, TOLERANCE, LOCK_EDGES)
+    figures = {"whole_first_error_ps": errors[0] * 1e12, "whole_static_phase_ps": settled * 1e12,
+               "whole_cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+               "whole_simulated_ns": t[-1] * 1e9}
+    if locked is not None:
+        figures["whole_lock_ns"] = (locked - edges[0]) * 1e9
+    return figures
 
 
 def main():
@@ -323,62 +410,54 @@ def main():
     vdd = sim.header_vdd(header)
     cells = sim.cells_text(netlist, folder, extra_kit=[drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW])
     started = time.time()
+    setup = Setup(header, netlist, cells, folder, vdd)
 
-    band = choose(header, netlist, cells, folder, N * F_REF, vdd)
+    def show(name, value):
+        print(f"{name} = {value:.6g}", flush=True)
+
+    if sim.header_temp(header) < 0:
+        setup.step = COLD_STEP
+    show("max_step_ps", setup.step * 1e12)
+
+    setup.ref_delay = reference_delay(setup)
+    show("ref_buffer_delay_ps", setup.ref_delay * 1e12)
+
+    band = choose_band(setup, N * F_REF)
     for index, check in enumerate(band["checks"]):
-        print(f"core_check{index}_code = {check['code']}")
-        print(f"core_check{index}_vctl = {check['vctl']:.4f}")
-        print(f"core_check{index}_ghz = {check['f'] / 1e9:.4f}")
-        print(f"core_check{index}_ratio = {check['ratio']:.4f}")
-    print(f"band_code = {band['code']}")
-    print(f"vctl_preset = {band['vctl']:.4f}")
-    print(f"kvco_ghz_per_v = {band['kvco'] / 1e9:.4f}")
+        show(f"core_probe{index}_code", check["code"])
+        for level, frequency in zip(("vlo", "vmid", "vhi"), check["f"]):
+            show(f"core_probe{index}_{level}_ghz", frequency / 1e9)
+    show("band_code", band["code"])
+    show("vctl_preset", band["vctl"])
+    show("kvco_ghz_per_v", band["kvco"] / 1e9)
 
-    from . import bench_pump
-    pump = bench_pump.measure(header, netlist, folder, code=ICP_CODE)
-    print(f"icp_up_ua = {pump['icp_up_ua']:.3f}")
-    print(f"icp_dn_ua = {pump['icp_dn_ua']:.3f}")
-
-    if "--stand-ins" in sys.argv:
-        for name, value in stand_in_run(header, cells, band, vdd, folder).items():
-            print(f"{name} = {value:.4f}")
-        return 0
-
-    latency = divider_latency(header, cells, folder, N * F_REF, vdd)
-    print(f"divider_latency_ns = {latency * 1e9:.4f}")
-
-    release = STEP_FROM + STEP_EVERY * band["code"] + SETTLE
-    stop = release + RUN_AFTER_RELEASE
-    parts = [part_name(index) for index in range(len(check_times(release, stop)) + 1)]
-
-    def complete(path):
-        t, columns = sim.read_wrdata(path, COLUMNS)
-        try:
-            return analyse(t, columns, vdd, release, folder)[1] is not None
-        except ValueError:
-            # no steady feedback edges yet: judged again on the next part
-            return False
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text, path = sim.run_until(deck(header, cells, band["code"], band["vctl"], release, latency, stop, MAX_STEP, vdd),
-                               folder, "loop", parts, complete, timeout_minutes=150)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    t, columns = sim.read_wrdata(path, COLUMNS)
-    print(f"loop_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
-    print(f"loop_points = {len(t)}")
-    print(f"loop_simulated_ns = {t[-1] * 1e9:.1f}")
-
-    figures, window = analyse(t, columns, vdd, release, folder)
-    figures["mode_final"] = float(columns["mode"][-1] > vdd / 2)
+    # transistor run: ten cycles in lock, on time and 30 ps late
+    figures, first = transistor_runs(setup, band)
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        show(name, value)
+
+    # settling run: behavioural ring and dividers fitted to the core above
+    for name, value in settling_run(setup, band, first["div_lag"]).items():
+        show(name, value)
+
+    if "--whole" in sys.argv:
+        for name, value in whole_loop(setup, band, first).items():
+            show(name, value)
+
+    for run, cost in setup.costs.items():
+        show(f"cpu_{run}_s", cost["cpu_s"])
+        if cost["points"]:
+            show(f"points_{run}", cost["points"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
-    print(f"bench_wall_s = {time.time() - started:.1f}")
-    if window is None:
-        print("the loop did not hold |phase error| <= 10 ps on 20 reference edges with 25 cycles to follow", file=sys.stderr)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    show("bench_cpu_s", used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime)
+    show("bench_wall_s", time.time() - started)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

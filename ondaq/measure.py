@@ -175,6 +175,36 @@ def locked_at(edge_times, errors, tolerance=10e-12, count=20):
     return float(edge_times[found[0]]) if found.size else None
 
 
+def settled_lock(edge_times, errors, tolerance=10e-12, count=20):
+    """Lock against the settled error: the settled value is the mean of the last count errors,
+    and lock is the first edge from which every later error lies within tolerance of it, with
+    count edges at least. Returns (lock time or None, settled value)."""
+    edge_times, errors = _trace(edge_times, errors, least=1)
+    tolerance = _number(tolerance, "tolerance", positive=True)
+    if not _number(count, "count", positive=True).is_integer():
+        raise ValueError(f"count must be a whole number of edges, not {count}")
+    count = int(count)
+    if errors.size < 2 * count:
+        raise ValueError(f"{errors.size} edges; the settled value and a lock need {2 * count}")
+
+    settled = float(np.mean(errors[-count:]))
+    outside = np.flatnonzero(np.abs(errors - settled) > tolerance)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if errors.size - first < count:
+        return None, settled
+    return float(edge_times[first]), settled
+
+
+def cycle_counts(t, clock, divided, level, start=None, stop=None):
+    """Rising edges of clock in each whole cycle of divided, from one rising edge of divided in
+    [start, stop] to the next."""
+    t, clock, divided = _trace(t, clock, divided)
+    level = _number(level, "level")
+    fast = _crossings(t, clock, level, "rise")
+    slow = _window(_crossings(t, divided, level, "rise"), start, stop, least=2, what="rising edges of the divided clock")
+    return np.searchsorted(fast, slow[1:]) - np.searchsorted(fast, slow[:-1])
+
+
 def spur_dbc(t, v, f_carrier, f_offset, level=0.0, start=None, stop=None):
     """Sideband at f_carrier +- f_offset in dBc, from the phase modulation of v's rising crossings."""
     f_carrier = _number(f_carrier, "f_carrier", positive=True)

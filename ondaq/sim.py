@@ -93,6 +93,14 @@ def header_vdd(header):
     return float(found.group(1))
 
 
+def header_temp(header):
+    """The corner's temperature, from the header's .temp line."""
+    found = re.search(r"(?im)^\s*\.temp\s+([-+.\deE]+)", Path(header).read_text())
+    if not found:
+        raise SimulationError(f"no .temp line in {header}")
+    return float(found.group(1))
+
+
 def _spiceinit(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return {}
@@ -199,6 +207,13 @@ def read_wrdata(path, names):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
         raise SimulationError(f"{path.name}: expected {len(names) + 1} columns, found shape {data.shape}")
+
+    # After a source's breakpoint ngspice can restart with steps far below the printed
+    # precision of time, so those points print with one time; the last of each is kept.
+    keep = np.r_[np.diff(data[:, 0]) > 0, True]
+    data = data[keep]
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SimulationError(f"{path.name}: time runs backwards")
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
 
 

@@ -261,6 +261,91 @@ def test_locked_at():
     assert measure.locked_at(times[:36], errors[:36]) == times[16]
 
 
+def test_settled_lock():
+    times = np.arange(60) * 4e-9
+    errors = np.full(60, 8e-12)
+    errors[:10] = -200e-12 * 0.6 ** np.arange(10)
+    errors[30] = 8e-12 + 10.5e-12
+
+    # settled at 8 ps; edge 30 is 10.5 ps off it, so lock counts from edge 31
+    locked, settled = measure.settled_lock(times, errors)
+    assert settled == pytest.approx(8e-12, abs=1e-18)
+    assert locked == times[31]
+
+    # a settled value away from zero is no fault, and the sign of the step does not matter
+    locked, settled = measure.settled_lock(times, -errors)
+    assert (locked, settled) == (times[31], pytest.approx(-8e-12, abs=1e-18))
+
+    # with the outlier 9.5 ps off, lock counts from edge 10, since edge 9 (-2.02 ps) is
+    # 10.02 ps from the settled value
+    errors[30] = 8e-12 + 9.5e-12
+    assert measure.settled_lock(times, errors)[0] == times[10]
+    assert measure.settled_lock(times, errors, tolerance=9e-12)[0] == times[31]
+
+
+def test_settled_lock_too_late():
+    times = np.arange(45) * 4e-9
+    errors = np.zeros(45)
+    errors[30] = 50e-12
+    assert measure.settled_lock(times, errors)[0] is None
+    assert measure.settled_lock(times, errors, count=14)[0] == times[31]
+
+
+@pytest.mark.parametrize("times, errors, options", [
+    ([], [], {}),
+    (np.arange(30.0), np.zeros(30), {}),
+    (np.arange(40.0), np.zeros(39), {}),
+    (np.arange(40.0), np.r_[np.zeros(39), np.nan], {}),
+    (np.arange(40.0)[::-1], np.zeros(40), {}),
+    (np.arange(40.0), np.zeros(40), {"count": 2.5}),
+    (np.arange(40.0), np.zeros(40), {"tolerance": 0.0}),
+])
+def test_settled_lock_rejects(times, errors, options):
+    with pytest.raises(ValueError):
+        measure.settled_lock(times, errors, **options)
+
+
+def divided_clock(t, rises, ratio, slip=None):
+    """A clock that rises on every ratio-th rising edge of rises (one edge late after slip)."""
+    chosen = list(rises[::ratio])
+    if slip is not None:
+        chosen = chosen[:slip] + [rises[k * ratio + 1] for k in range(slip, len(chosen)) if k * ratio + 1 < len(rises)]
+    chosen = np.array(chosen) + 30e-12
+    return clock(t, chosen, chosen + 0.5 * ratio * T, edge=20e-12)
+
+
+def test_cycle_counts():
+    t = grid(30e-9, step=2e-12, seed=7)
+    fast, rises = square(t, delay=10e-12)
+    rises = inside(rises, t)
+
+    assert set(measure.cycle_counts(t, fast, divided_clock(t, rises, 18), MID)) == {18}
+    assert set(measure.cycle_counts(t, fast, divided_clock(t, rises, 9), MID)) == {9}
+
+    # one slipped edge reads 19 once, and a doubled clock reads half the count
+    counts = measure.cycle_counts(t, fast, divided_clock(t, rises, 18, slip=3), MID)
+    assert list(counts) == [18, 18, 19] + [18] * (counts.size - 3)
+    half, _ = square(t, frequency=F / 2, delay=10e-12)
+    assert set(measure.cycle_counts(t, half, divided_clock(t, rises, 18), MID)) == {9}
+
+    # a window leaves out the slipped cycle
+    slipped = divided_clock(t, rises, 18, slip=3)
+    assert set(measure.cycle_counts(t, fast, slipped, MID, start=rises[3 * 18 + 1] - 1e-12)) == {18}
+
+
+def test_cycle_counts_rejects():
+    t = grid(10e-9, step=2e-12, seed=7)
+    fast, rises = square(t, delay=10e-12)
+    with pytest.raises(ValueError):
+        measure.cycle_counts(t, fast, np.zeros_like(t), MID)
+    with pytest.raises(ValueError):
+        measure.cycle_counts(t, fast[:-1], fast, MID)
+    with pytest.raises(ValueError):
+        measure.cycle_counts(t, fast, divided_clock(t, inside(rises, t), 18), None)
+    with pytest.raises(ValueError):
+        measure.cycle_counts(t, fast, divided_clock(t, inside(rises, t), 18), MID, start=9e-9)
+
+
 # spur
 
 FO = 250e6
