@@ -9,9 +9,15 @@ from . import measure, sim
 DRIVER = "INVx1_ASAP7_75t_R"
 EDGE = 15e-12
 IBR = 20e-6
-SETTLE_NS = 3.0
-WINDOW_NS = 5.0
 MAX_STEP_PS = 1.0
+
+# The band map runs at about 2 ps (57 steps a cycle at 8.7 GHz) and 3 ns a code. A step of
+# exactly 2 ps lands time points within rounding of the code edges, and the step then
+# collapses ("timestep too small" at ff), so it is kept just under.
+MAP_MAX_STEP_PS = 1.99
+MAP_STEP_NS = 3
+SETTLE_NS = 1.5
+WINDOW_NS = 1.5
 
 # Until the output buffers exist, the I and Q phases carry a few fF in their place.
 PHASE_LOAD = 2e-15
@@ -32,7 +38,7 @@ def _bit_driver(node, changes):
     return [f"v{node}_src {node}_src 0 pwl({wave})", f"x{node}_drv 0 vdrv {node}_src {node} {DRIVER}"]
 
 
-def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns=0.0):
+def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns=0.0, max_step_ps=MAX_STEP_PS):
     """Ring, split and drivers; schedule is [(time_s, code), ...] from time zero, bgood rises at bgood_ns."""
     header, folder = Path(header).resolve(), Path(folder).resolve()
     lines = [f"* ring band map, vctl {vctl:.4g} V", f'.include "{header}"',
@@ -58,7 +64,7 @@ def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns
     data = f"{name}.dat"
     lines += [".option method=trap", ".control",
               *sim.save_lines(VECTORS),
-              f"tran 0.5p {stop_ns:.6g}n 0 {MAX_STEP_PS:g}p",
+              f"tran 0.5p {stop_ns:.6g}n 0 {max_step_ps:g}p",
               *sim.wrdata_lines(data, VECTORS),
               "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", data
@@ -86,7 +92,7 @@ def _window(t, i_clock, q_clock, next_clock, supply, start, stop):
     return frequency, lags[0], lags[1], current
 
 
-def band_map(header, netlist, folder, vctl_values, codes=range(32), step_ns=8, name="band"):
+def band_map(header, netlist, folder, vctl_values, codes=range(32), step_ns=MAP_STEP_NS, name="band"):
     """One transient per vctl value, codes stepped every step_ns from code 0 up.
 
     Returns {vctl: {"f_ghz": [...], "iq_deg": [...], "next_deg": [...], "power_mw": [...],
@@ -103,7 +109,8 @@ def band_map(header, netlist, folder, vctl_values, codes=range(32), step_ns=8, n
     for index, vctl in enumerate(vctl_values):
         schedule = [(k * step_ns * 1e-9, code) for k, code in enumerate(codes)]
         run_name = f"{name}{index}"
-        text, data = deck(header, netlist, folder, schedule, vctl, len(codes) * step_ns, run_name)
+        text, data = deck(header, netlist, folder, schedule, vctl, len(codes) * step_ns, run_name,
+                          max_step_ps=MAP_MAX_STEP_PS)
         log, _ = sim.run(text, folder, run_name)
         t, i_clock, q_clock, next_clock, supply, _ = _read(folder, data)
         entry = {"f_ghz": [], "iq_deg": [], "next_deg": [], "power_mw": []}
