@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -250,21 +251,32 @@ def transient(stop, step=2e-12):
 
 def trim_lines():
     """Both buffers at their middle trim codes, ibb from the bench."""
-    lines = [f"xtrimhi vss vdd vdd trimhi {drive.BUFFER}", f"xtrimlo vss vdd vss trimlo {drive.BUFFER}",
-             "iibbi vdd ibbi dc 20u", "iibbq vdd ibbq dc 20u"]
+    # The operating point fails with the buffers powered and the ring balanced (gmin stepping
+    # finds the trim capacitors' devices singular, and source stepping fails at tt and ff), so
+    # the buffers and modedet get their own supply, which rises in the first 100 ps.
+    lines = ["vddbuf vddbuf 0 pwl(0 0 100p {vdd})",
+             f"xtrimhi vss vddbuf vddbuf trimhi {drive.BUFFER}", f"xtrimlo vss vddbuf vss trimlo {drive.BUFFER}",
+             "iibbi vddbuf ibbi dc 20u", "iibbq vddbuf ibbq dc 20u"]
     trims = "trimhi trimlo trimlo trimlo trimhi trimlo trimlo trimlo"
-    lines += [f"xbufi ph1p ph1n {trims} ibbi ck_i ck_ib vdd vss cml2cmos",
-              f"xbufq ph5p ph5n {trims} ibbq ck_q ck_qb vdd vss cml2cmos",
-              "xmodedet ck_i ck_q mode vdd vss modedet"]
+    lines += [f"xbufi ph1p ph1n {trims} ibbi ck_i ck_ib vddbuf vss cml2cmos",
+              f"xbufq ph5p ph5n {trims} ibbq ck_q ck_qb vddbuf vss cml2cmos",
+              "xmodedet ck_i ck_q mode vddbuf vss modedet"]
     return lines
 
 
+LOST = ("slow", "other", "none")
+
+
 def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, detector=False, start_time=6e-9):
-    """Ring on bench-driven tail references, stepped through shares; the mode at the end of each step."""
+    """Ring on bench-driven tail references, stepped through shares; the mode at the end of each step.
+
+    The run stops at the end of the first step in another mode or none, so the steps after
+    it are left out.
+    """
     diode = reference_diode(netlist)
     total = level["total"]
     edges = [start_time + k * dwell for k in range(len(shares))]
-    stop = edges[-1] + dwell
+    ends = [moment + dwell for moment in edges]
 
     def schedule(fraction):
         points = [(0.0, fraction(0.0))]
@@ -285,24 +297,57 @@ def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, det
         deck += trim_lines()
         vectors.append("v(mode)")
         names.append("mode")
-    deck += control([*sim.save_lines(vectors), *transient(stop), *sim.wrdata_lines(f"{name}.dat", vectors)])
-    text, _ = sim.run("\n".join(deck) + "\n", folder, name)
-    t, waves = sim.read_wrdata(folder / f"{name}.dat", names)
+
+    # waveforms written at the end of each step
+    step = 2e-12
+    deck += [f".tran {step / 4:.3g} {ends[-1]:.6g} 0 {step:.3g}", ".control", "set num_threads=1",
+             *sim.save_lines(vectors)]
+    parts = [f"{name}_{k:02d}.dat" for k in range(len(shares))]
+    for k, (moment, part) in enumerate(zip(ends, parts)):
+        if k < len(ends) - 1:
+            deck += ["delete all", f"stop when time > {moment:.6g}"]
+        deck += ["run" if k == 0 else "resume", *sim.wrdata_lines(f"{part}.tmp", vectors),
+                 f"shell mv {part}.tmp {part}"]
+    deck += ["rusage all", ".endc", ".end"]
+
+    def read(path):
+        t, waves = sim.read_wrdata(path, names)
+        return t, waves, [k for k, moment in enumerate(ends) if moment <= t[-1] + 1e-15]
+
+    def lost(path):
+        t, waves, done = read(path)
+        return any(classify(t, waves, ends[k] - 2e-9, ends[k])["mode"] in LOST for k in done)
+
+    (text, path), cost = measured(name, lambda: sim.run_until("\n".join(deck) + "\n", folder, name, parts, lost))
+    t, waves, done = read(path)
+    cost["points"] = len(t)
     steps = []
-    for moment, share in zip(edges, shares):
-        found = classify(t, waves, moment + dwell - 2e-9, moment + dwell)
-        found["power_mw"] = -1e3 * sim.header_vdd(header) * average(t, waves["supply"], moment + dwell - 2e-9,
-                                                               moment + dwell)
+    for k in done:
+        moment, share = ends[k], shares[k]
+        found = classify(t, waves, moment - 2e-9, moment)
+        found["power_mw"] = -1e3 * sim.header_vdd(header) * average(t, waves["supply"], moment - 2e-9, moment)
         if detector:
-            level_mode = average(t, waves["mode"], moment + dwell - 1e-9, moment + dwell)
+            level_mode = average(t, waves["mode"], moment - 1e-9, moment)
             found["modedet"] = int(level_mode > 0.5 * sim.header_vdd(header))
         steps.append((share, found))
-    return steps, run_cost(name, text)
+    return steps, cost
 
 
 def average(t, y, start, stop):
     inside = (t >= start) & (t <= stop)
     return float(np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def measured(name, call):
+    """call's result and its cost; the CPU time is the child's own, since a stopped run prints no rusage."""
+    before = children_cpu()
+    result = call()
+    return result, {"run": name, "cpu_s": children_cpu() - before, "points": 0}
 
 
 def run_cost(name, text):
@@ -332,14 +377,7 @@ def find_boundary(header, cells, netlist, folder, level, detector):
     high = steps[lost][0]
     fine = [0.0, 0.5 * top, top] + [share for share in (low - 0.04, low - 0.02) if share > top]
     fine += list(np.linspace(low, high, 6))
-    try:
-        fine_steps, cost = boundary_run(header, cells, netlist, folder, level, fine, 8e-9, "boundary_fine", detector)
-    except sim.SimulationError as error:
-        if not detector:
-            raise
-        # the buffers and modedet only read the mode, so the staircase is run again without them
-        print(f"boundary with modedet: {error}", file=sys.stderr)
-        fine_steps, cost = boundary_run(header, cells, netlist, folder, level, fine, 8e-9, "boundary_fine")
+    fine_steps, cost = boundary_run(header, cells, netlist, folder, level, fine, 8e-9, "boundary_fine", detector)
     costs.append(cost)
     lost = first_loss(fine_steps)
     if lost is None:
@@ -518,6 +556,7 @@ def main():
         show(f"points_{cost['run']}", cost["points"])
     show("cpu_total_s", sum(cost["cpu_s"] for cost in costs))
     show("python_cpu_s", time.process_time() - started)
+    show("bench_cpu_s", time.process_time() - started + children_cpu())
 
 
 if __name__ == "__main__":
