@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work, by reading and hand calculation. The
 first review found ten faults (DR1 to DR10), and the plan was changed for each before
 any block was drawn. The second review added five cases (SR1 to SR5) against the plan as
-fixed. This table keeps the failing case, its severity, the fix, and the test or run
+fixed, and the review of the first loop added DR11 to DR20. This table keeps the failing case, its severity, the fix, and the test or run
 that covers it. A case whose part is not built yet says so, and its rule is on the
 pending list.
 
@@ -109,8 +109,9 @@ Second review
        in the fast mode, 67.5 in the slow). modedet needs a second sampler of stage 3 on
        stage 1's edge, which lags 45 degrees in the fast mode and leads 135 in the slow.
      - The case held: a ring bench run left in a slow mode with Q lagging read 0 at
-       modedet. The ring bench classifies by both phases; the second sampler in modedet
-       is not built yet
+       modedet. The ring bench classifies by both phases, and modedet now samples stage 3
+       as well (test_modedet: fast, forward slow and backward slow phases at 4.5 GHz read
+       0, 1 and 1)
    * - SR2
      - serious
      - With a comparator offset of 30 mV, a one-bit decision and its chopped twin agree
@@ -138,7 +139,8 @@ Second review
        repeat the same choice.
      - When the bracket check fails, step one band towards the target and check again,
        and set a failure bit when no band within BANDMAX brackets it.
-     - not built yet (bandsearch)
+     - not built yet (bandsearch); the loop bench chooses its band by the same rule on
+       the held-open core
 
 Review of the first loop
 ------------------------
@@ -194,7 +196,7 @@ DR20, with nothing simulated.
      - During a 100 ns supply ramp bgood follows vdd and rises before ibr has settled,
        and both buffers share one ibb.
      - bgood waits for the supply and ibr, and each buffer has its own ibb mirror.
-     - listed (bias)
+     - bias schematic (one mirror a buffer); the bgood wait is listed
    * - DR16
      - serious
      - With tracking, Kvco still moves from 0.91 GHz/V at 25 C to 0.55 GHz/V at 125 C,
@@ -208,7 +210,7 @@ DR20, with nothing simulated.
        straight from the ring. At ss the buffer's delay eats the 28 ps margin of the
        stage-3 sampler.
      - Stage 3 reaches its sampler through an untrimmed copy of the I buffer.
-     - listed (modedet)
+     - core netlist (the copy, loaded as ck_i is); the ring bench's margin print is listed
    * - DR18
      - serious
      - With the replica holding the swing, a trim of the tails alone hardly moves the

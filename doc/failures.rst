@@ -102,6 +102,22 @@ Ring bench over its time limit
    the bench's 40-minute limit. The limit is now 90 minutes, which costs no wall time
    because the loop bench runs longer.
 
+Mode boundary run with the buffers
+   The boundary staircase with both buffers and modedet failed its operating point at tt
+   and ff (a singular matrix at cml2cmos's trim capacitors, drain tied to source), and the
+   bench went on with a run without them. The failure stays with modedet removed and with
+   the ring replaced by fixed sources, and none of cshunt, rshunt, abstol, gmin, gminsteps,
+   itl1 or the choice of solver cleared it at tt. The buffers and modedet now take their
+   own supply, ramped from zero in the first 100 ps, and the run converges at every corner
+   with modedet agreeing with the waveform on 7 of 7 steps (own ring bench runs,
+   2026-12-22). A failing run now fails the bench.
+
+Band map step
+   The band maps took 877 of the ring bench's 1423 CPU-s at tt at 8 ns a code and a 1 ps
+   step. At 3 ns a code and a 2 ps step every band stays within 0.065 % of the 1 ps, 8 ns
+   map at all corners, with the same modes. An exact 2 ps step lost the time step at a
+   code change at tt and ff, and 1.99 ps gets through, so the map runs at 1.99 ps.
+
 First sizing at 21 GHz
    A CML stage on ASAP7 that loads only itself takes about 3 ps, so the first ring ran
    near 21 GHz. Weak 150 nm loads, a lower current density and 46-fin pairs brought the

@@ -14,7 +14,11 @@ N = 18
 MSEL = 3
 F_REF = 250e6
 T_REF = 1 / F_REF
-ICP_CODE = 25
+
+# icp holds Icp*|Kvco| at 50 uA times 0.75 GHz/V for N = 18, with Kvco from the band's vlo and
+# vhi frequencies, as bandsearch sets it; the pump steps 2 uA a code
+ICP_KVCO = 50e-6 * 0.75e9
+ICP_STEP = 2e-6
 
 # declared steps: the reference comes this much after ck_div's edge (error = fb - ref)
 SETTLING_STEP = -200e-12
@@ -90,13 +94,13 @@ def spent(text):
 
 # transistor core
 
-def core_deck(setup, title, code, stop, vctl=None, vctl_wave=None, release=None, ref_at=None,
+def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, release=None, ref_at=None,
               vectors=CORE_VECTORS, data="core.txt", stop_on_div=False):
     """The whole core at a static band code. vctl_wave forces vctl from a source (held open);
     otherwise vctl starts at vctl on the filter. The dividers leave reset at release, and the
     reference's first rising edge is due at ref_at."""
     fixed = {name: drive.static_code(name, width, value) for name, width, value in
-             (("band", 5, code), ("icp", 5, ICP_CODE), ("frc", 2, 0), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
+             (("band", 5, code), ("icp", 5, icp), ("frc", 2, 0), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
     trims = " ".join([fixed["trim"]] * 4)
     lines = [f"* Ondaq core, {title}, band {code}",
              f'.include "{setup.header}"', setup.cells,
@@ -239,16 +243,18 @@ def choose_band(setup, target):
         raise sim.SimulationError(f"band {code}: no vctl in the window gives {target / 1e9:.3f} GHz")
     vctl = min(inside, key=lambda root: abs(root - volts[1]))
     kvco = float(np.polyval(np.polyder(fit), vctl))
-    return {"code": code, "vctl": float(vctl), "kvco": kvco, "fit": fit, "volts": volts,
-            "frequencies": frequencies, "checks": checks}
+    window_kvco = (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
+    icp = int(np.clip(round(ICP_KVCO / abs(window_kvco) / ICP_STEP), 1, 31))
+    return {"code": code, "vctl": float(vctl), "kvco": kvco, "window_kvco": window_kvco, "icp": icp, "fit": fit,
+            "volts": volts, "frequencies": frequencies, "checks": checks}
 
 
 def pilot(setup, band):
     """The ten-cycle deck without a reference, stopped at ck_div's first edge: that edge's time,
     the preset's frequency and the divider's delay from ck_i."""
     stop = RELEASE + 3 * T_REF
-    setup.run(core_deck(setup, "pilot", band["code"], stop, vctl=band["vctl"], release=RELEASE, data="pilot.txt",
-                        stop_on_div=True), "pilot")
+    setup.run(core_deck(setup, "pilot", band["code"], stop, icp=band["icp"], vctl=band["vctl"], release=RELEASE,
+                        data="pilot.txt", stop_on_div=True), "pilot")
     t, waves = sim.read_wrdata(setup.folder / "pilot.txt", CORE_COLUMNS)
     vdd = setup.vdd
     edges = measure.crossings(t, waves["ck_div"], vdd / 2, "rise", start=RELEASE)
@@ -260,8 +266,8 @@ def pilot(setup, band):
 
 def ten_cycles(setup, band, ref_at, name):
     stop = ref_at + TEN_CYCLES * T_REF + 0.3e-9
-    setup.run(core_deck(setup, name, band["code"], stop, vctl=band["vctl"], release=RELEASE, ref_at=ref_at,
-                        data=f"{name}.txt"), name)
+    setup.run(core_deck(setup, name, band["code"], stop, icp=band["icp"], vctl=band["vctl"], release=RELEASE,
+                        ref_at=ref_at, data=f"{name}.txt"), name)
     return sim.read_wrdata(setup.folder / f"{name}.txt", CORE_COLUMNS)
 
 
@@ -338,9 +344,10 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
              OPTIONS, "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties()]
     lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
     lines += drive.clock_source("ref", F_REF, ref_at - setup.ref_delay - drive.EDGE / 2)
-    lines += ["xbias en ibr ibcp ibb vlo vmid vhi bgood vdd 0 bias",
+    lines += ["xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd 0 bias",
               "xpfd ref ck_div up upb dn dnb vdd 0 pfd",
-              f"xcp up upb dn dnb {drive.static_code('icp', 5, ICP_CODE)} tie_zero tie_zero ibcp vctl vlo vmid vhi vdd 0 cp",
+              f"xcp up upb dn dnb {drive.static_code('icp', 5, band['icp'])} tie_zero tie_zero ibcp vctl vlo vmid vhi "
+              "vdd 0 cp",
               "xlpf vctl 0 lpf",
               f"xring vctl cycles vdd 0 ringfit a0={a0:.8g} a1={a1:.8g} a2={a2:.8g}",
               # ck_div from the ring's phase, delayed as the transistor dividers are, and low
@@ -348,7 +355,7 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
               f"bdiv ck_div 0 v=(time > {first_div - 1e-9:.6g} ? "
               f"{vdd / 2}*(1+tanh({sharp}*sin(2*pi*(v(cycles)-{delay_cycles:.6f})/{N}))) : 0)",
               # the ring's and buffers' bias inputs, as their diodes would load them
-              "rload_ibr ibr 0 10k", "rload_ibb ibb 0 10k",
+              "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
               f".ic v(vctl)={band['vctl']:.5f} v(xlpf.zero)={band['vctl']:.5f} v(cycles)=0 v(xpfd.qnr)={vdd} "
               f"v(xpfd.qnf)={vdd}",
               f".tran {SETTLING_STEP_MAX:.3g} {stop:.6g} 0 {SETTLING_STEP_MAX:.3g}",
@@ -358,7 +365,7 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
     return "\n".join(lines) + "\n"
 
 
-def settling_run(setup, band, div_lag, length=300e-9):
+def settling_run(setup, band, div_lag, length=500e-9):
     """Settling from the declared step with the fitted ring and dividers: lock_ns. ck_div lags
     the ring's edge as the transistor dividers' does (modulo a ring period)."""
     f_preset = np.polyval(band["fit"], band["vctl"])
@@ -370,7 +377,8 @@ def settling_run(setup, band, div_lag, length=300e-9):
     ref_at = first_div - SETTLING_STEP
     setup.run(stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ref_at + length), "settling")
     t, waves = sim.read_wrdata(setup.folder / "settling.txt", ["ref", "ck_div", "vctl"])
-    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2)
+    # the last reference edge may have no ck_div edge after it within the run
+    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2, stop=t[-1] - T_REF / 2)
     figures = {"first_error_ps": errors[0] * 1e12}
     if abs(errors[0] - SETTLING_STEP) > STEP_TOLERANCE:
         raise sim.SimulationError(f"settling run: first error {errors[0] * 1e12:.1f} ps, "
@@ -386,14 +394,14 @@ def settling_run(setup, band, div_lag, length=300e-9):
 
 # the whole transistor loop, outside CI
 
-def whole_loop(setup, band, first, length=400e-9):
+def whole_loop(setup, band, first, length=500e-9):
     ref_at = first["first_div"] - SETTLING_STEP
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    setup.run(core_deck(setup, "whole loop", band["code"], ref_at + length, vctl=band["vctl"], release=RELEASE,
-                        ref_at=ref_at, data="whole.txt"), "whole", timeout_minutes=240)
+    setup.run(core_deck(setup, "whole loop", band["code"], ref_at + length, icp=band["icp"], vctl=band["vctl"],
+                        release=RELEASE, ref_at=ref_at, data="whole.txt"), "whole", timeout_minutes=240)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     t, waves = sim.read_wrdata(setup.folder / "whole.txt", CORE_COLUMNS)
-    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2)
+    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2, stop=t[-1] - T_REF / 2)
     np.savetxt(setup.folder / "whole_error.csv", np.column_stack([edges * 1e9, errors * 1e12]), fmt="%.4f",
                delimiter=",", header="ref_edge_ns,error_ps", comments="")
     locked, settled = measure.settled_lock(edges, errors, TOLERANCE, LOCK_EDGES)
@@ -430,6 +438,8 @@ def main():
     show("band_code", band["code"])
     show("vctl_preset", band["vctl"])
     show("kvco_ghz_per_v", band["kvco"] / 1e9)
+    show("kvco_window_ghz_per_v", band["window_kvco"] / 1e9)
+    show("icp_code", band["icp"])
 
     # transistor run: ten cycles in lock, on time and 30 ps late
     figures, first = transistor_runs(setup, band)

@@ -74,8 +74,8 @@ def levels(header, cells, netlist, folder):
     supply = sim.header_vdd(header)
     deck = ["* ring bench: levels", *header_lines(header, cells),
             f"xen 0 vdd vdd en {drive.BUFFER}",
-            "xbias0 en ibr0 ibcp0 ibb0 vlo vmid vhi bgood0 vdd vss bias",
-            "xbias1 en ibr1 ibcp1 ibb1 vlo1 vmid1 vhi1 bgood1 vdd vss bias",
+            "xbias0 en ibr0 ibcp0 ibbi0 ibbq0 ibb30 vlo vmid vhi bgood0 vdd vss bias",
+            "xbias1 en ibr1 ibcp1 ibbi1 ibbq1 ibb31 vlo1 vmid1 vhi1 bgood1 vdd vss bias",
             "xsplit0 vss vss vss vss vss bgood0 ibr0 vbm0 vba0 vbl0 vdd vss split",
             "xsplit1 vdd vdd vdd vdd vdd bgood1 ibr1 vbm1 vba1 vbl1 vdd vss split",
             # A cell with its outputs on its inputs sits at the ring's common mode. The node is
@@ -250,17 +250,18 @@ def transient(stop, step=2e-12):
 # boundary past code 31
 
 def trim_lines():
-    """Both buffers at their middle trim codes, ibb from the bench."""
+    """Both buffers and modedet's stage-3 copy at their middle trim codes, ibb from the bench."""
     # The operating point fails with the buffers powered and the ring balanced (gmin stepping
     # finds the trim capacitors' devices singular, and source stepping fails at tt and ff), so
     # the buffers and modedet get their own supply, which rises in the first 100 ps.
     lines = ["vddbuf vddbuf 0 pwl(0 0 100p {vdd})",
              f"xtrimhi vss vddbuf vddbuf trimhi {drive.BUFFER}", f"xtrimlo vss vddbuf vss trimlo {drive.BUFFER}",
-             "iibbi vddbuf ibbi dc 20u", "iibbq vddbuf ibbq dc 20u"]
+             "iibbi vddbuf ibbi dc 20u", "iibbq vddbuf ibbq dc 20u", "iibb3 vddbuf ibb3 dc 20u"]
     trims = "trimhi trimlo trimlo trimlo trimhi trimlo trimlo trimlo"
     lines += [f"xbufi ph1p ph1n {trims} ibbi ck_i ck_ib vddbuf vss cml2cmos",
               f"xbufq ph5p ph5n {trims} ibbq ck_q ck_qb vddbuf vss cml2cmos",
-              "xmodedet ck_i ck_q mode vddbuf vss modedet"]
+              f"xbuf3 ph3p ph3n {trims} ibb3 ck_3 ck_3b vddbuf vss cml2cmos",
+              "xmodedet ck_i ck_q ck_3 mode vddbuf vss modedet"]
     return lines
 
 
@@ -404,7 +405,7 @@ def ramp_run(header, cells, folder, level, code, ramp, seed):
             f"vdd vdd 0 pwl(0 0 {ramp:.6g} {supply:.6g})", "vss vss 0 0",
             f"xen vss vdd vdd en {drive.BUFFER}",
             *[f"xband{4 - k} vss vdd {bit} band{4 - k} {drive.BUFFER}" for k, bit in enumerate(bits)],
-            "xbias en ibr ibcp ibb vlo vmid vhi bgood vdd vss bias",
+            "xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd vss bias",
             "xsplit band4 band3 band2 band1 band0 bgood ibr vbm vba vbl vdd vss split",
             ring_line(vctl="vmid"),
             *kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), KICK * level["total"]),

@@ -10,7 +10,7 @@
 + ck_i ck_ib ck_q ck_qb ck_div mode cmpout bgood vctl vdd vss
 
 * bias and band split
-xbias en ibr ibcp ibb vlo vmid vhi bgood vdd vss bias
+xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd vss bias
 xsplit band4 band3 band2 band1 band0 bgood ibr vbm vba vbl vdd vss split
 
 * ring
@@ -18,8 +18,8 @@ xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p
 + vctl vbm vba vbl vdd vss ring8
 
 * I and Q buffers
-xbufi ph1p ph1n dtrimi3 dtrimi2 dtrimi1 dtrimi0 strimi3 strimi2 strimi1 strimi0 ibb ck_i ck_ib vdd vss cml2cmos
-xbufq ph5p ph5n dtrimq3 dtrimq2 dtrimq1 dtrimq0 strimq3 strimq2 strimq1 strimq0 ibb ck_q ck_qb vdd vss cml2cmos
+xbufi ph1p ph1n dtrimi3 dtrimi2 dtrimi1 dtrimi0 strimi3 strimi2 strimi1 strimi0 ibbi ck_i ck_ib vdd vss cml2cmos
+xbufq ph5p ph5n dtrimq3 dtrimq2 dtrimq1 dtrimq0 strimq3 strimq2 strimq1 strimq0 ibbq ck_q ck_qb vdd vss cml2cmos
 
 * Q carries a copy of div2 held in reset, so that both buffers see the same load
 xdivdummy ck_q vss dummyq dummyqb vdd vss div2
@@ -33,8 +33,16 @@ xpfd ref ck_div up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0 ibcp vctl vlo vmid vhi vdd vss cp
 xlpf vctl vss lpf
 
+* Stage 3 reaches modedet through a copy of the I buffer with its trims at the middle codes
+* (8 and 8), because the sampler's margin is 45 degrees (28 ps at 4.5 GHz) and the buffer's
+* own delay is several times that. ck_3 carries what ck_i drives: a div2 input and the 20 fF
+* of the fabric's load.
+xbuf3 ph3p ph3n vdd vss vss vss vdd vss vss vss ibb3 ck_3 ck_3b vdd vss cml2cmos
+xdiv3dummy ck_3 vss dummy3 dummy3b vdd vss div2
+cfabric3 ck_3 vss 20f
+
 * mode detector and output calibration sensor
-xmodedet ck_i ck_q mode vdd vss modedet
+xmodedet ck_i ck_q ck_3 mode vdd vss modedet
 xdsense ck_i ck_ib ck_q ck_qb sel1 sel0 chop vsp vsn vdd vss dsense
 xcomp vsp vsn cmpclk cmpout vdd vss comp
 .ends core

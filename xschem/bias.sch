@@ -7,13 +7,15 @@ E {}
 C {ipin.sym} 0 40 0 0 {name=p1 lab=en}
 C {opin.sym} 0 80 0 0 {name=p2 lab=ibr}
 C {opin.sym} 0 120 0 0 {name=p3 lab=ibcp}
-C {opin.sym} 0 160 0 0 {name=p4 lab=ibb}
-C {opin.sym} 0 200 0 0 {name=p5 lab=vlo}
-C {opin.sym} 0 240 0 0 {name=p6 lab=vmid}
-C {opin.sym} 0 280 0 0 {name=p7 lab=vhi}
-C {opin.sym} 0 320 0 0 {name=p8 lab=bgood}
-C {iopin.sym} 0 360 0 0 {name=p9 lab=vdd}
-C {iopin.sym} 0 400 0 0 {name=p10 lab=vss}
+C {opin.sym} 0 160 0 0 {name=p4 lab=ibbi}
+C {opin.sym} 0 200 0 0 {name=p11 lab=ibbq}
+C {opin.sym} 0 240 0 0 {name=p12 lab=ibb3}
+C {opin.sym} 0 280 0 0 {name=p5 lab=vlo}
+C {opin.sym} 0 320 0 0 {name=p6 lab=vmid}
+C {opin.sym} 0 360 0 0 {name=p7 lab=vhi}
+C {opin.sym} 0 400 0 0 {name=p8 lab=bgood}
+C {iopin.sym} 0 440 0 0 {name=p9 lab=vdd}
+C {iopin.sym} 0 480 0 0 {name=p10 lab=vss}
 T {enable} 160 0 0 0 0.3 0.3 {}
 C {INVx1_ASAP7_75t_R.sym} 200 100 0 0 {name=X1}
 C {lab_pin.sym} 160 100 0 0 {name=l1 lab=vss}
@@ -134,11 +136,24 @@ C {lab_pin.sym} 1820 80 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1820 110 0 1 {name=l80 lab=vdd}
 T {20 uA} 1910 100 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 230 0 0 {name=N20 model=pmos_lvt l=160n nfin=12}
-C {lab_pin.sym} 1820 260 0 1 {name=l81 lab=ibb}
+C {lab_pin.sym} 1820 260 0 1 {name=l81 lab=ibbi}
 C {lab_pin.sym} 1780 230 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 1820 200 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1820 230 0 1 {name=l84 lab=vdd}
-T {20 uA} 1910 220 0 0 0.2 0.2 {}
+T {20 uA, I buffer} 1910 220 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 470 0 0 {name=N25 model=pmos_lvt l=160n nfin=12}
+C {lab_pin.sym} 1820 500 0 1 {name=l159 lab=ibbq}
+C {lab_pin.sym} 1780 470 0 0 {name=l160 lab=vbp}
+C {lab_pin.sym} 1820 440 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 1820 470 0 1 {name=l162 lab=vdd}
+T {20 uA, Q buffer} 1910 460 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 590 0 0 {name=N27 model=pmos_lvt l=160n nfin=12}
+C {lab_pin.sym} 1820 620 0 1 {name=l163 lab=ibb3}
+C {lab_pin.sym} 1780 590 0 0 {name=l164 lab=vbp}
+C {lab_pin.sym} 1820 560 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 1820 590 0 1 {name=l166 lab=vdd}
+T {20 uA, stage-3 buffer copy} 1910 580 0 0 0.2 0.2 {}
+T {one mirror a buffer, each matched to ibr} 1760 680 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 350 0 0 {name=N21 model=pmos_lvt l=40n nfin=20}
 C {lab_pin.sym} 1820 380 0 1 {name=l85 lab=ibcp}
 C {lab_pin.sym} 1780 350 0 0 {name=l86 lab=vbq}
@@ -222,7 +237,7 @@ C {capa.sym} 3220 230 0 0 {name=C10 value=\{cw*wmul\}}
 C {lab_pin.sym} 3220 200 0 1 {name=l139 lab=ibr}
 C {lab_pin.sym} 3220 260 0 1 {name=l140 lab=vss}
 C {capa.sym} 3340 230 0 0 {name=C11 value=\{cw*wmul\}}
-C {lab_pin.sym} 3340 200 0 1 {name=l141 lab=ibb}
+C {lab_pin.sym} 3340 200 0 1 {name=l141 lab=ibbi}
 C {lab_pin.sym} 3340 260 0 1 {name=l142 lab=vss}
 C {capa.sym} 3460 230 0 0 {name=C12 value=\{cw*wmul\}}
 C {lab_pin.sym} 3460 200 0 1 {name=l143 lab=ibcp}
@@ -248,3 +263,9 @@ C {lab_pin.sym} 3220 380 0 1 {name=l156 lab=vss}
 C {capa.sym} 3340 350 0 0 {name=C19 value=\{cw*wmul\}}
 C {lab_pin.sym} 3340 320 0 1 {name=l157 lab=vlo}
 C {lab_pin.sym} 3340 380 0 1 {name=l158 lab=vss}
+C {capa.sym} 3460 350 0 0 {name=C21 value=\{cw*wmul\}}
+C {lab_pin.sym} 3460 320 0 1 {name=l204 lab=ibbq}
+C {lab_pin.sym} 3460 380 0 1 {name=l205 lab=vss}
+C {capa.sym} 3580 350 0 0 {name=C22 value=\{cw*wmul\}}
+C {lab_pin.sym} 3580 320 0 1 {name=l206 lab=ibb3}
+C {lab_pin.sym} 3580 380 0 1 {name=l207 lab=vss}
