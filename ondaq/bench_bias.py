@@ -91,6 +91,12 @@ def en_windows(ramp_ns, pulses=2):
             for k in range(pulses)]
 
 
+def transient(arguments, data, vectors):
+    """The decks' common end: options, the transient and the vectors written to data."""
+    return "\n".join([f".option method=trap {KIT_OPTIONS}", ".control", "set num_threads=1", f"tran {arguments}",
+                      "rusage all", *sim.wrdata_lines(data, vectors), ".endc", ".end"])
+
+
 def startup_deck(header, cells, bench_kit, data, ramp_ns, pulses=2):
     windows = en_windows(ramp_ns, pulses)
     points = ["0 0"]
@@ -108,16 +114,8 @@ Xdrv vss vddb en_src en BUFx2_ASAP7_75t_R
 {BIAS_LINE}
 Xbgload vss vddb bgood bgood_load INVx1_ASAP7_75t_R
 {LOADS}
-.option method=trap {KIT_OPTIONS}
-.control
-set num_threads=1
-tran {MAX_STEP_PS}p {stop_ns}n 0 {MAX_STEP_PS}p
-rusage all
-
-{chr(10).join(sim.wrdata_lines(data, ["v(vdd)", "i(vdd)", "v(en)", "v(bgood)", *CURRENTS,
-                                      "v(vlo)", "v(vmid)", "v(vhi)"]))}
-.endc
-.end
+{transient(f"{MAX_STEP_PS}p {stop_ns}n 0 {MAX_STEP_PS}p", data,
+           ["v(vdd)", "i(vdd)", "v(en)", "v(bgood)", *CURRENTS, "v(vlo)", "v(vmid)", "v(vhi)"])}
 """
 
 
@@ -191,14 +189,7 @@ vmibbi ibbi held 0
 vmibbq ibbq held 0
 vmibb3 ibb3 held 0
 vmibcp ibcp held 0
-.option method=trap {KIT_OPTIONS}
-.control
-set num_threads=1
-tran {MAX_STEP_PS}p {stop}n 0 {MAX_STEP_PS * 4}p
-rusage all
-{chr(10).join(sim.wrdata_lines(data, ["v(held)", *CURRENTS]))}
-.endc
-.end
+{transient(f"{MAX_STEP_PS}p {stop}n 0 {MAX_STEP_PS * 4}p", data, ["v(held)", *CURRENTS])}
 """
     text, _ = sim.run(deck, folder, name)
     run_stats(text, name)
@@ -241,15 +232,7 @@ vss vss 0 0
 Xdet ck_i ck_q ck_3 mode vdd vss modedet
 Xload vss vdd mode mode_load INVx1_ASAP7_75t_R
 {".ic v(xdet.qnq)=0 v(xdet.qn3)=0" if expected == 0 else ""}
-.option method=trap {KIT_OPTIONS}
-.control
-set num_threads=1
-tran 0.5p {100 + cycles * period:.1f}p 0 1p
-rusage all
-
-{newline.join(sim.wrdata_lines(data, ["v(mode)", "v(vdd)"]))}
-.endc
-.end
+{transient(f"0.5p {100 + cycles * period:.1f}p 0 1p", data, ["v(mode)", "v(vdd)"])}
 """
 
 
@@ -279,15 +262,7 @@ Xdrv vss vdd vdd en BUFx2_ASAP7_75t_R
 {BIAS_LINE}
 Xbgload vss vdd bgood bgood_load INVx1_ASAP7_75t_R
 {LOADS}
-.option method=trap {KIT_OPTIONS}
-.control
-set num_threads=1
-tran {MAX_STEP_PS}p {stop_ns}n 0 {MAX_STEP_PS}p
-rusage all
-
-{chr(10).join(sim.wrdata_lines(data, ["v(vdd)", "v(bgood)", "i(vmibr)"]))}
-.endc
-.end
+{transient(f"{MAX_STEP_PS}p {stop_ns}n 0 {MAX_STEP_PS}p", data, ["v(vdd)", "v(bgood)", "i(vmibr)"])}
 """
 
 

@@ -46,6 +46,13 @@ def reference_diode(netlist):
     raise sim.SimulationError("the split has no diode on vbm")
 
 
+def buffer_inputs(*nodes):
+    """Each ibb output loaded by a buffer's input diode (20 fins), as in the core. Left open,
+    the mirrors' drains stop the operating point at ff."""
+    junction = "asej='20 * ajfin' adej='20 * ajfin' psej='20 * pjfin + pjend' pdej='20 * pjfin + pjend'"
+    return [f"Nin_{node} {node} {node} vss vss nmos_lvt l=20n nfin=20 {junction}" for node in nodes]
+
+
 def header_lines(header, cells):
     return [f'.include "{header}"', cells, "vdd vdd 0 {vdd}", "vss vss 0 0"]
 
@@ -76,6 +83,7 @@ def levels(header, cells, netlist, folder):
             f"xen 0 vdd vdd en {drive.BUFFER}",
             "xbias0 en ibr0 ibcp0 ibbi0 ibbq0 ibb30 vlo vmid vhi bgood0 vdd vss bias",
             "xbias1 en ibr1 ibcp1 ibbi1 ibbq1 ibb31 vlo1 vmid1 vhi1 bgood1 vdd vss bias",
+            *buffer_inputs("ibbi0", "ibbq0", "ibb30", "ibbi1", "ibbq1", "ibb31"),
             "xsplit0 vss vss vss vss vss bgood0 ibr0 vbm0 vba0 vbl0 vdd vss split",
             "xsplit1 vdd vdd vdd vdd vdd bgood1 ibr1 vbm1 vba1 vbl1 vdd vss split",
             # A cell with its outputs on its inputs sits at the ring's common mode. The node is
@@ -406,6 +414,7 @@ def ramp_run(header, cells, folder, level, code, ramp, seed):
             f"xen vss vdd vdd en {drive.BUFFER}",
             *[f"xband{4 - k} vss vdd {bit} band{4 - k} {drive.BUFFER}" for k, bit in enumerate(bits)],
             "xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd vss bias",
+            *buffer_inputs("ibbi", "ibbq", "ibb3"),
             "xsplit band4 band3 band2 band1 band0 bgood ibr vbm vba vbl vdd vss split",
             ring_line(vctl="vmid"),
             *kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), KICK * level["total"]),

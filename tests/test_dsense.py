@@ -1,21 +1,12 @@
-import os
-import subprocess
-
 import pytest
 
-from ondaq import bench_outbuf, sim
+from ondaq import bench_outbuf
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    subprocess.run(["make", "-s", "build/dsense.spice"], cwd=sim.ROOT, check=True)
-    with pytest.MonkeyPatch.context() as patch:
-        for name in list(os.environ):
-            if name.startswith("SIGNOFF_"):
-                patch.delenv(name)
-        header, netlist, folder = sim.context(tmp_path_factory.mktemp("dsense"))
-        assert netlist is None
-        return bench_outbuf.dsense_check(header, netlist, folder)
+def figures(own_context):
+    header, netlist, folder = own_context("dsense", "build/dsense.spice")
+    return bench_outbuf.dsense_check(header, netlist, folder)
 
 
 def test_exact_quadrature_reads_zero(figures):

@@ -1,6 +1,3 @@
-import os
-import subprocess
-
 import pytest
 
 from ondaq import bench_bias, sim
@@ -12,15 +9,9 @@ PHASES = {"fast": (90, 45), "forward_slow": (90, -135), "backward_slow": (-90, 1
 
 
 @pytest.fixture(scope="module")
-def place(tmp_path_factory):
-    subprocess.run(["make", "-s", "netlist"], cwd=sim.ROOT, check=True)
-    with pytest.MonkeyPatch.context() as patch:
-        for name in list(os.environ):
-            if name.startswith("SIGNOFF_"):
-                patch.delenv(name)
-        header, netlist, folder = sim.context(tmp_path_factory.mktemp("modedet"))
-        assert netlist is None
-        return header, sim.cells_text(netlist, folder), bench_bias.kit_text(folder), folder
+def place(own_context):
+    header, netlist, folder = own_context("modedet", "netlist")
+    return header, sim.cells_text(netlist, folder), bench_bias.kit_text(folder), folder
 
 
 def test_bench_phases_are_the_modes():
