@@ -51,8 +51,11 @@ MAX_STEP = 3e-12
 COLD_STEP = 2e-12
 
 # The settling run has no ring edges to follow, only the reference, ck_div and the pump,
-# so it takes 8 ps. At 10 ps it lost the time step on a tie cell's gate at tt.
+# so it takes 8 ps. At 10 ps it lost the time step on a tie cell's gate at tt, and at 8 ps
+# and -40 C on a kit cell's internal node 170 to 220 ns into the run, so it takes 4 ps
+# below 0 C.
 SETTLING_STEP_MAX = 8e-12
+COLD_SETTLING_STEP_MAX = 4e-12
 
 # held-open probe: vctl at vmid for the start, then a plateau at each of vlo, vmid, vhi
 PLATEAU = 2e-9
@@ -79,6 +82,7 @@ class Setup:
     vdd: float
     ref_delay: float = 0.0
     step: float = MAX_STEP
+    settling_step: float = SETTLING_STEP_MAX
     costs: dict = field(default_factory=dict)
 
     def run(self, deck, name, **options):
@@ -341,13 +345,15 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
     lines = [f"* Ondaq loop with behavioural ring and dividers, band {band['code']}",
              f'.include "{setup.header}"', setup.cells,
              f'.include "{sim.ROOT / "spice" / "behavioural_ring.spice"}"',
-             OPTIONS, "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties()]
+             OPTIONS, "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
     lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
     lines += drive.clock_source("ref", F_REF, ref_at - setup.ref_delay - drive.EDGE / 2)
+
+    # static codes from buffers, whose nodes are all driven, not tie cells
+    lines += drive.code_sources("icp", 5, [(0.0, band["icp"])]) + drive.code_sources("frc", 2, [(0.0, 0)])
     lines += ["xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd 0 bias",
               "xpfd ref ck_div up upb dn dnb vdd 0 pfd",
-              f"xcp up upb dn dnb {drive.static_code('icp', 5, band['icp'])} tie_zero tie_zero ibcp vctl vlo vmid vhi "
-              "vdd 0 cp",
+              "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0 ibcp vctl vlo vmid vhi vdd 0 cp",
               "xlpf vctl 0 lpf",
               f"xring vctl cycles vdd 0 ringfit a0={a0:.8g} a1={a1:.8g} a2={a2:.8g}",
               # ck_div from the ring's phase, delayed as the transistor dividers are, and low
@@ -358,7 +364,7 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
               "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
               f".ic v(vctl)={band['vctl']:.5f} v(xlpf.zero)={band['vctl']:.5f} v(cycles)=0 v(xpfd.qnr)={vdd} "
               f"v(xpfd.qnf)={vdd}",
-              f".tran {SETTLING_STEP_MAX:.3g} {stop:.6g} 0 {SETTLING_STEP_MAX:.3g}",
+              f".tran {setup.settling_step:.3g} {stop:.6g} 0 {setup.settling_step:.3g}",
               ".control", *sim.save_lines(STAND_IN_VECTORS), "run", "rusage all",
               *sim.wrdata_lines("settling.txt", STAND_IN_VECTORS),
               ".endc", ".end"]
@@ -424,7 +430,7 @@ def main():
         print(f"{name} = {value:.6g}", flush=True)
 
     if sim.header_temp(header) < 0:
-        setup.step = COLD_STEP
+        setup.step, setup.settling_step = COLD_STEP, COLD_SETTLING_STEP_MAX
     show("max_step_ps", setup.step * 1e12)
 
     setup.ref_delay = reference_delay(setup)
