@@ -83,7 +83,21 @@ Settling run step
    The settling run has no ring edges to follow, so it can take longer steps than the
    transistor runs. At a 10 ps maximum step it lost the time step on a tie cell's gate at
    tt. At 8 ps it ran 300 ns in 169 CPU-s with the same first error and static phase offset
-   as at 4 ps within 0.5 ps (own runs, 2026-12-22).
+   as at 4 ps within 0.5 ps (own runs, 2026-12-22). At ff (-40 C) 8 ps lost the time step
+   on the tie cell's gate 172 ns into the run, and with the static codes driven by buffers
+   instead, on a buffer's internal node at 225 ns. The run takes 4 ps below 0 C, which
+   locked in 212 ns at ff (533 CPU-s for 520 ns, own run of 2026-12-22).
+
+Settling at ss
+   The first settling run at ss gave no lock. Its last reference edge came at the very
+   end of the run, with no ck_div edge after it, so its error was read against the
+   previous ck_div edge and the settled value came out at -190 ps. Errors are now read
+   only on reference edges half a cycle or more before the end. The same run showed a
+   slow tail: with the pump at a fixed 50 uA, the error was still 8 ps from its final
+   value 300 ns after the step, because Kvco is lower there (0.54 GHz/V over the window
+   against 0.88 at tt) and the tail follows the filter zero, whose time constant is
+   274 ns with R1 and C1 20 % high. icp now follows the band's Kvco as bandsearch sets it (code 31 at ss, 21
+   at tt, 11 at ff), and the run is 500 ns long.
 
 Time step lost in the transistor loop
    In earlier runs of the whole loop, trap with a 4 ps maximum step stopped with "timestep
@@ -111,6 +125,13 @@ Mode boundary run with the buffers
    own supply, ramped from zero in the first 100 ps, and the run converges at every corner
    with modedet agreeing with the waveform on 7 of 7 steps (own ring bench runs,
    2026-12-22). A failing run now fails the bench.
+
+Open bias outputs in the ring bench
+   With one ibb mirror for each buffer, the ring bench's operating point of the bias and
+   split at ff failed (NaN at every node), with the three ibb outputs of each bias
+   instance left open. Loaded by the buffers' 20-fin input diodes, as in the core, it
+   converges (clean-clone CI run of 2026-12-22 begun at 17:22, and an own rerun of its
+   deck).
 
 Band map step
    The band maps took 877 of the ring bench's 1423 CPU-s at tt at 8 ns a code and a 1 ps

@@ -21,9 +21,9 @@ ICP_KVCO = 50e-6 * 0.75e9
 ICP_STEP = 2e-6
 
 # declared steps: the reference comes this much after ck_div's edge (error = fb - ref)
-SETTLING_STEP = -200e-12
+SETTLING_PHASE_STEP = -200e-12
 STEP_TOLERANCE = 20e-12
-TEN_CYCLE_STEP = -30e-12
+TEN_CYCLE_PHASE_STEP = -30e-12
 TEN_CYCLES = 10
 
 # lock: |error - settled| within TOLERANCE on LOCK_EDGES edges in a row
@@ -62,8 +62,8 @@ PLATEAU = 2e-9
 PLATEAU_READ = 1.5e-9
 
 # Static kit-cell nodes stall Newton at the default abstol, and the default solver fails
-# the operating point of kit cells at opposite levels. cshunt puts 10 aF on every node:
-# without it the core stops with "timestep too small" at -40 C with a 3 ps step.
+# the operating point of kit cells at opposite levels. cshunt puts 10 aF on every node
+# (against the 150 aF wire load) for the kit cells' internal nodes at -40 C.
 OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
 
 CORE_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "v(xcore.xlpf.zero)", "i(vdd)", "v(mode)"]
@@ -288,7 +288,7 @@ def transistor_runs(setup, band):
                "div_lag_ps": first["div_lag"] * 1e12}
 
     runs = {}
-    for name, shift in (("on_time", 0.0), ("late", -TEN_CYCLE_STEP)):
+    for name, shift in (("on_time", 0.0), ("late", -TEN_CYCLE_PHASE_STEP)):
         t, waves = ten_cycles(setup, band, first["first_div"] + shift, name)
         ref_edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], level)
         runs[name] = {"t": t, "waves": waves, "edges": ref_edges, "errors": errors}
@@ -380,15 +380,15 @@ def settling_run(setup, band, div_lag, length=500e-9):
     # ck_div's first edge after 20 ns, where the bias has long settled
     cycles = delay_cycles + N * np.ceil((20e-9 * f_preset - delay_cycles) / N)
     first_div = cycles / f_preset
-    ref_at = first_div - SETTLING_STEP
+    ref_at = first_div - SETTLING_PHASE_STEP
     setup.run(stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ref_at + length), "settling")
     t, waves = sim.read_wrdata(setup.folder / "settling.txt", ["ref", "ck_div", "vctl"])
     # the last reference edge may have no ck_div edge after it within the run
     edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2, stop=t[-1] - T_REF / 2)
     figures = {"first_error_ps": errors[0] * 1e12}
-    if abs(errors[0] - SETTLING_STEP) > STEP_TOLERANCE:
+    if abs(errors[0] - SETTLING_PHASE_STEP) > STEP_TOLERANCE:
         raise sim.SimulationError(f"settling run: first error {errors[0] * 1e12:.1f} ps, "
-                                  f"{SETTLING_STEP * 1e12:.0f} ps declared")
+                                  f"{SETTLING_PHASE_STEP * 1e12:.0f} ps declared")
     np.savetxt(setup.folder / "settling_error.csv", np.column_stack([edges * 1e9, errors * 1e12]), fmt="%.4f",
                delimiter=",", header="ref_edge_ns,error_ps", comments="")
     locked, settled = measure.settled_lock(edges, errors, TOLERANCE, LOCK_EDGES)
@@ -401,7 +401,7 @@ def settling_run(setup, band, div_lag, length=500e-9):
 # the whole transistor loop, outside CI
 
 def whole_loop(setup, band, first, length=500e-9):
-    ref_at = first["first_div"] - SETTLING_STEP
+    ref_at = first["first_div"] - SETTLING_PHASE_STEP
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     setup.run(core_deck(setup, "whole loop", band["code"], ref_at + length, icp=band["icp"], vctl=band["vctl"],
                         release=RELEASE, ref_at=ref_at, data="whole.txt"), "whole", timeout_minutes=240)
