@@ -224,6 +224,21 @@ bgood delay capacitor
    A MOS capacitor with its drain, source and bulk on vss made the operating point fail at
    tt and ff. It was removed.
 
+Bias
+----
+
+Supply detector for bgood (open)
+   bgood rises with the supply, at 50 % of vdd on a 100 ns ramp with ibr still 77 % short
+   (bias bench at tt, 2026-12-22). A detector was drawn for it: a 1.7 uA mirror from vbp
+   against an NMOS whose gate sits on vhi with 40 k of R0's type in its source, which
+   tripped at 0.58 to 0.62 V over nine process, temperature and rfac cases, and a 25 fF
+   delay of about 5 ns after both it and the start-up sense were good. On ramps it held
+   bgood until 92 % of vdd at tt, but the bias block's DC operating point no longer
+   converged at a fixed 0.7 V (gmin, source stepping and the transient operating point
+   all failed), which stops the ring bench's levels run. Neither klu, rshunt, other
+   sizes, a PMOS-sensing version nor a latch cured it, so the detector was left out and
+   the item stays on the pending list.
+
 Dividers
 --------
 
