@@ -109,7 +109,12 @@ The test command runs the test suite and the whole sign-off at tt, ss and ff:
 
 One sign-off bench at one corner: `make ring CORNER=ss`, `make loop`. The loop bench with
 the whole transistor loop settling from the 200 ps step as well, outside CI:
-`make loop-whole CORNER=tt` (about an hour of CPU a corner; not yet run on this core).
+`make loop-whole CORNER=tt`. Own runs of it on 2026-12-22 (begun at 17:49, on the
+circuits of the CI run above) settled from a first error of -200.0 ps in 32 ns at tt and
+40 ns at ss, with static phase offsets of -2.1 and 2.3 ps, in 5633 and 5391 CPU-s for 508
+simulated ns. The settling run gives 104 ns at both corners, so the behavioural ring and
+dividers settle more slowly than the transistors. The run at ff was started with an
+earlier settling step and stopped in its settling run, so ff has no whole-loop figure yet.
 Block benches outside sign-off: `make pump`, `make bias`, `make div`, `make outbuf`.
 
 | folder | contents |
