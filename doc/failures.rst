@@ -97,7 +97,7 @@ Settling at ss
    value 300 ns after the step, because Kvco is lower there (0.54 GHz/V over the window
    against 0.88 at tt) and the tail follows the filter zero, whose time constant is
    274 ns with R1 and C1 20 % high. icp now follows the band's Kvco as bandsearch sets it (code 31 at ss, 21
-   at tt, 11 at ff), and the run is 500 ns long.
+   at tt, 11 at ff), and the run is 500 ns long (own runs of the loop bench, 2026-12-22).
 
 Time step lost in the transistor loop
    In earlier runs of the whole loop, trap with a 4 ps maximum step stopped with "timestep
