@@ -9,7 +9,7 @@ BLOCK_BENCHES := pump bias div outbuf
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all netlist test pytest signoff clean loop-whole $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
+.PHONY: all netlist test pytest signoff clean loop-whole crossings $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
 
 all: netlist
 
@@ -43,6 +43,10 @@ loop-whole: netlist
 	@mkdir -p build/runs/whole_$(CORNER)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/whole_$(CORNER) $(PYTHON) -u -m ondaq.bench_loop --whole \
 		| tee build/runs/whole_$(CORNER)/bench.log
+
+# block benches at the crossings of the ranges, once, outside CI
+crossings: netlist
+	$(PYTHON) -u -m ondaq.crossings | tee build/crossings.log
 
 # block benches outside sign-off
 $(BLOCK_BENCHES): netlist

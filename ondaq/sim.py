@@ -19,6 +19,15 @@ CORNERS = {
     "ff": dict(process="FF", vdd=0.735, temp=-40, rfac=0.8, cfac=0.8),
 }
 
+# Crossings of the ranges, run once outside sign-off: process against temperature and supply,
+# and passives against transistors
+CROSSINGS = {
+    "slow_cold": dict(process="SS", vdd=0.665, temp=-40, rfac=1.0, cfac=1.0),
+    "fast_hot": dict(process="FF", vdd=0.665, temp=125, rfac=1.0, cfac=1.0),
+    "ss_low_passives": dict(process="SS", vdd=0.665, temp=125, rfac=0.8, cfac=0.8),
+    "ff_high_passives": dict(process="FF", vdd=0.735, temp=-40, rfac=1.2, cfac=1.2),
+}
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                      r"unable to open|no such vector|doAnalyses: .*failed|too (few|many) parameters")
@@ -34,7 +43,7 @@ def corner_name():
 
 def own_header(corner, folder, wires=1):
     """A header equal in content to the one signoff writes, for runs outside it (tests, block studies)."""
-    values = CORNERS[corner]
+    values = CORNERS[corner] if corner in CORNERS else CROSSINGS[corner]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     text = "\n".join([
         f"* {corner} (own header)",
