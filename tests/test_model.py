@@ -1,0 +1,127 @@
+import numpy as np
+import pytest
+
+from ondaq import model
+
+
+def textbook(icp, kvco, n, r1, c1):
+    """Second-order type-II loop: -3 dB bandwidth (Hz) and peaking (dB) from the usual closed forms."""
+    wn = np.sqrt(icp * abs(kvco) * 2 * np.pi / (n * c1))
+    zeta = r1 * c1 * wn / 2
+    a = 1 + 2 * zeta ** 2
+    bandwidth = wn * np.sqrt(a + np.sqrt(a ** 2 + 1)) / (2 * np.pi)
+    peak = wn ** 2 / (4 * zeta ** 2) * (np.sqrt(1 + 8 * zeta ** 2) - 1)
+    s = 1j * np.sqrt(peak)
+    h = (2 * zeta * wn * s + wn ** 2) / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
+    return bandwidth, 20 * np.log10(abs(h))
+
+
+def fast_sampling(**extra):
+    # a 5 GHz reference and a vanishing C2 leave the textbook second-order loop
+    values = dict(n=18, icp=50e-6, kvco=-0.75e9, f_ref=5e9, c2=model.C1 / 1e4) | extra
+    return model.Gains(**values)
+
+
+def test_bandwidth_and_peaking_match_the_second_order_loop():
+    gains = fast_sampling()
+    bandwidth, peaking = model.bandwidth_peaking(gains)
+    expected_bw, expected_peaking = textbook(gains.icp, gains.kvco / (2 * np.pi), gains.n, gains.r1, gains.c1)
+    assert bandwidth == pytest.approx(expected_bw, rel=0.01)
+    assert peaking == pytest.approx(expected_peaking, rel=0.01)
+
+
+def test_bandwidth_follows_loop_gain():
+    low = model.bandwidth_peaking(fast_sampling(icp=25e-6))[0]
+    high = model.bandwidth_peaking(fast_sampling(icp=100e-6))[0]
+    assert low < model.bandwidth_peaking(fast_sampling())[0] < high
+
+
+def test_sampling_lag_widens_the_loop():
+    # at 250 MHz the bandwidth is about 10 % above the continuous loop's, with more peaking
+    continuous = model.bandwidth_peaking(fast_sampling())
+    sampled = model.bandwidth_peaking(fast_sampling(f_ref=250e6))
+    assert 1.05 < sampled[0] / continuous[0] < 1.15
+    assert sampled[1] > continuous[1] + 0.01
+
+
+def test_icp_follows_kvco_over_n():
+    assert model.icp_for(18, -0.75e9) == pytest.approx(50e-6)
+    assert model.icp_for(12, -0.75e9) == pytest.approx(34e-6)
+    assert model.icp_for(18, -0.1e9) == pytest.approx(62e-6)
+    assert model.icp_for(12, -9e9) == pytest.approx(2e-6)
+
+
+def test_step_response_sign_and_settling():
+    gains = model.scaled(18, -0.75e9)
+    errors = model.step_response(gains, 30e-12, 150)
+    assert errors[0] == pytest.approx(-30e-12, abs=1e-15)
+    assert errors[1] > errors[0]
+    assert abs(errors[-1]) < 0.3e-12
+
+
+def test_time_domain_matches_z_domain():
+    gains = model.scaled(15, -0.9e9, div_delay=120e-12)
+    sampled = model.step_response(gains, 20e-12, 40)
+    linear = model.linear_step_response(gains, 20e-12, 40)
+    assert np.max(np.abs(sampled - linear)) < 0.2e-12
+
+
+def test_wrong_kvco_sign_runs_away():
+    gains = model.scaled(18, -0.75e9)
+    gains.kvco = +0.75e9
+    errors = model.step_response(gains, 30e-12, 30)
+    assert abs(errors[-1]) > 30e-12
+
+
+def test_dead_zone_leaves_a_small_step_uncorrected():
+    gains = model.scaled(18, -0.75e9, dead_zone=5e-12)
+    errors = model.step_response(gains, 3e-12, 20)
+    assert errors[-1] == pytest.approx(-3e-12, abs=1e-14)
+    assert model.step_response(gains, 30e-12, 300)[-1] == pytest.approx(5e-12, abs=0.1e-12)
+
+
+def test_counts_follow_frequency_with_the_pump_off():
+    gains = model.scaled(18, -0.75e9, vctl0=0.3)
+    loop = model.SampledLoop(gains, 0.3)
+    loop.vctl = 0.3 - 0.05 * 4.5e9 / 0.75e9
+    counts = [loop.cycle(pump=False)[0] for _ in range(200)]
+    assert sum(counts) == pytest.approx(200 * 1.05, abs=1)
+    assert loop.frequency == pytest.approx(4.725e9)
+
+
+def test_ring_noise_with_the_loop_open():
+    # with a negligible pump the ring's 1/f^2 noise passes unshaped: A*(1/f1 - 1/f2) rad^2
+    gains = model.scaled(18, -0.75e9)
+    gains.icp = 1e-15
+    density = 2 * 10 ** (-80 / 10) * 1e12
+    ring = model.NoiseSource("ring", "ring", lambda f: density / f ** 2)
+    total, shares = model.jitter(gains, [ring], 1e6, 100e6)
+    expected = np.sqrt(density * (1 / 1e6 - 1 / 100e6)) / (2 * np.pi * 4.5e9)
+    assert total == pytest.approx(expected, rel=0.01)
+    assert shares["ring"] == pytest.approx(total)
+
+
+def test_shares_add_in_power():
+    gains = model.scaled(18, -0.75e9)
+    sources = [model.NoiseSource("ring", "ring", lambda f: 1e-8 * (1e6 / f) ** 2),
+               model.NoiseSource("div", "timing", lambda f: np.full_like(f, 1e-34)),
+               model.resistor_source(gains, 125)]
+    total, shares = model.jitter(gains, sources)
+    assert total == pytest.approx(np.sqrt(sum(value ** 2 for value in shares.values())))
+    assert shares["ring"] > shares["r1"] > 0
+
+
+def test_bad_inputs_fail():
+    gains = model.scaled(18, -0.75e9)
+    with pytest.raises(ValueError):
+        model.jitter(gains, [model.NoiseSource("x", "nonsense", lambda f: f)])
+    with pytest.raises(ValueError):
+        model.jitter(gains, [model.NoiseSource("x", "ring", lambda f: np.full_like(f, np.nan))])
+    with pytest.raises(ValueError):
+        model.jitter(gains, [], f_high=200e6)
+
+
+def test_search_cycles():
+    assert model.search_cycles(0) == (8 * 16, 5 * 64, 1024)
+    ramp, counts, kvco = model.search_cycles(31)
+    assert ramp == 8 * 31 and counts == 320
