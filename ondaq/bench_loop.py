@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import drive, measure, sim
+from . import drive, measure, model, sim
 
 N = 18
 MSEL = 3
@@ -302,12 +302,24 @@ def transistor_runs(setup, band):
     late, on_time = runs["late"], runs["on_time"]
     count = min(late["errors"].size, on_time["errors"].size)
     difference = late["errors"][:count] - on_time["errors"][:count]
-    np.savetxt(setup.folder / "step_difference.csv",
-               np.column_stack([late["edges"][:count] * 1e9, on_time["errors"][:count] * 1e12,
-                                late["errors"][:count] * 1e12, difference * 1e12]),
-               fmt="%.4f", delimiter=",", header="ref_edge_ns,on_time_ps,late_ps,difference_ps", comments="")
     figures["difference_first_ps"] = difference[0] * 1e12
     figures["difference_last_ps"] = difference[-1] * 1e12
+
+    # The model's response to the same step, with this run's band, pump code and filter. The
+    # pump's current is a voltage over a resistor of R1's type, so it scales with 1/rfac.
+    rfac = sim.header_param(setup.header, "rfac")
+    gains = model.Gains(n=N, icp=band["icp"] * ICP_STEP / rfac, kvco=band["kvco"], vctl0=band["vctl"],
+                        r1=model.R1 * rfac,
+                        c1=model.C1 * sim.header_param(setup.header, "cfac"),
+                        c2=model.C2 * sim.header_param(setup.header, "cfac"), div_delay=first["div_lag"])
+    predicted = model.step_response(gains, -TEN_CYCLE_PHASE_STEP, count)
+    gap = np.abs(difference - predicted)
+    figures["step_err_pct"] = float(100 * gap.max() / abs(TEN_CYCLE_PHASE_STEP))
+    figures["step_err_cycle"] = float(np.argmax(gap))
+    np.savetxt(setup.folder / "step_difference.csv",
+               np.column_stack([late["edges"][:count] * 1e9, on_time["errors"][:count] * 1e12,
+                                late["errors"][:count] * 1e12, difference * 1e12, predicted * 1e12]),
+               fmt="%.4f", delimiter=",", header="ref_edge_ns,on_time_ps,late_ps,difference_ps,model_ps", comments="")
 
     # The late reference means ck_div came early, so the ring must slow down: its period
     # rises, and the pump's net charge moves vctl against Kvco's sign. The net charge is read

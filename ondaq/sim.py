@@ -102,6 +102,14 @@ def header_vdd(header):
     return float(found.group(1))
 
 
+def header_param(header, name):
+    """A corner parameter (rfac, cfac, ...) from the header's .param lines."""
+    found = re.search(rf"(?im)^\s*\.param\b.*?\b{name}\s*=\s*([-+.\deE]+)", Path(header).read_text())
+    if not found:
+        raise SimulationError(f"no {name} parameter in {header}")
+    return float(found.group(1))
+
+
 def header_temp(header):
     """The corner's temperature, from the header's .temp line."""
     found = re.search(r"(?im)^\s*\.temp\s+([-+.\deE]+)", Path(header).read_text())
