@@ -38,8 +38,10 @@ def _bit_driver(node, changes):
     return [f"v{node}_src {node}_src 0 pwl({wave})", f"x{node}_drv 0 vdrv {node}_src {node} {DRIVER}"]
 
 
-def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns=0.0, max_step_ps=MAX_STEP_PS):
-    """Ring, split and drivers; schedule is [(time_s, code), ...] from time zero, bgood rises at bgood_ns."""
+def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns=0.0, max_step_ps=MAX_STEP_PS,
+         trk=32):
+    """Ring, split and drivers; schedule is [(time_s, code), ...] from time zero, bgood rises at bgood_ns.
+    trk is a fixed code or a schedule of its own."""
     header, folder = Path(header).resolve(), Path(folder).resolve()
     lines = [f"* ring band map, vctl {vctl:.4g} V", f'.include "{header}"',
              sim.cells_text(netlist, folder, [DRIVER]).rstrip(),
@@ -51,9 +53,12 @@ def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns
     # codes and bgood through kit cells
     for bit in range(5):
         lines += _bit_driver(f"band{bit}", [(time, (code >> bit) & 1) for time, code in schedule])
+    trk_schedule = [(0.0, trk)] if isinstance(trk, int) else trk
+    for bit in range(6):
+        lines += _bit_driver(f"trk{bit}", [(time, (code >> bit) & 1) for time, code in trk_schedule])
     lines += _bit_driver("bgood", [(0.0, 1)] if bgood_ns <= 0 else [(0.0, 0), (bgood_ns * 1e-9, 1)])
 
-    lines += ["xsplit band4 band3 band2 band1 band0 bgood ibr vbm vba vbl vdd vss split",
+    lines += ["xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vbm vba vbl vdd vss split",
               "xring " + " ".join(PHASES) + " vctl vbm vba vbl vring vss ring8"]
     for node in ("ph1p", "ph1n", "ph5p", "ph5n"):
         lines.append(f"cload_{node} {node} vss {PHASE_LOAD:.3g}")
@@ -131,9 +136,9 @@ def band_map(header, netlist, folder, vctl_values, codes=range(32), step_ns=MAP_
     return results
 
 
-def measure_one(header, netlist, folder, code, vctl, stop_ns=6.0, name="one"):
+def measure_one(header, netlist, folder, code, vctl, stop_ns=6.0, name="one", trk=32):
     """A short run held at one code from the start; the last half of it is measured."""
-    text, data = deck(header, netlist, folder, [(0.0, code)], vctl, stop_ns, name)
+    text, data = deck(header, netlist, folder, [(0.0, code)], vctl, stop_ns, name, trk=trk)
     log, _ = sim.run(text, folder, name)
     t, i_clock, q_clock, next_clock, supply, waves = _read(folder, data)
     stop = stop_ns * 1e-9

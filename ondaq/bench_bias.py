@@ -11,7 +11,7 @@ from . import kit, sim
 
 TARGETS_UA = {"ibr": 20.0, "ibbi": 20.0, "ibbq": 20.0, "ibb3": 20.0, "ibcp": 10.0}
 OUTPUTS = tuple(TARGETS_UA)
-BIAS_LINE = "Xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd vss bias"
+BIAS_LINE = "Xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss bias"
 
 # Bench loads: NMOS diodes like the consumers' (split, cml2cmos, cp)
 LOADS = """
@@ -115,7 +115,7 @@ Xdrv vss vddb en_src en BUFx2_ASAP7_75t_R
 Xbgload vss vddb bgood bgood_load INVx1_ASAP7_75t_R
 {LOADS}
 {transient(f"{MAX_STEP_PS}p {stop_ns}n 0 {MAX_STEP_PS}p", data,
-           ["v(vdd)", "i(vdd)", "v(en)", "v(bgood)", *CURRENTS, "v(vlo)", "v(vmid)", "v(vhi)"])}
+           ["v(vdd)", "i(vdd)", "v(en)", "v(bgood)", *CURRENTS, "v(vlo)", "v(vtl)", "v(vmid)", "v(vth)", "v(vhi)"])}
 """
 
 
@@ -124,7 +124,7 @@ def measure_startup(header, cells, bench_kit, folder, ramp_ns):
     data = Path(folder) / f"{name}.txt"
     text, _ = sim.run(startup_deck(header, cells, bench_kit, data, ramp_ns), folder, name)
     run_stats(text, name)
-    names = ["vdd", "idd", "en", "bgood", *OUTPUTS, "vlo", "vmid", "vhi"]
+    names = ["vdd", "idd", "en", "bgood", *OUTPUTS, "vlo", "vtl", "vmid", "vth", "vhi"]
     time, wave = sim.read_wrdata(data, names)
     supply = wave["vdd"][-1]
     results = []
@@ -158,7 +158,7 @@ def ibcp_at(header, cells, bench_kit, folder, rfac):
     text = startup_deck(header_with_rfac(header, folder, rfac), cells, bench_kit, data, 1, pulses=1)
     text, _ = sim.run(text, folder, name)
     run_stats(text, name)
-    time, wave = sim.read_wrdata(data, ["vdd", "idd", "en", "bgood", *OUTPUTS, "vlo", "vmid", "vhi"])
+    time, wave = sim.read_wrdata(data, ["vdd", "idd", "en", "bgood", *OUTPUTS, "vlo", "vtl", "vmid", "vth", "vhi"])
     stop = en_windows(1)[0][1] * 1e-9
     settled = (time > stop - 10e-9) & (time < stop - 0.5e-9)
     return float(np.mean(wave["ibcp"][settled]))
@@ -304,7 +304,7 @@ def main():
     first = runs[RAMPS_NS[0]][0]
     for key in OUTPUTS:
         print(f"{key}_ua = {first[key] * 1e6:.3f}")
-    for key in ("vlo", "vmid", "vhi"):
+    for key in ("vlo", "vtl", "vmid", "vth", "vhi"):
         print(f"{key} = {first[key]:.4f}")
         print(f"{key}_frac = {first[key] / first['vdd']:.4f}")
     print(f"bgood_ns = {first['bgood_ns']:.3f}")

@@ -128,9 +128,9 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
 
     if vctl_wave is not None:
         lines.append(f"vctl vctl 0 pwl({vctl_wave})")
-    lines += [f"xcore ref en {reset} {fixed['band']} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
+    lines += [f"xcore ref en {reset} {fixed['band']} {drive.static_code('trk', 6, 32)} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
               f"+ {trims}",
-              f"+ {fixed['sel']} tie_zero tie_zero ck_i ck_ib ck_q ck_qb ck_div mode cmpout bgood vctl vdd 0 core",
+              f"+ {fixed['sel']} tie_zero tie_zero ck_i ck_ib ck_q ck_qb ck_div mode cmpout vctl_lo vctl_hi bgood vctl vdd 0 core",
               "cobs_i ck_i 0 20f", "cobs_q ck_q 0 20f",
               f"ikick 0 xcore.ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)"]
 
@@ -351,7 +351,7 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
 
     # static codes from buffers, whose nodes are all driven, not tie cells
     lines += drive.code_sources("icp", 5, [(0.0, band["icp"])]) + drive.code_sources("frc", 2, [(0.0, 0)])
-    lines += ["xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd 0 bias",
+    lines += ["xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias",
               "xpfd ref ck_div up upb dn dnb vdd 0 pfd",
               "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0 ibcp vctl vlo vmid vhi vdd 0 cp",
               "xlpf vctl 0 lpf",

@@ -81,11 +81,11 @@ def levels(header, cells, netlist, folder):
     supply = sim.header_vdd(header)
     deck = ["* ring bench: levels", *header_lines(header, cells),
             f"xen 0 vdd vdd en {drive.BUFFER}",
-            "xbias0 en ibr0 ibcp0 ibbi0 ibbq0 ibb30 vlo vmid vhi bgood0 vdd vss bias",
-            "xbias1 en ibr1 ibcp1 ibbi1 ibbq1 ibb31 vlo1 vmid1 vhi1 bgood1 vdd vss bias",
+            "xbias0 en ibr0 ibcp0 ibbi0 ibbq0 ibb30 vlo vtl vmid vth vhi bgood0 vdd vss bias",
+            "xbias1 en ibr1 ibcp1 ibbi1 ibbq1 ibb31 vlo1 vtl1 vmid1 vth1 vhi1 bgood1 vdd vss bias",
             *buffer_inputs("ibbi0", "ibbq0", "ibb30", "ibbi1", "ibbq1", "ibb31"),
-            "xsplit0 vss vss vss vss vss bgood0 ibr0 vbm0 vba0 vbl0 vdd vss split",
-            "xsplit1 vdd vdd vdd vdd vdd bgood1 ibr1 vbm1 vba1 vbl1 vdd vss split",
+            "xsplit0 vss vss vss vss vss vdd vss vss vss vss vss bgood0 ibr0 vbm0 vba0 vbl0 vdd vss split",
+            "xsplit1 vdd vdd vdd vdd vdd vdd vss vss vss vss vss bgood1 ibr1 vbm1 vba1 vbl1 vdd vss split",
             # A cell with its outputs on its inputs sits at the ring's common mode. The node is
             # swept rather than left free, because the op does not converge at ff with it free.
             "xtied cm cm cm cm cm cm vmid vbm1 vba1 vbl1 vdd vss dcell",
@@ -413,9 +413,10 @@ def ramp_run(header, cells, folder, level, code, ramp, seed):
             f"vdd vdd 0 pwl(0 0 {ramp:.6g} {supply:.6g})", "vss vss 0 0",
             f"xen vss vdd vdd en {drive.BUFFER}",
             *[f"xband{4 - k} vss vdd {bit} band{4 - k} {drive.BUFFER}" for k, bit in enumerate(bits)],
-            "xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd vss bias",
+            *[f"xtrk{5 - k} vss vdd {bit} trk{5 - k} {drive.BUFFER}" for k, bit in enumerate(["vdd"] + ["vss"] * 5)],
+            "xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss bias",
             *buffer_inputs("ibbi", "ibbq", "ibb3"),
-            "xsplit band4 band3 band2 band1 band0 bgood ibr vbm vba vbl vdd vss split",
+            "xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vbm vba vbl vdd vss split",
             ring_line(vctl="vmid"),
             *kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), KICK * level["total"]),
             *kick_lines("slow", [ramp + delay for delay in (2e-9, 8e-9, 16e-9, 24e-9)], mode_shape(modes.SLOW),

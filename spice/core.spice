@@ -2,16 +2,16 @@
 * Include after the leaf netlists and spice/ring8.spice.
 
 .subckt core ref en rstn
-+ band4 band3 band2 band1 band0
++ band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0
 + icp4 icp3 icp2 icp1 icp0 frc1 frc0 msel1 msel0
 + dtrimi3 dtrimi2 dtrimi1 dtrimi0 strimi3 strimi2 strimi1 strimi0
 + dtrimq3 dtrimq2 dtrimq1 dtrimq0 strimq3 strimq2 strimq1 strimq0
 + sel1 sel0 chop cmpclk
-+ ck_i ck_ib ck_q ck_qb ck_div mode cmpout bgood vctl vdd vss
++ ck_i ck_ib ck_q ck_qb ck_div mode cmpout vctl_lo vctl_hi bgood vctl vdd vss
 
 * bias and band split
-xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd vss bias
-xsplit band4 band3 band2 band1 band0 bgood ibr vbm vba vbl vdd vss split
+xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss bias
+xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vbm vba vbl vdd vss split
 
 * ring
 xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n
@@ -45,4 +45,9 @@ cfabric3 ck_3 vss 20f
 xmodedet ck_i ck_q ck_3 mode vdd vss modedet
 xdsense ck_i ck_ib ck_q ck_qb sel1 sel0 chop vsp vsn vdd vss dsense
 xcomp vsp vsn cmpclk cmpout vdd vss comp
+
+* vctl against the tracking window, sampled on the reference
+xtrkclk vss vdd ref trkclk BUFx2_ASAP7_75t_R
+xcomplo vtl vctl trkclk vctl_lo vdd vss comp
+xcomphi vctl vth trkclk vctl_hi vdd vss comp
 .ends core

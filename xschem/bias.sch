@@ -11,7 +11,9 @@ C {opin.sym} 0 160 0 0 {name=p4 lab=ibbi}
 C {opin.sym} 0 200 0 0 {name=p11 lab=ibbq}
 C {opin.sym} 0 240 0 0 {name=p12 lab=ibb3}
 C {opin.sym} 0 280 0 0 {name=p5 lab=vlo}
+C {opin.sym} 0 520 0 0 {name=p13 lab=vtl}
 C {opin.sym} 0 320 0 0 {name=p6 lab=vmid}
+C {opin.sym} 0 560 0 0 {name=p14 lab=vth}
 C {opin.sym} 0 360 0 0 {name=p7 lab=vhi}
 C {opin.sym} 0 400 0 0 {name=p8 lab=bgood}
 C {iopin.sym} 0 440 0 0 {name=p9 lab=vdd}
@@ -187,7 +189,7 @@ C {lab_pin.sym} 2160 610 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 2160 630 0 0 {name=l107 lab=senb}
 C {lab_pin.sym} 2240 590 0 1 {name=l108 lab=bgood}
 T {reference string} 2560 0 0 0 0.3 0.3 {}
-C {code_shown.sym} 2600 80 0 0 {name=s1 only_toplevel=false value=".param tap_lo=0.30 tap_mid=0.45 tap_hi=0.60 rstring=300k"}
+C {code_shown.sym} 2600 80 0 0 {name=s1 only_toplevel=false value=".param tap_lo=0.30 tap_tl=0.38 tap_mid=0.45 tap_th=0.52 tap_hi=0.60 rstring=300k"}
 C {pfet.sym} 2600 210 0 0 {name=N26 model=pmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 2620 240 0 1 {name=l109 lab=rtop}
 C {lab_pin.sym} 2580 210 0 0 {name=l110 lab=enb}
@@ -196,12 +198,19 @@ C {lab_pin.sym} 2620 210 0 1 {name=l112 lab=vdd}
 C {res.sym} 2600 330 0 0 {name=R2 value=\{rstring*(1-tap_hi)*rfac\}}
 C {lab_pin.sym} 2600 300 0 1 {name=l113 lab=rtop}
 C {lab_pin.sym} 2600 360 0 1 {name=l114 lab=vhi}
-C {res.sym} 2600 440 0 0 {name=R3 value=\{rstring*(tap_hi-tap_mid)*rfac\}}
+C {res.sym} 2600 440 0 0 {name=R3 value=\{rstring*(tap_hi-tap_th)*rfac\}}
 C {lab_pin.sym} 2600 410 0 1 {name=l115 lab=vhi}
-C {lab_pin.sym} 2600 470 0 1 {name=l116 lab=vmid}
-C {res.sym} 2600 550 0 0 {name=R4 value=\{rstring*(tap_mid-tap_lo)*rfac\}}
+C {lab_pin.sym} 2600 470 0 1 {name=l116 lab=vth}
+C {res.sym} 2800 440 0 0 {name=R6 value=\{rstring*(tap_th-tap_mid)*rfac\}}
+C {lab_pin.sym} 2800 410 0 1 {name=l208 lab=vth}
+C {lab_pin.sym} 2800 470 0 1 {name=l209 lab=vmid}
+C {res.sym} 2600 550 0 0 {name=R4 value=\{rstring*(tap_mid-tap_tl)*rfac\}}
 C {lab_pin.sym} 2600 520 0 1 {name=l117 lab=vmid}
-C {lab_pin.sym} 2600 580 0 1 {name=l118 lab=vlo}
+C {lab_pin.sym} 2600 580 0 1 {name=l118 lab=vtl}
+C {res.sym} 2800 550 0 0 {name=R7 value=\{rstring*(tap_tl-tap_lo)*rfac\}}
+C {lab_pin.sym} 2800 520 0 1 {name=l210 lab=vtl}
+C {lab_pin.sym} 2800 580 0 1 {name=l211 lab=vlo}
+T {vtl and vth: the tracking window, inside vlo to vhi} 2900 500 0 0 0.2 0.2 {}
 C {res.sym} 2600 660 0 0 {name=R5 value=\{rstring*tap_lo*rfac\}}
 C {lab_pin.sym} 2600 630 0 1 {name=l119 lab=vlo}
 C {lab_pin.sym} 2600 690 0 1 {name=l120 lab=vss}
@@ -269,3 +278,9 @@ C {lab_pin.sym} 3460 380 0 1 {name=l205 lab=vss}
 C {capa.sym} 3580 350 0 0 {name=C22 value=\{cw*wmul\}}
 C {lab_pin.sym} 3580 320 0 1 {name=l206 lab=ibb3}
 C {lab_pin.sym} 3580 380 0 1 {name=l207 lab=vss}
+C {capa.sym} 3700 350 0 0 {name=C23 value=\{cw*wmul\}}
+C {lab_pin.sym} 3700 320 0 1 {name=l212 lab=vtl}
+C {lab_pin.sym} 3700 380 0 1 {name=l213 lab=vss}
+C {capa.sym} 3820 350 0 0 {name=C24 value=\{cw*wmul\}}
+C {lab_pin.sym} 3820 320 0 1 {name=l214 lab=vth}
+C {lab_pin.sym} 3820 380 0 1 {name=l215 lab=vss}

@@ -9,6 +9,12 @@ C {ipin.sym} 0 80 0 0 {name=p2 lab=band3}
 C {ipin.sym} 0 120 0 0 {name=p3 lab=band2}
 C {ipin.sym} 0 160 0 0 {name=p4 lab=band1}
 C {ipin.sym} 0 200 0 0 {name=p5 lab=band0}
+C {ipin.sym} 0 520 0 0 {name=p13 lab=trk5}
+C {ipin.sym} 0 560 0 0 {name=p14 lab=trk4}
+C {ipin.sym} 0 600 0 0 {name=p15 lab=trk3}
+C {ipin.sym} 0 640 0 0 {name=p16 lab=trk2}
+C {ipin.sym} 0 680 0 0 {name=p17 lab=trk1}
+C {ipin.sym} 0 720 0 0 {name=p18 lab=trk0}
 C {ipin.sym} 0 240 0 0 {name=p6 lab=bgood}
 C {ipin.sym} 0 280 0 0 {name=p7 lab=ibr}
 C {opin.sym} 0 320 0 0 {name=p8 lab=vbm}
@@ -25,7 +31,7 @@ C {lab_pin.sym} 220 110 0 1 {name=l4 lab=vss}
 T {20 uA in} 310 100 0 0 0.2 0.2 {}
 C {nfet.sym} 200 230 0 0 {name=N2 model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 220 200 0 1 {name=l5 lab=pb}
-C {lab_pin.sym} 180 230 0 0 {name=l6 lab=ibr}
+C {lab_pin.sym} 180 230 0 0 {name=l6 lab=ibs}
 C {lab_pin.sym} 220 260 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 230 0 1 {name=l8 lab=vss}
 C {pfet.sym} 200 350 0 0 {name=N3 model=pmos_lvt l=40n nfin=24}
@@ -216,7 +222,7 @@ C {lab_pin.sym} 4020 110 0 1 {name=l144 lab=vdd}
 T {2 fins at 5 uA: swing reference} 4110 100 0 0 0.2 0.2 {}
 C {nfet.sym} 4000 230 0 0 {name=N36 model=nmos_lvt l=40n nfin=1}
 C {lab_pin.sym} 4020 200 0 1 {name=l145 lab=ref}
-C {lab_pin.sym} 3980 230 0 0 {name=l146 lab=ibr}
+C {lab_pin.sym} 3980 230 0 0 {name=l146 lab=ibs}
 C {lab_pin.sym} 4020 260 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 4020 230 0 1 {name=l148 lab=vss}
 T {load replica} 4360 0 0 0 0.3 0.3 {}
@@ -228,7 +234,7 @@ C {lab_pin.sym} 4420 110 0 1 {name=l152 lab=vdd}
 T {half a fixed load at half the tail current} 4510 100 0 0 0.2 0.2 {}
 C {nfet.sym} 4400 230 0 0 {name=N38 model=nmos_lvt l=40n nfin=6}
 C {lab_pin.sym} 4420 200 0 1 {name=l153 lab=rep}
-C {lab_pin.sym} 4380 230 0 0 {name=l154 lab=ibr}
+C {lab_pin.sym} 4380 230 0 0 {name=l154 lab=ibs}
 C {lab_pin.sym} 4420 260 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 4420 230 0 1 {name=l156 lab=vss}
 T {load amplifier} 4860 0 0 0 0.3 0.3 {}
@@ -254,7 +260,7 @@ C {lab_pin.sym} 4920 500 0 1 {name=l171 lab=tail}
 C {lab_pin.sym} 4920 470 0 1 {name=l172 lab=vss}
 C {nfet.sym} 4900 590 0 0 {name=N43 model=nmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 4920 560 0 1 {name=l173 lab=tail}
-C {lab_pin.sym} 4880 590 0 0 {name=l174 lab=ibr}
+C {lab_pin.sym} 4880 590 0 0 {name=l174 lab=ibs}
 C {lab_pin.sym} 4920 620 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 4920 590 0 1 {name=l176 lab=vss}
 T {wire loads} 5260 0 0 0 0.3 0.3 {}
@@ -318,3 +324,307 @@ C {lab_pin.sym} 5540 380 0 1 {name=l214 lab=vss}
 C {capa.sym} 5660 350 0 0 {name=C21 value=\{cw*wmul\}}
 C {lab_pin.sym} 5660 320 0 1 {name=l215 lab=tail}
 C {lab_pin.sym} 5660 380 0 1 {name=l216 lab=vss}
+T {tracking trim: ibr scaled by trk ahead of the tails and the replica} 6400 -80 0 0 0.3 0.3 {}
+T {copy} 6400 0 0 0 0.3 0.3 {}
+C {nfet.sym} 6400 110 0 0 {name=N44 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 6420 80 0 1 {name=l217 lab=pd}
+C {lab_pin.sym} 6380 110 0 0 {name=l218 lab=ibr}
+C {lab_pin.sym} 6420 140 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 6420 110 0 1 {name=l220 lab=vss}
+T {2 fins: 10 uA, half of ibr} 6510 100 0 0 0.2 0.2 {}
+T {trim diode, a unit on for each trk bit at 0} 6800 0 0 0 0.3 0.3 {}
+C {pfet.sym} 6800 110 0 0 {name=N45 model=pmos_lvt l=320n nfin=290}
+C {lab_pin.sym} 6820 80 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 6780 110 0 0 {name=l222 lab=pd}
+C {lab_pin.sym} 6820 140 0 1 {name=l223 lab=pd}
+C {lab_pin.sym} 6820 110 0 1 {name=l224 lab=vdd}
+T {290 units, 320 nm: a unit is 1/290 of the base on each side, so every step is near 0.6 % of I; long for low DIBL between the two sides} 6910 100 0 0 0.2 0.2 {}
+C {pfet.sym} 7200 110 0 0 {name=N47 model=pmos_lvt l=320n nfin=32}
+C {lab_pin.sym} 7220 80 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 7180 110 0 0 {name=l230 lab=pd}
+C {lab_pin.sym} 7220 140 0 1 {name=l231 lab=d5}
+C {lab_pin.sym} 7220 110 0 1 {name=l232 lab=vdd}
+C {pfet.sym} 7200 230 0 0 {name=N48 model=pmos_lvt l=80n nfin=32}
+C {lab_pin.sym} 7220 200 0 1 {name=l233 lab=d5}
+C {lab_pin.sym} 7180 230 0 0 {name=l234 lab=trk5}
+C {lab_pin.sym} 7220 260 0 1 {name=l235 lab=pd}
+C {lab_pin.sym} 7220 230 0 1 {name=l236 lab=vdd}
+T {32 units} 7310 100 0 0 0.2 0.2 {}
+C {pfet.sym} 7600 110 0 0 {name=N49 model=pmos_lvt l=320n nfin=16}
+C {lab_pin.sym} 7620 80 0 1 {name=l237 lab=vdd}
+C {lab_pin.sym} 7580 110 0 0 {name=l238 lab=pd}
+C {lab_pin.sym} 7620 140 0 1 {name=l239 lab=d4}
+C {lab_pin.sym} 7620 110 0 1 {name=l240 lab=vdd}
+C {pfet.sym} 7600 230 0 0 {name=N50 model=pmos_lvt l=80n nfin=16}
+C {lab_pin.sym} 7620 200 0 1 {name=l241 lab=d4}
+C {lab_pin.sym} 7580 230 0 0 {name=l242 lab=trk4}
+C {lab_pin.sym} 7620 260 0 1 {name=l243 lab=pd}
+C {lab_pin.sym} 7620 230 0 1 {name=l244 lab=vdd}
+T {16 units} 7710 100 0 0 0.2 0.2 {}
+C {pfet.sym} 8000 110 0 0 {name=N51 model=pmos_lvt l=320n nfin=8}
+C {lab_pin.sym} 8020 80 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 7980 110 0 0 {name=l246 lab=pd}
+C {lab_pin.sym} 8020 140 0 1 {name=l247 lab=d3}
+C {lab_pin.sym} 8020 110 0 1 {name=l248 lab=vdd}
+C {pfet.sym} 8000 230 0 0 {name=N52 model=pmos_lvt l=80n nfin=8}
+C {lab_pin.sym} 8020 200 0 1 {name=l249 lab=d3}
+C {lab_pin.sym} 7980 230 0 0 {name=l250 lab=trk3}
+C {lab_pin.sym} 8020 260 0 1 {name=l251 lab=pd}
+C {lab_pin.sym} 8020 230 0 1 {name=l252 lab=vdd}
+T {8 units} 8110 100 0 0 0.2 0.2 {}
+C {pfet.sym} 8400 110 0 0 {name=N53 model=pmos_lvt l=320n nfin=4}
+C {lab_pin.sym} 8420 80 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 8380 110 0 0 {name=l254 lab=pd}
+C {lab_pin.sym} 8420 140 0 1 {name=l255 lab=d2}
+C {lab_pin.sym} 8420 110 0 1 {name=l256 lab=vdd}
+C {pfet.sym} 8400 230 0 0 {name=N54 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 8420 200 0 1 {name=l257 lab=d2}
+C {lab_pin.sym} 8380 230 0 0 {name=l258 lab=trk2}
+C {lab_pin.sym} 8420 260 0 1 {name=l259 lab=pd}
+C {lab_pin.sym} 8420 230 0 1 {name=l260 lab=vdd}
+T {4 units} 8510 100 0 0 0.2 0.2 {}
+C {pfet.sym} 8800 110 0 0 {name=N55 model=pmos_lvt l=320n nfin=2}
+C {lab_pin.sym} 8820 80 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 8780 110 0 0 {name=l262 lab=pd}
+C {lab_pin.sym} 8820 140 0 1 {name=l263 lab=d1}
+C {lab_pin.sym} 8820 110 0 1 {name=l264 lab=vdd}
+C {pfet.sym} 8800 230 0 0 {name=N56 model=pmos_lvt l=80n nfin=2}
+C {lab_pin.sym} 8820 200 0 1 {name=l265 lab=d1}
+C {lab_pin.sym} 8780 230 0 0 {name=l266 lab=trk1}
+C {lab_pin.sym} 8820 260 0 1 {name=l267 lab=pd}
+C {lab_pin.sym} 8820 230 0 1 {name=l268 lab=vdd}
+T {2 units} 8910 100 0 0 0.2 0.2 {}
+C {pfet.sym} 9200 110 0 0 {name=N57 model=pmos_lvt l=320n nfin=1}
+C {lab_pin.sym} 9220 80 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 9180 110 0 0 {name=l270 lab=pd}
+C {lab_pin.sym} 9220 140 0 1 {name=l271 lab=d0}
+C {lab_pin.sym} 9220 110 0 1 {name=l272 lab=vdd}
+C {pfet.sym} 9200 230 0 0 {name=N58 model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 9220 200 0 1 {name=l273 lab=d0}
+C {lab_pin.sym} 9180 230 0 0 {name=l274 lab=trk0}
+C {lab_pin.sym} 9220 260 0 1 {name=l275 lab=pd}
+C {lab_pin.sym} 9220 230 0 1 {name=l276 lab=vdd}
+T {1 unit; each switch has as many fins as its unit, 80 nm, so drop and leakage scale with the weight} 9310 100 0 0 0.2 0.2 {}
+T {trim output, a unit on for each trk bit at 1} 6800 400 0 0 0.3 0.3 {}
+C {pfet.sym} 6800 510 0 0 {name=N59 model=pmos_lvt l=320n nfin=273}
+C {lab_pin.sym} 6820 480 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 6780 510 0 0 {name=l278 lab=pd}
+C {lab_pin.sym} 6820 540 0 1 {name=l279 lab=ibt}
+C {lab_pin.sym} 6820 510 0 1 {name=l280 lab=vdd}
+T {273 units: ibt is 10 uA at trk 32 at tt, where the output side sits at a higher drain voltage than the diode} 6910 500 0 0 0.2 0.2 {}
+C {pfet.sym} 7200 510 0 0 {name=N61 model=pmos_lvt l=320n nfin=32}
+C {lab_pin.sym} 7220 480 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 7180 510 0 0 {name=l286 lab=pd}
+C {lab_pin.sym} 7220 540 0 1 {name=l287 lab=e5}
+C {lab_pin.sym} 7220 510 0 1 {name=l288 lab=vdd}
+C {pfet.sym} 7200 630 0 0 {name=N62 model=pmos_lvt l=80n nfin=32}
+C {lab_pin.sym} 7220 600 0 1 {name=l289 lab=e5}
+C {lab_pin.sym} 7180 630 0 0 {name=l290 lab=trkb5}
+C {lab_pin.sym} 7220 660 0 1 {name=l291 lab=ibt}
+C {lab_pin.sym} 7220 630 0 1 {name=l292 lab=vdd}
+T {32 units} 7310 500 0 0 0.2 0.2 {}
+C {pfet.sym} 7600 510 0 0 {name=N63 model=pmos_lvt l=320n nfin=16}
+C {lab_pin.sym} 7620 480 0 1 {name=l293 lab=vdd}
+C {lab_pin.sym} 7580 510 0 0 {name=l294 lab=pd}
+C {lab_pin.sym} 7620 540 0 1 {name=l295 lab=e4}
+C {lab_pin.sym} 7620 510 0 1 {name=l296 lab=vdd}
+C {pfet.sym} 7600 630 0 0 {name=N64 model=pmos_lvt l=80n nfin=16}
+C {lab_pin.sym} 7620 600 0 1 {name=l297 lab=e4}
+C {lab_pin.sym} 7580 630 0 0 {name=l298 lab=trkb4}
+C {lab_pin.sym} 7620 660 0 1 {name=l299 lab=ibt}
+C {lab_pin.sym} 7620 630 0 1 {name=l300 lab=vdd}
+T {16 units} 7710 500 0 0 0.2 0.2 {}
+C {pfet.sym} 8000 510 0 0 {name=N65 model=pmos_lvt l=320n nfin=8}
+C {lab_pin.sym} 8020 480 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 7980 510 0 0 {name=l302 lab=pd}
+C {lab_pin.sym} 8020 540 0 1 {name=l303 lab=e3}
+C {lab_pin.sym} 8020 510 0 1 {name=l304 lab=vdd}
+C {pfet.sym} 8000 630 0 0 {name=N66 model=pmos_lvt l=80n nfin=8}
+C {lab_pin.sym} 8020 600 0 1 {name=l305 lab=e3}
+C {lab_pin.sym} 7980 630 0 0 {name=l306 lab=trkb3}
+C {lab_pin.sym} 8020 660 0 1 {name=l307 lab=ibt}
+C {lab_pin.sym} 8020 630 0 1 {name=l308 lab=vdd}
+T {8 units} 8110 500 0 0 0.2 0.2 {}
+C {pfet.sym} 8400 510 0 0 {name=N67 model=pmos_lvt l=320n nfin=4}
+C {lab_pin.sym} 8420 480 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 8380 510 0 0 {name=l310 lab=pd}
+C {lab_pin.sym} 8420 540 0 1 {name=l311 lab=e2}
+C {lab_pin.sym} 8420 510 0 1 {name=l312 lab=vdd}
+C {pfet.sym} 8400 630 0 0 {name=N68 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 8420 600 0 1 {name=l313 lab=e2}
+C {lab_pin.sym} 8380 630 0 0 {name=l314 lab=trkb2}
+C {lab_pin.sym} 8420 660 0 1 {name=l315 lab=ibt}
+C {lab_pin.sym} 8420 630 0 1 {name=l316 lab=vdd}
+T {4 units} 8510 500 0 0 0.2 0.2 {}
+C {pfet.sym} 8800 510 0 0 {name=N69 model=pmos_lvt l=320n nfin=2}
+C {lab_pin.sym} 8820 480 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 8780 510 0 0 {name=l318 lab=pd}
+C {lab_pin.sym} 8820 540 0 1 {name=l319 lab=e1}
+C {lab_pin.sym} 8820 510 0 1 {name=l320 lab=vdd}
+C {pfet.sym} 8800 630 0 0 {name=N70 model=pmos_lvt l=80n nfin=2}
+C {lab_pin.sym} 8820 600 0 1 {name=l321 lab=e1}
+C {lab_pin.sym} 8780 630 0 0 {name=l322 lab=trkb1}
+C {lab_pin.sym} 8820 660 0 1 {name=l323 lab=ibt}
+C {lab_pin.sym} 8820 630 0 1 {name=l324 lab=vdd}
+T {2 units} 8910 500 0 0 0.2 0.2 {}
+C {pfet.sym} 9200 510 0 0 {name=N71 model=pmos_lvt l=320n nfin=1}
+C {lab_pin.sym} 9220 480 0 1 {name=l325 lab=vdd}
+C {lab_pin.sym} 9180 510 0 0 {name=l326 lab=pd}
+C {lab_pin.sym} 9220 540 0 1 {name=l327 lab=e0}
+C {lab_pin.sym} 9220 510 0 1 {name=l328 lab=vdd}
+C {pfet.sym} 9200 630 0 0 {name=N72 model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 9220 600 0 1 {name=l329 lab=e0}
+C {lab_pin.sym} 9180 630 0 0 {name=l330 lab=trkb0}
+C {lab_pin.sym} 9220 660 0 1 {name=l331 lab=ibt}
+C {lab_pin.sym} 9220 630 0 1 {name=l332 lab=vdd}
+T {1 unit} 9310 500 0 0 0.2 0.2 {}
+T {trk inverters, 1 fin each} 6800 800 0 0 0.3 0.3 {}
+C {pfet.sym} 6800 910 0 0 {name=N73 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6820 880 0 1 {name=l333 lab=vdd}
+C {lab_pin.sym} 6780 910 0 0 {name=l334 lab=trk5}
+C {lab_pin.sym} 6820 940 0 1 {name=l335 lab=trkb5}
+C {lab_pin.sym} 6820 910 0 1 {name=l336 lab=vdd}
+C {nfet.sym} 6800 1030 0 0 {name=N74 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6820 1000 0 1 {name=l337 lab=trkb5}
+C {lab_pin.sym} 6780 1030 0 0 {name=l338 lab=trk5}
+C {lab_pin.sym} 6820 1060 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 6820 1030 0 1 {name=l340 lab=vss}
+C {pfet.sym} 7200 910 0 0 {name=N75 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 7220 880 0 1 {name=l341 lab=vdd}
+C {lab_pin.sym} 7180 910 0 0 {name=l342 lab=trk4}
+C {lab_pin.sym} 7220 940 0 1 {name=l343 lab=trkb4}
+C {lab_pin.sym} 7220 910 0 1 {name=l344 lab=vdd}
+C {nfet.sym} 7200 1030 0 0 {name=N76 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 7220 1000 0 1 {name=l345 lab=trkb4}
+C {lab_pin.sym} 7180 1030 0 0 {name=l346 lab=trk4}
+C {lab_pin.sym} 7220 1060 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 7220 1030 0 1 {name=l348 lab=vss}
+C {pfet.sym} 7600 910 0 0 {name=N77 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 7620 880 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 7580 910 0 0 {name=l350 lab=trk3}
+C {lab_pin.sym} 7620 940 0 1 {name=l351 lab=trkb3}
+C {lab_pin.sym} 7620 910 0 1 {name=l352 lab=vdd}
+C {nfet.sym} 7600 1030 0 0 {name=N78 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 7620 1000 0 1 {name=l353 lab=trkb3}
+C {lab_pin.sym} 7580 1030 0 0 {name=l354 lab=trk3}
+C {lab_pin.sym} 7620 1060 0 1 {name=l355 lab=vss}
+C {lab_pin.sym} 7620 1030 0 1 {name=l356 lab=vss}
+C {pfet.sym} 8000 910 0 0 {name=N79 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 8020 880 0 1 {name=l357 lab=vdd}
+C {lab_pin.sym} 7980 910 0 0 {name=l358 lab=trk2}
+C {lab_pin.sym} 8020 940 0 1 {name=l359 lab=trkb2}
+C {lab_pin.sym} 8020 910 0 1 {name=l360 lab=vdd}
+C {nfet.sym} 8000 1030 0 0 {name=N80 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 8020 1000 0 1 {name=l361 lab=trkb2}
+C {lab_pin.sym} 7980 1030 0 0 {name=l362 lab=trk2}
+C {lab_pin.sym} 8020 1060 0 1 {name=l363 lab=vss}
+C {lab_pin.sym} 8020 1030 0 1 {name=l364 lab=vss}
+C {pfet.sym} 8400 910 0 0 {name=N81 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 8420 880 0 1 {name=l365 lab=vdd}
+C {lab_pin.sym} 8380 910 0 0 {name=l366 lab=trk1}
+C {lab_pin.sym} 8420 940 0 1 {name=l367 lab=trkb1}
+C {lab_pin.sym} 8420 910 0 1 {name=l368 lab=vdd}
+C {nfet.sym} 8400 1030 0 0 {name=N82 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 8420 1000 0 1 {name=l369 lab=trkb1}
+C {lab_pin.sym} 8380 1030 0 0 {name=l370 lab=trk1}
+C {lab_pin.sym} 8420 1060 0 1 {name=l371 lab=vss}
+C {lab_pin.sym} 8420 1030 0 1 {name=l372 lab=vss}
+C {pfet.sym} 8800 910 0 0 {name=N83 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 8820 880 0 1 {name=l373 lab=vdd}
+C {lab_pin.sym} 8780 910 0 0 {name=l374 lab=trk0}
+C {lab_pin.sym} 8820 940 0 1 {name=l375 lab=trkb0}
+C {lab_pin.sym} 8820 910 0 1 {name=l376 lab=vdd}
+C {nfet.sym} 8800 1030 0 0 {name=N84 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 8820 1000 0 1 {name=l377 lab=trkb0}
+C {lab_pin.sym} 8780 1030 0 0 {name=l378 lab=trk0}
+C {lab_pin.sym} 8820 1060 0 1 {name=l379 lab=vss}
+C {lab_pin.sym} 8820 1030 0 1 {name=l380 lab=vss}
+T {trimmed reference and its slew} 9600 0 0 0 0.3 0.3 {}
+C {nfet.sym} 9600 110 0 0 {name=N85 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 9620 80 0 1 {name=l381 lab=ibt}
+C {lab_pin.sym} 9580 110 0 0 {name=l382 lab=ibt}
+C {lab_pin.sym} 9620 140 0 1 {name=l383 lab=vss}
+C {lab_pin.sym} 9620 110 0 1 {name=l384 lab=vss}
+T {2 fins at 10 uA: the density of the ibr diode, so the mirrors below keep their ratios} 9710 100 0 0 0.2 0.2 {}
+C {res.sym} 9600 230 0 0 {name=R2 value=\{5e6*rfac\}}
+C {lab_pin.sym} 9600 200 0 1 {name=l385 lab=ibt}
+C {lab_pin.sym} 9600 260 0 1 {name=l386 lab=ibs}
+C {capa.sym} 9600 340 0 0 {name=C22 value=\{200f*cfac\}}
+C {lab_pin.sym} 9600 310 0 1 {name=l387 lab=ibs}
+C {lab_pin.sym} 9600 370 0 1 {name=l388 lab=vss}
+T {1 us: each trk step reaches the tails and the replica slowly enough for the loop to follow} 9690 330 0 0 0.2 0.2 {}
+C {nfet.sym} 9600 450 0 0 {name=N86 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 9620 420 0 1 {name=l389 lab=ibt}
+C {lab_pin.sym} 9580 450 0 0 {name=l390 lab=bgoodb}
+C {lab_pin.sym} 9620 480 0 1 {name=l391 lab=ibs}
+C {lab_pin.sym} 9620 450 0 1 {name=l392 lab=vss}
+C {pfet.sym} 9600 570 0 0 {name=N87 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 9620 540 0 1 {name=l393 lab=ibt}
+C {lab_pin.sym} 9580 570 0 0 {name=l394 lab=bgood}
+C {lab_pin.sym} 9620 600 0 1 {name=l395 lab=ibs}
+C {lab_pin.sym} 9620 570 0 1 {name=l396 lab=vdd}
+T {shorts the slew RC until bgood, so the bias starts in nanoseconds} 9710 560 0 0 0.2 0.2 {}
+T {trim wire loads} 10400 0 0 0 0.3 0.3 {}
+C {capa.sym} 10400 110 0 0 {name=C23 value=\{cw*wmul\}}
+C {lab_pin.sym} 10400 80 0 1 {name=l397 lab=pd}
+C {lab_pin.sym} 10400 140 0 1 {name=l398 lab=vss}
+C {capa.sym} 10760 110 0 0 {name=C26 value=\{cw*wmul\}}
+C {lab_pin.sym} 10760 80 0 1 {name=l403 lab=ibt}
+C {lab_pin.sym} 10760 140 0 1 {name=l404 lab=vss}
+C {capa.sym} 10880 110 0 0 {name=C27 value=\{cw*wmul\}}
+C {lab_pin.sym} 10880 80 0 1 {name=l405 lab=ibs}
+C {lab_pin.sym} 10880 140 0 1 {name=l406 lab=vss}
+C {capa.sym} 10400 230 0 0 {name=C28 value=\{cw*wmul\}}
+C {lab_pin.sym} 10400 200 0 1 {name=l407 lab=d5}
+C {lab_pin.sym} 10400 260 0 1 {name=l408 lab=vss}
+C {capa.sym} 10520 230 0 0 {name=C29 value=\{cw*wmul\}}
+C {lab_pin.sym} 10520 200 0 1 {name=l409 lab=d4}
+C {lab_pin.sym} 10520 260 0 1 {name=l410 lab=vss}
+C {capa.sym} 10640 230 0 0 {name=C30 value=\{cw*wmul\}}
+C {lab_pin.sym} 10640 200 0 1 {name=l411 lab=d3}
+C {lab_pin.sym} 10640 260 0 1 {name=l412 lab=vss}
+C {capa.sym} 10760 230 0 0 {name=C31 value=\{cw*wmul\}}
+C {lab_pin.sym} 10760 200 0 1 {name=l413 lab=d2}
+C {lab_pin.sym} 10760 260 0 1 {name=l414 lab=vss}
+C {capa.sym} 10880 230 0 0 {name=C32 value=\{cw*wmul\}}
+C {lab_pin.sym} 10880 200 0 1 {name=l415 lab=d1}
+C {lab_pin.sym} 10880 260 0 1 {name=l416 lab=vss}
+C {capa.sym} 11000 230 0 0 {name=C33 value=\{cw*wmul\}}
+C {lab_pin.sym} 11000 200 0 1 {name=l417 lab=d0}
+C {lab_pin.sym} 11000 260 0 1 {name=l418 lab=vss}
+C {capa.sym} 10400 350 0 0 {name=C34 value=\{cw*wmul\}}
+C {lab_pin.sym} 10400 320 0 1 {name=l419 lab=e5}
+C {lab_pin.sym} 10400 380 0 1 {name=l420 lab=vss}
+C {capa.sym} 10520 350 0 0 {name=C35 value=\{cw*wmul\}}
+C {lab_pin.sym} 10520 320 0 1 {name=l421 lab=e4}
+C {lab_pin.sym} 10520 380 0 1 {name=l422 lab=vss}
+C {capa.sym} 10640 350 0 0 {name=C36 value=\{cw*wmul\}}
+C {lab_pin.sym} 10640 320 0 1 {name=l423 lab=e3}
+C {lab_pin.sym} 10640 380 0 1 {name=l424 lab=vss}
+C {capa.sym} 10760 350 0 0 {name=C37 value=\{cw*wmul\}}
+C {lab_pin.sym} 10760 320 0 1 {name=l425 lab=e2}
+C {lab_pin.sym} 10760 380 0 1 {name=l426 lab=vss}
+C {capa.sym} 10880 350 0 0 {name=C38 value=\{cw*wmul\}}
+C {lab_pin.sym} 10880 320 0 1 {name=l427 lab=e1}
+C {lab_pin.sym} 10880 380 0 1 {name=l428 lab=vss}
+C {capa.sym} 11000 350 0 0 {name=C39 value=\{cw*wmul\}}
+C {lab_pin.sym} 11000 320 0 1 {name=l429 lab=e0}
+C {lab_pin.sym} 11000 380 0 1 {name=l430 lab=vss}
+C {capa.sym} 10400 470 0 0 {name=C40 value=\{cw*wmul\}}
+C {lab_pin.sym} 10400 440 0 1 {name=l431 lab=trkb5}
+C {lab_pin.sym} 10400 500 0 1 {name=l432 lab=vss}
+C {capa.sym} 10520 470 0 0 {name=C41 value=\{cw*wmul\}}
+C {lab_pin.sym} 10520 440 0 1 {name=l433 lab=trkb4}
+C {lab_pin.sym} 10520 500 0 1 {name=l434 lab=vss}
+C {capa.sym} 10640 470 0 0 {name=C42 value=\{cw*wmul\}}
+C {lab_pin.sym} 10640 440 0 1 {name=l435 lab=trkb3}
+C {lab_pin.sym} 10640 500 0 1 {name=l436 lab=vss}
+C {capa.sym} 10760 470 0 0 {name=C43 value=\{cw*wmul\}}
+C {lab_pin.sym} 10760 440 0 1 {name=l437 lab=trkb2}
+C {lab_pin.sym} 10760 500 0 1 {name=l438 lab=vss}
+C {capa.sym} 10880 470 0 0 {name=C44 value=\{cw*wmul\}}
+C {lab_pin.sym} 10880 440 0 1 {name=l439 lab=trkb1}
+C {lab_pin.sym} 10880 500 0 1 {name=l440 lab=vss}
+C {capa.sym} 11000 470 0 0 {name=C45 value=\{cw*wmul\}}
+C {lab_pin.sym} 11000 440 0 1 {name=l441 lab=trkb0}
+C {lab_pin.sym} 11000 500 0 1 {name=l442 lab=vss}
