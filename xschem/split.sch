@@ -326,12 +326,12 @@ C {lab_pin.sym} 5660 320 0 1 {name=l215 lab=tail}
 C {lab_pin.sym} 5660 380 0 1 {name=l216 lab=vss}
 T {tracking trim: ibr scaled by trk ahead of the tails and the replica} 6400 -80 0 0 0.3 0.3 {}
 T {copy} 6400 0 0 0 0.3 0.3 {}
-C {nfet.sym} 6400 110 0 0 {name=N44 model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 6400 110 0 0 {name=N44 model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 6420 80 0 1 {name=l217 lab=pd}
 C {lab_pin.sym} 6380 110 0 0 {name=l218 lab=ibr}
 C {lab_pin.sym} 6420 140 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 6420 110 0 1 {name=l220 lab=vss}
-T {2 fins: 10 uA, half of ibr} 6510 100 0 0 0.2 0.2 {}
+T {4 fins: 20 uA, a copy of ibr; the trim nodes settle within a few ns of the bias} 6510 100 0 0 0.2 0.2 {}
 T {trim diode, a unit on for each trk bit at 0} 6800 0 0 0 0.3 0.3 {}
 C {pfet.sym} 6800 110 0 0 {name=N45 model=pmos_lvt l=320n nfin=290}
 C {lab_pin.sym} 6820 80 0 1 {name=l221 lab=vdd}
@@ -406,12 +406,12 @@ C {lab_pin.sym} 9220 260 0 1 {name=l275 lab=pd}
 C {lab_pin.sym} 9220 230 0 1 {name=l276 lab=vdd}
 T {1 unit; each switch has as many fins as its unit, 80 nm, so drop and leakage scale with the weight} 9310 100 0 0 0.2 0.2 {}
 T {trim output, a unit on for each trk bit at 1} 6800 400 0 0 0.3 0.3 {}
-C {pfet.sym} 6800 510 0 0 {name=N59 model=pmos_lvt l=320n nfin=273}
+C {pfet.sym} 6800 510 0 0 {name=N59 model=pmos_lvt l=320n nfin=277}
 C {lab_pin.sym} 6820 480 0 1 {name=l277 lab=vdd}
 C {lab_pin.sym} 6780 510 0 0 {name=l278 lab=pd}
 C {lab_pin.sym} 6820 540 0 1 {name=l279 lab=ibt}
 C {lab_pin.sym} 6820 510 0 1 {name=l280 lab=vdd}
-T {273 units: ibt is 10 uA at trk 32 at tt, where the output side sits at a higher drain voltage than the diode} 6910 500 0 0 0.2 0.2 {}
+T {277 units: ibt is 20 uA at trk 32 at tt, where the output side sits at a higher drain voltage than the diode} 6910 500 0 0 0.2 0.2 {}
 C {pfet.sym} 7200 510 0 0 {name=N61 model=pmos_lvt l=320n nfin=32}
 C {lab_pin.sym} 7220 480 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 7180 510 0 0 {name=l286 lab=pd}
@@ -540,30 +540,30 @@ C {lab_pin.sym} 8780 1030 0 0 {name=l378 lab=trk0}
 C {lab_pin.sym} 8820 1060 0 1 {name=l379 lab=vss}
 C {lab_pin.sym} 8820 1030 0 1 {name=l380 lab=vss}
 T {trimmed reference and its slew} 9600 0 0 0 0.3 0.3 {}
-C {nfet.sym} 9600 110 0 0 {name=N85 model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 9600 110 0 0 {name=N85 model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 9620 80 0 1 {name=l381 lab=ibt}
 C {lab_pin.sym} 9580 110 0 0 {name=l382 lab=ibt}
 C {lab_pin.sym} 9620 140 0 1 {name=l383 lab=vss}
 C {lab_pin.sym} 9620 110 0 1 {name=l384 lab=vss}
-T {2 fins at 10 uA: the density of the ibr diode, so the mirrors below keep their ratios} 9710 100 0 0 0.2 0.2 {}
-C {res.sym} 9600 230 0 0 {name=R2 value=\{5e6*rfac\}}
+T {4 fins at 20 uA: the density of the ibr diode, so the mirrors below keep their ratios} 9710 100 0 0 0.2 0.2 {}
+C {res.sym} 9600 230 0 0 {name=R2 value=\{20e6*rfac\}}
 C {lab_pin.sym} 9600 200 0 1 {name=l385 lab=ibt}
 C {lab_pin.sym} 9600 260 0 1 {name=l386 lab=ibs}
-C {capa.sym} 9600 340 0 0 {name=C22 value=\{200f*cfac\}}
+C {capa.sym} 9600 340 0 0 {name=C22 value=\{50f*cfac\}}
 C {lab_pin.sym} 9600 310 0 1 {name=l387 lab=ibs}
 C {lab_pin.sym} 9600 370 0 1 {name=l388 lab=vss}
 T {1 us: each trk step reaches the tails and the replica slowly enough for the loop to follow} 9690 330 0 0 0.2 0.2 {}
 C {nfet.sym} 9600 450 0 0 {name=N86 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 9620 420 0 1 {name=l389 lab=ibt}
-C {lab_pin.sym} 9580 450 0 0 {name=l390 lab=bgoodb}
+C {lab_pin.sym} 9580 450 0 0 {name=l390 lab=lateb}
 C {lab_pin.sym} 9620 480 0 1 {name=l391 lab=ibs}
 C {lab_pin.sym} 9620 450 0 1 {name=l392 lab=vss}
 C {pfet.sym} 9600 570 0 0 {name=N87 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 9620 540 0 1 {name=l393 lab=ibt}
-C {lab_pin.sym} 9580 570 0 0 {name=l394 lab=bgood}
+C {lab_pin.sym} 9580 570 0 0 {name=l394 lab=latebuf}
 C {lab_pin.sym} 9620 600 0 1 {name=l395 lab=ibs}
 C {lab_pin.sym} 9620 570 0 1 {name=l396 lab=vdd}
-T {shorts the slew RC until bgood, so the bias starts in nanoseconds} 9710 560 0 0 0.2 0.2 {}
+T {shorts the slew RC until about 0.7 us after bgood, so the start-up settles in nanoseconds and is not slewed} 9710 560 0 0 0.2 0.2 {}
 T {trim wire loads} 10400 0 0 0 0.3 0.3 {}
 C {capa.sym} 10400 110 0 0 {name=C23 value=\{cw*wmul\}}
 C {lab_pin.sym} 10400 80 0 1 {name=l397 lab=pd}
@@ -628,3 +628,42 @@ C {lab_pin.sym} 10880 500 0 1 {name=l440 lab=vss}
 C {capa.sym} 11000 470 0 0 {name=C45 value=\{cw*wmul\}}
 C {lab_pin.sym} 11000 440 0 1 {name=l441 lab=trkb0}
 C {lab_pin.sym} 11000 500 0 1 {name=l442 lab=vss}
+T {slew bypass release} 9600 700 0 0 0.3 0.3 {}
+C {res.sym} 9600 810 0 0 {name=R3 value=\{10e6*rfac\}}
+C {lab_pin.sym} 9600 780 0 1 {name=l443 lab=bgood}
+C {lab_pin.sym} 9600 840 0 1 {name=l444 lab=late}
+C {capa.sym} 9600 920 0 0 {name=C46 value=\{100f*cfac\}}
+C {lab_pin.sym} 9600 890 0 1 {name=l445 lab=late}
+C {lab_pin.sym} 9600 950 0 1 {name=l446 lab=vss}
+T {1 us: bgood delayed past the bias and trim settling} 9690 910 0 0 0.2 0.2 {}
+C {pfet.sym} 9600 1030 0 0 {name=N88 model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 9620 1000 0 1 {name=l447 lab=vdd}
+C {lab_pin.sym} 9580 1030 0 0 {name=l448 lab=late}
+C {lab_pin.sym} 9620 1060 0 1 {name=l449 lab=lateb}
+C {lab_pin.sym} 9620 1030 0 1 {name=l450 lab=vdd}
+C {nfet.sym} 9600 1150 0 0 {name=N89 model=nmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 9620 1120 0 1 {name=l451 lab=lateb}
+C {lab_pin.sym} 9580 1150 0 0 {name=l452 lab=late}
+C {lab_pin.sym} 9620 1180 0 1 {name=l453 lab=vss}
+C {lab_pin.sym} 9620 1150 0 1 {name=l454 lab=vss}
+T {1 fin, 80 nm: little crowbar current on the slow edge} 9710 1090 0 0 0.2 0.2 {}
+C {pfet.sym} 10000 1030 0 0 {name=N90 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 10020 1000 0 1 {name=l455 lab=vdd}
+C {lab_pin.sym} 9980 1030 0 0 {name=l456 lab=lateb}
+C {lab_pin.sym} 10020 1060 0 1 {name=l457 lab=latebuf}
+C {lab_pin.sym} 10020 1030 0 1 {name=l458 lab=vdd}
+C {nfet.sym} 10000 1150 0 0 {name=N91 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 10020 1120 0 1 {name=l459 lab=latebuf}
+C {lab_pin.sym} 9980 1150 0 0 {name=l460 lab=lateb}
+C {lab_pin.sym} 10020 1180 0 1 {name=l461 lab=vss}
+C {lab_pin.sym} 10020 1150 0 1 {name=l462 lab=vss}
+T {1 fin: drives one gate} 10110 1090 0 0 0.2 0.2 {}
+C {capa.sym} 10400 590 0 0 {name=C47 value=\{cw*wmul\}}
+C {lab_pin.sym} 10400 560 0 1 {name=l463 lab=late}
+C {lab_pin.sym} 10400 620 0 1 {name=l464 lab=vss}
+C {capa.sym} 10520 590 0 0 {name=C48 value=\{cw*wmul\}}
+C {lab_pin.sym} 10520 560 0 1 {name=l465 lab=lateb}
+C {lab_pin.sym} 10520 620 0 1 {name=l466 lab=vss}
+C {capa.sym} 10640 590 0 0 {name=C49 value=\{cw*wmul\}}
+C {lab_pin.sym} 10640 560 0 1 {name=l467 lab=latebuf}
+C {lab_pin.sym} 10640 620 0 1 {name=l468 lab=vss}
