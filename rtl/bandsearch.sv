@@ -1,0 +1,343 @@
+// Band search: picks the band code, checks that it brackets the target and sets icp
+//
+// With vctl forced to vmid, a binary search on 64-cycle counts of ck_div finds the
+// highest band that runs at or below N x 250 MHz. Counts over 512 cycles at vlo and vhi
+// then check that the band brackets the target, and a failed check moves one band towards
+// it. The same two counts give Kvco/N, from which icp is chosen to hold Icp*Kvco/N. Every
+// upward band move is stepped one code per 8 cycles, and a mode jump sends the band to 0,
+// caps the top code below the jump and starts again.
+module bandsearch #(
+    parameter int SETTLE      = 16,    // reference cycles after a band or frc change
+    parameter int STEP_CYCLES = 8,     // reference cycles per upward band code
+    parameter int SEARCH_LOG2 = 6,     // 64-cycle counts for the binary search
+    parameter int KVCO_LOG2   = 9,     // 512-cycle counts at vlo and vhi
+    // icp code x (vlo count - vhi count) held by the choice: 50 uA x 0.75 GHz/V at N = 18,
+    // 2 uA a code, over vhi - vlo = 0.21 V and 512 reference cycles
+    parameter int ICP_PRODUCT = 448
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       clear,          // back to idle, band 0, cap released
+    input  logic       start,
+    input  logic [4:0] bandmax,
+    input  logic       manual,
+    input  logic [4:0] manual_band,
+    input  logic [2:0] div_step,
+    input  logic       mode,
+    output logic [4:0] band,
+    output logic [4:0] icp,
+    output logic [1:0] frc,
+    output logic       busy,
+    output logic       done,           // one-cycle pulse at the end, ok or fail
+    output logic       band_done,
+    output logic       band_fail,
+    output logic       jump
+);
+    localparam logic [1:0] FRC_LOOP = 2'b00, FRC_VLO = 2'b01, FRC_VMID = 2'b10, FRC_VHI = 2'b11;
+    localparam int COUNT_W = KVCO_LOG2 + 3;
+
+    typedef enum logic [3:0] {
+        IDLE, PROBE_MOVE, PROBE_COUNT, LOW_MOVE, LOW_COUNT, HIGH_MOVE, HIGH_COUNT,
+        ICP_DIVIDE, JUMP_MOVE
+    } state_t;
+
+    state_t state;
+    logic [4:0] target, cap, code, trial;
+    logic [2:0] bit_index;
+    logic [2:0] step_timer;
+    logic [4:0] settle_timer;
+    logic [KVCO_LOG2-1:0] window_timer;
+    logic [COUNT_W-1:0] count, count_low;
+    logic [COUNT_W:0] spread;
+    logic [18:0] product;
+    logic lo_valid, hi_valid;
+    logic [COUNT_W-1:0] lo_count, hi_count;
+    logic [4:0] hi_code;
+    logic [1:0] direction;             // bracket moves: 01 up, 10 down
+    logic [4:0] icp_code;
+    logic [2:0] icp_bit;
+    logic [4:0] top;
+
+    // band stepper
+    logic [4:0] band_goal;
+    logic at_goal;
+
+    assign band_goal = (state == IDLE && manual) ? manual_band : target;
+    assign at_goal = (band == band_goal) && (settle_timer == 0);
+    assign top = (cap < bandmax) ? cap : bandmax;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            band         <= '0;
+            step_timer   <= '0;
+            settle_timer <= '0;
+        end else if (clear) begin
+            band         <= '0;
+            step_timer   <= '0;
+            settle_timer <= 5'(SETTLE - 1);
+        end else if (band_goal > band) begin
+            settle_timer <= 5'(SETTLE - 1);
+            if (step_timer == 0) begin
+                band       <= band + 5'd1;
+                step_timer <= 3'(STEP_CYCLES - 1);
+            end else begin
+                step_timer <= step_timer - 3'd1;
+            end
+        end else if (band_goal < band) begin
+            // downward moves stay in the fast mode, so they are made at once
+            band         <= band_goal;
+            step_timer   <= 3'(STEP_CYCLES - 1);
+            settle_timer <= 5'(SETTLE - 1);
+        end else begin
+            if (step_timer != 0)   step_timer   <= step_timer - 3'd1;
+            if (settle_timer != 0) settle_timer <= settle_timer - 5'd1;
+        end
+
+    // window counter
+    logic window_run, window_end;
+    logic window_long;
+
+    assign window_end = window_run && (window_long ? (window_timer == '1)
+                                                   : (window_timer[SEARCH_LOG2-1:0] == '1));
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            window_timer <= '0;
+            count        <= '0;
+        end else if (!window_run) begin
+            window_timer <= '0;
+            count        <= '0;
+        end else begin
+            window_timer <= window_timer + 1'b1;
+            count        <= count + COUNT_W'(div_step);
+        end
+
+    assign window_run  = (state == PROBE_COUNT || state == LOW_COUNT || state == HIGH_COUNT);
+    assign window_long = (state != PROBE_COUNT);
+
+    // counts including the last cycle's edges
+    logic [COUNT_W-1:0] count_total;
+    assign count_total = count + COUNT_W'(div_step);
+
+    // search and bracket check
+    logic searching;
+    logic [4:0] icp_trial;
+    logic icp_keep, below;
+    state_t state_last;
+    logic [4:0] hold;
+    logic ready;
+
+    assign searching = (state != IDLE);
+    assign trial     = code | (5'd1 << bit_index);
+    assign icp_trial = icp_code | (5'd1 << icp_bit);
+    assign product   = 19'(icp_trial) * 19'(spread);
+    assign icp_keep  = {product, 1'b0} <= 20'(2 * ICP_PRODUCT) + 20'(spread);
+    assign below     = (count_total <= COUNT_W'(1 << SEARCH_LOG2));
+
+    // every move waits for the band stepper and for SETTLE cycles in its own state
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state_last <= IDLE;
+            hold       <= '0;
+        end else begin
+            state_last <= state;
+            if (state != state_last) hold <= 5'(SETTLE - 1);
+            else if (hold != 0)      hold <= hold - 5'd1;
+        end
+
+    assign ready = at_goal && (band == target) && (state == state_last) && (hold == 0);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state     <= IDLE;
+            target    <= '0;
+            cap       <= 5'd31;
+            code      <= '0;
+            bit_index <= '0;
+            lo_valid  <= 1'b0;
+            hi_valid  <= 1'b0;
+            lo_count  <= '0;
+            hi_count  <= '0;
+            hi_code   <= '0;
+            count_low <= '0;
+            spread    <= '0;
+            direction <= '0;
+            icp_code  <= '0;
+            icp_bit   <= '0;
+            icp       <= 5'd16;
+            frc       <= FRC_VMID;
+            done      <= 1'b0;
+            band_done <= 1'b0;
+            band_fail <= 1'b0;
+            jump      <= 1'b0;
+        end else if (clear) begin
+            state     <= IDLE;
+            target    <= '0;
+            cap       <= 5'd31;
+            frc       <= FRC_VMID;
+            done      <= 1'b0;
+            band_done <= 1'b0;
+            band_fail <= 1'b0;
+            jump      <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            jump <= 1'b0;
+
+            if (start) begin
+                state     <= PROBE_MOVE;
+                code      <= '0;
+                bit_index <= 3'd4;
+                lo_valid  <= 1'b0;
+                hi_valid  <= 1'b0;
+                direction <= '0;
+                frc       <= FRC_VMID;
+                band_done <= 1'b0;
+                band_fail <= 1'b0;
+
+            end else if (searching && state != JUMP_MOVE && mode) begin
+                // modedet reads a slow mode: cap below this band and search again from 0
+                jump   <= 1'b1;
+                state  <= JUMP_MOVE;
+                frc    <= FRC_VMID;
+                target <= '0;
+                if (band == 0) begin
+                    state     <= IDLE;
+                    band_fail <= 1'b1;
+                    done      <= 1'b1;
+                end else if (band - 5'd1 < cap) begin
+                    cap <= band - 5'd1;
+                end
+
+            end else begin
+                case (state)
+                    IDLE: ;
+
+                    PROBE_MOVE:
+                        if (trial > top) begin
+                            // above the top code: taken as too fast without a count
+                            if (bit_index == 0) begin
+                                state  <= LOW_MOVE;
+                                frc    <= FRC_VLO;
+                                target <= code;
+                            end else begin
+                                bit_index <= bit_index - 3'd1;
+                            end
+                        end else begin
+                            target <= trial;
+                            if (ready) state <= PROBE_COUNT;
+                        end
+
+                    PROBE_COUNT:
+                        if (window_end) begin
+                            if ((lo_valid && count_total <= lo_count) ||
+                                (hi_valid && count_total >= hi_count)) begin
+                                // a higher code counting no more than a lower one
+                                jump   <= 1'b1;
+                                state  <= JUMP_MOVE;
+                                target <= '0;
+                                if (hi_valid && count_total >= hi_count) begin
+                                    if (hi_code - 5'd1 < cap) cap <= hi_code - 5'd1;
+                                end else begin
+                                    if (trial - 5'd1 < cap) cap <= trial - 5'd1;
+                                end
+                            end else begin
+                                if (below) begin
+                                    code     <= trial;
+                                    lo_valid <= 1'b1;
+                                    lo_count <= count_total;
+                                end else begin
+                                    hi_valid <= 1'b1;
+                                    hi_count <= count_total;
+                                    hi_code  <= trial;
+                                end
+                                if (bit_index == 0) begin
+                                    state  <= LOW_MOVE;
+                                    frc    <= FRC_VLO;
+                                    target <= below ? trial : code;
+                                end else begin
+                                    bit_index <= bit_index - 3'd1;
+                                    state     <= PROBE_MOVE;
+                                end
+                            end
+                        end
+
+                    LOW_MOVE:
+                        if (ready) state <= LOW_COUNT;
+
+                    LOW_COUNT:
+                        if (window_end) begin
+                            count_low <= count_total;
+                            frc       <= FRC_VHI;
+                            state     <= HIGH_MOVE;
+                        end
+
+                    HIGH_MOVE:
+                        if (ready) state <= HIGH_COUNT;
+
+                    HIGH_COUNT:
+                        if (window_end) begin
+                            frc <= FRC_VLO;
+                            if (count_low < COUNT_W'(1 << KVCO_LOG2)) begin
+                                // the band's fast end is short of the target: one band up
+                                if (direction == 2'b10 || band >= top) begin
+                                    state     <= IDLE;
+                                    frc       <= FRC_VMID;
+                                    band_fail <= 1'b1;
+                                    done      <= 1'b1;
+                                end else begin
+                                    direction <= 2'b01;
+                                    target    <= band + 5'd1;
+                                    state     <= LOW_MOVE;
+                                end
+                            end else if (count_total > COUNT_W'(1 << KVCO_LOG2)) begin
+                                // its slow end is above the target: one band down
+                                if (direction == 2'b01 || band == 0) begin
+                                    state     <= IDLE;
+                                    frc       <= FRC_VMID;
+                                    band_fail <= 1'b1;
+                                    done      <= 1'b1;
+                                end else begin
+                                    direction <= 2'b10;
+                                    target    <= band - 5'd1;
+                                    state     <= LOW_MOVE;
+                                end
+                            end else begin
+                                spread   <= {1'b0, count_low} - {1'b0, count_total};
+                                icp_code <= '0;
+                                icp_bit  <= 3'd4;
+                                frc      <= FRC_VMID;
+                                state    <= ICP_DIVIDE;
+                            end
+                        end
+
+                    // icp: the code whose product with the spread is nearest ICP_PRODUCT
+                    ICP_DIVIDE:
+                        if (icp_bit == 0) begin
+                            if (icp_keep)           icp <= icp_trial;
+                            else if (icp_code == 0) icp <= 5'd1;
+                            else                    icp <= icp_code;
+                            state     <= IDLE;
+                            band_done <= 1'b1;
+                            done      <= 1'b1;
+                        end else begin
+                            if (icp_keep) icp_code <= icp_trial;
+                            icp_bit <= icp_bit - 3'd1;
+                        end
+
+                    JUMP_MOVE:
+                        if (ready && !mode) begin
+                            state     <= PROBE_MOVE;
+                            code      <= '0;
+                            bit_index <= 3'd4;
+                            lo_valid  <= 1'b0;
+                            hi_valid  <= 1'b0;
+                            direction <= '0;
+                        end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+
+    assign busy = searching;
+endmodule
