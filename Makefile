@@ -50,3 +50,9 @@ $(BLOCK_BENCHES): netlist
 
 clean:
 	rm -rf build
+
+# the logic bench outside sign-off: cocotb cases, reset test and measurement tests
+.PHONY: logic
+logic:
+	@mkdir -p build/runs/logic
+	SIGNOFF_DIR=build/runs/logic $(PYTHON) -u -m ondaq.bench_logic | tee build/runs/logic/bench.log

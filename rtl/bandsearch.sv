@@ -52,7 +52,10 @@ module bandsearch #(
     logic [18:0] product;
     logic lo_valid, hi_valid;
     logic [COUNT_W-1:0] lo_count, hi_count;
-    logic [4:0] hi_code;
+    logic [4:0] lo_code, hi_code;
+    logic reference;                   // the first count, at code 8, before the binary search
+    logic [4:0] probe, reference_code;
+    logic lower_jump, upper_jump;
     logic [1:0] direction;             // bracket moves: 01 up, 10 down
     logic [4:0] icp_code;
     logic [2:0] icp_bit;
@@ -134,6 +137,13 @@ module bandsearch #(
     assign icp_keep  = {product, 1'b0} <= 20'(2 * ICP_PRODUCT) + 20'(spread);
     assign below     = (count_total <= COUNT_W'(1 << SEARCH_LOG2));
 
+    // A jump below the first probe leaves every later count rising with the code, so a
+    // first count at code 8 gives the probes above it a fast-mode count to be checked against.
+    assign reference_code = (top < 5'd8) ? top : 5'd8;
+    assign probe          = reference ? reference_code : trial;
+    assign lower_jump     = lo_valid && probe > lo_code && count_total <= lo_count;
+    assign upper_jump     = hi_valid && probe < hi_code && count_total >= hi_count;
+
     // every move waits for the band stepper and for SETTLE cycles in its own state
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -158,7 +168,9 @@ module bandsearch #(
             hi_valid  <= 1'b0;
             lo_count  <= '0;
             hi_count  <= '0;
+            lo_code   <= '0;
             hi_code   <= '0;
+            reference <= 1'b0;
             count_low <= '0;
             spread    <= '0;
             direction <= '0;
@@ -185,6 +197,7 @@ module bandsearch #(
 
             if (start) begin
                 state     <= PROBE_MOVE;
+                reference <= 1'b1;
                 code      <= '0;
                 bit_index <= 3'd4;
                 lo_valid  <= 1'b0;
@@ -213,7 +226,7 @@ module bandsearch #(
                     IDLE: ;
 
                     PROBE_MOVE:
-                        if (trial > top) begin
+                        if (!reference && trial > top) begin
                             // above the top code: taken as too fast without a count
                             if (bit_index == 0) begin
                                 state  <= LOW_MOVE;
@@ -223,40 +236,46 @@ module bandsearch #(
                                 bit_index <= bit_index - 3'd1;
                             end
                         end else begin
-                            target <= trial;
-                            if (ready) state <= PROBE_COUNT;
+                            target <= probe;
+                            if (ready && band == probe) state <= PROBE_COUNT;
                         end
 
                     PROBE_COUNT:
                         if (window_end) begin
-                            if ((lo_valid && count_total <= lo_count) ||
-                                (hi_valid && count_total >= hi_count)) begin
+                            if (lower_jump || upper_jump) begin
                                 // a higher code counting no more than a lower one
                                 jump   <= 1'b1;
                                 state  <= JUMP_MOVE;
                                 target <= '0;
-                                if (hi_valid && count_total >= hi_count) begin
+                                if (upper_jump) begin
                                     if (hi_code - 5'd1 < cap) cap <= hi_code - 5'd1;
                                 end else begin
-                                    if (trial - 5'd1 < cap) cap <= trial - 5'd1;
+                                    if (probe - 5'd1 < cap) cap <= probe - 5'd1;
                                 end
                             end else begin
-                                if (below) begin
-                                    code     <= trial;
+                                if (below && (!lo_valid || probe > lo_code)) begin
                                     lo_valid <= 1'b1;
                                     lo_count <= count_total;
-                                end else begin
+                                    lo_code  <= probe;
+                                end
+                                if (!below && (!hi_valid || probe < hi_code)) begin
                                     hi_valid <= 1'b1;
                                     hi_count <= count_total;
-                                    hi_code  <= trial;
+                                    hi_code  <= probe;
                                 end
-                                if (bit_index == 0) begin
-                                    state  <= LOW_MOVE;
-                                    frc    <= FRC_VLO;
-                                    target <= below ? trial : code;
-                                end else begin
-                                    bit_index <= bit_index - 3'd1;
+                                if (reference) begin
+                                    reference <= 1'b0;
                                     state     <= PROBE_MOVE;
+                                end else begin
+                                    if (below) code <= trial;
+                                    if (bit_index == 0) begin
+                                        state  <= LOW_MOVE;
+                                        frc    <= FRC_VLO;
+                                        target <= below ? trial : code;
+                                    end else begin
+                                        bit_index <= bit_index - 3'd1;
+                                        state     <= PROBE_MOVE;
+                                    end
                                 end
                             end
                         end
@@ -327,6 +346,7 @@ module bandsearch #(
                     JUMP_MOVE:
                         if (ready && !mode) begin
                             state     <= PROBE_MOVE;
+                            reference <= 1'b1;
                             code      <= '0;
                             bit_index <= 3'd4;
                             lo_valid  <= 1'b0;

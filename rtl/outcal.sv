@@ -7,7 +7,9 @@
 // the calibration, and every trim goes back to its middle code.
 module outcal #(
     parameter int SETTLE = 16,         // reference cycles from a code change to a decision
-    parameter bit RAISE  = 1'b1        // cmpout, with chop at 0, that asks for a higher code
+    // cmpout, with chop at 0, that asks for a higher code: a higher code raises vsp - vsn,
+    // so a 0 (vsp below vsn) means the code is still short of the balance
+    parameter bit RAISE  = 1'b0
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,0 +1,245 @@
+Control logic
+=============
+
+``ondaq_ctrl`` brings the tile up from reset to a locked and calibrated clock, and keeps
+it there. It runs on the 250 MHz reference and is written in SystemVerilog under
+``rtl/``, one module a file. Every code that reaches the analog core comes from a flop,
+and every input from the core passes two flops before it is used. ck_div is the one fast
+input: a 4-bit counter runs on it and is handed over as a Gray code, so a sample taken
+while it moves is off by one count at most. The ck_div domain must be timed at 1.3 ns,
+because the top band at ff with N = 12 divides down to that period.
+
+Start-up sequence
+-----------------
+
+After reset the sequencer sets ``en``, waits for ``bgood`` and 8 more cycles, releases
+the dividers (``rstn``) and starts the band search. The ring starts at band 0, and every
+upward band move is made one code per 8 cycles, which keeps the ring in the fast mode.
+Downward moves are made at once.
+
+The band search holds vctl at vmid (``frc`` = 10) and trk at 32. A first 64-cycle count
+of ck_div is taken at code 8, and a binary search on 64-cycle counts then finds the
+highest band that runs at or below N x 250 MHz (64 counts). Two 512-cycle counts with
+vctl forced to vlo and to vhi then check that the band brackets the target (512 counts
+or more at vlo, 512 or fewer at vhi). A band whose fast end falls short moves one code
+up, and a band whose slow end is above the target moves one code down, and the check is
+repeated. When the moves reverse, or reach code 0 or the top code, no band brackets the
+target, and the search stops with ``band_fail`` and vctl held at vmid.
+
+The difference of the two 512-cycle counts measures Kvco/N directly, so icp is chosen as
+the code nearest 448 divided by that difference, within 1 to 31. This holds Icp*Kvco/N at
+50 uA x 0.75 GHz/V over 18, with 2 uA a code and vhi - vlo = 0.21 V. At tt and N = 18,
+for example, band 15 spreads about 22 counts and gets icp 20.
+
+The sequencer then releases the loop (``frc`` = 00). Lock is declared when the ck_div
+count over a 256-cycle window is within one of 256. From then on the difference keeps
+running without being cleared, and lock drops when it has moved more than one count
+from its value at lock, which catches a loop that slips one cycle in every 455 (SR4).
+After the first lock the outputs are calibrated, and tracking runs for as long as the
+loop stays locked.
+
+Loss of lock, no lock within 16 windows after release, and a write of NDIV each set
+``lol`` and start the search again, the first two only when CTRL.relock is set. A write
+of CTRL.run to 0 turns the tile off and clears the band cap, and a 1 starts from the
+beginning.
+
+Mode jumps
+~~~~~~~~~~
+
+A mode jump is taken when the synchronised ``mode`` is 1 at any time during the search,
+or when a higher code counts no more than a lower one. Every count is checked against the
+highest code so far that counted at or below the target and the lowest code that counted
+above it. The first count at code 8 is there because a jump below the first probe (16)
+would otherwise leave every later count rising with the code. A jump sends the band to 0
+at once, caps the top code one below the code that jumped, adds one to JUMPS and starts
+the search again. The cap holds until CTRL.run is cleared.
+
+Tracking
+~~~~~~~~
+
+While locked, the two vctl comparators are read once every 1024 cycles. ``vctl_hi``
+(vctl above vth) means the ring runs fast for its trim, so trk steps one code down, and
+``vctl_lo`` steps it one code up. This is the sign for a ring whose frequency rises with
+trk, which is the parameter ``RISES`` of ``track``. A step asked for at 0 or 63 sets
+``track_rail``.
+
+Output calibration
+~~~~~~~~~~~~~~~~~~
+
+Duty of I (``sel`` = 00, dtrimi), duty of Q (01, dtrimq) and the skew of Q against I
+(10, strimq) are calibrated in that order. strimi stays at 8. Each trim gets two 4-bit
+successive-approximation searches, the first with ``chop`` at 0 and the second at 1, and
+takes their mean, rounded up on a half. Each decision waits 16 cycles after a code
+change, then holds ``cmpclk`` high for 4 cycles and reads ``cmpout``. A higher code must
+raise vsp - vsn, so a ``cmpout`` of 0 with chop at 0 (or 1 with chop at 1) keeps the bit.
+A search that ends on code 0 or 15 refuses the calibration: ``cal_refused`` is set, the
+remaining searches are skipped and every trim returns to 8. Loss of lock during the
+calibration also returns the trims to 8, and the calibration runs again after relock.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - Port
+     - Dir
+     - Function
+   * - clk, rst_n
+     - in
+     - 250 MHz reference, asynchronous reset (low)
+   * - psel, penable, pwrite, paddr[3:0], pwdata[7:0]
+     - in
+     - APB3, one register per address
+   * - prdata[7:0], pready, pslverr
+     - out
+     - APB3 (no wait states)
+   * - ck_div
+     - in
+     - divided ring clock
+   * - bgood, mode, cmpout, vctl_lo, vctl_hi
+     - in
+     - bias ready, modedet, comp on dsense, vctl below vtl, vctl above vth
+   * - en, rstn
+     - out
+     - bias enable, divider reset (low)
+   * - band[4:0], trk[5:0], icp[4:0]
+     - out
+     - band code, drift trim, pump current (2 uA a code)
+   * - frc[1:0]
+     - out
+     - 00 loop, 01 vctl at vlo, 10 at vmid, 11 at vhi
+   * - msel[1:0]
+     - out
+     - div69 ratio 6 + msel, so N = 2 x (6 + msel)
+   * - dtrimi, strimi, dtrimq, strimq [3:0]
+     - out
+     - buffer trims, middle code 8
+   * - sel[1:0], chop, cmpclk
+     - out
+     - dsense selection and chop, comparator clock
+
+Registers
+---------
+
+Writes to a read-only or unknown address, and NDIV values other than 12, 14, 16 and 18,
+are refused with PSLVERR and change nothing. N = 15 cannot be set, because div2 ahead of
+div69 gives only even ratios.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 6 10 50
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0x0
+     - CTRL
+     - rw
+     - 0x0F
+     - bit 0 run, 1 relock, 2 calibrate, 3 tracking, 4 manual
+   * - 0x1
+     - NDIV
+     - rw
+     - 18
+     - N; a write restarts the search
+   * - 0x2
+     - BAND
+     - rw
+     - 0
+     - reads the band driven; the written value drives it in manual mode
+   * - 0x3
+     - ICP
+     - rw
+     - 16
+     - as BAND, for icp
+   * - 0x4
+     - TRK
+     - rw
+     - 32
+     - as BAND, for trk
+   * - 0x5 to 0x7
+     - TRIM_DI, TRIM_DQ, TRIM_SQ
+     - rw
+     - 8
+     - as BAND, for dtrimi, dtrimq and strimq
+   * - 0x8
+     - STATUS
+     - r, w1c
+     - 0
+     - bit 0 lock, 1 lol, 2 band_done, 3 band_fail, 4 cal_done, 5 cal_refused,
+       6 mode_jump, 7 track_rail; a 1 written clears lol, mode_jump or track_rail
+   * - 0x9
+     - JUMPS
+     - r
+     - 0
+     - mode jumps counted, saturating at 255
+   * - 0xA
+     - BANDMAX
+     - rw
+     - 31
+     - top band code that the search may use
+   * - 0xB
+     - ID
+     - r
+     - 0xD7
+     - identification
+
+In manual mode (CTRL.manual) the sequencer skips the search, the calibration and
+tracking, and BAND, ICP, TRK and the trims drive the tile. The band still rises one
+code per 8 cycles.
+
+Verification
+------------
+
+The logic bench (``python3 -u -m ondaq.bench_logic``, the ``logic`` bench of sign-off)
+builds ``tests/logic/tb_top.sv`` on Icarus and runs the cocotb cases of
+``tests/logic/ctrl_cases.py``, then the reset test and the measurement tests, and prints
+``failures``. In the testbench a behavioural oscillator makes ck_div, and cocotb sets its
+half period once a reference cycle from the tile model in ``ondaq/tile.py``. The tile
+model carries vctl through the sampled loop of ``ondaq/model.py`` once the loop is
+released. Its band map at vlo and vhi is the ring bench's at codes 0, 8, 16, 24 and 31,
+interpolated in between, and its passive spread and supply are each corner's. The reset
+test (``tests/logic/reset_tb.sv``) fails on any output that is unknown or floating, in
+reset with the analog inputs unknown and for 280 cycles after it.
+
+Every case also checks that the band never rises by more than one code in 8 cycles, and
+that no comparator decision is taken on a sensor still settling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 60
+
+   * - Case
+     - Checks
+   * - cold_start_CORNER_nN
+     - Lock from reset at tt (N = 12, 14, 16, 18), ss and ff (N = 12, 18), a band that
+       brackets the target, icp within 12 % of Icp*Kvco/N, lock held and calibration done
+   * - odd_ndiv_refused
+     - NDIV = 15 and a write of ID refused with PSLVERR
+   * - calibration_refused
+     - I duty 6 % high: cal_refused, trims at 8, lock held
+   * - dsense_offset_plus_2sigma, dsense_offset_minus_2sigma
+     - comp offset of +-30 mV: every code within one of the ideal
+   * - mode_jump_modedet, mode_jump_counts
+     - slow mode from band 16, seen by modedet or by the counts alone: JUMPS counted,
+       lock on a band below 16 in the fast mode
+   * - ndiv_write_in_lock
+     - NDIV 16 to 18 in lock: lock drops within 256 cycles and returns at 4.5 GHz (DR9)
+   * - slow_slip
+     - ring held 0.22 % low after lock: lock drops, lol, search again (SR4)
+   * - held_off_never_locks
+     - ring held 2 % off: lock never asserted in 9000 cycles (DR9)
+   * - unbracketed_band_steps
+     - band 14 just short of 4.5 GHz: lock on band 15 (SR5)
+   * - unbracketed_gap_fails, bandmax_below_target_fails
+     - no band brackets the target: band_fail, vctl at vmid
+   * - drift_held_by_track
+     - 7 % drift over 25000 cycles with both comparators 42 mV into the window: lock held,
+       vctl within vlo to vhi, no track_rail (DR11, DR19)
+   * - outcal_against_replay
+     - five seeded sensors: the codes and refusals of outcal equal those of the search
+       replay of ``ondaq/search.py``

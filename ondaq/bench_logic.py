@@ -1,0 +1,130 @@
+"""Logic bench: the cocotb cases around the tile model, the Icarus reset test and the measurement tests."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+CASES = ROOT / "tests" / "logic"
+FIGURE = re.compile(r"^figure: ([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def junit_results(path):
+    """(name, passed, message) for every test case in a JUnit XML file."""
+    tree = ElementTree.parse(path)
+    results = []
+    for case in tree.iter("testcase"):
+        problems = [child for child in case if child.tag in ("failure", "error", "skipped")]
+        message = ""
+        if problems:
+            message = (problems[0].get("message") or problems[0].text or problems[0].tag).strip().splitlines()[0]
+        results.append((case.get("name"), not problems, message))
+    return results
+
+
+def cocotb_cases(folder, testcase=None):
+    """Build the testbench on Icarus and run the cocotb cases; returns (results, figures)."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    runner.build(sources=[*RTL, CASES / "tb_top.sv"], hdl_toplevel="tb_top", build_dir=build,
+                 timescale=("1ps", "1fs"), build_args=["-Wall", "-Wno-timescale"], always=True,
+                 log_file=folder / "build.log")
+    results_xml = folder / "results.xml"
+    results_xml.unlink(missing_ok=True)
+    log = folder / "cases.log"
+    # the runner hands our own sys.path to the simulator as its PYTHONPATH
+    for path in (str(ROOT), str(CASES)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    try:
+        runner.test(test_module="ctrl_cases", hdl_toplevel="tb_top", build_dir=build, test_dir=folder,
+                    results_xml=str(results_xml), seed=1, testcase=testcase, log_file=log)
+    except SystemExit:
+        pass
+    if not results_xml.exists():
+        return [("cocotb", False, f"no results written, see {log}")], {}
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        found = FIGURE.match(line.strip())
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return junit_results(results_xml), figures
+
+
+def reset_test(folder):
+    image = folder / "reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "reset_tb", "-o", str(image),
+                               str(CASES / "reset_tb.sv"), *map(str, RTL)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        return False, "iverilog: " + (compiled.stderr.strip().splitlines() or ["failed"])[0]
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    (folder / "reset.log").write_text(run.stdout + run.stderr)
+    passed = run.returncode == 0 and "RESET PASS" in run.stdout and "RESET FAIL" not in run.stdout
+    summary = [line for line in run.stdout.splitlines() if line.startswith("reset test")]
+    return passed, summary[0] if summary else "no summary line"
+
+
+def measurement_tests(folder):
+    report = folder / "measure.xml"
+    report.unlink(missing_ok=True)
+    subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", f"--junitxml={report}",
+                    str(ROOT / "tests" / "test_measure.py")], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if not report.exists():
+        return [("test_measure", False, "pytest wrote no report")]
+    results = junit_results(report)
+    return results or [("test_measure", False, "pytest found no tests")]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--case", action="append", help="run only these cocotb cases")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    rows = []
+    try:
+        results, figures = cocotb_cases(folder, arguments.case)
+    except Exception as error:
+        results, figures = [("cocotb", False, f"{type(error).__name__}: {error}")], {}
+    rows += [(f"cocotb {name}", passed, message) for name, passed, message in results]
+
+    passed, message = reset_test(folder)
+    rows.append(("reset test", passed, message))
+
+    if not arguments.case:
+        results = measurement_tests(folder)
+        rows += [(f"pytest {name}", passed, message) for name, passed, message in results if not passed]
+        if all(passed for _, passed, _ in results):
+            rows.append((f"pytest test_measure.py, {len(results)} tests", True, ""))
+
+    for name, passed, message in rows:
+        print(f"{'pass' if passed else 'miss'}  {name}" + ("" if passed else f": {message}"))
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    failures = sum(not passed for _, passed, _ in rows)
+    print(f"cases = {len(rows)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    print(f"failures = {failures}")
+
+
+if __name__ == "__main__":
+    main()

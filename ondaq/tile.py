@@ -1,0 +1,234 @@
+"""Cycle-level model of the analog tile that ondaq_ctrl drives, around the sampled loop."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ondaq import model
+
+F_REF = model.F_REF
+PERIOD = 1 / F_REF
+
+# Band map at vlo and vhi (GHz) for codes 0, 8, 16, 24 and 31, as the ring bench printed it
+# in the CI run of 2026-12-22 begun at 18:02. Codes in between are interpolated
+# geometrically, which keeps the bands about 3 % apart as measured.
+ANCHORS = (0, 8, 16, 24, 31)
+BAND_MAP = {
+    "tt": {"vlo": (2.82595, 3.69195, 4.7659, 6.03274, 7.24276),
+           "vhi": (2.71594, 3.53074, 4.57216, 5.81761, 7.01084)},
+    "ss": {"vlo": (2.39394, 2.97284, 3.79067, 4.79454, 5.7692),
+           "vhi": (2.33498, 2.89178, 3.68904, 4.68121, 5.65024)},
+    "ff": {"vlo": (3.24021, 4.37373, 5.67465, 7.21854, 8.69769),
+           "vhi": (2.91328, 3.99845, 5.2477, 6.75267, 8.20253)},
+}
+
+# Corner supply and passive spread, as the sign-off configuration states them
+CORNERS = {
+    "tt": dict(vdd=0.70, rfac=1.0, cfac=1.0),
+    "ss": dict(vdd=0.665, rfac=1.2, cfac=1.2),
+    "ff": dict(vdd=0.735, rfac=0.8, cfac=0.8),
+}
+
+# Reference string taps of the bias block, as fractions of vdd. vtl and vth are placed
+# 46.5 mV either side of vmid at 0.7 V, the 93 mV inner window of the plan's tracking path.
+TAPS = {"vlo": 0.30, "vtl": 0.3836, "vmid": 0.45, "vth": 0.5164, "vhi": 0.60}
+
+# trk scales ibr by +-12 % over its 63 steps, each step slewed through about 1 us
+TRK_SPAN = 0.24
+TRK_SLEW_S = 1e-6
+
+# slow mode at 0.75 of the fast frequency (design review, DR10)
+SLOW_RATIO = 0.75
+
+# dsense gain: a clock against its complement gives 2 vdd a unit of duty, and the skew
+# gates 4 vdd/360 a degree. The trims move 10 % of duty and 16 degrees over 16 codes.
+DUTY_STEP = 0.10 / 16
+SKEW_STEP_DEG = 16 / 16
+COMPARATOR_SIGMA = 0.015
+
+# frc codes (cp) and dsense selections
+FORCED = {1: "vlo", 2: "vmid", 3: "vhi"}
+SENSED = {0: "duty_i", 1: "duty_q", 2: "skew", 3: "skew"}
+
+# reference cycles from en to bgood (bias start-up and its settling detector)
+BGOOD_CYCLES = 50
+
+# a decision taken this soon after a trim, sel or chop change reads an unsettled sensor
+SENSE_SETTLE_CYCLES = 4
+
+
+def band_frequency(corner, code, end):
+    """Ring frequency (Hz) at a band code with vctl at vlo or vhi, from the band map."""
+    values = np.log(BAND_MAP[corner][end])
+    return float(np.exp(np.interp(code, ANCHORS, values))) * 1e9
+
+
+@dataclass
+class Sensor:
+    """dsense and comp. Each error is what the trims must cancel, at the middle code 8:
+    duty in units of duty (0.01 is 1 %), skew in degrees with Q late. A higher code raises
+    vsp - vsn in chop state 0."""
+    duty_i: float = 0.0
+    duty_q: float = 0.0
+    skew: float = 0.0
+    offset: float = 0.0
+
+    def difference(self, vdd, selected, codes):
+        """vsp - vsn with chop at 0."""
+        if selected == "skew":
+            return 4 * vdd / 360 * (SKEW_STEP_DEG * (codes["strimq"] - 8) - self.skew)
+        code = codes["dtrimi"] if selected == "duty_i" else codes["dtrimq"]
+        error = self.duty_i if selected == "duty_i" else self.duty_q
+        return 2 * vdd * (DUTY_STEP * (code - 8) - error)
+
+    def decide(self, vdd, selected, chop, codes):
+        """comp's out: 1 when its inputs, swapped by chop, read positive past its offset."""
+        difference = self.difference(vdd, selected, codes)
+        return int((-difference if chop else difference) + self.offset > 0)
+
+    def ideal(self, vdd, selected):
+        """The code that leaves the least error, as a real number."""
+        if selected == "skew":
+            return 8 + self.skew / SKEW_STEP_DEG
+        error = self.duty_i if selected == "duty_i" else self.duty_q
+        return 8 + error / DUTY_STEP
+
+
+@dataclass
+class Tile:
+    """Bias, ring, dividers, pump and filter, modedet, dsense and comparators at one corner.
+
+    cycle() takes ondaq_ctrl's outputs once a reference cycle and gives its inputs and the
+    half period of ck_div for the next cycle. While frc forces vctl the ring runs at the
+    forced voltage, and once frc is released the sampled loop of ondaq/model.py carries
+    vctl, with icp from the code and the corner's passive spread.
+    """
+    corner: str = "tt"
+    seed: int = 1
+    jump_code: int | None = None       # band at which the ring falls into the slow mode
+    jump_flagged: bool = True          # modedet reads the slow mode
+    band_scale: dict = field(default_factory=dict)   # code: frequency factor
+    drift: float = 1.0                 # temperature and supply factor on the frequency
+    held_ratio: float | None = None    # closed loop held at this ratio of the target
+    vtl_offset: float = 0.0
+    vth_offset: float = 0.0
+    sensor: Sensor = field(default_factory=Sensor)
+
+    def __post_init__(self):
+        values = CORNERS[self.corner]
+        self.vdd = values["vdd"]
+        self.rfac, self.cfac = values["rfac"], values["cfac"]
+        self.levels = {name: tap * self.vdd for name, tap in TAPS.items()}
+        self.random = np.random.default_rng(self.seed)
+        self.en_cycles = 0
+        self.slow = False
+        self.trk_slewed = 32.0
+        self.vctl = self.levels["vmid"]
+        self.loop = None
+        self.loop_icp = None
+        self.n = 18
+        self.codes = {}
+        self.last_change = -100
+        self.cycles = 0
+        self.cmpclk = 0
+        self.cmpout = 0
+        self.unsettled_decisions = 0
+
+    # ring
+
+    def fast_frequency(self, band, vctl):
+        """Fast-mode frequency at a band, the slewed trk and vctl (linear between vlo and vhi)."""
+        f_lo = band_frequency(self.corner, band, "vlo")
+        f_hi = band_frequency(self.corner, band, "vhi")
+        vlo, vhi = self.levels["vlo"], self.levels["vhi"]
+        vctl = min(max(vctl, 0.0), self.vdd)
+        f = f_lo + (f_hi - f_lo) * (vctl - vlo) / (vhi - vlo)
+        f *= 1 + TRK_SPAN * (self.trk_slewed - 32) / 63
+        return f * self.band_scale.get(band, 1.0) * self.drift
+
+    def frequency(self, vctl=None):
+        band = self.codes.get("band", 0)
+        f = self.fast_frequency(band, self.vctl if vctl is None else vctl)
+        if self.slow:
+            f *= SLOW_RATIO
+        if self.held_ratio is not None and self.loop is not None:
+            f = self.held_ratio * self.n * F_REF
+        return f
+
+    def kvco(self, band):
+        """Kvco over vlo to vhi at a band, Hz/V (negative)."""
+        vlo, vhi = self.levels["vlo"], self.levels["vhi"]
+        return (self.fast_frequency(band, vhi) - self.fast_frequency(band, vlo)) / (vhi - vlo)
+
+    def gains(self, icp_code):
+        return model.Gains(n=self.n, icp=icp_code * model.ICP_STEP / self.rfac,
+                           kvco=self.kvco(self.codes.get("band", 0)),
+                           r1=model.R1 * self.rfac, c1=model.C1 * self.cfac, c2=model.C2 * self.cfac,
+                           f_vco=self.frequency, vctl0=self.levels["vmid"])
+
+    # one reference cycle
+
+    def cycle(self, outputs):
+        """outputs: ondaq_ctrl's outputs by name. Returns (inputs by name, ck_div half period in s or None)."""
+        self.cycles += 1
+        previous = self.codes
+        self.codes = dict(outputs)
+        sensed = ("dtrimi", "dtrimq", "strimq", "sel", "chop")
+        if any(previous.get(name) != outputs[name] for name in sensed):
+            self.last_change = self.cycles
+
+        # bias
+        self.en_cycles = self.en_cycles + 1 if outputs["en"] else 0
+        bgood = int(self.en_cycles >= BGOOD_CYCLES)
+
+        # ring mode: the slow mode holds until the band is back at 0
+        band = outputs["band"]
+        if self.jump_code is not None and band >= self.jump_code and outputs["en"]:
+            self.slow = True
+        if band == 0 or not outputs["en"]:
+            self.slow = False
+
+        # trk, slewed
+        self.trk_slewed += (outputs["trk"] - self.trk_slewed) * (1 - np.exp(-PERIOD / TRK_SLEW_S))
+
+        # dividers
+        self.n = 2 * (6 + outputs["msel"])
+
+        # vctl: forced, or carried by the closed loop
+        forced = FORCED.get(outputs["frc"])
+        if forced is not None or not outputs["rstn"] or not bgood:
+            self.loop = None
+            self.vctl = self.levels[forced or "vmid"]
+        else:
+            if self.loop is None or self.loop_icp != outputs["icp"] or self.loop.gains.n != self.n:
+                # release with ck_div at a random phase against the reference
+                vctl = self.vctl
+                self.loop = model.SampledLoop(self.gains(outputs["icp"]), vctl)
+                self.loop_icp = outputs["icp"]
+                self.loop.cycle(ref_shift_s=self.random.uniform(-0.45, 0.45) * PERIOD)
+            else:
+                self.loop.cycle()
+            # the pump cannot take vctl past its rails
+            if not 0.05 <= self.loop.vctl <= self.vdd - 0.05:
+                self.loop.vctl = min(max(self.loop.vctl, 0.05), self.vdd - 0.05)
+            self.vctl = self.loop.vctl
+
+        # comparators on vctl, clocked by the reference
+        vctl_lo = int(self.vctl < self.levels["vtl"] + self.vtl_offset)
+        vctl_hi = int(self.vctl > self.levels["vth"] + self.vth_offset)
+
+        # modedet
+        mode = int(self.slow and self.jump_flagged)
+
+        # dsense and comp, decided on cmpclk's rising edge
+        if outputs["cmpclk"] and not self.cmpclk:
+            if self.cycles - self.last_change < SENSE_SETTLE_CYCLES:
+                self.unsettled_decisions += 1
+            selected = SENSED[outputs["sel"]]
+            self.cmpout = self.sensor.decide(self.vdd, selected, outputs["chop"], outputs)
+        self.cmpclk = outputs["cmpclk"]
+
+        running = outputs["en"] and outputs["rstn"] and bgood
+        half = self.n / self.frequency() / 2 if running else None
+        inputs = dict(bgood=bgood, mode=mode, cmpout=self.cmpout, vctl_lo=vctl_lo, vctl_hi=vctl_hi)
+        return inputs, half

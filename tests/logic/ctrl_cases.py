@@ -1,0 +1,465 @@
+"""cocotb cases: ondaq_ctrl on Icarus with its loops closed around the tile model."""
+
+import os
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge
+
+from ondaq import model, search
+from ondaq.tile import PERIOD, Sensor, Tile
+
+FIELDS = (("en", 1), ("rstn", 1), ("band", 5), ("trk", 6), ("icp", 5), ("frc", 2), ("msel", 2),
+          ("dtrimi", 4), ("strimi", 4), ("dtrimq", 4), ("strimq", 4), ("sel", 2), ("chop", 1),
+          ("cmpclk", 1), ("pslverr", 1))
+
+CTRL, NDIV, BAND, ICP, TRK, TRIM_DI, TRIM_DQ, TRIM_SQ, STATUS, JUMPS, BANDMAX, ID = range(12)
+LOCK, LOL, BAND_DONE, BAND_FAIL, CAL_DONE, CAL_REFUSED, MODE_JUMP, TRACK_RAIL = (1 << bit for bit in range(8))
+
+TRACE = int(os.environ.get("LOGIC_TRACE", "0"))
+
+
+def decode(value):
+    word = int(value)
+    fields = {}
+    for name, width in reversed(FIELDS):
+        fields[name] = word & ((1 << width) - 1)
+        word >>= width
+    return fields
+
+
+def note(dut, text):
+    dut._log.info(text)
+    print(f"note: {text}", flush=True)
+
+
+class Bench:
+    """One reference cycle at a time: read ondaq_ctrl's outputs, run the tile, drive its inputs."""
+
+    def __init__(self, dut, tile):
+        self.dut = dut
+        self.tile = tile
+        self.cycle = 0
+        self.outputs = {}
+        self.lock = 0
+        self.lock_lost = 0
+        self.last_rise = -100
+        self.highest_band = 0
+        self.faults = []
+
+    async def step(self):
+        await FallingEdge(self.dut.clk)
+        self.cycle += 1
+        outputs = decode(self.dut.tile_out.value)
+        previous = self.outputs.get("band")
+        if previous is not None and outputs["band"] > previous:
+            # upward band moves keep the mode-safe ramp
+            if outputs["band"] != previous + 1 or self.cycle - self.last_rise < 8:
+                self.faults.append(f"band rose {previous} -> {outputs['band']} at cycle {self.cycle}, "
+                                   f"{self.cycle - self.last_rise} cycles after the last rise")
+            self.last_rise = self.cycle
+        self.outputs = outputs
+        self.highest_band = max(self.highest_band, outputs["band"])
+        self.lock = int(self.dut.lock.value)
+        self.lock_lost = int(self.dut.lock_lost.value)
+        inputs, half = self.tile.cycle(outputs)
+        if TRACE and self.cycle % TRACE == 0:
+            shown = {name: outputs[name] for name in ("en", "rstn", "band", "frc", "icp", "trk", "sel", "chop")}
+            print(f"trace {self.cycle}: {shown} lock {self.lock} {inputs} f {self.tile.frequency() / 1e9:.4f} "
+                  f"vctl {self.tile.vctl:.4f} half {half}", flush=True)
+        for name, value in inputs.items():
+            getattr(self.dut, name).value = value
+        if half is None:
+            self.dut.running.value = 0
+        else:
+            self.dut.half_ps.value = half * 1e12
+            self.dut.running.value = 1
+
+    async def run(self, cycles, until=None):
+        """Run up to cycles; with until, stop at the first cycle where it holds and return that cycle."""
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return self.cycle
+        return None
+
+    async def reset(self):
+        self.dut.rst_n.value = 0
+        await self.run(4)
+        self.dut.rst_n.value = 1
+
+    async def access(self, address, data=None):
+        dut = self.dut
+        dut.psel.value = 1
+        dut.pwrite.value = int(data is not None)
+        dut.paddr.value = address
+        dut.pwdata.value = data or 0
+        dut.penable.value = 0
+        await self.step()
+        dut.penable.value = 1
+        await self.step()
+        # still in the access phase: prdata and pslverr hold until psel falls
+        value, error = int(dut.prdata.value), self.outputs["pslverr"]
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return value, error
+
+    async def write(self, address, data):
+        _, error = await self.access(address, data)
+        return error
+
+    async def read(self, address):
+        value, _ = await self.access(address)
+        return value
+
+    def check(self, condition, text):
+        if not condition:
+            self.faults.append(text)
+
+    def finish(self):
+        if self.tile.unsettled_decisions:
+            self.faults.append(f"{self.tile.unsettled_decisions} comparator decisions on an unsettled sensor")
+        for fault in self.faults[:10]:
+            self.dut._log.error(fault)
+        assert not self.faults, "; ".join(self.faults[:3])
+
+
+def locked(bench):
+    return bench.lock == 1
+
+
+def target_bracketed(tile, n, band):
+    target = n * model.F_REF
+    return tile.fast_frequency(band, tile.levels["vhi"]) <= target <= tile.fast_frequency(band, tile.levels["vlo"])
+
+
+async def cold_start(dut, corner, n, limit=6000):
+    tile = Tile(corner=corner, seed=n)
+    bench = Bench(dut, tile)
+    await bench.reset()
+    if n != 18:
+        bench.check(await bench.write(NDIV, n) == 0, f"NDIV {n} refused")
+    locked_at = await bench.run(limit, until=locked)
+    bench.check(locked_at is not None, f"no lock within {limit} cycles")
+    band, icp = bench.outputs["band"], bench.outputs["icp"]
+    bench.check(target_bracketed(tile, n, band), f"band {band} does not bracket {n} x 250 MHz")
+
+    # icp against the plan's loop gain, with the ideal code unrounded
+    ideal = model.ICP_KVCO_PER_N * n / abs(tile.kvco(band)) / model.ICP_STEP
+    expected = min(max(ideal, 1), 31)
+    bench.check(abs(icp - expected) <= max(1.0, 0.12 * expected),
+                f"icp {icp} against {expected:.1f} for Kvco {tile.kvco(band) / 1e9:.2f} GHz/V")
+    gains = tile.gains(icp)
+    bandwidth, peaking = model.bandwidth_peaking(model.Gains(n=n, icp=gains.icp, kvco=gains.kvco,
+                                                             r1=gains.r1, c1=gains.c1, c2=gains.c2))
+
+    # lock holds and calibration ends
+    await bench.run(1500)
+    status = await bench.read(STATUS)
+    bench.check(status & LOCK and not status & LOL, f"lock not held after lock (STATUS {status:#04x})")
+    bench.check(status & CAL_DONE and not status & CAL_REFUSED, f"calibration did not end well (STATUS {status:#04x})")
+    lock_us = (locked_at or 0) * PERIOD * 1e6
+    note(dut, f"cold start {corner} N = {n}: band {band}, icp {icp} (plan {ideal:.1f}), lock at "
+              f"{lock_us:.2f} us, model bw {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+    print(f"figure: lock_us_{corner}_n{n} = {lock_us:.3f}", flush=True)
+    bench.finish()
+
+
+@cocotb.test()
+async def cold_start_tt_n12(dut):
+    await cold_start(dut, "tt", 12)
+
+
+@cocotb.test()
+async def cold_start_tt_n14(dut):
+    await cold_start(dut, "tt", 14)
+
+
+@cocotb.test()
+async def cold_start_tt_n16(dut):
+    await cold_start(dut, "tt", 16)
+
+
+@cocotb.test()
+async def cold_start_tt_n18(dut):
+    await cold_start(dut, "tt", 18)
+
+
+@cocotb.test()
+async def cold_start_ss_n12(dut):
+    await cold_start(dut, "ss", 12)
+
+
+@cocotb.test()
+async def cold_start_ss_n18(dut):
+    await cold_start(dut, "ss", 18)
+
+
+@cocotb.test()
+async def cold_start_ff_n12(dut):
+    await cold_start(dut, "ff", 12)
+
+
+@cocotb.test()
+async def cold_start_ff_n18(dut):
+    await cold_start(dut, "ff", 18)
+
+
+@cocotb.test()
+async def odd_ndiv_refused(dut):
+    # div2 followed by div69 gives only even N, so N = 15 must be refused and 18 kept
+    bench = Bench(dut, Tile(corner="tt"))
+    await bench.reset()
+    bench.check(await bench.write(NDIV, 15) == 1, "NDIV 15 taken without PSLVERR")
+    bench.check(await bench.read(NDIV) == 18, "NDIV changed by a refused write")
+    bench.check(bench.outputs["msel"] == 3, f"msel {bench.outputs['msel']} after a refused write")
+    bench.check(await bench.write(ID, 0) == 1, "a write of ID taken without PSLVERR")
+    bench.check(await bench.read(ID) == 0xD7, "ID")
+    bench.finish()
+
+
+@cocotb.test()
+async def calibration_refused(dut):
+    # I's duty 6 % high: past the trim's 5 %, so the chop-0 search ends on code 0
+    tile = Tile(corner="tt", sensor=Sensor(duty_i=0.06))
+    bench = Bench(dut, tile)
+    await bench.reset()
+    bench.check(await bench.run(6000, until=locked) is not None, "no lock")
+    await bench.run(1500)
+    status = await bench.read(STATUS)
+    bench.check(status & CAL_REFUSED and not status & CAL_DONE, f"calibration not refused (STATUS {status:#04x})")
+    bench.check(status & LOCK, "lock lost during the calibration")
+    codes = [await bench.read(address) for address in (TRIM_DI, TRIM_DQ, TRIM_SQ)]
+    bench.check(codes == [8, 8, 8], f"trims {codes} after a refusal, not the middle codes")
+    note(dut, f"refused calibration: STATUS {status:#04x}, trims {codes}")
+    bench.finish()
+
+
+async def offset_calibration(dut, offset):
+    sensor = Sensor(duty_i=-0.010, duty_q=0.008, skew=2.0, offset=offset)
+    tile = Tile(corner="tt", sensor=sensor)
+    bench = Bench(dut, tile)
+    await bench.reset()
+    bench.check(await bench.run(6000, until=locked) is not None, "no lock")
+    await bench.run(1500)
+    status = await bench.read(STATUS)
+    bench.check(status & CAL_DONE and not status & CAL_REFUSED, f"calibration did not end (STATUS {status:#04x})")
+    chosen = {name: await bench.read(address)
+              for name, address in (("duty_i", TRIM_DI), ("duty_q", TRIM_DQ), ("skew", TRIM_SQ))}
+    for name, code in chosen.items():
+        ideal = sensor.ideal(tile.vdd, name)
+        bench.check(abs(code - ideal) <= 1.0, f"{name} code {code} against {ideal:.2f}")
+    note(dut, f"comparator offset {offset * 1e3:+.0f} mV: codes {chosen}, ideal "
+              f"{ {name: round(sensor.ideal(tile.vdd, name), 2) for name in chosen} }")
+    bench.finish()
+
+
+@cocotb.test()
+async def dsense_offset_plus_2sigma(dut):
+    await offset_calibration(dut, 0.030)
+
+
+@cocotb.test()
+async def dsense_offset_minus_2sigma(dut):
+    await offset_calibration(dut, -0.030)
+
+
+async def mode_jump(dut, flagged):
+    # at tt, N = 18 needs band 14; the ring falls into the slow mode from band 16, the first probe
+    tile = Tile(corner="tt", jump_code=16, jump_flagged=flagged)
+    bench = Bench(dut, tile)
+    await bench.reset()
+    bench.check(await bench.run(8000, until=locked) is not None, "no lock")
+    await bench.run(600)
+    status = await bench.read(STATUS)
+    jumps = await bench.read(JUMPS)
+    band = bench.outputs["band"]
+    bench.check(status & MODE_JUMP and jumps >= 1, f"no jump counted (STATUS {status:#04x}, JUMPS {jumps})")
+    bench.check(band < 16 and not tile.slow, f"locked at band {band}, slow mode {tile.slow}")
+    bench.check(target_bracketed(tile, 18, band), f"band {band} does not bracket 4.5 GHz")
+    note(dut, f"mode jump at band 16 ({'modedet' if flagged else 'counts only'}): JUMPS {jumps}, locked at band {band}")
+    bench.finish()
+
+
+@cocotb.test()
+async def mode_jump_modedet(dut):
+    await mode_jump(dut, True)
+
+
+@cocotb.test()
+async def mode_jump_counts(dut):
+    await mode_jump(dut, False)
+
+
+@cocotb.test()
+async def ndiv_write_in_lock(dut):
+    tile = Tile(corner="tt")
+    bench = Bench(dut, tile)
+    await bench.reset()
+    await bench.write(NDIV, 16)
+    bench.check(await bench.run(6000, until=locked) is not None, "no lock at N = 16")
+    await bench.run(1500)
+    written = bench.cycle
+    bench.check(await bench.write(NDIV, 18) == 0, "NDIV 18 refused")
+    dropped = await bench.run(256, until=lambda b: b.lock == 0)
+    bench.check(dropped is not None, "lock held for 256 cycles after the NDIV write")
+    relocked = await bench.run(6000, until=locked)
+    bench.check(relocked is not None, "no lock at N = 18 after the write")
+    band = bench.outputs["band"]
+    bench.check(target_bracketed(tile, 18, band), f"band {band} does not bracket 4.5 GHz")
+    note(dut, f"NDIV 16 -> 18 in lock: lock dropped {(dropped or 0) - written} cycles after the write, "
+              f"relocked after {((relocked or 0) - written) * PERIOD * 1e6:.2f} us at band {band}")
+    bench.finish()
+
+
+@cocotb.test()
+async def slow_slip(dut):
+    # locked, the ring then runs 0.22 % low with vctl at its rail (design review, SR4)
+    tile = Tile(corner="tt")
+    bench = Bench(dut, tile)
+    await bench.reset()
+    bench.check(await bench.run(6000, until=locked) is not None, "no lock")
+    await bench.run(1500)
+    tile.held_ratio = 1 - 0.0022
+    started = bench.cycle
+    dropped = await bench.run(3000, until=lambda b: b.lock == 0)
+    bench.check(dropped is not None, "lock held through a slip of one cycle in 455")
+    searching = await bench.run(20, until=lambda b: b.outputs["frc"] != 0)
+    bench.check(searching is not None, "the search did not restart")
+    status = await bench.read(STATUS)
+    bench.check(status & LOL, f"lol not set (STATUS {status:#04x})")
+    tile.held_ratio = None
+    bench.check(await bench.run(6000, until=locked) is not None, "no lock after the slip ended")
+    note(dut, f"slow slip of 0.22 %: lock dropped {(dropped or 0) - started} cycles after it began")
+    bench.finish()
+
+
+@cocotb.test()
+async def held_off_never_locks(dut):
+    # a loop held 2 % off must never assert lock (design review, DR9)
+    tile = Tile(corner="tt")
+    tile.held_ratio = 1.02
+    bench = Bench(dut, tile)
+    await bench.reset()
+    seen = await bench.run(9000, until=locked)
+    bench.check(seen is None, f"lock asserted at cycle {seen} with the loop 2 % off")
+    status = await bench.read(STATUS)
+    bench.check(status & LOL, f"lol not set after the lock time-out (STATUS {status:#04x})")
+    bench.finish()
+
+
+@cocotb.test()
+async def unbracketed_band_steps(dut):
+    # band 14 tops out just short of 4.5 GHz and band 15 reads 65 counts at vmid, so the
+    # binary search keeps 14 and the bracket check must move to 15 (design review, SR5)
+    tile = Tile(corner="tt")
+    target = 18 * model.F_REF
+    tile.band_scale[14] = 0.998 * target / tile.fast_frequency(14, tile.levels["vlo"])
+    tile.band_scale[15] = 1.02 * target / tile.fast_frequency(15, tile.levels["vmid"])
+    bench = Bench(dut, tile)
+    await bench.reset()
+    bench.check(await bench.run(8000, until=locked) is not None, "no lock")
+    band = bench.outputs["band"]
+    bench.check(band == 15, f"locked at band {band}, not 15")
+    note(dut, f"unbracketed band 14: locked at band {band}")
+    bench.finish()
+
+
+@cocotb.test()
+async def unbracketed_gap_fails(dut):
+    # band 14 too slow at vlo and band 15 too fast at vhi: no band brackets, band_fail
+    tile = Tile(corner="tt")
+    target = 18 * model.F_REF
+    tile.band_scale[14] = 0.995 * target / tile.fast_frequency(14, tile.levels["vlo"])
+    tile.band_scale[15] = 1.005 * target / tile.fast_frequency(15, tile.levels["vhi"])
+    bench = Bench(dut, tile)
+    await bench.reset()
+    seen = await bench.run(6000, until=locked)
+    status = await bench.read(STATUS)
+    bench.check(seen is None, "locked with no bracketing band")
+    bench.check(status & BAND_FAIL and not status & BAND_DONE, f"band_fail not set (STATUS {status:#04x})")
+    bench.check(bench.outputs["frc"] == 2, "vctl not held at vmid after band_fail")
+    bench.finish()
+
+
+@cocotb.test()
+async def bandmax_below_target_fails(dut):
+    # no code up to BANDMAX reaches 4.5 GHz
+    bench = Bench(dut, Tile(corner="tt"))
+    await bench.reset()
+    await bench.write(BANDMAX, 10)
+    seen = await bench.run(6000, until=locked)
+    status = await bench.read(STATUS)
+    bench.check(seen is None, "locked above BANDMAX")
+    bench.check(status & BAND_FAIL, f"band_fail not set (STATUS {status:#04x})")
+    bench.check(bench.highest_band <= 10, f"band {bench.highest_band} above BANDMAX")
+    bench.finish()
+
+
+@cocotb.test()
+async def drift_held_by_track(dut):
+    # locked at tt, the ring then drifts 7 % slower over a temperature ramp of 25000 cycles
+    # (100 us), with both vctl comparators 2 sigma (42 mV) into the window
+    tile = Tile(corner="tt", vtl_offset=0.042, vth_offset=-0.042)
+    bench = Bench(dut, tile)
+    await bench.reset()
+    bench.check(await bench.run(6000, until=locked) is not None, "no lock")
+    await bench.run(1500)
+    ramp, hold = 25000, 6000
+    trk_seen, vctl_seen, lost = [], [], 0
+    for k in range(ramp + hold):
+        tile.drift = 1 - 0.07 * min(k / ramp, 1.0)
+        await bench.step()
+        lost += bench.lock_lost
+        if k % 256 == 0:
+            trk_seen.append(bench.outputs["trk"])
+            vctl_seen.append(tile.vctl)
+    status = await bench.read(STATUS)
+    steps = int(np.sum(np.diff(trk_seen) != 0))
+    reversals = int(np.sum(np.diff(np.sign(np.diff(trk_seen))[np.diff(trk_seen) != 0]) != 0)) if steps > 1 else 0
+    bench.check(lost == 0 and status & LOCK, f"lock lost {lost} times during the drift")
+    bench.check(not status & TRACK_RAIL, "track_rail set")
+    bench.check(tile.levels["vlo"] <= min(vctl_seen) and max(vctl_seen) <= tile.levels["vhi"],
+                f"vctl left vlo..vhi: {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
+    note(dut, f"7 % drift with comparators 42 mV in: trk {trk_seen[0]} -> {trk_seen[-1]}, {steps} "
+              f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
+    bench.finish()
+
+
+@cocotb.test()
+async def outcal_against_replay(dut):
+    # the RTL's calibration and the Python replay of it on the same decisions, fixed seeds
+    disagreements = []
+    for seed in (1, 2, 3, 4, 5):
+        generator = np.random.default_rng(seed)
+        sensor = Sensor(duty_i=generator.uniform(-0.05, 0.05), duty_q=generator.uniform(-0.05, 0.05),
+                        skew=generator.uniform(-7, 7), offset=generator.normal(0, 0.015))
+        tile = Tile(corner="tt", sensor=sensor, seed=seed)
+        bench = Bench(dut, tile)
+        await bench.reset()
+        if await bench.run(6000, until=locked) is None:
+            disagreements.append(f"seed {seed}: no lock")
+            continue
+        await bench.run(1500)
+        status = await bench.read(STATUS)
+        rtl = {"dtrim_i": await bench.read(TRIM_DI), "dtrim_q": await bench.read(TRIM_DQ),
+               "strim_q": await bench.read(TRIM_SQ)}
+        rtl_refused = bool(status & CAL_REFUSED)
+
+        names = {"dtrim_i": ("dtrimi", "duty_i"), "dtrim_q": ("dtrimq", "duty_q"), "strim_q": ("strimq", "skew")}
+
+        def comparator(trim, chop, code, chosen, sensor=sensor, vdd=tile.vdd):
+            codes = {"dtrimi": 8, "dtrimq": 8, "strimq": 8}
+            codes |= {names[name][0]: value for name, value in chosen.items()}
+            codes[names[trim.name][0]] = code
+            return sensor.decide(vdd, names[trim.name][1], chop, codes)
+
+        replay = search.calibrate(comparator)
+        if replay.refused != rtl_refused or replay.codes != rtl:
+            disagreements.append(f"seed {seed}: RTL {rtl} refused {rtl_refused}, "
+                                 f"replay {replay.codes} refused {replay.refused}")
+        note(dut, f"outcal seed {seed}: RTL {rtl} refused {rtl_refused}; replay {replay.codes} "
+                  f"refused {replay.refused} {replay.refused_by}")
+        if bench.faults:
+            disagreements.extend(f"seed {seed}: {fault}" for fault in bench.faults)
+    assert not disagreements, "; ".join(disagreements)
