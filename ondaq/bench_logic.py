@@ -4,8 +4,10 @@ import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import tempfile
 import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -79,6 +81,22 @@ def reset_test(folder):
     return passed, summary[0] if summary else "no summary line"
 
 
+def synthesis(folder):
+    # abc hangs where TERM is unset or dumb and TMPDIR is long, so both are set here
+    scratch = tempfile.mkdtemp(prefix="ys", dir="/tmp")
+    environment = dict(os.environ, TMPDIR=scratch, TERM="xterm")
+    script = "read_slang " + " ".join(map(str, RTL)) + " --top ondaq_ctrl; synth -top ondaq_ctrl; check -assert; stat"
+    try:
+        run = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=600, env=environment)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    (folder / "yosys.log").write_text(run.stdout + run.stderr)
+    cells = re.findall(r"^\s+(\d+) cells$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or not cells:
+        return False, "yosys failed, see yosys.log"
+    return True, f"{cells[-1]} generic cells"
+
+
 def measurement_tests(folder):
     report = folder / "measure.xml"
     report.unlink(missing_ok=True)
@@ -108,6 +126,9 @@ def main():
 
     passed, message = reset_test(folder)
     rows.append(("reset test", passed, message))
+
+    passed, message = synthesis(folder)
+    rows.append((f"yosys synth ({message})" if passed else "yosys synth", passed, message))
 
     if not arguments.case:
         results = measurement_tests(folder)
