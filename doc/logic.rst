@@ -204,7 +204,9 @@ model carries vctl through the sampled loop of ``ondaq/model.py`` once the loop 
 released. Its band map at vlo and vhi is the ring bench's at codes 0, 8, 16, 24 and 31,
 interpolated in between, and its passive spread and supply are each corner's. The reset
 test (``tests/logic/reset_tb.sv``) fails on any output that is unknown or floating, in
-reset with the analog inputs unknown and for 280 cycles after it.
+reset with the analog inputs unknown, for about 290 cycles after it with a bus read of
+every address, and when reset is asserted again. The bench also synthesises ``rtl/`` with
+Yosys (``read_slang``, ``synth``, ``check -assert``).
 
 Every case also checks that the band never rises by more than one code in 8 cycles, and
 that no comparator decision is taken on a sensor still settling.
@@ -240,6 +242,9 @@ that no comparator decision is taken on a sensor still settling.
    * - drift_held_by_track
      - 7 % drift over 25000 cycles with both comparators 42 mV into the window: lock held,
        vctl within vlo to vhi, no track_rail (DR11, DR19)
+   * - manual_codes
+     - CTRL.manual with written band, icp and trims: lock on them, no search or calibration,
+       lol cleared by writing 1
    * - outcal_against_replay
      - five seeded sensors: the codes and refusals of outcal equal those of the search
        replay of ``ondaq/search.py``

@@ -27,13 +27,12 @@ module bandsearch #(
     output logic [4:0] band,
     output logic [4:0] icp,
     output logic [1:0] frc,
-    output logic       busy,
     output logic       done,           // one-cycle pulse at the end, ok or fail
     output logic       band_done,
     output logic       band_fail,
     output logic       jump
 );
-    localparam logic [1:0] FRC_LOOP = 2'b00, FRC_VLO = 2'b01, FRC_VMID = 2'b10, FRC_VHI = 2'b11;
+    localparam logic [1:0] FRC_VLO = 2'b01, FRC_VMID = 2'b10, FRC_VHI = 2'b11;
     localparam int COUNT_W = KVCO_LOG2 + 3;
 
     typedef enum logic [3:0] {
@@ -358,6 +357,4 @@ module bandsearch #(
                 endcase
             end
         end
-
-    assign busy = searching;
 endmodule

@@ -56,8 +56,8 @@ module ondaq_ctrl (
     logic [5:0] set_trk;
     logic [3:0] set_dtrimi, set_dtrimq, set_strimq;
     logic lock, lock_lost, lol_event;
-    logic band_done, band_fail, search_busy, search_done, jump;
-    logic cal_done, cal_refused, cal_busy, cal_finished;
+    logic band_done, band_fail, search_done, jump;
+    logic cal_done, cal_refused, cal_finished;
     logic rail;
 
     regs registers (
@@ -96,7 +96,7 @@ module ondaq_ctrl (
         .bandmax(bandmax), .manual(manual), .manual_band(set_band),
         .div_step(div_step), .mode(mode_s),
         .band(band), .icp(search_icp), .frc(search_frc),
-        .busy(search_busy), .done(search_done), .band_done(band_done), .band_fail(band_fail),
+        .done(search_done), .band_done(band_done), .band_fail(band_fail),
         .jump(jump)
     );
 
@@ -126,7 +126,7 @@ module ondaq_ctrl (
         .clk(clk), .rst_n(rst_n), .start(cal_start), .abort(cal_abort), .cmpout(cmpout_s),
         .sel(sel), .chop(chop), .cmpclk(cmpclk),
         .dtrimi(cal_dtrimi), .dtrimq(cal_dtrimq), .strimq(cal_strimq),
-        .busy(cal_busy), .done(cal_finished), .cal_done(cal_done), .cal_refused(cal_refused)
+        .done(cal_finished), .cal_done(cal_done), .cal_refused(cal_refused)
     );
 
     assign dtrimi = manual ? set_dtrimi : cal_dtrimi;

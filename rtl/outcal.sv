@@ -22,7 +22,6 @@ module outcal #(
     output logic [3:0] dtrimi,
     output logic [3:0] dtrimq,
     output logic [3:0] strimq,
-    output logic       busy,
     output logic       done,           // one-cycle pulse, ok or refused
     output logic       cal_done,
     output logic       cal_refused
@@ -167,5 +166,4 @@ module outcal #(
             endcase
         end
 
-    assign busy = (state != IDLE);
 endmodule

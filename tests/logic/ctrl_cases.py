@@ -463,3 +463,30 @@ async def outcal_against_replay(dut):
         if bench.faults:
             disagreements.extend(f"seed {seed}: {fault}" for fault in bench.faults)
     assert not disagreements, "; ".join(disagreements)
+
+
+@cocotb.test()
+async def manual_codes(dut):
+    # bring-up by registers alone: band, icp and trims written, no search or calibration
+    tile = Tile(corner="tt")
+    bench = Bench(dut, tile)
+    await bench.reset()
+    for address, value in ((BAND, 15), (ICP, 20), (TRIM_DI, 5), (TRIM_DQ, 11), (TRIM_SQ, 9), (CTRL, 0x13)):
+        bench.check(await bench.write(address, value) == 0, f"write of {value} to {address} refused")
+    bench.check(await bench.run(6000, until=locked) is not None, "no lock on the written codes")
+    await bench.run(1100)
+    shown = {name: bench.outputs[name] for name in ("band", "icp", "trk", "dtrimi", "dtrimq", "strimq", "strimi")}
+    expected = dict(band=15, icp=20, trk=32, dtrimi=5, dtrimq=11, strimq=9, strimi=8)
+    bench.check(shown == expected, f"codes {shown}, written {expected}")
+    status = await bench.read(STATUS)
+    bench.check(status & LOCK and not status & (BAND_DONE | CAL_DONE), f"STATUS {status:#04x} in manual mode")
+
+    # a 1 written to a sticky bit clears it
+    tile.held_ratio = 1.02
+    await bench.run(600, until=lambda b: b.lock == 0)
+    await bench.run(10)
+    bench.check(await bench.read(STATUS) & LOL, "lol not set by the loss of lock")
+    tile.held_ratio = None
+    await bench.write(STATUS, LOL)
+    bench.check(not await bench.read(STATUS) & LOL, "lol not cleared by a 1 written")
+    bench.finish()
