@@ -218,7 +218,7 @@ that no comparator decision is taken on a sensor still settling.
    * - Case
      - Checks
    * - cold_start_CORNER_nN
-     - Lock from reset at tt (N = 12, 14, 16, 18), ss and ff (N = 12, 18), a band that
+     - Lock from reset at tt, ss and ff with N = 12, 14, 16 and 18, a band that
        brackets the target, icp within 12 % of Icp*Kvco/N, lock held and calibration done
    * - odd_ndiv_refused
      - NDIV = 15 and a write of ID refused with PSLVERR
@@ -240,11 +240,12 @@ that no comparator decision is taken on a sensor still settling.
    * - unbracketed_gap_fails, bandmax_below_target_fails
      - no band brackets the target: band_fail, vctl at vmid
    * - drift_held_by_track
-     - 7 % drift over 25000 cycles with both comparators 42 mV into the window: lock held,
+     - 7 % drift over 25000 cycles with both comparators 42 mV (2 sigma) into the window: lock held,
        vctl within vlo to vhi, no track_rail (DR11, DR19)
    * - manual_codes
      - CTRL.manual with written band, icp and trims: lock on them, no search or calibration,
        lol cleared by writing 1
    * - outcal_against_replay
-     - five seeded sensors: the codes and refusals of outcal equal those of the search
-       replay of ``ondaq/search.py``
+     - six seeded sensors (duty within 3.5 %, skew within 6 degrees, comp offset of 15 mV
+       sigma): the codes and refusals of outcal equal those of the replay in
+       ``ondaq/search.py``

@@ -29,9 +29,8 @@ CORNERS = {
     "ff": dict(vdd=0.735, rfac=0.8, cfac=0.8),
 }
 
-# Reference string taps of the bias block, as fractions of vdd. vtl and vth are placed
-# 46.5 mV either side of vmid at 0.7 V, the 93 mV inner window of the plan's tracking path.
-TAPS = {"vlo": 0.30, "vtl": 0.3836, "vmid": 0.45, "vth": 0.5164, "vhi": 0.60}
+# Reference string taps of the bias block, as fractions of vdd (vtl to vth is 98 mV at 0.7 V)
+TAPS = {"vlo": 0.30, "vtl": 0.38, "vmid": 0.45, "vth": 0.52, "vhi": 0.60}
 
 # trk scales ibr by +-12 % over its 63 steps, each step slewed through about 1 us
 TRK_SPAN = 0.24

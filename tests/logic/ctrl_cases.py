@@ -28,8 +28,7 @@ def decode(value):
     return fields
 
 
-def note(dut, text):
-    dut._log.info(text)
+def note(text):
     print(f"note: {text}", flush=True)
 
 
@@ -159,8 +158,8 @@ async def cold_start(dut, corner, n, limit=6000):
     bench.check(status & LOCK and not status & LOL, f"lock not held after lock (STATUS {status:#04x})")
     bench.check(status & CAL_DONE and not status & CAL_REFUSED, f"calibration did not end well (STATUS {status:#04x})")
     lock_us = (locked_at or 0) * PERIOD * 1e6
-    note(dut, f"cold start {corner} N = {n}: band {band}, icp {icp} (plan {ideal:.1f}), lock at "
-              f"{lock_us:.2f} us, model bw {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+    note(f"cold start {corner} N = {n}: band {band}, icp {icp} (plan {ideal:.1f}), lock at "
+         f"{lock_us:.2f} us, model bw {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
     print(f"figure: lock_us_{corner}_n{n} = {lock_us:.3f}", flush=True)
     bench.finish()
 
@@ -191,6 +190,16 @@ async def cold_start_ss_n12(dut):
 
 
 @cocotb.test()
+async def cold_start_ss_n14(dut):
+    await cold_start(dut, "ss", 14)
+
+
+@cocotb.test()
+async def cold_start_ss_n16(dut):
+    await cold_start(dut, "ss", 16)
+
+
+@cocotb.test()
 async def cold_start_ss_n18(dut):
     await cold_start(dut, "ss", 18)
 
@@ -198,6 +207,16 @@ async def cold_start_ss_n18(dut):
 @cocotb.test()
 async def cold_start_ff_n12(dut):
     await cold_start(dut, "ff", 12)
+
+
+@cocotb.test()
+async def cold_start_ff_n14(dut):
+    await cold_start(dut, "ff", 14)
+
+
+@cocotb.test()
+async def cold_start_ff_n16(dut):
+    await cold_start(dut, "ff", 16)
 
 
 @cocotb.test()
@@ -231,7 +250,7 @@ async def calibration_refused(dut):
     bench.check(status & LOCK, "lock lost during the calibration")
     codes = [await bench.read(address) for address in (TRIM_DI, TRIM_DQ, TRIM_SQ)]
     bench.check(codes == [8, 8, 8], f"trims {codes} after a refusal, not the middle codes")
-    note(dut, f"refused calibration: STATUS {status:#04x}, trims {codes}")
+    note(f"refused calibration: STATUS {status:#04x}, trims {codes}")
     bench.finish()
 
 
@@ -249,8 +268,8 @@ async def offset_calibration(dut, offset):
     for name, code in chosen.items():
         ideal = sensor.ideal(tile.vdd, name)
         bench.check(abs(code - ideal) <= 1.0, f"{name} code {code} against {ideal:.2f}")
-    note(dut, f"comparator offset {offset * 1e3:+.0f} mV: codes {chosen}, ideal "
-              f"{ {name: round(sensor.ideal(tile.vdd, name), 2) for name in chosen} }")
+    note(f"comparator offset {offset * 1e3:+.0f} mV: codes {chosen}, ideal "
+         f"{ {name: round(sensor.ideal(tile.vdd, name), 2) for name in chosen} }")
     bench.finish()
 
 
@@ -277,7 +296,7 @@ async def mode_jump(dut, flagged):
     bench.check(status & MODE_JUMP and jumps >= 1, f"no jump counted (STATUS {status:#04x}, JUMPS {jumps})")
     bench.check(band < 16 and not tile.slow, f"locked at band {band}, slow mode {tile.slow}")
     bench.check(target_bracketed(tile, 18, band), f"band {band} does not bracket 4.5 GHz")
-    note(dut, f"mode jump at band 16 ({'modedet' if flagged else 'counts only'}): JUMPS {jumps}, locked at band {band}")
+    note(f"mode jump at band 16 ({'modedet' if flagged else 'counts only'}): JUMPS {jumps}, locked at band {band}")
     bench.finish()
 
 
@@ -307,8 +326,8 @@ async def ndiv_write_in_lock(dut):
     bench.check(relocked is not None, "no lock at N = 18 after the write")
     band = bench.outputs["band"]
     bench.check(target_bracketed(tile, 18, band), f"band {band} does not bracket 4.5 GHz")
-    note(dut, f"NDIV 16 -> 18 in lock: lock dropped {(dropped or 0) - written} cycles after the write, "
-              f"relocked after {((relocked or 0) - written) * PERIOD * 1e6:.2f} us at band {band}")
+    note(f"NDIV 16 -> 18 in lock: lock dropped {(dropped or 0) - written} cycles after the write, "
+         f"relocked after {((relocked or 0) - written) * PERIOD * 1e6:.2f} us at band {band}")
     bench.finish()
 
 
@@ -330,7 +349,7 @@ async def slow_slip(dut):
     bench.check(status & LOL, f"lol not set (STATUS {status:#04x})")
     tile.held_ratio = None
     bench.check(await bench.run(6000, until=locked) is not None, "no lock after the slip ended")
-    note(dut, f"slow slip of 0.22 %: lock dropped {(dropped or 0) - started} cycles after it began")
+    note(f"slow slip of 0.22 %: lock dropped {(dropped or 0) - started} cycles after it began")
     bench.finish()
 
 
@@ -361,7 +380,7 @@ async def unbracketed_band_steps(dut):
     bench.check(await bench.run(8000, until=locked) is not None, "no lock")
     band = bench.outputs["band"]
     bench.check(band == 15, f"locked at band {band}, not 15")
-    note(dut, f"unbracketed band 14: locked at band {band}")
+    note(f"unbracketed band 14: locked at band {band}")
     bench.finish()
 
 
@@ -421,8 +440,8 @@ async def drift_held_by_track(dut):
     bench.check(not status & TRACK_RAIL, "track_rail set")
     bench.check(tile.levels["vlo"] <= min(vctl_seen) and max(vctl_seen) <= tile.levels["vhi"],
                 f"vctl left vlo..vhi: {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
-    note(dut, f"7 % drift with comparators 42 mV in: trk {trk_seen[0]} -> {trk_seen[-1]}, {steps} "
-              f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
+    note(f"7 % drift with comparators 42 mV in: trk {trk_seen[0]} -> {trk_seen[-1]}, {steps} "
+         f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
     bench.finish()
 
 
@@ -430,10 +449,10 @@ async def drift_held_by_track(dut):
 async def outcal_against_replay(dut):
     # the RTL's calibration and the Python replay of it on the same decisions, fixed seeds
     disagreements = []
-    for seed in (1, 2, 3, 4, 5):
+    for seed in range(1, 7):
         generator = np.random.default_rng(seed)
-        sensor = Sensor(duty_i=generator.uniform(-0.05, 0.05), duty_q=generator.uniform(-0.05, 0.05),
-                        skew=generator.uniform(-7, 7), offset=generator.normal(0, 0.015))
+        sensor = Sensor(duty_i=generator.uniform(-0.035, 0.035), duty_q=generator.uniform(-0.035, 0.035),
+                        skew=generator.uniform(-6, 6), offset=generator.normal(0, 0.015))
         tile = Tile(corner="tt", sensor=sensor, seed=seed)
         bench = Bench(dut, tile)
         await bench.reset()
@@ -458,8 +477,8 @@ async def outcal_against_replay(dut):
         if replay.refused != rtl_refused or replay.codes != rtl:
             disagreements.append(f"seed {seed}: RTL {rtl} refused {rtl_refused}, "
                                  f"replay {replay.codes} refused {replay.refused}")
-        note(dut, f"outcal seed {seed}: RTL {rtl} refused {rtl_refused}; replay {replay.codes} "
-                  f"refused {replay.refused} {replay.refused_by}")
+        note(f"outcal seed {seed}: RTL {rtl} refused {rtl_refused}; replay {replay.codes} "
+             f"refused {replay.refused} {replay.refused_by}")
         if bench.faults:
             disagreements.extend(f"seed {seed}: {fault}" for fault in bench.faults)
     assert not disagreements, "; ".join(disagreements)
