@@ -19,7 +19,8 @@ Downward moves are made at once.
 
 The band search holds vctl at vmid (``frc`` = 10) and trk at 32. A first 64-cycle count
 of ck_div is taken at code 8, and a binary search on 64-cycle counts then finds the
-highest band that runs at or below N x 250 MHz (64 counts). Two 512-cycle counts with
+highest band that runs at or below N x 250 MHz (64 counts). The code above it is taken
+instead when both were counted and its count is nearer 64. Two 512-cycle counts with
 vctl forced to vlo and to vhi then check that the band brackets the target (512 counts
 or more at vlo, 512 or fewer at vhi). A band whose fast end falls short moves one code
 up, and a band whose slow end is above the target moves one code down, and the check is
@@ -29,7 +30,7 @@ target, and the search stops with ``band_fail`` and vctl held at vmid.
 The difference of the two 512-cycle counts measures Kvco/N directly, so icp is chosen as
 the code nearest 448 divided by that difference, within 1 to 31. This holds Icp*Kvco/N at
 50 uA x 0.75 GHz/V over 18, with 2 uA a code and vhi - vlo = 0.21 V. At tt and N = 18,
-for example, band 15 spreads about 22 counts and gets icp 20.
+for example, band 15 spreads about 21 counts and gets icp 21.
 
 The sequencer then releases the loop (``frc`` = 00). Lock is declared when the ck_div
 count over a 256-cycle window is within one of 256. From then on the difference keeps
@@ -236,7 +237,8 @@ that no comparator decision is taken on a sensor still settling.
    * - held_off_never_locks
      - ring held 2 % off: lock never asserted in 9000 cycles (DR9)
    * - unbracketed_band_steps
-     - band 14 just short of 4.5 GHz: lock on band 15 (SR5)
+     - band 14 kept by the binary search but 0.2 % short of 4.5 GHz at vlo: bracket checks on
+       14 and then 15, lock on 15 (SR5)
    * - unbracketed_gap_fails, bandmax_below_target_fails
      - no band brackets the target: band_fail, vctl at vmid
    * - drift_held_by_track

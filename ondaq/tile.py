@@ -107,6 +107,7 @@ class Tile:
     jump_code: int | None = None       # band at which the ring falls into the slow mode
     jump_flagged: bool = True          # modedet reads the slow mode
     band_scale: dict = field(default_factory=dict)   # code: frequency factor
+    fine_scale: dict = field(default_factory=dict)   # code: factor on the fine range
     drift: float = 1.0                 # temperature and supply factor on the frequency
     held_ratio: float | None = None    # closed loop held at this ratio of the target
     vtl_offset: float = 0.0
@@ -141,7 +142,8 @@ class Tile:
         f_hi = band_frequency(self.corner, band, "vhi")
         vlo, vhi = self.levels["vlo"], self.levels["vhi"]
         vctl = min(max(vctl, 0.0), self.vdd)
-        f = f_lo + (f_hi - f_lo) * (vctl - vlo) / (vhi - vlo)
+        fine = (f_hi - f_lo) * (vctl - self.levels["vmid"]) / (vhi - vlo)
+        f = (f_lo + f_hi) / 2 + fine * self.fine_scale.get(band, 1.0)
         f *= 1 + TRK_SPAN * (self.trk_slewed - 32) / 63
         return f * self.band_scale.get(band, 1.0) * self.drift
 

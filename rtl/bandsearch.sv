@@ -1,7 +1,7 @@
 // Band search: picks the band code, checks that it brackets the target and sets icp
 //
-// With vctl forced to vmid, a binary search on 64-cycle counts of ck_div finds the
-// highest band that runs at or below N x 250 MHz. Counts over 512 cycles at vlo and vhi
+// With vctl forced to vmid, a binary search on 64-cycle counts of ck_div finds the band
+// that runs nearest N x 250 MHz. Counts over 512 cycles at vlo and vhi
 // then check that the band brackets the target, and a failed check moves one band towards
 // it. The same two counts give Kvco/N, from which icp is chosen to hold Icp*Kvco/N. Every
 // upward band move is stepped one code per 8 cycles, and a mode jump sends the band to 0,
@@ -55,6 +55,9 @@ module bandsearch #(
     logic reference;                   // the first count, at code 8, before the binary search
     logic [4:0] probe, reference_code;
     logic lower_jump, upper_jump;
+    logic [4:0] final_code;
+    logic [COUNT_W-1:0] count_under, count_over;
+    logic pair, nearer_above;
     logic [1:0] direction;             // bracket moves: 01 up, 10 down
     logic [4:0] icp_code;
     logic [2:0] icp_bit;
@@ -142,6 +145,25 @@ module bandsearch #(
     assign probe          = reference ? reference_code : trial;
     assign lower_jump     = lo_valid && probe > lo_code && count_total <= lo_count;
     assign upper_jump     = hi_valid && probe < hi_code && count_total >= hi_count;
+
+    // At the end of the binary search the code above the result is taken instead when
+    // both were counted and its count is nearer 64, which saves most bracket repeats.
+    always_comb begin
+        if (below) begin
+            final_code  = trial;
+            count_under = count_total;
+            count_over  = hi_count;
+            pair        = hi_valid && hi_code == trial + 5'd1;
+        end else begin
+            final_code  = code;
+            count_under = lo_count;
+            count_over  = count_total;
+            pair        = lo_valid && lo_code == code;
+        end
+    end
+
+    assign nearer_above = pair && (count_over - COUNT_W'(1 << SEARCH_LOG2)) <
+                                  (COUNT_W'(1 << SEARCH_LOG2) - count_under);
 
     // every move waits for the band stepper and for SETTLE cycles in its own state
     always_ff @(posedge clk or negedge rst_n)
@@ -270,7 +292,7 @@ module bandsearch #(
                                     if (bit_index == 0) begin
                                         state  <= LOW_MOVE;
                                         frc    <= FRC_VLO;
-                                        target <= below ? trial : code;
+                                        target <= nearer_above ? final_code + 5'd1 : final_code;
                                     end else begin
                                         bit_index <= bit_index - 3'd1;
                                         state     <= PROBE_MOVE;

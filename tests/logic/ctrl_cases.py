@@ -44,6 +44,7 @@ class Bench:
         self.lock_lost = 0
         self.last_rise = -100
         self.highest_band = 0
+        self.forced = set()
         self.faults = []
 
     async def step(self):
@@ -59,6 +60,7 @@ class Bench:
             self.last_rise = self.cycle
         self.outputs = outputs
         self.highest_band = max(self.highest_band, outputs["band"])
+        self.forced.add((outputs["band"], outputs["frc"]))
         self.lock = int(self.dut.lock.value)
         self.lock_lost = int(self.dut.lock_lost.value)
         inputs, half = self.tile.cycle(outputs)
@@ -369,17 +371,19 @@ async def held_off_never_locks(dut):
 
 @cocotb.test()
 async def unbracketed_band_steps(dut):
-    # band 14 tops out just short of 4.5 GHz and band 15 reads 65 counts at vmid, so the
-    # binary search keeps 14 and the bracket check must move to 15 (design review, SR5)
-    tile = Tile(corner="tt")
+    # Band 14 counts 63.2 at vmid and, with half the fine range, tops out 0.2 % short of
+    # 4.5 GHz. Band 15 counts 65.2, so the binary search keeps 14 and the bracket check
+    # must move to 15 (design review, SR5).
+    tile = Tile(corner="tt", fine_scale={14: 0.5})
     target = 18 * model.F_REF
-    tile.band_scale[14] = 0.998 * target / tile.fast_frequency(14, tile.levels["vlo"])
-    tile.band_scale[15] = 1.02 * target / tile.fast_frequency(15, tile.levels["vmid"])
+    tile.band_scale[14] = 63.2 / 64 * target / tile.fast_frequency(14, tile.levels["vmid"])
+    tile.band_scale[15] = 65.2 / 64 * target / tile.fast_frequency(15, tile.levels["vmid"])
     bench = Bench(dut, tile)
     await bench.reset()
     bench.check(await bench.run(8000, until=locked) is not None, "no lock")
     band = bench.outputs["band"]
     bench.check(band == 15, f"locked at band {band}, not 15")
+    bench.check((14, 1) in bench.forced and (15, 1) in bench.forced, "no bracket check on band 14, then 15")
     note(f"unbracketed band 14: locked at band {band}")
     bench.finish()
 
