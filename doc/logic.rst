@@ -247,6 +247,9 @@ that no comparator decision is taken on a sensor still settling.
    * - manual_codes
      - CTRL.manual with written band, icp and trims: lock on them, no search or calibration,
        lol cleared by writing 1
+   * - run_cleared_and_set
+     - CTRL.run at 0 in lock turns the tile off (en, rstn and band at 0, vctl at vmid), and
+       at 1 it locks and calibrates again
    * - outcal_against_replay
      - six seeded sensors (duty within 3.5 %, skew within 6 degrees, comp offset of 15 mV
        sigma): the codes and refusals of outcal equal those of the replay in

@@ -513,3 +513,22 @@ async def manual_codes(dut):
     await bench.write(STATUS, LOL)
     bench.check(not await bench.read(STATUS) & LOL, "lol not cleared by a 1 written")
     bench.finish()
+
+
+@cocotb.test()
+async def run_cleared_and_set(dut):
+    # CTRL.run at 0 turns the tile off from lock, and a 1 brings it up again from the start
+    bench = Bench(dut, Tile(corner="tt"))
+    await bench.reset()
+    bench.check(await bench.run(6000, until=locked) is not None, "no first lock")
+    await bench.run(1500)
+    await bench.write(CTRL, 0x0E)
+    await bench.run(4)
+    shown = {name: bench.outputs[name] for name in ("en", "rstn", "band", "frc")}
+    bench.check(shown == dict(en=0, rstn=0, band=0, frc=2) and bench.lock == 0, f"not off after run cleared: {shown}")
+    await bench.write(CTRL, 0x0F)
+    bench.check(await bench.run(6000, until=locked) is not None, "no lock after run set again")
+    await bench.run(1500)
+    status = await bench.read(STATUS)
+    bench.check(status & LOCK and status & CAL_DONE, f"STATUS {status:#04x} after the second start")
+    bench.finish()
