@@ -254,3 +254,71 @@ that no comparator decision is taken on a sensor still settling.
      - six seeded sensors (duty within 3.5 %, skew within 6 degrees, comp offset of 15 mV
        sigma): the codes and refusals of outcal equal those of the replay in
        ``ondaq/search.py``
+
+Results
+-------
+
+Every case passed in the own run of the logic bench through ``signoff sim`` of
+2026-12-22, begun at 22:13 (31 cases, 0 failures, 167 CPU-s). The figures come from the
+RTL around the tile model, not from transistors. The cold starts chose these codes, and
+the bandwidth and peaking are the model's at the chosen icp and the band's Kvco.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 6 6 6 10 10 10
+
+   * - Corner
+     - N
+     - Band
+     - icp
+     - Lock (us)
+     - BW (MHz)
+     - Peaking (dB)
+   * - tt
+     - 12
+     - 2
+     - 21
+     - 7.96
+     - 8.44
+     - 0.83
+   * - tt
+     - 18
+     - 15
+     - 21
+     - 8.09
+     - 8.82
+     - 0.80
+   * - ss
+     - 12
+     - 9
+     - 31
+     - 8.06
+     - 9.30
+     - 0.59
+   * - ss
+     - 18
+     - 22
+     - 31
+     - 8.22
+     - 8.08
+     - 0.65
+   * - ff
+     - 12
+     - 0
+     - 8
+     - 7.96
+     - 8.39
+     - 1.19
+   * - ff
+     - 18
+     - 10
+     - 10
+     - 8.06
+     - 8.31
+     - 1.20
+
+At ss with N = 18 the plan's icp is 33.9, above the top code, so icp stops at 31. In
+the same run the NDIV write dropped lock 4 cycles after it and relocked 7.62 us later,
+the 0.22 % slip dropped lock 551 cycles after it began, and over the 7 % drift trk moved
+from 31 to 50 with vctl between 0.295 and 0.325 V. With both comparators 42 mV into the
+window, trk turned back 5 times in the 25 steps seen (one sample every 256 cycles) at tt.
