@@ -3,7 +3,7 @@ CONFIG := signoff/ondaq.toml
 CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
-SIGNOFF_BENCHES := ring loop
+SIGNOFF_BENCHES := ring loop model
 BLOCK_BENCHES := pump bias div outbuf
 
 SHELL := /bin/bash

@@ -257,18 +257,32 @@ class SampledLoop:
             self.time = stop
             return False
 
-        # bisection on the crossing time, redone from the saved state
+        # Illinois regula falsi on the crossing time, redone from the saved state: the phase is
+        # nearly linear within a sub-step, so it takes a few rounds to reach 0.01 fs
         low, high = 0.0, duration
-        while high - low > 1e-17:
-            middle = (low + high) / 2
+        miss_low, miss_high = saved[2] - target, self.phase - target
+        tolerance = 1e-17 * (miss_high - miss_low) / duration
+        side, guess, miss = 0, high, miss_high
+        for _ in range(60):
+            guess = (low * miss_high - high * miss_low) / (miss_high - miss_low)
             self.v1, self.v2, self.phase, self.time = saved
-            self._advance(middle, current)
-            if self.phase < target:
-                low = middle
+            self._advance(guess, current)
+            miss = self.phase - target
+            if abs(miss) < tolerance:
+                break
+            if miss < 0:
+                low, miss_low = guess, miss
+                if side < 0:
+                    miss_high /= 2
+                side = -1
             else:
-                high = middle
-        self.v1, self.v2, self.phase, self.time = saved
-        self._advance(high, current)
+                high, miss_high = guess, miss
+                if side > 0:
+                    miss_low /= 2
+                side = 1
+        if abs(miss) >= tolerance and miss < 0:
+            self.v1, self.v2, self.phase, self.time = saved
+            self._advance(high, current)
         self.phase = max(self.phase, target)
         self.next_count += 1
         return True

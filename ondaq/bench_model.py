@@ -1,0 +1,658 @@
+"""Model bench: loop gains from block runs at the corner, then bandwidth, peaking, jitter and lock."""
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import bench_band, bench_loop, bench_pump, drive, measure, model, sim
+
+F_REF = model.F_REF
+T_REF = 1 / F_REF
+TARGETS = {12: 12 * F_REF, 15: 15 * F_REF, 18: 18 * F_REF}
+WINDOW = bench_loop.WINDOW
+BW_LIMITS = (8e6, 12e6)
+
+# Ring map at vmid, every other code for 2.5 ns, to aim the core's bands; the odd codes are
+# interpolated. The core runs about 6 % faster than the ring alone at the same code and vctl,
+# so the aim starts from that ratio.
+MAP_STEP_NS = 2.5
+MAP_CODES = list(range(0, 31, 2)) + [31]
+CORE_OVER_RING = 1.06
+
+# Held-open core: vctl at vmid while the ring starts, then a plateau at each of vlo, vmid and
+# vhi for every band, read over its last READ seconds. Between bands the code steps up one
+# code every CODE_STEP, as the sequencer moves it.
+FIRST_PLATEAU = 5.8e-9
+PLATEAU = 0.9e-9
+READ = 0.6e-9
+CODE_STEP = 0.1e-9
+CODE_SETTLE = 0.3e-9
+CORE_VECTORS = ["v(ck_i)", "v(ck_div)", "v(mode)"]
+
+# Drift case: Kvco at the far end of the temperature and supply ranges from vlo and vhi
+ENDS = {"cold": (-40.0, 0.735), "hot": (125.0, 0.665)}
+
+# pump transfer: two cycles on time, then one skew a cycle (ck_div's edge minus the reference's)
+PUMP_WARMUP = 2
+PUMP_CYCLES = [0.0] * PUMP_WARMUP + [x * 1e-12 for x in (0, -400, -100, -20, -10, -5, 5, 10, 20, 100, 400)]
+
+# ISF: small charge kicks into ph1p, spaced by a golden-ratio share of the period on top of
+# whole cycles, so that their phases spread over the cycle
+KICKS = 28
+KICK_CHARGE = 0.05e-15
+KICK_WIDTH = 5e-12
+KICK_GAP_CYCLES = 2.618
+ISF_START = 3.0e-9
+ISF_STEP = 1e-12
+ISF_HARMONICS = 4
+ISF_VECTORS = ["v(ph1p)", "v(ph1n)", "v(ph8p)", "v(ph8n)", "v(ph6p)", "v(ph6n)", "v(vbl)", "v(vbm)", "v(vba)"]
+ISF_COLUMNS = ["ph1p", "ph1n", "ph8p", "ph8n", "ph6p", "ph6n", "vbl", "vbm", "vba"]
+
+# .noise at bias points of the cycle, with the outputs held by a large inductor (a short at
+# DC, open at every frequency of interest)
+BIAS_POINTS = 8
+HOLD_HENRY = 1e6
+WHITE_AT = 1e9
+RING_NODES = 16
+
+# divider and PFD edge noise: kT/C on each switching node (an assumed 1 fF) over ck_div's slope
+SWITCHING_NODES = 12
+NODE_CAPACITANCE = 1e-15
+
+# tracking: one trk step of 0.4 % of the frequency, slewed through an RC of 1 us
+TRK_STEP = 0.004
+TRK_TAU = 1e-6
+TRK_INTERVAL = 1024
+
+MODEL_SETTLE = (10e-12, 20)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def worst_bandwidth(values):
+    """The bandwidth furthest outside the window, or nearest its edge."""
+    low, high = BW_LIMITS
+    return min(values, key=lambda bw: min(bw - low, high - bw))
+
+
+# ring map and band aim
+
+def ring_map(setup):
+    vmid = WINDOW[1] * setup.vdd
+    found = bench_band.band_map(setup.header, setup.netlist, setup.folder, [vmid], codes=MAP_CODES,
+                                step_ns=MAP_STEP_NS, name="ringmap")[vmid]
+    setup.costs["ringmap"] = {"cpu_s": found["cpu_s"], "points": found["points"]}
+    mapped = np.array(found["f_ghz"]) * 1e9
+    usable = np.isfinite(mapped)
+    if usable.sum() < 2:
+        raise sim.SimulationError("the ring map has fewer than two oscillating codes")
+    return np.interp(np.arange(32), np.array(MAP_CODES)[usable], mapped[usable])
+
+
+def aim(frequencies, target, ratio):
+    usable = np.where(np.isfinite(frequencies))[0]
+    return int(usable[np.argmin(np.abs(frequencies[usable] * ratio - target))])
+
+
+# held-open core with the band stepped between plateaus
+
+def core_plan(codes, levels):
+    """vctl wave, code schedule and the read windows [(code, level index, start, stop)]."""
+    points, schedule, reads = [(0.0, levels[1])], [(0.0, codes[0])], []
+    moment = FIRST_PLATEAU
+    for index, code in enumerate(codes):
+        if index:
+            previous = codes[index - 1]
+            steps = range(previous + 1, code + 1) if code > previous else [code]
+            for step in steps:
+                schedule.append((moment, step))
+                moment += CODE_STEP
+            moment += CODE_SETTLE
+        for level_index, level in enumerate(levels):
+            points += [(moment, points[-1][1]), (moment + 20e-12, level)]
+            reads.append((code, level_index, moment + PLATEAU - READ, moment + PLATEAU))
+            moment += PLATEAU
+    wave = " ".join(f"{x:.6g} {y:.6g}" for x, y in points)
+    return wave, schedule, reads, moment
+
+
+def driven_band(deck, codes, schedule, release):
+    """core_deck holds the band on tie cells; here kit buffers step it instead."""
+    fixed = drive.static_code("band", 5, codes[0])
+    reset = "rstn" if release is not None else "tie_zero"
+    old = f"xcore ref en {reset} {fixed} "
+    if deck.count(old) != 1:
+        raise sim.SimulationError("the core instance is not laid out as expected; the band can't be driven")
+    lines = "\n".join(drive.code_sources("band", 5, schedule))
+    return deck.replace(old, f"{lines}\nxcore ref en {reset} band4 band3 band2 band1 band0 ")
+
+
+def core_run(setup, codes, name, levels=None, dividers=True):
+    """Frequencies of the held-open core at each code and level, and with dividers the lag of
+    ck_div behind ck_i and ck_div's slope."""
+    levels = levels or [share * setup.vdd for share in WINDOW]
+    wave, schedule, reads, stop = core_plan(codes, levels)
+    release = FIRST_PLATEAU if dividers else None
+    deck = bench_loop.core_deck(setup, "held open, band stepped", codes[0], stop, vctl_wave=wave, release=release,
+                                vectors=CORE_VECTORS, data=f"{name}.txt")
+    setup.run(driven_band(deck, codes, schedule, release), name)
+    t, waves = sim.read_wrdata(setup.folder / f"{name}.txt", ["ck_i", "ck_div", "mode"])
+    level = setup.vdd / 2
+    found = {}
+    for code, level_index, start, end in reads:
+        found.setdefault(code, [None] * len(levels))[level_index] = short_frequency(t, waves["ck_i"], level, start,
+                                                                                     end)
+        if np.mean(waves["mode"][(t >= start) & (t <= end)]) > level:
+            raise sim.SimulationError(f"{name}: the held-open core reads the slow mode at band {code}")
+    if not dividers:
+        return levels, found, None, None
+
+    # ck_div's lag behind the ck_i edge before it, modulo a ring period
+    div_edges = measure.crossings(t, waves["ck_div"], level, "rise", start=release + 1e-9)
+    clock = measure.crossings(t, waves["ck_i"], level, "rise", start=release)
+    lags = [edge - clock[clock < edge][-1] for edge in div_edges if np.any(clock < edge)]
+    if not lags:
+        raise sim.SimulationError(f"{name}: ck_div never rose after the dividers' release")
+    slope = ck_div_slope(t, waves["ck_div"], setup.vdd, div_edges)
+    return levels, found, float(np.median(lags)), slope
+
+
+def short_frequency(t, wave, level, start, stop):
+    """Frequency from rising and falling crossings in a window of one to two periods."""
+    estimates = []
+    for edge in ("rise", "fall"):
+        try:
+            found = measure.crossings(t, wave, level, edge, start=start, stop=stop)
+        except ValueError:
+            continue
+        if found.size >= 2:
+            estimates.append((found.size - 1) / (found[-1] - found[0]))
+    if not estimates:
+        raise sim.SimulationError(f"no full period of ck_i between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.mean(estimates))
+
+
+def ck_div_slope(t, wave, vdd, edges):
+    slopes = []
+    for edge in edges[:8]:
+        k = np.searchsorted(t, edge)
+        if 0 < k < t.size:
+            slopes.append((wave[k] - wave[k - 1]) / (t[k] - t[k - 1]))
+    if not slopes:
+        raise sim.SimulationError("no ck_div edge to read its slope from")
+    return float(np.median(slopes))
+
+
+def fit_band(levels, frequencies, target):
+    """bandsearch's view of a band (bracket, window Kvco) and the loop's (lock vctl, local Kvco)."""
+    fit = np.polyfit(levels, frequencies, 2)
+    window_kvco = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
+    brackets = min(frequencies) <= target <= max(frequencies)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if levels[0] <= root <= levels[-1]]
+    if inside:
+        vctl = min(inside, key=lambda root: abs(root - levels[1]))
+    else:
+        # no lock point in the window: the nearer end stands for it
+        vctl = levels[0] if abs(frequencies[0] - target) < abs(frequencies[-1] - target) else levels[-1]
+    local = float(np.polyval(np.polyder(fit), vctl))
+    return {"fit": fit, "window_kvco": window_kvco, "brackets": brackets, "vctl": float(vctl), "kvco": local,
+            "frequencies": frequencies}
+
+
+def choose_bands(setup, ring):
+    """One core run for the three bands aimed from the ring map; a band that misses its bracket
+    is moved and checked once more in a second run."""
+    ratios = {n: CORE_OVER_RING for n in TARGETS}
+    codes = {n: aim(ring, target, CORE_OVER_RING) for n, target in TARGETS.items()}
+    bands, lag, slope = {}, None, None
+    for attempt in range(2):
+        wanted = sorted({codes[n] for n in TARGETS if n not in bands})
+        levels, found, lag_now, slope_now = core_run(setup, wanted, f"core{attempt}")
+        lag, slope = lag if lag is not None else lag_now, slope if slope is not None else slope_now
+        for n, target in TARGETS.items():
+            if n in bands:
+                continue
+            band = fit_band(levels, found[codes[n]], target) | {"code": codes[n], "levels": levels}
+            if band["brackets"] or attempt == 1:
+                bands[n] = band
+                continue
+
+            # re-aim with the ratio seen at vmid, at least one code towards the target
+            ratios[n] = found[codes[n]][1] / ring[codes[n]]
+            towards = 1 if max(found[codes[n]]) < target else -1
+            aimed = aim(ring, target, ratios[n])
+            codes[n] = aimed if (aimed - codes[n]) * towards > 0 else int(np.clip(codes[n] + towards, 0, 31))
+            bands[n + 100] = band
+        if all(n in bands for n in TARGETS):
+            break
+    return {n: bands[n] for n in TARGETS}, lag, slope
+
+
+def end_header(setup, temperature, vdd):
+    """The corner's header with temperature and supply moved to one end of their ranges."""
+    path = setup.folder / f"header_{temperature:+.0f}C.spice"
+    # These two lines come after the corner's header and override its .temp and vdd.
+    path.write_text(f'.include "{setup.header}"\n.temp {temperature:g}\n.param vdd={vdd:g}\n')
+    return path
+
+
+def end_kvco(setup, code, temperature, vdd, name):
+    """Window Kvco of one band at another temperature and supply, from vlo and vhi."""
+    other = bench_loop.Setup(end_header(setup, temperature, vdd), setup.netlist, setup.cells, setup.folder, vdd,
+                             step=bench_loop.COLD_STEP if temperature < 0 else bench_loop.MAX_STEP,
+                             costs=setup.costs)
+    levels = [WINDOW[0] * vdd, WINDOW[2] * vdd]
+    levels, found, _, _ = core_run(other, [code], name, levels=levels, dividers=False)
+    return (found[code][1] - found[code][0]) / (levels[1] - levels[0]), found[code]
+
+
+# pump transfer with the bias block's ibcp
+
+def skew_wave(vdd):
+    """ck_div's stand-in: rising PUMP_OFFSETS from the reference's edge, one a cycle after two on time."""
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(PUMP_CYCLES):
+        rise = 1e-9 + cycle * T_REF + offset
+        points += [(rise, 0.0), (rise + drive.EDGE, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + drive.EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{x:.6g} {y:.4g}" for x, y in points) + ")"
+
+
+def pump_deck(setup, code):
+    vdd = setup.vdd
+    held = bench_pump.static_inputs(code, 0, 0)
+    codes = " ".join("one" if held[name] else "zero" for name in bench_pump.PUMP_PORTS.split()[4:])
+    stop = 1e-9 + len(PUMP_CYCLES) * T_REF - T_REF / 4
+    edge = drive.EDGE
+    lines = ["* PFD and pump transfer with the bias block", f'.include "{setup.header}"', setup.cells,
+             # Trap rings on the pump's switched nodes until the step collapses, so this deck uses gear.
+             bench_pump.OPTIONS, ".option method=gear",
+             f"vdrv vdrv 0 {bench_pump.RAMP}", f"vpfd vpfd 0 {bench_pump.RAMP}", f"vcp vcp 0 {bench_pump.RAMP}",
+             *drive.bit_source("en", [(0.0, 0), (bench_loop.EN_AT, 1)]),
+             "xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vcp 0 bias",
+             "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
+             f"vhold vctl 0 {WINDOW[1] * vdd:.5f}",
+             f"vref_src ref_src 0 pulse(0 {{vdd}} 1n {edge} {edge} {T_REF / 2 - edge:.6g} {T_REF:.6g})",
+             f"xref_buf 0 vdrv ref_src ref {drive.BUFFER}",
+             f"vfb_src fb_src 0 {skew_wave(vdd)}",
+             f"xfb_buf 0 vdrv fb_src fb {drive.BUFFER}",
+             *bench_pump.levels(), "xpfd ref fb up upb dn dnb vpfd 0 pfd",
+             f"xcp up upb dn dnb {codes} ibcp vctl vlo vmid vhi vcp 0 cp",
+             ".control", f"tran 0.5p {stop:.6g} 0 {bench_pump.MAX_STEP:.3g}",
+             *sim.wrdata_lines("pump.txt", ["i(vhold)", "v(up)", "v(dn)"]),
+             "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_transfer(setup, code):
+    """Icp from the widest skews, the dead zone from the narrow ones, and the reset pulse's width."""
+    setup.run(pump_deck(setup, code), "pump")
+    t, columns = sim.read_wrdata(setup.folder / "pump.txt", ["i_out", "up", "dn"])
+    charge = {}
+    for cycle, offset in enumerate(PUMP_CYCLES):
+        if cycle < PUMP_WARMUP:
+            continue
+        start = 1e-9 + cycle * T_REF - T_REF / 2
+        inside = (t >= start) & (t <= start + T_REF)
+        if np.count_nonzero(inside) < 10:
+            raise sim.SimulationError(f"pump: cycle {cycle} has too few points")
+        charge[offset] = float(np.trapezoid(columns["i_out"][inside], t[inside]))
+
+    # the net charge is -Icp*skew (ck_div late gives up, which sinks current from vctl)
+    zero = charge[0.0]
+    wide = [-(charge[offset] - zero) / offset for offset in charge if abs(offset) >= 100e-12]
+    icp = float(np.mean(wide))
+    if not icp > 0:
+        raise sim.SimulationError(f"pump: the transfer's slope gives Icp = {icp * 1e6:.2f} uA")
+    gains = {offset: -(charge[offset] - zero) / offset / icp for offset in charge if offset}
+    dead = max([abs(offset) for offset, gain in gains.items() if gain < 0.5], default=0.0)
+
+    # reset pulse: up's width in the first on-time cycle
+    start = 1e-9 + PUMP_WARMUP * T_REF - T_REF / 2
+    level = setup.vdd / 2
+    rise = measure.crossings(t, columns["up"], level, "rise", start=start, stop=start + T_REF)
+    fall = measure.crossings(t, columns["up"], level, "fall", start=rise[0])
+    figures = {"icp_ua": icp * 1e6, "dead_zone_ps": dead * 1e12, "reset_ps": (fall[0] - rise[0]) * 1e12,
+               "static_offset_ps": zero / icp * 1e12,
+               "gain_small_rel": min(gain for offset, gain in gains.items() if abs(offset) <= 20e-12)}
+    return icp, figures
+
+
+# ISF: the ring alone, kicked
+
+def isf_deck(setup, code, vctl, period, name):
+    text, data = bench_band.deck(setup.header, setup.netlist, setup.folder, [(0.0, code)], vctl, 1.0, name)
+    kicks, points, moment = [], [(0.0, 0.0)], ISF_START
+    for _ in range(KICKS):
+        moment += KICK_GAP_CYCLES * period
+        kicks.append(moment)
+        height = KICK_CHARGE / KICK_WIDTH
+        points += [(moment, 0.0), (moment + 1e-12, height), (moment + KICK_WIDTH - 1e-12, height),
+                   (moment + KICK_WIDTH, 0.0)]
+    stop = moment + 3 * period
+    wave = " ".join(f"{x:.9g} {y:.6g}" for x, y in points)
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("tran "):
+            line = f"tran 0.5p {stop:.6g} 0 {ISF_STEP:.3g}"
+        elif line.startswith("save "):
+            line = "save " + " ".join(ISF_VECTORS)
+        elif line.startswith("wrdata "):
+            line = f"wrdata {name}.txt " + " ".join(ISF_VECTORS)
+        elif line.startswith(".control"):
+            lines.append(f"ikicks vss ph1p pwl({wave})")
+        lines.append(line)
+    return "\n".join(lines) + "\n", kicks, stop
+
+
+def impulse_sensitivity(setup, code, vctl):
+    """Phase shift per unit charge (rad/C) against the kick's phase in the cycle (0 to 1, from
+    ph1's differential rising crossing), and the stage-1 waveforms over one free cycle."""
+    probe = bench_band.measure_one(setup.header, setup.netlist, setup.folder, code, vctl, stop_ns=3.0,
+                                   name="isf_probe")
+    setup.costs["isf_probe"] = {"cpu_s": probe["cpu_s"], "points": probe["points"]}
+    period = 1e-9 / probe["f_ghz"]
+    text, kicks, stop = isf_deck(setup, code, vctl, period, "isf")
+    setup.run(text, "isf")
+    t, waves = sim.read_wrdata(setup.folder / "isf.txt", ISF_COLUMNS)
+    clock = waves["ph1p"] - waves["ph1n"]
+    rises = measure.crossings(t, clock, 0.0, "rise", start=ISF_START - 2 * period)
+
+    # Each crossing is fitted as start + m*P plus the shifts of the kicks before it, skipping
+    # the two cycles after each kick while its amplitude settles.
+    kicks = np.array(kicks)
+    index = np.arange(rises.size)
+    count = np.searchsorted(kicks, rises)
+    since = rises - np.concatenate([[-np.inf], kicks])[count]
+    usable = since > 1.5 * period
+    matrix = np.column_stack([np.ones(usable.sum()), index[usable]]
+                             + [(count[usable] > k).astype(float) for k in range(kicks.size)])
+    solution, *_ = np.linalg.lstsq(matrix, rises[usable] - rises[0], rcond=None)
+    fitted_period, shifts = solution[1], solution[2:]
+    residual = float(np.std(matrix @ solution - (rises[usable] - rises[0])))
+
+    before = [rises[rises < kick][-1] for kick in kicks]
+    phases = ((kicks + KICK_WIDTH / 2 - np.array(before)) / fitted_period) % 1.0
+    gamma = -2 * np.pi * shifts / fitted_period / KICK_CHARGE
+
+    # one free cycle before the first kick, for the bias points
+    cycle_start = rises[rises < kicks[0] - period][-1]
+    cycle = {name: waves[name] for name in ISF_COLUMNS}
+    return {"phases": phases, "gamma": gamma, "period": fitted_period, "residual": residual, "t": t,
+            "waves": cycle, "cycle_start": cycle_start}
+
+
+def fourier_fit(phases, values, harmonics=ISF_HARMONICS):
+    columns = [np.ones_like(phases)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * k * phases), np.sin(2 * np.pi * k * phases)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+
+    def evaluate(x):
+        x = np.asarray(x, dtype=float)
+        total = np.full_like(x, coefficients[0])
+        for k in range(1, harmonics + 1):
+            total += coefficients[2 * k - 1] * np.cos(2 * np.pi * k * x) + coefficients[2 * k] * np.sin(2 * np.pi * k * x)
+        return total
+    return evaluate
+
+
+# device noise at the cycle's bias points
+
+def dcell_noise_deck(setup, bias, name):
+    """One dcell frozen at a point of the cycle: inputs from sources, outputs held through large
+    inductors, and the noise current into outp referred through a test source there."""
+    vdd = setup.vdd
+    lines = [f"* dcell noise at a bias point of the cycle", f'.include "{setup.header}"',
+             sim.cells_text(setup.netlist, setup.folder).rstrip(),
+             "vdd vdd 0 {vdd}", f"vctl vctl 0 {bias['vctl']:.6g}"]
+    for node in ("inp", "inn", "auxp", "auxn", "vbm", "vba", "vbl"):
+        lines.append(f"v{node} {node} 0 {bias[node]:.6g}")
+    for node in ("outp", "outn"):
+        lines += [f"v{node}_set {node}_set 0 {bias[node]:.6g}", f"l{node} {node}_set {node} {HOLD_HENRY:g}"]
+    lines += ["xcell inp inn auxp auxn outp outn vctl vbm vba vbl vdd 0 dcell",
+              "itest 0 outp dc 0 ac 1",
+              ".control", "noise v(outp) itest dec 4 1k 10g", "setplot noise1", "set wr_singlescale",
+              f"wrdata {name}.txt inoise_spectrum", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_noise(setup, isf, vctl):
+    """S_phi of the free-running ring (rad^2/Hz) from the ISF and .noise at BIAS_POINTS points."""
+    t, waves, period = isf["t"], isf["waves"], isf["period"]
+    start = isf["cycle_start"]
+    gamma = fourier_fit(isf["phases"], isf["gamma"])
+    points = (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
+    averages = {name: float(np.mean(waves[name][(t >= start) & (t <= start + period)]))
+                for name in ("vbl", "vbm", "vba")}
+
+    # stage 1: main inputs from stage 8 and auxiliary from stage 6, both crossed
+    frequency, spectra = None, []
+    for index, phase in enumerate(points):
+        moment = start + phase * period
+        value = {name: float(np.interp(moment, t, waves[name])) for name in ISF_COLUMNS[:6]}
+        bias = {"inp": value["ph8n"], "inn": value["ph8p"], "auxp": value["ph6n"], "auxn": value["ph6p"],
+                "outp": value["ph1p"], "outn": value["ph1n"], "vctl": vctl} | averages
+        name = f"noise{index}"
+        setup.run(dcell_noise_deck(setup, bias, name), name)
+        data = np.loadtxt(setup.folder / f"{name}.txt", skiprows=0, ndmin=2)
+        if data.shape[1] < 2 or not np.all(np.isfinite(data[:, 1])):
+            raise sim.SimulationError(f"{name}: no noise spectrum")
+        # ngspice gives the spectrum as a density in A/sqrt(Hz)
+        frequency, density = data[:, 0], data[:, 1] ** 2
+        spectra.append(density)
+    spectra = np.array(spectra)
+    weights = gamma(points)
+
+    def white(spectrum):
+        return float(np.interp(np.log10(WHITE_AT), np.log10(frequency), spectrum))
+
+    white_levels = np.array([white(spectrum) for spectrum in spectra])
+    white_part = float(np.mean(weights ** 2 * white_levels))
+
+    def density(f):
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        flicker = np.array([np.clip(np.interp(np.log10(f), np.log10(frequency), spectrum) - level, 0, None)
+                            for spectrum, level in zip(spectra, white_levels)])
+        upconverted = np.mean(weights[:, None] * np.sqrt(flicker), axis=0) ** 2
+        return RING_NODES * (white_part + upconverted) / (2 * np.pi * f) ** 2
+
+    return density, {"gamma_rms": float(np.sqrt(np.mean(gamma(np.linspace(0, 1, 256, endpoint=False)) ** 2))),
+                     "gamma_dc": float(np.mean(gamma(np.linspace(0, 1, 256, endpoint=False)))),
+                     "white_a2_per_hz": float(np.mean(white_levels))}
+
+
+def pump_noise_deck(setup, code):
+    vdd = setup.vdd
+    held = bench_pump.static_inputs(code, 1, 1)
+    nodes = " ".join("one" if held[name] else "zero" for name in bench_pump.PUMP_PORTS.split())
+    lines = ["* pump noise with up and dn both on", f'.include "{setup.header}"', setup.cells,
+             "vdrv vdrv 0 {vdd}", "vcp vcp 0 {vdd}",
+             "vlo vlo 0 {0.30*vdd}", "vmid vmid 0 {0.45*vdd}", "vhi vhi 0 {0.60*vdd}", *bench_pump.levels(),
+             *bench_pump.bias_source("ibcp", "vdrv"),
+             f"vset vset 0 {WINDOW[1] * vdd:.5f}", f"lhold vset vctl {HOLD_HENRY:g}",
+             f"xcp {nodes} ibcp vctl vlo vmid vhi vcp 0 cp", "itest 0 vctl dc 0 ac 1",
+             ".control", "noise v(vctl) itest dec 4 1k 10g", "setplot noise1", "set wr_singlescale",
+             "wrdata pump_noise.txt inoise_spectrum", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_noise(setup, code, reset_s):
+    """The pump's noise current while up and dn overlap, gated by the reset pulse each cycle."""
+    setup.run(pump_noise_deck(setup, code), "pump_noise")
+    data = np.loadtxt(setup.folder / "pump_noise.txt", ndmin=2)
+    frequency, spectrum = data[:, 0], data[:, 1] ** 2
+    duty = reset_s / T_REF
+    white = float(np.interp(np.log10(WHITE_AT), np.log10(frequency), spectrum))
+
+    def density(f):
+        level = np.interp(np.log10(np.asarray(f, dtype=float)), np.log10(frequency), spectrum)
+        return duty ** 2 * np.clip(level - white, 0, None) + duty * white
+    return density
+
+
+# lock from reset and tracking
+
+def lock_time(gains, code, vmid):
+    """Band search, settling from vmid at the worst of eight starting phases, and lockdet's window (cycles)."""
+    ramp, counts, kvco = model.search_cycles(code)
+    settle = 0
+    for phase in np.arange(8) / 8 - 0.5 + 1 / 16:
+        settle = max(settle, model.settling_cycles(gains, vmid, phase * T_REF, *MODEL_SETTLE))
+    return {"search": ramp + counts + kvco, "settle": settle, "window": model.LOCK_WINDOW}
+
+
+def tracking_wander(gains):
+    """Peak phase error after one trk step, and the rms error while trk toggles every 1024 cycles."""
+    shift = {"value": 0.0, "aim": 0.0}
+    base = gains.f_vco
+
+    def stepped(vctl):
+        return base(vctl) * (1 + shift["value"])
+    moved = model.Gains(**(vars(gains) | {"f_vco": stepped}))
+    loop = model.SampledLoop(moved, gains.vctl0)
+    decay = np.exp(-T_REF / TRK_TAU)
+    errors = []
+    for k in range(6 * TRK_INTERVAL):
+        if k % TRK_INTERVAL == 0:
+            shift["aim"] = TRK_STEP if (k // TRK_INTERVAL) % 2 == 0 else 0.0
+        shift["value"] = shift["aim"] + (shift["value"] - shift["aim"]) * decay
+        errors.append(loop.cycle()[1])
+    errors = np.array(errors)
+    return float(np.max(np.abs(errors[:TRK_INTERVAL]))), float(np.sqrt(np.mean(errors[TRK_INTERVAL:] ** 2)))
+
+
+def main():
+    header, netlist, folder = sim.context()
+    vdd = sim.header_vdd(header)
+    temperature = sim.header_temp(header)
+    corner = sim.corner_name()
+    rfac = float(os.environ.get("SIGNOFF_RFAC", sim.CORNERS.get(corner, sim.CORNERS["tt"])["rfac"]))
+    cfac = float(os.environ.get("SIGNOFF_CFAC", sim.CORNERS.get(corner, sim.CORNERS["tt"])["cfac"]))
+    cells = sim.cells_text(netlist, folder, extra_kit=[drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW])
+    started = time.time()
+    setup = bench_loop.Setup(header, netlist, cells, folder, vdd)
+    if temperature < 0:
+        setup.step = bench_loop.COLD_STEP
+    show("rfac", rfac)
+    show("cfac", cfac)
+
+    # bands for N = 12, 15 and 18: the ring's map aims, the held-open core decides
+    ring = ring_map(setup)
+    bands, div_lag, div_slope = choose_bands(setup, ring)
+    show("div_delay_ps", div_lag * 1e12)
+    for n, band in bands.items():
+        show(f"band_n{n}", band["code"])
+        show(f"bracket_n{n}", float(band["brackets"]))
+        for name, frequency in zip(("vlo", "vmid", "vhi"), band["frequencies"]):
+            show(f"f_n{n}_{name}_ghz", frequency / 1e9)
+        show(f"vctl_n{n}", band["vctl"])
+        show(f"kvco_n{n}_ghz_per_v", band["kvco"] / 1e9)
+        show(f"kvco_window_n{n}_ghz_per_v", band["window_kvco"] / 1e9)
+
+    # pump at N = 18's code: Icp per code, transfer and dead zone
+    codes = {n: int(round(model.icp_for(n, band["window_kvco"]) / model.ICP_STEP)) for n, band in bands.items()}
+    icp_18, pump = pump_transfer(setup, codes[18])
+    per_code = icp_18 / codes[18]
+    show("icp_per_code_ua", per_code * 1e6)
+    for name in ("dead_zone_ps", "reset_ps", "static_offset_ps", "gain_small_rel"):
+        show(f"pump_{name}", pump[name])
+    dead_zone = pump["dead_zone_ps"] * 1e-12
+
+    # bandwidth and peaking at each N
+    gains = {}
+    for n, band in bands.items():
+        gains[n] = model.Gains(n=n, icp=codes[n] * per_code, kvco=band["kvco"], r1=model.R1 * rfac,
+                               c1=model.C1 * cfac, c2=model.C2 * cfac, vctl0=band["vctl"],
+                               f_vco=np.poly1d(band["fit"]), dead_zone=dead_zone, div_delay=div_lag)
+        bw, peaking = model.bandwidth_peaking(gains[n])
+        show(f"icp_code_n{n}", codes[n])
+        show(f"bw_n{n}_mhz", bw / 1e6)
+        show(f"peaking_n{n}_db", peaking)
+        band["bw"], band["peaking"] = bw, peaking
+
+        # beside it, the loop with vctl at vmid, where tracking would hold it
+        middle = float(np.polyval(np.polyder(band["fit"]), WINDOW[1] * vdd))
+        show(f"bw_vmid_n{n}_mhz", model.bandwidth_peaking(model.Gains(**(vars(gains[n]) | {"kvco": middle})))[0] / 1e6)
+    show("bw_mhz", worst_bandwidth([band["bw"] for band in bands.values()]) / 1e6)
+    show("peaking_db", max(band["peaking"] for band in bands.values()))
+
+    # drift: icp chosen at one end of temperature and supply, Kvco at the other (N = 18's band)
+    band = bands[18]
+    end = {}
+    for key, (end_temperature, end_vdd) in ENDS.items():
+        if abs(end_temperature - temperature) < 1 and abs(end_vdd - vdd) < 1e-3:
+            end[key] = band["window_kvco"]
+        else:
+            end[key], found = end_kvco(setup, band["code"], end_temperature, end_vdd, f"core_{key}")
+            show(f"f_{key}_vlo_ghz", found[0] / 1e9)
+            show(f"f_{key}_vhi_ghz", found[1] / 1e9)
+        show(f"kvco_{key}_ghz_per_v", end[key] / 1e9)
+    drift = []
+    for chosen, other in (("cold", "hot"), ("hot", "cold")):
+        case = model.Gains(n=18, icp=model.icp_for(18, end[chosen]) / model.ICP_STEP * per_code, kvco=end[other],
+                           r1=model.R1 * rfac, c1=model.C1 * cfac, c2=model.C2 * cfac)
+        bw, peaking = model.bandwidth_peaking(case)
+        show(f"drift_{chosen}_to_{other}_bw_mhz", bw / 1e6)
+        show(f"drift_{chosen}_to_{other}_peaking_db", peaking)
+        drift.append((bw, peaking))
+    show("drift_bw_mhz", worst_bandwidth([bw for bw, _ in drift]) / 1e6)
+    show("drift_peaking_db", max(peaking for _, peaking in drift))
+
+    # jitter at N = 18, an estimate from the impulse sensitivity and device noise
+    isf = impulse_sensitivity(setup, band["code"], band["vctl"])
+    show("isf_ring_ghz", 1e-9 / isf["period"])
+    show("isf_fit_residual_fs", isf["residual"] * 1e15)
+    ring_density, ring_figures = ring_noise(setup, isf, band["vctl"])
+    show("isf_gamma_rms_rad_per_fc", ring_figures["gamma_rms"] * 1e-15)
+    show("isf_gamma_dc_rad_per_fc", ring_figures["gamma_dc"] * 1e-15)
+    show("ring_l1mhz_dbc", 10 * np.log10(ring_density([1e6])[0] / 2))
+    pump_density = pump_noise(setup, codes[18], pump["reset_ps"] * 1e-12)
+    edge_jitter = np.sqrt(SWITCHING_NODES * model.BOLTZMANN * (temperature + 273.15) / NODE_CAPACITANCE) / div_slope
+    sources = [model.NoiseSource("ring", "ring", ring_density),
+               model.resistor_source(gains[18], temperature),
+               model.NoiseSource("pump", "pump", pump_density),
+               model.NoiseSource("div_pfd", "timing", lambda f: np.full_like(np.asarray(f, float),
+                                                                            2 * edge_jitter ** 2 / F_REF))]
+    total, shares = model.jitter(gains[18], sources)
+    # within the dead zone the loop is open and the phase wanders over it
+    shares["dead_zone"] = dead_zone / np.sqrt(3)
+    total = float(np.sqrt(total ** 2 + shares["dead_zone"] ** 2))
+    for name, value in shares.items():
+        show(f"jitter_{name}_ps", value * 1e12)
+    show("jitter_ps", total * 1e12)
+    peak, rms = tracking_wander(gains[18])
+    show("trk_step_error_ps", peak * 1e12)
+    show("trk_toggle_rms_ps", rms * 1e12)
+
+    # lock from reset at each N
+    times = {}
+    for n, band in bands.items():
+        parts = lock_time(gains[n], band["code"], WINDOW[1] * vdd)
+        for name, cycles in parts.items():
+            show(f"lock_n{n}_{name}_us", cycles * T_REF * 1e6)
+        times[n] = sum(parts.values()) * T_REF
+        show(f"lock_n{n}_us", times[n] * 1e6)
+    show("lock_us", max(times.values()) * 1e6)
+
+    for run, cost in setup.costs.items():
+        show(f"cpu_{run}_s", cost["cpu_s"])
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    show("bench_cpu_s", used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime)
+    show("bench_wall_s", time.time() - started)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
