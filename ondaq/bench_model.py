@@ -4,7 +4,6 @@ import os
 import resource
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -25,8 +24,10 @@ CORE_OVER_RING = 1.06
 
 # Held-open core: vctl at vmid while the ring starts, then a plateau at each of vlo, vmid and
 # vhi for every band, read over its last READ seconds. Between bands the code steps up one
-# code every CODE_STEP, as the sequencer moves it.
+# code every CODE_STEP, as the sequencer moves it. The ring holds its frequency from about
+# 4 ns below 0 C and 5.5 ns at 125 C, so cold runs start their plateaus sooner.
 FIRST_PLATEAU = 5.8e-9
+COLD_FIRST_PLATEAU = 4.6e-9
 PLATEAU = 0.9e-9
 READ = 0.6e-9
 CODE_STEP = 0.1e-9
@@ -38,7 +39,7 @@ ENDS = {"cold": (-40.0, 0.735), "hot": (125.0, 0.665)}
 
 # pump transfer: two cycles on time, then one skew a cycle (ck_div's edge minus the reference's)
 PUMP_WARMUP = 2
-PUMP_CYCLES = [0.0] * PUMP_WARMUP + [x * 1e-12 for x in (0, -400, -100, -20, -10, -5, 5, 10, 20, 100, 400)]
+PUMP_CYCLES = [0.0] * PUMP_WARMUP + [x * 1e-12 for x in (0, -400, -20, -5, 5, 20, 400)]
 
 # ISF: small charge kicks into ph1p, spaced by a golden-ratio share of the period on top of
 # whole cycles, so that their phases spread over the cycle
@@ -102,10 +103,10 @@ def aim(frequencies, target, ratio):
 
 # held-open core with the band stepped between plateaus
 
-def core_plan(codes, levels):
+def core_plan(codes, levels, first):
     """vctl wave, code schedule and the read windows [(code, level index, start, stop)]."""
     points, schedule, reads = [(0.0, levels[1])], [(0.0, codes[0])], []
-    moment = FIRST_PLATEAU
+    moment = first
     for index, code in enumerate(codes):
         if index:
             previous = codes[index - 1]
@@ -137,8 +138,9 @@ def core_run(setup, codes, name, levels=None, dividers=True):
     """Frequencies of the held-open core at each code and level, and with dividers the lag of
     ck_div behind ck_i and ck_div's slope."""
     levels = levels or [share * setup.vdd for share in WINDOW]
-    wave, schedule, reads, stop = core_plan(codes, levels)
-    release = FIRST_PLATEAU if dividers else None
+    first = COLD_FIRST_PLATEAU if sim.header_temp(setup.header) < 0 else FIRST_PLATEAU
+    wave, schedule, reads, stop = core_plan(codes, levels, first)
+    release = first if dividers else None
     deck = bench_loop.core_deck(setup, "held open, band stepped", codes[0], stop, vctl_wave=wave, release=release,
                                 vectors=CORE_VECTORS, data=f"{name}.txt")
     setup.run(driven_band(deck, codes, schedule, release), name)
@@ -187,6 +189,21 @@ def ck_div_slope(t, wave, vdd, edges):
     if not slopes:
         raise sim.SimulationError("no ck_div edge to read its slope from")
     return float(np.median(slopes))
+
+
+def tuning(fit, levels):
+    """f(vctl) through the three points, carried on with the end slopes outside the window so
+    that it keeps its sign where the parabola would turn."""
+    low, high = levels[0], levels[-1]
+    slope = np.polyder(fit)
+
+    def frequency(vctl):
+        if vctl < low:
+            return float(np.polyval(fit, low) + np.polyval(slope, low) * (vctl - low))
+        if vctl > high:
+            return float(np.polyval(fit, high) + np.polyval(slope, high) * (vctl - high))
+        return float(np.polyval(fit, vctl))
+    return frequency
 
 
 def fit_band(levels, frequencies, target):
@@ -320,7 +337,7 @@ def pump_transfer(setup, code):
     fall = measure.crossings(t, columns["up"], level, "fall", start=rise[0])
     figures = {"icp_ua": icp * 1e6, "dead_zone_ps": dead * 1e12, "reset_ps": (fall[0] - rise[0]) * 1e12,
                "static_offset_ps": zero / icp * 1e12,
-               "gain_small_rel": min(gain for offset, gain in gains.items() if abs(offset) <= 20e-12)}
+               "gain_small_rel": min(gain for offset, gain in gains.items() if abs(offset) <= 5e-12)}
     return icp, figures
 
 
@@ -351,13 +368,10 @@ def isf_deck(setup, code, vctl, period, name):
     return "\n".join(lines) + "\n", kicks, stop
 
 
-def impulse_sensitivity(setup, code, vctl):
+def impulse_sensitivity(setup, code, vctl, f_core):
     """Phase shift per unit charge (rad/C) against the kick's phase in the cycle (0 to 1, from
     ph1's differential rising crossing), and the stage-1 waveforms over one free cycle."""
-    probe = bench_band.measure_one(setup.header, setup.netlist, setup.folder, code, vctl, stop_ns=3.0,
-                                   name="isf_probe")
-    setup.costs["isf_probe"] = {"cpu_s": probe["cpu_s"], "points": probe["points"]}
-    period = 1e-9 / probe["f_ghz"]
+    period = CORE_OVER_RING / f_core
     text, kicks, stop = isf_deck(setup, code, vctl, period, "isf")
     setup.run(text, "isf")
     t, waves = sim.read_wrdata(setup.folder / "isf.txt", ISF_COLUMNS)
@@ -408,8 +422,7 @@ def fourier_fit(phases, values, harmonics=ISF_HARMONICS):
 def dcell_noise_deck(setup, bias, name):
     """One dcell frozen at a point of the cycle: inputs from sources, outputs held through large
     inductors, and the noise current into outp referred through a test source there."""
-    vdd = setup.vdd
-    lines = [f"* dcell noise at a bias point of the cycle", f'.include "{setup.header}"',
+    lines = ["* dcell noise at a bias point of the cycle", f'.include "{setup.header}"',
              sim.cells_text(setup.netlist, setup.folder).rstrip(),
              "vdd vdd 0 {vdd}", f"vctl vctl 0 {bias['vctl']:.6g}"]
     for node in ("inp", "inn", "auxp", "auxn", "vbm", "vba", "vbl"):
@@ -570,7 +583,8 @@ def main():
     for n, band in bands.items():
         gains[n] = model.Gains(n=n, icp=codes[n] * per_code, kvco=band["kvco"], r1=model.R1 * rfac,
                                c1=model.C1 * cfac, c2=model.C2 * cfac, vctl0=band["vctl"],
-                               f_vco=np.poly1d(band["fit"]), dead_zone=dead_zone, div_delay=div_lag)
+                               f_vco=tuning(band["fit"], band["levels"]), dead_zone=dead_zone, div_delay=div_lag,
+                               rails=(0.0, vdd))
         bw, peaking = model.bandwidth_peaking(gains[n])
         show(f"icp_code_n{n}", codes[n])
         show(f"bw_n{n}_mhz", bw / 1e6)
@@ -606,7 +620,7 @@ def main():
     show("drift_peaking_db", max(peaking for _, peaking in drift))
 
     # jitter at N = 18, an estimate from the impulse sensitivity and device noise
-    isf = impulse_sensitivity(setup, band["code"], band["vctl"])
+    isf = impulse_sensitivity(setup, band["code"], band["vctl"], TARGETS[18])
     show("isf_ring_ghz", 1e-9 / isf["period"])
     show("isf_fit_residual_fs", isf["residual"] * 1e15)
     ring_density, ring_figures = ring_noise(setup, isf, band["vctl"])

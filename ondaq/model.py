@@ -27,7 +27,8 @@ class Gains:
     frequency). f_vco, when given, maps vctl to the ring's frequency in Hz and replaces the
     line n*f_ref + kvco*(vctl - vctl0) in the time-domain model. dead_zone is the up/dn skew
     below which the pump delivers no net charge, and div_delay the lag of ck_div behind the
-    ring edge that ends its count (both in seconds).
+    ring edge that ends its count (both in seconds). rails, when given as (low, high) in
+    volts, is the pump's compliance: it stops pushing vctl past either.
     """
     n: int
     icp: float
@@ -40,6 +41,7 @@ class Gains:
     vctl0: float = 0.315
     dead_zone: float = 0.0
     div_delay: float = 0.0
+    rails: Optional[tuple] = None
 
     @property
     def period(self):
@@ -226,6 +228,9 @@ class SampledLoop:
         if not pump or self.up == self.dn or self.pulse_start is None:
             return 0.0
         if self.time < self.pulse_start + self.gains.dead_zone - 1e-18:
+            return 0.0
+        rails = self.gains.rails
+        if rails is not None and (self.v2 <= rails[0] if self.up else self.v2 >= rails[1]):
             return 0.0
         return -self.gains.icp if self.up else self.gains.icp
 
