@@ -231,7 +231,8 @@ def choose_bands(setup, ring):
     bands, lag, slope = {}, None, None
     for attempt in range(2):
         wanted = sorted({codes[n] for n in TARGETS if n not in bands})
-        levels, found, lag_now, slope_now = core_run(setup, wanted, f"core{attempt}")
+        # the dividers run in the first run only, since a second one can end before ck_div's first edge
+        levels, found, lag_now, slope_now = core_run(setup, wanted, f"core{attempt}", dividers=attempt == 0)
         lag, slope = lag if lag is not None else lag_now, slope if slope is not None else slope_now
         for n, target in TARGETS.items():
             if n in bands:
