@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from ondaq import bench_model, sim
+
+
+def test_worst_bandwidth_in_both_orders():
+    assert bench_model.worst_bandwidth([9e6, 11.5e6, 10e6]) == 11.5e6
+    assert bench_model.worst_bandwidth([10e6, 11.5e6, 9e6]) == 11.5e6
+    assert bench_model.worst_bandwidth([7e6, 13.5e6]) == 13.5e6
+    assert bench_model.worst_bandwidth([13.5e6, 7e6]) == 13.5e6
+
+
+def test_short_frequency_reads_a_period_and_a_half():
+    t = np.linspace(0, 1e-9, 5001)
+    wave = 0.35 + 0.3 * np.sin(2 * np.pi * 2.7e9 * t + 0.4)
+    assert bench_model.short_frequency(t, wave, 0.35, 0.2e-9, 0.8e-9) == pytest.approx(2.7e9, rel=1e-3)
+    wave = 0.35 + 0.3 * np.sin(2 * np.pi * 5.4e9 * t + 0.4)
+    assert bench_model.short_frequency(t, wave, 0.35, 0.2e-9, 0.8e-9) == pytest.approx(5.4e9, rel=1e-3)
+
+
+def test_short_frequency_fails_without_a_period():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(sim.SimulationError):
+        bench_model.short_frequency(t, np.full_like(t, 0.7), 0.35, 0.2e-9, 0.8e-9)
+
+
+def test_fit_band_finds_lock_point_and_local_slope():
+    levels = [0.21, 0.315, 0.42]
+    curve = np.poly1d([2.0e9, -2.5e9, 5.0e9])
+    band = bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.26))
+    assert band["brackets"]
+    assert band["vctl"] == pytest.approx(0.26, abs=1e-6)
+    assert band["kvco"] == pytest.approx(curve.deriv()(0.26), rel=1e-6)
+    assert band["window_kvco"] == pytest.approx((curve(0.42) - curve(0.21)) / 0.21)
+    missed = bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.21) + 1e8)
+    assert not missed["brackets"] and missed["vctl"] == 0.21
+
+
+def test_tuning_keeps_its_sign_outside_the_window():
+    levels = [0.21, 0.315, 0.42]
+    fit = np.polyfit(levels, [4.567e9, 4.446e9, 4.386e9], 2)
+    frequency = bench_model.tuning(fit, levels)
+    assert frequency(0.42) == pytest.approx(np.polyval(fit, 0.42))
+    assert frequency(0.6) < frequency(0.5) < frequency(0.42)
+    assert frequency(0.0) > frequency(0.1) > frequency(0.21)
+
+
+def test_fourier_fit_recovers_an_isf():
+    phases = (np.arange(30) * 0.618) % 1.0
+    isf = 0.1 + 0.5 * np.sin(2 * np.pi * phases) - 0.2 * np.cos(4 * np.pi * phases)
+    fitted = bench_model.fourier_fit(phases, isf)
+    x = np.linspace(0, 1, 7)
+    assert fitted(x) == pytest.approx(0.1 + 0.5 * np.sin(2 * np.pi * x) - 0.2 * np.cos(4 * np.pi * x), abs=1e-9)
