@@ -246,8 +246,12 @@ def choose_bands(setup, ring):
             ratios[n] = found[codes[n]][1] / ring[codes[n]]
             towards = 1 if max(found[codes[n]]) < target else -1
             aimed = aim(ring, target, ratios[n])
-            codes[n] = aimed if (aimed - codes[n]) * towards > 0 else int(np.clip(codes[n] + towards, 0, 31))
-            bands[n + 100] = band
+            moved = aimed if (aimed - codes[n]) * towards > 0 else int(np.clip(codes[n] + towards, 0, 31))
+            if moved == codes[n]:
+                # already on the end code: no band brackets the target
+                bands[n] = band
+                continue
+            codes[n] = moved
         if all(n in bands for n in TARGETS):
             break
     return {n: bands[n] for n in TARGETS}, lag, slope
@@ -487,6 +491,9 @@ def pump_noise_deck(setup, code):
     held = bench_pump.static_inputs(code, 1, 1)
     nodes = " ".join("one" if held[name] else "zero" for name in bench_pump.PUMP_PORTS.split())
     lines = ["* pump noise with up and dn both on", f'.include "{setup.header}"', setup.cells,
+             # The operating point fails at -40 C without the shunt and the looser abstol. KLU
+             # is left out because it breaks .noise.
+             ".option rshunt=1e12 abstol=1e-10",
              "vdrv vdrv 0 {vdd}", "vcp vcp 0 {vdd}",
              "vlo vlo 0 {0.30*vdd}", "vmid vmid 0 {0.45*vdd}", "vhi vhi 0 {0.60*vdd}", *bench_pump.levels(),
              *bench_pump.bias_source("ibcp", "vdrv"),
