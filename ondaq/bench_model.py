@@ -656,12 +656,20 @@ def main():
     # lock from reset at each N
     times = {}
     for n, band in bands.items():
-        parts = lock_time(gains[n], band["code"], WINDOW[1] * vdd)
+        try:
+            parts = lock_time(gains[n], band["code"], WINDOW[1] * vdd)
+        except ValueError as error:
+            # no lock_us then: a loop that never settles at one N has no lock time
+            print(f"N = {n}: {error}", file=sys.stderr)
+            show(f"lock_n{n}_settled", 0.0)
+            times[n] = None
+            continue
         for name, cycles in parts.items():
             show(f"lock_n{n}_{name}_us", cycles * T_REF * 1e6)
         times[n] = sum(parts.values()) * T_REF
         show(f"lock_n{n}_us", times[n] * 1e6)
-    show("lock_us", max(times.values()) * 1e6)
+    if all(value is not None for value in times.values()):
+        show("lock_us", max(times.values()) * 1e6)
 
     for run, cost in setup.costs.items():
         show(f"cpu_{run}_s", cost["cpu_s"])
