@@ -1,0 +1,244 @@
+Loop model
+==========
+
+The loop model (``ondaq/model.py``) follows the PLL once a reference cycle, as the
+tri-state PFD sees it. Each reference edge leaves a charge of Icp times the phase error on
+the filter, and the ring integrates vctl until the next ck_div edge. The model bench
+(``ondaq/bench_model.py``) takes every gain from block runs made in the same run at the
+same corner, and prints bandwidth, peaking, jitter and lock from reset.
+
+Sampled loop
+------------
+
+A unit charge put on the filter at t = 0 moves vctl by ::
+
+    v(t) = 1/Ctot + C1/(Ctot C2) exp(-t/tau),  with Ctot = C1 + C2 and tau = R1 C1 C2 / Ctot,
+
+and so moves the ring's count by ``|Kvco|`` g(t), where g is the integral of v. The ck_div edge
+k cycles later therefore moves by ``|Kvco|`` Icp g(kT - t_div) / (N f_ref), and the open loop
+is the sum of those samples ::
+
+    G(z) = Icp |Kvco| / (N f_ref) * sum over k >= 1 of g(kT - t_div) z^-k.
+
+This z-transform is exact for charge packets, so the lag of sampling once a cycle (the
+half-period lag of a sample-and-hold) is in it. The closed loop is H = G/(1 + G). The
+bandwidth is where ``|H|`` on the unit circle falls 3 dB below 1, and the peaking is the largest
+``|H|`` in dB. At 250 MHz the sampled loop is about 10 % wider than the continuous
+approximation Icp ``|Kvco|`` Z(s)/(N s), and a little more peaked (the model's tests check both).
+
+bandsearch sets icp to hold Icp ``|Kvco|`` / N at 50 uA times 0.75 GHz/V over 18, with Kvco
+taken from its vlo and vhi counts, in 2 uA steps and codes 1 to 31 (``model.icp_for``). The
+loop's gain is then the local slope of the tuning curve at the lock point, which is not
+the same as the slope over the window when the curve bends.
+
+Time-domain loop
+----------------
+
+``SampledLoop`` runs the same loop in time, one reference cycle a call. The filter is solved
+exactly between events, the ring's phase is integrated over sub-steps of at most T/32 (so
+that a curved f(vctl) can be used), and the PFD is a tri-state state machine: the reference
+sets up, ck_div sets dn, and both together reset. Up sinks Icp from vctl, so with the ring's
+negative Kvco a late ck_div speeds the ring up. The pump starts dead_zone after a
+single-sided pulse opens, and with rails given it stops pushing vctl past them. Its step
+response agrees with the z-domain model within 0.2 ps for a 20 ps step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - name
+     - use
+   * - ``Gains``
+     - n, icp, kvco (Hz/V, signed), f_ref, r1, c1, c2, f_vco (optional callable), vctl0, dead_zone, div_delay, rails
+   * - ``closed_loop(gains)``
+     - H(z) as a ``control`` transfer function with dt = T
+   * - ``bandwidth_peaking(gains)``
+     - (bandwidth in Hz, peaking in dB)
+   * - ``step_response(gains, step, cycles)``
+     - error at each reference edge after the reference moves step late at edge 0 (ck_div edge minus reference edge, so it starts at -step)
+   * - ``SampledLoop(gains, vctl)``
+     - ``cycle(ref_shift_s, pump)`` gives (ck_div edges in the cycle, error); ``vctl`` can be set, as frc does; ``frequency``
+   * - ``jitter(gains, sources)``
+     - rms jitter from 10 kHz to 125 MHz and each source's share
+   * - ``search_cycles(code)``, ``settling_cycles(...)``
+     - lock from reset
+
+Noise and jitter
+----------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+jitter is an estimate from the ring's impulse sensitivity and from .noise at fixed bias
+points. Each source reaches the output through the loop:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 25
+
+   * - source
+     - how it is found
+     - shaping
+   * - ring
+     - ISF from 28 charge kicks of 0.05 fC into ph1p in one transient of the ring alone, and .noise of one dcell frozen at 8 points of the cycle
+     - high-passed (1 - H)
+   * - R1
+     - 4kTR in series with C1, through the filter to vctl
+     - high-passed
+   * - pump
+     - .noise of the pump with up and dn both on, gated by the reset pulse's share of the cycle
+     - low-passed (H), referred by T/Icp
+   * - dividers and PFD
+     - kT/C on 12 switching nodes of an assumed 1 fF each, over ck_div's measured slope
+     - low-passed
+   * - dead zone
+     - the phase wanders freely within the measured dead zone, dead_zone/sqrt(3) rms
+     - added in power
+
+For the ring, the ISF Gamma(x) (radians per coulomb at phase x of the cycle) is fitted with
+four harmonics. Each dcell output node contributes the white part mean(Gamma^2 S_w) and the
+upconverted flicker (mean(Gamma sqrt(S_f)))^2, both over (2 pi f)^2, where S_w and S_f are
+the node's noise current at 1 GHz and its excess below, at each bias point. The sixteen
+nodes add in power. The tail's noise is common to both outputs of a stage, and treating the
+nodes as independent is part of the estimate.
+
+The ISF runs on the ring alone (bias from a 20 uA source, 2 fF on I and Q), at N = 18's band
+and lock vctl, which runs about 5 % slower than the core. The jitter row is read at ss.
+
+The tracking wander beside it comes from the time-domain loop: one trk step of 0.4 % of the
+frequency slewed through 1 us gives the peak error, and trk toggling every 1024 cycles the
+rms error.
+
+Lock from reset
+---------------
+
+The band search takes 8 reference cycles a code on every upward move from code 0, a
+successive-approximation search of five 64-cycle counts, and two 512-cycle counts at vlo
+and vhi. The loop is then released from vmid with ck_div at the worst of eight phases, and
+the time-domain loop runs until the error stays within 10 ps for 20 cycles. lockdet's
+256-cycle window comes last. Each part is printed for N = 12, 15 and 18, and lock_us is
+the worst N.
+
+Model bench
+-----------
+
+Every gain comes from a run made in the bench at its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 40 10
+
+   * - run
+     - what it gives
+     - CPU at tt (s)
+   * - ring map at vmid, even codes and 31, 2.5 ns each
+     - the aim of the core's bands
+     - 39
+   * - held-open core, bands for N = 12, 15, 18 stepped in one run, vctl at vlo, vmid, vhi
+     - band, bracket, lock vctl, local and window Kvco, ck_div's lag and slope
+     - 151
+   * - PFD and pump with the bias block, one skew a cycle
+     - Icp per code, dead zone, reset pulse
+     - 28
+   * - held-open core at N = 18's band at the far ends (-40 C and 0.735 V, 125 C and 0.665 V)
+     - Kvco for bandwidth_drift
+     - 86 and 64
+   * - ring alone with 28 kicks
+     - ISF
+     - 43
+   * - .noise of the dcell (8 points) and the pump
+     - device noise
+     - 1
+
+The far-end runs include the corner's header and then override .temp and vdd, so the
+process stays the corner's. At ss and ff one end is the corner itself and needs no run.
+
+Results
+-------
+
+Figures from the model bench on 2026-12-22: tt and ss through ``signoff sim`` (own runs
+begun at 22:54 and 22:47), ff as an own run of the bench with the project's own corner
+header (begun at 22:56). The bench's CPU, from rusage, was 398 s at tt, 370 s at ss and
+394 s at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band code for N = 12, 15, 18
+     - 1, 8, 13
+     - 7, 14, 20
+     - 0 (no bracket), 4, 9
+   * - lock vctl for N = 12, 15, 18 (V)
+     - 0.306, 0.369, 0.262
+     - 0.390, 0.252, 0.224
+     - 0.441 (vhi), 0.346, 0.354
+   * - local Kvco at lock for N = 12, 15, 18 (GHz/V)
+     - -0.58, -0.49, -1.16
+     - -0.29, -0.46, -0.53
+     - -0.32, -1.44, -1.45
+   * - window Kvco for N = 12, 15, 18 (GHz/V)
+     - -0.54, -0.75, -0.86
+     - -0.36, -0.41, -0.46
+     - -1.50, -1.60, -1.73
+   * - icp code for N = 12, 15, 18
+     - 23, 21, 22
+     - 31, 31, 31
+     - 8, 10, 11
+   * - Icp a code (uA)
+     - 1.97
+     - 1.57
+     - 2.54
+   * - pump reset pulse (ps), dead zone (ps)
+     - 124, 0
+     - 174, 0
+     - 89, 0
+   * - ck_div lag behind ck_i (ps)
+     - 174
+     - 245
+     - 126
+   * - bandwidth for N = 12, 15, 18 (MHz)
+     - 9.18, 5.59, 12.09
+     - 5.77, 7.51, 7.18
+     - 2.50, 8.29, 7.68
+   * - bandwidth with vctl at vmid (MHz)
+     - 8.58, 8.72, 8.71
+     - 7.27, 6.66, 6.19
+     - 8.63, 9.23, 9.13
+   * - peaking for N = 12, 15, 18 (dB)
+     - 0.79, 1.14, 0.65
+     - 0.83, 0.69, 0.71
+     - 3.37, 1.20, 1.28
+   * - bandwidth_drift: icp cold and Kvco hot, icp hot and Kvco cold (MHz)
+     - 3.12, 24.09
+     - 2.85, 20.21
+     - 3.23, 30.31
+   * - ring L(1 MHz), free running (dBc/Hz)
+     - -74.4
+     - -74.3
+     - -74.2
+   * - jitter at N = 18 (ps): total, ring, pump, R1, dividers and PFD
+     - 4.57, 4.45, 0.99, 0.32, 0.05
+     - 5.82, 5.73, 0.98, 0.23, 0.07
+     - 5.38, 5.33, 0.58, 0.39, 0.02
+   * - one trk step: peak error, and rms with trk toggling (ps)
+     - 9.8, 4.6
+     - 21.1, 10.3
+     - 11.1, 4.8
+   * - lock from reset, worst N (us): search, settling, lockdet window
+     - 7.87: 6.08, 0.76, 1.02
+     - 8.26: 6.21, 1.03, 1.02
+     - no lock at N = 12; 7.52 at N = 18
+
+The rows that these figures miss are on the pending list. Three causes stand out:
+
+- The tuning curve bends. bandsearch sets icp from the slope over vlo to vhi, but the loop
+  runs on the slope at its lock point. At tt, N = 15 locks at 0.369 V, where the slope is
+  0.49 GHz/V against 0.75 over the window, so the bandwidth is 5.6 MHz. With vctl held at
+  vmid every N would be near 8.7 MHz.
+- At ss, Kvco is 0.29 to 0.53 GHz/V, so icp wants more than code 31 at every N.
+- At ff, band 0 of the held-open core runs 3.115 GHz at vhi, so no band reaches 3.0 GHz
+  (N = 12), and the model never locks there. The band map of the ring alone reads lower,
+  because that ring runs slower than the core (DR12).
