@@ -64,23 +64,6 @@ def scaled(n, kvco, rfac=1.0, cfac=1.0, **extra):
     return Gains(n=n, icp=icp_for(n, kvco), kvco=kvco, r1=R1 * rfac, c1=C1 * cfac, c2=C2 * cfac, **extra)
 
 
-# filter
-
-def filter_impedance(gains, f):
-    """Impedance seen by the pump at vctl: R1 in series with C1, C2 across (ohm)."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return (1 + s * gains.r1 * gains.c1) / (s * (gains.c1 + gains.c2) * (1 + s * gains.r1 * gains.c1 * gains.c2
-                                                                         / (gains.c1 + gains.c2)))
-
-
-def open_loop_continuous(gains):
-    """Icp*|Kvco|*Z(s)/(N s), the continuous approximation without the sampling lag."""
-    total = gains.c1 + gains.c2
-    tau = gains.r1 * gains.c1 * gains.c2 / total
-    numerator = gains.icp * abs(gains.kvco) / gains.n * np.array([gains.r1 * gains.c1, 1.0])
-    return control.tf(numerator, np.polymul([total * tau, total], [1.0, 0.0, 0.0]))
-
-
 def open_loop(gains):
     """G(z): the ck_div edge's shift per unit phase error, summed over the following edges.
 
