@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from . import bench_band, bench_loop, bench_pump, drive, measure, model, sim
+from . import bench_band, bench_loop, bench_pump, bench_ring, drive, measure, model, sim
 
 F_REF = model.F_REF
 T_REF = 1 / F_REF
@@ -286,6 +286,14 @@ def skew_wave(vdd):
     return "pwl(" + " ".join(f"{x:.6g} {y:.4g}" for x, y in points) + ")"
 
 
+def bias_instance(netlist):
+    """The bias block with each port on a node of its own name, fed from the pump's supply.
+    Ports are read from the netlist so that taps added to the block need no change here."""
+    ports = bench_ring.subckt_lines(netlist, "bias")[0].split()[2:]
+    nodes = {"vdd": "vcp", "vss": "0"}
+    return "xbias " + " ".join(nodes.get(port, port) for port in ports) + " bias"
+
+
 def pump_deck(setup, code):
     vdd = setup.vdd
     held = bench_pump.static_inputs(code, 0, 0)
@@ -297,7 +305,7 @@ def pump_deck(setup, code):
              bench_pump.OPTIONS, ".option method=gear",
              f"vdrv vdrv 0 {bench_pump.RAMP}", f"vpfd vpfd 0 {bench_pump.RAMP}", f"vcp vcp 0 {bench_pump.RAMP}",
              *drive.bit_source("en", [(0.0, 0), (bench_loop.EN_AT, 1)]),
-             "xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vcp 0 bias",
+             bias_instance(setup.netlist),
              "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
              f"vhold vctl 0 {WINDOW[1] * vdd:.5f}",
              f"vref_src ref_src 0 pulse(0 {{vdd}} 1n {edge} {edge} {T_REF / 2 - edge:.6g} {T_REF:.6g})",
