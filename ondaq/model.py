@@ -27,7 +27,8 @@ class Gains:
     frequency). f_vco, when given, maps vctl to the ring's frequency in Hz and replaces the
     line n*f_ref + kvco*(vctl - vctl0) in the time-domain model. dead_zone is the up/dn skew
     below which the pump delivers no net charge, and div_delay the lag of ck_div behind the
-    ring edge that ends its count (both in seconds).
+    ring edge that ends its count (both in seconds). rails, when given as (low, high) in
+    volts, is the pump's compliance: it stops pushing vctl past either.
     """
     n: int
     icp: float
@@ -40,6 +41,7 @@ class Gains:
     vctl0: float = 0.315
     dead_zone: float = 0.0
     div_delay: float = 0.0
+    rails: Optional[tuple] = None
 
     @property
     def period(self):
@@ -60,23 +62,6 @@ def icp_for(n, kvco, step=ICP_STEP):
 def scaled(n, kvco, rfac=1.0, cfac=1.0, **extra):
     """Gains with the filter scaled by the corner's passive spread and icp chosen as bandsearch does."""
     return Gains(n=n, icp=icp_for(n, kvco), kvco=kvco, r1=R1 * rfac, c1=C1 * cfac, c2=C2 * cfac, **extra)
-
-
-# filter
-
-def filter_impedance(gains, f):
-    """Impedance seen by the pump at vctl: R1 in series with C1, C2 across (ohm)."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return (1 + s * gains.r1 * gains.c1) / (s * (gains.c1 + gains.c2) * (1 + s * gains.r1 * gains.c1 * gains.c2
-                                                                         / (gains.c1 + gains.c2)))
-
-
-def open_loop_continuous(gains):
-    """Icp*|Kvco|*Z(s)/(N s), the continuous approximation without the sampling lag."""
-    total = gains.c1 + gains.c2
-    tau = gains.r1 * gains.c1 * gains.c2 / total
-    numerator = gains.icp * abs(gains.kvco) / gains.n * np.array([gains.r1 * gains.c1, 1.0])
-    return control.tf(numerator, np.polymul([total * tau, total], [1.0, 0.0, 0.0]))
 
 
 def open_loop(gains):
@@ -227,6 +212,9 @@ class SampledLoop:
             return 0.0
         if self.time < self.pulse_start + self.gains.dead_zone - 1e-18:
             return 0.0
+        rails = self.gains.rails
+        if rails is not None and (self.v2 <= rails[0] if self.up else self.v2 >= rails[1]):
+            return 0.0
         return -self.gains.icp if self.up else self.gains.icp
 
     def _advance(self, duration, current):
@@ -257,18 +245,32 @@ class SampledLoop:
             self.time = stop
             return False
 
-        # bisection on the crossing time, redone from the saved state
+        # Illinois regula falsi on the crossing time, redone from the saved state: the phase is
+        # nearly linear within a sub-step, so it takes a few rounds to reach 0.01 fs
         low, high = 0.0, duration
-        while high - low > 1e-17:
-            middle = (low + high) / 2
+        miss_low, miss_high = saved[2] - target, self.phase - target
+        tolerance = 1e-17 * (miss_high - miss_low) / duration
+        side, guess, miss = 0, high, miss_high
+        for _ in range(60):
+            guess = (low * miss_high - high * miss_low) / (miss_high - miss_low)
             self.v1, self.v2, self.phase, self.time = saved
-            self._advance(middle, current)
-            if self.phase < target:
-                low = middle
+            self._advance(guess, current)
+            miss = self.phase - target
+            if abs(miss) < tolerance:
+                break
+            if miss < 0:
+                low, miss_low = guess, miss
+                if side < 0:
+                    miss_high /= 2
+                side = -1
             else:
-                high = middle
-        self.v1, self.v2, self.phase, self.time = saved
-        self._advance(high, current)
+                high, miss_high = guess, miss
+                if side > 0:
+                    miss_low /= 2
+                side = 1
+        if abs(miss) >= tolerance and miss < 0:
+            self.v1, self.v2, self.phase, self.time = saved
+            self._advance(high, current)
         self.phase = max(self.phase, target)
         self.next_count += 1
         return True
