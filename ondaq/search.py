@@ -20,8 +20,10 @@ class Trim:
     rising: bool
 
 
-# duty of I, duty of Q, then skew of Q against I, in outcal's order
-TRIMS = (Trim("dtrim_i", 0, True), Trim("dtrim_q", 1, True), Trim("strim_q", 2, True))
+# Duty of I, duty of Q, then skew of Q against I, in outcal's order. A higher dtrim sinks
+# more current from the buffer's pre node and shortens the high time; a higher strim loads
+# both pre nodes and delays Q, so the lag of Q behind I grows.
+TRIMS = (Trim("dtrim_i", 0, False), Trim("dtrim_q", 1, False), Trim("strim_q", 2, True))
 
 
 def raise_code(out, chop, rising):

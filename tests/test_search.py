@@ -86,11 +86,13 @@ def test_chop_cancels_offset(rising):
 
 
 def test_offset_alone_gives_one_side():
-    # without the second chop state the code would sit 3 codes off
+    # without the second chop state the code would sit 3 codes off, on the side set by the
+    # trim's direction
     balances = {"dtrim_i": 7.5, "dtrim_q": 7.5, "strim_q": 7.5}
-    outcome = search.calibrate(comparator_for(balances, offset=3.0))
-    assert outcome.searches[("dtrim_i", 0)][0] == 4
-    assert outcome.searches[("dtrim_i", 1)][0] == 10
+    for rising, ends in ((True, (4, 10)), (False, (10, 4))):
+        trims = tuple(search.Trim(t.name, t.sel, rising) for t in search.TRIMS)
+        outcome = search.calibrate(comparator_for(balances, offset=3.0), trims)
+        assert (outcome.searches[("dtrim_i", 0)][0], outcome.searches[("dtrim_i", 1)][0]) == ends
 
 
 def test_rail_refuses_and_keeps_middle_codes():
