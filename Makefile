@@ -3,13 +3,13 @@ CONFIG := signoff/ondaq.toml
 CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
-SIGNOFF_BENCHES := ring loop
+SIGNOFF_BENCHES := ring loop rbuf
 BLOCK_BENCHES := pump bias div outbuf
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all netlist test pytest signoff clean loop-whole $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
+.PHONY: all netlist test pytest signoff clean loop-whole mismatch $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
 
 all: netlist
 
@@ -43,6 +43,13 @@ loop-whole: netlist
 	@mkdir -p build/runs/whole_$(CORNER)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/whole_$(CORNER) $(PYTHON) -u -m ondaq.bench_loop --whole \
 		| tee build/runs/whole_$(CORNER)/bench.log
+
+# the rbuf bench on seeds 1 to 20 at one corner, outside CI; the record is mismatch.log and
+# rbuf_seeds.json in the run folder
+mismatch: netlist
+	@mkdir -p build/runs/mismatch_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/mismatch_$(CORNER) $(PYTHON) -u -m ondaq.bench_rbuf --seeds 1-20 \
+		| tee build/runs/mismatch_$(CORNER)/mismatch.log
 
 # block benches outside sign-off
 $(BLOCK_BENCHES): netlist

@@ -1,0 +1,480 @@
+"""Ring-and-buffer bench: quadrature and duty before and after the output calibration, under mismatch."""
+
+import argparse
+import json
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import drive, measure, mismatch, search, sim
+
+SEEDS = (1, 2, 3, 4)
+
+# Band and vctl for 4.5 GHz (N = 18) at each corner, as the loop bench chose them on the
+# held-open core in the CI run of 2026-12-22 begun at 18:02, with Kvco over the window.
+BANDS = {"tt": (13, 0.261), "ss": (20, 0.232), "ff": (9, 0.353)}
+KVCO = {"tt": -0.88e9, "ss": -0.54e9, "ff": -1.73e9}
+
+# Mismatch in the bias block moves ibr, and with it the ring, by up to 15 % (seed 1 ran at
+# 3.81 GHz on the tt band), so each seed moves its band and vctl as the band search and the
+# loop would. Bands are about 3 % apart.
+F_TARGET = 4.5e9
+F_TOLERANCE = 0.02
+BAND_STEP = 0.03
+BAND_TRIES = 4
+WINDOW = (0.30, 0.60)
+
+# start from ramped supplies as the loop bench does; the ring holds its frequency from
+# about 5.5 ns at ss
+RAMP = 100e-12
+EN_AT = 0.2e-9
+KICK_AT = 3e-9
+START = 7e-9
+
+# 1.99 ps, because an exact 2 ps lost the time step at code changes in the ring bench
+STEP = 1.99e-12
+OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
+
+# trims stepped one code a slot, read after the buffer has settled
+CODE_SLOT = 0.7e-9
+CODE_SETTLE = 0.2e-9
+
+# comparator runs: one evaluation in each chop state
+COMP_PERIOD = 1e-9
+COMP_FIRST = 0.15e-9
+CHOP_AT = 0.65e-9
+DECISION_DELAY = 0.45e-9
+COMP_STOP = 1.65e-9
+
+# 20 cycles at the chosen codes, after the codes have settled
+FINAL_SETTLE = 0.5e-9
+FINAL_CYCLES = 20
+
+MIDDLE = search.MIDDLE
+
+# Every node restarts from the snapshot except the sources' own nodes, which drive any new
+# code from time zero. The devices' internal nodes take no .ic, and with uic they would start
+# at zero and stop the ring, so the run solves its operating point with the rest held.
+FRESH = re.compile(r"^(.*_src|vdd|vdrv|vctl)$|#")
+
+TRIM_NETS = {"dtrim_i": "dtrim_i", "dtrim_q": "dtrim_q", "strim_q": "strim_q"}
+
+
+def mismatch_plan():
+    plan = [("dcell", f"dcell_{k}", f"xring.x{k}") for k in range(1, 9)]
+    return plan + [("split", "split_mm", "xsplit"), ("bias", "bias_mm", "xbias"),
+                   ("cml2cmos", "cml2cmos_i", "xbufi"), ("cml2cmos", "cml2cmos_q", "xbufq"),
+                   ("dsense", "dsense_mm", "xsense"), ("comp", "comp_mm", "xcomp")]
+
+
+def ring_copy():
+    """ring8 with each stage on its own mismatched dcell."""
+    lines = []
+    for line in (sim.ROOT / "spice" / "ring8.spice").read_text().splitlines():
+        stage = re.match(r"(?i)^x(\d)\s.*\sdcell\s*$", line)
+        if stage:
+            line = re.sub(r"(?i)\sdcell\s*$", f" dcell_{stage.group(1)}", line)
+        line = re.sub(r"(?i)^(\.subckt\s+)ring8\b", r"\1ring8_mm", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# The bias and split instances; split takes trk[5:0] after band0 and bias gains vtl and vth
+# once the tracking path is in.
+def bias_line():
+    return "xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd 0 bias_mm"
+
+
+def split_line(band):
+    return f"xsplit {drive.static_code('band', 5, band)} bgood ibr vbm vba vbl vdd 0 split_mm"
+
+
+@dataclass
+class Setup:
+    header: Path
+    cells: str
+    folder: Path
+    corner: str
+    vdd: float
+    band: int
+    vctl: float
+    costs: dict = field(default_factory=dict)
+
+    def run(self, deck, name):
+        text, values = sim.run(deck, self.folder, name)
+        seconds, points = sim.cpu_seconds(text)
+        self.costs[name] = seconds
+        print(f"{name}_cpu_s = {seconds:.4g}")
+        return text, values
+
+
+def trim_lines(codes):
+    """Code drivers: I's skew trim stays at the middle code."""
+    lines = []
+    for trim, schedule in codes.items():
+        lines += drive.code_sources(TRIM_NETS[trim], 4, schedule)
+    return lines
+
+
+def bit_list(prefix):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(4)))
+
+
+def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),), clock=False, ic=(), start=False,
+         vectors=(), data="run.txt", snapshot=None):
+    lines = [f"* rbuf {title}", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS]
+    if start:
+        lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
+        lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
+    else:
+        lines += ["vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
+        lines += drive.bit_source("en", [(0.0, 1)])
+    lines += drive.ties()
+    lines += [f"vctl vctl 0 {vctl:.5f}"]
+    lines += trim_lines(codes)
+    lines += drive.code_sources("sel", 2, [(0.0, sel)])
+    lines += drive.bit_source("chop", list(chop))
+    if clock:
+        lines += drive.clock_source("cmpclk", 1 / COMP_PERIOD, COMP_FIRST)
+    else:
+        lines += drive.bit_source("cmpclk", [(0.0, 0)])
+
+    # bias, split and ring
+    lines += [bias_line(), split_line(band),
+              "xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n",
+              "+ vctl vbm vba vbl vdd 0 ring8_mm"]
+
+    # I and Q buffers with their loads, as the core carries them
+    middle = drive.static_code("strim_i", 4, MIDDLE)
+    lines += [f"xbufi ph1p ph1n {bit_list('dtrim_i')} {middle} ibbi ck_i ck_ib vdd 0 cml2cmos_i",
+              f"xbufq ph5p ph5n {bit_list('dtrim_q')} {bit_list('strim_q')} ibbq ck_q ck_qb vdd 0 cml2cmos_q",
+              "xdiv2 ck_i tie_one ck_half ck_halfb vdd 0 div2",
+              "xdivdummy ck_q 0 dummyq dummyqb vdd 0 div2",
+              "cfabric_i ck_i 0 20f", "cfabric_q ck_q 0 20f"]
+
+    # stage 3's path to modedet loads the ring as in the core
+    lines += ["xbuf3 ph3p ph3n vdd 0 0 0 vdd 0 0 0 ibb3 ck_3 ck_3b vdd 0 cml2cmos",
+              "xdiv3dummy ck_3 0 dummy3 dummy3b vdd 0 div2",
+              "cfabric3 ck_3 0 20f",
+              "xmodedet ck_i ck_q ck_3 mode vdd 0 modedet"]
+
+    # sensor and comparator, whose output drives a flip-flop's worth of load
+    lines += ["xsense ck_i ck_ib ck_q ck_qb sel1 sel0 chop vsp vsn vdd 0 dsense_mm",
+              "xcomp vsp vsn cmpclk cmpout vdd 0 comp_mm",
+              "xcmpload 0 vdd cmpout cmpout_load INVx1_ASAP7_75t_R"]
+
+    if start:
+        lines += [f"ikick 0 ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)", ".ic v(xsplit.hold)=0",
+                  f".tran {STEP:.4g} {stop:.6g} {stop - 4 * STEP:.6g} {STEP:.4g} uic"]
+    else:
+        for k in range(0, len(ic), 12):
+            lines.append(".ic " + " ".join(ic[k:k + 12]))
+        lines.append(f".tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}")
+    lines += [".control"]
+    if snapshot:
+        lines += ["run", "rusage all", "set filetype=ascii", f"write {snapshot}"]
+    else:
+        lines += [*sim.save_lines(vectors), "run", "rusage all", *sim.wrdata_lines(data, vectors)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_snapshot(path):
+    """The last point of an ascii raw file, as {node: volts} for the voltage nodes."""
+    text = Path(path).read_text()
+    head, _, values = text.partition("Values:")
+    names = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", head.partition("Variables:")[2])
+    if not names or not values.strip():
+        raise sim.SimulationError(f"{Path(path).name} holds no values")
+    count = len(names)
+    numbers = values.split()
+    points = len(numbers) // (count + 1)
+    if points < 1:
+        raise sim.SimulationError(f"{Path(path).name} holds no whole point")
+    last = numbers[(points - 1) * (count + 1):points * (count + 1)]
+    state = {}
+    for (index, name, kind), value in zip(names, last[1:]):
+        if kind == "voltage":
+            node = name[2:-1] if name.startswith("v(") else name
+            state[node.lower()] = float(value)
+    if len(state) < 100:
+        raise sim.SimulationError(f"snapshot holds only {len(state)} nodes")
+    return state
+
+
+def ic_from(state, preset=None):
+    items = {node: value for node, value in state.items() if not FRESH.search(node)}
+    items.update(preset or {})
+    return [f"v({node})={value:.6g}" for node, value in items.items()]
+
+
+def whole_periods(t, clock, level, start, stop):
+    rises = measure.crossings(t, clock, level, "rise", start, stop)
+    if rises.size < 2:
+        raise sim.SimulationError(f"no whole period between {start:.4g} and {stop:.4g} s")
+    return rises[0], rises[-1]
+
+
+def mean_over(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 10:
+        raise sim.SimulationError(f"too few points between {start:.4g} and {stop:.4g} s")
+    grid = np.r_[start, t[inside], stop]
+    values = np.interp(grid, t, v)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def clock_figures(t, wave, level, start, stop):
+    duty_i = measure.duty(t, wave["ck_i"], level, start, stop)
+    duty_q = measure.duty(t, wave["ck_q"], level, start, stop)
+    lag = measure.phase_lag(t, wave["ck_i"], wave["ck_q"], level, start=start, stop=stop)
+    frequency = measure.frequency(t, wave["ck_i"], level, start, stop)
+    return {"duty_i": duty_i, "duty_q": duty_q, "lag_deg": lag, "frequency": frequency}
+
+
+CLOCKS = ["v(ck_i)", "v(ck_ib)", "v(ck_q)", "v(ck_qb)"]
+CLOCK_NAMES = ["ck_i", "ck_ib", "ck_q", "ck_qb"]
+SENSOR = ["v(xsense.mux_p)", "v(xsense.mux_n)", "v(xsense.avg1_p)", "v(xsense.avg1_n)", "v(ph1p)", "v(ph1n)"]
+SENSOR_NAMES = ["mux_p", "mux_n", "avg1_p", "avg1_n", "ph1p", "ph1n"]
+
+
+class Seed:
+    """Every run of one seed: start, untrimmed, stepped trims, comparator decisions, final."""
+
+    def __init__(self, setup, netlist_text, seed, svt):
+        self.setup, self.seed = setup, seed
+        self.folder = setup.folder / f"seed{seed}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.file, self.draw = mismatch.write(netlist_text, mismatch_plan(), seed, svt, self.folder)
+        with open(self.file, "a") as stream:
+            stream.write(ring_copy())
+        self.sensor = {}
+        self.decisions = {}
+        self.cpu = 0.0
+
+    def run(self, deck_text, name):
+        text, values = sim.run(deck_text, self.folder, name)
+        seconds = sim.cpu_seconds(text)[0]
+        self.cpu += seconds
+        print(f"seed{self.seed}_{name}_cpu_s = {seconds:.4g}")
+        return text, values
+
+    def deck(self, *args, **options):
+        return deck(self.setup, self.file, self.band, self.vctl, *args, **options)
+
+    def start(self):
+        self.run(self.deck("start", START, self.codes({}), 0, start=True, snapshot="snapshot.raw"), "start")
+        self.state = read_snapshot(self.folder / "snapshot.raw")
+
+    def untrimmed(self):
+        """Start at the corner's band, then move band and vctl until the ring runs near 4.5 GHz."""
+        self.band, self.vctl = self.setup.band, self.setup.vctl
+        self.frequency = (1 - 5 * F_TOLERANCE) * F_TARGET
+        low, high = (share * self.setup.vdd for share in WINDOW)
+        for attempt in range(BAND_TRIES):
+            self.start()
+            found = self.clocks_run("untrimmed", {})
+            error = found["frequency"] / F_TARGET - 1
+            self.frequency = (1 - F_TOLERANCE) * min(found["frequency"], F_TARGET)
+            print(f"seed{self.seed}_try{attempt}_band = {self.band}")
+            print(f"seed{self.seed}_try{attempt}_vctl = {self.vctl:.4g}")
+            print(f"seed{self.seed}_try{attempt}_frequency_ghz = {found['frequency'] / 1e9:.5g}")
+            if abs(error) <= F_TOLERANCE:
+                if found["cycles"] < FINAL_CYCLES:
+                    raise sim.SimulationError(f"untrimmed: {found['cycles']} whole cycles, {FINAL_CYCLES} wanted")
+                return found
+            move = int(round(-np.log1p(error) / np.log1p(BAND_STEP)))
+            if move:
+                self.band = int(np.clip(self.band + move, 0, 31))
+            else:
+                kvco = KVCO[self.setup.corner]
+                self.vctl = float(np.clip(self.vctl - error * F_TARGET / kvco, low, high))
+        raise sim.SimulationError(f"seed {self.seed}: {found['frequency'] / 1e9:.4g} GHz after {BAND_TRIES} tries, "
+                                  f"band {self.band}, vctl {self.vctl:.3f} V")
+
+    def codes(self, chosen, trim=None, schedule=None):
+        codes = {name: [(0.0, chosen.get(name, MIDDLE))] for name in TRIM_NETS}
+        if trim is not None:
+            codes[trim] = schedule
+        return codes
+
+    def clocks_run(self, name, chosen, sel=0):
+        stop = FINAL_SETTLE + (FINAL_CYCLES + 1.5) / self.frequency
+        data = f"{name}.txt"
+        self.run(self.deck(name, stop, self.codes(chosen), sel, ic=ic_from(self.state),
+                           vectors=CLOCKS, data=data), name)
+        t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES)
+        level = self.setup.vdd / 2
+        first, last = whole_periods(t, wave["ck_i"], level, FINAL_SETTLE, stop)
+        rises = measure.crossings(t, wave["ck_i"], level, "rise", first, last)
+        cycles = min(rises.size - 1, FINAL_CYCLES)
+        found = clock_figures(t, wave, level, rises[0], rises[cycles])
+        found["cycles"] = cycles
+        return found
+
+    def stepped(self, trim, chosen):
+        """The trim through its 16 codes, one slot each, the sensor's mux outputs averaged per code."""
+        schedule = [(k * CODE_SLOT, k) for k in range(16)]
+        stop = 16 * CODE_SLOT
+        data = f"step_{trim.name}.txt"
+        half = self.setup.vdd / 2
+        preset = {f"xsense.{node}": half for node in ("avg1_p", "avg_p", "avg1_n", "avg_n")}
+        self.run(self.deck(f"step {trim.name}", stop, self.codes(chosen, trim.name, schedule), trim.sel,
+                           ic=ic_from(self.state, preset), vectors=CLOCKS + SENSOR, data=data), f"step_{trim.name}")
+        t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + SENSOR_NAMES)
+        # Means over whole periods of the ring itself, since a buffer may stop switching at
+        # an end code; the clock figures of each code are only for the record.
+        ring = wave["ph1p"] - wave["ph1n"]
+        rows = []
+        for code in range(16):
+            first, last = whole_periods(t, ring, 0.0, code * CODE_SLOT + CODE_SETTLE, (code + 1) * CODE_SLOT)
+            means = {name: mean_over(t, wave[name], first, last) for name in SENSOR_NAMES[:4]}
+            try:
+                figures = clock_figures(t, wave, half, first - 0.5 / self.frequency, last + 0.5 / self.frequency)
+            except ValueError:
+                figures = {"duty_i": float("nan"), "duty_q": float("nan"), "lag_deg": float("nan"),
+                           "frequency": float("nan")}
+            rows.append({"code": code, **means, **figures})
+        self.sensor[trim.name] = rows
+        return rows
+
+    def comparator(self, trim, chop, code, chosen):
+        key = (trim.name, code)
+        if trim.name not in self.sensor:
+            check_slope(self.seed, trim, self.stepped(trim, chosen))
+        if key not in self.decisions:
+            row = self.sensor[trim.name][code]
+            preset = {"xsense.avg1_p": row["mux_p"], "xsense.avg_p": row["mux_p"],
+                      "xsense.avg1_n": row["mux_n"], "xsense.avg_n": row["mux_n"]}
+            name = f"comp_{trim.name}_{code}"
+            data = f"{name}.txt"
+            codes = self.codes({**chosen, trim.name: code})
+            self.run(self.deck(name, COMP_STOP, codes, trim.sel, chop=((0.0, 0), (CHOP_AT, 1)), clock=True,
+                               ic=ic_from(self.state, preset), vectors=["v(cmpclk)", "v(cmpout)", "v(vsp)", "v(vsn)"],
+                               data=data), name)
+            t, wave = sim.read_wrdata(self.folder / data, ["cmpclk", "cmpout", "vsp", "vsn"])
+            half = self.setup.vdd / 2
+            rises = measure.crossings(t, wave["cmpclk"], half, "rise")
+            if rises.size < 2:
+                raise sim.SimulationError(f"{name}: {rises.size} comparator clock edges, 2 needed")
+            bits = []
+            for rise in rises[:2]:
+                level = float(np.interp(rise + DECISION_DELAY, t, wave["cmpout"]))
+                if abs(level - half) < 0.3 * self.setup.vdd:
+                    raise sim.SimulationError(f"{name}: comparator output at {level:.3f} V, no decision")
+                bits.append(int(level > half))
+            self.decisions[key] = bits
+        return self.decisions[key][chop]
+
+
+def setup_from_environment(folder=None):
+    header, netlist, folder = sim.context(folder)
+    corner = sim.corner_name()
+    if corner not in BANDS:
+        raise sim.SimulationError(f"no band for corner {corner}")
+    band, vctl = BANDS[corner]
+    cells = sim.cells_text(netlist, folder, (drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW, "INVx1_ASAP7_75t_R"))
+    if netlist is not None:
+        text = Path(netlist).read_text()
+    else:
+        text = "\n".join(path.read_text() for path in sorted((sim.ROOT / "build").glob("*.spice")))
+    return Setup(header, cells, folder, corner, sim.header_vdd(header), band, vctl), text
+
+
+def svt_value():
+    value = os.environ.get("SIGNOFF_SVT", "0.030")
+    try:
+        return float(value)
+    except ValueError:
+        raise sim.SimulationError(f"SIGNOFF_SVT is {value!r}") from None
+
+
+def check_slope(number, trim, rows):
+    """The trim must move its sensor the way outcal assumes."""
+    difference = np.array([row["mux_p"] - row["mux_n"] for row in rows])
+    slope = np.polyfit(np.arange(16), difference, 1)[0]
+    print(f"seed{number}_{trim.name}_slope_mv = {slope * 1e3:.4g}")
+    if (slope > 0) != trim.rising:
+        raise sim.SimulationError(f"seed {number}: {trim.name} moves the sensor the wrong way "
+                                  f"({slope * 1e3:.3g} mV a code)")
+
+
+def one_seed(setup, netlist_text, number, svt):
+    seed = Seed(setup, netlist_text, number, svt)
+    before = seed.untrimmed()
+    outcome = search.calibrate(seed.comparator)
+    after = seed.clocks_run("trimmed", outcome.codes)
+    if after["cycles"] < FINAL_CYCLES:
+        raise sim.SimulationError(f"trimmed: {after['cycles']} whole cycles, {FINAL_CYCLES} wanted")
+    result = {
+        "seed": number,
+        "frequency_ghz": after["frequency"] / 1e9,
+        "band": seed.band,
+        "vctl": seed.vctl,
+        "quad_untrimmed_deg": before["lag_deg"] - 90,
+        "duty_i_untrimmed_pct": 100 * (before["duty_i"] - 0.5),
+        "duty_q_untrimmed_pct": 100 * (before["duty_q"] - 0.5),
+        "quad_deg": after["lag_deg"] - 90,
+        "duty_i_pct": 100 * (after["duty_i"] - 0.5),
+        "duty_q_pct": 100 * (after["duty_q"] - 0.5),
+        "refused": int(outcome.refused),
+        "refused_by": outcome.refused_by,
+        "codes": outcome.codes,
+        "searches": {f"{name}_chop{chop}": list(found) for (name, chop), found in outcome.searches.items()},
+        "decisions": {f"{name}_{code}": bits for (name, code), bits in seed.decisions.items()},
+        "sensor": seed.sensor,
+        "cpu_s": seed.cpu,
+    }
+    (seed.folder / "result.json").write_text(json.dumps(result, indent=1, default=float))
+    return result
+
+
+def report(results):
+    for result in results:
+        prefix = f"seed{result['seed']}"
+        for key in ("band", "vctl", "frequency_ghz", "quad_untrimmed_deg", "duty_i_untrimmed_pct", "duty_q_untrimmed_pct",
+                    "quad_deg", "duty_i_pct", "duty_q_pct", "refused", "cpu_s"):
+            print(f"{prefix}_{key} = {result[key]:.5g}")
+        for name, code in result["codes"].items():
+            print(f"{prefix}_{name} = {code}")
+        if result["refused"]:
+            print(f"bench_rbuf: seed {result['seed']} refused by the search ({result['refused_by']})", file=sys.stderr)
+    quad = max(abs(result["quad_deg"]) for result in results)
+    untrimmed = max(abs(result["quad_untrimmed_deg"]) for result in results)
+    duty = max(max(abs(result["duty_i_pct"]), abs(result["duty_q_pct"])) for result in results)
+    refused = sum(result["refused"] for result in results)
+    print(f"quad_err_deg = {quad:.5g}")
+    print(f"duty_err_pct = {duty:.5g}")
+    print(f"quad_err_untrimmed_deg = {untrimmed:.5g}")
+    print(f"refused_seeds = {refused}")
+    print(f"bench_cpu_s = {sum(result['cpu_s'] for result in results):.5g}")
+    return refused
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", default=f"{SEEDS[0]}-{SEEDS[-1]}", help="first-last, for example 1-20")
+    options = parser.parse_args(argv)
+    first, _, last = options.seeds.partition("-")
+    seeds = range(int(first), int(last or first) + 1)
+    setup, netlist_text = setup_from_environment()
+    print(f"corner_band = {setup.band}")
+    print(f"corner_vctl = {setup.vctl}")
+    results = []
+    for number in seeds:
+        results.append(one_seed(setup, netlist_text, number, svt_value()))
+    refused = report(results)
+    (setup.folder / "rbuf_seeds.json").write_text(json.dumps(results, indent=1, default=float))
+    return 1 if refused else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, ValueError, KeyError) as error:
+        print(f"bench_rbuf: {error}", file=sys.stderr)
+        sys.exit(1)
