@@ -5,7 +5,7 @@ import json
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -61,7 +61,7 @@ MIDDLE = search.MIDDLE
 # at zero and stop the ring, so the run solves its operating point with the rest held.
 FRESH = re.compile(r"^(.*_src|vdd|vdrv|vctl)$|#")
 
-TRIM_NETS = {"dtrim_i": "dtrim_i", "dtrim_q": "dtrim_q", "strim_q": "strim_q"}
+TRIM_NETS = tuple(trim.name for trim in search.TRIMS)
 
 
 def mismatch_plan():
@@ -102,21 +102,12 @@ class Setup:
     vdd: float
     band: int
     vctl: float
-    costs: dict = field(default_factory=dict)
-
-    def run(self, deck, name):
-        text, values = sim.run(deck, self.folder, name)
-        seconds, points = sim.cpu_seconds(text)
-        self.costs[name] = seconds
-        print(f"{name}_cpu_s = {seconds:.4g}")
-        return text, values
 
 
 def trim_lines(codes):
-    """Code drivers: I's skew trim stays at the middle code."""
     lines = []
     for trim, schedule in codes.items():
-        lines += drive.code_sources(TRIM_NETS[trim], 4, schedule)
+        lines += drive.code_sources(trim, 4, schedule)
     return lines
 
 
