@@ -139,13 +139,15 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
               "xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n",
               "+ vctl vbm vba vbl vdd 0 ring8_mm"]
 
-    # I and Q buffers with their loads, as the core carries them
+    # I and Q buffers with 20 fF of fabric on each output and div2's input on I and Q. The
+    # complements need their 20 fF too, because the skew sensor takes ck_ib as I's exact
+    # complement: with only dsense on it, ck_ib ran 17 ps ahead of I's complement.
     middle = drive.static_code("strim_i", 4, MIDDLE)
     lines += [f"xbufi ph1p ph1n {bit_list('dtrim_i')} {middle} ibbi ck_i ck_ib vdd 0 cml2cmos_i",
               f"xbufq ph5p ph5n {bit_list('dtrim_q')} {bit_list('strim_q')} ibbq ck_q ck_qb vdd 0 cml2cmos_q",
               "xdiv2 ck_i tie_one ck_half ck_halfb vdd 0 div2",
               "xdivdummy ck_q 0 dummyq dummyqb vdd 0 div2",
-              "cfabric_i ck_i 0 20f", "cfabric_q ck_q 0 20f"]
+              "cfabric_i ck_i 0 20f", "cfabric_ib ck_ib 0 20f", "cfabric_q ck_q 0 20f", "cfabric_qb ck_qb 0 20f"]
 
     # stage 3's path to modedet loads the ring as in the core
     lines += ["xbuf3 ph3p ph3n vdd 0 0 0 vdd 0 0 0 ibb3 ck_3 ck_3b vdd 0 cml2cmos",
