@@ -3,13 +3,13 @@ CONFIG := signoff/ondaq.toml
 CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
-SIGNOFF_BENCHES := ring loop model
+SIGNOFF_BENCHES := ring loop model rbuf
 BLOCK_BENCHES := pump bias div outbuf
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all netlist test pytest signoff clean loop-whole crossings $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
+.PHONY: all netlist test pytest signoff clean loop-whole crossings mismatch $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
 
 all: netlist
 
@@ -47,6 +47,13 @@ loop-whole: netlist
 # block benches at the crossings of the ranges, once, outside CI
 crossings: netlist
 	$(PYTHON) -u -m ondaq.crossings | tee build/crossings.log
+
+# the rbuf bench on seeds 1 to 20 at one corner, outside CI; the record is mismatch.log and
+# rbuf_seeds.json in the run folder
+mismatch: netlist
+	@mkdir -p build/runs/mismatch_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/mismatch_$(CORNER) $(PYTHON) -u -m ondaq.bench_rbuf --seeds 1-20 \
+		| tee build/runs/mismatch_$(CORNER)/mismatch.log
 
 # block benches outside sign-off
 $(BLOCK_BENCHES): netlist
