@@ -83,14 +83,14 @@ def ring_copy():
     return "\n".join(lines) + "\n"
 
 
-# The bias and split instances; split takes trk[5:0] after band0 and bias gains vtl and vth
-# once the tracking path is in.
+# the bias and split instances, trk at its middle code
 def bias_line():
-    return "xbias en ibr ibcp ibbi ibbq ibb3 vlo vmid vhi bgood vdd 0 bias_mm"
+    return "xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias_mm"
 
 
 def split_line(band):
-    return f"xsplit {drive.static_code('band', 5, band)} bgood ibr vbm vba vbl vdd 0 split_mm"
+    return (f"xsplit {drive.static_code('band', 5, band)} {drive.static_code('trk', 6, 32)} "
+            "bgood ibr vbm vba vbl vdd 0 split_mm")
 
 
 @dataclass
