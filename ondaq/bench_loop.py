@@ -131,7 +131,7 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
     lines += [f"xcore ref en {reset} {fixed['band']} {drive.static_code('trk', 6, 32)} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
               f"+ {trims}",
               f"+ {fixed['sel']} tie_zero tie_zero ck_i ck_ib ck_q ck_qb ck_div mode cmpout vctl_lo vctl_hi bgood vctl vdd 0 core",
-              "cobs_i ck_i 0 20f", "cobs_q ck_q 0 20f",
+              "cobs_i ck_i 0 20f", "cobs_ib ck_ib 0 20f", "cobs_q ck_q 0 20f", "cobs_qb ck_qb 0 20f",
               f"ikick 0 xcore.ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)"]
 
     # vba released at once (the 15 ns release after bgood is left out, as the band is preset),
