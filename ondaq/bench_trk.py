@@ -144,8 +144,8 @@ def slew(header, netlist, folder, before, after):
 # comparator kickback on vctl
 
 def kick_deck(header, netlist, folder, vctl, comparators, name):
-    """vctl on the filter with the pump idle; the two vctl comparators clocked by the reference
-    through a kit buffer as in the core, or left out."""
+    """vctl on the filter with the pump idle; the two vctl comparators behind their RC and
+    clocked by the reference through a kit buffer as in the core, or left out."""
     lines = [f"* vctl kickback, comparators {'in' if comparators else 'out'}", f'.include "{header}"',
              sim.cells_text(netlist, folder, [drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW, "INVx1_ASAP7_75t_R"]).rstrip(),
              OPTIONS, *supplies("vdd", "vdrv"), *drive.ties(), *bias_lines(),
@@ -154,9 +154,10 @@ def kick_deck(header, netlist, folder, vctl, comparators, name):
              "ibcp vctl vlo vmid vhi vdd vss cp",
              "xlpf vctl vss lpf"]
     if comparators:
-        lines += [f"xtrkclk vss vdd ref trkclk {drive.BUFFER}",
-                  "xcomplo vtl vctl trkclk vctl_lo vdd vss comp",
-                  "xcomphi vctl vth trkclk vctl_hi vdd vss comp",
+        lines += ["rtrk vctl vctl_trk {1e6*rfac}", "ctrk vctl_trk vss {100f*cfac}", "cwtrk vctl_trk vss {cw*wmul}",
+                  f"xtrkclk vss vdd ref trkclk {drive.BUFFER}",
+                  "xcomplo vtl vctl_trk trkclk vctl_lo vdd vss comp",
+                  "xcomphi vctl_trk vth trkclk vctl_hi vdd vss comp",
                   "xloadlo vss vdd vctl_lo vctl_lo_load INVx1_ASAP7_75t_R",
                   "xloadhi vss vdd vctl_hi vctl_hi_load INVx1_ASAP7_75t_R"]
     stop = KICK_REF_AT + KICK_CYCLES / F_REF

@@ -46,8 +46,13 @@ xmodedet ck_i ck_q ck_3 mode vdd vss modedet
 xdsense ck_i ck_ib ck_q ck_qb sel1 sel0 chop vsp vsn vdd vss dsense
 xcomp vsp vsn cmpclk cmpout vdd vss comp
 
-* vctl against the tracking window, sampled on the reference
+* vctl against the tracking window, sampled on the reference. The comparators see vctl through
+* 1 Mohm and 100 fF (100 ns), which keeps their kickback off vctl: fed straight from vctl they
+* left 0.77 mV of ripple on it each reference cycle. track reads them every 1024 cycles.
+rtrk vctl vctl_trk {1e6*rfac}
+ctrk vctl_trk vss {100f*cfac}
+cwtrk vctl_trk vss {cw*wmul}
 xtrkclk vss vdd ref trkclk BUFx2_ASAP7_75t_R
-xcomplo vtl vctl trkclk vctl_lo vdd vss comp
-xcomphi vctl vth trkclk vctl_hi vdd vss comp
+xcomplo vtl vctl_trk trkclk vctl_lo vdd vss comp
+xcomphi vctl_trk vth trkclk vctl_hi vdd vss comp
 .ends core

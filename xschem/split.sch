@@ -552,7 +552,7 @@ C {lab_pin.sym} 9600 260 0 1 {name=l386 lab=ibs}
 C {capa.sym} 9600 340 0 0 {name=C22 value=\{50f*cfac\}}
 C {lab_pin.sym} 9600 310 0 1 {name=l387 lab=ibs}
 C {lab_pin.sym} 9600 370 0 1 {name=l388 lab=vss}
-T {1 us: each trk step reaches the tails and the replica slowly enough for the loop to follow} 9690 330 0 0 0.2 0.2 {}
+T {20 Mohm and 50 fF, 1 us: each trk step reaches the tails and the replica slowly enough for the loop to follow} 9690 330 0 0 0.2 0.2 {}
 C {nfet.sym} 9600 450 0 0 {name=N86 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 9620 420 0 1 {name=l389 lab=ibt}
 C {lab_pin.sym} 9580 450 0 0 {name=l390 lab=lateb}
@@ -563,7 +563,7 @@ C {lab_pin.sym} 9620 540 0 1 {name=l393 lab=ibt}
 C {lab_pin.sym} 9580 570 0 0 {name=l394 lab=latebuf}
 C {lab_pin.sym} 9620 600 0 1 {name=l395 lab=ibs}
 C {lab_pin.sym} 9620 570 0 1 {name=l396 lab=vdd}
-T {shorts the slew RC until about 0.7 us after bgood, so the start-up settles in nanoseconds and is not slewed} 9710 560 0 0 0.2 0.2 {}
+T {2 fins each: shorts the slew RC until about 0.7 us after bgood, so the start-up settles in nanoseconds and is not slewed} 9710 560 0 0 0.2 0.2 {}
 T {trim wire loads} 10400 0 0 0 0.3 0.3 {}
 C {capa.sym} 10400 110 0 0 {name=C23 value=\{cw*wmul\}}
 C {lab_pin.sym} 10400 80 0 1 {name=l397 lab=pd}
