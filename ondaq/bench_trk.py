@@ -24,6 +24,10 @@ READ_FROM = 5e-9
 STOP = 9e-9
 OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
 RING_OPTIONS = ".option method=trap klu"
+# At ff the operating point of the bias block beside the ring fails (on a kit cell's internal
+# node, with en from a buffer or an inverter, with and without klu), so there the band map's
+# own deck is used, with ibr from a 20 uA bench source.
+IDEAL_IBR_CORNERS = ("ff",)
 # The split's slew node sits behind 20 Mohm once its bypass opens, where rshunt's 100 Mohm to
 # ground would take a sixth of its voltage, so the slew deck runs without it. Plain trap lost
 # the time step on a static kit node 0.4 us into this run at tt, and trap damped with xmu 0.4
@@ -75,11 +79,14 @@ def bias_lines(supply="vdd", enable=None):
 
 
 def ring_deck(header, netlist, folder, trk, name):
-    """Ring on the bias block's ibr at band BAND, vctl on the vmid tap, trk held from the start."""
+    """Ring at band BAND on the bias block's ibr, vctl on the vmid tap, trk held from the start."""
     lines = [f"* ring at band {BAND}, trk {trk}", f'.include "{header}"',
              sim.cells_text(netlist, folder, [bench_band.DRIVER, drive.BUFFER]).rstrip(),
              f'.include "{sim.ROOT / "spice" / "ring8.spice"}"',
-             RING_OPTIONS, *supplies("vdd", "vring", "vdrv", ramp=0), *bias_lines(), "vibr ibr ibr_split 0"]
+             RING_OPTIONS, *supplies("vdd", "vring", "vdrv", ramp=0),
+             # en from a driven kit inverter: with a kit buffer's input on the supply the
+             # operating point failed on that buffer's internal node
+             *bench_band._bit_driver("en", [(0.0, 1)]), *bias_lines(enable="en"), "vibr ibr ibr_split 0"]
     for bit in range(5):
         lines += bench_band._bit_driver(f"band{bit}", [(0.0, (BAND >> bit) & 1)])
     for bit in range(6):
@@ -95,8 +102,12 @@ def ring_deck(header, netlist, folder, trk, name):
     return "\n".join(lines) + "\n"
 
 
-def frequency_at(header, netlist, folder, trk):
+def frequency_at(header, netlist, folder, trk, ideal_ibr=False):
+    """Frequency, ibr and CPU seconds at one trk code; with ideal_ibr, the band map's own deck."""
     name = f"ring_trk{trk}"
+    if ideal_ibr:
+        found = bench_band.measure_one(header, netlist, folder, BAND, 0.45 * sim.header_vdd(header), name=name, trk=trk)
+        return found["f_ghz"] * 1e9, bench_band.IBR, found["cpu_s"]
     text, _ = sim.run(ring_deck(header, netlist, folder, trk, name), folder, name)
     t, waves = sim.read_wrdata(Path(folder) / f"{name}.dat", ["ph1p", "ph1n", "iring", "ibr"])
     frequency = measure.frequency(t, waves["ph1p"] - waves["ph1n"], 0.0, READ_FROM, STOP)
@@ -206,7 +217,10 @@ def main():
     vdd = sim.header_vdd(header)
     print(f"# trk bench, corner {corner}, band {BAND}, header {header}")
 
-    found = {trk: frequency_at(header, netlist, folder, trk) for trk in CODES}
+    ideal_ibr = corner in IDEAL_IBR_CORNERS
+    if ideal_ibr:
+        print("# ibr from a 20 uA bench source at this corner")
+    found = {trk: frequency_at(header, netlist, folder, trk, ideal_ibr) for trk in CODES}
     for trk, (frequency, ibr, cpu) in found.items():
         print(f"# trk {trk:2d}: {frequency / 1e9:.5f} GHz, ibr {ibr * 1e6:.3f} uA, {cpu:.1f} CPU-s")
         print(f"f_trk{trk}_ghz = {frequency / 1e9:.5f}")
