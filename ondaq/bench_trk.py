@@ -173,7 +173,9 @@ def kick_deck(header, netlist, folder, vctl, comparators, name):
                   "xloadhi vss vdd vctl_hi vctl_hi_load INVx1_ASAP7_75t_R"]
     stop = KICK_REF_AT + KICK_CYCLES / F_REF
     vectors = ["v(vctl)", "v(ref)"] + (["v(vctl_lo)", "v(vctl_hi)"] if comparators else [])
-    lines += [f".ic v(vctl)={vctl:.5f} v(xlpf.zero)={vctl:.5f}",
+    # the comparators' RC starts at vctl, or its charging would pull vctl down for 100 ns
+    preset = f" v(vctl_trk)={vctl:.5f}" if comparators else ""
+    lines += [f".ic v(vctl)={vctl:.5f} v(xlpf.zero)={vctl:.5f}{preset}",
               f".tran {KICK_STEP:.3g} {stop:.6g} 0 {KICK_STEP:.3g} uic",
               ".control", *sim.save_lines(vectors), "run", "rusage all",
               *sim.wrdata_lines(f"{name}.dat", vectors), ".endc", ".end"]
