@@ -136,11 +136,12 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
 
     # vba released at once (the 15 ns release after bgood is left out, as the band is preset),
     # both PFD flip-flops cleared
-    # and both plates of the filter at the preset, since C1 would otherwise pull vctl to zero
+    # and both plates of the filter and the comparators' input RC at the preset, since C1 and
+    # the RC would otherwise pull vctl down
     vdd = setup.vdd
     initial = ["v(xcore.xsplit.hold)=0", f"v(xcore.xpfd.qnr)={vdd}", f"v(xcore.xpfd.qnf)={vdd}"]
     if vctl_wave is None:
-        initial += [f"v(vctl)={vctl:.5f}", f"v(xcore.xlpf.zero)={vctl:.5f}"]
+        initial += [f"v(vctl)={vctl:.5f}", f"v(xcore.xlpf.zero)={vctl:.5f}", f"v(xcore.vctl_trk)={vctl:.5f}"]
     lines += [".ic " + " ".join(initial),
               f".tran {setup.step:.3g} {stop:.6g} 0 {setup.step:.3g} uic",
               ".control", *sim.save_lines(vectors)]
