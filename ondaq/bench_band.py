@@ -1,10 +1,11 @@
 """Band map of the ring: fast-mode frequency and I-to-Q lag for each band code."""
 
+import re
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, sim
+from . import drive, measure, sim
 
 DRIVER = "INVx1_ASAP7_75t_R"
 EDGE = 15e-12
@@ -143,3 +144,138 @@ def measure_one(header, netlist, folder, code, vctl, stop_ns=6.0, name="one"):
     return {"f_ghz": frequency / 1e9, "iq_deg": q_lag, "next_deg": next_lag,
             "power_mw": current * sim.header_vdd(header) * 1e3, "swing_v": float(np.max(i_clock[late])),
             "vbl_v": float(np.mean(waves["vbl"][late])), "cpu_s": cpu, "points": points}
+
+
+# the ring as the loop carries it
+
+# Every held-open run starts from ramped supplies, as the loop bench's do, because the
+# operating point with the buffers powered finds their trim capacitors singular. en rises
+# at 0.2 ns, the bias is up by about 2 ns and a kick at 3 ns starts the ring, which holds its
+# frequency from about 4 ns at tt and ff and 5.5 ns at ss.
+SUPPLY_RISE = 100e-12
+EN_AT = 0.2e-9
+KICK_AT = 3e-9
+STARTED = 6e-9
+
+# Static kit-cell nodes stall Newton at the default abstol, and kit cells' internal nodes
+# lose the time step at -40 C without cshunt (10 aF a node, against the 150 aF wire load).
+CARRIED_OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
+
+CARRIED_VECTORS = ["v(ph1p)", "v(ph1n)", "v(ph2p)", "v(ph2n)", "v(ph5p)", "v(ph5n)",
+                   "v(ck_i)", "v(ck_q)", "v(ck_3)", "v(mode)", "v(vba)", "v(bgood)", "i(vring)"]
+CARRIED_NAMES = ["ph1p", "ph1n", "ph2p", "ph2n", "ph5p", "ph5n", "ck_i", "ck_q", "ck_3", "mode", "vba", "bgood",
+                 "ring_current"]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{x:.6g} {y:.6g}" for x, y in points) + ")"
+
+
+def port_names(netlist, name):
+    """The ports of one of our subcircuits, from the netlist that the run includes."""
+    path = Path(netlist) if netlist else sim.ROOT / "build" / f"{name}.spice"
+    text = path.read_text().replace("\n+", " ")
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    if not found:
+        raise sim.SimulationError(f"no subcircuit {name} in {path}")
+    return found.group(1).split()
+
+
+def carried_deck(header, netlist, folder, name, schedule, vctl_points, stop, max_step, *, supply_ramp=None,
+                 conditions=None, trk=32, kicks=(), initial=(), vectors=CARRIED_VECTORS):
+    """The core held open: bias, split, ring, the three buffers with their loads and modedet;
+    vctl from a source, the pfd, pump and dividers left out (div2 stays, in reset, as ck_i's load).
+
+    schedule is [(time_s, band code), ...] from time zero, vctl_points the source's
+    [(time_s, volts), ...]. supply_ramp ramps every supply from zero over that time;
+    conditions (temp_c, vdd_v) override the corner's temperature and supply.
+    """
+    header, folder = Path(header).resolve(), Path(folder).resolve()
+    lines = [f"* ring held open: {name}", f'.include "{header}"']
+    if conditions is not None:
+        temp, supply = conditions
+        lines += ["* temperature and supply of the drift row, in place of the corner's own",
+                  f".temp {temp:g}", f".param vdd={supply:g}"]
+    lines += [sim.cells_text(netlist, folder, [drive.BUFFER]).rstrip(),
+              f'.include "{sim.ROOT / "spice" / "ring8.spice"}"', CARRIED_OPTIONS]
+
+    # supplies
+    rise = supply_ramp or SUPPLY_RISE
+    ramp = f"pwl(0 0 {rise:.6g} {{vdd}})"
+    lines += [f"vdd vdd 0 {ramp}", f"vring vring 0 {ramp}", f"vdrv vdrv 0 {ramp}",
+              "vss vss 0 0", f"vctl vctl 0 {pwl(vctl_points)}"]
+
+    # codes, trims and en through kit buffers
+    lines += drive.code_sources("band", 5, schedule)
+    lines += drive.bit_source("one", [(0.0, 1)]) + drive.bit_source("zero", [(0.0, 0)])
+    lines += drive.bit_source("en", [(0.0, 1)] if supply_ramp else [(0.0, 0), (EN_AT, 1)])
+    split_ports = port_names(netlist, "split")
+    trk_bits = ""
+    if "trk0" in split_ports:
+        lines += drive.code_sources("trk", 6, [(0.0, trk)])
+        trk_bits = " ".join(f"trk{bit}" for bit in reversed(range(6))) + " "
+    elif trk != 32:
+        raise sim.SimulationError("the split has no trk input")
+    bias_ports = port_names(netlist, "bias")
+    taps = "vlo vtl vmid vth vhi" if "vtl" in bias_ports else "vlo vmid vhi"
+
+    # bias, split and ring
+    phases = " ".join(f"ph{k}{side}" for k in range(1, 9) for side in "pn")
+    lines += [f"xbias en ibr ibcp ibbi ibbq ibb3 {taps} bgood vdd vss bias",
+              "nibcp ibcp ibcp vss vss nmos_lvt l=40n nfin=5 asej='5 * ajfin' adej='5 * ajfin' "
+              "psej='5 * pjfin + pjend' pdej='5 * pjfin + pjend'",
+              f"xsplit band4 band3 band2 band1 band0 {trk_bits}bgood ibr vbm vba vbl vdd vss split",
+              f"xring {phases} vctl vbm vba vbl vring vss ring8"]
+
+    # buffers, their loads and modedet, as the core connects them
+    trims = "one zero zero zero one zero zero zero"
+    lines += [f"xbufi ph1p ph1n {trims} ibbi ck_i ck_ib vdd vss cml2cmos",
+              f"xbufq ph5p ph5n {trims} ibbq ck_q ck_qb vdd vss cml2cmos",
+              "xdivdummy ck_q vss dummyq dummyqb vdd vss div2",
+              "xdiv2 ck_i vss ck_half ck_halfb vdd vss div2",
+              "xbuf3 ph3p ph3n vdd vss vss vss vdd vss vss vss ibb3 ck_3 ck_3b vdd vss cml2cmos",
+              "xdiv3dummy ck_3 vss dummy3 dummy3b vdd vss div2",
+              "cfabric3 ck_3 vss 20f", "cfabric_i ck_i vss 20f", "cfabric_q ck_q vss 20f",
+              "xmodedet ck_i ck_q ck_3 mode vdd vss modedet"]
+    lines += list(kicks)
+    lines.append(".ic " + " ".join(["v(xsplit.hold)=0", *initial]))
+
+    data = f"{name}.dat"
+    lines += [".control", "set num_threads=1", *sim.save_lines(vectors),
+              f"tran {max_step:.3g} {stop:.6g} 0 {max_step:.3g} uic",
+              *sim.wrdata_lines(data, vectors), "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", data
+
+
+# Plateau lengths of the held-open map. A code step settles within one cycle and a vctl step
+# within two (own runs at tt, band 12 to 13), and two periods read the frequency.
+CODE_SETTLE = 0.35e-9
+LEVEL_SETTLE = 0.25e-9
+READ = 0.65e-9
+
+
+def kick_line(moment=KICK_AT):
+    return f"ikick vss ph1p pulse(0 20u {moment:.6g} 10p 10p 20p 1)"
+
+
+def carried_schedule(codes, levels, start=STARTED):
+    """Codes stepped up from the first, each held through every vctl level (in turn up and
+    down, so that vctl never jumps with the code). Returns the code schedule, vctl's points
+    and the read windows [(code, level index, start, stop), ...]."""
+    codes = list(codes)
+    if not codes or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("codes must rise, as the sequencer steps them")
+    schedule, points, windows = [], [(0.0, levels[0])], []
+    moment = start - CODE_SETTLE
+    for position, code in enumerate(codes):
+        schedule.append((0.0 if position == 0 else moment, code))
+        order = list(range(len(levels)))
+        if position % 2:
+            order.reverse()
+        for rank, index in enumerate(order):
+            settle = CODE_SETTLE if rank == 0 else LEVEL_SETTLE
+            if points[-1][1] != levels[index]:
+                points += [(moment, points[-1][1]), (moment + 20e-12, levels[index])]
+            windows.append((code, index, moment + settle, moment + settle + READ))
+            moment += settle + READ
+    return schedule, points, windows, moment
