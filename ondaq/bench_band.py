@@ -1,4 +1,4 @@
-"""Band map of the ring: fast-mode frequency and I-to-Q lag for each band code."""
+"""Ring decks: the ring alone for quick probes, and the core held open as the loop carries it."""
 
 import re
 from pathlib import Path
@@ -12,15 +12,7 @@ EDGE = 15e-12
 IBR = 20e-6
 MAX_STEP_PS = 1.0
 
-# The band map runs at about 2 ps (57 steps a cycle at 8.7 GHz) and 3 ns a code. A step of
-# exactly 2 ps lands time points within rounding of the code edges, and the step then
-# collapses ("timestep too small" at ff), so it is kept just under.
-MAP_MAX_STEP_PS = 1.99
-MAP_STEP_NS = 3
-SETTLE_NS = 1.5
-WINDOW_NS = 1.5
-
-# Until the output buffers exist, the I and Q phases carry a few fF in their place.
+# The ring alone carries a few fF on I and Q in place of the buffers.
 PHASE_LOAD = 2e-15
 
 VECTORS = ["v(ph1p)", "v(ph1n)", "v(ph5p)", "v(ph5n)", "v(ph2p)", "v(ph2n)", "i(vring)", "v(vbl)", "v(vbm)", "v(vba)"]
@@ -98,45 +90,6 @@ def _window(t, i_clock, q_clock, next_clock, supply, start, stop):
     return frequency, lags[0], lags[1], current
 
 
-def band_map(header, netlist, folder, vctl_values, codes=range(32), step_ns=MAP_STEP_NS, name="band"):
-    """One transient per vctl value, codes stepped every step_ns from code 0 up.
-
-    Returns {vctl: {"f_ghz": [...], "iq_deg": [...], "next_deg": [...], "power_mw": [...],
-    "cpu_s": ..., "points": ...}} with one entry a code in the order of codes. iq_deg is the
-    phase of stage 5 minus that of stage 1 (-90 in the fast mode), next_deg that of stage 2
-    minus stage 1 (+157.5 in the fast mode, which puts stage 2 22.5 degrees behind the inverse
-    of stage 1).
-    """
-    codes = list(codes)
-    if not codes or codes[0] != 0 or any(b <= a for a, b in zip(codes, codes[1:])):
-        raise ValueError("codes must rise from 0, as the sequencer steps them")
-    vdd = sim.header_vdd(header)
-    results = {}
-    for index, vctl in enumerate(vctl_values):
-        schedule = [(k * step_ns * 1e-9, code) for k, code in enumerate(codes)]
-        run_name = f"{name}{index}"
-        text, data = deck(header, netlist, folder, schedule, vctl, len(codes) * step_ns, run_name,
-                          max_step_ps=MAP_MAX_STEP_PS)
-        log, _ = sim.run(text, folder, run_name)
-        t, i_clock, q_clock, next_clock, supply, _ = _read(folder, data)
-        entry = {"f_ghz": [], "iq_deg": [], "next_deg": [], "power_mw": []}
-        for k in range(len(codes)):
-            stop = (k + 1) * step_ns * 1e-9
-            start = max(stop - WINDOW_NS * 1e-9, k * step_ns * 1e-9 + SETTLE_NS * 1e-9)
-            try:
-                frequency, q_lag, next_lag, current = _window(t, i_clock, q_clock, next_clock, supply, start, stop)
-            except ValueError:
-                # no steady oscillation in this step (stopped, or hopping between modes)
-                frequency = q_lag = next_lag = current = float("nan")
-            entry["f_ghz"].append(frequency / 1e9)
-            entry["iq_deg"].append(q_lag)
-            entry["next_deg"].append(next_lag)
-            entry["power_mw"].append(current * vdd * 1e3)
-        entry["cpu_s"], entry["points"] = sim.cpu_seconds(log)
-        results[vctl] = entry
-    return results
-
-
 def measure_one(header, netlist, folder, code, vctl, stop_ns=6.0, name="one", trk=32):
     """A short run held at one code from the start; the last half of it is measured."""
     text, data = deck(header, netlist, folder, [(0.0, code)], vctl, stop_ns, name, trk=trk)
@@ -160,7 +113,7 @@ def measure_one(header, netlist, folder, code, vctl, stop_ns=6.0, name="one", tr
 SUPPLY_RISE = 100e-12
 EN_AT = 0.2e-9
 KICK_AT = 3e-9
-STARTED = 6e-9
+STARTED = 6.5e-9
 
 # Static kit-cell nodes stall Newton at the default abstol, and kit cells' internal nodes
 # lose the time step at -40 C without cshunt (10 aF a node, against the 150 aF wire load).
@@ -186,29 +139,38 @@ def port_names(netlist, name):
     return found.group(1).split()
 
 
-def carried_deck(header, netlist, folder, name, schedule, vctl_points, stop, max_step, *, supply_ramp=None,
+def carried_cells(netlist, folder):
+    """Leaf and kit-cell netlists for the held-open decks, written once so that runs in
+    parallel never read a file that another is writing."""
+    return sim.cells_text(netlist, folder, [drive.BUFFER]).rstrip() + f'\n.include "{sim.ROOT / "spice" / "ring8.spice"}"'
+
+
+def carried_deck(header, netlist, cells, name, schedule, vctl_points, stop, max_step, *, supply_ramp=None,
                  conditions=None, trk=32, kicks=(), initial=(), vectors=CARRIED_VECTORS):
     """The core held open: bias, split, ring, the three buffers with their loads and modedet;
     vctl from a source, the pfd, pump and dividers left out (div2 stays, in reset, as ck_i's load).
 
     schedule is [(time_s, band code), ...] from time zero, vctl_points the source's
-    [(time_s, volts), ...]. supply_ramp ramps every supply from zero over that time;
-    conditions (temp_c, vdd_v) override the corner's temperature and supply.
+    [(time_s, volts), ...], or None to hold vctl on the bias block's vmid tap as the pump's
+    force does. supply_ramp ramps every supply from zero over that time;
+    conditions (temp_c, vdd_v) override the corner's temperature and supply. trk is a
+    fixed code or a schedule of its own.
     """
-    header, folder = Path(header).resolve(), Path(folder).resolve()
+    header = Path(header).resolve()
     lines = [f"* ring held open: {name}", f'.include "{header}"']
     if conditions is not None:
         temp, supply = conditions
         lines += ["* temperature and supply of the drift row, in place of the corner's own",
                   f".temp {temp:g}", f".param vdd={supply:g}"]
-    lines += [sim.cells_text(netlist, folder, [drive.BUFFER]).rstrip(),
-              f'.include "{sim.ROOT / "spice" / "ring8.spice"}"', CARRIED_OPTIONS]
+    lines += [cells, CARRIED_OPTIONS]
 
     # supplies
     rise = supply_ramp or SUPPLY_RISE
     ramp = f"pwl(0 0 {rise:.6g} {{vdd}})"
-    lines += [f"vdd vdd 0 {ramp}", f"vring vring 0 {ramp}", f"vdrv vdrv 0 {ramp}",
-              "vss vss 0 0", f"vctl vctl 0 {pwl(vctl_points)}"]
+    lines += [f"vdd vdd 0 {ramp}", f"vring vring 0 {ramp}", f"vdrv vdrv 0 {ramp}", "vss vss 0 0"]
+    vctl = "vmid" if vctl_points is None else "vctl"
+    if vctl_points is not None:
+        lines.append(f"vctl vctl 0 {pwl(vctl_points)}")
 
     # codes, trims and en through kit buffers
     lines += drive.code_sources("band", 5, schedule)
@@ -216,10 +178,11 @@ def carried_deck(header, netlist, folder, name, schedule, vctl_points, stop, max
     lines += drive.bit_source("en", [(0.0, 1)] if supply_ramp else [(0.0, 0), (EN_AT, 1)])
     split_ports = port_names(netlist, "split")
     trk_bits = ""
+    trk_schedule = [(0.0, trk)] if isinstance(trk, int) else list(trk)
     if "trk0" in split_ports:
-        lines += drive.code_sources("trk", 6, [(0.0, trk)])
+        lines += drive.code_sources("trk", 6, trk_schedule)
         trk_bits = " ".join(f"trk{bit}" for bit in reversed(range(6))) + " "
-    elif trk != 32:
+    elif any(code != 32 for _, code in trk_schedule):
         raise sim.SimulationError("the split has no trk input")
     bias_ports = port_names(netlist, "bias")
     taps = "vlo vtl vmid vth vhi" if "vtl" in bias_ports else "vlo vmid vhi"
@@ -230,7 +193,7 @@ def carried_deck(header, netlist, folder, name, schedule, vctl_points, stop, max
               "nibcp ibcp ibcp vss vss nmos_lvt l=40n nfin=5 asej='5 * ajfin' adej='5 * ajfin' "
               "psej='5 * pjfin + pjend' pdej='5 * pjfin + pjend'",
               f"xsplit band4 band3 band2 band1 band0 {trk_bits}bgood ibr vbm vba vbl vdd vss split",
-              f"xring {phases} vctl vbm vba vbl vring vss ring8"]
+              f"xring {phases} {vctl} vbm vba vbl vring vss ring8"]
 
     # buffers, their loads and modedet, as the core connects them
     trims = "one zero zero zero one zero zero zero"

@@ -1,15 +1,17 @@
 """Ring bench: band and mode map, mode boundary against the amplitude analysis, supply ramps."""
 
 import math
+import os
 import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import drive, measure, modes, sim
+from . import bench_band, drive, measure, modes, sim
 
 RING = sim.ROOT / "spice" / "ring8.spice"
 STAGES = 8
@@ -94,13 +96,14 @@ def levels(header, cells, netlist, folder):
             diode.format(name="probe", node="probe")]
     deck += control([
         "op",
-        *[f"echo {name} = $&v({name})" for name in ("vlo", "vmid", "vhi", "vbm0", "vba0", "vbl0", "vbm1", "vba1")],
+        *[f"echo {name} = $&v({name})" for name in ("vlo", "vtl", "vmid", "vth", "vhi", "vbm0", "vba0", "vbl0",
+                                                   "vbm1", "vba1")],
         f"dc vcm 0.05 {supply:.4g} 0.5m",
         *sim.wrdata_lines("tied.dat", ["i(vcm)"]),
         "dc iprobe 0.5u 300u 0.5u",
         *sim.wrdata_lines("diode.dat", ["v(probe)"])])
     _, found = sim.run("\n".join(deck) + "\n", folder, "levels")
-    names = ("vlo", "vmid", "vhi", "vbm0", "vba0", "vbl0", "vbm1", "vba1")
+    names = ("vlo", "vtl", "vmid", "vth", "vhi", "vbm0", "vba0", "vbl0", "vbm1", "vba1")
     result = dict(zip(names, values(found, *names)))
 
     # common mode where the held node takes no current
@@ -251,10 +254,6 @@ PHASES = [f"v(ph{k}{side})" for k in (1, 2, 5) for side in "pn"]
 PHASE_NAMES = [f"ph{k}{side}" for k in (1, 2, 5) for side in "pn"]
 
 
-def transient(stop, step=2e-12):
-    return [f"tran {step / 4:.3g} {stop:.6g} 0 {step:.3g}"]
-
-
 # boundary past code 31
 
 def trim_lines():
@@ -316,7 +315,7 @@ def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, det
         if k < len(ends) - 1:
             deck += ["delete all", f"stop when time > {moment:.6g}"]
         deck += ["run" if k == 0 else "resume", *sim.wrdata_lines(f"{part}.tmp", vectors),
-                 f"shell mv {part}.tmp {part}"]
+                 f"shell mv {part}.tmp {part}", "rusage all"]
     deck += ["rusage all", ".endc", ".end"]
 
     def read(path):
@@ -327,9 +326,9 @@ def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, det
         t, waves, done = read(path)
         return any(classify(t, waves, ends[k] - 2e-9, ends[k])["mode"] in LOST for k in done)
 
-    (text, path), cost = measured(name, lambda: sim.run_until("\n".join(deck) + "\n", folder, name, parts, lost))
+    text, path = sim.run_until("\n".join(deck) + "\n", folder, name, parts, lost)
     t, waves, done = read(path)
-    cost["points"] = len(t)
+    cost = stopped_cost(name, text, len(t))
     steps = []
     for k in done:
         moment, share = ends[k], shares[k]
@@ -352,11 +351,12 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def measured(name, call):
-    """call's result and its cost; the CPU time is the child's own, since a stopped run prints no rusage."""
-    before = children_cpu()
-    result = call()
-    return result, {"run": name, "cpu_s": children_cpu() - before, "points": 0}
+def stopped_cost(name, text, points):
+    """Cost of a run that may have been stopped: its analysis time as last printed at a part."""
+    seconds = re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", text)
+    if not seconds:
+        raise sim.SimulationError(f"{name}: no analysis time in the log")
+    return {"run": name, "cpu_s": float(seconds[-1]), "points": points}
 
 
 def run_cost(name, text):
@@ -371,7 +371,7 @@ def first_loss(steps):
     return next((k for k, (_, found) in enumerate(steps) if found["mode"] in ("slow", "other", "none")), None)
 
 
-def find_boundary(header, cells, netlist, folder, level, detector):
+def find_boundary(header, cells, netlist, folder, level):
     """s_sim: a coarse staircase past the top code's share, then a fine one across the first loss."""
     top = level["share_max"]
     coarse = [0.0, 0.5 * top, top] + [share for share in np.arange(top + 0.05, 1.0001, 0.05)]
@@ -386,7 +386,7 @@ def find_boundary(header, cells, netlist, folder, level, detector):
     high = steps[lost][0]
     fine = [0.0, 0.5 * top, top] + [share for share in (low - 0.04, low - 0.02) if share > top]
     fine += list(np.linspace(low, high, 6))
-    fine_steps, cost = boundary_run(header, cells, netlist, folder, level, fine, 8e-9, "boundary_fine", detector)
+    fine_steps, cost = boundary_run(header, cells, netlist, folder, level, fine, 8e-9, "boundary_fine", True)
     costs.append(cost)
     lost = first_loss(fine_steps)
     if lost is None:
@@ -400,34 +400,300 @@ def find_boundary(header, cells, netlist, folder, level, detector):
     return share, steps, fine_steps, costs
 
 
+# the ring as the loop carries it
+
+TARGETS_GHZ = (3.0, 4.5)
+N18_GHZ = 4.5
+
+# drift row: the band chosen at one end of the temperature and supply ranges, checked at the other
+COLD = (-40.0, 0.735)
+HOT = (125.0, 0.665)
+DRIFT_SPAN = 4
+
+# Below 0 C kit cells' internal nodes lose the time step at 3 ps, as in the loop bench.
+MAX_STEP = 3e-12
+COLD_STEP = 2e-12
+
+# The trim settles more slowly than the ring: at tt a jump across the trk range takes about
+# 2 ns with some ringing after it and a single code about 1 ns, and after the start the
+# frequency still falls by 0.07 % from 5.6 ns (own runs at band 13). Each read waits longer.
+TRK_CODES = (0, 1, 31, 32, 33, 62, 63)
+TRK_SMALL_SETTLE = 3.0e-9
+TRK_LARGE_SETTLE = 6.0e-9
+TRIM_START = 2.5e-9
+
+
+def step_for(temperature):
+    return COLD_STEP if temperature < 0 else MAX_STEP
+
+
+class Held:
+    """What every held-open run of one corner shares."""
+
+    def __init__(self, header, netlist, folder, level):
+        self.header, self.netlist, self.folder, self.level = header, netlist, folder, level
+        self.cells = bench_band.carried_cells(netlist, folder)
+        self.vdd = sim.header_vdd(header)
+        self.temp = sim.header_temp(header)
+
+    def own(self, conditions):
+        return conditions is None or (conditions[0] == self.temp and abs(conditions[1] - self.vdd) < 1e-9)
+
+    def window(self, conditions=None):
+        """vlo, vmid and vhi, which the bias block taps from vdd."""
+        scale = 1.0 if conditions is None else conditions[1] / self.vdd
+        return [self.level[name] * scale for name in ("vlo", "vmid", "vhi")]
+
+    def run(self, name, schedule, points, stop, conditions=None, trk=32, **options):
+        temperature = self.temp if conditions is None else conditions[0]
+        text, data = bench_band.carried_deck(self.header, self.netlist, self.cells, name, schedule, points, stop,
+                                             step_for(temperature), conditions=None if self.own(conditions) else
+                                             conditions, trk=trk, **options)
+        log, _ = sim.run(text, self.folder, name)
+        t, waves = sim.read_wrdata(self.folder / data, bench_band.CARRIED_NAMES)
+        return t, waves, run_cost(name, log)
+
+
+def read_window(t, waves, start, stop, supply):
+    found = classify(t, waves, start, stop)
+    late = max(start, stop - 0.3e-9)
+    found["modedet"] = int(average(t, waves["mode"], late, stop) > 0.5 * supply)
+    found["power_mw"] = -1e3 * supply * average(t, waves["ring_current"], start, stop)
+    return found
+
+
+def carried_map(held, name, codes=range(32), conditions=None):
+    """Frequency, mode and modedet of every code at vlo, vmid and vhi, codes stepped up as the sequencer does."""
+    volts = held.window(conditions)
+    schedule, points, windows, stop = bench_band.carried_schedule(codes, volts)
+    t, waves, cost = held.run(name, schedule, points, stop, conditions, kicks=[bench_band.kick_line()])
+    supply = held.vdd if conditions is None else conditions[1]
+    table = {(code, index): read_window(t, waves, start, end, supply) for code, index, start, end in windows}
+    spans = {(code, index): (start, end) for code, index, start, end in windows}
+    return {"codes": list(codes), "volts": volts, "table": table, "spans": spans, "t": t, "waves": waves,
+            "cost": cost, "supply": supply}
+
+
+def ends(found_map, index):
+    return np.array([found_map["table"][(code, index)]["f_ghz"] for code in found_map["codes"]])
+
+
+def covering_bands(fast_end, slow_end, low=TARGETS_GHZ[0], high=TARGETS_GHZ[1]):
+    """First and last code of the bands that cover low to high: from the highest code whose slow
+    end is at or below low to the lowest code whose fast end is at or above high."""
+    fast_end, slow_end = np.asarray(fast_end, dtype=float), np.asarray(slow_end, dtype=float)
+    if fast_end.shape != slow_end.shape or fast_end.ndim != 1 or fast_end.size < 2:
+        raise ValueError("both ends need one frequency a code, two codes or more")
+    below = np.flatnonzero(slow_end <= low)
+    above = np.flatnonzero(fast_end >= high)
+    if below.size == 0:
+        raise ValueError(f"no band reaches down to {low} GHz")
+    if above.size == 0:
+        raise ValueError(f"no band reaches up to {high} GHz")
+    first, last = int(below[-1]), int(above[0])
+    if last <= first:
+        raise ValueError(f"code {first} reaches {low} GHz but code {last} already reaches {high} GHz")
+    return first, last
+
+
+def choose_band(fast_end, middle, slow_end, volts, target, moves=4):
+    """Band and vctl as bandsearch finds them: the code nearest the target at vmid, then one
+    band towards the target while the band's vlo and vhi ends do not bracket it; vctl from a
+    parabola through the three levels. Frequencies in GHz by code, volts (vlo, vmid, vhi)."""
+    fast_end, middle, slow_end = (np.asarray(values, dtype=float) for values in (fast_end, middle, slow_end))
+    if not (np.all(np.isfinite(fast_end)) and np.all(np.isfinite(middle)) and np.all(np.isfinite(slow_end))):
+        raise ValueError("a band has no frequency")
+    code = int(np.argmin(np.abs(middle - target)))
+    for _ in range(moves + 1):
+        if slow_end[code] <= target <= fast_end[code]:
+            break
+        code += 1 if fast_end[code] < target else -1
+        if not 0 <= code < middle.size:
+            raise ValueError(f"no band brackets {target} GHz")
+    else:
+        raise ValueError(f"no band brackets {target} GHz after {moves} moves")
+    frequencies = [fast_end[code], middle[code], slow_end[code]]
+    fit = np.polyfit(volts, frequencies, 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if volts[0] - 1e-9 <= root <= volts[2] + 1e-9]
+    if not inside:
+        raise ValueError(f"band {code}: no vctl in the window gives {target} GHz")
+    vctl = min(inside, key=lambda root: abs(root - volts[1]))
+    return code, float(vctl), (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
+
+
+def sampler_margins(t, clock, data, level, start, stop):
+    """Least time from a rising edge of clock to the nearest edge of data, either side, within [start, stop]."""
+    edges = measure.crossings(t, clock, level, "rise", start, stop)
+    changes = measure.crossings(t, data, level, "both")
+    if changes.size < 2:
+        raise ValueError("the sampled clock does not change")
+    inside = edges[(edges > changes[0]) & (edges < changes[-1])]
+    if inside.size == 0:
+        raise ValueError("no clock edge between two changes of the sampled clock")
+    after = np.searchsorted(changes, inside)
+    return float(np.min(np.minimum(changes[after] - inside, inside - changes[after - 1])))
+
+
+def local_kvco(fast_end, middle, slow_end, volts):
+    """The smaller magnitude of the two half-window gains of each band, in GHz/V."""
+    lower = np.abs(np.asarray(fast_end) - np.asarray(middle)) / (volts[1] - volts[0])
+    upper = np.abs(np.asarray(middle) - np.asarray(slow_end)) / (volts[2] - volts[1])
+    return np.minimum(lower, upper)
+
+
+def band_figures(found_map, level):
+    """Row figures of the corner's map, and the N = 18 band."""
+    table, codes, volts = found_map["table"], found_map["codes"], found_map["volts"]
+    fast_end, middle, slow_end = ends(found_map, 0), ends(found_map, 1), ends(found_map, 2)
+    held = [all(table[(code, index)]["mode"] == "fast" for index in range(3)) for code in codes]
+    figures = {"fast_codes": sum(held),
+               "f_low_ghz": slow_end[0] if held[0] else math.nan,
+               "f_high_ghz": fast_end[-1] if held[-1] else math.nan,
+               "stage_delay_ps": 1e3 / (16 * fast_end[-1]) if held[-1] else math.nan}
+
+    # modedet against both lags at every plateau
+    reads = [found for found in table.values() if found["mode"] in ("fast", "slow", "other", "none")]
+    figures["modedet_code_agree"] = sum(found["modedet"] == (found["mode"] != "fast") for found in reads)
+    figures["modedet_code_reads"] = len(table)
+
+    # overlap and Kvco over the bands that cover 3.0 to 4.5 GHz
+    first, last = covering_bands(fast_end, slow_end)
+    figures["cover_first_code"], figures["cover_last_code"] = first, last
+    overlap, worst = overlap_min_pct(fast_end[first:last + 1], slow_end[first:last + 1])
+    figures["overlap_min_pct"], figures["overlap_min_code"] = overlap, first + worst
+    gain = kvco_ghz_per_v(fast_end, slow_end, volts[0], volts[2])
+    for code in range(first, last + 1):
+        figures[f"kvco_code{code}_ghz_per_v"] = gain[code]
+    figures["kvco_min_ghz_per_v"] = float(np.min(gain[first:last + 1]))
+    figures["kvco_max_ghz_per_v"] = float(np.max(gain[first:last + 1]))
+    figures["ring_power_max_mw"] = max(found["power_mw"] for found in table.values())
+    for code in (0, 8, 16, 24, 31):
+        figures[f"f_code{code}_vlo_ghz"] = fast_end[code]
+        figures[f"f_code{code}_vhi_ghz"] = slow_end[code]
+
+    # the sampler's margin on the top band, at its fast end
+    t, waves = found_map["t"], found_map["waves"]
+    start, stop = found_map["spans"][(codes[-1], 0)]
+    half = 0.5 * found_map["supply"]
+    stage3 = sampler_margins(t, waves["ck_i"], waves["ck_3"], half, start, stop)
+    quarter = sampler_margins(t, waves["ck_i"], waves["ck_q"], half, start, stop)
+    figures["sampler3_margin_ps"] = stage3 * 1e12
+    figures["sampler3_margin_deg"] = stage3 * fast_end[-1] * 1e9 * 360
+    figures["samplerq_margin_ps"] = quarter * 1e12
+
+    # the band and vctl that the loop bench's search finds at N = 18
+    code, vctl, window = choose_band(fast_end, middle, slow_end, volts, N18_GHZ)
+    figures.update({"n18_band": code, "n18_vctl_v": vctl, "n18_f_vlo_ghz": fast_end[code],
+                    "n18_f_vmid_ghz": middle[code], "n18_f_vhi_ghz": slow_end[code],
+                    "n18_kvco_window_ghz_per_v": window})
+    return figures, first, last
+
+
+# tracking trim
+
+def trk_sweep(held, code):
+    """Frequency of one band at vmid against trk, in one run."""
+    vmid = held.window()[1]
+    moment = bench_band.STARTED + TRIM_START
+    schedule, windows = [(0.0, TRK_CODES[0])], [(TRK_CODES[0], moment, moment + bench_band.READ)]
+    moment += bench_band.READ
+    for previous, trk in zip(TRK_CODES, TRK_CODES[1:]):
+        schedule.append((moment, trk))
+        moment += TRK_SMALL_SETTLE if abs(trk - previous) == 1 else TRK_LARGE_SETTLE
+        windows.append((trk, moment, moment + bench_band.READ))
+        moment += bench_band.READ
+    t, waves, cost = held.run(f"trk_{code}", [(0.0, code)], [(0.0, vmid)], moment, trk=schedule,
+                              kicks=[bench_band.kick_line()])
+    found = {trk: read_window(t, waves, start, stop, held.vdd) for trk, start, stop in windows}
+    lost = [trk for trk, entry in found.items() if entry["mode"] != "fast"]
+    if lost:
+        raise sim.SimulationError(f"trk sweep at band {code}: trk {lost} not in the fast mode")
+    return {trk: entry["f_ghz"] for trk, entry in found.items()}, cost
+
+
+def trk_figures(frequency, gain_by_code, middle_by_code, window_v):
+    """Range, steps and the largest move of the locked vctl that one step makes, against a third
+    of the inner window. frequency maps trk to GHz; the gains (GHz/V) and vmid frequencies
+    are by band, over the covering bands."""
+    centre = frequency[32]
+    steps = [100 * (frequency[b] / frequency[a] - 1) for a, b in ((0, 1), (31, 32), (32, 33), (62, 63))]
+    if not all(step > 0 for step in steps) and not all(step < 0 for step in steps):
+        raise ValueError(f"the frequency does not move one way with trk (steps {steps} %)")
+    largest = max(abs(step) for step in steps)
+    moves = [largest / 100 * f / gain for f, gain in zip(middle_by_code, gain_by_code)]
+    return {"trk_range_low_pct": 100 * (frequency[0] / centre - 1),
+            "trk_range_high_pct": 100 * (frequency[63] / centre - 1),
+            "trk_sign": 1.0 if steps[0] > 0 else -1.0,
+            **{f"trk_step_{a}_{b}_pct": step for (a, b), step in zip(((0, 1), (31, 32), (32, 33), (62, 63)), steps)},
+            "trk_step_max_pct": largest,
+            "trk_vctl_step_max_mv": 1e3 * max(moves),
+            "trk_window_mv": 1e3 * window_v,
+            "trk_vctl_step_ratio": 3 * max(moves) / window_v}
+
+
+# drift row
+
+def drift_codes(middle, span=DRIFT_SPAN):
+    """Codes around each target at the corner's own vmid, where the other end of the ranges will look."""
+    chosen = set()
+    for target in TARGETS_GHZ:
+        centre = int(np.argmin(np.abs(np.asarray(middle) - target)))
+        chosen.update(range(max(0, centre - span), min(31, centre + span) + 1))
+    return sorted(chosen)
+
+
+def extremes(held, name, codes, conditions):
+    """Each code at trk 63 and vlo, its fastest, and at trk 0 and vhi, its slowest; one run a trk."""
+    vlo, _, vhi = held.window(conditions)
+    found, costs = {}, []
+    for trk, vctl in ((63, vlo), (0, vhi)):
+        schedule, windows, moment = [], [], bench_band.STARTED + TRIM_START - bench_band.CODE_SETTLE
+        for position, code in enumerate(codes):
+            schedule.append((0.0 if position == 0 else moment, code))
+            windows.append((code, moment + bench_band.CODE_SETTLE, moment + bench_band.CODE_SETTLE + bench_band.READ))
+            moment += bench_band.CODE_SETTLE + bench_band.READ
+        t, waves, cost = held.run(f"{name}_trk{trk}", schedule, [(0.0, vctl)], moment, conditions, trk=trk,
+                                  kicks=[bench_band.kick_line()])
+        costs.append(cost)
+        supply = conditions[1]
+        for code, start, stop in windows:
+            entry = read_window(t, waves, start, stop, supply)
+            if entry["mode"] != "fast":
+                raise sim.SimulationError(f"{name}: band {code} at trk {trk} is not in the fast mode")
+            found[(code, trk)] = entry["f_ghz"]
+    return found, costs
+
+
+def drift_margin_pct(target, fastest, slowest):
+    """How far inside the reach [slowest, fastest] the target lies, in % of the target; negative outside."""
+    if not (fastest > slowest > 0 and target > 0):
+        raise ValueError(f"reach {slowest} to {fastest} GHz is not a range")
+    return 100 * min(fastest / target - 1, 1 - slowest / target)
+
+
 # supply ramps
 
-def ramp_run(header, cells, folder, level, code, ramp, seed):
-    """vdd from 0 over ramp with the band held at code; the mode at the end."""
-    supply = sim.header_vdd(header)
-    # vba rises through the split's RC after bgood, so the end is read 30 ns after the ramp and 60 ns at least
-    stop = max(ramp + 30e-9, 60e-9)
-    bits = ["vdd" if (code >> bit) & 1 else "vss" for bit in (4, 3, 2, 1, 0)]
+# Slow-mode kicks come 2 and 6 ns after the ramp, and the mode is read over the last 1.5 ns,
+# 14 ns after the ramp. vba must have settled by then.
+RAMP_AFTER = 14e-9
+RAMP_KICKS = (2e-9, 6e-9)
+VBA_SETTLED = 0.01
+
+
+def ramp_run(held, code, ramp, seed):
+    """Every supply from zero over ramp with the band held at code; the mode and modedet at the end."""
     name = f"ramp_{code}_{ramp * 1e9:.0f}ns"
-    deck = [f"* ring bench: {name}", f'.include "{header}"', cells,
-            f"vdd vdd 0 pwl(0 0 {ramp:.6g} {supply:.6g})", "vss vss 0 0",
-            f"xen vss vdd vdd en {drive.BUFFER}",
-            *[f"xband{4 - k} vss vdd {bit} band{4 - k} {drive.BUFFER}" for k, bit in enumerate(bits)],
-            *[f"xtrk{5 - k} vss vdd {bit} trk{5 - k} {drive.BUFFER}" for k, bit in enumerate(["vdd"] + ["vss"] * 5)],
-            "xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss bias",
-            *buffer_inputs("ibbi", "ibbq", "ibb3"),
-            "xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vbm vba vbl vdd vss split",
-            ring_line(vctl="vmid"),
-            *kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), KICK * level["total"]),
-            *kick_lines("slow", [ramp + delay for delay in (2e-9, 8e-9, 16e-9, 24e-9)], mode_shape(modes.SLOW),
-                        KICK * level["total"]),
-            ".option method=trap"]
-    vectors = PHASES + ["v(bgood)", "v(vba)"]
-    deck += control([*sim.save_lines(vectors), *transient(stop), *sim.wrdata_lines(f"{name}.dat", vectors)])
-    text, _ = sim.run("\n".join(deck) + "\n", folder, name)
-    t, waves = sim.read_wrdata(folder / f"{name}.dat", PHASE_NAMES + ["bgood", "vba"])
-    found = classify(t, waves, stop - 2e-9, stop)
-    return found, run_cost(name, text)
+    stop = ramp + RAMP_AFTER
+    kicks = kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), KICK * held.level["total"])
+    kicks += kick_lines("slow", [ramp + delay for delay in RAMP_KICKS], mode_shape(modes.SLOW),
+                        KICK * held.level["total"])
+    t, waves, cost = held.run(name, [(0.0, code)], None, stop, supply_ramp=ramp, kicks=kicks)
+    found = read_window(t, waves, stop - 1.5e-9, stop, held.vdd)
+    before, after = (average(t, waves["vba"], moment - 0.5e-9, moment) for moment in (stop - 4e-9, stop))
+    if abs(after - before) > VBA_SETTLED * max(abs(after), 0.2):
+        raise sim.SimulationError(f"{name}: vba still moves at the end ({before:.4f} to {after:.4f} V)")
+    return found, cost
 
 
 # figures
@@ -469,99 +735,129 @@ def show(name, value):
     print(f"{name} = {text}", flush=True)
 
 
-def band_section(header, netlist, folder, level):
-    """Band map at both ends of vctl after the sequenced start, and its figures."""
-    from . import bench_band
-
-    # own subfolder, so that its kit-cell file does not replace ours
-    place = folder / "band"
-    place.mkdir(exist_ok=True)
-    found = bench_band.band_map(header, netlist, place, [level["vlo"], level["vhi"]])
-    fast_end, slow_end = found[level["vlo"]], found[level["vhi"]]
-
-    # bench_band gives phase differences, the negatives of the lags used here
-    held = [[mode_name(-iq, -adjacent) == "fast" for iq, adjacent in zip(end["iq_deg"], end["next_deg"])]
-            for end in (fast_end, slow_end)]
-    figures = {"f_low_ghz": slow_end["f_ghz"][0] if held[1][0] else math.nan,
-               "f_high_ghz": fast_end["f_ghz"][-1] if held[0][-1] else math.nan,
-               "fast_codes": sum(low and high for low, high in zip(*held)),
-               "stage_delay_ps": 1e3 / (16 * fast_end["f_ghz"][-1]) if held[0][-1] else math.nan}
+def boundary_section(header, cells, netlist, folder, level):
+    """Mode boundary: the amplitude analysis against the staircase, with modedet checked past it."""
+    currents, drive_in, main_sweeps, aux_sweeps, load = pair_sweeps(header, cells, netlist, folder, level)
+    predicted, fit_amplitude, main_pair, aux_pair = modes.predict_boundary(
+        currents, drive_in, main_sweeps, aux_sweeps, load, level["total"])
+    simulated, coarse, fine, costs = find_boundary(header, cells, netlist, folder, level)
+    figures = {"load_ohm": load, "fit_amplitude_v": fit_amplitude, "share_boundary_pred": predicted,
+               "share_boundary_sim": simulated}
     try:
-        figures["overlap_min_pct"], worst = overlap_min_pct(fast_end["f_ghz"], slow_end["f_ghz"])
-        figures["overlap_min_code"] = worst
+        figures["mode_boundary_err_pct"] = boundary_error_pct(simulated, predicted)
     except ValueError as error:
-        print(f"band overlap: {error}", file=sys.stderr)
-        figures["overlap_min_pct"] = math.nan
-    gain = kvco_ghz_per_v(fast_end["f_ghz"], slow_end["f_ghz"], level["vlo"], level["vhi"])
-    figures["kvco_min_ghz_per_v"] = float(np.min(gain))
-    figures["kvco_max_ghz_per_v"] = float(np.max(gain))
-    figures["ring_power_max_mw"] = float(max(max(end["power_mw"]) for end in (fast_end, slow_end)))
-    for code in (0, 8, 16, 24, 31):
-        figures[f"f_code{code}_vlo_ghz"] = fast_end["f_ghz"][code]
-        figures[f"f_code{code}_vhi_ghz"] = slow_end["f_ghz"][code]
-    figures["costs"] = [{"run": f"band_{end}", "cpu_s": entry["cpu_s"], "points": entry["points"]}
-                        for end, entry in (("vlo", fast_end), ("vhi", slow_end))]
-    return figures
+        print(f"mode boundary: {error}", file=sys.stderr)
+        figures["mode_boundary_err_pct"] = math.nan
+    top = next(found for share, found in coarse if share == level["share_max"])
+    figures["stage_delay_vmid_ps"] = 1e3 / (16 * top["f_ghz"]) if top["mode"] == "fast" else math.nan
+    figures["swing_top_code_v"] = top["swing"]
+    figures["swing_top_code_pred_v"] = modes.amplitude(
+        modes.FAST, *modes.cell_at(level["share_max"], main_pair, aux_pair, level["total"]), load)
+    figures["modedet_agree"] = sum(found["modedet"] == (found["mode"] != "fast") for _, found in fine)
+    figures["modedet_steps"] = len(fine)
+    figures["modedet_past_boundary"] = fine[-1][1]["modedet"] if fine and fine[-1][1]["mode"] in LOST else math.nan
+    return figures, costs
 
 
-def has_block(name):
-    return (sim.ROOT / "xschem" / f"{name}.sch").exists()
+def drift_section(held, own_map, pool):
+    """Bands chosen at vmid and trk 32 at each end of the temperature and supply ranges, and
+    how far inside trk's and vctl's reach the target stays at the other end."""
+    middle = ends(own_map, 1)
+    maps = {}
+    for label, conditions in (("cold", COLD), ("hot", HOT)):
+        if held.own(conditions):
+            maps[label] = own_map
+        else:
+            maps[label] = pool.submit(carried_map, held, f"drift_{label}", drift_codes(middle), conditions)
+    maps = {label: found if isinstance(found, dict) else found.result() for label, found in maps.items()}
+
+    chosen, figures, costs = {}, {}, []
+    for label, found in maps.items():
+        if found is not own_map:
+            costs.append(found["cost"])
+        codes = found["codes"]
+        for target in TARGETS_GHZ:
+            position, _, _ = choose_band(ends(found, 0), ends(found, 1), ends(found, 2), found["volts"], target)
+            code = codes[position]
+            if position in (0, len(codes) - 1) and code not in (0, 31):
+                raise ValueError(f"the {label} band for {target} GHz lies at the edge of its map (code {code})")
+            chosen[(label, target)] = code
+            figures[f"drift_{label}_band_{target:.1f}ghz"] = code
+
+    reach = {}
+    for label, conditions in (("cold", COLD), ("hot", HOT)):
+        other = "hot" if label == "cold" else "cold"
+        codes = sorted({chosen[(other, target)] for target in TARGETS_GHZ})
+        reach[label] = pool.submit(extremes, held, f"reach_{label}", codes, conditions)
+    margins = []
+    for label, job in reach.items():
+        found, spent = job.result()
+        costs += spent
+        other = "hot" if label == "cold" else "cold"
+        for target in TARGETS_GHZ:
+            code = chosen[(other, target)]
+            margin = drift_margin_pct(target, found[(code, 63)], found[(code, 0)])
+            figures[f"drift_{other}_to_{label}_{target:.1f}ghz_pct"] = margin
+            margins.append(margin)
+    figures["drift_margin_pct"] = min(margins)
+    return figures, costs
 
 
 def main():
     started = time.process_time()
     header, netlist, folder = sim.context()
     cells = cells_text(netlist, folder)
-    costs = []
+    jobs = int(os.environ.get("RING_JOBS", "1"))
 
     level = levels(header, cells, netlist, folder)
-    show("vlo_v", level["vlo"])
-    show("vhi_v", level["vhi"])
-    show("share_max", level["share_max"])
+    held = Held(header, netlist, folder, level)
+    figures = {"vlo_v": level["vlo"], "vtl_v": level["vtl"], "vmid_v": level["vmid"], "vth_v": level["vth"],
+               "vhi_v": level["vhi"], "share_max": level["share_max"]}
+    costs = []
 
-    # band map after the sequenced start
-    band = band_section(header, netlist, folder, level)
-    costs += band.pop("costs")
-    for name, value in band.items():
-        show(name, value)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        # the corner's own map first, since the trk sweep and the drift row start from it
+        own = pool.submit(carried_map, held, "map")
+        ramps = {(code, ramp): pool.submit(ramp_run, held, code, ramp, code + int(ramp * 1e9))
+                 for code in (31, 0) for ramp in (100e-9, 10e-9)}
+        boundary = pool.submit(boundary_section, header, cells, netlist, folder, level)
 
-    # mode boundary, amplitude analysis against the staircase
-    currents, drive_in, main_sweeps, aux_sweeps, load = pair_sweeps(header, cells, netlist, folder, level)
-    predicted, fit_amplitude, main_pair, aux_pair = modes.predict_boundary(
-        currents, drive_in, main_sweeps, aux_sweeps, load, level["total"])
-    detector = has_block("modedet") and has_block("cml2cmos")
-    simulated, coarse, fine, boundary_costs = find_boundary(header, cells, netlist, folder, level, detector)
-    costs += boundary_costs
-    show("load_ohm", load)
-    show("fit_amplitude_v", fit_amplitude)
-    show("share_boundary_pred", predicted)
-    show("share_boundary_sim", simulated)
-    try:
-        show("mode_boundary_err_pct", boundary_error_pct(simulated, predicted))
-    except ValueError as error:
-        print(f"mode boundary: {error}", file=sys.stderr)
-        show("mode_boundary_err_pct", math.nan)
-    top = next(found for share, found in coarse if share == level["share_max"])
-    show("stage_delay_vmid_ps", 1e3 / (16 * top["f_ghz"]) if top["mode"] == "fast" else math.nan)
-    show("swing_top_code_v", top["swing"])
-    show("ring_power_top_code_mw", top["power_mw"])
-    show("swing_top_code_pred_v", modes.amplitude(modes.FAST, *modes.cell_at(level["share_max"], main_pair, aux_pair,
-                                                                            level["total"]), load))
-    if detector and all("modedet" in found for _, found in fine):
-        agree = sum(found["modedet"] == (found["mode"] != "fast") for _, found in fine)
-        show("modedet_agree", agree)
-        show("modedet_steps", len(fine))
+        own_map = own.result()
+        costs.append(own_map["cost"])
+        band, first, last = band_figures(own_map, level)
+        figures.update(band)
 
-    # supply ramps
-    ramps = 0
-    for code in (0, 31):
-        for ramp in (10e-9, 100e-9):
-            found, cost = ramp_run(header, cells, folder, level, code, ramp, seed=code + int(ramp * 1e9))
+        fast_end, middle, slow_end = ends(own_map, 0), ends(own_map, 1), ends(own_map, 2)
+        sweep = pool.submit(trk_sweep, held, band["n18_band"])
+        drift, drift_costs = drift_section(held, own_map, pool)
+
+        frequency, cost = sweep.result()
+        costs.append(cost)
+        for trk, value in frequency.items():
+            figures[f"trk{trk}_ghz"] = value
+        gain = local_kvco(fast_end, middle, slow_end, own_map["volts"])
+        figures.update(trk_figures(frequency, gain[first:last + 1], middle[first:last + 1],
+                                   level["vth"] - level["vtl"]))
+        figures.update(drift)
+        costs += drift_costs
+
+        section, boundary_costs = boundary.result()
+        figures.update(section)
+        costs += boundary_costs
+
+        fast, agree = 0, 0
+        for (code, ramp), job in sorted(ramps.items()):
+            found, cost = job.result()
             costs.append(cost)
-            ramps += found["mode"] == "fast"
-            show(f"ramp_{code}_{ramp * 1e9:.0f}ns_f_ghz", found["f_ghz"])
-    show("ramp_fast_runs", ramps)
+            fast += found["mode"] == "fast"
+            agree += found["modedet"] == (found["mode"] != "fast")
+            figures[f"ramp_{code}_{ramp * 1e9:.0f}ns_f_ghz"] = found["f_ghz"]
+            figures[f"ramp_{code}_{ramp * 1e9:.0f}ns_modedet"] = found["modedet"]
+        figures["ramp_fast_runs"] = fast
+        figures["ramp_modedet_agree"] = agree
 
+    for name, value in figures.items():
+        show(name, value)
     for cost in costs:
         show(f"cpu_{cost['run']}_s", cost["cpu_s"])
         show(f"points_{cost['run']}", cost["points"])

@@ -1,0 +1,130 @@
+import math
+
+import numpy as np
+import pytest
+
+from ondaq import bench_band, bench_ring
+
+VOLTS = (0.21, 0.315, 0.42)
+
+
+def _bands(codes=12, base=2.8, step=0.2, kvco=1.0):
+    """Bands 0.2 GHz apart at vmid, each falling by kvco GHz/V across vctl."""
+    middle = base + step * np.arange(codes)
+    fast_end = middle + kvco * (VOLTS[1] - VOLTS[0])
+    slow_end = middle - kvco * (VOLTS[2] - VOLTS[1])
+    return fast_end, middle, slow_end
+
+
+def test_covering_bands():
+    fast_end, _, slow_end = _bands()
+    # slow ends 2.695 + 0.2 k, fast ends 2.905 + 0.2 k
+    assert bench_ring.covering_bands(fast_end, slow_end) == (1, 8)
+
+
+@pytest.mark.parametrize("fast_end, slow_end", [
+    ([3.2, 3.6, 4.0], [3.1, 3.5, 3.9]),     # nothing reaches down to 3.0
+    ([3.0, 3.4, 3.8], [2.9, 3.3, 3.7]),     # nothing reaches up to 4.5
+    ([3.0, 3.4], [2.9, 3.3, 3.7]),
+])
+def test_covering_bands_rejects(fast_end, slow_end):
+    with pytest.raises(ValueError):
+        bench_ring.covering_bands(fast_end, slow_end)
+
+
+def test_choose_band_nearest_and_vctl():
+    fast_end, middle, slow_end = _bands()
+    code, vctl, window = bench_ring.choose_band(fast_end, middle, slow_end, VOLTS, 4.45)
+    # band 8 runs 4.4 GHz at vmid and falls 1 GHz/V, so 4.45 GHz needs vmid - 50 mV
+    assert code == 8
+    assert vctl == pytest.approx(VOLTS[1] - 0.05, abs=1e-9)
+    assert window == pytest.approx(-1.0)
+
+
+def test_choose_band_moves_towards_the_target():
+    fast_end, middle, slow_end = _bands()
+    # band 8's vmid frequency is nearest 4.5, but its fast end falls short, so the search moves up
+    fast_end[8] = 4.45
+    code, vctl, _ = bench_ring.choose_band(fast_end, middle, slow_end, VOLTS, 4.499)
+    assert code == 9
+    assert VOLTS[0] <= vctl <= VOLTS[2]
+
+
+def test_choose_band_rejects():
+    fast_end, middle, slow_end = _bands()
+    with pytest.raises(ValueError):
+        bench_ring.choose_band(fast_end, middle, slow_end, VOLTS, 9.0)
+    middle[3] = math.nan
+    with pytest.raises(ValueError):
+        bench_ring.choose_band(fast_end, middle, slow_end, VOLTS, 4.0)
+
+
+def _square(t, frequency, delay):
+    return 0.35 * (1 + np.sign(np.sin(2 * np.pi * frequency * (t - delay)) + 1e-12))
+
+
+@pytest.mark.parametrize("lag_deg", [45, 135, -45, 90])
+def test_sampler_margin_is_the_nearest_edge(lag_deg):
+    frequency = 4.5e9
+    t = np.arange(0, 4e-9, 0.1e-12)
+    clock = _square(t, frequency, 0.0)
+    data = _square(t, frequency, lag_deg / 360 / frequency)
+    margin = bench_ring.sampler_margins(t, clock, data, 0.35, 0.5e-9, 3.5e-9)
+    nearest = min(abs(lag_deg) % 180, 180 - abs(lag_deg) % 180)
+    assert margin == pytest.approx(nearest / 360 / frequency, abs=0.3e-12)
+
+
+def test_sampler_margin_rejects_a_still_clock():
+    t = np.arange(0, 4e-9, 0.1e-12)
+    with pytest.raises(ValueError):
+        bench_ring.sampler_margins(t, _square(t, 4.5e9, 0), np.zeros_like(t), 0.35, 0.5e-9, 3.5e-9)
+
+
+def test_drift_margin():
+    assert bench_ring.drift_margin_pct(4.5, 4.95, 4.41) == pytest.approx(2.0)
+    assert bench_ring.drift_margin_pct(4.5, 4.59, 4.0) == pytest.approx(2.0)
+    # a target outside the reach is a negative margin, on either side
+    assert bench_ring.drift_margin_pct(4.5, 4.41, 4.0) == pytest.approx(-2.0)
+    assert bench_ring.drift_margin_pct(4.5, 5.0, 4.59) == pytest.approx(-2.0)
+    with pytest.raises(ValueError):
+        bench_ring.drift_margin_pct(4.5, 4.0, 4.9)
+
+
+def test_trk_figures():
+    frequency = {trk: 4.0 * (1 + 0.004 * (trk - 32)) for trk in bench_ring.TRK_CODES}
+    figures = bench_ring.trk_figures(frequency, [1.0, 0.5], [3.0, 4.5], 0.098)
+    assert figures["trk_sign"] == 1
+    assert figures["trk_range_low_pct"] == pytest.approx(-12.8)
+    assert figures["trk_range_high_pct"] == pytest.approx(12.4)
+    # the largest step is the one at the bottom, 0.4 / 0.872
+    largest = 0.4 / 0.872
+    assert figures["trk_step_max_pct"] == pytest.approx(largest, rel=1e-6)
+    # 4.5 GHz on 0.5 GHz/V moves vctl the most
+    assert figures["trk_vctl_step_max_mv"] == pytest.approx(largest / 100 * 4.5 / 0.5 * 1e3, rel=1e-6)
+    assert figures["trk_vctl_step_ratio"] == pytest.approx(3 * largest / 100 * 9 / 0.098, rel=1e-6)
+
+
+def test_trk_figures_reject_a_turning_sweep():
+    frequency = {trk: 4.0 * (1 + 0.004 * abs(trk - 32)) for trk in bench_ring.TRK_CODES}
+    with pytest.raises(ValueError):
+        bench_ring.trk_figures(frequency, [1.0], [4.0], 0.1)
+
+
+def test_local_kvco_takes_the_flatter_half():
+    gain = bench_ring.local_kvco([4.2, 5.0], [4.1, 4.8], [3.9, 4.75], VOLTS)
+    assert gain == pytest.approx([0.1 / 0.105, 0.05 / 0.105])
+
+
+def test_carried_schedule():
+    schedule, points, windows, stop = bench_band.carried_schedule([0, 1, 2], VOLTS)
+    assert [code for _, code in schedule] == [0, 1, 2]
+    assert [(code, index) for code, index, _, _ in windows] == [
+        (0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)]
+    starts = [start for _, _, start, _ in windows]
+    assert starts == sorted(starts) and stop > windows[-1][3] - 1e-15
+    # every read lies on its level, after the level's step
+    for code, index, start, end in windows:
+        assert np.interp(start, *zip(*points)) == pytest.approx(VOLTS[index])
+        assert np.interp(end, *zip(*points)) == pytest.approx(VOLTS[index])
+    with pytest.raises(ValueError):
+        bench_band.carried_schedule([0, 2, 1], VOLTS)
