@@ -480,26 +480,27 @@ def ends(found_map, index):
 
 def covering_bands(fast_end, slow_end, low=TARGETS_GHZ[0], high=TARGETS_GHZ[1]):
     """First and last code of the bands that cover low to high: from the highest code whose slow
-    end is at or below low to the lowest code whose fast end is at or above high."""
+    end is at or below low (else code 0) to the lowest code whose fast end is at or above high
+    (else the top code). The range rows say whether the ends are reached."""
     fast_end, slow_end = np.asarray(fast_end, dtype=float), np.asarray(slow_end, dtype=float)
     if fast_end.shape != slow_end.shape or fast_end.ndim != 1 or fast_end.size < 2:
         raise ValueError("both ends need one frequency a code, two codes or more")
+    if not (np.all(np.isfinite(fast_end)) and np.all(np.isfinite(slow_end))):
+        raise ValueError("a band has no frequency")
     below = np.flatnonzero(slow_end <= low)
     above = np.flatnonzero(fast_end >= high)
-    if below.size == 0:
-        raise ValueError(f"no band reaches down to {low} GHz")
-    if above.size == 0:
-        raise ValueError(f"no band reaches up to {high} GHz")
-    first, last = int(below[-1]), int(above[0])
+    first = int(below[-1]) if below.size else 0
+    last = int(above[0]) if above.size else fast_end.size - 1
     if last <= first:
         raise ValueError(f"code {first} reaches {low} GHz but code {last} already reaches {high} GHz")
     return first, last
 
 
-def choose_band(fast_end, middle, slow_end, volts, target, moves=4):
+def choose_band(fast_end, middle, slow_end, volts, target, moves=4, clip=False):
     """Band and vctl as bandsearch finds them: the code nearest the target at vmid, then one
     band towards the target while the band's vlo and vhi ends do not bracket it; vctl from a
-    parabola through the three levels. Frequencies in GHz by code, volts (vlo, vmid, vhi)."""
+    parabola through the three levels. Frequencies in GHz by code, volts (vlo, vmid, vhi).
+    With clip, a search that finds no bracket keeps its last code and gives no vctl."""
     fast_end, middle, slow_end = (np.asarray(values, dtype=float) for values in (fast_end, middle, slow_end))
     if not (np.all(np.isfinite(fast_end)) and np.all(np.isfinite(middle)) and np.all(np.isfinite(slow_end))):
         raise ValueError("a band has no frequency")
@@ -507,19 +508,23 @@ def choose_band(fast_end, middle, slow_end, volts, target, moves=4):
     for _ in range(moves + 1):
         if slow_end[code] <= target <= fast_end[code]:
             break
-        code += 1 if fast_end[code] < target else -1
-        if not 0 <= code < middle.size:
-            raise ValueError(f"no band brackets {target} GHz")
-    else:
-        raise ValueError(f"no band brackets {target} GHz after {moves} moves")
+        towards = code + (1 if fast_end[code] < target else -1)
+        if not 0 <= towards < middle.size:
+            break
+        code = towards
     frequencies = [fast_end[code], middle[code], slow_end[code]]
+    window = (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
+    if not slow_end[code] <= target <= fast_end[code]:
+        if clip:
+            return code, math.nan, window
+        raise ValueError(f"no band brackets {target} GHz")
     fit = np.polyfit(volts, frequencies, 2)
     roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
     inside = [root for root in roots if volts[0] - 1e-9 <= root <= volts[2] + 1e-9]
     if not inside:
         raise ValueError(f"band {code}: no vctl in the window gives {target} GHz")
     vctl = min(inside, key=lambda root: abs(root - volts[1]))
-    return code, float(vctl), (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
+    return code, float(vctl), window
 
 
 def sampler_margins(t, clock, data, level, start, stop):
@@ -777,7 +782,8 @@ def drift_section(held, own_map, pool):
             costs.append(found["cost"])
         codes = found["codes"]
         for target in TARGETS_GHZ:
-            position, _, _ = choose_band(ends(found, 0), ends(found, 1), ends(found, 2), found["volts"], target)
+            position, _, _ = choose_band(ends(found, 0), ends(found, 1), ends(found, 2), found["volts"], target,
+                                         clip=True)
             code = codes[position]
             if position in (0, len(codes) - 1) and code not in (0, 31):
                 raise ValueError(f"the {label} band for {target} GHz lies at the edge of its map (code {code})")
@@ -796,7 +802,8 @@ def drift_section(held, own_map, pool):
         other = "hot" if label == "cold" else "cold"
         for target in TARGETS_GHZ:
             code = chosen[(other, target)]
-            margin = drift_margin_pct(target, found[(code, 63)], found[(code, 0)])
+            reach = sorted((found[(code, 63)], found[(code, 0)]))
+            margin = drift_margin_pct(target, reach[1], reach[0])
             figures[f"drift_{other}_to_{label}_{target:.1f}ghz_pct"] = margin
             margins.append(margin)
     figures["drift_margin_pct"] = min(margins)

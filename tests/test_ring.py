@@ -22,10 +22,17 @@ def test_covering_bands():
     assert bench_ring.covering_bands(fast_end, slow_end) == (1, 8)
 
 
+def test_covering_bands_without_an_end():
+    # nothing reaches down to 3.0 or up to 4.5: the set runs from the first or to the last code
+    assert bench_ring.covering_bands([3.2, 3.6, 4.0], [3.1, 3.5, 3.9]) == (0, 2)
+    assert bench_ring.covering_bands([3.0, 3.4, 3.8], [2.9, 3.3, 3.7]) == (0, 2)
+    assert bench_ring.covering_bands([3.0, 3.4, 4.6, 5.0], [2.9, 3.3, 4.5, 4.9]) == (0, 2)
+
+
 @pytest.mark.parametrize("fast_end, slow_end", [
-    ([3.2, 3.6, 4.0], [3.1, 3.5, 3.9]),     # nothing reaches down to 3.0
-    ([3.0, 3.4, 3.8], [2.9, 3.3, 3.7]),     # nothing reaches up to 4.5
     ([3.0, 3.4], [2.9, 3.3, 3.7]),
+    ([3.0, math.nan], [2.9, 3.3]),
+    ([4.6, 4.7], [2.9, 3.0]),
 ])
 def test_covering_bands_rejects(fast_end, slow_end):
     with pytest.raises(ValueError):
@@ -54,6 +61,9 @@ def test_choose_band_rejects():
     fast_end, middle, slow_end = _bands()
     with pytest.raises(ValueError):
         bench_ring.choose_band(fast_end, middle, slow_end, VOLTS, 9.0)
+    # clipped, the search keeps the top band and gives no vctl
+    code, vctl, _ = bench_ring.choose_band(fast_end, middle, slow_end, VOLTS, 9.0, clip=True)
+    assert code == 11 and math.isnan(vctl)
     middle[3] = math.nan
     with pytest.raises(ValueError):
         bench_ring.choose_band(fast_end, middle, slow_end, VOLTS, 4.0)
