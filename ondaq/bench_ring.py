@@ -410,9 +410,12 @@ COLD = (-40.0, 0.735)
 HOT = (125.0, 0.665)
 DRIFT_SPAN = 4
 
-# Below 0 C kit cells' internal nodes lose the time step at 3 ps, as in the loop bench.
-MAX_STEP = 3e-12
-COLD_STEP = 2e-12
+# Below 0 C kit cells' internal nodes lose the time step at 3 ps, as in the loop bench. A step
+# that divides the plateau times exactly lands points within rounding of the code and vctl
+# edges, and the step then collapses (at -40 C and 2 ps on a buffer's trim sink), so both
+# steps are kept just under.
+MAX_STEP = 2.99e-12
+COLD_STEP = 1.99e-12
 
 # The trim settles more slowly than the ring: at tt a jump across the trk range takes about
 # 2 ns with some ringing after it and a single code about 1 ns, and after the start the
