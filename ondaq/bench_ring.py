@@ -767,16 +767,18 @@ def boundary_section(header, cells, netlist, folder, level):
     return figures, costs
 
 
-def drift_section(held, own_map, pool):
+def drift_maps(held, own_map, pool):
+    """Maps at each end of the temperature and supply ranges, as jobs; the corner's own map
+    stands for the end that is the corner itself."""
+    middle = ends(own_map, 1)
+    return {label: own_map if held.own(conditions) else
+            pool.submit(carried_map, held, f"drift_{label}", drift_codes(middle), conditions)
+            for label, conditions in (("cold", COLD), ("hot", HOT))}
+
+
+def drift_section(held, own_map, maps, pool):
     """Bands chosen at vmid and trk 32 at each end of the temperature and supply ranges, and
     how far inside trk's and vctl's reach the target stays at the other end."""
-    middle = ends(own_map, 1)
-    maps = {}
-    for label, conditions in (("cold", COLD), ("hot", HOT)):
-        if held.own(conditions):
-            maps[label] = own_map
-        else:
-            maps[label] = pool.submit(carried_map, held, f"drift_{label}", drift_codes(middle), conditions)
     maps = {label: found if isinstance(found, dict) else found.result() for label, found in maps.items()}
 
     chosen, figures, costs = {}, {}, []
@@ -826,11 +828,10 @@ def main():
     costs = []
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        # the corner's own map first, since the trk sweep and the drift row start from it
+        # The corner's own map first, since the trk sweep and the drift row start from it, and
+        # the runs that follow it go ahead of the other ramps and the boundary.
         own = pool.submit(carried_map, held, "map")
-        ramps = {(code, ramp): pool.submit(ramp_run, held, code, ramp, code + int(ramp * 1e9))
-                 for code in (31, 0) for ramp in (100e-9, 10e-9)}
-        boundary = pool.submit(boundary_section, header, cells, netlist, folder, level)
+        ramps = {(31, 100e-9): pool.submit(ramp_run, held, 31, 100e-9, 131)}
 
         own_map = own.result()
         costs.append(own_map["cost"])
@@ -838,8 +839,12 @@ def main():
         figures.update(band)
 
         fast_end, middle, slow_end = ends(own_map, 0), ends(own_map, 1), ends(own_map, 2)
+        maps = drift_maps(held, own_map, pool)
         sweep = pool.submit(trk_sweep, held, band["n18_band"])
-        drift, drift_costs = drift_section(held, own_map, pool)
+        for code, ramp in ((0, 100e-9), (31, 10e-9), (0, 10e-9)):
+            ramps[(code, ramp)] = pool.submit(ramp_run, held, code, ramp, code + int(ramp * 1e9))
+        boundary = pool.submit(boundary_section, header, cells, netlist, folder, level)
+        drift, drift_costs = drift_section(held, own_map, maps, pool)
 
         frequency, cost = sweep.result()
         costs.append(cost)
