@@ -683,10 +683,12 @@ def drift_margin_pct(target, fastest, slowest):
 # supply ramps
 
 # Slow-mode kicks come 2 and 6 ns after the ramp, and the mode is read over the last 1.5 ns,
-# 14 ns after the ramp. vba must have settled by then.
+# 14 ns after the ramp. vba must have settled by then, or still be decaying below 0.1 V, where
+# the auxiliary tails are off (code 0, whose vba only leaks away).
 RAMP_AFTER = 14e-9
 RAMP_KICKS = (2e-9, 6e-9)
 VBA_SETTLED = 0.01
+VBA_OFF = 0.1
 
 
 def ramp_run(held, code, ramp, seed):
@@ -699,7 +701,7 @@ def ramp_run(held, code, ramp, seed):
     t, waves, cost = held.run(name, [(0.0, code)], None, stop, supply_ramp=ramp, kicks=kicks)
     found = read_window(t, waves, stop - 1.5e-9, stop, held.vdd)
     before, after = (average(t, waves["vba"], moment - 0.5e-9, moment) for moment in (stop - 4e-9, stop))
-    if abs(after - before) > VBA_SETTLED * max(abs(after), 0.2):
+    if after > VBA_OFF and abs(after - before) > VBA_SETTLED * after:
         raise sim.SimulationError(f"{name}: vba still moves at the end ({before:.4f} to {after:.4f} V)")
     return found, cost
 
