@@ -643,12 +643,11 @@ def trk_figures(frequency, gain_by_code, middle_by_code, window_v):
 # drift row
 
 def drift_codes(middle, span=DRIFT_SPAN):
-    """Codes around each target at the corner's own vmid, where the other end of the ranges will look."""
-    chosen = set()
-    for target in TARGETS_GHZ:
-        centre = int(np.argmin(np.abs(np.asarray(middle) - target)))
-        chosen.update(range(max(0, centre - span), min(31, centre + span) + 1))
-    return sorted(chosen)
+    """Codes from span below the band nearest 3.0 GHz to span above the band nearest 4.5 GHz at the
+    corner's own vmid, where the other end of the ranges will look. They must be contiguous,
+    since the band choice moves one code at a time."""
+    nearest = [int(np.argmin(np.abs(np.asarray(middle) - target))) for target in TARGETS_GHZ]
+    return list(range(max(0, min(nearest) - span), min(31, max(nearest) + span) + 1))
 
 
 def extremes(held, name, codes, conditions):
