@@ -794,7 +794,7 @@ def drift_section(held, own_map, maps, pool):
             if position in (0, len(codes) - 1) and code not in (0, 31):
                 raise ValueError(f"the {label} band for {target} GHz lies at the edge of its map (code {code})")
             chosen[(label, target)] = code
-            figures[f"drift_{label}_band_{target:.1f}ghz"] = code
+            figures[f"drift_{label}_band_{target * 1e3:.0f}mhz"] = code
 
     reach = {}
     for label, conditions in (("cold", COLD), ("hot", HOT)):
@@ -808,9 +808,9 @@ def drift_section(held, own_map, maps, pool):
         other = "hot" if label == "cold" else "cold"
         for target in TARGETS_GHZ:
             code = chosen[(other, target)]
-            reach = sorted((found[(code, 63)], found[(code, 0)]))
-            margin = drift_margin_pct(target, reach[1], reach[0])
-            figures[f"drift_{other}_to_{label}_{target:.1f}ghz_pct"] = margin
+            slowest, fastest = sorted((found[(code, 63)], found[(code, 0)]))
+            margin = drift_margin_pct(target, fastest, slowest)
+            figures[f"drift_{other}_to_{label}_{target * 1e3:.0f}mhz_pct"] = margin
             margins.append(margin)
     figures["drift_margin_pct"] = min(margins)
     return figures, costs
