@@ -1,4 +1,4 @@
-"""Ring bench: band and mode map, mode boundary against the amplitude analysis, supply ramps."""
+"""Ring bench on the core held open: band and mode map, trk sweep, drift row, mode boundary against the amplitude analysis, supply ramps."""
 
 import math
 import os
