@@ -77,34 +77,49 @@ def sorted_pair(x, y):
     return x[order], y[order]
 
 
+LEVEL_NAMES = ("vlo", "vtl", "vmid", "vth", "vhi", "vbm0", "vba0", "vbl0", "vbm1", "vba1", "vbl1")
+
+# The bias and split settle in a transient from ramped supplies and are read at its end, since
+# the operating point of the split with its trk stage fails at ff (gmin and source stepping).
+# Its step is the held-open runs' own, because a kit buffer's gate loses the time step at 20 ps
+# and -40 C.
+LEVEL_SETTLE = 12e-9
+
+
 def levels(header, cells, netlist, folder):
-    """vlo, vmid, vhi, the split's outputs at codes 0 and 31, the ring's common mode and I_tot."""
+    """vlo to vhi, the split's outputs at codes 0 and 31, the ring's common mode and I_tot."""
     diode = reference_diode(netlist)
     supply = sim.header_vdd(header)
-    deck = ["* ring bench: levels", *header_lines(header, cells),
-            f"xen 0 vdd vdd en {drive.BUFFER}",
+    step = step_for(sim.header_temp(header))
+    ramp = "pwl(0 0 100p {vdd})"
+    deck = ["* ring bench: levels", f'.include "{header}"', cells, f"vdd vdd 0 {ramp}", f"vdrv vdrv 0 {ramp}",
+            "vss vss 0 0", *drive.bit_source("en", [(0.0, 0), (bench_band.EN_AT, 1)]),
             "xbias0 en ibr0 ibcp0 ibbi0 ibbq0 ibb30 vlo vtl vmid vth vhi bgood0 vdd vss bias",
             "xbias1 en ibr1 ibcp1 ibbi1 ibbq1 ibb31 vlo1 vtl1 vmid1 vth1 vhi1 bgood1 vdd vss bias",
             *buffer_inputs("ibbi0", "ibbq0", "ibb30", "ibbi1", "ibbq1", "ibb31"),
             "xsplit0 vss vss vss vss vss vdd vss vss vss vss vss bgood0 ibr0 vbm0 vba0 vbl0 vdd vss split",
             "xsplit1 vdd vdd vdd vdd vdd vdd vss vss vss vss vss bgood1 ibr1 vbm1 vba1 vbl1 vdd vss split",
-            # A cell with its outputs on its inputs sits at the ring's common mode. The node is
-            # swept rather than left free, because the op does not converge at ff with it free.
+            ".ic v(xsplit0.hold)=0 v(xsplit1.hold)=0", bench_band.CARRIED_OPTIONS]
+    deck += control([*sim.save_lines([f"v({name})" for name in LEVEL_NAMES]),
+                     f"tran {step:.3g} {LEVEL_SETTLE:.4g} 0 {step:.3g} uic",
+                     *[f"meas tran {name} find v({name}) at={LEVEL_SETTLE:.4g}" for name in LEVEL_NAMES]])
+    _, found = sim.run("\n".join(deck) + "\n", folder, "levels")
+    result = dict(zip(LEVEL_NAMES, values(found, *LEVEL_NAMES)))
+
+    # A cell with its outputs on its inputs sits at the ring's common mode. The node is swept
+    # rather than left free, because the op does not converge at ff with it free.
+    deck = ["* ring bench: common mode and reference diode", *header_lines(header, cells),
+            *[f"v{name} {name} 0 {result[name]:.6g}" for name in ("vmid", "vbm1", "vba1", "vbl1")],
             "xtied cm cm cm cm cm cm vmid vbm1 vba1 vbl1 vdd vss dcell",
             f"vcm cm 0 dc {0.5 * supply:.4g}",
             "iprobe vdd probe dc 10u",
             diode.format(name="probe", node="probe")]
     deck += control([
-        "op",
-        *[f"echo {name} = $&v({name})" for name in ("vlo", "vtl", "vmid", "vth", "vhi", "vbm0", "vba0", "vbl0",
-                                                   "vbm1", "vba1")],
         f"dc vcm 0.05 {supply:.4g} 0.5m",
         *sim.wrdata_lines("tied.dat", ["i(vcm)"]),
         "dc iprobe 0.5u 300u 0.5u",
         *sim.wrdata_lines("diode.dat", ["v(probe)"])])
-    _, found = sim.run("\n".join(deck) + "\n", folder, "levels")
-    names = ("vlo", "vtl", "vmid", "vth", "vhi", "vbm0", "vba0", "vbl0", "vbm1", "vba1")
-    result = dict(zip(names, values(found, *names)))
+    sim.run("\n".join(deck) + "\n", folder, "sweeps_dc")
 
     # common mode where the held node takes no current
     held, data = sim.read_wrdata(folder / "tied.dat", ["current"])
