@@ -216,10 +216,17 @@ def carried_deck(header, netlist, cells, name, schedule, vctl_points, stop, max_
 
 
 # Plateau lengths of the held-open map. A code step settles within one cycle and a vctl step
-# within two (own runs at tt, band 12 to 13), and two periods read the frequency.
+# within two (own runs at tt, band 12 to 13). A read must hold two rising crossings, so the
+# codes below 12, which run down to 2.3 GHz at ss, read for longer.
 CODE_SETTLE = 0.35e-9
 LEVEL_SETTLE = 0.25e-9
 READ = 0.65e-9
+SLOW_READ = 1.0e-9
+SLOW_CODES = 12
+
+
+def read_time(code):
+    return SLOW_READ if code < SLOW_CODES else READ
 
 
 def kick_line(moment=KICK_AT):
@@ -244,6 +251,6 @@ def carried_schedule(codes, levels, start=STARTED):
             settle = CODE_SETTLE if rank == 0 else LEVEL_SETTLE
             if points[-1][1] != levels[index]:
                 points += [(moment, points[-1][1]), (moment + 20e-12, levels[index])]
-            windows.append((code, index, moment + settle, moment + settle + READ))
-            moment += settle + READ
+            windows.append((code, index, moment + settle, moment + settle + read_time(code)))
+            moment += settle + read_time(code)
     return schedule, points, windows, moment

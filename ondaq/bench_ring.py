@@ -673,8 +673,9 @@ def extremes(held, name, codes, conditions):
         schedule, windows, moment = [], [], bench_band.STARTED + TRIM_START - bench_band.CODE_SETTLE
         for position, code in enumerate(codes):
             schedule.append((0.0 if position == 0 else moment, code))
-            windows.append((code, moment + bench_band.CODE_SETTLE, moment + bench_band.CODE_SETTLE + bench_band.READ))
-            moment += bench_band.CODE_SETTLE + bench_band.READ
+            read = bench_band.read_time(code)
+            windows.append((code, moment + bench_band.CODE_SETTLE, moment + bench_band.CODE_SETTLE + read))
+            moment += bench_band.CODE_SETTLE + read
         t, waves, cost = held.run(f"{name}_trk{trk}", schedule, [(0.0, vctl)], moment, conditions, trk=trk,
                                   kicks=[bench_band.kick_line()])
         costs.append(cost)
