@@ -472,7 +472,13 @@ class Held:
         return t, waves, run_cost(name, log)
 
 
+# A read stops 20 ps short of the next code or trk step, whose buffered edge already moves
+# the phases that the lags are read from.
+READ_GUARD = 20e-12
+
+
 def read_window(t, waves, start, stop, supply):
+    stop -= READ_GUARD
     found = classify(t, waves, start, stop)
     late = max(start, stop - 0.3e-9)
     found["modedet"] = int(average(t, waves["mode"], late, stop) > 0.5 * supply)
