@@ -204,7 +204,11 @@ def classify(t, waves, start, stop, least_swing=0.02):
     The fast mode puts stage 5 a quarter cycle behind stage 1 and stage 2 at 180 + 22.5
     degrees behind it; the slow mode puts stage 2 at 180 + 112.5 (or 180 - 112.5).
     """
-    inside = (t >= start) & (t <= stop)
+    # The lags look up to a period past the last edge in the window, so the waves end at stop,
+    # where the next step may already have moved the ring.
+    keep = t <= stop
+    t, waves = t[keep], {name: wave[keep] for name, wave in waves.items()}
+    inside = t >= start
     first = waves["ph1p"][inside] - waves["ph1n"][inside]
     result = {"mode": "none", "f_ghz": math.nan, "iq_lag_deg": math.nan, "adjacent_lag_deg": math.nan,
               "swing": float(np.ptp(first)) / 2 if first.size else 0.0}
