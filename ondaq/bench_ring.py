@@ -708,12 +708,12 @@ def drift_margin_pct(target, fastest, slowest):
 # supply ramps
 
 # Slow-mode kicks come 2 and 6 ns after the ramp, and the mode is read over the last 1.5 ns,
-# 14 ns after the ramp. vba must have settled by then, or still be decaying below 0.1 V, where
-# the auxiliary tails are off (code 0, whose vba only leaks away).
+# 14 ns after the ramp. vba must have settled by then, or still be decaying below 0.2 V, where
+# the auxiliary tails are off (code 0, whose vba only leaks away, from 0.12 V at ff and -40 C).
 RAMP_AFTER = 14e-9
 RAMP_KICKS = (2e-9, 6e-9)
 VBA_SETTLED = 0.01
-VBA_OFF = 0.1
+VBA_OFF = 0.2
 
 
 def ramp_run(held, code, ramp, seed):
