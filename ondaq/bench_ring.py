@@ -1,4 +1,4 @@
-"""Ring bench on the core held open: band and mode map, trk sweep, drift row, mode boundary against the amplitude analysis, supply ramps."""
+"""Ring bench on the core held open: band and mode map, trk sweep, mode boundary against the amplitude analysis, supply ramps; with --drift, the drift row."""
 
 import math
 import os
@@ -842,11 +842,32 @@ def drift_section(held, own_map, maps, pool):
     return figures, costs
 
 
+def drift_main(header, netlist, folder, cells, jobs):
+    """The drift row on its own: the corner's map and the maps and reach runs of both ends."""
+    level = levels(header, cells, netlist, folder)
+    held = Held(header, netlist, folder, level)
+    costs = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        own_map = carried_map(held, "map")
+        costs.append(own_map["cost"])
+        maps = drift_maps(held, own_map, pool)
+        figures, drift_costs = drift_section(held, own_map, maps, pool)
+        costs += drift_costs
+    return figures, costs
+
+
 def main():
     started = time.process_time()
     header, netlist, folder = sim.context()
     cells = cells_text(netlist, folder)
     jobs = int(os.environ.get("RING_JOBS", "1"))
+
+    # The drift row runs as a bench of its own, so that its long runs at the ends of the
+    # ranges can't take the ring's rows down with them.
+    if "--drift" in sys.argv:
+        figures, costs = drift_main(header, netlist, folder, cells, jobs)
+        report(figures, costs, started)
+        return
 
     level = levels(header, cells, netlist, folder)
     held = Held(header, netlist, folder, level)
@@ -855,8 +876,7 @@ def main():
     costs = []
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        # The corner's own map first, since the trk sweep and the drift row start from it, and
-        # the runs that follow it go ahead of the other ramps and the boundary.
+        # the corner's own map first, since the trk sweep starts from it
         own = pool.submit(carried_map, held, "map")
         ramps = {(31, 100e-9): pool.submit(ramp_run, held, 31, 100e-9, 131)}
 
@@ -866,12 +886,10 @@ def main():
         figures.update(band)
 
         fast_end, middle, slow_end = ends(own_map, 0), ends(own_map, 1), ends(own_map, 2)
-        maps = drift_maps(held, own_map, pool)
         sweep = pool.submit(trk_sweep, held, band["n18_band"])
         for code, ramp in ((0, 100e-9), (31, 10e-9), (0, 10e-9)):
             ramps[(code, ramp)] = pool.submit(ramp_run, held, code, ramp, code + int(ramp * 1e9))
         boundary = pool.submit(boundary_section, header, cells, netlist, folder, level)
-        drift, drift_costs = drift_section(held, own_map, maps, pool)
 
         frequency, cost = sweep.result()
         costs.append(cost)
@@ -880,8 +898,6 @@ def main():
         gain = local_kvco(fast_end, middle, slow_end, own_map["volts"])
         figures.update(trk_figures(frequency, gain[first:last + 1], middle[first:last + 1],
                                    level["vth"] - level["vtl"]))
-        figures.update(drift)
-        costs += drift_costs
 
         section, boundary_costs = boundary.result()
         figures.update(section)
@@ -898,6 +914,10 @@ def main():
         figures["ramp_fast_runs"] = fast
         figures["ramp_modedet_agree"] = agree
 
+    report(figures, costs, started)
+
+
+def report(figures, costs, started):
     for name, value in figures.items():
         show(name, value)
     for cost in costs:
