@@ -118,7 +118,8 @@ Second review
        for every input within 30 mV of balance, so the search has no valid decision
        there.
      - Run each search once in each chop state and take the mean of the two codes.
-     - not built yet (outcal)
+     - outcal in the logic and its replay in the rbuf bench; the logic bench's cases of a
+       2 sigma comparator offset and of outcal against the replay on six seeds
    * - SR3
      - serious
      - A band's fine range leaves about 0.25 of a band step for drift after the search,
@@ -132,15 +133,16 @@ Second review
        of 0 or 1 per window keeps lock asserted.
      - After lock, accumulate the count difference across windows and drop lock when it
        moves by more than one count.
-     - not built yet (lockdet)
+     - logic bench: a loop held 0.22 % off after lock drops lock and restarts the search
    * - SR5
      - moderate
      - The search can keep a band that does not bracket the target, and a restart can
        repeat the same choice.
      - When the bracket check fails, step one band towards the target and check again,
        and set a failure bit when no band within BANDMAX brackets it.
-     - not built yet (bandsearch); the loop bench chooses its band by the same rule on
-       the held-open core
+     - logic bench: a band just short of the target steps one band and locks, and no
+       bracketing band up to BANDMAX sets band_fail; the loop and model benches choose
+       their bands by the same rule on the held-open core
 
 Review of the first loop
 ------------------------
@@ -203,7 +205,7 @@ DR20, with nothing simulated.
        which takes the bandwidth to about 6.4 MHz hot after a search at 25 C.
      - Hold the fine device's gain over temperature, or let icp follow a compensated
        current.
-     - not built yet (model bench)
+     - model bench, bandwidth_drift row (fails: neither fix is built, listed)
    * - DR17
      - serious
      - modedet clocks on ck_i, which comes through the buffer, while stage 3 comes
@@ -216,17 +218,21 @@ DR20, with nothing simulated.
      - With the replica holding the swing, a trim of the tails alone hardly moves the
        frequency.
      - The trim scales ibr ahead of both the tails and the replica.
-     - not built yet (split trim)
+     - split schematic; tracking block bench (frequency against trk at tt, ss and ff);
+       ring bench sweep of frequency against trk
    * - DR19
      - serious
      - A 0.7 % trim step moves the locked vctl by up to 70 mV, against a 93 mV inner
        window narrowed by the comparators' offsets, so the trim can toggle.
      - Steps of 0.4 % or less, each under a third of the window, slewed over about 1 us.
-     - not built yet (split trim, track)
+     - tracking block bench (step size and slew); ring bench (vctl moved by one step
+       against a third of the window); logic bench drift case with comparators offset by
+       2 sigma; model bench (wander from one step)
    * - DR20
      - moderate
      - A ten-cycle run from a preset vctl drifts by the preset's own frequency error
        (about 7 ps a cycle), which swamps a 30 ps step.
      - Run the ten cycles twice from the same preset, on time and 30 ps late, and compare
        the difference of the two phase-error sequences.
-     - loop bench (correction_sign from the difference; step_err_pct waits for the model)
+     - loop bench: correction_sign from the difference, and step_err_pct against the
+       model's response to the same step
