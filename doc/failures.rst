@@ -1,12 +1,14 @@
 Design failures
 ===============
 
-Each failure met while building the first loop, with its cause and the fix that went in.
+Each failure met while building the loop, the logic and the model, with its cause and the
+fix that went in.
 They are grouped by block, and the simulator traps come last.
 
 The figures come from the block benches (``python -m ondaq.bench_NAME`` with the
 project's own corner headers, tt unless a corner is named) and from the ring and loop
-benches, run on 2026-12-21 and 2026-12-22 while each block was drawn. A figure from an
+benches, run on 2026-12-21 and 2026-12-22 while each block was drawn, and from the own
+runs of 2026-12-22 named in each entry. A figure from an
 earlier sizing describes that sizing, not the committed one.
 
 Loop
@@ -106,6 +108,25 @@ Time step lost in the transistor loop
    gear both took the band steps to code 15 at tt with a 3 ps step (own runs to 26 ns,
    2026-12-22), which the loop bench now uses.
 
+Larger steps in the ten-cycle runs
+   To cut the loop bench's CPU time we ran the ten-cycle deck of the CI run at a 4 ps and a
+   4.4 ps maximum step (own runs at tt, 2026-12-22). Both stopped with "timestep too
+   small" between 2.9 and 4.6 ns, on the internal gate node of the tie cell and, with
+   buffers in place of the tie cells, of the code buffer. Gear at 4.4 ps stopped the same
+   way. The runs stay at 3 ps, and the overrun stands on the pending list.
+
+Comparators' input RC started at zero
+   The vctl comparators see vctl through 1 Mohm and 100 fF. Started at zero under uic,
+   that RC drew about 30 fC from vctl over 100 ns and flipped the comparators' decisions
+   (tracking block bench). The loop decks now preset it with the filter.
+
+Pump current in the step comparison
+   Compared with the model at a pump current of code times 2 uA, the difference of the
+   ten-cycle runs of the CI run at ff differed by 19.8 % of the step. The pump's current
+   is a voltage over a resistor of R1's type, so it scales with 1/rfac, and the loop bench
+   now gives the model that current (8.0, 4.4 and 10.1 % at tt, ss and ff on the same
+   runs).
+
 Ring
 ----
 
@@ -164,6 +185,45 @@ Wire load counted twice
    dcell loads its outputs with {cw*wmul} by the leaf rule, and ring8 added a second one
    on each phase net. The copy in ring8 was removed.
 
+Held-open deck's operating point
+   With the buffers on a delayed supply the held-open ring deck was singular at a trim
+   capacitor's node, and rshunt left the transient crawling. Every held-open run now
+   starts from ramped supplies with initial conditions, as the loop bench's runs do. The
+   levels deck reads the bias and split levels at the end of a 12 ns transient, because
+   the split's operating point fails at ff with the trk stage.
+
+Reads at a step's edge
+   A lag read looks a period past its window, into the next code's buffered edge, and
+   codes near 2.5 GHz at ss got only one rising crossing in a 0.65 ns read. Reads now stop
+   20 ps short of the next step, and codes below 12 read for 1 ns. A step of exactly 2 ps
+   landed on plateau edges and lost the time step at -40 C, so the steps are 1.99 and
+   2.99 ps.
+
+Code 0 after a ramp at ff
+   vba still leaks at 0.12 V after a supply ramp at code 0 and ff, which failed the check
+   that the auxiliary tails are off. Below 0.2 V now counts as off.
+
+Tracking trim
+   The first trim released its slew RC at bgood, which rises at about 2 ns, before the
+   trim nodes settled, so the tails sat near zero and the held-open core did not start.
+   The RC is now shorted until about 0.7 us after bgood. Cascoded trim units had only
+   6 mV across them and an 18 % ratio error, so the cascodes went and the units are
+   320 nm long. With 1-fin switches the 31 to 32 step was 0.79 % against 0.53 %
+   elsewhere at ss; the switches now have as many fins as their unit. The ring bench
+   still reads 0.66 % for that step at tt against about 0.32 % for the others (listed).
+
+rshunt in the ring decks
+   rshunt of 100 Mohm moved the ring's frequency by 0.6 to 0.9 % with the code, through
+   the trim's high-impedance nodes. The tracking bench's ring decks run without it. The
+   loop decks keep it, which is harmless while a run stays under about 0.7 us, before the
+   trim's RC is released.
+
+Comparator kickback on vctl
+   Fed straight from vctl, the two comparators left 0.77 to 0.98 mV peak to peak on vctl
+   each reference cycle at tt, about -60 dBc at 0.91 GHz/V. An input RC of 1 Mohm and
+   100 fF takes the fundamental to 1.5 to 7 uV (tracking block bench, own runs of
+   2026-12-22).
+
 Mode boundary
 -------------
 
@@ -180,8 +240,8 @@ Large kicks pick the mode
 
 Quadrature sampler blind to a slow mode
    A slow mode in which Q lags I (stage 2 at -67.5 degrees) also reads 0 at modedet. The
-   ring bench classifies by the I-to-Q lag and the stage 2 lag together, and modedet's
-   second sampler is on the pending list.
+   ring bench classifies by the I-to-Q lag and the stage 2 lag together, and modedet now
+   samples stage 3 as well.
 
 pfd, cp and lpf
 ---------------
@@ -268,6 +328,76 @@ cml2cmos skew trim
    A larger skew-trim capacitor moved both outputs to 54 % duty with 9 ps of skew, because
    the two single-ended stages distort both polarities alike. A cross-coupled 1-fin
    inverter pair between the first driver stages brought tt back to 50.0 % and 0.1 ps.
+
+Model
+-----
+
+Quadratic tuning fit
+   Released from vmid with a 1.75 ns phase error, the sampled loop pushed vctl past the
+   fitted parabola's vertex (0.47 V at tt), where Kvco changes sign, and vctl ran away.
+   The curve now carries on with its end slopes outside the window, and the pump stops
+   at 0 V and vdd.
+
+Noise units
+   ngspice writes .noise densities in A/sqrt(Hz), and reading them as A^2/Hz gave
+   L(1 MHz) of +40 dBc/Hz. The bench now squares them. The pump's .noise operating point
+   failed at -40 C until the deck took rshunt of 1e12 and abstol of 1e-10 without KLU.
+
+Dividers in every core run
+   Short core runs at the far bands left no ck_div edge after the dividers' release, and
+   the bench stopped. The dividers now run only in the first core run.
+
+Dropped ck_div edges
+   SampledLoop dropped ck_div edges that fell between two cycles' windows (208 counted of
+   210). The count now carries over, and a regula falsi search for the crossing time
+   replaced bisection, which had made the lock time take 32 s to compute.
+
+Logic
+-----
+
+Unknown start of the reset
+   With rst_n starting at 0 in the testbench, the asynchronous reset never fired, so the
+   ck_div counter stayed unknown and the search chose band 1. The testbench now starts
+   rst_n unknown, and the reset test fails on any unknown or floating output.
+
+Outcal polarity
+   The comparator convention in outcal was the opposite of the search replay, so every
+   calibration was refused. A higher trim code now raises vsp - vsn in both.
+
+Mode jump at the first probe
+   With mode silent and the jump at the first probe code, every count still rose with
+   the code, and the loop locked in the slow mode at band 24. The search now takes a
+   first 64-cycle count at code 8 and checks each probe against the nearest counted codes.
+
+Slow lock after a count misread
+   A count misread by one sent 3 of 12 cold starts through a second bracket check and
+   lock took 12.3 us. The search now takes the code above its result when that count is
+   nearer 64, and every cold start locks within 8.2 us.
+
+Ring and buffers under mismatch
+-------------------------------
+
+Buffer sensitive to mismatch (open)
+   Under the stated mismatch the buffers' duty errors reach 12.6 % and the quadrature
+   error 35 degrees before trim, against a 5 % duty trim, and the duty trim is not
+   monotonic (its units are 1-fin sinks, seed 1 reads 62.4 % at code 8 and 56.3 % at
+   code 7). Every seed of 1 to 4 is refused at tt. The buffer needs larger devices on its
+   duty path and a wider, monotonic trim (listed).
+
+Unequal output loads
+   With only dsense on ck_ib and ck_qb, ck_ib ran 17 ps ahead of I's complement and the
+   skew search was refused even without mismatch. Every buffer output now carries 20 fF,
+   in the rbuf and loop benches.
+
+Restart from a snapshot
+   Under uic the devices' internal nodes cannot take an initial condition, start at zero
+   and stopped the ring. Holding every node except the sources' own lets each short run
+   start from the first run's state in 3 iterations.
+
+Band under bias mismatch
+   Bias mismatch moved the ring by up to 15 % (seed 1 at 3.81 GHz and seed 2 at 5.02 GHz
+   on band 13), so each seed moves its band as the search would until it runs within 2 %
+   of 4.5 GHz.
 
 Simulator traps
 ---------------

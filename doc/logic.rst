@@ -71,8 +71,10 @@ Duty of I (``sel`` = 00, dtrimi), duty of Q (01, dtrimq) and the skew of Q again
 (10, strimq) are calibrated in that order. strimi stays at 8. Each trim gets two 4-bit
 successive-approximation searches, the first with ``chop`` at 0 and the second at 1, and
 takes their mean, rounded up on a half. Each decision waits 16 cycles after a code
-change, then holds ``cmpclk`` high for 4 cycles and reads ``cmpout``. A higher code must
-raise vsp - vsn, so a ``cmpout`` of 0 with chop at 0 (or 1 with chop at 1) keeps the bit.
+change, then holds ``cmpclk`` high for 4 cycles and reads ``cmpout``. A higher dtrim
+shortens the high time and lowers vsp - vsn, so for the duty trims a ``cmpout`` of 1 with
+chop at 0 (or 0 with chop at 1) keeps the bit. A higher strim delays Q and raises vsp - vsn,
+so for the skew trim a 0 with chop at 0 keeps it (parameter ``RAISE`` of outcal).
 A search that ends on code 0 or 15 refuses the calibration: ``cal_refused`` is set, the
 remaining searches are skipped and every trim returns to 8. Loss of lock during the
 calibration also returns the trims to 8, and the calibration runs again after relock.

@@ -90,6 +90,53 @@ def _window(t, i_clock, q_clock, next_clock, supply, start, stop):
     return frequency, lags[0], lags[1], current
 
 
+# The ring-alone map runs at about 2 ps and 3 ns a code. A step of exactly 2 ps lands time
+# points within rounding of the code edges, and the step then collapses at ff.
+MAP_MAX_STEP_PS = 1.99
+MAP_STEP_NS = 3
+SETTLE_NS = 1.5
+WINDOW_NS = 1.5
+
+
+def band_map(header, netlist, folder, vctl_values, codes=range(32), step_ns=MAP_STEP_NS, name="band"):
+    """One transient per vctl value, codes stepped every step_ns from code 0 up.
+
+    Returns {vctl: {"f_ghz": [...], "iq_deg": [...], "next_deg": [...], "power_mw": [...],
+    "cpu_s": ..., "points": ...}} with one entry a code in the order of codes. iq_deg is the
+    phase of stage 5 minus that of stage 1 (-90 in the fast mode), next_deg that of stage 2
+    minus stage 1 (+157.5 in the fast mode, which puts stage 2 22.5 degrees behind the inverse
+    of stage 1).
+    """
+    codes = list(codes)
+    if not codes or codes[0] != 0 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("codes must rise from 0, as the sequencer steps them")
+    vdd = sim.header_vdd(header)
+    results = {}
+    for index, vctl in enumerate(vctl_values):
+        schedule = [(k * step_ns * 1e-9, code) for k, code in enumerate(codes)]
+        run_name = f"{name}{index}"
+        text, data = deck(header, netlist, folder, schedule, vctl, len(codes) * step_ns, run_name,
+                          max_step_ps=MAP_MAX_STEP_PS)
+        log, _ = sim.run(text, folder, run_name)
+        t, i_clock, q_clock, next_clock, supply, _ = _read(folder, data)
+        entry = {"f_ghz": [], "iq_deg": [], "next_deg": [], "power_mw": []}
+        for k in range(len(codes)):
+            stop = (k + 1) * step_ns * 1e-9
+            start = max(stop - WINDOW_NS * 1e-9, k * step_ns * 1e-9 + SETTLE_NS * 1e-9)
+            try:
+                frequency, q_lag, next_lag, current = _window(t, i_clock, q_clock, next_clock, supply, start, stop)
+            except ValueError:
+                # no steady oscillation in this step (stopped, or hopping between modes)
+                frequency = q_lag = next_lag = current = float("nan")
+            entry["f_ghz"].append(frequency / 1e9)
+            entry["iq_deg"].append(q_lag)
+            entry["next_deg"].append(next_lag)
+            entry["power_mw"].append(current * vdd * 1e3)
+        entry["cpu_s"], entry["points"] = sim.cpu_seconds(log)
+        results[vctl] = entry
+    return results
+
+
 def measure_one(header, netlist, folder, code, vctl, stop_ns=6.0, name="one", trk=32):
     """A short run held at one code from the start; the last half of it is measured."""
     text, data = deck(header, netlist, folder, [(0.0, code)], vctl, stop_ns, name, trk=trk)

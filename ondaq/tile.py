@@ -65,8 +65,8 @@ def band_frequency(corner, code, end):
 @dataclass
 class Sensor:
     """dsense and comp. Each error is what the trims must cancel, at the middle code 8:
-    duty in units of duty (0.01 is 1 %), skew in degrees with Q late. A higher code raises
-    vsp - vsn in chop state 0."""
+    duty in units of duty (0.01 is 1 %), skew in degrees with Q late. In chop state 0 a
+    higher dtrim lowers vsp - vsn and a higher strim raises it, as the buffer draws them."""
     duty_i: float = 0.0
     duty_q: float = 0.0
     skew: float = 0.0
@@ -78,7 +78,7 @@ class Sensor:
             return 4 * vdd / 360 * (SKEW_STEP_DEG * (codes["strimq"] - 8) - self.skew)
         code = codes["dtrimi"] if selected == "duty_i" else codes["dtrimq"]
         error = self.duty_i if selected == "duty_i" else self.duty_q
-        return 2 * vdd * (DUTY_STEP * (code - 8) - error)
+        return 2 * vdd * (error - DUTY_STEP * (code - 8))
 
     def decide(self, vdd, selected, chop, codes):
         """comp's out: 1 when its inputs, swapped by chop, read positive past its offset."""

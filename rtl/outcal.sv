@@ -7,9 +7,10 @@
 // the calibration, and every trim goes back to its middle code.
 module outcal #(
     parameter int SETTLE = 16,         // reference cycles from a code change to a decision
-    // cmpout, with chop at 0, that asks for a higher code: a higher code raises vsp - vsn,
-    // so a 0 (vsp below vsn) means the code is still short of the balance
-    parameter bit RAISE  = 1'b0
+    // cmpout, with chop at 0, that asks for a higher code, one bit a trim (duty I, duty Q,
+    // skew). A higher dtrim shortens the high time and lowers vsp - vsn, so a 1 asks for
+    // more; a higher strim delays Q and raises it, so a 0 does.
+    parameter logic [2:0] RAISE = 3'b011
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -41,7 +42,7 @@ module outcal #(
     logic [3:0] mean;
 
     assign trial    = code | (4'd1 << bit_index);
-    assign raise    = (cmpout ^ chop) == RAISE;
+    assign raise    = (cmpout ^ chop) == RAISE[trim];
     assign last_bit = (bit_index == 0);
     assign sum      = {1'b0, first} + {1'b0, raise ? trial : code};
     assign mean     = 4'((sum + 5'd1) >> 1);

@@ -33,8 +33,8 @@ def test_sensor_chop_swaps_the_decision_outside_the_offset(offset):
     codes = {"dtrimi": 8, "dtrimq": 8, "strimq": 8}
     far_low, far_high = dict(codes, dtrimi=0), dict(codes, dtrimi=15)
     for chop in (0, 1):
-        assert sensor.decide(0.7, "duty_i", chop, far_low) == chop
-        assert sensor.decide(0.7, "duty_i", chop, far_high) == 1 - chop
+        assert sensor.decide(0.7, "duty_i", chop, far_low) == 1 - chop
+        assert sensor.decide(0.7, "duty_i", chop, far_high) == chop
 
 
 def test_sensor_ideal_code():
