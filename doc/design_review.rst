@@ -33,13 +33,15 @@ First review
      - Holding Icp*Kvco at one target for every N moves the bandwidth from 11 MHz at
        N = 18 to 17 MHz at N = 12.
      - The target is Icp*Kvco/N.
-     - not built yet (model bench)
+     - model bench (bandwidth and peaking at N = 12, 15 and 18 at each corner; the
+       bandwidth row fails, listed); bandsearch sets icp from Kvco/N
    * - DR3
      - fatal
      - The first filter (10 k, 10 pF, C1/30, 120 uA) peaks 1.67 dB at ff, and its third
        pole sits 3.2 times the bandwidth at ss.
      - R1 = 20 k, C1 = 9.5 pF, C2 = C1/50, Icp = 50 uA at N = 18 in 2 uA steps.
-     - lpf and cp schematics; not built yet (model bench)
+     - lpf and cp schematics; model bench (bandwidth and peaking rows, listed where they
+       fail)
    * - DR4
      - fatal
      - A single kit XOR for skew nulls 2.5 to 3.1 ps late, because its two arcs differ,
@@ -51,12 +53,14 @@ First review
      - serious
      - Kvco from two 64-cycle counts is good to only 16 to 24 %.
      - Search counts of 64 cycles, Kvco counts of 512 cycles or more.
-     - not built yet (logic bench)
+     - bandsearch; logic bench cold starts at N = 12, 14, 16 and 18 at each corner's
+       model gains
    * - DR6
      - serious
      - Running the calibration search on transistors costs 34 to 64 CPU-minutes a seed.
      - Trims stepped in one transient a seed, the search replayed on short runs.
-     - not built yet (rbuf bench)
+     - rbuf bench (314 to 689 CPU-s a seed at tt, own runs of 2026-12-22; the
+       quadrature and duty rows fail, listed)
    * - DR7
      - serious
      - Releasing vba at bgood while the ring amplitude is near zero is a cold start in
@@ -77,7 +81,8 @@ First review
      - A lock detector of one count in 32 cycles misses frequency errors under 3.1 %.
      - The count error is summed over 256 reference cycles, and an NDIV write restarts
        the search.
-     - not built yet (logic bench)
+     - logic bench: NDIV 16 to 18 in lock drops lock and relocks; a loop held 2 % off
+       never asserts lock
    * - DR10
      - moderate
      - Near the boundary the slow mode runs at 0.67 to 0.79 of the fast frequency, and
@@ -126,7 +131,7 @@ Second review
        which a tile warming from -40 to 125 C can exceed.
      - Budget the drift at a fixed code over temperature and supply, and fit it inside
        the vctl window.
-     - not built yet (ring bench drift row)
+     - drift bench (drift_hold row, fails at ss and ff, listed)
    * - SR4
      - serious
      - Just past the band's range the loop slips a cycle every 1.8 us while a count error
@@ -169,14 +174,16 @@ DR20, with nothing simulated.
        locks cold loses lock when it warms.
      - A slow tracking path: two comparators hold vctl between vtl and vth by stepping a
        6-bit trim of ibr while locked.
-     - not built yet (split trim, track, ring bench drift row)
+     - split trim, vctl comparators and track; the drift bench's drift_hold row (fails at
+       ss and ff, listed); the logic bench's 7 % drift case
    * - DR12
      - serious
      - The band map runs the ring on an ideal 20 uA ibr with 2 fF on I and Q, and the
        loop's own core runs 6 % faster at the same band and vctl.
      - The ring bench runs the ring as the loop carries it.
-     - The loop bench takes its band and vctl from the held-open core itself. The ring
-       bench's own loads are not changed yet (listed)
+     - ring bench on the core held open (bias block's ibr, buffers, div2 and 20 fF on
+       every output), whose N = 18 band and vctl land within 0.9 % of the loop bench's
+       probe at every corner (own runs of 2026-12-22)
    * - DR13
      - serious
      - The whole transistor loop costs 8.4 CPU-s a simulated ns, so CI would not land on
@@ -212,7 +219,9 @@ DR20, with nothing simulated.
        straight from the ring. At ss the buffer's delay eats the 28 ps margin of the
        stage-3 sampler.
      - Stage 3 reaches its sampler through an untrimmed copy of the I buffer.
-     - core netlist (the copy, loaded as ck_i is); the ring bench's margin print is listed
+     - core netlist (the copy, loaded as ck_i is); the ring bench prints the sampler's
+       margin on the top band (20.1 ps at ss, own run of 2026-12-22) and checks modedet
+       at every code, past the boundary and after the ramps
    * - DR18
      - serious
      - With the replica holding the swing, a trim of the tails alone hardly moves the

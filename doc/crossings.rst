@@ -1,0 +1,156 @@
+Crossings of the ranges
+=======================
+
+The sign-off corners move process, supply, temperature and the passives together: ss is
+slow, hot and at low supply with R and C 20 % high, and ff the opposite. A block can
+still fail where the ranges cross, so ``make crossings`` runs each block's shortest bench
+at four more points, once and outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Models
+     - Temperature
+     - Supply
+     - rfac, cfac
+   * - slow_cold
+     - ss
+     - -40 C
+     - 0.665 V
+     - 1.0
+   * - fast_hot
+     - ff
+     - 125 C
+     - 0.665 V
+     - 1.0
+   * - ss_low_passives
+     - ss
+     - 125 C
+     - 0.665 V
+     - 0.8
+   * - ff_high_passives
+     - ff
+     - -40 C
+     - 0.735 V
+     - 1.2
+
+The benches are the block benches outside sign-off (pump with the pfd, bias with modedet,
+the dividers, and the output path of cml2cmos, comp and dsense), and a ring check: the
+ring alone on an ideal 20 uA ibr at codes 0 and 31 with vctl at 0.30 and 0.60 of vdd. The
+ring check does not see the bias block, so it misses how ibr itself moves at a crossing.
+
+The first run began at 23:30 on 2026-12-22 on the tree with the tracking trim and ended
+at about 01:10, at a low priority beside two CI runs. Of its 20 runs, two failed: the
+dividers' ratio run at fast_hot hit the 60-minute safety time-out while it was starved of
+CPU, so its divide ratios were not read there (div2's toggle rate was), and the ring
+check at ff_high_passives lost its operating point at code 31 (below).
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+     - ss_low_passives
+     - ff_high_passives
+   * - ring, code 0 at 0.60 vdd (GHz)
+     - 2.817
+     - 2.579
+     - 2.338
+     - 2.939
+   * - ring, code 31 at 0.30 vdd (GHz)
+     - 7.709
+     - 6.493
+     - 5.776
+     - 8.762
+   * - ring, I-to-Q lag at every point (degrees)
+     - -90.0
+     - -90.0
+     - -90.0
+     - -90.0 (code 31 at 0.60 vdd did not start)
+   * - pump, up/dn mismatch over the window (%)
+     - 0.56
+     - 3.65
+     - 2.31
+     - 0.45
+   * - pump, Icp at vmid and code 25 (uA)
+     - 48.1
+     - 51.8
+     - 49.6
+     - 51.0
+   * - pump, dead zone (ps)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias, ibr (uA)
+     - 15.96
+     - 26.40
+     - 29.22
+     - 13.38
+   * - bias, start-ups that reach 80 % of every output with bgood high, of 4
+     - 0
+     - 4
+     - 4
+     - 0
+   * - modedet, fast, forward slow and backward slow phases at 4.5 GHz
+     - 0, 1, 1
+     - 0, 1, 1
+     - 0, 1, 1
+     - 0, 1, 1
+   * - div2, highest toggle rate (GHz)
+     - 13
+     - 16
+     - 11
+     - 20
+   * - cml2cmos, duty and out-to-outb skew at middle codes
+     - 49.4 %, 1.3 ps
+     - 50.4 %, -1.0 ps
+     - 48.0 %, 4.5 ps
+     - 50.1 %, -0.2 ps
+   * - cml2cmos, duty trim low and high (%)
+     - 8.3, 7.6
+     - 6.4, 7.2
+     - 14.9, 11.6
+     - 4.2, 5.4
+   * - cml2cmos, skew trim early and late (degrees)
+     - 10.2, 7.6
+     - 12.9, 9.9
+     - 8.4, 6.3
+     - 12.7, 10.8
+   * - dsense, null (degrees)
+     - 0.11
+     - 0.11
+     - 0.13
+     - 0.10
+
+Findings
+--------
+
+Slow and cold, the bias block gives 15.96 uA of ibr against its 20 uA target, and at ff
+with the passives 20 % high only 13.38 uA. Both are under the bias bench's 80 % start-up
+criterion, so their start-ups read as failed although the block does start. With the
+passives 20 % low at ss, ibr rises to 29.2 uA, about as 1/R. The ring's frequency
+follows ibr at about the 0.6th power, so the ring runs about 12 % slow at the first two
+points and about 25 % fast at the third, beyond what the ring check (on an ideal 20 uA)
+shows. The band search absorbs a fixed shift, but a spread of ibr from 13.4 to 29.2 uA
+over the crossings is far wider than the tracking trim's 12 % of frequency holds at a
+fixed band, and it is on the pending list.
+
+At ff with the passives high, the duty trim reaches only 4.2 % low and 5.4 % high, short
+of the 5 % either way that the buffer is drawn for, because the lower ibb leaves less
+current for the trim. At ss with the passives low, the buffer sits at 48.0 % duty with
+4.5 ps of skew at its middle codes, as at ss itself.
+
+At ff with the passives high, the ring check at code 31 and vctl at 0.60 vdd did not
+start, because the split with its trk stage has no DC operating point at ff (the same
+fault as on the pending list). The sign-off benches start the split from ramped
+supplies, which the ring check does not.
+
+Everything else stays within its block's budget at these crossings: the pump's up/dn
+mismatch is under 5 %, modedet reads every phase case right, div2 toggles above 9.5 GHz,
+and the skew trim keeps its range.

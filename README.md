@@ -14,9 +14,11 @@ low-threshold FinFETs at 0.7 V.
    ck_div <--- div69 <--- div2 <--- ring8 (8 x dcell) --ph1, ph5--> cml2cmos I, Q --> ck_i, ck_q
                                      ^   ^            --ph3------> cml2cmos copy --> ck_3
                      bias --ibr--> split  vctl                        |
-                       |        (band[4:0], bgood)        modedet (ck_q, ck_3 on ck_i)
+                       |   (band[4:0], trk[5:0], bgood)   modedet (ck_q, ck_3 on ck_i)
                        +--ibcp--> cp                      dsense --> comp
-                       +--ibbi, ibbq, ibb3--> cml2cmos
+                       +--ibbi, ibbq, ibb3--> cml2cmos    vctl --> comp x2 (vtl, vth) --> vctl_lo, vctl_hi
+                       +--vlo, vtl, vmid, vth, vhi
+   ondaq_ctrl (rtl/): seq, bandsearch, lockdet, track, outcal, regs (APB3)
 ```
 
 Each ring stage has a main input pair, driven by the stage before, and an auxiliary
@@ -28,33 +30,73 @@ rises through an RC after bgood. modedet samples Q and stage 3 on I's rising edg
 tells the fast mode from both slow modes. The ring bench checks the mode of every code
 against the nonlinear amplitude analysis of the dual-mode ring study.
 
+The ring drifts more over temperature and supply than its fine range covers, so a slow
+tracking path keeps vctl centred once the loop is locked. Two comparators clocked by the
+reference compare vctl with the taps vtl and vth, and the logic steps trk, a 6-bit trim
+that scales ibr ahead of the tails and the replica, one code at a time. Each step is
+slewed through an RC of about 1 us so that the loop follows it.
+
+The control logic `ondaq_ctrl` runs the start-up sequence, the band search, lock
+detection, tracking and the output calibration, and is described in the logic document.
+The sampled loop model and its bench are described in the loop model document.
+
 ## Results
 
 Every figure comes from the schematic (transistors with estimated wire loads, no layout).
-The figures below are from the `signoff run` in the CI run of 2026-12-22 on a clean
-clone, begun at 18:02 (2689 s of wall time and 141.7 CPU-minutes on 8 cores, which also
-carried up to four lower-priority loop runs of our own). An own run of the loop bench
-begun at 17:04 on the same circuits gave the same loop figures at tt and ss.
-`signoff/pending` lists every row not met, with its figure.
+The table gives the figures of the `signoff run` in the CI run named under it, on a
+clean clone with an empty HOME. `signoff/pending` lists every row not met, with its
+figure and cause.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| range_low (f_low_ghz) | <= 3.0 GHz | 2.716 | 2.335 | 2.913 | met |
-| range_high (f_high_ghz) | >= 4.5 GHz | 7.243 | 5.769 | 8.698 | met |
-| band_overlap (overlap_min_pct) | >= 20 % | 23.0 | -17.8 | 128.3 | open at ss |
-| stage_delay (stage_delay_ps) | <= 13.9 ps at ss |  | 10.83 |  | met |
+| range_low (f_low_ghz) | <= 3.0 GHz | 2.871 | 2.497 | 3.144 | open at ff |
+| range_high (f_high_ghz) | >= 4.5 GHz | 7.556 | 6.061 | 9.213 | met |
+| band_overlap (overlap_min_pct, covering bands) | >= 20 % | 15.1 | -21.8 | 119.3 | open at tt and ss |
+| stage_delay (stage_delay_ps) | <= 13.9 ps at ss |  | 10.31 |  | met |
 | fast_mode_codes (fast_codes) | 32 of 32 | 32 | 32 | 32 | met |
 | supply_ramp (ramp_fast_runs) | 4 of 4 | 4 | 4 | 4 | met |
-| mode_prediction (mode_boundary_err_pct) | <= 20 % | 2.24 | 1.95 | 2.80 | met |
-| lock_typical, lock (lock_ns, settling run) | <= 1000 ns | 104 | 104 | 212 | met |
+| mode_prediction (mode_boundary_err_pct) | <= 20 % | 1.72 | 2.00 | 0.31 | met |
+| drift_hold (drift_margin_pct, project row) | >= 0 % | 2.70 | -0.72 | -2.94 | open at ss and ff |
+| lock_typical, lock (lock_ns, settling run) | <= 1000 ns | 104 | 108 | 264 | met |
 | lock_count (count_err, ten-cycle runs) | 0 cycles | 0 | 0 | 0 | met |
 | lock_correction (correction_sign, ten-cycle runs) | +1 | +1 | +1 | +1 | met |
-| spur (spur_dbc, late ten-cycle run) | <= -35 dBc | -51.9 | -56.6 | -59.2 | met |
-| power (power_mw, late ten-cycle run) | <= 13 mW at tt | 1.36 |  |  | met |
-| step_agreement (step_err_pct) | <= 20 % | | | | model not built |
-| bandwidth, peaking, jitter, lock_from_reset | | | | | model not built |
-| quadrature, duty | | | | | rbuf bench not built |
-| logic_failures, logic_setup, logic_hold, logic_drc | | | | | logic not built |
+| spur (spur_dbc, late ten-cycle run) | <= -35 dBc | -51.3 | -56.6 | -64.0 | met |
+| power (power_mw, late ten-cycle run) | <= 13 mW at tt | 1.49 |  |  | met |
+| step_agreement (step_err_pct) | <= 20 % | 6.2 | 4.2 | 5.3 | met |
+| bandwidth (bw_mhz, worst of N = 12, 15, 18) | 8 to 12 MHz | 5.66 | 14.57 | 2.39 | open |
+| peaking (peaking_db) | <= 1.5 dB | 1.12 | 0.72 | 3.53 | open at ff |
+| jitter (jitter_ps, estimate) | <= 5 ps at ss |  | 5.53 |  | open |
+| lock_from_reset (lock_us, stretch) | <= 10 us | 7.86 | none | none | N = 12 does not settle at ss and ff |
+| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | 24.3 | 20.6 | 30.2 | open |
+| quadrature, duty (rbuf) | <= 2 deg, <= 1.5 % | stopped | stopped | stopped | open |
+| logic_failures (failures) | 0 cases | 0 |  |  | met |
+| logic_setup, logic_hold, logic_drc | | | | | flow not built |
+
+These are the figures of the CI run begun at 00:11 on 2026-12-23 on commit ea71486 (3547 s of wall time and 322.3 CPU-minutes on 8 cores, with `make crossings` running beside it at the lowest priority; `signoff run` ended SIGNOFF OPEN with 13 of 25 items passed, and pytest passed 337 cases).
+The rbuf bench stopped at every corner on its first seed, when a measurement found Q's
+period 1 % off I's or no crossing in a window, so it printed no row figure. Own runs of
+it at tt (2026-12-22) had every seed of 1 to 4 refused by the calibration search, with
+quadrature errors up to 35 degrees and duty errors up to 12.6 % before trim.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band code at N = 18 (loop bench) | 13 | 20 | 9 |
+| vctl preset (V) | 0.262 | 0.238 | 0.384 |
+| Kvco over vlo to vhi (GHz/V) | -0.88 | -0.54 | -1.72 |
+| icp code (2 uA steps) | 21 | 31 | 11 |
+| settling run: first error (ps) | -201.5 | -200.6 | -201.7 |
+| settling run: static phase offset (ps) | -4.8 | 3.4 | -6.8 |
+| ring bench: N = 18 band and vctl (V) | 13, 0.262 | 20, 0.244 | 9, 0.384 |
+| ring bench: Kvco over the covering bands (GHz/V) | 0.55 to 0.88 | 0.39 to 0.53 | 1.50 to 1.68 |
+| ring bench: stage-3 sampler margin, top band (ps) | 16.2 | 20.1 | 13.3 |
+| ring bench: trk range (%) | -11.8, +12.4 | -9.2, +7.7 | -11.7, +12.4 |
+| ring bench: largest trk step (%) | 0.66 | 0.43 | 0.67 |
+| model: bandwidth at N = 12, 15, 18 (MHz) | 9.05, 5.66, 11.85 | 14.57, 7.63, 7.13 | 2.39, 6.70, 5.86 |
+| model: jitter, ring and pump parts (ps) | 4.68, 0.98 | 5.44, 0.97 | 7.56, 0.51 |
+| bench CPU (s): ring, drift | 1887, 1283 | 1729, 1009 | 2434, 1152 |
+| bench CPU (s): loop, model | 2052, 580 | 1780, 503 | 2786, 562 |
+
+The logic bench took 128 CPU-s.
 
 The loop bench runs the two runs that the specification allows in place of the whole
 transistor loop, which costs about 8.4 CPU-seconds a simulated nanosecond:
@@ -69,33 +111,36 @@ transistor loop, which costs about 8.4 CPU-seconds a simulated nanosecond:
 - The transistor runs start the whole core in lock at the chosen band and vctl, with the
   reference placed from a pilot run that stops at ck_div's first edge. Ten reference
   cycles run twice, once on time and once 30 ps late. The late run gives count_err (ring
-  cycles in each ck_div cycle against 18), spur and power, and the difference of the two
-  runs gives correction_sign: +1 when the ring's period rises and C1's charge moves vctl
-  against Kvco, both of which cancel the late reference.
+  cycles in each ck_div cycle against 18), spur and power. The difference of the two
+  runs gives correction_sign (+1 when the ring's period rises and C1's charge moves vctl
+  against Kvco, both of which cancel the late reference), and step_err_pct compares it
+  with the model's response to the same 30 ps step, with the run's own band, Kvco at the
+  preset, pump code and filter.
 
-The band is chosen as bandsearch will choose it: a binary search at vmid (on the ring
-alone, which is cheap), then a bracket check on the held-open core, moving one band
-towards the target while the band does not bracket 4.5 GHz. icp is then set to hold
-Icp*Kvco at 50 uA times 0.75 GHz/V, with Kvco from the band's vlo and vhi frequencies.
+The band is chosen as bandsearch chooses it: a binary search at vmid (on the ring alone,
+which is cheap), then a bracket check on the held-open core, moving one band towards the
+target while the band does not bracket 4.5 GHz. icp is then set to hold Icp*Kvco at
+50 uA times 0.75 GHz/V, with Kvco from the band's vlo and vhi frequencies.
 
-| loop figure | tt | ss | ff |
-|---|---|---|---|
-| band code | 13 | 20 | 9 |
-| vctl preset (V) | 0.261 | 0.232 | 0.353 |
-| Kvco over vlo to vhi (GHz/V) | -0.88 | -0.54 | -1.73 |
-| icp code (2 uA steps) | 21 | 31 | 11 |
-| preset frequency error (%) | -0.002 | -0.041 | -0.083 |
-| settling run: first error (ps) | -201.4 | -200.7 | -202.1 |
-| settling run: static phase offset (ps) | -4.8 | 3.8 | -7.6 |
-| ten-cycle runs: difference at the first and last edge (ps) | -30.0, 1.5 | -30.0, 0.1 | -30.0, -1.0 |
-| ten-cycle runs: ring period change (fs) | 36.5 | 65.2 | 77.0 |
-| ten-cycle runs: C1 plate change (mV) | 0.54 | 0.63 | 0.57 |
-| loop bench CPU (s) | 1745 | 1642 | 2577 |
-| ring bench CPU (s) | 792 | 771 | 853 |
+The ring bench runs the core held open as the loop carries it: the bias block, the split
+at trk 32, the ring, the I, Q and stage-3 buffers with div2 and 20 fF on every output,
+and modedet, with vctl from a source. It maps every code at vlo, vmid and vhi in one run,
+checks modedet at every read, past the mode boundary and after the four supply ramps,
+sweeps the frequency against trk, and prints Kvco for each band that covers 3.0 to
+4.5 GHz. The drift bench chooses the bands for 3.0 and 4.5 GHz at vmid and trk 32 at one
+end of the temperature and supply ranges and checks their reach over trk and vctl at the
+other.
 
-The mode boundary is the auxiliary share at which the fast mode is lost: 0.798 simulated
-against 0.815 predicted by the amplitude analysis at tt. The band code tops out at a share
-of 0.59, so every code keeps 1.35 times margin to the boundary.
+The model bench takes Kvco per band for N = 12, 15 and 18 from the held-open core, the
+pump's current and transfer from the bias-fed pump, the dividers' delay, the ring's
+impulse sensitivity from charge kicks and the devices' noise from .noise at the cycle's
+bias points, all at the corner, and gives bandwidth, peaking, jitter (an estimate from
+the impulse sensitivity and .noise, labelled so) and lock from reset. The rbuf bench runs
+the ring, both buffers, dsense and comp with a fixed-seed threshold mismatch on every
+device (seeds 1 to 4), replays the logic's calibration on the comparator's decisions and
+reads quadrature and duty after trim. The logic bench runs 31 cocotb cases on Icarus
+around a cycle model of the tile built on the loop model, the reset test, Yosys
+synthesis and the measurement tests.
 
 ## Use
 
@@ -107,28 +152,40 @@ The test command runs the test suite and the whole sign-off at tt, ss and ff:
 
     make test
 
-One sign-off bench at one corner: `make ring CORNER=ss`, `make loop`. The loop bench with
-the whole transistor loop settling from the 200 ps step as well, outside CI:
-`make loop-whole CORNER=tt`. Own runs of it on 2026-12-22 (begun at 17:49, on the
-circuits of the CI run above) settled from a first error of -200.0 ps in 32 ns at tt and
-40 ns at ss, with static phase offsets of -2.1 and 2.3 ps, in 5633 and 5391 CPU-s for 508
-simulated ns. The settling run gives 104 ns at both corners, so the behavioural ring and
-dividers settle more slowly than the transistors. The run at ff was started with an
-earlier settling step and stopped in its settling run, so ff has no whole-loop figure yet.
-Block benches outside sign-off: `make pump`, `make bias`, `make div`, `make outbuf`.
+One sign-off bench at one corner: `make ring CORNER=ss`, `make loop`, `make model`,
+`make rbuf`, or `signoff sim signoff/ondaq.toml drift --corner ss` for the drift row.
+`make logic` runs the logic bench. Block benches outside sign-off: `make pump`,
+`make bias`, `make div`, `make outbuf`, and `python -m ondaq.bench_trk` for the tracking
+trim (frequency against trk, the slew of one step and the comparators' kickback on vctl).
+
+Runs outside CI, whose results are recorded here or in the documents:
+
+- `make loop-whole CORNER=tt` runs the loop bench with the whole transistor loop settling
+  from the 200 ps step as well. Own runs on 2026-12-22, on the circuits before the tracking trim (commit aa39b64), settled
+  from a first error of -200.0 ps in 32 ns at tt, 40 ns at ss and 232 ns at ff, with
+  static phase offsets of -2.1, 2.3 and -3.3 ps, in 5633, 5391 and 7214 CPU-s for 508
+  simulated ns (tt and ss begun at 17:49 at a 3 ps step, ff begun at 21:08 at 2 ps). The
+  settling runs of the same benches gave 104, 104 and 212 ns.
+- `make mismatch CORNER=tt` runs the rbuf bench on seeds 1 to 20. It has not been run; at
+  7 to 11 CPU-minutes a seed it needs about 3 CPU-hours a corner.
+- `make crossings` runs the block benches and a short ring check at four crossings of the
+  ranges. Its first run is recorded in the crossings document.
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics (the source, edited in xschem or as text) and the device symbols |
 | `spice/` | `ring8.spice` and `core.spice` above the leaves, the junction rule, the behavioural ring of the settling run |
-| `ondaq/` | bench entry points, the amplitude analysis (`modes.py`) and the waveform measurements (`measure.py`) |
+| `ondaq/` | bench entry points, the loop model (`model.py`), the tile model for the logic bench (`tile.py`), the calibration replay (`search.py`), the mismatch writer (`mismatch.py`), the amplitude analysis (`modes.py`) and the waveform measurements (`measure.py`) |
+| `rtl/` | `ondaq_ctrl` in SystemVerilog, one module a file |
+| `tests/` | pytest cases; `tests/logic/` holds the cocotb cases and testbenches that the logic bench runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, the logic, the loop model and the crossings |
 
 ## Tools
 
 The project needs ngspice 45 with the BSIM-CMG OSDI model, xschem, the ASAP7 PDK under
-`PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the
+`PDK_ROOT`, Icarus Verilog 13 and Yosys with read_slang, Python 3.11 with the packages in
+`requirements.txt` (cocotb among them), and `signoff`, the
 sign-off command of this machine. `signoff run signoff/ondaq.toml` judges every row of
 the specification at the tt, ss and ff corners. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the
