@@ -374,6 +374,19 @@ Slow lock after a count misread
    lock took 12.3 us. The search now takes the code above its result when that count is
    nearer 64, and every cold start locks within 8.2 us.
 
+Outcal against the replay
+   In a CI run begun at 23:37 on 2026-12-22 (stopped), the logic bench's cross-check of
+   outcal against the Python replay disagreed on four of six seeds. The replay had taken
+   the buffer's trim directions from the rbuf bench (a higher dtrim lowers duty, a higher
+   strim delays Q), while outcal and the tile model still raised every code on the same
+   comparator bit. outcal now has one direction bit a trim, and the tile model's sensor
+   follows the buffer.
+
+Band map removed under the model bench
+   In the same stopped run the model bench ended at its first step, because the ring
+   bench's rework had removed the ring-alone band map that the model bench uses to aim
+   its band search. The map is back in bench_band beside the held-open decks.
+
 Ring and buffers under mismatch
 -------------------------------
 
