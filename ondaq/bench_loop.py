@@ -249,7 +249,7 @@ def choose_band(setup, target):
     vctl = min(inside, key=lambda root: abs(root - volts[1]))
     kvco = float(np.polyval(np.polyder(fit), vctl))
     window_kvco = (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
-    icp = int(np.clip(round(ICP_KVCO / abs(window_kvco) / ICP_STEP), 1, 31))
+    icp = model.icp_code(model.count_spread(N, frequencies[0], frequencies[2]))
     return {"code": code, "vctl": float(vctl), "kvco": kvco, "window_kvco": window_kvco, "icp": icp, "fit": fit,
             "volts": volts, "frequencies": frequencies, "checks": checks}
 

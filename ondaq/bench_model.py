@@ -7,13 +7,20 @@ import time
 
 import numpy as np
 
-from . import bench_band, bench_loop, bench_pump, bench_ring, drive, measure, model, sim
+from . import bench_band, bench_loop, bench_pump, bench_ring, drive, measure, model, sim, tile
 
 F_REF = model.F_REF
 T_REF = 1 / F_REF
 TARGETS = {12: 12 * F_REF, 15: 15 * F_REF, 18: 18 * F_REF}
 WINDOW = bench_loop.WINDOW
 BW_LIMITS = (8e6, 12e6)
+
+# The held-open core is read at the bias block's five taps. bandsearch counts at vlo and vhi,
+# and tracking holds the locked vctl between vtl and vth, so the loop's bandwidth is judged at
+# INNER_POINTS slopes across vtl to vth.
+LEVEL_NAMES = ("vlo", "vtl", "vmid", "vth", "vhi")
+LEVELS = tuple(tile.TAPS[name] for name in LEVEL_NAMES)
+INNER_POINTS = 9
 
 # Ring map at vmid, every other code for 2.5 ns, to aim the core's bands; the odd codes are
 # interpolated. The core runs about 6 % faster than the ring alone at the same code and vctl,
@@ -105,7 +112,7 @@ def aim(frequencies, target, ratio):
 
 def core_plan(codes, levels, first):
     """vctl wave, code schedule and the read windows [(code, level index, start, stop)]."""
-    points, schedule, reads = [(0.0, levels[1])], [(0.0, codes[0])], []
+    points, schedule, reads = [(0.0, levels[len(levels) // 2])], [(0.0, codes[0])], []
     moment = first
     for index, code in enumerate(codes):
         if index:
@@ -137,7 +144,7 @@ def driven_band(deck, codes, schedule, release):
 def core_run(setup, codes, name, levels=None, dividers=True):
     """Frequencies of the held-open core at each code and level, and with dividers the lag of
     ck_div behind ck_i and ck_div's slope."""
-    levels = levels or [share * setup.vdd for share in WINDOW]
+    levels = levels or [share * setup.vdd for share in LEVELS]
     first = COLD_FIRST_PLATEAU if sim.header_temp(setup.header) < 0 else FIRST_PLATEAU
     wave, schedule, reads, stop = core_plan(codes, levels, first)
     release = first if dividers else None
@@ -206,21 +213,35 @@ def tuning(fit, levels):
     return frequency
 
 
-def fit_band(levels, frequencies, target):
-    """bandsearch's view of a band (bracket, window Kvco) and the loop's (lock vctl, local Kvco)."""
-    fit = np.polyfit(levels, frequencies, 2)
+def fit_band(levels, frequencies, target, n):
+    """bandsearch's view of a band (bracket, counts at vlo and vhi, icp code) and the loop's
+    (lock vctl, local Kvco, and the slopes across vtl to vth).
+
+    levels and frequencies run vlo, vtl, vmid, vth, vhi. A cubic through the five points gives
+    the slopes; with three points it is a parabola.
+    """
+    if len(levels) not in (3, 5) or len(frequencies) != len(levels):
+        raise ValueError(f"a band needs three or five levels, not {len(levels)} with {len(frequencies)} frequencies")
+    fit = np.polyfit(levels, frequencies, min(3, len(levels) - 1))
+    slope = np.polyder(fit)
     window_kvco = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
     brackets = min(frequencies) <= target <= max(frequencies)
-    roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
+    middle = levels[len(levels) // 2]
+    shifted = fit.copy()
+    shifted[-1] -= target
+    roots = [root.real for root in np.roots(shifted) if abs(root.imag) < 1e-9]
     inside = [root for root in roots if levels[0] <= root <= levels[-1]]
     if inside:
-        vctl = min(inside, key=lambda root: abs(root - levels[1]))
+        vctl = min(inside, key=lambda root: abs(root - middle))
     else:
         # no lock point in the window: the nearer end stands for it
         vctl = levels[0] if abs(frequencies[0] - target) < abs(frequencies[-1] - target) else levels[-1]
-    local = float(np.polyval(np.polyder(fit), vctl))
-    return {"fit": fit, "window_kvco": window_kvco, "brackets": brackets, "vctl": float(vctl), "kvco": local,
-            "frequencies": frequencies}
+    inner = levels[1:-1] if len(levels) == 5 else levels
+    points = np.linspace(inner[0], inner[-1], INNER_POINTS)
+    spread = model.count_spread(n, frequencies[0], frequencies[-1])
+    return {"fit": fit, "window_kvco": window_kvco, "brackets": brackets, "vctl": float(vctl),
+            "kvco": float(np.polyval(slope, vctl)), "frequencies": list(frequencies), "spread": spread,
+            "icp_code": model.icp_code(spread), "inner": points, "inner_kvco": np.polyval(slope, points)}
 
 
 def choose_bands(setup, ring):
@@ -237,13 +258,13 @@ def choose_bands(setup, ring):
         for n, target in TARGETS.items():
             if n in bands:
                 continue
-            band = fit_band(levels, found[codes[n]], target) | {"code": codes[n], "levels": levels}
+            band = fit_band(levels, found[codes[n]], target, n) | {"code": codes[n], "levels": levels}
             if band["brackets"] or attempt == 1:
                 bands[n] = band
                 continue
 
             # re-aim with the ratio seen at vmid, at least one code towards the target
-            ratios[n] = found[codes[n]][1] / ring[codes[n]]
+            ratios[n] = found[codes[n]][len(levels) // 2] / ring[codes[n]]
             towards = 1 if max(found[codes[n]]) < target else -1
             aimed = aim(ring, target, ratios[n])
             moved = aimed if (aimed - codes[n]) * towards > 0 else int(np.clip(codes[n] + towards, 0, 31))
@@ -255,6 +276,13 @@ def choose_bands(setup, ring):
         if all(n in bands for n in TARGETS):
             break
     return {n: bands[n] for n in TARGETS}, lag, slope
+
+
+def window_response(gains, slopes):
+    """Bandwidth and peaking of the loop at each of the local slopes (Hz/V) across the window."""
+    if len(slopes) == 0:
+        raise ValueError("no slopes to judge the loop at")
+    return [model.bandwidth_peaking(model.Gains(**(vars(gains) | {"kvco": float(slope)}))) for slope in slopes]
 
 
 def end_header(setup, temperature, vdd):
@@ -579,14 +607,19 @@ def main():
     for n, band in bands.items():
         show(f"band_n{n}", band["code"])
         show(f"bracket_n{n}", float(band["brackets"]))
-        for name, frequency in zip(("vlo", "vmid", "vhi"), band["frequencies"]):
+        for name, frequency in zip(LEVEL_NAMES, band["frequencies"]):
             show(f"f_n{n}_{name}_ghz", frequency / 1e9)
         show(f"vctl_n{n}", band["vctl"])
         show(f"kvco_n{n}_ghz_per_v", band["kvco"] / 1e9)
         show(f"kvco_window_n{n}_ghz_per_v", band["window_kvco"] / 1e9)
+        show(f"kvco_vtl_n{n}_ghz_per_v", band["inner_kvco"][0] / 1e9)
+        show(f"kvco_vth_n{n}_ghz_per_v", band["inner_kvco"][-1] / 1e9)
+        show(f"count_spread_n{n}", band["spread"])
+        # one edge in each of the two counts
+        show(f"kvco_count_err_n{n}_pct", 200 / abs(band["spread"]) if band["spread"] else float("inf"))
 
     # pump at N = 18's code: Icp per code, transfer and dead zone
-    codes = {n: int(round(model.icp_for(n, band["window_kvco"]) / model.ICP_STEP)) for n, band in bands.items()}
+    codes = {n: band["icp_code"] for n, band in bands.items()}
     icp_18, pump = pump_transfer(setup, codes[18])
     per_code = icp_18 / codes[18]
     show("icp_per_code_ua", per_code * 1e6)
@@ -594,39 +627,50 @@ def main():
         show(f"pump_{name}", pump[name])
     dead_zone = pump["dead_zone_ps"] * 1e-12
 
-    # bandwidth and peaking at each N
+    # bandwidth and peaking at each N, worst over vtl to vth
+    print("bw_mhz and peaking_db are the worst over vctl from vtl to vth at N = 12, 15 and 18, "
+          "with the icp code that bandsearch's counts at vlo and vhi give", file=sys.stderr)
     gains = {}
     for n, band in bands.items():
         gains[n] = model.Gains(n=n, icp=codes[n] * per_code, kvco=band["kvco"], r1=model.R1 * rfac,
                                c1=model.C1 * cfac, c2=model.C2 * cfac, vctl0=band["vctl"],
                                f_vco=tuning(band["fit"], band["levels"]), dead_zone=dead_zone, div_delay=div_lag,
                                rails=(0.0, vdd))
-        bw, peaking = model.bandwidth_peaking(gains[n])
         show(f"icp_code_n{n}", codes[n])
-        show(f"bw_n{n}_mhz", bw / 1e6)
-        show(f"peaking_n{n}_db", peaking)
-        band["bw"], band["peaking"] = bw, peaking
+        show(f"bw_lock_n{n}_mhz", model.bandwidth_peaking(gains[n])[0] / 1e6)
+        inner = window_response(gains[n], band["inner_kvco"])
+        band["bw"] = [bw for bw, _ in inner]
+        band["peaking"] = max(peaking for _, peaking in inner)
+        show(f"bw_vtl_n{n}_mhz", inner[0][0] / 1e6)
+        show(f"bw_vth_n{n}_mhz", inner[-1][0] / 1e6)
+        show(f"bw_inner_low_n{n}_mhz", min(band["bw"]) / 1e6)
+        show(f"bw_inner_high_n{n}_mhz", max(band["bw"]) / 1e6)
+        show(f"peaking_inner_n{n}_db", band["peaking"])
 
-        # beside it, the loop with vctl at vmid, where tracking would hold it
-        middle = float(np.polyval(np.polyder(band["fit"]), WINDOW[1] * vdd))
-        show(f"bw_vmid_n{n}_mhz", model.bandwidth_peaking(model.Gains(**(vars(gains[n]) | {"kvco": middle})))[0] / 1e6)
-    show("bw_mhz", worst_bandwidth([band["bw"] for band in bands.values()]) / 1e6)
+        # the same with the code that one edge more or less in the count spread gives
+        for name, edge in (("more", 1), ("less", -1)):
+            code = model.icp_code(band["spread"] + np.sign(band["spread"]) * edge)
+            moved = window_response(model.Gains(**(vars(gains[n]) | {"icp": code * per_code})), band["inner_kvco"])
+            show(f"bw_inner_edge_{name}_n{n}_mhz", worst_bandwidth([bw for bw, _ in moved]) / 1e6)
+    show("bw_mhz", worst_bandwidth([bw for band in bands.values() for bw in band["bw"]]) / 1e6)
     show("peaking_db", max(band["peaking"] for band in bands.values()))
 
     # drift: icp chosen at one end of temperature and supply, Kvco at the other (N = 18's band)
     band = bands[18]
-    end = {}
+    end, end_code = {}, {}
     for key, (end_temperature, end_vdd) in ENDS.items():
         if abs(end_temperature - temperature) < 1 and abs(end_vdd - vdd) < 1e-3:
-            end[key] = band["window_kvco"]
+            end[key], found = band["window_kvco"], [band["frequencies"][0], band["frequencies"][-1]]
         else:
             end[key], found = end_kvco(setup, band["code"], end_temperature, end_vdd, f"core_{key}")
             show(f"f_{key}_vlo_ghz", found[0] / 1e9)
             show(f"f_{key}_vhi_ghz", found[1] / 1e9)
+        end_code[key] = model.icp_code(model.count_spread(18, *found))
         show(f"kvco_{key}_ghz_per_v", end[key] / 1e9)
+        show(f"icp_code_{key}", end_code[key])
     drift = []
     for chosen, other in (("cold", "hot"), ("hot", "cold")):
-        case = model.Gains(n=18, icp=model.icp_for(18, end[chosen]) / model.ICP_STEP * per_code, kvco=end[other],
+        case = model.Gains(n=18, icp=end_code[chosen] * per_code, kvco=end[other],
                            r1=model.R1 * rfac, c1=model.C1 * cfac, c2=model.C2 * cfac)
         bw, peaking = model.bandwidth_peaking(case)
         show(f"drift_{chosen}_to_{other}_bw_mhz", bw / 1e6)

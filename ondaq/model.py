@@ -11,8 +11,12 @@ R1 = 20e3
 C1 = 9.5e-12
 C2 = C1 / 50
 
-# bandsearch sets icp to hold Icp*|Kvco|/N at 50 uA times 0.75 GHz/V over 18
-ICP_KVCO_PER_N = 50e-6 * 0.75e9 / 18
+# bandsearch counts ck_div over KVCO_COUNT reference cycles at vlo and at vhi, and picks the
+# icp code whose product with the difference of the two counts is nearest ICP_PRODUCT. At
+# 0.7 V that holds Icp*|Kvco|/N at 57 uA times 0.75 GHz/V over 18, which puts the bandwidth
+# near 10 MHz with Kvco taken at vmid.
+KVCO_COUNT = 512
+ICP_PRODUCT = 512
 ICP_STEP = 2e-6
 ICP_CODES = (1, 31)
 
@@ -53,10 +57,25 @@ class Gains:
         return self.n * self.f_ref + self.kvco * (vctl - self.vctl0)
 
 
-def icp_for(n, kvco, step=ICP_STEP):
-    """The pump current bandsearch picks for this N and measured Kvco: 2 uA steps, codes 1 to 31."""
-    code = int(np.clip(round(ICP_KVCO_PER_N * n / abs(kvco) / step), *ICP_CODES))
-    return code * step
+def count_spread(n, f_low, f_high, f_ref=F_REF, cycles=KVCO_COUNT):
+    """Expected difference of bandsearch's two ck_div counts, with the ring at f_low (vctl at vlo)
+    and at f_high (vhi). Each count is good to one edge, so the difference to two."""
+    return cycles * (f_low - f_high) / (n * f_ref)
+
+
+def icp_code(spread, product=ICP_PRODUCT):
+    """bandsearch's choice: the code nearest product/spread, a half rounded up, within 1 to 31."""
+    if not np.isfinite(spread):
+        raise ValueError(f"count spread {spread!r} is not a number")
+    if abs(spread) < 1e-12:
+        return ICP_CODES[1]
+    return int(np.clip(np.floor(product / abs(spread) + 0.5), *ICP_CODES))
+
+
+def icp_for(n, kvco, span=0.21, step=ICP_STEP):
+    """The pump current bandsearch picks for this N and a straight tuning curve of slope kvco
+    (Hz/V) over span volts from vlo to vhi."""
+    return icp_code(count_spread(n, abs(kvco) * span, 0.0)) * step
 
 
 def scaled(n, kvco, rfac=1.0, cfac=1.0, **extra):
@@ -399,7 +418,6 @@ def resistor_source(gains, temperature_c, name="r1"):
 
 RAMP_CYCLES = 8
 SEARCH_COUNT = 64
-KVCO_COUNT = 512
 LOCK_WINDOW = 256
 BAND_BITS = 5
 

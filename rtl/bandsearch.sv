@@ -11,9 +11,10 @@ module bandsearch #(
     parameter int STEP_CYCLES = 8,     // reference cycles per upward band code
     parameter int SEARCH_LOG2 = 6,     // 64-cycle counts for the binary search
     parameter int KVCO_LOG2   = 9,     // 512-cycle counts at vlo and vhi
-    // icp code x (vlo count - vhi count) held by the choice: 50 uA x 0.75 GHz/V at N = 18,
-    // 2 uA a code, over vhi - vlo = 0.21 V and 512 reference cycles
-    parameter int ICP_PRODUCT = 448
+    // icp code x (vlo count - vhi count) held by the choice: 57 uA x 0.75 GHz/V at N = 18,
+    // 2 uA a code, over vhi - vlo = 0.21 V and 512 reference cycles, which gives about 10 MHz
+    // with Kvco taken at vmid
+    parameter int ICP_PRODUCT = 512
 ) (
     input  logic       clk,
     input  logic       rst_n,

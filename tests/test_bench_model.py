@@ -11,6 +11,15 @@ def test_worst_bandwidth_in_both_orders():
     assert bench_model.worst_bandwidth([13.5e6, 7e6]) == 13.5e6
 
 
+def test_window_response_widens_with_the_slope():
+    gains = bench_model.model.scaled(18, -0.75e9)
+    found = bench_model.window_response(gains, [-1.0e9, -0.75e9, -0.5e9])
+    assert found[0][0] > found[1][0] > found[2][0]
+    assert found[2][1] > found[0][1]
+    with pytest.raises(ValueError):
+        bench_model.window_response(gains, [])
+
+
 def test_short_frequency_reads_a_period_and_a_half():
     t = np.linspace(0, 1e-9, 5001)
     wave = 0.35 + 0.3 * np.sin(2 * np.pi * 2.7e9 * t + 0.4)
@@ -28,13 +37,33 @@ def test_short_frequency_fails_without_a_period():
 def test_fit_band_finds_lock_point_and_local_slope():
     levels = [0.21, 0.315, 0.42]
     curve = np.poly1d([2.0e9, -2.5e9, 5.0e9])
-    band = bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.26))
+    band = bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.26), 18)
     assert band["brackets"]
     assert band["vctl"] == pytest.approx(0.26, abs=1e-6)
     assert band["kvco"] == pytest.approx(curve.deriv()(0.26), rel=1e-6)
     assert band["window_kvco"] == pytest.approx((curve(0.42) - curve(0.21)) / 0.21)
-    missed = bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.21) + 1e8)
+    missed = bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.21) + 1e8, 18)
     assert not missed["brackets"] and missed["vctl"] == 0.21
+
+
+def test_fit_band_slopes_across_the_inner_window_and_icp_code():
+    # a cubic tuning curve read at the five taps: the slopes between vtl and vth come back
+    levels = [0.21, 0.266, 0.315, 0.364, 0.42]
+    curve = np.poly1d([4.0e9, -2.0e9, -0.9e9, 4.9e9])
+    band = bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.30), 18)
+    assert band["vctl"] == pytest.approx(0.30, abs=1e-6)
+    assert band["inner"][0] == pytest.approx(0.266) and band["inner"][-1] == pytest.approx(0.364)
+    assert band["inner_kvco"] == pytest.approx(curve.deriv()(band["inner"]), rel=1e-6)
+    spread = 512 * (curve(0.21) - curve(0.42)) / (18 * 250e6)
+    assert band["spread"] == pytest.approx(spread)
+    assert 21 < spread < 23 and band["icp_code"] == int(np.floor(512 / spread + 0.5))
+    # the same curve at N = 12 spreads the counts more, so the code falls
+    assert bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.30), 12)["icp_code"] < band["icp_code"]
+
+
+def test_fit_band_refuses_a_short_read():
+    with pytest.raises(ValueError):
+        bench_model.fit_band([0.21, 0.42], [4.6e9, 4.4e9], 4.5e9, 18)
 
 
 def test_tuning_keeps_its_sign_outside_the_window():

@@ -45,10 +45,24 @@ def test_sampling_lag_widens_the_loop():
 
 
 def test_icp_follows_kvco_over_n():
-    assert model.icp_for(18, -0.75e9) == pytest.approx(50e-6)
-    assert model.icp_for(12, -0.75e9) == pytest.approx(34e-6)
+    # 0.75 GHz/V over 0.21 V at N = 18 spreads the counts by 17.92, so 512/17.92 = 28.6
+    assert model.count_spread(18, 4.5e9 + 0.1575e9, 4.5e9) == pytest.approx(17.92)
+    assert model.icp_for(18, -0.75e9) == pytest.approx(58e-6)
+    assert model.icp_for(12, -0.75e9) == pytest.approx(38e-6)
     assert model.icp_for(18, -0.1e9) == pytest.approx(62e-6)
-    assert model.icp_for(12, -9e9) == pytest.approx(2e-6)
+    assert model.icp_for(12, -30e9) == pytest.approx(2e-6)
+
+
+def test_icp_code_rounds_as_bandsearch():
+    assert model.icp_code(20.48) == 25
+    assert model.icp_code(-25.6) == 20
+    assert model.icp_code(2.0, product=49) == 25
+    assert model.icp_code(2.01, product=49) == 24
+    assert model.icp_code(1.0) == 31
+    assert model.icp_code(2000.0) == 1
+    assert model.icp_code(0.0) == 31
+    with pytest.raises(ValueError):
+        model.icp_code(float("nan"))
 
 
 def test_step_response_sign_and_settling():

@@ -145,8 +145,10 @@ async def cold_start(dut, corner, n, limit=6000):
     band, icp = bench.outputs["band"], bench.outputs["icp"]
     bench.check(target_bracketed(tile, n, band), f"band {band} does not bracket {n} x 250 MHz")
 
-    # icp against the plan's loop gain, with the ideal code unrounded
-    ideal = model.ICP_KVCO_PER_N * n / abs(tile.kvco(band)) / model.ICP_STEP
+    # icp against the code of the expected count spread, unrounded
+    spread = model.count_spread(n, tile.fast_frequency(band, tile.levels["vlo"]),
+                                tile.fast_frequency(band, tile.levels["vhi"]))
+    ideal = model.ICP_PRODUCT / abs(spread)
     expected = min(max(ideal, 1), 31)
     bench.check(abs(icp - expected) <= max(1.0, 0.12 * expected),
                 f"icp {icp} against {expected:.1f} for Kvco {tile.kvco(band) / 1e9:.2f} GHz/V")
