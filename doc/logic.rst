@@ -28,9 +28,12 @@ repeated. When the moves reverse, or reach code 0 or the top code, no band brack
 target, and the search stops with ``band_fail`` and vctl held at vmid.
 
 The difference of the two 512-cycle counts measures Kvco/N directly, so icp is chosen as
-the code nearest 448 divided by that difference, within 1 to 31. This holds Icp*Kvco/N at
-50 uA x 0.75 GHz/V over 18, with 2 uA a code and vhi - vlo = 0.21 V. At tt and N = 18,
-for example, band 15 spreads about 21 counts and gets icp 21.
+the code nearest 512 divided by that difference, within 1 to 63. This holds Icp*Kvco/N at
+57 uA x 0.75 GHz/V over 18, with 2 uA a code and vhi - vlo = 0.21 V, which puts the
+loop near 10 MHz with vctl at vmid. At tt and N = 18, for example, band 13 spreads about
+20.4 counts and gets icp 25. The pump takes codes up to 31, and the search's code is held
+within 1 to 31 by ``track`` on its way out (see Tracking). Each count is good to one edge,
+so the spread is good to two, which is 10 % of Kvco at tt and 18 % at ss.
 
 The sequencer then releases the loop (``frc`` = 00). Lock is declared when the ck_div
 count over a 256-cycle window is within one of 256. From then on the difference keeps
@@ -63,6 +66,15 @@ While locked, the two vctl comparators are read once every 1024 cycles. ``vctl_h
 ``vctl_lo`` steps it one code up. This is the sign for a ring whose frequency rises with
 trk, which is the parameter ``RISES`` of ``track``. A step asked for at 0 or 63 sets
 ``track_rail``.
+
+The drift that trk takes up also moves Kvco: a tile that warms up runs slower and with less
+Kvco, so trk rises and the loop would narrow (DR16). ``track`` therefore moves icp with trk.
+The pump gets the search's code plus (trk - 32) x 26/16, rounded to the nearest code and
+held within 1 to 31. The search runs at trk 32, so the offset is zero until tracking
+moves. The rate (parameter ``ICP_RATE``, in sixteenths of a code a trk step) comes from the
+model bench at tt. N = 18's band spreads its counts by 37.4 at -40 C and 0.735 V and by
+10.7 at 125 C and 0.665 V, which ask for icp 13.7 and 48.0, and trk must move about
+21 steps between the two ends to hold the frequency.
 
 Output calibration
 ~~~~~~~~~~~~~~~~~~

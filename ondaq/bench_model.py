@@ -162,14 +162,36 @@ def core_run(setup, codes, name, levels=None, dividers=True):
     if not dividers:
         return levels, found, None, None
 
-    # ck_div's lag behind the ck_i edge before it, modulo a ring period
     div_edges = measure.crossings(t, waves["ck_div"], level, "rise", start=release + 1e-9)
     clock = measure.crossings(t, waves["ck_i"], level, "rise", start=release)
-    lags = [edge - clock[clock < edge][-1] for edge in div_edges if np.any(clock < edge)]
-    if not lags:
-        raise sim.SimulationError(f"{name}: ck_div never rose after the dividers' release")
     slope = ck_div_slope(t, waves["ck_div"], setup.vdd, div_edges)
-    return levels, found, float(np.median(lags)), slope
+    return levels, found, divider_lag(clock, div_edges), slope
+
+
+def divider_lag(clock, div_edges, longest=1e-9):
+    """ck_div's lag behind the ck_i edge that ends its count.
+
+    Each ck_div edge gives its lag only modulo the ring period around it, and the lag can be
+    longer than a period (at ss it is about one 4.5 GHz period). The edges fall in bands of
+    different periods, so the lag up to longest that agrees best with every edge is taken.
+    """
+    readings = []
+    for edge in div_edges:
+        before = clock[clock < edge]
+        if before.size >= 2:
+            readings.append((edge - before[-1], before[-1] - before[-2]))
+    if not readings:
+        raise sim.SimulationError("ck_div never rose after the dividers' release")
+    readings = np.array(readings)
+
+    def misfit(lag):
+        phase = (lag - readings[:, 0]) / readings[:, 1]
+        return float(np.sum(((phase + 0.5) % 1.0 - 0.5) ** 2 * readings[:, 1] ** 2))
+
+    candidates = [lag + k * period for lag, period in readings for k in range(int(longest / period) + 1)
+                  if lag + k * period <= longest]
+    best = min(candidates, key=lambda lag: (round(misfit(lag) * 1e24, 3), lag))
+    return float(best)
 
 
 def short_frequency(t, wave, level, start, stop):
@@ -655,24 +677,38 @@ def main():
     show("bw_mhz", worst_bandwidth([bw for band in bands.values() for bw in band["bw"]]) / 1e6)
     show("peaking_db", max(band["peaking"] for band in bands.values()))
 
-    # drift: icp chosen at one end of temperature and supply, Kvco at the other (N = 18's band)
+    # drift: icp chosen at one end of temperature and supply, moved with trk as track moves it,
+    # and Kvco (vlo to vhi, trk 32) at the other end (N = 18's band)
     band = bands[18]
-    end, end_code = {}, {}
+    end = {}
     for key, (end_temperature, end_vdd) in ENDS.items():
         if abs(end_temperature - temperature) < 1 and abs(end_vdd - vdd) < 1e-3:
-            end[key], found = band["window_kvco"], [band["frequencies"][0], band["frequencies"][-1]]
+            kvco, found = band["window_kvco"], [band["frequencies"][0], band["frequencies"][-1]]
         else:
-            end[key], found = end_kvco(setup, band["code"], end_temperature, end_vdd, f"core_{key}")
+            kvco, found = end_kvco(setup, band["code"], end_temperature, end_vdd, f"core_{key}")
             show(f"f_{key}_vlo_ghz", found[0] / 1e9)
             show(f"f_{key}_vhi_ghz", found[1] / 1e9)
-        end_code[key] = model.icp_code(model.count_spread(18, *found))
-        show(f"kvco_{key}_ghz_per_v", end[key] / 1e9)
-        show(f"icp_code_{key}", end_code[key])
+        spread = model.count_spread(18, *found)
+        end[key] = {"kvco": kvco, "spread": spread, "middle": float(np.mean(found)),
+                    "code": model.icp_code(spread, top=model.SEARCH_TOP)}
+        show(f"kvco_{key}_ghz_per_v", kvco / 1e9)
+        show(f"icp_search_{key}", end[key]["code"])
+        show(f"icp_wanted_{key}", model.ICP_PRODUCT / abs(spread))
+
+    # trk steps that hold the band's frequency from cold to hot, and the icp rate they ask for
+    hot_steps = float(np.log(end["cold"]["middle"] / end["hot"]["middle"]) / np.log(1 + tile.TRK_SPAN / 63))
+    show("drift_trk_steps", hot_steps)
+    show("icp_rate_wanted", 16 * model.ICP_PRODUCT * (1 / abs(end["hot"]["spread"]) - 1 / abs(end["cold"]["spread"]))
+         / hot_steps)
     drift = []
-    for chosen, other in (("cold", "hot"), ("hot", "cold")):
-        case = model.Gains(n=18, icp=end_code[chosen] * per_code, kvco=end[other],
+    for chosen, other, sign in (("cold", "hot", 1), ("hot", "cold", -1)):
+        trk = int(np.clip(model.TRK_MIDDLE + round(sign * hot_steps), 0, 63))
+        code = model.followed_icp(end[chosen]["code"], trk)
+        case = model.Gains(n=18, icp=code * per_code, kvco=end[other]["kvco"],
                            r1=model.R1 * rfac, c1=model.C1 * cfac, c2=model.C2 * cfac)
         bw, peaking = model.bandwidth_peaking(case)
+        show(f"drift_{chosen}_to_{other}_trk", trk)
+        show(f"drift_{chosen}_to_{other}_icp_code", code)
         show(f"drift_{chosen}_to_{other}_bw_mhz", bw / 1e6)
         show(f"drift_{chosen}_to_{other}_peaking_db", peaking)
         drift.append((bw, peaking))

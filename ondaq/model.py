@@ -19,6 +19,12 @@ KVCO_COUNT = 512
 ICP_PRODUCT = 512
 ICP_STEP = 2e-6
 ICP_CODES = (1, 31)
+SEARCH_TOP = 63
+
+# While locked, track moves icp by ICP_RATE/16 codes a trk step, from the search's code at
+# trk 32, so that icp follows the Kvco drift that trk takes up (DR16).
+ICP_RATE = 26
+TRK_MIDDLE = 32
 
 BOLTZMANN = 1.380649e-23
 
@@ -63,13 +69,22 @@ def count_spread(n, f_low, f_high, f_ref=F_REF, cycles=KVCO_COUNT):
     return cycles * (f_low - f_high) / (n * f_ref)
 
 
-def icp_code(spread, product=ICP_PRODUCT):
-    """bandsearch's choice: the code nearest product/spread, a half rounded up, within 1 to 31."""
+def icp_code(spread, product=ICP_PRODUCT, top=ICP_CODES[1]):
+    """bandsearch's choice: the code nearest product/spread, a half rounded up, within 1 to top.
+    The search itself runs to SEARCH_TOP, and the pump sees at most 31."""
     if not np.isfinite(spread):
         raise ValueError(f"count spread {spread!r} is not a number")
     if abs(spread) < 1e-12:
-        return ICP_CODES[1]
-    return int(np.clip(np.floor(product / abs(spread) + 0.5), *ICP_CODES))
+        return top
+    return int(np.clip(np.floor(product / abs(spread) + 0.5), ICP_CODES[0], top))
+
+
+def followed_icp(base, trk, rate=ICP_RATE):
+    """The code track gives the pump: base + (trk - 32) x rate/16, rounded, within 1 to 31."""
+    if not 0 <= trk <= 63 or not 0 <= base <= SEARCH_TOP:
+        raise ValueError(f"trk {trk!r} or search code {base!r} is out of range")
+    moved = ((int(trk) - TRK_MIDDLE) * rate + 8) >> 4
+    return int(np.clip(int(base) + moved, *ICP_CODES))
 
 
 def icp_for(n, kvco, span=0.21, step=ICP_STEP):

@@ -1,9 +1,10 @@
-// Band search: picks the band code, checks that it brackets the target and sets icp
+// Band search: picks the band code, checks that it brackets the target and chooses icp
 //
 // With vctl forced to vmid, a binary search on 64-cycle counts of ck_div finds the band
 // that runs nearest N x 250 MHz. Counts over 512 cycles at vlo and vhi
 // then check that the band brackets the target, and a failed check moves one band towards
-// it. The same two counts give Kvco/N, from which icp is chosen to hold Icp*Kvco/N. Every
+// it. The same two counts give Kvco/N, from which icp is chosen to hold Icp*Kvco/N. The code
+// runs to 63 here so that track can move it with trk before it is held within 1 to 31. Every
 // upward band move is stepped one code per 8 cycles, and a mode jump sends the band to 0,
 // caps the top code below the jump and starts again.
 module bandsearch #(
@@ -26,7 +27,7 @@ module bandsearch #(
     input  logic [2:0] div_step,
     input  logic       mode,
     output logic [4:0] band,
-    output logic [4:0] icp,
+    output logic [5:0] icp,
     output logic [1:0] frc,
     output logic       done,           // one-cycle pulse at the end, ok or fail
     output logic       band_done,
@@ -60,7 +61,7 @@ module bandsearch #(
     logic [COUNT_W-1:0] count_under, count_over;
     logic pair, nearer_above;
     logic [1:0] direction;             // bracket moves: 01 up, 10 down
-    logic [4:0] icp_code;
+    logic [5:0] icp_code;
     logic [2:0] icp_bit;
     logic [4:0] top;
 
@@ -127,7 +128,7 @@ module bandsearch #(
 
     // search and bracket check
     logic searching;
-    logic [4:0] icp_trial;
+    logic [5:0] icp_trial;
     logic icp_keep, below;
     state_t state_last;
     logic [4:0] hold;
@@ -135,7 +136,7 @@ module bandsearch #(
 
     assign searching = (state != IDLE);
     assign trial     = code | (5'd1 << bit_index);
-    assign icp_trial = icp_code | (5'd1 << icp_bit);
+    assign icp_trial = icp_code | (6'd1 << icp_bit);
     assign product   = 19'(icp_trial) * 19'(spread);
     assign icp_keep  = {product, 1'b0} <= 20'(2 * ICP_PRODUCT) + 20'(spread);
     assign below     = (count_total <= COUNT_W'(1 << SEARCH_LOG2));
@@ -198,7 +199,7 @@ module bandsearch #(
             direction <= '0;
             icp_code  <= '0;
             icp_bit   <= '0;
-            icp       <= 5'd16;
+            icp       <= 6'd16;
             frc       <= FRC_VMID;
             done      <= 1'b0;
             band_done <= 1'b0;
@@ -345,7 +346,7 @@ module bandsearch #(
                             end else begin
                                 spread   <= {1'b0, count_low} - {1'b0, count_total};
                                 icp_code <= '0;
-                                icp_bit  <= 3'd4;
+                                icp_bit  <= 3'd5;
                                 frc      <= FRC_VMID;
                                 state    <= ICP_DIVIDE;
                             end
@@ -355,7 +356,7 @@ module bandsearch #(
                     ICP_DIVIDE:
                         if (icp_bit == 0) begin
                             if (icp_keep)           icp <= icp_trial;
-                            else if (icp_code == 0) icp <= 5'd1;
+                            else if (icp_code == 0) icp <= 6'd1;
                             else                    icp <= icp_code;
                             state     <= IDLE;
                             band_done <= 1'b1;

@@ -88,7 +88,7 @@ module ondaq_ctrl (
     );
 
     // band search
-    logic [4:0] search_icp;
+    logic [5:0] search_icp;
     logic [1:0] search_frc;
 
     bandsearch search (
@@ -100,7 +100,6 @@ module ondaq_ctrl (
         .jump(jump)
     );
 
-    assign icp = manual ? set_icp : search_icp;
     assign frc = released ? 2'b00 : search_frc;
 
     // lock
@@ -111,13 +110,16 @@ module ondaq_ctrl (
 
     // tracking
     logic [5:0] track_trk;
+    logic [4:0] track_icp;
 
     track tracker (
         .clk(clk), .rst_n(rst_n), .center(track_center), .enable(track_enable),
-        .vctl_lo(vctl_lo_s), .vctl_hi(vctl_hi_s), .trk(track_trk), .rail(rail)
+        .vctl_lo(vctl_lo_s), .vctl_hi(vctl_hi_s), .icp_base(search_icp),
+        .trk(track_trk), .icp(track_icp), .rail(rail)
     );
 
     assign trk = manual ? set_trk : track_trk;
+    assign icp = manual ? set_icp : track_icp;
 
     // output calibration
     logic [3:0] cal_dtrimi, cal_dtrimq, cal_strimq;

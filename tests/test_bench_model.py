@@ -81,3 +81,29 @@ def test_fourier_fit_recovers_an_isf():
     fitted = bench_model.fourier_fit(phases, isf)
     x = np.linspace(0, 1, 7)
     assert fitted(x) == pytest.approx(0.1 + 0.5 * np.sin(2 * np.pi * x) - 0.2 * np.cos(4 * np.pi * x), abs=1e-9)
+
+
+def synthetic_divider(lag, periods, edges_per_band=2):
+    """ck_i rising edges through bands of the given periods, and ck_div edges lag after some."""
+    clock, div_edges, now = [], [], 0.0
+    for period in periods:
+        for k in range(40):
+            now += period
+            clock.append(now)
+            if k in (15, 33)[:edges_per_band]:
+                div_edges.append(now + lag)
+    return np.array(clock), np.array(div_edges)
+
+
+@pytest.mark.parametrize("lag", [174e-12, 244e-12, 60e-12])
+def test_divider_lag_beyond_a_period(lag):
+    clock, div_edges = synthetic_divider(lag, [333e-12, 267e-12, 222e-12])
+    assert bench_model.divider_lag(clock, div_edges) == pytest.approx(lag, abs=0.5e-12)
+    # the same bands in the other order
+    clock, div_edges = synthetic_divider(lag, [222e-12, 267e-12, 333e-12])
+    assert bench_model.divider_lag(clock, div_edges) == pytest.approx(lag, abs=0.5e-12)
+
+
+def test_divider_lag_fails_without_edges():
+    with pytest.raises(sim.SimulationError):
+        bench_model.divider_lag(np.array([1e-9, 1.2e-9]), np.array([0.5e-9]))

@@ -430,6 +430,7 @@ async def drift_held_by_track(dut):
     await bench.reset()
     bench.check(await bench.run(6000, until=locked) is not None, "no lock")
     await bench.run(1500)
+    icp_start = bench.outputs["icp"]
     ramp, hold = 25000, 6000
     trk_seen, vctl_seen, lost = [], [], 0
     for k in range(ramp + hold):
@@ -446,8 +447,13 @@ async def drift_held_by_track(dut):
     bench.check(not status & TRACK_RAIL, "track_rail set")
     bench.check(tile.levels["vlo"] <= min(vctl_seen) and max(vctl_seen) <= tile.levels["vhi"],
                 f"vctl left vlo..vhi: {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
+
+    # a hotter ring runs slower with less Kvco, so icp must rise with trk
+    icp_end = bench.outputs["icp"]
+    bench.check(icp_end > icp_start, f"icp {icp_start} -> {icp_end} while trk {trk_seen[0]} -> {trk_seen[-1]}")
     note(f"7 % drift with comparators 42 mV in: trk {trk_seen[0]} -> {trk_seen[-1]}, {steps} "
-         f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
+         f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V, "
+         f"icp {icp_start} -> {icp_end}")
     bench.finish()
 
 
