@@ -69,12 +69,15 @@ trk, which is the parameter ``RISES`` of ``track``. A step asked for at 0 or 63 
 
 The drift that trk takes up also moves Kvco: a tile that warms up runs slower and with less
 Kvco, so trk rises and the loop would narrow (DR16). ``track`` therefore moves icp with trk.
-The pump gets the search's code plus (trk - 32) x 26/16, rounded to the nearest code and
+The pump gets the search's code plus (trk - 32) x 22/16, rounded to the nearest code and
 held within 1 to 31. The search runs at trk 32, so the offset is zero until tracking
-moves. The rate (parameter ``ICP_RATE``, in sixteenths of a code a trk step) comes from the
-model bench at tt. N = 18's band spreads its counts by 37.4 at -40 C and 0.735 V and by
-10.7 at 125 C and 0.665 V, which ask for icp 13.7 and 48.0, and trk must move about
-21 steps between the two ends to hold the frequency.
+moves. The rate (parameter ``ICP_RATE``, in sixteenths of a code a trk step) comes from
+the model bench. Between -40 C and 0.735 V and 125 C and 0.665 V, N = 18's band asks for
+about 33 more codes at every corner, but trk moves 26 steps at ss, 20 at tt and 15 at ff
+to hold its frequency, so the corners want rates of 19, 27 and 36. We use 22, which
+leaves the code about 1.5 times too high at tt and 2 times at ff for a tile searched hot
+and cooled, and 0.7 times at ss. A tile searched cold and warmed wants 45 to 48 codes
+when hot, and the pump stops at 31.
 
 Output calibration
 ~~~~~~~~~~~~~~~~~~
@@ -234,7 +237,8 @@ that no comparator decision is taken on a sensor still settling.
      - Checks
    * - cold_start_CORNER_nN
      - Lock from reset at tt, ss and ff with N = 12, 14, 16 and 18, a band that
-       brackets the target, icp within 12 % of Icp*Kvco/N, lock held and calibration done
+       brackets the target, icp within 12 % of 512 over the expected count spread, lock
+       held and calibration done
    * - odd_ndiv_refused
      - NDIV = 15 and a write of ID refused with PSLVERR
    * - calibration_refused
@@ -257,7 +261,7 @@ that no comparator decision is taken on a sensor still settling.
      - no band brackets the target: band_fail, vctl at vmid
    * - drift_held_by_track
      - 7 % drift over 25000 cycles with both comparators 42 mV (2 sigma) into the window: lock held,
-       vctl within vlo to vhi, no track_rail (DR11, DR19)
+       vctl within vlo to vhi, no track_rail, icp risen with trk (DR11, DR16, DR19)
    * - manual_codes
      - CTRL.manual with written band, icp and trims: lock on them, no search or calibration,
        lol cleared by writing 1
@@ -272,10 +276,11 @@ that no comparator decision is taken on a sensor still settling.
 Results
 -------
 
-Every case passed in the own run of the logic bench through ``signoff sim`` of
-2026-12-22, begun at 22:13 (31 cases, 0 failures, 167 CPU-s). The figures come from the
-RTL around the tile model, not from transistors. The cold starts chose these codes, and
-the bandwidth and peaking are the model's at the chosen icp and the band's Kvco.
+Every case passed in an own run of the logic bench on 2026-12-23, begun at 02:57
+(``python -m ondaq.bench_logic``, 31 cases, 0 failures, 120 CPU-s). The figures come from
+the RTL around the tile model, not from transistors. The cold starts chose these codes,
+and the bandwidth and peaking are the model's at the chosen icp and the band's Kvco over
+vlo to vhi (the tile model's tuning is straight).
 
 .. list-table::
    :header-rows: 1
@@ -291,17 +296,17 @@ the bandwidth and peaking are the model's at the chosen icp and the band's Kvco.
    * - tt
      - 12
      - 2
-     - 21
+     - 24
      - 7.96
-     - 8.44
-     - 0.83
+     - 9.75
+     - 0.75
    * - tt
      - 18
      - 15
-     - 21
+     - 24
      - 8.09
-     - 8.82
-     - 0.80
+     - 10.20
+     - 0.73
    * - ss
      - 12
      - 9
@@ -319,20 +324,21 @@ the bandwidth and peaking are the model's at the chosen icp and the band's Kvco.
    * - ff
      - 12
      - 0
-     - 8
+     - 9
      - 7.96
-     - 8.39
-     - 1.19
+     - 9.42
+     - 1.09
    * - ff
      - 18
      - 10
-     - 10
+     - 12
      - 8.06
-     - 8.31
-     - 1.20
+     - 9.95
+     - 1.05
 
-At ss with N = 18 the plan's icp is 33.9, above the top code, so icp stops at 31. In
+At ss with N = 18 the counts ask for icp 40.7, above the top code, so icp stops at 31. In
 the same run the NDIV write dropped lock 4 cycles after it and relocked 7.62 us later,
-the 0.22 % slip dropped lock 551 cycles after it began, and over the 7 % drift trk moved
-from 31 to 50 with vctl between 0.295 and 0.325 V. With both comparators 42 mV into the
-window, trk turned back 5 times in the 25 steps seen (one sample every 256 cycles) at tt.
+the 0.22 % slip dropped lock 553 cycles after it began, and over the 7 % drift trk moved
+from 31 to 50 with vctl between 0.295 and 0.325 V, and icp from 23 to 31. With both
+comparators 42 mV into the window, trk turned back 5 times in the 25 steps seen (one
+sample every 256 cycles) at tt.

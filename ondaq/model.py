@@ -23,7 +23,7 @@ SEARCH_TOP = 63
 
 # While locked, track moves icp by ICP_RATE/16 codes a trk step, from the search's code at
 # trk 32, so that icp follows the Kvco drift that trk takes up (DR16).
-ICP_RATE = 26
+ICP_RATE = 22
 TRK_MIDDLE = 32
 
 BOLTZMANN = 1.380649e-23

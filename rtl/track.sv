@@ -7,9 +7,10 @@
 module track #(
     parameter int PERIOD_LOG2 = 10,
     parameter bit RISES       = 1'b1,  // 1 when the ring's frequency rises with trk
-    // icp codes per trk step, in sixteenths: the model bench's count spreads at -40 C and
-    // 0.735 V and at 125 C and 0.665 V (tt, band 13) ask for 14 and 48 codes, 21 trk steps apart
-    parameter int ICP_RATE    = 26
+    // icp codes per trk step, in sixteenths. Between -40 C and 0.735 V and 125 C and 0.665 V
+    // N = 18's band asks for about 33 more codes at every corner, over 26 trk steps at ss, 20
+    // at tt and 15 at ff, so 22 sits between the rates of 19, 27 and 36 that they want.
+    parameter int ICP_RATE    = 22
 ) (
     input  logic       clk,
     input  logic       rst_n,

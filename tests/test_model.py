@@ -69,14 +69,15 @@ def test_icp_code_rounds_as_bandsearch():
 def test_followed_icp_moves_with_trk_and_rounds_as_track():
     assert model.followed_icp(25, 32) == 25
     # 26/16 a step: ten steps up are 16.25 codes, ten down -16.25, rounded to the nearest
-    assert model.followed_icp(14, 42) == 30
-    assert model.followed_icp(40, 22) == 24
+    assert model.followed_icp(14, 42, rate=26) == 30
+    assert model.followed_icp(40, 22, rate=26) == 24
+    assert model.followed_icp(14, 42) == 14 + ((10 * model.ICP_RATE + 8) >> 4)
     assert model.followed_icp(20, 33, rate=8) == 21
     assert model.followed_icp(20, 31, rate=8) == 20
     assert model.followed_icp(20, 31, rate=-8) == 21
     # the search's code above 31 comes back within range once trk has moved down
     assert model.followed_icp(48, 32) == 31
-    assert model.followed_icp(48, 12) == 16
+    assert model.followed_icp(48, 12, rate=26) == 16
     assert model.followed_icp(2, 0) == 1
     with pytest.raises(ValueError):
         model.followed_icp(20, 64)

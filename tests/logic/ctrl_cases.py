@@ -162,7 +162,7 @@ async def cold_start(dut, corner, n, limit=6000):
     bench.check(status & LOCK and not status & LOL, f"lock not held after lock (STATUS {status:#04x})")
     bench.check(status & CAL_DONE and not status & CAL_REFUSED, f"calibration did not end well (STATUS {status:#04x})")
     lock_us = (locked_at or 0) * PERIOD * 1e6
-    note(f"cold start {corner} N = {n}: band {band}, icp {icp} (plan {ideal:.1f}), lock at "
+    note(f"cold start {corner} N = {n}: band {band}, icp {icp} (counts give {ideal:.1f}), lock at "
          f"{lock_us:.2f} us, model bw {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
     print(f"figure: lock_us_{corner}_n{n} = {lock_us:.3f}", flush=True)
     bench.finish()
