@@ -301,10 +301,28 @@ def choose_bands(setup, ring):
 
 
 def window_response(gains, slopes):
-    """Bandwidth and peaking of the loop at each of the local slopes (Hz/V) across the window."""
+    """Bandwidth and peaking of the loop at each of the local slopes (Hz/V) across the window.
+
+    The ring's frequency falls as vctl rises, and the loop only closes with that sign. Where a
+    tuning curve turns, a slope of the other sign feeds back positively and the loop runs
+    away, so such a point counts as no bandwidth, and its peaking as None.
+    """
     if len(slopes) == 0:
         raise ValueError("no slopes to judge the loop at")
-    return [model.bandwidth_peaking(model.Gains(**(vars(gains) | {"kvco": float(slope)}))) for slope in slopes]
+    found = []
+    for slope in slopes:
+        if slope >= 0:
+            found.append((0.0, None))
+        else:
+            found.append(model.bandwidth_peaking(model.Gains(**(vars(gains) | {"kvco": float(slope)}))))
+    return found
+
+
+def worst_peaking(responses):
+    closed = [peaking for _, peaking in responses if peaking is not None]
+    if not closed:
+        raise ValueError("the tuning curve rises with vctl across the whole window, so the loop never closes")
+    return max(closed)
 
 
 def end_header(setup, temperature, vdd):
@@ -662,7 +680,8 @@ def main():
         show(f"bw_lock_n{n}_mhz", model.bandwidth_peaking(gains[n])[0] / 1e6)
         inner = window_response(gains[n], band["inner_kvco"])
         band["bw"] = [bw for bw, _ in inner]
-        band["peaking"] = max(peaking for _, peaking in inner)
+        band["peaking"] = worst_peaking(inner)
+        show(f"kvco_wrong_sign_n{n}", sum(peaking is None for _, peaking in inner))
         show(f"bw_vtl_n{n}_mhz", inner[0][0] / 1e6)
         show(f"bw_vth_n{n}_mhz", inner[-1][0] / 1e6)
         show(f"bw_inner_low_n{n}_mhz", min(band["bw"]) / 1e6)

@@ -20,6 +20,16 @@ def test_window_response_widens_with_the_slope():
         bench_model.window_response(gains, [])
 
 
+def test_window_response_counts_a_turning_curve_as_open():
+    gains = bench_model.model.scaled(18, -0.75e9)
+    found = bench_model.window_response(gains, [0.3e9, -0.75e9, 0.0])
+    assert found[0] == (0.0, None) and found[2] == (0.0, None)
+    assert found[1][0] > 5e6
+    assert bench_model.worst_peaking(found) == found[1][1]
+    with pytest.raises(ValueError):
+        bench_model.worst_peaking(bench_model.window_response(gains, [0.3e9, 0.1e9]))
+
+
 def test_short_frequency_reads_a_period_and_a_half():
     t = np.linspace(0, 1e-9, 5001)
     wave = 0.35 + 0.3 * np.sin(2 * np.pi * 2.7e9 * t + 0.4)
