@@ -26,10 +26,37 @@ bandwidth is where ``|H|`` on the unit circle falls 3 dB below 1, and the peakin
 ``|H|`` in dB. At 250 MHz the sampled loop is about 10 % wider than the continuous
 approximation Icp ``|Kvco|`` Z(s)/(N s), and a little more peaked (the model's tests check both).
 
-bandsearch sets icp to hold Icp ``|Kvco|`` / N at 50 uA times 0.75 GHz/V over 18, with Kvco
-taken from its vlo and vhi counts, in 2 uA steps and codes 1 to 31 (``model.icp_for``). The
-loop's gain is then the local slope of the tuning curve at the lock point, which is not
-the same as the slope over the window when the curve bends.
+bandsearch counts ck_div over 512 reference cycles with vctl forced to vlo and to vhi. The
+difference of the two counts is 512 (f_vlo - f_vhi) / (N f_ref), which is Kvco/N times a
+constant, and icp is the code nearest 512 divided by it (``model.count_spread`` and
+``model.icp_code``). This holds Icp ``|Kvco|`` / N at 57 uA times 0.75 GHz/V over 18, in 2 uA
+steps, and puts the loop near 10 MHz when the slope at vmid equals the slope over vlo to
+vhi. The loop bench chooses its code the same way. Each count is good to one edge, so the
+spread is good to two, which is about 10 % of Kvco at tt, 18 % at ss and 4 % at ff
+(``kvco_count_err``). Longer counts would take the search past the 10 us of the stretch
+row.
+
+Bandwidth over the tracking window
+----------------------------------
+
+Once locked, tracking holds vctl between vtl and vth, and vctl can sit anywhere in that
+window as the temperature moves. The loop's gain is the local slope of the tuning curve,
+and the curve bends, so the model bench judges the bandwidth and peaking at nine slopes
+across vtl to vth and reports the worst. The slopes come from a cubic through the held-open
+core's frequencies at the five taps vlo, vtl, vmid, vth and vhi. At tt and N = 18, for
+example, the slope is 1.16 GHz/V at vtl and 0.62 at vth, so with icp 25 the bandwidth runs
+from 13.9 MHz down to 7.0 MHz across the window. Its geometric middle is 9.9 MHz, so the
+count rule is centred, and the row can only be met when the slope varies by less than
+about 1.22 times across the window (1.5 times for 8 to 12 MHz, less the count error and the
+icp step). A slope of the wrong sign, where a curve turns, gives positive feedback and
+counts as no bandwidth.
+
+While the loop tracks, ``track`` moves icp with trk from the search's code, which runs to
+63 before it is held within 1 to 31 (the logic document gives the rule). The
+bandwidth_drift row takes N = 18's band, chooses the code from the count spread at one end
+of the temperature and supply ranges, moves trk by the steps that hold the band's
+frequency at the other end, applies the same rule, and takes Kvco over vlo to vhi at that
+end with trk at 32.
 
 Time-domain loop
 ----------------

@@ -319,10 +319,13 @@ def window_response(gains, slopes):
 
 
 def worst_peaking(responses):
-    closed = [peaking for _, peaking in responses if peaking is not None]
-    if not closed:
-        raise ValueError("the tuning curve rises with vctl across the whole window, so the loop never closes")
-    return max(closed)
+    """The largest peaking, unbounded where the slope crosses zero: as the loop gain falls to
+    zero, so does the damping."""
+    if not responses:
+        raise ValueError("no responses to take the peaking from")
+    if any(peaking is None for _, peaking in responses):
+        return float("inf")
+    return max(peaking for _, peaking in responses)
 
 
 def end_header(setup, temperature, vdd):
@@ -682,6 +685,7 @@ def main():
         band["bw"] = [bw for bw, _ in inner]
         band["peaking"] = worst_peaking(inner)
         show(f"kvco_wrong_sign_n{n}", sum(peaking is None for _, peaking in inner))
+        show(f"peaking_closed_n{n}_db", max([peaking for _, peaking in inner if peaking is not None], default=0.0))
         show(f"bw_vtl_n{n}_mhz", inner[0][0] / 1e6)
         show(f"bw_vth_n{n}_mhz", inner[-1][0] / 1e6)
         show(f"bw_inner_low_n{n}_mhz", min(band["bw"]) / 1e6)

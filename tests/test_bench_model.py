@@ -25,9 +25,15 @@ def test_window_response_counts_a_turning_curve_as_open():
     found = bench_model.window_response(gains, [0.3e9, -0.75e9, 0.0])
     assert found[0] == (0.0, None) and found[2] == (0.0, None)
     assert found[1][0] > 5e6
-    assert bench_model.worst_peaking(found) == found[1][1]
+    assert bench_model.worst_peaking(found) == float("inf")
+    assert bench_model.worst_peaking(found[1:2]) == found[1][1]
     with pytest.raises(ValueError):
-        bench_model.worst_peaking(bench_model.window_response(gains, [0.3e9, 0.1e9]))
+        bench_model.worst_peaking([])
+
+
+def test_worst_peaking_in_both_orders():
+    assert bench_model.worst_peaking([(9e6, 0.7), (11e6, 1.2)]) == 1.2
+    assert bench_model.worst_peaking([(11e6, 1.2), (9e6, 0.7)]) == 1.2
 
 
 def test_short_frequency_reads_a_period_and_a_half():
