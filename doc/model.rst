@@ -158,19 +158,19 @@ Every gain comes from a run made in the bench at its corner.
      - CPU at tt (s)
    * - ring map at vmid, even codes and 31, 2.5 ns each
      - the aim of the core's bands
-     - 39
-   * - held-open core, bands for N = 12, 15, 18 stepped in one run, vctl at vlo, vmid, vhi
-     - band, bracket, lock vctl, local and window Kvco, ck_div's lag and slope
-     - 151
+     - 72
+   * - held-open core, bands for N = 12, 15, 18 stepped in one run, vctl at vlo, vtl, vmid, vth, vhi
+     - band, bracket, count spread and icp code, lock vctl, slopes across vtl to vth, ck_div's lag and slope
+     - 208
    * - PFD and pump with the bias block, one skew a cycle
      - Icp per code, dead zone, reset pulse
      - 28
    * - held-open core at N = 18's band at the far ends (-40 C and 0.735 V, 125 C and 0.665 V)
-     - Kvco for bandwidth_drift
-     - 86 and 64
+     - count spread, Kvco and frequency for bandwidth_drift
+     - 92 and 72
    * - ring alone with 28 kicks
      - ISF
-     - 43
+     - 72
    * - .noise of the dcell (8 points) and the pump
      - device noise
      - 1
@@ -178,13 +178,19 @@ Every gain comes from a run made in the bench at its corner.
 The far-end runs include the corner's header and then override .temp and vdd, so the
 process stays the corner's. At ss and ff one end is the corner itself and needs no run.
 
+ck_div's lag behind the ring edge that ends its count is read on every ck_div edge of the
+held-open core, modulo the ring period around that edge. At ss the lag (245 ps) is longer
+than the top band's period, so the bench takes the lag, up to 1 ns, that agrees with
+edges in bands of different periods.
+
 Results
 -------
 
-Figures from the model bench on 2026-12-22: tt and ss through ``signoff sim`` (own runs
-begun at 22:54 and 22:47), ff as an own run of the bench with the project's own corner
-header (begun at 22:56). The bench's CPU, from rusage, was 398 s at tt, 370 s at ss and
-394 s at ff.
+Figures from own runs of the model bench on 2026-12-23 with the project's own corner
+headers (``SIGNOFF_CORNER=X python -m ondaq.bench_model``): tt begun at 03:02, ss at 03:19
+and ff at 03:14. The bench's CPU, from rusage, was 536 s at tt, 498 s at ss and 563 s
+at ff. Bandwidth and peaking are the worst over vctl from vtl to vth, each at the icp code
+that bandsearch's counts give.
 
 .. list-table::
    :header-rows: 1
@@ -198,74 +204,77 @@ header (begun at 22:56). The bench's CPU, from rusage, was 398 s at tt, 370 s at
      - 1, 8, 13
      - 7, 14, 20
      - 0 (no bracket), 4, 9
-   * - lock vctl for N = 12, 15, 18 (V)
-     - 0.306, 0.369, 0.262
-     - 0.390, 0.252, 0.224
-     - 0.441 (vhi), 0.346, 0.354
-   * - local Kvco at lock for N = 12, 15, 18 (GHz/V)
-     - -0.58, -0.49, -1.16
-     - -0.29, -0.46, -0.53
-     - -0.32, -1.44, -1.45
-   * - window Kvco for N = 12, 15, 18 (GHz/V)
-     - -0.54, -0.75, -0.86
-     - -0.36, -0.41, -0.46
-     - -1.50, -1.60, -1.73
+   * - count spread for N = 12, 15, 18
+     - 19.5, 21.7, 20.4
+     - -4.6, 11.7, 11.0
+     - 56.2, 47.8, 43.2
    * - icp code for N = 12, 15, 18
-     - 23, 21, 22
-     - 31, 31, 31
-     - 8, 10, 11
+     - 26, 24, 25
+     - 31, 31, 31 (the counts ask for more than 31)
+     - 9, 11, 12
+   * - slope at vtl and vth, N = 18 (GHz/V)
+     - -1.16, -0.62
+     - -0.58, -0.46
+     - -2.39, -1.14
    * - Icp a code (uA)
-     - 1.97
+     - 1.95
      - 1.57
      - 2.54
-   * - pump reset pulse (ps), dead zone (ps)
-     - 124, 0
-     - 174, 0
-     - 89, 0
    * - ck_div lag behind ck_i (ps)
      - 174
      - 245
-     - 126
-   * - bandwidth for N = 12, 15, 18 (MHz)
-     - 9.18, 5.59, 12.09
-     - 5.77, 7.51, 7.18
-     - 2.50, 8.29, 7.68
-   * - bandwidth with vctl at vmid (MHz)
-     - 8.58, 8.72, 8.71
-     - 7.27, 6.66, 6.19
-     - 8.63, 9.23, 9.13
-   * - peaking for N = 12, 15, 18 (dB)
-     - 0.79, 1.14, 0.65
-     - 0.83, 0.69, 0.71
-     - 3.37, 1.20, 1.28
-   * - bandwidth_drift: icp cold and Kvco hot, icp hot and Kvco cold (MHz)
-     - 3.12, 24.09
-     - 2.85, 20.21
-     - 3.23, 30.31
+     - 127
+   * - bandwidth over vtl to vth, N = 12 (MHz)
+     - 6.65 to 13.55
+     - 0 to 13.35 (the slope turns)
+     - 6.51 to 13.72
+   * - bandwidth over vtl to vth, N = 15 (MHz)
+     - 7.01 to 13.98
+     - 7.00 to 9.16
+     - 6.87 to 14.16
+   * - bandwidth over vtl to vth, N = 18 (MHz)
+     - 7.01 to 13.92
+     - 6.23 to 8.37
+     - 6.70 to 14.08
+   * - peaking, worst N (dB)
+     - 0.99
+     - unbounded at N = 12 (1.37 where the loop closes)
+     - 1.46
+   * - bandwidth_drift: search cold then hot, search hot then cold (MHz)
+     - 6.56, 15.19
+     - 6.55, 5.82
+     - 7.57, 21.63
+   * - icp for bandwidth_drift: wanted cold and hot, trk steps between, rate wanted (1/16 code a step)
+     - 13.7, 48.0, 20.2, 27.1
+     - 15.1, 46.4, 26.3, 19.0
+     - 11.9, 44.5, 14.7, 35.6
    * - ring L(1 MHz), free running (dBc/Hz)
-     - -74.4
+     - -74.1
+     - -74.6
      - -74.3
-     - -74.2
    * - jitter at N = 18 (ps): total, ring, pump, R1, dividers and PFD
-     - 4.57, 4.45, 0.99, 0.32, 0.05
-     - 5.82, 5.73, 0.98, 0.23, 0.07
-     - 5.38, 5.33, 0.58, 0.39, 0.02
+     - 4.52, 4.39, 1.03, 0.30, 0.05
+     - 5.44, 5.34, 1.01, 0.24, 0.08
+     - 5.61, 5.57, 0.54, 0.34, 0.02
    * - one trk step: peak error, and rms with trk toggling (ps)
-     - 9.8, 4.6
-     - 21.1, 10.3
-     - 11.1, 4.8
+     - 8.6, 4.0
+     - 18.9, 8.9
+     - 12.7, 5.7
    * - lock from reset, worst N (us): search, settling, lockdet window
-     - 7.87: 6.08, 0.76, 1.02
-     - 8.26: 6.21, 1.03, 1.02
-     - no lock at N = 12; 7.52 at N = 18
+     - 7.87: 6.08, 0.77, 1.02
+     - no lock at N = 12; 8.27 at N = 18
+     - no lock at N = 12; 7.65 at N = 18
 
-The rows that these figures miss are on the pending list. Three causes stand out:
+The rows that these figures miss are on the pending list. Four causes stand out:
 
-- The tuning curve bends. bandsearch sets icp from the slope over vlo to vhi, but the loop
-  runs on the slope at its lock point. At tt, N = 15 locks at 0.369 V, where the slope is
-  0.49 GHz/V against 0.75 over the window, so the bandwidth is 5.6 MHz. With vctl held at
-  vmid every N would be near 8.7 MHz.
-- At ss, Kvco is 0.29 to 0.53 GHz/V, so icp wants more than code 31 at every N.
-- At ff, band 0 of the held-open core runs 3.115 GHz at vhi, so no band reaches 3.0 GHz
-  (N = 12), and the model never locks there. The band map of the ring alone reads lower,
-  because that ring runs slower than the core (DR12).
+- The tuning curve bends. Across vtl to vth the slope changes 1.86 times at tt, 1.26 at ss
+  and 2.09 at ff (N = 18), so the bandwidth spans about 2 to 1 at tt and ff whatever icp
+  is. The count rule is centred (at tt the geometric middle of 7.0 and 13.9 MHz is
+  9.9 MHz), and 8 to 12 MHz needs a slope that changes by less than about 1.22 times.
+- At ss the counts ask for icp 44 to 46 at N = 15 and 18, and the pump stops at 31, so the
+  pump's range or Kvco at ss must grow by 1.5 times.
+- At ss, band 7 (N = 12) turns inside the window, and at ff no band reaches 3.0 GHz
+  (N = 12), so the model never locks there.
+- Kvco falls 2.8 to 3.4 times from the cold to the hot end (N = 18). A tile searched
+  cold and warmed wants 45 to 48 codes hot, above the pump's 31, and the rate at which icp
+  follows trk suits only one corner at a time.
