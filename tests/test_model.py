@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -157,3 +160,16 @@ def test_search_cycles():
     assert model.search_cycles(0) == (8 * 16, 5 * 64, 1024)
     ramp, counts, kvco = model.search_cycles(31)
     assert ramp == 8 * 31 and counts == 320
+
+
+def rtl_parameter(module, name):
+    text = (Path(__file__).resolve().parent.parent / "rtl" / f"{module}.sv").read_text()
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(-?\d+)", text)
+    assert len(found) == 1, f"{name} in {module}.sv"
+    return int(found[0])
+
+
+def test_rtl_holds_the_same_icp_rule():
+    assert rtl_parameter("bandsearch", "ICP_PRODUCT") == model.ICP_PRODUCT
+    assert 1 << rtl_parameter("bandsearch", "KVCO_LOG2") == model.KVCO_COUNT
+    assert rtl_parameter("track", "ICP_RATE") == model.ICP_RATE

@@ -429,6 +429,7 @@ async def drift_held_by_track(dut):
     bench = Bench(dut, tile)
     await bench.reset()
     bench.check(await bench.run(6000, until=locked) is not None, "no lock")
+    searched, trk_at_lock = bench.outputs["icp"], bench.outputs["trk"]
     await bench.run(1500)
     icp_start = bench.outputs["icp"]
     ramp, hold = 25000, 6000
@@ -451,6 +452,10 @@ async def drift_held_by_track(dut):
     # a hotter ring runs slower with less Kvco, so icp must rise with trk
     icp_end = bench.outputs["icp"]
     bench.check(icp_end > icp_start, f"icp {icp_start} -> {icp_end} while trk {trk_seen[0]} -> {trk_seen[-1]}")
+    expected = model.followed_icp(searched, bench.outputs["trk"])
+    bench.check(trk_at_lock == 32 and searched < 31 and icp_end == expected,
+                f"icp {icp_end} at trk {bench.outputs['trk']} against {expected} from the search's {searched} "
+                f"at trk {trk_at_lock}")
     note(f"7 % drift with comparators 42 mV in: trk {trk_seen[0]} -> {trk_seen[-1]}, {steps} "
          f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V, "
          f"icp {icp_start} -> {icp_end}")
