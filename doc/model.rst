@@ -188,7 +188,7 @@ Results
 
 Figures from own runs of the model bench on 2026-12-23 with the project's own corner
 headers (``SIGNOFF_CORNER=X python -m ondaq.bench_model``): tt begun at 03:02, ss at 03:19
-and ff at 03:14. The bench's CPU, from rusage, was 536 s at tt, 498 s at ss and 563 s
+and ff at 03:14. The bench's CPU, from rusage, was 536 s at tt, 491 s at ss and 600 s
 at ff. Bandwidth and peaking are the worst over vctl from vtl to vth, each at the icp code
 that bandsearch's counts give.
 
