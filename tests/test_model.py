@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -45,10 +48,42 @@ def test_sampling_lag_widens_the_loop():
 
 
 def test_icp_follows_kvco_over_n():
-    assert model.icp_for(18, -0.75e9) == pytest.approx(50e-6)
-    assert model.icp_for(12, -0.75e9) == pytest.approx(34e-6)
+    # 0.75 GHz/V over 0.21 V at N = 18 spreads the counts by 17.92, so 512/17.92 = 28.6
+    assert model.count_spread(18, 4.5e9 + 0.1575e9, 4.5e9) == pytest.approx(17.92)
+    assert model.icp_for(18, -0.75e9) == pytest.approx(58e-6)
+    assert model.icp_for(12, -0.75e9) == pytest.approx(38e-6)
     assert model.icp_for(18, -0.1e9) == pytest.approx(62e-6)
-    assert model.icp_for(12, -9e9) == pytest.approx(2e-6)
+    assert model.icp_for(12, -30e9) == pytest.approx(2e-6)
+
+
+def test_icp_code_rounds_as_bandsearch():
+    assert model.icp_code(20.48) == 25
+    assert model.icp_code(-25.6) == 20
+    assert model.icp_code(2.0, product=49) == 25
+    assert model.icp_code(2.01, product=49) == 24
+    assert model.icp_code(1.0) == 31
+    assert model.icp_code(2000.0) == 1
+    assert model.icp_code(0.0) == 31
+    assert model.icp_code(10.0, top=63) == 51
+    with pytest.raises(ValueError):
+        model.icp_code(float("nan"))
+
+
+def test_followed_icp_moves_with_trk_and_rounds_as_track():
+    assert model.followed_icp(25, 32) == 25
+    # 26/16 a step: ten steps up are 16.25 codes, ten down -16.25, rounded to the nearest
+    assert model.followed_icp(14, 42, rate=26) == 30
+    assert model.followed_icp(40, 22, rate=26) == 24
+    assert model.followed_icp(14, 42) == 14 + ((10 * model.ICP_RATE + 8) >> 4)
+    assert model.followed_icp(20, 33, rate=8) == 21
+    assert model.followed_icp(20, 31, rate=8) == 20
+    assert model.followed_icp(20, 31, rate=-8) == 21
+    # the search's code above 31 comes back within range once trk has moved down
+    assert model.followed_icp(48, 32) == 31
+    assert model.followed_icp(48, 12, rate=26) == 16
+    assert model.followed_icp(2, 0) == 1
+    with pytest.raises(ValueError):
+        model.followed_icp(20, 64)
 
 
 def test_step_response_sign_and_settling():
@@ -125,3 +160,16 @@ def test_search_cycles():
     assert model.search_cycles(0) == (8 * 16, 5 * 64, 1024)
     ramp, counts, kvco = model.search_cycles(31)
     assert ramp == 8 * 31 and counts == 320
+
+
+def rtl_parameter(module, name):
+    text = (Path(__file__).resolve().parent.parent / "rtl" / f"{module}.sv").read_text()
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(-?\d+)", text)
+    assert len(found) == 1, f"{name} in {module}.sv"
+    return int(found[0])
+
+
+def test_rtl_holds_the_same_icp_rule():
+    assert rtl_parameter("bandsearch", "ICP_PRODUCT") == model.ICP_PRODUCT
+    assert 1 << rtl_parameter("bandsearch", "KVCO_LOG2") == model.KVCO_COUNT
+    assert rtl_parameter("track", "ICP_RATE") == model.ICP_RATE

@@ -145,8 +145,10 @@ async def cold_start(dut, corner, n, limit=6000):
     band, icp = bench.outputs["band"], bench.outputs["icp"]
     bench.check(target_bracketed(tile, n, band), f"band {band} does not bracket {n} x 250 MHz")
 
-    # icp against the plan's loop gain, with the ideal code unrounded
-    ideal = model.ICP_KVCO_PER_N * n / abs(tile.kvco(band)) / model.ICP_STEP
+    # icp against the code of the expected count spread, unrounded
+    spread = model.count_spread(n, tile.fast_frequency(band, tile.levels["vlo"]),
+                                tile.fast_frequency(band, tile.levels["vhi"]))
+    ideal = model.ICP_PRODUCT / abs(spread)
     expected = min(max(ideal, 1), 31)
     bench.check(abs(icp - expected) <= max(1.0, 0.12 * expected),
                 f"icp {icp} against {expected:.1f} for Kvco {tile.kvco(band) / 1e9:.2f} GHz/V")
@@ -160,7 +162,7 @@ async def cold_start(dut, corner, n, limit=6000):
     bench.check(status & LOCK and not status & LOL, f"lock not held after lock (STATUS {status:#04x})")
     bench.check(status & CAL_DONE and not status & CAL_REFUSED, f"calibration did not end well (STATUS {status:#04x})")
     lock_us = (locked_at or 0) * PERIOD * 1e6
-    note(f"cold start {corner} N = {n}: band {band}, icp {icp} (plan {ideal:.1f}), lock at "
+    note(f"cold start {corner} N = {n}: band {band}, icp {icp} (counts give {ideal:.1f}), lock at "
          f"{lock_us:.2f} us, model bw {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
     print(f"figure: lock_us_{corner}_n{n} = {lock_us:.3f}", flush=True)
     bench.finish()
@@ -427,7 +429,9 @@ async def drift_held_by_track(dut):
     bench = Bench(dut, tile)
     await bench.reset()
     bench.check(await bench.run(6000, until=locked) is not None, "no lock")
+    searched, trk_at_lock = bench.outputs["icp"], bench.outputs["trk"]
     await bench.run(1500)
+    icp_start = bench.outputs["icp"]
     ramp, hold = 25000, 6000
     trk_seen, vctl_seen, lost = [], [], 0
     for k in range(ramp + hold):
@@ -444,8 +448,17 @@ async def drift_held_by_track(dut):
     bench.check(not status & TRACK_RAIL, "track_rail set")
     bench.check(tile.levels["vlo"] <= min(vctl_seen) and max(vctl_seen) <= tile.levels["vhi"],
                 f"vctl left vlo..vhi: {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
+
+    # a hotter ring runs slower with less Kvco, so icp must rise with trk
+    icp_end = bench.outputs["icp"]
+    bench.check(icp_end > icp_start, f"icp {icp_start} -> {icp_end} while trk {trk_seen[0]} -> {trk_seen[-1]}")
+    expected = model.followed_icp(searched, bench.outputs["trk"])
+    bench.check(trk_at_lock == 32 and searched < 31 and icp_end == expected,
+                f"icp {icp_end} at trk {bench.outputs['trk']} against {expected} from the search's {searched} "
+                f"at trk {trk_at_lock}")
     note(f"7 % drift with comparators 42 mV in: trk {trk_seen[0]} -> {trk_seen[-1]}, {steps} "
-         f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
+         f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V, "
+         f"icp {icp_start} -> {icp_end}")
     bench.finish()
 
 
