@@ -192,6 +192,22 @@ def carried_cells(netlist, folder):
     return sim.cells_text(netlist, folder, [drive.BUFFER]).rstrip() + f'\n.include "{sim.ROOT / "spice" / "ring8.spice"}"'
 
 
+def bus(prefix, width, schedule):
+    """Buffered bits of a code that follows schedule [(time, code), ...], and the split's node
+    for each bit, most significant first. A bit that never changes is taken from the one or
+    zero buffer, since every kit buffer adds to each Newton iteration's load."""
+    lines, nodes = [], []
+    for bit in reversed(range(width)):
+        changes = [(time, (code >> bit) & 1) for time, code in schedule]
+        levels = {level for _, level in changes}
+        if len(levels) == 1:
+            nodes.append("one" if levels.pop() else "zero")
+        else:
+            lines += drive.bit_source(f"{prefix}{bit}", changes)
+            nodes.append(f"{prefix}{bit}")
+    return lines, " ".join(nodes)
+
+
 def carried_deck(header, netlist, cells, name, schedule, vctl_points, stop, max_step, *, supply_ramp=None,
                  conditions=None, trk=32, kicks=(), initial=(), vectors=CARRIED_VECTORS):
     """The core held open: bias, split, ring, the three buffers with their loads and modedet;
@@ -220,15 +236,19 @@ def carried_deck(header, netlist, cells, name, schedule, vctl_points, stop, max_
         lines.append(f"vctl vctl 0 {pwl(vctl_points)}")
 
     # codes, trims and en through kit buffers
-    lines += drive.code_sources("band", 5, schedule)
     lines += drive.bit_source("one", [(0.0, 1)]) + drive.bit_source("zero", [(0.0, 0)])
-    lines += drive.bit_source("en", [(0.0, 1)] if supply_ramp else [(0.0, 0), (EN_AT, 1)])
+    band_lines, band_bits = bus("band", 5, schedule)
+    lines += band_lines
+    enable = "one" if supply_ramp else "en"
+    if not supply_ramp:
+        lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
     split_ports = port_names(netlist, "split")
     trk_bits = ""
     trk_schedule = [(0.0, trk)] if isinstance(trk, int) else list(trk)
     if "trk0" in split_ports:
-        lines += drive.code_sources("trk", 6, trk_schedule)
-        trk_bits = " ".join(f"trk{bit}" for bit in reversed(range(6))) + " "
+        trk_lines, trk_bits = bus("trk", 6, trk_schedule)
+        lines += trk_lines
+        trk_bits += " "
     elif any(code != 32 for _, code in trk_schedule):
         raise sim.SimulationError("the split has no trk input")
     bias_ports = port_names(netlist, "bias")
@@ -236,10 +256,10 @@ def carried_deck(header, netlist, cells, name, schedule, vctl_points, stop, max_
 
     # bias, split and ring
     phases = " ".join(f"ph{k}{side}" for k in range(1, 9) for side in "pn")
-    lines += [f"xbias en ibr ibcp ibbi ibbq ibb3 {taps} bgood vdd vss bias",
+    lines += [f"xbias {enable} ibr ibcp ibbi ibbq ibb3 {taps} bgood vdd vss bias",
               "nibcp ibcp ibcp vss vss nmos_lvt l=40n nfin=5 asej='5 * ajfin' adej='5 * ajfin' "
               "psej='5 * pjfin + pjend' pdej='5 * pjfin + pjend'",
-              f"xsplit band4 band3 band2 band1 band0 {trk_bits}bgood ibr vbm vba vbl vdd vss split",
+              f"xsplit {band_bits} {trk_bits}bgood ibr vbm vba vbl vdd vss split",
               f"xring {phases} {vctl} vbm vba vbl vring vss ring8"]
 
     # buffers, their loads and modedet, as the core connects them

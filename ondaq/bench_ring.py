@@ -1,4 +1,4 @@
-"""Ring bench on the core held open: band and mode map, trk sweep, mode boundary against the amplitude analysis, supply ramps; with --drift, the drift row."""
+"""Ring bench on the core held open: band and mode map, trk sweep, mode boundary against the amplitude analysis, supply ramps and the drift row."""
 
 import math
 import os
@@ -90,7 +90,6 @@ def levels(header, cells, netlist, folder):
     """vlo to vhi, the split's outputs at codes 0 and 31, the ring's common mode and I_tot."""
     diode = reference_diode(netlist)
     supply = sim.header_vdd(header)
-    step = step_for(sim.header_temp(header))
     ramp = "pwl(0 0 100p {vdd})"
     deck = ["* ring bench: levels", f'.include "{header}"', cells, f"vdd vdd 0 {ramp}", f"vdrv vdrv 0 {ramp}",
             "vss vss 0 0", *drive.bit_source("en", [(0.0, 0), (bench_band.EN_AT, 1)]),
@@ -101,7 +100,7 @@ def levels(header, cells, netlist, folder):
             "xsplit1 vdd vdd vdd vdd vdd vdd vss vss vss vss vss bgood1 ibr1 vbm1 vba1 vbl1 vdd vss split",
             ".ic v(xsplit0.hold)=0 v(xsplit1.hold)=0", bench_band.CARRIED_OPTIONS]
     deck += control([*sim.save_lines([f"v({name})" for name in LEVEL_NAMES]),
-                     f"tran {step:.3g} {LEVEL_SETTLE:.4g} 0 {step:.3g} uic",
+                     f"tran {MAX_STEP:.3g} {LEVEL_SETTLE:.4g} 0 {MAX_STEP:.3g} uic",
                      *[f"meas tran {name} find v({name}) at={LEVEL_SETTLE:.4g}" for name in LEVEL_NAMES]])
     _, found = sim.run("\n".join(deck) + "\n", folder, "levels")
     result = dict(zip(LEVEL_NAMES, values(found, *LEVEL_NAMES)))
@@ -296,14 +295,18 @@ LOST = ("slow", "other", "none")
 
 def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, detector=False, start_time=6e-9):
     """Ring on bench-driven tail references, stepped through shares; the mode at the end of each step.
+    dwell is one time for every step or a list with one a step.
 
     The run stops at the end of the first step in another mode or none, so the steps after
     it are left out.
     """
     diode = reference_diode(netlist)
     total = level["total"]
-    edges = [start_time + k * dwell for k in range(len(shares))]
-    ends = [moment + dwell for moment in edges]
+    dwells = list(dwell) if isinstance(dwell, (list, tuple)) else [dwell] * len(shares)
+    if len(dwells) != len(shares):
+        raise ValueError(f"{len(dwells)} dwell times for {len(shares)} steps")
+    edges = list(start_time + np.concatenate(([0.0], np.cumsum(dwells[:-1]))))
+    ends = [moment + length for moment, length in zip(edges, dwells)]
 
     def schedule(fraction):
         points = [(0.0, fraction(0.0))]
@@ -390,11 +393,15 @@ def first_loss(steps):
     return next((k for k, (_, found) in enumerate(steps) if found["mode"] in ("slow", "other", "none")), None)
 
 
+COARSE_DWELL = 4e-9
+FINE_DWELL = 8e-9
+
+
 def find_boundary(header, cells, netlist, folder, level):
     """s_sim: a coarse staircase past the top code's share, then a fine one across the first loss."""
     top = level["share_max"]
     coarse = [0.0, 0.5 * top, top] + [share for share in np.arange(top + 0.05, 1.0001, 0.05)]
-    steps, cost = boundary_run(header, cells, netlist, folder, level, coarse, 4e-9, "boundary_coarse")
+    steps, cost = boundary_run(header, cells, netlist, folder, level, coarse, COARSE_DWELL, "boundary_coarse")
     costs = [cost]
     if steps[0][1]["mode"] != "fast":
         raise sim.SimulationError(f"the ring does not start in the fast mode at share 0 ({steps[0][1]['mode']})")
@@ -403,9 +410,12 @@ def find_boundary(header, cells, netlist, folder, level):
         return math.nan, steps, [], costs
     low = max(share for share, found in steps[:lost] if found["mode"] == "fast")
     high = steps[lost][0]
+    # The steps below the last share that held in the coarse run only bring the ring up to it,
+    # so they take the coarse run's dwell; the steps across the loss take twice that.
     fine = [0.0, 0.5 * top, top] + [share for share in (low - 0.04, low - 0.02) if share > top]
+    dwells = [COARSE_DWELL] * len(fine) + [FINE_DWELL] * 6
     fine += list(np.linspace(low, high, 6))
-    fine_steps, cost = boundary_run(header, cells, netlist, folder, level, fine, 8e-9, "boundary_fine", True)
+    fine_steps, cost = boundary_run(header, cells, netlist, folder, level, fine, dwells, "boundary_fine", True)
     costs.append(cost)
     lost = first_loss(fine_steps)
     if lost is None:
@@ -429,12 +439,13 @@ COLD = (-40.0, 0.735)
 HOT = (125.0, 0.665)
 DRIFT_SPAN = 4
 
-# Below 0 C kit cells' internal nodes lose the time step at 3 ps, as in the loop bench. A step
-# that divides the plateau times exactly lands points within rounding of the code and vctl
-# edges, and the step then collapses (at -40 C and 2 ps on a buffer's trim sink), so both
-# steps are kept just under.
+# One step serves every temperature, since cshunt carries kit cells' internal nodes through
+# -40 C at 3 ps (the ff map at 2.99 ps lies within 0.12 % of the one at 1.99 ps, own runs of
+# 2026-12-23). Steps above 3 ps lose kit buffers' internal nodes at -40 C, and 6 ps does even
+# at 25 C on a 10 ns supply ramp. A step that divides the plateau times exactly lands points
+# within rounding of the code and vctl edges, and the step then collapses, so it is kept
+# just under.
 MAX_STEP = 2.99e-12
-COLD_STEP = 1.99e-12
 
 # The trim settles more slowly than the ring: at tt a jump across the trk range takes about
 # 2 ns with some ringing after it and a single code about 1 ns, and after the start the
@@ -443,10 +454,6 @@ TRK_CODES = (0, 1, 31, 32, 33, 62, 63)
 TRK_SMALL_SETTLE = 3.0e-9
 TRK_LARGE_SETTLE = 6.0e-9
 TRIM_START = 2.5e-9
-
-
-def step_for(temperature):
-    return COLD_STEP if temperature < 0 else MAX_STEP
 
 
 class Held:
@@ -467,9 +474,8 @@ class Held:
         return [self.level[name] * scale for name in ("vlo", "vmid", "vhi")]
 
     def run(self, name, schedule, points, stop, conditions=None, trk=32, **options):
-        temperature = self.temp if conditions is None else conditions[0]
         text, data = bench_band.carried_deck(self.header, self.netlist, self.cells, name, schedule, points, stop,
-                                             step_for(temperature), conditions=None if self.own(conditions) else
+                                             MAX_STEP, conditions=None if self.own(conditions) else
                                              conditions, trk=trk, **options)
         log, _ = sim.run(text, self.folder, name)
         t, waves = sim.read_wrdata(self.folder / data, bench_band.CARRIED_NAMES)
@@ -667,12 +673,15 @@ def trk_figures(frequency, gain_by_code, middle_by_code, window_v):
 
 # drift row
 
-def drift_codes(middle, span=DRIFT_SPAN):
-    """Codes from span below the band nearest 3.0 GHz to span above the band nearest 4.5 GHz at the
-    corner's own vmid, where the other end of the ranges will look. They must be contiguous,
-    since the band choice moves one code at a time."""
-    nearest = [int(np.argmin(np.abs(np.asarray(middle) - target))) for target in TARGETS_GHZ]
-    return list(range(max(0, min(nearest) - span), min(31, max(nearest) + span) + 1))
+def drift_spans(middle, span=DRIFT_SPAN):
+    """For each target, the codes from span below to span above the band nearest it at the
+    corner's own vmid, where the other end of the ranges will look. Each is contiguous,
+    since the band choice moves one code at a time; the codes between the two are not needed."""
+    spans = {}
+    for target in TARGETS_GHZ:
+        nearest = int(np.argmin(np.abs(np.asarray(middle) - target)))
+        spans[target] = list(range(max(0, nearest - span), min(31, nearest + span) + 1))
+    return spans
 
 
 def extremes(held, name, codes, conditions):
@@ -795,27 +804,32 @@ def boundary_section(header, cells, netlist, folder, level):
 
 
 def drift_maps(held, own_map, pool):
-    """Maps at each end of the temperature and supply ranges, as jobs; the corner's own map
-    stands for the end that is the corner itself."""
-    middle = ends(own_map, 1)
-    return {label: own_map if held.own(conditions) else
-            pool.submit(carried_map, held, f"drift_{label}", drift_codes(middle), conditions)
-            for label, conditions in (("cold", COLD), ("hot", HOT))}
+    """Maps at each end of the temperature and supply ranges, as jobs, with the codes that each
+    target needs there; the corner's own map stands for the end that is the corner itself."""
+    spans = drift_spans(ends(own_map, 1))
+    codes = sorted({code for span in spans.values() for code in span})
+    maps = {}
+    for label, conditions in (("cold", COLD), ("hot", HOT)):
+        if held.own(conditions):
+            maps[label] = (own_map, {target: own_map["codes"] for target in TARGETS_GHZ})
+        else:
+            maps[label] = (pool.submit(carried_map, held, f"drift_{label}", codes, conditions), spans)
+    return maps
 
 
-def drift_section(held, own_map, maps, pool):
+def drift_section(held, maps, pool):
     """Bands chosen at vmid and trk 32 at each end of the temperature and supply ranges, and
     how far inside trk's and vctl's reach the target stays at the other end."""
-    maps = {label: found if isinstance(found, dict) else found.result() for label, found in maps.items()}
-
     chosen, figures, costs = {}, {}, []
-    for label, found in maps.items():
-        if found is not own_map:
+    for label, (found, spans) in maps.items():
+        if not isinstance(found, dict):
+            found = found.result()
             costs.append(found["cost"])
-        codes = found["codes"]
         for target in TARGETS_GHZ:
-            position, _, _ = choose_band(ends(found, 0), ends(found, 1), ends(found, 2), found["volts"], target,
-                                         clip=True)
+            codes = spans[target]
+            places = [found["codes"].index(code) for code in codes]
+            fast_end, middle, slow_end = (ends(found, index)[places] for index in range(3))
+            position, _, _ = choose_band(fast_end, middle, slow_end, found["volts"], target, clip=True)
             code = codes[position]
             if position in (0, len(codes) - 1) and code not in (0, 31):
                 raise ValueError(f"the {label} band for {target} GHz lies at the edge of its map (code {code})")
@@ -842,32 +856,11 @@ def drift_section(held, own_map, maps, pool):
     return figures, costs
 
 
-def drift_main(header, netlist, folder, cells, jobs):
-    """The drift row on its own: the corner's map and the maps and reach runs of both ends."""
-    level = levels(header, cells, netlist, folder)
-    held = Held(header, netlist, folder, level)
-    costs = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        own_map = carried_map(held, "map")
-        costs.append(own_map["cost"])
-        maps = drift_maps(held, own_map, pool)
-        figures, drift_costs = drift_section(held, own_map, maps, pool)
-        costs += drift_costs
-    return figures, costs
-
-
 def main():
     started = time.process_time()
     header, netlist, folder = sim.context()
     cells = cells_text(netlist, folder)
     jobs = int(os.environ.get("RING_JOBS", "1"))
-
-    # The drift row runs as a bench of its own, so that its long runs at the ends of the
-    # ranges can't take the ring's rows down with them.
-    if "--drift" in sys.argv:
-        figures, costs = drift_main(header, netlist, folder, cells, jobs)
-        report(figures, costs, started)
-        return
 
     level = levels(header, cells, netlist, folder)
     held = Held(header, netlist, folder, level)
@@ -886,6 +879,7 @@ def main():
         figures.update(band)
 
         fast_end, middle, slow_end = ends(own_map, 0), ends(own_map, 1), ends(own_map, 2)
+        maps = drift_maps(held, own_map, pool)
         sweep = pool.submit(trk_sweep, held, band["n18_band"])
         for code, ramp in ((0, 100e-9), (31, 10e-9), (0, 10e-9)):
             ramps[(code, ramp)] = pool.submit(ramp_run, held, code, ramp, code + int(ramp * 1e9))
@@ -898,6 +892,10 @@ def main():
         gain = local_kvco(fast_end, middle, slow_end, own_map["volts"])
         figures.update(trk_figures(frequency, gain[first:last + 1], middle[first:last + 1],
                                    level["vth"] - level["vtl"]))
+
+        drift, drift_costs = drift_section(held, maps, pool)
+        figures.update(drift)
+        costs += drift_costs
 
         section, boundary_costs = boundary.result()
         figures.update(section)

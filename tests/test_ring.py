@@ -138,3 +138,20 @@ def test_carried_schedule():
         assert np.interp(end, *zip(*points)) == pytest.approx(VOLTS[index])
     with pytest.raises(ValueError):
         bench_band.carried_schedule([0, 2, 1], VOLTS)
+
+
+def test_drift_spans_around_each_target():
+    middle = 2.9 + 0.1 * np.arange(32)
+    spans = bench_ring.drift_spans(middle, span=2)
+    assert spans[3.0] == [0, 1, 2, 3]
+    assert spans[4.5] == [14, 15, 16, 17, 18]
+    top = bench_ring.drift_spans(2.0 + 0.08 * np.arange(32), span=4)
+    assert top[4.5][-1] == 31 and top[4.5][0] == 27
+
+
+def test_bus_takes_still_bits_from_the_rails():
+    lines, nodes = bench_band.bus("band", 5, [(0.0, 4), (1e-9, 5), (2e-9, 6)])
+    assert nodes.split() == ["zero", "zero", "one", "band1", "band0"]
+    assert sum(line.startswith("xband") for line in lines) == 2
+    lines, nodes = bench_band.bus("trk", 6, [(0.0, 32)])
+    assert lines == [] and nodes.split() == ["one"] + ["zero"] * 5
