@@ -441,10 +441,10 @@ DRIFT_SPAN = 4
 
 # One step serves every temperature, since cshunt carries kit cells' internal nodes through
 # -40 C at 3 ps (the ff map at 2.99 ps lies within 0.12 % of the one at 1.99 ps, own runs of
-# 2026-12-23). Steps above 3 ps lose kit buffers' internal nodes at -40 C, and 6 ps does even
-# at 25 C on a 10 ns supply ramp. A step that divides the plateau times exactly lands points
-# within rounding of the code and vctl edges, and the step then collapses, so it is kept
-# just under.
+# 2026-12-23). Longer steps lose a kit buffer's internal node: 6 ps at -40 C and 20 ps at 25 C
+# on a 10 ns supply ramp, and free steps on a 100 ns ramp while the supply is still too low for
+# the ring to start. A step that divides the plateau times exactly lands points within rounding
+# of the code and vctl edges, and the step then collapses, so it is kept just under.
 MAX_STEP = 2.99e-12
 
 # The trim settles more slowly than the ring: at tt a jump across the trk range takes about
