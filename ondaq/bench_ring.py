@@ -85,6 +85,12 @@ LEVEL_NAMES = ("vlo", "vtl", "vmid", "vth", "vhi", "vbm0", "vba0", "vbl0", "vbm1
 # and -40 C.
 LEVEL_SETTLE = 12e-9
 
+# Unloaded, the split's vbl rings at about 12 GHz (49 mV peak to peak at tt, 85 mV at ff, own
+# runs of 2026-12-23), so vbl is averaged over the last nanosecond, where a sample at the end
+# would catch an arbitrary phase of it. The other levels are still by then.
+AVERAGED = ("vbl0", "vbl1")
+AVERAGE_SPAN = 1e-9
+
 
 def levels(header, cells, netlist, folder):
     """vlo to vhi, the split's outputs at codes 0 and 31, the ring's common mode and I_tot."""
@@ -101,7 +107,11 @@ def levels(header, cells, netlist, folder):
             ".ic v(xsplit0.hold)=0 v(xsplit1.hold)=0", bench_band.CARRIED_OPTIONS]
     deck += control([*sim.save_lines([f"v({name})" for name in LEVEL_NAMES]),
                      f"tran {MAX_STEP:.3g} {LEVEL_SETTLE:.4g} 0 {MAX_STEP:.3g} uic",
-                     *[f"meas tran {name} find v({name}) at={LEVEL_SETTLE:.4g}" for name in LEVEL_NAMES]])
+                     *[f"meas tran {name} find v({name}) at={LEVEL_SETTLE:.4g}" for name in LEVEL_NAMES
+                       if name not in AVERAGED],
+                     *[line for name in AVERAGED for line in (
+                         f"meas tran mean_{name} avg v({name}) from={LEVEL_SETTLE - AVERAGE_SPAN:.4g} "
+                         f"to={LEVEL_SETTLE:.4g}", f"let {name} = mean_{name}", f"print {name}")]])
     _, found = sim.run("\n".join(deck) + "\n", folder, "levels")
     result = dict(zip(LEVEL_NAMES, values(found, *LEVEL_NAMES)))
 
