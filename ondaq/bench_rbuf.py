@@ -39,20 +39,25 @@ START = 7e-9
 STEP = 1.99e-12
 OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
 
-# trims stepped one code a slot, read after the buffer has settled
-CODE_SLOT = 0.7e-9
-CODE_SETTLE = 0.2e-9
+# Trims stepped one code a slot and read after the buffer has settled. The read window
+# must hold two rising edges of the ring at 4.5 GHz less the band tolerance.
+CODE_SLOT = 0.6e-9
+CODE_SETTLE = 0.15e-9
 
-# comparator runs: one evaluation in each chop state
-COMP_PERIOD = 1e-9
-COMP_FIRST = 0.15e-9
-CHOP_AT = 0.65e-9
-DECISION_DELAY = 0.45e-9
-COMP_STOP = 1.65e-9
+# comparator runs: one evaluation in each chop state, read a quarter period after the edge
+COMP_PERIOD = 0.6e-9
+COMP_FIRST = 0.05e-9
+CHOP_AT = 0.42e-9
+DECISION_DELAY = 0.25e-9
+COMP_STOP = 1.0e-9
 
 # 20 cycles at the chosen codes, after the codes have settled
 FINAL_SETTLE = 0.5e-9
 FINAL_CYCLES = 20
+
+# A run that starts from the snapshot must hold the ring's period, or the snapshot was not a
+# steady state (bgood low with vba still falling gave a period that grew 30 % in 20 cycles).
+PERIOD_DRIFT = 0.005
 
 MIDDLE = search.MIDDLE
 
@@ -263,6 +268,14 @@ class Seed:
         self.run(self.deck("start", START, self.codes({}), 0, start=True, snapshot="snapshot.raw"), "start")
         self.state = read_snapshot(self.folder / "snapshot.raw")
 
+        # without bgood the split keeps pulling vba down and the ring never settles
+        bgood = self.state.get("bgood")
+        if bgood is None:
+            raise sim.SimulationError("the snapshot holds no bgood")
+        if bgood < self.setup.vdd / 2:
+            raise sim.SimulationError(f"bgood at {bgood:.3g} V at the end of the start, band {self.band}: the bias "
+                                      f"block never released vba, which was {self.state.get('vba', float('nan')):.3g} V")
+
     def untrimmed(self):
         """Start at the corner's band, then move band and vctl until the ring runs near 4.5 GHz."""
         self.band, self.vctl = self.setup.band, self.setup.vctl
@@ -296,7 +309,7 @@ class Seed:
         return codes
 
     def clocks_run(self, name, chosen, sel=0):
-        stop = FINAL_SETTLE + (FINAL_CYCLES + 1.5) / self.frequency
+        stop = FINAL_SETTLE + (FINAL_CYCLES + 2.5) / self.frequency
         data = f"{name}.txt"
         self.run(self.deck(name, stop, self.codes(chosen), sel, ic=ic_from(self.state),
                            vectors=CLOCKS, data=data), name)
@@ -304,8 +317,12 @@ class Seed:
         level = self.setup.vdd / 2
         first, last = whole_periods(t, wave["ck_i"], level, FINAL_SETTLE, stop)
         rises = measure.crossings(t, wave["ck_i"], level, "rise", first, last)
-        cycles = min(rises.size - 1, FINAL_CYCLES)
-        found = clock_figures(t, wave, level, rises[0], rises[cycles])
+        check_steady(f"{name} run", rises)
+
+        # Q's and the complements' edges are searched a period either side of I's, so the
+        # window opens a period late to keep them clear of the restart
+        cycles = min(rises.size - 2, FINAL_CYCLES)
+        found = clock_figures(t, wave, level, rises[1], rises[1 + cycles])
         found["cycles"] = cycles
         return found
 
@@ -386,6 +403,17 @@ def svt_value():
         raise sim.SimulationError(f"SIGNOFF_SVT is {value!r}") from None
 
 
+def check_steady(what, rises):
+    """The ring's period at the end of a run must match its start within PERIOD_DRIFT."""
+    periods = np.diff(rises)
+    if periods.size < 10:
+        raise sim.SimulationError(f"{what}: {periods.size} whole periods, 10 needed")
+    drift = np.mean(periods[-5:]) / np.mean(periods[:5]) - 1
+    if abs(drift) > PERIOD_DRIFT:
+        raise sim.SimulationError(f"{what}: the period moves {100 * drift:+.2f} % from its first five cycles to its "
+                                  f"last five, so the run did not start at steady state")
+
+
 def check_slope(number, trim, rows):
     """The trim must move its sensor the way outcal assumes."""
     difference = np.array([row["mux_p"] - row["mux_n"] for row in rows])
@@ -397,55 +425,90 @@ def check_slope(number, trim, rows):
 
 
 def one_seed(setup, netlist_text, number, svt):
-    seed = Seed(setup, netlist_text, number, svt)
-    before = seed.untrimmed()
-    outcome = search.calibrate(seed.comparator)
-    after = seed.clocks_run("trimmed", outcome.codes)
-    if after["cycles"] < FINAL_CYCLES:
-        raise sim.SimulationError(f"trimmed: {after['cycles']} whole cycles, {FINAL_CYCLES} wanted")
-    result = {
-        "seed": number,
-        "frequency_ghz": after["frequency"] / 1e9,
-        "band": seed.band,
-        "vctl": seed.vctl,
-        "quad_untrimmed_deg": before["lag_deg"] - 90,
-        "duty_i_untrimmed_pct": 100 * (before["duty_i"] - 0.5),
-        "duty_q_untrimmed_pct": 100 * (before["duty_q"] - 0.5),
-        "quad_deg": after["lag_deg"] - 90,
-        "duty_i_pct": 100 * (after["duty_i"] - 0.5),
-        "duty_q_pct": 100 * (after["duty_q"] - 0.5),
-        "refused": int(outcome.refused),
-        "refused_by": outcome.refused_by,
-        "codes": outcome.codes,
-        "searches": {f"{name}_chop{chop}": list(found) for (name, chop), found in outcome.searches.items()},
-        "decisions": {f"{name}_{code}": bits for (name, code), bits in seed.decisions.items()},
-        "sensor": seed.sensor,
-        "cpu_s": seed.cpu,
-    }
-    (seed.folder / "result.json").write_text(json.dumps(result, indent=1, default=float))
+    """Every run of one seed. A seed that can't be measured is returned with its reason, so the
+    other seeds still run."""
+    result = {"seed": number, "measured": 0, "reason": "", "refused": 0, "refused_by": "", "cpu_s": 0.0}
+    seed = None
+    try:
+        seed = Seed(setup, netlist_text, number, svt)
+        before = seed.untrimmed()
+        result.update({
+            "band": seed.band,
+            "vctl": seed.vctl,
+            "quad_untrimmed_deg": before["lag_deg"] - 90,
+            "duty_i_untrimmed_pct": 100 * (before["duty_i"] - 0.5),
+            "duty_q_untrimmed_pct": 100 * (before["duty_q"] - 0.5),
+        })
+
+        # a refused search keeps the middle codes, and the seed is measured there
+        outcome = search.calibrate(seed.comparator)
+        result.update({
+            "refused": int(outcome.refused),
+            "refused_by": outcome.refused_by,
+            "codes": outcome.codes,
+            "searches": {f"{name}_chop{chop}": list(found) for (name, chop), found in outcome.searches.items()},
+        })
+        after = seed.clocks_run("trimmed", outcome.codes)
+        if after["cycles"] < FINAL_CYCLES:
+            raise sim.SimulationError(f"trimmed: {after['cycles']} whole cycles, {FINAL_CYCLES} wanted")
+        result.update({
+            "measured": 1,
+            "frequency_ghz": after["frequency"] / 1e9,
+            "quad_deg": after["lag_deg"] - 90,
+            "duty_i_pct": 100 * (after["duty_i"] - 0.5),
+            "duty_q_pct": 100 * (after["duty_q"] - 0.5),
+        })
+        if outcome.refused:
+            result["reason"] = f"search refused ({outcome.refused_by} ended on a rail code)"
+    except (sim.SimulationError, ValueError, KeyError) as error:
+        result["reason"] = str(error)
+    if seed is not None:
+        result.update({
+            "decisions": {f"{name}_{code}": bits for (name, code), bits in seed.decisions.items()},
+            "sensor": seed.sensor,
+            "cpu_s": seed.cpu,
+        })
+        (seed.folder / "result.json").write_text(json.dumps(result, indent=1, default=float))
     return result
 
 
+SEED_FIGURES = ("band", "vctl", "frequency_ghz", "quad_untrimmed_deg", "duty_i_untrimmed_pct", "duty_q_untrimmed_pct",
+                "quad_deg", "duty_i_pct", "duty_q_pct")
+
+
 def report(results):
+    """Print each seed and the worst of the measured seeds; returns the number of seeds that
+    could not be measured."""
     for result in results:
         prefix = f"seed{result['seed']}"
-        for key in ("band", "vctl", "frequency_ghz", "quad_untrimmed_deg", "duty_i_untrimmed_pct", "duty_q_untrimmed_pct",
-                    "quad_deg", "duty_i_pct", "duty_q_pct", "refused", "cpu_s"):
-            print(f"{prefix}_{key} = {result[key]:.5g}")
-        for name, code in result["codes"].items():
+        for key in SEED_FIGURES:
+            if key in result:
+                print(f"{prefix}_{key} = {result[key]:.5g}")
+        for name, code in result.get("codes", {}).items():
             print(f"{prefix}_{name} = {code}")
-        if result["refused"]:
-            print(f"bench_rbuf: seed {result['seed']} refused by the search ({result['refused_by']})", file=sys.stderr)
-    quad = max(abs(result["quad_deg"]) for result in results)
-    untrimmed = max(abs(result["quad_untrimmed_deg"]) for result in results)
-    duty = max(max(abs(result["duty_i_pct"]), abs(result["duty_q_pct"])) for result in results)
-    refused = sum(result["refused"] for result in results)
-    print(f"quad_err_deg = {quad:.5g}")
-    print(f"duty_err_pct = {duty:.5g}")
-    print(f"quad_err_untrimmed_deg = {untrimmed:.5g}")
-    print(f"refused_seeds = {refused}")
+        print(f"{prefix}_measured = {result['measured']}")
+        print(f"{prefix}_refused = {result['refused']}")
+        print(f"{prefix}_cpu_s = {result['cpu_s']:.5g}")
+        if result["reason"]:
+            print(f"bench_rbuf: seed {result['seed']} failed: {result['reason']}", file=sys.stderr)
+
+    # rows over the seeds that could be measured, refused ones at their middle codes
+    measured = [result for result in results if result["measured"]]
+    failed = [result for result in results if not result["measured"] or result["refused"]]
+    untrimmed = [result for result in results if "quad_untrimmed_deg" in result]
+    if measured:
+        quad = measure.worst([result["quad_deg"] for result in measured])
+        duty = measure.worst([value for result in measured for value in (result["duty_i_pct"], result["duty_q_pct"])])
+        print(f"quad_err_deg = {abs(quad):.5g}")
+        print(f"duty_err_pct = {abs(duty):.5g}")
+    if untrimmed:
+        worst = measure.worst([result["quad_untrimmed_deg"] for result in untrimmed])
+        print(f"quad_err_untrimmed_deg = {abs(worst):.5g}")
+    print(f"measured_seeds = {len(measured)}")
+    print(f"failed_seeds = {len(failed)}")
+    print(f"refused_seeds = {sum(result['refused'] for result in results)}")
     print(f"bench_cpu_s = {sum(result['cpu_s'] for result in results):.5g}")
-    return refused
+    return len(results) - len(measured)
 
 
 def main(argv=None):
@@ -457,12 +520,13 @@ def main(argv=None):
     setup, netlist_text = setup_from_environment()
     print(f"corner_band = {setup.band}")
     print(f"corner_vctl = {setup.vctl}")
-    results = []
-    for number in seeds:
-        results.append(one_seed(setup, netlist_text, number, svt_value()))
-    refused = report(results)
+    svt = svt_value()
+    results = [one_seed(setup, netlist_text, number, svt) for number in seeds]
     (setup.folder / "rbuf_seeds.json").write_text(json.dumps(results, indent=1, default=float))
-    return 1 if refused else 0
+    unmeasured = report(results)
+    if unmeasured:
+        print(f"bench_rbuf: {unmeasured} of {len(results)} seeds could not be measured", file=sys.stderr)
+    return 1 if unmeasured else 0
 
 
 if __name__ == "__main__":
