@@ -1,11 +1,13 @@
 """Output path bench: cml2cmos, the dsense skew check and the comparator."""
 
+import argparse
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import drive, measure, sim
+from . import drive, measure, mismatch, sim
 
 F_CLOCK = 4.5e9
 PERIOD = 1 / F_CLOCK
@@ -37,9 +39,9 @@ def common(header, cells, title):
             "vdrv vdrv 0 {vdd}"]
 
 
-def control(stop, vectors, data, extra=()):
+def control(stop, vectors, data, extra=(), uic=False):
     return [".control",
-            f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g}",
+            f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g}" + (" uic" if uic else ""),
             *extra,
             *sim.wrdata_lines(data, vectors),
             "rusage all",
@@ -56,13 +58,23 @@ def window_mean(t, v, start, stop):
 
 # dsense fed with exact quadrature
 
-def dsense_deck(header, cells, skew, start_diff, stop, data):
-    """Four buffered clocks a quarter period apart, Q and Qb moved late by skew, sel = 10."""
+def dsense_deck(header, cells, skew, start_diff, stop, data, complement_late=0.0, duty=None):
+    """Four buffered clocks a quarter period apart, Q and Qb moved late by skew, sel = 10. With
+    complement_late both complements come that much later; with duty, ck_i has that duty and
+    sel = 00."""
     lines = common(header, cells, f"dsense skew {skew * 1e12:+.1f} ps")
     for name, quarter in (("ck_i", 0), ("ck_q", 1), ("ck_ib", 2), ("ck_qb", 3)):
         late = skew if name in ("ck_q", "ck_qb") else 0.0
-        lines += drive.clock_source(name, F_CLOCK, 100e-12 + quarter * PERIOD / 4 + late)
-    lines += drive.bit_source("sel1", [(0.0, 1)])
+        late += complement_late if name in ("ck_ib", "ck_qb") else 0.0
+        delay = 100e-12 + quarter * PERIOD / 4 + late
+        if name == "ck_i" and duty is not None:
+            edge = drive.EDGE
+            lines += [f"vck_i_src ck_i_src 0 pulse(0 {{vdd}} {delay:.6g} {edge:.3g} {edge:.3g} "
+                      f"{duty * PERIOD - edge:.6g} {PERIOD:.6g})",
+                      f"xck_i_buf 0 vdrv ck_i_src ck_i {drive.BUFFER}"]
+        else:
+            lines += drive.clock_source(name, F_CLOCK, delay)
+    lines += drive.bit_source("sel1", [(0.0, 0 if duty is not None else 1)])
     lines += drive.bit_source("sel0", [(0.0, 0)])
     lines += drive.bit_source("chop", [(0.0, 0)])
     lines += ["xsense ck_i ck_ib ck_q ck_qb sel1 sel0 chop vsp vsn vdd 0 dsense"]
@@ -71,7 +83,7 @@ def dsense_deck(header, cells, skew, start_diff, stop, data):
     middle = "0.45*vdd"
     lines += [f".ic v(xsense.avg1_p)={{{middle}+{start_diff / 2:.6g}}} v(xsense.avg_p)={{{middle}+{start_diff / 2:.6g}}}",
               f".ic v(xsense.avg1_n)={{{middle}-{start_diff / 2:.6g}}} v(xsense.avg_n)={{{middle}-{start_diff / 2:.6g}}}"]
-    lines += control(stop, ["v(vsp)", "v(vsn)"], data)
+    lines += control(stop, ["v(vsp)", "v(vsn)", "v(ck_i)"], data)
     return "\n".join(lines) + "\n"
 
 
@@ -91,7 +103,7 @@ def dsense_check(header, netlist, folder):
         log, _ = sim.run(dsense_deck(header, cells, skew, ideal, stop, data), folder, name)
         seconds, count = sim.cpu_seconds(log)
         cpu, points = cpu + seconds, points + count
-        t, wave = sim.read_wrdata(data, ["vsp", "vsn"])
+        t, wave = sim.read_wrdata(data, ["vsp", "vsn", "ck_i"])
         diff = wave["vsp"] - wave["vsn"]
         window = WINDOW_NS * 1e-9
         last = window_mean(t, diff, stop - window, stop)
@@ -107,7 +119,34 @@ def dsense_check(header, netlist, folder):
     if gain <= 0:
         raise sim.SimulationError(f"dsense gain {gain * 1e3:.3g} mV/deg has the wrong sign")
     fit_error = float(np.max(np.abs(diffs - gain * degrees - readings[0.0])) / gain)
+    # both complements 3 ps late, as a buffer's own delay from out to outb would put them
+    stop = ZERO_SKEW_NS * 1e-9
+    data = folder / "dsense_complement.data"
+    log, _ = sim.run(dsense_deck(header, cells, 0.0, readings[0.0], stop, data, complement_late=3e-12), folder,
+                     "dsense_complement")
+    cpu += sim.cpu_seconds(log)[0]
+    t, wave = sim.read_wrdata(data, ["vsp", "vsn", "ck_i"])
+    complement = window_mean(t, wave["vsp"] - wave["vsn"], stop - WINDOW_NS * 1e-9, stop)
+
+    # duty of I at 45 and 55 %, read against the reference
+    duty_readings = {}
+    for duty in (0.45, 0.55):
+        name = f"dsense_duty{100 * duty:.0f}"
+        data = folder / f"{name}.data"
+        log, _ = sim.run(dsense_deck(header, cells, 0.0, 0.0, stop, data, duty=duty), folder, name)
+        cpu += sim.cpu_seconds(log)[0]
+        t, wave = sim.read_wrdata(data, ["vsp", "vsn", "ck_i"])
+        actual = measure.duty(t, wave["ck_i"], supply / 2, stop - WINDOW_NS * 1e-9, stop)
+        duty_readings[actual] = window_mean(t, wave["vsp"] - wave["vsn"], stop - WINDOW_NS * 1e-9, stop)
+    (low, low_reading), (high, high_reading) = sorted(duty_readings.items())
+    duty_gain = (high_reading - low_reading) / (high - low)
+    if duty_gain <= 0:
+        raise sim.SimulationError(f"dsense duty gain {duty_gain:.3g} V a unit has the wrong sign")
+    null = low - low_reading / duty_gain
     return {
+        "dsense_complement_deg": (complement - readings[0.0]) / gain,
+        "dsense_duty_gain_v": duty_gain,
+        "dsense_duty_zero_pct": 100 * (null - 0.5),
         "dsense_gain_mv_per_deg": gain * 1e3,
         "dsense_zero_mv": readings[0.0] * 1e3,
         "dsense_zero_deg": readings[0.0] / gain,
@@ -120,11 +159,13 @@ def dsense_check(header, netlist, folder):
 
 # cml2cmos from a CML-like source
 
-def cml2cmos_deck(header, cells, dtrim, strim, stop, data):
+def cml2cmos_deck(header, cells, dtrim, strim, stop, data, cell="cml2cmos"):
     """Sine pair through a source resistor into cml2cmos, codes stepped on the schedules given."""
     lines = common(header, cells, "cml2cmos")
     amplitude = CML_SWING / 4
-    lines += ["vbuf vdd_buf 0 {vdd}",
+    # The skew trim's gate capacitors leave the operating point singular at some codes and
+    # seeds, so the buffer starts from a ramped supply instead.
+    lines += ["vbuf vdd_buf 0 pwl(0 0 100p {vdd})",
               "ibb vdd ibb 20u",
               f"vinp inp_src 0 sin({{vdd-{CML_DROP}}} {amplitude} {F_CLOCK:.6g} 0 0 0)",
               f"vinn inn_src 0 sin({{vdd-{CML_DROP}}} {amplitude} {F_CLOCK:.6g} 0 0 180)",
@@ -132,10 +173,10 @@ def cml2cmos_deck(header, cells, dtrim, strim, stop, data):
               f"rinn inn_src inn {SOURCE_OHMS}"]
     lines += drive.code_sources("dtrim", 4, dtrim)
     lines += drive.code_sources("strim", 4, strim)
-    lines += ["xbuf inp inn dtrim3 dtrim2 dtrim1 dtrim0 strim3 strim2 strim1 strim0 ibb out outb vdd_buf 0 cml2cmos",
+    lines += [f"xbuf inp inn dtrim3 dtrim2 dtrim1 dtrim0 strim3 strim2 strim1 strim0 ibb out outb vdd_buf 0 {cell}",
               "cout out 0 20f",
               "coutb outb 0 20f"]
-    lines += control(stop, ["v(inp)", "v(inn)", "v(out)", "v(outb)", "i(vbuf)"], data)
+    lines += control(stop, ["v(inp)", "v(inn)", "v(out)", "v(outb)", "i(vbuf)"], data, uic=True)
     return "\n".join(lines) + "\n"
 
 
@@ -159,17 +200,23 @@ def buffer_window(t, wave, supply, start, stop):
     return duty, duty_b, delay, delay_b
 
 
-def cml2cmos_check(header, netlist, folder):
+def cml2cmos_check(header, netlist, folder, seed=None):
+    """Duty, skew and both trims of one buffer, nominal or with the mismatch of one seed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = sim.cells_text(netlist, folder, BENCH_CELLS)
+    cell = "cml2cmos"
+    if seed is not None:
+        spice, _ = mismatch.write(netlist_text(netlist), [("cml2cmos", "cml2cmos_mm", "xbuf")], seed, svt(), folder)
+        cells += f'.include "{spice}"\n'
+        cell = "cml2cmos_mm"
     supply = sim.header_vdd(header)
     figures, cpu = {}, 0.0
 
     # nominal codes
     data = folder / "cml2cmos_mid.data"
     stop = 6e-9
-    log, _ = sim.run(cml2cmos_deck(header, cells, [(0.0, 8)], [(0.0, 8)], stop, data), folder, "cml2cmos_mid")
+    log, _ = sim.run(cml2cmos_deck(header, cells, [(0.0, 8)], [(0.0, 8)], stop, data, cell), folder, "cml2cmos_mid")
     cpu += sim.cpu_seconds(log)[0]
     t, wave = sim.read_wrdata(data, ["inp", "inn", "out", "outb", "i_vbuf"])
     start = 2e-9
@@ -190,31 +237,39 @@ def cml2cmos_check(header, netlist, folder):
         data = folder / f"cml2cmos_{trim}.data"
         dtrim = schedule if trim == "dtrim" else [(0.0, 8)]
         strim = schedule if trim == "strim" else [(0.0, 8)]
-        log, _ = sim.run(cml2cmos_deck(header, cells, dtrim, strim, stop, data), folder, f"cml2cmos_{trim}")
+        log, _ = sim.run(cml2cmos_deck(header, cells, dtrim, strim, stop, data, cell), folder, f"cml2cmos_{trim}")
         cpu += sim.cpu_seconds(log)[0]
         t, wave = sim.read_wrdata(data, ["inp", "inn", "out", "outb", "i_vbuf"])
+        # a code at which the output stops switching is kept as a gap and counted
         rows = []
         for k in range(len(codes)):
             end = (k + 1) * CODE_NS * 1e-9
-            rows.append(buffer_window(t, wave, supply, end - 5 * PERIOD, end))
+            try:
+                rows.append(buffer_window(t, wave, supply, end - 5 * PERIOD, end))
+            except (ValueError, sim.SimulationError):
+                rows.append((np.nan,) * 4)
         rows = np.array(rows)
+        dead = int(np.isnan(rows[:, 0]).sum())
+        figures[f"{trim}_dead_codes"] = dead
+        if np.isnan(rows[8]).any():
+            raise sim.SimulationError(f"{trim}: the output stops switching at the middle code")
         if trim == "dtrim":
             duty = 100 * rows[:, 0]
             steps = np.diff(duty)
             figures.update({"dtrim_duty0_pct": duty[0], "dtrim_duty8_pct": duty[8], "dtrim_duty15_pct": duty[15],
-                            "dtrim_low_pct": duty[8] - duty.min(), "dtrim_high_pct": duty.max() - duty[8],
-                            "dtrim_step_max_pct": np.abs(steps).max(),
-                            "dtrim_monotonic": float(np.all(steps > 0) or np.all(steps < 0))})
+                            "dtrim_low_pct": duty[8] - np.nanmin(duty), "dtrim_high_pct": np.nanmax(duty) - duty[8],
+                            "dtrim_step_max_pct": np.nanmax(np.abs(steps)),
+                            "dtrim_monotonic": float(not dead and (np.all(steps > 0) or np.all(steps < 0)))})
         else:
             delay = rows[:, 2] * 1e12
             steps = np.diff(delay)
             degrees = 360 * F_CLOCK * 1e-12
             figures.update({"strim_delay0_ps": delay[0], "strim_delay8_ps": delay[8], "strim_delay15_ps": delay[15],
-                            "strim_early_deg": (delay[8] - delay.min()) * degrees,
-                            "strim_late_deg": (delay.max() - delay[8]) * degrees,
-                            "strim_step_max_ps": np.abs(steps).max(),
-                            "strim_duty_shift_pct": 100 * (rows[:, 0].max() - rows[:, 0].min()),
-                            "strim_monotonic": float(np.all(steps > 0) or np.all(steps < 0))})
+                            "strim_early_deg": (delay[8] - np.nanmin(delay)) * degrees,
+                            "strim_late_deg": (np.nanmax(delay) - delay[8]) * degrees,
+                            "strim_step_max_ps": np.nanmax(np.abs(steps)),
+                            "strim_duty_shift_pct": 100 * (np.nanmax(rows[:, 0]) - np.nanmin(rows[:, 0])),
+                            "strim_monotonic": float(not dead and (np.all(steps > 0) or np.all(steps < 0)))})
     figures["buf_cpu_s"] = cpu
     return figures
 
@@ -302,8 +357,61 @@ def comp_check(header, netlist, folder):
     return figures
 
 
-def main():
+def netlist_text(netlist):
+    if netlist is not None:
+        return Path(netlist).read_text()
+    return "\n".join(path.read_text() for path in sorted((sim.ROOT / "build").glob("*.spice")))
+
+
+def svt():
+    value = os.environ.get("SIGNOFF_SVT", "0.030")
+    try:
+        return float(value)
+    except ValueError:
+        raise sim.SimulationError(f"SIGNOFF_SVT is {value!r}") from None
+
+
+def buffer_seeds(header, netlist, folder, seeds):
+    """cml2cmos alone under each seed's mismatch, for the spread of duty, skew and trim range."""
+    rows, failed = [], 0
+    for seed in seeds:
+        try:
+            figures = cml2cmos_check(header, netlist, folder / f"buffer_seed{seed}", seed)
+        except (sim.SimulationError, ValueError) as error:
+            print(f"bench_outbuf: seed {seed}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        for name, value in figures.items():
+            print(f"seed{seed}_{name} = {value:.6g}")
+        rows.append(figures)
+    if not rows:
+        raise sim.SimulationError("no seed could be measured")
+    worst = {
+        "seeds_buf_duty_err_pct": max(abs(row["buf_duty_pct"] - 50) for row in rows),
+        "seeds_buf_duty_b_err_pct": max(abs(row["buf_duty_b_pct"] - 50) for row in rows),
+        "seeds_buf_duty_sum_err_pct": max(abs(row["buf_duty_pct"] + row["buf_duty_b_pct"] - 100) for row in rows),
+        "seeds_buf_skew_ps": max(abs(row["buf_skew_ps"]) for row in rows),
+        "seeds_dtrim_reach_pct": min(min(row["dtrim_low_pct"], row["dtrim_high_pct"]) for row in rows),
+        "seeds_dtrim_monotonic": min(row["dtrim_monotonic"] for row in rows),
+        "seeds_strim_reach_deg": min(min(row["strim_early_deg"], row["strim_late_deg"]) for row in rows),
+        "seeds_strim_monotonic": min(row["strim_monotonic"] for row in rows),
+        "seeds_dead_codes": sum(row["dtrim_dead_codes"] + row["strim_dead_codes"] for row in rows),
+        "seeds_failed": failed,
+    }
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--buffer-seeds", help="first-last: run cml2cmos alone under these mismatch seeds")
+    options = parser.parse_args(argv)
     header, netlist, folder = sim.context()
+    if options.buffer_seeds:
+        first, _, last = options.buffer_seeds.partition("-")
+        worst = buffer_seeds(header, netlist, folder / "outbuf", range(int(first), int(last or first) + 1))
+        for name, value in worst.items():
+            print(f"{name} = {value:.6g}")
+        return
     figures = {}
     figures.update(cml2cmos_check(header, netlist, folder / "outbuf"))
     figures.update(comp_check(header, netlist, folder / "outbuf"))

@@ -35,8 +35,11 @@ EN_AT = 0.2e-9
 KICK_AT = 3e-9
 START = 7e-9
 
-# 1.99 ps, because an exact 2 ps lost the time step at code changes in the ring bench
+# 1.99 ps, because an exact 2 ps lost the time step at code changes in the ring bench. The
+# start, the stepped trims and the comparator runs need no edge timing and take 2.99 ps
+# above 0 C, where the loop bench runs the whole core at 3 ps.
 STEP = 1.99e-12
+COARSE_STEP = {"tt": 2.99e-12, "ss": 2.99e-12, "ff": 1.99e-12}
 OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
 
 # Trims stepped one code a slot and read after the buffer has settled. The read window
@@ -121,7 +124,7 @@ def bit_list(prefix):
 
 
 def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),), clock=False, ic=(), start=False,
-         vectors=(), data="run.txt", snapshot=None):
+         vectors=(), data="run.txt", snapshot=None, step=STEP):
     lines = [f"* rbuf {title}", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS]
     if start:
         lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
@@ -167,11 +170,11 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
 
     if start:
         lines += [f"ikick 0 ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)", ".ic v(xsplit.hold)=0",
-                  f".tran {STEP:.4g} {stop:.6g} {stop - 4 * STEP:.6g} {STEP:.4g} uic"]
+                  f".tran {step:.4g} {stop:.6g} {stop - 4 * step:.6g} {step:.4g} uic"]
     else:
         for k in range(0, len(ic), 12):
             lines.append(".ic " + " ".join(ic[k:k + 12]))
-        lines.append(f".tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}")
+        lines.append(f".tran {step:.4g} {stop:.6g} 0 {step:.4g}")
     lines += [".control"]
     if snapshot:
         lines += ["run", "rusage all", "set filetype=ascii", f"write {snapshot}"]
@@ -236,8 +239,9 @@ def clock_figures(t, wave, level, start, stop):
 
 CLOCKS = ["v(ck_i)", "v(ck_ib)", "v(ck_q)", "v(ck_qb)"]
 CLOCK_NAMES = ["ck_i", "ck_ib", "ck_q", "ck_qb"]
-SENSOR = ["v(xsense.mux_p)", "v(xsense.mux_n)", "v(xsense.avg1_p)", "v(xsense.avg1_n)", "v(ph1p)", "v(ph1n)"]
-SENSOR_NAMES = ["mux_p", "mux_n", "avg1_p", "avg1_n", "ph1p", "ph1n"]
+# each average is fed through two paths, whose mean is what it settles to
+SENSOR_NAMES = ["mux_p", "mux_p2", "mux_n", "mux_n2", "avg1_p", "avg1_n", "ph1p", "ph1n"]
+SENSOR = [f"v(xsense.{name})" for name in SENSOR_NAMES[:6]] + ["v(ph1p)", "v(ph1n)"]
 
 
 class Seed:
@@ -253,6 +257,7 @@ class Seed:
         self.sensor = {}
         self.decisions = {}
         self.cpu = 0.0
+        self.coarse = COARSE_STEP.get(setup.corner, STEP)
 
     def run(self, deck_text, name):
         text, values = sim.run(deck_text, self.folder, name)
@@ -265,7 +270,8 @@ class Seed:
         return deck(self.setup, self.file, self.band, self.vctl, *args, **options)
 
     def start(self):
-        self.run(self.deck("start", START, self.codes({}), 0, start=True, snapshot="snapshot.raw"), "start")
+        self.run(self.deck("start", START, self.codes({}), 0, start=True, snapshot="snapshot.raw",
+                           step=self.coarse), "start")
         self.state = read_snapshot(self.folder / "snapshot.raw")
 
         # without bgood the split keeps pulling vba down and the ring never settles
@@ -277,12 +283,20 @@ class Seed:
                                       f"block never released vba, which was {self.state.get('vba', float('nan')):.3g} V")
 
     def untrimmed(self):
-        """Start at the corner's band, then move band and vctl until the ring runs near 4.5 GHz."""
+        """Start at the corner's band, then move band and vctl until the ring runs near 4.5 GHz.
+
+        A band is started only once: when the next band has been tried already, vctl moves
+        instead, and a run from the same snapshot takes the new vctl since its source is fresh.
+        """
         self.band, self.vctl = self.setup.band, self.setup.vctl
         self.frequency = (1 - 5 * F_TOLERANCE) * F_TARGET
         low, high = (share * self.setup.vdd for share in WINDOW)
+        tried, started = set(), False
         for attempt in range(BAND_TRIES):
-            self.start()
+            if not started:
+                self.start()
+                tried.add(self.band)
+                started = True
             found = self.clocks_run("untrimmed", {})
             error = found["frequency"] / F_TARGET - 1
             self.frequency = (1 - F_TOLERANCE) * min(found["frequency"], F_TARGET)
@@ -293,13 +307,15 @@ class Seed:
                 if found["cycles"] < FINAL_CYCLES:
                     raise sim.SimulationError(f"untrimmed: {found['cycles']} whole cycles, {FINAL_CYCLES} wanted")
                 return found
-            move = int(round(-np.log1p(error) / np.log1p(BAND_STEP)))
-            if move:
-                self.band = int(np.clip(self.band + move, 0, 31))
-            else:
-                kvco = KVCO[self.setup.corner]
-                self.vctl = float(np.clip(self.vctl - error * F_TARGET / kvco, low, high))
-        raise sim.SimulationError(f"seed {self.seed}: {found['frequency'] / 1e9:.4g} GHz after {BAND_TRIES} tries, "
+            band = int(np.clip(self.band + round(-np.log1p(error) / np.log1p(BAND_STEP)), 0, 31))
+            if band not in tried:
+                self.band, started = band, False
+                continue
+            vctl = float(np.clip(self.vctl - error * F_TARGET / KVCO[self.setup.corner], low, high))
+            if vctl == self.vctl:
+                break
+            self.vctl = vctl
+        raise sim.SimulationError(f"{found['frequency'] / 1e9:.4g} GHz after {attempt + 1} tries, "
                                   f"band {self.band}, vctl {self.vctl:.3f} V")
 
     def codes(self, chosen, trim=None, schedule=None):
@@ -334,7 +350,8 @@ class Seed:
         half = self.setup.vdd / 2
         preset = {f"xsense.{node}": half for node in ("avg1_p", "avg_p", "avg1_n", "avg_n")}
         self.run(self.deck(f"step {trim.name}", stop, self.codes(chosen, trim.name, schedule), trim.sel,
-                           ic=ic_from(self.state, preset), vectors=CLOCKS + SENSOR, data=data), f"step_{trim.name}")
+                           ic=ic_from(self.state, preset), vectors=CLOCKS + SENSOR, data=data, step=self.coarse),
+                 f"step_{trim.name}")
         t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + SENSOR_NAMES)
         # Means over whole periods of the ring itself, since a buffer may stop switching at
         # an end code; the clock figures of each code are only for the record.
@@ -342,7 +359,9 @@ class Seed:
         rows = []
         for code in range(16):
             first, last = whole_periods(t, ring, 0.0, code * CODE_SLOT + CODE_SETTLE, (code + 1) * CODE_SLOT)
-            means = {name: mean_over(t, wave[name], first, last) for name in SENSOR_NAMES[:4]}
+            means = {name: mean_over(t, wave[name], first, last) for name in SENSOR_NAMES[:6]}
+            means["input_p"] = (means["mux_p"] + means["mux_p2"]) / 2
+            means["input_n"] = (means["mux_n"] + means["mux_n2"]) / 2
             try:
                 figures = clock_figures(t, wave, half, first - 0.5 / self.frequency, last + 0.5 / self.frequency)
             except ValueError:
@@ -358,12 +377,13 @@ class Seed:
             check_slope(self.seed, trim, self.stepped(trim, chosen))
         if key not in self.decisions:
             row = self.sensor[trim.name][code]
-            preset = {"xsense.avg1_p": row["mux_p"], "xsense.avg_p": row["mux_p"],
-                      "xsense.avg1_n": row["mux_n"], "xsense.avg_n": row["mux_n"]}
+            preset = {"xsense.avg1_p": row["input_p"], "xsense.avg_p": row["input_p"],
+                      "xsense.avg1_n": row["input_n"], "xsense.avg_n": row["input_n"]}
             name = f"comp_{trim.name}_{code}"
             data = f"{name}.txt"
             codes = self.codes({**chosen, trim.name: code})
             self.run(self.deck(name, COMP_STOP, codes, trim.sel, chop=((0.0, 0), (CHOP_AT, 1)), clock=True,
+                               step=self.coarse,
                                ic=ic_from(self.state, preset), vectors=["v(cmpclk)", "v(cmpout)", "v(vsp)", "v(vsn)"],
                                data=data), name)
             t, wave = sim.read_wrdata(self.folder / data, ["cmpclk", "cmpout", "vsp", "vsn"])
@@ -416,7 +436,7 @@ def check_steady(what, rises):
 
 def check_slope(number, trim, rows):
     """The trim must move its sensor the way outcal assumes."""
-    difference = np.array([row["mux_p"] - row["mux_n"] for row in rows])
+    difference = np.array([row["input_p"] - row["input_n"] for row in rows])
     slope = np.polyfit(np.arange(16), difference, 1)[0]
     print(f"seed{number}_{trim.name}_slope_mv = {slope * 1e3:.4g}")
     if (slope > 0) != trim.rising:
