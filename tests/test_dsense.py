@@ -22,3 +22,14 @@ def test_gain_near_ideal(figures):
 def test_settled(figures):
     assert figures["dsense_settle_deg"] < 0.05
     assert figures["dsense_points"] > 0
+
+
+def test_late_complements_leave_the_null(figures):
+    # both complements 3 ps late would move a reading against Ib alone by 2.4 degrees
+    assert abs(figures["dsense_complement_deg"]) < 0.3
+
+
+def test_duty_read_against_half_supply(figures):
+    # a clock against vdd/2 gives vdd a unit of duty
+    assert 0.6 < figures["dsense_duty_gain_v"] < 0.8
+    assert abs(figures["dsense_duty_zero_pct"]) < 0.3

@@ -79,7 +79,9 @@ C {lab_pin.sym} 560 320 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 560 340 0 0 {name=l46 lab=ck_q}
 C {lab_pin.sym} 560 360 0 0 {name=l47 lab=ck_ib}
 C {lab_pin.sym} 640 300 0 1 {name=l48 lab=xor_qib}
-T {dummies: one A and one B pin on every clock} 560 410 0 0 0.2 0.2 {}
+T {XOR(Qb, I) reads like XOR(Q, Ib) with Q's buffer in place of I's, so the two} 560 410 0 0 0.2 0.2 {}
+T {together cancel the delay of each complement behind its own clock (0.9 degrees at tt)} 560 430 0 0 0.2 0.2 {}
+T {XOR(I, Q) twice on the other side; with the dummies every I and Q pin sees 2 A and 2 B} 560 450 0 0 0.2 0.2 {}
 C {XOR2xp5_ASAP7_75t_R.sym} 600 475 0 0 {name=X12}
 C {lab_pin.sym} 560 475 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 560 495 0 0 {name=l50 lab=vdd}
@@ -91,7 +93,19 @@ C {lab_pin.sym} 560 625 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 560 645 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 560 665 0 0 {name=l56 lab=ck_qb}
 C {lab_pin.sym} 560 685 0 0 {name=l57 lab=ck_i}
-C {lab_pin.sym} 640 625 0 1 {name=l58 lab=dummy_b}
+C {lab_pin.sym} 640 625 0 1 {name=l58 lab=xor_qbi}
+C {XOR2xp5_ASAP7_75t_R.sym} 600 775 0 0 {name=X14}
+C {lab_pin.sym} 560 775 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 560 795 0 0 {name=l211 lab=vdd}
+C {lab_pin.sym} 560 815 0 0 {name=l212 lab=ck_i}
+C {lab_pin.sym} 560 835 0 0 {name=l213 lab=ck_q}
+C {lab_pin.sym} 640 775 0 1 {name=l214 lab=xor_iq2}
+C {XOR2xp5_ASAP7_75t_R.sym} 600 925 0 0 {name=X15}
+C {lab_pin.sym} 560 925 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 560 945 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 560 965 0 0 {name=l217 lab=ck_q}
+C {lab_pin.sym} 560 985 0 0 {name=l218 lab=ck_i}
+C {lab_pin.sym} 640 925 0 1 {name=l219 lab=dummy_c}
 T {input select} 1400 0 0 0 0.3 0.3 {}
 C {nfet.sym} 1440 110 0 0 {name=N1 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1460 80 0 1 {name=l59 lab=ck_i}
@@ -124,22 +138,22 @@ C {lab_pin.sym} 1420 710 0 0 {name=l80 lab=skew_b}
 C {lab_pin.sym} 1460 680 0 1 {name=l81 lab=mux_p}
 C {lab_pin.sym} 1460 710 0 1 {name=l82 lab=vdd}
 C {nfet.sym} 1440 830 0 0 {name=N7 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1460 800 0 1 {name=l83 lab=ck_ib}
+C {lab_pin.sym} 1460 800 0 1 {name=l83 lab=half}
 C {lab_pin.sym} 1420 830 0 0 {name=l84 lab=duty_i}
 C {lab_pin.sym} 1460 860 0 1 {name=l85 lab=mux_n}
 C {lab_pin.sym} 1460 830 0 1 {name=l86 lab=vss}
 C {pfet.sym} 1440 950 0 0 {name=N8 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1460 980 0 1 {name=l87 lab=ck_ib}
+C {lab_pin.sym} 1460 980 0 1 {name=l87 lab=half}
 C {lab_pin.sym} 1420 950 0 0 {name=l88 lab=duty_ib}
 C {lab_pin.sym} 1460 920 0 1 {name=l89 lab=mux_n}
 C {lab_pin.sym} 1460 950 0 1 {name=l90 lab=vdd}
 C {nfet.sym} 1440 1070 0 0 {name=N9 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1460 1040 0 1 {name=l91 lab=ck_qb}
+C {lab_pin.sym} 1460 1040 0 1 {name=l91 lab=half}
 C {lab_pin.sym} 1420 1070 0 0 {name=l92 lab=duty_q}
 C {lab_pin.sym} 1460 1100 0 1 {name=l93 lab=mux_n}
 C {lab_pin.sym} 1460 1070 0 1 {name=l94 lab=vss}
 C {pfet.sym} 1440 1190 0 0 {name=N10 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1460 1220 0 1 {name=l95 lab=ck_qb}
+C {lab_pin.sym} 1460 1220 0 1 {name=l95 lab=half}
 C {lab_pin.sym} 1420 1190 0 0 {name=l96 lab=duty_qb}
 C {lab_pin.sym} 1460 1160 0 1 {name=l97 lab=mux_n}
 C {lab_pin.sym} 1460 1190 0 1 {name=l98 lab=vdd}
@@ -153,8 +167,69 @@ C {lab_pin.sym} 1460 1460 0 1 {name=l103 lab=xor_qib}
 C {lab_pin.sym} 1420 1430 0 0 {name=l104 lab=skew_b}
 C {lab_pin.sym} 1460 1400 0 1 {name=l105 lab=mux_n}
 C {lab_pin.sym} 1460 1430 0 1 {name=l106 lab=vdd}
+T {second path into each average} 1640 0 0 0 0.2 0.2 {}
+C {nfet.sym} 1640 110 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 80 0 1 {name=l220 lab=ck_i}
+C {lab_pin.sym} 1620 110 0 0 {name=l221 lab=duty_i}
+C {lab_pin.sym} 1660 140 0 1 {name=l222 lab=mux_p2}
+C {lab_pin.sym} 1660 110 0 1 {name=l223 lab=vss}
+C {pfet.sym} 1640 230 0 0 {name=N22 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 200 0 1 {name=l224 lab=mux_p2}
+C {lab_pin.sym} 1620 230 0 0 {name=l225 lab=duty_ib}
+C {lab_pin.sym} 1660 260 0 1 {name=l226 lab=ck_i}
+C {lab_pin.sym} 1660 230 0 1 {name=l227 lab=vdd}
+C {nfet.sym} 1640 350 0 0 {name=N23 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 320 0 1 {name=l228 lab=ck_q}
+C {lab_pin.sym} 1620 350 0 0 {name=l229 lab=duty_q}
+C {lab_pin.sym} 1660 380 0 1 {name=l230 lab=mux_p2}
+C {lab_pin.sym} 1660 350 0 1 {name=l231 lab=vss}
+C {pfet.sym} 1640 470 0 0 {name=N24 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 440 0 1 {name=l232 lab=mux_p2}
+C {lab_pin.sym} 1620 470 0 0 {name=l233 lab=duty_qb}
+C {lab_pin.sym} 1660 500 0 1 {name=l234 lab=ck_q}
+C {lab_pin.sym} 1660 470 0 1 {name=l235 lab=vdd}
+C {nfet.sym} 1640 590 0 0 {name=N25 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 560 0 1 {name=l236 lab=xor_iq2}
+C {lab_pin.sym} 1620 590 0 0 {name=l237 lab=skew}
+C {lab_pin.sym} 1660 620 0 1 {name=l238 lab=mux_p2}
+C {lab_pin.sym} 1660 590 0 1 {name=l239 lab=vss}
+C {pfet.sym} 1640 710 0 0 {name=N26 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 680 0 1 {name=l240 lab=mux_p2}
+C {lab_pin.sym} 1620 710 0 0 {name=l241 lab=skew_b}
+C {lab_pin.sym} 1660 740 0 1 {name=l242 lab=xor_iq2}
+C {lab_pin.sym} 1660 710 0 1 {name=l243 lab=vdd}
+C {nfet.sym} 1640 830 0 0 {name=N27 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 800 0 1 {name=l244 lab=half}
+C {lab_pin.sym} 1620 830 0 0 {name=l245 lab=duty_i}
+C {lab_pin.sym} 1660 860 0 1 {name=l246 lab=mux_n2}
+C {lab_pin.sym} 1660 830 0 1 {name=l247 lab=vss}
+C {pfet.sym} 1640 950 0 0 {name=N28 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 920 0 1 {name=l248 lab=mux_n2}
+C {lab_pin.sym} 1620 950 0 0 {name=l249 lab=duty_ib}
+C {lab_pin.sym} 1660 980 0 1 {name=l250 lab=half}
+C {lab_pin.sym} 1660 950 0 1 {name=l251 lab=vdd}
+C {nfet.sym} 1640 1070 0 0 {name=N29 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 1040 0 1 {name=l252 lab=half}
+C {lab_pin.sym} 1620 1070 0 0 {name=l253 lab=duty_q}
+C {lab_pin.sym} 1660 1100 0 1 {name=l254 lab=mux_n2}
+C {lab_pin.sym} 1660 1070 0 1 {name=l255 lab=vss}
+C {pfet.sym} 1640 1190 0 0 {name=N30 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 1160 0 1 {name=l256 lab=mux_n2}
+C {lab_pin.sym} 1620 1190 0 0 {name=l257 lab=duty_qb}
+C {lab_pin.sym} 1660 1220 0 1 {name=l258 lab=half}
+C {lab_pin.sym} 1660 1190 0 1 {name=l259 lab=vdd}
+C {nfet.sym} 1640 1310 0 0 {name=N31 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 1280 0 1 {name=l260 lab=xor_qbi}
+C {lab_pin.sym} 1620 1310 0 0 {name=l261 lab=skew}
+C {lab_pin.sym} 1660 1340 0 1 {name=l262 lab=mux_n2}
+C {lab_pin.sym} 1660 1310 0 1 {name=l263 lab=vss}
+C {pfet.sym} 1640 1430 0 0 {name=N32 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 1400 0 1 {name=l264 lab=mux_n2}
+C {lab_pin.sym} 1620 1430 0 0 {name=l265 lab=skew_b}
+C {lab_pin.sym} 1660 1460 0 1 {name=l266 lab=xor_qbi}
+C {lab_pin.sym} 1660 1430 0 1 {name=l267 lab=vdd}
 T {averaging, two poles near 1.5 ns} 1800 0 0 0 0.3 0.3 {}
-C {res.sym} 1840 110 0 0 {name=R1 value=\{30k*rfac\}}
+C {res.sym} 1840 110 0 0 {name=R1 value=\{60k*rfac\}}
 C {lab_pin.sym} 1840 80 0 1 {name=l107 lab=mux_p}
 C {lab_pin.sym} 1840 140 0 1 {name=l108 lab=avg1_p}
 C {capa.sym} 1840 220 0 0 {name=C1 value=\{50f*cfac\}}
@@ -167,7 +242,7 @@ C {capa.sym} 1840 440 0 0 {name=C2 value=\{200f*cfac\}}
 C {lab_pin.sym} 1840 410 0 1 {name=l113 lab=avg_p}
 C {lab_pin.sym} 1840 470 0 1 {name=l114 lab=vss}
 T {large against comparator kickback} 1930 430 0 0 0.2 0.2 {}
-C {res.sym} 1840 550 0 0 {name=R3 value=\{30k*rfac\}}
+C {res.sym} 1840 550 0 0 {name=R3 value=\{60k*rfac\}}
 C {lab_pin.sym} 1840 520 0 1 {name=l115 lab=mux_n}
 C {lab_pin.sym} 1840 580 0 1 {name=l116 lab=avg1_n}
 C {capa.sym} 1840 660 0 0 {name=C3 value=\{50f*cfac\}}
@@ -179,6 +254,26 @@ C {lab_pin.sym} 1840 800 0 1 {name=l120 lab=avg_n}
 C {capa.sym} 1840 880 0 0 {name=C4 value=\{200f*cfac\}}
 C {lab_pin.sym} 1840 850 0 1 {name=l121 lab=avg_n}
 C {lab_pin.sym} 1840 910 0 1 {name=l122 lab=vss}
+T {duty reference} 1800 1000 0 0 0.3 0.3 {}
+T {A clock is read against vdd/2 and not against its complement, whose own duty error} 1800 1040 0 0 0.2 0.2 {}
+T {under mismatch (up to 3 % between out and outb) would halve into the trimmed duty.} 1800 1065 0 0 0.2 0.2 {}
+C {res.sym} 1840 1150 0 0 {name=R5 value=\{100k*rfac\}}
+C {lab_pin.sym} 1840 1120 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 1840 1180 0 1 {name=l202 lab=half}
+C {res.sym} 1840 1270 0 0 {name=R6 value=\{100k*rfac\}}
+C {lab_pin.sym} 1840 1240 0 1 {name=l203 lab=half}
+C {lab_pin.sym} 1840 1300 0 1 {name=l204 lab=vss}
+C {capa.sym} 1840 1390 0 0 {name=C5 value=\{50f*cfac\}}
+C {lab_pin.sym} 1840 1360 0 1 {name=l205 lab=half}
+C {lab_pin.sym} 1840 1420 0 1 {name=l206 lab=vss}
+T {holds half against the pass gates' charge} 1930 1380 0 0 0.2 0.2 {}
+C {res.sym} 1960 110 0 0 {name=R7 value=\{60k*rfac\}}
+C {lab_pin.sym} 1960 80 0 1 {name=l268 lab=mux_p2}
+C {lab_pin.sym} 1960 140 0 1 {name=l269 lab=avg1_p}
+C {res.sym} 1960 550 0 0 {name=R8 value=\{60k*rfac\}}
+C {lab_pin.sym} 1960 520 0 1 {name=l270 lab=mux_n2}
+C {lab_pin.sym} 1960 580 0 1 {name=l271 lab=avg1_n}
+T {two 60k paths make the 30k of one} 2050 110 0 0 0.2 0.2 {}
 T {chop swap} 2200 0 0 0 0.3 0.3 {}
 C {nfet.sym} 2240 110 0 0 {name=N13 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2260 80 0 1 {name=l123 lab=avg_p}
@@ -258,7 +353,7 @@ C {capa.sym} 3000 230 0 0 {name=CW12 value=\{cw*wmul\}}
 C {lab_pin.sym} 3000 200 0 1 {name=l177 lab=dummy_a}
 C {lab_pin.sym} 3000 260 0 1 {name=l178 lab=vss}
 C {capa.sym} 3120 230 0 0 {name=CW13 value=\{cw*wmul\}}
-C {lab_pin.sym} 3120 200 0 1 {name=l179 lab=dummy_b}
+C {lab_pin.sym} 3120 200 0 1 {name=l179 lab=xor_qbi}
 C {lab_pin.sym} 3120 260 0 1 {name=l180 lab=vss}
 C {capa.sym} 3240 230 0 0 {name=CW14 value=\{cw*wmul\}}
 C {lab_pin.sym} 3240 200 0 1 {name=l181 lab=mux_p}
@@ -284,3 +379,18 @@ C {lab_pin.sym} 3000 380 0 1 {name=l194 lab=vss}
 C {capa.sym} 3120 350 0 0 {name=CW21 value=\{cw*wmul\}}
 C {lab_pin.sym} 3120 320 0 1 {name=l195 lab=vsn}
 C {lab_pin.sym} 3120 380 0 1 {name=l196 lab=vss}
+C {capa.sym} 2640 590 0 0 {name=CW40 value=\{cw*wmul\}}
+C {lab_pin.sym} 2640 560 0 1 {name=l207 lab=half}
+C {lab_pin.sym} 2640 620 0 1 {name=l208 lab=vss}
+C {capa.sym} 2760 590 0 0 {name=CW41 value=\{cw*wmul\}}
+C {lab_pin.sym} 2760 560 0 1 {name=l272 lab=mux_p2}
+C {lab_pin.sym} 2760 620 0 1 {name=l273 lab=vss}
+C {capa.sym} 2880 590 0 0 {name=CW42 value=\{cw*wmul\}}
+C {lab_pin.sym} 2880 560 0 1 {name=l274 lab=mux_n2}
+C {lab_pin.sym} 2880 620 0 1 {name=l275 lab=vss}
+C {capa.sym} 3000 590 0 0 {name=CW43 value=\{cw*wmul\}}
+C {lab_pin.sym} 3000 560 0 1 {name=l276 lab=xor_iq2}
+C {lab_pin.sym} 3000 620 0 1 {name=l277 lab=vss}
+C {capa.sym} 3120 590 0 0 {name=CW44 value=\{cw*wmul\}}
+C {lab_pin.sym} 3120 560 0 1 {name=l278 lab=dummy_c}
+C {lab_pin.sym} 3120 620 0 1 {name=l279 lab=vss}
