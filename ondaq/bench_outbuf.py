@@ -19,8 +19,9 @@ ZERO_SKEW_NS = 7.0
 GAIN_SKEW_NS = 4.0
 WINDOW_NS = 2.0
 
-CML_SWING = 0.35
-CML_DROP = 0.2
+# the ring at ph1 in the rbuf bench at tt: 160 mV differential peak to peak around vdd - 50 mV
+CML_SWING = 0.16
+CML_DROP = 0.05
 SOURCE_OHMS = 1000
 CODE_NS = 2.0
 COMP_CLOCK = 1e9

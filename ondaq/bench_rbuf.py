@@ -64,10 +64,11 @@ PERIOD_DRIFT = 0.005
 
 MIDDLE = search.MIDDLE
 
-# Every node restarts from the snapshot except the sources' own nodes, which drive any new
-# code from time zero. The devices' internal nodes take no .ic, and with uic they would start
-# at zero and stop the ring, so the run solves its operating point with the rest held.
-FRESH = re.compile(r"^(.*_src|vdd|vdrv|vctl)$|#")
+# Every node restarts from the snapshot except the sources' own nodes and the driven codes,
+# which may be tied in one run and driven in another. The devices' internal nodes take no
+# .ic, and with uic they would start at zero and stop the ring, so the run solves its
+# operating point with the rest held.
+FRESH = re.compile(r"^(.*_src|vdd|vdrv|vctl)$|#|^x?(en|chop|cmpclk|sel|[ds]trim_[iq])\d?(_buf\.|$)")
 
 TRIM_NETS = tuple(trim.name for trim in search.TRIMS)
 
@@ -92,8 +93,8 @@ def ring_copy():
 
 
 # the bias and split instances, trk at its middle code
-def bias_line():
-    return "xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias_mm"
+def bias_line(enable):
+    return f"xbias {enable} ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias_mm"
 
 
 def split_line(band):
@@ -112,15 +113,13 @@ class Setup:
     vctl: float
 
 
-def trim_lines(codes):
-    lines = []
-    for trim, schedule in codes.items():
-        lines += drive.code_sources(trim, 4, schedule)
-    return lines
-
-
-def bit_list(prefix):
-    return " ".join(f"{prefix}{bit}" for bit in reversed(range(4)))
+def code_nets(prefix, width, schedule):
+    """The nets of a code, most significant first, and the lines that drive them. A code that
+    never changes is tied, since each driving buffer adds 85 nodes of the kit's parasitics."""
+    if len(schedule) == 1:
+        return drive.static_code(prefix, width, schedule[0][1]), []
+    names = " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
+    return names, drive.code_sources(prefix, width, schedule)
 
 
 def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),), clock=False, ic=(), start=False,
@@ -128,22 +127,24 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
     lines = [f"* rbuf {title}", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS]
     if start:
         lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
-        lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
+        enable, driven = code_nets("en", 1, [(0.0, 0), (EN_AT, 1)])
     else:
         lines += ["vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
-        lines += drive.bit_source("en", [(0.0, 1)])
-    lines += drive.ties()
+        enable, driven = code_nets("en", 1, [(0.0, 1)])
+    lines += driven + drive.ties()
     lines += [f"vctl vctl 0 {vctl:.5f}"]
-    lines += trim_lines(codes)
-    lines += drive.code_sources("sel", 2, [(0.0, sel)])
-    lines += drive.bit_source("chop", list(chop))
+    nets = {}
+    for name, schedule in [*codes.items(), ("sel", [(0.0, sel)]), ("chop", list(chop))]:
+        nets[name], driven = code_nets(name, 1 if name == "chop" else 2 if name == "sel" else 4, schedule)
+        lines += driven
     if clock:
         lines += drive.clock_source("cmpclk", 1 / COMP_PERIOD, COMP_FIRST)
+        nets["cmpclk"] = "cmpclk"
     else:
-        lines += drive.bit_source("cmpclk", [(0.0, 0)])
+        nets["cmpclk"] = "tie_zero"
 
     # bias, split and ring
-    lines += [bias_line(), split_line(band),
+    lines += [bias_line(enable), split_line(band),
               "xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n",
               "+ vctl vbm vba vbl vdd 0 ring8_mm"]
 
@@ -151,8 +152,8 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
     # complements need their 20 fF too, because the skew sensor takes ck_ib as I's exact
     # complement: with only dsense on it, ck_ib ran 17 ps ahead of I's complement.
     middle = drive.static_code("strim_i", 4, MIDDLE)
-    lines += [f"xbufi ph1p ph1n {bit_list('dtrim_i')} {middle} ibbi ck_i ck_ib vdd 0 cml2cmos_i",
-              f"xbufq ph5p ph5n {bit_list('dtrim_q')} {bit_list('strim_q')} ibbq ck_q ck_qb vdd 0 cml2cmos_q",
+    lines += [f"xbufi ph1p ph1n {nets['dtrim_i']} {middle} ibbi ck_i ck_ib vdd 0 cml2cmos_i",
+              f"xbufq ph5p ph5n {nets['dtrim_q']} {nets['strim_q']} ibbq ck_q ck_qb vdd 0 cml2cmos_q",
               "xdiv2 ck_i tie_one ck_half ck_halfb vdd 0 div2",
               "xdivdummy ck_q 0 dummyq dummyqb vdd 0 div2",
               "cfabric_i ck_i 0 20f", "cfabric_ib ck_ib 0 20f", "cfabric_q ck_q 0 20f", "cfabric_qb ck_qb 0 20f"]
@@ -164,8 +165,8 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
               "xmodedet ck_i ck_q ck_3 mode vdd 0 modedet"]
 
     # sensor and comparator, whose output drives a flip-flop's worth of load
-    lines += ["xsense ck_i ck_ib ck_q ck_qb sel1 sel0 chop vsp vsn vdd 0 dsense_mm",
-              "xcomp vsp vsn cmpclk cmpout vdd 0 comp_mm",
+    lines += [f"xsense ck_i ck_ib ck_q ck_qb {nets['sel']} {nets['chop']} vsp vsn vdd 0 dsense_mm",
+              f"xcomp vsp vsn {nets['cmpclk']} cmpout vdd 0 comp_mm",
               "xcmpload 0 vdd cmpout cmpout_load INVx1_ASAP7_75t_R"]
 
     if start:
