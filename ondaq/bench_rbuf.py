@@ -240,6 +240,8 @@ def clock_figures(t, wave, level, start, stop):
 
 CLOCKS = ["v(ck_i)", "v(ck_ib)", "v(ck_q)", "v(ck_qb)"]
 CLOCK_NAMES = ["ck_i", "ck_ib", "ck_q", "ck_qb"]
+RING = ["v(ph1p)", "v(ph1n)"]
+RING_NAMES = ["ph1p", "ph1n"]
 # each average is fed through two paths, whose mean is what it settles to
 SENSOR_NAMES = ["mux_p", "mux_p2", "mux_n", "mux_n2", "avg1_p", "avg1_n", "ph1p", "ph1n"]
 SENSOR = [f"v(xsense.{name})" for name in SENSOR_NAMES[:6]] + ["v(ph1p)", "v(ph1n)"]
@@ -326,21 +328,33 @@ class Seed:
         return codes
 
     def clocks_run(self, name, chosen, sel=0):
+        """Frequency and steadiness from the ring itself, then the clocks' figures over whole
+        cycles. A buffer that does not switch at these codes leaves only the ring's figures and
+        the reason in "clocks"."""
         stop = FINAL_SETTLE + (FINAL_CYCLES + 2.5) / self.frequency
         data = f"{name}.txt"
         self.run(self.deck(name, stop, self.codes(chosen), sel, ic=ic_from(self.state),
-                           vectors=CLOCKS, data=data), name)
-        t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES)
-        level = self.setup.vdd / 2
-        first, last = whole_periods(t, wave["ck_i"], level, FINAL_SETTLE, stop)
-        rises = measure.crossings(t, wave["ck_i"], level, "rise", first, last)
+                           vectors=CLOCKS + RING, data=data), name)
+        t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + RING_NAMES)
+        ring = wave["ph1p"] - wave["ph1n"]
+        first, last = whole_periods(t, ring, 0.0, FINAL_SETTLE, stop)
+        rises = measure.crossings(t, ring, 0.0, "rise", first, last)
         check_steady(f"{name} run", rises)
+        cycles = min(rises.size - 2, FINAL_CYCLES)
+        found = {"frequency": measure.frequency(t, ring, 0.0, rises[1], rises[1 + cycles]), "cycles": cycles,
+                 "clocks": ""}
 
         # Q's and the complements' edges are searched a period either side of I's, so the
         # window opens a period late to keep them clear of the restart
-        cycles = min(rises.size - 2, FINAL_CYCLES)
-        found = clock_figures(t, wave, level, rises[1], rises[1 + cycles])
-        found["cycles"] = cycles
+        level = self.setup.vdd / 2
+        try:
+            first, last = whole_periods(t, wave["ck_i"], level, FINAL_SETTLE, stop)
+            edges = measure.crossings(t, wave["ck_i"], level, "rise", first, last)
+            cycles = min(edges.size - 2, FINAL_CYCLES)
+            found.update(clock_figures(t, wave, level, edges[1], edges[1 + cycles]))
+            found["cycles"] = cycles
+        except (ValueError, sim.SimulationError) as error:
+            found["clocks"] = f"{name}: {error}"
         return found
 
     def stepped(self, trim, chosen):
@@ -453,13 +467,16 @@ def one_seed(setup, netlist_text, number, svt):
     try:
         seed = Seed(setup, netlist_text, number, svt)
         before = seed.untrimmed()
-        result.update({
-            "band": seed.band,
-            "vctl": seed.vctl,
-            "quad_untrimmed_deg": before["lag_deg"] - 90,
-            "duty_i_untrimmed_pct": 100 * (before["duty_i"] - 0.5),
-            "duty_q_untrimmed_pct": 100 * (before["duty_q"] - 0.5),
-        })
+        result.update({"band": seed.band, "vctl": seed.vctl})
+        if before["clocks"]:
+            result["untrimmed_reason"] = before["clocks"]
+            print(f"bench_rbuf: seed {number}: no untrimmed figures ({before['clocks']})", file=sys.stderr)
+        else:
+            result.update({
+                "quad_untrimmed_deg": before["lag_deg"] - 90,
+                "duty_i_untrimmed_pct": 100 * (before["duty_i"] - 0.5),
+                "duty_q_untrimmed_pct": 100 * (before["duty_q"] - 0.5),
+            })
 
         # a refused search keeps the middle codes, and the seed is measured there
         outcome = search.calibrate(seed.comparator)
@@ -470,6 +487,8 @@ def one_seed(setup, netlist_text, number, svt):
             "searches": {f"{name}_chop{chop}": list(found) for (name, chop), found in outcome.searches.items()},
         })
         after = seed.clocks_run("trimmed", outcome.codes)
+        if after["clocks"]:
+            raise sim.SimulationError(after["clocks"])
         if after["cycles"] < FINAL_CYCLES:
             raise sim.SimulationError(f"trimmed: {after['cycles']} whole cycles, {FINAL_CYCLES} wanted")
         result.update({
