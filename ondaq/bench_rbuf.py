@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -64,11 +65,10 @@ PERIOD_DRIFT = 0.005
 
 MIDDLE = search.MIDDLE
 
-# Every node restarts from the snapshot except the sources' own nodes and the driven codes,
-# which may be tied in one run and driven in another. The devices' internal nodes take no
-# .ic, and with uic they would start at zero and stop the ring, so the run solves its
-# operating point with the rest held.
-FRESH = re.compile(r"^(.*_src|vdd|vdrv|vctl)$|#|^x?(en|chop|cmpclk|sel|[ds]trim_[iq])\d?(_buf\.|$)")
+# Every node restarts from the snapshot except the sources' own nodes, which drive any new
+# code from time zero. The devices' internal nodes take no .ic, and with uic they would start
+# at zero and stop the ring, so the run solves its operating point with the rest held.
+FRESH = re.compile(r"^(.*_src|vdd|vdrv|vctl)$|#")
 
 TRIM_NETS = tuple(trim.name for trim in search.TRIMS)
 
@@ -114,10 +114,12 @@ class Setup:
 
 
 def code_nets(prefix, width, schedule):
-    """The nets of a code, most significant first, and the lines that drive them. A code that
-    never changes is tied, since each driving buffer adds 85 nodes of the kit's parasitics."""
-    if len(schedule) == 1:
-        return drive.static_code(prefix, width, schedule[0][1]), []
+    """The nets of a code, most significant first, and the buffers that drive them.
+
+    Every code keeps its buffers even when it never changes. Tied codes saved a fifth of the
+    points' cost, but a run that then drove a code through buffers absent from the snapshot
+    needed gmin stepping for its operating point, about 150 CPU-s a run.
+    """
     names = " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
     return names, drive.code_sources(prefix, width, schedule)
 
@@ -139,9 +141,9 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
         lines += driven
     if clock:
         lines += drive.clock_source("cmpclk", 1 / COMP_PERIOD, COMP_FIRST)
-        nets["cmpclk"] = "cmpclk"
     else:
-        nets["cmpclk"] = "tie_zero"
+        lines += drive.bit_source("cmpclk", [(0.0, 0)])
+    nets["cmpclk"] = "cmpclk"
 
     # bias, split and ring
     lines += [bias_line(enable), split_line(band),
@@ -263,10 +265,14 @@ class Seed:
         self.coarse = COARSE_STEP.get(setup.corner, STEP)
 
     def run(self, deck_text, name):
+        """One deck, with the CPU time of the finished child beside ngspice's own analysis time."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         text, values = sim.run(deck_text, self.folder, name)
-        seconds = sim.cpu_seconds(text)[0]
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         self.cpu += seconds
         print(f"seed{self.seed}_{name}_cpu_s = {seconds:.4g}")
+        print(f"seed{self.seed}_{name}_wall_s = {sim.cpu_seconds(text)[0]:.4g}")
         return text, values
 
     def deck(self, *args, **options):
