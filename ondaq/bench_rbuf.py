@@ -465,6 +465,12 @@ def check_slope(number, trim, rows):
                                   f"({slope * 1e3:.3g} mV a code)")
 
 
+def quadrature_error(lag_deg):
+    """Q's lag behind I less 90 degrees, wrapped into (-180, 180]."""
+    error = (lag_deg - 90.0) % 360.0
+    return error - 360.0 if error > 180.0 else error
+
+
 def one_seed(setup, netlist_text, number, svt):
     """Every run of one seed. A seed that can't be measured is returned with its reason, so the
     other seeds still run."""
@@ -479,7 +485,7 @@ def one_seed(setup, netlist_text, number, svt):
             print(f"bench_rbuf: seed {number}: no untrimmed figures ({before['clocks']})", file=sys.stderr)
         else:
             result.update({
-                "quad_untrimmed_deg": before["lag_deg"] - 90,
+                "quad_untrimmed_deg": quadrature_error(before["lag_deg"]),
                 "duty_i_untrimmed_pct": 100 * (before["duty_i"] - 0.5),
                 "duty_q_untrimmed_pct": 100 * (before["duty_q"] - 0.5),
             })
@@ -500,7 +506,7 @@ def one_seed(setup, netlist_text, number, svt):
         result.update({
             "measured": 1,
             "frequency_ghz": after["frequency"] / 1e9,
-            "quad_deg": after["lag_deg"] - 90,
+            "quad_deg": quadrature_error(after["lag_deg"]),
             "duty_i_pct": 100 * (after["duty_i"] - 0.5),
             "duty_q_pct": 100 * (after["duty_q"] - 0.5),
         })

@@ -92,3 +92,9 @@ def test_check_steady():
         bench_rbuf.check_steady("run", drifting)
     with pytest.raises(sim.SimulationError):
         bench_rbuf.check_steady("run", np.arange(5) * 222e-12)
+
+
+@pytest.mark.parametrize("lag, error", [(90.0, 0.0), (92.5, 2.5), (87.0, -3.0), (-173.78, 96.22), (-90.0, 180.0),
+                                        (180.0, 90.0)])
+def test_quadrature_error_wraps(lag, error):
+    assert bench_rbuf.quadrature_error(lag) == pytest.approx(error)
