@@ -81,9 +81,12 @@ def dsense_deck(header, cells, skew, start_diff, stop, data, complement_late=0.0
     lines += ["xsense ck_i ck_ib ck_q ck_qb sel1 sel0 chop vsp vsn vdd 0 dsense"]
 
     # Start the averages near their end values to keep the run short; the settling check covers it.
-    middle = "0.45*vdd"
-    lines += [f".ic v(xsense.avg1_p)={{{middle}+{start_diff / 2:.6g}}} v(xsense.avg_p)={{{middle}+{start_diff / 2:.6g}}}",
-              f".ic v(xsense.avg1_n)={{{middle}-{start_diff / 2:.6g}}} v(xsense.avg_n)={{{middle}-{start_diff / 2:.6g}}}"]
+    if duty is None:
+        high = low = "0.45*vdd"
+    else:
+        high, low = f"{duty:.4f}*vdd", "0.5*vdd"
+    lines += [f".ic v(xsense.avg1_p)={{{high}+{start_diff / 2:.6g}}} v(xsense.avg_p)={{{high}+{start_diff / 2:.6g}}}",
+              f".ic v(xsense.avg1_n)={{{low}-{start_diff / 2:.6g}}} v(xsense.avg_n)={{{low}-{start_diff / 2:.6g}}}"]
     lines += control(stop, ["v(vsp)", "v(vsn)", "v(ck_i)"], data)
     return "\n".join(lines) + "\n"
 
