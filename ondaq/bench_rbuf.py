@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -35,24 +36,32 @@ EN_AT = 0.2e-9
 KICK_AT = 3e-9
 START = 7e-9
 
-# 1.99 ps, because an exact 2 ps lost the time step at code changes in the ring bench
+# 1.99 ps, because an exact 2 ps lost the time step at code changes in the ring bench. The
+# start, the stepped trims and the comparator runs need no edge timing and take 2.99 ps
+# above 0 C, where the loop bench runs the whole core at 3 ps.
 STEP = 1.99e-12
+COARSE_STEP = {"tt": 2.99e-12, "ss": 2.99e-12, "ff": 1.99e-12}
 OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
 
-# trims stepped one code a slot, read after the buffer has settled
-CODE_SLOT = 0.7e-9
-CODE_SETTLE = 0.2e-9
+# Trims stepped one code a slot and read after the buffer has settled. The read window
+# must hold two rising edges of the ring at 4.5 GHz less the band tolerance.
+CODE_SLOT = 0.6e-9
+CODE_SETTLE = 0.15e-9
 
-# comparator runs: one evaluation in each chop state
-COMP_PERIOD = 1e-9
-COMP_FIRST = 0.15e-9
-CHOP_AT = 0.65e-9
-DECISION_DELAY = 0.45e-9
-COMP_STOP = 1.65e-9
+# comparator runs: one evaluation in each chop state, read a quarter period after the edge
+COMP_PERIOD = 0.6e-9
+COMP_FIRST = 0.05e-9
+CHOP_AT = 0.42e-9
+DECISION_DELAY = 0.25e-9
+COMP_STOP = 1.0e-9
 
 # 20 cycles at the chosen codes, after the codes have settled
 FINAL_SETTLE = 0.5e-9
 FINAL_CYCLES = 20
+
+# A run that starts from the snapshot must hold the ring's period, or the snapshot was not a
+# steady state (bgood low with vba still falling gave a period that grew 30 % in 20 cycles).
+PERIOD_DRIFT = 0.005
 
 MIDDLE = search.MIDDLE
 
@@ -84,8 +93,8 @@ def ring_copy():
 
 
 # the bias and split instances, trk at its middle code
-def bias_line():
-    return "xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias_mm"
+def bias_line(enable):
+    return f"xbias {enable} ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias_mm"
 
 
 def split_line(band):
@@ -104,38 +113,40 @@ class Setup:
     vctl: float
 
 
-def trim_lines(codes):
-    lines = []
-    for trim, schedule in codes.items():
-        lines += drive.code_sources(trim, 4, schedule)
-    return lines
+def code_nets(prefix, width, schedule):
+    """The nets of a code, most significant first, and the buffers that drive them.
 
-
-def bit_list(prefix):
-    return " ".join(f"{prefix}{bit}" for bit in reversed(range(4)))
+    Every code keeps its buffers even when it never changes. Tied codes saved a fifth of the
+    points' cost, but a run that then drove a code through buffers absent from the snapshot
+    needed gmin stepping for its operating point, about 150 CPU-s a run.
+    """
+    names = " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
+    return names, drive.code_sources(prefix, width, schedule)
 
 
 def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),), clock=False, ic=(), start=False,
-         vectors=(), data="run.txt", snapshot=None):
+         vectors=(), data="run.txt", snapshot=None, step=STEP):
     lines = [f"* rbuf {title}", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS]
     if start:
         lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
-        lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
+        enable, driven = code_nets("en", 1, [(0.0, 0), (EN_AT, 1)])
     else:
         lines += ["vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
-        lines += drive.bit_source("en", [(0.0, 1)])
-    lines += drive.ties()
+        enable, driven = code_nets("en", 1, [(0.0, 1)])
+    lines += driven + drive.ties()
     lines += [f"vctl vctl 0 {vctl:.5f}"]
-    lines += trim_lines(codes)
-    lines += drive.code_sources("sel", 2, [(0.0, sel)])
-    lines += drive.bit_source("chop", list(chop))
+    nets = {}
+    for name, schedule in [*codes.items(), ("sel", [(0.0, sel)]), ("chop", list(chop))]:
+        nets[name], driven = code_nets(name, 1 if name == "chop" else 2 if name == "sel" else 4, schedule)
+        lines += driven
     if clock:
         lines += drive.clock_source("cmpclk", 1 / COMP_PERIOD, COMP_FIRST)
     else:
         lines += drive.bit_source("cmpclk", [(0.0, 0)])
+    nets["cmpclk"] = "cmpclk"
 
     # bias, split and ring
-    lines += [bias_line(), split_line(band),
+    lines += [bias_line(enable), split_line(band),
               "xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n",
               "+ vctl vbm vba vbl vdd 0 ring8_mm"]
 
@@ -143,8 +154,8 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
     # complements need their 20 fF too, because the skew sensor takes ck_ib as I's exact
     # complement: with only dsense on it, ck_ib ran 17 ps ahead of I's complement.
     middle = drive.static_code("strim_i", 4, MIDDLE)
-    lines += [f"xbufi ph1p ph1n {bit_list('dtrim_i')} {middle} ibbi ck_i ck_ib vdd 0 cml2cmos_i",
-              f"xbufq ph5p ph5n {bit_list('dtrim_q')} {bit_list('strim_q')} ibbq ck_q ck_qb vdd 0 cml2cmos_q",
+    lines += [f"xbufi ph1p ph1n {nets['dtrim_i']} {middle} ibbi ck_i ck_ib vdd 0 cml2cmos_i",
+              f"xbufq ph5p ph5n {nets['dtrim_q']} {nets['strim_q']} ibbq ck_q ck_qb vdd 0 cml2cmos_q",
               "xdiv2 ck_i tie_one ck_half ck_halfb vdd 0 div2",
               "xdivdummy ck_q 0 dummyq dummyqb vdd 0 div2",
               "cfabric_i ck_i 0 20f", "cfabric_ib ck_ib 0 20f", "cfabric_q ck_q 0 20f", "cfabric_qb ck_qb 0 20f"]
@@ -156,17 +167,17 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
               "xmodedet ck_i ck_q ck_3 mode vdd 0 modedet"]
 
     # sensor and comparator, whose output drives a flip-flop's worth of load
-    lines += ["xsense ck_i ck_ib ck_q ck_qb sel1 sel0 chop vsp vsn vdd 0 dsense_mm",
-              "xcomp vsp vsn cmpclk cmpout vdd 0 comp_mm",
+    lines += [f"xsense ck_i ck_ib ck_q ck_qb {nets['sel']} {nets['chop']} vsp vsn vdd 0 dsense_mm",
+              f"xcomp vsp vsn {nets['cmpclk']} cmpout vdd 0 comp_mm",
               "xcmpload 0 vdd cmpout cmpout_load INVx1_ASAP7_75t_R"]
 
     if start:
         lines += [f"ikick 0 ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)", ".ic v(xsplit.hold)=0",
-                  f".tran {STEP:.4g} {stop:.6g} {stop - 4 * STEP:.6g} {STEP:.4g} uic"]
+                  f".tran {step:.4g} {stop:.6g} {stop - 4 * step:.6g} {step:.4g} uic"]
     else:
         for k in range(0, len(ic), 12):
             lines.append(".ic " + " ".join(ic[k:k + 12]))
-        lines.append(f".tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}")
+        lines.append(f".tran {step:.4g} {stop:.6g} 0 {step:.4g}")
     lines += [".control"]
     if snapshot:
         lines += ["run", "rusage all", "set filetype=ascii", f"write {snapshot}"]
@@ -231,8 +242,11 @@ def clock_figures(t, wave, level, start, stop):
 
 CLOCKS = ["v(ck_i)", "v(ck_ib)", "v(ck_q)", "v(ck_qb)"]
 CLOCK_NAMES = ["ck_i", "ck_ib", "ck_q", "ck_qb"]
-SENSOR = ["v(xsense.mux_p)", "v(xsense.mux_n)", "v(xsense.avg1_p)", "v(xsense.avg1_n)", "v(ph1p)", "v(ph1n)"]
-SENSOR_NAMES = ["mux_p", "mux_n", "avg1_p", "avg1_n", "ph1p", "ph1n"]
+RING = ["v(ph1p)", "v(ph1n)"]
+RING_NAMES = ["ph1p", "ph1n"]
+# each average is fed through two paths, whose mean is what it settles to
+SENSOR_NAMES = ["mux_p", "mux_p2", "mux_n", "mux_n2", "avg1_p", "avg1_n", "ph1p", "ph1n"]
+SENSOR = [f"v(xsense.{name})" for name in SENSOR_NAMES[:6]] + ["v(ph1p)", "v(ph1n)"]
 
 
 class Seed:
@@ -248,28 +262,50 @@ class Seed:
         self.sensor = {}
         self.decisions = {}
         self.cpu = 0.0
+        self.coarse = COARSE_STEP.get(setup.corner, STEP)
 
     def run(self, deck_text, name):
+        """One deck, with the CPU time of the finished child beside ngspice's own analysis time."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         text, values = sim.run(deck_text, self.folder, name)
-        seconds = sim.cpu_seconds(text)[0]
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         self.cpu += seconds
         print(f"seed{self.seed}_{name}_cpu_s = {seconds:.4g}")
+        print(f"seed{self.seed}_{name}_wall_s = {sim.cpu_seconds(text)[0]:.4g}")
         return text, values
 
     def deck(self, *args, **options):
         return deck(self.setup, self.file, self.band, self.vctl, *args, **options)
 
     def start(self):
-        self.run(self.deck("start", START, self.codes({}), 0, start=True, snapshot="snapshot.raw"), "start")
+        self.run(self.deck("start", START, self.codes({}), 0, start=True, snapshot="snapshot.raw",
+                           step=self.coarse), "start")
         self.state = read_snapshot(self.folder / "snapshot.raw")
 
+        # without bgood the split keeps pulling vba down and the ring never settles
+        bgood = self.state.get("bgood")
+        if bgood is None:
+            raise sim.SimulationError("the snapshot holds no bgood")
+        if bgood < self.setup.vdd / 2:
+            raise sim.SimulationError(f"bgood at {bgood:.3g} V at the end of the start, band {self.band}: the bias "
+                                      f"block never released vba, which was {self.state.get('vba', float('nan')):.3g} V")
+
     def untrimmed(self):
-        """Start at the corner's band, then move band and vctl until the ring runs near 4.5 GHz."""
+        """Start at the corner's band, then move band and vctl until the ring runs near 4.5 GHz.
+
+        A band is started only once: when the next band has been tried already, vctl moves
+        instead, and a run from the same snapshot takes the new vctl since its source is fresh.
+        """
         self.band, self.vctl = self.setup.band, self.setup.vctl
         self.frequency = (1 - 5 * F_TOLERANCE) * F_TARGET
         low, high = (share * self.setup.vdd for share in WINDOW)
+        tried, started = set(), False
         for attempt in range(BAND_TRIES):
-            self.start()
+            if not started:
+                self.start()
+                tried.add(self.band)
+                started = True
             found = self.clocks_run("untrimmed", {})
             error = found["frequency"] / F_TARGET - 1
             self.frequency = (1 - F_TOLERANCE) * min(found["frequency"], F_TARGET)
@@ -280,13 +316,15 @@ class Seed:
                 if found["cycles"] < FINAL_CYCLES:
                     raise sim.SimulationError(f"untrimmed: {found['cycles']} whole cycles, {FINAL_CYCLES} wanted")
                 return found
-            move = int(round(-np.log1p(error) / np.log1p(BAND_STEP)))
-            if move:
-                self.band = int(np.clip(self.band + move, 0, 31))
-            else:
-                kvco = KVCO[self.setup.corner]
-                self.vctl = float(np.clip(self.vctl - error * F_TARGET / kvco, low, high))
-        raise sim.SimulationError(f"seed {self.seed}: {found['frequency'] / 1e9:.4g} GHz after {BAND_TRIES} tries, "
+            band = int(np.clip(self.band + round(-np.log1p(error) / np.log1p(BAND_STEP)), 0, 31))
+            if band not in tried:
+                self.band, started = band, False
+                continue
+            vctl = float(np.clip(self.vctl - error * F_TARGET / KVCO[self.setup.corner], low, high))
+            if vctl == self.vctl:
+                break
+            self.vctl = vctl
+        raise sim.SimulationError(f"{found['frequency'] / 1e9:.4g} GHz after {attempt + 1} tries, "
                                   f"band {self.band}, vctl {self.vctl:.3f} V")
 
     def codes(self, chosen, trim=None, schedule=None):
@@ -296,17 +334,33 @@ class Seed:
         return codes
 
     def clocks_run(self, name, chosen, sel=0):
-        stop = FINAL_SETTLE + (FINAL_CYCLES + 1.5) / self.frequency
+        """Frequency and steadiness from the ring itself, then the clocks' figures over whole
+        cycles. A buffer that does not switch at these codes leaves only the ring's figures and
+        the reason in "clocks"."""
+        stop = FINAL_SETTLE + (FINAL_CYCLES + 2.5) / self.frequency
         data = f"{name}.txt"
         self.run(self.deck(name, stop, self.codes(chosen), sel, ic=ic_from(self.state),
-                           vectors=CLOCKS, data=data), name)
-        t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES)
+                           vectors=CLOCKS + RING, data=data), name)
+        t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + RING_NAMES)
+        ring = wave["ph1p"] - wave["ph1n"]
+        first, last = whole_periods(t, ring, 0.0, FINAL_SETTLE, stop)
+        rises = measure.crossings(t, ring, 0.0, "rise", first, last)
+        check_steady(f"{name} run", rises)
+        cycles = min(rises.size - 2, FINAL_CYCLES)
+        found = {"frequency": measure.frequency(t, ring, 0.0, rises[1], rises[1 + cycles]), "cycles": cycles,
+                 "clocks": ""}
+
+        # Q's and the complements' edges are searched a period either side of I's, so the
+        # window opens a period late to keep them clear of the restart
         level = self.setup.vdd / 2
-        first, last = whole_periods(t, wave["ck_i"], level, FINAL_SETTLE, stop)
-        rises = measure.crossings(t, wave["ck_i"], level, "rise", first, last)
-        cycles = min(rises.size - 1, FINAL_CYCLES)
-        found = clock_figures(t, wave, level, rises[0], rises[cycles])
-        found["cycles"] = cycles
+        try:
+            first, last = whole_periods(t, wave["ck_i"], level, FINAL_SETTLE, stop)
+            edges = measure.crossings(t, wave["ck_i"], level, "rise", first, last)
+            cycles = min(edges.size - 2, FINAL_CYCLES)
+            found.update(clock_figures(t, wave, level, edges[1], edges[1 + cycles]))
+            found["cycles"] = cycles
+        except (ValueError, sim.SimulationError) as error:
+            found["clocks"] = f"{name}: {error}"
         return found
 
     def stepped(self, trim, chosen):
@@ -317,7 +371,8 @@ class Seed:
         half = self.setup.vdd / 2
         preset = {f"xsense.{node}": half for node in ("avg1_p", "avg_p", "avg1_n", "avg_n")}
         self.run(self.deck(f"step {trim.name}", stop, self.codes(chosen, trim.name, schedule), trim.sel,
-                           ic=ic_from(self.state, preset), vectors=CLOCKS + SENSOR, data=data), f"step_{trim.name}")
+                           ic=ic_from(self.state, preset), vectors=CLOCKS + SENSOR, data=data, step=self.coarse),
+                 f"step_{trim.name}")
         t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + SENSOR_NAMES)
         # Means over whole periods of the ring itself, since a buffer may stop switching at
         # an end code; the clock figures of each code are only for the record.
@@ -325,7 +380,9 @@ class Seed:
         rows = []
         for code in range(16):
             first, last = whole_periods(t, ring, 0.0, code * CODE_SLOT + CODE_SETTLE, (code + 1) * CODE_SLOT)
-            means = {name: mean_over(t, wave[name], first, last) for name in SENSOR_NAMES[:4]}
+            means = {name: mean_over(t, wave[name], first, last) for name in SENSOR_NAMES[:6]}
+            means["input_p"] = (means["mux_p"] + means["mux_p2"]) / 2
+            means["input_n"] = (means["mux_n"] + means["mux_n2"]) / 2
             try:
                 figures = clock_figures(t, wave, half, first - 0.5 / self.frequency, last + 0.5 / self.frequency)
             except ValueError:
@@ -341,12 +398,13 @@ class Seed:
             check_slope(self.seed, trim, self.stepped(trim, chosen))
         if key not in self.decisions:
             row = self.sensor[trim.name][code]
-            preset = {"xsense.avg1_p": row["mux_p"], "xsense.avg_p": row["mux_p"],
-                      "xsense.avg1_n": row["mux_n"], "xsense.avg_n": row["mux_n"]}
+            preset = {"xsense.avg1_p": row["input_p"], "xsense.avg_p": row["input_p"],
+                      "xsense.avg1_n": row["input_n"], "xsense.avg_n": row["input_n"]}
             name = f"comp_{trim.name}_{code}"
             data = f"{name}.txt"
             codes = self.codes({**chosen, trim.name: code})
             self.run(self.deck(name, COMP_STOP, codes, trim.sel, chop=((0.0, 0), (CHOP_AT, 1)), clock=True,
+                               step=self.coarse,
                                ic=ic_from(self.state, preset), vectors=["v(cmpclk)", "v(cmpout)", "v(vsp)", "v(vsn)"],
                                data=data), name)
             t, wave = sim.read_wrdata(self.folder / data, ["cmpclk", "cmpout", "vsp", "vsn"])
@@ -386,9 +444,20 @@ def svt_value():
         raise sim.SimulationError(f"SIGNOFF_SVT is {value!r}") from None
 
 
+def check_steady(what, rises):
+    """The ring's period at the end of a run must match its start within PERIOD_DRIFT."""
+    periods = np.diff(rises)
+    if periods.size < 10:
+        raise sim.SimulationError(f"{what}: {periods.size} whole periods, 10 needed")
+    drift = np.mean(periods[-5:]) / np.mean(periods[:5]) - 1
+    if abs(drift) > PERIOD_DRIFT:
+        raise sim.SimulationError(f"{what}: the period moves {100 * drift:+.2f} % from its first five cycles to its "
+                                  f"last five, so the run did not start at steady state")
+
+
 def check_slope(number, trim, rows):
     """The trim must move its sensor the way outcal assumes."""
-    difference = np.array([row["mux_p"] - row["mux_n"] for row in rows])
+    difference = np.array([row["input_p"] - row["input_n"] for row in rows])
     slope = np.polyfit(np.arange(16), difference, 1)[0]
     print(f"seed{number}_{trim.name}_slope_mv = {slope * 1e3:.4g}")
     if (slope > 0) != trim.rising:
@@ -396,56 +465,102 @@ def check_slope(number, trim, rows):
                                   f"({slope * 1e3:.3g} mV a code)")
 
 
+def quadrature_error(lag_deg):
+    """Q's lag behind I less 90 degrees, wrapped into (-180, 180]."""
+    error = (lag_deg - 90.0) % 360.0
+    return error - 360.0 if error > 180.0 else error
+
+
 def one_seed(setup, netlist_text, number, svt):
-    seed = Seed(setup, netlist_text, number, svt)
-    before = seed.untrimmed()
-    outcome = search.calibrate(seed.comparator)
-    after = seed.clocks_run("trimmed", outcome.codes)
-    if after["cycles"] < FINAL_CYCLES:
-        raise sim.SimulationError(f"trimmed: {after['cycles']} whole cycles, {FINAL_CYCLES} wanted")
-    result = {
-        "seed": number,
-        "frequency_ghz": after["frequency"] / 1e9,
-        "band": seed.band,
-        "vctl": seed.vctl,
-        "quad_untrimmed_deg": before["lag_deg"] - 90,
-        "duty_i_untrimmed_pct": 100 * (before["duty_i"] - 0.5),
-        "duty_q_untrimmed_pct": 100 * (before["duty_q"] - 0.5),
-        "quad_deg": after["lag_deg"] - 90,
-        "duty_i_pct": 100 * (after["duty_i"] - 0.5),
-        "duty_q_pct": 100 * (after["duty_q"] - 0.5),
-        "refused": int(outcome.refused),
-        "refused_by": outcome.refused_by,
-        "codes": outcome.codes,
-        "searches": {f"{name}_chop{chop}": list(found) for (name, chop), found in outcome.searches.items()},
-        "decisions": {f"{name}_{code}": bits for (name, code), bits in seed.decisions.items()},
-        "sensor": seed.sensor,
-        "cpu_s": seed.cpu,
-    }
-    (seed.folder / "result.json").write_text(json.dumps(result, indent=1, default=float))
+    """Every run of one seed. A seed that can't be measured is returned with its reason, so the
+    other seeds still run."""
+    result = {"seed": number, "measured": 0, "reason": "", "refused": 0, "refused_by": "", "cpu_s": 0.0}
+    seed = None
+    try:
+        seed = Seed(setup, netlist_text, number, svt)
+        before = seed.untrimmed()
+        result.update({"band": seed.band, "vctl": seed.vctl})
+        if before["clocks"]:
+            result["untrimmed_reason"] = before["clocks"]
+            print(f"bench_rbuf: seed {number}: no untrimmed figures ({before['clocks']})", file=sys.stderr)
+        else:
+            result.update({
+                "quad_untrimmed_deg": quadrature_error(before["lag_deg"]),
+                "duty_i_untrimmed_pct": 100 * (before["duty_i"] - 0.5),
+                "duty_q_untrimmed_pct": 100 * (before["duty_q"] - 0.5),
+            })
+
+        # a refused search keeps the middle codes, and the seed is measured there
+        outcome = search.calibrate(seed.comparator)
+        result.update({
+            "refused": int(outcome.refused),
+            "refused_by": outcome.refused_by,
+            "codes": outcome.codes,
+            "searches": {f"{name}_chop{chop}": list(found) for (name, chop), found in outcome.searches.items()},
+        })
+        after = seed.clocks_run("trimmed", outcome.codes)
+        if after["clocks"]:
+            raise sim.SimulationError(after["clocks"])
+        if after["cycles"] < FINAL_CYCLES:
+            raise sim.SimulationError(f"trimmed: {after['cycles']} whole cycles, {FINAL_CYCLES} wanted")
+        result.update({
+            "measured": 1,
+            "frequency_ghz": after["frequency"] / 1e9,
+            "quad_deg": quadrature_error(after["lag_deg"]),
+            "duty_i_pct": 100 * (after["duty_i"] - 0.5),
+            "duty_q_pct": 100 * (after["duty_q"] - 0.5),
+        })
+        if outcome.refused:
+            result["reason"] = f"search refused ({outcome.refused_by} ended on a rail code)"
+    except (sim.SimulationError, ValueError, KeyError) as error:
+        result["reason"] = str(error)
+    if seed is not None:
+        result.update({
+            "decisions": {f"{name}_{code}": bits for (name, code), bits in seed.decisions.items()},
+            "sensor": seed.sensor,
+            "cpu_s": seed.cpu,
+        })
+        (seed.folder / "result.json").write_text(json.dumps(result, indent=1, default=float))
     return result
 
 
+SEED_FIGURES = ("band", "vctl", "frequency_ghz", "quad_untrimmed_deg", "duty_i_untrimmed_pct", "duty_q_untrimmed_pct",
+                "quad_deg", "duty_i_pct", "duty_q_pct")
+
+
 def report(results):
+    """Print each seed and the worst of the measured seeds; returns the number of seeds that
+    could not be measured."""
     for result in results:
         prefix = f"seed{result['seed']}"
-        for key in ("band", "vctl", "frequency_ghz", "quad_untrimmed_deg", "duty_i_untrimmed_pct", "duty_q_untrimmed_pct",
-                    "quad_deg", "duty_i_pct", "duty_q_pct", "refused", "cpu_s"):
-            print(f"{prefix}_{key} = {result[key]:.5g}")
-        for name, code in result["codes"].items():
+        for key in SEED_FIGURES:
+            if key in result:
+                print(f"{prefix}_{key} = {result[key]:.5g}")
+        for name, code in result.get("codes", {}).items():
             print(f"{prefix}_{name} = {code}")
-        if result["refused"]:
-            print(f"bench_rbuf: seed {result['seed']} refused by the search ({result['refused_by']})", file=sys.stderr)
-    quad = max(abs(result["quad_deg"]) for result in results)
-    untrimmed = max(abs(result["quad_untrimmed_deg"]) for result in results)
-    duty = max(max(abs(result["duty_i_pct"]), abs(result["duty_q_pct"])) for result in results)
-    refused = sum(result["refused"] for result in results)
-    print(f"quad_err_deg = {quad:.5g}")
-    print(f"duty_err_pct = {duty:.5g}")
-    print(f"quad_err_untrimmed_deg = {untrimmed:.5g}")
-    print(f"refused_seeds = {refused}")
+        print(f"{prefix}_measured = {result['measured']}")
+        print(f"{prefix}_refused = {result['refused']}")
+        print(f"{prefix}_cpu_s = {result['cpu_s']:.5g}")
+        if result["reason"]:
+            print(f"bench_rbuf: seed {result['seed']} failed: {result['reason']}", file=sys.stderr)
+
+    # rows over the seeds that could be measured, refused ones at their middle codes
+    measured = [result for result in results if result["measured"]]
+    failed = [result for result in results if not result["measured"] or result["refused"]]
+    untrimmed = [result for result in results if "quad_untrimmed_deg" in result]
+    if measured:
+        quad = measure.worst([result["quad_deg"] for result in measured])
+        duty = measure.worst([value for result in measured for value in (result["duty_i_pct"], result["duty_q_pct"])])
+        print(f"quad_err_deg = {abs(quad):.5g}")
+        print(f"duty_err_pct = {abs(duty):.5g}")
+    if untrimmed:
+        worst = measure.worst([result["quad_untrimmed_deg"] for result in untrimmed])
+        print(f"quad_err_untrimmed_deg = {abs(worst):.5g}")
+    print(f"measured_seeds = {len(measured)}")
+    print(f"failed_seeds = {len(failed)}")
+    print(f"refused_seeds = {sum(result['refused'] for result in results)}")
     print(f"bench_cpu_s = {sum(result['cpu_s'] for result in results):.5g}")
-    return refused
+    return len(results) - len(measured)
 
 
 def main(argv=None):
@@ -457,12 +572,13 @@ def main(argv=None):
     setup, netlist_text = setup_from_environment()
     print(f"corner_band = {setup.band}")
     print(f"corner_vctl = {setup.vctl}")
-    results = []
-    for number in seeds:
-        results.append(one_seed(setup, netlist_text, number, svt_value()))
-    refused = report(results)
+    svt = svt_value()
+    results = [one_seed(setup, netlist_text, number, svt) for number in seeds]
     (setup.folder / "rbuf_seeds.json").write_text(json.dumps(results, indent=1, default=float))
-    return 1 if refused else 0
+    unmeasured = report(results)
+    if unmeasured:
+        print(f"bench_rbuf: {unmeasured} of {len(results)} seeds could not be measured", file=sys.stderr)
+    return 1 if unmeasured else 0
 
 
 if __name__ == "__main__":
