@@ -163,12 +163,14 @@ C {lab_pin.sym} 1820 320 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1820 350 0 1 {name=l88 lab=vdd}
 T {10 uA} 1910 340 0 0 0.2 0.2 {}
 T {bias good} 2160 0 0 0 0.3 0.3 {}
-C {pfet.sym} 2200 110 0 0 {name=N22 model=pmos_lvt l=40n nfin=2}
+T {16 fins: 8 uA against 2, a 4x margin over 5 sigma of both mirrors} 2260 80 0 0 0.2 0.2 {}
+T {4 fins from vbn: 2 uA} 2260 200 0 0 0.2 0.2 {}
+C {pfet.sym} 2200 110 0 0 {name=N22 model=pmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 2220 140 0 1 {name=l89 lab=sen}
 C {lab_pin.sym} 2180 110 0 0 {name=l90 lab=vbq}
 C {lab_pin.sym} 2220 80 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2220 110 0 1 {name=l92 lab=vdd}
-C {nfet.sym} 2200 230 0 0 {name=N23 model=nmos_lvt l=40n nfin=1}
+C {nfet.sym} 2200 230 0 0 {name=N23 model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 2220 200 0 1 {name=l93 lab=sen}
 C {lab_pin.sym} 2180 230 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 2220 260 0 1 {name=l95 lab=vss}
