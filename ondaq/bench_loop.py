@@ -1,5 +1,6 @@
 """Loop bench at N = 18: settling with a behavioural ring and dividers, ten cycles on transistors."""
 
+import re
 import resource
 import sys
 import time
@@ -30,6 +31,18 @@ TEN_CYCLES = 10
 TOLERANCE = 10e-12
 LOCK_EDGES = 20
 
+# The settling run is written every SETTLING_PART_CYCLES reference cycles. It stops once
+# SETTLED_EDGES edges from the lock on lie within the tolerance and the mean error of the
+# last DRIFT_EDGES edges is within DRIFT of the DRIFT_EDGES before them, or after
+# SETTLING_CYCLES. The error keeps a tail with the filter zero's time constant (190 ns at
+# tt), and a run stopped at the first lock read the settled value 7 ps off.
+SETTLING_PART_CYCLES = 10
+SETTLED_EDGES = 2 * LOCK_EDGES
+DRIFT_EDGES = 10
+DRIFT = 0.5e-12
+SETTLING_CYCLES = 125
+SETTLING_START = 10e-9
+
 # vlo, vmid and vhi as shares of vdd, as the bias block's resistor string taps them
 WINDOW = (0.30, 0.45, 0.60)
 
@@ -45,21 +58,37 @@ KICK_AT = 3e-9
 STEADY = 6.0e-9
 RELEASE = 7.5e-9
 
-# Below 0 C the core loses the time step at 3 ps on a kit cell's internal node (the tie
-# cell's gate at -40 C), even with cshunt; 2 ps gets through.
+# The loop's own core runs take 5 ps, and 4 ps below 0 C. They lost the time step at 4 ps
+# (25 C) and 3 ps (-40 C) on the internal gate node of the tie cells and code buffers that
+# held the codes, so every bench driver is now a kit inverter, which has no internal node.
+# At -40 C and 5 ps the late run still lost the time step 11.4 ns in, where every node
+# fails to converge at once as in a kit flip-flop (see SETTLING_STEP_MAX).
+CORE_STEP = 5e-12
+COLD_CORE_STEP = 4e-12
+
+# The model bench's held-open runs keep their own steps.
 MAX_STEP = 3e-12
 COLD_STEP = 2e-12
 
 # The settling run has no ring edges to follow, only the reference, ck_div and the pump,
-# so it takes 8 ps. At 10 ps it lost the time step on a tie cell's gate at tt, and at 8 ps
-# and -40 C on a kit cell's internal node 170 to 220 ns into the run, so it takes 4 ps
-# below 0 C.
+# so it takes 8 ps, and 4 ps below 0 C. At 16 ps (tt) and at 6 and 8 ps (-40 C) it lost the
+# time step within 30 to 270 ns. The pfd's kit flip-flop is the cause: alone, driven by
+# clock and reset at 40 ps, it fails to converge at every step at its reset edge, and at
+# 20 ps it does not. ngspice then names the first node of the deck.
 SETTLING_STEP_MAX = 8e-12
 COLD_SETTLING_STEP_MAX = 4e-12
 
-# held-open probe: vctl at vmid for the start, then a plateau at each of vlo, vmid, vhi
-PLATEAU = 2e-9
-PLATEAU_READ = 1.5e-9
+# held-open probe: vctl at vmid for the start, then a plateau at each of vlo, vmid, vhi from
+# release on, because at ss the ring still runs 1.5 % slow at 6.5 ns. A vctl step settles
+# within two ring cycles, and a read of 0.85 ns holds three or more.
+PLATEAU = 1.2e-9
+PLATEAU_READ = 0.85e-9
+
+# The ring alone runs slower than the held-open core (by 5.4 to 6.5 % in the CI run begun
+# at 00:11 on 2026-12-23), so the search aims this much below the target. The ring alone
+# holds its frequency within 0.03 % from 1 ns on, so its probe reads 1.25 to 2.5 ns.
+CORE_SPEEDUP = 1.06
+RING_PROBE_NS = 2.5
 
 # Static kit-cell nodes stall Newton at the default abstol, and the default solver fails
 # the operating point of kit cells at opposite levels. cshunt puts 10 aF on every node
@@ -70,6 +99,45 @@ CORE_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "v(xcore.xlpf.zero)
 CORE_COLUMNS = ["ref", "ck_div", "ck_i", "vctl", "plate", "i_vdd", "mode"]
 PROBE_VECTORS = ["v(ck_i)", "v(mode)"]
 STAND_IN_VECTORS = ["v(ref)", "v(ck_div)", "v(vctl)"]
+
+
+# bench drivers: kit inverters fed at the complement
+
+DRIVER = "INVx1_ASAP7_75t_R"
+
+
+def held(node, bit, supply="vdrv"):
+    return [f"v{node}_src {node}_src 0 {{{1 - bit}*vdd}}", f"x{node}_drv 0 {supply} {node}_src {node} {DRIVER}"]
+
+
+def stepped(node, changes, supply="vdrv", edge=drive.EDGE):
+    """node follows the (time, bit) changes, each with a real edge."""
+    level = 1 - changes[0][1]
+    points = [f"0 {{{level}*vdd}}"]
+    for moment, bit in changes[1:]:
+        if 1 - bit != level:
+            points += [f"{moment:.6g} {{{level}*vdd}}", f"{moment + edge:.6g} {{{1 - bit}*vdd}}"]
+            level = 1 - bit
+    return [f"v{node}_src {node}_src 0 pwl({' '.join(points)})", f"x{node}_drv 0 {supply} {node}_src {node} {DRIVER}"]
+
+
+def clock(node, frequency, delay, supply="vdrv", edge=drive.EDGE):
+    """A square clock whose first rising edge at node comes about delay after zero."""
+    period = 1.0 / frequency
+    return [f"v{node}_src {node}_src 0 pulse({{vdd}} 0 {delay:.6g} {edge:.3g} {edge:.3g} {period / 2 - edge:.6g} "
+            f"{period:.6g})", f"x{node}_drv 0 {supply} {node}_src {node} {DRIVER}"]
+
+
+def held_code(prefix, width, code, supply="vdrv"):
+    lines = []
+    for bit in range(width):
+        lines += held(f"{prefix}{bit}", (code >> bit) & 1, supply)
+    return lines
+
+
+def ties(supply="vdrv"):
+    """tie_one and tie_zero for codes that never change."""
+    return held("tie_one", 1, supply) + held("tie_zero", 0, supply)
 
 
 @dataclass
@@ -112,19 +180,19 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
              f'.include "{sim.ROOT / "spice" / "core.spice"}"',
              OPTIONS,
              f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
-             *drive.ties(),
-             *drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])]
+             *ties(),
+             *stepped("en", [(0.0, 0), (EN_AT, 1)])]
 
     # dividers in reset until release
     reset = "tie_zero"
     if release is not None:
         reset = "rstn"
-        lines += drive.bit_source("rstn", [(0.0, 0), (release, 1)])
+        lines += stepped("rstn", [(0.0, 0), (release, 1)])
 
     # The reference buffer is in every deck, idle past the end where there is no reference,
     # so that decks differ only in when its first edge comes.
     first = ref_at if ref_at is not None else stop + 10e-9
-    lines += drive.clock_source("ref", F_REF, first - setup.ref_delay - drive.EDGE / 2)
+    lines += clock("ref", F_REF, first - setup.ref_delay - drive.EDGE / 2)
 
     if vctl_wave is not None:
         lines.append(f"vctl vctl 0 pwl({vctl_wave})")
@@ -152,11 +220,11 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
 
 
 def reference_delay(setup):
-    """The kit buffer's delay from its source's mid-edge to ref's crossing, loaded by the pfd as in the core."""
+    """The kit inverter's delay from its source's mid-edge to ref's crossing, loaded by the pfd as in the core."""
     vdd = setup.vdd
-    lines = ["* reference buffer delay", f'.include "{setup.header}"', setup.cells, OPTIONS,
-             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties(),
-             *drive.clock_source("ref", F_REF, 1e-9),
+    lines = ["* reference driver delay", f'.include "{setup.header}"', setup.cells, OPTIONS,
+             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *ties(),
+             *clock("ref", F_REF, 1e-9),
              "xpfd ref tie_zero up upb dn dnb vdd 0 pfd",
              f".ic v(xpfd.qnr)={vdd} v(xpfd.qnf)={vdd}",
              ".tran 1p 3n 0 1p",
@@ -193,7 +261,8 @@ def ring_probe(setup, code, vctl, cache):
     from . import bench_band
     key = (code, round(vctl, 6))
     if key not in cache:
-        found = bench_band.measure_one(setup.header, setup.netlist, setup.folder, code, vctl, name=f"ring{code}")
+        found = bench_band.measure_one(setup.header, setup.netlist, setup.folder, code, vctl, stop_ns=RING_PROBE_NS,
+                                       name=f"ring{code}")
         cache[key] = (found["f_ghz"] * 1e9, found["cpu_s"])
     return cache[key][0]
 
@@ -215,10 +284,9 @@ def choose_band(setup, target):
                 high = middle
         return min((low, high), key=lambda k: abs(ring_probe(setup, k, vmid, cache) - aim))
 
-    # The ring alone runs slower than the core (about 6 % at tt), so a first miss of the
-    # bracket check scales the search's aim by the ratio seen at vmid. Every later miss moves
-    # one band towards the target.
-    code = search(target)
+    # A first miss of the bracket check scales the search's aim by the ratio seen at vmid.
+    # Every later miss moves one band towards the target.
+    code = search(target / CORE_SPEEDUP)
     checks = []
     for move in range(BAND_MOVES + 1):
         volts, frequencies, mode = probe(setup, code, f"core{move}")
@@ -351,7 +419,8 @@ def transistor_runs(setup, band):
 
 # behavioural ring and dividers around the transistor pfd, cp, lpf and bias
 
-def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
+def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ends):
+    """ends are the times at which the run writes its waves so far, the last one ending it."""
     sharp = 60
     vdd = setup.vdd
     a2, a1, a0 = band["fit"]
@@ -359,11 +428,9 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
              f'.include "{setup.header}"', setup.cells,
              f'.include "{sim.ROOT / "spice" / "behavioural_ring.spice"}"',
              OPTIONS, "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
-    lines += drive.bit_source("en", [(0.0, 0), (EN_AT, 1)])
-    lines += drive.clock_source("ref", F_REF, ref_at - setup.ref_delay - drive.EDGE / 2)
-
-    # static codes from buffers, whose nodes are all driven, not tie cells
-    lines += drive.code_sources("icp", 5, [(0.0, band["icp"])]) + drive.code_sources("frc", 2, [(0.0, 0)])
+    lines += stepped("en", [(0.0, 0), (EN_AT, 1)])
+    lines += clock("ref", F_REF, ref_at - setup.ref_delay - drive.EDGE / 2)
+    lines += held_code("icp", 5, band["icp"]) + held_code("frc", 2, 0)
     lines += ["xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias",
               "xpfd ref ck_div up upb dn dnb vdd 0 pfd",
               "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0 ibcp vctl vlo vmid vhi vdd 0 cp",
@@ -377,28 +444,71 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
               "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
               f".ic v(vctl)={band['vctl']:.5f} v(xlpf.zero)={band['vctl']:.5f} v(cycles)=0 v(xpfd.qnr)={vdd} "
               f"v(xpfd.qnf)={vdd}",
-              f".tran {setup.settling_step:.3g} {stop:.6g} 0 {setup.settling_step:.3g}",
-              ".control", *sim.save_lines(STAND_IN_VECTORS), "run", "rusage all",
-              *sim.wrdata_lines("settling.txt", STAND_IN_VECTORS),
-              ".endc", ".end"]
+              f".tran {setup.settling_step:.3g} {ends[-1]:.6g} 0 {setup.settling_step:.3g}",
+              ".control", *sim.save_lines(STAND_IN_VECTORS)]
+
+    # each part is written under a temporary name and moved, so that it is whole once it exists
+    for index, moment in enumerate(ends):
+        if index < len(ends) - 1:
+            lines += ["delete all", f"stop when time > {moment:.6g}"]
+        part = settling_part(index)
+        lines += ["run" if index == 0 else "resume", *sim.wrdata_lines(f"{part}.tmp", STAND_IN_VECTORS),
+                  f"shell mv {part}.tmp {part}", "rusage all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def settling_run(setup, band, div_lag, length=500e-9):
+def settling_part(index):
+    return f"settling_{index:02d}.txt"
+
+
+def settling_errors(setup, path):
+    t, waves = sim.read_wrdata(path, ["ref", "ck_div", "vctl"])
+    # the last reference edge may have no ck_div edge after it within the run
+    return measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2, stop=t[-1] - T_REF / 2)
+
+
+def lock_held(edges, errors):
+    """Lock with SETTLED_EDGES edges or more after it, against the mean of the last LOCK_EDGES,
+    and an error that no longer drifts."""
+    if errors.size < max(SETTLED_EDGES, 2 * DRIFT_EDGES):
+        return False
+    drift = np.mean(errors[-DRIFT_EDGES:]) - np.mean(errors[-2 * DRIFT_EDGES:-DRIFT_EDGES])
+    if abs(drift) > DRIFT:
+        return False
+    locked, _ = measure.settled_lock(edges, errors, TOLERANCE, LOCK_EDGES)
+    return locked is not None and np.count_nonzero(edges >= locked) >= SETTLED_EDGES
+
+
+def settling_run(setup, band, div_lag):
     """Settling from the declared step with the fitted ring and dividers: lock_ns. ck_div lags
-    the ring's edge as the transistor dividers' does (modulo a ring period)."""
+    the ring's edge as the transistor dividers' does (modulo a ring period). The run stops at
+    the first part that holds a settled lock, and after SETTLING_CYCLES at most."""
     f_preset = np.polyval(band["fit"], band["vctl"])
     delay_cycles = div_lag * f_preset
 
-    # ck_div's first edge after 20 ns, where the bias has long settled
-    cycles = delay_cycles + N * np.ceil((20e-9 * f_preset - delay_cycles) / N)
+    # ck_div's first edge after SETTLING_START, where the bias has long settled
+    cycles = delay_cycles + N * np.ceil((SETTLING_START * f_preset - delay_cycles) / N)
     first_div = cycles / f_preset
     ref_at = first_div - SETTLING_PHASE_STEP
-    setup.run(stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ref_at + length), "settling")
-    t, waves = sim.read_wrdata(setup.folder / "settling.txt", ["ref", "ck_div", "vctl"])
-    # the last reference edge may have no ck_div edge after it within the run
-    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2, stop=t[-1] - T_REF / 2)
-    figures = {"first_error_ps": errors[0] * 1e12}
+    ends = [ref_at + (cycles + 0.5) * T_REF
+            for cycles in range(SETTLING_PART_CYCLES, SETTLING_CYCLES + 1, SETTLING_PART_CYCLES)]
+    parts = [settling_part(index) for index in range(len(ends))]
+
+    def done(path):
+        return lock_held(*settling_errors(setup, path))
+
+    deck = stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ends)
+    text, path = sim.run_until(deck, setup.folder, "settling", parts, done)
+    seconds = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", text)]
+    points = [int(value) for value in re.findall(r"Transient timepoints\s*=?\s*(\d+)", text)]
+    if not seconds:
+        raise sim.SimulationError("settling run: no analysis time in its log")
+    # rusage reports the analysis so far after each part
+    setup.costs["settling"] = {"cpu_s": max(seconds), "points": max(points, default=0)}
+
+    edges, errors = settling_errors(setup, path)
+    figures = {"first_error_ps": errors[0] * 1e12, "settling_cycles": float(edges.size)}
     if abs(errors[0] - SETTLING_PHASE_STEP) > STEP_TOLERANCE:
         raise sim.SimulationError(f"settling run: first error {errors[0] * 1e12:.1f} ps, "
                                   f"{SETTLING_PHASE_STEP * 1e12:.0f} ps declared")
@@ -435,15 +545,16 @@ def whole_loop(setup, band, first, length=500e-9):
 def main():
     header, netlist, folder = sim.context()
     vdd = sim.header_vdd(header)
-    cells = sim.cells_text(netlist, folder, extra_kit=[drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW])
+    cells = sim.cells_text(netlist, folder, extra_kit=[DRIVER, drive.BUFFER])
     started = time.time()
     setup = Setup(header, netlist, cells, folder, vdd)
 
     def show(name, value):
         print(f"{name} = {value:.6g}", flush=True)
 
+    setup.step = CORE_STEP
     if sim.header_temp(header) < 0:
-        setup.step, setup.settling_step = COLD_STEP, COLD_SETTLING_STEP_MAX
+        setup.step, setup.settling_step = COLD_CORE_STEP, COLD_SETTLING_STEP_MAX
     show("max_step_ps", setup.step * 1e12)
 
     setup.ref_delay = reference_delay(setup)
