@@ -58,11 +58,11 @@ KICK_AT = 3e-9
 STEADY = 6.0e-9
 RELEASE = 7.5e-9
 
-# The loop's own core runs take 5 ps, and 4 ps below 0 C. They lost the time step at 4 ps
-# (25 C) and 3 ps (-40 C) on the internal gate node of the tie cells and code buffers that
-# held the codes, so every bench driver is now a kit inverter, which has no internal node.
-# At -40 C and 5 ps the late run still lost the time step 11.4 ns in, where every node
-# fails to converge at once as in a kit flip-flop (see SETTLING_STEP_MAX).
+# The loop's own core runs take 5 ps, and 4 ps below 0 C. With tie cells and code buffers
+# holding the codes they lost the time step at 4 ps (25 C) and 3 ps (-40 C) on those cells'
+# internal gate nodes, so every bench driver is a kit inverter, which has none. At -40 C
+# and 5 ps the late run still lost the time step 11.4 ns in, naming the first node of the
+# deck as a failing kit flip-flop does (see SETTLING_STEP_MAX).
 CORE_STEP = 5e-12
 COLD_CORE_STEP = 4e-12
 
@@ -72,9 +72,10 @@ COLD_STEP = 2e-12
 
 # The settling run has no ring edges to follow, only the reference, ck_div and the pump,
 # so it takes 8 ps, and 4 ps below 0 C. At 16 ps (tt) and at 6 and 8 ps (-40 C) it lost the
-# time step within 30 to 270 ns. The pfd's kit flip-flop is the cause: alone, driven by
-# clock and reset at 40 ps, it fails to converge at every step at its reset edge, and at
-# 20 ps it does not. ngspice then names the first node of the deck.
+# time step 30 to 270 ns in. At tt and 40 ps the deck gets through without the pfd, and
+# the pfd's kit flip-flop alone, clocked and reset through kit inverters, fails to converge
+# at its reset edge down to the smallest step (at 20 ps it does not). ngspice then names
+# the first node of the deck, not the flip-flop's.
 SETTLING_STEP_MAX = 8e-12
 COLD_SETTLING_STEP_MAX = 4e-12
 
