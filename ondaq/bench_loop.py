@@ -492,7 +492,9 @@ def settling_run(setup, band, div_lag):
     cycles = delay_cycles + N * np.ceil((SETTLING_START * f_preset - delay_cycles) / N)
     first_div = cycles / f_preset
     ref_at = first_div - SETTLING_PHASE_STEP
-    ends = [ref_at + (cycles + 0.5) * T_REF
+    # A part ends a quarter cycle after a reference edge, where nothing switches. Ended at half
+    # a cycle, on the reference's falling edge, the run lost the time step on resuming at ss.
+    ends = [ref_at + (cycles + 0.25) * T_REF
             for cycles in range(SETTLING_PART_CYCLES, SETTLING_CYCLES + 1, SETTLING_PART_CYCLES)]
     parts = [settling_part(index) for index in range(len(ends))]
 
