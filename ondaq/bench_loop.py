@@ -463,8 +463,12 @@ def settling_part(index):
     return f"settling_{index:02d}.txt"
 
 
-def settling_errors(setup, path):
+def settling_errors(setup, path, end):
+    """Errors of one part, which must reach its end: after an aborted analysis the control
+    script goes on writing parts that stop where the analysis did."""
     t, waves = sim.read_wrdata(path, ["ref", "ck_div", "vctl"])
+    if t[-1] < end - setup.settling_step:
+        raise sim.SimulationError(f"settling run: {path.name} ends at {t[-1] * 1e9:.3f} ns, not {end * 1e9:.3f}")
     # the last reference edge may have no ck_div edge after it within the run
     return measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2, stop=t[-1] - T_REF / 2)
 
@@ -499,10 +503,13 @@ def settling_run(setup, band, div_lag):
     parts = [settling_part(index) for index in range(len(ends))]
 
     def done(path):
-        return lock_held(*settling_errors(setup, path))
+        return lock_held(*settling_errors(setup, path, ends[parts.index(path.name)]))
 
     deck = stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ends)
     text, path = sim.run_until(deck, setup.folder, "settling", parts, done)
+    failed = sim.FAILURE.search(text)
+    if failed:
+        raise sim.SimulationError(f"settling run: ngspice failed ({failed.group(0).strip()})")
     seconds = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", text)]
     points = [int(value) for value in re.findall(r"Transient timepoints\s*=?\s*(\d+)", text)]
     if not seconds:
@@ -510,7 +517,7 @@ def settling_run(setup, band, div_lag):
     # rusage reports the analysis so far after each part
     setup.costs["settling"] = {"cpu_s": max(seconds), "points": max(points, default=0)}
 
-    edges, errors = settling_errors(setup, path)
+    edges, errors = settling_errors(setup, path, ends[parts.index(path.name)])
     figures = {"first_error_ps": errors[0] * 1e12, "settling_cycles": float(edges.size)}
     if abs(errors[0] - SETTLING_PHASE_STEP) > STEP_TOLERANCE:
         raise sim.SimulationError(f"settling run: first error {errors[0] * 1e12:.1f} ps, "
