@@ -1,6 +1,5 @@
 """Loop bench at N = 18: settling with a behavioural ring and dividers, ten cycles on transistors."""
 
-import re
 import resource
 import sys
 import time
@@ -31,15 +30,8 @@ TEN_CYCLES = 10
 TOLERANCE = 10e-12
 LOCK_EDGES = 20
 
-# The settling run is written every SETTLING_PART_CYCLES reference cycles. It stops once
-# SETTLED_EDGES edges from the lock on lie within the tolerance and the mean error of the
-# last DRIFT_EDGES edges is within DRIFT of the DRIFT_EDGES before them, or after
-# SETTLING_CYCLES. The error keeps a tail with the filter zero's time constant (190 ns at
-# tt), and a run stopped at the first lock read the settled value 7 ps off.
-SETTLING_PART_CYCLES = 10
-SETTLED_EDGES = 2 * LOCK_EDGES
-DRIFT_EDGES = 10
-DRIFT = 0.5e-12
+# The settling run lasts SETTLING_CYCLES reference cycles in one analysis. Stopped and
+# resumed in parts, so as to end it once settled, it lost the time step at a resume at ss.
 SETTLING_CYCLES = 125
 SETTLING_START = 10e-9
 
@@ -420,8 +412,7 @@ def transistor_runs(setup, band):
 
 # behavioural ring and dividers around the transistor pfd, cp, lpf and bias
 
-def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ends):
-    """ends are the times at which the run writes its waves so far, the last one ending it."""
+def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
     sharp = 60
     vdd = setup.vdd
     a2, a1, a0 = band["fit"]
@@ -445,50 +436,16 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ends):
               "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
               f".ic v(vctl)={band['vctl']:.5f} v(xlpf.zero)={band['vctl']:.5f} v(cycles)=0 v(xpfd.qnr)={vdd} "
               f"v(xpfd.qnf)={vdd}",
-              f".tran {setup.settling_step:.3g} {ends[-1]:.6g} 0 {setup.settling_step:.3g}",
-              ".control", *sim.save_lines(STAND_IN_VECTORS)]
-
-    # each part is written under a temporary name and moved, so that it is whole once it exists
-    for index, moment in enumerate(ends):
-        if index < len(ends) - 1:
-            lines += ["delete all", f"stop when time > {moment:.6g}"]
-        part = settling_part(index)
-        lines += ["run" if index == 0 else "resume", *sim.wrdata_lines(f"{part}.tmp", STAND_IN_VECTORS),
-                  f"shell mv {part}.tmp {part}", "rusage all"]
-    lines += [".endc", ".end"]
+              f".tran {setup.settling_step:.3g} {stop:.6g} 0 {setup.settling_step:.3g}",
+              ".control", *sim.save_lines(STAND_IN_VECTORS), "run", "rusage all",
+              *sim.wrdata_lines("settling.txt", STAND_IN_VECTORS),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def settling_part(index):
-    return f"settling_{index:02d}.txt"
-
-
-def settling_errors(setup, path, end):
-    """Errors of one part, which must reach its end: after an aborted analysis the control
-    script goes on writing parts that stop where the analysis did."""
-    t, waves = sim.read_wrdata(path, ["ref", "ck_div", "vctl"])
-    if t[-1] < end - setup.settling_step:
-        raise sim.SimulationError(f"settling run: {path.name} ends at {t[-1] * 1e9:.3f} ns, not {end * 1e9:.3f}")
-    # the last reference edge may have no ck_div edge after it within the run
-    return measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2, stop=t[-1] - T_REF / 2)
-
-
-def lock_held(edges, errors):
-    """Lock with SETTLED_EDGES edges or more after it, against the mean of the last LOCK_EDGES,
-    and an error that no longer drifts."""
-    if errors.size < max(SETTLED_EDGES, 2 * DRIFT_EDGES):
-        return False
-    drift = np.mean(errors[-DRIFT_EDGES:]) - np.mean(errors[-2 * DRIFT_EDGES:-DRIFT_EDGES])
-    if abs(drift) > DRIFT:
-        return False
-    locked, _ = measure.settled_lock(edges, errors, TOLERANCE, LOCK_EDGES)
-    return locked is not None and np.count_nonzero(edges >= locked) >= SETTLED_EDGES
 
 
 def settling_run(setup, band, div_lag):
     """Settling from the declared step with the fitted ring and dividers: lock_ns. ck_div lags
-    the ring's edge as the transistor dividers' does (modulo a ring period). The run stops at
-    the first part that holds a settled lock, and after SETTLING_CYCLES at most."""
+    the ring's edge as the transistor dividers' does (modulo a ring period)."""
     f_preset = np.polyval(band["fit"], band["vctl"])
     delay_cycles = div_lag * f_preset
 
@@ -496,28 +453,11 @@ def settling_run(setup, band, div_lag):
     cycles = delay_cycles + N * np.ceil((SETTLING_START * f_preset - delay_cycles) / N)
     first_div = cycles / f_preset
     ref_at = first_div - SETTLING_PHASE_STEP
-    # A part ends a quarter cycle after a reference edge, where nothing switches. Ended at half
-    # a cycle, on the reference's falling edge, the run lost the time step on resuming at ss.
-    ends = [ref_at + (cycles + 0.25) * T_REF
-            for cycles in range(SETTLING_PART_CYCLES, SETTLING_CYCLES + 1, SETTLING_PART_CYCLES)]
-    parts = [settling_part(index) for index in range(len(ends))]
-
-    def done(path):
-        return lock_held(*settling_errors(setup, path, ends[parts.index(path.name)]))
-
-    deck = stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ends)
-    text, path = sim.run_until(deck, setup.folder, "settling", parts, done)
-    failed = sim.FAILURE.search(text)
-    if failed:
-        raise sim.SimulationError(f"settling run: ngspice failed ({failed.group(0).strip()})")
-    seconds = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", text)]
-    points = [int(value) for value in re.findall(r"Transient timepoints\s*=?\s*(\d+)", text)]
-    if not seconds:
-        raise sim.SimulationError("settling run: no analysis time in its log")
-    # rusage reports the analysis so far after each part
-    setup.costs["settling"] = {"cpu_s": max(seconds), "points": max(points, default=0)}
-
-    edges, errors = settling_errors(setup, path, ends[parts.index(path.name)])
+    setup.run(stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ref_at + (SETTLING_CYCLES + 0.25) * T_REF),
+              "settling")
+    t, waves = sim.read_wrdata(setup.folder / "settling.txt", ["ref", "ck_div", "vctl"])
+    # the last reference edge may have no ck_div edge after it within the run
+    edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2, stop=t[-1] - T_REF / 2)
     figures = {"first_error_ps": errors[0] * 1e12, "settling_cycles": float(edges.size)}
     if abs(errors[0] - SETTLING_PHASE_STEP) > STEP_TOLERANCE:
         raise sim.SimulationError(f"settling run: first error {errors[0] * 1e12:.1f} ps, "

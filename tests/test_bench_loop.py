@@ -1,42 +1,6 @@
-import numpy as np
 import pytest
 
 from ondaq import bench_loop
-
-
-def settling(count, tail_ps, tau_edges, step_ps=-200.0, loop_edges=6.0):
-    """Edges and errors of a step that decays within loop_edges, then a tail of tail_ps that
-    decays over tau_edges."""
-    index = np.arange(count)
-    errors = step_ps * np.exp(-index / loop_edges) + tail_ps * np.exp(-index / tau_edges)
-    return index * bench_loop.T_REF, errors * 1e-12
-
-
-def test_lock_held_on_a_settled_error():
-    edges, errors = settling(80, 8.0, 10.0)
-    assert bench_loop.lock_held(edges, errors)
-
-
-def test_lock_held_waits_for_a_drifting_tail():
-    # a tail with the filter zero's 48 edges at tt moves 2.0 ps from one ten-edge block to
-    # the next at 80 edges, and 0.02 ps at 300
-    edges, errors = settling(80, 40.0, 48.0)
-    assert not bench_loop.lock_held(edges, errors)
-    edges, errors = settling(300, 40.0, 48.0)
-    assert bench_loop.lock_held(edges, errors)
-
-
-def test_lock_held_needs_enough_edges_after_lock():
-    edges, errors = settling(bench_loop.SETTLED_EDGES - 1, 0.0, 1.0, loop_edges=1.0)
-    assert not bench_loop.lock_held(edges, errors)
-    edges, errors = settling(60, 0.0, 1.0, loop_edges=8.0)
-    assert not bench_loop.lock_held(edges, errors)
-
-
-def test_lock_held_rejects_an_error_that_never_settles():
-    edges = np.arange(80) * bench_loop.T_REF
-    errors = 30e-12 * np.sin(2 * np.pi * np.arange(80) / 7)
-    assert not bench_loop.lock_held(edges, errors)
 
 
 def test_drivers_feed_the_complement():
