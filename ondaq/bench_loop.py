@@ -15,9 +15,7 @@ MSEL = 3
 F_REF = 250e6
 T_REF = 1 / F_REF
 
-# icp holds Icp*|Kvco| at 50 uA times 0.75 GHz/V for N = 18, with Kvco from the band's vlo and
-# vhi frequencies, as bandsearch sets it; the pump steps 2 uA a code
-ICP_KVCO = 50e-6 * 0.75e9
+# the pump steps 2 uA a code
 ICP_STEP = 2e-6
 
 # declared steps: the reference comes this much after ck_div's edge (error = fb - ref)
