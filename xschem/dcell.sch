@@ -17,61 +17,61 @@ C {ipin.sym} 0 400 0 0 {name=p10 lab=vbl}
 C {iopin.sym} 0 440 0 0 {name=p11 lab=vdd}
 C {iopin.sym} 0 480 0 0 {name=p12 lab=vss}
 T {fixed loads} 160 0 0 0 0.3 0.3 {}
-C {pfet.sym} 200 110 0 0 {name=N7 model=pmos_lvt l=150n nfin=16}
+C {pfet.sym} 200 110 0 0 {name=N7 model=pmos_lvt l=100n nfin=28}
 C {lab_pin.sym} 220 140 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} 180 110 0 0 {name=l2 lab=vbl}
 C {lab_pin.sym} 220 80 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 110 0 1 {name=l4 lab=vdd}
-T {16 fins 150n: fixed load, gate from the replica} 310 100 0 0 0.2 0.2 {}
-C {pfet.sym} 200 230 0 0 {name=N8 model=pmos_lvt l=150n nfin=16}
+T {28 fins 100n, 7/8 of the fins that would match the replica's density: the ring slows, so code 0 at vhi stays under 3.0 GHz at ff} 310 100 0 0 0.2 0.2 {}
+C {pfet.sym} 200 230 0 0 {name=N8 model=pmos_lvt l=100n nfin=28}
 C {lab_pin.sym} 220 260 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 180 230 0 0 {name=l6 lab=vbl}
 C {lab_pin.sym} 220 200 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 220 230 0 1 {name=l8 lab=vdd}
 T {fine tuning} 700 0 0 0 0.3 0.3 {}
-C {pfet.sym} 740 110 0 0 {name=N9 model=pmos_lvt l=200n nfin=1}
+C {pfet.sym} 740 110 0 0 {name=N9 model=pmos_lvt l=200n nfin=3}
 C {lab_pin.sym} 760 140 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 720 110 0 0 {name=l10 lab=vctl}
 C {lab_pin.sym} 760 80 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 760 110 0 1 {name=l12 lab=vdd}
-T {1 fin 200n: Kvco near 1 GHz/V} 850 100 0 0 0.2 0.2 {}
-C {pfet.sym} 740 230 0 0 {name=N10 model=pmos_lvt l=200n nfin=1}
+T {3 fins 200n: the fine range covers 1.5 band steps at ss} 850 100 0 0 0.2 0.2 {}
+C {pfet.sym} 740 230 0 0 {name=N10 model=pmos_lvt l=200n nfin=3}
 C {lab_pin.sym} 760 260 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 720 230 0 0 {name=l14 lab=vctl}
 C {lab_pin.sym} 760 200 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 760 230 0 1 {name=l16 lab=vdd}
 T {main pair} 1100 0 0 0 0.3 0.3 {}
-C {nfet.sym} 1140 110 0 0 {name=N1 model=nmos_lvt l=20n nfin=46}
+C {nfet.sym} 1140 110 0 0 {name=N1 model=nmos_lvt l=20n nfin=92}
 C {lab_pin.sym} 1160 80 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 1120 110 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 1160 140 0 1 {name=l19 lab=tm}
 C {lab_pin.sym} 1160 110 0 1 {name=l20 lab=vss}
-T {46 fins: node C for 11 ps at ss, top code} 1250 100 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 230 0 0 {name=N2 model=nmos_lvt l=20n nfin=46}
+T {92 fins: node C and current doubled to halve the phase noise power} 1250 100 0 0 0.2 0.2 {}
+C {nfet.sym} 1140 230 0 0 {name=N2 model=nmos_lvt l=20n nfin=92}
 C {lab_pin.sym} 1160 200 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 1120 230 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 1160 260 0 1 {name=l23 lab=tm}
 C {lab_pin.sym} 1160 230 0 1 {name=l24 lab=vss}
 T {auxiliary pair} 1580 0 0 0 0.3 0.3 {}
-C {nfet.sym} 1620 110 0 0 {name=N3 model=nmos_lvt l=20n nfin=46}
+C {nfet.sym} 1620 110 0 0 {name=N3 model=nmos_lvt l=20n nfin=92}
 C {lab_pin.sym} 1640 80 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 1600 110 0 0 {name=l26 lab=auxp}
 C {lab_pin.sym} 1640 140 0 1 {name=l27 lab=ta}
 C {lab_pin.sym} 1640 110 0 1 {name=l28 lab=vss}
 T {as main, so one replica serves both} 1730 100 0 0 0.2 0.2 {}
-C {nfet.sym} 1620 230 0 0 {name=N4 model=nmos_lvt l=20n nfin=46}
+C {nfet.sym} 1620 230 0 0 {name=N4 model=nmos_lvt l=20n nfin=92}
 C {lab_pin.sym} 1640 200 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} 1600 230 0 0 {name=l30 lab=auxn}
 C {lab_pin.sym} 1640 260 0 1 {name=l31 lab=ta}
 C {lab_pin.sym} 1640 230 0 1 {name=l32 lab=vss}
 T {tails} 2020 0 0 0 0.3 0.3 {}
-C {nfet.sym} 2060 110 0 0 {name=N5 model=nmos_lvt l=40n nfin=8}
+C {nfet.sym} 2060 110 0 0 {name=N5 model=nmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 2080 80 0 1 {name=l33 lab=tm}
 C {lab_pin.sym} 2040 110 0 0 {name=l34 lab=vbm}
 C {lab_pin.sym} 2080 140 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 2080 110 0 1 {name=l36 lab=vss}
-T {40n for flicker, 8 fins: 4/3 of the split diode} 2170 100 0 0 0.2 0.2 {}
-C {nfet.sym} 2060 230 0 0 {name=N6 model=nmos_lvt l=40n nfin=8}
+T {40n for flicker, 16 fins: 8/3 of the split diode} 2170 100 0 0 0.2 0.2 {}
+C {nfet.sym} 2060 230 0 0 {name=N6 model=nmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 2080 200 0 1 {name=l37 lab=ta}
 C {lab_pin.sym} 2040 230 0 0 {name=l38 lab=vba}
 C {lab_pin.sym} 2080 260 0 1 {name=l39 lab=vss}

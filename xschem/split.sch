@@ -226,39 +226,40 @@ C {lab_pin.sym} 3980 230 0 0 {name=l146 lab=ibs}
 C {lab_pin.sym} 4020 260 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 4020 230 0 1 {name=l148 lab=vss}
 T {load replica} 4360 0 0 0 0.3 0.3 {}
-C {pfet.sym} 4400 110 0 0 {name=N37 model=pmos_lvt l=150n nfin=8}
+C {pfet.sym} 4400 110 0 0 {name=N37 model=pmos_lvt l=100n nfin=8}
 C {lab_pin.sym} 4420 140 0 1 {name=l149 lab=rep}
 C {lab_pin.sym} 4380 110 0 0 {name=l150 lab=vbl}
 C {lab_pin.sym} 4420 80 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 4420 110 0 1 {name=l152 lab=vdd}
-T {half a fixed load at half the tail current} 4510 100 0 0 0.2 0.2 {}
+T {8 fins 100n, as the loads: vbl sits near 0.15 V at ss and leaves trk room to raise the current} 4510 100 0 0 0.2 0.2 {}
 C {nfet.sym} 4400 230 0 0 {name=N38 model=nmos_lvt l=40n nfin=6}
 C {lab_pin.sym} 4420 200 0 1 {name=l153 lab=rep}
 C {lab_pin.sym} 4380 230 0 0 {name=l154 lab=ibs}
 C {lab_pin.sym} 4420 260 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 4420 230 0 1 {name=l156 lab=vss}
 T {load amplifier} 4860 0 0 0 0.3 0.3 {}
-C {pfet.sym} 4900 110 0 0 {name=N39 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 4900 110 0 0 {name=N39 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 4920 140 0 1 {name=l157 lab=mir}
 C {lab_pin.sym} 4880 110 0 0 {name=l158 lab=mir}
 C {lab_pin.sym} 4920 80 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 4920 110 0 1 {name=l160 lab=vdd}
-C {pfet.sym} 4900 230 0 0 {name=N40 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 4900 230 0 0 {name=N40 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 4920 260 0 1 {name=l161 lab=vbl}
 C {lab_pin.sym} 4880 230 0 0 {name=l162 lab=mir}
 C {lab_pin.sym} 4920 200 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 4920 230 0 1 {name=l164 lab=vdd}
-C {nfet.sym} 4900 350 0 0 {name=N41 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 4900 350 0 0 {name=N41 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 4920 320 0 1 {name=l165 lab=mir}
 C {lab_pin.sym} 4880 350 0 0 {name=l166 lab=rep}
 C {lab_pin.sym} 4920 380 0 1 {name=l167 lab=tail}
 C {lab_pin.sym} 4920 350 0 1 {name=l168 lab=vss}
-C {nfet.sym} 4900 470 0 0 {name=N42 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 4900 470 0 0 {name=N42 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 4920 440 0 1 {name=l169 lab=vbl}
 C {lab_pin.sym} 4880 470 0 0 {name=l170 lab=ref}
 C {lab_pin.sym} 4920 500 0 1 {name=l171 lab=tail}
 C {lab_pin.sym} 4920 470 0 1 {name=l172 lab=vss}
-C {nfet.sym} 4900 590 0 0 {name=N43 model=nmos_lvt l=40n nfin=2}
+T {8 fins each, 40 uA in the tail: vbl drives 16 loads of 28 fins at 150 nm and must settle within 3 ns of en} 5010 580 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 590 0 0 {name=N43 model=nmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 4920 560 0 1 {name=l173 lab=tail}
 C {lab_pin.sym} 4880 590 0 0 {name=l174 lab=ibs}
 C {lab_pin.sym} 4920 620 0 1 {name=l175 lab=vss}
