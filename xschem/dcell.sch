@@ -17,13 +17,13 @@ C {ipin.sym} 0 400 0 0 {name=p10 lab=vbl}
 C {iopin.sym} 0 440 0 0 {name=p11 lab=vdd}
 C {iopin.sym} 0 480 0 0 {name=p12 lab=vss}
 T {fixed loads} 160 0 0 0 0.3 0.3 {}
-C {pfet.sym} 200 110 0 0 {name=N7 model=pmos_lvt l=100n nfin=28}
+C {pfet.sym} 200 110 0 0 {name=N7 model=pmos_lvt l=150n nfin=42}
 C {lab_pin.sym} 220 140 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} 180 110 0 0 {name=l2 lab=vbl}
 C {lab_pin.sym} 220 80 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 110 0 1 {name=l4 lab=vdd}
-T {28 fins 100n, 7/8 of the fins that would match the replica's density: the ring slows, so code 0 at vhi stays under 3.0 GHz at ff} 310 100 0 0 0.2 0.2 {}
-C {pfet.sym} 200 230 0 0 {name=N8 model=pmos_lvt l=100n nfin=28}
+T {42 fins 150n, 7/8 of the fins that would match the replica's density: the ring slows, so code 0 at vhi stays under 3.0 GHz at ff} 310 100 0 0 0.2 0.2 {}
+C {pfet.sym} 200 230 0 0 {name=N8 model=pmos_lvt l=150n nfin=42}
 C {lab_pin.sym} 220 260 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 180 230 0 0 {name=l6 lab=vbl}
 C {lab_pin.sym} 220 200 0 1 {name=l7 lab=vdd}

@@ -226,44 +226,48 @@ C {lab_pin.sym} 3980 230 0 0 {name=l146 lab=ibs}
 C {lab_pin.sym} 4020 260 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 4020 230 0 1 {name=l148 lab=vss}
 T {load replica} 4360 0 0 0 0.3 0.3 {}
-C {pfet.sym} 4400 110 0 0 {name=N37 model=pmos_lvt l=100n nfin=8}
+C {pfet.sym} 4400 110 0 0 {name=N37 model=pmos_lvt l=150n nfin=12}
 C {lab_pin.sym} 4420 140 0 1 {name=l149 lab=rep}
 C {lab_pin.sym} 4380 110 0 0 {name=l150 lab=vbl}
 C {lab_pin.sym} 4420 80 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 4420 110 0 1 {name=l152 lab=vdd}
-T {8 fins 100n, as the loads: vbl sits near 0.15 V at ss and leaves trk room to raise the current} 4510 100 0 0 0.2 0.2 {}
+T {12 fins 150n, as the loads: vbl sits near 0.15 V at ss and leaves trk room to raise the current} 4510 100 0 0 0.2 0.2 {}
 C {nfet.sym} 4400 230 0 0 {name=N38 model=nmos_lvt l=40n nfin=6}
 C {lab_pin.sym} 4420 200 0 1 {name=l153 lab=rep}
 C {lab_pin.sym} 4380 230 0 0 {name=l154 lab=ibs}
 C {lab_pin.sym} 4420 260 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 4420 230 0 1 {name=l156 lab=vss}
 T {load amplifier} 4860 0 0 0 0.3 0.3 {}
-C {pfet.sym} 4900 110 0 0 {name=N39 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 4900 110 0 0 {name=N39 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 4920 140 0 1 {name=l157 lab=mir}
 C {lab_pin.sym} 4880 110 0 0 {name=l158 lab=mir}
 C {lab_pin.sym} 4920 80 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 4920 110 0 1 {name=l160 lab=vdd}
-C {pfet.sym} 4900 230 0 0 {name=N40 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 4900 230 0 0 {name=N40 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 4920 260 0 1 {name=l161 lab=vbl}
 C {lab_pin.sym} 4880 230 0 0 {name=l162 lab=mir}
 C {lab_pin.sym} 4920 200 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 4920 230 0 1 {name=l164 lab=vdd}
-C {nfet.sym} 4900 350 0 0 {name=N41 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 4900 350 0 0 {name=N41 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 4920 320 0 1 {name=l165 lab=mir}
 C {lab_pin.sym} 4880 350 0 0 {name=l166 lab=rep}
 C {lab_pin.sym} 4920 380 0 1 {name=l167 lab=tail}
 C {lab_pin.sym} 4920 350 0 1 {name=l168 lab=vss}
-C {nfet.sym} 4900 470 0 0 {name=N42 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 4900 470 0 0 {name=N42 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 4920 440 0 1 {name=l169 lab=vbl}
 C {lab_pin.sym} 4880 470 0 0 {name=l170 lab=ref}
 C {lab_pin.sym} 4920 500 0 1 {name=l171 lab=tail}
 C {lab_pin.sym} 4920 470 0 1 {name=l172 lab=vss}
-T {8 fins each, 40 uA in the tail: vbl drives 16 loads of 28 fins at 150 nm and must settle within 3 ns of en} 5010 580 0 0 0.2 0.2 {}
-C {nfet.sym} 4900 590 0 0 {name=N43 model=nmos_lvt l=40n nfin=8}
+T {12 fins each, 60 uA in the tail: vbl drives 16 loads of 42 fins at 150 nm and must settle within 3 ns of en} 5010 580 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 590 0 0 {name=N43 model=nmos_lvt l=40n nfin=12}
 C {lab_pin.sym} 4920 560 0 1 {name=l173 lab=tail}
 C {lab_pin.sym} 4880 590 0 0 {name=l174 lab=ibs}
 C {lab_pin.sym} 4920 620 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 4920 590 0 1 {name=l176 lab=vss}
+C {capa.sym} 4900 710 0 0 {name=C50 value=\{100f*cfac\}}
+C {lab_pin.sym} 4900 680 0 1 {name=l469 lab=vbl}
+C {lab_pin.sym} 4900 740 0 1 {name=l470 lab=vss}
+T {100 fF: keeps the replica loop stable with no loads on vbl, as in the level runs; the loads add several hundred fF} 4990 700 0 0 0.2 0.2 {}
 T {wire loads} 5260 0 0 0 0.3 0.3 {}
 C {capa.sym} 5300 110 0 0 {name=C2 value=\{cw*wmul\}}
 C {lab_pin.sym} 5300 80 0 1 {name=l177 lab=pb}
@@ -334,12 +338,12 @@ C {lab_pin.sym} 6420 140 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 6420 110 0 1 {name=l220 lab=vss}
 T {4 fins: 20 uA, a copy of ibr; the trim nodes settle within a few ns of the bias} 6510 100 0 0 0.2 0.2 {}
 T {trim diode, a unit on for each trk bit at 0} 6800 0 0 0 0.3 0.3 {}
-C {pfet.sym} 6800 110 0 0 {name=N45 model=pmos_lvt l=320n nfin=290}
+C {pfet.sym} 6800 110 0 0 {name=N45 model=pmos_lvt l=320n nfin=252}
 C {lab_pin.sym} 6820 80 0 1 {name=l221 lab=vdd}
 C {lab_pin.sym} 6780 110 0 0 {name=l222 lab=pd}
 C {lab_pin.sym} 6820 140 0 1 {name=l223 lab=pd}
 C {lab_pin.sym} 6820 110 0 1 {name=l224 lab=vdd}
-T {290 units, 320 nm: a unit is 1/290 of the base on each side, so every step is near 0.6 % of I; long for low DIBL between the two sides} 6910 100 0 0 0.2 0.2 {}
+T {252 units, 320 nm: a unit is 1/252 of the base on each side, so every step is near 0.7 % of I and trk reaches 12 % either way at ss; long for low DIBL between the two sides} 6910 100 0 0 0.2 0.2 {}
 C {pfet.sym} 7200 110 0 0 {name=N47 model=pmos_lvt l=320n nfin=32}
 C {lab_pin.sym} 7220 80 0 1 {name=l229 lab=vdd}
 C {lab_pin.sym} 7180 110 0 0 {name=l230 lab=pd}
@@ -407,12 +411,12 @@ C {lab_pin.sym} 9220 260 0 1 {name=l275 lab=pd}
 C {lab_pin.sym} 9220 230 0 1 {name=l276 lab=vdd}
 T {1 unit; each switch has as many fins as its unit, 80 nm, so drop and leakage scale with the weight} 9310 100 0 0 0.2 0.2 {}
 T {trim output, a unit on for each trk bit at 1} 6800 400 0 0 0.3 0.3 {}
-C {pfet.sym} 6800 510 0 0 {name=N59 model=pmos_lvt l=320n nfin=277}
+C {pfet.sym} 6800 510 0 0 {name=N59 model=pmos_lvt l=320n nfin=241}
 C {lab_pin.sym} 6820 480 0 1 {name=l277 lab=vdd}
 C {lab_pin.sym} 6780 510 0 0 {name=l278 lab=pd}
 C {lab_pin.sym} 6820 540 0 1 {name=l279 lab=ibt}
 C {lab_pin.sym} 6820 510 0 1 {name=l280 lab=vdd}
-T {277 units: ibt is 20 uA at trk 32 at tt, where the output side sits at a higher drain voltage than the diode} 6910 500 0 0 0.2 0.2 {}
+T {241 units: ibt is 20 uA at trk 32 at tt, where the output side sits at a higher drain voltage than the diode} 6910 500 0 0 0.2 0.2 {}
 C {pfet.sym} 7200 510 0 0 {name=N61 model=pmos_lvt l=320n nfin=32}
 C {lab_pin.sym} 7220 480 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 7180 510 0 0 {name=l286 lab=pd}
