@@ -258,7 +258,7 @@ C {lab_pin.sym} 4920 440 0 1 {name=l169 lab=vbl}
 C {lab_pin.sym} 4880 470 0 0 {name=l170 lab=ref}
 C {lab_pin.sym} 4920 500 0 1 {name=l171 lab=tail}
 C {lab_pin.sym} 4920 470 0 1 {name=l172 lab=vss}
-T {12 fins each, 60 uA in the tail: vbl drives 16 loads of 42 fins at 150 nm and must settle within 3 ns of en} 5010 580 0 0 0.2 0.2 {}
+T {12 fins each, 60 uA in the tail: vbl drives 16 loads of 42 fins at 150 nm and settles about 5 ns after en at ss, before the first reads} 5010 580 0 0 0.2 0.2 {}
 C {nfet.sym} 4900 590 0 0 {name=N43 model=nmos_lvt l=40n nfin=12}
 C {lab_pin.sym} 4920 560 0 1 {name=l173 lab=tail}
 C {lab_pin.sym} 4880 590 0 0 {name=l174 lab=ibs}
