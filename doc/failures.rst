@@ -7,8 +7,8 @@ They are grouped by block, and the simulator traps come last.
 
 The figures come from the block benches (``python -m ondaq.bench_NAME`` with the
 project's own corner headers, tt unless a corner is named) and from the ring and loop
-benches, run on 2026-12-21 and 2026-12-22 while each block was drawn, and from the own
-runs of 2026-12-22 named in each entry. A figure from an
+benches, run on 2026-12-21 to 2026-12-23 while each block was drawn, and from the own
+runs named in each entry. A figure from an
 earlier sizing describes that sizing, not the committed one.
 
 Loop
@@ -113,7 +113,8 @@ Larger steps in the ten-cycle runs
    4.4 ps maximum step (own runs at tt, 2026-12-22). Both stopped with "timestep too
    small" between 2.9 and 4.6 ns, on the internal gate node of the tie cell and, with
    buffers in place of the tie cells, of the code buffer. Gear at 4.4 ps stopped the same
-   way. The runs stay at 3 ps, and the overrun stands on the pending list.
+   way. The runs stayed at 3 ps until inverters drove the codes (see Kit cells driving
+   the codes).
 
 Comparators' input RC started at zero
    The vctl comparators see vctl through 1 Mohm and 100 fF. Started at zero under uic,
@@ -126,6 +127,29 @@ Pump current in the step comparison
    is a voltage over a resistor of R1's type, so it scales with 1/rfac, and the loop bench
    now gives the model that current (8.0, 4.4 and 10.1 % at tt, ss and ff on the same
    runs).
+
+Kit cells driving the codes
+   The tie cells and code buffers of the loop decks have an internal gate node that lost
+   the time step at larger steps, most of all at -40 C. Every code, en, rstn and the
+   reference are now driven by a kit inverter from a complementary source. With that, 4,
+   5 and 7 ps got through 20 ns at tt. At ff 5 ps passed the on-time run and stopped the
+   late run at 11.4 ns, so the ten-cycle runs take 5 ps at tt and ss and 4 ps at ff (own
+   runs of the loop bench, 2026-12-23). This cut the two runs from about 1180 to 810 CPU-s
+   at tt.
+
+Settling step held by a kit flip-flop
+   The settling deck stopped at 16 ps at tt and at 6 and 8 ps at ff. Without the pfd it
+   ran 520 ns at 40 ps. One DFFASRHQNx1 alone, clocked and reset through inverters, fails
+   to converge at its reset edge at 40 ps under trap and gear, and passes at 20 and 10 ps.
+   rshunt, cshunt, abstol, KLU and xmu changed nothing, and ngspice names the deck's first
+   node rather than the flip-flop's. The settling run stays at 8 ps, 4 ps below 0 C.
+
+Settling run stopped at first lock
+   Stopping the settling run as soon as lock held read +2.2 ps and 32 ns at tt, against
+   -4.8 ps and 104 ns over the whole run, because the error keeps a tail with the filter
+   zero's time constant. A drift rule fixed the reading, but stopping and resuming the run
+   lost the time step at ss at a part boundary. The run is one analysis of 125 cycles
+   again (own runs, 2026-12-23).
 
 Ring
 ----
@@ -224,6 +248,36 @@ Comparator kickback on vctl
    100 fF takes the fundamental to 1.5 to 7 uV (tracking block bench, own runs of
    2026-12-22).
 
+Replica sampled at one instant
+   In the ring bench's levels run the split's vbl has no ring on it and rings at about
+   12 GHz (49 mV peak to peak at tt, 85 mV at ff on the former split). The bench read it
+   at one instant, so the load resistance and both boundary shares depended on where that
+   instant fell, and a change of step moved vbl from 0.222 to 0.239 V at ff against a mean
+   of 0.263 V. The bench now averages vbl over the last nanosecond. With the average, the
+   fixed-bias staircase at ff runs at 10.6 to 11.2 GHz past the top code's share, and
+   modedet reads slow on 3 of 7 steps there while the lags say fast (listed).
+
+Shorter band maps
+   Band maps with 0.25 and 0.2 ns settles and 0.5 and 0.8 ns reads (86 ns instead of
+   108) moved the overlap at tt from 15.10 to 13.43 % and the lowest Kvco by 6 %, since a
+   0.1 % frequency error moves the overlap by about 3 points. The maps keep their dwell.
+
+Ring noise, overlap and range
+   The ring's noise set the jitter at 5.53 ps at ss, its fine range covered 0.78 of a band
+   step at ss, code 0 ran 3.14 GHz at ff and trk covered only -9.2 to +7.7 % at ss (CI run
+   begun at 00:11 on 2026-12-23). Own runs of 2026-12-23 went through six sizings. The
+   stage doubled with 28-fin loads gave 38 % overlap at ss, but vbl then slewed for 9 ns
+   and the model bench failed, so the replica amplifier was made faster. An 8-fin
+   amplifier pinned vbl near 0 V at ss, where trk then covered -8.6 to +6.5 %. Loads at
+   100 nm gave trk of +-10.5 % at ss but 4.99 ps of jitter. With loads and replica at
+   150 nm and 1.5 times the fins the replica loop oscillated from 0.078 to 0.27 V with no
+   ring on vbl, and 100 fF on vbl (scaled by cfac) fixed it. That last sizing is the one
+   committed: code 0 at vhi runs 2.31, 2.26 and 2.30 GHz, the overlap is 173, 47 and
+   474 %, trk covers -13.2/+14.2, -11.96/+12.12 and -13.1/+14.1 %, and the jitter
+   estimate at ss is 4.38 ps. Kvco over the covering bands is now 1.71 to 1.99 GHz/V at
+   tt, 0.79 to 1.00 at ss and 3.84 to 3.98 at ff, above the plan's window, because the
+   fine device's gate is referred to the rails while vbl moves with the corner (listed).
+
 Mode boundary
 -------------
 
@@ -299,6 +353,16 @@ Supply detector for bgood (open)
    sizes, a PMOS-sensing version nor a latch cured it, so the detector was left out and
    the item stays on the pending list.
 
+bgood under mismatch
+   bgood compared 1 uA mirrored from vbq with 0.5 uA from vbn on 2-fin and 1-fin devices.
+   Under the rbuf bench's mismatch seeds 1 and 2 it never rose at tt, ss and ff (seed 7
+   too at ss), so vba was never released (own runs of 2026-12-23, bias block alone with
+   the rbuf bench's seeds 1 to 8). The comparison is now 8 against 2 uA on 16-fin and
+   4-fin devices, and bgood rose on every seed of 1 to 8 at the three corners. It now
+   rises 0.60 ns after en at tt, 1.8 ns before ibr is within 2 %, where it rose 1.63 ns
+   after en before (bias bench at tt, 2026-12-23), which leaves the supply detector's
+   item open.
+
 Dividers
 --------
 
@@ -352,6 +416,28 @@ Dropped ck_div edges
    210). The count now carries over, and a regula falsi search for the crossing time
    replaced bisection, which had made the lock time take 32 s to compute.
 
+icp rule against the tracking window
+   The model judged the bandwidth at the lock point, which at N = 15 and tt lay at
+   0.372 V, outside vtl to vth, where tracking would not leave it. Since vmid is the middle
+   of both windows, the vlo-to-vhi secant equals the curve's slope at vmid, and the old
+   rule constant put the loop at 8.6 MHz there. The rule is now a count product of 512
+   over the spread of the two 512-cycle counts, shared by bandsearch, the model and both
+   benches, and the bandwidth and peaking are the worst over nine slopes across vtl to vth
+   (own runs of the model bench, 2026-12-23).
+
+Divider lag aliased
+   At ss the ck_div lag of 245 ps is longer than the top band's period, and the five-tap
+   run read 18.7 ps. The lag is now unwrapped over bands of different periods.
+
+Turning tuning curve hidden
+   Taking the magnitude of Kvco hid band 7 at ss, whose slope turned positive near vlo
+   (2.9 MHz was printed). A slope of the wrong sign now counts as an open loop, with
+   unbounded peaking.
+
+icp clipped at the search
+   Clipping the searched icp at 31 lost the code that icp following trk needs. The search
+   runs to 63 and track clips the code it gives the pump.
+
 Logic
 -----
 
@@ -391,11 +477,52 @@ Ring and buffers under mismatch
 -------------------------------
 
 Buffer sensitive to mismatch (open)
-   Under the stated mismatch the buffers' duty errors reach 12.6 % and the quadrature
-   error 35 degrees before trim, against a 5 % duty trim, and the duty trim is not
-   monotonic (its units are 1-fin sinks, seed 1 reads 62.4 % at code 8 and 56.3 % at
-   code 7). Every seed of 1 to 4 is refused at tt. The buffer needs larger devices on its
-   duty path and a wider, monotonic trim (listed).
+   Under the stated mismatch the first buffers' duty errors reached 12.6 % and the
+   quadrature error 35 degrees before trim, against a 5 % duty trim that was not monotonic
+   (1-fin sinks), and every seed of 1 to 4 was refused at tt (own runs, 2026-12-22). The
+   second buffer has 12-fin single-ended stages, a steered duty trim of 0.5 uA units at
+   300 nm, which holds the common mode, and skew capacitors of 7 to 56 fins. Its trim
+   reaches -16/+16 % and -18/+21 % on seeds 1 and 2 and is monotonic wherever the output
+   switches, but 10 codes were dead, and a code steps 2 to 7 %. The ring swings only
+   +-80 mV at ph1, about vdd - 50 mV, so the input stage's offset still gives 10 to 40 %
+   of duty error, and only one seed calibrates (tt seed 3, 4.43 degrees and -3.64 % duty).
+   The input stage needs an offset that does not enter the duty, a larger ring swing or a
+   wider trim word (listed).
+
+Skew sensor against a late complement
+   dsense compared XOR(I, Q) with XOR(Ib, Q), so a complement that was not I's exact
+   inverse moved its null by up to 12 degrees. It now reads skew through both
+   complements, and with both 3 ps late the null moves 0.08 degrees. Duty is read against
+   half the supply, and that null sits 0.61 % off at tt (listed).
+
+Restarts from an unsteady ring
+   Short runs restarted from snapshots taken while bgood was still low, so vba kept
+   falling and the period grew from 211 to 277 ps in 20 cycles. The phase measurement
+   then refused the waveform and the CI run's rbuf bench stopped on seed 1 at every
+   corner. The bench now checks bgood and a steady period after each start, and a seed
+   that can't be measured is reported while the others still run.
+
+Band search between two bands
+   Seed 3 moved back and forth between bands 13 and 14 until its tries ran out. A band is
+   started once, and vctl then moves from the same snapshot.
+
+Tied codes in the snapshot
+   Tying the codes that never change saved a fifth of each point's cost, but the buffers
+   left out of the snapshot forced gmin stepping of about 150 CPU-s a run, so they are
+   driven again.
+
+Duty sink on the buffer
+   A fixed 24 uA sink on pre_b pulled pre's common mode down until the buffer stopped at
+   ss (25.9 % duty at the middle code). The steered units replaced it.
+
+Buffer bench drive
+   The buffer's block bench drove 0.35 V at vdd - 0.2 V, stronger than the ring, so it
+   overstated the trims' reach. It now drives the ring's own swing and starts from a
+   ramped supply, because the larger skew capacitors made its operating point singular.
+
+Quadrature error not wrapped
+   One ss run printed -263.8 degrees for an error of +96.2. The error is now wrapped into
+   a half turn either way.
 
 Unequal output loads
    With only dsense on ck_ib and ck_qb, ck_ib ran 17 ps ahead of I's complement and the
