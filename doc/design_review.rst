@@ -33,8 +33,9 @@ First review
      - Holding Icp*Kvco at one target for every N moves the bandwidth from 11 MHz at
        N = 18 to 17 MHz at N = 12.
      - The target is Icp*Kvco/N.
-     - model bench (bandwidth and peaking at N = 12, 15 and 18 at each corner; the
-       bandwidth row fails, listed); bandsearch sets icp from Kvco/N
+     - model bench (bandwidth and peaking at N = 12, 15 and 18 at each corner, the worst
+       over vtl to vth; the bandwidth row fails, listed); bandsearch sets icp as the code
+       nearest 512 over the spread of the two 512-cycle counts, which holds Icp*Kvco/N
    * - DR3
      - fatal
      - The first filter (10 k, 10 pF, C1/30, 120 uA) peaks 1.67 dB at ff, and its third
@@ -54,7 +55,8 @@ First review
      - Kvco from two 64-cycle counts is good to only 16 to 24 %.
      - Search counts of 64 cycles, Kvco counts of 512 cycles or more.
      - bandsearch; logic bench cold starts at N = 12, 14, 16 and 18 at each corner's
-       model gains
+       model gains. Two 512-cycle counts read Kvco to 9 to 10 % at tt and 17 to 18 % at
+       ss (two edges of spread), above the 8 % (listed)
    * - DR6
      - serious
      - Running the calibration search on transistors costs 34 to 64 CPU-minutes a seed.
@@ -131,7 +133,7 @@ Second review
        which a tile warming from -40 to 125 C can exceed.
      - Budget the drift at a fixed code over temperature and supply, and fit it inside
        the vctl window.
-     - drift bench (drift_hold row, fails at ss and ff, listed)
+     - ring bench, drift_hold row
    * - SR4
      - serious
      - Just past the band's range the loop slips a cycle every 1.8 us while a count error
@@ -174,8 +176,8 @@ DR20, with nothing simulated.
        locks cold loses lock when it warms.
      - A slow tracking path: two comparators hold vctl between vtl and vth by stepping a
        6-bit trim of ibr while locked.
-     - split trim, vctl comparators and track; the drift bench's drift_hold row (fails at
-       ss and ff, listed); the logic bench's 7 % drift case
+     - split trim, vctl comparators and track; the ring bench's drift_hold row; the
+       logic bench's 7 % drift case
    * - DR12
      - serious
      - The band map runs the ring on an ideal 20 uA ibr with 2 fF on I and Q, and the
@@ -198,21 +200,27 @@ DR20, with nothing simulated.
    * - DR14
      - moderate
      - At -40 C the held-open core stops with "timestep too small" at a 3 ps step.
-     - ``.option cshunt=1e-17`` (10 aF a node) in the loop decks.
-     - loop bench at ff in CI
+     - ``.option cshunt=1e-17`` (10 aF a node) in the loop decks, and kit inverters
+       rather than tie cells or buffers driving every code, whose internal gate nodes lost
+       the step. The ten-cycle runs take 4 ps at ff and 5 ps at tt and ss.
+     - loop and ring benches at ff in CI
    * - DR15
      - moderate
      - During a 100 ns supply ramp bgood follows vdd and rises before ibr has settled,
        and both buffers share one ibb.
      - bgood waits for the supply and ibr, and each buffer has its own ibb mirror.
-     - bias schematic (one mirror a buffer); the bgood wait is listed
+     - bias schematic (one mirror a buffer); the bgood wait is listed. bgood's own current
+       comparison failed under mismatch on two of four seeds and was enlarged (bias block
+       with the rbuf bench's seeds 1 to 8 at tt, ss and ff, own runs of 2026-12-23)
    * - DR16
      - serious
      - With tracking, Kvco still moves from 0.91 GHz/V at 25 C to 0.55 GHz/V at 125 C,
        which takes the bandwidth to about 6.4 MHz hot after a search at 25 C.
      - Hold the fine device's gain over temperature, or let icp follow a compensated
        current.
-     - model bench, bandwidth_drift row (fails: neither fix is built, listed)
+     - track lets icp follow trk at 22/16 of a code a step from the searched code; model
+       bench, bandwidth_drift row with icp after tracking (fails, listed, since the rate
+       each corner needs differs and the fine device is not compensated)
    * - DR17
      - serious
      - modedet clocks on ck_i, which comes through the buffer, while stage 3 comes

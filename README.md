@@ -119,26 +119,29 @@ transistor loop, which costs about 8.4 CPU-seconds a simulated nanosecond:
 
 The band is chosen as bandsearch chooses it: a binary search at vmid (on the ring alone,
 which is cheap), then a bracket check on the held-open core, moving one band towards the
-target while the band does not bracket 4.5 GHz. icp is then set to hold Icp*Kvco at
-50 uA times 0.75 GHz/V, with Kvco from the band's vlo and vhi frequencies.
+target while the band does not bracket 4.5 GHz. icp is then set by bandsearch's rule,
+the code nearest 512 over the spread of two 512-cycle ck_div counts at vlo and vhi.
 
 The ring bench runs the core held open as the loop carries it: the bias block, the split
 at trk 32, the ring, the I, Q and stage-3 buffers with div2 and 20 fF on every output,
 and modedet, with vctl from a source. It maps every code at vlo, vmid and vhi in one run,
 checks modedet at every read, past the mode boundary and after the four supply ramps,
 sweeps the frequency against trk, and prints Kvco for each band that covers 3.0 to
-4.5 GHz. The drift bench chooses the bands for 3.0 and 4.5 GHz at vmid and trk 32 at one
-end of the temperature and supply ranges and checks their reach over trk and vctl at the
-other.
+4.5 GHz. For the drift row it chooses the bands for 3.0 and 4.5 GHz at vmid and trk 32
+at one end of the temperature and supply ranges, from its own map where the corner is
+that end, and checks their reach over trk and vctl at the other.
 
 The model bench takes Kvco per band for N = 12, 15 and 18 from the held-open core, the
 pump's current and transfer from the bias-fed pump, the dividers' delay, the ring's
 impulse sensitivity from charge kicks and the devices' noise from .noise at the cycle's
 bias points, all at the corner, and gives bandwidth, peaking, jitter (an estimate from
-the impulse sensitivity and .noise, labelled so) and lock from reset. The rbuf bench runs
-the ring, both buffers, dsense and comp with a fixed-seed threshold mismatch on every
-device (seeds 1 to 4), replays the logic's calibration on the comparator's decisions and
-reads quadrature and duty after trim. The logic bench runs 31 cocotb cases on Icarus
+the impulse sensitivity and .noise, labelled so) and lock from reset. Because tracking
+holds vctl between vtl and vth while locked, bandwidth and peaking are the worst over
+that window, with the icp code that bandsearch's rule gives. The rbuf bench runs the
+ring, both buffers, dsense and comp with a fixed-seed threshold mismatch on every device
+(seeds 1 to 4), replays the logic's calibration on the comparator's decisions and reads
+quadrature and duty after trim. A seed that can't be measured is reported with its
+reason, the other seeds still run, and the bench then fails. The logic bench runs 31 cocotb cases on Icarus
 around a cycle model of the tile built on the loop model, the reset test, Yosys
 synthesis and the measurement tests.
 
@@ -153,7 +156,7 @@ The test command runs the test suite and the whole sign-off at tt, ss and ff:
     make test
 
 One sign-off bench at one corner: `make ring CORNER=ss`, `make loop`, `make model`,
-`make rbuf`, or `signoff sim signoff/ondaq.toml drift --corner ss` for the drift row.
+`make rbuf`.
 `make logic` runs the logic bench. Block benches outside sign-off: `make pump`,
 `make bias`, `make div`, `make outbuf`, and `python -m ondaq.bench_trk` for the tracking
 trim (frequency against trk, the slew of one step and the comparators' kickback on vctl).
