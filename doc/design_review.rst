@@ -184,8 +184,11 @@ DR20, with nothing simulated.
        loop's own core runs 6 % faster at the same band and vctl.
      - The ring bench runs the ring as the loop carries it.
      - ring bench on the core held open (bias block's ibr, buffers, div2 and 20 fF on
-       every output), whose N = 18 band and vctl land within 0.9 % of the loop bench's
-       probe at every corner (own runs of 2026-12-22)
+       every output). In the CI run begun at 05:20 on 2026-12-23 it put N = 18 at band
+       23 and 0.304 V at ss and band 14 and 0.325 V at ff, where the loop bench's probe
+       chose the same bands at 0.304 and 0.325 V. At tt it chose band 18 at 0.301 V and
+       the loop bench band 17 at 0.239 V, since the loop bench aims its search 6 % low
+       and the bands now overlap by more than one step
    * - DR13
      - serious
      - The whole transistor loop costs 8.4 CPU-s a simulated ns, so CI would not land on

@@ -49,54 +49,58 @@ figure and cause.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| range_low (f_low_ghz) | <= 3.0 GHz | 2.871 | 2.497 | 3.144 | open at ff |
-| range_high (f_high_ghz) | >= 4.5 GHz | 7.556 | 6.061 | 9.213 | met |
-| band_overlap (overlap_min_pct, covering bands) | >= 20 % | 15.1 | -21.8 | 119.3 | open at tt and ss |
-| stage_delay (stage_delay_ps) | <= 13.9 ps at ss |  | 10.31 |  | met |
+| range_low (f_low_ghz) | <= 3.0 GHz | 2.315 | 2.264 | 2.298 | met |
+| range_high (f_high_ghz) | >= 4.5 GHz | 6.936 | 5.764 | 8.537 | met |
+| band_overlap (overlap_min_pct, covering bands) | >= 20 % | 172.5 | 48.4 | 473.7 | met |
+| stage_delay (stage_delay_ps) | <= 13.9 ps at ss |  | 10.84 |  | met |
 | fast_mode_codes (fast_codes) | 32 of 32 | 32 | 32 | 32 | met |
 | supply_ramp (ramp_fast_runs) | 4 of 4 | 4 | 4 | 4 | met |
-| mode_prediction (mode_boundary_err_pct) | <= 20 % | 1.72 | 2.00 | 0.31 | met |
-| drift_hold (drift_margin_pct, project row) | >= 0 % | 2.70 | -0.72 | -2.94 | open at ss and ff |
-| lock_typical, lock (lock_ns, settling run) | <= 1000 ns | 104 | 108 | 264 | met |
+| mode_prediction (mode_boundary_err_pct) | <= 20 % | 2.62 | 1.27 | 3.03 | met |
+| drift_hold (drift_margin_pct, project row) | >= 0 % | 10.33 | 8.43 | 3.22 | met |
+| lock_typical, lock (lock_ns, settling run) | <= 1000 ns | 52 | 108 | 160 | met |
 | lock_count (count_err, ten-cycle runs) | 0 cycles | 0 | 0 | 0 | met |
 | lock_correction (correction_sign, ten-cycle runs) | +1 | +1 | +1 | +1 | met |
-| spur (spur_dbc, late ten-cycle run) | <= -35 dBc | -51.3 | -56.6 | -64.0 | met |
-| power (power_mw, late ten-cycle run) | <= 13 mW at tt | 1.49 |  |  | met |
-| step_agreement (step_err_pct) | <= 20 % | 6.2 | 4.2 | 5.3 | met |
-| bandwidth (bw_mhz, worst of N = 12, 15, 18) | 8 to 12 MHz | 5.66 | 14.57 | 2.39 | open |
-| peaking (peaking_db) | <= 1.5 dB | 1.12 | 0.72 | 3.53 | open at ff |
-| jitter (jitter_ps, estimate) | <= 5 ps at ss |  | 5.53 |  | open |
-| lock_from_reset (lock_us, stretch) | <= 10 us | 7.86 | none | none | N = 12 does not settle at ss and ff |
-| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | 24.3 | 20.6 | 30.2 | open |
-| quadrature, duty (rbuf) | <= 2 deg, <= 1.5 % | stopped | stopped | stopped | open |
+| spur (spur_dbc, late ten-cycle run) | <= -35 dBc | -47.6 | -58.4 | -50.0 | met |
+| power (power_mw, late ten-cycle run) | <= 13 mW at tt | 2.13 |  |  | met |
+| step_agreement (step_err_pct) | <= 20 % | 3.3 | 6.9 | 8.4 | met |
+| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 15, 18) | 8 to 12 MHz | 14.48 | 13.28 | 14.55 | open |
+| peaking (peaking_db, worst over vtl to vth) | <= 1.5 dB | 0.92 | 0.63 | 1.39 | met |
+| jitter (jitter_ps, estimate) | <= 5 ps at ss |  | 3.88 |  | met |
+| lock_from_reset (lock_us, stretch) | <= 10 us | 7.98 | 8.13 | 7.64 | met (stretch) |
+| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | 12.66 | 1.46 | 29.63 | open |
+| quadrature (quad_err_deg) | <= 2 deg | 52.1 | 73.1 | none | open |
+| duty (duty_err_pct) | <= 1.5 % | 18.3 | 41.9 | none | open |
 | logic_failures (failures) | 0 cases | 0 |  |  | met |
 | logic_setup, logic_hold, logic_drc | | | | | flow not built |
 
-These are the figures of the CI run begun at 00:11 on 2026-12-23 on commit ea71486 (3547 s of wall time and 322.3 CPU-minutes on 8 cores, with `make crossings` running beside it at the lowest priority; `signoff run` ended SIGNOFF OPEN with 13 of 25 items passed, and pytest passed 337 cases).
-The rbuf bench stopped at every corner on its first seed, when a measurement found Q's
-period 1 % off I's or no crossing in a window, so it printed no row figure. Own runs of
-it at tt (2026-12-22) had every seed of 1 to 4 refused by the calibration search, with
-quadrature errors up to 35 degrees and duty errors up to 12.6 % before trim.
+These are the figures of the CI run begun at 05:20 on 2026-12-23 on commit 7c693f9 (4411 s of wall time and 371.9 CPU-minutes on 8 cores; `signoff run` ended SIGNOFF OPEN with 18 of 25 items passed, and pytest passed 371 cases with one listed miss).
+The rbuf figures are the worst over the seeds that could be measured, as the bench
+printed them, a refused seed counting at its middle codes. The bench fails when any seed
+can't be measured, so `signoff run` took its figures at ss alone: at tt one seed of four
+could not be measured, and at ff none could (their buffers did not switch or the ring
+did not hold its period).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band code at N = 18 (loop bench) | 13 | 20 | 9 |
-| vctl preset (V) | 0.262 | 0.238 | 0.384 |
-| Kvco over vlo to vhi (GHz/V) | -0.88 | -0.54 | -1.72 |
-| icp code (2 uA steps) | 21 | 31 | 11 |
-| settling run: first error (ps) | -201.5 | -200.6 | -201.7 |
-| settling run: static phase offset (ps) | -4.8 | 3.4 | -6.8 |
-| ring bench: N = 18 band and vctl (V) | 13, 0.262 | 20, 0.244 | 9, 0.384 |
-| ring bench: Kvco over the covering bands (GHz/V) | 0.55 to 0.88 | 0.39 to 0.53 | 1.50 to 1.68 |
-| ring bench: stage-3 sampler margin, top band (ps) | 16.2 | 20.1 | 13.3 |
-| ring bench: trk range (%) | -11.8, +12.4 | -9.2, +7.7 | -11.7, +12.4 |
-| ring bench: largest trk step (%) | 0.66 | 0.43 | 0.67 |
-| model: bandwidth at N = 12, 15, 18 (MHz) | 9.05, 5.66, 11.85 | 14.57, 7.63, 7.13 | 2.39, 6.70, 5.86 |
-| model: jitter, ring and pump parts (ps) | 4.68, 0.98 | 5.44, 0.97 | 7.56, 0.51 |
-| bench CPU (s): ring, drift | 1887, 1283 | 1729, 1009 | 2434, 1152 |
-| bench CPU (s): loop, model | 2052, 580 | 1780, 503 | 2786, 562 |
+| band code at N = 18 (loop bench) | 17 | 23 | 14 |
+| vctl preset (V) | 0.239 | 0.304 | 0.325 |
+| Kvco over vlo to vhi (GHz/V) | -1.98 | -0.99 | -4.02 |
+| icp code (2 uA steps) | 11 | 23 | 5 |
+| settling run: first error (ps) | -200.2 | -200.3 | -201.6 |
+| settling run: static phase offset (ps) | -5.8 | 2.6 | -12.5 |
+| ring bench: N = 18 band and vctl (V) | 18, 0.301 | 23, 0.304 | 14, 0.325 |
+| ring bench: Kvco over the covering bands (GHz/V) | 1.71 to 1.99 | 0.78 to 1.00 | 3.83 to 3.98 |
+| ring bench: stage-3 sampler margin, top band (ps) | 17.7 | 21.3 | 14.3 |
+| ring bench: trk range (%) | -13.2, +14.2 | -11.9, +12.1 | -13.1, +14.1 |
+| ring bench: largest trk step (%) | 0.72 | 0.58 | 0.72 |
+| ring bench: locked vctl moved by one trk step, over a third of the window | 0.68 | 1.11 | 0.31 |
+| model: bandwidth over vtl to vth at N = 18 (MHz) | 7.43 to 14.09 | 8.73 to 13.00 | 7.27 to 13.29 |
+| model: icp code at N = 12, 15, 18 | 9, 10, 11 | 21, 21, 23 | 4, 4, 5 |
+| model: jitter, ring and pump parts (ps) | 3.25, 1.12 | 3.65, 1.27 | 4.21, 0.75 |
+| bench CPU (s): ring (with the drift row), loop | 2659, 1518 | 2273, 1500 | 2468, 1951 |
+| bench CPU (s): model, rbuf | 698, 2558 | 734, 2544 | 689, 2286 |
 
-The logic bench took 128 CPU-s.
+The logic bench took 150 CPU-s.
 
 The loop bench runs the two runs that the specification allows in place of the whole
 transistor loop, which costs about 8.4 CPU-seconds a simulated nanosecond:
@@ -168,11 +172,13 @@ Runs outside CI, whose results are recorded here or in the documents:
   from a first error of -200.0 ps in 32 ns at tt, 40 ns at ss and 232 ns at ff, with
   static phase offsets of -2.1, 2.3 and -3.3 ps, in 5633, 5391 and 7214 CPU-s for 508
   simulated ns (tt and ss begun at 17:49 at a 3 ps step, ff begun at 21:08 at 2 ps). The
-  settling runs of the same benches gave 104, 104 and 212 ns.
+  settling runs of the same benches gave 104, 104 and 212 ns. The ring, split and loop
+  bench have changed since, and the whole loop has not run on the present design.
 - `make mismatch CORNER=tt` runs the rbuf bench on seeds 1 to 20. It has not been run; at
   7 to 11 CPU-minutes a seed it needs about 3 CPU-hours a corner.
 - `make crossings` runs the block benches and a short ring check at four crossings of the
-  ranges. Its first run is recorded in the crossings document.
+  ranges. Its first run, on the circuits of 2026-12-22, is recorded in the crossings
+  document.
 
 | folder | contents |
 |---|---|
