@@ -1,7 +1,6 @@
 """Output path bench: cml2cmos, the dsense skew check and the comparator."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -211,7 +210,7 @@ def cml2cmos_check(header, netlist, folder, seed=None):
     cells = sim.cells_text(netlist, folder, BENCH_CELLS)
     cell = "cml2cmos"
     if seed is not None:
-        spice, _ = mismatch.write(netlist_text(netlist), [("cml2cmos", "cml2cmos_mm", "xbuf")], seed, svt(), folder)
+        spice, _ = mismatch.write(mismatch.netlist_text(netlist), [("cml2cmos", "cml2cmos_mm", "xbuf")], seed, mismatch.stated_sigma(), folder)
         cells += f'.include "{spice}"\n'
         cell = "cml2cmos_mm"
     supply = sim.header_vdd(header)
@@ -359,20 +358,6 @@ def comp_check(header, netlist, folder):
     figures.update({"comp_offset_mv": float(offset * 1e3), "comp_ramp_flips": float(np.sum(np.diff(result) != 0)),
                     "comp_cpu_s": cpu})
     return figures
-
-
-def netlist_text(netlist):
-    if netlist is not None:
-        return Path(netlist).read_text()
-    return "\n".join(path.read_text() for path in sorted((sim.ROOT / "build").glob("*.spice")))
-
-
-def svt():
-    value = os.environ.get("SIGNOFF_SVT", "0.030")
-    try:
-        return float(value)
-    except ValueError:
-        raise sim.SimulationError(f"SIGNOFF_SVT is {value!r}") from None
 
 
 def buffer_seeds(header, netlist, folder, seeds):

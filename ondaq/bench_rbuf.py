@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import re
 import resource
 import sys
@@ -429,19 +428,7 @@ def setup_from_environment(folder=None):
         raise sim.SimulationError(f"no band for corner {corner}")
     band, vctl = BANDS[corner]
     cells = sim.cells_text(netlist, folder, (drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW, "INVx1_ASAP7_75t_R"))
-    if netlist is not None:
-        text = Path(netlist).read_text()
-    else:
-        text = "\n".join(path.read_text() for path in sorted((sim.ROOT / "build").glob("*.spice")))
-    return Setup(header, cells, folder, corner, sim.header_vdd(header), band, vctl), text
-
-
-def svt_value():
-    value = os.environ.get("SIGNOFF_SVT", "0.030")
-    try:
-        return float(value)
-    except ValueError:
-        raise sim.SimulationError(f"SIGNOFF_SVT is {value!r}") from None
+    return Setup(header, cells, folder, corner, sim.header_vdd(header), band, vctl), mismatch.netlist_text(netlist)
 
 
 def check_steady(what, rises):
@@ -572,7 +559,7 @@ def main(argv=None):
     setup, netlist_text = setup_from_environment()
     print(f"corner_band = {setup.band}")
     print(f"corner_vctl = {setup.vctl}")
-    svt = svt_value()
+    svt = mismatch.stated_sigma()
     results = [one_seed(setup, netlist_text, number, svt) for number in seeds]
     (setup.folder / "rbuf_seeds.json").write_text(json.dumps(results, indent=1, default=float))
     unmeasured = report(results)

@@ -1,13 +1,14 @@
 """Per-instance threshold mismatch: copies of subcircuits with delvtrand on every transistor."""
 
 import csv
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, sim
 
 UNIT_LENGTH = 20e-9
 
@@ -141,3 +142,19 @@ def write(netlist_text, plan, seed, svt, folder, stem="mismatch"):
     spice.write_text(f"* threshold mismatch, seed {seed}, svt {svt} V\n" + "".join(parts))
     draw.write_csv(folder / f"{stem}.csv")
     return spice, draw
+
+
+def netlist_text(netlist):
+    """signoff's cells file, or every leaf netlisted in build/."""
+    if netlist is not None:
+        return Path(netlist).read_text()
+    return "\n".join(path.read_text() for path in sorted((sim.ROOT / "build").glob("*.spice")))
+
+
+def stated_sigma():
+    """The corner's svt, from signoff's environment, else the locked 30 mV."""
+    value = os.environ.get("SIGNOFF_SVT", "0.030")
+    try:
+        return float(value)
+    except ValueError:
+        raise sim.SimulationError(f"SIGNOFF_SVT is {value!r}") from None
