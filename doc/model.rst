@@ -186,9 +186,57 @@ edges in bands of different periods.
 Results
 -------
 
-Figures from own runs of the model bench on 2026-12-23 with the project's own corner
-headers (``SIGNOFF_CORNER=X python -m ondaq.bench_model``): tt begun at 03:02, ss at 03:19
-and ff at 03:14. The bench's CPU, from rusage, was 536 s at tt, 491 s at ss and 600 s
+The CI run begun at 05:20 on 2026-12-23 ran the model bench on the present ring, whose
+stage was doubled for noise and whose fine range was widened. Bandwidth and peaking are
+the worst over vctl from vtl to vth at N = 12, 15 and 18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - icp code for N = 12, 15, 18
+     - 9, 10, 11
+     - 21, 21, 23
+     - 4, 4, 5
+   * - bandwidth over vtl to vth, N = 18 (MHz)
+     - 7.43 to 14.09
+     - 8.73 to 13.00
+     - 7.27 to 13.29
+   * - bw_mhz, the worst (MHz)
+     - 14.48
+     - 13.28
+     - 14.55
+   * - peaking_db, the worst (dB)
+     - 0.92
+     - 0.63
+     - 1.39
+   * - jitter at N = 18 (ps): total, ring, pump
+     - 3.50, 3.25, 1.12
+     - 3.88, 3.65, 1.27
+     - 5.26, 4.21, 0.75 (2.89 from the dead zone)
+   * - bandwidth_drift (MHz)
+     - 12.66
+     - 1.46
+     - 29.63
+   * - lock from reset, worst N (us)
+     - 7.98
+     - 8.13
+     - 7.64
+   * - bench CPU (s)
+     - 698
+     - 734
+     - 689
+
+Every N now locks at every corner, and icp no longer runs out at ss. The bandwidth still
+spans about 2 to 1 across the window, because the curve still bends.
+
+The figures below come from own runs on the former ring, before the stage was doubled,
+with the project's own corner headers (``SIGNOFF_CORNER=X python -m ondaq.bench_model``):
+tt begun at 03:02, ss at 03:19 and ff at 03:14 on 2026-12-23. The bench's CPU, from rusage, was 536 s at tt, 491 s at ss and 600 s
 at ff. Bandwidth and peaking are the worst over vctl from vtl to vth, each at the icp code
 that bandsearch's counts give.
 
@@ -265,7 +313,7 @@ that bandsearch's counts give.
      - no lock at N = 12; 8.27 at N = 18
      - no lock at N = 12; 7.65 at N = 18
 
-The rows that these figures miss are on the pending list. Four causes stand out:
+On that ring four causes stood out. The first and the last still hold on the present ring:
 
 - The tuning curve bends. Across vtl to vth the slope changes 1.86 times at tt, 1.26 at ss
   and 2.09 at ff (N = 18), so the bandwidth spans about 2 to 1 at tt and ff whatever icp
