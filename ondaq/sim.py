@@ -162,8 +162,8 @@ def run_until(deck, folder, name, parts, done, timeout_minutes=60):
     ngspice once done(path) is true of the newest one. Returns the log text and that path.
 
     The deck must write each part under a temporary name and move it into place, so that a
-    part is whole once it exists. A run stopped here is no failure; any other end is judged
-    as run() does.
+    part is whole once it exists. A run stopped here is no failure in itself, but its log is
+    still read for one; any other end is judged as run() does.
     """
     folder = Path(folder)
     path = folder / f"{name}.cir"
@@ -189,7 +189,11 @@ def run_until(deck, folder, name, parts, done, timeout_minutes=60):
                         if not finished:
                             process.send_signal(signal.SIGTERM)
                             process.wait()
-                        return log.read_text(errors="replace"), folder / newest
+                        text = log.read_text(errors="replace")
+                        found = FAILURE.search(text)
+                        if found:
+                            raise SimulationError(f"{name}: ngspice failed ({found.group(0).strip()}); see {log}")
+                        return text, folder / newest
                 if finished:
                     break
                 if time.monotonic() > deadline:
