@@ -1,4 +1,7 @@
-PYTHON ?= python3
+# The project's own Python, made from requirements.txt when it is missing or older
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/ondaq.toml
 CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -9,9 +12,17 @@ BLOCK_BENCHES := pump bias div outbuf
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-.PHONY: all netlist test pytest signoff clean loop-whole crossings mismatch $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
+.PHONY: all venv netlist test pytest signoff clean loop-whole crossings mismatch $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
 
 all: netlist
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -21,13 +32,13 @@ build/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/sym/*.sym)
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-test: netlist
+test: venv netlist
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
-signoff: netlist
+signoff: venv netlist
 	@mkdir -p build
 	started=$$(date +%s); status=0; \
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log || status=$$?; \
@@ -35,28 +46,28 @@ signoff: netlist
 	exit $$status
 
 # one sign-off bench at one corner
-$(SIGNOFF_BENCHES): netlist
+$(SIGNOFF_BENCHES): venv netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the loop bench with the whole transistor loop from the 200 ps step to lock, outside CI
-loop-whole: netlist
+loop-whole: venv netlist
 	@mkdir -p build/runs/whole_$(CORNER)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/whole_$(CORNER) $(PYTHON) -u -m ondaq.bench_loop --whole \
 		| tee build/runs/whole_$(CORNER)/bench.log
 
 # block benches at the crossings of the ranges, once, outside CI
-crossings: netlist
+crossings: venv netlist
 	$(PYTHON) -u -m ondaq.crossings | tee build/crossings.log
 
 # the rbuf bench on seeds 1 to 20 at one corner, outside CI; the record is mismatch.log and
 # rbuf_seeds.json in the run folder
-mismatch: netlist
+mismatch: venv netlist
 	@mkdir -p build/runs/mismatch_$(CORNER)
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/mismatch_$(CORNER) $(PYTHON) -u -m ondaq.bench_rbuf --seeds 1-20 \
 		| tee build/runs/mismatch_$(CORNER)/mismatch.log
 
 # block benches outside sign-off
-$(BLOCK_BENCHES): netlist
+$(BLOCK_BENCHES): venv netlist
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m ondaq.bench_$@
 
 clean:
@@ -64,6 +75,6 @@ clean:
 
 # the logic bench outside sign-off: cocotb cases, reset test and measurement tests
 .PHONY: logic
-logic:
+logic: venv
 	@mkdir -p build/runs/logic
 	SIGNOFF_DIR=build/runs/logic $(PYTHON) -u -m ondaq.bench_logic | tee build/runs/logic/bench.log
