@@ -14,7 +14,7 @@ SHELL := /bin/bash
 
 .PHONY: all venv netlist test pytest signoff clean loop-whole crossings mismatch $(SIGNOFF_BENCHES) $(BLOCK_BENCHES)
 
-all: netlist
+all: venv netlist
 
 venv: $(VENV)/installed
 

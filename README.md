@@ -151,18 +151,22 @@ synthesis and the measurement tests.
 
 ## Use
 
-The main job netlists every leaf block from its xschem schematic into `build/`:
+A new machine needs only the tools listed under Tools. The first `make` makes the
+project's Python in `.venv` from `requirements.txt` and netlists every leaf block from its
+xschem schematic into `build/`. The main job, the loop bench at tt (about half an hour
+on one core), is
 
-    make
+    make loop CORNER=tt
 
-The test command runs the test suite and the whole sign-off at tt, ss and ff:
+and the test command, which runs the test suite and the whole sign-off at tt, ss and ff,
+is
 
     make test
 
 One sign-off bench at one corner: `make ring CORNER=ss`, `make loop`, `make model`,
 `make rbuf`.
 `make logic` runs the logic bench. Block benches outside sign-off: `make pump`,
-`make bias`, `make div`, `make outbuf`, and `python -m ondaq.bench_trk` for the tracking
+`make bias`, `make div`, `make outbuf`, and `.venv/bin/python -m ondaq.bench_trk` for the tracking
 trim (frequency against trk, the slew of one step and the comparators' kickback on vctl).
 
 Runs outside CI, whose results are recorded here or in the documents:
