@@ -375,7 +375,10 @@ class NoiseSource:
     is the pump's noise current into vctl (A^2/Hz), averaged over the cycle, which refers
     to the input as a timing noise of psd*(T/Icp)^2. kind "resistor": psd is a noise
     voltage in series with C1 (V^2/Hz, R1's 4kTR), which moves vctl through the filter and
-    is high-passed by the loop like the ring's own noise.
+    is high-passed by the loop like the ring's own noise. kind "frequency": psd is the ring's
+    fractional frequency noise S_y (1/Hz, one-sided), as a bias line's noise weighted by the
+    ring's sensitivity to it gives, which integrates to the phase noise (f_out/f)^2 S_y and
+    is high-passed.
     """
     name: str
     kind: str
@@ -396,6 +399,8 @@ def output_phase_noise(gains, source, f):
         return (2 * np.pi * f_out) ** 2 * psd * low_pass
     if source.kind == "pump":
         return (2 * np.pi * f_out) ** 2 * psd * (gains.period / gains.icp) ** 2 * low_pass
+    if source.kind == "frequency":
+        return (f_out / f) ** 2 * psd * high_pass
     if source.kind == "resistor":
         s = 2j * np.pi * f
         branch = s * gains.c1 / (1 + s * gains.r1 * gains.c1)

@@ -173,3 +173,25 @@ def test_rtl_holds_the_same_icp_rule():
     assert rtl_parameter("bandsearch", "ICP_PRODUCT") == model.ICP_PRODUCT
     assert 1 << rtl_parameter("bandsearch", "KVCO_LOG2") == model.KVCO_COUNT
     assert rtl_parameter("track", "ICP_RATE") == model.ICP_RATE
+
+
+def test_frequency_noise_with_the_loop_open():
+    # white fractional frequency noise S_y integrates to S_y*(1/f1 - 1/f2) rad^2 over (2 pi)^2 cycles
+    gains = model.scaled(18, -0.75e9)
+    gains.icp = 1e-15
+    level = 1e-14
+    line = model.NoiseSource("line", "frequency", lambda f: np.full_like(f, level))
+    total, shares = model.jitter(gains, [line], 1e6, 100e6)
+    expected = np.sqrt(level * (1 / 1e6 - 1 / 100e6)) / (2 * np.pi)
+    assert total == pytest.approx(expected, rel=0.01)
+    assert shares["line"] == pytest.approx(total)
+
+
+def test_frequency_noise_is_high_passed():
+    gains = model.scaled(18, -0.75e9)
+    line = model.NoiseSource("line", "frequency", lambda f: np.full_like(f, 1e-14))
+    f = np.array([20e3, 200e6 / 2])
+    closed = model.output_phase_noise(gains, line, f)
+    opened = (gains.n * gains.f_ref / f) ** 2 * 1e-14
+    assert closed[0] < 1e-3 * opened[0]
+    assert closed[1] == pytest.approx(opened[1], rel=0.5)
