@@ -1,9 +1,12 @@
 """Model bench: loop gains from block runs at the corner, then bandwidth, peaking, jitter and lock."""
 
 import os
+import re
 import resource
 import sys
 import time
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -11,7 +14,8 @@ from . import bench_band, bench_loop, bench_pump, bench_ring, drive, measure, mo
 
 F_REF = model.F_REF
 T_REF = 1 / F_REF
-TARGETS = {12: 12 * F_REF, 15: 15 * F_REF, 18: 18 * F_REF}
+# div2 and div69 give even N only
+TARGETS = {n: n * F_REF for n in (12, 14, 16, 18)}
 WINDOW = bench_loop.WINDOW
 BW_LIMITS = (8e6, 12e6)
 
@@ -60,12 +64,37 @@ ISF_HARMONICS = 4
 ISF_VECTORS = ["v(ph1p)", "v(ph1n)", "v(ph8p)", "v(ph8n)", "v(ph6p)", "v(ph6n)", "v(vbl)", "v(vbm)", "v(vba)"]
 ISF_COLUMNS = ["ph1p", "ph1n", "ph8p", "ph8n", "ph6p", "ph6n", "vbl", "vbm", "vba"]
 
+# Line sensitivity: after the kicks the same run moves the ring's side of each bias line by
+# +-LINE_STEP through a source in series with it, one segment each after a plain one, and
+# reads the frequency over the end of every segment. The split's side stays where it was.
+LINES = ("vbm", "vba", "vbl")
+LINE_STEP = 2e-3
+LINE_SEGMENT = 2.5e-9
+LINE_SETTLE = 1.0e-9
+LINE_EDGE = 20e-12
+
+# .noise of the bias lines from 1 kHz to 1 GHz, ten points a decade
+LINE_NOISE_POINTS = 10
+
 # .noise at bias points of the cycle, with the outputs held by a large inductor (a short at
 # DC, open at every frequency of interest)
 BIAS_POINTS = 8
 HOLD_HENRY = 1e6
 WHITE_AT = 1e9
 RING_NODES = 16
+
+# The jitter row is read where the limits say, and the ISF and .noise runs only there
+LIMITS = sim.ROOT / "signoff" / "ondaq.limits.toml"
+JITTER_ROW = "jitter"
+
+# Noise groups of the bias lines. The split's devices are told apart by their nets: the trk
+# slew resistor and its bypass switches, the replica and its amplifier, a V-to-I with its
+# gate on vctl and the resistor at its source, and every other mirror, switch and inverter.
+SLEW_NETS = {"ibt", "ibs"}
+REPLICA_NETS = {"rep", "ref", "mir", "tail"}
+INSTANCE_GROUPS = {"xbias": "bias", "xring": "ring_loads"}
+SHARE_ORDER = ("ring", "pump", "r1", "slew_rc", "replica", "mirrors", "bias", "vtoi", "ring_loads", "other",
+               "div_pfd", "dead_zone")
 
 # divider and PFD edge noise: kT/C on each switching node (an assumed 1 fF) over ck_div's slope
 SWITCHING_NODES = 12
@@ -300,8 +329,9 @@ def choose_bands(setup, ring):
     return {n: bands[n] for n in TARGETS}, lag, slope
 
 
-def window_response(gains, slopes):
-    """Bandwidth and peaking of the loop at each of the local slopes (Hz/V) across the window.
+def window_response(gains, slopes, currents=None):
+    """Bandwidth and peaking of the loop at each of the local slopes (Hz/V) across the window,
+    with the pump current at each point when currents is given.
 
     The ring's frequency falls as vctl rises, and the loop only closes with that sign. Where a
     tuning curve turns, a slope of the other sign feeds back positively and the loop runs
@@ -309,13 +339,35 @@ def window_response(gains, slopes):
     """
     if len(slopes) == 0:
         raise ValueError("no slopes to judge the loop at")
+    if currents is None:
+        currents = [gains.icp] * len(slopes)
+    if len(currents) != len(slopes):
+        raise ValueError(f"{len(currents)} pump currents for {len(slopes)} slopes")
     found = []
-    for slope in slopes:
+    for slope, current in zip(slopes, currents):
         if slope >= 0:
             found.append((0.0, None))
         else:
-            found.append(model.bandwidth_peaking(model.Gains(**(vars(gains) | {"kvco": float(slope)}))))
+            moved = vars(gains) | {"kvco": float(slope), "icp": float(current)}
+            found.append(model.bandwidth_peaking(model.Gains(**moved)))
     return found
+
+
+def pump_current(points, vtl, vth, per_code_vtl, per_code_vth, code):
+    """Icp at each vctl in points, from the pump's current a code read at vtl and at vth,
+    straight between them and held at the nearer value outside."""
+    if not vth > vtl:
+        raise ValueError(f"vth ({vth!r}) must lie above vtl ({vtl!r})")
+    if not (per_code_vtl > 0 and per_code_vth > 0):
+        raise ValueError("the pump's current a code must be positive at vtl and vth")
+    return code * np.interp(np.asarray(points, dtype=float), [vtl, vth], [per_code_vtl, per_code_vth])
+
+
+def edge_codes(spread):
+    """bandsearch's icp code for the count spread, and for the spread one edge off either way."""
+    sign = 1.0 if spread >= 0 else -1.0
+    return {"nominal": model.icp_code(spread), "more": model.icp_code(spread + sign),
+            "less": model.icp_code(spread - sign)}
 
 
 def worst_peaking(responses):
@@ -365,7 +417,7 @@ def bias_instance(netlist):
     return "xbias " + " ".join(nodes.get(port, port) for port in ports) + " bias"
 
 
-def pump_deck(setup, code):
+def pump_deck(setup, code, vhold, data):
     vdd = setup.vdd
     held = bench_pump.static_inputs(code, 0, 0)
     codes = " ".join("one" if held[name] else "zero" for name in bench_pump.PUMP_PORTS.split()[4:])
@@ -378,7 +430,7 @@ def pump_deck(setup, code):
              *drive.bit_source("en", [(0.0, 0), (bench_loop.EN_AT, 1)]),
              bias_instance(setup.netlist),
              "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
-             f"vhold vctl 0 {WINDOW[1] * vdd:.5f}",
+             f"vhold vctl 0 {vhold:.5f}",
              f"vref_src ref_src 0 pulse(0 {{vdd}} 1n {edge} {edge} {T_REF / 2 - edge:.6g} {T_REF:.6g})",
              f"xref_buf 0 vdrv ref_src ref {drive.BUFFER}",
              f"vfb_src fb_src 0 {skew_wave(vdd)}",
@@ -386,15 +438,16 @@ def pump_deck(setup, code):
              *bench_pump.levels(), "xpfd ref fb up upb dn dnb vpfd 0 pfd",
              f"xcp up upb dn dnb {codes} ibcp vctl vlo vmid vhi vcp 0 cp",
              ".control", f"tran 0.5p {stop:.6g} 0 {bench_pump.MAX_STEP:.3g}",
-             *sim.wrdata_lines("pump.txt", ["i(vhold)", "v(up)", "v(dn)"]),
+             *sim.wrdata_lines(data, ["i(vhold)", "v(up)", "v(dn)"]),
              "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pump_transfer(setup, code):
-    """Icp from the widest skews, the dead zone from the narrow ones, and the reset pulse's width."""
-    setup.run(pump_deck(setup, code), "pump")
-    t, columns = sim.read_wrdata(setup.folder / "pump.txt", ["i_out", "up", "dn"])
+def pump_transfer(setup, code, vhold, name):
+    """Icp from the widest skews, the dead zone from the narrow ones, and the reset pulse's width,
+    with vctl held at vhold."""
+    setup.run(pump_deck(setup, code, vhold, f"{name}.txt"), name)
+    t, columns = sim.read_wrdata(setup.folder / f"{name}.txt", ["i_out", "up", "dn"])
     charge = {}
     for cycle, offset in enumerate(PUMP_CYCLES):
         if cycle < PUMP_WARMUP:
@@ -425,7 +478,36 @@ def pump_transfer(setup, code):
     return icp, figures
 
 
-# ISF: the ring alone, kicked
+# ISF and line sensitivity: the ring alone, kicked, then its bias lines stepped
+
+def line_segments(start, segment=LINE_SEGMENT, step=LINE_STEP):
+    """[(line or None, step on it, start, stop)]: a plain segment, then each line up and down."""
+    plan = [(None, 0.0)] + [(line, sign * step) for line in LINES for sign in (1, -1)]
+    return [(line, delta, start + k * segment, start + (k + 1) * segment) for k, (line, delta) in enumerate(plan)]
+
+
+def step_wave(line, segments, edge=LINE_EDGE):
+    """The series source's wave on one line: its own segments' steps, zero elsewhere."""
+    points = [(0.0, 0.0)]
+    for name, delta, start, stop in segments:
+        if name != line:
+            continue
+        points += [(start, 0.0), (start + edge, delta), (stop - edge, delta), (stop, 0.0)]
+    return "pwl(" + " ".join(f"{x:.9g} {y:.6g}" for x, y in points) + ")"
+
+
+def split_ring_lines(text):
+    """The deck with the ring's gates on vbm_ring, vba_ring and vbl_ring in place of the lines."""
+    lines = text.splitlines()
+    rings = [k for k, line in enumerate(lines) if line.split()[:1] == ["xring"]]
+    if len(rings) != 1:
+        raise sim.SimulationError(f"the ring deck has {len(rings)} ring instances, not one")
+    fields = lines[rings[0]].split()
+    if any(fields.count(line) != 1 for line in LINES):
+        raise sim.SimulationError("the ring instance does not carry vbm, vba and vbl once each")
+    lines[rings[0]] = " ".join(f"{field}_ring" if field in LINES else field for field in fields)
+    return "\n".join(lines)
+
 
 def isf_deck(setup, code, vctl, period, name):
     text, data = bench_band.deck(setup.header, setup.netlist, setup.folder, [(0.0, code)], vctl, 1.0, name)
@@ -436,10 +518,12 @@ def isf_deck(setup, code, vctl, period, name):
         height = KICK_CHARGE / KICK_WIDTH
         points += [(moment, 0.0), (moment + 1e-12, height), (moment + KICK_WIDTH - 1e-12, height),
                    (moment + KICK_WIDTH, 0.0)]
-    stop = moment + 3 * period
+    kicked = moment + 3 * period
+    segments = line_segments(kicked)
+    stop = segments[-1][3]
     wave = " ".join(f"{x:.9g} {y:.6g}" for x, y in points)
     lines = []
-    for line in text.splitlines():
+    for line in split_ring_lines(text).splitlines():
         if line.startswith("tran "):
             line = f"tran 0.5p {stop:.6g} 0 {ISF_STEP:.3g}"
         elif line.startswith("save "):
@@ -448,19 +532,45 @@ def isf_deck(setup, code, vctl, period, name):
             line = f"wrdata {name}.txt " + " ".join(ISF_VECTORS)
         elif line.startswith(".control"):
             lines.append(f"ikicks vss ph1p pwl({wave})")
+            lines += [f"vstep_{bias} {bias}_ring {bias} {step_wave(bias, segments)}" for bias in LINES]
         lines.append(line)
-    return "\n".join(lines) + "\n", kicks, stop
+    return "\n".join(lines) + "\n", kicks, kicked, segments
+
+
+def line_sensitivity(t, clock, segments, settle=LINE_SETTLE):
+    """Fractional frequency per volt on each stepped line, (f_up - f_down)/(step_up - step_down)/f,
+    with f read over the plain segment. Each segment is read from settle after its start."""
+    readings = {}
+    for line, delta, start, stop in segments:
+        try:
+            frequency = measure.frequency(t, clock, 0.0, start + settle, stop)
+        except ValueError as error:
+            raise sim.SimulationError(f"no frequency with {line or 'no line'} stepped {delta * 1e3:+.1f} mV: "
+                                      f"{error}") from None
+        readings.setdefault(line, []).append((delta, frequency))
+    if None not in readings:
+        raise ValueError("no plain segment to refer the steps to")
+    base = readings.pop(None)[0][1]
+    found = {"f_hz": base}
+    for line, pairs in readings.items():
+        pairs = sorted(pairs)
+        if len(pairs) < 2 or pairs[0][0] == pairs[-1][0]:
+            raise ValueError(f"line {line} needs steps of two sizes")
+        (low, f_low), (high, f_high) = pairs[0], pairs[-1]
+        found[line] = (f_high - f_low) / (high - low) / base
+    return found
 
 
 def impulse_sensitivity(setup, code, vctl, f_core):
     """Phase shift per unit charge (rad/C) against the kick's phase in the cycle (0 to 1, from
-    ph1's differential rising crossing), and the stage-1 waveforms over one free cycle."""
+    ph1's differential rising crossing), the stage-1 waveforms over one free cycle, and the
+    ring's fractional frequency per volt on each bias line."""
     period = CORE_OVER_RING / f_core
-    text, kicks, stop = isf_deck(setup, code, vctl, period, "isf")
+    text, kicks, kicked, segments = isf_deck(setup, code, vctl, period, "isf")
     setup.run(text, "isf")
     t, waves = sim.read_wrdata(setup.folder / "isf.txt", ISF_COLUMNS)
     clock = waves["ph1p"] - waves["ph1n"]
-    rises = measure.crossings(t, clock, 0.0, "rise", start=ISF_START - 2 * period)
+    rises = measure.crossings(t, clock, 0.0, "rise", start=ISF_START - 2 * period, stop=kicked)
 
     # Each crossing is fitted as start + m*P plus the shifts of the kicks before it, skipping
     # the two cycles after each kick while its amplitude settles.
@@ -483,7 +593,7 @@ def impulse_sensitivity(setup, code, vctl, f_core):
     cycle_start = rises[rises < kicks[0] - period][-1]
     cycle = {name: waves[name] for name in ISF_COLUMNS}
     return {"phases": phases, "gamma": gamma, "period": fitted_period, "residual": residual, "t": t,
-            "waves": cycle, "cycle_start": cycle_start}
+            "waves": cycle, "cycle_start": cycle_start, "lines": line_sensitivity(t, clock, segments)}
 
 
 def fourier_fit(phases, values, harmonics=ISF_HARMONICS):
@@ -565,17 +675,197 @@ def ring_noise(setup, isf, vctl):
                      "white_a2_per_hz": float(np.mean(white_levels))}
 
 
+def wired(netlist, cell, instance, nodes):
+    """An instance of one of our cells with each port on nodes[port]. Ports are read from the
+    netlist, so a port added to the cell fails here until the deck says where it goes."""
+    ports = bench_ring.subckt_lines(netlist, cell)[0].split()[2:]
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise sim.SimulationError(f"{cell} has ports that the noise deck does not wire: {' '.join(missing)}")
+    return f"{instance} " + " ".join(nodes[port] for port in ports) + f" {cell}"
+
+
+def bias_nodes(supply="vdd"):
+    """The bias block on, its unused outputs into resistors and the taps on their own nodes."""
+    nodes = {port: port for port in ("ibr", "ibcp", "ibbi", "ibbq", "ibb3", "vlo", "vtl", "vmid", "vth", "vhi",
+                                     "bgood")}
+    return nodes | {"en": "tie_one", "vdd": supply, "vss": "0"}
+
+
+OPERATING_NODES = ("vbm", "vba", "vbl", "ibr", "bgood")
+BIAS_LOADS = ["rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k"]
+
+
+def split_nodes(band, trk):
+    """The split at a fixed band and trk through tie cells, bgood from the bias block."""
+    nodes = {f"band{bit}": "tie_one" if (band >> bit) & 1 else "tie_zero" for bit in range(5)}
+    nodes |= {f"trk{bit}": "tie_one" if (trk >> bit) & 1 else "tie_zero" for bit in range(6)}
+    return nodes | {"bgood": "bgood", "ibr": "ibr", "vbm": "vbm", "vba": "vba", "vbl": "vbl", "vctl": "vctl",
+                    "vdd": "vdd", "vss": "0"}
+
+
+def line_noise_deck(setup, band, vctl, common, sensitivity, name):
+    """Bias and split as drawn, with the ring's gates on their lines, and the ring's fractional
+    frequency noise as the output: the three lines weighted by their sensitivities.
+
+    The ring's phases sit on sources at their common level, so the ring is a load on the lines
+    and nothing more. Its own noise is counted by the dcell runs.
+    """
+    lines = ["* bias line noise", f'.include "{setup.header}"',
+             sim.cells_text(setup.netlist, setup.folder, extra_kit=[drive.TIE_HIGH, drive.TIE_LOW]).rstrip(),
+             f'.include "{sim.ROOT / "spice" / "ring8.spice"}"',
+             # KLU is left out because it breaks .noise.
+             ".option rshunt=1e12 abstol=1e-10",
+             "vdd vdd 0 {vdd}", "vring vring 0 {vdd}", "vdrv vdrv 0 {vdd}", f"vctl vctl 0 {vctl:.6g}",
+             *drive.ties(),
+             wired(setup.netlist, "bias", "xbias", bias_nodes()), *BIAS_LOADS, "rload_ibcp ibcp 0 10k",
+             wired(setup.netlist, "split", "xsplit", split_nodes(band, model.TRK_MIDDLE)),
+             "xring " + " ".join(bench_band.PHASES) + " vctl vbm vba vbl vring 0 ring8"]
+    lines += [f"v{phase} {phase} 0 {common:.6g}" for phase in bench_band.PHASES]
+
+    # fractional frequency: sensitivity-weighted sum of the lines
+    lines += [f"esum_vbm sum_vbm 0 vbm 0 {sensitivity['vbm']:.6g}",
+              f"esum_vba sum_vba sum_vbm vba 0 {sensitivity['vba']:.6g}",
+              f"esum_vbl sum sum_vba vbl 0 {sensitivity['vbl']:.6g}",
+              "vnoise_in noise_in 0 dc 0 ac 1",
+              ".control", "op", *[f"let line_{node} = v({node})" for node in OPERATING_NODES],
+              "print " + " ".join(f"line_{node}" for node in OPERATING_NODES),
+              f"noise v(sum) vnoise_in dec {LINE_NOISE_POINTS} 1k 1g 1", "setplot noise1", "set filetype=ascii",
+              f"write {name}.raw", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_ascii_raw(path):
+    """The vectors of an ngspice ASCII raw file as {name: array}, the scale first."""
+    path = Path(path)
+    if not path.exists():
+        raise sim.SimulationError(f"{path.name} was not written")
+    text = path.read_text(errors="replace")
+    head, found, body = text.partition("Values:")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
+    if not (found and count and points):
+        raise sim.SimulationError(f"{path.name} is not an ASCII raw file")
+    count, points = int(count.group(1)), int(points.group(1))
+    listed = re.split(r"(?m)^Variables:\s*$", head)
+    names = [fields[1] for fields in (line.split() for line in listed[-1].splitlines())
+             if len(fields) >= 3 and fields[0].isdigit()] if len(listed) == 2 else []
+    if len(names) != count:
+        raise sim.SimulationError(f"{path.name}: {len(names)} variable names where it declares {count}")
+    try:
+        values = np.array(body.split(), dtype=float)
+    except ValueError:
+        raise sim.SimulationError(f"{path.name}: a value that is not a number") from None
+    if values.size != points * (count + 1) or points < 2:
+        raise sim.SimulationError(f"{path.name}: {values.size} numbers for {points} points of {count} vectors")
+    table = values.reshape(points, count + 1)
+    if np.any(table[:, 0] != np.arange(points)):
+        raise sim.SimulationError(f"{path.name}: the points are not numbered in order")
+    vectors = {}
+    for k, name in enumerate(names):
+        vectors.setdefault(name, table[:, k + 1])
+    return vectors
+
+
+def device_noise(vectors, prefix="onoise_"):
+    """Each device's output noise density from a .noise run's vectors: a device's total is the
+    vector that no other vector's name continues with an underscore (its parts do)."""
+    names = [name for name in vectors if name.startswith(prefix) and name != f"{prefix}spectrum"]
+    totals = {}
+    for name in names:
+        if not any(name.startswith(other + "_") for other in names if other != name):
+            totals[name[len(prefix):]] = vectors[name]
+    if not totals:
+        raise sim.SimulationError("the noise run lists no device's noise")
+    return totals
+
+
+def split_groups(lines):
+    """Noise group of each device of the split, from its nets."""
+    devices = []
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        devices.append((fields[0].lower(), [node.lower() for node in fields[1:]]))
+    vtoi_sources = {nodes[2] for name, nodes in devices if name[0] == "n" and nodes[1] == "vctl"} - {"vdd", "vss"}
+    groups = {}
+    for name, nodes in devices:
+        if name[0] == "n":
+            drain, gate, source = nodes[:3]
+            if gate == "vctl":
+                groups[name] = "vtoi"
+            elif {drain, source} == SLEW_NETS:
+                groups[name] = "slew_rc"
+            elif {drain, gate, source} & REPLICA_NETS:
+                groups[name] = "replica"
+            else:
+                groups[name] = "mirrors"
+        elif name[0] == "r":
+            ends = set(nodes[:2])
+            if ends & SLEW_NETS:
+                groups[name] = "slew_rc"
+            elif ends & vtoi_sources:
+                groups[name] = "vtoi"
+            else:
+                groups[name] = "mirrors"
+    return groups
+
+
+def group_of(device, groups):
+    """The noise group of a device named as ngspice names it (type letter, instances, device)."""
+    parts = device.lower().split(".")
+    if len(parts) < 3:
+        return "other"
+    if parts[1] == "xsplit" and len(parts) == 3:
+        return groups.get(parts[2], "mirrors")
+    return INSTANCE_GROUPS.get(parts[1], "other")
+
+
+def grouped_noise(totals, groups):
+    """{group: power density} summed over the devices of each group."""
+    found = {}
+    for device, density in totals.items():
+        group = group_of(device, groups)
+        found[group] = found.get(group, 0.0) + np.asarray(density, dtype=float) ** 2
+    return found
+
+
+def line_noise(setup, band, vctl, common, sensitivity):
+    """The ring's fractional frequency noise from the bias lines, as {group: S_y(f) callable}, and
+    the operating point of the lines."""
+    name = "line_noise"
+    text, values = setup.run(line_noise_deck(setup, band, vctl, common, sensitivity, name), name)
+    vectors = read_ascii_raw(setup.folder / f"{name}.raw")
+    frequency, total = vectors["frequency"], vectors["onoise_spectrum"] ** 2
+    found = grouped_noise(device_noise(vectors), split_groups(bench_ring.subckt_lines(setup.netlist, "split")))
+    summed = sum(found.values())
+    if not np.allclose(summed, total, rtol=0.02, atol=0):
+        raise sim.SimulationError(f"{name}: the devices' noise adds to {np.sqrt(summed[0]):.3g}, the output reads "
+                                  f"{np.sqrt(total[0]):.3g} at {frequency[0]:g} Hz")
+
+    def density(spectrum):
+        logged = np.log10(np.clip(spectrum, 1e-300, None))
+        return lambda f: 10 ** np.interp(np.log10(np.asarray(f, dtype=float)), np.log10(frequency), logged)
+    missing = [node for node in OPERATING_NODES if f"line_{node}" not in values]
+    if missing:
+        raise sim.SimulationError(f"{name}: no operating point printed for {' '.join(missing)}")
+    operating = {node: values[f"line_{node}"] for node in OPERATING_NODES}
+    return {group: density(spectrum) for group, spectrum in found.items()}, operating
+
+
 def pump_noise_deck(setup, code):
     vdd = setup.vdd
     held = bench_pump.static_inputs(code, 1, 1)
     nodes = " ".join("one" if held[name] else "zero" for name in bench_pump.PUMP_PORTS.split())
-    lines = ["* pump noise with up and dn both on", f'.include "{setup.header}"', setup.cells,
+    lines = ["* pump noise with up and dn both on, ibcp from the bias block", f'.include "{setup.header}"',
+             setup.cells,
              # The operating point fails at -40 C without the shunt and the looser abstol. KLU
              # is left out because it breaks .noise.
              ".option rshunt=1e12 abstol=1e-10",
-             "vdrv vdrv 0 {vdd}", "vcp vcp 0 {vdd}",
-             "vlo vlo 0 {0.30*vdd}", "vmid vmid 0 {0.45*vdd}", "vhi vhi 0 {0.60*vdd}", *bench_pump.levels(),
-             *bench_pump.bias_source("ibcp", "vdrv"),
+             "vdrv vdrv 0 {vdd}", "vcp vcp 0 {vdd}", *drive.ties(),
+             *bench_pump.levels(),
+             wired(setup.netlist, "bias", "xbias", bias_nodes("vcp")), *BIAS_LOADS, "rload_ibr ibr 0 10k",
              f"vset vset 0 {WINDOW[1] * vdd:.5f}", f"lhold vset vctl {HOLD_HENRY:g}",
              f"xcp {nodes} ibcp vctl vlo vmid vhi vcp 0 cp", "itest 0 vctl dc 0 ac 1",
              ".control", "noise v(vctl) itest dec 4 1k 10g", "setplot noise1", "set wr_singlescale",
@@ -595,6 +885,67 @@ def pump_noise(setup, code, reset_s):
         level = np.interp(np.log10(np.asarray(f, dtype=float)), np.log10(frequency), spectrum)
         return duty ** 2 * np.clip(level - white, 0, None) + duty * white
     return density
+
+
+# jitter
+
+def jitter_corners(path=LIMITS, row=JITTER_ROW):
+    """The corners at which the limits read the jitter row."""
+    path = Path(path)
+    if not path.exists():
+        raise sim.SimulationError(f"no limits file at {path}")
+    with open(path, "rb") as stream:
+        limits = tomllib.load(stream)
+    rows = [spec for spec in limits.get("spec", []) if spec.get("name") == row]
+    if len(rows) != 1:
+        raise sim.SimulationError(f"the limits hold {len(rows)} rows named {row}, not one")
+    corners = rows[0].get("corners") or [corner["name"] for corner in limits.get("corner", [])]
+    if not corners:
+        raise sim.SimulationError(f"the limits name no corner for the {row} row")
+    return list(corners)
+
+
+def jitter_estimate(setup, band, gains, code, reset, dead_zone, div_slope, temperature):
+    """Every source's share of the jitter at N = 18, printed, and the total."""
+    isf = impulse_sensitivity(setup, band["code"], band["vctl"], TARGETS[18])
+    show("isf_ring_ghz", 1e-9 / isf["period"])
+    show("isf_fit_residual_fs", isf["residual"] * 1e15)
+    for line in LINES:
+        show(f"sensitivity_{line}_per_v", isf["lines"][line])
+    ring_density, ring_figures = ring_noise(setup, isf, band["vctl"])
+    show("isf_gamma_rms_rad_per_fc", ring_figures["gamma_rms"] * 1e-15)
+    show("isf_gamma_dc_rad_per_fc", ring_figures["gamma_dc"] * 1e-15)
+    show("ring_l1mhz_dbc", 10 * np.log10(ring_density([1e6])[0] / 2))
+
+    # bias and split as drawn, the ring's gates on their lines
+    t, waves = isf["t"], isf["waves"]
+    cycle = (t >= isf["cycle_start"]) & (t <= isf["cycle_start"] + isf["period"])
+    common = float(np.mean(waves["ph1p"][cycle] + waves["ph1n"][cycle]) / 2)
+    line_densities, operating = line_noise(setup, band["code"], band["vctl"], common, isf["lines"])
+    for node, value in operating.items():
+        show(f"line_op_{node}_v", value)
+    carrier = TARGETS[18]
+    lines_total = sum(density([1e6])[0] for density in line_densities.values())
+    show("lines_l1mhz_dbc", 10 * np.log10((carrier / 1e6) ** 2 * lines_total / 2))
+
+    pump_density = pump_noise(setup, code, reset)
+    edge_jitter = np.sqrt(SWITCHING_NODES * model.BOLTZMANN * (temperature + 273.15) / NODE_CAPACITANCE) / div_slope
+    sources = [model.NoiseSource("ring", "ring", ring_density),
+               model.resistor_source(gains, temperature),
+               model.NoiseSource("pump", "pump", pump_density),
+               model.NoiseSource("div_pfd", "timing", lambda f: np.full_like(np.asarray(f, float),
+                                                                            2 * edge_jitter ** 2 / F_REF))]
+    sources += [model.NoiseSource(group, "frequency", density) for group, density in line_densities.items()]
+    total, shares = model.jitter(gains, sources)
+    show("jitter_lines_ps", np.sqrt(sum(shares[group] ** 2 for group in line_densities)) * 1e12)
+
+    # within the dead zone the loop is open and the phase wanders over it
+    shares["dead_zone"] = dead_zone / np.sqrt(3)
+    total = float(np.sqrt(total ** 2 + shares["dead_zone"] ** 2))
+    for name in sorted(shares, key=lambda name: SHARE_ORDER.index(name) if name in SHARE_ORDER else len(SHARE_ORDER)):
+        show(f"jitter_{name}_ps", shares[name] * 1e12)
+    show("jitter_ps", total * 1e12)
+    return total, shares
 
 
 # lock from reset and tracking
@@ -643,7 +994,7 @@ def main():
     show("rfac", rfac)
     show("cfac", cfac)
 
-    # bands for N = 12, 15 and 18: the ring's map aims, the held-open core decides
+    # bands for N = 12, 14, 16 and 18: the ring's map aims, the held-open core decides
     ring = ring_map(setup)
     bands, div_lag, div_slope = choose_bands(setup, ring)
     show("div_delay_ps", div_lag * 1e12)
@@ -661,44 +1012,52 @@ def main():
         # one edge in each of the two counts
         show(f"kvco_count_err_n{n}_pct", 200 / abs(band["spread"]) if band["spread"] else float("inf"))
 
-    # pump at N = 18's code: Icp per code, transfer and dead zone
+    # pump at N = 18's code with vctl at vtl and at vth: Icp per code, transfer and dead zone
     codes = {n: band["icp_code"] for n, band in bands.items()}
-    icp_18, pump = pump_transfer(setup, codes[18])
-    per_code = icp_18 / codes[18]
-    show("icp_per_code_ua", per_code * 1e6)
-    for name in ("dead_zone_ps", "reset_ps", "static_offset_ps", "gain_small_rel"):
-        show(f"pump_{name}", pump[name])
-    dead_zone = pump["dead_zone_ps"] * 1e-12
+    vtl, vth = tile.TAPS["vtl"] * vdd, tile.TAPS["vth"] * vdd
+    per_code, pumps = {}, {}
+    for name, level in (("vtl", vtl), ("vth", vth)):
+        icp_18, pumps[name] = pump_transfer(setup, codes[18], level, f"pump_{name}")
+        per_code[name] = icp_18 / codes[18]
+        show(f"icp_per_code_{name}_ua", per_code[name] * 1e6)
+        for figure in ("dead_zone_ps", "reset_ps", "static_offset_ps", "gain_small_rel"):
+            show(f"pump_{figure}_{name}", pumps[name][figure])
+    dead_zone = max(pump["dead_zone_ps"] for pump in pumps.values()) * 1e-12
+    reset = float(np.mean([pump["reset_ps"] for pump in pumps.values()])) * 1e-12
 
-    # bandwidth and peaking at each N, worst over vtl to vth
-    print("bw_mhz and peaking_db are the worst over vctl from vtl to vth at N = 12, 15 and 18, "
-          "with the icp code that bandsearch's counts at vlo and vhi give", file=sys.stderr)
+    def icp_at(points, code):
+        return pump_current(points, vtl, vth, per_code["vtl"], per_code["vth"], code)
+
+    # bandwidth and peaking at each N, worst over vtl to vth and over one edge of count error
+    print("bw_mhz and peaking_db are the worst over vctl from vtl to vth at N = 12, 14, 16 and 18, with Icp read "
+          "at vtl and vth, and with the icp code that bandsearch's counts at vlo and vhi give, and the codes that "
+          "they give one edge off either way", file=sys.stderr)
     gains = {}
     for n, band in bands.items():
-        gains[n] = model.Gains(n=n, icp=codes[n] * per_code, kvco=band["kvco"], r1=model.R1 * rfac,
-                               c1=model.C1 * cfac, c2=model.C2 * cfac, vctl0=band["vctl"],
+        gains[n] = model.Gains(n=n, icp=float(icp_at([band["vctl"]], codes[n])[0]), kvco=band["kvco"],
+                               r1=model.R1 * rfac, c1=model.C1 * cfac, c2=model.C2 * cfac, vctl0=band["vctl"],
                                f_vco=tuning(band["fit"], band["levels"]), dead_zone=dead_zone, div_delay=div_lag,
                                rails=(0.0, vdd))
         show(f"icp_code_n{n}", codes[n])
         show(f"bw_lock_n{n}_mhz", model.bandwidth_peaking(gains[n])[0] / 1e6)
-        inner = window_response(gains[n], band["inner_kvco"])
-        band["bw"] = [bw for bw, _ in inner]
-        band["peaking"] = worst_peaking(inner)
-        show(f"kvco_wrong_sign_n{n}", sum(peaking is None for _, peaking in inner))
-        show(f"peaking_closed_n{n}_db", max([peaking for _, peaking in inner if peaking is not None], default=0.0))
-        show(f"bw_vtl_n{n}_mhz", inner[0][0] / 1e6)
-        show(f"bw_vth_n{n}_mhz", inner[-1][0] / 1e6)
+        band["bw"], band["peaking"] = [], []
+        for case, code in edge_codes(band["spread"]).items():
+            inner = window_response(gains[n], band["inner_kvco"], icp_at(band["inner"], code))
+            bandwidths = [bw for bw, _ in inner]
+            band["bw"] += bandwidths
+            band["peaking"].append(worst_peaking(inner))
+            show(f"icp_code_{case}_n{n}", code)
+            show(f"bw_vtl_{case}_n{n}_mhz", inner[0][0] / 1e6)
+            show(f"bw_vth_{case}_n{n}_mhz", inner[-1][0] / 1e6)
+            show(f"bw_worst_{case}_n{n}_mhz", worst_bandwidth(bandwidths) / 1e6)
+            show(f"peaking_{case}_n{n}_db", band["peaking"][-1])
+            show(f"kvco_wrong_sign_{case}_n{n}", sum(peaking is None for _, peaking in inner))
         show(f"bw_inner_low_n{n}_mhz", min(band["bw"]) / 1e6)
         show(f"bw_inner_high_n{n}_mhz", max(band["bw"]) / 1e6)
-        show(f"peaking_inner_n{n}_db", band["peaking"])
-
-        # the same with the code that one edge more or less in the count spread gives
-        for name, edge in (("more", 1), ("less", -1)):
-            code = model.icp_code(band["spread"] + np.sign(band["spread"]) * edge)
-            moved = window_response(model.Gains(**(vars(gains[n]) | {"icp": code * per_code})), band["inner_kvco"])
-            show(f"bw_inner_edge_{name}_n{n}_mhz", worst_bandwidth([bw for bw, _ in moved]) / 1e6)
+        show(f"peaking_inner_n{n}_db", max(band["peaking"]))
     show("bw_mhz", worst_bandwidth([bw for band in bands.values() for bw in band["bw"]]) / 1e6)
-    show("peaking_db", max(band["peaking"] for band in bands.values()))
+    show("peaking_db", max(max(band["peaking"]) for band in bands.values()))
+    per_code_middle = float(np.mean(list(per_code.values())))
 
     # drift: icp chosen at one end of temperature and supply, moved with trk as track moves it,
     # and Kvco (vlo to vhi, trk 32) at the other end (N = 18's band)
@@ -727,7 +1086,7 @@ def main():
     for chosen, other, sign in (("cold", "hot", 1), ("hot", "cold", -1)):
         trk = int(np.clip(model.TRK_MIDDLE + round(sign * hot_steps), 0, 63))
         code = model.followed_icp(end[chosen]["code"], trk)
-        case = model.Gains(n=18, icp=code * per_code, kvco=end[other]["kvco"],
+        case = model.Gains(n=18, icp=code * per_code_middle, kvco=end[other]["kvco"],
                            r1=model.R1 * rfac, c1=model.C1 * cfac, c2=model.C2 * cfac)
         bw, peaking = model.bandwidth_peaking(case)
         show(f"drift_{chosen}_to_{other}_trk", trk)
@@ -738,28 +1097,15 @@ def main():
     show("drift_bw_mhz", worst_bandwidth([bw for bw, _ in drift]) / 1e6)
     show("drift_peaking_db", max(peaking for _, peaking in drift))
 
-    # jitter at N = 18, an estimate from the impulse sensitivity and device noise
-    isf = impulse_sensitivity(setup, band["code"], band["vctl"], TARGETS[18])
-    show("isf_ring_ghz", 1e-9 / isf["period"])
-    show("isf_fit_residual_fs", isf["residual"] * 1e15)
-    ring_density, ring_figures = ring_noise(setup, isf, band["vctl"])
-    show("isf_gamma_rms_rad_per_fc", ring_figures["gamma_rms"] * 1e-15)
-    show("isf_gamma_dc_rad_per_fc", ring_figures["gamma_dc"] * 1e-15)
-    show("ring_l1mhz_dbc", 10 * np.log10(ring_density([1e6])[0] / 2))
-    pump_density = pump_noise(setup, codes[18], pump["reset_ps"] * 1e-12)
-    edge_jitter = np.sqrt(SWITCHING_NODES * model.BOLTZMANN * (temperature + 273.15) / NODE_CAPACITANCE) / div_slope
-    sources = [model.NoiseSource("ring", "ring", ring_density),
-               model.resistor_source(gains[18], temperature),
-               model.NoiseSource("pump", "pump", pump_density),
-               model.NoiseSource("div_pfd", "timing", lambda f: np.full_like(np.asarray(f, float),
-                                                                            2 * edge_jitter ** 2 / F_REF))]
-    total, shares = model.jitter(gains[18], sources)
-    # within the dead zone the loop is open and the phase wanders over it
-    shares["dead_zone"] = dead_zone / np.sqrt(3)
-    total = float(np.sqrt(total ** 2 + shares["dead_zone"] ** 2))
-    for name, value in shares.items():
-        show(f"jitter_{name}_ps", value * 1e12)
-    show("jitter_ps", total * 1e12)
+    # jitter at N = 18, where the row is read
+    if corner in jitter_corners():
+        print("jitter_ps is an estimate from the ring's impulse sensitivity and .noise at the cycle's bias points, "
+              "with every bias line as transistors, integrated from 10 kHz to 125 MHz through the model's loop at "
+              "N = 18", file=sys.stderr)
+        jitter_estimate(setup, band, gains[18], codes[18], reset, dead_zone, div_slope, temperature)
+    else:
+        print(f"no jitter figure at {corner}: the jitter row is read at {', '.join(jitter_corners())} only",
+              file=sys.stderr)
     peak, rms = tracking_wander(gains[18])
     show("trk_step_error_ps", peak * 1e12)
     show("trk_toggle_rms_ps", rms * 1e12)

@@ -123,3 +123,202 @@ def test_divider_lag_beyond_a_period(lag):
 def test_divider_lag_fails_without_edges():
     with pytest.raises(sim.SimulationError):
         bench_model.divider_lag(np.array([1e-9, 1.2e-9]), np.array([0.5e-9]))
+
+
+def test_pump_current_follows_vctl_between_vtl_and_vth():
+    currents = bench_model.pump_current([0.25, 0.266, 0.315, 0.364, 0.4], 0.266, 0.364, 2.0e-6, 1.0e-6, 10)
+    assert currents == pytest.approx([20e-6, 20e-6, 15e-6, 10e-6, 10e-6])
+    # the other way round, rising with vctl
+    currents = bench_model.pump_current([0.266, 0.315, 0.364], 0.266, 0.364, 1.0e-6, 2.0e-6, 10)
+    assert currents == pytest.approx([10e-6, 15e-6, 20e-6])
+    with pytest.raises(ValueError):
+        bench_model.pump_current([0.3], 0.364, 0.266, 2e-6, 1e-6, 10)
+    with pytest.raises(ValueError):
+        bench_model.pump_current([0.3], 0.266, 0.364, 0.0, 1e-6, 10)
+
+
+def test_edge_codes_move_one_edge_either_way():
+    # 512/20.48 = 25, 512/21.48 = 23.8 and 512/19.48 = 26.3
+    assert bench_model.edge_codes(20.48) == {"nominal": 25, "more": 24, "less": 26}
+    assert bench_model.edge_codes(-20.48) == {"nominal": 25, "more": 24, "less": 26}
+
+
+def test_window_response_takes_the_pump_current_at_each_point():
+    gains = bench_model.model.scaled(18, -0.75e9)
+    held = bench_model.window_response(gains, [-0.75e9, -0.75e9])
+    found = bench_model.window_response(gains, [-0.75e9, -0.75e9], [gains.icp / 2, gains.icp * 2])
+    assert found[0][0] < held[0][0] < found[1][0]
+    with pytest.raises(ValueError):
+        bench_model.window_response(gains, [-0.75e9, -0.75e9], [gains.icp])
+
+
+def test_line_segments_step_each_line_both_ways():
+    segments = bench_model.line_segments(10e-9, segment=2e-9, step=2e-3)
+    assert segments[0] == (None, 0.0, 10e-9, 12e-9)
+    assert [(line, delta) for line, delta, _, _ in segments[1:]] == [
+        ("vbm", 2e-3), ("vbm", -2e-3), ("vba", 2e-3), ("vba", -2e-3), ("vbl", 2e-3), ("vbl", -2e-3)]
+    assert segments[-1][3] == pytest.approx(24e-9)
+    wave = bench_model.step_wave("vba", segments, edge=10e-12)
+    assert "0.002" in wave and "-0.002" in wave
+    assert wave.count(" 0.002") == 2 and wave.count("-0.002") == 2
+    assert "1.6e-08 0" in wave and "2e-08 0" in wave
+
+
+def synthetic_steps(sensitivity, f0=4.3e9):
+    """A differential clock whose frequency moves by f0*sensitivity*step in each segment."""
+    segments = bench_model.line_segments(0.0, segment=2.5e-9, step=2e-3)
+    t = np.arange(0, segments[-1][3], 0.5e-12)
+    frequency = np.full_like(t, f0)
+    for line, delta, start, stop in segments:
+        if line:
+            frequency[(t >= start) & (t < stop)] = f0 * (1 + sensitivity[line] * delta)
+    phase = 2 * np.pi * np.cumsum(frequency) * 0.5e-12
+    return t, 0.2 * np.sin(phase), segments
+
+
+def test_line_sensitivity_reads_each_line_with_its_sign():
+    sensitivity = {"vbm": -7.85, "vba": 1.82, "vbl": -3.3}
+    t, clock, segments = synthetic_steps(sensitivity)
+    found = bench_model.line_sensitivity(t, clock, segments)
+    assert found["f_hz"] == pytest.approx(4.3e9, rel=1e-5)
+    for line, value in sensitivity.items():
+        assert found[line] == pytest.approx(value, rel=0.02)
+
+
+def test_line_sensitivity_fails_without_a_plain_segment_or_a_clock():
+    t, clock, segments = synthetic_steps({"vbm": -7.85, "vba": 1.82, "vbl": -3.3})
+    with pytest.raises(ValueError):
+        bench_model.line_sensitivity(t, clock, segments[1:])
+    with pytest.raises(ValueError):
+        bench_model.line_sensitivity(t, clock, segments[:2])
+    with pytest.raises(sim.SimulationError):
+        bench_model.line_sensitivity(t, np.zeros_like(t) + 0.1, segments)
+
+
+def test_split_ring_lines_moves_only_the_ring_gates():
+    text = "xsplit a b vbm vba vbl vdd vss split\nxring p n vctl vbm vba vbl vring vss ring8\n.end"
+    moved = bench_model.split_ring_lines(text).splitlines()
+    assert moved[0] == "xsplit a b vbm vba vbl vdd vss split"
+    assert moved[1] == "xring p n vctl vbm_ring vba_ring vbl_ring vring vss ring8"
+    with pytest.raises(sim.SimulationError):
+        bench_model.split_ring_lines("xsplit a b vbm vba vbl vdd vss split\n.end")
+    with pytest.raises(sim.SimulationError):
+        bench_model.split_ring_lines("xring p n vctl vbm vba vring vss ring8\n")
+
+
+RAW = """Title: * test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_n.xsplit.n37\tvoltage-density
+\t2\tonoise_n.xsplit.n37_id\tvoltage-density
+\t3\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+03
+\t3.0e-07
+\t2.0e-07
+\t4.0e-07
+ 1\t1.0e+04
+\t1.5e-07
+\t1.0e-07
+\t2.0e-07
+"""
+
+
+def test_read_ascii_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    vectors = bench_model.read_ascii_raw(path)
+    assert list(vectors) == ["frequency", "onoise_n.xsplit.n37", "onoise_n.xsplit.n37_id", "onoise_spectrum"]
+    assert vectors["frequency"] == pytest.approx([1e3, 1e4])
+    assert vectors["onoise_spectrum"] == pytest.approx([4e-7, 2e-7])
+    assert list(bench_model.device_noise(vectors)) == ["n.xsplit.n37"]
+
+
+@pytest.mark.parametrize("garbled", [RAW.replace("\t2.0e-07\n", "\tnan?\n", 1), RAW.replace("No. Points: 2", "No. Points: 3"),
+                                     RAW.replace("Values:", "Numbers:"), RAW.replace("\t3\tonoise_spectrum\tvoltage-density\n", "")])
+def test_read_ascii_raw_refuses_a_garbled_file(tmp_path, garbled):
+    path = tmp_path / "noise.raw"
+    path.write_text(garbled)
+    with pytest.raises(sim.SimulationError):
+        bench_model.read_ascii_raw(path)
+    with pytest.raises(sim.SimulationError):
+        bench_model.read_ascii_raw(tmp_path / "none.raw")
+
+
+def test_device_noise_needs_a_device():
+    with pytest.raises(sim.SimulationError):
+        bench_model.device_noise({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+SPLIT = """.subckt split band0 trk0 bgood ibr vbm vba vbl vdd vss vctl
+N1 ibr ibr vss vss nmos_lvt l=40n nfin=4
+N30 vbm vbm vss vss nmos_lvt l=40n nfin=6
+R2 ibt ibs {20e6*rfac} m=1
+C22 ibs vss {50f*cfac} m=1
+N86 ibt lateb ibs vss nmos_lvt l=20n nfin=2
+N37 rep vbl vdd vdd pmos_lvt l=150n nfin=12
+N41 mir rep tail vss nmos_lvt l=20n nfin=12
+N90 vi vctl sv vdd pmos_lvt l=40n nfin=4
+R9 sv vdd {50k*rfac} m=1
+R3 bgood late {10e6*rfac} m=1
+.ends""".splitlines()
+
+
+def test_split_groups_by_nets():
+    groups = bench_model.split_groups(SPLIT)
+    assert groups == {"n1": "mirrors", "n30": "mirrors", "r2": "slew_rc", "n86": "slew_rc", "n37": "replica",
+                      "n41": "replica", "n90": "vtoi", "r9": "vtoi", "r3": "mirrors"}
+    assert bench_model.group_of("n.xsplit.n37", groups) == "replica"
+    assert bench_model.group_of("r.xsplit.r2", groups) == "slew_rc"
+    assert bench_model.group_of("n.xbias.n8", groups) == "bias"
+    assert bench_model.group_of("n.xring.x3.n5", groups) == "ring_loads"
+    assert bench_model.group_of("r.rload_ibbi", groups) == "other"
+
+
+def test_grouped_noise_adds_power():
+    groups = {"r2": "slew_rc", "n86": "slew_rc", "n37": "replica"}
+    totals = {"r.xsplit.r2": np.array([3.0, 1.0]), "n.xsplit.n86": np.array([4.0, 1.0]),
+              "n.xsplit.n37": np.array([1.0, 2.0])}
+    found = bench_model.grouped_noise(totals, groups)
+    assert found["slew_rc"] == pytest.approx([25.0, 2.0])
+    assert found["replica"] == pytest.approx([1.0, 4.0])
+
+
+def test_wired_refuses_an_unwired_port(tmp_path):
+    path = tmp_path / "split.spice"
+    path.write_text("\n".join(SPLIT) + "\n")
+    nodes = {port: port for port in "band0 trk0 bgood ibr vbm vba vbl vdd vss".split()}
+    with pytest.raises(sim.SimulationError, match="vctl"):
+        bench_model.wired(path, "split", "xsplit", nodes)
+    line = bench_model.wired(path, "split", "xsplit", nodes | {"vctl": "vctl", "vss": "0"})
+    assert line == "xsplit band0 trk0 bgood ibr vbm vba vbl vdd 0 vctl split"
+
+
+LIMITS = """
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss"
+[[spec]]
+name = "jitter"
+corners = ["ss"]
+[[spec]]
+name = "bandwidth"
+"""
+
+
+def test_jitter_corners(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    assert bench_model.jitter_corners(path) == ["ss"]
+    assert bench_model.jitter_corners(path, row="bandwidth") == ["tt", "ss"]
+    with pytest.raises(sim.SimulationError):
+        bench_model.jitter_corners(path, row="spur")
+    with pytest.raises(sim.SimulationError):
+        bench_model.jitter_corners(tmp_path / "none.toml")
+    assert bench_model.jitter_corners() == ["ss"]
