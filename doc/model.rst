@@ -32,9 +32,13 @@ constant, and icp is the code nearest 512 divided by it (``model.count_spread`` 
 ``model.icp_code``). This holds Icp ``|Kvco|`` / N at 57 uA times 0.75 GHz/V over 18, in 2 uA
 steps, and puts the loop near 10 MHz when the slope at vmid equals the slope over vlo to
 vhi. The loop bench chooses its code the same way. Each count is good to one edge, so the
-spread is good to two, which is about 10 % of Kvco at tt, 18 % at ss and 4 % at ff
-(``kvco_count_err``). Longer counts would take the search past the 10 us of the stretch
-row.
+spread is good to two (``kvco_count_err`` gives that share of the spread). Longer counts
+would take the search past the 10 us of the stretch row.
+
+div2 followed by div69 gives even N only, so the bench judges N = 12, 14, 16 and 18. At
+each N it takes the code that the counts give and also the codes that they give with the
+spread one edge larger and one edge smaller, since either count can land one edge off.
+For example, a spread of 20.48 gives code 25, and 21.48 and 19.48 give 24 and 26.
 
 Bandwidth over the tracking window
 ----------------------------------
@@ -43,7 +47,10 @@ Once locked, tracking holds vctl between vtl and vth, and vctl can sit anywhere 
 window as the temperature moves. The loop's gain is the local slope of the tuning curve,
 and the curve bends, so the model bench judges the bandwidth and peaking at nine slopes
 across vtl to vth and reports the worst. The slopes come from a cubic through the held-open
-core's frequencies at the five taps vlo, vtl, vmid, vth and vhi. At tt and N = 18, for
+core's frequencies at the five taps vlo, vtl, vmid, vth and vhi. The pump's current is read
+with vctl held at vtl and at vth, and at each of the nine points Icp is taken on the
+straight line between the two. bw_mhz and peaking_db are the worst over every N, every point
+and the three codes. At tt and N = 18, for
 example, the slope is 1.16 GHz/V at vtl and 0.62 at vth, so with icp 25 the bandwidth runs
 from 13.9 MHz down to 7.0 MHz across the window. Its geometric middle is 9.9 MHz, so the
 count rule is centred, and the row can only be met when the slope varies by less than
@@ -111,11 +118,14 @@ points. Each source reaches the output through the loop:
      - 4kTR in series with C1, through the filter to vctl
      - high-passed
    * - pump
-     - .noise of the pump with up and dn both on, gated by the reset pulse's share of the cycle
+     - .noise of the pump with up and dn both on and ibcp from the bias block, gated by the reset pulse's share of the cycle
      - low-passed (H), referred by T/Icp
    * - dividers and PFD
      - kT/C on 12 switching nodes of an assumed 1 fF each, over ck_div's measured slope
      - low-passed
+   * - bias lines
+     - .noise of bias and split as drawn, with the ring's gates on vbm, vba and vbl, and the output the lines weighted by the ring's sensitivity to each
+     - high-passed
    * - dead zone
      - the phase wanders freely within the measured dead zone, dead_zone/sqrt(3) rms
      - added in power
@@ -128,7 +138,42 @@ nodes add in power. The tail's noise is common to both outputs of a stage, and t
 nodes as independent is part of the estimate.
 
 The ISF runs on the ring alone (bias from a 20 uA source, 2 fF on I and Q), at N = 18's band
-and lock vctl, which runs about 5 % slower than the core. The jitter row is read at ss.
+and lock vctl, which runs about 5 % slower than the core.
+
+The dcell runs hold vbm, vba and vbl on sources, so every device behind those lines is
+counted separately. The same transient that gives the ISF goes on, after its kicks, to step
+the ring's side of each line by +2 and -2 mV through a source in series with it, one
+segment of 2.5 ns each, with a plain segment first. The frequency over the last 1.5 ns of
+each segment gives the ring's fractional frequency per volt on that line, S_x = (1/f) df/dv_x.
+A .noise run of the bias block and the split at N = 18's band and trk 32 then takes as its
+output the sum of S_x times each line. The ring is in that deck as a load, with its phases
+held at their common level, so that every line carries the ring's real gate capacitance.
+The output is the ring's fractional frequency noise S_y, and its phase noise is
+(f_out/f)^2 S_y. ngspice lists every device's share of the output, and the bench adds them
+in power by group:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - group
+     - devices
+   * - ``slew_rc``
+     - the trk slew resistor and its bypass switches (nets ibt and ibs)
+   * - ``replica``
+     - the replica, its reference and its amplifier (nets rep, ref, mir and tail)
+   * - ``vtoi``
+     - a V-to-I with its gate on vctl, and the resistor at its source
+   * - ``mirrors``
+     - every other device of the split: the mirrors, the trk and band switches and the inverters
+   * - ``bias``
+     - the bias block
+   * - ``ring_loads``
+     - the ring's own devices, whose noise reaches the lines only through their gates
+
+The device shares must add up to the output within 2 %, or the run fails. The ISF and
+.noise runs are made only at the corners where the specification reads the jitter row (ss),
+and the bench prints no jitter figure at the others.
 
 The tracking wander beside it comes from the time-domain loop: one trk step of 0.4 % of the
 frequency slewed through 1 us gives the peak error, and trk toggling every 1024 cycles the
@@ -141,13 +186,15 @@ The band search takes 8 reference cycles a code on every upward move from code 0
 successive-approximation search of five 64-cycle counts, and two 512-cycle counts at vlo
 and vhi. The loop is then released from vmid with ck_div at the worst of eight phases, and
 the time-domain loop runs until the error stays within 10 ps for 20 cycles. lockdet's
-256-cycle window comes last. Each part is printed for N = 12, 15 and 18, and lock_us is
+256-cycle window comes last. Each part is printed for N = 12, 14, 16 and 18, and lock_us is
 the worst N.
 
 Model bench
 -----------
 
-Every gain comes from a run made in the bench at its corner.
+Every gain comes from a run made in the bench at its corner. The CPU column gives the
+figures of the ss run begun at 12:24 on 2026-12-23 (see Results), the only corner that
+makes every run.
 
 .. list-table::
    :header-rows: 1
@@ -155,25 +202,25 @@ Every gain comes from a run made in the bench at its corner.
 
    * - run
      - what it gives
-     - CPU at tt (s)
+     - CPU at ss (s)
    * - ring map at vmid, even codes and 31, 2.5 ns each
      - the aim of the core's bands
-     - 72
-   * - held-open core, bands for N = 12, 15, 18 stepped in one run, vctl at vlo, vtl, vmid, vth, vhi
+     - 60
+   * - held-open core, bands for N = 12, 14, 16 and 18 stepped in one run, vctl at vlo, vtl, vmid, vth, vhi, and a second run for a band that missed its bracket
      - band, bracket, count spread and icp code, lock vctl, slopes across vtl to vth, ck_div's lag and slope
-     - 208
-   * - PFD and pump with the bias block, one skew a cycle
-     - Icp per code, dead zone, reset pulse
-     - 28
-   * - held-open core at N = 18's band at the far ends (-40 C and 0.735 V, 125 C and 0.665 V)
+     - 276 and 146
+   * - PFD and pump with the bias block, one skew a cycle, with vctl at vtl and at vth
+     - Icp per code at both, dead zone, reset pulse
+     - 25 each
+   * - held-open core at N = 18's band at the far end of the ranges (-40 C and 0.735 V at ss)
      - count spread, Kvco and frequency for bandwidth_drift
-     - 92 and 72
-   * - ring alone with 28 kicks
-     - ISF
-     - 72
-   * - .noise of the dcell (8 points) and the pump
+     - 78
+   * - ring alone with 28 kicks, then each bias line stepped (ss only)
+     - ISF and line sensitivity
+     - 97
+   * - .noise of the dcell (8 points), the pump and the bias lines (ss only)
      - device noise
-     - 1
+     - 2
 
 The far-end runs include the corner's header and then override .temp and vdd, so the
 process stays the corner's. At ss and ff one end is the corner itself and needs no run.
@@ -186,9 +233,115 @@ edges in bands of different periods.
 Results
 -------
 
-The CI run begun at 05:20 on 2026-12-23 ran the model bench on the present ring, whose
-stage was doubled for noise and whose fine range was widened. Bandwidth and peaking are
-the worst over vctl from vtl to vth at N = 12, 15 and 18.
+Own runs of the model bench (``make model CORNER=ss``, then tt and ff) on 2026-12-23, on the
+tree of commit bc421dc, were begun at 12:24 (ss), 12:38 (tt) and 12:48 (ff). Bandwidth and
+peaking are the worst over vctl from vtl to vth at N = 12, 14, 16 and 18, with the code
+that the counts give and the codes one edge off either way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band code for N = 12, 14, 16, 18
+     - 6, 10, 14, 17
+     - 9, 14, 19, 23
+     - 4, 7, 11, 14
+   * - icp code for N = 12, 14, 16, 18
+     - 9, 9, 10, 11
+     - 21, 21, 22, 23
+     - 4, 4, 5, 5
+   * - icp codes one edge off, N = 18
+     - 11, 11
+     - 22, 24
+     - 5, 5
+   * - Icp a code at vtl and at vth (uA)
+     - 1.96, 2.02
+     - 1.58, 1.62
+     - 2.51, 2.59
+   * - slope at vtl and at vth, N = 18 (GHz/V)
+     - -2.59, -1.47
+     - -1.18, -0.82
+     - -5.41, -2.99
+   * - bandwidth over vtl to vth, N = 18, all three codes (MHz)
+     - 7.58 to 13.76
+     - 8.36 to 13.63
+     - 7.35 to 13.00
+   * - bw_mhz, the worst (MHz)
+     - 13.98
+     - 13.93
+     - 14.42
+   * - peaking_db, the worst (dB)
+     - 0.94
+     - 0.64
+     - 1.33
+   * - bandwidth_drift (MHz)
+     - 12.63
+     - 1.45
+     - 29.45
+   * - one trk step: peak error, and rms with trk toggling (ps)
+     - 8.09, 3.70
+     - 14.13, 7.02
+     - 12.53, 7.58
+   * - lock from reset, worst N (us)
+     - 7.99
+     - 8.23
+     - 7.64
+   * - bench CPU (s)
+     - 560
+     - 725
+     - 612
+
+The bandwidth row is still missed at every corner, because the slope changes 1.44 to 1.81
+times across the window at N = 18. At ss the code one edge off adds 0.7 MHz to the worst
+(13.21 MHz at N = 14 with the counts' own code, 13.93 with one code more). At tt and ff the
+spread is 47 to 59 edges, so one edge does not move the code.
+
+The jitter at ss, from the same ss run, is 19.43 ps against the 5 ps row, and the bias lines
+give 19.05 ps of it. The ring's fractional frequency per volt is -7.85 on vbm, +1.82 on vba
+and -6.62 on vbl (band 23, trk 32, the ring alone at 4.338 GHz). The lines put the ring's
+phase noise at -56.4 dBc/Hz at 1 MHz, against -76.8 from the ring's own devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - source
+     - jitter at ss (ps)
+   * - ring's own devices
+     - 3.64
+   * - pump, fed by the bias block
+     - 1.21
+   * - R1
+     - 0.37
+   * - trk slew RC
+     - 13.62
+   * - replica and its amplifier
+     - 9.64
+   * - mirrors, trk and band switches of the split
+     - 9.18
+   * - bias block
+     - 0.54
+   * - ring's gates and the deck's loads
+     - 0.01 each
+   * - dividers and PFD
+     - 0.09
+   * - dead zone
+     - 0
+   * - total (jitter_ps)
+     - 19.43
+
+The split has no V-to-I yet, so it has no share. The slew resistor of 20 Mohm with 50 fF,
+the replica and the unfiltered mirrors are the causes that the architecture's jitter budget
+names, and each of the three alone is over the row.
+
+The figures below come from the CI run begun at 05:20 on 2026-12-23, before these changes.
+Its bench judged N = 12, 15 and 18, read Icp at vmid alone, left the one-edge codes out of
+bw_mhz and held vbm, vba and vbl on ideal sources in its noise decks, so its jitter leaves
+out every device behind the lines. Its ring is the present one.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +367,7 @@ the worst over vctl from vtl to vth at N = 12, 15 and 18.
      - 0.92
      - 0.63
      - 1.39
-   * - jitter at N = 18 (ps): total, ring, pump
+   * - jitter at N = 18 with the lines ideal (ps): total, ring, pump
      - 3.50, 3.25, 1.12
      - 3.88, 3.65, 1.27
      - 5.26, 4.21, 0.75 (2.89 from the dead zone)
