@@ -727,9 +727,11 @@ def line_noise_deck(setup, band, vctl, common, sensitivity, name):
     lines += [f"esum_vbm sum_vbm 0 vbm 0 {sensitivity['vbm']:.6g}",
               f"esum_vba sum_vba sum_vbm vba 0 {sensitivity['vba']:.6g}",
               f"esum_vbl sum sum_vba vbl 0 {sensitivity['vbl']:.6g}",
+              # .noise needs an input source, and only the output noise is read, so it drives nothing
               "vnoise_in noise_in 0 dc 0 ac 1",
               ".control", "op", *[f"let line_{node} = v({node})" for node in OPERATING_NODES],
               "print " + " ".join(f"line_{node}" for node in OPERATING_NODES),
+              # A summary every point makes ngspice keep each device's share as a vector of its own.
               f"noise v(sum) vnoise_in dec {LINE_NOISE_POINTS} 1k 1g 1", "setplot noise1", "set filetype=ascii",
               f"write {name}.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
