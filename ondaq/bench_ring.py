@@ -1,5 +1,6 @@
 """Ring bench on the core held open: band and mode map, trk sweep, mode boundary against the amplitude analysis, supply ramps and the drift row."""
 
+import json
 import math
 import os
 import re
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench_band, drive, measure, modes, sim
+from . import bench_band, drive, measure, modes, sim, tile_data
 
 RING = sim.ROOT / "spice" / "ring8.spice"
 STAGES = 8
@@ -601,11 +602,6 @@ def band_figures(found_map, level):
                "f_high_ghz": fast_end[-1] if held[-1] else math.nan,
                "stage_delay_ps": 1e3 / (16 * fast_end[-1]) if held[-1] else math.nan}
 
-    # modedet against both lags at every plateau
-    reads = [found for found in table.values() if found["mode"] in ("fast", "slow", "other", "none")]
-    figures["modedet_code_agree"] = sum(found["modedet"] == (found["mode"] != "fast") for found in reads)
-    figures["modedet_code_reads"] = len(table)
-
     # overlap and Kvco over the bands that cover 3.0 to 4.5 GHz
     first, last = covering_bands(fast_end, slow_end)
     figures["cover_first_code"], figures["cover_last_code"] = first, last
@@ -807,10 +803,34 @@ def boundary_section(header, cells, netlist, folder, level):
     figures["swing_top_code_v"] = top["swing"]
     figures["swing_top_code_pred_v"] = modes.amplitude(
         modes.FAST, *modes.cell_at(level["share_max"], main_pair, aux_pair, level["total"]), load)
-    figures["modedet_agree"] = sum(found["modedet"] == (found["mode"] != "fast") for _, found in fine)
-    figures["modedet_steps"] = len(fine)
     figures["modedet_past_boundary"] = fine[-1][1]["modedet"] if fine and fine[-1][1]["mode"] in LOST else math.nan
-    return figures, costs
+    steps = {"coarse": [step_record(share, found) for share, found in coarse],
+             "fine": [step_record(share, found) for share, found in fine]}
+    return figures, costs, [found for _, found in fine], steps
+
+
+def step_record(share, found):
+    return {"share": share, "mode": found["mode"], "f_ghz": found["f_ghz"], "modedet": found.get("modedet")}
+
+
+def modedet_misses(groups):
+    """Reads where modedet disagrees with the mode from both lags, summed over the groups, and the
+    number of reads. A read with no mode or no modedet level is a miss, and an empty group makes
+    the count nan, so that nothing unread passes as agreement."""
+    misses, reads = 0, 0
+    for name, group in groups.items():
+        group = list(group)
+        if not group:
+            print(f"modedet: no reads in {name}", file=sys.stderr)
+            return math.nan, reads
+        for found in group:
+            reads += 1
+            mode, level = found.get("mode"), found.get("modedet")
+            if mode not in ("fast", *LOST) or level not in (0, 1):
+                misses += 1
+            elif level != int(mode != "fast"):
+                misses += 1
+    return misses, reads
 
 
 def drift_maps(held, own_map, pool):
@@ -868,6 +888,7 @@ def drift_section(held, maps, pool):
 
 def main():
     started = time.process_time()
+    record = tile_data.run_record("ring")
     header, netlist, folder = sim.context()
     cells = cells_text(netlist, folder)
     jobs = int(os.environ.get("RING_JOBS", "1"))
@@ -907,22 +928,40 @@ def main():
         figures.update(drift)
         costs += drift_costs
 
-        section, boundary_costs = boundary.result()
+        section, boundary_costs, boundary_reads, steps = boundary.result()
         figures.update(section)
         costs += boundary_costs
 
-        fast, agree = 0, 0
+        fast, ramp_reads = 0, []
         for (code, ramp), job in sorted(ramps.items()):
             found, cost = job.result()
             costs.append(cost)
             fast += found["mode"] == "fast"
-            agree += found["modedet"] == (found["mode"] != "fast")
+            ramp_reads.append(found)
             figures[f"ramp_{code}_{ramp * 1e9:.0f}ns_f_ghz"] = found["f_ghz"]
             figures[f"ramp_{code}_{ramp * 1e9:.0f}ns_modedet"] = found["modedet"]
         figures["ramp_fast_runs"] = fast
-        figures["ramp_modedet_agree"] = agree
 
+    figures["modedet_misses"], figures["modedet_reads"] = modedet_misses(
+        {"code reads": own_map["table"].values(), "boundary run": boundary_reads, "ramps": ramp_reads})
+    write_results(folder, record, level, own_map, frequency, figures, steps)
     report(figures, costs, started)
+
+
+def write_results(folder, record, level, own_map, frequency, figures, steps):
+    """The map, the trk sweep and the boundary steps as ring_results.json, for the tile data."""
+    table = own_map["table"]
+    names = ("vlo", "vmid", "vhi")
+    results = {**record, "vdd": own_map["supply"],
+               "levels": {name: level[name] for name in ("vlo", "vtl", "vmid", "vth", "vhi")},
+               "codes": own_map["codes"], "volts": dict(zip(names, own_map["volts"])),
+               "f_ghz": {name: [table[(code, index)]["f_ghz"] for code in own_map["codes"]]
+                         for index, name in enumerate(names)},
+               "mode": {name: [table[(code, index)]["mode"] for code in own_map["codes"]]
+                        for index, name in enumerate(names)},
+               "trk_ghz": {str(trk): value for trk, value in frequency.items()},
+               "trk_band": figures["n18_band"], "boundary": steps}
+    (folder / "ring_results.json").write_text(json.dumps(results, indent=1, default=float))
 
 
 def report(figures, costs, started):
