@@ -1,5 +1,6 @@
 """Model bench: loop gains from block runs at the corner, then bandwidth, peaking, jitter and lock."""
 
+import json
 import os
 import resource
 import sys
@@ -7,7 +8,7 @@ import time
 
 import numpy as np
 
-from . import bench_band, bench_loop, bench_pump, bench_ring, drive, measure, model, sim, tile
+from . import bench_band, bench_loop, bench_pump, bench_ring, drive, measure, model, sim, tile, tile_data
 
 F_REF = model.F_REF
 T_REF = 1 / F_REF
@@ -637,6 +638,7 @@ def main():
     cfac = float(os.environ.get("SIGNOFF_CFAC", sim.CORNERS.get(corner, sim.CORNERS["tt"])["cfac"]))
     cells = sim.cells_text(netlist, folder, extra_kit=[drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW])
     started = time.time()
+    record = tile_data.run_record("model")
     setup = bench_loop.Setup(header, netlist, cells, folder, vdd)
     if temperature < 0:
         setup.step = bench_loop.COLD_STEP
@@ -782,6 +784,7 @@ def main():
     if all(value is not None for value in times.values()):
         show("lock_us", max(times.values()) * 1e6)
 
+    write_results(folder, record, vdd, bands, per_code)
     for run, cost in setup.costs.items():
         show(f"cpu_{run}_s", cost["cpu_s"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -789,6 +792,17 @@ def main():
     show("bench_cpu_s", used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime)
     show("bench_wall_s", time.time() - started)
     return 0
+
+
+def write_results(folder, record, vdd, bands, per_code):
+    """Band, levels, frequencies and icp code at each N, and the pump's current a code, as
+    model_results.json for the tile data."""
+    results = {**record, "vdd": vdd, "icp_per_code_ua": per_code * 1e6,
+               "bands": {str(n): {"code": int(band["code"]), "levels": [float(v) for v in band["levels"]],
+                                  "f_ghz": [f / 1e9 for f in band["frequencies"]], "vctl": band["vctl"],
+                                  "kvco_ghz_per_v": band["kvco"] / 1e9, "icp_code": int(band["icp_code"])}
+                         for n, band in bands.items()}}
+    (folder / "model_results.json").write_text(json.dumps(results, indent=1, default=float))
 
 
 if __name__ == "__main__":
