@@ -18,6 +18,10 @@ CASES = ROOT / "tests" / "logic"
 FIGURE = re.compile(r"^figure: ([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")
 
 
+class ResultsError(RuntimeError):
+    pass
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -25,8 +29,11 @@ def cpu_seconds():
 
 
 def junit_results(path):
-    """(name, passed, message) for every test case in a JUnit XML file."""
-    tree = ElementTree.parse(path)
+    """(name, passed, message) for every test case in a JUnit XML file, which must hold one at least."""
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise ResultsError(f"{path} can't be read ({error})") from None
     results = []
     for case in tree.iter("testcase"):
         problems = [child for child in case if child.tag in ("failure", "error", "skipped")]
@@ -34,6 +41,8 @@ def junit_results(path):
         if problems:
             message = (problems[0].get("message") or problems[0].text or problems[0].tag).strip().splitlines()[0]
         results.append((case.get("name"), not problems, message))
+    if not results:
+        raise ResultsError(f"{path} holds no test case")
     return results
 
 
@@ -104,22 +113,25 @@ def measurement_tests(folder):
                     str(ROOT / "tests" / "test_measure.py")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     if not report.exists():
         return [("test_measure", False, "pytest wrote no report")]
-    results = junit_results(report)
-    return results or [("test_measure", False, "pytest found no tests")]
+    return junit_results(report)
 
 
-def main():
+def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", action="append", help="run only these cocotb cases")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(arguments)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
+    # a results file with no case stops the bench, where a crash only fails its row
     rows = []
     try:
         results, figures = cocotb_cases(folder, arguments.case)
+    except ResultsError as error:
+        print(f"logic bench failed: no cocotb cases: {error}", file=sys.stderr)
+        return 1
     except Exception as error:
         results, figures = [("cocotb", False, f"{type(error).__name__}: {error}")], {}
     rows += [(f"cocotb {name}", passed, message) for name, passed, message in results]
@@ -131,7 +143,11 @@ def main():
     rows.append((f"yosys synth ({message})" if passed else "yosys synth", passed, message))
 
     if not arguments.case:
-        results = measurement_tests(folder)
+        try:
+            results = measurement_tests(folder)
+        except ResultsError as error:
+            print(f"logic bench failed: no measurement tests: {error}", file=sys.stderr)
+            return 1
         rows += [(f"pytest {name}", passed, message) for name, passed, message in results if not passed]
         if all(passed for _, passed, _ in results):
             rows.append((f"pytest test_measure.py, {len(results)} tests", True, ""))
@@ -145,7 +161,8 @@ def main():
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     print(f"failures = {failures}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
