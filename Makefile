@@ -78,3 +78,9 @@ clean:
 logic: venv
 	@mkdir -p build/runs/logic
 	SIGNOFF_DIR=build/runs/logic $(PYTHON) -u -m ondaq.bench_logic | tee build/runs/logic/bench.log
+
+# the tile model's band map and gains from one ring and one model run at each of tt, ss and ff
+.PHONY: tile-data
+TILE_RUNS ?= $(wildcard build/runs/ring_* build/runs/model_*)
+tile-data: venv
+	$(PYTHON) -m ondaq.tile_data $(TILE_RUNS)
