@@ -4,35 +4,21 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ondaq import model
+from ondaq import model, sim, tile_data
 
 F_REF = model.F_REF
 PERIOD = 1 / F_REF
 
-# Band map at vlo and vhi (GHz) for codes 0, 8, 16, 24 and 31, as the ring bench printed it
-# in the CI run of 2026-12-22 begun at 18:02. Codes in between are interpolated
-# geometrically, which keeps the bands about 3 % apart as measured.
-ANCHORS = (0, 8, 16, 24, 31)
-BAND_MAP = {
-    "tt": {"vlo": (2.82595, 3.69195, 4.7659, 6.03274, 7.24276),
-           "vhi": (2.71594, 3.53074, 4.57216, 5.81761, 7.01084)},
-    "ss": {"vlo": (2.39394, 2.97284, 3.79067, 4.79454, 5.7692),
-           "vhi": (2.33498, 2.89178, 3.68904, 4.68121, 5.65024)},
-    "ff": {"vlo": (3.24021, 4.37373, 5.67465, 7.21854, 8.69769),
-           "vhi": (2.91328, 3.99845, 5.2477, 6.75267, 8.20253)},
-}
-
-# Corner supply and passive spread, as the sign-off configuration states them
-CORNERS = {
-    "tt": dict(vdd=0.70, rfac=1.0, cfac=1.0),
-    "ss": dict(vdd=0.665, rfac=1.2, cfac=1.2),
-    "ff": dict(vdd=0.735, rfac=0.8, cfac=0.8),
-}
+# Band map, levels, trk sweep and pump current a code at each corner, as the ring and model
+# benches measured them. tests/cases/tile_gains.json names the runs.
+DATA = tile_data.load()
+CORNERS = tuple(DATA["corners"])
 
 # Reference string taps of the bias block, as fractions of vdd (vtl to vth is 98 mV at 0.7 V)
 TAPS = {"vlo": 0.30, "vtl": 0.38, "vmid": 0.45, "vth": 0.52, "vhi": 0.60}
 
-# trk scales ibr by +-12 % over its 63 steps, each step slewed through about 1 us
+# trk scales ibr by +-12 % over its 63 steps (the split's trim units), each step slewed through
+# about 1 us. The tile takes the frequency against trk from the ring bench's sweep instead.
 TRK_SPAN = 0.24
 TRK_SLEW_S = 1e-6
 
@@ -43,7 +29,6 @@ SLOW_RATIO = 0.75
 # gates 4 vdd/360 a degree. The trims move 10 % of duty and 16 degrees over 16 codes.
 DUTY_STEP = 0.10 / 16
 SKEW_STEP_DEG = 16 / 16
-COMPARATOR_SIGMA = 0.015
 
 # frc codes (cp) and dsense selections
 FORCED = {1: "vlo", 2: "vmid", 3: "vhi"}
@@ -56,10 +41,22 @@ BGOOD_CYCLES = 50
 SENSE_SETTLE_CYCLES = 4
 
 
+def corner_data(corner):
+    if corner not in DATA["corners"]:
+        raise KeyError(f"no tile data at corner {corner}")
+    return DATA["corners"][corner]
+
+
 def band_frequency(corner, code, end):
-    """Ring frequency (Hz) at a band code with vctl at vlo or vhi, from the band map."""
-    values = np.log(BAND_MAP[corner][end])
-    return float(np.exp(np.interp(code, ANCHORS, values))) * 1e9
+    """Ring frequency (Hz) at a band code with vctl at vlo, vmid or vhi, from the band map."""
+    return corner_data(corner)["f_ghz"][end][code] * 1e9
+
+
+def trk_factor(corner, trk):
+    """Frequency at trk against trk 32, straight between the codes of the ring bench's sweep."""
+    sweep = corner_data(corner)["trk_ghz"]
+    codes = sorted(int(code) for code in sweep)
+    return float(np.interp(trk, codes, [sweep[str(code)] for code in codes])) / sweep["32"]
 
 
 @dataclass
@@ -115,10 +112,11 @@ class Tile:
     sensor: Sensor = field(default_factory=Sensor)
 
     def __post_init__(self):
-        values = CORNERS[self.corner]
-        self.vdd = values["vdd"]
-        self.rfac, self.cfac = values["rfac"], values["cfac"]
-        self.levels = {name: tap * self.vdd for name, tap in TAPS.items()}
+        data = corner_data(self.corner)
+        self.vdd = data["vdd"]
+        self.rfac, self.cfac = sim.CORNERS[self.corner]["rfac"], sim.CORNERS[self.corner]["cfac"]
+        self.levels = dict(data["levels"])
+        self.icp_per_code = data["icp_per_code_ua"] * 1e-6
         self.random = np.random.default_rng(self.seed)
         self.en_cycles = 0
         self.slow = False
@@ -137,14 +135,19 @@ class Tile:
     # ring
 
     def fast_frequency(self, band, vctl):
-        """Fast-mode frequency at a band, the slewed trk and vctl (linear between vlo and vhi)."""
-        f_lo = band_frequency(self.corner, band, "vlo")
-        f_hi = band_frequency(self.corner, band, "vhi")
-        vlo, vhi = self.levels["vlo"], self.levels["vhi"]
+        """Fast-mode frequency at a band, the slewed trk and vctl: straight between vlo, vmid and
+        vhi, and on along the end slopes outside them."""
+        volts = [self.levels[end] for end in ("vlo", "vmid", "vhi")]
+        f_lo, f_mid, f_hi = (band_frequency(self.corner, band, end) for end in ("vlo", "vmid", "vhi"))
         vctl = min(max(vctl, 0.0), self.vdd)
-        fine = (f_hi - f_lo) * (vctl - self.levels["vmid"]) / (vhi - vlo)
-        f = (f_lo + f_hi) / 2 + fine * self.fine_scale.get(band, 1.0)
-        f *= 1 + TRK_SPAN * (self.trk_slewed - 32) / 63
+        if vctl < volts[0]:
+            f = f_lo + (f_mid - f_lo) * (vctl - volts[0]) / (volts[1] - volts[0])
+        elif vctl > volts[2]:
+            f = f_hi + (f_hi - f_mid) * (vctl - volts[2]) / (volts[2] - volts[1])
+        else:
+            f = float(np.interp(vctl, volts, [f_lo, f_mid, f_hi]))
+        f = f_mid + (f - f_mid) * self.fine_scale.get(band, 1.0)
+        f *= trk_factor(self.corner, self.trk_slewed)
         return f * self.band_scale.get(band, 1.0) * self.drift
 
     def frequency(self, vctl=None):
@@ -162,7 +165,7 @@ class Tile:
         return (self.fast_frequency(band, vhi) - self.fast_frequency(band, vlo)) / (vhi - vlo)
 
     def gains(self, icp_code):
-        return model.Gains(n=self.n, icp=icp_code * model.ICP_STEP / self.rfac,
+        return model.Gains(n=self.n, icp=icp_code * self.icp_per_code,
                            kvco=self.kvco(self.codes.get("band", 0)),
                            r1=model.R1 * self.rfac, c1=model.C1 * self.cfac, c2=model.C2 * self.cfac,
                            f_vco=self.frequency, vctl0=self.levels["vmid"])

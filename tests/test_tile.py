@@ -1,30 +1,59 @@
 import pytest
 
-from ondaq import tile
+from ondaq import tile, tile_data
+
+DATA = tile_data.load()
 
 
-def test_band_map_returns_its_anchors():
-    assert tile.band_frequency("tt", 16, "vlo") == pytest.approx(4.7659e9)
-    assert tile.band_frequency("ss", 31, "vhi") == pytest.approx(5.65024e9)
-    # geometric between anchors: code 4 at tt is the mean of codes 0 and 8 in log
-    middle = (tile.band_frequency("tt", 0, "vlo") * tile.band_frequency("tt", 8, "vlo")) ** 0.5
-    assert tile.band_frequency("tt", 4, "vlo") == pytest.approx(middle)
+@pytest.mark.parametrize("corner", tile_data.CORNERS)
+def test_band_map_is_the_generated_one(corner):
+    part = DATA["corners"][corner]
+    for code in (0, 13, 31):
+        for end in ("vlo", "vmid", "vhi"):
+            assert tile.band_frequency(corner, code, end) == pytest.approx(part["f_ghz"][end][code] * 1e9)
 
 
-def test_kvco_is_negative_and_near_the_loop_bench():
-    model = tile.Tile(corner="tt")
-    # the loop bench's held-open core gave -0.88 GHz/V at band 13 (tt)
-    assert -1.1e9 < model.kvco(13) < -0.7e9
-    assert model.fast_frequency(13, 0.2) > model.fast_frequency(13, 0.4)
+@pytest.mark.parametrize("corner", tile_data.CORNERS)
+def test_levels_supply_and_pump_come_from_the_runs(corner):
+    part = DATA["corners"][corner]
+    model = tile.Tile(corner=corner)
+    assert model.vdd == part["vdd"]
+    assert model.levels == part["levels"]
+    assert model.gains(11).icp == pytest.approx(11 * part["icp_per_code_ua"] * 1e-6)
 
 
-def test_trk_moves_twelve_percent_each_way():
-    model = tile.Tile(corner="tt")
-    middle = model.fast_frequency(15, 0.315)
-    model.trk_slewed = 63
-    assert model.fast_frequency(15, 0.315) / middle == pytest.approx(1 + 0.24 * 31 / 63)
-    model.trk_slewed = 0
-    assert model.fast_frequency(15, 0.315) / middle == pytest.approx(1 - 0.24 * 32 / 63)
+@pytest.mark.parametrize("corner", tile_data.CORNERS)
+def test_tuning_passes_through_the_map(corner):
+    part = DATA["corners"][corner]
+    model = tile.Tile(corner=corner)
+    band = part["n"]["18"]["band"]
+    levels = part["levels"]
+    ends = [part["f_ghz"][end][band] * 1e9 for end in ("vlo", "vmid", "vhi")]
+    for end, expected in zip(("vlo", "vmid", "vhi"), ends):
+        assert model.fast_frequency(band, levels[end]) == pytest.approx(expected)
+    halfway = 0.5 * (levels["vlo"] + levels["vmid"])
+    assert model.fast_frequency(band, halfway) == pytest.approx(0.5 * (ends[0] + ends[1]))
+    assert model.kvco(band) == pytest.approx((ends[2] - ends[0]) / (levels["vhi"] - levels["vlo"]))
+    assert model.kvco(band) < 0
+
+
+@pytest.mark.parametrize("corner", tile_data.CORNERS)
+def test_trk_follows_the_ring_sweep(corner):
+    sweep = DATA["corners"][corner]["trk_ghz"]
+    model = tile.Tile(corner=corner)
+    vmid = model.levels["vmid"]
+    middle = model.fast_frequency(15, vmid)
+    for trk in (0, 63):
+        model.trk_slewed = trk
+        assert model.fast_frequency(15, vmid) / middle == pytest.approx(sweep[str(trk)] / sweep["32"])
+    model.trk_slewed = 47.5
+    between = (sweep["33"] + (sweep["62"] - sweep["33"]) * (47.5 - 33) / 29) / sweep["32"]
+    assert model.fast_frequency(15, vmid) / middle == pytest.approx(between)
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(KeyError):
+        tile.Tile(corner="slow_cold")
 
 
 @pytest.mark.parametrize("offset", [-0.03, 0.0, 0.03])
