@@ -6,7 +6,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge
 
-from ondaq import model, search
+from ondaq import model, search, tile_data
 from ondaq.tile import PERIOD, Sensor, Tile
 
 FIELDS = (("en", 1), ("rstn", 1), ("band", 5), ("trk", 6), ("icp", 5), ("frc", 2), ("msel", 2),
@@ -132,6 +132,31 @@ def locked(bench):
 def target_bracketed(tile, n, band):
     target = n * model.F_REF
     return tile.fast_frequency(band, tile.levels["vhi"]) <= target <= tile.fast_frequency(band, tile.levels["vlo"])
+
+
+def home_band(tile, n=18):
+    """The band nearest N x 250 MHz at vmid that brackets it, from the tile's own map."""
+    target = n * model.F_REF
+    middle = [tile.fast_frequency(code, tile.levels["vmid"]) for code in range(32)]
+    code = int(np.argmin(np.abs(np.asarray(middle) - target)))
+    for _ in range(32):
+        if target_bracketed(tile, n, code):
+            return code
+        code += 1 if tile.fast_frequency(code, tile.levels["vlo"]) < target else -1
+        if not 0 <= code <= 31:
+            break
+    raise ValueError(f"no band of the {tile.corner} map brackets {target / 1e9:.2f} GHz")
+
+
+def probe_above(band):
+    """The binary search's first probe above a band (16, then 24, 28, 30, 31)."""
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | (1 << bit)
+        if trial > band:
+            return trial
+        code = trial
+    raise ValueError(f"no probe lies above band {band}")
 
 
 async def cold_start(dut, corner, n, limit=6000):
@@ -288,8 +313,9 @@ async def dsense_offset_minus_2sigma(dut):
 
 
 async def mode_jump(dut, flagged):
-    # at tt, N = 18 needs band 14; the ring falls into the slow mode from band 16, the first probe
-    tile = Tile(corner="tt", jump_code=16, jump_flagged=flagged)
+    # the ring falls into the slow mode from the first probe above the band for 4.5 GHz at tt
+    tile = Tile(corner="tt", jump_flagged=flagged)
+    tile.jump_code = jump = probe_above(home_band(tile))
     bench = Bench(dut, tile)
     await bench.reset()
     bench.check(await bench.run(8000, until=locked) is not None, "no lock")
@@ -298,9 +324,10 @@ async def mode_jump(dut, flagged):
     jumps = await bench.read(JUMPS)
     band = bench.outputs["band"]
     bench.check(status & MODE_JUMP and jumps >= 1, f"no jump counted (STATUS {status:#04x}, JUMPS {jumps})")
-    bench.check(band < 16 and not tile.slow, f"locked at band {band}, slow mode {tile.slow}")
+    bench.check(band < jump and not tile.slow, f"locked at band {band}, slow mode {tile.slow}")
     bench.check(target_bracketed(tile, 18, band), f"band {band} does not bracket 4.5 GHz")
-    note(f"mode jump at band 16 ({'modedet' if flagged else 'counts only'}): JUMPS {jumps}, locked at band {band}")
+    note(f"mode jump at band {jump} ({'modedet' if flagged else 'counts only'}): JUMPS {jumps}, "
+         f"locked at band {band}")
     bench.finish()
 
 
@@ -373,30 +400,43 @@ async def held_off_never_locks(dut):
 
 @cocotb.test()
 async def unbracketed_band_steps(dut):
-    # Band 14 counts 63.2 at vmid and, with half the fine range, tops out 0.2 % short of
-    # 4.5 GHz. Band 15 counts 65.2, so the binary search keeps 14 and the bracket check
-    # must move to 15 (design review, SR5).
-    tile = Tile(corner="tt", fine_scale={14: 0.5})
+    # The band for 4.5 GHz counts 63.2 at vmid and, with its fine range cut, tops out 0.2 %
+    # short of 4.5 GHz. The band above counts 65.2, so the binary search keeps the lower one
+    # and the bracket check must move up (design review, SR5).
+    tile = Tile(corner="tt")
+    low = home_band(tile)
+    high = low + 1
     target = 18 * model.F_REF
-    tile.band_scale[14] = 63.2 / 64 * target / tile.fast_frequency(14, tile.levels["vmid"])
-    tile.band_scale[15] = 65.2 / 64 * target / tile.fast_frequency(15, tile.levels["vmid"])
+    vlo, vmid = tile.levels["vlo"], tile.levels["vmid"]
+    tile.band_scale[low] = 63.2 / 64 * target / tile.fast_frequency(low, vmid)
+    tile.band_scale[high] = 65.2 / 64 * target / tile.fast_frequency(high, vmid)
+    middle = tile.fast_frequency(low, vmid)
+    tile.fine_scale[low] = (0.998 * target - middle) / (tile.fast_frequency(low, vlo) - middle)
     bench = Bench(dut, tile)
     await bench.reset()
     bench.check(await bench.run(8000, until=locked) is not None, "no lock")
     band = bench.outputs["band"]
-    bench.check(band == 15, f"locked at band {band}, not 15")
-    bench.check((14, 1) in bench.forced and (15, 1) in bench.forced, "no bracket check on band 14, then 15")
-    note(f"unbracketed band 14: locked at band {band}")
+    bench.check(band == high, f"locked at band {band}, not {high}")
+    bench.check((low, 1) in bench.forced and (high, 1) in bench.forced,
+                f"no bracket check on band {low}, then {high}")
+    note(f"unbracketed band {low}: locked at band {band}")
     bench.finish()
 
 
 @cocotb.test()
 async def unbracketed_gap_fails(dut):
-    # band 14 too slow at vlo and band 15 too fast at vhi: no band brackets, band_fail
+    # every band up to the one for 4.5 GHz too slow at vlo and every band above it too fast at
+    # vhi: no band brackets, band_fail
     tile = Tile(corner="tt")
+    low = home_band(tile)
     target = 18 * model.F_REF
-    tile.band_scale[14] = 0.995 * target / tile.fast_frequency(14, tile.levels["vlo"])
-    tile.band_scale[15] = 1.005 * target / tile.fast_frequency(15, tile.levels["vhi"])
+    for code in range(32):
+        if code <= low:
+            fast_end = tile.fast_frequency(code, tile.levels["vlo"])
+            tile.band_scale[code] = min(1.0, 0.995 * target / fast_end)
+        else:
+            slow_end = tile.fast_frequency(code, tile.levels["vhi"])
+            tile.band_scale[code] = max(1.0, 1.005 * target / slow_end)
     bench = Bench(dut, tile)
     await bench.reset()
     seen = await bench.run(6000, until=locked)
@@ -410,14 +450,17 @@ async def unbracketed_gap_fails(dut):
 @cocotb.test()
 async def bandmax_below_target_fails(dut):
     # no code up to BANDMAX reaches 4.5 GHz
-    bench = Bench(dut, Tile(corner="tt"))
+    tile = Tile(corner="tt")
+    short = [code for code in range(32) if tile.fast_frequency(code, tile.levels["vlo"]) < 18 * model.F_REF]
+    top = max(short)
+    bench = Bench(dut, tile)
     await bench.reset()
-    await bench.write(BANDMAX, 10)
+    await bench.write(BANDMAX, top)
     seen = await bench.run(6000, until=locked)
     status = await bench.read(STATUS)
     bench.check(seen is None, "locked above BANDMAX")
     bench.check(status & BAND_FAIL, f"band_fail not set (STATUS {status:#04x})")
-    bench.check(bench.highest_band <= 10, f"band {bench.highest_band} above BANDMAX")
+    bench.check(bench.highest_band <= top, f"band {bench.highest_band} above BANDMAX {top}")
     bench.finish()
 
 
@@ -503,16 +546,18 @@ async def outcal_against_replay(dut):
 
 @cocotb.test()
 async def manual_codes(dut):
-    # bring-up by registers alone: band, icp and trims written, no search or calibration
+    # bring-up by registers alone: band, icp and trims written, no search or calibration; the
+    # band is the map's own for 4.5 GHz and icp the model bench's code for it
     tile = Tile(corner="tt")
+    band, icp = home_band(tile), tile_data.load()["corners"]["tt"]["n"]["18"]["icp_code"]
     bench = Bench(dut, tile)
     await bench.reset()
-    for address, value in ((BAND, 15), (ICP, 20), (TRIM_DI, 5), (TRIM_DQ, 11), (TRIM_SQ, 9), (CTRL, 0x13)):
+    for address, value in ((BAND, band), (ICP, icp), (TRIM_DI, 5), (TRIM_DQ, 11), (TRIM_SQ, 9), (CTRL, 0x13)):
         bench.check(await bench.write(address, value) == 0, f"write of {value} to {address} refused")
     bench.check(await bench.run(6000, until=locked) is not None, "no lock on the written codes")
     await bench.run(1100)
     shown = {name: bench.outputs[name] for name in ("band", "icp", "trk", "dtrimi", "dtrimq", "strimq", "strimi")}
-    expected = dict(band=15, icp=20, trk=32, dtrimi=5, dtrimq=11, strimq=9, strimi=8)
+    expected = dict(band=band, icp=icp, trk=32, dtrimi=5, dtrimq=11, strimq=9, strimi=8)
     bench.check(shown == expected, f"codes {shown}, written {expected}")
     status = await bench.read(STATUS)
     bench.check(status & LOCK and not status & (BAND_DONE | CAL_DONE), f"STATUS {status:#04x} in manual mode")
