@@ -30,8 +30,9 @@ target, and the search stops with ``band_fail`` and vctl held at vmid.
 The difference of the two 512-cycle counts measures Kvco/N directly, so icp is chosen as
 the code nearest 512 divided by that difference, within 1 to 63. This holds Icp*Kvco/N at
 57 uA x 0.75 GHz/V over 18, with 2 uA a code and vhi - vlo = 0.21 V, which puts the
-loop near 10 MHz with vctl at vmid. At tt and N = 18, for example, band 13 spreads about
-20.4 counts and gets icp 25. The pump takes codes up to 31, and the search's code is held
+loop near 10 MHz with vctl at vmid. At tt and N = 18, for example, the tile model's band 18
+gives counts that ask for icp 10.7, and the search sets 11 (logic bench run under Results).
+The pump takes codes up to 31, and the search's code is held
 within 1 to 31 by ``track`` on its way out (see Tracking). Each count is good to one edge,
 so the spread is good to two, which is 10 % of Kvco at tt and 18 % at ss.
 
@@ -219,8 +220,25 @@ builds ``tests/logic/tb_top.sv`` on Icarus and runs the cocotb cases of
 ``failures``. In the testbench a behavioural oscillator makes ck_div, and cocotb sets its
 half period once a reference cycle from the tile model in ``ondaq/tile.py``. The tile
 model carries vctl through the sampled loop of ``ondaq/model.py`` once the loop is
-released. Its band map at vlo and vhi is the ring bench's at codes 0, 8, 16, 24 and 31,
-interpolated in between, and its passive spread and supply are each corner's. The reset
+released, and its passive spread is each corner's.
+
+The tile model reads its figures from ``tests/cases/tile_gains.json``, which ``make
+tile-data`` generates from one ring bench run and one model bench run at each of tt, ss
+and ff. The file's first field gives the command, and its list of runs names each run's
+bench, corner, start time and commit. The generator refuses a run begun on a modified
+tree, a map with a code out of the fast mode and a corner without both runs. The ring
+bench writes ``ring_results.json`` in its run folder and gives the supply, vlo to vhi,
+every band's frequency at vlo, vmid and vhi, and the frequency of the N = 18 band against
+trk. Between vlo, vmid and vhi the tuning is taken as straight, and every band follows the
+same trk curve. The model bench writes ``model_results.json`` and gives the pump's current
+a code, and the band, icp code, vctl and local Kvco at N = 12, 15 and 18. The trk slew,
+the taps and the slow mode's 0.75 of the fast frequency are design values kept in
+``ondaq/tile.py``. The sensor's gains there are still those of the former dsense (2 vdd a
+unit of duty, skew read against Ib alone), and no run has measured the present ones for
+the tile yet. To take new
+runs, run the two benches at the three corners into ``build/runs/ring_CORNER`` and
+``build/runs/model_CORNER``, or name the folders with ``TILE_RUNS``, then run ``make
+tile-data`` and commit the file. The reset
 test (``tests/logic/reset_tb.sv``) fails on any output that is unknown or floating, in
 reset with the analog inputs unknown, for about 290 cycles after it with a bus read of
 every address, and when reset is asserted again. The bench also synthesises ``rtl/`` with
@@ -246,8 +264,8 @@ that no comparator decision is taken on a sensor still settling.
    * - dsense_offset_plus_2sigma, dsense_offset_minus_2sigma
      - comp offset of +-30 mV: every code within one of the ideal
    * - mode_jump_modedet, mode_jump_counts
-     - slow mode from band 16, seen by modedet or by the counts alone: JUMPS counted,
-       lock on a band below 16 in the fast mode
+     - slow mode from the first probe above the band for 4.5 GHz at tt, seen by modedet or
+       by the counts alone: JUMPS counted, lock on a band below it in the fast mode
    * - ndiv_write_in_lock
      - NDIV 16 to 18 in lock: lock drops within 256 cycles and returns at 4.5 GHz (DR9)
    * - slow_slip
@@ -255,8 +273,8 @@ that no comparator decision is taken on a sensor still settling.
    * - held_off_never_locks
      - ring held 2 % off: lock never asserted in 9000 cycles (DR9)
    * - unbracketed_band_steps
-     - band 14 kept by the binary search but 0.2 % short of 4.5 GHz at vlo: bracket checks on
-       14 and then 15, lock on 15 (SR5)
+     - the band for 4.5 GHz kept by the binary search but 0.2 % short of it at vlo: bracket
+       checks on that band and then the one above, lock on the one above (SR5)
    * - unbracketed_gap_fails, bandmax_below_target_fails
      - no band brackets the target: band_fail, vctl at vmid
    * - drift_held_by_track
@@ -276,11 +294,12 @@ that no comparator decision is taken on a sensor still settling.
 Results
 -------
 
-Every case passed in an own run of the logic bench on 2026-12-23, begun at 02:57
-(``python -m ondaq.bench_logic``, 31 cases, 0 failures, 120 CPU-s). The figures come from
-the RTL around the tile model, not from transistors. The cold starts chose these codes,
-and the bandwidth and peaking are the model's at the chosen icp and the band's Kvco over
-vlo to vhi (the tile model's tuning is straight).
+Every case passed in an own run of the logic bench on 2026-12-23, begun at 13:08 on
+commit f03703b (``make logic``, 31 cases, 0 failures, 136 CPU-s). The tile data came from
+the ring bench runs begun at 12:18 (commit 0ae5ef7) and the model bench runs begun at
+12:53 (commit d46f7da), at tt, ss and ff. The figures come from the RTL around the tile
+model, not from transistors. The cold starts chose these codes, and the bandwidth and
+peaking are the model's at the chosen icp and the band's Kvco over vlo to vhi.
 
 .. list-table::
    :header-rows: 1
@@ -295,50 +314,50 @@ vlo to vhi (the tile model's tuning is straight).
      - Peaking (dB)
    * - tt
      - 12
-     - 2
-     - 24
-     - 7.96
-     - 9.75
-     - 0.75
+     - 7
+     - 8
+     - 8.00
+     - 9.58
+     - 0.76
    * - tt
      - 18
-     - 15
-     - 24
-     - 8.09
-     - 10.20
-     - 0.73
+     - 18
+     - 11
+     - 8.19
+     - 10.41
+     - 0.72
    * - ss
      - 12
-     - 9
-     - 31
-     - 8.06
-     - 9.30
-     - 0.59
-   * - ss
-     - 18
-     - 22
-     - 31
-     - 8.22
-     - 8.08
-     - 0.65
-   * - ff
-     - 12
-     - 0
-     - 9
-     - 7.96
-     - 9.42
-     - 1.09
-   * - ff
-     - 18
      - 10
-     - 12
+     - 19
      - 8.06
-     - 9.95
-     - 1.05
+     - 10.38
+     - 0.55
+   * - ss
+     - 18
+     - 23
+     - 23
+     - 8.22
+     - 10.75
+     - 0.54
+   * - ff
+     - 12
+     - 4
+     - 4
+     - 8.00
+     - 10.60
+     - 1.00
+   * - ff
+     - 18
+     - 14
+     - 5
+     - 8.09
+     - 9.76
+     - 1.06
 
-At ss with N = 18 the counts ask for icp 40.7, above the top code, so icp stops at 31. In
-the same run the NDIV write dropped lock 4 cycles after it and relocked 7.62 us later,
-the 0.22 % slip dropped lock 553 cycles after it began, and over the 7 % drift trk moved
-from 31 to 50 with vctl between 0.295 and 0.325 V, and icp from 23 to 31. With both
-comparators 42 mV into the window, trk turned back 5 times in the 25 steps seen (one
-sample every 256 cycles) at tt.
+In the same run the mode jump cases put the ring into the slow mode from band 24, the
+first probe above band 18, and both locked on band 18. The NDIV write dropped lock 4 cycles after it and relocked
+7.72 us later, and the 0.22 % slip dropped lock 729 cycles after it began. Over the 7 %
+drift at tt, trk moved from 33 to 49 with vctl between 0.303 and 0.311 V, and icp from 12
+to 31. With both comparators 42 mV into the window, trk changed 16 times in the samples
+seen (one every 256 cycles) and never turned back.
