@@ -234,8 +234,11 @@ same trk curve. The model bench writes ``model_results.json`` and gives the pump
 a code, and the band, icp code, vctl and local Kvco at N = 12, 15 and 18. The trk slew,
 the taps and the slow mode's 0.75 of the fast frequency are design values kept in
 ``ondaq/tile.py``. The sensor's gains there are still those of the former dsense (2 vdd a
-unit of duty, skew read against Ib alone), and no run has measured the present ones for
-the tile yet. To take new
+unit of duty, and 10 % of duty and 16 degrees over the 16 trim codes). dsense now reads a
+clock against vdd/2, which gives vdd a unit, and the outbuf bench at tt read 0.684 V a unit
+and 7.89 mV a degree of skew, with the trims moving duty from 69.4 to 28.7 % and the delay
+from 79.9 to 93.8 ps over codes 0 to 15 (own run of 2026-12-23 begun at 13:08, ``make
+outbuf``). No run hands these to the tile yet, so the sensor is left as it was. To take new
 runs, run the two benches at the three corners into ``build/runs/ring_CORNER`` and
 ``build/runs/model_CORNER``, or name the folders with ``TILE_RUNS``, then run ``make
 tile-data`` and commit the file. The reset

@@ -97,7 +97,7 @@ class Tile:
     cycle() takes ondaq_ctrl's outputs once a reference cycle and gives its inputs and the
     half period of ck_div for the next cycle. While frc forces vctl the ring runs at the
     forced voltage, and once frc is released the sampled loop of ondaq/model.py carries
-    vctl, with icp from the code and the corner's passive spread.
+    vctl, with the pump's measured current a code and the corner's passive spread.
     """
     corner: str = "tt"
     seed: int = 1
