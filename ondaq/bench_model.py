@@ -1145,7 +1145,8 @@ def main():
 def write_results(folder, record, vdd, bands, per_code):
     """Band, levels, frequencies and icp code at each N, and the pump's current a code, as
     model_results.json for the tile data."""
-    results = {**record, "vdd": vdd, "icp_per_code_ua": per_code * 1e6,
+    results = {**record, "vdd": vdd, "icp_per_code_ua": float(np.mean(list(per_code.values()))) * 1e6,
+               "icp_per_code_window_ua": {name: value * 1e6 for name, value in per_code.items()},
                "bands": {str(n): {"code": int(band["code"]), "levels": [float(v) for v in band["levels"]],
                                   "f_ghz": [f / 1e9 for f in band["frequencies"]], "vctl": band["vctl"],
                                   "kvco_ghz_per_v": band["kvco"] / 1e9, "icp_code": int(band["icp_code"])}

@@ -16,7 +16,7 @@ COMMAND = "make tile-data (python -m ondaq.tile_data)"
 RESULTS = {"ring": "ring_results.json", "model": "model_results.json"}
 ENDS = ("vlo", "vmid", "vhi")
 TRK_CODES = ("0", "32", "63")
-DIVISORS = ("12", "15", "18")
+DIVISORS = ("12", "14", "16", "18")
 
 
 class DataError(ValueError):

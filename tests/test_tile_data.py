@@ -20,7 +20,7 @@ def ring_run(corner, scale=1.0):
 def model_run(corner):
     bands = {n: {"code": code, "levels": [0.21, 0.266, 0.315, 0.364, 0.42], "f_ghz": [3.0] * 5, "vctl": 0.3,
                  "kvco_ghz_per_v": -1.5, "icp_code": icp}
-             for n, code, icp in (("12", 2, 9), ("15", 8, 10), ("18", 14, 11))}
+             for n, code, icp in (("12", 2, 9), ("14", 6, 9), ("16", 10, 10), ("18", 14, 11))}
     return {"bench": "model", "corner": corner, "begun": "2026-12-23 13:05", "commit": "b" * 40, "modified": [],
             "vdd": 0.7, "icp_per_code_ua": 1.9, "bands": bands}
 
@@ -70,7 +70,7 @@ def test_the_written_file_loads(tmp_path):
     (lambda bench, corner, run: run.update(modified=None), "modified tree"),
     (lambda bench, corner, run: run.update(commit=None), "names no commit"),
     (lambda bench, corner, run: run.update(corner="tt"), "two ring runs at tt"),
-    (lambda bench, corner, run: run["bands"].pop("15") if bench == "model" else None, "no band for N = 15"),
+    (lambda bench, corner, run: run["bands"].pop("16") if bench == "model" else None, "no band for N = 16"),
     (lambda bench, corner, run: run["trk_ghz"].pop("63") if bench == "ring" else None, "lacks trk"),
     (lambda bench, corner, run: run.update(vdd=0.665) if bench == "model" and corner == "ff" else None,
      "different supplies"),
