@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import drive, kit, measure, sim
+from . import drive, measure, sim
 
 F_IN = 4.5e9
 F_TOP = 9.5e9
@@ -37,14 +37,14 @@ def common(header, cells, title):
 
 
 def chain(msel_schedule, release):
-    """Buffered clock into div2, div69 behind it, and the PFD's and the counter's flip-flops on ck_div."""
+    """Buffered clock into div2, div69 behind it, and the pfd's dff and the logic's counter flip-flop on ck_div."""
     lines = drive.bit_source("rstn", [(0.0, 0), (release, 1)])
     lines += drive.code_sources("msel", 2, msel_schedule)
     lines += ["vck ck_drv ck 0",
               "xdiv2 ck rstn q qb vdd_div2 0 div2",
               "xqb 0 vdd qb qb_load INVx1_ASAP7_75t_R",
               "xdiv69 q msel1 msel0 rstn ck_div vdd_div69 0 div69",
-              "xpfd 0 vdd ck_div 0 pfd_qn DFFHQNx1_ASAP7_75t_R",
+              "xpfd vdd ck_div vdd pfd_q pfd_qb vdd 0 dff",
               "xcount 0 vdd ck_div 0 count_qn DFFHQNx1_ASAP7_75t_R"]
     return lines
 
@@ -191,28 +191,27 @@ def ratio_run(header, cells, folder, vdd):
 
 
 def top_run(header, cells, folder, vdd):
-    """div69 behind div2 at the top input rate, at the shortest and longest ratios."""
-    plan = [(0, 3), (3, 3)]
+    """div69 behind div2 at the top input rate, at every ratio."""
+    plan = [(msel, PERIODS_PER_MSEL[msel]) for msel in RATIOS]
     _, _, segments, seconds, points = divider_run(header, cells, folder, "top", F_TOP, plan, [("ck_div", "v")], vdd)
     print(f"ratio_top_ok = {int(ratios_ok(segments, F_TOP, '_top'))}")
     return seconds, points
 
 
-def behavioural_run(header, folder, vdd, delay):
+def behavioural_run(header, cells, folder, vdd, delay):
     period = 1 / F_IN
     stop = 8 * 18 * period
     lines = [f"* divbeh at N = 18, tdel = {delay * 1e12:.2f} ps",
              f'.include "{header}"',
              f'.include "{sim.ROOT / "spice" / "behavioural_div.spice"}"',
-             f'.include "{folder / "behcells.spice"}"',
+             cells,
              ".option method=trap",
              ".option abstol=1e-11",
              f"vdd vdd 0 {RAMP}",
              f"vdrv vdrv 0 {RAMP}"]
-    (folder / "behcells.spice").write_text(kit.cells([drive.BUFFER, "DFFHQNx1_ASAP7_75t_R"]))
     lines += drive.clock_source("ck", F_IN, 20e-12)
     lines += [f"xdiv ck ck_div vdd 0 divbeh n=18 tdel={delay:.4g}",
-              "xpfd 0 vdd ck_div 0 pfd_qn DFFHQNx1_ASAP7_75t_R"]
+              "xpfd vdd ck_div vdd pfd_q pfd_qb vdd 0 dff"]
     data = folder / "beh.txt"
     lines += control(stop, MAX_STEP, ["v(ck)", "v(ck_div)"], data)
     text, _ = sim.run("\n".join(lines) + "\n", folder, "beh")
@@ -247,7 +246,7 @@ def main():
     print(f"top_cpu_s = {cpu:.1f}")
     print(f"top_points = {points}")
 
-    cpu, points = behavioural_run(header, folder, vdd, delay)
+    cpu, points = behavioural_run(header, cells, folder, vdd, delay)
     print(f"beh_cpu_s = {cpu:.1f}")
     print(f"beh_points = {points}")
     return 0

@@ -198,7 +198,8 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
     # and both plates of the filter and the comparators' input RC at the preset, since C1 and
     # the RC would otherwise pull vctl down
     vdd = setup.vdd
-    initial = ["v(xcore.xsplit.hold)=0", f"v(xcore.xpfd.qnr)={vdd}", f"v(xcore.xpfd.qnf)={vdd}"]
+    initial = ["v(xcore.xsplit.hold)=0", f"v(xcore.xpfd.qnr)={vdd}", f"v(xcore.xpfd.qnf)={vdd}",
+               f"v(xcore.xpfd.x1.x)={vdd}", f"v(xcore.xpfd.x2.x)={vdd}"]
     if vctl_wave is None:
         initial += [f"v(vctl)={vctl:.5f}", f"v(xcore.xlpf.zero)={vctl:.5f}", f"v(xcore.vctl_trk)={vctl:.5f}"]
     lines += [".ic " + " ".join(initial),
@@ -217,7 +218,7 @@ def reference_delay(setup):
              "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *ties(),
              *clock("ref", F_REF, 1e-9),
              "xpfd ref tie_zero up upb dn dnb vdd 0 pfd",
-             f".ic v(xpfd.qnr)={vdd} v(xpfd.qnf)={vdd}",
+             f".ic v(xpfd.qnr)={vdd} v(xpfd.qnf)={vdd} v(xpfd.x1.x)={vdd} v(xpfd.x2.x)={vdd}",
              ".tran 1p 3n 0 1p",
              ".control", *sim.save_lines(["v(ref)"]), "run", "rusage all",
              *sim.wrdata_lines("reference.txt", ["v(ref)"]), ".endc", ".end"]
@@ -433,7 +434,7 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
               # the ring's and buffers' bias inputs, as their diodes would load them
               "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
               f".ic v(vctl)={band['vctl']:.5f} v(xlpf.zero)={band['vctl']:.5f} v(cycles)=0 v(xpfd.qnr)={vdd} "
-              f"v(xpfd.qnf)={vdd}",
+              f"v(xpfd.qnf)={vdd} v(xpfd.x1.x)={vdd} v(xpfd.x2.x)={vdd}",
               f".tran {setup.settling_step:.3g} {stop:.6g} 0 {setup.settling_step:.3g}",
               ".control", *sim.save_lines(STAND_IN_VECTORS), "run", "rusage all",
               *sim.wrdata_lines("settling.txt", STAND_IN_VECTORS),

@@ -11,60 +11,50 @@ C {ipin.sym} 0 160 0 0 {name=p4 lab=rstn}
 C {opin.sym} 0 200 0 0 {name=p5 lab=out}
 C {iopin.sym} 0 240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 280 0 0 {name=p7 lab=vss}
-T {shift register, QN alternates polarity} 160 0 0 0 0.3 0.3 {}
-T {reset clears every stage} 160 40 0 0 0.2 0.2 {}
-C {DFFASRHQNx1_ASAP7_75t_R.sym} 200 125 0 0 {name=X1}
-C {lab_pin.sym} 160 125 0 0 {name=l1 lab=vss}
-C {lab_pin.sym} 160 145 0 0 {name=l2 lab=vdd}
-C {lab_pin.sym} 160 165 0 0 {name=l3 lab=ck}
-C {lab_pin.sym} 160 185 0 0 {name=l4 lab=fb}
-C {lab_pin.sym} 160 205 0 0 {name=l5 lab=rstn}
+T {shift register} 160 0 0 0 0.3 0.3 {}
+T {reset clears every stage, and q carries the count} 160 40 0 0 0.2 0.2 {}
+C {dff.sym} 200 125 0 0 {name=X1}
+C {lab_pin.sym} 160 125 0 0 {name=l1 lab=fb}
+C {lab_pin.sym} 160 145 0 0 {name=l2 lab=ck}
+C {lab_pin.sym} 160 165 0 0 {name=l3 lab=rstn}
+C {lab_pin.sym} 240 125 0 1 {name=l4 lab=s1}
+C {lab_pin.sym} 240 145 0 1 {name=l5 lab=s1n}
 C {lab_pin.sym} 160 225 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 240 125 0 1 {name=l7 lab=s1n}
-C {DFFASRHQNx1_ASAP7_75t_R.sym} 200 315 0 0 {name=X2}
-C {lab_pin.sym} 160 315 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 160 335 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 160 355 0 0 {name=l10 lab=ck}
-C {lab_pin.sym} 160 375 0 0 {name=l11 lab=s1n}
-C {lab_pin.sym} 160 395 0 0 {name=l12 lab=vdd}
-C {lab_pin.sym} 160 415 0 0 {name=l13 lab=rstn}
-C {lab_pin.sym} 240 315 0 1 {name=l14 lab=s2}
-C {DFFASRHQNx1_ASAP7_75t_R.sym} 200 505 0 0 {name=X3}
-C {lab_pin.sym} 160 505 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 160 525 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} 160 545 0 0 {name=l17 lab=ck}
-C {lab_pin.sym} 160 565 0 0 {name=l18 lab=s2}
-C {lab_pin.sym} 160 585 0 0 {name=l19 lab=rstn}
+C {lab_pin.sym} 160 245 0 0 {name=l7 lab=vss}
+C {dff.sym} 200 315 0 0 {name=X2}
+C {lab_pin.sym} 160 315 0 0 {name=l8 lab=s1}
+C {lab_pin.sym} 160 335 0 0 {name=l9 lab=ck}
+C {lab_pin.sym} 160 355 0 0 {name=l10 lab=rstn}
+C {lab_pin.sym} 240 315 0 1 {name=l11 lab=s2}
+C {lab_pin.sym} 240 335 0 1 {name=l12 lab=s2b}
+C {lab_pin.sym} 160 415 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 160 435 0 0 {name=l14 lab=vss}
+C {dff.sym} 200 505 0 0 {name=X3}
+C {lab_pin.sym} 160 505 0 0 {name=l15 lab=s2}
+C {lab_pin.sym} 160 525 0 0 {name=l16 lab=ck}
+C {lab_pin.sym} 160 545 0 0 {name=l17 lab=rstn}
+C {lab_pin.sym} 240 505 0 1 {name=l18 lab=s3}
+C {lab_pin.sym} 240 525 0 1 {name=l19 lab=s3n}
 C {lab_pin.sym} 160 605 0 0 {name=l20 lab=vdd}
-C {lab_pin.sym} 240 505 0 1 {name=l21 lab=s3n}
-C {DFFASRHQNx1_ASAP7_75t_R.sym} 200 695 0 0 {name=X4}
-C {lab_pin.sym} 160 695 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 160 715 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 160 735 0 0 {name=l24 lab=ck}
-C {lab_pin.sym} 160 755 0 0 {name=l25 lab=s3n}
-C {lab_pin.sym} 160 775 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} 160 795 0 0 {name=l27 lab=rstn}
-C {lab_pin.sym} 240 695 0 1 {name=l28 lab=s4}
-C {DFFASRHQNx1_ASAP7_75t_R.sym} 200 885 0 0 {name=X5}
-C {lab_pin.sym} 160 885 0 0 {name=l29 lab=vss}
-C {lab_pin.sym} 160 905 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 160 925 0 0 {name=l31 lab=ck}
-C {lab_pin.sym} 160 945 0 0 {name=l32 lab=s4}
-C {lab_pin.sym} 160 965 0 0 {name=l33 lab=rstn}
+C {lab_pin.sym} 160 625 0 0 {name=l21 lab=vss}
+C {dff.sym} 200 695 0 0 {name=X4}
+C {lab_pin.sym} 160 695 0 0 {name=l22 lab=s3}
+C {lab_pin.sym} 160 715 0 0 {name=l23 lab=ck}
+C {lab_pin.sym} 160 735 0 0 {name=l24 lab=rstn}
+C {lab_pin.sym} 240 695 0 1 {name=l25 lab=s4}
+C {lab_pin.sym} 240 715 0 1 {name=l26 lab=s4b}
+C {lab_pin.sym} 160 795 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 160 815 0 0 {name=l28 lab=vss}
+C {dff.sym} 200 885 0 0 {name=X5}
+C {lab_pin.sym} 160 885 0 0 {name=l29 lab=s4}
+C {lab_pin.sym} 160 905 0 0 {name=l30 lab=ck}
+C {lab_pin.sym} 160 925 0 0 {name=l31 lab=rstn}
+C {lab_pin.sym} 240 885 0 1 {name=l32 lab=s5}
+C {lab_pin.sym} 240 905 0 1 {name=l33 lab=s5n}
 C {lab_pin.sym} 160 985 0 0 {name=l34 lab=vdd}
-C {lab_pin.sym} 240 885 0 1 {name=l35 lab=s5n}
+C {lab_pin.sym} 160 1005 0 0 {name=l35 lab=vss}
 T {taps and feedback} 620 0 0 0 0.3 0.3 {}
 T {feedback: 6 = ~s3, 7 = ~(s3+s4), 8 = ~s4, 9 = ~(s4+s5)} 620 40 0 0 0.2 0.2 {}
-C {INVx1_ASAP7_75t_R.sym} 660 125 0 0 {name=X6}
-C {lab_pin.sym} 620 125 0 0 {name=l36 lab=vss}
-C {lab_pin.sym} 620 145 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 620 165 0 0 {name=l38 lab=s3n}
-C {lab_pin.sym} 700 125 0 1 {name=l39 lab=s3}
-C {INVx1_ASAP7_75t_R.sym} 660 255 0 0 {name=X7}
-C {lab_pin.sym} 620 255 0 0 {name=l40 lab=vss}
-C {lab_pin.sym} 620 275 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 620 295 0 0 {name=l42 lab=s5n}
-C {lab_pin.sym} 700 255 0 1 {name=l43 lab=s5}
 C {AOI222xp33_ASAP7_75t_R.sym} 660 385 0 0 {name=X8}
 C {lab_pin.sym} 620 385 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 620 405 0 0 {name=l45 lab=vdd}
@@ -136,3 +126,12 @@ C {lab_pin.sym} 2140 260 0 1 {name=l92 lab=vss}
 C {capa.sym} 2260 230 0 0 {name=C12 value=\{cw*wmul\}}
 C {lab_pin.sym} 2260 200 0 1 {name=l93 lab=out}
 C {lab_pin.sym} 2260 260 0 1 {name=l94 lab=vss}
+C {capa.sym} 2380 230 0 0 {name=C13 value=\{cw*wmul\}}
+C {lab_pin.sym} 2380 200 0 1 {name=l200 lab=s2b}
+C {lab_pin.sym} 2380 260 0 1 {name=l201 lab=vss}
+C {capa.sym} 2500 230 0 0 {name=C14 value=\{cw*wmul\}}
+C {lab_pin.sym} 2500 200 0 1 {name=l202 lab=s4b}
+C {lab_pin.sym} 2500 260 0 1 {name=l203 lab=vss}
+C {capa.sym} 2620 230 0 0 {name=C15 value=\{cw*wmul\}}
+C {lab_pin.sym} 2620 200 0 1 {name=l204 lab=s1}
+C {lab_pin.sym} 2620 260 0 1 {name=l205 lab=vss}

@@ -13,25 +13,26 @@ C {opin.sym} 0 240 0 0 {name=p6 lab=dnb}
 C {iopin.sym} 0 280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 0 320 0 0 {name=p8 lab=vss}
 T {phase flip-flops} 160 0 0 0 0.3 0.3 {}
-C {DFFASRHQNx1_ASAP7_75t_R.sym} 200 100 0 0 {name=X1}
-C {lab_pin.sym} 160 100 0 0 {name=l1 lab=vss}
-C {lab_pin.sym} 160 120 0 0 {name=l2 lab=vdd}
-C {lab_pin.sym} 160 140 0 0 {name=l3 lab=ref}
-C {lab_pin.sym} 160 160 0 0 {name=l4 lab=vdd}
-C {lab_pin.sym} 160 180 0 0 {name=l5 lab=rstn}
+T {d tied high, qb feeds the reset and drivers} 160 40 0 0 0.2 0.2 {}
+C {dff.sym} 200 100 0 0 {name=X1}
+C {lab_pin.sym} 160 100 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 160 120 0 0 {name=l2 lab=ref}
+C {lab_pin.sym} 160 140 0 0 {name=l3 lab=rstn}
+C {lab_pin.sym} 240 100 0 1 {name=l4 lab=qr}
+C {lab_pin.sym} 240 120 0 1 {name=l5 lab=qnr}
 C {lab_pin.sym} 160 200 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 240 100 0 1 {name=l7 lab=qnr}
-C {DFFASRHQNx1_ASAP7_75t_R.sym} 200 290 0 0 {name=X2}
-C {lab_pin.sym} 160 290 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 160 310 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 160 330 0 0 {name=l10 lab=fb}
-C {lab_pin.sym} 160 350 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 160 370 0 0 {name=l12 lab=rstn}
+C {lab_pin.sym} 160 220 0 0 {name=l7 lab=vss}
+C {dff.sym} 200 290 0 0 {name=X2}
+C {lab_pin.sym} 160 290 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 160 310 0 0 {name=l9 lab=fb}
+C {lab_pin.sym} 160 330 0 0 {name=l10 lab=rstn}
+C {lab_pin.sym} 240 290 0 1 {name=l11 lab=qf}
+C {lab_pin.sym} 240 310 0 1 {name=l12 lab=qnf}
 C {lab_pin.sym} 160 390 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 240 290 0 1 {name=l14 lab=qnf}
+C {lab_pin.sym} 160 410 0 0 {name=l14 lab=vss}
 T {reset and its delay} 560 0 0 0 0.3 0.3 {}
 T {The hold buffer stretches the reset so that both pump switches are fully on} 560 40 0 0 0.2 0.2 {}
-T {before it lands. That leaves no dead zone (90 to 175 ps against 8 to 14 ps of switching).} 560 65 0 0 0.2 0.2 {}
+T {before it lands. That leaves no dead zone (68 to 132 ps against 7 to 14 ps of switching in the pump bench).} 560 65 0 0 0.2 0.2 {}
 C {OR2x2_ASAP7_75t_R.sym} 600 150 0 0 {name=X3}
 C {lab_pin.sym} 560 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 560 170 0 0 {name=l16 lab=vdd}
@@ -98,3 +99,9 @@ C {lab_pin.sym} 2820 140 0 1 {name=l59 lab=vss}
 C {capa.sym} 1980 230 0 0 {name=Cw9 value=\{cw*wmul\}}
 C {lab_pin.sym} 1980 200 0 1 {name=l60 lab=dnb}
 C {lab_pin.sym} 1980 260 0 1 {name=l61 lab=vss}
+C {capa.sym} 2100 230 0 0 {name=Cw10 value=\{cw*wmul\}}
+C {lab_pin.sym} 2100 200 0 1 {name=l62 lab=qr}
+C {lab_pin.sym} 2100 260 0 1 {name=l63 lab=vss}
+C {capa.sym} 2220 230 0 0 {name=Cw11 value=\{cw*wmul\}}
+C {lab_pin.sym} 2220 200 0 1 {name=l64 lab=qf}
+C {lab_pin.sym} 2220 260 0 1 {name=l65 lab=vss}
