@@ -375,6 +375,15 @@ div69 stuck states
    counting cycle (all 32 states stepped through the logic). rstn must be pulsed once
    after power-up. Changing msel while running keeps a valid state.
 
+div69 on dff divided by 2 at msel 0
+   The first div69 on dff took every stage's qb as the kit flip-flops' QN had been taken,
+   with all five stages cleared by rstn. It divided by 2 at msel 0 and by 7, 8 and 9 at the
+   others (divider bench at ff, 2026-12-23). The kit cells had set stages 2 and 4 and
+   cleared the rest, whereas a cleared dff in those places starts the three-stage Johnson
+   ring of msel 0 in its two-state loop (000 and 111). Stages 2 to 5 now take d from q of
+   the stage before and drive the taps from q, so every stage reset to 0 is a state of the
+   counting cycle, and the two tap inverters go.
+
 Output path
 -----------
 
