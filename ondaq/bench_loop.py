@@ -51,8 +51,9 @@ RELEASE = 7.5e-9
 # The loop's own core runs take 5 ps, and 4 ps below 0 C. With tie cells and code buffers
 # holding the codes they lost the time step at 4 ps (25 C) and 3 ps (-40 C) on those cells'
 # internal gate nodes, so every bench driver is a kit inverter, which has none. At -40 C
-# and 5 ps the late run still lost the time step 11.4 ns in, naming the first node of the
-# deck as a failing kit flip-flop does (see SETTLING_STEP_MAX).
+# and 5 ps the on-time run still lost the time step 27 ns in, after singular-matrix warnings
+# at div69's kit AOI gate (own run of the loop bench at ff begun at 13:01 on 2026-12-23,
+# with dff in place).
 CORE_STEP = 5e-12
 COLD_CORE_STEP = 4e-12
 
@@ -61,12 +62,11 @@ MAX_STEP = 3e-12
 COLD_STEP = 2e-12
 
 # The settling run has no ring edges to follow, only the reference, ck_div and the pump,
-# so it takes 8 ps, and 4 ps below 0 C. At 16 ps (tt) and at 6 and 8 ps (-40 C) it lost the
-# time step 30 to 270 ns in. At tt and 40 ps the deck gets through without the pfd, and
-# the pfd's kit flip-flop alone, clocked and reset through kit inverters, fails to converge
-# at its reset edge down to the smallest step (at 20 ps it does not). ngspice then names
-# the first node of the deck, not the flip-flop's.
-SETTLING_STEP_MAX = 8e-12
+# so it runs at 6 ps, and 4 ps below 0 C. With dff in the pfd it lost the time step at the
+# pfd's first reset at 8 and 16 ps at tt and at 6 ps at ff, where ngspice names the first
+# node of the deck. The 6 ps setting comes from the loop bench's run at tt begun at 12:46
+# on 2026-12-23, and the 4 ps setting from its run at ff begun at 12:43.
+SETTLING_STEP_MAX = 6e-12
 COLD_SETTLING_STEP_MAX = 4e-12
 
 # held-open probe: vctl at vmid for the start, then a plateau at each of vlo, vmid, vhi from
