@@ -148,13 +148,15 @@ Settling step with dff in the pfd
    With dff in place of the kit flip-flops, the settling run at tt lost the time step at
    the pfd's first reset at 8 ps (16.3 ns in) and at 16 ps (24.3 ns). Gear at 8 ps, a
    second hold buffer in the reset path and a dff without its NMOS keeper only moved the
-   loss to later resets (48.3, 28.3 and 52.3 ns), each time just after ngspice reported a
-   singular matrix at the internal drain node of the cp's MOS capacitor on vdum. The same
-   deck with the kit flip-flops ran 120 ns at 8 ps, and with dff at 6 and 4 ps. At ff the
-   settling deck lost the time step at 6 ps at its first reset (12.3 ns) and ran whole at
-   4 ps. The settling run now takes 6 ps, and 4 ps below 0 C (own runs, 2026-12-23). At
-   -40 C a core step of 5 ps still stops the on-time run, now after singular-matrix
-   warnings at div69's kit AOI gate, so the core keeps 4 ps there.
+   loss to later resets (48.3, 28.3 and 52.3 ns). Each loss came just after singular-matrix
+   warnings at a device's internal node, at the cp's MOS capacitor on vdum at 8 and 16 ps
+   and at a dff device or the bias block in the other three. The same deck with the kit
+   flip-flops ran 120 ns at 8 ps, and with dff at 6 and 4 ps. At ff the settling deck lost
+   the time step at 6 ps at its first reset (12.3 ns) and ran whole at 4 ps. The settling
+   run now takes 6 ps, and 4 ps below 0 C (own runs, 2026-12-23). The whole tt run at 6 ps
+   read lock at 104 ns and a static phase offset of -10.1 ps, where the same deck at 4 ps
+   read 96 ns and -8.7 ps. At -40 C a core step of 5 ps still stops the on-time run, now
+   after singular-matrix warnings at div69's kit AOI gate, so the core keeps 4 ps there.
 
 Settling run stopped at first lock
    Stopping the settling run as soon as lock held read +2.2 ps and 32 ns at tt, against
