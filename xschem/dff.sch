@@ -17,13 +17,13 @@ C {lab_pin.sym} 220 165 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 135 0 0 {name=l2 lab=d}
 C {lab_pin.sym} 220 105 0 1 {name=l3 lab=n1a}
 C {lab_pin.sym} 220 135 0 1 {name=l4 lab=vdd}
-T {2 fins, as in div2} 310 125 0 0 0.2 0.2 {}
+T {2 fins: the series pair charges n1 within ck's low half} 310 125 0 0 0.2 0.2 {}
 C {pfet.sym} 200 255 0 0 {name=N2 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 220 285 0 1 {name=l5 lab=n1a}
 C {lab_pin.sym} 180 255 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 220 225 0 1 {name=l7 lab=n1}
 C {lab_pin.sym} 220 255 0 1 {name=l8 lab=vdd}
-T {2 fins, as in div2} 310 245 0 0 0.2 0.2 {}
+T {2 fins, as N1 in the same stack} 310 245 0 0 0.2 0.2 {}
 C {pfet.sym} 200 375 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 220 405 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 375 0 0 {name=l10 lab=rstn}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 220 465 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 180 495 0 0 {name=l14 lab=d}
 C {lab_pin.sym} 220 525 0 1 {name=l15 lab=n1b}
 C {lab_pin.sym} 220 495 0 1 {name=l16 lab=vss}
-T {2 fins, as in div2} 310 485 0 0 0.2 0.2 {}
+T {2 fins: pulls n1 down through N5} 310 485 0 0 0.2 0.2 {}
 C {nfet.sym} 200 615 0 0 {name=N5 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 220 585 0 1 {name=l17 lab=n1b}
 C {lab_pin.sym} 180 615 0 0 {name=l18 lab=rstn}
@@ -48,38 +48,38 @@ C {lab_pin.sym} 620 140 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 580 110 0 0 {name=l22 lab=ck}
 C {lab_pin.sym} 620 80 0 1 {name=l23 lab=n2}
 C {lab_pin.sym} 620 110 0 1 {name=l24 lab=vdd}
-T {2 fins, as in div2} 710 100 0 0 0.2 0.2 {}
+T {2 fins: precharges n2 within ck's low half} 710 100 0 0 0.2 0.2 {}
 C {nfet.sym} 600 230 0 0 {name=N7 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 620 200 0 1 {name=l25 lab=n2}
 C {lab_pin.sym} 580 230 0 0 {name=l26 lab=n1}
 C {lab_pin.sym} 620 260 0 1 {name=l27 lab=n2a}
 C {lab_pin.sym} 620 230 0 1 {name=l28 lab=vss}
-T {2 fins, as in div2} 710 220 0 0 0.2 0.2 {}
+T {2 fins: n2 falls before a late rise of d can pull n1 down} 710 220 0 0 0.2 0.2 {}
 C {nfet.sym} 600 350 0 0 {name=N8 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 620 320 0 1 {name=l29 lab=n2a}
 C {lab_pin.sym} 580 350 0 0 {name=l30 lab=ck}
 C {lab_pin.sym} 620 380 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 350 0 1 {name=l32 lab=vss}
-T {2 fins, as in div2} 710 340 0 0 0.2 0.2 {}
+T {2 fins, as N7 in the same stack} 710 340 0 0 0.2 0.2 {}
 T {output latch} 960 0 0 0 0.3 0.3 {}
 C {pfet.sym} 1000 110 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1020 140 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 980 110 0 0 {name=l34 lab=n2}
 C {lab_pin.sym} 1020 80 0 1 {name=l35 lab=x}
 C {lab_pin.sym} 1020 110 0 1 {name=l36 lab=vdd}
-T {2 fins, as in div2} 1110 100 0 0 0.2 0.2 {}
+T {2 fins: sets x as soon as n2 falls} 1110 100 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 230 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1020 200 0 1 {name=l37 lab=x}
 C {lab_pin.sym} 980 230 0 0 {name=l38 lab=ck}
 C {lab_pin.sym} 1020 260 0 1 {name=l39 lab=n3a}
 C {lab_pin.sym} 1020 230 0 1 {name=l40 lab=vss}
-T {2 fins, as in div2} 1110 220 0 0 0.2 0.2 {}
+T {2 fins: clears x within ck's high half} 1110 220 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 350 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1020 320 0 1 {name=l41 lab=n3a}
 C {lab_pin.sym} 980 350 0 0 {name=l42 lab=n2}
 C {lab_pin.sym} 1020 380 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 350 0 1 {name=l44 lab=vss}
-T {2 fins, as in div2} 1110 340 0 0 0.2 0.2 {}
+T {2 fins, as N10 in the same stack} 1110 340 0 0 0.2 0.2 {}
 T {weak keeper on x} 1360 0 0 0 0.3 0.3 {}
 T {The pfd holds its state for nanoseconds between reference edges, so x is kept
 statically and never left floating.} 1360 30 0 0 0.2 0.2 {}
