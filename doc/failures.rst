@@ -144,6 +144,20 @@ Settling step held by a kit flip-flop
    rshunt, cshunt, abstol, KLU and xmu changed nothing, and ngspice names the deck's first
    node rather than the flip-flop's. The settling run stays at 8 ps, 4 ps below 0 C.
 
+Settling step with dff in the pfd
+   With dff in place of the kit flip-flops, the settling run at tt lost the time step at
+   the pfd's first reset at 8 ps (16.3 ns in) and at 16 ps (24.3 ns). Gear at 8 ps, a
+   second hold buffer in the reset path and a dff without its NMOS keeper only moved the
+   loss to later resets (48.3, 28.3 and 52.3 ns). Each loss came just after singular-matrix
+   warnings at a device's internal node, at the cp's MOS capacitor on vdum at 8 and 16 ps
+   and at a dff device or the bias block in the other three. The same deck with the kit
+   flip-flops ran 120 ns at 8 ps, and with dff at 6 and 4 ps. At ff the settling deck lost
+   the time step at 6 ps at its first reset (12.3 ns) and ran whole at 4 ps. The settling
+   run now takes 6 ps, and 4 ps below 0 C (own runs, 2026-12-23). The whole tt run at 6 ps
+   read lock at 104 ns and a static phase offset of -10.1 ps, where the same deck at 4 ps
+   read 96 ns and -8.7 ps. At -40 C a core step of 5 ps still stops the on-time run, now
+   after singular-matrix warnings at div69's kit AOI gate, so the core keeps 4 ps there.
+
 Settling run stopped at first lock
    Stopping the settling run as soon as lock held read +2.2 ps and 32 ns at tt, against
    -4.8 ps and 104 ns over the whole run, because the error keeps a tail with the filter
@@ -374,6 +388,15 @@ div69 stuck states
    At ratios of 6, 8 and 9 the shift-register counter can sit in states outside its
    counting cycle (all 32 states stepped through the logic). rstn must be pulsed once
    after power-up. Changing msel while running keeps a valid state.
+
+div69 on dff divided by 2 at msel 0
+   The first div69 on dff took every stage's qb as the kit flip-flops' QN had been taken,
+   with all five stages cleared by rstn. It divided by 2 at msel 0 and by 7, 8 and 9 at the
+   others (divider bench at ff, 2026-12-23). The kit cells had set stages 2 and 4 and
+   cleared the rest, whereas a cleared dff in those places starts the three-stage Johnson
+   ring of msel 0 in its two-state loop (000 and 111). Stages 2 to 5 now take d from q of
+   the stage before and drive the taps from q, so every stage reset to 0 is a state of the
+   counting cycle, and the two tap inverters go.
 
 Output path
 -----------
