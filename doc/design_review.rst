@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work, by reading and hand calculation. The
 first review found ten faults (DR1 to DR10), and the plan was changed for each before
 any block was drawn. The second review added five cases (SR1 to SR5) against the plan as
-fixed, and the review of the first loop added DR11 to DR20. This table keeps the failing case, its severity, the fix, and the test or run
+fixed, the review of the first loop added DR11 to DR20, and the review of the logic, model and corners DR21 to DR35. This table keeps the failing case, its severity, the fix, and the test or run
 that covers it. A case whose part is not built yet says so, and its rule is on the
 pending list.
 
@@ -256,3 +256,136 @@ DR20, with nothing simulated.
        the difference of the two phase-error sequences.
      - loop bench: correction_sign from the difference, and step_err_pct against the
        model's response to the same step
+
+Review of the logic, model and corners
+--------------------------------------
+
+The tree of the logic, model and corners was read as netlists, benches and logs beside a
+CI run on a clean clone, and short block runs at tt were made for the buffer, the ring
+under the rbuf bench's seeds and the fine device's operating points. Later readings of the
+changed plan added DR29 to DR33, a noise run of the bias lines DR34, and a run of the
+AC-coupled buffer concept at the three corners DR35.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR21
+     - fatal
+     - The buffer's 4-fin input pair gives about 6 % of duty and 6.7 ps of skew a sigma
+       on the ring's real swing (375 mV differential peak to peak at ph1), and the trims
+       reach about 1.1 sigma. A refused seed keeps the middle codes, so the trimmed
+       figures of that run were untrimmed ones.
+     - Each ring phase is AC-coupled into an inverter self-biased at its trip point, with
+       a 5-bit switched-load duty trim and a 7-bit switched-capacitor skew trim.
+     - not built yet (listed); the rbuf bench's quadrature and duty rows stay open
+   * - DR22
+     - serious
+     - The ring's own I-to-Q error under mismatch is 7.3 degrees rms on seeds 1 to 4,
+       mostly from the 16-fin, 40 nm tails.
+     - Tails of at least four times the gate area.
+     - not built yet (listed)
+   * - DR23
+     - serious
+     - The comparator's 6-fin pair has 17.3 mV of offset sigma, 2.5 % of duty or 2.2
+       degrees a sigma on dsense's gain.
+     - An input pair of 48 fins or more in all three comparators.
+     - not built yet (listed)
+   * - DR24
+     - fatal
+     - The fine PMOS on vctl runs from 167 to 69 mV of overdrive across vtl to vth at
+       tt, so the local Kvco changes 1.9 times across the tracking window and the
+       bandwidth reaches 14.5 MHz.
+     - Current-mode fine tuning: a degenerated V-to-I on vctl adds to the trk-scaled
+       reference ahead of the tails and the replica.
+     - not built yet (listed); the model bench's bandwidth row stays open at 13.89, 13.77
+       and 14.40 MHz at tt, ss and ff (own runs begun at 14:02 on 2026-12-23)
+   * - DR25
+     - serious
+     - icp is chosen once from counts, so the bandwidth moves with Kvco over temperature
+       after lock (bandwidth_drift 12.66, 1.46 and 29.63 MHz at tt, ss and ff).
+     - A self-biased pump, whose unit mirrors the ring's whole reference current, with
+       icp as a fine trim of the ratio and track no longer moving icp.
+     - not built yet; the model bench's bandwidth_drift row stays open (listed)
+   * - DR26
+     - moderate
+     - The count and icp steps reach 9 % and 12.5 %, the model bench reads Icp at vmid
+       only and judges N = 15, which the dividers can't set.
+     - Counts that resolve the slope to 2 %, Icp read at vtl and vth, N = 12, 14, 16 and
+       18, and the counts' one-edge error folded into the worst bandwidth.
+     - model bench: Icp at vtl and vth, N = 12, 14, 16 and 18, and the worst over the
+       codes with the count one edge off (at ss that raised the worst bandwidth from 13.21
+       to 13.93 MHz, own run begun at 12:24 on 2026-12-23); the longer counts are not built
+       (listed)
+   * - DR27
+     - serious
+     - The kit flip-flops' parasitic networks put about 9k of the core's 11k equations
+       into every core deck, and CI took 372 CPU-minutes.
+     - The core's own dff leaf in pfd, div69 and modedet, and the per-bench budget.
+     - dff leaf in pfd, div69 and modedet; divider bench at every ratio at the top rate at
+       tt, ss and ff; loop bench at tt, ss and ff took 810, 806 and 1077 CPU-s where the
+       kit flip-flops took 1518, 1500 and 1951 (own runs of 2026-12-23); CI prints each
+       bench's CPU and the total, and the overrun is listed
+   * - DR28
+     - serious
+     - Under mismatch at ff, band 9 runs 2.99 to 6.16 GHz across seeds 1 to 4, so one
+       tile can't reach 3.0 GHz. The ring's frequency follows the ratio of its tails'
+       current to the replica's, mirrored through separate small devices.
+     - The replica becomes a copy of one ring stage on the ring's tail lines, and the
+       mirrors that set the absolute current get area.
+     - not built yet (listed as range_mismatch)
+   * - DR29
+     - fatal
+     - Every device whose current reaches all eight stages unfiltered adds about 2q/I of
+       relative current noise, about 6.6 ps a device at 20 uA at ss.
+     - The shared path carries 0.5 mA or more, or its lines are filtered by 10 pF or
+       more, and the jitter deck keeps every bias line as transistors.
+     - model bench's jitter deck with bias and split as transistors, each source's share
+       printed (19.52 ps at ss, own run begun at 14:02 on 2026-12-23); the circuit fix is
+       not built (listed)
+   * - DR30
+     - serious
+     - With Icp mirrored before the fine current and icp codes down to 8, the loop gain
+       moves 3 % over trk and 3.5 % over the window, and the budget sums to 1.46 times.
+     - ibcp mirrored after the fine current is added, with icp a fine trim of a fixed
+       ratio, 1 + (code - 16)/64.
+     - not built yet (listed with DR25)
+   * - DR31
+     - moderate
+     - A 6-bit skew trim with 0.5 ps steps at ss reaches only 10.6 ps at ff.
+     - A 7-bit skew trim, its step bound held at ss and its reach at ff.
+     - not built yet (listed)
+   * - DR32
+     - moderate
+     - Swapping I with Ib and Q with Qb leaves each XOR gate computing the same function,
+       so the gates' own mismatch is not chopped.
+     - In the second chop state the two gates exchange their input pairs.
+     - not built yet (listed)
+   * - DR33
+     - moderate
+     - The ring bench cannot fit 9 CPU-minutes a corner with its map, dwells, ramps,
+       drift row and boundary.
+     - 3 ns a code, vtl and vth as extra dwells, the drift row's far end by short probes,
+       and 12 CPU-minutes a corner for the ring.
+     - not built yet; CI prints each bench's CPU and the total (listed as ci_budget)
+   * - DR34
+     - fatal
+     - The bias lines add about 19 ps of random jitter at ss, led by the trk slew
+       resistor (20 Mohm with 50 fF) and the replica's two devices, where the jitter deck
+       with the lines ideal gave 3.88 ps.
+     - A slew RC of 10 pF or more with 100 kohm or less, the shared path at 0.5 mA or
+       filtered, and a jitter deck with every bias line as transistors.
+     - model bench's jitter row at ss with every bias line as transistors: slew RC
+       13.73 ps, replica 9.65, mirrors 9.19, 19.52 ps in all (own run begun at 14:02 on
+       2026-12-23); the circuit fix is not built, so the row is open (listed)
+   * - DR35
+     - moderate
+     - With the ring stopped, every self-biased node of the AC-coupled buffer sits at its
+       trip point, and the buffer draws 213 to 370 uA with its output undefined.
+     - An enable that parks the self-biased nodes and the output while bgood is low.
+     - not built yet (comes with the AC-coupled buffer, listed)

@@ -461,6 +461,16 @@ icp clipped at the search
    Clipping the searched icp at 31 lost the code that icp following trk needs. The search
    runs to 63 and track clips the code it gives the pump.
 
+Jitter deck with ideal bias lines
+   The model bench's jitter deck held vbm, vba and vbl on ideal sources and gave 3.88 ps
+   at ss (CI run begun at 05:20 on 2026-12-23), which made the jitter row look met. With
+   bias and split as drawn on those lines, the same bench gives 19.52 ps at ss (own run
+   begun at 14:02 on 2026-12-23): the trk slew RC (20 Mohm with 50 fF) 13.73 ps, the
+   replica 9.65 ps and the unfiltered mirrors 9.19 ps, each alone over the row. The deck
+   now keeps every bias line as transistors and prints each source's share. The circuit
+   fix is a slew RC of 10 pF or more with 100 kohm or less and a shared path at 0.5 mA or
+   filtered, which is not built yet, so the row stays open.
+
 Logic
 -----
 
