@@ -29,6 +29,9 @@ starts with the auxiliary pairs off and the split is stepped up to its code, whi
 rises through an RC after bgood. modedet samples Q and stage 3 on I's rising edge, which
 tells the fast mode from both slow modes. The ring bench checks the mode of every code
 against the nonlinear amplitude analysis of the dual-mode ring study.
+The pfd, div69 and modedet are built on the core's own true single-phase flip-flop,
+`dff`, with an asynchronous reset, so that no kit flip-flop and its parasitic network
+sits in the core.
 
 The ring drifts more over temperature and supply than its fine range covers, so a slow
 tracking path keeps vctl centred once the loop is locked. Two comparators clocked by the
@@ -131,23 +134,31 @@ at trk 32, the ring, the I, Q and stage-3 buffers with div2 and 20 fF on every o
 and modedet, with vctl from a source. It maps every code at vlo, vmid and vhi in one run,
 checks modedet at every read, past the mode boundary and after the four supply ramps,
 sweeps the frequency against trk, and prints Kvco for each band that covers 3.0 to
-4.5 GHz. For the drift row it chooses the bands for 3.0 and 4.5 GHz at vmid and trk 32
+4.5 GHz. modedet_misses counts the reads where modedet disagrees with the mode told by
+the ring's I-to-Q and adjacent-stage lags, and a read with no mode counts as a miss. For the drift row it chooses the bands for 3.0 and 4.5 GHz at vmid and trk 32
 at one end of the temperature and supply ranges, from its own map where the corner is
 that end, and checks their reach over trk and vctl at the other.
 
-The model bench takes Kvco per band for N = 12, 15 and 18 from the held-open core, the
-pump's current and transfer from the bias-fed pump, the dividers' delay, the ring's
-impulse sensitivity from charge kicks and the devices' noise from .noise at the cycle's
-bias points, all at the corner, and gives bandwidth, peaking, jitter (an estimate from
-the impulse sensitivity and .noise, labelled so) and lock from reset. Because tracking
-holds vctl between vtl and vth while locked, bandwidth and peaking are the worst over
-that window, with the icp code that bandsearch's rule gives. The rbuf bench runs the
-ring, both buffers, dsense and comp with a fixed-seed threshold mismatch on every device
-(seeds 1 to 4), replays the logic's calibration on the comparator's decisions and reads
-quadrature and duty after trim. A seed that can't be measured is reported with its
-reason, the other seeds still run, and the bench then fails. The logic bench runs 31 cocotb cases on Icarus
-around a cycle model of the tile built on the loop model, the reset test, Yosys
-synthesis and the measurement tests.
+The model bench takes Kvco per band for N = 12, 14, 16 and 18 from the held-open core
+(div2 and div69 give even N only), the pump's current at vtl and vth and its transfer from
+the bias-fed pump, and the dividers' delay, all at the corner. It gives bandwidth and
+peaking, the worst over vctl from vtl to vth (where tracking holds vctl while locked) and
+over the icp codes that bandsearch's rule picks with the count exact and one edge off
+either way, and lock from reset. At ss, where the jitter row is read, it also runs the
+ring's impulse sensitivity from charge kicks, the ring's sensitivity to vbm, vba and vbl
+from 2 mV steps, and .noise of the ring's devices, the pump and the bias and split blocks
+as drawn, with the ring's gates as their loads. Jitter is an estimate from the impulse
+sensitivity and .noise, labelled so, printed with each source's share.
+
+The rbuf bench runs the ring, both buffers, dsense and comp with a fixed-seed threshold
+mismatch on every device (seeds 1 to 4), replays the logic's calibration on the
+comparator's decisions and reads quadrature and duty after trim. A seed that can't be
+measured is reported with its reason, the other seeds still run, and the bench then
+fails. The logic bench runs 31 cocotb cases on Icarus around a cycle model of the tile
+built on the loop model, the reset test, Yosys synthesis and the measurement tests, and
+fails when a run holds no case. The tile's band map, levels, trk sweep, pump current and
+icp codes come from `tests/cases/tile_gains.json`, which `make tile-data` writes from one
+ring and one model run at each corner and which names those runs.
 
 ## Use
 
