@@ -154,3 +154,107 @@ supplies, which the ring check does not.
 Everything else stays within its block's budget at these crossings: the pump's up/dn
 mismatch is under 5 %, modedet reads every phase case right, div2 toggles above 9.5 GHz,
 and the skew trim keeps its range.
+
+Second run
+----------
+
+The second run began at 14:18 on 2026-12-23 on the tree with the core's own flip-flop in
+pfd, div69 and modedet (commit ab770b6), at a low priority beside other simulations, and
+ended before 14:45. Of its 20 runs, one failed: the bias bench at ff_high_passives lost
+the time step in its 20 ns start-up run (ngspice's "Timestep too small"), so ibr, the
+start-ups and modedet's phase cases have no figure there. The cause was not traced. In
+the first run the same bench ran through, and the bias bench carries modedet, which now
+runs on the new flip-flop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+     - ss_low_passives
+     - ff_high_passives
+   * - ring, code 0 at 0.60 vdd (GHz)
+     - 2.296
+     - 2.284
+     - 2.171
+     - 2.173
+   * - ring, code 31 at 0.30 vdd (GHz)
+     - 7.255
+     - 6.087
+     - 5.582
+     - 8.266
+   * - ring, I-to-Q lag at every point (degrees)
+     - -90.0
+     - -90.0
+     - -90.0
+     - -90.0
+   * - pump, up/dn mismatch over the window (%)
+     - 0.56
+     - 3.65
+     - 2.31
+     - 0.45
+   * - pump, Icp up at vmid (uA)
+     - 48.1
+     - 51.8
+     - 49.6
+     - 51.0
+   * - pump, dead zone (ps)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias, ibr (uA)
+     - 15.96
+     - 26.40
+     - 29.22
+     - failed
+   * - bias, start-ups that reach 80 % of every output with bgood high, of 4
+     - 0
+     - 4
+     - 4
+     - failed
+   * - modedet, fast, forward slow and backward slow phases at 4.5 GHz
+     - 0, 1, 1
+     - 0, 1, 1
+     - 0, 1, 1
+     - failed
+   * - div69, every ratio at the top rate
+     - yes
+     - yes
+     - yes
+     - yes
+   * - div2, highest toggle rate (GHz)
+     - 13
+     - 16
+     - 11
+     - 20
+   * - cml2cmos, duty and out-to-outb skew at middle codes
+     - 48.2 %, 1.5 ps
+     - 47.7 %, 2.0 ps
+     - 42.6 %, 6.7 ps
+     - 48.1 %, 2.6 ps
+   * - cml2cmos, duty trim low and high (%)
+     - 24.6, 26.5
+     - 23.5, 26.4
+     - 38.4, 39.8
+     - 11.7, 13.2
+   * - cml2cmos, skew trim early and late (degrees)
+     - 10.8, 7.6
+     - 13.7, 10.1
+     - 6.4, 4.9
+     - 15.5, 12.3
+   * - dsense, skew null (degrees)
+     - -0.22
+     - -0.13
+     - -0.26
+     - -0.08
+
+The ring check now reaches code 31 at 0.60 vdd at ff_high_passives, which did not start
+in the first run. The buffer's trims are the present larger ones, which reach 11.7 % of
+duty or more at every crossing. At ss with the passives low the buffer sits at 42.6 %
+duty with 6.7 ps of skew at its middle codes, and the bias block's ibr of 15.96 uA slow
+and cold still misses the bias bench's 80 % criterion, as in the first run. The ibr
+spread and the bias bench's failure at ff_high_passives stay on the pending list. The
+ring check and the buffer bench run on an ideal 20 uA, so the ibr spread does not reach
+their figures.

@@ -292,6 +292,20 @@ Ring noise, overlap and range
    tt, 0.79 to 1.00 at ss and 3.84 to 3.98 at ff, above the plan's window, because the
    fine device's gate is referred to the rails while vbl moves with the corner (listed).
 
+Current-mode fine tuning, first cut
+   A first cut of the V-to-I (a PMOS on vctl with a 30 kohm source resistor, mirrored 25
+   times into a summing diode at about 0.5 mA, a copy at 0.45 of vdd subtracted so that
+   the fine current is near zero at vmid, a 100 kohm and 10 pF slew RC) with the fine
+   devices taken out of dcell held the local Kvco within 1.03 to 1.12 times over vtl to
+   vth at ss and 1.01 to 1.06 at ff, with the path's pole at 561 MHz at ss and 3.3 GHz
+   at ff, and kept 32 fast codes at both corners. Its ring bench runs failed in the drift
+   row at both corners (own runs begun at 13:17 and 13:28 on 2026-12-23). At ff the hot
+   end ran about 16 % faster than the cold end at a fixed code, so the hot band for
+   3.0 GHz fell at the edge of the cold map, and at ss band 25 lost the fast mode at
+   trk 0 at the cold end. The runs do not show where the temperature coefficient comes
+   from, and only the summing node carried 0.5 mA (the replica, its amplifier and the band
+   mirrors still carry 30 to 60 uA unfiltered). The cut was not taken into the design.
+
 Mode boundary
 -------------
 
