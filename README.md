@@ -192,8 +192,10 @@ Runs outside CI, whose results are recorded here or in the documents:
 - `make mismatch CORNER=tt` runs the rbuf bench on seeds 1 to 20. It has not been run; at
   7 to 11 CPU-minutes a seed it needs about 3 CPU-hours a corner.
 - `make crossings` runs the block benches and a short ring check at four crossings of the
-  ranges. Its first run, on the circuits of 2026-12-22, is recorded in the crossings
-  document.
+  ranges. Its runs on the circuits of 2026-12-22 and on the tree with the core's own
+  flip-flop (begun at 14:18 on 2026-12-23) are recorded in the crossings document.
+- `make tile-data` writes `tests/cases/tile_gains.json` from one ring and one model run a
+  corner (`TILE_RUNS` names the run folders). The committed file names its runs.
 
 | folder | contents |
 |---|---|
