@@ -329,8 +329,9 @@ AC-coupled buffer concept at the three corners DR35.
      - The core's own dff leaf in pfd, div69 and modedet, and the per-bench budget.
      - dff leaf in pfd, div69 and modedet; divider bench at every ratio at the top rate at
        tt, ss and ff; loop bench at tt, ss and ff took 810, 806 and 1077 CPU-s where the
-       kit flip-flops took 1518, 1500 and 1951 (own runs of 2026-12-23); CI prints each
-       bench's CPU and the total, and the overrun is listed
+       kit flip-flops took 1518, 1500 and 1951 (own runs of 2026-12-23; 937, 918 and 1185 in
+       the CI run begun at 14:46 on 2026-12-23); CI prints each bench's CPU and the total,
+       and the overrun (268.1 CPU-minutes) is listed
    * - DR28
      - serious
      - Under mismatch at ff, band 9 runs 2.99 to 6.16 GHz across seeds 1 to 4, so one

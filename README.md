@@ -45,65 +45,78 @@ The sampled loop model and its bench are described in the loop model document.
 
 ## Results
 
-Every figure comes from the schematic (transistors with estimated wire loads, no layout).
-The table gives the figures of the `signoff run` in the CI run named under it, on a
-clean clone with an empty HOME. `signoff/pending` lists every row not met, with its
-figure and cause.
+Each figure comes either from transistors (the schematic with estimated wire loads and
+no layout, marked schematic) or from the sampled loop model with gains taken from
+transistor runs at the corner (marked model). The table gives the figures of the
+`signoff run` in the CI run named under it, on a clean clone with an empty HOME.
+`signoff/pending` lists every row not met, with its figure and cause.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| range_low (f_low_ghz) | <= 3.0 GHz | 2.315 | 2.264 | 2.298 | met |
-| range_high (f_high_ghz) | >= 4.5 GHz | 6.936 | 5.764 | 8.537 | met |
-| band_overlap (overlap_min_pct, covering bands) | >= 20 % | 172.5 | 48.4 | 473.7 | met |
-| stage_delay (stage_delay_ps) | <= 13.9 ps at ss |  | 10.84 |  | met |
-| fast_mode_codes (fast_codes) | 32 of 32 | 32 | 32 | 32 | met |
-| supply_ramp (ramp_fast_runs) | 4 of 4 | 4 | 4 | 4 | met |
-| mode_prediction (mode_boundary_err_pct) | <= 20 % | 2.62 | 1.27 | 3.03 | met |
-| drift_hold (drift_margin_pct, project row) | >= 0 % | 10.33 | 8.43 | 3.22 | met |
-| lock_typical, lock (lock_ns, settling run) | <= 1000 ns | 52 | 108 | 160 | met |
-| lock_count (count_err, ten-cycle runs) | 0 cycles | 0 | 0 | 0 | met |
-| lock_correction (correction_sign, ten-cycle runs) | +1 | +1 | +1 | +1 | met |
-| spur (spur_dbc, late ten-cycle run) | <= -35 dBc | -47.6 | -58.4 | -50.0 | met |
-| power (power_mw, late ten-cycle run) | <= 13 mW at tt | 2.13 |  |  | met |
-| step_agreement (step_err_pct) | <= 20 % | 3.3 | 6.9 | 8.4 | met |
-| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 15, 18) | 8 to 12 MHz | 14.48 | 13.28 | 14.55 | open |
-| peaking (peaking_db, worst over vtl to vth) | <= 1.5 dB | 0.92 | 0.63 | 1.39 | met |
-| jitter (jitter_ps, estimate) | <= 5 ps at ss |  | 3.88 |  | met |
-| lock_from_reset (lock_us, stretch) | <= 10 us | 7.98 | 8.13 | 7.64 | met (stretch) |
-| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | 12.66 | 1.46 | 29.63 | open |
-| quadrature (quad_err_deg) | <= 2 deg | 52.1 | 73.1 | none | open |
-| duty (duty_err_pct) | <= 1.5 % | 18.3 | 41.9 | none | open |
-| logic_failures (failures) | 0 cases | 0 |  |  | met |
-| logic_setup, logic_hold, logic_drc | | | | | flow not built |
+| row | limit | from | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| range_low (f_low_ghz) | <= 3.0 GHz | schematic | 2.315 | 2.264 | 2.298 | met |
+| range_high (f_high_ghz) | >= 4.5 GHz | schematic | 6.936 | 5.764 | 8.537 | met |
+| band_overlap (overlap_min_pct, covering bands) | >= 20 % | schematic | 172.5 | 48.5 | 473.8 | met |
+| stage_delay (stage_delay_ps) | <= 13.9 ps at ss | schematic |  | 10.84 |  | met |
+| fast_mode_codes (fast_codes) | 32 of 32 | schematic | 32 | 32 | 32 | met |
+| supply_ramp (ramp_fast_runs) | 4 of 4 | schematic | 4 | 4 | 4 | met |
+| mode_prediction (mode_boundary_err_pct) | <= 20 % | schematic | 2.62 | 1.27 | 3.03 | met |
+| drift_hold (drift_margin_pct, project row) | >= 0 % | schematic | 10.33 | 8.43 | 3.22 | met |
+| modedet_agreement (modedet_misses of 108 reads, project row) | 0 | schematic | 0 | 0 | 0 | met |
+| lock_typical, lock (lock_ns) | <= 1000 ns | settling run: transistor pfd, cp, lpf and bias, behavioural ring and dividers | 104 | 116 | 168 | met |
+| lock_count (count_err) | 0 cycles | schematic, ten-cycle runs | 0 | 0 | 0 | met |
+| lock_correction (correction_sign) | +1 | schematic, ten-cycle runs | +1 | +1 | +1 | met |
+| spur (spur_dbc) | <= -35 dBc | schematic, late ten-cycle run | -48.0 | -61.7 | -50.9 | met |
+| power (power_mw) | <= 13 mW at tt | schematic, late ten-cycle run | 2.09 |  |  | met |
+| step_agreement (step_err_pct) | <= 20 % | model against the schematic's ten-cycle runs | 7.2 | 1.5 | 2.1 | met |
+| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 14, 16, 18 and one count edge) | 8 to 12 MHz | model | 13.89 | 13.77 | 14.40 | open |
+| peaking (peaking_db, same cases) | <= 1.5 dB | model | 0.94 | 0.65 | 1.33 | met |
+| jitter (jitter_ps, estimate, every bias line as transistors) | <= 5 ps at ss | model, impulse sensitivity and .noise |  | 19.52 |  | open |
+| lock_from_reset (lock_us, stretch) | <= 10 us | model | 7.99 | 8.23 | 7.57 | met (stretch) |
+| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | model | 12.57 | 1.44 | 29.38 | open |
+| quadrature (quad_err_deg) | <= 2 deg | schematic, mismatch seeds 1 to 4 | 51.7 | 71.6 | none | open |
+| quadrature_untrimmed (quad_err_untrimmed_deg, stretch) | printed | schematic, mismatch seeds 1 to 4 | 51.7 | 71.6 | none | printed |
+| duty (duty_err_pct) | <= 1.5 % | schematic, mismatch seeds 1 to 4 | 18.2 | 41.4 | none | open |
+| logic_failures (failures of 31 cases) | 0 cases | RTL around the model | 0 |  |  | met; the bring-up run is not built yet |
+| logic_setup, logic_hold, logic_drc | | | | | | flow not built |
 
-These are the figures of the CI run begun at 05:20 on 2026-12-23 on commit 7c693f9 (4411 s of wall time and 371.9 CPU-minutes on 8 cores; `signoff run` ended SIGNOFF OPEN with 18 of 25 items passed, and pytest passed 371 cases with one listed miss).
-The rbuf figures are the worst over the seeds that could be measured, as the bench
-printed them, a refused seed counting at its middle codes. The bench fails when any seed
-can't be measured, so `signoff run` took its figures at ss alone: at tt one seed of four
-could not be measured, and at ff none could (their buffers did not switch or the ring
-did not hold its period).
+These are the figures of the CI run begun at 14:46 on 2026-12-23 on commit 4096e6d (2852 s
+of wall time and 268.1 CPU-minutes on 8 cores; `signoff run` ended SIGNOFF OPEN with 18 of
+26 items passed, and pytest passed 422 cases with one listed miss). The jitter row was
+shown met at 3.88 ps before, by a deck that held the bias lines on ideal sources. With
+bias and split as drawn the same estimate is 19.52 ps, led by the trk slew RC (13.73 ps),
+the replica (9.65 ps) and the unfiltered mirrors (9.19 ps), against 3.67 ps from the
+ring's own devices.
+
+The rbuf bench fails when any seed can't be measured, so its figures are the worst over
+the seeds that could be, as the bench printed them, and the bench's failure stands in
+pending with the rows. At tt seed 3 could not be measured (5.07 GHz after four band
+tries) and seed 4 was refused by the search (a trim ended on a rail code) and counts at
+its middle codes. At ss seeds 3 and 4 were refused, and seed 2 gave no untrimmed figure.
+At ff no seed was measured: seeds 1, 2 and 4 stopped after three or four band tries
+(seed 2 ran 4.83 GHz at band 0), because the bench searches bands from a typed-in map of
+a former ring, and seed 3 gave no crossing in its window. The trimmed and untrimmed
+quadrature are equal at tt and ss because the worst seed kept its middle codes.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band code at N = 18 (loop bench) | 17 | 23 | 14 |
 | vctl preset (V) | 0.239 | 0.304 | 0.325 |
-| Kvco over vlo to vhi (GHz/V) | -1.98 | -0.99 | -4.02 |
+| Kvco over the tracking window at N = 18 (GHz/V) | -1.98 | -0.99 | -4.02 |
 | icp code (2 uA steps) | 11 | 23 | 5 |
-| settling run: first error (ps) | -200.2 | -200.3 | -201.6 |
-| settling run: static phase offset (ps) | -5.8 | 2.6 | -12.5 |
+| settling run: first error (ps) | -200.5 | -200.5 | -201.7 |
+| settling run: static phase offset (ps) | -10.1 | 1.4 | -15.5 |
 | ring bench: N = 18 band and vctl (V) | 18, 0.301 | 23, 0.304 | 14, 0.325 |
 | ring bench: Kvco over the covering bands (GHz/V) | 1.71 to 1.99 | 0.78 to 1.00 | 3.83 to 3.98 |
 | ring bench: stage-3 sampler margin, top band (ps) | 17.7 | 21.3 | 14.3 |
-| ring bench: trk range (%) | -13.2, +14.2 | -11.9, +12.1 | -13.1, +14.1 |
 | ring bench: largest trk step (%) | 0.72 | 0.58 | 0.72 |
-| ring bench: locked vctl moved by one trk step, over a third of the window | 0.68 | 1.11 | 0.31 |
-| model: bandwidth over vtl to vth at N = 18 (MHz) | 7.43 to 14.09 | 8.73 to 13.00 | 7.27 to 13.29 |
-| model: icp code at N = 12, 15, 18 | 9, 10, 11 | 21, 21, 23 | 4, 4, 5 |
-| model: jitter, ring and pump parts (ps) | 3.25, 1.12 | 3.65, 1.27 | 4.21, 0.75 |
-| bench CPU (s): ring (with the drift row), loop | 2659, 1518 | 2273, 1500 | 2468, 1951 |
-| bench CPU (s): model, rbuf | 698, 2558 | 734, 2544 | 689, 2286 |
+| model: jitter, ring, pump and bias lines (ps) |  | 3.67, 1.06, 19.14 |  |
+| bench CPU (s): ring (with the drift row), loop | 1966, 937 | 1698, 918 | 1845, 1185 |
+| bench CPU (s): model, rbuf | 485, 1922 | 610, 1906 | 501, 1717 |
 
-The logic bench took 150 CPU-s.
+The logic bench took 143 CPU-s. With the core's own flip-flop in place of the kit's, the
+loop bench takes about 60 % of its former CPU, although the settling run now needs a
+6 ps step at tt and ss (4 ps at ff), and the model bench runs its impulse sensitivity
+and .noise at ss alone.
 
 The loop bench runs the two runs that the specification allows in place of the whole
 transistor loop, which costs about 8.4 CPU-seconds a simulated nanosecond:
