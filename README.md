@@ -177,8 +177,8 @@ ring and one model run at each corner and which names those runs.
 
 A new machine needs only the tools listed under Tools. The first `make` makes the
 project's Python in `.venv` from `requirements.txt` and netlists every leaf block from its
-xschem schematic into `build/`. The main job, the loop bench at tt (about half an hour
-on one core), is
+xschem schematic into `build/`. The main job, the loop bench at tt (about a quarter of an
+hour on one core), is
 
     make loop CORNER=tt
 
