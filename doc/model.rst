@@ -233,6 +233,13 @@ edges in bands of different periods.
 Results
 -------
 
+The CI run begun at 14:46 on 2026-12-23 (commit 4096e6d) ran the same bench on the tree
+with the core's own flip-flop in the pfd and dividers. It gave bandwidth 13.89, 13.77 and
+14.40 MHz at tt, ss and ff, peaking 0.94, 0.65 and 1.33 dB, bandwidth_drift 12.57, 1.44 and
+29.38 MHz, lock from reset 7.99, 8.23 and 7.57 us, and 19.52 ps of jitter at ss (the ring's
+own devices 3.67 ps, the pump 1.06, the bias lines 19.14), in 485, 610 and 501 CPU-s. The
+table below comes from the runs before that change, which used the kit flip-flops.
+
 Own runs of the model bench (``make model CORNER=ss``, then tt and ff) on 2026-12-23, on the
 tree of commit bc421dc, were begun at 12:24 (ss), 12:38 (tt) and 12:48 (ff). Bandwidth and
 peaking are the worst over vctl from vtl to vth at N = 12, 14, 16 and 18, with the code

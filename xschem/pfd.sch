@@ -32,7 +32,7 @@ C {lab_pin.sym} 160 390 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 160 410 0 0 {name=l14 lab=vss}
 T {reset and its delay} 560 0 0 0 0.3 0.3 {}
 T {The hold buffer stretches the reset so that both pump switches are fully on} 560 40 0 0 0.2 0.2 {}
-T {before it lands. That leaves no dead zone (68 to 132 ps against 7 to 14 ps of switching in the pump bench).} 560 65 0 0 0.2 0.2 {}
+T {before it lands. That leaves no dead zone (68 to 132 ps against 7 to 14 ps of switching, pump bench at tt, ss and ff on 2026-12-23).} 560 65 0 0 0.2 0.2 {}
 C {OR2x2_ASAP7_75t_R.sym} 600 150 0 0 {name=X3}
 C {lab_pin.sym} 560 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 560 170 0 0 {name=l16 lab=vdd}
