@@ -11,20 +11,29 @@ R1 = 20e3
 C1 = 9.5e-12
 C2 = C1 / 50
 
-# bandsearch counts ck_div over KVCO_COUNT reference cycles at vlo and at vhi, and picks the
-# icp code whose product with the difference of the two counts is nearest ICP_PRODUCT. At
-# 0.7 V that holds Icp*|Kvco|/N at 57 uA times 0.75 GHz/V over 18, which puts the bandwidth
-# near 10 MHz with Kvco taken at vmid.
+# bandsearch counts div2's output (ck_half) through the core's ripple counter over
+# KVCO_COUNT reference cycles at vlo and at vhi, and reads it COUNT_READ cycles after it stops
 KVCO_COUNT = 512
-ICP_PRODUCT = 512
-ICP_STEP = 2e-6
-ICP_CODES = (1, 31)
-SEARCH_TOP = 63
-
-# While locked, track moves icp by ICP_RATE/16 codes a trk step, from the search's code at
-# trk 32, so that icp follows the Kvco drift that trk takes up (DR16).
-ICP_RATE = 22
+COUNT_READ = 5
+COUNTER_BITS = 14
 TRK_MIDDLE = 32
+
+# The pump gives Icp = 5 ibcp (RATIO_BASE + code)/RATIO_UNITS, with ibcp mirrored from the
+# ring's whole reference current, so code 16 is the plain ratio and a half step is 0.8 %.
+RATIO_BASE = 48
+RATIO_UNITS = 64
+ICP_MIDDLE = 16
+ICP_CODES = (0, 31)
+
+# The trim's goal. The logic can't see the pump's current, so it takes the design's 50 uA at
+# code 16, vhi - vlo of 0.3 vdd at 0.7 V, and the middle of the loop gain window (6.1 to
+# 8.8 MHz at tt passives, the architecture's Loop budgets).
+ICP_DESIGN = 50e-6
+TAP_SPAN = 0.3 * 0.7
+LOOP_GAIN_MIDDLE = 7.3e6
+
+# f ~ I**EXPONENT for the ring at a fixed band, so Kvco = EXPONENT f g_vi / I
+EXPONENT = 0.63
 
 BOLTZMANN = 1.380649e-23
 
@@ -64,37 +73,68 @@ class Gains:
 
 
 def count_spread(n, f_low, f_high, f_ref=F_REF, cycles=KVCO_COUNT):
-    """Expected difference of bandsearch's two ck_div counts, with the ring at f_low (vctl at vlo)
-    and at f_high (vhi). Each count is good to one edge, so the difference to two."""
+    """Expected difference of two ck_div counts, with the ring at f_low (vctl at vlo) and at
+    f_high (vhi). Each count is good to one edge, so the difference to two."""
     return cycles * (f_low - f_high) / (n * f_ref)
 
 
-def icp_code(spread, product=ICP_PRODUCT, top=ICP_CODES[1]):
-    """bandsearch's choice: the code nearest product/spread, a half rounded up, within 1 to top.
-    The search itself runs to SEARCH_TOP, and the pump sees at most 31."""
+def half_spread(f_low, f_high, f_ref=F_REF, cycles=KVCO_COUNT):
+    """The same difference for bandsearch's counts of ck_half, which runs at half the ring's rate."""
+    return cycles * (f_low - f_high) / (2 * f_ref)
+
+
+def gain_product(middle=LOOP_GAIN_MIDDLE, icp=ICP_DESIGN, span=TAP_SPAN, r1=R1, f_ref=F_REF, cycles=KVCO_COUNT):
+    """(48 + code) x spread / (N/2) for a loop gain Icp R1 |Kvco| / (2 pi N) of middle at the
+    design's pump, rounded as the RTL parameter GAIN_PRODUCT."""
+    slope_over_n = 2 * np.pi * middle / (icp * r1)
+    return round(RATIO_UNITS * cycles * slope_over_n * span / f_ref)
+
+
+GAIN_PRODUCT = gain_product()
+
+
+def trim_code(spread, n, product=GAIN_PRODUCT):
+    """bandsearch's icp: the code whose (48 + code) x spread lies nearest product x N/2, a
+    half rounded up, within 0 to 31. spread is the ck_half counts' difference."""
     if not np.isfinite(spread):
         raise ValueError(f"count spread {spread!r} is not a number")
-    if abs(spread) < 1e-12:
-        return top
-    return int(np.clip(np.floor(product / abs(spread) + 0.5), ICP_CODES[0], top))
+    if n % 2 or not 12 <= n <= 18:
+        raise ValueError(f"N = {n} can't be set")
+    spread = abs(spread)
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | 1 << bit
+        if 2 * (RATIO_BASE + trial) * spread <= 2 * product * (n // 2) + spread:
+            code = trial
+    return code
 
 
-def followed_icp(base, trk, rate=ICP_RATE):
-    """The code track gives the pump: base + (trk - 32) x rate/16, rounded, within 1 to 31."""
-    if not 0 <= trk <= 63 or not 0 <= base <= SEARCH_TOP:
-        raise ValueError(f"trk {trk!r} or search code {base!r} is out of range")
-    moved = ((int(trk) - TRK_MIDDLE) * rate + 8) >> 4
-    return int(np.clip(int(base) + moved, *ICP_CODES))
+def ratio(code):
+    """The pump's ratio trim, 1 + (code - 16)/64."""
+    if not ICP_CODES[0] <= code <= ICP_CODES[1]:
+        raise ValueError(f"icp code {code!r} is out of range")
+    return (RATIO_BASE + code) / RATIO_UNITS
 
 
-def icp_for(n, kvco, span=0.21, step=ICP_STEP):
-    """The pump current bandsearch picks for this N and a straight tuning curve of slope kvco
-    (Hz/V) over span volts from vlo to vhi."""
-    return icp_code(count_spread(n, abs(kvco) * span, 0.0)) * step
+def loop_gain(gains):
+    """Icp R1 |Kvco| / (2 pi N) in Hz."""
+    return gains.icp * gains.r1 * abs(gains.kvco) / (2 * np.pi * gains.n)
+
+
+def self_biased_loop_gain(icp_over_i, r1_over_rs, exponent=EXPONENT, f_ref=F_REF):
+    """The loop gain with Icp proportional to the ring's current I and Kvco = exponent f g_vi / I,
+    g_vi = 1/Rs: N, band, trk and I all cancel."""
+    return exponent * icp_over_i * r1_over_rs * f_ref / (2 * np.pi)
+
+
+def icp_for(n, kvco, span=TAP_SPAN, icp=ICP_DESIGN):
+    """The design pump's current at the code bandsearch picks for this N and a straight tuning
+    curve of slope kvco (Hz/V) over span volts from vlo to vhi."""
+    return icp * ratio(trim_code(half_spread(abs(kvco) * span, 0.0), n))
 
 
 def scaled(n, kvco, rfac=1.0, cfac=1.0, **extra):
-    """Gains with the filter scaled by the corner's passive spread and icp chosen as bandsearch does."""
+    """Gains with the filter scaled by the corner's passive spread and icp trimmed as bandsearch does."""
     return Gains(n=n, icp=icp_for(n, kvco), kvco=kvco, r1=R1 * rfac, c1=C1 * cfac, c2=C2 * cfac, **extra)
 
 
@@ -447,7 +487,8 @@ def search_cycles(code):
 
     The ring starts at band 0, and every upward move is stepped one code per 8 cycles. A
     successive-approximation search tries each bit from the top with a 64-cycle count,
-    then two 512-cycle counts at vlo and vhi give Kvco. Returns (ramp, counts, kvco) cycles.
+    then two 512-cycle counts of ck_half at vlo and vhi, each read 5 cycles after it stops,
+    give Kvco. Returns (ramp, counts, kvco) cycles.
     """
     ramp, counts, current, found = 0, 0, 0, 0
     for bit in reversed(range(BAND_BITS)):
@@ -458,7 +499,7 @@ def search_cycles(code):
         if trial <= code:
             found = trial
     ramp += RAMP_CYCLES * max(0, found - current)
-    return ramp, counts, 2 * KVCO_COUNT
+    return ramp, counts, 2 * (KVCO_COUNT + COUNT_READ)
 
 
 def settling_cycles(gains, vctl_start, phase_error, tolerance=10e-12, count=20, limit=20000):

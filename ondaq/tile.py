@@ -52,6 +52,17 @@ def band_frequency(corner, code, end):
     return corner_data(corner)["f_ghz"][end][code] * 1e9
 
 
+def pump_unit(corner):
+    """The pump's unit current in A (Icp = unit x (48 + code)) at the search's bias point, and
+    where it comes from."""
+    data = corner_data(corner)
+    if "icp_unit_ua" in data:
+        return data["icp_unit_ua"] * 1e-6, "self-biased pump"
+    # Tile data from runs of the former pump, whose current was code x icp_per_code: its current
+    # at code 16 stands in for the ratio's middle until runs of the self-biased pump are in.
+    return model.ICP_MIDDLE * data["icp_per_code_ua"] * 1e-6 / model.RATIO_UNITS, "former pump at code 16"
+
+
 def trk_factor(corner, trk):
     """Frequency at trk against trk 32, straight between the codes of the ring bench's sweep."""
     sweep = corner_data(corner)["trk_ghz"]
@@ -97,7 +108,10 @@ class Tile:
     cycle() takes ondaq_ctrl's outputs once a reference cycle and gives its inputs and the
     half period of ck_div for the next cycle. While frc forces vctl the ring runs at the
     forced voltage, and once frc is released the sampled loop of ondaq/model.py carries
-    vctl, with the pump's measured current a code and the corner's passive spread.
+    vctl with the corner's passive spread. The pump's current is its unit times (48 + icp),
+    scaled by the ring's current against the search's, so it follows trk and vctl as the
+    mirror of the ring's reference does. The core's ripple counter counts ck_half while
+    count_run is high and holds 0 while count_rstn is low.
     """
     corner: str = "tt"
     seed: int = 1
@@ -116,7 +130,9 @@ class Tile:
         self.vdd = data["vdd"]
         self.rfac, self.cfac = sim.CORNERS[self.corner]["rfac"], sim.CORNERS[self.corner]["cfac"]
         self.levels = dict(data["levels"])
-        self.icp_per_code = data["icp_per_code_ua"] * 1e-6
+        self.pump_unit, self.pump_source = pump_unit(self.corner)
+        self.half_edges = 0.0
+        self.counter_cleared = True
         self.random = np.random.default_rng(self.seed)
         self.en_cycles = 0
         self.slow = False
@@ -134,9 +150,9 @@ class Tile:
 
     # ring
 
-    def fast_frequency(self, band, vctl):
-        """Fast-mode frequency at a band, the slewed trk and vctl: straight between vlo, vmid and
-        vhi, and on along the end slopes outside them."""
+    def fast_frequency(self, band, vctl, trk=None):
+        """Fast-mode frequency at a band, the slewed trk (or trk) and vctl: straight between vlo,
+        vmid and vhi, and on along the end slopes outside them."""
         volts = [self.levels[end] for end in ("vlo", "vmid", "vhi")]
         f_lo, f_mid, f_hi = (band_frequency(self.corner, band, end) for end in ("vlo", "vmid", "vhi"))
         vctl = min(max(vctl, 0.0), self.vdd)
@@ -147,7 +163,7 @@ class Tile:
         else:
             f = float(np.interp(vctl, volts, [f_lo, f_mid, f_hi]))
         f = f_mid + (f - f_mid) * self.fine_scale.get(band, 1.0)
-        f *= trk_factor(self.corner, self.trk_slewed)
+        f *= trk_factor(self.corner, self.trk_slewed if trk is None else trk)
         return f * self.band_scale.get(band, 1.0) * self.drift
 
     def frequency(self, vctl=None):
@@ -164,8 +180,22 @@ class Tile:
         vlo, vhi = self.levels["vlo"], self.levels["vhi"]
         return (self.fast_frequency(band, vhi) - self.fast_frequency(band, vlo)) / (vhi - vlo)
 
+    # pump
+
+    def current_ratio(self, band, vctl):
+        """The ring's reference current against the search's (vmid, trk 32), from f ~ I**EXPONENT.
+        The drift moves the frequency at a fixed current, so it cancels here."""
+        searched = self.fast_frequency(band, self.levels["vmid"], trk=model.TRK_MIDDLE)
+        return (self.fast_frequency(band, vctl) / searched) ** (1 / model.EXPONENT)
+
+    def pump_current(self, icp_code, vctl=None):
+        band = self.codes.get("band", 0)
+        vctl = self.levels["vmid"] if vctl is None else vctl
+        return self.pump_unit * (model.RATIO_BASE + icp_code) * self.current_ratio(band, vctl)
+
     def gains(self, icp_code):
-        return model.Gains(n=self.n, icp=icp_code * self.icp_per_code,
+        """The loop's gains at the search's bias point."""
+        return model.Gains(n=self.n, icp=self.pump_current(icp_code),
                            kvco=self.kvco(self.codes.get("band", 0)),
                            r1=model.R1 * self.rfac, c1=model.C1 * self.cfac, c2=model.C2 * self.cfac,
                            f_vco=self.frequency, vctl0=self.levels["vmid"])
@@ -211,6 +241,7 @@ class Tile:
                 self.loop_icp = outputs["icp"]
                 self.loop.cycle(ref_shift_s=self.random.uniform(-0.45, 0.45) * PERIOD)
             else:
+                self.loop.gains.icp = self.pump_current(outputs["icp"], self.loop.vctl)
                 self.loop.cycle()
             # the pump cannot take vctl past its rails
             if not 0.05 <= self.loop.vctl <= self.vdd - 0.05:
@@ -233,6 +264,18 @@ class Tile:
         self.cmpclk = outputs["cmpclk"]
 
         running = outputs["en"] and outputs["rstn"] and bgood
+
+        # ripple counter on ck_half, from a random phase at its release
+        if not outputs["count_rstn"]:
+            self.half_edges, self.counter_cleared = 0.0, True
+        else:
+            if self.counter_cleared:
+                self.half_edges, self.counter_cleared = self.random.uniform(), False
+            if outputs["count_run"] and running:
+                self.half_edges += self.frequency() / 2 * PERIOD
+        half_count = int(self.half_edges) % (1 << model.COUNTER_BITS)
+
         half = self.n / self.frequency() / 2 if running else None
-        inputs = dict(bgood=bgood, mode=mode, cmpout=self.cmpout, vctl_lo=vctl_lo, vctl_hi=vctl_hi)
+        inputs = dict(bgood=bgood, mode=mode, cmpout=self.cmpout, vctl_lo=vctl_lo, vctl_hi=vctl_hi,
+                      half_count=half_count)
         return inputs, half

@@ -99,11 +99,16 @@ def ring_part(found):
 
 
 def model_part(found):
-    """Pump current a code, and band, icp code and Kvco at each N, from a model run."""
+    """The pump's current, and band, icp code and Kvco at each N, from a model run.
+
+    A run of the self-biased pump gives its unit (Icp = unit x (48 + code)) as icp_unit_ua, and
+    a run of the former pump its current a code as icp_per_code_ua; the tile takes either.
+    """
     where = f"model run at {found['corner']}"
-    per_code = finite(found.get("icp_per_code_ua"), f"{where}: icp a code")
-    if per_code <= 0:
-        raise DataError(f"{where}: icp a code is {per_code} uA")
+    pump = "icp_unit_ua" if "icp_unit_ua" in found else "icp_per_code_ua"
+    current = finite(found.get(pump), f"{where}: {pump}")
+    if current <= 0:
+        raise DataError(f"{where}: {pump} is {current} uA")
     divisors = {}
     for n in DIVISORS:
         band = found.get("bands", {}).get(n)
@@ -113,7 +118,7 @@ def model_part(found):
                        "icp_code": int(finite(band.get("icp_code"), f"{where}: icp code at N = {n}")),
                        "vctl": finite(band.get("vctl"), f"{where}: vctl at N = {n}"),
                        "kvco_ghz_per_v": finite(band.get("kvco_ghz_per_v"), f"{where}: Kvco at N = {n}")}
-    return {"vdd": finite(found.get("vdd"), f"{where}: vdd"), "icp_per_code_ua": per_code, "n": divisors}
+    return {"vdd": finite(found.get("vdd"), f"{where}: vdd"), pump: current, "n": divisors}
 
 
 def generate(folders):
@@ -163,9 +168,11 @@ def load(path=DATA):
         part = corners.get(corner)
         if not isinstance(part, dict):
             raise DataError(f"{path} has no {corner} corner")
-        for key in ("vdd", "levels", "f_ghz", "trk_ghz", "icp_per_code_ua", "n"):
+        for key in ("vdd", "levels", "f_ghz", "trk_ghz", "n"):
             if key not in part:
                 raise DataError(f"{path}: {corner} has no {key}")
+        if "icp_unit_ua" not in part and "icp_per_code_ua" not in part:
+            raise DataError(f"{path}: {corner} has no pump current")
     return found
 
 

@@ -1,21 +1,22 @@
-// Band search: picks the band code, checks that it brackets the target and chooses icp
+// Band search: picks the band code, checks that it brackets the target and trims icp
 //
 // With vctl forced to vmid, a binary search on 64-cycle counts of ck_div finds the band
-// that runs nearest N x 250 MHz. Counts over 512 cycles at vlo and vhi
-// then check that the band brackets the target, and a failed check moves one band towards
-// it. The same two counts give Kvco/N, from which icp is chosen to hold Icp*Kvco/N. The code
-// runs to 63 here so that track can move it with trk before it is held within 1 to 31. Every
+// that runs nearest N x 250 MHz. The core's ripple counter then counts div2's output over
+// 512 cycles at vlo and at vhi, which checks that the band brackets the target (a failed
+// check moves one band towards it) and measures Kvco to 2 %. From that slope icp is set
+// once as the trim of the pump's ratio that brings the loop gain to its middle. Every
 // upward band move is stepped one code per 8 cycles, and a mode jump sends the band to 0,
 // caps the top code below the jump and starts again.
 module bandsearch #(
     parameter int SETTLE      = 16,    // reference cycles after a band or frc change
     parameter int STEP_CYCLES = 8,     // reference cycles per upward band code
     parameter int SEARCH_LOG2 = 6,     // 64-cycle counts for the binary search
-    parameter int KVCO_LOG2   = 9,     // 512-cycle counts at vlo and vhi
-    // icp code x (vlo count - vhi count) held by the choice: 57 uA x 0.75 GHz/V at N = 18,
-    // 2 uA a code, over vhi - vlo = 0.21 V and 512 reference cycles, which gives about 10 MHz
-    // with Kvco taken at vmid
-    parameter int ICP_PRODUCT = 512
+    parameter int KVCO_LOG2   = 9,     // 512-cycle counts of ck_half at vlo and vhi
+    parameter int COUNT_BITS  = 14,    // the core's ripple counter
+    parameter int READ_WAIT   = 5,     // cycles from the counter's stop to its read
+    // (48 + icp) x (vlo count - vhi count) / (N/2) at the middle of the loop gain, for a
+    // pump of 50 uA at code 16, R1 of 20 kohm, 7.3 MHz and vhi - vlo of 0.3 vdd
+    parameter int GAIN_PRODUCT = 1263
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,10 +26,14 @@ module bandsearch #(
     input  logic       manual,
     input  logic [4:0] manual_band,
     input  logic [2:0] div_step,
+    input  logic [1:0] msel,
+    input  logic [COUNT_BITS-1:0] half_count, // ck_half edges, synchronised
     input  logic       mode,
     output logic [4:0] band,
-    output logic [5:0] icp,
+    output logic [4:0] icp,
     output logic [1:0] frc,
+    output logic       count_run,      // the ripple counter counts while high
+    output logic       count_rstn,     // and is cleared while low
     output logic       done,           // one-cycle pulse at the end, ok or fail
     output logic       band_done,
     output logic       band_fail,
@@ -39,7 +44,7 @@ module bandsearch #(
 
     typedef enum logic [3:0] {
         IDLE, PROBE_MOVE, PROBE_COUNT, LOW_MOVE, LOW_COUNT, HIGH_MOVE, HIGH_COUNT,
-        ICP_DIVIDE, JUMP_MOVE
+        LOW_READ, HIGH_READ, ICP_TRIM, JUMP_MOVE
     } state_t;
 
     state_t state;
@@ -48,9 +53,7 @@ module bandsearch #(
     logic [2:0] step_timer;
     logic [4:0] settle_timer;
     logic [KVCO_LOG2-1:0] window_timer;
-    logic [COUNT_W-1:0] count, count_low;
-    logic [COUNT_W:0] spread;
-    logic [18:0] product;
+    logic [COUNT_W-1:0] count;
     logic lo_valid, hi_valid;
     logic [COUNT_W-1:0] lo_count, hi_count;
     logic [4:0] lo_code, hi_code;
@@ -61,9 +64,14 @@ module bandsearch #(
     logic [COUNT_W-1:0] count_under, count_over;
     logic pair, nearer_above;
     logic [1:0] direction;             // bracket moves: 01 up, 10 down
-    logic [5:0] icp_code;
+    logic [4:0] icp_code;
     logic [2:0] icp_bit;
     logic [4:0] top;
+    logic [2:0] read_timer;
+    logic read_end;
+    logic [3:0] half_n;
+    logic [COUNT_BITS-1:0] half_low, half_target;
+    logic [COUNT_BITS:0] spread;
 
     // band stepper
     logic [4:0] band_goal;
@@ -72,6 +80,8 @@ module bandsearch #(
     assign band_goal = (state == IDLE && manual) ? manual_band : target;
     assign at_goal = (band == band_goal) && (settle_timer == 0);
     assign top = (cap < bandmax) ? cap : bandmax;
+    assign half_n      = 4'd6 + {2'b00, msel};
+    assign half_target = COUNT_BITS'(half_n) << KVCO_LOG2;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -128,7 +138,8 @@ module bandsearch #(
 
     // search and bracket check
     logic searching;
-    logic [5:0] icp_trial;
+    logic [4:0] icp_trial;
+    logic [21:0] product, goal;
     logic icp_keep, below;
     state_t state_last;
     logic [4:0] hold;
@@ -136,9 +147,11 @@ module bandsearch #(
 
     assign searching = (state != IDLE);
     assign trial     = code | (5'd1 << bit_index);
-    assign icp_trial = icp_code | (6'd1 << icp_bit);
-    assign product   = 19'(icp_trial) * 19'(spread);
-    assign icp_keep  = {product, 1'b0} <= 20'(2 * ICP_PRODUCT) + 20'(spread);
+    // icp: the trim whose (48 + code) x spread lies nearest GAIN_PRODUCT x N/2
+    assign icp_trial = icp_code | (5'd1 << icp_bit);
+    assign product   = 22'(7'd48 + {2'b00, icp_trial}) * 22'(spread);
+    assign goal      = 22'(GAIN_PRODUCT) * 22'(half_n);
+    assign icp_keep  = {product, 1'b0} <= {goal, 1'b0} + 23'(spread);
     assign below     = (count_total <= COUNT_W'(1 << SEARCH_LOG2));
 
     // A jump below the first probe leaves every later count rising with the code, so a
@@ -180,6 +193,22 @@ module bandsearch #(
 
     assign ready = at_goal && (band == target) && (state == state_last) && (hold == 0);
 
+    // ripple counter in the core: cleared until its count state, counting for the long
+    // window one cycle later, then read once it has stopped and passed the synchroniser
+    assign read_end    = (state == LOW_READ || state == HIGH_READ) && read_timer == 3'(READ_WAIT - 1);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            read_timer <= '0;
+            count_run  <= 1'b0;
+            count_rstn <= 1'b0;
+        end else begin
+            read_timer <= (state == LOW_READ || state == HIGH_READ) ? read_timer + 3'd1 : 3'd0;
+            count_run  <= !clear && (state == LOW_COUNT || state == HIGH_COUNT);
+            count_rstn <= !clear && (state == LOW_COUNT || state == HIGH_COUNT || state == LOW_READ ||
+                                     state == HIGH_READ || ((state == LOW_MOVE || state == HIGH_MOVE) && ready));
+        end
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state     <= IDLE;
@@ -194,12 +223,12 @@ module bandsearch #(
             lo_code   <= '0;
             hi_code   <= '0;
             reference <= 1'b0;
-            count_low <= '0;
+            half_low  <= '0;
             spread    <= '0;
             direction <= '0;
             icp_code  <= '0;
             icp_bit   <= '0;
-            icp       <= 6'd16;
+            icp       <= 5'd16;
             frc       <= FRC_VMID;
             done      <= 1'b0;
             band_done <= 1'b0;
@@ -307,19 +336,25 @@ module bandsearch #(
                         if (ready) state <= LOW_COUNT;
 
                     LOW_COUNT:
-                        if (window_end) begin
-                            count_low <= count_total;
-                            frc       <= FRC_VHI;
-                            state     <= HIGH_MOVE;
+                        if (window_end) state <= LOW_READ;
+
+                    LOW_READ:
+                        if (read_end) begin
+                            half_low <= half_count;
+                            frc      <= FRC_VHI;
+                            state    <= HIGH_MOVE;
                         end
 
                     HIGH_MOVE:
                         if (ready) state <= HIGH_COUNT;
 
                     HIGH_COUNT:
-                        if (window_end) begin
+                        if (window_end) state <= HIGH_READ;
+
+                    HIGH_READ:
+                        if (read_end) begin
                             frc <= FRC_VLO;
-                            if (count_low < COUNT_W'(1 << KVCO_LOG2)) begin
+                            if (half_low < half_target) begin
                                 // the band's fast end is short of the target: one band up
                                 if (direction == 2'b10 || band >= top) begin
                                     state     <= IDLE;
@@ -331,7 +366,7 @@ module bandsearch #(
                                     target    <= band + 5'd1;
                                     state     <= LOW_MOVE;
                                 end
-                            end else if (count_total > COUNT_W'(1 << KVCO_LOG2)) begin
+                            end else if (half_count > half_target) begin
                                 // its slow end is above the target: one band down
                                 if (direction == 2'b01 || band == 0) begin
                                     state     <= IDLE;
@@ -344,20 +379,17 @@ module bandsearch #(
                                     state     <= LOW_MOVE;
                                 end
                             end else begin
-                                spread   <= {1'b0, count_low} - {1'b0, count_total};
+                                spread   <= {1'b0, half_low} - {1'b0, half_count};
                                 icp_code <= '0;
-                                icp_bit  <= 3'd5;
+                                icp_bit  <= 3'd4;
                                 frc      <= FRC_VMID;
-                                state    <= ICP_DIVIDE;
+                                state    <= ICP_TRIM;
                             end
                         end
 
-                    // icp: the code whose product with the spread is nearest ICP_PRODUCT
-                    ICP_DIVIDE:
+                    ICP_TRIM:
                         if (icp_bit == 0) begin
-                            if (icp_keep)           icp <= icp_trial;
-                            else if (icp_code == 0) icp <= 6'd1;
-                            else                    icp <= icp_code;
+                            icp       <= icp_keep ? icp_trial : icp_code;
                             state     <= IDLE;
                             band_done <= 1'b1;
                             done      <= 1'b1;

@@ -18,6 +18,7 @@ module ondaq_ctrl (
     output logic       pslverr,
     // analog tile
     input  logic       ck_div,
+    input  logic [13:0] half_count,    // the core's ripple counter on ck_half
     input  logic       bgood,
     input  logic       mode,
     input  logic       cmpout,
@@ -29,6 +30,8 @@ module ondaq_ctrl (
     output logic [5:0] trk,
     output logic [4:0] icp,
     output logic [1:0] frc,
+    output logic       count_run,
+    output logic       count_rstn,
     output logic [1:0] msel,
     output logic [3:0] dtrimi,
     output logic [3:0] strimi,
@@ -49,6 +52,11 @@ module ondaq_ctrl (
     );
 
     divsync counter (.clk(clk), .rst_n(rst_n), .ck_div(ck_div), .step(div_step));
+
+    // the ripple counter is read only once it has stopped, so a plain synchroniser will do
+    logic [13:0] half_count_s;
+
+    sync2 #(.WIDTH(14)) half_crossing (.clk(clk), .rst_n(rst_n), .d(half_count), .q(half_count_s));
 
     // registers
     logic run, relock, calibrate, tracking, manual, ndiv_written;
@@ -88,14 +96,15 @@ module ondaq_ctrl (
     );
 
     // band search
-    logic [5:0] search_icp;
+    logic [4:0] search_icp;
     logic [1:0] search_frc;
 
     bandsearch search (
         .clk(clk), .rst_n(rst_n), .clear(clear), .start(search_start),
         .bandmax(bandmax), .manual(manual), .manual_band(set_band),
-        .div_step(div_step), .mode(mode_s),
+        .div_step(div_step), .msel(msel), .half_count(half_count_s), .mode(mode_s),
         .band(band), .icp(search_icp), .frc(search_frc),
+        .count_run(count_run), .count_rstn(count_rstn),
         .done(search_done), .band_done(band_done), .band_fail(band_fail),
         .jump(jump)
     );
@@ -110,16 +119,15 @@ module ondaq_ctrl (
 
     // tracking
     logic [5:0] track_trk;
-    logic [4:0] track_icp;
 
     track tracker (
         .clk(clk), .rst_n(rst_n), .center(track_center), .enable(track_enable),
-        .vctl_lo(vctl_lo_s), .vctl_hi(vctl_hi_s), .icp_base(search_icp),
-        .trk(track_trk), .icp(track_icp), .rail(rail)
+        .vctl_lo(vctl_lo_s), .vctl_hi(vctl_hi_s),
+        .trk(track_trk), .rail(rail)
     );
 
     assign trk = manual ? set_trk : track_trk;
-    assign icp = manual ? set_icp : track_icp;
+    assign icp = manual ? set_icp : search_icp;
 
     // output calibration
     logic [3:0] cal_dtrimi, cal_dtrimq, cal_strimq;

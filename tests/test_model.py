@@ -47,43 +47,54 @@ def test_sampling_lag_widens_the_loop():
     assert sampled[1] > continuous[1] + 0.01
 
 
-def test_icp_follows_kvco_over_n():
-    # 0.75 GHz/V over 0.21 V at N = 18 spreads the counts by 17.92, so 512/17.92 = 28.6
+def test_spreads_of_ck_div_and_ck_half():
+    # 0.75 GHz/V over 0.21 V: 17.92 edges of ck_div at N = 18 and 161.28 of ck_half at any N
     assert model.count_spread(18, 4.5e9 + 0.1575e9, 4.5e9) == pytest.approx(17.92)
-    assert model.icp_for(18, -0.75e9) == pytest.approx(58e-6)
-    assert model.icp_for(12, -0.75e9) == pytest.approx(38e-6)
-    assert model.icp_for(18, -0.1e9) == pytest.approx(62e-6)
-    assert model.icp_for(12, -30e9) == pytest.approx(2e-6)
+    assert model.half_spread(4.5e9 + 0.1575e9, 4.5e9) == pytest.approx(161.28)
 
 
-def test_icp_code_rounds_as_bandsearch():
-    assert model.icp_code(20.48) == 25
-    assert model.icp_code(-25.6) == 20
-    assert model.icp_code(2.0, product=49) == 25
-    assert model.icp_code(2.01, product=49) == 24
-    assert model.icp_code(1.0) == 31
-    assert model.icp_code(2000.0) == 1
-    assert model.icp_code(0.0) == 31
-    assert model.icp_code(10.0, top=63) == 51
+def test_gain_product_is_the_middle_loop_gain():
+    # at the design's pump and code 16 the spread that GAIN_PRODUCT asks for gives 7.3 MHz
+    n = 18
+    spread = model.GAIN_PRODUCT * (n // 2) / (model.RATIO_BASE + model.ICP_MIDDLE)
+    kvco = spread * 2 * model.F_REF / (model.KVCO_COUNT * model.TAP_SPAN)
+    gains = model.Gains(n=n, icp=model.ICP_DESIGN, kvco=-kvco)
+    assert model.loop_gain(gains) == pytest.approx(model.LOOP_GAIN_MIDDLE, rel=1e-3)
+
+
+def test_trim_code_rounds_as_bandsearch():
+    product = 64 * 20
+    # 64 x 20 x 9 / 180 = 64, so code 16; halves round up
+    assert model.trim_code(180.0, 18, product) == 16
+    assert model.trim_code(-180.0, 18, product) == 16
+    assert model.trim_code(11520 / 64.5, 18, product) == 17
+    assert model.trim_code(11520 / 64.49, 18, product) == 16
+    assert model.trim_code(1e4, 12, product) == 0
+    assert model.trim_code(1.0, 12, product) == 31
+    assert model.trim_code(0.0, 12, product) == 31
     with pytest.raises(ValueError):
-        model.icp_code(float("nan"))
-
-
-def test_followed_icp_moves_with_trk_and_rounds_as_track():
-    assert model.followed_icp(25, 32) == 25
-    # 26/16 a step: ten steps up are 16.25 codes, ten down -16.25, rounded to the nearest
-    assert model.followed_icp(14, 42, rate=26) == 30
-    assert model.followed_icp(40, 22, rate=26) == 24
-    assert model.followed_icp(14, 42) == 14 + ((10 * model.ICP_RATE + 8) >> 4)
-    assert model.followed_icp(20, 33, rate=8) == 21
-    assert model.followed_icp(20, 31, rate=8) == 20
-    assert model.followed_icp(20, 31, rate=-8) == 21
-    # the search's code above 31 comes back within range once trk has moved down
-    assert model.followed_icp(48, 32) == 31
-    assert model.followed_icp(48, 12, rate=26) == 16
-    assert model.followed_icp(2, 0) == 1
+        model.trim_code(float("nan"), 18)
     with pytest.raises(ValueError):
-        model.followed_icp(20, 64)
+        model.trim_code(100.0, 15)
+
+
+def test_ratio_and_self_biased_gain():
+    assert model.ratio(16) == 1.0
+    assert model.ratio(0) == 0.75 and model.ratio(31) == pytest.approx(1 + 15 / 64)
+    with pytest.raises(ValueError):
+        model.ratio(32)
+    # with Icp and Kvco both taken from I, the loop gain holds as I moves
+    for current in (15e-6, 20e-6, 25e-6):
+        n, f = 18, 4.5e9
+        kvco = -model.EXPONENT * f / (current * 50e3)
+        gains = model.Gains(n=n, icp=2.5 * current, kvco=kvco)
+        assert model.loop_gain(gains) == pytest.approx(model.self_biased_loop_gain(2.5, 20e3 / 50e3))
+
+
+def test_icp_for_trims_the_design_pump():
+    assert model.icp_for(18, -0.75e9) == pytest.approx(50e-6 * 70 / 64)
+    assert model.icp_for(12, -30e9) == pytest.approx(50e-6 * 0.75)
+    assert model.icp_for(12, -0.01e9) == pytest.approx(50e-6 * 79 / 64)
 
 
 def test_step_response_sign_and_settling():
@@ -95,7 +106,7 @@ def test_step_response_sign_and_settling():
 
 
 def test_time_domain_matches_z_domain():
-    gains = model.scaled(15, -0.9e9, div_delay=120e-12)
+    gains = model.scaled(14, -0.9e9, div_delay=120e-12)
     sampled = model.step_response(gains, 20e-12, 40)
     linear = model.linear_step_response(gains, 20e-12, 40)
     assert np.max(np.abs(sampled - linear)) < 0.2e-12
@@ -157,7 +168,7 @@ def test_bad_inputs_fail():
 
 
 def test_search_cycles():
-    assert model.search_cycles(0) == (8 * 16, 5 * 64, 1024)
+    assert model.search_cycles(0) == (8 * 16, 5 * 64, 1034)
     ramp, counts, kvco = model.search_cycles(31)
     assert ramp == 8 * 31 and counts == 320
 
@@ -170,9 +181,10 @@ def rtl_parameter(module, name):
 
 
 def test_rtl_holds_the_same_icp_rule():
-    assert rtl_parameter("bandsearch", "ICP_PRODUCT") == model.ICP_PRODUCT
+    assert rtl_parameter("bandsearch", "GAIN_PRODUCT") == model.GAIN_PRODUCT
     assert 1 << rtl_parameter("bandsearch", "KVCO_LOG2") == model.KVCO_COUNT
-    assert rtl_parameter("track", "ICP_RATE") == model.ICP_RATE
+    assert rtl_parameter("bandsearch", "READ_WAIT") == model.COUNT_READ
+    assert rtl_parameter("bandsearch", "COUNT_BITS") == model.COUNTER_BITS
 
 
 def test_frequency_noise_with_the_loop_open():

@@ -1,6 +1,6 @@
 import pytest
 
-from ondaq import tile, tile_data
+from ondaq import model, tile, tile_data
 
 DATA = tile_data.load()
 
@@ -19,7 +19,11 @@ def test_levels_supply_and_pump_come_from_the_runs(corner):
     model = tile.Tile(corner=corner)
     assert model.vdd == part["vdd"]
     assert model.levels == part["levels"]
-    assert model.gains(11).icp == pytest.approx(11 * part["icp_per_code_ua"] * 1e-6)
+    if "icp_unit_ua" in part:
+        unit = part["icp_unit_ua"] * 1e-6
+    else:
+        unit = 16 * part["icp_per_code_ua"] * 1e-6 / 64
+    assert model.gains(11).icp == pytest.approx(unit * (48 + 11))
 
 
 @pytest.mark.parametrize("corner", tile_data.CORNERS)
@@ -72,13 +76,46 @@ def test_sensor_ideal_code():
     assert sensor.ideal(0.7, "skew") == pytest.approx(10)
 
 
+OUTPUTS = dict(en=1, rstn=1, band=16, trk=32, icp=16, frc=2, count_run=0, count_rstn=0, msel=3, dtrimi=8,
+               strimi=8, dtrimq=8, strimq=8, sel=0, chop=0, cmpclk=0, pslverr=0)
+
+
 def test_tile_slow_mode_holds_until_band_zero():
-    model = tile.Tile(corner="tt", jump_code=16)
-    outputs = dict(en=1, rstn=1, band=16, trk=32, icp=16, frc=2, msel=3, dtrimi=8, strimi=8,
-                   dtrimq=8, strimq=8, sel=0, chop=0, cmpclk=0, pslverr=0)
-    inputs, _ = model.cycle(outputs)
-    assert model.slow and inputs["mode"] == 1
-    model.cycle(dict(outputs, band=8))
-    assert model.slow
-    model.cycle(dict(outputs, band=0))
-    assert not model.slow
+    ring = tile.Tile(corner="tt", jump_code=16)
+    inputs, _ = ring.cycle(OUTPUTS)
+    assert ring.slow and inputs["mode"] == 1
+    ring.cycle(dict(OUTPUTS, band=8))
+    assert ring.slow
+    ring.cycle(dict(OUTPUTS, band=0))
+    assert not ring.slow
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_ripple_counter_counts_ck_half_to_one_edge(seed):
+    ring = tile.Tile(corner="tt", seed=seed)
+    for _ in range(tile.BGOOD_CYCLES):
+        ring.cycle(OUTPUTS)
+    inputs, _ = ring.cycle(dict(OUTPUTS, count_rstn=1))
+    assert inputs["half_count"] == 0
+    for _ in range(512):
+        inputs, _ = ring.cycle(dict(OUTPUTS, count_rstn=1, count_run=1))
+    expected = 512 * ring.fast_frequency(16, ring.levels["vmid"]) / 2 * tile.PERIOD
+    held, _ = ring.cycle(dict(OUTPUTS, count_rstn=1))
+    assert abs(inputs["half_count"] - expected) < 1 and held["half_count"] == inputs["half_count"]
+    cleared, _ = ring.cycle(OUTPUTS)
+    assert cleared["half_count"] == 0
+
+
+def test_pump_follows_the_ring_current():
+    ring = tile.Tile(corner="tt")
+    ring.codes = dict(OUTPUTS)
+    vmid = ring.levels["vmid"]
+    searched = ring.pump_current(16)
+    assert searched == pytest.approx(ring.pump_unit * 64)
+    ring.trk_slewed = 63
+    faster = ring.fast_frequency(16, vmid) / ring.fast_frequency(16, vmid, trk=32)
+    assert ring.pump_current(16) == pytest.approx(searched * faster ** (1 / model.EXPONENT))
+    ring.trk_slewed = 32
+    assert ring.pump_current(16, ring.levels["vlo"]) > searched > ring.pump_current(16, ring.levels["vhi"])
+    ring.drift = 0.93
+    assert ring.pump_current(16) == pytest.approx(searched)

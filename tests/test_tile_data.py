@@ -55,6 +55,16 @@ def test_generate_takes_each_corner_from_its_runs(tmp_path):
     assert list(tt["trk_ghz"]) == ["0", "1", "31", "32", "33", "62", "63"]
 
 
+def test_generate_takes_the_self_biased_pump_unit(tmp_path):
+    def self_biased(bench, corner, run):
+        if bench == "model":
+            del run["icp_per_code_ua"]
+            run["icp_unit_ua"] = 0.78
+    data = tile_data.generate(folders(tmp_path, self_biased))
+    assert data["corners"]["ss"]["icp_unit_ua"] == pytest.approx(0.78)
+    assert "icp_per_code_ua" not in data["corners"]["ss"]
+
+
 def test_the_written_file_loads(tmp_path):
     output = tmp_path / "tile_gains.json"
     assert tile_data.main([*map(str, folders(tmp_path)), "--output", str(output)]) == 0
@@ -101,4 +111,8 @@ def test_load_refuses_a_file_that_was_not_generated(tmp_path):
         tile_data.load(path)
     path.write_text(json.dumps({"generated": "by hand", "corners": {"tt": {}}}))
     with pytest.raises(tile_data.DataError, match="tt has no vdd|no ss"):
+        tile_data.load(path)
+    part = {"vdd": 0.7, "levels": {}, "f_ghz": {}, "trk_ghz": {}, "n": {}}
+    path.write_text(json.dumps({"generated": "by hand", "corners": {corner: part for corner in tile_data.CORNERS}}))
+    with pytest.raises(tile_data.DataError, match="no pump current"):
         tile_data.load(path)

@@ -9,7 +9,7 @@ from cocotb.triggers import FallingEdge
 from ondaq import model, search, tile_data
 from ondaq.tile import PERIOD, Sensor, Tile
 
-FIELDS = (("en", 1), ("rstn", 1), ("band", 5), ("trk", 6), ("icp", 5), ("frc", 2), ("msel", 2),
+FIELDS = (("en", 1), ("rstn", 1), ("band", 5), ("trk", 6), ("icp", 5), ("frc", 2), ("count_run", 1), ("count_rstn", 1), ("msel", 2),
           ("dtrimi", 4), ("strimi", 4), ("dtrimq", 4), ("strimq", 4), ("sel", 2), ("chop", 1),
           ("cmpclk", 1), ("pslverr", 1))
 
@@ -170,13 +170,16 @@ async def cold_start(dut, corner, n, limit=6000):
     band, icp = bench.outputs["band"], bench.outputs["icp"]
     bench.check(target_bracketed(tile, n, band), f"band {band} does not bracket {n} x 250 MHz")
 
-    # icp against the code of the expected count spread, unrounded
-    spread = model.count_spread(n, tile.fast_frequency(band, tile.levels["vlo"]),
-                                tile.fast_frequency(band, tile.levels["vhi"]))
-    ideal = model.ICP_PRODUCT / abs(spread)
-    expected = min(max(ideal, 1), 31)
-    bench.check(abs(icp - expected) <= max(1.0, 0.12 * expected),
-                f"icp {icp} against {expected:.1f} for Kvco {tile.kvco(band) / 1e9:.2f} GHz/V")
+    # icp against the trim of the expected ck_half spread, unrounded; each count is good to
+    # one edge, so the code to half a code plus two edges' worth
+    ends = [tile.fast_frequency(band, tile.levels[end], trk=model.TRK_MIDDLE) for end in ("vlo", "vhi")]
+    spread = model.half_spread(*ends)
+    ideal = model.GAIN_PRODUCT * (n // 2) / spread - model.RATIO_BASE
+    expected = min(max(ideal, 0), 31)
+    slack = 0.5 + 2 * (model.RATIO_BASE + expected) / spread
+    bench.check(spread >= 100, f"ck_half counts {spread:.0f} edges apart, short of the 100 for 2 %")
+    bench.check(abs(icp - expected) <= slack,
+                f"icp {icp} against {expected:.2f} for Kvco {tile.kvco(band) / 1e9:.2f} GHz/V")
     gains = tile.gains(icp)
     bandwidth, peaking = model.bandwidth_peaking(model.Gains(n=n, icp=gains.icp, kvco=gains.kvco,
                                                              r1=gains.r1, c1=gains.c1, c2=gains.c2))
@@ -187,9 +190,12 @@ async def cold_start(dut, corner, n, limit=6000):
     bench.check(status & LOCK and not status & LOL, f"lock not held after lock (STATUS {status:#04x})")
     bench.check(status & CAL_DONE and not status & CAL_REFUSED, f"calibration did not end well (STATUS {status:#04x})")
     lock_us = (locked_at or 0) * PERIOD * 1e6
-    note(f"cold start {corner} N = {n}: band {band}, icp {icp} (counts give {ideal:.1f}), lock at "
-         f"{lock_us:.2f} us, model bw {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+    note(f"cold start {corner} N = {n}: band {band}, spread {spread:.0f} edges, icp {icp} (counts give "
+         f"{ideal:.2f}), Icp {gains.icp * 1e6:.1f} uA from the {tile.pump_source}, loop gain "
+         f"{model.loop_gain(gains) / 1e6:.2f} MHz, lock at {lock_us:.2f} us, model bw {bandwidth / 1e6:.2f} MHz, "
+         f"peaking {peaking:.2f} dB")
     print(f"figure: lock_us_{corner}_n{n} = {lock_us:.3f}", flush=True)
+    print(f"figure: spread_{corner}_n{n} = {spread:.1f}", flush=True)
     bench.finish()
 
 
@@ -474,13 +480,14 @@ async def drift_held_by_track(dut):
     bench.check(await bench.run(6000, until=locked) is not None, "no lock")
     searched, trk_at_lock = bench.outputs["icp"], bench.outputs["trk"]
     await bench.run(1500)
-    icp_start = bench.outputs["icp"]
+    pump_start = tile.pump_current(searched, tile.vctl)
     ramp, hold = 25000, 6000
-    trk_seen, vctl_seen, lost = [], [], 0
+    trk_seen, vctl_seen, icp_seen, lost = [], [], set(), 0
     for k in range(ramp + hold):
         tile.drift = 1 - 0.07 * min(k / ramp, 1.0)
         await bench.step()
         lost += bench.lock_lost
+        icp_seen.add(bench.outputs["icp"])
         if k % 256 == 0:
             trk_seen.append(bench.outputs["trk"])
             vctl_seen.append(tile.vctl)
@@ -492,16 +499,14 @@ async def drift_held_by_track(dut):
     bench.check(tile.levels["vlo"] <= min(vctl_seen) and max(vctl_seen) <= tile.levels["vhi"],
                 f"vctl left vlo..vhi: {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
 
-    # a hotter ring runs slower with less Kvco, so icp must rise with trk
-    icp_end = bench.outputs["icp"]
-    bench.check(icp_end > icp_start, f"icp {icp_start} -> {icp_end} while trk {trk_seen[0]} -> {trk_seen[-1]}")
-    expected = model.followed_icp(searched, bench.outputs["trk"])
-    bench.check(trk_at_lock == 32 and searched < 31 and icp_end == expected,
-                f"icp {icp_end} at trk {bench.outputs['trk']} against {expected} from the search's {searched} "
-                f"at trk {trk_at_lock}")
+    # the pump's mirror follows trk, so the code stays where the search put it
+    pump_end = tile.pump_current(searched, tile.vctl)
+    bench.check(trk_at_lock == 32 and trk_seen[-1] > trk_seen[0], f"trk {trk_at_lock} at lock, then "
+                f"{trk_seen[0]} -> {trk_seen[-1]}")
+    bench.check(icp_seen == {searched}, f"icp {sorted(icp_seen)} during the drift, searched {searched}")
     note(f"7 % drift with comparators 42 mV in: trk {trk_seen[0]} -> {trk_seen[-1]}, {steps} "
          f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V, "
-         f"icp {icp_start} -> {icp_end}")
+         f"icp held at {sorted(icp_seen)}, Icp {pump_start * 1e6:.1f} -> {pump_end * 1e6:.1f} uA")
     bench.finish()
 
 

@@ -7,9 +7,10 @@ module reset_tb;
     logic [3:0] paddr = '0;
     logic [7:0] pwdata = '0;
     logic ck_div, bgood, mode, cmpout, vctl_lo, vctl_hi;
+    logic [13:0] half_count;
 
     wire [7:0] prdata;
-    wire pready, pslverr, en, rstn, chop, cmpclk;
+    wire pready, pslverr, en, rstn, chop, cmpclk, count_run, count_rstn;
     wire [4:0] band, icp;
     wire [5:0] trk;
     wire [1:0] frc, msel, sel;
@@ -17,8 +18,8 @@ module reset_tb;
 
     ondaq_ctrl dut (.*);
 
-    wire [70:0] outputs = {prdata, pready, pslverr, en, rstn, band, trk, icp, frc, msel,
-                           dtrimi, strimi, dtrimq, strimq, sel, chop, cmpclk};
+    wire [72:0] outputs = {prdata, pready, pslverr, en, rstn, band, trk, icp, frc, count_run, count_rstn,
+                           msel, dtrimi, strimi, dtrimq, strimq, sel, chop, cmpclk};
 
     integer errors = 0;
     integer checks = 0;
@@ -37,6 +38,7 @@ module reset_tb;
     initial begin
         // analog inputs unknown or floating while reset is held
         {ck_div, bgood, mode, cmpout, vctl_lo, vctl_hi} = 6'bxzxzxz;
+        half_count = 14'bxzxzxzxzxzxzxz;
         rst_n = 1'b0;
         #1;
         check("at time zero in reset");
@@ -50,6 +52,7 @@ module reset_tb;
 
         // defined inputs, reset released
         {ck_div, bgood, mode, cmpout, vctl_lo, vctl_hi} = 6'b000000;
+        half_count = '0;
         @(negedge clk);
         rst_n = 1'b1;
         repeat (40) begin

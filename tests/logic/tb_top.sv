@@ -8,9 +8,10 @@ module tb_top;
     logic [3:0] paddr = '0;
     logic [7:0] pwdata = '0;
     logic bgood = 1'b0, mode = 1'b0, cmpout = 1'b0, vctl_lo = 1'b0, vctl_hi = 1'b0;
+    logic [13:0] half_count = '0;
 
     wire [7:0] prdata;
-    wire pready, pslverr, en, rstn, chop, cmpclk;
+    wire pready, pslverr, en, rstn, chop, cmpclk, count_run, count_rstn;
     wire [4:0] band, icp;
     wire [5:0] trk;
     wire [1:0] frc, msel, sel;
@@ -36,8 +37,8 @@ module tb_top;
     ondaq_ctrl dut (.*);
 
     // outputs in one vector, read once a cycle
-    wire [42:0] tile_out = {en, rstn, band, trk, icp, frc, msel, dtrimi, strimi, dtrimq, strimq,
-                            sel, chop, cmpclk, pslverr};
+    wire [44:0] tile_out = {en, rstn, band, trk, icp, frc, count_run, count_rstn, msel, dtrimi, strimi,
+                            dtrimq, strimq, sel, chop, cmpclk, pslverr};
 
     // lock and its loss, watched by the cases every cycle
     wire lock = dut.lock;
