@@ -20,21 +20,36 @@ Downward moves are made at once.
 The band search holds vctl at vmid (``frc`` = 10) and trk at 32. A first 64-cycle count
 of ck_div is taken at code 8, and a binary search on 64-cycle counts then finds the
 highest band that runs at or below N x 250 MHz (64 counts). The code above it is taken
-instead when both were counted and its count is nearer 64. Two 512-cycle counts with
-vctl forced to vlo and to vhi then check that the band brackets the target (512 counts
-or more at vlo, 512 or fewer at vhi). A band whose fast end falls short moves one code
+instead when both were counted and its count is nearer 64. Two 512-cycle counts of
+ck_half (div2's output, N/2 times ck_div's rate) with vctl forced to vlo and to vhi then
+check that the band brackets the target (256 x N counts or more at vlo, 256 x N or fewer
+at vhi). ck_half is too fast for the logic, so a ripple counter in the core counts it (see
+The core's ripple counter below). A band whose fast end falls short moves one code
 up, and a band whose slow end is above the target moves one code down, and the check is
 repeated. When the moves reverse, or reach code 0 or the top code, no band brackets the
 target, and the search stops with ``band_fail`` and vctl held at vmid.
 
-The difference of the two 512-cycle counts measures Kvco/N directly, so icp is chosen as
-the code nearest 512 divided by that difference, within 1 to 63. This holds Icp*Kvco/N at
-57 uA x 0.75 GHz/V over 18, with 2 uA a code and vhi - vlo = 0.21 V, which puts the
-loop near 10 MHz with vctl at vmid. At tt and N = 18, for example, the tile model's band 18
-gives counts that ask for icp 10.7, and the search sets 11 (logic bench run under Results).
-The pump takes codes up to 31, and the search's code is held
-within 1 to 31 by ``track`` on its way out (see Tracking). Each count is good to one edge,
-so the spread is good to two, which is 10 % of Kvco at tt and 18 % at ss.
+The pump mirrors the ring's whole reference current, so Icp already follows the ring and
+the loop gain Icp R1 Kvco / (2 pi N) holds to first order over N, band, trk and
+temperature. icp[4:0] only trims the mirror ratio, Icp = 5 x ibcp x (48 + icp)/64, so code
+16 is the plain ratio and one code is 1.6 %. The difference of the two ck_half counts
+measures Kvco, and the search sets icp once to the code whose (48 + icp) x spread lies
+nearest GAIN_PRODUCT x N/2, within 0 to 31. GAIN_PRODUCT (1263) is the spread that puts the
+loop gain at 7.3 MHz, the middle of the window, for the design's 50 uA at code 16, R1 of
+20 kohm and vhi - vlo of 0.3 vdd at 0.7 V. The code is found by a 5-bit successive
+approximation on the product, a half rounded up, in 5 cycles. At the middle of the loop
+gain the spread is 118 edges at N = 12 and 178 at N = 18, and each count is good to one
+edge, so the slope is resolved to 2 % or better. A ring whose Kvco sits 19 % or more below
+the middle asks for code 31, where the spread at N = 12 falls to 96 edges.
+
+Note that the logic sees Kvco but not the pump's current. The trim therefore puts the loop
+gain at its middle times the pump's current at code 16 over the design's 50 uA, so a
+corner or seed whose ring current is off by some percent keeps that error in its gain,
+where code 16 alone would have cancelled it. The model bench judges the result.
+
+Counting ck_half instead of ck_div keeps the counts at 512 cycles, which adds only the
+two 5-cycle reads to the search (40 ns). Counting ck_div to the same resolution would take
+about 4000 cycles a count, 30 us more.
 
 The sequencer then releases the loop (``frc`` = 00). Lock is declared when the ck_div
 count over a 256-cycle window is within one of 256. From then on the difference keeps
@@ -68,17 +83,49 @@ While locked, the two vctl comparators are read once every 1024 cycles. ``vctl_h
 trk, which is the parameter ``RISES`` of ``track``. A step asked for at 0 or 63 sets
 ``track_rail``.
 
-The drift that trk takes up also moves Kvco: a tile that warms up runs slower and with less
-Kvco, so trk rises and the loop would narrow (DR16). ``track`` therefore moves icp with trk.
-The pump gets the search's code plus (trk - 32) x 22/16, rounded to the nearest code and
-held within 1 to 31. The search runs at trk 32, so the offset is zero until tracking
-moves. The rate (parameter ``ICP_RATE``, in sixteenths of a code a trk step) comes from
-the model bench. Between -40 C and 0.735 V and 125 C and 0.665 V, N = 18's band asks for
-about 33 more codes at every corner, but trk moves 26 steps at ss, 20 at tt and 15 at ff
-to hold its frequency, so the corners want rates of 19, 27 and 36. We use 22, which
-leaves the code about 1.5 times too high at tt and 2 times at ff for a tile searched hot
-and cooled, and 0.7 times at ss. A tile searched cold and warmed wants 45 to 48 codes
-when hot, and the pump stops at 31.
+icp is not moved by tracking. The pump's mirror takes the ring's current after the trk
+trim and the fine current, so Icp follows trk by itself (DR25).
+
+The core's ripple counter
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counter sits in the analog core beside div2 and is built of the core's own ``dff``
+cells. Its enable comes from the logic and is taken into the ck_half domain by two
+``dff`` on ck_half's rising edge, then a third ``dff`` on its falling edge (clocked by an
+inverted ck_half). The third one's q gates ck_half through a NAND and an inverter, so the
+gated clock can only open or close while ck_half is low and no runt pulse reaches the
+counter. The counter itself is 14 ``dff`` in toggle connection (d from qb), the first
+clocked by the gated ck_half and each next one by the previous stage's qb, so q of the
+14 stages is the count, LSB first. ``count_rstn`` drives rstn of every one of the 17 flops.
+The top of 16383 edges in 2.048 us is a ring at 16 GHz, far above any band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - Signal
+     - Dir
+     - Function
+   * - ck_half
+     - in
+     - div2's q, the clock div69 takes
+   * - count_run
+     - in
+     - from the logic: counts while high
+   * - count_rstn
+     - in
+     - from the logic: every flop at 0 while low
+   * - half_count[13:0]
+     - out
+     - the count, read by the logic through a two-flop synchroniser
+
+The logic clears the counter until the count state starts, raises ``count_run`` one
+cycle later for exactly 512 reference cycles, and reads the count 5 cycles after it
+falls, while ``count_rstn`` stays high. By then the gate has closed (at most 2.5 ck_half
+periods, 2.2 ns at the slowest band of ss) and the ripple has settled, so the value
+passes the synchroniser without moving. The enable's synchroniser delays the start and
+the stop alike, so each count is good to one edge. The release of ``count_rstn`` can't
+upset a flop, because with ``count_run`` low no stage has a clock edge or a changing d.
 
 Output calibration
 ~~~~~~~~~~~~~~~~~~
@@ -117,6 +164,9 @@ Ports
    * - ck_div
      - in
      - divided ring clock
+   * - half_count[13:0]
+     - in
+     - the core's ripple counter on ck_half
    * - bgood, mode, cmpout, vctl_lo, vctl_hi
      - in
      - bias ready, modedet, comp on dsense, vctl below vtl, vctl above vth
@@ -125,10 +175,13 @@ Ports
      - bias enable, divider reset (low)
    * - band[4:0], trk[5:0], icp[4:0]
      - out
-     - band code, drift trim, pump current (2 uA a code)
+     - band code, drift trim, pump ratio trim (1 + (icp - 16)/64)
    * - frc[1:0]
      - out
      - 00 loop, 01 vctl at vlo, 10 at vmid, 11 at vhi
+   * - count_run, count_rstn
+     - out
+     - ripple counter's enable and clear (low)
    * - msel[1:0]
      - out
      - div69 ratio 6 + msel, so N = 2 x (6 + msel)
@@ -230,8 +283,14 @@ tree, a map with a code out of the fast mode and a corner without both runs. The
 bench writes ``ring_results.json`` in its run folder and gives the supply, vlo to vhi,
 every band's frequency at vlo, vmid and vhi, and the frequency of the N = 18 band against
 trk. Between vlo, vmid and vhi the tuning is taken as straight, and every band follows the
-same trk curve. The model bench writes ``model_results.json`` and gives the pump's current
-a code, and the band, icp code, vctl and local Kvco at N = 12, 15 and 18. The trk slew,
+same trk curve. The model bench writes ``model_results.json`` and gives the pump's current,
+and the band, icp code, vctl and local Kvco at N = 12, 14, 16 and 18. A run of the
+self-biased pump gives its unit as ``icp_unit_ua`` (Icp = unit x (48 + icp) at trk 32 and
+vmid), and the tile scales it by the ring's current against the search's, taken from the
+map and the trk curve through f ~ I^0.63, so it follows trk and vctl as the mirror does.
+The file in the tree still holds runs of the former pump, which give ``icp_per_code_ua``
+(Icp = icp x unit), and until runs of the self-biased pump replace them the tile takes
+that pump's current at code 16 as the middle of the ratio. The trk slew,
 the taps and the slow mode's 0.75 of the fast frequency are design values kept in
 ``ondaq/tile.py``. The sensor's gains there are still those of the former dsense (2 vdd a
 unit of duty, and 10 % of duty and 16 degrees over the 16 trim codes). dsense now reads a
@@ -258,8 +317,9 @@ that no comparator decision is taken on a sensor still settling.
      - Checks
    * - cold_start_CORNER_nN
      - Lock from reset at tt, ss and ff with N = 12, 14, 16 and 18, a band that
-       brackets the target, icp within 12 % of 512 over the expected count spread, lock
-       held and calibration done
+       brackets the target, ck_half counts 100 edges or more apart, icp within half a code
+       and two edges' worth of the trim for the expected spread, lock held and calibration
+       done
    * - odd_ndiv_refused
      - NDIV = 15 and a write of ID refused with PSLVERR
    * - calibration_refused
@@ -282,7 +342,8 @@ that no comparator decision is taken on a sensor still settling.
      - no band brackets the target: band_fail, vctl at vmid
    * - drift_held_by_track
      - 7 % drift over 25000 cycles with both comparators 42 mV (2 sigma) into the window: lock held,
-       vctl within vlo to vhi, no track_rail, icp risen with trk (DR11, DR16, DR19)
+       vctl within vlo to vhi, no track_rail, trk risen and icp held at the search's code
+       while the pump's current follows trk (DR11, DR19, DR25)
    * - manual_codes
      - CTRL.manual with written band, icp and trims: lock on them, no search or calibration,
        lol cleared by writing 1

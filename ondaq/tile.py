@@ -1,5 +1,6 @@
 """Cycle-level model of the analog tile that ondaq_ctrl drives, around the sampled loop."""
 
+import functools
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -63,11 +64,16 @@ def pump_unit(corner):
     return model.ICP_MIDDLE * data["icp_per_code_ua"] * 1e-6 / model.RATIO_UNITS, "former pump at code 16"
 
 
-def trk_factor(corner, trk):
-    """Frequency at trk against trk 32, straight between the codes of the ring bench's sweep."""
+@functools.cache
+def trk_curve(corner):
     sweep = corner_data(corner)["trk_ghz"]
     codes = sorted(int(code) for code in sweep)
-    return float(np.interp(trk, codes, [sweep[str(code)] for code in codes])) / sweep["32"]
+    return np.array(codes, dtype=float), np.array([sweep[str(code)] for code in codes]) / sweep["32"]
+
+
+def trk_factor(corner, trk):
+    """Frequency at trk against trk 32, straight between the codes of the ring bench's sweep."""
+    return float(np.interp(trk, *trk_curve(corner)))
 
 
 @dataclass
@@ -137,6 +143,7 @@ class Tile:
         self.en_cycles = 0
         self.slow = False
         self.trk_slewed = 32.0
+        self.trk_seen = (None, 1.0)
         self.vctl = self.levels["vmid"]
         self.loop = None
         self.loop_icp = None
@@ -153,17 +160,20 @@ class Tile:
     def fast_frequency(self, band, vctl, trk=None):
         """Fast-mode frequency at a band, the slewed trk (or trk) and vctl: straight between vlo,
         vmid and vhi, and on along the end slopes outside them."""
-        volts = [self.levels[end] for end in ("vlo", "vmid", "vhi")]
+        v_lo, v_mid, v_hi = (self.levels[end] for end in ("vlo", "vmid", "vhi"))
         f_lo, f_mid, f_hi = (band_frequency(self.corner, band, end) for end in ("vlo", "vmid", "vhi"))
         vctl = min(max(vctl, 0.0), self.vdd)
-        if vctl < volts[0]:
-            f = f_lo + (f_mid - f_lo) * (vctl - volts[0]) / (volts[1] - volts[0])
-        elif vctl > volts[2]:
-            f = f_hi + (f_hi - f_mid) * (vctl - volts[2]) / (volts[2] - volts[1])
+        if vctl < v_mid:
+            f = f_lo + (f_mid - f_lo) * (vctl - v_lo) / (v_mid - v_lo)
         else:
-            f = float(np.interp(vctl, volts, [f_lo, f_mid, f_hi]))
+            f = f_mid + (f_hi - f_mid) * (vctl - v_mid) / (v_hi - v_mid)
         f = f_mid + (f - f_mid) * self.fine_scale.get(band, 1.0)
-        f *= trk_factor(self.corner, self.trk_slewed if trk is None else trk)
+
+        # the slewed trk holds within a cycle, where this runs many times
+        trk = self.trk_slewed if trk is None else trk
+        if trk != self.trk_seen[0]:
+            self.trk_seen = (trk, trk_factor(self.corner, trk))
+        f *= self.trk_seen[1]
         return f * self.band_scale.get(band, 1.0) * self.drift
 
     def frequency(self, vctl=None):
