@@ -358,70 +358,86 @@ that no comparator decision is taken on a sensor still settling.
 Results
 -------
 
-Every case passed in an own run of the logic bench on 2026-12-23, begun at 13:08 on
-commit f03703b (``make logic``, 31 cases, 0 failures, 136 CPU-s). The tile data came from
-the ring bench runs begun at 12:18 (commit 0ae5ef7) and the model bench runs begun at
-12:53 (commit d46f7da), at tt, ss and ff. The figures come from the RTL around the tile
-model, not from transistors. The cold starts chose these codes, and the bandwidth and
-peaking are the model's at the chosen icp and the band's Kvco over vlo to vhi.
+Every case passed in an own run of the logic bench on 2026-12-23, begun at 18:38 on
+commit 09ead3e of branch s6-logic (``make logic``, 31 cases, 0 failures, 126 CPU-s). The
+tile data came from the ring bench runs begun at 12:18 (commit 0ae5ef7) and the model
+bench runs begun at 14:02 (commit b7cb487), at tt, ss and ff, so the ring is the one with
+the fine PMOS and the pump the former one, taken at its code 16. The figures come from
+the RTL around the tile model, not from transistors. The loop gain and bandwidth are the
+model's at the chosen icp and the band's Kvco over vlo to vhi.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 6 6 6 10 10 10
+   :widths: 8 6 6 6 10 10 12 10
 
    * - Corner
      - N
      - Band
      - icp
+     - Spread (edges)
      - Lock (us)
+     - Loop gain (MHz)
      - BW (MHz)
-     - Peaking (dB)
    * - tt
      - 12
      - 7
-     - 8
-     - 8.00
-     - 9.58
-     - 0.76
+     - 0
+     - 366
+     - 8.03
+     - 10.78
+     - 15.14
    * - tt
      - 18
      - 18
-     - 11
-     - 8.19
-     - 10.41
-     - 0.72
+     - 0
+     - 431
+     - 8.22
+     - 8.45
+     - 11.41
    * - ss
      - 12
      - 10
-     - 19
-     - 8.06
-     - 10.38
-     - 0.55
+     - 0
+     - 159
+     - 8.10
+     - 4.73
+     - 6.15
    * - ss
      - 18
      - 23
-     - 23
-     - 8.22
-     - 10.75
-     - 0.54
+     - 8
+     - 203
+     - 8.26
+     - 4.70
+     - 6.11
    * - ff
      - 12
      - 4
-     - 4
-     - 8.00
-     - 10.60
-     - 1.00
+     - 0
+     - 825
+     - 8.03
+     - 23.68
+     - 39.78
    * - ff
      - 18
      - 14
-     - 5
-     - 8.09
-     - 9.76
-     - 1.06
+     - 0
+     - 913
+     - 8.13
+     - 17.48
+     - 26.64
+
+That ring's Kvco is two to three times the current-mode design's, so at tt and ff the
+counts ask for codes far below 0 and the trim stops at 0, and the loop gain stays where
+the former pump and ring put it. The codes mean something only once the tile data is
+generated from runs of the self-biased pump and the current-mode ring. Every spread is
+above the 100 edges that 2 % asks for, and the two reads add 10 cycles (40 ns) to the
+search.
 
 In the same run the mode jump cases put the ring into the slow mode from band 24, the
-first probe above band 18, and both locked on band 18. The NDIV write dropped lock 4 cycles after it and relocked
-7.72 us later, and the 0.22 % slip dropped lock 729 cycles after it began. Over the 7 %
-drift at tt, trk moved from 33 to 49 with vctl between 0.303 and 0.311 V, and icp from 12
-to 31. With both comparators 42 mV into the window, trk changed 16 times in the samples
-seen (one every 256 cycles) and never turned back.
+first probe above band 18, and both locked on band 18. The NDIV write dropped lock 4
+cycles after it and relocked 7.75 us later, and the 0.22 % slip dropped lock 463 cycles
+after it began. Over the 7 % drift at tt, trk moved from 33 to 49 with vctl between 0.303
+and 0.311 V, icp stayed at the search's 0, and the pump's current followed the ring's from
+24.0 to 27.0 uA. With both comparators 42 mV into the window, trk changed 16 times in the
+samples seen (one every 256 cycles) and never turned back.

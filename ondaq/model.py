@@ -26,8 +26,8 @@ ICP_MIDDLE = 16
 ICP_CODES = (0, 31)
 
 # The trim's goal. The logic can't see the pump's current, so it takes the design's 50 uA at
-# code 16, vhi - vlo of 0.3 vdd at 0.7 V, and the middle of the loop gain window (6.1 to
-# 8.8 MHz at tt passives, the architecture's Loop budgets).
+# code 16, vhi - vlo of 0.3 vdd at 0.7 V, and the middle of the loop gain window of 6.1 to
+# 8.8 MHz at tt passives.
 ICP_DESIGN = 50e-6
 TAP_SPAN = 0.3 * 0.7
 LOOP_GAIN_MIDDLE = 7.3e6
@@ -136,6 +136,33 @@ def icp_for(n, kvco, span=TAP_SPAN, icp=ICP_DESIGN):
 def scaled(n, kvco, rfac=1.0, cfac=1.0, **extra):
     """Gains with the filter scaled by the corner's passive spread and icp trimmed as bandsearch does."""
     return Gains(n=n, icp=icp_for(n, kvco), kvco=kvco, r1=R1 * rfac, c1=C1 * cfac, c2=C2 * cfac, **extra)
+
+
+# The former pump's rules, which the model and loop benches still read until they take the
+# ratio trim: Icp of 2 uA a code chosen as the code nearest ICP_PRODUCT over the ck_div
+# counts' spread, and moved by track at ICP_RATE sixteenths of a code a trk step.
+ICP_PRODUCT = 512
+ICP_STEP = 2e-6
+FORMER_CODES = (1, 31)
+SEARCH_TOP = 63
+ICP_RATE = 22
+
+
+def icp_code(spread, product=ICP_PRODUCT, top=FORMER_CODES[1]):
+    """The former choice: the code nearest product/spread, a half rounded up, within 1 to top."""
+    if not np.isfinite(spread):
+        raise ValueError(f"count spread {spread!r} is not a number")
+    if abs(spread) < 1e-12:
+        return top
+    return int(np.clip(np.floor(product / abs(spread) + 0.5), FORMER_CODES[0], top))
+
+
+def followed_icp(base, trk, rate=ICP_RATE):
+    """The former track's code: base + (trk - 32) x rate/16, rounded, within 1 to 31."""
+    if not 0 <= trk <= 63 or not 0 <= base <= SEARCH_TOP:
+        raise ValueError(f"trk {trk!r} or search code {base!r} is out of range")
+    moved = ((int(trk) - TRK_MIDDLE) * rate + 8) >> 4
+    return int(np.clip(int(base) + moved, *FORMER_CODES))
 
 
 def open_loop(gains):

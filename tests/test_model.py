@@ -97,6 +97,18 @@ def test_icp_for_trims_the_design_pump():
     assert model.icp_for(12, -0.01e9) == pytest.approx(50e-6 * 79 / 64)
 
 
+def test_former_icp_code_and_follow():
+    assert model.icp_code(20.48) == 25
+    assert model.icp_code(2.0, product=49) == 25
+    assert model.icp_code(2000.0) == 1
+    assert model.icp_code(0.0) == 31
+    assert model.icp_code(10.0, top=63) == 51
+    assert model.followed_icp(14, 42, rate=26) == 30
+    assert model.followed_icp(48, 32) == 31
+    with pytest.raises(ValueError):
+        model.followed_icp(20, 64)
+
+
 def test_step_response_sign_and_settling():
     gains = model.scaled(18, -0.75e9)
     errors = model.step_response(gains, 30e-12, 150)
