@@ -358,8 +358,8 @@ that no comparator decision is taken on a sensor still settling.
 Results
 -------
 
-Every case passed in an own run of the logic bench on 2026-12-23, begun at 18:38 on
-commit 09ead3e of branch s6-logic (``make logic``, 31 cases, 0 failures, 126 CPU-s). The
+Every case passed in an own run of the logic bench on 2026-12-23, begun at 18:46 on
+commit ac27033 of branch s6-logic (``make logic``, 31 cases, 0 failures, 86 CPU-s). The
 tile data came from the ring bench runs begun at 12:18 (commit 0ae5ef7) and the model
 bench runs begun at 14:02 (commit b7cb487), at tt, ss and ff, so the ring is the one with
 the fine PMOS and the pump the former one, taken at its code 16. The figures come from
