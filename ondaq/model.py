@@ -20,17 +20,14 @@ TRK_MIDDLE = 32
 
 # The pump gives Icp = 5 ibcp (RATIO_BASE + code)/RATIO_UNITS, with ibcp mirrored from the
 # ring's whole reference current, so code 16 is the plain ratio and a half step is 0.8 %.
+# The code is the ICP register's, reset to ICP_MIDDLE.
 RATIO_BASE = 48
 RATIO_UNITS = 64
 ICP_MIDDLE = 16
 ICP_CODES = (0, 31)
 
-# The trim's goal. The logic can't see the pump's current, so it takes the design's 50 uA at
-# code 16, vhi - vlo of 0.3 vdd at 0.7 V, and the middle of the loop gain window of 6.1 to
-# 8.8 MHz at tt passives.
+# the design's pump at code 16
 ICP_DESIGN = 50e-6
-TAP_SPAN = 0.3 * 0.7
-LOOP_GAIN_MIDDLE = 7.3e6
 
 # f ~ I**EXPONENT for the ring at a fixed band, so Kvco = EXPONENT f g_vi / I
 EXPONENT = 0.63
@@ -83,32 +80,6 @@ def half_spread(f_low, f_high, f_ref=F_REF, cycles=KVCO_COUNT):
     return cycles * (f_low - f_high) / (2 * f_ref)
 
 
-def gain_product(middle=LOOP_GAIN_MIDDLE, icp=ICP_DESIGN, span=TAP_SPAN, r1=R1, f_ref=F_REF, cycles=KVCO_COUNT):
-    """(48 + code) x spread / (N/2) for a loop gain Icp R1 |Kvco| / (2 pi N) of middle at the
-    design's pump, rounded as the RTL parameter GAIN_PRODUCT."""
-    slope_over_n = 2 * np.pi * middle / (icp * r1)
-    return round(RATIO_UNITS * cycles * slope_over_n * span / f_ref)
-
-
-GAIN_PRODUCT = gain_product()
-
-
-def trim_code(spread, n, product=GAIN_PRODUCT):
-    """bandsearch's icp: the code whose (48 + code) x spread lies nearest product x N/2, a
-    half rounded up, within 0 to 31. spread is the ck_half counts' difference."""
-    if not np.isfinite(spread):
-        raise ValueError(f"count spread {spread!r} is not a number")
-    if n % 2 or not 12 <= n <= 18:
-        raise ValueError(f"N = {n} can't be set")
-    spread = abs(spread)
-    code = 0
-    for bit in reversed(range(5)):
-        trial = code | 1 << bit
-        if 2 * (RATIO_BASE + trial) * spread <= 2 * product * (n // 2) + spread:
-            code = trial
-    return code
-
-
 def ratio(code):
     """The pump's ratio trim, 1 + (code - 16)/64."""
     if not ICP_CODES[0] <= code <= ICP_CODES[1]:
@@ -127,19 +98,14 @@ def self_biased_loop_gain(icp_over_i, r1_over_rs, exponent=EXPONENT, f_ref=F_REF
     return exponent * icp_over_i * r1_over_rs * f_ref / (2 * np.pi)
 
 
-def icp_for(n, kvco, span=TAP_SPAN, icp=ICP_DESIGN):
-    """The design pump's current at the code bandsearch picks for this N and a straight tuning
-    curve of slope kvco (Hz/V) over span volts from vlo to vhi."""
-    return icp * ratio(trim_code(half_spread(abs(kvco) * span, 0.0), n))
-
-
-def scaled(n, kvco, rfac=1.0, cfac=1.0, **extra):
-    """Gains with the filter scaled by the corner's passive spread and icp trimmed as bandsearch does."""
-    return Gains(n=n, icp=icp_for(n, kvco), kvco=kvco, r1=R1 * rfac, c1=C1 * cfac, c2=C2 * cfac, **extra)
+def scaled(n, kvco, rfac=1.0, cfac=1.0, code=ICP_MIDDLE, **extra):
+    """Gains with the filter scaled by the corner's passive spread and the design's pump at an icp code."""
+    return Gains(n=n, icp=ICP_DESIGN * ratio(code), kvco=kvco, r1=R1 * rfac, c1=C1 * cfac, c2=C2 * cfac,
+                 **extra)
 
 
 # The former pump's rules, which the model and loop benches still read until they take the
-# ratio trim: Icp of 2 uA a code chosen as the code nearest ICP_PRODUCT over the ck_div
+# self-biased pump: Icp of 2 uA a code chosen as the code nearest ICP_PRODUCT over the ck_div
 # counts' spread, and moved by track at ICP_RATE sixteenths of a code a trk step.
 ICP_PRODUCT = 512
 ICP_STEP = 2e-6
@@ -515,7 +481,7 @@ def search_cycles(code):
     The ring starts at band 0, and every upward move is stepped one code per 8 cycles. A
     successive-approximation search tries each bit from the top with a 64-cycle count,
     then two 512-cycle counts of ck_half at vlo and vhi, each read 5 cycles after it stops,
-    give Kvco. Returns (ramp, counts, kvco) cycles.
+    check that the band brackets the target. Returns (ramp, counts, kvco) cycles.
     """
     ramp, counts, current, found = 0, 0, 0, 0
     for bit in reversed(range(BAND_BITS)):

@@ -1,22 +1,17 @@
-// Band search: picks the band code, checks that it brackets the target and trims icp
+// Band search: picks the band code and checks that it brackets the target
 //
 // With vctl forced to vmid, a binary search on 64-cycle counts of ck_div finds the band
 // that runs nearest N x 250 MHz. The core's ripple counter then counts div2's output over
-// 512 cycles at vlo and at vhi, which checks that the band brackets the target (a failed
-// check moves one band towards it) and measures Kvco to 2 %. From that slope icp is set
-// once as the trim of the pump's ratio that brings the loop gain to its middle. Every
-// upward band move is stepped one code per 8 cycles, and a mode jump sends the band to 0,
-// caps the top code below the jump and starts again.
+// 512 cycles at vlo and at vhi, and a band whose counts do not bracket the target is left
+// for its neighbour towards it. Every upward band move is stepped one code per 8 cycles,
+// and a mode jump sends the band to 0, caps the top code below the jump and starts again.
 module bandsearch #(
     parameter int SETTLE      = 16,    // reference cycles after a band or frc change
     parameter int STEP_CYCLES = 8,     // reference cycles per upward band code
     parameter int SEARCH_LOG2 = 6,     // 64-cycle counts for the binary search
     parameter int KVCO_LOG2   = 9,     // 512-cycle counts of ck_half at vlo and vhi
     parameter int COUNT_BITS  = 14,    // the core's ripple counter
-    parameter int READ_WAIT   = 5,     // cycles from the counter's stop to its read
-    // (48 + icp) x (vlo count - vhi count) / (N/2) at the middle of the loop gain, for a
-    // pump of 50 uA at code 16, R1 of 20 kohm, 7.3 MHz and vhi - vlo of 0.3 vdd
-    parameter int GAIN_PRODUCT = 1263
+    parameter int READ_WAIT   = 5      // cycles from the counter's stop to its read
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,7 +25,6 @@ module bandsearch #(
     input  logic [COUNT_BITS-1:0] half_count, // ck_half edges, synchronised
     input  logic       mode,
     output logic [4:0] band,
-    output logic [4:0] icp,
     output logic [1:0] frc,
     output logic       count_run,      // the ripple counter counts while high
     output logic       count_rstn,     // and is cleared while low
@@ -44,7 +38,7 @@ module bandsearch #(
 
     typedef enum logic [3:0] {
         IDLE, PROBE_MOVE, PROBE_COUNT, LOW_MOVE, LOW_COUNT, HIGH_MOVE, HIGH_COUNT,
-        LOW_READ, HIGH_READ, ICP_TRIM, JUMP_MOVE
+        LOW_READ, HIGH_READ, JUMP_MOVE
     } state_t;
 
     state_t state;
@@ -64,14 +58,11 @@ module bandsearch #(
     logic [COUNT_W-1:0] count_under, count_over;
     logic pair, nearer_above;
     logic [1:0] direction;             // bracket moves: 01 up, 10 down
-    logic [4:0] icp_code;
-    logic [2:0] icp_bit;
     logic [4:0] top;
     logic [2:0] read_timer;
     logic read_end;
     logic [3:0] half_n;
     logic [COUNT_BITS-1:0] half_low, half_target;
-    logic [COUNT_BITS:0] spread;
 
     // band stepper
     logic [4:0] band_goal;
@@ -138,20 +129,13 @@ module bandsearch #(
 
     // search and bracket check
     logic searching;
-    logic [4:0] icp_trial;
-    logic [21:0] product, goal;
-    logic icp_keep, below;
+    logic below;
     state_t state_last;
     logic [4:0] hold;
     logic ready;
 
     assign searching = (state != IDLE);
     assign trial     = code | (5'd1 << bit_index);
-    // icp: the trim whose (48 + code) x spread lies nearest GAIN_PRODUCT x N/2
-    assign icp_trial = icp_code | (5'd1 << icp_bit);
-    assign product   = 22'(7'd48 + {2'b00, icp_trial}) * 22'(spread);
-    assign goal      = 22'(GAIN_PRODUCT) * 22'(half_n);
-    assign icp_keep  = {product, 1'b0} <= {goal, 1'b0} + 23'(spread);
     assign below     = (count_total <= COUNT_W'(1 << SEARCH_LOG2));
 
     // A jump below the first probe leaves every later count rising with the code, so a
@@ -224,11 +208,7 @@ module bandsearch #(
             hi_code   <= '0;
             reference <= 1'b0;
             half_low  <= '0;
-            spread    <= '0;
             direction <= '0;
-            icp_code  <= '0;
-            icp_bit   <= '0;
-            icp       <= 5'd16;
             frc       <= FRC_VMID;
             done      <= 1'b0;
             band_done <= 1'b0;
@@ -379,23 +359,11 @@ module bandsearch #(
                                     state     <= LOW_MOVE;
                                 end
                             end else begin
-                                spread   <= {1'b0, half_low} - {1'b0, half_count};
-                                icp_code <= '0;
-                                icp_bit  <= 3'd4;
-                                frc      <= FRC_VMID;
-                                state    <= ICP_TRIM;
+                                frc       <= FRC_VMID;
+                                state     <= IDLE;
+                                band_done <= 1'b1;
+                                done      <= 1'b1;
                             end
-                        end
-
-                    ICP_TRIM:
-                        if (icp_bit == 0) begin
-                            icp       <= icp_keep ? icp_trial : icp_code;
-                            state     <= IDLE;
-                            band_done <= 1'b1;
-                            done      <= 1'b1;
-                        end else begin
-                            if (icp_keep) icp_code <= icp_trial;
-                            icp_bit <= icp_bit - 3'd1;
                         end
 
                     JUMP_MOVE:

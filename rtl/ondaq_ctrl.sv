@@ -96,14 +96,13 @@ module ondaq_ctrl (
     );
 
     // band search
-    logic [4:0] search_icp;
     logic [1:0] search_frc;
 
     bandsearch search (
         .clk(clk), .rst_n(rst_n), .clear(clear), .start(search_start),
         .bandmax(bandmax), .manual(manual), .manual_band(set_band),
         .div_step(div_step), .msel(msel), .half_count(half_count_s), .mode(mode_s),
-        .band(band), .icp(search_icp), .frc(search_frc),
+        .band(band), .frc(search_frc),
         .count_run(count_run), .count_rstn(count_rstn),
         .done(search_done), .band_done(band_done), .band_fail(band_fail),
         .jump(jump)
@@ -127,7 +126,8 @@ module ondaq_ctrl (
     );
 
     assign trk = manual ? set_trk : track_trk;
-    assign icp = manual ? set_icp : search_icp;
+    // the pump already follows the ring's current, so icp is the register's ratio trim alone
+    assign icp = set_icp;
 
     // output calibration
     logic [3:0] cal_dtrimi, cal_dtrimq, cal_strimq;

@@ -1,9 +1,9 @@
 // Register block on APB3 with 8-bit data
 //
 // Control, divider ratio and band cap are written here, the live codes and status are
-// read back, and in manual mode the written band, icp, trk and trims drive the tile. The
-// sticky status bits are cleared by writing 1 to them, and a refused write (an odd or
-// out-of-range NDIV, an unknown or read-only address) answers with PSLVERR.
+// read back, and the written icp drives the tile, as do band, trk and trims in manual
+// mode. The sticky status bits are cleared by writing 1 to them, and a refused write (an
+// odd or out-of-range NDIV, an unknown or read-only address) answers with PSLVERR.
 module regs #(
     parameter logic [7:0] ID = 8'hD7
 ) (

@@ -53,31 +53,6 @@ def test_spreads_of_ck_div_and_ck_half():
     assert model.half_spread(4.5e9 + 0.1575e9, 4.5e9) == pytest.approx(161.28)
 
 
-def test_gain_product_is_the_middle_loop_gain():
-    # at the design's pump and code 16 the spread that GAIN_PRODUCT asks for gives 7.3 MHz
-    n = 18
-    spread = model.GAIN_PRODUCT * (n // 2) / (model.RATIO_BASE + model.ICP_MIDDLE)
-    kvco = spread * 2 * model.F_REF / (model.KVCO_COUNT * model.TAP_SPAN)
-    gains = model.Gains(n=n, icp=model.ICP_DESIGN, kvco=-kvco)
-    assert model.loop_gain(gains) == pytest.approx(model.LOOP_GAIN_MIDDLE, rel=1e-3)
-
-
-def test_trim_code_rounds_as_bandsearch():
-    product = 64 * 20
-    # 64 x 20 x 9 / 180 = 64, so code 16; halves round up
-    assert model.trim_code(180.0, 18, product) == 16
-    assert model.trim_code(-180.0, 18, product) == 16
-    assert model.trim_code(11520 / 64.5, 18, product) == 17
-    assert model.trim_code(11520 / 64.49, 18, product) == 16
-    assert model.trim_code(1e4, 12, product) == 0
-    assert model.trim_code(1.0, 12, product) == 31
-    assert model.trim_code(0.0, 12, product) == 31
-    with pytest.raises(ValueError):
-        model.trim_code(float("nan"), 18)
-    with pytest.raises(ValueError):
-        model.trim_code(100.0, 15)
-
-
 def test_ratio_and_self_biased_gain():
     assert model.ratio(16) == 1.0
     assert model.ratio(0) == 0.75 and model.ratio(31) == pytest.approx(1 + 15 / 64)
@@ -91,10 +66,13 @@ def test_ratio_and_self_biased_gain():
         assert model.loop_gain(gains) == pytest.approx(model.self_biased_loop_gain(2.5, 20e3 / 50e3))
 
 
-def test_icp_for_trims_the_design_pump():
-    assert model.icp_for(18, -0.75e9) == pytest.approx(50e-6 * 70 / 64)
-    assert model.icp_for(12, -30e9) == pytest.approx(50e-6 * 0.75)
-    assert model.icp_for(12, -0.01e9) == pytest.approx(50e-6 * 79 / 64)
+def test_scaled_takes_the_register_code():
+    # the search leaves icp at the ICP register's reset, whatever Kvco the counts show
+    assert model.scaled(18, -0.75e9).icp == pytest.approx(50e-6)
+    assert model.scaled(12, -30e9).icp == pytest.approx(50e-6)
+    assert model.scaled(12, -30e9, code=0).icp == pytest.approx(50e-6 * 0.75)
+    with pytest.raises(ValueError):
+        model.scaled(18, -0.75e9, code=32)
 
 
 def test_former_icp_code_and_follow():
@@ -192,8 +170,7 @@ def rtl_parameter(module, name):
     return int(found[0])
 
 
-def test_rtl_holds_the_same_icp_rule():
-    assert rtl_parameter("bandsearch", "GAIN_PRODUCT") == model.GAIN_PRODUCT
+def test_rtl_holds_the_same_counts():
     assert 1 << rtl_parameter("bandsearch", "KVCO_LOG2") == model.KVCO_COUNT
     assert rtl_parameter("bandsearch", "READ_WAIT") == model.COUNT_READ
     assert rtl_parameter("bandsearch", "COUNT_BITS") == model.COUNTER_BITS

@@ -45,6 +45,7 @@ class Bench:
         self.last_rise = -100
         self.highest_band = 0
         self.forced = set()
+        self.icp_codes = set()
         self.faults = []
 
     async def step(self):
@@ -61,6 +62,7 @@ class Bench:
         self.outputs = outputs
         self.highest_band = max(self.highest_band, outputs["band"])
         self.forced.add((outputs["band"], outputs["frc"]))
+        self.icp_codes.add(outputs["icp"])
         self.lock = int(self.dut.lock.value)
         self.lock_lost = int(self.dut.lock_lost.value)
         inputs, half = self.tile.cycle(outputs)
@@ -170,16 +172,10 @@ async def cold_start(dut, corner, n, limit=6000):
     band, icp = bench.outputs["band"], bench.outputs["icp"]
     bench.check(target_bracketed(tile, n, band), f"band {band} does not bracket {n} x 250 MHz")
 
-    # icp against the trim of the expected ck_half spread, unrounded; each count is good to
-    # one edge, so the code to half a code plus two edges' worth
+    # the search leaves icp at the register's reset code
+    bench.check(bench.icp_codes == {model.ICP_MIDDLE}, f"icp {sorted(bench.icp_codes)} from reset to lock")
     ends = [tile.fast_frequency(band, tile.levels[end], trk=model.TRK_MIDDLE) for end in ("vlo", "vhi")]
     spread = model.half_spread(*ends)
-    ideal = model.GAIN_PRODUCT * (n // 2) / spread - model.RATIO_BASE
-    expected = min(max(ideal, 0), 31)
-    slack = 0.5 + 2 * (model.RATIO_BASE + expected) / spread
-    bench.check(spread >= 100, f"ck_half counts {spread:.0f} edges apart, short of the 100 for 2 %")
-    bench.check(abs(icp - expected) <= slack,
-                f"icp {icp} against {expected:.2f} for Kvco {tile.kvco(band) / 1e9:.2f} GHz/V")
     gains = tile.gains(icp)
     bandwidth, peaking = model.bandwidth_peaking(model.Gains(n=n, icp=gains.icp, kvco=gains.kvco,
                                                              r1=gains.r1, c1=gains.c1, c2=gains.c2))
@@ -190,8 +186,9 @@ async def cold_start(dut, corner, n, limit=6000):
     bench.check(status & LOCK and not status & LOL, f"lock not held after lock (STATUS {status:#04x})")
     bench.check(status & CAL_DONE and not status & CAL_REFUSED, f"calibration did not end well (STATUS {status:#04x})")
     lock_us = (locked_at or 0) * PERIOD * 1e6
-    note(f"cold start {corner} N = {n}: band {band}, spread {spread:.0f} edges, icp {icp} (counts give "
-         f"{ideal:.2f}), Icp {gains.icp * 1e6:.1f} uA from the {tile.pump_source}, loop gain "
+    bench.check(await bench.read(ICP) == model.ICP_MIDDLE, "ICP does not read the reset code")
+    note(f"cold start {corner} N = {n}: band {band}, spread {spread:.0f} edges, icp {icp}, "
+         f"Icp {gains.icp * 1e6:.1f} uA from the {tile.pump_source}, loop gain "
          f"{model.loop_gain(gains) / 1e6:.2f} MHz, lock at {lock_us:.2f} us, model bw {bandwidth / 1e6:.2f} MHz, "
          f"peaking {peaking:.2f} dB")
     print(f"figure: lock_us_{corner}_n{n} = {lock_us:.3f}", flush=True)
@@ -478,9 +475,9 @@ async def drift_held_by_track(dut):
     bench = Bench(dut, tile)
     await bench.reset()
     bench.check(await bench.run(6000, until=locked) is not None, "no lock")
-    searched, trk_at_lock = bench.outputs["icp"], bench.outputs["trk"]
+    code, trk_at_lock = bench.outputs["icp"], bench.outputs["trk"]
     await bench.run(1500)
-    pump_start = tile.pump_current(searched, tile.vctl)
+    pump_start = tile.pump_current(code, tile.vctl)
     ramp, hold = 25000, 6000
     trk_seen, vctl_seen, icp_seen, lost = [], [], set(), 0
     for k in range(ramp + hold):
@@ -499,11 +496,11 @@ async def drift_held_by_track(dut):
     bench.check(tile.levels["vlo"] <= min(vctl_seen) and max(vctl_seen) <= tile.levels["vhi"],
                 f"vctl left vlo..vhi: {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V")
 
-    # the pump's mirror follows trk, so the code stays where the search put it
-    pump_end = tile.pump_current(searched, tile.vctl)
+    # the pump's mirror follows trk, so the code stays at the register's
+    pump_end = tile.pump_current(code, tile.vctl)
     bench.check(trk_at_lock == 32 and trk_seen[-1] > trk_seen[0], f"trk {trk_at_lock} at lock, then "
                 f"{trk_seen[0]} -> {trk_seen[-1]}")
-    bench.check(icp_seen == {searched}, f"icp {sorted(icp_seen)} during the drift, searched {searched}")
+    bench.check(icp_seen == {model.ICP_MIDDLE}, f"icp {sorted(icp_seen)} during the drift")
     note(f"7 % drift with comparators 42 mV in: trk {trk_seen[0]} -> {trk_seen[-1]}, {steps} "
          f"changes seen, {reversals} reversals, vctl {min(vctl_seen):.3f} to {max(vctl_seen):.3f} V, "
          f"icp held at {sorted(icp_seen)}, Icp {pump_start * 1e6:.1f} -> {pump_end * 1e6:.1f} uA")
@@ -575,6 +572,24 @@ async def manual_codes(dut):
     tile.held_ratio = None
     await bench.write(STATUS, LOL)
     bench.check(not await bench.read(STATUS) & LOL, "lol not cleared by a 1 written")
+    bench.finish()
+
+
+@cocotb.test()
+async def icp_written_in_automatic_mode(dut):
+    # software's ratio trim: a code written before the search drives the pump through search,
+    # lock and calibration
+    bench = Bench(dut, Tile(corner="tt"))
+    await bench.reset()
+    bench.check(await bench.write(ICP, 20) == 0, "write of 20 to ICP refused")
+    bench.icp_codes.clear()
+    bench.check(await bench.run(6000, until=locked) is not None, "no lock with icp written")
+    await bench.run(1500)
+    status = await bench.read(STATUS)
+    bench.check(status & LOCK and status & BAND_DONE and status & CAL_DONE, f"STATUS {status:#04x}")
+    bench.check(bench.icp_codes == {20}, f"icp {sorted(bench.icp_codes)} after 20 was written")
+    bench.check(await bench.read(ICP) == 20, "ICP does not read the written code")
+    note(f"icp written as 20: band {bench.outputs['band']}, STATUS {status:#04x}")
     bench.finish()
 
 
