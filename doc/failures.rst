@@ -520,6 +520,14 @@ Band map removed under the model bench
    bench's rework had removed the ring-alone band map that the model bench uses to aim
    its band search. The map is back in bench_band beside the held-open decks.
 
+Ratio trim from the counts
+   bandsearch set icp once from the spread of the two ck_half counts, taking the pump at
+   its nominal current. The counts measure Kvco, which goes as 1/I, while the self-biased
+   pump's Icp already follows I, so the trim put the ring current's own error back into
+   the loop gain. In the logic bench run begun at 18:46 on 2026-12-23 (commit ac27033 of
+   branch s6-logic) the counts asked for codes far below 0 at tt and ff and the trim
+   stopped at 0. icp is now the ICP register's code (reset 16) in automatic mode too.
+
 Ring and buffers under mismatch
 -------------------------------
 

@@ -29,27 +29,25 @@ up, and a band whose slow end is above the target moves one code down, and the c
 repeated. When the moves reverse, or reach code 0 or the top code, no band brackets the
 target, and the search stops with ``band_fail`` and vctl held at vmid.
 
-The pump mirrors the ring's whole reference current, so Icp already follows the ring and
-the loop gain Icp R1 Kvco / (2 pi N) holds to first order over N, band, trk and
-temperature. icp[4:0] only trims the mirror ratio, Icp = 5 x ibcp x (48 + icp)/64, so code
-16 is the plain ratio and one code is 1.6 %. The difference of the two ck_half counts
-measures Kvco, and the search sets icp once to the code whose (48 + icp) x spread lies
-nearest GAIN_PRODUCT x N/2, within 0 to 31. GAIN_PRODUCT (1263) is the spread that puts the
-loop gain at 7.3 MHz, the middle of the window, for the design's 50 uA at code 16, R1 of
-20 kohm and vhi - vlo of 0.3 vdd at 0.7 V. The code is found by a 5-bit successive
-approximation on the product, a half rounded up, in 5 cycles. At the middle of the loop
-gain the spread is 118 edges at N = 12 and 178 at N = 18, and each count is good to one
-edge, so the slope is resolved to 2 % or better. A ring whose Kvco sits 19 % or more below
-the middle asks for code 31, where the spread at N = 12 falls to 96 edges.
+Counting ck_half keeps the bracket check fine at 512 cycles. One edge in 256 x N counts
+(3072 to 4608) is 0.03 % or less, where a 512-cycle count of ck_div would resolve only
+0.2 %. The two reads add 10 cycles (40 ns) to the search. No register carries the counts,
+so their difference is not kept once the check is done.
 
-Note that the logic sees Kvco but not the pump's current. The trim therefore puts the loop
-gain at its middle times the pump's current at code 16 over the design's 50 uA, so a
-corner or seed whose ring current is off by some percent keeps that error in its gain,
-where code 16 alone would have cancelled it. The model bench judges the result.
+The search leaves icp alone. The pump mirrors the ring's whole reference current, taken
+after the fine current, so Icp already follows the ring and the loop gain Icp R1 Kvco /
+(2 pi N) holds to first order over N, band, trk and temperature. icp[4:0] trims the
+mirror ratio, Icp = 5 x ibcp x (48 + icp)/64, so code 16 is the plain ratio and one code
+is 1.6 %. The code comes from the ICP register (reset 16) in automatic mode too, so
+software can still set the ratio trim, for example from a measurement at bring-up.
 
-Counting ck_half instead of ck_div keeps the counts at 512 cycles, which adds only the
-two 5-cycle reads to the search (40 ns). Counting ck_div to the same resolution would take
-about 4000 cycles a count, 30 us more.
+We tried trimming icp from the two counts and dropped it. Their difference measures
+Kvco, which goes as 1/I (Kvco ~ 0.63 f g_vi / I), while the logic can't see the pump's
+current and had to take the nominal ibcp for it. A trim computed that way puts the ring
+current's own error back into the loop gain, which then comes out as the target times the
+actual ibcp over the nominal one. ibr alone spans 13.4 to 29.2 uA over the crossings of
+the ranges, and code 16 alone cancels it. In the logic bench run begun at 18:46 on
+commit ac27033 of branch s6-logic the counts asked for codes far below 0 at tt and ff.
 
 The sequencer then releases the loop (``frc`` = 00). Lock is declared when the ck_div
 count over a 256-cycle window is within one of 256. From then on the difference keeps
@@ -175,7 +173,7 @@ Ports
      - bias enable, divider reset (low)
    * - band[4:0], trk[5:0], icp[4:0]
      - out
-     - band code, drift trim, pump ratio trim (1 + (icp - 16)/64)
+     - band code, drift trim, pump ratio trim (1 + (icp - 16)/64) from ICP
    * - frc[1:0]
      - out
      - 00 loop, 01 vctl at vlo, 10 at vmid, 11 at vhi
@@ -227,7 +225,7 @@ div69 gives only even ratios.
      - ICP
      - rw
      - 16
-     - as BAND, for icp
+     - icp in every mode
    * - 0x4
      - TRK
      - rw
@@ -261,8 +259,8 @@ div69 gives only even ratios.
      - identification
 
 In manual mode (CTRL.manual) the sequencer skips the search, the calibration and
-tracking, and BAND, ICP, TRK and the trims drive the tile. The band still rises one
-code per 8 cycles.
+tracking, and BAND, TRK and the trims drive the tile, as ICP always does. The band still
+rises one code per 8 cycles.
 
 Verification
 ------------
@@ -317,9 +315,8 @@ that no comparator decision is taken on a sensor still settling.
      - Checks
    * - cold_start_CORNER_nN
      - Lock from reset at tt, ss and ff with N = 12, 14, 16 and 18, a band that
-       brackets the target, ck_half counts 100 edges or more apart, icp within half a code
-       and two edges' worth of the trim for the expected spread, lock held and calibration
-       done
+       brackets the target, icp at 16 from reset to lock and ICP reading 16, lock held and
+       calibration done
    * - odd_ndiv_refused
      - NDIV = 15 and a write of ID refused with PSLVERR
    * - calibration_refused
@@ -342,11 +339,14 @@ that no comparator decision is taken on a sensor still settling.
      - no band brackets the target: band_fail, vctl at vmid
    * - drift_held_by_track
      - 7 % drift over 25000 cycles with both comparators 42 mV (2 sigma) into the window: lock held,
-       vctl within vlo to vhi, no track_rail, trk risen and icp held at the search's code
-       while the pump's current follows trk (DR11, DR19, DR25)
+       vctl within vlo to vhi, no track_rail, trk risen and icp held at 16 while the
+       pump's current follows trk (DR11, DR19, DR25)
    * - manual_codes
      - CTRL.manual with written band, icp and trims: lock on them, no search or calibration,
        lol cleared by writing 1
+   * - icp_written_in_automatic_mode
+     - ICP written as 20 after reset: icp at 20 through the search, lock and calibration,
+       and ICP reading 20
    * - run_cleared_and_set
      - CTRL.run at 0 in lock turns the tile off (en, rstn and band at 0, vctl at vmid), and
        at 1 it locks and calibrates again
@@ -358,22 +358,22 @@ that no comparator decision is taken on a sensor still settling.
 Results
 -------
 
-Every case passed in an own run of the logic bench on 2026-12-23, begun at 18:46 on
-commit ac27033 of branch s6-logic (``make logic``, 31 cases, 0 failures, 86 CPU-s). The
-tile data came from the ring bench runs begun at 12:18 (commit 0ae5ef7) and the model
-bench runs begun at 14:02 (commit b7cb487), at tt, ss and ff, so the ring is the one with
-the fine PMOS and the pump the former one, taken at its code 16. The figures come from
-the RTL around the tile model, not from transistors. The loop gain and bandwidth are the
-model's at the chosen icp and the band's Kvco over vlo to vhi.
+Every case passed in an own run of the logic bench on 2026-12-23, begun at 18:57 on
+commit 3dcbe51 of branch s6-logic (``python3 -u -m ondaq.bench_logic`` into
+``build/runs/logic2``, 32 cases, 0 failures, 90 CPU-s). The tile data came from the ring
+bench runs begun at 12:18 (commit 0ae5ef7) and the model bench runs begun at 14:02
+(commit b7cb487), at tt, ss and ff, so the ring is the one with the fine PMOS and the pump
+the former one, taken at its code 16. The figures come from the RTL around the tile
+model, not from transistors. icp stayed at 16 in every cold start, and the loop gain and
+bandwidth are the model's at that code and the band's Kvco over vlo to vhi.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 6 6 6 10 10 12 10
+   :widths: 8 6 6 10 10 12 10
 
    * - Corner
      - N
      - Band
-     - icp
      - Spread (edges)
      - Lock (us)
      - Loop gain (MHz)
@@ -381,63 +381,56 @@ model's at the chosen icp and the band's Kvco over vlo to vhi.
    * - tt
      - 12
      - 7
-     - 0
      - 366
-     - 8.03
-     - 10.78
-     - 15.14
+     - 8.01
+     - 14.38
+     - 21.32
    * - tt
      - 18
      - 18
-     - 0
      - 431
-     - 8.22
-     - 8.45
-     - 11.41
+     - 8.20
+     - 11.27
+     - 15.95
    * - ss
      - 12
      - 10
-     - 0
      - 159
-     - 8.10
-     - 4.73
-     - 6.15
+     - 8.08
+     - 6.30
+     - 8.43
    * - ss
      - 18
      - 23
-     - 8
      - 203
-     - 8.26
-     - 4.70
-     - 6.11
+     - 8.24
+     - 5.37
+     - 7.05
    * - ff
      - 12
      - 4
-     - 0
      - 825
-     - 8.03
-     - 23.68
-     - 39.78
+     - 8.01
+     - 31.57
+     - 57.91
    * - ff
      - 18
      - 14
-     - 0
      - 913
-     - 8.13
-     - 17.48
-     - 26.64
+     - 8.11
+     - 23.30
+     - 38.95
 
-That ring's Kvco is two to three times the current-mode design's, so at tt and ff the
-counts ask for codes far below 0 and the trim stops at 0, and the loop gain stays where
-the former pump and ring put it. The codes mean something only once the tile data is
-generated from runs of the self-biased pump and the current-mode ring. Every spread is
-above the 100 edges that 2 % asks for, and the two reads add 10 cycles (40 ns) to the
-search.
+That ring's Kvco is two to three times the current-mode design's, and the former pump
+does not follow the ring's current, so these loop gains say nothing yet about the
+self-biased loop. They will once the tile data is generated from runs of the self-biased
+pump and the current-mode ring.
 
 In the same run the mode jump cases put the ring into the slow mode from band 24, the
 first probe above band 18, and both locked on band 18. The NDIV write dropped lock 4
-cycles after it and relocked 7.75 us later, and the 0.22 % slip dropped lock 463 cycles
+cycles after it and relocked 7.73 us later, and the 0.22 % slip dropped lock 480 cycles
 after it began. Over the 7 % drift at tt, trk moved from 33 to 49 with vctl between 0.303
-and 0.311 V, icp stayed at the search's 0, and the pump's current followed the ring's from
-24.0 to 27.0 uA. With both comparators 42 mV into the window, trk changed 16 times in the
-samples seen (one every 256 cycles) and never turned back.
+and 0.311 V, icp stayed at 16, and the pump's current followed the ring's from 32.0 to
+35.9 uA. With both comparators 42 mV into the window, trk changed 16 times in the samples
+seen (one every 256 cycles) and never turned back. With ICP written as 20 after reset the
+tile locked on band 18 and calibrated with icp at 20 throughout.

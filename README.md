@@ -139,7 +139,7 @@ transistor loop, which costs about 8.4 CPU-seconds a simulated nanosecond:
 
 The band is chosen as bandsearch chooses it: a binary search at vmid (on the ring alone,
 which is cheap), then a bracket check on the held-open core, moving one band towards the
-target while the band does not bracket 4.5 GHz. icp is then set by bandsearch's rule,
+target while the band does not bracket 4.5 GHz. icp is then set by the former pump's rule,
 the code nearest 512 over the spread of two 512-cycle ck_div counts at vlo and vhi.
 
 The ring bench runs the core held open as the loop carries it: the bias block, the split
@@ -156,7 +156,7 @@ The model bench takes Kvco per band for N = 12, 14, 16 and 18 from the held-open
 (div2 and div69 give even N only), the pump's current at vtl and vth and its transfer from
 the bias-fed pump, and the dividers' delay, all at the corner. It gives bandwidth and
 peaking, the worst over vctl from vtl to vth (where tracking holds vctl while locked) and
-over the icp codes that bandsearch's rule picks with the count exact and one edge off
+over the icp codes that the former pump's rule picks with the count exact and one edge off
 either way, and lock from reset. At ss, where the jitter row is read, it also runs the
 ring's impulse sensitivity from charge kicks, the ring's sensitivity to vbm, vba and vbl
 from 2 mV steps, and .noise of the ring's devices, the pump and the bias and split blocks
@@ -167,7 +167,7 @@ The rbuf bench runs the ring, both buffers, dsense and comp with a fixed-seed th
 mismatch on every device (seeds 1 to 4), replays the logic's calibration on the
 comparator's decisions and reads quadrature and duty after trim. A seed that can't be
 measured is reported with its reason, the other seeds still run, and the bench then
-fails. The logic bench runs 31 cocotb cases on Icarus around a cycle model of the tile
+fails. The logic bench runs 29 cocotb cases on Icarus around a cycle model of the tile
 built on the loop model, the reset test, Yosys synthesis and the measurement tests, and
 fails when a run holds no case. The tile's band map, levels, trk sweep, pump current and
 icp codes come from `tests/cases/tile_gains.json`, which `make tile-data` writes from one
