@@ -20,21 +20,34 @@ Downward moves are made at once.
 The band search holds vctl at vmid (``frc`` = 10) and trk at 32. A first 64-cycle count
 of ck_div is taken at code 8, and a binary search on 64-cycle counts then finds the
 highest band that runs at or below N x 250 MHz (64 counts). The code above it is taken
-instead when both were counted and its count is nearer 64. Two 512-cycle counts with
-vctl forced to vlo and to vhi then check that the band brackets the target (512 counts
-or more at vlo, 512 or fewer at vhi). A band whose fast end falls short moves one code
+instead when both were counted and its count is nearer 64. Two 512-cycle counts of
+ck_half (div2's output, N/2 times ck_div's rate) with vctl forced to vlo and to vhi then
+check that the band brackets the target (256 x N counts or more at vlo, 256 x N or fewer
+at vhi). ck_half is too fast for the logic, so a ripple counter in the core counts it (see
+The core's ripple counter below). A band whose fast end falls short moves one code
 up, and a band whose slow end is above the target moves one code down, and the check is
 repeated. When the moves reverse, or reach code 0 or the top code, no band brackets the
 target, and the search stops with ``band_fail`` and vctl held at vmid.
 
-The difference of the two 512-cycle counts measures Kvco/N directly, so icp is chosen as
-the code nearest 512 divided by that difference, within 1 to 63. This holds Icp*Kvco/N at
-57 uA x 0.75 GHz/V over 18, with 2 uA a code and vhi - vlo = 0.21 V, which puts the
-loop near 10 MHz with vctl at vmid. At tt and N = 18, for example, the tile model's band 18
-gives counts that ask for icp 10.7, and the search sets 11 (logic bench run under Results).
-The pump takes codes up to 31, and the search's code is held
-within 1 to 31 by ``track`` on its way out (see Tracking). Each count is good to one edge,
-so the spread is good to two, which is 10 % of Kvco at tt and 18 % at ss.
+Counting ck_half keeps the bracket check fine at 512 cycles. One edge in 256 x N counts
+(3072 to 4608) is 0.03 % or less, where a 512-cycle count of ck_div would resolve only
+0.2 %. The two reads add 10 cycles (40 ns) to the search. No register carries the counts,
+so their difference is not kept once the check is done.
+
+The search leaves icp alone. The pump mirrors the ring's whole reference current, taken
+after the fine current, so Icp already follows the ring and the loop gain Icp R1 Kvco /
+(2 pi N) holds to first order over N, band, trk and temperature. icp[4:0] trims the
+mirror ratio, Icp = 5 x ibcp x (48 + icp)/64, so code 16 is the plain ratio and one code
+is 1.6 %. The code comes from the ICP register (reset 16) in automatic mode too, so
+software can still set the ratio trim, for example from a measurement at bring-up.
+
+We tried trimming icp from the two counts and dropped it. Their difference measures
+Kvco, which goes as 1/I (Kvco ~ 0.63 f g_vi / I), while the logic can't see the pump's
+current and had to take the nominal ibcp for it. A trim computed that way puts the ring
+current's own error back into the loop gain, which then comes out as the target times the
+actual ibcp over the nominal one. ibr alone spans 13.4 to 29.2 uA over the crossings of
+the ranges, and code 16 alone cancels it. In the logic bench run begun at 18:46 on
+commit ac27033 of branch s6-logic the counts asked for codes far below 0 at tt and ff.
 
 The sequencer then releases the loop (``frc`` = 00). Lock is declared when the ck_div
 count over a 256-cycle window is within one of 256. From then on the difference keeps
@@ -68,17 +81,49 @@ While locked, the two vctl comparators are read once every 1024 cycles. ``vctl_h
 trk, which is the parameter ``RISES`` of ``track``. A step asked for at 0 or 63 sets
 ``track_rail``.
 
-The drift that trk takes up also moves Kvco: a tile that warms up runs slower and with less
-Kvco, so trk rises and the loop would narrow (DR16). ``track`` therefore moves icp with trk.
-The pump gets the search's code plus (trk - 32) x 22/16, rounded to the nearest code and
-held within 1 to 31. The search runs at trk 32, so the offset is zero until tracking
-moves. The rate (parameter ``ICP_RATE``, in sixteenths of a code a trk step) comes from
-the model bench. Between -40 C and 0.735 V and 125 C and 0.665 V, N = 18's band asks for
-about 33 more codes at every corner, but trk moves 26 steps at ss, 20 at tt and 15 at ff
-to hold its frequency, so the corners want rates of 19, 27 and 36. We use 22, which
-leaves the code about 1.5 times too high at tt and 2 times at ff for a tile searched hot
-and cooled, and 0.7 times at ss. A tile searched cold and warmed wants 45 to 48 codes
-when hot, and the pump stops at 31.
+icp is not moved by tracking. The pump's mirror takes the ring's current after the trk
+trim and the fine current, so Icp follows trk by itself (DR25).
+
+The core's ripple counter
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counter sits in the analog core beside div2 and is built of the core's own ``dff``
+cells. Its enable comes from the logic and is taken into the ck_half domain by two
+``dff`` on ck_half's rising edge, then a third ``dff`` on its falling edge (clocked by an
+inverted ck_half). The third one's q gates ck_half through a NAND and an inverter, so the
+gated clock can only open or close while ck_half is low and no runt pulse reaches the
+counter. The counter itself is 14 ``dff`` in toggle connection (d from qb), the first
+clocked by the gated ck_half and each next one by the previous stage's qb, so q of the
+14 stages is the count, LSB first. ``count_rstn`` drives rstn of every one of the 17 flops.
+The top of 16383 edges in 2.048 us is a ring at 16 GHz, far above any band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - Signal
+     - Dir
+     - Function
+   * - ck_half
+     - in
+     - div2's q, the clock div69 takes
+   * - count_run
+     - in
+     - from the logic: counts while high
+   * - count_rstn
+     - in
+     - from the logic: every flop at 0 while low
+   * - half_count[13:0]
+     - out
+     - the count, read by the logic through a two-flop synchroniser
+
+The logic clears the counter until the count state starts, raises ``count_run`` one
+cycle later for exactly 512 reference cycles, and reads the count 5 cycles after it
+falls, while ``count_rstn`` stays high. By then the gate has closed (at most 2.5 ck_half
+periods, 2.2 ns at the slowest band of ss) and the ripple has settled, so the value
+passes the synchroniser without moving. The enable's synchroniser delays the start and
+the stop alike, so each count is good to one edge. The release of ``count_rstn`` can't
+upset a flop, because with ``count_run`` low no stage has a clock edge or a changing d.
 
 Output calibration
 ~~~~~~~~~~~~~~~~~~
@@ -117,6 +162,9 @@ Ports
    * - ck_div
      - in
      - divided ring clock
+   * - half_count[13:0]
+     - in
+     - the core's ripple counter on ck_half
    * - bgood, mode, cmpout, vctl_lo, vctl_hi
      - in
      - bias ready, modedet, comp on dsense, vctl below vtl, vctl above vth
@@ -125,10 +173,13 @@ Ports
      - bias enable, divider reset (low)
    * - band[4:0], trk[5:0], icp[4:0]
      - out
-     - band code, drift trim, pump current (2 uA a code)
+     - band code, drift trim, pump ratio trim (1 + (icp - 16)/64) from ICP
    * - frc[1:0]
      - out
      - 00 loop, 01 vctl at vlo, 10 at vmid, 11 at vhi
+   * - count_run, count_rstn
+     - out
+     - ripple counter's enable and clear (low)
    * - msel[1:0]
      - out
      - div69 ratio 6 + msel, so N = 2 x (6 + msel)
@@ -174,7 +225,7 @@ div69 gives only even ratios.
      - ICP
      - rw
      - 16
-     - as BAND, for icp
+     - icp in every mode
    * - 0x4
      - TRK
      - rw
@@ -208,8 +259,8 @@ div69 gives only even ratios.
      - identification
 
 In manual mode (CTRL.manual) the sequencer skips the search, the calibration and
-tracking, and BAND, ICP, TRK and the trims drive the tile. The band still rises one
-code per 8 cycles.
+tracking, and BAND, TRK and the trims drive the tile, as ICP always does. The band still
+rises one code per 8 cycles.
 
 Verification
 ------------
@@ -230,8 +281,14 @@ tree, a map with a code out of the fast mode and a corner without both runs. The
 bench writes ``ring_results.json`` in its run folder and gives the supply, vlo to vhi,
 every band's frequency at vlo, vmid and vhi, and the frequency of the N = 18 band against
 trk. Between vlo, vmid and vhi the tuning is taken as straight, and every band follows the
-same trk curve. The model bench writes ``model_results.json`` and gives the pump's current
-a code, and the band, icp code, vctl and local Kvco at N = 12, 15 and 18. The trk slew,
+same trk curve. The model bench writes ``model_results.json`` and gives the pump's current,
+and the band, icp code, vctl and local Kvco at N = 12, 14, 16 and 18. A run of the
+self-biased pump gives its unit as ``icp_unit_ua`` (Icp = unit x (48 + icp) at trk 32 and
+vmid), and the tile scales it by the ring's current against the search's, taken from the
+map and the trk curve through f ~ I^0.63, so it follows trk and vctl as the mirror does.
+The file in the tree still holds runs of the former pump, which give ``icp_per_code_ua``
+(Icp = icp x unit), and until runs of the self-biased pump replace them the tile takes
+that pump's current at code 16 as the middle of the ratio. The trk slew,
 the taps and the slow mode's 0.75 of the fast frequency are design values kept in
 ``ondaq/tile.py``. The sensor's gains there are still those of the former dsense (2 vdd a
 unit of duty, and 10 % of duty and 16 degrees over the 16 trim codes). dsense now reads a
@@ -258,8 +315,8 @@ that no comparator decision is taken on a sensor still settling.
      - Checks
    * - cold_start_CORNER_nN
      - Lock from reset at tt, ss and ff with N = 12, 14, 16 and 18, a band that
-       brackets the target, icp within 12 % of 512 over the expected count spread, lock
-       held and calibration done
+       brackets the target, icp at 16 from reset to lock and ICP reading 16, lock held and
+       calibration done
    * - odd_ndiv_refused
      - NDIV = 15 and a write of ID refused with PSLVERR
    * - calibration_refused
@@ -282,10 +339,14 @@ that no comparator decision is taken on a sensor still settling.
      - no band brackets the target: band_fail, vctl at vmid
    * - drift_held_by_track
      - 7 % drift over 25000 cycles with both comparators 42 mV (2 sigma) into the window: lock held,
-       vctl within vlo to vhi, no track_rail, icp risen with trk (DR11, DR16, DR19)
+       vctl within vlo to vhi, no track_rail, trk risen and icp held at 16 while the
+       pump's current follows trk (DR11, DR19, DR25)
    * - manual_codes
      - CTRL.manual with written band, icp and trims: lock on them, no search or calibration,
        lol cleared by writing 1
+   * - icp_written_in_automatic_mode
+     - ICP written as 20 after reset: icp at 20 through the search, lock and calibration,
+       and ICP reading 20
    * - run_cleared_and_set
      - CTRL.run at 0 in lock turns the tile off (en, rstn and band at 0, vctl at vmid), and
        at 1 it locks and calibrates again
@@ -297,70 +358,79 @@ that no comparator decision is taken on a sensor still settling.
 Results
 -------
 
-Every case passed in an own run of the logic bench on 2026-12-23, begun at 13:08 on
-commit f03703b (``make logic``, 31 cases, 0 failures, 136 CPU-s). The tile data came from
-the ring bench runs begun at 12:18 (commit 0ae5ef7) and the model bench runs begun at
-12:53 (commit d46f7da), at tt, ss and ff. The figures come from the RTL around the tile
-model, not from transistors. The cold starts chose these codes, and the bandwidth and
-peaking are the model's at the chosen icp and the band's Kvco over vlo to vhi.
+Every case passed in an own run of the logic bench on 2026-12-23, begun at 18:57 on
+commit 3dcbe51 of branch s6-logic (``python3 -u -m ondaq.bench_logic`` into
+``build/runs/logic2``, 32 cases, 0 failures, 90 CPU-s). The tile data came from the ring
+bench runs begun at 12:18 (commit 0ae5ef7) and the model bench runs begun at 14:02
+(commit b7cb487), at tt, ss and ff, so the ring is the one with the fine PMOS and the pump
+the former one, taken at its code 16. The figures come from the RTL around the tile
+model, not from transistors. icp stayed at 16 in every cold start, and the loop gain and
+bandwidth are the model's at that code and the band's Kvco over vlo to vhi.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 6 6 6 10 10 10
+   :widths: 8 6 6 10 10 12 10
 
    * - Corner
      - N
      - Band
-     - icp
+     - Spread (edges)
      - Lock (us)
+     - Loop gain (MHz)
      - BW (MHz)
-     - Peaking (dB)
    * - tt
      - 12
      - 7
-     - 8
-     - 8.00
-     - 9.58
-     - 0.76
+     - 366
+     - 8.01
+     - 14.38
+     - 21.32
    * - tt
      - 18
      - 18
-     - 11
-     - 8.19
-     - 10.41
-     - 0.72
+     - 431
+     - 8.20
+     - 11.27
+     - 15.95
    * - ss
      - 12
      - 10
-     - 19
-     - 8.06
-     - 10.38
-     - 0.55
+     - 159
+     - 8.08
+     - 6.30
+     - 8.43
    * - ss
      - 18
      - 23
-     - 23
-     - 8.22
-     - 10.75
-     - 0.54
+     - 203
+     - 8.24
+     - 5.37
+     - 7.05
    * - ff
      - 12
      - 4
-     - 4
-     - 8.00
-     - 10.60
-     - 1.00
+     - 825
+     - 8.01
+     - 31.57
+     - 57.91
    * - ff
      - 18
      - 14
-     - 5
-     - 8.09
-     - 9.76
-     - 1.06
+     - 913
+     - 8.11
+     - 23.30
+     - 38.95
+
+That ring's Kvco is two to three times the current-mode design's, and the former pump
+does not follow the ring's current, so these loop gains say nothing yet about the
+self-biased loop. They will once the tile data is generated from runs of the self-biased
+pump and the current-mode ring.
 
 In the same run the mode jump cases put the ring into the slow mode from band 24, the
-first probe above band 18, and both locked on band 18. The NDIV write dropped lock 4 cycles after it and relocked
-7.72 us later, and the 0.22 % slip dropped lock 729 cycles after it began. Over the 7 %
-drift at tt, trk moved from 33 to 49 with vctl between 0.303 and 0.311 V, and icp from 12
-to 31. With both comparators 42 mV into the window, trk changed 16 times in the samples
-seen (one every 256 cycles) and never turned back.
+first probe above band 18, and both locked on band 18. The NDIV write dropped lock 4
+cycles after it and relocked 7.73 us later, and the 0.22 % slip dropped lock 480 cycles
+after it began. Over the 7 % drift at tt, trk moved from 33 to 49 with vctl between 0.303
+and 0.311 V, icp stayed at 16, and the pump's current followed the ring's from 32.0 to
+35.9 uA. With both comparators 42 mV into the window, trk changed 16 times in the samples
+seen (one every 256 cycles) and never turned back. With ICP written as 20 after reset the
+tile locked on band 18 and calibrated with icp at 20 throughout.
