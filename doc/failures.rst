@@ -485,6 +485,16 @@ Jitter deck with ideal bias lines
    fix is a slew RC of 10 pF or more with 100 kohm or less and a shared path at 0.5 mA or
    filtered, which is not built yet, so the row stays open.
 
+Short reads in the model bench
+   To save CPU the ring map went to 2 ns a code and the held-open core's plateaus to
+   0.75 ns with a 0.5 ns read (own run of the model bench at ss begun at 18:27 on
+   2026-12-23). The map reads the last 1.5 ns of a code but no earlier than 1.5 ns in, so
+   2 ns left 0.5 ns, which held no full period below 2.8 GHz. Codes 0 to 8 read nothing,
+   the interpolation held code 12's 3.08 GHz down to code 0, and the aim for N = 12 fell on
+   code 0 (2.3 GHz). A 0.5 ns read is also 1.5 periods at 3.0 GHz, and the first plateau
+   found no full period. The map is back at 2.5 ns a code (every fourth code) and the
+   plateaus at 0.9 ns with a 0.6 ns read.
+
 Logic
 -----
 

@@ -48,9 +48,12 @@ window as the temperature moves. The loop's gain is the local slope of the tunin
 and the curve bends, so the model bench judges the bandwidth and peaking at nine slopes
 across vtl to vth and reports the worst. The slopes come from a cubic through the held-open
 core's frequencies at the five taps vlo, vtl, vmid, vth and vhi. The pump's current is read
-with vctl held at vtl and at vth, and at each of the nine points Icp is taken on the
-straight line between the two. bw_mhz and peaking_db are the worst over every N, every point
-and the three codes. At tt and N = 18, for
+with the pump held up and then held down, fed by the bias block and the split as drawn, with
+vctl at vtl, vmid and vth and at every code that the counts give. Half the difference of the
+two is Icp, so the leakage on vctl drops out. At each of the nine points Icp is taken on the
+straight line between the levels. bw_mhz and peaking_db are the worst over every N, every
+point and the three codes, each with the tuning path's pole in the ring's transfer (below).
+At tt and N = 18, for
 example, the slope is 1.16 GHz/V at vtl and 0.62 at vth, so with icp 25 the bandwidth runs
 from 13.9 MHz down to 7.0 MHz across the window. Its geometric middle is 9.9 MHz, so the
 count rule is centred, and the row can only be met when the slope varies by less than
@@ -58,12 +61,39 @@ about 1.22 times across the window (1.5 times for 8 to 12 MHz, less the count er
 icp step). A slope of the wrong sign, where a curve turns, gives positive feedback and
 counts as no bandwidth.
 
-While the loop tracks, ``track`` moves icp with trk from the search's code, which runs to
-63 before it is held within 1 to 31 (the logic document gives the rule). The
-bandwidth_drift row takes N = 18's band, chooses the code from the count spread at one end
-of the temperature and supply ranges, moves trk by the steps that hold the band's
-frequency at the other end, applies the same rule, and takes Kvco over vlo to vhi at that
-end with trk at 32.
+The pump's current follows the ring's own current once ibcp is mirrored from it, so icp is
+chosen once and ``track`` leaves it alone. The bandwidth_drift row takes N = 18's band,
+chooses the code from the count spread at one end of the temperature and supply ranges,
+and takes both Kvco (vlo to vhi) and Icp (the pump held at vmid, at that code) at the other
+end, with trk at 32 at both. The held-open core and the pump's DC run at the far end include
+the corner's header and then set .temp and vdd, so the process stays the corner's. The
+pump's feed is read from the netlists: the split's ibcp once the split has that port, and
+the bias block's before.
+
+Tuning path's pole
+------------------
+
+vctl reaches the ring's frequency through whatever lies between (today the dcells' fine
+devices, with current-mode tuning the V-to-I, its mirrors, the replica amplifier and vbl),
+and that path has a pole of its own. The first held-open core run steps vctl from vhi to
+vlo after the first band's five plateaus and holds it for 1.5 ns. The ring's rising edges
+from 0.4 ns before the step are fitted with a frequency that moves from f0 to f1 through one
+pole. For each time constant on a log grid from 2 ps to 5 ns the fit is linear in the
+phase, f0 and f1, and the best time constant is refined by a parabola. A best fit at 2 ps
+means that the path settles within the ring's own cycle, and the pole is then printed as
+that bound (80 GHz) with a note. The bench prints the pole (vctl_pole_mhz), the misfit in
+cycles, and the share of the step left where each plateau's read begins
+(plateau_unsettled_pct), since the plateaus are read 0.3 ns after each step.
+
+The pole enters the loop as 1/(1 + s tau) between vctl and the frequency. A unit charge on
+the filter then moves the count by Kvco times the integral g(t) of the filtered vctl, which
+is still a ramp, a step and two exponentials, so the z-transform stays exact. Its terms are
+in ``bench_model.open_loop``, and with tau at zero it is the model's own open loop. For
+example, with the model's first-cut gains at N = 18 (0.75 GHz/V, the code the counts give,
+0.2 ns of divider lag), a pole at 100 MHz widens the bandwidth from 10.3 to 11.1 MHz and
+raises the peaking from 0.73 to 0.76 dB, which is why the plan asks for 100 MHz or more.
+The far-end cases of bandwidth_drift take the pole read at the corner, and the jitter's
+noise transfer leaves it out.
 
 Time-domain loop
 ----------------
@@ -118,7 +148,7 @@ points. Each source reaches the output through the loop:
      - 4kTR in series with C1, through the filter to vctl
      - high-passed
    * - pump
-     - .noise of the pump with up and dn both on and ibcp from the bias block, gated by the reset pulse's share of the cycle
+     - .noise of the pump with up and dn both on, fed by the bias block and the split, gated by the reset pulse's share of the cycle
      - low-passed (H), referred by T/Icp
    * - dividers and PFD
      - kT/C on 12 switching nodes of an assumed 1 fF each, over ck_div's measured slope
@@ -163,15 +193,19 @@ in power by group:
    * - ``replica``
      - the replica, its reference and its amplifier (nets rep, ref, mir and tail)
    * - ``vtoi``
-     - a V-to-I with its gate on vctl, and the resistor at its source
+     - a V-to-I with its gate on vctl, and every device and resistor on its source
    * - ``mirrors``
-     - every other device of the split: the mirrors, the trk and band switches and the inverters
+     - the mirrors (a device on a diode's gate net or on the slew RC's output), the trk and band switches, the inverters and the release RCs
+   * - ``split_other``
+     - any device of the split that no rule above places, printed with its names
    * - ``bias``
      - the bias block
    * - ``ring_loads``
      - the ring's own devices, whose noise reaches the lines only through their gates
 
-The device shares must add up to the output within 2 %, or the run fails. The ISF and
+The device shares must add up to the output within 2 %, or the run fails. Every group is
+printed as jitter_<group>_ps, at zero where the split has no such device (the V-to-I before
+current-mode tuning). The ISF and
 .noise runs are made only at the corners where the specification reads the jitter row (ss),
 and the bench prints no jitter figure at the others.
 

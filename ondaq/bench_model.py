@@ -9,6 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
+import control
 import numpy as np
 
 from . import bench_band, bench_loop, bench_pump, bench_ring, drive, measure, model, sim, tile, tile_data
@@ -27,11 +28,12 @@ LEVEL_NAMES = ("vlo", "vtl", "vmid", "vth", "vhi")
 LEVELS = tuple(tile.TAPS[name] for name in LEVEL_NAMES)
 INNER_POINTS = 9
 
-# Ring map at vmid, every other code for 2.5 ns, to aim the core's bands; the odd codes are
-# interpolated. The core runs about 6 % faster than the ring alone at the same code and vctl,
-# so the aim starts from that ratio.
+# Ring map at vmid, every fourth code for 2.5 ns, to aim the core's bands; the codes between
+# are interpolated. The map reads the last 1 ns of each code, and 2 ns a code (0.5 ns read)
+# gave no frequency below 2.8 GHz at ss, so the aim fell on code 0. The core runs about 6 %
+# faster than the ring alone at the same code and vctl, so the aim starts from that ratio.
 MAP_STEP_NS = 2.5
-MAP_CODES = list(range(0, 31, 2)) + [31]
+MAP_CODES = list(range(0, 29, 4)) + [31]
 CORE_OVER_RING = 1.06
 
 # Held-open core: vctl at vmid while the ring starts, then a plateau at each of vlo, vmid and
@@ -46,16 +48,33 @@ CODE_STEP = 0.1e-9
 CODE_SETTLE = 0.3e-9
 CORE_VECTORS = ["v(ck_i)", "v(ck_div)", "v(mode)"]
 
+# The held-open core runs at the loop bench's own core steps, 5 ps and 4 ps below 0 C, which
+# its pilot and ten-cycle runs held at tt, ss and ff in the CI run begun at 14:46 on 2026-12-23.
+# Long runs sit at their step cap, so this cuts them to 0.6 of the former 3 ps (0.5 of 2 ps
+# cold).
+CORE_STEP = bench_loop.CORE_STEP
+COLD_CORE_STEP = bench_loop.COLD_CORE_STEP
+
+# Tuning path's pole: after the first band's plateaus vctl steps from vhi to vlo and holds for
+# POLE_HOLD, and the ring's edges from POLE_BEFORE ahead of the step are fitted with one pole.
+# Taus below POLE_TAUS[0] can't be told from the ring's own response within a cycle.
+POLE_HOLD = 1.5e-9
+POLE_BEFORE = 0.4e-9
+POLE_TAUS = (2e-12, 5e-9)
+POLE_GRID = 160
+
 # Drift case: Kvco at the far end of the temperature and supply ranges from vlo and vhi
 ENDS = {"cold": (-40.0, 0.735), "hot": (125.0, 0.665)}
 
-# pump transfer: two cycles on time, then one skew a cycle (ck_div's edge minus the reference's)
+# Pump: Icp from the pump held up and held down at vtl, vmid and vth, then a transfer run at vmid
+# with two cycles on time and one skew a cycle (ck_div's edge minus the reference's) for the
+# dead zone and the reset pulse
 PUMP_WARMUP = 2
-PUMP_CYCLES = [0.0] * PUMP_WARMUP + [x * 1e-12 for x in (0, -400, -20, -5, 5, 20, 400)]
+PUMP_CYCLES = [0.0] * PUMP_WARMUP + [x * 1e-12 for x in (0, -20, -5, 5, 20)]
 
 # ISF: small charge kicks into ph1p, spaced by a golden-ratio share of the period on top of
 # whole cycles, so that their phases spread over the cycle
-KICKS = 28
+KICKS = 24
 KICK_CHARGE = 0.05e-15
 KICK_WIDTH = 5e-12
 KICK_GAP_CYCLES = 2.618
@@ -70,8 +89,8 @@ ISF_COLUMNS = ["ph1p", "ph1n", "ph8p", "ph8n", "ph6p", "ph6n", "vbl", "vbm", "vb
 # reads the frequency over the end of every segment. The split's side stays where it was.
 LINES = ("vbm", "vba", "vbl")
 LINE_STEP = 2e-3
-LINE_SEGMENT = 2.5e-9
-LINE_SETTLE = 1.0e-9
+LINE_SEGMENT = 2.0e-9
+LINE_SETTLE = 0.9e-9
 LINE_EDGE = 20e-12
 
 # .noise of the bias lines from 1 kHz to 1 GHz, ten points a decade
@@ -86,16 +105,24 @@ RING_NODES = 16
 
 # The jitter row is read where the limits say, and the ISF and .noise runs only there
 LIMITS = sim.ROOT / "signoff" / "ondaq.limits.toml"
+RING8 = sim.ROOT / "spice" / "ring8.spice"
 JITTER_ROW = "jitter"
 
 # Noise groups of the bias lines. The split's devices are told apart by their nets: the trk
-# slew resistor and its bypass switches, the replica and its amplifier, a V-to-I with its
-# gate on vctl and the resistor at its source, and every other mirror, switch and inverter.
+# slew resistor and its bypass switches, the replica and its amplifier, the V-to-I (gate on
+# vctl, and whatever sits on its source), and the mirrors, switches and inverters. A device
+# that none of these rules places goes into split_other, which is printed with its members.
 SLEW_NETS = {"ibt", "ibs"}
 REPLICA_NETS = {"rep", "ref", "mir", "tail"}
+CONTROL_NETS = ("band", "trk", "bgood", "late", "hold", "en")
+RAILS = {"vdd", "vss"}
 INSTANCE_GROUPS = {"xbias": "bias", "xring": "ring_loads"}
-SHARE_ORDER = ("ring", "pump", "r1", "slew_rc", "replica", "mirrors", "bias", "vtoi", "ring_loads", "other",
-               "div_pfd", "dead_zone")
+SHARES = ("ring", "pump", "r1", "vtoi", "slew_rc", "replica", "mirrors", "split_other", "bias", "ring_loads",
+          "other", "div_pfd", "dead_zone")
+
+# the line deck's operating point, and loads on the bias block's unused outputs
+OPERATING_NODES = ("vbm", "vba", "vbl", "ibr", "bgood")
+BIAS_LOADS = ["rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k"]
 
 # divider and PFD edge noise: kT/C on each switching node (an assumed 1 fF) over ck_div's slope
 SWITCHING_NODES = 12
@@ -140,10 +167,11 @@ def aim(frequencies, target, ratio):
 
 # held-open core with the band stepped between plateaus
 
-def core_plan(codes, levels, first):
-    """vctl wave, code schedule and the read windows [(code, level index, start, stop)]."""
+def core_plan(codes, levels, first, pole=False):
+    """vctl wave, code schedule, the read windows [(code, level index, start, stop)], the stop
+    time, and with pole the moment of the vctl step that the pole is read from."""
     points, schedule, reads = [(0.0, levels[len(levels) // 2])], [(0.0, codes[0])], []
-    moment = first
+    moment, step_at = first, None
     for index, code in enumerate(codes):
         if index:
             previous = codes[index - 1]
@@ -156,8 +184,12 @@ def core_plan(codes, levels, first):
             points += [(moment, points[-1][1]), (moment + 20e-12, level)]
             reads.append((code, level_index, moment + PLATEAU - READ, moment + PLATEAU))
             moment += PLATEAU
+        if pole and index == 0:
+            points += [(moment, points[-1][1]), (moment + 20e-12, levels[0])]
+            step_at = moment + 10e-12
+            moment += POLE_HOLD
     wave = " ".join(f"{x:.6g} {y:.6g}" for x, y in points)
-    return wave, schedule, reads, moment
+    return wave, schedule, reads, moment, step_at
 
 
 def driven_band(deck, codes, schedule, release):
@@ -171,12 +203,16 @@ def driven_band(deck, codes, schedule, release):
     return deck.replace(old, f"{lines}\nxcore ref en {reset} band4 band3 band2 band1 band0 ")
 
 
-def core_run(setup, codes, name, levels=None, dividers=True):
-    """Frequencies of the held-open core at each code and level, and with dividers the lag of
-    ck_div behind ck_i and ck_div's slope."""
+def core_step(temperature):
+    return COLD_CORE_STEP if temperature < 0 else CORE_STEP
+
+
+def core_run(setup, codes, name, levels=None, dividers=True, pole=False):
+    """Frequencies of the held-open core at each code and level, with dividers the lag of ck_div
+    behind ck_i and ck_div's slope, and with pole the tuning path's pole fit."""
     levels = levels or [share * setup.vdd for share in LEVELS]
     first = COLD_FIRST_PLATEAU if sim.header_temp(setup.header) < 0 else FIRST_PLATEAU
-    wave, schedule, reads, stop = core_plan(codes, levels, first)
+    wave, schedule, reads, stop, step_at = core_plan(codes, levels, first, pole=pole)
     release = first if dividers else None
     deck = bench_loop.core_deck(setup, "held open, band stepped", codes[0], stop, vctl_wave=wave, release=release,
                                 vectors=CORE_VECTORS, data=f"{name}.txt")
@@ -189,13 +225,56 @@ def core_run(setup, codes, name, levels=None, dividers=True):
                                                                                      end)
         if np.mean(waves["mode"][(t >= start) & (t <= end)]) > level:
             raise sim.SimulationError(f"{name}: the held-open core reads the slow mode at band {code}")
+    fitted = None
+    if pole:
+        edges = measure.crossings(t, waves["ck_i"], level, "rise", start=step_at - POLE_BEFORE, stop=stop)
+        fitted = tuning_pole(edges, step_at)
     if not dividers:
-        return levels, found, None, None
+        return levels, found, None, None, fitted
 
     div_edges = measure.crossings(t, waves["ck_div"], level, "rise", start=release + 1e-9)
     clock = measure.crossings(t, waves["ck_i"], level, "rise", start=release)
     slope = ck_div_slope(t, waves["ck_div"], setup.vdd, div_edges)
-    return levels, found, divider_lag(clock, div_edges), slope
+    return levels, found, divider_lag(clock, div_edges), slope, fitted
+
+
+def settled_phase(edges, step_at, tau):
+    """Least-squares fit of the edges' count k = phase0 + f0 (t - step) + (f1 - f0) h(t - step),
+    with h the phase that a unit frequency step gains through one pole of time constant tau.
+    Returns (f0, f1, rms misfit in cycles)."""
+    x = np.asarray(edges, dtype=float) - step_at
+    after = np.clip(x, 0.0, None)
+    shaped = after - tau * (1 - np.exp(-after / tau))
+    matrix = np.column_stack([np.ones_like(x), x, shaped])
+    counts = np.arange(x.size, dtype=float)
+    solution, *_ = np.linalg.lstsq(matrix, counts, rcond=None)
+    misfit = float(np.sqrt(np.mean((matrix @ solution - counts) ** 2)))
+    return float(solution[1]), float(solution[1] + solution[2]), misfit
+
+
+def tuning_pole(edges, step_at, taus=POLE_TAUS, points=POLE_GRID):
+    """The pole of vctl's path to the ring's frequency, from the rising edges around a vctl step.
+
+    The edges are fitted with a frequency that moves from f0 to f1 through one pole, over a
+    log grid of time constants, and the best is refined by a parabola in log tau. A tau at
+    the grid's lower end means that the path settles within the ring's own cycle, and the
+    pole is then given as that bound.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if np.count_nonzero(edges < step_at) < 2 or np.count_nonzero(edges > step_at) < 4:
+        raise sim.SimulationError("too few ring edges around the vctl step to read the tuning pole")
+    grid = np.geomspace(*taus, points)
+    misfits = np.array([settled_phase(edges, step_at, tau)[2] for tau in grid])
+    best = int(np.argmin(misfits))
+    tau = float(grid[best])
+    if 0 < best < points - 1:
+        logs = np.log(grid[best - 1:best + 2])
+        curve = np.polyfit(logs, misfits[best - 1:best + 2], 2)
+        if curve[0] > 0:
+            tau = float(np.exp(np.clip(-curve[1] / (2 * curve[0]), logs[0], logs[-1])))
+    f0, f1, misfit = settled_phase(edges, step_at, tau)
+    return {"tau": tau, "pole_hz": 1 / (2 * np.pi * tau), "bound": best == 0, "f_before": f0, "f_after": f1,
+            "misfit_cycles": misfit}
 
 
 def divider_lag(clock, div_edges, longest=1e-9):
@@ -297,16 +376,19 @@ def fit_band(levels, frequencies, target, n):
 
 
 def choose_bands(setup, ring):
-    """One core run for the three bands aimed from the ring map; a band that misses its bracket
-    is moved and checked once more in a second run."""
+    """One core run for the four bands aimed from the ring map, with the tuning pole's step after
+    the first band; a band that misses its bracket is moved and checked once more in a second run."""
     ratios = {n: CORE_OVER_RING for n in TARGETS}
     codes = {n: aim(ring, target, CORE_OVER_RING) for n, target in TARGETS.items()}
-    bands, lag, slope = {}, None, None
+    bands, lag, slope, pole = {}, None, None, None
     for attempt in range(2):
         wanted = sorted({codes[n] for n in TARGETS if n not in bands})
-        # the dividers run in the first run only, since a second one can end before ck_div's first edge
-        levels, found, lag_now, slope_now = core_run(setup, wanted, f"core{attempt}", dividers=attempt == 0)
+        # the dividers and the pole's step run in the first run only, since a second one can
+        # end before ck_div's first edge
+        levels, found, lag_now, slope_now, pole_now = core_run(setup, wanted, f"core{attempt}",
+                                                               dividers=attempt == 0, pole=attempt == 0)
         lag, slope = lag if lag is not None else lag_now, slope if slope is not None else slope_now
+        pole = pole or pole_now
         for n, target in TARGETS.items():
             if n in bands:
                 continue
@@ -327,12 +409,60 @@ def choose_bands(setup, ring):
             codes[n] = moved
         if all(n in bands for n in TARGETS):
             break
-    return {n: bands[n] for n in TARGETS}, lag, slope
+    return {n: bands[n] for n in TARGETS}, lag, slope, pole
 
 
-def window_response(gains, slopes, currents=None):
+# loop with the tuning path's pole
+
+def open_loop(gains, tau=0.0):
+    """G(z) with one pole of time constant tau between vctl and the ring's frequency.
+
+    A unit charge moves vctl by v(t) = a + (settled/tau_f) exp(-t/tau_f), with a = 1/Ctot and
+    tau_f the filter's own pole. Through the tuning pole the frequency follows u(t), and the
+    count moves by |Kvco| times g(t), the integral of u:
+    g(t) = a t + (settled - a tau) - c_f exp(-t/tau_f) + c_v exp(-t/tau), sampled at kT - div_delay.
+    With tau at zero this is the model's own open loop.
+    """
+    if tau <= 1e-6 * gains.period:
+        return model.open_loop(gains)
+    period, delay = gains.period, gains.div_delay
+    total = gains.c1 + gains.c2
+    filter_tau = gains.r1 * gains.c1 * gains.c2 / total
+    if abs(filter_tau - tau) < 1e-3 * filter_tau:
+        tau *= 1.001
+    slope = 1 / total
+    settled = gains.r1 * gains.c1 ** 2 / total ** 2
+    filter_part = settled * filter_tau / (filter_tau - tau)
+    tuning_part = slope * tau + settled * tau / (filter_tau - tau)
+    gain = gains.icp * abs(gains.kvco) / (gains.n * gains.f_ref)
+    ramp = control.tf([slope * period, 0.0], [1.0, -2.0, 1.0], period)
+    step = control.tf([settled - slope * tau - slope * delay], [1.0, -1.0], period)
+    filter_decay = control.tf([filter_part * np.exp(-(period - delay) / filter_tau)],
+                              [1.0, -np.exp(-period / filter_tau)], period)
+    tuning_decay = control.tf([tuning_part * np.exp(-(period - delay) / tau)], [1.0, -np.exp(-period / tau)],
+                              period)
+    return gain * (ramp + step - filter_decay + tuning_decay)
+
+
+def bandwidth_peaking(gains, tau=0.0, points=4000):
+    """The -3 dB bandwidth (Hz) and peaking (dB) of the sampled closed loop with the tuning pole."""
+    if tau <= 1e-6 * gains.period:
+        return model.bandwidth_peaking(gains, points)
+    closed = control.minreal(control.feedback(open_loop(gains, tau), 1), verbose=False)
+    f = np.logspace(4, np.log10(gains.f_ref / 2) - 1e-6, points)
+    magnitude_db = 20 * np.log10(np.abs(control.frequency_response(closed, 2 * np.pi * f).magnitude).ravel())
+    peaking = max(0.0, float(magnitude_db.max()))
+    below = np.nonzero(magnitude_db < -3.0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the closed loop with the tuning pole has no -3 dB point below Nyquist")
+    k = below[0]
+    span = np.log10(f[k - 1:k + 1])
+    return float(10 ** np.interp(-3.0, magnitude_db[k - 1:k + 1][::-1], span[::-1])), peaking
+
+
+def window_response(gains, slopes, currents=None, tau=0.0):
     """Bandwidth and peaking of the loop at each of the local slopes (Hz/V) across the window,
-    with the pump current at each point when currents is given.
+    with the pump current at each point when currents is given, and the tuning pole tau.
 
     The ring's frequency falls as vctl rises, and the loop only closes with that sign. Where a
     tuning curve turns, a slope of the other sign feeds back positively and the loop runs
@@ -350,18 +480,19 @@ def window_response(gains, slopes, currents=None):
             found.append((0.0, None))
         else:
             moved = vars(gains) | {"kvco": float(slope), "icp": float(current)}
-            found.append(model.bandwidth_peaking(model.Gains(**moved)))
+            found.append(bandwidth_peaking(model.Gains(**moved), tau))
     return found
 
 
-def pump_current(points, vtl, vth, per_code_vtl, per_code_vth, code):
-    """Icp at each vctl in points, from the pump's current a code read at vtl and at vth,
-    straight between them and held at the nearer value outside."""
-    if not vth > vtl:
-        raise ValueError(f"vth ({vth!r}) must lie above vtl ({vtl!r})")
-    if not (per_code_vtl > 0 and per_code_vth > 0):
-        raise ValueError("the pump's current a code must be positive at vtl and vth")
-    return code * np.interp(np.asarray(points, dtype=float), [vtl, vth], [per_code_vtl, per_code_vth])
+def pump_current(points, levels, currents):
+    """Icp at each vctl in points from the currents read at the rising levels, straight between
+    them and held at the nearer end outside."""
+    levels, currents = np.asarray(levels, dtype=float), np.asarray(currents, dtype=float)
+    if levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise ValueError(f"the pump's levels {levels.tolist()} must be two or more, rising")
+    if levels.size != currents.size or not np.all(currents > 0):
+        raise ValueError("the pump needs one positive current at each level")
+    return np.interp(np.asarray(points, dtype=float), levels, currents)
 
 
 def edge_codes(spread):
@@ -392,17 +523,142 @@ def end_header(setup, temperature, vdd):
 def end_kvco(setup, code, temperature, vdd, name):
     """Window Kvco of one band at another temperature and supply, from vlo and vhi."""
     other = bench_loop.Setup(end_header(setup, temperature, vdd), setup.netlist, setup.cells, setup.folder, vdd,
-                             step=bench_loop.COLD_STEP if temperature < 0 else bench_loop.MAX_STEP,
-                             costs=setup.costs)
+                             step=core_step(temperature), costs=setup.costs)
     levels = [WINDOW[0] * vdd, WINDOW[2] * vdd]
-    levels, found, _, _ = core_run(other, [code], name, levels=levels, dividers=False)
+    levels, found, _, _, _ = core_run(other, [code], name, levels=levels, dividers=False)
     return (found[code][1] - found[code][0]) / (levels[1] - levels[0]), found[code]
 
 
-# pump transfer with the bias block's ibcp
+# bias path and pump
+
+def ports(netlist, cell):
+    """A cell's ports, from the netlist (ring8 from its own SPICE file)."""
+    path = RING8 if cell == "ring8" else netlist
+    return bench_ring.subckt_lines(path, cell)[0].split()[2:]
+
+
+def wired(netlist, cell, instance, nodes):
+    """An instance of one of our cells with each port on nodes[port]. Ports are read from the
+    netlist, so a port added to the cell fails here until the deck says where it goes."""
+    found = ports(netlist, cell)
+    missing = [port for port in found if port not in nodes]
+    if missing:
+        raise sim.SimulationError(f"{cell} has ports that the deck does not wire: {' '.join(missing)}")
+    return f"{instance} " + " ".join(nodes[port] for port in found) + f" {cell}"
+
+
+def pump_feeder(netlist):
+    """The block whose ibcp feeds the pump: the split once it mirrors the ring's current, else the bias block."""
+    return "split" if "ibcp" in ports(netlist, "split") else "bias"
+
+
+def bias_line(netlist, supply="vdd", enable="tie_one"):
+    nodes = {port: port for port in ("ibr", "ibbi", "ibbq", "ibb3", "vlo", "vtl", "vmid", "vth", "vhi", "bgood")}
+    nodes |= {"ibcp": "ibcp" if pump_feeder(netlist) == "bias" else "ibcp_bias"}
+    return wired(netlist, "bias", "xbias", nodes | {"en": enable, "vdd": supply, "vss": "0"})
+
+
+def split_line(netlist, band, trk, supply="vdd"):
+    """The split at a fixed band and trk through tie cells, bgood from the bias block."""
+    nodes = {f"band{bit}": "tie_one" if (band >> bit) & 1 else "tie_zero" for bit in range(5)}
+    nodes |= {f"trk{bit}": "tie_one" if (trk >> bit) & 1 else "tie_zero" for bit in range(6)}
+    nodes |= {port: port for port in ("bgood", "ibr", "vbm", "vba", "vbl", "vctl", "ibcp")}
+    return wired(netlist, "split", "xsplit", nodes | {"vdd": supply, "vss": "0"})
+
+
+def pump_line(netlist, controls, supply="vdd"):
+    """The pump with its controls on the nodes that controls names, the taps from the bias block."""
+    nodes = {port: port for port in ("ibcp", "vctl", "vlo", "vmid", "vhi")}
+    return wired(netlist, "cp", "xcp", nodes | controls | {"vdd": supply, "vss": "0"})
+
+
+def ring_line():
+    """The ring with its phases on nodes of their own names, as a load on the bias lines."""
+    nodes = {phase: phase for phase in bench_band.PHASES}
+    nodes |= {"vctl": "vctl", "vbm": "vbm", "vba": "vba", "vbl": "vbl", "vdd": "vring", "vss": "0"}
+    return wired(None, "ring8", "xring", nodes)
+
+
+def dcell_line(netlist):
+    nodes = {port: port for port in ("inp", "inn", "auxp", "auxn", "outp", "outn", "vctl", "vbm", "vba", "vbl")}
+    return wired(netlist, "dcell", "xcell", nodes | {"vdd": "vdd", "vss": "0"})
+
+
+def bias_path(netlist, band, trk, supply="vdd", pump=True, enable="tie_one"):
+    """Bias block and split as drawn, each output that nothing in the deck takes into a resistor."""
+    lines = [bias_line(netlist, supply, enable), split_line(netlist, band, trk, supply), *BIAS_LOADS]
+    if pump_feeder(netlist) == "split" and "ibcp" in ports(netlist, "bias"):
+        lines.append("rload_ibcp_bias ibcp_bias 0 10k")
+    if not pump:
+        lines.append("rload_ibcp ibcp 0 10k")
+    return lines
+
+
+def pump_controls(code, up, dn, level_nodes=True):
+    """The pump's control ports on the tie cells (level_nodes False) or on nodes of their own
+    for DC sources that a control loop alters."""
+    held = bench_pump.static_inputs(code, up, dn)
+    if level_nodes:
+        return {name: "one" if bit else "zero" for name, bit in held.items()}
+    return {name: f"c_{name}" for name in held} | {"frc1": "tie_zero", "frc0": "tie_zero"}
+
+
+def pump_dc_deck(setup, header, band, trk, levels, codes):
+    """The pump held down and then up at each vctl level and icp code, fed by the bias path.
+
+    Each op from scratch needs gmin stepping (about a second here), so each code is one DC
+    sweep, nested over vctl and a select line that turns dn off and up on; the later points
+    start from the earlier ones."""
+    vdd = sim.header_vdd(header)
+    volts = [level for _, level in levels]
+    spacing = np.diff(volts)
+    if spacing.size and (np.any(spacing <= 0) or np.ptp(spacing) > 1e-9):
+        raise ValueError(f"the pump's DC levels {volts} must rise in equal steps")
+    step = float(spacing[0]) if spacing.size else 1.0
+    lines = ["* pump current held up and down, fed by bias and split", f'.include "{header}"', setup.cells,
+             # The operating point fails at -40 C without the shunt and the looser abstol.
+             ".option rshunt=1e12 abstol=1e-10",
+             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties(),
+             *bias_path(setup.netlist, band, trk), f"vhold vctl 0 {volts[0]:.5f}",
+             pump_line(setup.netlist, pump_controls(0, 0, 0, level_nodes=False)),
+             "vselect select 0 0",
+             f"bc_up c_up 0 v = {vdd:.4f} * v(select)", f"bc_upb c_upb 0 v = {vdd:.4f} * (1 - v(select))",
+             f"bc_dn c_dn 0 v = {vdd:.4f} * (1 - v(select))", f"bc_dnb c_dnb 0 v = {vdd:.4f} * v(select)"]
+    lines += [f"vc_icp{bit} c_icp{bit} 0 0" for bit in range(5)]
+    lines += [".control"]
+    for code in codes:
+        lines += [f"alter vc_icp{bit} dc = {((code >> bit) & 1) * vdd:.4f}" for bit in range(5)]
+        lines.append(f"dc vhold {volts[0]:.5f} {volts[-1] + step / 4:.5f} {step:.5f} vselect 0 1 1")
+        for select, direction in enumerate(("dn", "up")):
+            for index, (name, _) in enumerate(levels):
+                point = select * len(levels) + index
+                lines += [f"let pump_{name}_{code}_{direction} = i(vhold)[{point}]",
+                          f"print pump_{name}_{code}_{direction}"]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(setup, header, band, trk, levels, codes, name):
+    """Icp {level name: {code: A}} at each (name, volts) of levels, the mean of the pump held up
+    and held down, so that the leakage on vctl cancels."""
+    codes = sorted(set(int(code) for code in codes))
+    _, values = setup.run(pump_dc_deck(setup, header, band, trk, levels, codes), name)
+    found = {}
+    for level, _ in levels:
+        for code in codes:
+            keys = [f"pump_{level}_{code}_{direction}" for direction in ("up", "dn")]
+            if any(key not in values for key in keys):
+                raise sim.SimulationError(f"{name}: no pump current printed at {level}, code {code}")
+            # up sinks from vctl, so vhold sources it (ngspice's i(vhold) is then negative)
+            current = (values[keys[1]] - values[keys[0]]) / 2
+            if not current > 0:
+                raise sim.SimulationError(f"{name}: Icp at {level}, code {code} is {current * 1e6:.3g} uA")
+            found.setdefault(level, {})[code] = float(current)
+    return found
+
 
 def skew_wave(vdd):
-    """ck_div's stand-in: rising PUMP_OFFSETS from the reference's edge, one a cycle after two on time."""
+    """ck_div's stand-in: rising PUMP_CYCLES from the reference's edge, one a cycle after two on time."""
     points = [(0.0, 0.0)]
     for cycle, offset in enumerate(PUMP_CYCLES):
         rise = 1e-9 + cycle * T_REF + offset
@@ -410,44 +666,34 @@ def skew_wave(vdd):
     return "pwl(" + " ".join(f"{x:.6g} {y:.4g}" for x, y in points) + ")"
 
 
-def bias_instance(netlist):
-    """The bias block with each port on a node of its own name, fed from the pump's supply.
-    Ports are read from the netlist so that taps added to the block need no change here."""
-    ports = bench_ring.subckt_lines(netlist, "bias")[0].split()[2:]
-    nodes = {"vdd": "vcp", "vss": "0"}
-    return "xbias " + " ".join(nodes.get(port, port) for port in ports) + " bias"
-
-
-def pump_deck(setup, code, vhold, data):
+def pump_deck(setup, band, code, vhold, data):
     vdd = setup.vdd
-    held = bench_pump.static_inputs(code, 0, 0)
-    codes = " ".join("one" if held[name] else "zero" for name in bench_pump.PUMP_PORTS.split()[4:])
     stop = 1e-9 + len(PUMP_CYCLES) * T_REF - T_REF / 4
     edge = drive.EDGE
-    lines = ["* PFD and pump transfer with the bias block", f'.include "{setup.header}"', setup.cells,
+    lines = ["* PFD and pump transfer fed by bias and split", f'.include "{setup.header}"', setup.cells,
              # Trap rings on the pump's switched nodes until the step collapses, so this deck uses gear.
              bench_pump.OPTIONS, ".option method=gear",
              f"vdrv vdrv 0 {bench_pump.RAMP}", f"vpfd vpfd 0 {bench_pump.RAMP}", f"vcp vcp 0 {bench_pump.RAMP}",
-             *drive.bit_source("en", [(0.0, 0), (bench_loop.EN_AT, 1)]),
-             bias_instance(setup.netlist),
-             "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
+             *drive.ties(), *drive.bit_source("en_bias", [(0.0, 0), (bench_loop.EN_AT, 1)]),
+             *bias_path(setup.netlist, band, model.TRK_MIDDLE, "vcp", enable="en_bias"),
              f"vhold vctl 0 {vhold:.5f}",
              f"vref_src ref_src 0 pulse(0 {{vdd}} 1n {edge} {edge} {T_REF / 2 - edge:.6g} {T_REF:.6g})",
              f"xref_buf 0 vdrv ref_src ref {drive.BUFFER}",
              f"vfb_src fb_src 0 {skew_wave(vdd)}",
              f"xfb_buf 0 vdrv fb_src fb {drive.BUFFER}",
              *bench_pump.levels(), "xpfd ref fb up upb dn dnb vpfd 0 pfd",
-             f"xcp up upb dn dnb {codes} ibcp vctl vlo vmid vhi vcp 0 cp",
+             pump_line(setup.netlist, pump_controls(code, 0, 0) | {port: port for port in ("up", "upb", "dn", "dnb")},
+                       "vcp"),
              ".control", f"tran 0.5p {stop:.6g} 0 {bench_pump.MAX_STEP:.3g}",
              *sim.wrdata_lines(data, ["i(vhold)", "v(up)", "v(dn)"]),
              "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pump_transfer(setup, code, vhold, name):
-    """Icp from the widest skews, the dead zone from the narrow ones, and the reset pulse's width,
-    with vctl held at vhold."""
-    setup.run(pump_deck(setup, code, vhold, f"{name}.txt"), name)
+def pump_transfer(setup, band, code, vhold, icp, name):
+    """Dead zone, static offset and small-skew gain against the held pump's Icp, and the reset
+    pulse's width, with vctl held at vhold."""
+    setup.run(pump_deck(setup, band, code, vhold, f"{name}.txt"), name)
     t, columns = sim.read_wrdata(setup.folder / f"{name}.txt", ["i_out", "up", "dn"])
     charge = {}
     for cycle, offset in enumerate(PUMP_CYCLES):
@@ -461,10 +707,6 @@ def pump_transfer(setup, code, vhold, name):
 
     # the net charge is -Icp*skew (ck_div late gives up, which sinks current from vctl)
     zero = charge[0.0]
-    wide = [-(charge[offset] - zero) / offset for offset in charge if abs(offset) >= 100e-12]
-    icp = float(np.mean(wide))
-    if not icp > 0:
-        raise sim.SimulationError(f"pump: the transfer's slope gives Icp = {icp * 1e6:.2f} uA")
     gains = {offset: -(charge[offset] - zero) / offset / icp for offset in charge if offset}
     dead = max([abs(offset) for offset, gain in gains.items() if gain < 0.5], default=0.0)
 
@@ -473,10 +715,9 @@ def pump_transfer(setup, code, vhold, name):
     level = setup.vdd / 2
     rise = measure.crossings(t, columns["up"], level, "rise", start=start, stop=start + T_REF)
     fall = measure.crossings(t, columns["up"], level, "fall", start=rise[0])
-    figures = {"icp_ua": icp * 1e6, "dead_zone_ps": dead * 1e12, "reset_ps": (fall[0] - rise[0]) * 1e12,
-               "static_offset_ps": zero / icp * 1e12,
-               "gain_small_rel": min(gain for offset, gain in gains.items() if abs(offset) <= 5e-12)}
-    return icp, figures
+    return {"dead_zone_ps": dead * 1e12, "reset_ps": (fall[0] - rise[0]) * 1e12, "static_offset_ps": zero / icp * 1e12,
+            "gain_small_rel": min(gain for offset, gain in gains.items() if abs(offset) <= 5e-12),
+            "gain_20ps_rel": float(np.mean([gain for offset, gain in gains.items() if abs(offset) >= 20e-12]))}
 
 
 # ISF and line sensitivity: the ring alone, kicked, then its bias lines stepped
@@ -624,8 +865,7 @@ def dcell_noise_deck(setup, bias, name):
         lines.append(f"v{node} {node} 0 {bias[node]:.6g}")
     for node in ("outp", "outn"):
         lines += [f"v{node}_set {node}_set 0 {bias[node]:.6g}", f"l{node} {node}_set {node} {HOLD_HENRY:g}"]
-    lines += ["xcell inp inn auxp auxn outp outn vctl vbm vba vbl vdd 0 dcell",
-              "itest 0 outp dc 0 ac 1",
+    lines += [dcell_line(setup.netlist), "itest 0 outp dc 0 ac 1",
               ".control", "noise v(outp) itest dec 4 1k 10g", "setplot noise1", "set wr_singlescale",
               f"wrdata {name}.txt inoise_spectrum", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -676,33 +916,6 @@ def ring_noise(setup, isf, vctl):
                      "white_a2_per_hz": float(np.mean(white_levels))}
 
 
-def wired(netlist, cell, instance, nodes):
-    """An instance of one of our cells with each port on nodes[port]. Ports are read from the
-    netlist, so a port added to the cell fails here until the deck says where it goes."""
-    ports = bench_ring.subckt_lines(netlist, cell)[0].split()[2:]
-    missing = [port for port in ports if port not in nodes]
-    if missing:
-        raise sim.SimulationError(f"{cell} has ports that the noise deck does not wire: {' '.join(missing)}")
-    return f"{instance} " + " ".join(nodes[port] for port in ports) + f" {cell}"
-
-
-def bias_nodes(supply="vdd"):
-    """The bias block on, its unused outputs into resistors and the taps on their own nodes."""
-    nodes = {port: port for port in ("ibr", "ibcp", "ibbi", "ibbq", "ibb3", "vlo", "vtl", "vmid", "vth", "vhi",
-                                     "bgood")}
-    return nodes | {"en": "tie_one", "vdd": supply, "vss": "0"}
-
-
-OPERATING_NODES = ("vbm", "vba", "vbl", "ibr", "bgood")
-BIAS_LOADS = ["rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k"]
-
-
-def split_nodes(band, trk):
-    """The split at a fixed band and trk through tie cells, bgood from the bias block."""
-    nodes = {f"band{bit}": "tie_one" if (band >> bit) & 1 else "tie_zero" for bit in range(5)}
-    nodes |= {f"trk{bit}": "tie_one" if (trk >> bit) & 1 else "tie_zero" for bit in range(6)}
-    return nodes | {"bgood": "bgood", "ibr": "ibr", "vbm": "vbm", "vba": "vba", "vbl": "vbl", "vctl": "vctl",
-                    "vdd": "vdd", "vss": "0"}
 
 
 def line_noise_deck(setup, band, vctl, common, sensitivity, name):
@@ -719,9 +932,7 @@ def line_noise_deck(setup, band, vctl, common, sensitivity, name):
              ".option rshunt=1e12 abstol=1e-10",
              "vdd vdd 0 {vdd}", "vring vring 0 {vdd}", "vdrv vdrv 0 {vdd}", f"vctl vctl 0 {vctl:.6g}",
              *drive.ties(),
-             wired(setup.netlist, "bias", "xbias", bias_nodes()), *BIAS_LOADS, "rload_ibcp ibcp 0 10k",
-             wired(setup.netlist, "split", "xsplit", split_nodes(band, model.TRK_MIDDLE)),
-             "xring " + " ".join(bench_band.PHASES) + " vctl vbm vba vbl vring 0 ring8"]
+             *bias_path(setup.netlist, band, model.TRK_MIDDLE, pump=False), ring_line()]
     lines += [f"v{phase} {phase} 0 {common:.6g}" for phase in bench_band.PHASES]
 
     # fractional frequency: sensitivity-weighted sum of the lines
@@ -784,34 +995,47 @@ def device_noise(vectors, prefix="onoise_"):
 
 
 def split_groups(lines):
-    """Noise group of each device of the split, from its nets."""
+    """Noise group of each device of the split, from its nets; a device that no rule places is
+    in split_other."""
     devices = []
     for line in lines[1:]:
         fields = line.split()
         if not fields or fields[0][0] in "*.+":
             continue
         devices.append((fields[0].lower(), [node.lower() for node in fields[1:]]))
-    vtoi_sources = {nodes[2] for name, nodes in devices if name[0] == "n" and nodes[1] == "vctl"} - {"vdd", "vss"}
+    mosfets = [(name, nodes[:3]) for name, nodes in devices if name[0] == "n" and len(nodes) >= 4]
+    vtoi_sources = {source for _, (_, gate, source) in mosfets if gate == "vctl"} - RAILS
+    diodes = {drain for _, (drain, gate, _) in mosfets if drain == gate}
+
+    def control(net):
+        return net.startswith(CONTROL_NETS)
+
     groups = {}
     for name, nodes in devices:
-        if name[0] == "n":
+        if name[0] == "n" and len(nodes) >= 4:
             drain, gate, source = nodes[:3]
-            if gate == "vctl":
+            if gate == "vctl" or {drain, source} & vtoi_sources:
                 groups[name] = "vtoi"
             elif {drain, source} == SLEW_NETS:
                 groups[name] = "slew_rc"
             elif {drain, gate, source} & REPLICA_NETS:
                 groups[name] = "replica"
-            else:
+            elif gate in diodes or gate in SLEW_NETS or control(gate) or control(drain):
                 groups[name] = "mirrors"
-        elif name[0] == "r":
+            else:
+                groups[name] = "split_other"
+        elif name[0] == "r" and len(nodes) >= 2:
             ends = set(nodes[:2])
             if ends & SLEW_NETS:
                 groups[name] = "slew_rc"
             elif ends & vtoi_sources:
                 groups[name] = "vtoi"
-            else:
+            elif ends & REPLICA_NETS:
+                groups[name] = "replica"
+            elif any(control(end) for end in ends):
                 groups[name] = "mirrors"
+            else:
+                groups[name] = "split_other"
     return groups
 
 
@@ -820,8 +1044,8 @@ def group_of(device, groups):
     parts = device.lower().split(".")
     if len(parts) < 3:
         return "other"
-    if parts[1] == "xsplit" and len(parts) == 3:
-        return groups.get(parts[2], "mirrors")
+    if parts[1] == "xsplit":
+        return groups.get(parts[2], "split_other") if len(parts) == 3 else "split_other"
     return INSTANCE_GROUPS.get(parts[1], "other")
 
 
@@ -841,7 +1065,11 @@ def line_noise(setup, band, vctl, common, sensitivity):
     text, values = setup.run(line_noise_deck(setup, band, vctl, common, sensitivity, name), name)
     vectors = read_ascii_raw(setup.folder / f"{name}.raw")
     frequency, total = vectors["frequency"], vectors["onoise_spectrum"] ** 2
-    found = grouped_noise(device_noise(vectors), split_groups(bench_ring.subckt_lines(setup.netlist, "split")))
+    groups = split_groups(bench_ring.subckt_lines(setup.netlist, "split"))
+    unplaced = sorted(name for name, group in groups.items() if group == "split_other")
+    if unplaced:
+        print(f"split_other holds {len(unplaced)} devices of the split: {' '.join(unplaced)}", file=sys.stderr)
+    found = grouped_noise(device_noise(vectors), groups)
     summed = sum(found.values())
     if not np.allclose(summed, total, rtol=0.02, atol=0):
         raise sim.SimulationError(f"{name}: the devices' noise adds to {np.sqrt(summed[0]):.3g}, the output reads "
@@ -857,28 +1085,26 @@ def line_noise(setup, band, vctl, common, sensitivity):
     return {group: density(spectrum) for group, spectrum in found.items()}, operating
 
 
-def pump_noise_deck(setup, code):
+def pump_noise_deck(setup, band, code):
     vdd = setup.vdd
-    held = bench_pump.static_inputs(code, 1, 1)
-    nodes = " ".join("one" if held[name] else "zero" for name in bench_pump.PUMP_PORTS.split())
-    lines = ["* pump noise with up and dn both on, ibcp from the bias block", f'.include "{setup.header}"',
+    lines = ["* pump noise with up and dn both on, fed by bias and split", f'.include "{setup.header}"',
              setup.cells,
              # The operating point fails at -40 C without the shunt and the looser abstol. KLU
              # is left out because it breaks .noise.
              ".option rshunt=1e12 abstol=1e-10",
              "vdrv vdrv 0 {vdd}", "vcp vcp 0 {vdd}", *drive.ties(),
              *bench_pump.levels(),
-             wired(setup.netlist, "bias", "xbias", bias_nodes("vcp")), *BIAS_LOADS, "rload_ibr ibr 0 10k",
+             *bias_path(setup.netlist, band, model.TRK_MIDDLE, "vcp"),
              f"vset vset 0 {WINDOW[1] * vdd:.5f}", f"lhold vset vctl {HOLD_HENRY:g}",
-             f"xcp {nodes} ibcp vctl vlo vmid vhi vcp 0 cp", "itest 0 vctl dc 0 ac 1",
+             pump_line(setup.netlist, pump_controls(code, 1, 1), "vcp"), "itest 0 vctl dc 0 ac 1",
              ".control", "noise v(vctl) itest dec 4 1k 10g", "setplot noise1", "set wr_singlescale",
              "wrdata pump_noise.txt inoise_spectrum", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pump_noise(setup, code, reset_s):
+def pump_noise(setup, band, code, reset_s):
     """The pump's noise current while up and dn overlap, gated by the reset pulse each cycle."""
-    setup.run(pump_noise_deck(setup, code), "pump_noise")
+    setup.run(pump_noise_deck(setup, band, code), "pump_noise")
     data = np.loadtxt(setup.folder / "pump_noise.txt", ndmin=2)
     frequency, spectrum = data[:, 0], data[:, 1] ** 2
     duty = reset_s / T_REF
@@ -931,7 +1157,7 @@ def jitter_estimate(setup, band, gains, code, reset, dead_zone, div_slope, tempe
     lines_total = sum(density([1e6])[0] for density in line_densities.values())
     show("lines_l1mhz_dbc", 10 * np.log10((carrier / 1e6) ** 2 * lines_total / 2))
 
-    pump_density = pump_noise(setup, code, reset)
+    pump_density = pump_noise(setup, band["code"], code, reset)
     edge_jitter = np.sqrt(SWITCHING_NODES * model.BOLTZMANN * (temperature + 273.15) / NODE_CAPACITANCE) / div_slope
     sources = [model.NoiseSource("ring", "ring", ring_density),
                model.resistor_source(gains, temperature),
@@ -945,8 +1171,9 @@ def jitter_estimate(setup, band, gains, code, reset, dead_zone, div_slope, tempe
     # within the dead zone the loop is open and the phase wanders over it
     shares["dead_zone"] = dead_zone / np.sqrt(3)
     total = float(np.sqrt(total ** 2 + shares["dead_zone"] ** 2))
-    for name in sorted(shares, key=lambda name: SHARE_ORDER.index(name) if name in SHARE_ORDER else len(SHARE_ORDER)):
-        show(f"jitter_{name}_ps", shares[name] * 1e12)
+    # every named share is printed, at zero where the deck has no such device
+    for name in SHARES + tuple(sorted(set(shares) - set(SHARES))):
+        show(f"jitter_{name}_ps", shares.get(name, 0.0) * 1e12)
     show("jitter_ps", total * 1e12)
     return total, shares
 
@@ -992,15 +1219,14 @@ def main():
     cells = sim.cells_text(netlist, folder, extra_kit=[drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW])
     started = time.time()
     record = tile_data.run_record("model")
-    setup = bench_loop.Setup(header, netlist, cells, folder, vdd)
-    if temperature < 0:
-        setup.step = bench_loop.COLD_STEP
+    setup = bench_loop.Setup(header, netlist, cells, folder, vdd, step=core_step(temperature))
     show("rfac", rfac)
     show("cfac", cfac)
+    show("core_step_ps", setup.step * 1e12)
 
     # bands for N = 12, 14, 16 and 18: the ring's map aims, the held-open core decides
     ring = ring_map(setup)
-    bands, div_lag, div_slope = choose_bands(setup, ring)
+    bands, div_lag, div_slope, pole = choose_bands(setup, ring)
     show("div_delay_ps", div_lag * 1e12)
     for n, band in bands.items():
         show(f"band_n{n}", band["code"])
@@ -1016,26 +1242,47 @@ def main():
         # one edge in each of the two counts
         show(f"kvco_count_err_n{n}_pct", 200 / abs(band["spread"]) if band["spread"] else float("inf"))
 
-    # pump at N = 18's code with vctl at vtl and at vth: Icp per code, transfer and dead zone
-    codes = {n: band["icp_code"] for n, band in bands.items()}
-    vtl, vth = tile.TAPS["vtl"] * vdd, tile.TAPS["vth"] * vdd
-    per_code, pumps = {}, {}
-    for name, level in (("vtl", vtl), ("vth", vth)):
-        icp_18, pumps[name] = pump_transfer(setup, codes[18], level, f"pump_{name}")
-        per_code[name] = icp_18 / codes[18]
-        show(f"icp_per_code_{name}_ua", per_code[name] * 1e6)
-        for figure in ("dead_zone_ps", "reset_ps", "static_offset_ps", "gain_small_rel"):
-            show(f"pump_{figure}_{name}", pumps[name][figure])
-    dead_zone = max(pump["dead_zone_ps"] for pump in pumps.values()) * 1e-12
-    reset = float(np.mean([pump["reset_ps"] for pump in pumps.values()])) * 1e-12
+    # the tuning path's pole, from the vctl step after the first band's plateaus
+    tau = pole["tau"]
+    if pole["bound"]:
+        print(f"the tuning path settles within the fit's shortest tau ({POLE_TAUS[0] * 1e12:g} ps), so its pole "
+              f"is given as that bound", file=sys.stderr)
+    show("vctl_pole_mhz", pole["pole_hz"] / 1e6)
+    show("vctl_pole_tau_ps", tau * 1e12)
+    show("vctl_pole_misfit_cycles", pole["misfit_cycles"])
+    show("vctl_pole_f_before_ghz", pole["f_before"] / 1e9)
+    show("vctl_pole_f_after_ghz", pole["f_after"] / 1e9)
+    # what of the step is left where each plateau's read begins
+    show("plateau_unsettled_pct", 100 * np.exp(-(PLATEAU - READ) / tau))
+
+    # Icp with the pump held up and down at vtl, vmid and vth, at every code the counts give. The
+    # pump's feed comes before the band split, so N = 18's band serves every N.
+    levels = [(name, tile.TAPS[name] * vdd) for name in ("vtl", "vmid", "vth")]
+    volts = [level for _, level in levels]
+    cases = {n: edge_codes(band["spread"]) for n, band in bands.items()}
+    icp = pump_currents(setup, header, bands[18]["code"], model.TRK_MIDDLE, levels,
+                        [code for case in cases.values() for code in case.values()], "icp")
 
     def icp_at(points, code):
-        return pump_current(points, vtl, vth, per_code["vtl"], per_code["vth"], code)
+        return pump_current(points, volts, [icp[name][code] for name, _ in levels])
+
+    codes = {n: band["icp_code"] for n, band in bands.items()}
+    for n in bands:
+        for name, _ in levels:
+            show(f"icp_n{n}_{name}_ua", icp[name][codes[n]] * 1e6)
+    per_code = {name: icp[name][codes[18]] / codes[18] for name in ("vtl", "vth")}
+
+    # transfer at vmid: dead zone, reset pulse and the small-skew gain
+    pump = pump_transfer(setup, bands[18]["code"], codes[18], WINDOW[1] * vdd, icp["vmid"][codes[18]], "pump_vmid")
+    for figure, value in pump.items():
+        show(f"pump_{figure}", value)
+    dead_zone = pump["dead_zone_ps"] * 1e-12
+    reset = pump["reset_ps"] * 1e-12
 
     # bandwidth and peaking at each N, worst over vtl to vth and over one edge of count error
     print("bw_mhz and peaking_db are the worst over vctl from vtl to vth at N = 12, 14, 16 and 18, with Icp read "
-          "at vtl and vth, and with the icp code that bandsearch's counts at vlo and vhi give, and the codes that "
-          "they give one edge off either way", file=sys.stderr)
+          "at vtl, vmid and vth, the icp code that bandsearch's counts at vlo and vhi give and the codes that "
+          "they give one edge off either way, and the tuning path's pole in the ring's transfer", file=sys.stderr)
     gains = {}
     for n, band in bands.items():
         gains[n] = model.Gains(n=n, icp=float(icp_at([band["vctl"]], codes[n])[0]), kvco=band["kvco"],
@@ -1043,10 +1290,10 @@ def main():
                                f_vco=tuning(band["fit"], band["levels"]), dead_zone=dead_zone, div_delay=div_lag,
                                rails=(0.0, vdd))
         show(f"icp_code_n{n}", codes[n])
-        show(f"bw_lock_n{n}_mhz", model.bandwidth_peaking(gains[n])[0] / 1e6)
+        show(f"bw_lock_n{n}_mhz", bandwidth_peaking(gains[n], tau)[0] / 1e6)
         band["bw"], band["peaking"] = [], []
-        for case, code in edge_codes(band["spread"]).items():
-            inner = window_response(gains[n], band["inner_kvco"], icp_at(band["inner"], code))
+        for case, code in cases[n].items():
+            inner = window_response(gains[n], band["inner_kvco"], icp_at(band["inner"], code), tau)
             bandwidths = [bw for bw, _ in inner]
             band["bw"] += bandwidths
             band["peaking"].append(worst_peaking(inner))
@@ -1061,40 +1308,34 @@ def main():
         show(f"peaking_inner_n{n}_db", max(band["peaking"]))
     show("bw_mhz", worst_bandwidth([bw for band in bands.values() for bw in band["bw"]]) / 1e6)
     show("peaking_db", max(max(band["peaking"]) for band in bands.values()))
-    per_code_middle = float(np.mean(list(per_code.values())))
 
-    # drift: icp chosen at one end of temperature and supply, moved with trk as track moves it,
-    # and Kvco (vlo to vhi, trk 32) at the other end (N = 18's band)
+    # drift: icp chosen from the counts at one end of temperature and supply, Kvco (vlo to vhi)
+    # and Icp (vmid) at the other, N = 18's band at trk 32
     band = bands[18]
     end = {}
     for key, (end_temperature, end_vdd) in ENDS.items():
         if abs(end_temperature - temperature) < 1 and abs(end_vdd - vdd) < 1e-3:
-            kvco, found = band["window_kvco"], [band["frequencies"][0], band["frequencies"][-1]]
+            kvco, found, end_header_path = band["window_kvco"], [band["frequencies"][0], band["frequencies"][-1]], header
         else:
             kvco, found = end_kvco(setup, band["code"], end_temperature, end_vdd, f"core_{key}")
+            end_header_path = end_header(setup, end_temperature, end_vdd)
             show(f"f_{key}_vlo_ghz", found[0] / 1e9)
             show(f"f_{key}_vhi_ghz", found[1] / 1e9)
         spread = model.count_spread(18, *found)
-        end[key] = {"kvco": kvco, "spread": spread, "middle": float(np.mean(found)),
-                    "code": model.icp_code(spread, top=model.SEARCH_TOP)}
+        end[key] = {"kvco": kvco, "spread": spread, "code": model.icp_code(spread), "header": end_header_path,
+                    "vmid": WINDOW[1] * end_vdd}
         show(f"kvco_{key}_ghz_per_v", kvco / 1e9)
         show(f"icp_search_{key}", end[key]["code"])
-        show(f"icp_wanted_{key}", model.ICP_PRODUCT / abs(spread))
-
-    # trk steps that hold the band's frequency from cold to hot, and the icp rate they ask for
-    hot_steps = float(np.log(end["cold"]["middle"] / end["hot"]["middle"]) / np.log(1 + tile.TRK_SPAN / 63))
-    show("drift_trk_steps", hot_steps)
-    show("icp_rate_wanted", 16 * model.ICP_PRODUCT * (1 / abs(end["hot"]["spread"]) - 1 / abs(end["cold"]["spread"]))
-         / hot_steps)
     drift = []
-    for chosen, other, sign in (("cold", "hot", 1), ("hot", "cold", -1)):
-        trk = int(np.clip(model.TRK_MIDDLE + round(sign * hot_steps), 0, 63))
-        code = model.followed_icp(end[chosen]["code"], trk)
-        case = model.Gains(n=18, icp=code * per_code_middle, kvco=end[other]["kvco"],
-                           r1=model.R1 * rfac, c1=model.C1 * cfac, c2=model.C2 * cfac)
-        bw, peaking = model.bandwidth_peaking(case)
-        show(f"drift_{chosen}_to_{other}_trk", trk)
+    for chosen, other in (("cold", "hot"), ("hot", "cold")):
+        code = end[chosen]["code"]
+        current = pump_currents(setup, end[other]["header"], band["code"], model.TRK_MIDDLE,
+                                [("vmid", end[other]["vmid"])], [code], f"icp_{other}_{code}")["vmid"][code]
+        case = model.Gains(n=18, icp=current, kvco=end[other]["kvco"], r1=model.R1 * rfac, c1=model.C1 * cfac,
+                           c2=model.C2 * cfac, div_delay=div_lag)
+        bw, peaking = bandwidth_peaking(case, tau)
         show(f"drift_{chosen}_to_{other}_icp_code", code)
+        show(f"drift_{chosen}_to_{other}_icp_ua", current * 1e6)
         show(f"drift_{chosen}_to_{other}_bw_mhz", bw / 1e6)
         show(f"drift_{chosen}_to_{other}_peaking_db", peaking)
         drift.append((bw, peaking))
@@ -1132,7 +1373,7 @@ def main():
     if all(value is not None for value in times.values()):
         show("lock_us", max(times.values()) * 1e6)
 
-    write_results(folder, record, vdd, bands, per_code)
+    write_results(folder, record, vdd, bands, per_code, icp, pole)
     for run, cost in setup.costs.items():
         show(f"cpu_{run}_s", cost["cpu_s"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1142,11 +1383,13 @@ def main():
     return 0
 
 
-def write_results(folder, record, vdd, bands, per_code):
-    """Band, levels, frequencies and icp code at each N, and the pump's current a code, as
-    model_results.json for the tile data."""
+def write_results(folder, record, vdd, bands, per_code, icp, pole):
+    """Band, levels, frequencies and icp code at each N, the pump's current at each code read
+    and its mean a code at N = 18, and the tuning pole, as model_results.json for the tile data."""
     results = {**record, "vdd": vdd, "icp_per_code_ua": float(np.mean(list(per_code.values()))) * 1e6,
                "icp_per_code_window_ua": {name: value * 1e6 for name, value in per_code.items()},
+               "icp_ua": {level: {str(code): value * 1e6 for code, value in found.items()} for level, found in icp.items()},
+               "vctl_pole_mhz": pole["pole_hz"] / 1e6,
                "bands": {str(n): {"code": int(band["code"]), "levels": [float(v) for v in band["levels"]],
                                   "f_ghz": [f / 1e9 for f in band["frequencies"]], "vctl": band["vctl"],
                                   "kvco_ghz_per_v": band["kvco"] / 1e9, "icp_code": int(band["icp_code"])}

@@ -125,16 +125,18 @@ def test_divider_lag_fails_without_edges():
         bench_model.divider_lag(np.array([1e-9, 1.2e-9]), np.array([0.5e-9]))
 
 
-def test_pump_current_follows_vctl_between_vtl_and_vth():
-    currents = bench_model.pump_current([0.25, 0.266, 0.315, 0.364, 0.4], 0.266, 0.364, 2.0e-6, 1.0e-6, 10)
+def test_pump_current_follows_vctl_between_the_levels():
+    currents = bench_model.pump_current([0.25, 0.266, 0.315, 0.364, 0.4], [0.266, 0.364], [20e-6, 10e-6])
     assert currents == pytest.approx([20e-6, 20e-6, 15e-6, 10e-6, 10e-6])
-    # the other way round, rising with vctl
-    currents = bench_model.pump_current([0.266, 0.315, 0.364], 0.266, 0.364, 1.0e-6, 2.0e-6, 10)
-    assert currents == pytest.approx([10e-6, 15e-6, 20e-6])
+    # three levels, rising with vctl
+    currents = bench_model.pump_current([0.29, 0.34], [0.266, 0.315, 0.364], [10e-6, 12e-6, 16e-6])
+    assert currents == pytest.approx([11e-6, 14e-6], rel=0.02)
     with pytest.raises(ValueError):
-        bench_model.pump_current([0.3], 0.364, 0.266, 2e-6, 1e-6, 10)
+        bench_model.pump_current([0.3], [0.364, 0.266], [2e-6, 1e-6])
     with pytest.raises(ValueError):
-        bench_model.pump_current([0.3], 0.266, 0.364, 0.0, 1e-6, 10)
+        bench_model.pump_current([0.3], [0.266, 0.364], [0.0, 1e-6])
+    with pytest.raises(ValueError):
+        bench_model.pump_current([0.3], [0.266, 0.364], [1e-6])
 
 
 def test_edge_codes_move_one_edge_either_way():
@@ -322,3 +324,113 @@ def test_jitter_corners(tmp_path):
     with pytest.raises(sim.SimulationError):
         bench_model.jitter_corners(tmp_path / "none.toml")
     assert bench_model.jitter_corners() == ["ss"]
+
+
+def test_split_groups_place_a_new_device_in_split_other():
+    lines = SPLIT[:-1] + ["N95 odd vbl sv2 vss nmos_lvt l=20n nfin=2", "R12 odd node9 {10k*rfac} m=1",
+                          "N96 ibcp pb2 vdd vdd pmos_lvt l=40n nfin=4", "N97 pb2 pb2 vdd vdd pmos_lvt l=40n nfin=4",
+                          "N98 fine vctl sv vdd pmos_lvt l=40n nfin=4", "N99 sv cas vss vss nmos_lvt l=40n nfin=4",
+                          ".ends"]
+    groups = bench_model.split_groups(lines)
+    assert groups["n95"] == "split_other" and groups["r12"] == "split_other"
+    assert groups["n96"] == "mirrors" and groups["n97"] == "mirrors"
+    assert groups["n98"] == "vtoi" and groups["n99"] == "vtoi"
+    assert bench_model.group_of("n.xsplit.n95", groups) == "split_other"
+    # a device the netlist does not list, or one inside a cell of the split, is never dropped
+    assert bench_model.group_of("n.xsplit.n200", groups) == "split_other"
+    assert bench_model.group_of("n.xsplit.x1.mn0", groups) == "split_other"
+
+
+def test_split_groups_place_every_device_of_the_present_split():
+    groups = bench_model.split_groups(bench_model.bench_ring.subckt_lines(None, "split"))
+    assert groups and "split_other" not in groups.values()
+
+
+def test_instances_follow_the_ports_of_the_netlists(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt split band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vctl ibcp "
+                    "vbm vba vbl vdd vss\nN1 ibr ibr vss vss nmos_lvt l=40n nfin=4\n.ends\n"
+                    ".subckt bias en ibr ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss\n.ends\n"
+                    ".subckt cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0 ibcp vctl vlo vmid vhi vdd vss\n.ends\n")
+    assert bench_model.pump_feeder(path) == "split"
+    line = bench_model.split_line(path, 23, 32)
+    assert line.split()[12:17] == ["bgood", "ibr", "vctl", "ibcp", "vbm"]
+    assert line.split()[1:6] == ["tie_one", "tie_zero", "tie_one", "tie_one", "tie_one"]
+    assert "ibcp" not in bench_model.bias_line(path)
+    assert not any("rload_ibcp" in line for line in bench_model.bias_path(path, 23, 32))
+    assert any(line.startswith("rload_ibcp ibcp ") for line in bench_model.bias_path(path, 23, 32, pump=False))
+    controls = bench_model.pump_controls(21, 1, 0)
+    assert bench_model.pump_line(path, controls).split()[1:10] == ["one", "zero", "zero", "one", "one", "zero", "one",
+                                                                   "zero", "one"]
+    # today's split has no ibcp, so the bias block feeds the pump
+    assert bench_model.pump_feeder(None) == "bias"
+
+
+def test_open_loop_with_the_tuning_pole_matches_the_sampled_charge():
+    gains = bench_model.model.scaled(18, -0.75e9, div_delay=0.2e-9)
+    tau = 1 / (2 * np.pi * 150e6)
+    loop = bench_model.open_loop(gains, tau)
+    period = gains.period
+    _, response = bench_model.control.impulse_response(loop, T=np.arange(12) * period)
+    # python-control gives the discrete impulse an area of one, a sample of 1/T
+    response = np.ravel(response) * period
+
+    # the count's move k cycles after a unit charge, from vctl through one pole, integrated finely
+    total = gains.c1 + gains.c2
+    filter_tau = gains.r1 * gains.c1 * gains.c2 / total
+    settled = gains.r1 * gains.c1 ** 2 / total ** 2
+    t = np.linspace(0, 12 * period, 240001)
+    vctl = 1 / total + settled / filter_tau * np.exp(-t / filter_tau)
+    frequency = np.zeros_like(t)
+    dt = t[1] - t[0]
+    for k in range(1, t.size):
+        frequency[k] = frequency[k - 1] + dt * ((vctl[k - 1] + vctl[k]) / 2 - frequency[k - 1]) / tau
+    count = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * dt])
+    gain = gains.icp * abs(gains.kvco) / (gains.n * gains.f_ref)
+    expected = [gain * np.interp(k * period - gains.div_delay, t, count) for k in range(1, 12)]
+    assert response[1:12] == pytest.approx(expected, rel=2e-3)
+
+
+def test_bandwidth_with_the_tuning_pole():
+    gains = bench_model.model.scaled(18, -0.75e9, div_delay=0.2e-9)
+    plain = bench_model.model.bandwidth_peaking(gains)
+    assert bench_model.bandwidth_peaking(gains, 0.0) == plain
+    assert bench_model.bandwidth_peaking(gains, 1e-15) == plain
+    near = bench_model.bandwidth_peaking(gains, 1 / (2 * np.pi * 10e9))
+    assert near == pytest.approx(plain, rel=2e-3)
+    slow = bench_model.bandwidth_peaking(gains, 1 / (2 * np.pi * 100e6))
+    assert slow[0] > plain[0] and slow[1] > plain[1]
+
+
+def synthetic_step(tau, f0=4.0e9, f1=4.4e9, step_at=1e-9, stop=3e-9):
+    """Rising edges of a clock whose frequency moves from f0 to f1 through one pole at step_at."""
+    t = np.arange(0, stop, 0.1e-12)
+    after = np.clip(t - step_at, 0, None)
+    phase = f0 * t + (f1 - f0) * (after - tau * (1 - np.exp(-after / tau)))
+    edges = t[np.nonzero(np.diff(np.floor(phase + 0.3)) > 0)[0] + 1]
+    return edges[edges > step_at - 0.4e-9]
+
+
+@pytest.mark.parametrize("tau", [40e-12, 160e-12, 0.8e-9])
+def test_tuning_pole_reads_the_time_constant(tau):
+    found = bench_model.tuning_pole(synthetic_step(tau), 1e-9)
+    assert found["tau"] == pytest.approx(tau, rel=0.1)
+    assert found["f_after"] == pytest.approx(4.4e9, rel=2e-3)
+    assert not found["bound"]
+
+
+def test_tuning_pole_of_a_fast_path_is_the_bound():
+    found = bench_model.tuning_pole(synthetic_step(1e-13), 1e-9)
+    assert found["tau"] < 10e-12
+    with pytest.raises(bench_model.sim.SimulationError):
+        bench_model.tuning_pole(synthetic_step(1e-10)[:3], 1e-9)
+
+
+def test_core_plan_adds_the_pole_step_after_the_first_band():
+    levels = [0.2, 0.25, 0.3, 0.35, 0.4]
+    plain = bench_model.core_plan([10, 14], levels, 5.8e-9)
+    stepped = bench_model.core_plan([10, 14], levels, 5.8e-9, pole=True)
+    assert plain[4] is None
+    assert stepped[3] == pytest.approx(plain[3] + bench_model.POLE_HOLD)
+    assert stepped[4] == pytest.approx(5.8e-9 + 5 * bench_model.PLATEAU + 10e-12)
+    assert [read[:2] for read in stepped[2]] == [read[:2] for read in plain[2]]
