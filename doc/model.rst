@@ -48,8 +48,8 @@ window as the temperature moves. The loop's gain is the local slope of the tunin
 and the curve bends, so the model bench judges the bandwidth and peaking at nine slopes
 across vtl to vth and reports the worst. The slopes come from a cubic through the held-open
 core's frequencies at the five taps vlo, vtl, vmid, vth and vhi. The pump's current is read
-with the pump held up and then held down, fed by the bias block and the split as drawn, with
-vctl at vtl, vmid and vth and at every code that the counts give. Half the difference of the
+with the pump held up and then held down, fed as in the core, with vctl at vtl, vmid and vth
+and at every code that the counts give. Half the difference of the
 two is Icp, so the leakage on vctl drops out. At each of the nine points Icp is taken on the
 straight line between the levels. bw_mhz and peaking_db are the worst over every N, every
 point and the three codes, each with the tuning path's pole in the ring's transfer (below).
@@ -68,7 +68,7 @@ and takes both Kvco (vlo to vhi) and Icp (the pump held at vmid, at that code) a
 end, with trk at 32 at both. The held-open core and the pump's DC run at the far end include
 the corner's header and then set .temp and vdd, so the process stays the corner's. The
 pump's feed is read from the netlists: the split's ibcp once the split has that port, and
-the bias block's before.
+the bias block's before. The pump's decks carry the split only when it feeds the pump.
 
 Tuning path's pole
 ------------------
@@ -77,7 +77,7 @@ vctl reaches the ring's frequency through whatever lies between (today the dcell
 devices, with current-mode tuning the V-to-I, its mirrors, the replica amplifier and vbl),
 and that path has a pole of its own. The first held-open core run steps vctl from vhi to
 vlo after the first band's five plateaus and holds it for 1.5 ns. The ring's rising edges
-from 0.4 ns before the step are fitted with a frequency that moves from f0 to f1 through one
+from 0.8 ns before the step to its end are fitted with a frequency that moves from f0 to f1 through one
 pole. For each time constant on a log grid from 2 ps to 5 ns the fit is linear in the
 phase, f0 and f1, and the best time constant is refined by a parabola. A best fit at 2 ps
 means that the path settles within the ring's own cycle, and the pole is then printed as
@@ -148,7 +148,7 @@ points. Each source reaches the output through the loop:
      - 4kTR in series with C1, through the filter to vctl
      - high-passed
    * - pump
-     - .noise of the pump with up and dn both on, fed by the bias block and the split, gated by the reset pulse's share of the cycle
+     - .noise of the pump with up and dn both on, fed as in the core, gated by the reset pulse's share of the cycle
      - low-passed (H), referred by T/Icp
    * - dividers and PFD
      - kT/C on 12 switching nodes of an assumed 1 fF each, over ck_div's measured slope

@@ -50,8 +50,6 @@ CORE_VECTORS = ["v(ck_i)", "v(ck_div)", "v(mode)"]
 
 # The held-open core runs at the loop bench's own core steps, 5 ps and 4 ps below 0 C, which
 # its pilot and ten-cycle runs held at tt, ss and ff in the CI run begun at 14:46 on 2026-12-23.
-# Long runs sit at their step cap, so this cuts them to 0.6 of the former 3 ps (0.5 of 2 ps
-# cold).
 CORE_STEP = bench_loop.CORE_STEP
 COLD_CORE_STEP = bench_loop.COLD_CORE_STEP
 
@@ -59,11 +57,17 @@ COLD_CORE_STEP = bench_loop.COLD_CORE_STEP
 # POLE_HOLD, and the ring's edges from POLE_BEFORE ahead of the step are fitted with one pole.
 # Taus below POLE_TAUS[0] can't be told from the ring's own response within a cycle.
 POLE_HOLD = 1.5e-9
-POLE_BEFORE = 0.4e-9
+POLE_BEFORE = 0.8e-9
 POLE_TAUS = (2e-12, 5e-9)
 POLE_GRID = 160
 
-# Drift case: Kvco at the far end of the temperature and supply ranges from vlo and vhi
+# Each plateau is then read as the frequency it settles to through that pole, fitted to its
+# edges and those just ahead of its step. The pole read at ss on the present tree (about
+# 0.27 ns) left about 13 % of each vctl step out of a plain read of the plateau's end.
+SETTLE_LOOKBACK = 0.3e-9
+
+# bandwidth_drift: the counts at one end of the temperature and supply ranges choose icp, and
+# Kvco (vlo to vhi) and Icp come from the other
 ENDS = {"cold": (-40.0, 0.735), "hot": (125.0, 0.665)}
 
 # Pump: Icp from the pump held up and held down at vtl, vmid and vth, then a transfer run at vmid
@@ -207,9 +211,13 @@ def core_step(temperature):
     return COLD_CORE_STEP if temperature < 0 else CORE_STEP
 
 
-def core_run(setup, codes, name, levels=None, dividers=True, pole=False):
+def core_run(setup, codes, name, levels=None, dividers=True, pole=False, tau=None):
     """Frequencies of the held-open core at each code and level, with dividers the lag of ck_div
-    behind ck_i and ck_div's slope, and with pole the tuning path's pole fit."""
+    behind ck_i and ck_div's slope, and with pole the tuning path's pole fit.
+
+    With the pole read in the same run, or its tau given, each plateau's frequency is the
+    settled one of a fit through that pole, and the plain reads' largest shortfall is kept
+    as "unsettled"."""
     levels = levels or [share * setup.vdd for share in LEVELS]
     first = COLD_FIRST_PLATEAU if sim.header_temp(setup.header) < 0 else FIRST_PLATEAU
     wave, schedule, reads, stop, step_at = core_plan(codes, levels, first, pole=pole)
@@ -219,16 +227,21 @@ def core_run(setup, codes, name, levels=None, dividers=True, pole=False):
     setup.run(driven_band(deck, codes, schedule, release), name)
     t, waves = sim.read_wrdata(setup.folder / f"{name}.txt", ["ck_i", "ck_div", "mode"])
     level = setup.vdd / 2
-    found = {}
-    for code, level_index, start, end in reads:
-        found.setdefault(code, [None] * len(levels))[level_index] = short_frequency(t, waves["ck_i"], level, start,
-                                                                                     end)
-        if np.mean(waves["mode"][(t >= start) & (t <= end)]) > level:
-            raise sim.SimulationError(f"{name}: the held-open core reads the slow mode at band {code}")
     fitted = None
     if pole:
-        edges = measure.crossings(t, waves["ck_i"], level, "rise", start=step_at - POLE_BEFORE, stop=stop)
+        edges = [measure.crossings(t, waves["ck_i"], level, kind, start=step_at - POLE_BEFORE,
+                                   stop=step_at + POLE_HOLD - 10e-12) for kind in ("rise", "fall")]
         fitted = tuning_pole(edges, step_at)
+        tau = fitted["tau"]
+    found, unsettled = {}, 0.0
+    for code, level_index, start, end in reads:
+        plain = short_frequency(t, waves["ck_i"], level, start, end)
+        read = plain if tau is None else settled_frequency(t, waves["ck_i"], level, end - PLATEAU + 10e-12, end, tau)
+        unsettled = max(unsettled, abs(read / plain - 1))
+        found.setdefault(code, [None] * len(levels))[level_index] = read
+        if np.mean(waves["mode"][(t >= start) & (t <= end)]) > level:
+            raise sim.SimulationError(f"{name}: the held-open core reads the slow mode at band {code}")
+    setup.costs[name]["unsettled"] = unsettled
     if not dividers:
         return levels, found, None, None, fitted
 
@@ -238,30 +251,47 @@ def core_run(setup, codes, name, levels=None, dividers=True, pole=False):
     return levels, found, divider_lag(clock, div_edges), slope, fitted
 
 
+def settled_frequency(t, wave, level, step_at, stop, tau):
+    """The frequency that a plateau settles to through the tuning pole, from its rising and
+    falling edges and those in SETTLE_LOOKBACK before its step."""
+    edges = [measure.crossings(t, wave, level, kind, start=step_at - SETTLE_LOOKBACK, stop=stop)
+             for kind in ("rise", "fall")]
+    if sum(np.count_nonzero(kind > step_at) for kind in edges) < 4 or any(len(kind) < 2 for kind in edges):
+        raise sim.SimulationError(f"too few ring edges on the plateau from {step_at * 1e9:.2f} ns")
+    return settled_phase(edges, step_at, tau)[1]
+
+
 def settled_phase(edges, step_at, tau):
-    """Least-squares fit of the edges' count k = phase0 + f0 (t - step) + (f1 - f0) h(t - step),
-    with h the phase that a unit frequency step gains through one pole of time constant tau.
-    Returns (f0, f1, rms misfit in cycles)."""
-    x = np.asarray(edges, dtype=float) - step_at
+    """Least-squares fit of each edge's count within its kind, k = phase0 + f0 (t - step) +
+    (f1 - f0) h(t - step), with h the phase that a unit frequency step gains through one pole
+    of time constant tau. edges is a list of arrays (rising, then falling edges), each with a
+    phase of its own. Returns (f0, f1, rms misfit in cycles)."""
+    x = np.concatenate([np.asarray(kind, dtype=float) for kind in edges]) - step_at
+    kinds = np.concatenate([np.full(len(kind), index) for index, kind in enumerate(edges)])
+    counts = np.concatenate([np.arange(len(kind), dtype=float) for kind in edges])
     after = np.clip(x, 0.0, None)
     shaped = after - tau * (1 - np.exp(-after / tau))
-    matrix = np.column_stack([np.ones_like(x), x, shaped])
-    counts = np.arange(x.size, dtype=float)
+    matrix = np.column_stack([(kinds == index).astype(float) for index in range(len(edges))] + [x, shaped])
     solution, *_ = np.linalg.lstsq(matrix, counts, rcond=None)
     misfit = float(np.sqrt(np.mean((matrix @ solution - counts) ** 2)))
-    return float(solution[1]), float(solution[1] + solution[2]), misfit
+    return float(solution[-2]), float(solution[-2] + solution[-1]), misfit
 
 
 def tuning_pole(edges, step_at, taus=POLE_TAUS, points=POLE_GRID):
-    """The pole of vctl's path to the ring's frequency, from the rising edges around a vctl step.
+    """The pole of vctl's path to the ring's frequency, from the ring's edges around a vctl step
+    (rising edges, or a list of rising and falling edges).
 
     The edges are fitted with a frequency that moves from f0 to f1 through one pole, over a
     log grid of time constants, and the best is refined by a parabola in log tau. A tau at
     the grid's lower end means that the path settles within the ring's own cycle, and the
     pole is then given as that bound.
     """
-    edges = np.asarray(edges, dtype=float)
-    if np.count_nonzero(edges < step_at) < 2 or np.count_nonzero(edges > step_at) < 4:
+    if isinstance(edges, np.ndarray):
+        edges = [edges]
+    edges = [np.asarray(kind, dtype=float) for kind in edges]
+    before = sum(np.count_nonzero(kind < step_at) for kind in edges)
+    after = sum(np.count_nonzero(kind > step_at) for kind in edges)
+    if before < 2 or after < 4 or any(len(kind) < 2 for kind in edges):
         raise sim.SimulationError("too few ring edges around the vctl step to read the tuning pole")
     grid = np.geomspace(*taus, points)
     misfits = np.array([settled_phase(edges, step_at, tau)[2] for tau in grid])
@@ -386,7 +416,8 @@ def choose_bands(setup, ring):
         # the dividers and the pole's step run in the first run only, since a second one can
         # end before ck_div's first edge
         levels, found, lag_now, slope_now, pole_now = core_run(setup, wanted, f"core{attempt}",
-                                                               dividers=attempt == 0, pole=attempt == 0)
+                                                               dividers=attempt == 0, pole=attempt == 0,
+                                                               tau=pole["tau"] if pole else None)
         lag, slope = lag if lag is not None else lag_now, slope if slope is not None else slope_now
         pole = pole or pole_now
         for n, target in TARGETS.items():
@@ -520,12 +551,13 @@ def end_header(setup, temperature, vdd):
     return path
 
 
-def end_kvco(setup, code, temperature, vdd, name):
-    """Window Kvco of one band at another temperature and supply, from vlo and vhi."""
+def end_kvco(setup, code, temperature, vdd, name, tau):
+    """Window Kvco of one band at another temperature and supply, from vlo and vhi read through
+    the corner's tuning pole."""
     other = bench_loop.Setup(end_header(setup, temperature, vdd), setup.netlist, setup.cells, setup.folder, vdd,
                              step=core_step(temperature), costs=setup.costs)
     levels = [WINDOW[0] * vdd, WINDOW[2] * vdd]
-    levels, found, _, _, _ = core_run(other, [code], name, levels=levels, dividers=False)
+    levels, found, _, _, _ = core_run(other, [code], name, levels=levels, dividers=False, tau=tau)
     return (found[code][1] - found[code][0]) / (levels[1] - levels[0]), found[code]
 
 
@@ -585,8 +617,14 @@ def dcell_line(netlist):
 
 
 def bias_path(netlist, band, trk, supply="vdd", pump=True, enable="tie_one"):
-    """Bias block and split as drawn, each output that nothing in the deck takes into a resistor."""
-    lines = [bias_line(netlist, supply, enable), split_line(netlist, band, trk, supply), *BIAS_LOADS]
+    """Bias block and split as drawn, each output that nothing in the deck takes into a resistor.
+    A pump deck leaves the split out while the bias block feeds the pump, since the split then
+    only adds cost there."""
+    lines = [bias_line(netlist, supply, enable), *BIAS_LOADS]
+    if pump and pump_feeder(netlist) == "bias":
+        lines.append("rload_ibr ibr 0 10k")
+    else:
+        lines.insert(1, split_line(netlist, band, trk, supply))
     if pump_feeder(netlist) == "split" and "ibcp" in ports(netlist, "bias"):
         lines.append("rload_ibcp_bias ibcp_bias 0 10k")
     if not pump:
@@ -1252,7 +1290,7 @@ def main():
     show("vctl_pole_misfit_cycles", pole["misfit_cycles"])
     show("vctl_pole_f_before_ghz", pole["f_before"] / 1e9)
     show("vctl_pole_f_after_ghz", pole["f_after"] / 1e9)
-    # what of the step is left where each plateau's read begins
+    # what of a step is left where a plain read of the plateau would begin
     show("plateau_unsettled_pct", 100 * np.exp(-(PLATEAU - READ) / tau))
 
     # Icp with the pump held up and down at vtl, vmid and vth, at every code the counts give. The
@@ -1317,7 +1355,7 @@ def main():
         if abs(end_temperature - temperature) < 1 and abs(end_vdd - vdd) < 1e-3:
             kvco, found, end_header_path = band["window_kvco"], [band["frequencies"][0], band["frequencies"][-1]], header
         else:
-            kvco, found = end_kvco(setup, band["code"], end_temperature, end_vdd, f"core_{key}")
+            kvco, found = end_kvco(setup, band["code"], end_temperature, end_vdd, f"core_{key}", tau)
             end_header_path = end_header(setup, end_temperature, end_vdd)
             show(f"f_{key}_vlo_ghz", found[0] / 1e9)
             show(f"f_{key}_vhi_ghz", found[1] / 1e9)
@@ -1376,6 +1414,8 @@ def main():
     write_results(folder, record, vdd, bands, per_code, icp, pole)
     for run, cost in setup.costs.items():
         show(f"cpu_{run}_s", cost["cpu_s"])
+        if "unsettled" in cost:
+            show(f"unsettled_{run}_pct", 100 * cost["unsettled"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     show("bench_cpu_s", used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime)

@@ -362,8 +362,11 @@ def test_instances_follow_the_ports_of_the_netlists(tmp_path):
     controls = bench_model.pump_controls(21, 1, 0)
     assert bench_model.pump_line(path, controls).split()[1:10] == ["one", "zero", "zero", "one", "one", "zero", "one",
                                                                    "zero", "one"]
-    # today's split has no ibcp, so the bias block feeds the pump
+    # today's split has no ibcp, so the bias block feeds the pump and a pump deck leaves the split out
     assert bench_model.pump_feeder(None) == "bias"
+    lines = bench_model.bias_path(None, 23, 32)
+    assert not any(line.startswith("xsplit ") for line in lines) and "rload_ibr ibr 0 10k" in lines
+    assert any(line.startswith("xsplit ") for line in bench_model.bias_path(None, 23, 32, pump=False))
 
 
 def test_open_loop_with_the_tuning_pole_matches_the_sampled_charge():
