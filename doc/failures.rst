@@ -495,6 +495,15 @@ Short reads in the model bench
    found no full period. The map is back at 2.5 ns a code (every fourth code) and the
    plateaus at 0.9 ns with a 0.6 ns read.
 
+Plateaus read before the tuning path settled
+   The held-open core's plateaus were read from 0.3 ns after each vctl step. A vctl step
+   held for 1.5 ns showed that today's tuning path settles through a pole at 0.6 GHz at ss
+   and 0.8 GHz at tt (tau of 269 and 199 ps, own runs of the model bench begun at 18:48 and
+   19:00 on 2026-12-23), so a third of each step was still to come when the read began and
+   the plain reads were off by up to 1 %, most at vlo. The plateaus are now read through
+   that pole. At ss the settled read at vlo agrees with the end of the 1.5 ns hold within
+   0.01 %, at tt within 0.54 %, where the path is not a single pole.
+
 Logic
 -----
 

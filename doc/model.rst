@@ -142,7 +142,7 @@ points. Each source reaches the output through the loop:
      - how it is found
      - shaping
    * - ring
-     - ISF from 28 charge kicks of 0.05 fC into ph1p in one transient of the ring alone, and .noise of one dcell frozen at 8 points of the cycle
+     - ISF from 24 charge kicks of 0.05 fC into ph1p in one transient of the ring alone, and .noise of one dcell frozen at 8 points of the cycle
      - high-passed (1 - H)
    * - R1
      - 4kTR in series with C1, through the filter to vctl
@@ -173,7 +173,7 @@ and lock vctl, which runs about 5 % slower than the core.
 The dcell runs hold vbm, vba and vbl on sources, so every device behind those lines is
 counted separately. The same transient that gives the ISF goes on, after its kicks, to step
 the ring's side of each line by +2 and -2 mV through a source in series with it, one
-segment of 2.5 ns each, with a plain segment first. The frequency over the last 1.5 ns of
+segment of 2 ns each, with a plain segment first. The frequency over the last 1.1 ns of
 each segment gives the ring's fractional frequency per volt on that line, S_x = (1/f) df/dv_x.
 A .noise run of the bias block and the split at N = 18's band and trk 32 then takes as its
 output the sum of S_x times each line. The ring is in that deck as a load, with its phases
@@ -226,35 +226,60 @@ the worst N.
 Model bench
 -----------
 
-Every gain comes from a run made in the bench at its corner. The CPU column gives the
-figures of the ss run begun at 12:24 on 2026-12-23 (see Results), the only corner that
-makes every run.
+Every gain comes from a run made in the bench at its corner. The CPU columns give the
+figures of the own runs at tt (begun at 19:00) and ss (begun at 19:08) on 2026-12-23, on
+commit 4475c6f of the model branch. Each run's CPU is printed as cpu_<run>_s.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 40 10
+   :widths: 44 36 10 10
 
    * - run
      - what it gives
+     - CPU at tt (s)
      - CPU at ss (s)
-   * - ring map at vmid, even codes and 31, 2.5 ns each
+   * - ring map at vmid, every fourth code and 31, 2.5 ns each
      - the aim of the core's bands
-     - 60
-   * - held-open core, bands for N = 12, 14, 16 and 18 stepped in one run, vctl at vlo, vtl, vmid, vth, vhi, and a second run for a band that missed its bracket
-     - band, bracket, count spread and icp code, lock vctl, slopes across vtl to vth, ck_div's lag and slope
-     - 276 and 146
-   * - PFD and pump with the bias block, one skew a cycle, with vctl at vtl and at vth
-     - Icp per code at both, dead zone, reset pulse
-     - 25 each
-   * - held-open core at N = 18's band at the far end of the ranges (-40 C and 0.735 V at ss)
-     - count spread, Kvco and frequency for bandwidth_drift
-     - 78
-   * - ring alone with 28 kicks, then each bias line stepped (ss only)
+     - 53
+     - 42
+   * - held-open core at 5 ps (4 ps below 0 C), bands for N = 12, 14, 16 and 18 stepped in one run, vctl at vlo, vtl, vmid, vth, vhi, then the pole's step; a second run for a band that missed its bracket
+     - band, bracket, count spread and icp code, lock vctl, slopes across vtl to vth, ck_div's lag and slope, the tuning pole
+     - 226
+     - 209
+   * - pump held up and down at vtl, vmid and vth, one DC sweep a code
+     - Icp at every code that the counts give
+     - 2
+     - 1
+   * - PFD and pump, one skew a cycle, vctl at vmid
+     - dead zone, reset pulse, small-skew gain
+     - 19
+     - 36
+   * - held-open core at N = 18's band at the far ends of the ranges (both at tt, -40 C and 0.735 V at ss), and the pump held there
+     - count spread, Kvco and Icp for bandwidth_drift
+     - 90 and 1
+     - 54 and 1
+   * - ring alone with 24 kicks, then each bias line stepped (ss only)
      - ISF and line sensitivity
-     - 97
+     -
+     - 118
    * - .noise of the dcell (8 points), the pump and the bias lines (ss only)
      - device noise
-     - 2
+     -
+     - 3
+   * - the whole bench (rusage, ngspice and Python)
+     -
+     - 407
+     - 471
+
+Against the CI run begun at 14:46 on 2026-12-23 (485 CPU-s at tt, 610 at ss), the savings
+come from the held-open core at the loop bench's 5 ps step in place of 3 ps, the ring map
+at every fourth code, one pump transfer run in place of two with the pump's current from
+DC sweeps, and the shorter ISF and line segments. No A/B run of the core at the two steps
+was made, so the 5 ps step's share is not shown apart. The bench
+is still over its 4 CPU-minutes at both corners. The held-open core alone takes about
+220 CPU-s, almost all of it in the core's own size (about 40 ms a time point), so the
+budget needs the plan's reduced core, with the next stages' input devices in place of
+whole blocks while the dividers are held in reset.
 
 The far-end runs include the corner's header and then override .temp and vdd, so the
 process stays the corner's. At ss and ff one end is the corner itself and needs no run.
@@ -266,6 +291,78 @@ edges in bands of different periods.
 
 Results
 -------
+
+Own runs of the bench on commit 4475c6f of the model branch, begun at 19:00 (tt) and
+19:08 (ss) on 2026-12-23, on today's tree (the fine PMOS in the dcells, the pump fed by the
+bias block), gave the figures below. Each plateau is read through the tuning pole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - tt
+     - ss
+   * - tuning pole (MHz), tau (ps)
+     - 799, 199
+     - 591, 269
+   * - largest change of a plateau's read by the pole (%)
+     - 0.98
+     - 0.80
+   * - band code for N = 12, 14, 16, 18
+     - 6, 10, 14, 17
+     - 9, 14, 18, 22
+   * - icp code for N = 12, 14, 16, 18
+     - 8, 9, 9, 10
+     - 18, 19, 18, 19
+   * - slope at vtl and at vth, N = 18 (GHz/V)
+     - -3.01, -1.22
+     - -1.52, -0.64
+   * - Icp at N = 18's code at vtl, vmid and vth (uA)
+     - 19.79, 20.09, 20.34
+     - 30.70, 31.21, 31.60
+   * - bandwidth over vtl to vth, N = 18, all three codes (MHz)
+     - 5.75 to 14.92
+     - 5.65 to 15.27
+   * - bw_mhz, the worst (MHz)
+     - 14.92
+     - 15.38
+   * - peaking_db, the worst (dB)
+     - 1.12
+     - 0.85
+   * - bandwidth_drift, cold to hot and hot to cold (MHz)
+     - 3.13, 40.02
+     - 2.79, 36.65
+   * - lock from reset, worst N (us)
+     - 8.02
+     - 8.40
+   * - bench CPU (s)
+     - 407
+     - 471
+
+The pole of today's tuning path (the fine PMOS in the loads) lies at 0.6 to 0.8 GHz. With
+the plateaus read from 0.3 ns after each step, a plain read of the plateau's end missed up
+to 1 % of the frequency, most of it at vlo, which the first plateau reaches from vmid. Read
+through the pole, the slope across vtl to vth changes 2.5 times at tt and 2.4 times at ss
+(N = 18), against 1.44 to 1.81 in the plain reads of the CI run begun at 14:46, and the
+bandwidth row is further off. At ss the settled read at vlo of N = 12's band agrees with
+the frequency at the end of the pole's 1.5 ns hold within 0.01 %, and at tt within 0.54 %,
+so at tt one pole does not describe the path fully and the settled reads may be high by
+up to about half a percent.
+
+bandwidth_drift is worse than the 12.57 MHz of the CI run because icp no longer follows
+trk in the model, as the self-biased pump of the plan asks, while today's pump is fed from
+the bias block and does not follow the ring's current (9.9 uA at the cold end's code 5 at
+125 C, and 37.0 uA at the hot end's code 18 at -40 C, at tt). The row can only be met once
+ibcp comes from the split.
+
+The jitter at ss is 12.19 ps. By source, the ring's own devices give 2.31 ps, the pump
+1.56, R1 0.63, the trk slew RC 6.77, the replica 7.00, the mirrors 6.74, the bias block
+0.27 and the dividers and PFD 0.08. The V-to-I gives nothing, as there is none yet, and no
+device of the split fell into split_other. The CI run gave 19.52 ps. The loop that this run
+judges is wider at N = 18's lock point (23.4 MHz at 0.209 V, close to vlo, where the settled
+slope is steepest), and the lines' noise is high-passed by the loop. The lines' own
+L(1 MHz) is -56.7 dBc/Hz.
 
 The CI run begun at 14:46 on 2026-12-23 (commit 4096e6d) ran the same bench on the tree
 with the core's own flip-flop in the pfd and dividers. It gave bandwidth 13.89, 13.77 and

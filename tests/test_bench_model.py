@@ -437,3 +437,17 @@ def test_core_plan_adds_the_pole_step_after_the_first_band():
     assert stepped[3] == pytest.approx(plain[3] + bench_model.POLE_HOLD)
     assert stepped[4] == pytest.approx(5.8e-9 + 5 * bench_model.PLATEAU + 10e-12)
     assert [read[:2] for read in stepped[2]] == [read[:2] for read in plain[2]]
+
+
+def test_settled_frequency_reads_through_the_pole():
+    tau, step_at = 0.25e-9, 1e-9
+    t = np.arange(0, step_at + 0.9e-9, 0.2e-12)
+    after = np.clip(t - step_at, 0, None)
+    phase = 3.0e9 * t + 0.1e9 * (after - tau * (1 - np.exp(-after / tau)))
+    wave = 0.35 + 0.3 * np.sin(2 * np.pi * phase)
+    settled = bench_model.settled_frequency(t, wave, 0.35, step_at, t[-1], tau)
+    assert settled == pytest.approx(3.1e9, rel=2e-4)
+    # a plain read of the plateau's last 0.6 ns falls short of it
+    assert bench_model.short_frequency(t, wave, 0.35, t[-1] - 0.6e-9, t[-1]) < 3.09e9
+    with pytest.raises(bench_model.sim.SimulationError):
+        bench_model.settled_frequency(t, wave, 0.35, step_at, step_at + 0.3e-9, tau)
