@@ -485,6 +485,25 @@ Jitter deck with ideal bias lines
    fix is a slew RC of 10 pF or more with 100 kohm or less and a shared path at 0.5 mA or
    filtered, which is not built yet, so the row stays open.
 
+Short reads in the model bench
+   To save CPU the ring map went to 2 ns a code and the held-open core's plateaus to
+   0.75 ns with a 0.5 ns read (own run of the model bench at ss begun at 18:27 on
+   2026-12-23). The map reads the last 1.5 ns of a code but no earlier than 1.5 ns in, so
+   2 ns left 0.5 ns, which held no full period below 2.8 GHz. Codes 0 to 8 read nothing,
+   the interpolation held code 12's 3.08 GHz down to code 0, and the aim for N = 12 fell on
+   code 0 (2.3 GHz). A 0.5 ns read is also 1.5 periods at 3.0 GHz, and the first plateau
+   found no full period. The map is back at 2.5 ns a code (every fourth code) and the
+   plateaus at 0.9 ns with a 0.6 ns read.
+
+Plateaus read before the tuning path settled
+   The held-open core's plateaus were read from 0.3 ns after each vctl step. A vctl step
+   held for 1.5 ns showed that today's tuning path settles through a pole at 0.6 GHz at ss
+   and 0.8 GHz at tt (tau of 269 and 199 ps, own runs of the model bench begun at 18:48 and
+   19:00 on 2026-12-23), so a third of each step was still to come when the read began and
+   the plain reads were off by up to 1 %, most at vlo. The plateaus are now read through
+   that pole. At ss the settled read at vlo agrees with the end of the 1.5 ns hold within
+   0.01 %, at tt within 0.54 %, where the path is not a single pole.
+
 Logic
 -----
 
