@@ -12,6 +12,9 @@ WINDOW = (0.30, 0.45, 0.60)
 SWEEP_POINTS = 12
 OFFSETS_PS = (0, -1000, -400, -100, -40, -20, -10, -5, 5, 10, 20, 40, 100, 400, 1000)
 WARMUP = 2
+CODES = (0, 8, 16, 24, 31)
+IBCP_SHARES = (0.75, 1.0, 1.25)
+NOMINAL_CODE = 16
 PUMP_PORTS = "up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0"
 
 # Sparse fails the operating point of kit cells driven to opposite levels, and their
@@ -19,6 +22,10 @@ PUMP_PORTS = "up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0"
 # nodes until the step collapses, so this bench integrates with gear.
 OPTIONS = ".option klu rshunt=1e12 abstol=1e-10"
 MAX_STEP = 5e-12
+
+# The held decks' operating point failed at tt and ff (singular matrix in the pump's gate
+# switches) once the reference diode grew to 67 fins; a nodeset on the bias lines gets it.
+NODESET = {"ibcp": 0.36, "xcp.pbias": 0.64, "xcp.ptail": 0.57}
 
 # The transient starts from zero supplies because the operating point of the PFD and
 # pump fails at ff
@@ -37,12 +44,22 @@ def static_inputs(code, up, dn, force=0):
     return held
 
 
+def icp_ratio(code):
+    """Icp over ibcp at an icp code: a fixed 48 units and the code's, 5/64 of ibcp each."""
+    return 5 * (48 + code) / 64
+
+
 def bias_source(node, supply, ramp=False):
-    """ibcp from a PMOS mirror, as the bias block will deliver it."""
+    """ibcp from a PMOS mirror, as the bias block will deliver it, read by the meter v{node}_in."""
     current = f"pwl(0 0 200p {IBCP})" if ramp else IBCP
     return [f"i{node}_ref {node}_ref 0 {current}",
             f"n{node}_ref {node}_ref {node}_ref {supply} {supply} pmos_lvt l=40n nfin=5",
-            f"n{node}_out {node} {node}_ref {supply} {supply} pmos_lvt l=40n nfin=5"]
+            f"n{node}_out {node}_in {node}_ref {supply} {supply} pmos_lvt l=40n nfin=5",
+            f"v{node}_in {node}_in {node} 0"]
+
+
+def nodeset(vdd):
+    return ".nodeset " + " ".join(f"v({node})={share * vdd:.4f}" for node, share in NODESET.items())
 
 
 def levels(supply="vdrv"):
@@ -64,10 +81,32 @@ def dc_deck(header, cell_text, code, vdd, state):
              "vlo vlo 0 {0.30*vdd}", "vmid vmid 0 {0.45*vdd}", "vhi vhi 0 {0.60*vdd}", *levels(),
              *bias_source("ibcp", "vdrv"), *load,
              f"vm {'filter' if force else 'vset'} vctl 0",
-             f"xcp {nodes} ibcp vctl vlo vmid vhi vcp 0 cp",
+             f"xcp {nodes} ibcp vctl vlo vmid vhi vcp 0 cp", nodeset(vdd),
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vsweep {start:.5f} {stop + step / 2:.5f} {step:.5f}",
              f"wrdata pump_dc_{state}.txt i(vm) i(vcp) v(vctl)",
+             "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ratio_deck(header, cell_text, code, vdd, state):
+    """One pump held up or dn with vctl at vmid, ibcp's reference swept over +-25 %.
+
+    The sweep runs downwards: at ff the operating point of the pump held up at code 0 failed
+    at 75 % of ibcp and converges at 125 %."""
+    up, dn, _ = DC_STATES[state]
+    held = static_inputs(code, up, dn)
+    nodes = " ".join("one" if held[name] else "zero" for name in PUMP_PORTS.split())
+    low, high = IBCP_SHARES[0] * IBCP, IBCP_SHARES[-1] * IBCP
+    step = (high - low) / (len(IBCP_SHARES) - 1)
+    lines = [f"* pump held {state} at code {code}, ibcp swept", f'.include "{header}"', cell_text, OPTIONS,
+             "vdrv vdrv 0 {vdd}", "vcp vcp 0 {vdd}",
+             "vlo vlo 0 {0.30*vdd}", "vmid vmid 0 {0.45*vdd}", "vhi vhi 0 {0.60*vdd}", *levels(),
+             *bias_source("ibcp", "vdrv"), "vm vset vctl 0", "vset vset 0 {0.45*vdd}",
+             f"xcp {nodes} ibcp vctl vlo vmid vhi vcp 0 cp", nodeset(vdd),
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"dc iibcp_ref {high:.5g} {low - step / 2:.5g} {-step:.5g}",
+             f"wrdata pump_ratio_{state}_{code}.txt i(vm) i(vibcp_in)",
              "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -193,15 +232,36 @@ def analyse_transfer(t, columns, vdd, icp):
     return figures
 
 
-def measure(header, netlist, folder, code=25):
-    """Pump figures at one corner, printed by main and used by the loop bench."""
-    vdd = sim.header_vdd(header)
-    cell_text = sim.cells_text(netlist, folder, [drive.BUFFER])
-    figures = {}
+def read_ratio(path):
+    """A ratio deck's sweep in rising ibcp: each reference share, Icp and the ibcp the pump got."""
+    if not path.exists():
+        raise sim.SimulationError(f"{path.name} was not written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape != (len(IBCP_SHARES), 3):
+        raise sim.SimulationError(f"{path.name}: expected {len(IBCP_SHARES)} rows of 3 columns, found {data.shape}")
+    data = data[np.argsort(data[:, 0])]
+    if not np.allclose(data[:, 0], np.array(IBCP_SHARES) * IBCP, rtol=1e-3):
+        raise sim.SimulationError(f"{path.name}: sweep points {data[:, 0]} are not the shares of ibcp")
+    return {"i": data[:, 1], "i_bcp": data[:, 2]}
 
-    # the six states run apart: at ff their joint operating point does not converge
-    columns, seconds = {}, 0.0
-    for state in DC_STATES:
+
+def analyse_ratio(found, code):
+    """Icp against ibcp at one code: each state's current over its ideal share of the ibcp it got."""
+    figures = {}
+    for state, sign in (("up", 1), ("dn", -1)):
+        icp, ibcp = sign * found[state]["i"], found[state]["i_bcp"]
+        for share, current, bias in zip(IBCP_SHARES, icp, ibcp):
+            figures[f"icp_{state}_c{code}_i{round(100 * share)}_ua"] = float(current * 1e6)
+        errors = 100 * (icp / (icp_ratio(code) * ibcp) - 1)
+        figures[f"ratio_err_{state}_c{code}_pct"] = float(errors[np.argmax(np.abs(errors))])
+        figures[f"ratio_spread_{state}_c{code}_pct"] = float(100 * (np.ptp(icp / ibcp) / np.mean(icp / ibcp)))
+    return figures
+
+
+def window_sweeps(header, cell_text, code, vdd, folder, states):
+    """The held states' vctl sweeps at one code, with their CPU."""
+    columns, seconds, vset = {}, 0.0, None
+    for state in states:
         text, _ = sim.run(dc_deck(header, cell_text, code, vdd, state), folder, f"pump_dc_{state}")
         seconds += sim.cpu_seconds(text)[0]
         vset, found = sim.read_wrdata(folder / f"pump_dc_{state}.txt", ["i", "i_dd", "v"])
@@ -211,6 +271,40 @@ def measure(header, netlist, folder, code=25):
             columns[f"i_{state}"] = found["i"]
         if state == "off":
             columns["i_dd_off"] = found["i_dd"]
+    return vset, columns, seconds
+
+
+def measure_ratio(header, netlist, folder):
+    """Icp against the icp code and against ibcp, and up/dn mismatch over the window at the end codes."""
+    vdd = sim.header_vdd(header)
+    cell_text = sim.cells_text(netlist, folder, [drive.BUFFER])
+    figures, seconds = {}, 0.0
+    for code in CODES:
+        found = {}
+        for state in ("up", "dn"):
+            text, _ = sim.run(ratio_deck(header, cell_text, code, vdd, state), folder, f"pump_ratio_{state}_{code}")
+            seconds += sim.cpu_seconds(text)[0]
+            found[state] = read_ratio(folder / f"pump_ratio_{state}_{code}.txt")
+        figures |= analyse_ratio(found, code)
+
+    # up/dn mismatch over vlo to vhi at the end codes
+    for code in (CODES[0], CODES[-1]):
+        vset, columns, spent = window_sweeps(header, cell_text, code, vdd, folder, ("up", "dn"))
+        seconds += spent
+        mismatch = 200 * (columns["i_up"] + columns["i_dn"]) / (columns["i_up"] - columns["i_dn"])
+        figures[f"mismatch_c{code}_pct"] = float(np.max(np.abs(mismatch)))
+    figures["ratio_cpu_s"] = seconds
+    return figures
+
+
+def measure(header, netlist, folder, code=NOMINAL_CODE):
+    """Pump figures at one corner, printed by main and used by the loop bench."""
+    vdd = sim.header_vdd(header)
+    cell_text = sim.cells_text(netlist, folder, [drive.BUFFER])
+    figures = {}
+
+    # the six states run apart: at ff their joint operating point does not converge
+    vset, columns, seconds = window_sweeps(header, cell_text, code, vdd, folder, DC_STATES)
     figures["dc_cpu_s"] = seconds
     figures["dc_points"] = len(DC_STATES) * (SWEEP_POINTS + 1)
     figures |= analyse_dc((vset, columns), vdd)
@@ -228,9 +322,17 @@ def measure(header, netlist, folder, code=25):
 def main():
     header, netlist, folder = sim.context()
     figures = measure(header, netlist, folder)
+    figures |= measure_ratio(header, netlist, folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {figures['dc_cpu_s'] + figures['tran_cpu_s']:.1f}")
+
+    print("Icp (uA, up and dn at vmid) against the icp code and ibcp:")
+    print("code  ideal/ibcp  " + "  ".join(f"{round(100 * share):>3d} % ibcp" for share in IBCP_SHARES))
+    for code in CODES:
+        cells = [f"{figures[f'icp_up_c{code}_i{round(100 * share)}_ua']:5.2f}/{figures[f'icp_dn_c{code}_i{round(100 * share)}_ua']:5.2f}"
+                 for share in IBCP_SHARES]
+        print(f"{code:4d}  {icp_ratio(code):10.4f}  " + "  ".join(cells))
+    print(f"cpu_s = {figures['dc_cpu_s'] + figures['tran_cpu_s'] + figures['ratio_cpu_s']:.1f}")
     return 0
 
 

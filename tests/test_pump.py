@@ -105,3 +105,40 @@ def test_header_without_vdd_fails(tmp_path):
     path.write_text(".param rfac=1.0\n")
     with pytest.raises(sim.SimulationError):
         sim.header_vdd(path)
+
+
+@pytest.mark.parametrize("code, ratio", [(0, 3.75), (16, 5.0), (31, 5 * 79 / 64)])
+def test_icp_ratio(code, ratio):
+    assert bench_pump.icp_ratio(code) == pytest.approx(ratio)
+
+
+def ratio_file(path, shares, gain=1.0, rows=None):
+    bias = np.array(shares) * bench_pump.IBCP
+    data = np.column_stack([bias, gain * bench_pump.icp_ratio(16) * bias * 1.02, bias * 1.02])[::-1]
+    path.write_text("i-sweep i(vm) i(vibcp_in)\n" + "\n".join(" ".join(f"{x:.10e}" for x in row)
+                                                             for row in data[:rows]) + "\n")
+    return path
+
+
+def test_ratio_read_in_rising_ibcp(tmp_path):
+    found = bench_pump.read_ratio(ratio_file(tmp_path / "up.txt", bench_pump.IBCP_SHARES))
+    assert np.all(np.diff(found["i_bcp"]) > 0)
+    figures = bench_pump.analyse_ratio({"up": found, "dn": {"i": -found["i"], "i_bcp": found["i_bcp"]}}, 16)
+    assert figures["ratio_err_up_c16_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["ratio_spread_dn_c16_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["icp_up_c16_i125_ua"] == pytest.approx(5 * 12.5 * 1.02, rel=1e-6)
+
+
+def test_ratio_error_is_signed(tmp_path):
+    found = bench_pump.read_ratio(ratio_file(tmp_path / "up.txt", bench_pump.IBCP_SHARES, gain=0.96))
+    figures = bench_pump.analyse_ratio({"up": found, "dn": {"i": -found["i"], "i_bcp": found["i_bcp"]}}, 16)
+    assert figures["ratio_err_up_c16_pct"] == pytest.approx(-4, rel=1e-6)
+
+
+def test_short_ratio_sweep_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        bench_pump.read_ratio(ratio_file(tmp_path / "up.txt", bench_pump.IBCP_SHARES, rows=2))
+    with pytest.raises(sim.SimulationError):
+        bench_pump.read_ratio(ratio_file(tmp_path / "dn.txt", (0.5, 1.0, 1.5)))
+    with pytest.raises(sim.SimulationError):
+        bench_pump.read_ratio(tmp_path / "missing.txt")

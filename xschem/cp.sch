@@ -23,13 +23,15 @@ C {ipin.sym} 0 640 0 0 {name=p16 lab=vhi}
 C {iopin.sym} 0 680 0 0 {name=p17 lab=vdd}
 C {iopin.sym} 0 720 0 0 {name=p18 lab=vss}
 T {reference} 160 0 0 0 0.3 0.3 {}
-C {nfet.sym} 200 110 0 0 {name=N1 model=nmos_lvt l=40n nfin=5}
+C {nfet.sym} 200 110 0 0 {name=N1 model=nmos_lvt l=40n nfin=67}
 C {lab_pin.sym} 220 80 0 1 {name=l1 lab=ibcp}
 C {lab_pin.sym} 180 110 0 0 {name=l2 lab=ibcp}
 C {lab_pin.sym} 220 140 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 110 0 1 {name=l4 lab=vss}
-T {10 uA in, 2 uA a fin} 310 100 0 0 0.2 0.2 {}
-C {nfet.sym} 200 230 0 0 {name=N2 model=nmos_lvt l=40n nfin=5}
+T {10 uA in, 0.15 uA a fin: 5 fins make the unit, about 5/64 of ibcp} 310 100 0 0 0.2 0.2 {}
+T {67 fins, not 64, because the legs' drains sit 0.1 V or more above this diode's and carried 3.5 % more a fin} 310 125 0 0 0.2 0.2 {}
+T {at vmid with 64 (pump bench at tt, begun 18:38 on 2026-12-23)} 310 150 0 0 0.2 0.2 {}
+C {nfet.sym} 200 230 0 0 {name=N2 model=nmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 220 200 0 1 {name=l5 lab=ptail}
 C {lab_pin.sym} 180 230 0 0 {name=l6 lab=ibcp}
 C {lab_pin.sym} 220 260 0 1 {name=l7 lab=vss}
@@ -41,24 +43,24 @@ C {lab_pin.sym} 220 320 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 220 350 0 1 {name=l12 lab=vdd}
 T {tail bias for both amplifiers} 310 340 0 0 0.2 0.2 {}
 T {replica of the output branch} 560 0 0 0 0.3 0.3 {}
-C {pfet.sym} 600 110 0 0 {name=N4 model=pmos_lvt l=40n nfin=5}
+C {pfet.sym} 600 110 0 0 {name=N4 model=pmos_lvt l=40n nfin=80}
 C {lab_pin.sym} 620 140 0 1 {name=l13 lab=prs}
 C {lab_pin.sym} 580 110 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 620 80 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 620 110 0 1 {name=l16 lab=vdd}
-T {one 10 uA slice of the source} 710 100 0 0 0.2 0.2 {}
-C {pfet.sym} 600 230 0 0 {name=N5 model=pmos_lvt l=20n nfin=3}
+T {16 units, a quarter of the output at code 16} 710 100 0 0 0.2 0.2 {}
+C {pfet.sym} 600 230 0 0 {name=N5 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 620 260 0 1 {name=l17 lab=vrep}
 C {lab_pin.sym} 580 230 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l19 lab=prs}
 C {lab_pin.sym} 620 230 0 1 {name=l20 lab=vdd}
-T {switches held on, same density as at code 25} 710 220 0 0 0.2 0.2 {}
-C {nfet.sym} 600 350 0 0 {name=N6 model=nmos_lvt l=20n nfin=3}
+T {switches held on, 4 units a fin as the output switches at code 16} 710 220 0 0 0.2 0.2 {}
+C {nfet.sym} 600 350 0 0 {name=N6 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 620 320 0 1 {name=l21 lab=vrep}
 C {lab_pin.sym} 580 350 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 620 380 0 1 {name=l23 lab=nrs}
 C {lab_pin.sym} 620 350 0 1 {name=l24 lab=vss}
-C {nfet.sym} 600 470 0 0 {name=N7 model=nmos_lvt l=40n nfin=5}
+C {nfet.sym} 600 470 0 0 {name=N7 model=nmos_lvt l=40n nfin=80}
 C {lab_pin.sym} 620 440 0 1 {name=l25 lab=nrs}
 C {lab_pin.sym} 580 470 0 0 {name=l26 lab=ibcp}
 C {lab_pin.sym} 620 500 0 1 {name=l27 lab=vss}
@@ -66,6 +68,8 @@ C {lab_pin.sym} 620 470 0 1 {name=l28 lab=vss}
 T {matching amplifier} 1080 0 0 0 0.3 0.3 {}
 T {The amplifier trims the diode current until the replica node sits at vctl,} 1080 40 0 0 0.2 0.2 {}
 T {which makes the source equal the sink at that voltage.} 1080 65 0 0 0.2 0.2 {}
+T {Only the diode side's copy (N12) reaches pbias: at 0.16 uA a fin pbias sits near 0.45 V at ss,} 1080 90 0 0 0.2 0.2 {}
+T {so N10 fed into pbias had no drain headroom with vctl at vlo.} 1080 115 0 0 0.2 0.2 {}
 C {pfet.sym} 1120 160 0 0 {name=N8 model=pmos_lvt l=40n nfin=5}
 C {lab_pin.sym} 1140 190 0 1 {name=l29 lab=tail1}
 C {lab_pin.sym} 1100 160 0 0 {name=l30 lab=ptail}
@@ -78,7 +82,7 @@ C {lab_pin.sym} 1140 250 0 1 {name=l35 lab=tail1}
 C {lab_pin.sym} 1140 280 0 1 {name=l36 lab=vdd}
 T {PMOS pair, so the inputs reach down to vlo} 1230 270 0 0 0.2 0.2 {}
 C {pfet.sym} 1120 400 0 0 {name=N10 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1140 430 0 1 {name=l37 lab=pbias}
+C {lab_pin.sym} 1140 430 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1100 400 0 0 {name=l38 lab=vctl}
 C {lab_pin.sym} 1140 370 0 1 {name=l39 lab=tail1}
 C {lab_pin.sym} 1140 400 0 1 {name=l40 lab=vdd}
@@ -92,13 +96,13 @@ C {lab_pin.sym} 1140 610 0 1 {name=l45 lab=pbias}
 C {lab_pin.sym} 1100 640 0 0 {name=l46 lab=amp1}
 C {lab_pin.sym} 1140 670 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1140 640 0 1 {name=l48 lab=vss}
-C {pfet.sym} 1120 760 0 0 {name=N13 model=pmos_lvt l=40n nfin=5}
+C {pfet.sym} 1120 760 0 0 {name=N13 model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 1140 790 0 1 {name=l49 lab=pbias}
 C {lab_pin.sym} 1100 760 0 0 {name=l50 lab=pbias}
 C {lab_pin.sym} 1140 730 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1140 760 0 1 {name=l52 lab=vdd}
-T {10 uA diode sets pbias} 1230 750 0 0 0.2 0.2 {}
-C {nfet.sym} 1120 880 0 0 {name=N14 model=nmos_lvt l=40n nfin=5}
+T {10 uA diode sets pbias at the legs' 0.16 uA a fin: 5 uA from N14, 5 uA from N12 at balance} 1230 750 0 0 0.2 0.2 {}
+C {nfet.sym} 1120 880 0 0 {name=N14 model=nmos_lvt l=40n nfin=32}
 C {lab_pin.sym} 1140 850 0 1 {name=l53 lab=pbias}
 C {lab_pin.sym} 1100 880 0 0 {name=l54 lab=ibcp}
 C {lab_pin.sym} 1140 910 0 1 {name=l55 lab=vss}
@@ -110,12 +114,12 @@ C {lab_pin.sym} 1140 970 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1140 1000 0 1 {name=l60 lab=vdd}
 T {MOS capacitor, dominant pole of the matching loop} 1230 990 0 0 0.2 0.2 {}
 T {dummy node follower} 1680 0 0 0 0.3 0.3 {}
-C {pfet.sym} 1720 110 0 0 {name=N16 model=pmos_lvt l=40n nfin=30}
+C {pfet.sym} 1720 110 0 0 {name=N16 model=pmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 1740 140 0 1 {name=l61 lab=tail2}
 C {lab_pin.sym} 1700 110 0 0 {name=l62 lab=ptail}
 C {lab_pin.sym} 1740 80 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1740 110 0 1 {name=l64 lab=vdd}
-T {60 uA: sinks or sources the whole steered current} 1830 100 0 0 0.2 0.2 {}
+T {80 uA: sinks or sources the whole steered current, 62 uA at code 31} 1830 100 0 0 0.2 0.2 {}
 C {pfet.sym} 1720 230 0 0 {name=N17 model=pmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 1740 260 0 1 {name=l65 lab=amp2}
 C {lab_pin.sym} 1700 230 0 0 {name=l66 lab=vctl}
@@ -143,40 +147,53 @@ C {lab_pin.sym} 1740 680 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1740 710 0 1 {name=l84 lab=vdd}
 T {MOS capacitor on the dummy node} 1830 700 0 0 0.2 0.2 {}
 T {steering switches} 2240 0 0 0 0.3 0.3 {}
-C {pfet.sym} 2280 110 0 0 {name=N22 model=pmos_lvt l=20n nfin=15}
+C {pfet.sym} 2280 110 0 0 {name=N22 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2300 140 0 1 {name=l85 lab=vctl}
 C {lab_pin.sym} 2260 110 0 0 {name=l86 lab=dnb}
 C {lab_pin.sym} 2300 80 0 1 {name=l87 lab=psum}
 C {lab_pin.sym} 2300 110 0 1 {name=l88 lab=vdd}
-T {dn sources into vctl} 2390 100 0 0 0.2 0.2 {}
-C {pfet.sym} 2280 230 0 0 {name=N23 model=pmos_lvt l=20n nfin=15}
+T {dn sources into vctl, 16 fins: 4 units a fin as the replica at code 16} 2390 100 0 0 0.2 0.2 {}
+C {pfet.sym} 2280 230 0 0 {name=N23 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2300 260 0 1 {name=l89 lab=vdum}
 C {lab_pin.sym} 2260 230 0 0 {name=l90 lab=dn}
 C {lab_pin.sym} 2300 200 0 1 {name=l91 lab=psum}
 C {lab_pin.sym} 2300 230 0 1 {name=l92 lab=vdd}
-C {nfet.sym} 2280 350 0 0 {name=N24 model=nmos_lvt l=20n nfin=15}
+C {nfet.sym} 2280 350 0 0 {name=N24 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2300 320 0 1 {name=l93 lab=vctl}
 C {lab_pin.sym} 2260 350 0 0 {name=l94 lab=up}
 C {lab_pin.sym} 2300 380 0 1 {name=l95 lab=nsum}
 C {lab_pin.sym} 2300 350 0 1 {name=l96 lab=vss}
 T {up sinks from vctl} 2390 340 0 0 0.2 0.2 {}
-C {nfet.sym} 2280 470 0 0 {name=N25 model=nmos_lvt l=20n nfin=15}
+C {nfet.sym} 2280 470 0 0 {name=N25 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2300 440 0 1 {name=l97 lab=vdum}
 C {lab_pin.sym} 2260 470 0 0 {name=l98 lab=upb}
 C {lab_pin.sym} 2300 500 0 1 {name=l99 lab=nsum}
 C {lab_pin.sym} 2300 470 0 1 {name=l100 lab=vss}
+T {fixed leg} 2240 560 0 0 0.3 0.3 {}
+C {pfet.sym} 2280 660 0 0 {name=N72 model=pmos_lvt l=40n nfin=240}
+C {lab_pin.sym} 2300 690 0 1 {name=l412 lab=psum}
+C {lab_pin.sym} 2260 660 0 0 {name=l413 lab=pbias}
+C {lab_pin.sym} 2300 630 0 1 {name=l414 lab=vdd}
+C {lab_pin.sym} 2300 660 0 1 {name=l415 lab=vdd}
+T {48 units, 37.5 uA: code 16 adds 16 for 5 x ibcp} 2390 650 0 0 0.2 0.2 {}
+C {nfet.sym} 2280 780 0 0 {name=N73 model=nmos_lvt l=40n nfin=240}
+C {lab_pin.sym} 2300 750 0 1 {name=l416 lab=nsum}
+C {lab_pin.sym} 2260 780 0 0 {name=l417 lab=ibcp}
+C {lab_pin.sym} 2300 810 0 1 {name=l418 lab=vss}
+C {lab_pin.sym} 2300 780 0 1 {name=l419 lab=vss}
+T {48 units} 2390 770 0 0 0.2 0.2 {}
 T {current bit 0, gates switched by the code} 2640 0 0 0 0.3 0.3 {}
 C {INVx1_ASAP7_75t_R.sym} 2680 100 0 0 {name=X1}
 C {lab_pin.sym} 2640 100 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 2640 120 0 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 2640 140 0 0 {name=l103 lab=icp0}
 C {lab_pin.sym} 2720 100 0 1 {name=l104 lab=icpb0}
-C {pfet.sym} 2680 240 0 0 {name=N26 model=pmos_lvt l=40n nfin=1}
+C {pfet.sym} 2680 240 0 0 {name=N26 model=pmos_lvt l=40n nfin=5}
 C {lab_pin.sym} 2700 270 0 1 {name=l105 lab=psum}
 C {lab_pin.sym} 2660 240 0 0 {name=l106 lab=gp0}
 C {lab_pin.sym} 2700 210 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 2700 240 0 1 {name=l108 lab=vdd}
-T {2 uA} 2790 230 0 0 0.2 0.2 {}
+T {1 unit, 0.78 uA at 10 uA ibcp} 2790 230 0 0 0.2 0.2 {}
 C {nfet.sym} 2680 360 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2700 330 0 1 {name=l109 lab=gp0}
 C {lab_pin.sym} 2660 360 0 0 {name=l110 lab=icp0}
@@ -193,12 +210,12 @@ C {lab_pin.sym} 2660 600 0 0 {name=l118 lab=icp0}
 C {lab_pin.sym} 2700 570 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 2700 600 0 1 {name=l120 lab=vdd}
 T {off: gate to vdd} 2790 590 0 0 0.2 0.2 {}
-C {nfet.sym} 2680 720 0 0 {name=N30 model=nmos_lvt l=40n nfin=1}
+C {nfet.sym} 2680 720 0 0 {name=N30 model=nmos_lvt l=40n nfin=5}
 C {lab_pin.sym} 2700 690 0 1 {name=l121 lab=nsum}
 C {lab_pin.sym} 2660 720 0 0 {name=l122 lab=gn0}
 C {lab_pin.sym} 2700 750 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2700 720 0 1 {name=l124 lab=vss}
-T {2 uA} 2790 710 0 0 0.2 0.2 {}
+T {1 unit, 0.78 uA at 10 uA ibcp} 2790 710 0 0 0.2 0.2 {}
 C {nfet.sym} 2680 840 0 0 {name=N31 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2700 810 0 1 {name=l125 lab=gn0}
 C {lab_pin.sym} 2660 840 0 0 {name=l126 lab=icp0}
@@ -221,12 +238,12 @@ C {lab_pin.sym} 3140 100 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 3140 120 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 3140 140 0 0 {name=l139 lab=icp1}
 C {lab_pin.sym} 3220 100 0 1 {name=l140 lab=icpb1}
-C {pfet.sym} 3180 240 0 0 {name=N34 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 3180 240 0 0 {name=N34 model=pmos_lvt l=40n nfin=10}
 C {lab_pin.sym} 3200 270 0 1 {name=l141 lab=psum}
 C {lab_pin.sym} 3160 240 0 0 {name=l142 lab=gp1}
 C {lab_pin.sym} 3200 210 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} 3200 240 0 1 {name=l144 lab=vdd}
-T {4 uA} 3290 230 0 0 0.2 0.2 {}
+T {2 units} 3290 230 0 0 0.2 0.2 {}
 C {nfet.sym} 3180 360 0 0 {name=N35 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 3200 330 0 1 {name=l145 lab=gp1}
 C {lab_pin.sym} 3160 360 0 0 {name=l146 lab=icp1}
@@ -243,12 +260,12 @@ C {lab_pin.sym} 3160 600 0 0 {name=l154 lab=icp1}
 C {lab_pin.sym} 3200 570 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 3200 600 0 1 {name=l156 lab=vdd}
 T {off: gate to vdd} 3290 590 0 0 0.2 0.2 {}
-C {nfet.sym} 3180 720 0 0 {name=N38 model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 3180 720 0 0 {name=N38 model=nmos_lvt l=40n nfin=10}
 C {lab_pin.sym} 3200 690 0 1 {name=l157 lab=nsum}
 C {lab_pin.sym} 3160 720 0 0 {name=l158 lab=gn1}
 C {lab_pin.sym} 3200 750 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 3200 720 0 1 {name=l160 lab=vss}
-T {4 uA} 3290 710 0 0 0.2 0.2 {}
+T {2 units} 3290 710 0 0 0.2 0.2 {}
 C {nfet.sym} 3180 840 0 0 {name=N39 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 3200 810 0 1 {name=l161 lab=gn1}
 C {lab_pin.sym} 3160 840 0 0 {name=l162 lab=icp1}
@@ -271,12 +288,12 @@ C {lab_pin.sym} 3640 100 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 3640 120 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 3640 140 0 0 {name=l175 lab=icp2}
 C {lab_pin.sym} 3720 100 0 1 {name=l176 lab=icpb2}
-C {pfet.sym} 3680 240 0 0 {name=N42 model=pmos_lvt l=40n nfin=4}
+C {pfet.sym} 3680 240 0 0 {name=N42 model=pmos_lvt l=40n nfin=20}
 C {lab_pin.sym} 3700 270 0 1 {name=l177 lab=psum}
 C {lab_pin.sym} 3660 240 0 0 {name=l178 lab=gp2}
 C {lab_pin.sym} 3700 210 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 3700 240 0 1 {name=l180 lab=vdd}
-T {8 uA} 3790 230 0 0 0.2 0.2 {}
+T {4 units} 3790 230 0 0 0.2 0.2 {}
 C {nfet.sym} 3680 360 0 0 {name=N43 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 3700 330 0 1 {name=l181 lab=gp2}
 C {lab_pin.sym} 3660 360 0 0 {name=l182 lab=icp2}
@@ -293,12 +310,12 @@ C {lab_pin.sym} 3660 600 0 0 {name=l190 lab=icp2}
 C {lab_pin.sym} 3700 570 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 3700 600 0 1 {name=l192 lab=vdd}
 T {off: gate to vdd} 3790 590 0 0 0.2 0.2 {}
-C {nfet.sym} 3680 720 0 0 {name=N46 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 3680 720 0 0 {name=N46 model=nmos_lvt l=40n nfin=20}
 C {lab_pin.sym} 3700 690 0 1 {name=l193 lab=nsum}
 C {lab_pin.sym} 3660 720 0 0 {name=l194 lab=gn2}
 C {lab_pin.sym} 3700 750 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 3700 720 0 1 {name=l196 lab=vss}
-T {8 uA} 3790 710 0 0 0.2 0.2 {}
+T {4 units} 3790 710 0 0 0.2 0.2 {}
 C {nfet.sym} 3680 840 0 0 {name=N47 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 3700 810 0 1 {name=l197 lab=gn2}
 C {lab_pin.sym} 3660 840 0 0 {name=l198 lab=icp2}
@@ -321,12 +338,12 @@ C {lab_pin.sym} 4140 100 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 4140 120 0 0 {name=l210 lab=vdd}
 C {lab_pin.sym} 4140 140 0 0 {name=l211 lab=icp3}
 C {lab_pin.sym} 4220 100 0 1 {name=l212 lab=icpb3}
-C {pfet.sym} 4180 240 0 0 {name=N50 model=pmos_lvt l=40n nfin=8}
+C {pfet.sym} 4180 240 0 0 {name=N50 model=pmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 4200 270 0 1 {name=l213 lab=psum}
 C {lab_pin.sym} 4160 240 0 0 {name=l214 lab=gp3}
 C {lab_pin.sym} 4200 210 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 4200 240 0 1 {name=l216 lab=vdd}
-T {16 uA} 4290 230 0 0 0.2 0.2 {}
+T {8 units} 4290 230 0 0 0.2 0.2 {}
 C {nfet.sym} 4180 360 0 0 {name=N51 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4200 330 0 1 {name=l217 lab=gp3}
 C {lab_pin.sym} 4160 360 0 0 {name=l218 lab=icp3}
@@ -343,12 +360,12 @@ C {lab_pin.sym} 4160 600 0 0 {name=l226 lab=icp3}
 C {lab_pin.sym} 4200 570 0 1 {name=l227 lab=vdd}
 C {lab_pin.sym} 4200 600 0 1 {name=l228 lab=vdd}
 T {off: gate to vdd} 4290 590 0 0 0.2 0.2 {}
-C {nfet.sym} 4180 720 0 0 {name=N54 model=nmos_lvt l=40n nfin=8}
+C {nfet.sym} 4180 720 0 0 {name=N54 model=nmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 4200 690 0 1 {name=l229 lab=nsum}
 C {lab_pin.sym} 4160 720 0 0 {name=l230 lab=gn3}
 C {lab_pin.sym} 4200 750 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 4200 720 0 1 {name=l232 lab=vss}
-T {16 uA} 4290 710 0 0 0.2 0.2 {}
+T {8 units} 4290 710 0 0 0.2 0.2 {}
 C {nfet.sym} 4180 840 0 0 {name=N55 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4200 810 0 1 {name=l233 lab=gn3}
 C {lab_pin.sym} 4160 840 0 0 {name=l234 lab=icp3}
@@ -371,12 +388,12 @@ C {lab_pin.sym} 4640 100 0 0 {name=l245 lab=vss}
 C {lab_pin.sym} 4640 120 0 0 {name=l246 lab=vdd}
 C {lab_pin.sym} 4640 140 0 0 {name=l247 lab=icp4}
 C {lab_pin.sym} 4720 100 0 1 {name=l248 lab=icpb4}
-C {pfet.sym} 4680 240 0 0 {name=N58 model=pmos_lvt l=40n nfin=16}
+C {pfet.sym} 4680 240 0 0 {name=N58 model=pmos_lvt l=40n nfin=80}
 C {lab_pin.sym} 4700 270 0 1 {name=l249 lab=psum}
 C {lab_pin.sym} 4660 240 0 0 {name=l250 lab=gp4}
 C {lab_pin.sym} 4700 210 0 1 {name=l251 lab=vdd}
 C {lab_pin.sym} 4700 240 0 1 {name=l252 lab=vdd}
-T {32 uA} 4790 230 0 0 0.2 0.2 {}
+T {16 units} 4790 230 0 0 0.2 0.2 {}
 C {nfet.sym} 4680 360 0 0 {name=N59 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4700 330 0 1 {name=l253 lab=gp4}
 C {lab_pin.sym} 4660 360 0 0 {name=l254 lab=icp4}
@@ -393,12 +410,12 @@ C {lab_pin.sym} 4660 600 0 0 {name=l262 lab=icp4}
 C {lab_pin.sym} 4700 570 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 4700 600 0 1 {name=l264 lab=vdd}
 T {off: gate to vdd} 4790 590 0 0 0.2 0.2 {}
-C {nfet.sym} 4680 720 0 0 {name=N62 model=nmos_lvt l=40n nfin=16}
+C {nfet.sym} 4680 720 0 0 {name=N62 model=nmos_lvt l=40n nfin=80}
 C {lab_pin.sym} 4700 690 0 1 {name=l265 lab=nsum}
 C {lab_pin.sym} 4660 720 0 0 {name=l266 lab=gn4}
 C {lab_pin.sym} 4700 750 0 1 {name=l267 lab=vss}
 C {lab_pin.sym} 4700 720 0 1 {name=l268 lab=vss}
-T {32 uA} 4790 710 0 0 0.2 0.2 {}
+T {16 units} 4790 710 0 0 0.2 0.2 {}
 C {nfet.sym} 4680 840 0 0 {name=N63 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4700 810 0 1 {name=l269 lab=gn4}
 C {lab_pin.sym} 4660 840 0 0 {name=l270 lab=icp4}
@@ -442,7 +459,7 @@ C {lab_pin.sym} 5200 620 0 1 {name=l298 lab=vctl}
 C {lab_pin.sym} 5160 650 0 0 {name=l299 lab=sello}
 C {lab_pin.sym} 5200 680 0 1 {name=l300 lab=vlo}
 C {lab_pin.sym} 5200 650 0 1 {name=l301 lab=vss}
-T {32 fins: 15 mV low with 50 uA sunk} 5290 640 0 0 0.2 0.2 {}
+T {32 fins: 15 mV off the tap at tt and 21 mV at ss with the 51 uA of code 16} 5290 640 0 0 0.2 0.2 {}
 C {pfet.sym} 5180 770 0 0 {name=N67 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 5200 800 0 1 {name=l302 lab=vctl}
 C {lab_pin.sym} 5160 770 0 0 {name=l303 lab=sellob}
@@ -464,7 +481,7 @@ C {lab_pin.sym} 5200 1140 0 1 {name=l315 lab=vctl}
 C {lab_pin.sym} 5160 1170 0 0 {name=l316 lab=selmid}
 C {lab_pin.sym} 5200 1200 0 1 {name=l317 lab=vmid}
 C {lab_pin.sym} 5200 1170 0 1 {name=l318 lab=vss}
-T {32 fins: 15 mV low with 50 uA sunk} 5290 1160 0 0 0.2 0.2 {}
+T {32 fins: 15 mV off the tap at tt and 21 mV at ss with the 51 uA of code 16} 5290 1160 0 0 0.2 0.2 {}
 C {pfet.sym} 5180 1290 0 0 {name=N69 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 5200 1320 0 1 {name=l319 lab=vctl}
 C {lab_pin.sym} 5160 1290 0 0 {name=l320 lab=selmidb}
@@ -486,7 +503,7 @@ C {lab_pin.sym} 5200 1660 0 1 {name=l332 lab=vctl}
 C {lab_pin.sym} 5160 1690 0 0 {name=l333 lab=selhi}
 C {lab_pin.sym} 5200 1720 0 1 {name=l334 lab=vhi}
 C {lab_pin.sym} 5200 1690 0 1 {name=l335 lab=vss}
-T {32 fins: 15 mV low with 50 uA sunk} 5290 1680 0 0 0.2 0.2 {}
+T {32 fins: 15 mV off the tap at tt and 21 mV at ss with the 51 uA of code 16} 5290 1680 0 0 0.2 0.2 {}
 C {pfet.sym} 5180 1810 0 0 {name=N71 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 5200 1840 0 1 {name=l336 lab=vctl}
 C {lab_pin.sym} 5160 1810 0 0 {name=l337 lab=selhib}
