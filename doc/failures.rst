@@ -350,6 +350,28 @@ Dummy node sag
 Force switch droop
    8-fin force switches let vctl droop 56 mV with 50 uA sunk. 32 fins leave 15 mV.
 
+Matching amplifier out of headroom in the self-biased pump
+   With the self-biased pump every leg runs at 0.16 uA a fin (a 5-fin unit of 5/64 of
+   ibcp), so the pbias diode sits near 0.45 V at ss. The amplifier's vctl-side input device
+   still fed pbias, and with vctl at vlo its source sat only about 0.1 V above pbias. The
+   matching loop lost its gain and the up/dn mismatch rose to 7.5 % at ss (pump bench at ss,
+   begun at 18:21 on 2026-12-23). Moving the output switches from 15 to 16 fins, to match
+   the replica's density, changed nothing (7.6 %). Only the diode side's copy now reaches
+   pbias, the vctl side's drain goes to vss, and the base sink on pbias is halved to 5 uA.
+   This leaves 1.5 % at ss (run begun at 18:43).
+
+Pump ratio with a 64-fin reference
+   With the ibcp diode at 64 fins, Icp ran 3 to 4 % above 5 (48 + code)/64 of the ibcp it
+   got at tt and up to 6 % at ss, because the legs' drains sit 0.1 V or more above the diode
+   (pump bench at tt, begun at 18:38 on 2026-12-23). With 67 fins it runs 2 to 3 % below at
+   tt and ff and within -3.2 to +1.5 % at ss (runs begun at 18:42 and 18:43).
+
+Pump operating point after the reference change
+   With the 67-fin reference the held decks' operating point failed at tt and ff (singular
+   matrix at the code inverters and the pump's gate switches). A nodeset on ibcp, pbias and
+   ptail gets it. At ff the sweep of ibcp also failed at its lowest point when it started
+   there, so it now sweeps down from 125 %.
+
 bias and modedet
 ----------------
 

@@ -1,5 +1,6 @@
 """Loop bench at N = 18: settling with a behavioural ring and dividers, ten cycles on transistors."""
 
+import re
 import resource
 import sys
 import time
@@ -8,15 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import drive, measure, model, sim
+from . import bench_pump, drive, measure, model, sim
 
 N = 18
 MSEL = 3
 F_REF = 250e6
 T_REF = 1 / F_REF
 
-# the pump steps 2 uA a code
-ICP_STEP = 2e-6
+# bandsearch trims icp so that the loop gain Icp R1 |Kvco| / (2 pi N), with the nominal ibcp
+# and R1, sits in the middle of the 6.1 to 8.8 MHz that the sampled model allows
+LOOP_GAIN = 7.4e6
 
 # declared steps: the reference comes this much after ck_div's edge (error = fb - ref)
 SETTLING_PHASE_STEP = -200e-12
@@ -47,6 +49,10 @@ EN_AT = 0.2e-9
 KICK_AT = 3e-9
 STEADY = 6.0e-9
 RELEASE = 7.5e-9
+
+# The pilot and the ten-cycle runs restart from the state of one warm-up run at RESTART,
+# with the dividers still in reset and the ring steady.
+RESTART = 7.3e-9
 
 # The loop's own core runs take 5 ps, and 4 ps below 0 C. With tie cells and code buffers
 # holding the codes they lost the time step at 4 ps (25 C) and 3 ps (-40 C) on those cells'
@@ -131,6 +137,22 @@ def ties(supply="vdrv"):
     return held("tie_one", 1, supply) + held("tie_zero", 0, supply)
 
 
+def icp_trim(kvco, n=N):
+    """bandsearch's icp code for the Kvco of its vlo and vhi counts: the fine trim of the pump's
+    ratio, 5 (48 + code)/64 of ibcp, that brings the loop gain nearest LOOP_GAIN, within 0 to 31."""
+    if not np.isfinite(kvco) or kvco == 0:
+        raise ValueError(f"Kvco {kvco!r} gives no icp code")
+    wanted = LOOP_GAIN * 2 * np.pi * n / (model.R1 * abs(kvco))
+    code = np.floor(wanted / (5 * bench_pump.IBCP / 64) - 48 + 0.5)
+    return int(np.clip(code, 0, 31))
+
+
+def pump_current(code, rfac):
+    """The pump's nominal current at a code. bias's ibcp is a voltage over a resistor of R1's
+    type, so it scales with 1/rfac."""
+    return bench_pump.IBCP * bench_pump.icp_ratio(code) / rfac
+
+
 @dataclass
 class Setup:
     """What every run of the bench at one corner shares."""
@@ -142,6 +164,8 @@ class Setup:
     ref_delay: float = 0.0
     step: float = MAX_STEP
     settling_step: float = SETTLING_STEP_MAX
+    restart: bool = True
+    reduced: bool = True
     costs: dict = field(default_factory=dict)
 
     def run(self, deck, name, **options):
@@ -157,41 +181,103 @@ def spent(text):
 
 # transistor core
 
+def reduced_core(setup):
+    """core.spice with the dividers, held in reset, cut down to what ck_i, ck_q and ck_3 see:
+    div2's clocked devices, with their other terminals on the rail of their type. div69 goes,
+    since ck_half stays low in reset, and ck_div is held low as reset holds it."""
+    path = setup.folder / "core_reset.spice"
+    files = re.findall(r'(?im)^\.include\s+"([^"]+)"', setup.cells)
+    found = [match for name in files for match in
+             re.findall(r"(?ims)^\.subckt\s+div2\s+([^\n]*)\n(.*?)^\.ends", Path(name).read_text())]
+    if len(found) != 1:
+        raise sim.SimulationError(f"div2 is defined {len(found)} times among the cells")
+    header, text = found[0]
+    header = "div2 " + header
+    ports = header.split()[1:]
+    clock_port, rails = ports[0], {"nmos": ports[-1], "pmos": ports[-2]}
+    devices = []
+    for line in text.splitlines():
+        words = line.split()
+        if line[:1].upper() == "N" and len(words) > 5 and words[2] == clock_port:
+            kind = "pmos" if words[5].startswith("pmos") else "nmos"
+            drain, source = (word if word in ports else rails[kind] for word in (words[1], words[3]))
+            devices.append(" ".join([words[0], drain, words[2], source, *words[4:]]))
+    if not devices:
+        raise sim.SimulationError("div2 has no device on its clock input")
+    core = (sim.ROOT / "spice" / "core.spice").read_text()
+    lines, replaced = [], set()
+    for line in core.splitlines():
+        name = line.split()[0].lower() if line.strip() else ""
+        if name in ("xdiv2", "xdivdummy", "xdiv3dummy"):
+            words = line.split()
+            lines.append(" ".join(words[:-1] + ["div2_input"]))
+            replaced.add(name)
+        elif name == "xdiv69":
+            lines.append("rdiv69 ck_div vss 1k")
+            replaced.add(name)
+        else:
+            lines.append(line)
+    if replaced != {"xdiv2", "xdivdummy", "xdiv3dummy", "xdiv69"}:
+        raise sim.SimulationError(f"core.spice: only {sorted(replaced)} of the dividers found")
+    subcircuit = [f".subckt div2_input {' '.join(ports)}", *devices,
+                  f"rq {ports[2]} {rails['nmos']} 1k", f"rqb {ports[3]} {rails['pmos']} 1k", ".ends div2_input"]
+    path.write_text("\n".join(["* core with the dividers in reset reduced to their clock loads", *subcircuit,
+                                *lines]) + "\n")
+    return path
+
+
+def read_state(path):
+    """wrnodev's node voltages as .ic lines, without the models' internal nodes."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith(".ic ") and "#" not in line]
+    if len(lines) < 100:
+        raise sim.SimulationError(f"{Path(path).name}: {len(lines)} node voltages")
+    return lines
+
+
 def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, release=None, ref_at=None,
-              vectors=CORE_VECTORS, data="core.txt", stop_on_div=False):
+              vectors=CORE_VECTORS, data="core.txt", stop_on_div=False, state=None, save_state=None):
     """The whole core at a static band code. vctl_wave forces vctl from a source (held open);
     otherwise vctl starts at vctl on the filter. The dividers leave reset at release, and the
-    reference's first rising edge is due at ref_at."""
+    reference's first rising edge is due at ref_at. With state the run restarts at RESTART from
+    the node voltages in that file, and its times are counted from RESTART; save_state writes
+    the node voltages at the end. A held-open run carries the reduced core when setup.reduced."""
     fixed = {name: drive.static_code(name, width, value) for name, width, value in
              (("band", 5, code), ("icp", 5, icp), ("frc", 2, 0), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
     trims = " ".join([fixed["trim"]] * 4)
+    start = RESTART if state is not None else 0.0
+    core = sim.ROOT / "spice" / "core.spice"
+    if vctl_wave is not None and release is None and setup.reduced:
+        core = reduced_core(setup)
     lines = [f"* Ondaq core, {title}, band {code}",
              f'.include "{setup.header}"', setup.cells,
              f'.include "{sim.ROOT / "spice" / "ring8.spice"}"',
-             f'.include "{sim.ROOT / "spice" / "core.spice"}"',
-             OPTIONS,
-             f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
-             *ties(),
-             *stepped("en", [(0.0, 0), (EN_AT, 1)])]
+             f'.include "{core}"',
+             OPTIONS]
+    if state is None:
+        lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})", *ties(),
+                  *stepped("en", [(0.0, 0), (EN_AT, 1)])]
+    else:
+        lines += ["vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *ties(), *stepped("en", [(0.0, 1)])]
 
     # dividers in reset until release
     reset = "tie_zero"
     if release is not None:
         reset = "rstn"
-        lines += stepped("rstn", [(0.0, 0), (release, 1)])
+        lines += stepped("rstn", [(0.0, 0), (release - start, 1)])
 
     # The reference buffer is in every deck, idle past the end where there is no reference,
     # so that decks differ only in when its first edge comes.
     first = ref_at if ref_at is not None else stop + 10e-9
-    lines += clock("ref", F_REF, first - setup.ref_delay - drive.EDGE / 2)
+    lines += clock("ref", F_REF, first - start - setup.ref_delay - drive.EDGE / 2)
 
     if vctl_wave is not None:
         lines.append(f"vctl vctl 0 pwl({vctl_wave})")
     lines += [f"xcore ref en {reset} {fixed['band']} {drive.static_code('trk', 6, 32)} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
               f"+ {trims}",
               f"+ {fixed['sel']} tie_zero tie_zero ck_i ck_ib ck_q ck_qb ck_div mode cmpout vctl_lo vctl_hi bgood vctl vdd 0 core",
-              "cobs_i ck_i 0 20f", "cobs_ib ck_ib 0 20f", "cobs_q ck_q 0 20f", "cobs_qb ck_qb 0 20f",
-              f"ikick 0 xcore.ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)"]
+              "cobs_i ck_i 0 20f", "cobs_ib ck_ib 0 20f", "cobs_q ck_q 0 20f", "cobs_qb ck_qb 0 20f"]
+    if state is None:
+        lines.append(f"ikick 0 xcore.ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)")
 
     # vba released at once (the 15 ns release after bgood is left out, as the band is preset),
     # both PFD flip-flops cleared
@@ -202,13 +288,27 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
                f"v(xcore.xpfd.x1.x)={vdd}", f"v(xcore.xpfd.x2.x)={vdd}"]
     if vctl_wave is None:
         initial += [f"v(vctl)={vctl:.5f}", f"v(xcore.xlpf.zero)={vctl:.5f}", f"v(xcore.vctl_trk)={vctl:.5f}"]
-    lines += [".ic " + " ".join(initial),
-              f".tran {setup.step:.3g} {stop:.6g} 0 {setup.step:.3g} uic",
-              ".control", *sim.save_lines(vectors)]
+
+    # A restart takes every node from the warm-up run and solves the operating point with
+    # them held, which gives the models' internal nodes, instead of starting them at zero.
+    if state is None:
+        lines += [".ic " + " ".join(initial), f".tran {setup.step:.3g} {stop:.6g} 0 {setup.step:.3g} uic"]
+    else:
+        lines += [*read_state(state), f".tran {setup.step:.3g} {stop - start:.6g} 0 {setup.step:.3g}"]
+    lines += [".control", *sim.save_lines(vectors)]
     if stop_on_div:
-        lines += [f"stop when time > {release:.6g} when v(ck_div) > {vdd / 2:.4f}"]
-    lines += ["run", "rusage all", *sim.wrdata_lines(data, vectors), ".endc", ".end"]
+        lines += [f"stop when time > {release - start:.6g} when v(ck_div) > {vdd / 2:.4f}"]
+    lines += ["run", "rusage all", *sim.wrdata_lines(data, vectors)]
+    if save_state:
+        lines.append(f"wrnodev {save_state}")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_core(setup, data, columns, restarted):
+    """A core run's waveforms, with a restarted run's times moved back to the whole run's."""
+    t, waves = sim.read_wrdata(setup.folder / data, columns)
+    return (t + RESTART if restarted else t), waves
 
 
 def reference_delay(setup):
@@ -309,31 +409,43 @@ def choose_band(setup, target):
     vctl = min(inside, key=lambda root: abs(root - volts[1]))
     kvco = float(np.polyval(np.polyder(fit), vctl))
     window_kvco = (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
-    icp = model.icp_code(model.count_spread(N, frequencies[0], frequencies[2]))
+    icp = icp_trim(window_kvco)
     return {"code": code, "vctl": float(vctl), "kvco": kvco, "window_kvco": window_kvco, "icp": icp, "fit": fit,
             "volts": volts, "frequencies": frequencies, "checks": checks}
+
+
+def warm_up(setup, band):
+    """The ten-cycle deck up to RESTART, with no reference and the dividers in reset: the
+    preset's frequency and the state that the pilot and the ten-cycle runs start from."""
+    setup.run(core_deck(setup, "warm-up", band["code"], RESTART, icp=band["icp"], vctl=band["vctl"], release=RELEASE,
+                        data="warm_up.txt", save_state="warm_up.ic"), "warm_up")
+    t, waves = sim.read_wrdata(setup.folder / "warm_up.txt", CORE_COLUMNS)
+    return setup.folder / "warm_up.ic", measure.frequency(t, waves["ck_i"], setup.vdd / 2, STEADY, RESTART)
 
 
 def pilot(setup, band):
     """The ten-cycle deck without a reference, stopped at ck_div's first edge: that edge's time,
     the preset's frequency and the divider's delay from ck_i."""
     stop = RELEASE + 3 * T_REF
+    state, frequency = warm_up(setup, band) if setup.restart else (None, None)
     setup.run(core_deck(setup, "pilot", band["code"], stop, icp=band["icp"], vctl=band["vctl"], release=RELEASE,
-                        data="pilot.txt", stop_on_div=True), "pilot")
-    t, waves = sim.read_wrdata(setup.folder / "pilot.txt", CORE_COLUMNS)
+                        data="pilot.txt", stop_on_div=True, state=state), "pilot")
+    t, waves = read_core(setup, "pilot.txt", CORE_COLUMNS, state is not None)
     vdd = setup.vdd
     edges = measure.crossings(t, waves["ck_div"], vdd / 2, "rise", start=RELEASE)
-    clock = measure.crossings(t, waves["ck_i"], vdd / 2, "rise", start=RELEASE - 2e-9)
+    clock = measure.crossings(t, waves["ck_i"], vdd / 2, "rise", start=RELEASE - 2e-9 if state is None else RESTART)
     before = clock[clock < edges[0]]
-    frequency = measure.frequency(t, waves["ck_i"], vdd / 2, STEADY, RELEASE)
-    return {"first_div": float(edges[0]), "f_preset": frequency, "div_lag": float(edges[0] - before[-1])}
+    if frequency is None:
+        frequency = measure.frequency(t, waves["ck_i"], vdd / 2, STEADY, RELEASE)
+    return {"first_div": float(edges[0]), "f_preset": frequency, "div_lag": float(edges[0] - before[-1]),
+            "state": state}
 
 
-def ten_cycles(setup, band, ref_at, name):
+def ten_cycles(setup, band, ref_at, name, state=None):
     stop = ref_at + TEN_CYCLES * T_REF + 0.3e-9
     setup.run(core_deck(setup, name, band["code"], stop, icp=band["icp"], vctl=band["vctl"], release=RELEASE,
-                        ref_at=ref_at, data=f"{name}.txt"), name)
-    return sim.read_wrdata(setup.folder / f"{name}.txt", CORE_COLUMNS)
+                        ref_at=ref_at, data=f"{name}.txt", state=state), name)
+    return read_core(setup, f"{name}.txt", CORE_COLUMNS, state is not None)
 
 
 def mean_period(t, clock, level, start, stop):
@@ -350,7 +462,7 @@ def transistor_runs(setup, band):
 
     runs = {}
     for name, shift in (("on_time", 0.0), ("late", -TEN_CYCLE_PHASE_STEP)):
-        t, waves = ten_cycles(setup, band, first["first_div"] + shift, name)
+        t, waves = ten_cycles(setup, band, first["first_div"] + shift, name, first["state"])
         ref_edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], level)
         runs[name] = {"t": t, "waves": waves, "edges": ref_edges, "errors": errors}
         figures[f"{name}_first_error_ps"] = errors[0] * 1e12
@@ -366,10 +478,9 @@ def transistor_runs(setup, band):
     figures["difference_first_ps"] = difference[0] * 1e12
     figures["difference_last_ps"] = difference[-1] * 1e12
 
-    # The model's response to the same step, with this run's band, pump code and filter. The
-    # pump's current is a voltage over a resistor of R1's type, so it scales with 1/rfac.
+    # the model's response to the same step, with this run's band, pump code and filter
     rfac = sim.header_param(setup.header, "rfac")
-    gains = model.Gains(n=N, icp=band["icp"] * ICP_STEP / rfac, kvco=band["kvco"], vctl0=band["vctl"],
+    gains = model.Gains(n=N, icp=pump_current(band["icp"], rfac), kvco=band["kvco"], vctl0=band["vctl"],
                         r1=model.R1 * rfac,
                         c1=model.C1 * sim.header_param(setup.header, "cfac"),
                         c2=model.C2 * sim.header_param(setup.header, "cfac"), div_delay=first["div_lag"])
@@ -498,8 +609,16 @@ def main():
     started = time.time()
     setup = Setup(header, netlist, cells, folder, vdd)
 
+    # --full runs the ten-cycle decks from zero and the held-open probes on the whole core,
+    # for the A/B comparison with the restarted and reduced runs
+    if "--full" in sys.argv:
+        setup.restart = setup.reduced = False
+
     def show(name, value):
         print(f"{name} = {value:.6g}", flush=True)
+
+    show("restart", float(setup.restart))
+    show("reduced_probes", float(setup.reduced))
 
     setup.step = CORE_STEP
     if sim.header_temp(header) < 0:
@@ -519,6 +638,9 @@ def main():
     show("kvco_ghz_per_v", band["kvco"] / 1e9)
     show("kvco_window_ghz_per_v", band["window_kvco"] / 1e9)
     show("icp_code", band["icp"])
+    show("icp_nominal_ua", bench_pump.IBCP * bench_pump.icp_ratio(band["icp"]) * 1e6)
+    show("loop_gain_nominal_mhz", bench_pump.IBCP * bench_pump.icp_ratio(band["icp"]) * model.R1
+         * abs(band["window_kvco"]) / (2 * np.pi * N) / 1e6)
 
     # transistor run: ten cycles in lock, on time and 30 ps late
     figures, first = transistor_runs(setup, band)

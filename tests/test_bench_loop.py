@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from ondaq import bench_loop
+from ondaq import bench_loop, bench_pump, model, sim
 
 
 def test_drivers_feed_the_complement():
@@ -20,3 +21,89 @@ def test_held_code_bits(code):
     for bit in range(5):
         expected = "{0*vdd}" if (code >> bit) & 1 else "{1*vdd}"
         assert levels[f"vicp{bit}_src"] == expected
+
+
+@pytest.mark.parametrize("kvco", [-0.5e9, -0.99e9, -1.98e9, -4.02e9])
+def test_icp_trim_centres_the_loop_gain(kvco):
+    code = bench_loop.icp_trim(kvco)
+    assert 0 <= code <= 31
+
+    def gain(code):
+        return bench_pump.IBCP * bench_pump.icp_ratio(code) * model.R1 * abs(kvco) / (2 * np.pi * bench_loop.N)
+
+    if 0 < code < 31:
+        assert abs(gain(code) - bench_loop.LOOP_GAIN) <= abs(gain(code + 1) - bench_loop.LOOP_GAIN)
+        assert abs(gain(code) - bench_loop.LOOP_GAIN) <= abs(gain(code - 1) - bench_loop.LOOP_GAIN)
+    elif code == 0:
+        assert gain(0) > bench_loop.LOOP_GAIN
+    else:
+        assert gain(31) < bench_loop.LOOP_GAIN
+
+
+def test_icp_trim_at_the_nominal_gain_is_code_16():
+    kvco = bench_loop.LOOP_GAIN * 2 * np.pi * bench_loop.N / (model.R1 * 5 * bench_pump.IBCP)
+    assert bench_loop.icp_trim(-kvco) == 16
+
+
+def test_icp_trim_refuses_no_slope():
+    with pytest.raises(ValueError):
+        bench_loop.icp_trim(0.0)
+    with pytest.raises(ValueError):
+        bench_loop.icp_trim(float("nan"))
+
+
+def cells_with_div2(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return f'.include "{path}"\n'
+
+
+DIV2 = """.subckt div2 ck rstn q qb vdd vss
+N1 vdd x n1a vdd pmos_lvt l=20n nfin=2
+N2 n1a ck n1 vdd pmos_lvt l=20n nfin=2
+N8 n2a ck vss vss nmos_lvt l=20n nfin=2
+N9 vdd n2 x vdd pmos_lvt l=20n nfin=2
+.ends
+"""
+
+
+def test_reduced_core_keeps_div2_clock_devices(tmp_path):
+    setup = bench_loop.Setup(tmp_path / "header", None, cells_with_div2(tmp_path, DIV2), tmp_path, 0.7)
+    text = bench_loop.reduced_core(setup).read_text()
+    lines = text.splitlines()
+    assert "N2 vdd ck vdd vdd pmos_lvt l=20n nfin=2" in lines
+    assert "N8 vss ck vss vss nmos_lvt l=20n nfin=2" in lines
+    assert not any(line.startswith(("N1 ", "N9 ")) for line in lines)
+    assert "rdiv69 ck_div vss 1k" in lines
+    assert not any(line.startswith("xdiv69") for line in lines)
+    assert sum(line.startswith("x") and line.endswith(" div2_input") for line in lines) == 3
+
+
+def test_reduced_core_without_div2_fails(tmp_path):
+    setup = bench_loop.Setup(tmp_path / "header", None, cells_with_div2(tmp_path, "* nothing\n"), tmp_path, 0.7)
+    with pytest.raises(sim.SimulationError):
+        bench_loop.reduced_core(setup)
+
+
+def test_state_drops_internal_nodes(tmp_path):
+    path = tmp_path / "state.ic"
+    nodes = [f".ic v(n{k}) = 0.{k}" for k in range(120)] + [".ic v(xcore.n1#dint) = 0.3", "* Recorded at 7.3e-09"]
+    path.write_text("\n".join(nodes) + "\n")
+    lines = bench_loop.read_state(path)
+    assert len(lines) == 120 and not any("#" in line for line in lines)
+    path.write_text(".ic v(a) = 1\n")
+    with pytest.raises(sim.SimulationError):
+        bench_loop.read_state(path)
+
+
+def test_restarted_deck_counts_from_the_restart(tmp_path):
+    state = tmp_path / "state.ic"
+    state.write_text("\n".join(f".ic v(n{k}) = 0.1" for k in range(120)) + "\n")
+    setup = bench_loop.Setup(tmp_path / "header", None, "", tmp_path, 0.7)
+    deck = bench_loop.core_deck(setup, "test", 17, 20e-9, icp=16, vctl=0.3, release=bench_loop.RELEASE,
+                                ref_at=9e-9, state=state)
+    assert "ikick" not in deck and " uic" not in deck
+    assert f".tran {setup.step:.3g} {20e-9 - bench_loop.RESTART:.6g} 0" in deck
+    fresh = bench_loop.core_deck(setup, "test", 17, 20e-9, icp=16, vctl=0.3, release=bench_loop.RELEASE,
+                                 ref_at=9e-9, save_state="warm_up.ic")
+    assert "ikick" in fresh and fresh.count("wrnodev warm_up.ic") == 1
