@@ -165,7 +165,7 @@ class Setup:
     step: float = MAX_STEP
     settling_step: float = SETTLING_STEP_MAX
     restart: bool = True
-    reduced: bool = True
+    reduced: bool = False
     costs: dict = field(default_factory=dict)
 
     def run(self, deck, name, **options):
@@ -607,7 +607,7 @@ def main():
     vdd = sim.header_vdd(header)
     cells = sim.cells_text(netlist, folder, extra_kit=[DRIVER, drive.BUFFER])
     started = time.time()
-    setup = Setup(header, netlist, cells, folder, vdd)
+    setup = Setup(header, netlist, cells, folder, vdd, reduced=True)
 
     # --full runs the ten-cycle decks from zero and the held-open probes on the whole core,
     # for the A/B comparison with the restarted and reduced runs

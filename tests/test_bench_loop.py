@@ -68,7 +68,7 @@ N9 vdd n2 x vdd pmos_lvt l=20n nfin=2
 
 
 def test_reduced_core_keeps_div2_clock_devices(tmp_path):
-    setup = bench_loop.Setup(tmp_path / "header", None, cells_with_div2(tmp_path, DIV2), tmp_path, 0.7)
+    setup = bench_loop.Setup(tmp_path / "header", None, cells_with_div2(tmp_path, DIV2), tmp_path, 0.7, reduced=True)
     text = bench_loop.reduced_core(setup).read_text()
     lines = text.splitlines()
     assert "N2 vdd ck vdd vdd pmos_lvt l=20n nfin=2" in lines

@@ -1,0 +1,169 @@
+Loop bench
+==========
+
+The loop bench (``ondaq/bench_loop.py``) runs the transistor loop at N = 18 in the two
+runs that the specification allows in place of the whole loop: ten reference cycles of the
+whole core started in lock, on time and 30 ps late, and a settling run of the transistor
+pfd, cp, lpf and bias around a behavioural ring and dividers. This document covers how the
+bench picks the pump code and how it keeps its CPU down. The settling run and the
+ten-cycle comparison are described in the README.
+
+Pump code
+---------
+
+The pump is self-biased. Its current is a fixed 48 units plus the code's, each unit
+5/64 of ibcp, so that Icp = 5 ibcp (48 + code)/64 and code 16 gives 5 x ibcp. We choose the
+code as bandsearch does. The slope between the held-open core's frequencies at vlo and vhi
+(what bandsearch's two counts give) sets the code whose nominal Icp, with ibcp at 10 uA and
+R1 at 20 kohm, brings the loop gain Icp R1 |Kvco| / (2 pi N) nearest 7.4 MHz. That is the
+middle of the 6.1 to 8.8 MHz the sampled model allows at tt passives (the architecture, Loop
+budgets). The code is clipped to 0 to 31.
+
+On today's core, which still takes ibcp from bias and tunes through the dcells' fine
+devices, the window's slope is about twice what the current-mode tuning is drawn for
+(-1.98 GHz/V at tt against the 0.84 GHz/V that puts code 16 at 7.4 MHz). The code then
+clips at 0 at tt and ff, and the loop runs hotter than its centre (13.1 MHz of nominal loop
+gain at tt). Once split feeds ibcp, Icp follows the ring's current and the code only trims
+what is left.
+
+The pump bench prints Icp against the code at 75, 100 and 125 % of ibcp, with vctl at vmid.
+The runs below were begun at 18:42 (tt, ff) and 18:43 (ss) on 2026-12-23, on branch s6-pump
+(the pump of commit a7b89ac), with ibcp from a PMOS mirror of an ideal 10 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - Icp up/dn at code 16 and vmid (uA)
+     - 50.81, 50.74
+     - 51.82, 51.99
+     - 51.00, 50.92
+   * - Icp over ibcp against 5 (48 + code)/64, codes 0 to 31 (%)
+     - -3.3 to -2.2
+     - -3.2 to +1.5
+     - -2.9 to -2.0
+   * - spread of Icp/ibcp over ibcp from 75 to 125 % (%)
+     - 1.58
+     - 2.68
+     - 1.15
+   * - up/dn mismatch over vlo to vhi, codes 0, 16 and 31 (%)
+     - 1.51, 1.54, 1.58
+     - 2.07, 1.55, 1.65
+     - 1.69, 1.70, 1.73
+   * - switch time, to 90 % (ps)
+     - 14.0
+     - 19.8
+     - 10.5
+   * - force switches, vctl off the tap (mV)
+     - 14.8
+     - 21.4
+     - 9.9
+   * - pump power, zero-offset cycle (uW)
+     - 114
+     - 109
+     - 122
+
+Restarted and reduced runs
+--------------------------
+
+Three measures keep the bench's CPU down.
+
+- The pilot and both ten-cycle runs start from one warm-up run. It runs the ten-cycle deck
+  to 7.3 ns, where the ring is steady and the dividers are still in reset, and writes every
+  node's voltage with ``wrnodev``. Each later run takes those voltages as ``.ic`` without
+  ``uic``, so ngspice solves the operating point with the nodes held, which gives the
+  models' internal nodes (they are left out of the file). Times of a restarted run are
+  counted from 7.3 ns, and the bench moves them back before it measures.
+- The held-open probes, whose dividers stay in reset, carry a core in which div2 and its two
+  dummies are cut to the devices on their clock input, with the other terminals on the rail
+  of the device's type, and div69 is left out with ck_div held low. The bench writes that
+  core from ``spice/core.spice`` and div2's netlist in each run, so a change to either is
+  followed.
+- The core's time step is set per corner from a recorded run, as the bench's comments name
+  (5 ps at tt and ss, 4 ps at ff, and 6 and 4 ps for the settling run).
+
+``python -m ondaq.bench_loop --full`` runs the former way, from zero and on the whole core.
+
+The A/B record at tt
+--------------------
+
+Both runs below were made with the bench and pump of commit 3f779a2 (branch s6-pump) on
+2026-12-23 while other benches shared the machine, so their CPU is comparable with each
+other but not with the CI runs.
+
+The run with the restart and the reduced probes was begun at 18:43 and the ``--full`` run at
+19:05. The load average stood near 9 on 8 cores, and the identical settling run took 322 and
+468 CPU-s in the two, so the time points are the fairer measure of what the changes save.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - figure
+     - restarted, reduced
+     - ``--full``
+   * - band, vctl preset (V), Kvco over the window (GHz/V)
+     - 17, 0.23902, -1.9799
+     - 17, 0.23900, -1.9793
+   * - held-open core at vlo, vmid, vhi (GHz)
+     - 4.58775, 4.31629, 4.17197
+     - 4.58765, 4.31627, 4.17200
+   * - preset error (%), ck_div lag (ps)
+     - -0.163, 105.36
+     - -0.147, 105.36
+   * - first errors, on time and late (ps)
+     - -2.563, -32.150
+     - -2.559, -32.151
+   * - difference at the last edge (ps)
+     - 2.087
+     - 2.074
+   * - step_err_pct
+     - 18.76
+     - 18.83
+   * - correction_sign, period change (fs), plate change (mV)
+     - -1, -2.15, 0.2360
+     - -1, -2.48, 0.2361
+   * - count_err, spur (dBc), power (mW)
+     - 0, -46.87, 2.112
+     - 0, -46.84, 2.112
+   * - settling run: lock_ns, static phase (ps)
+     - 48.0, -3.94
+     - 48.0, -3.93
+   * - held-open probe: time points, CPU-s
+     - 2277, 75.3
+     - 2277, 79.5
+   * - warm-up and pilot: time points, CPU-s
+     - 1583, 59.9
+     - 1575, 51.7
+   * - ten-cycle runs: time points, CPU-s
+     - 16559, 716.6
+     - 19531, 725.3
+   * - bench CPU-s
+     - 1249
+     - 1224
+
+Every loop figure moves by less than its own resolution. The core's time points fall by
+13 % (20419 against 23383). Cutting the dividers saves about 5 % of a held-open probe, since
+with the core's own flip-flop div69 is 10 instances of about 1000 in the core.
+
+Today's misses
+--------------
+
+The loop rows at tt from the run begun at 18:43 are met except ``lock_correction``.
+The code clips at 0 (Icp 37.5 uA nominal) and the loop gain is 13.1 MHz against the
+7.4 MHz centre. The difference of the two ten-cycle runs corrects the 30 ps within six
+cycles and overshoots to +2.2 ps (the model gives +2.4 ps at the same cycle). The period
+over the last three edges is then read while the phase returns from that overshoot, which
+gives -2.2 fs, so the sign reads -1. With the former rule's 22 uA the same window still
+saw the correction. ``step_agreement`` gives 18.8 % against 20 %, where the README's CI run
+with the former rule gave 7.2 %.
+The transistor loop's correction lags the model's in cycles 2 to 4. Both rows come back
+when the slope from split's V-to-I puts the code near 16.
+
+At ss the code is 6 and the nominal loop gain 7.39 MHz. ff was not run on this branch. With
+its window slope of -4.02 GHz/V (the CI run begun at 14:46) the code clips at 0 and the
+nominal loop gain is near 27 MHz.
