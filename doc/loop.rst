@@ -164,6 +164,8 @@ with the former rule gave 7.2 %.
 The transistor loop's correction lags the model's in cycles 2 to 4. Both rows come back
 when the slope from split's V-to-I puts the code near 16.
 
-At ss the code is 6 and the nominal loop gain 7.39 MHz. ff was not run on this branch. With
+At ss (run begun at 19:23 on 2026-12-23, same bench) the code is 6 and the nominal loop gain
+7.39 MHz, and every loop row is met: lock in 196 ns, count_err 0, correction_sign +1, spur
+-62.0 dBc and step_err 8.8 %, in 1187 CPU-s. ff was not run on this branch. With
 its window slope of -4.02 GHz/V (the CI run begun at 14:46) the code clips at 0 and the
 nominal loop gain is near 27 MHz.
