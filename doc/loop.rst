@@ -148,7 +148,7 @@ The run with the restart and the reduced probes was begun at 18:43 and the ``--f
 
 Every loop figure moves by less than its own resolution. The core's time points fall by
 13 % (20419 against 23383). Cutting the dividers saves about 5 % of a held-open probe, since
-with the core's own flip-flop div69 is 10 instances of about 1000 in the core.
+div69 is small now that it is built from the core's own flip-flop.
 
 Today's misses
 --------------
