@@ -40,6 +40,43 @@ def subckt_lines(netlist, name):
     return found.group(0).splitlines()
 
 
+def port_list(netlist, cell):
+    """A subcircuit's ports, from the netlist that the run includes (the ring from its own file)."""
+    lines = subckt_lines(RING if cell == "ring8" else netlist, cell)
+    return lines[0].split()[2:]
+
+
+def instance(netlist, cell, name, nodes):
+    """An instance with each port on nodes[port]. nodes may name ports that the cell lacks
+    (vctl moves from the ring to the split), and a port that it does not name fails here."""
+    ports = port_list(netlist, cell)
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise sim.SimulationError(f"{name}: no node for {cell}'s ports {' '.join(missing)}")
+    return f"{name} " + " ".join(nodes[port] for port in ports) + f" {cell}"
+
+
+def bias_line(netlist, name, suffix, enable="en"):
+    nodes = {port: f"{port}{suffix}" for port in ("ibr", "ibcp", "ibbi", "ibbq", "ibb3", "vlo", "vtl", "vmid",
+                                                  "vth", "vhi", "bgood")}
+    return instance(netlist, "bias", name, nodes | {"en": enable, "vdd": "vdd", "vss": "vss"})
+
+
+def split_line(netlist, name, band, suffix, vctl):
+    """The split at a fixed band code, trk 32, on its own bias block's ibr and bgood."""
+    nodes = {f"band{bit}": "vdd" if (band >> bit) & 1 else "vss" for bit in range(5)}
+    nodes |= {f"trk{bit}": "vdd" if (32 >> bit) & 1 else "vss" for bit in range(6)}
+    nodes |= {"bgood": f"bgood{suffix}", "ibr": f"ibr{suffix}", "vbm": f"vbm{suffix}", "vba": f"vba{suffix}",
+              "vbl": f"vbl{suffix}", "vctl": vctl, "vdd": "vdd", "vss": "vss"}
+    return instance(netlist, "split", name, nodes)
+
+
+def dcell_line(netlist, name, inputs, aux, outputs, vctl, vbm, vba, vbl):
+    nodes = {"inp": inputs[0], "inn": inputs[1], "auxp": aux[0], "auxn": aux[1], "outp": outputs[0],
+             "outn": outputs[1], "vctl": vctl, "vbm": vbm, "vba": vba, "vbl": vbl, "vdd": "vdd", "vss": "vss"}
+    return instance(netlist, "dcell", name, nodes)
+
+
 def reference_diode(netlist):
     """The split's diode that sets vbm, as a format string with {name} and {node}."""
     for line in subckt_lines(netlist, "split"):
@@ -78,7 +115,8 @@ def sorted_pair(x, y):
     return x[order], y[order]
 
 
-LEVEL_NAMES = ("vlo", "vtl", "vmid", "vth", "vhi", "vbm0", "vba0", "vbl0", "vbm1", "vba1", "vbl1")
+TAPS = ("vlo", "vtl", "vmid", "vth", "vhi")
+LEVEL_NAMES = ("vlo0", "vtl0", "vmid0", "vth0", "vhi0", "vbm0", "vba0", "vbl0", "vbm1", "vba1", "vbl1")
 
 # The bias and split settle in a transient from ramped supplies and are read at its end, since
 # the operating point of the split with its trk stage fails at ff (gmin and source stepping).
@@ -100,11 +138,9 @@ def levels(header, cells, netlist, folder):
     ramp = "pwl(0 0 100p {vdd})"
     deck = ["* ring bench: levels", f'.include "{header}"', cells, f"vdd vdd 0 {ramp}", f"vdrv vdrv 0 {ramp}",
             "vss vss 0 0", *drive.bit_source("en", [(0.0, 0), (bench_band.EN_AT, 1)]),
-            "xbias0 en ibr0 ibcp0 ibbi0 ibbq0 ibb30 vlo vtl vmid vth vhi bgood0 vdd vss bias",
-            "xbias1 en ibr1 ibcp1 ibbi1 ibbq1 ibb31 vlo1 vtl1 vmid1 vth1 vhi1 bgood1 vdd vss bias",
+            bias_line(netlist, "xbias0", "0"), bias_line(netlist, "xbias1", "1"),
             *buffer_inputs("ibbi0", "ibbq0", "ibb30", "ibbi1", "ibbq1", "ibb31"),
-            "xsplit0 vss vss vss vss vss vdd vss vss vss vss vss bgood0 ibr0 vbm0 vba0 vbl0 vdd vss split",
-            "xsplit1 vdd vdd vdd vdd vdd vdd vss vss vss vss vss bgood1 ibr1 vbm1 vba1 vbl1 vdd vss split",
+            split_line(netlist, "xsplit0", 0, "0", "vmid0"), split_line(netlist, "xsplit1", 31, "1", "vmid1"),
             ".ic v(xsplit0.hold)=0 v(xsplit1.hold)=0", bench_band.CARRIED_OPTIONS]
     deck += control([*sim.save_lines([f"v({name})" for name in LEVEL_NAMES]),
                      f"tran {MAX_STEP:.3g} {LEVEL_SETTLE:.4g} 0 {MAX_STEP:.3g} uic",
@@ -115,12 +151,14 @@ def levels(header, cells, netlist, folder):
                          f"to={LEVEL_SETTLE:.4g}", f"let {name} = mean_{name}", f"print {name}")]])
     _, found = sim.run("\n".join(deck) + "\n", folder, "levels")
     result = dict(zip(LEVEL_NAMES, values(found, *LEVEL_NAMES)))
+    for tap in TAPS:
+        result[tap] = result.pop(f"{tap}0")
 
     # A cell with its outputs on its inputs sits at the ring's common mode. The node is swept
     # rather than left free, because the op does not converge at ff with it free.
     deck = ["* ring bench: common mode and reference diode", *header_lines(header, cells),
             *[f"v{name} {name} 0 {result[name]:.6g}" for name in ("vmid", "vbm1", "vba1", "vbl1")],
-            "xtied cm cm cm cm cm cm vmid vbm1 vba1 vbl1 vdd vss dcell",
+            dcell_line(netlist, "xtied", ("cm", "cm"), ("cm", "cm"), ("cm", "cm"), "vmid", "vbm1", "vba1", "vbl1"),
             f"vcm cm 0 dc {0.5 * supply:.4g}",
             "iprobe vdd probe dc 10u",
             diode.format(name="probe", node="probe")]
@@ -171,18 +209,18 @@ def pair_sweeps(header, cells, netlist, folder, level):
         for pair in ("m", "a"):
             cell = f"{pair}{k}"
             bias = f"b{cell}"
-            inputs = "ip in cm cm" if pair == "m" else "cm cm ip in"
-            tails = f"{bias} vss" if pair == "m" else f"vss {bias}"
+            inputs, aux = (("ip", "in"), ("cm", "cm")) if pair == "m" else (("cm", "cm"), ("ip", "in"))
+            tails = (bias, "vss") if pair == "m" else ("vss", bias)
             deck += [f"i{bias} vdd {bias} dc {share * total:.6g}", diode.format(name=bias, node=bias),
                      f"vop{cell} op{cell} 0 {cm:.6g}", f"von{cell} on{cell} 0 {cm:.6g}",
-                     f"x{cell} {inputs} op{cell} on{cell} vctl {tails} vbl vdd vss dcell"]
+                     dcell_line(netlist, f"x{cell}", inputs, aux, (f"op{cell}", f"on{cell}"), "vctl", *tails, "vbl")]
             vectors += [f"i(vop{cell})", f"i(von{cell})"]
 
     # load at the top code's split, inputs balanced
     share = level["share_max"]
     deck += [f"ibrm vdd brm dc {(1 - share) * total:.6g}", diode.format(name="brm", node="brm"),
              f"ibra vdd bra dc {share * total:.6g}", diode.format(name="bra", node="bra"),
-             "xload cm cm cm cm rp rn vctl brm bra vbl vdd vss dcell"]
+             dcell_line(netlist, "xload", ("cm", "cm"), ("cm", "cm"), ("rp", "rn"), "vctl", "brm", "bra", "vbl")]
     vectors += ["i(vrp)", "i(vrn)"]
     deck += control([*sim.save_lines(vectors), f"tran {SWEEP_TIME / 400:.4g} {SWEEP_TIME:.4g}",
                      *sim.wrdata_lines("sweeps.dat", vectors)])
@@ -274,9 +312,10 @@ def seeded_shape(seed):
     return list(np.random.default_rng(seed).uniform(-1, 1, STAGES))
 
 
-def ring_line(vctl="vctl", supply="vdd"):
-    phases = " ".join(f"ph{k}p ph{k}n" for k in range(1, STAGES + 1))
-    return f"xring {phases} {vctl} vbm vba vbl {supply} vss ring8"
+def ring_line(netlist, vctl="vctl", supply="vdd"):
+    nodes = {f"ph{k}{side}": f"ph{k}{side}" for k in range(1, STAGES + 1) for side in "pn"}
+    nodes |= {"vctl": vctl, "vbm": "vbm", "vba": "vba", "vbl": "vbl", "vdd": supply, "vss": "vss"}
+    return instance(netlist, "ring8", "xring", nodes)
 
 
 PHASES = [f"v(ph{k}{side})" for k in (1, 2, 5) for side in "pn"]
@@ -329,7 +368,7 @@ def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, det
             f"vctl vctl 0 {level['vmid']:.6g}", f"vbl vbl 0 {level['vbl0']:.6g}",
             f"ibm vdd vbm pwl({schedule(lambda share: 1 - share)})", diode.format(name="refm", node="vbm"),
             f"iba vdd vba pwl({schedule(lambda share: share)})", diode.format(name="refa", node="vba"),
-            "vddring vddring 0 {vdd}", ring_line(supply="vddring"),
+            "vddring vddring 0 {vdd}", ring_line(netlist, supply="vddring"),
             *kick_lines("start", [0.2e-9], seeded_shape(1), KICK * total),
             *kick_lines("slow", [moment + 0.5e-9 for moment in edges], mode_shape(modes.SLOW), KICK * total),
             ".option method=trap"]
@@ -458,10 +497,18 @@ DRIFT_SPAN = 4
 # of the code and vctl edges, and the step then collapses, so it is kept just under.
 MAX_STEP = 2.99e-12
 
+# The ramp runs read only the mode and modedet at their end, so at tt they take twice the
+# step. The ramp at code 31 over 100 ns ended in the fast mode with modedet low and the same
+# lags at both steps, at 6.644 GHz with 2.99 ps and 6.626 GHz with 6 ps, in 457 and 298 CPU-s
+# (ring bench runs begun at 18:16 and 18:41 on 2026-12-23). The other corners keep MAX_STEP
+# until such a pair is run there.
+RAMP_STEP = {"tt": 6e-12}
+
 # The trim settles more slowly than the ring: at tt a jump across the trk range takes about
 # 2 ns with some ringing after it and a single code about 1 ns, and after the start the
 # frequency still falls by 0.07 % from 5.6 ns (own runs at band 13). Each read waits longer.
 TRK_CODES = (0, 1, 31, 32, 33, 62, 63)
+TRK_CORNERS = ("tt",)
 TRK_SMALL_SETTLE = 3.0e-9
 TRK_LARGE_SETTLE = 6.0e-9
 TRIM_START = 2.5e-9
@@ -479,18 +526,26 @@ class Held:
     def own(self, conditions):
         return conditions is None or (conditions[0] == self.temp and abs(conditions[1] - self.vdd) < 1e-9)
 
-    def window(self, conditions=None):
-        """vlo, vmid and vhi, which the bias block taps from vdd."""
+    def taps(self, conditions=None):
+        """vlo to vhi by name, which the bias block taps from vdd."""
         scale = 1.0 if conditions is None else conditions[1] / self.vdd
-        return [self.level[name] * scale for name in ("vlo", "vmid", "vhi")]
+        return {tap: self.level[tap] * scale for tap in TAPS}
 
-    def run(self, name, schedule, points, stop, conditions=None, trk=32, **options):
+    def window(self, conditions=None):
+        taps = self.taps(conditions)
+        return [taps[tap] for tap in MAP_TAPS]
+
+    def run(self, name, schedule, points, stop, conditions=None, trk=32, max_step=None, **options):
         text, data = bench_band.carried_deck(self.header, self.netlist, self.cells, name, schedule, points, stop,
-                                             MAX_STEP, conditions=None if self.own(conditions) else
+                                             max_step or MAX_STEP, conditions=None if self.own(conditions) else
                                              conditions, trk=trk, **options)
         log, _ = sim.run(text, self.folder, name)
         t, waves = sim.read_wrdata(self.folder / data, bench_band.CARRIED_NAMES)
         return t, waves, run_cost(name, log)
+
+
+MAP_TAPS = ("vlo", "vmid", "vhi")
+DWELL_TAPS = TAPS
 
 
 # A read stops 20 ps short of the next code or trk step, whose buffered edge already moves
@@ -507,20 +562,47 @@ def read_window(t, waves, start, stop, supply):
     return found
 
 
-def carried_map(held, name, codes=range(32), conditions=None):
-    """Frequency, mode and modedet of every code at vlo, vmid and vhi, codes stepped up as the sequencer does."""
-    volts = held.window(conditions)
-    schedule, points, windows, stop = bench_band.carried_schedule(codes, volts)
+def map_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE, start=bench_band.STARTED):
+    """Codes stepped up from the first, each read at vlo, vmid and vhi, and the dwell codes also
+    at vtl and vth, in turn up and down so that vctl never jumps with the code. volts maps each
+    tap to its level. Returns the code schedule, vctl's points, the read windows
+    [(code, tap, start, stop), ...] and the stop time."""
+    codes = list(codes)
+    if not codes or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("codes must rise, as the sequencer steps them")
+    schedule, points, windows = [], [(0.0, volts["vlo"])], []
+    moment = start - bench_band.CODE_SETTLE
+    for position, code in enumerate(codes):
+        schedule.append((0.0 if position == 0 else moment, code))
+        taps = DWELL_TAPS if code in dwell_codes else MAP_TAPS
+        if position % 2:
+            taps = taps[::-1]
+        for rank, tap in enumerate(taps):
+            settle = bench_band.CODE_SETTLE if rank == 0 else level_settle
+            if points[-1][1] != volts[tap]:
+                points += [(moment, points[-1][1]), (moment + 20e-12, volts[tap])]
+            read = bench_band.read_time(code)
+            windows.append((code, tap, moment + settle, moment + settle + read))
+            moment += settle + read
+    return schedule, points, windows, moment
+
+
+def carried_map(held, name, codes=range(32), conditions=None, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE):
+    """Frequency, mode and modedet of every code at vlo, vmid and vhi (and the dwell codes at vtl
+    and vth), codes stepped up as the sequencer does."""
+    volts = held.taps(conditions)
+    schedule, points, windows, stop = map_schedule(codes, volts, dwell_codes, level_settle)
     t, waves, cost = held.run(name, schedule, points, stop, conditions, kicks=[bench_band.kick_line()])
     supply = held.vdd if conditions is None else conditions[1]
-    table = {(code, index): read_window(t, waves, start, end, supply) for code, index, start, end in windows}
-    spans = {(code, index): (start, end) for code, index, start, end in windows}
-    return {"codes": list(codes), "volts": volts, "table": table, "spans": spans, "t": t, "waves": waves,
-            "cost": cost, "supply": supply}
+    table = {(code, tap): read_window(t, waves, start, end, supply) for code, tap, start, end in windows}
+    spans = {(code, tap): (start, end) for code, tap, start, end in windows}
+    return {"codes": list(codes), "volts": [volts[tap] for tap in MAP_TAPS], "taps": volts, "table": table,
+            "spans": spans, "t": t, "waves": waves, "cost": cost, "supply": supply}
 
 
-def ends(found_map, index):
-    return np.array([found_map["table"][(code, index)]["f_ghz"] for code in found_map["codes"]])
+def ends(found_map, tap, codes=None):
+    codes = found_map["codes"] if codes is None else codes
+    return np.array([found_map["table"][(code, tap)]["f_ghz"] for code in codes])
 
 
 def covering_bands(fast_end, slow_end, low=TARGETS_GHZ[0], high=TARGETS_GHZ[1]):
@@ -595,8 +677,8 @@ def local_kvco(fast_end, middle, slow_end, volts):
 def band_figures(found_map, level):
     """Row figures of the corner's map, and the N = 18 band."""
     table, codes, volts = found_map["table"], found_map["codes"], found_map["volts"]
-    fast_end, middle, slow_end = ends(found_map, 0), ends(found_map, 1), ends(found_map, 2)
-    held = [all(table[(code, index)]["mode"] == "fast" for index in range(3)) for code in codes]
+    fast_end, middle, slow_end = (ends(found_map, tap) for tap in MAP_TAPS)
+    held = [all(table[(code, tap)]["mode"] == "fast" for tap in MAP_TAPS) for code in codes]
     figures = {"fast_codes": sum(held),
                "f_low_ghz": slow_end[0] if held[0] else math.nan,
                "f_high_ghz": fast_end[-1] if held[-1] else math.nan,
@@ -619,7 +701,7 @@ def band_figures(found_map, level):
 
     # the sampler's margin on the top band, at its fast end
     t, waves = found_map["t"], found_map["waves"]
-    start, stop = found_map["spans"][(codes[-1], 0)]
+    start, stop = found_map["spans"][(codes[-1], "vlo")]
     half = 0.5 * found_map["supply"]
     stage3 = sampler_margins(t, waves["ck_i"], waves["ck_3"], half, start, stop)
     quarter = sampler_margins(t, waves["ck_i"], waves["ck_q"], half, start, stop)
@@ -677,6 +759,132 @@ def trk_figures(frequency, gain_by_code, middle_by_code, window_v):
             "trk_vctl_step_ratio": 3 * max(moves) / window_v}
 
 
+# tuning path's pole and the map's dwell codes
+
+# A small vctl step at the top band, read from the settling of its period, then codes 31 and 0
+# at the ends of the window, from which the covering bands are foreseen for the map's dwells.
+POLE_STEP = 0.02
+POLE_CODE = 31
+POLE_AT = 8.5e-9
+POLE_AFTER = 4e-9
+POLE_BEFORE = 2e-9
+JUMP_SETTLE = 1.0e-9
+PROBE_SETTLE = 0.5e-9
+
+# Each vctl step of the map waits until what is left of the tuning path's settling, averaged
+# over a read, is within 1 % of the step, and never less than bench_band's level settle.
+SETTLED = 0.01
+
+# The bands run close to a geometric series from code 0 to 31 (the series lies within two
+# codes of the covering set at tt, ss and ff in the ring runs begun at 12:18 on 2026-12-23),
+# so the dwells reach two codes past the foreseen set. The map then checks the set it finds.
+DWELL_MARGIN = 2
+
+
+def probe_run(held):
+    """The held-open core at the top band: a vctl step of POLE_STEP from vmid, then the band's
+    fast and slow ends, then band 0's."""
+    taps = held.taps()
+    points = [(0.0, taps["vmid"]), (POLE_AT, taps["vmid"]), (POLE_AT + 20e-12, taps["vmid"] + POLE_STEP)]
+    schedule, reads, moment = [(0.0, POLE_CODE)], [], POLE_AT + POLE_AFTER
+    for code, order in ((POLE_CODE, ("vlo", "vhi")), (0, ("vhi", "vlo"))):
+        if code != schedule[-1][1]:
+            schedule.append((moment, code))
+        for rank, tap in enumerate(order):
+            settle = JUMP_SETTLE if rank == 0 else PROBE_SETTLE
+            points += [(moment, points[-1][1]), (moment + 20e-12, taps[tap])]
+            read = bench_band.read_time(code)
+            reads.append((code, tap, moment + settle, moment + settle + read))
+            moment += settle + read
+    t, waves, cost = held.run("probe", schedule, points, moment, kicks=[bench_band.kick_line()])
+
+    for start, stop in ((POLE_AT - POLE_BEFORE, POLE_AT), (POLE_AT + POLE_AFTER - 1e-9, POLE_AT + POLE_AFTER)):
+        if read_window(t, waves, start, stop, held.vdd)["mode"] != "fast":
+            raise sim.SimulationError(f"probe: band {POLE_CODE} is not in the fast mode from {start * 1e9:.1f} ns")
+    keep = t <= POLE_AT + POLE_AFTER
+    times, periods = period_samples(t[keep], (waves["ph1p"] - waves["ph1n"])[keep], POLE_AT - POLE_BEFORE)
+    tau, step = pole_fit(times, periods, POLE_AT)
+    ends_found = {}
+    for code, tap, start, stop in reads:
+        entry = read_window(t, waves, start, stop, held.vdd)
+        if entry["mode"] != "fast":
+            raise sim.SimulationError(f"probe: band {code} at {tap} is not in the fast mode")
+        ends_found[(code, tap)] = entry["f_ghz"]
+    return {"tau": tau, "period_step": step, "ends": ends_found, "cost": cost}
+
+
+def period_samples(t, wave, start):
+    """Periods from rising to rising and from falling to falling crossings after start, each at
+    its midpoint, so that a sample comes every half period and the duty cancels."""
+    times, periods = [], []
+    for edge in ("rise", "fall"):
+        edges = measure.crossings(t, wave, 0.0, edge, start)
+        times.append(0.5 * (edges[1:] + edges[:-1]))
+        periods.append(np.diff(edges))
+    times, periods = np.concatenate(times), np.concatenate(periods)
+    order = np.argsort(times)
+    return times[order], periods[order]
+
+
+def pole_fit(times, periods, step_at, taus=np.geomspace(1e-12, 20e-9, 500)):
+    """Time constant of a first-order settling of the period after a step at step_at, and the
+    step in seconds. Each sample is fitted as a line (the trim's slow drift) plus the step's
+    settled share averaged over its own period, for every time constant of the grid; periods
+    across the step are left out."""
+    times, periods = np.asarray(times, dtype=float), np.asarray(periods, dtype=float)
+    begin, end = times - periods / 2, times + periods / 2
+    keep = (end <= step_at) | (begin >= step_at)
+    times, periods, begin, end = times[keep], periods[keep], begin[keep], end[keep]
+    after = begin >= step_at
+    if after.sum() < 6 or (~after).sum() < 4:
+        raise ValueError(f"{(~after).sum()} periods before the vctl step and {after.sum()} after it, too few to fit")
+    best = None
+    for tau in taus:
+        share = np.zeros_like(times)
+        decay = tau * (np.exp(-(begin[after] - step_at) / tau) - np.exp(-(end[after] - step_at) / tau))
+        share[after] = 1 - decay / periods[after]
+        basis = np.column_stack([np.ones_like(times), times - step_at, share])
+        fit, *_ = np.linalg.lstsq(basis, periods, rcond=None)
+        residual = float(np.sum((basis @ fit - periods) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, fit[2])
+    residual, tau, step = best
+    spread = math.sqrt(residual / times.size)
+    if not abs(step) > 5 * spread:
+        raise ValueError(f"the vctl step moved the period by {step * 1e15:.0f} fs against a fit error of "
+                         f"{spread * 1e15:.0f} fs")
+    return tau, step
+
+
+def level_settle(tau, read=bench_band.READ):
+    """Wait after a vctl step for a first-order path of time constant tau."""
+    return max(bench_band.LEVEL_SETTLE, tau * math.log(min(1.0, tau / read) / SETTLED))
+
+
+def dwell_codes(ends_found, top=31, margin=DWELL_MARGIN):
+    """Codes that the map reads at vtl and vth: the covering set of a geometric series through
+    codes 0 and top at vlo and at vhi, widened by margin on each side."""
+    codes = np.arange(top + 1)
+    series = [ends_found[(0, tap)] * (ends_found[(top, tap)] / ends_found[(0, tap)]) ** (codes / top)
+              for tap in ("vlo", "vhi")]
+    first, last = covering_bands(*series)
+    return list(range(max(0, first - margin), min(top, last + margin) + 1))
+
+
+def kvco_linearity(found_map, codes):
+    """Kvco over vtl to vth (GHz/V, a magnitude) and the ratio of the larger to the smaller local
+    gain of its two halves, by code. Halves of opposite sign or no slope give an infinite ratio."""
+    volts = [found_map["taps"][tap] for tap in ("vtl", "vmid", "vth")]
+    gain, ratio = {}, {}
+    for code in codes:
+        f = [found_map["table"][(code, tap)]["f_ghz"] for tap in ("vtl", "vmid", "vth")]
+        halves = [(f[1] - f[0]) / (volts[1] - volts[0]), (f[2] - f[1]) / (volts[2] - volts[1])]
+        gain[code] = abs(f[2] - f[0]) / (volts[2] - volts[0])
+        same = halves[0] * halves[1] > 0
+        ratio[code] = max(map(abs, halves)) / min(map(abs, halves)) if same else math.inf
+    return gain, ratio
+
+
 # drift row
 
 def drift_spans(middle, span=DRIFT_SPAN):
@@ -690,27 +898,25 @@ def drift_spans(middle, span=DRIFT_SPAN):
     return spans
 
 
-def extremes(held, name, codes, conditions):
-    """Each code at trk 63 and vlo, its fastest, and at trk 0 and vhi, its slowest; one run a trk."""
+def reach_run(held, name, codes, conditions, trk):
+    """Each code at trk 63 and vlo, its fastest, or at trk 0 and vhi, its slowest."""
     vlo, _, vhi = held.window(conditions)
-    found, costs = {}, []
-    for trk, vctl in ((63, vlo), (0, vhi)):
-        schedule, windows, moment = [], [], bench_band.STARTED + TRIM_START - bench_band.CODE_SETTLE
-        for position, code in enumerate(codes):
-            schedule.append((0.0 if position == 0 else moment, code))
-            read = bench_band.read_time(code)
-            windows.append((code, moment + bench_band.CODE_SETTLE, moment + bench_band.CODE_SETTLE + read))
-            moment += bench_band.CODE_SETTLE + read
-        t, waves, cost = held.run(f"{name}_trk{trk}", schedule, [(0.0, vctl)], moment, conditions, trk=trk,
-                                  kicks=[bench_band.kick_line()])
-        costs.append(cost)
-        supply = conditions[1]
-        for code, start, stop in windows:
-            entry = read_window(t, waves, start, stop, supply)
-            if entry["mode"] != "fast":
-                raise sim.SimulationError(f"{name}: band {code} at trk {trk} is not in the fast mode")
-            found[(code, trk)] = entry["f_ghz"]
-    return found, costs
+    vctl = vlo if trk == 63 else vhi
+    schedule, windows, moment = [], [], bench_band.STARTED + TRIM_START - bench_band.CODE_SETTLE
+    for position, code in enumerate(codes):
+        schedule.append((0.0 if position == 0 else moment, code))
+        read = bench_band.read_time(code)
+        windows.append((code, moment + bench_band.CODE_SETTLE, moment + bench_band.CODE_SETTLE + read))
+        moment += bench_band.CODE_SETTLE + read
+    t, waves, cost = held.run(f"{name}_trk{trk}", schedule, [(0.0, vctl)], moment, conditions, trk=trk,
+                              kicks=[bench_band.kick_line()])
+    found = {}
+    for code, start, stop in windows:
+        entry = read_window(t, waves, start, stop, conditions[1])
+        if entry["mode"] != "fast":
+            raise sim.SimulationError(f"{name}: band {code} at trk {trk} is not in the fast mode")
+        found[code] = entry["f_ghz"]
+    return found, cost
 
 
 def drift_margin_pct(target, fastest, slowest):
@@ -738,7 +944,8 @@ def ramp_run(held, code, ramp, seed):
     kicks = kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), KICK * held.level["total"])
     kicks += kick_lines("slow", [ramp + delay for delay in RAMP_KICKS], mode_shape(modes.SLOW),
                         KICK * held.level["total"])
-    t, waves, cost = held.run(name, [(0.0, code)], None, stop, supply_ramp=ramp, kicks=kicks)
+    t, waves, cost = held.run(name, [(0.0, code)], None, stop, supply_ramp=ramp, kicks=kicks,
+                              max_step=RAMP_STEP.get(sim.corner_name(), MAX_STEP))
     found = read_window(t, waves, stop - 1.5e-9, stop, held.vdd)
     before, after = (average(t, waves["vba"], moment - 0.5e-9, moment) for moment in (stop - 4e-9, stop))
     if after > VBA_OFF and abs(after - before) > VBA_SETTLED * after:
@@ -833,55 +1040,52 @@ def modedet_misses(groups):
     return misses, reads
 
 
-def drift_maps(held, own_map, pool):
-    """Maps at each end of the temperature and supply ranges, as jobs, with the codes that each
-    target needs there; the corner's own map stands for the end that is the corner itself."""
-    spans = drift_spans(ends(own_map, 1))
-    codes = sorted({code for span in spans.values() for code in span})
-    maps = {}
-    for label, conditions in (("cold", COLD), ("hot", HOT)):
-        if held.own(conditions):
-            maps[label] = (own_map, {target: own_map["codes"] for target in TARGETS_GHZ})
-        else:
-            maps[label] = (pool.submit(carried_map, held, f"drift_{label}", codes, conditions), spans)
-    return maps
+def drift_ends(held):
+    """The end of the temperature and supply ranges where the bands are chosen, and the far end
+    where they are probed: the corner's own end at ss and ff, the cold end at tt."""
+    if held.own(HOT):
+        return ("hot", HOT), ("cold", COLD)
+    return ("cold", COLD), ("hot", HOT)
 
 
-def drift_section(held, maps, pool):
-    """Bands chosen at vmid and trk 32 at each end of the temperature and supply ranges, and
-    how far inside trk's and vctl's reach the target stays at the other end."""
-    chosen, figures, costs = {}, {}, []
-    for label, (found, spans) in maps.items():
-        if not isinstance(found, dict):
-            found = found.result()
-            costs.append(found["cost"])
-        for target in TARGETS_GHZ:
-            codes = spans[target]
-            places = [found["codes"].index(code) for code in codes]
-            fast_end, middle, slow_end = (ends(found, index)[places] for index in range(3))
-            position, _, _ = choose_band(fast_end, middle, slow_end, found["volts"], target, clip=True)
-            code = codes[position]
-            if position in (0, len(codes) - 1) and code not in (0, 31):
-                raise ValueError(f"the {label} band for {target} GHz lies at the edge of its map (code {code})")
-            chosen[(label, target)] = code
-            figures[f"drift_{label}_band_{target * 1e3:.0f}mhz"] = code
+def drift_section(held, own_map, pool, level_settle):
+    """Bands chosen at vmid and trk 32 at one end of the temperature and supply ranges, and how
+    far inside trk's and vctl's reach the target stays at the other end, from short probes of
+    the two bands there."""
+    (near, near_conditions), (far, far_conditions) = drift_ends(held)
+    figures, costs = {}, []
+    if held.own(near_conditions):
+        found, spans = own_map, {target: own_map["codes"] for target in TARGETS_GHZ}
+    else:
+        spans = drift_spans(ends(own_map, "vmid"))
+        codes = sorted({code for span in spans.values() for code in span})
+        found = pool.submit(carried_map, held, f"drift_{near}", codes, near_conditions,
+                            level_settle=level_settle).result()
+        costs.append(found["cost"])
 
+    chosen = {}
+    for target in TARGETS_GHZ:
+        codes = spans[target]
+        fast_end, middle, slow_end = (ends(found, tap, codes) for tap in MAP_TAPS)
+        position, _, _ = choose_band(fast_end, middle, slow_end, found["volts"], target, clip=True)
+        code = codes[position]
+        if position in (0, len(codes) - 1) and code not in (0, 31):
+            raise ValueError(f"the {near} band for {target} GHz lies at the edge of its map (code {code})")
+        chosen[target] = code
+        figures[f"drift_{near}_band_{target * 1e3:.0f}mhz"] = code
+
+    codes = sorted(set(chosen.values()))
+    jobs = {trk: pool.submit(reach_run, held, f"reach_{far}", codes, far_conditions, trk) for trk in (63, 0)}
     reach = {}
-    for label, conditions in (("cold", COLD), ("hot", HOT)):
-        other = "hot" if label == "cold" else "cold"
-        codes = sorted({chosen[(other, target)] for target in TARGETS_GHZ})
-        reach[label] = pool.submit(extremes, held, f"reach_{label}", codes, conditions)
+    for trk, job in jobs.items():
+        reach[trk], cost = job.result()
+        costs.append(cost)
     margins = []
-    for label, job in reach.items():
-        found, spent = job.result()
-        costs += spent
-        other = "hot" if label == "cold" else "cold"
-        for target in TARGETS_GHZ:
-            code = chosen[(other, target)]
-            slowest, fastest = sorted((found[(code, 63)], found[(code, 0)]))
-            margin = drift_margin_pct(target, fastest, slowest)
-            figures[f"drift_{other}_to_{label}_{target * 1e3:.0f}mhz_pct"] = margin
-            margins.append(margin)
+    for target, code in chosen.items():
+        slowest, fastest = sorted((reach[63][code], reach[0][code]))
+        margin = drift_margin_pct(target, fastest, slowest)
+        figures[f"drift_{near}_to_{far}_{target * 1e3:.0f}mhz_pct"] = margin
+        margins.append(margin)
     figures["drift_margin_pct"] = min(margins)
     return figures, costs
 
@@ -892,6 +1096,7 @@ def main():
     header, netlist, folder = sim.context()
     cells = cells_text(netlist, folder)
     jobs = int(os.environ.get("RING_JOBS", "1"))
+    corner = sim.corner_name()
 
     level = levels(header, cells, netlist, folder)
     held = Held(header, netlist, folder, level)
@@ -900,33 +1105,55 @@ def main():
     costs = []
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        # the corner's own map first, since the trk sweep starts from it
-        own = pool.submit(carried_map, held, "map")
-        ramps = {(31, 100e-9): pool.submit(ramp_run, held, 31, 100e-9, 131)}
+        # the probe first, since the map takes its dwell codes and vctl settling from it
+        probe = pool.submit(probe_run, held)
+        boundary = pool.submit(boundary_section, header, cells, netlist, folder, level)
+        found = probe.result()
+        costs.append(found["cost"])
+        settle = level_settle(found["tau"])
+        dwell = dwell_codes(found["ends"])
+        figures.update({"vi_pole_mhz": 1e-6 / (2 * math.pi * found["tau"]), "vi_tau_ps": 1e12 * found["tau"],
+                        "vi_period_step_fs": 1e15 * found["period_step"], "map_level_settle_ps": 1e12 * settle,
+                        "dwell_first_code": dwell[0], "dwell_last_code": dwell[-1]})
+
+        own = pool.submit(carried_map, held, "map", dwell_codes=dwell, level_settle=settle)
+        ramps = {}
+        for code, ramp in ((31, 100e-9), (0, 100e-9), (31, 10e-9), (0, 10e-9)):
+            seed = 131 if (code, ramp) == (31, 100e-9) else code + int(ramp * 1e9)
+            ramps[(code, ramp)] = pool.submit(ramp_run, held, code, ramp, seed)
 
         own_map = own.result()
         costs.append(own_map["cost"])
         band, first, last = band_figures(own_map, level)
         figures.update(band)
+        if not (first in dwell and last in dwell):
+            raise sim.SimulationError(f"the covering bands {first} to {last} lie outside the map's dwell codes "
+                                      f"{dwell[0]} to {dwell[-1]}")
+        gain, ratio = kvco_linearity(own_map, range(first, last + 1))
+        for code in range(first, last + 1):
+            figures[f"kvco_inner_code{code}_ghz_per_v"] = gain[code]
+            figures[f"kvco_ratio_code{code}"] = ratio[code]
+        figures["kvco_linearity"] = max(ratio.values())
 
-        fast_end, middle, slow_end = ends(own_map, 0), ends(own_map, 1), ends(own_map, 2)
-        maps = drift_maps(held, own_map, pool)
-        sweep = pool.submit(trk_sweep, held, band["n18_band"])
-        for code, ramp in ((0, 100e-9), (31, 10e-9), (0, 10e-9)):
-            ramps[(code, ramp)] = pool.submit(ramp_run, held, code, ramp, code + int(ramp * 1e9))
-        boundary = pool.submit(boundary_section, header, cells, netlist, folder, level)
+        frequency = {}
+        if corner in TRK_CORNERS:
+            sweep = pool.submit(trk_sweep, held, band["n18_band"])
+        else:
+            print(f"trk sweep: not run at {corner}, since no row reads it there", file=sys.stderr, flush=True)
 
-        frequency, cost = sweep.result()
-        costs.append(cost)
-        for trk, value in frequency.items():
-            figures[f"trk{trk}_ghz"] = value
-        gain = local_kvco(fast_end, middle, slow_end, own_map["volts"])
-        figures.update(trk_figures(frequency, gain[first:last + 1], middle[first:last + 1],
-                                   level["vth"] - level["vtl"]))
-
-        drift, drift_costs = drift_section(held, maps, pool)
+        drift, drift_costs = drift_section(held, own_map, pool, settle)
         figures.update(drift)
         costs += drift_costs
+
+        if corner in TRK_CORNERS:
+            frequency, cost = sweep.result()
+            costs.append(cost)
+            for trk, value in frequency.items():
+                figures[f"trk{trk}_ghz"] = value
+            fast_end, middle, slow_end = (ends(own_map, tap) for tap in MAP_TAPS)
+            inner = local_kvco(fast_end, middle, slow_end, own_map["volts"])
+            figures.update(trk_figures(frequency, inner[first:last + 1], middle[first:last + 1],
+                                       level["vth"] - level["vtl"]))
 
         section, boundary_costs, boundary_reads, steps = boundary.result()
         figures.update(section)
@@ -951,14 +1178,11 @@ def main():
 def write_results(folder, record, level, own_map, frequency, figures, steps):
     """The map, the trk sweep and the boundary steps as ring_results.json, for the tile data."""
     table = own_map["table"]
-    names = ("vlo", "vmid", "vhi")
     results = {**record, "vdd": own_map["supply"],
-               "levels": {name: level[name] for name in ("vlo", "vtl", "vmid", "vth", "vhi")},
-               "codes": own_map["codes"], "volts": dict(zip(names, own_map["volts"])),
-               "f_ghz": {name: [table[(code, index)]["f_ghz"] for code in own_map["codes"]]
-                         for index, name in enumerate(names)},
-               "mode": {name: [table[(code, index)]["mode"] for code in own_map["codes"]]
-                        for index, name in enumerate(names)},
+               "levels": {tap: level[tap] for tap in TAPS},
+               "codes": own_map["codes"], "volts": dict(zip(MAP_TAPS, own_map["volts"])),
+               "f_ghz": {tap: [table[(code, tap)]["f_ghz"] for code in own_map["codes"]] for tap in MAP_TAPS},
+               "mode": {tap: [table[(code, tap)]["mode"] for code in own_map["codes"]] for tap in MAP_TAPS},
                "trk_ghz": {str(trk): value for trk, value in frequency.items()},
                "trk_band": figures["n18_band"], "boundary": steps}
     (folder / "ring_results.json").write_text(json.dumps(results, indent=1, default=float))

@@ -155,3 +155,91 @@ def test_bus_takes_still_bits_from_the_rails():
     assert sum(line.startswith("xband") for line in lines) == 2
     lines, nodes = bench_band.bus("trk", 6, [(0.0, 32)])
     assert lines == [] and nodes.split() == ["one"] + ["zero"] * 5
+
+
+TAPS = {"vlo": 0.21, "vtl": 0.26, "vmid": 0.315, "vth": 0.37, "vhi": 0.42}
+
+
+def test_map_schedule_dwells_only_on_the_dwell_codes():
+    schedule, points, windows, stop = bench_ring.map_schedule([0, 1, 2, 3], TAPS, dwell_codes=[1, 2])
+    assert [code for _, code in schedule] == [0, 1, 2, 3]
+    assert [(code, tap) for code, tap, _, _ in windows] == [
+        (0, "vlo"), (0, "vmid"), (0, "vhi"),
+        (1, "vhi"), (1, "vth"), (1, "vmid"), (1, "vtl"), (1, "vlo"),
+        (2, "vlo"), (2, "vtl"), (2, "vmid"), (2, "vth"), (2, "vhi"),
+        (3, "vhi"), (3, "vmid"), (3, "vlo")]
+    # vctl never moves with a code step, and every read lies on its own level
+    steps = [moment for moment, _ in schedule[1:]]
+    assert all(np.interp(moment, *zip(*points)) == pytest.approx(np.interp(moment + 0.1e-9, *zip(*points)))
+               for moment in steps)
+    for code, tap, start, end in windows:
+        assert np.interp(start, *zip(*points)) == pytest.approx(TAPS[tap])
+        assert np.interp(end, *zip(*points)) == pytest.approx(TAPS[tap])
+    assert stop > windows[-1][3] - 1e-15
+
+
+def test_map_schedule_waits_the_level_settle():
+    _, _, short, _ = bench_ring.map_schedule([12], TAPS, level_settle=0.25e-9)
+    _, _, long, _ = bench_ring.map_schedule([12], TAPS, level_settle=2e-9)
+    assert long[1][2] - long[0][3] == pytest.approx(2e-9)
+    assert short[1][2] - short[0][3] == pytest.approx(0.25e-9)
+
+
+def _ring_wave(step_at, tau, step=2e-12, drift=0.0):
+    t = np.arange(6e-9, 12.5e-9, 0.5e-12)
+    period = 220e-12 + drift * (t - 6e-9) + step * np.where(t > step_at, 1 - np.exp(-(t - step_at) / tau), 0)
+    return t, np.sin(2 * np.pi * np.cumsum(0.5e-12 / period))
+
+
+@pytest.mark.parametrize("tau", [20e-12, 300e-12, 1.6e-9])
+def test_pole_fit_finds_the_time_constant(tau):
+    t, wave = _ring_wave(8.5e-9, tau, drift=1e-4)
+    times, periods = bench_ring.period_samples(t, wave, 6.5e-9)
+    found, step = bench_ring.pole_fit(times, periods, 8.5e-9)
+    assert found == pytest.approx(tau, rel=0.05)
+    assert step == pytest.approx(2e-12, rel=0.02)
+
+
+def test_pole_fit_rejects_a_step_lost_in_the_error():
+    t, wave = _ring_wave(8.5e-9, 300e-12, step=0.0)
+    times, periods = bench_ring.period_samples(t, wave, 6.5e-9)
+    with pytest.raises(ValueError):
+        bench_ring.pole_fit(times, periods + 1e-15 * np.sin(np.arange(periods.size)), 8.5e-9)
+
+
+def test_dwell_codes_widen_the_foreseen_set():
+    ends = {(0, "vlo"): 2.59, (0, "vhi"): 2.31, (31, "vlo"): 6.94, (31, "vhi"): 6.49}
+    codes = bench_ring.dwell_codes(ends, margin=2)
+    # the series puts the slow end of code 7 below 3.0 and the fast end of code 18 above 4.5
+    assert codes == list(range(5, 21))
+    assert bench_ring.dwell_codes(ends, margin=9)[0] == 0
+
+
+def test_kvco_linearity():
+    found = {"taps": TAPS, "table": {}}
+    # band 0 falls 2 GHz/V on both halves, band 1 twice as fast on the upper half, band 2 turns
+    for code, (low, middle, high) in enumerate([(4.11, 4.0, 3.89), (4.11, 4.0, 3.78), (4.0, 4.1, 4.0)]):
+        for tap, value in zip(("vtl", "vmid", "vth"), (low, middle, high)):
+            found["table"][(code, tap)] = {"f_ghz": value}
+    gain, ratio = bench_ring.kvco_linearity(found, [0, 1, 2])
+    assert gain[0] == pytest.approx(2.0)
+    assert ratio[0] == pytest.approx(1.0)
+    assert ratio[1] == pytest.approx(2.0)
+    assert math.isinf(ratio[2])
+
+
+def test_instance_wires_ports_by_name(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt split band0 vctl\n+ ibr vss\n.ends\n")
+    line = bench_ring.instance(netlist, "split", "xsplit", {"band0": "b", "ibr": "i", "vss": "0", "vctl": "c",
+                                                             "trk0": "unused"})
+    assert line == "xsplit b c i 0 split"
+    with pytest.raises(Exception):
+        bench_ring.instance(netlist, "split", "xsplit", {"band0": "b"})
+
+
+def test_level_settle():
+    # a fast path keeps bench_band's settle, a slow one waits until its mean residue is 1 %
+    assert bench_ring.level_settle(20e-12) == bench_band.LEVEL_SETTLE
+    tau = 1.6e-9
+    assert bench_ring.level_settle(tau) == pytest.approx(tau * math.log(100))
