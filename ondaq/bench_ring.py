@@ -500,8 +500,8 @@ MAX_STEP = 2.99e-12
 # The ramp runs read only the mode and modedet at their end, so at tt they take twice the
 # step. The ramp at code 31 over 100 ns ended in the fast mode with modedet low and the same
 # lags at both steps, at 6.644 GHz with 2.99 ps and 6.626 GHz with 6 ps, in 457 and 298 CPU-s
-# (ring bench runs begun at 18:16 and 18:41 on 2026-12-23). The other corners keep MAX_STEP
-# until such a pair is run there.
+# (ring bench runs of 2026-12-23 begun at 18:16 and 18:41 on branch s6-ringcpu). The other
+# corners keep MAX_STEP until such a pair is run there.
 RAMP_STEP = {"tt": 6e-12}
 
 # The trim settles more slowly than the ring: at tt a jump across the trk range takes about
