@@ -59,12 +59,13 @@ loop-whole: venv netlist
 crossings: venv netlist
 	$(PYTHON) -u -m ondaq.crossings | tee build/crossings.log
 
-# the rbuf bench on seeds 1 to 20 at one corner, outside CI; the record is mismatch.log and
-# rbuf_seeds.json in the run folder
+# the rbuf bench on seeds 1 to 20 at one corner (tt unless CORNER is given), outside CI; the
+# record is mismatch.log, which opens with the run's date and commit, and rbuf_seeds.json
 mismatch: venv netlist
 	@mkdir -p build/runs/mismatch_$(CORNER)
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/mismatch_$(CORNER) $(PYTHON) -u -m ondaq.bench_rbuf --seeds 1-20 \
-		| tee build/runs/mismatch_$(CORNER)/mismatch.log
+	{ echo "make mismatch at $(CORNER), begun $$(date -u '+%Y-%m-%d %H:%M') UTC on $$(git rev-parse --short HEAD)"; \
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/mismatch_$(CORNER) $(PYTHON) -u -m ondaq.bench_rbuf --seeds 1-20; } \
+		2>&1 | tee build/runs/mismatch_$(CORNER)/mismatch.log
 
 # block benches outside sign-off
 $(BLOCK_BENCHES): venv netlist

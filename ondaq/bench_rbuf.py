@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import multiprocessing
 import re
 import resource
 import sys
@@ -10,23 +11,32 @@ from pathlib import Path
 
 import numpy as np
 
-from . import drive, measure, mismatch, search, sim
+from . import bench_band, drive, measure, mismatch, search, sim
 
 SEEDS = (1, 2, 3, 4)
 
-# Band and vctl for 4.5 GHz (N = 18) at each corner, as the loop bench chose them on the
-# held-open core in the CI run of 2026-12-22 begun at 18:02, with Kvco over the window.
-BANDS = {"tt": (13, 0.261), "ss": (20, 0.232), "ff": (9, 0.353)}
-KVCO = {"tt": -0.88e9, "ss": -0.54e9, "ff": -1.73e9}
-
-# Mismatch in the bias block moves ibr, and with it the ring, by up to 15 % (seed 1 ran at
-# 3.81 GHz on the tt band), so each seed moves its band and vctl as the band search and the
-# loop would. Bands are about 3 % apart.
+# Each seed finds its own band and vctl for 4.5 GHz (N = 18): a map of its own ring at vmid
+# gives the band, and dwells at vtl, vth and vmid in the start run give vctl.
 F_TARGET = 4.5e9
 F_TOLERANCE = 0.02
-BAND_STEP = 0.03
-BAND_TRIES = 4
-WINDOW = (0.30, 0.60)
+TAPS = ("vlo", "vtl", "vmid", "vth", "vhi")
+
+# The map starts at code 0 and steps every other code up, as fast as the sequencer would
+# and on the ring's own loads without the sensor, whose kit cells would about double the
+# run's cost. A code step settles within one cycle, and each read holds two rising
+# crossings down to about 3.3 GHz. Codes in between are interpolated, and the start run's
+# dwells then set vctl on the whole deck.
+MAP_START = 6e-9
+MAP_CODES = (0, *range(2, 31, 2), 31)
+MAP_DWELL = 0.85e-9
+MAP_SETTLE = 0.25e-9
+MAP_GUARD = 20e-12
+FIXED_CODE = 16
+
+# vctl dwells after the start, each settled for two cycles before its read
+DWELL = 1.0e-9
+DWELL_SETTLE = 0.3e-9
+DWELL_ORDER = ("vtl", "vth", "vmid")
 
 # start from ramped supplies as the loop bench does; the ring holds its frequency from
 # about 5.5 ns at ss
@@ -36,16 +46,20 @@ KICK_AT = 3e-9
 START = 7e-9
 
 # 1.99 ps, because an exact 2 ps lost the time step at code changes in the ring bench. The
-# start, the stepped trims and the comparator runs need no edge timing and take 2.99 ps
-# above 0 C, where the loop bench runs the whole core at 3 ps.
+# map, the start, the stepped trims and the comparator runs need no edge timing and take
+# 2.99 ps, which cshunt carries through -40 C as in the ring bench's map.
 STEP = 1.99e-12
-COARSE_STEP = {"tt": 2.99e-12, "ss": 2.99e-12, "ff": 1.99e-12}
+COARSE_STEP = 2.99e-12
 OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
 
 # Trims stepped one code a slot and read after the buffer has settled. The read window
 # must hold two rising edges of the ring at 4.5 GHz less the band tolerance.
 CODE_SLOT = 0.6e-9
 CODE_SETTLE = 0.15e-9
+
+# Runs from the snapshot step vctl from vmid to the seed's own value at time zero, which
+# settles within two cycles, so the stepped trims hold their first code that much longer.
+STEP_LEAD = 0.45e-9
 
 # comparator runs: one evaluation in each chop state, read a quarter period after the edge
 COMP_PERIOD = 0.6e-9
@@ -91,14 +105,35 @@ def ring_copy():
     return "\n".join(lines) + "\n"
 
 
-# the bias and split instances, trk at its middle code
-def bias_line(enable):
-    return f"xbias {enable} ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias_mm"
+def ports(setup, cell):
+    """A subcircuit's ports, from the netlist that the runs include (ring8 from its own file)."""
+    if cell == "ring8":
+        return bench_band.port_names(sim.ROOT / "spice" / "ring8.spice", cell)
+    return bench_band.port_names(setup.netlist, cell)
 
 
-def split_line(band):
-    return (f"xsplit {drive.static_code('band', 5, band)} {drive.static_code('trk', 6, 32)} "
-            "bgood ibr vbm vba vbl vdd 0 split_mm")
+def connect(setup, cell, nets):
+    """Each port on the net of its own name unless nets names another; vss on ground."""
+    nets = {"vss": "0", **nets}
+    return " ".join(nets.get(port, port) for port in ports(setup, cell))
+
+
+def bits(prefix, width, nets):
+    return dict(zip((f"{prefix}{bit}" for bit in reversed(range(width))), nets.split()))
+
+
+# bias, split and ring instances, trk at its middle code
+def bias_line(setup, enable):
+    return f"xbias {connect(setup, 'bias', {'en': enable})} bias_mm"
+
+
+def split_line(setup, band_nets):
+    nets = {**bits("band", 5, band_nets), **bits("trk", 6, drive.static_code("trk", 6, 32))}
+    return f"xsplit {connect(setup, 'split', nets)} split_mm"
+
+
+def ring_line(setup):
+    return f"xring {connect(setup, 'ring8', {})} ring8_mm"
 
 
 @dataclass
@@ -108,8 +143,7 @@ class Setup:
     folder: Path
     corner: str
     vdd: float
-    band: int
-    vctl: float
+    netlist: Path = None
 
 
 def code_nets(prefix, width, schedule):
@@ -123,8 +157,17 @@ def code_nets(prefix, width, schedule):
     return names, drive.code_sources(prefix, width, schedule)
 
 
+def vctl_source(vctl):
+    """A fixed vctl, a list of (time, volts) points, or the bias block's vmid tap."""
+    if vctl == "vmid":
+        return "vctl vctl vmid 0"
+    if isinstance(vctl, (list, tuple)):
+        return f"vctl vctl 0 {bench_band.pwl(vctl)}"
+    return f"vctl vctl 0 {vctl:.5f}"
+
+
 def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),), clock=False, ic=(), start=False,
-         vectors=(), data="run.txt", snapshot=None, step=STEP):
+         vectors=(), data="run.txt", snapshot=None, step=STEP, keep_from=None):
     lines = [f"* rbuf {title}", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS]
     if start:
         lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
@@ -133,7 +176,7 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
         lines += ["vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
         enable, driven = code_nets("en", 1, [(0.0, 1)])
     lines += driven + drive.ties()
-    lines += [f"vctl vctl 0 {vctl:.5f}"]
+    lines.append(vctl_source(vctl))
     nets = {}
     for name, schedule in [*codes.items(), ("sel", [(0.0, sel)]), ("chop", list(chop))]:
         nets[name], driven = code_nets(name, 1 if name == "chop" else 2 if name == "sel" else 4, schedule)
@@ -145,9 +188,7 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
     nets["cmpclk"] = "cmpclk"
 
     # bias, split and ring
-    lines += [bias_line(enable), split_line(band),
-              "xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n",
-              "+ vctl vbm vba vbl vdd 0 ring8_mm"]
+    lines += [bias_line(setup, enable), split_line(setup, drive.static_code("band", 5, band)), ring_line(setup)]
 
     # I and Q buffers with 20 fF of fabric on each output and div2's input on I and Q. The
     # complements need their 20 fF too, because the skew sensor takes ck_ib as I's exact
@@ -171,42 +212,89 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
               "xcmpload 0 vdd cmpout cmpout_load INVx1_ASAP7_75t_R"]
 
     if start:
+        kept = stop - 4 * step if keep_from is None else keep_from
         lines += [f"ikick 0 ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)", ".ic v(xsplit.hold)=0",
-                  f".tran {step:.4g} {stop:.6g} {stop - 4 * step:.6g} {step:.4g} uic"]
+                  f".tran {step:.4g} {stop:.6g} {kept:.6g} {step:.4g} uic"]
     else:
         for k in range(0, len(ic), 12):
             lines.append(".ic " + " ".join(ic[k:k + 12]))
         lines.append(f".tran {step:.4g} {stop:.6g} 0 {step:.4g}")
     lines += [".control"]
     if snapshot:
-        lines += ["run", "rusage all", "set filetype=ascii", f"write {snapshot}"]
+        # every vector stays, since the snapshot needs every node; only the kept span is stored
+        lines += ["run", "rusage all", "set filetype=binary", f"write {snapshot}"]
     else:
         lines += [*sim.save_lines(vectors), "run", "rusage all", *sim.wrdata_lines(data, vectors)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def map_deck(setup, seed_file, schedule, stop, step, data, vectors):
+    """Bias, split, ring and the three buffers at their middle trims with their outputs' loads,
+    band codes stepped from the ramped start and vctl on the vmid tap."""
+    lines = ["* rbuf map", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS,
+             f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
+             vctl_source("vmid")]
+    enable, driven = code_nets("en", 1, [(0.0, 0), (EN_AT, 1)])
+    lines += driven + drive.ties()
+    band_nets, driven = code_nets("band", 5, schedule)
+    lines += driven
+    lines += [bias_line(setup, enable), split_line(setup, band_nets), ring_line(setup)]
+
+    middle = drive.static_code("trim", 4, MIDDLE)
+    lines += [f"xbufi ph1p ph1n {middle} {middle} ibbi ck_i ck_ib vdd 0 cml2cmos_i",
+              f"xbufq ph5p ph5n {middle} {middle} ibbq ck_q ck_qb vdd 0 cml2cmos_q",
+              "xdiv2 ck_i tie_one ck_half ck_halfb vdd 0 div2",
+              "xdivdummy ck_q 0 dummyq dummyqb vdd 0 div2",
+              "cfabric_i ck_i 0 20f", "cfabric_ib ck_ib 0 20f", "cfabric_q ck_q 0 20f", "cfabric_qb ck_qb 0 20f",
+              "xbuf3 ph3p ph3n vdd 0 0 0 vdd 0 0 0 ibb3 ck_3 ck_3b vdd 0 cml2cmos",
+              "xdiv3dummy ck_3 0 dummy3 dummy3b vdd 0 div2",
+              "cfabric3 ck_3 0 20f",
+              "xmodedet ck_i ck_q ck_3 mode vdd 0 modedet",
+              f"ikick 0 ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)", ".ic v(xsplit.hold)=0",
+              f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+              ".control", *sim.save_lines(vectors), "run", "rusage all", *sim.wrdata_lines(data, vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(path):
+    """A binary raw file of real vectors: [(name, kind), ...] and the values, one row a point."""
+    path = Path(path)
+    if not path.exists():
+        raise sim.SimulationError(f"{path.name} was not written")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise sim.SimulationError(f"{path.name} is not a binary raw file")
+    head = blob[:marker].decode(errors="replace")
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    points = re.search(r"No\. Points:\s*(\d+)", head)
+    if not count or not points or "complex" in head.partition("Flags:")[2].splitlines()[0]:
+        raise sim.SimulationError(f"{path.name}: no real vectors in its header")
+    count, points = int(count.group(1)), int(points.group(1))
+    names = re.findall(r"(?m)^[ \t]+\d+[ \t]+(\S+)[ \t]+(\S+)", head.partition("Variables:")[2])
+    if len(names) != count:
+        raise sim.SimulationError(f"{path.name}: {len(names)} names for {count} variables")
+    values = np.frombuffer(blob, dtype="<f8", offset=marker + len("Binary:\n"))
+    if points < 1 or values.size < count * points:
+        raise sim.SimulationError(f"{path.name} holds no whole point")
+    return names, values[:count * points].reshape(points, count)
+
+
 def read_snapshot(path):
-    """The last point of an ascii raw file, as {node: volts} for the voltage nodes."""
-    text = Path(path).read_text()
-    head, _, values = text.partition("Values:")
-    names = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", head.partition("Variables:")[2])
-    if not names or not values.strip():
-        raise sim.SimulationError(f"{Path(path).name} holds no values")
-    count = len(names)
-    numbers = values.split()
-    points = len(numbers) // (count + 1)
-    if points < 1:
-        raise sim.SimulationError(f"{Path(path).name} holds no whole point")
-    last = numbers[(points - 1) * (count + 1):points * (count + 1)]
-    state = {}
-    for (index, name, kind), value in zip(names, last[1:]):
+    """The last point of a raw file, as {node: volts} for the voltage nodes, and the file's
+    time and vectors."""
+    names, values = read_raw(path)
+    state, waves = {}, {}
+    for (name, kind), column, last in zip(names, values.T, values[-1]):
+        node = (name[2:-1] if name.lower().startswith("v(") else name).lower()
+        waves[node] = column
         if kind == "voltage":
-            node = name[2:-1] if name.startswith("v(") else name
-            state[node.lower()] = float(value)
+            state[node] = float(last)
     if len(state) < 100:
         raise sim.SimulationError(f"snapshot holds only {len(state)} nodes")
-    return state
+    return state, values[:, 0], waves
 
 
 def ic_from(state, preset=None):
@@ -243,6 +331,8 @@ CLOCKS = ["v(ck_i)", "v(ck_ib)", "v(ck_q)", "v(ck_qb)"]
 CLOCK_NAMES = ["ck_i", "ck_ib", "ck_q", "ck_qb"]
 RING = ["v(ph1p)", "v(ph1n)"]
 RING_NAMES = ["ph1p", "ph1n"]
+QUARTER = ["v(ph5p)", "v(ph5n)"]
+QUARTER_NAMES = ["ph5p", "ph5n"]
 # each average is fed through two paths, whose mean is what it settles to
 SENSOR_NAMES = ["mux_p", "mux_p2", "mux_n", "mux_n2", "avg1_p", "avg1_n", "ph1p", "ph1n"]
 SENSOR = [f"v(xsense.{name})" for name in SENSOR_NAMES[:6]] + ["v(ph1p)", "v(ph1n)"]
@@ -261,7 +351,7 @@ class Seed:
         self.sensor = {}
         self.decisions = {}
         self.cpu = 0.0
-        self.coarse = COARSE_STEP.get(setup.corner, STEP)
+        self.coarse = COARSE_STEP
 
     def run(self, deck_text, name):
         """One deck, with the CPU time of the finished child beside ngspice's own analysis time."""
@@ -277,10 +367,34 @@ class Seed:
     def deck(self, *args, **options):
         return deck(self.setup, self.file, self.band, self.vctl, *args, **options)
 
+    def map(self):
+        """Frequency of the mapped codes at vmid in one run, codes stepped up from 0 after the
+        start. Sets the band nearest 4.5 GHz and the bias taps."""
+        schedule = [(0.0, 0)] + [(MAP_START + (k - 1) * MAP_DWELL, code) for k, code in enumerate(MAP_CODES[1:], 1)]
+        stop = MAP_START + (len(MAP_CODES) - 1) * MAP_DWELL
+        vectors = RING + [f"v({tap})" for tap in TAPS]
+        self.run(map_deck(self.setup, self.file, schedule, stop, self.coarse, "map.txt", vectors), "map")
+        t, wave = sim.read_wrdata(self.folder / "map.txt", RING_NAMES + list(TAPS))
+        windows = [(MAP_START - MAP_DWELL + MAP_SETTLE, MAP_START - MAP_GUARD)]
+        windows += [(moment + MAP_SETTLE, moment + MAP_DWELL - MAP_GUARD) for moment, _ in schedule[1:]]
+        self.map_ghz = dict(zip(MAP_CODES, map_frequencies(t, wave["ph1p"] - wave["ph1n"], windows)))
+        self.taps = {tap: mean_over(t, wave[tap], stop - MAP_DWELL, stop) for tap in TAPS}
+        self.band = choose_code(self.map_ghz, F_TARGET / 1e9)
+        return self.map_ghz
+
     def start(self):
-        self.run(self.deck("start", START, self.codes({}), 0, start=True, snapshot="snapshot.raw",
+        """The start at the seed's band, then dwells at vtl, vth and vmid, whose frequencies give vctl."""
+        points = [(0.0, self.taps["vmid"])]
+        windows = {}
+        for index, tap in enumerate(DWELL_ORDER):
+            begin = START + index * DWELL
+            points += [(begin, points[-1][1]), (begin + 20e-12, self.taps[tap])]
+            windows[tap] = (begin + DWELL_SETTLE, begin + DWELL - MAP_GUARD)
+        stop = START + len(DWELL_ORDER) * DWELL
+        self.vctl = points
+        self.run(self.deck("start", stop, self.codes({}), 0, start=True, keep_from=START, snapshot="snapshot.raw",
                            step=self.coarse), "start")
-        self.state = read_snapshot(self.folder / "snapshot.raw")
+        self.state, t, wave = read_snapshot(self.folder / "snapshot.raw")
 
         # without bgood the split keeps pulling vba down and the ring never settles
         bgood = self.state.get("bgood")
@@ -290,41 +404,33 @@ class Seed:
             raise sim.SimulationError(f"bgood at {bgood:.3g} V at the end of the start, band {self.band}: the bias "
                                       f"block never released vba, which was {self.state.get('vba', float('nan')):.3g} V")
 
-    def untrimmed(self):
-        """Start at the corner's band, then move band and vctl until the ring runs near 4.5 GHz.
+        ring = wave["ph1p"] - wave["ph1n"]
+        self.dwells = {}
+        for tap, (begin, end) in windows.items():
+            try:
+                self.dwells[tap] = measure.frequency(t, ring, 0.0, begin, end)
+            except ValueError as error:
+                raise sim.SimulationError(f"start at band {self.band}: no frequency at {tap} ({error})") from None
+        low, high = self.taps["vlo"], self.taps["vhi"]
+        self.vctl = vctl_for([(self.taps[tap], frequency) for tap, frequency in self.dwells.items()], F_TARGET,
+                             min(low, high), max(low, high))
+        self.frequency = (1 - F_TOLERANCE) * min(self.dwells["vmid"], F_TARGET)
 
-        A band is started only once: when the next band has been tried already, vctl moves
-        instead, and a run from the same snapshot takes the new vctl since its source is fresh.
-        """
-        self.band, self.vctl = self.setup.band, self.setup.vctl
-        self.frequency = (1 - 5 * F_TOLERANCE) * F_TARGET
-        low, high = (share * self.setup.vdd for share in WINDOW)
-        tried, started = set(), False
-        for attempt in range(BAND_TRIES):
-            if not started:
-                self.start()
-                tried.add(self.band)
-                started = True
-            found = self.clocks_run("untrimmed", {})
-            error = found["frequency"] / F_TARGET - 1
-            self.frequency = (1 - F_TOLERANCE) * min(found["frequency"], F_TARGET)
-            print(f"seed{self.seed}_try{attempt}_band = {self.band}")
-            print(f"seed{self.seed}_try{attempt}_vctl = {self.vctl:.4g}")
-            print(f"seed{self.seed}_try{attempt}_frequency_ghz = {found['frequency'] / 1e9:.5g}")
-            if abs(error) <= F_TOLERANCE:
-                if found["cycles"] < FINAL_CYCLES:
-                    raise sim.SimulationError(f"untrimmed: {found['cycles']} whole cycles, {FINAL_CYCLES} wanted")
-                return found
-            band = int(np.clip(self.band + round(-np.log1p(error) / np.log1p(BAND_STEP)), 0, 31))
-            if band not in tried:
-                self.band, started = band, False
-                continue
-            vctl = float(np.clip(self.vctl - error * F_TARGET / KVCO[self.setup.corner], low, high))
-            if vctl == self.vctl:
-                break
-            self.vctl = vctl
-        raise sim.SimulationError(f"{found['frequency'] / 1e9:.4g} GHz after {attempt + 1} tries, "
-                                  f"band {self.band}, vctl {self.vctl:.3f} V")
+    def untrimmed(self):
+        """The seed's own map gives the band, the start gives vctl, and one run at the middle
+        codes gives the ring's and the clocks' figures before trim."""
+        self.map()
+        self.start()
+        found = self.clocks_run("untrimmed", {})
+        error = found["frequency"] / F_TARGET - 1
+        self.frequency = (1 - F_TOLERANCE) * min(found["frequency"], F_TARGET)
+        if abs(error) > F_TOLERANCE:
+            raise sim.SimulationError(f"band {self.band} at vctl {self.vctl:.3f} V runs {found['frequency'] / 1e9:.4g} "
+                                      f"GHz, {100 * error:+.2f} % from 4.5 GHz (vlo {self.taps['vlo']:.3f}, vhi "
+                                      f"{self.taps['vhi']:.3f} V)")
+        if found["cycles"] < FINAL_CYCLES:
+            raise sim.SimulationError(f"untrimmed: {found['cycles']} whole cycles, {FINAL_CYCLES} wanted")
+        return found
 
     def codes(self, chosen, trim=None, schedule=None):
         codes = {name: [(0.0, chosen.get(name, MIDDLE))] for name in TRIM_NETS}
@@ -339,8 +445,8 @@ class Seed:
         stop = FINAL_SETTLE + (FINAL_CYCLES + 2.5) / self.frequency
         data = f"{name}.txt"
         self.run(self.deck(name, stop, self.codes(chosen), sel, ic=ic_from(self.state),
-                           vectors=CLOCKS + RING, data=data), name)
-        t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + RING_NAMES)
+                           vectors=CLOCKS + RING + QUARTER, data=data), name)
+        t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + RING_NAMES + QUARTER_NAMES)
         ring = wave["ph1p"] - wave["ph1n"]
         first, last = whole_periods(t, ring, 0.0, FINAL_SETTLE, stop)
         rises = measure.crossings(t, ring, 0.0, "rise", first, last)
@@ -348,6 +454,10 @@ class Seed:
         cycles = min(rises.size - 2, FINAL_CYCLES)
         found = {"frequency": measure.frequency(t, ring, 0.0, rises[1], rises[1 + cycles]), "cycles": cycles,
                  "clocks": ""}
+
+        # the ring's own ph1-to-ph5 lag, before the buffers
+        found["ring_lag_deg"] = measure.phase_lag_differential(
+            t, (wave["ph1p"], wave["ph1n"]), (wave["ph5p"], wave["ph5n"]), rises[1], rises[1 + cycles])
 
         # Q's and the complements' edges are searched a period either side of I's, so the
         # window opens a period late to keep them clear of the restart
@@ -364,8 +474,8 @@ class Seed:
 
     def stepped(self, trim, chosen):
         """The trim through its 16 codes, one slot each, the sensor's mux outputs averaged per code."""
-        schedule = [(k * CODE_SLOT, k) for k in range(16)]
-        stop = 16 * CODE_SLOT
+        schedule = [(0.0, 0)] + [(STEP_LEAD + k * CODE_SLOT, k) for k in range(1, 16)]
+        stop = STEP_LEAD + 16 * CODE_SLOT
         data = f"step_{trim.name}.txt"
         half = self.setup.vdd / 2
         preset = {f"xsense.{node}": half for node in ("avg1_p", "avg_p", "avg1_n", "avg_n")}
@@ -378,7 +488,8 @@ class Seed:
         ring = wave["ph1p"] - wave["ph1n"]
         rows = []
         for code in range(16):
-            first, last = whole_periods(t, ring, 0.0, code * CODE_SLOT + CODE_SETTLE, (code + 1) * CODE_SLOT)
+            begin = STEP_LEAD + code * CODE_SLOT
+            first, last = whole_periods(t, ring, 0.0, begin + CODE_SETTLE, begin + CODE_SLOT)
             means = {name: mean_over(t, wave[name], first, last) for name in SENSOR_NAMES[:6]}
             means["input_p"] = (means["mux_p"] + means["mux_p2"]) / 2
             means["input_n"] = (means["mux_n"] + means["mux_n2"]) / 2
@@ -423,12 +534,47 @@ class Seed:
 
 def setup_from_environment(folder=None):
     header, netlist, folder = sim.context(folder)
-    corner = sim.corner_name()
-    if corner not in BANDS:
-        raise sim.SimulationError(f"no band for corner {corner}")
-    band, vctl = BANDS[corner]
     cells = sim.cells_text(netlist, folder, (drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW, "INVx1_ASAP7_75t_R"))
-    return Setup(header, cells, folder, corner, sim.header_vdd(header), band, vctl), mismatch.netlist_text(netlist)
+    setup = Setup(header, cells, folder, sim.corner_name(), sim.header_vdd(header), netlist)
+    return setup, mismatch.netlist_text(netlist)
+
+
+def map_frequencies(t, ring, windows):
+    """GHz in each (start, stop) window, NaN where the ring makes no whole period there."""
+    found = []
+    for start, stop in windows:
+        try:
+            found.append(measure.frequency(t, ring, 0.0, start, stop) / 1e9)
+        except ValueError:
+            found.append(float("nan"))
+    return found
+
+
+def choose_code(mapped, target, codes=range(32)):
+    """The code whose frequency lies nearest the target, as bandsearch's first pick, with the
+    codes between mapped ones interpolated in log frequency. mapped is {code: GHz}."""
+    known = sorted((code, value) for code, value in mapped.items() if np.isfinite(value) and value > 0)
+    if len(known) < 2:
+        raise sim.SimulationError(f"map: {len(known)} codes made a whole period, two needed")
+    estimate = np.exp(np.interp(list(codes), [code for code, _ in known], [np.log(value) for _, value in known]))
+    return int(list(codes)[int(np.argmin(np.abs(estimate - target)))])
+
+
+def vctl_for(points, target, low, high):
+    """vctl for the target frequency, linear between the two readings that bracket it, else
+    extended from the pair nearest it, and held within low to high. points are (volts, Hz)."""
+    points = sorted(points)
+    if len(points) < 2 or not all(np.isfinite(value) for point in points for value in point):
+        raise sim.SimulationError(f"vctl needs two readings or more, not {points}")
+    pairs = list(zip(points, points[1:]))
+    bracketing = [pair for pair in pairs if min(pair[0][1], pair[1][1]) <= target <= max(pair[0][1], pair[1][1])]
+    if bracketing:
+        (v0, f0), (v1, f1) = bracketing[0]
+    else:
+        (v0, f0), (v1, f1) = min(pairs, key=lambda pair: min(abs(pair[0][1] - target), abs(pair[1][1] - target)))
+    if f1 == f0:
+        raise sim.SimulationError(f"vctl moves the frequency nowhere between {v0:.3f} and {v1:.3f} V")
+    return float(np.clip(v0 + (target - f0) * (v1 - v0) / (f1 - f0), low, high))
 
 
 def check_steady(what, rises):
@@ -466,7 +612,8 @@ def one_seed(setup, netlist_text, number, svt):
     try:
         seed = Seed(setup, netlist_text, number, svt)
         before = seed.untrimmed()
-        result.update({"band": seed.band, "vctl": seed.vctl})
+        result.update({"untrimmed_ghz": before["frequency"] / 1e9,
+                       "ring_quad_deg": quadrature_error(before["ring_lag_deg"])})
         if before["clocks"]:
             result["untrimmed_reason"] = before["clocks"]
             print(f"bench_rbuf: seed {number}: no untrimmed figures ({before['clocks']})", file=sys.stderr)
@@ -502,6 +649,12 @@ def one_seed(setup, netlist_text, number, svt):
     except (sim.SimulationError, ValueError, KeyError) as error:
         result["reason"] = str(error)
     if seed is not None:
+        if hasattr(seed, "map_ghz"):
+            result["map_ghz"] = {str(code): value for code, value in seed.map_ghz.items()}
+            result[f"code{FIXED_CODE}_ghz"] = seed.map_ghz[FIXED_CODE]
+        if hasattr(seed, "dwells"):
+            result.update({f"start_{tap}_ghz": frequency / 1e9 for tap, frequency in seed.dwells.items()})
+            result.update({"band": seed.band, "vctl": seed.vctl})
         result.update({
             "decisions": {f"{name}_{code}": bits for (name, code), bits in seed.decisions.items()},
             "sensor": seed.sensor,
@@ -511,8 +664,9 @@ def one_seed(setup, netlist_text, number, svt):
     return result
 
 
-SEED_FIGURES = ("band", "vctl", "frequency_ghz", "quad_untrimmed_deg", "duty_i_untrimmed_pct", "duty_q_untrimmed_pct",
-                "quad_deg", "duty_i_pct", "duty_q_pct")
+SEED_FIGURES = (f"code{FIXED_CODE}_ghz", "band", "start_vmid_ghz", "vctl", "untrimmed_ghz", "ring_quad_deg",
+                "quad_untrimmed_deg", "duty_i_untrimmed_pct", "duty_q_untrimmed_pct", "frequency_ghz", "quad_deg",
+                "duty_i_pct", "duty_q_pct")
 
 
 def report(results):
@@ -543,6 +697,15 @@ def report(results):
     if untrimmed:
         worst = measure.worst([result["quad_untrimmed_deg"] for result in untrimmed])
         print(f"quad_err_untrimmed_deg = {abs(worst):.5g}")
+
+    # the ring alone, and the spread of one code across the seeds
+    ring = [result["ring_quad_deg"] for result in results if "ring_quad_deg" in result]
+    if ring:
+        print(f"ring_quad_rms_deg = {float(np.sqrt(np.mean(np.square(ring)))):.5g}")
+        print(f"ring_quad_worst_deg = {abs(measure.worst(ring)):.5g}")
+    fixed = [result[f"code{FIXED_CODE}_ghz"] for result in results if f"code{FIXED_CODE}_ghz" in result]
+    if len(fixed) > 1 and all(np.isfinite(fixed)):
+        print(f"code{FIXED_CODE}_spread = {max(fixed) / min(fixed):.5g}")
     print(f"measured_seeds = {len(measured)}")
     print(f"failed_seeds = {len(failed)}")
     print(f"refused_seeds = {sum(result['refused'] for result in results)}")
@@ -553,14 +716,17 @@ def report(results):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", default=f"{SEEDS[0]}-{SEEDS[-1]}", help="first-last, for example 1-20")
+    parser.add_argument("--jobs", type=int, default=1, help="seeds run at once, one ngspice each")
     options = parser.parse_args(argv)
     first, _, last = options.seeds.partition("-")
     seeds = range(int(first), int(last or first) + 1)
     setup, netlist_text = setup_from_environment()
-    print(f"corner_band = {setup.band}")
-    print(f"corner_vctl = {setup.vctl}")
     svt = mismatch.stated_sigma()
-    results = [one_seed(setup, netlist_text, number, svt) for number in seeds]
+    if options.jobs > 1:
+        with multiprocessing.get_context("fork").Pool(options.jobs) as pool:
+            results = pool.starmap(one_seed, [(setup, netlist_text, number, svt) for number in seeds])
+    else:
+        results = [one_seed(setup, netlist_text, number, svt) for number in seeds]
     (setup.folder / "rbuf_seeds.json").write_text(json.dumps(results, indent=1, default=float))
     unmeasured = report(results)
     if unmeasured:

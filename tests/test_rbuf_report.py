@@ -6,6 +6,7 @@ from ondaq import bench_rbuf, sim
 def measured(seed, quad, duty_i, duty_q, refused=0):
     return {"seed": seed, "measured": 1, "reason": "search refused" if refused else "", "refused": refused,
             "refused_by": "", "cpu_s": 100.0, "band": 13, "vctl": 0.26, "frequency_ghz": 4.5,
+            "code16_ghz": 3.5 + 0.1 * seed, "ring_quad_deg": quad / 2,
             "quad_untrimmed_deg": 3 * quad, "duty_i_untrimmed_pct": 2.0, "duty_q_untrimmed_pct": -2.0,
             "quad_deg": quad, "duty_i_pct": duty_i, "duty_q_pct": duty_q, "codes": {"dtrim_i": 8}}
 
@@ -30,6 +31,10 @@ def test_rows_take_the_worst_measured_seed_in_either_order(capsys, order):
     assert found["quad_err_deg"] == pytest.approx(1.7)
     assert found["duty_err_pct"] == pytest.approx(1.1)
     assert found["quad_err_untrimmed_deg"] == pytest.approx(5.1)
+    assert found["ring_quad_rms_deg"] == pytest.approx(((0.25 ** 2 + 0.85 ** 2) / 2) ** 0.5, rel=1e-4)
+    assert found["ring_quad_worst_deg"] == pytest.approx(0.85)
+    assert found["code16_spread"] == pytest.approx(3.7 / 3.6, rel=1e-4)
+    assert found["seed1_code16_ghz"] == pytest.approx(3.6)
     assert found["failed_seeds"] == 0
 
 
@@ -61,7 +66,7 @@ def test_a_garbled_figure_fails():
 
 
 def test_main_runs_every_seed_and_fails_on_an_unmeasured_one(monkeypatch, tmp_path):
-    setup = bench_rbuf.Setup(tmp_path / "header.spice", "", tmp_path, "tt", 0.7, 13, 0.26)
+    setup = bench_rbuf.Setup(tmp_path / "header.spice", "", tmp_path, "tt", 0.7)
     monkeypatch.setattr(bench_rbuf, "setup_from_environment", lambda: (setup, ""))
     seen = []
 
@@ -98,3 +103,73 @@ def test_check_steady():
                                         (180.0, 90.0)])
 def test_quadrature_error_wraps(lag, error):
     assert bench_rbuf.quadrature_error(lag) == pytest.approx(error)
+
+
+def test_no_typed_in_band_or_gain():
+    for name in ("BANDS", "KVCO", "BAND_STEP", "BAND_TRIES"):
+        assert not hasattr(bench_rbuf, name)
+
+
+def test_choose_code_interpolates_between_mapped_codes():
+    mapped = {code: 2.0 * 1.03 ** code for code in bench_rbuf.MAP_CODES}
+    assert bench_rbuf.choose_code(mapped, 2.0 * 1.03 ** 17.2) == 17
+    assert bench_rbuf.choose_code(mapped, 2.0 * 1.03 ** 16.8) == 17
+    assert bench_rbuf.choose_code(mapped, 99.0) == 31
+
+
+def test_choose_code_skips_codes_without_a_period_and_fails_with_none():
+    mapped = {0: float("nan"), 2: float("nan"), 4: 3.0, 6: 3.2}
+    assert bench_rbuf.choose_code(mapped, 3.1, codes=range(8)) in (4, 5, 6)
+    with pytest.raises(sim.SimulationError):
+        bench_rbuf.choose_code({0: float("nan"), 2: 3.0}, 3.0)
+
+
+@pytest.mark.parametrize("target, volts", [(4.5e9, 0.30), (4.65e9, 0.225), (4.45e9, 0.325), (9e9, 0.2)])
+def test_vctl_for_interpolates_extends_and_clips(target, volts):
+    # a falling gain of -2 GHz/V from 4.5 GHz at 0.30 V
+    points = [(0.25, 4.6e9), (0.35, 4.4e9), (0.30, 4.5e9)]
+    found = bench_rbuf.vctl_for(points, target, 0.2, 0.4)
+    assert found == pytest.approx(volts)
+
+
+def test_vctl_for_needs_a_slope():
+    with pytest.raises(sim.SimulationError):
+        bench_rbuf.vctl_for([(0.25, 4.5e9), (0.35, 4.5e9)], 4.6e9, 0.2, 0.4)
+    with pytest.raises(sim.SimulationError):
+        bench_rbuf.vctl_for([(0.25, float("nan")), (0.35, 4.5e9)], 4.6e9, 0.2, 0.4)
+
+
+def test_map_frequencies_leaves_nan_where_no_period():
+    import numpy as np
+    t = np.linspace(0, 4e-9, 40001)
+    ring = np.sin(2 * np.pi * 4e9 * t) * (t > 2e-9)
+    found = bench_rbuf.map_frequencies(t, ring, [(0.1e-9, 1.9e-9), (2.1e-9, 3.9e-9)])
+    assert np.isnan(found[0]) and found[1] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_instances_follow_the_netlists_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt split band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 vctl bgood ibr\n"
+                       "+ vbm vba vbl vdd vss\n.ends\n"
+                       ".subckt bias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss\n.ends\n")
+    setup = bench_rbuf.Setup(tmp_path / "header.spice", "", tmp_path, "tt", 0.7, netlist)
+    line = bench_rbuf.split_line(setup, "b4 b3 b2 b1 b0")
+    assert line.split() == ["xsplit", "b4", "b3", "b2", "b1", "b0", "tie_one", "tie_zero", "tie_zero", "tie_zero",
+                            "tie_zero", "tie_zero", "vctl", "bgood", "ibr", "vbm", "vba", "vbl", "vdd", "0",
+                            "split_mm"]
+    assert bench_rbuf.bias_line(setup, "en0").split()[:2] == ["xbias", "en0"]
+    assert bench_rbuf.ring_line(setup).split()[-1] == "ring8_mm"
+
+
+def test_read_raw_takes_the_last_point(tmp_path):
+    import numpy as np
+    names = ["time", "v(ph1p)"] + [f"v(n{k})" for k in range(120)]
+    head = ("Title: rbuf\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: {len(names)}\nNo. Points: 3\nVariables:\n"
+            + "".join(f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}\n" for k, name in enumerate(names))
+            + "Binary:\n")
+    values = np.arange(3 * len(names), dtype="<f8").reshape(3, len(names))
+    (tmp_path / "snap.raw").write_bytes(head.encode() + values.tobytes())
+    state, t, waves = bench_rbuf.read_snapshot(tmp_path / "snap.raw")
+    assert state["ph1p"] == values[-1, 1] and list(t) == list(values[:, 0])
+    assert "time" not in state and len(state) == 121
