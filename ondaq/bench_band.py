@@ -31,6 +31,11 @@ def _bit_driver(node, changes):
     return [f"v{node}_src {node}_src 0 pwl({wave})", f"x{node}_drv 0 vdrv {node}_src {node} {DRIVER}"]
 
 
+# The pump's input diode on the split's ibcp
+IBCP_LOAD = ("nibcp_load ibcp ibcp vss vss nmos_lvt l=40n nfin=5 asej='5 * ajfin' adej='5 * ajfin' "
+             "psej='5 * pjfin + pjend' pdej='5 * pjfin + pjend'")
+
+
 def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns=0.0, max_step_ps=MAX_STEP_PS,
          trk=32):
     """Ring, split and drivers; schedule is [(time_s, code), ...] from time zero, bgood rises at bgood_ns.
@@ -51,8 +56,10 @@ def deck(header, netlist, folder, schedule, vctl, stop_ns, name="band", bgood_ns
         lines += _bit_driver(f"trk{bit}", [(time, (code >> bit) & 1) for time, code in trk_schedule])
     lines += _bit_driver("bgood", [(0.0, 1)] if bgood_ns <= 0 else [(0.0, 0), (bgood_ns * 1e-9, 1)])
 
-    lines += ["xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vbm vba vbl vdd vss split",
-              "xring " + " ".join(PHASES) + " vctl vbm vba vbl vring vss ring8"]
+    lines += ["xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vctl vbm vba vbl ibcp vdd vss "
+              "split",
+              IBCP_LOAD,
+              "xring " + " ".join(PHASES) + " vbm vba vbl vring vss ring8"]
     for node in ("ph1p", "ph1n", "ph5p", "ph5n"):
         lines.append(f"cload_{node} {node} vss {PHASE_LOAD:.3g}")
 
@@ -259,8 +266,9 @@ def carried_deck(header, netlist, cells, name, schedule, vctl_points, stop, max_
     lines += [f"xbias {enable} ibr ibcp ibbi ibbq ibb3 {taps} bgood vdd vss bias",
               "nibcp ibcp ibcp vss vss nmos_lvt l=40n nfin=5 asej='5 * ajfin' adej='5 * ajfin' "
               "psej='5 * pjfin + pjend' pdej='5 * pjfin + pjend'",
-              f"xsplit {band_bits} {trk_bits}bgood ibr vbm vba vbl vdd vss split",
-              f"xring {phases} {vctl} vbm vba vbl vring vss ring8"]
+              f"xsplit {band_bits} {trk_bits}bgood ibr {vctl} vbm vba vbl ibcps vdd vss split",
+              IBCP_LOAD.replace("ibcp", "ibcps"),
+              f"xring {phases} vbm vba vbl vring vss ring8"]
 
     # buffers, their loads and modedet, as the core connects them
     trims = "one zero zero zero one zero zero zero"

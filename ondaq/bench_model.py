@@ -91,8 +91,9 @@ JITTER_ROW = "jitter"
 # Noise groups of the bias lines. The split's devices are told apart by their nets: the trk
 # slew resistor and its bypass switches, the replica and its amplifier, a V-to-I with its
 # gate on vctl and the resistor at its source, and every other mirror, switch and inverter.
-SLEW_NETS = {"ibt", "ibs"}
-REPLICA_NETS = {"rep", "ref", "mir", "tail"}
+SLEW_NETS = {"nt", "ibs"}
+REPLICA_NETS = {"rep", "repm", "repa", "mir", "tail"}
+VTOI_NETS = {"vx", "vd"}
 INSTANCE_GROUPS = {"xbias": "bias", "xring": "ring_loads"}
 SHARE_ORDER = ("ring", "pump", "r1", "slew_rc", "replica", "mirrors", "bias", "vtoi", "ring_loads", "other",
                "div_pfd", "dead_zone")
@@ -624,7 +625,7 @@ def dcell_noise_deck(setup, bias, name):
         lines.append(f"v{node} {node} 0 {bias[node]:.6g}")
     for node in ("outp", "outn"):
         lines += [f"v{node}_set {node}_set 0 {bias[node]:.6g}", f"l{node} {node}_set {node} {HOLD_HENRY:g}"]
-    lines += ["xcell inp inn auxp auxn outp outn vctl vbm vba vbl vdd 0 dcell",
+    lines += ["xcell inp inn auxp auxn outp outn vbm vba vbl vdd 0 dcell",
               "itest 0 outp dc 0 ac 1",
               ".control", "noise v(outp) itest dec 4 1k 10g", "setplot noise1", "set wr_singlescale",
               f"wrdata {name}.txt inoise_spectrum", "rusage all", ".endc", ".end"]
@@ -702,7 +703,7 @@ def split_nodes(band, trk):
     nodes = {f"band{bit}": "tie_one" if (band >> bit) & 1 else "tie_zero" for bit in range(5)}
     nodes |= {f"trk{bit}": "tie_one" if (trk >> bit) & 1 else "tie_zero" for bit in range(6)}
     return nodes | {"bgood": "bgood", "ibr": "ibr", "vbm": "vbm", "vba": "vba", "vbl": "vbl", "vctl": "vctl",
-                    "vdd": "vdd", "vss": "0"}
+                    "ibcp": "ibcps", "vdd": "vdd", "vss": "0"}
 
 
 def line_noise_deck(setup, band, vctl, common, sensitivity, name):
@@ -720,8 +721,8 @@ def line_noise_deck(setup, band, vctl, common, sensitivity, name):
              "vdd vdd 0 {vdd}", "vring vring 0 {vdd}", "vdrv vdrv 0 {vdd}", f"vctl vctl 0 {vctl:.6g}",
              *drive.ties(),
              wired(setup.netlist, "bias", "xbias", bias_nodes()), *BIAS_LOADS, "rload_ibcp ibcp 0 10k",
-             wired(setup.netlist, "split", "xsplit", split_nodes(band, model.TRK_MIDDLE)),
-             "xring " + " ".join(bench_band.PHASES) + " vctl vbm vba vbl vring 0 ring8"]
+             wired(setup.netlist, "split", "xsplit", split_nodes(band, model.TRK_MIDDLE)), "rload_ibcps ibcps 0 10k",
+             "xring " + " ".join(bench_band.PHASES) + " vbm vba vbl vring 0 ring8"]
     lines += [f"v{phase} {phase} 0 {common:.6g}" for phase in bench_band.PHASES]
 
     # fractional frequency: sensitivity-weighted sum of the lines
@@ -796,7 +797,7 @@ def split_groups(lines):
     for name, nodes in devices:
         if name[0] == "n":
             drain, gate, source = nodes[:3]
-            if gate == "vctl":
+            if gate == "vctl" or {drain, gate, source} & VTOI_NETS:
                 groups[name] = "vtoi"
             elif {drain, source} == SLEW_NETS:
                 groups[name] = "slew_rc"

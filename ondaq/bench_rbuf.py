@@ -98,7 +98,7 @@ def bias_line(enable):
 
 def split_line(band):
     return (f"xsplit {drive.static_code('band', 5, band)} {drive.static_code('trk', 6, 32)} "
-            "bgood ibr vbm vba vbl vdd 0 split_mm")
+            "bgood ibr vctl vbm vba vbl ibcps vdd 0 split_mm")
 
 
 @dataclass
@@ -147,7 +147,9 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
     # bias, split and ring
     lines += [bias_line(enable), split_line(band),
               "xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n",
-              "+ vctl vbm vba vbl vdd 0 ring8_mm"]
+              "+ vbm vba vbl vdd 0 ring8_mm",
+              "nibcps ibcps ibcps 0 0 nmos_lvt l=40n nfin=5 asej='5 * ajfin' adej='5 * ajfin' "
+              "psej='5 * pjfin + pjend' pdej='5 * pjfin + pjend'"]
 
     # I and Q buffers with 20 fF of fabric on each output and div2's input on I and Q. The
     # complements need their 20 fF too, because the skew sensor takes ck_ib as I's exact

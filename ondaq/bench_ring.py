@@ -24,6 +24,10 @@ SWEEP_TIME = 20e-9
 # tail current would flip the ring between two modes that are both stable.
 KICK = 0.05
 
+# The kicks were sized against a 6-fin reference diode; they keep that size in amperes a stage
+# whatever the split's diode carries.
+KICK_DIODE_FINS = 6
+
 
 # netlist pieces
 
@@ -47,6 +51,14 @@ def reference_diode(netlist):
         if len(fields) > 5 and fields[0][0] in "Nn" and fields[1] == fields[2] == "vbm":
             return "N{name} {node} {node} vss vss " + " ".join(fields[5:])
     raise sim.SimulationError("the split has no diode on vbm")
+
+
+def diode_fins(netlist):
+    """Fins of the split's diode on vbm."""
+    found = re.search(r"\bnfin=(\d+)", reference_diode(netlist))
+    if not found:
+        raise sim.SimulationError("the split's diode on vbm states no nfin")
+    return int(found.group(1))
 
 
 def buffer_inputs(*nodes):
@@ -103,8 +115,9 @@ def levels(header, cells, netlist, folder):
             "xbias0 en ibr0 ibcp0 ibbi0 ibbq0 ibb30 vlo vtl vmid vth vhi bgood0 vdd vss bias",
             "xbias1 en ibr1 ibcp1 ibbi1 ibbq1 ibb31 vlo1 vtl1 vmid1 vth1 vhi1 bgood1 vdd vss bias",
             *buffer_inputs("ibbi0", "ibbq0", "ibb30", "ibbi1", "ibbq1", "ibb31"),
-            "xsplit0 vss vss vss vss vss vdd vss vss vss vss vss bgood0 ibr0 vbm0 vba0 vbl0 vdd vss split",
-            "xsplit1 vdd vdd vdd vdd vdd vdd vss vss vss vss vss bgood1 ibr1 vbm1 vba1 vbl1 vdd vss split",
+            "xsplit0 vss vss vss vss vss vdd vss vss vss vss vss bgood0 ibr0 vmid vbm0 vba0 vbl0 ibcps0 vdd vss split",
+            "xsplit1 vdd vdd vdd vdd vdd vdd vss vss vss vss vss bgood1 ibr1 vmid1 vbm1 vba1 vbl1 ibcps1 vdd vss split",
+            *buffer_inputs("ibcps0", "ibcps1"),
             ".ic v(xsplit0.hold)=0 v(xsplit1.hold)=0", bench_band.CARRIED_OPTIONS]
     deck += control([*sim.save_lines([f"v({name})" for name in LEVEL_NAMES]),
                      f"tran {MAX_STEP:.3g} {LEVEL_SETTLE:.4g} 0 {MAX_STEP:.3g} uic",
@@ -120,14 +133,14 @@ def levels(header, cells, netlist, folder):
     # rather than left free, because the op does not converge at ff with it free.
     deck = ["* ring bench: common mode and reference diode", *header_lines(header, cells),
             *[f"v{name} {name} 0 {result[name]:.6g}" for name in ("vmid", "vbm1", "vba1", "vbl1")],
-            "xtied cm cm cm cm cm cm vmid vbm1 vba1 vbl1 vdd vss dcell",
+            "xtied cm cm cm cm cm cm vbm1 vba1 vbl1 vdd vss dcell",
             f"vcm cm 0 dc {0.5 * supply:.4g}",
             "iprobe vdd probe dc 10u",
             diode.format(name="probe", node="probe")]
     deck += control([
         f"dc vcm 0.05 {supply:.4g} 0.5m",
         *sim.wrdata_lines("tied.dat", ["i(vcm)"]),
-        "dc iprobe 0.5u 300u 0.5u",
+        "dc iprobe 2u 1.5m 2u",
         *sim.wrdata_lines("diode.dat", ["v(probe)"])])
     sim.run("\n".join(deck) + "\n", folder, "sweeps_dc")
 
@@ -151,6 +164,7 @@ def levels(header, cells, netlist, folder):
     result["total"] = total
     main, aux = (float(np.interp(result[name], voltage, current)) for name in ("vbm1", "vba1"))
     result["share_max"] = aux / (main + aux)
+    result["kick"] = KICK * total * KICK_DIODE_FINS / diode_fins(netlist)
     return result
 
 
@@ -175,14 +189,14 @@ def pair_sweeps(header, cells, netlist, folder, level):
             tails = f"{bias} vss" if pair == "m" else f"vss {bias}"
             deck += [f"i{bias} vdd {bias} dc {share * total:.6g}", diode.format(name=bias, node=bias),
                      f"vop{cell} op{cell} 0 {cm:.6g}", f"von{cell} on{cell} 0 {cm:.6g}",
-                     f"x{cell} {inputs} op{cell} on{cell} vctl {tails} vbl vdd vss dcell"]
+                     f"x{cell} {inputs} op{cell} on{cell} {tails} vbl vdd vss dcell"]
             vectors += [f"i(vop{cell})", f"i(von{cell})"]
 
     # load at the top code's split, inputs balanced
     share = level["share_max"]
     deck += [f"ibrm vdd brm dc {(1 - share) * total:.6g}", diode.format(name="brm", node="brm"),
              f"ibra vdd bra dc {share * total:.6g}", diode.format(name="bra", node="bra"),
-             "xload cm cm cm cm rp rn vctl brm bra vbl vdd vss dcell"]
+             "xload cm cm cm cm rp rn brm bra vbl vdd vss dcell"]
     vectors += ["i(vrp)", "i(vrn)"]
     deck += control([*sim.save_lines(vectors), f"tran {SWEEP_TIME / 400:.4g} {SWEEP_TIME:.4g}",
                      *sim.wrdata_lines("sweeps.dat", vectors)])
@@ -276,7 +290,7 @@ def seeded_shape(seed):
 
 def ring_line(vctl="vctl", supply="vdd"):
     phases = " ".join(f"ph{k}p ph{k}n" for k in range(1, STAGES + 1))
-    return f"xring {phases} {vctl} vbm vba vbl {supply} vss ring8"
+    return f"xring {phases} vbm vba vbl {supply} vss ring8"
 
 
 PHASES = [f"v(ph{k}{side})" for k in (1, 2, 5) for side in "pn"]
@@ -330,8 +344,8 @@ def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, det
             f"ibm vdd vbm pwl({schedule(lambda share: 1 - share)})", diode.format(name="refm", node="vbm"),
             f"iba vdd vba pwl({schedule(lambda share: share)})", diode.format(name="refa", node="vba"),
             "vddring vddring 0 {vdd}", ring_line(supply="vddring"),
-            *kick_lines("start", [0.2e-9], seeded_shape(1), KICK * total),
-            *kick_lines("slow", [moment + 0.5e-9 for moment in edges], mode_shape(modes.SLOW), KICK * total),
+            *kick_lines("start", [0.2e-9], seeded_shape(1), level["kick"]),
+            *kick_lines("slow", [moment + 0.5e-9 for moment in edges], mode_shape(modes.SLOW), level["kick"]),
             ".option method=trap"]
     vectors, names = PHASES + ["i(vddring)"], PHASE_NAMES + ["supply"]
     if detector:
@@ -735,9 +749,8 @@ def ramp_run(held, code, ramp, seed):
     """Every supply from zero over ramp with the band held at code; the mode and modedet at the end."""
     name = f"ramp_{code}_{ramp * 1e9:.0f}ns"
     stop = ramp + RAMP_AFTER
-    kicks = kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), KICK * held.level["total"])
-    kicks += kick_lines("slow", [ramp + delay for delay in RAMP_KICKS], mode_shape(modes.SLOW),
-                        KICK * held.level["total"])
+    kicks = kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), held.level["kick"])
+    kicks += kick_lines("slow", [ramp + delay for delay in RAMP_KICKS], mode_shape(modes.SLOW), held.level["kick"])
     t, waves, cost = held.run(name, [(0.0, code)], None, stop, supply_ramp=ramp, kicks=kicks)
     found = read_window(t, waves, stop - 1.5e-9, stop, held.vdd)
     before, after = (average(t, waves["vba"], moment - 0.5e-9, moment) for moment in (stop - 4e-9, stop))

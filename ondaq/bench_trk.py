@@ -91,8 +91,9 @@ def ring_deck(header, netlist, folder, trk, name):
         lines += bench_band._bit_driver(f"band{bit}", [(0.0, (BAND >> bit) & 1)])
     for bit in range(6):
         lines += bench_band._bit_driver(f"trk{bit}", [(0.0, (trk >> bit) & 1)])
-    lines += ["xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr_split vbm vba vbl vdd vss split",
-              "xring " + " ".join(PHASES) + " vmid vbm vba vbl vring vss ring8"]
+    lines += ["xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr_split vmid vbm vba vbl ibcps vdd "
+              "vss split", bench_band.IBCP_LOAD.replace("ibcp", "ibcps"),
+              "xring " + " ".join(PHASES) + " vbm vba vbl vring vss ring8"]
     lines += [f"cload_{node} {node} vss {bench_band.PHASE_LOAD:.3g}" for node in ("ph1p", "ph1n", "ph5p", "ph5n")]
     lines.append(f"ikick vss ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)")
     vectors = ["v(ph1p)", "v(ph1n)", "i(vring)", "i(vibr)"]
@@ -125,7 +126,8 @@ def slew_deck(header, netlist, folder, before, after, name):
              SLEW_OPTIONS, *supplies("vdd", "vdrv", ramp=SLEW_RAMP), *drive.ties(), *bias_lines(enable="tie_one")]
     lines += drive.code_sources("band", 5, [(0.0, BAND)])
     lines += drive.code_sources("trk", 6, changes)
-    lines += ["xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vbm vba vbl vdd vss split",
+    lines += ["xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vmid vbm vba vbl ibcps vdd vss "
+              "split", bench_band.IBCP_LOAD.replace("ibcp", "ibcps"),
               "vsense vdd sense 0",
               "Ncopy sense vbm vss vss nmos_lvt l=40n nfin=6 " + JUNCTION.format(n=6)]
     vectors = ["i(vsense)"]

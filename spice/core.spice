@@ -10,12 +10,12 @@
 + ck_i ck_ib ck_q ck_qb ck_div mode cmpout vctl_lo vctl_hi bgood vctl vdd vss
 
 * bias and band split
-xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss bias
-xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vbm vba vbl vdd vss split
+xbias en ibr ibcp_bias ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss bias
+xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vctl vbm vba vbl ibcp vdd vss split
 
 * ring
 xring ph1p ph1n ph2p ph2n ph3p ph3n ph4p ph4n ph5p ph5n ph6p ph6n ph7p ph7n ph8p ph8n
-+ vctl vbm vba vbl vdd vss ring8
++ vbm vba vbl vdd vss ring8
 
 * I and Q buffers
 xbufi ph1p ph1n dtrimi3 dtrimi2 dtrimi1 dtrimi0 strimi3 strimi2 strimi1 strimi0 ibbi ck_i ck_ib vdd vss cml2cmos

@@ -258,9 +258,9 @@ def test_device_noise_needs_a_device():
 SPLIT = """.subckt split band0 trk0 bgood ibr vbm vba vbl vdd vss vctl
 N1 ibr ibr vss vss nmos_lvt l=40n nfin=4
 N30 vbm vbm vss vss nmos_lvt l=40n nfin=6
-R2 ibt ibs {20e6*rfac} m=1
-C22 ibs vss {50f*cfac} m=1
-N86 ibt lateb ibs vss nmos_lvt l=20n nfin=2
+R2 nt ibs {100k*rfac} m=1
+C22 ibs vss {10p*cfac} m=1
+N86 nt lateb ibs vss nmos_lvt l=20n nfin=64
 N37 rep vbl vdd vdd pmos_lvt l=150n nfin=12
 N41 mir rep tail vss nmos_lvt l=20n nfin=12
 N90 vi vctl sv vdd pmos_lvt l=40n nfin=4

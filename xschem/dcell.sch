@@ -10,7 +10,6 @@ C {ipin.sym} 0 120 0 0 {name=p3 lab=auxp}
 C {ipin.sym} 0 160 0 0 {name=p4 lab=auxn}
 C {opin.sym} 0 200 0 0 {name=p5 lab=outp}
 C {opin.sym} 0 240 0 0 {name=p6 lab=outn}
-C {ipin.sym} 0 280 0 0 {name=p7 lab=vctl}
 C {ipin.sym} 0 320 0 0 {name=p8 lab=vbm}
 C {ipin.sym} 0 360 0 0 {name=p9 lab=vba}
 C {ipin.sym} 0 400 0 0 {name=p10 lab=vbl}
@@ -28,18 +27,6 @@ C {lab_pin.sym} 220 260 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 180 230 0 0 {name=l6 lab=vbl}
 C {lab_pin.sym} 220 200 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 220 230 0 1 {name=l8 lab=vdd}
-T {fine tuning} 700 0 0 0 0.3 0.3 {}
-C {pfet.sym} 740 110 0 0 {name=N9 model=pmos_lvt l=200n nfin=3}
-C {lab_pin.sym} 760 140 0 1 {name=l9 lab=outp}
-C {lab_pin.sym} 720 110 0 0 {name=l10 lab=vctl}
-C {lab_pin.sym} 760 80 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 760 110 0 1 {name=l12 lab=vdd}
-T {3 fins 200n: the fine range covers 1.5 band steps at ss} 850 100 0 0 0.2 0.2 {}
-C {pfet.sym} 740 230 0 0 {name=N10 model=pmos_lvt l=200n nfin=3}
-C {lab_pin.sym} 760 260 0 1 {name=l13 lab=outn}
-C {lab_pin.sym} 720 230 0 0 {name=l14 lab=vctl}
-C {lab_pin.sym} 760 200 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 760 230 0 1 {name=l16 lab=vdd}
 T {main pair} 1100 0 0 0 0.3 0.3 {}
 C {nfet.sym} 1140 110 0 0 {name=N1 model=nmos_lvt l=20n nfin=92}
 C {lab_pin.sym} 1160 80 0 1 {name=l17 lab=outp}

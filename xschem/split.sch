@@ -17,48 +17,51 @@ C {ipin.sym} 0 680 0 0 {name=p17 lab=trk1}
 C {ipin.sym} 0 720 0 0 {name=p18 lab=trk0}
 C {ipin.sym} 0 240 0 0 {name=p6 lab=bgood}
 C {ipin.sym} 0 280 0 0 {name=p7 lab=ibr}
+C {ipin.sym} 0 760 0 0 {name=p19 lab=vctl}
 C {opin.sym} 0 320 0 0 {name=p8 lab=vbm}
 C {opin.sym} 0 360 0 0 {name=p9 lab=vba}
 C {opin.sym} 0 400 0 0 {name=p10 lab=vbl}
+C {opin.sym} 0 800 0 0 {name=p20 lab=ibcp}
 C {iopin.sym} 0 440 0 0 {name=p11 lab=vdd}
 C {iopin.sym} 0 480 0 0 {name=p12 lab=vss}
 T {reference mirror} 160 0 0 0 0.3 0.3 {}
-C {nfet.sym} 200 110 0 0 {name=N1 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 200 110 0 0 {name=N1 model=nmos_lvt l=160n nfin=16}
 C {lab_pin.sym} 220 80 0 1 {name=l1 lab=ibr}
 C {lab_pin.sym} 180 110 0 0 {name=l2 lab=ibr}
 C {lab_pin.sym} 220 140 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 110 0 1 {name=l4 lab=vss}
-T {20 uA in} 310 100 0 0 0.2 0.2 {}
-C {nfet.sym} 200 230 0 0 {name=N2 model=nmos_lvt l=40n nfin=4}
+T {20 uA in; 16 fins at 160 nm, since this diode and its copies set the absolute current (3 mV of threshold sigma)} 310 100 0 0 0.2 0.2 {}
+C {nfet.sym} 200 230 0 0 {name=N2 model=nmos_lvt l=160n nfin=352}
 C {lab_pin.sym} 220 200 0 1 {name=l5 lab=pb}
 C {lab_pin.sym} 180 230 0 0 {name=l6 lab=ibs}
 C {lab_pin.sym} 220 260 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 230 0 1 {name=l8 lab=vss}
-C {pfet.sym} 200 350 0 0 {name=N3 model=pmos_lvt l=40n nfin=24}
+C {pfet.sym} 200 350 0 0 {name=N3 model=pmos_lvt l=40n nfin=208}
 C {lab_pin.sym} 220 380 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} 180 350 0 0 {name=l10 lab=pb}
 C {lab_pin.sym} 220 320 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 220 350 0 1 {name=l12 lab=vdd}
-T {24 fins: 0.83 uA a unit fin} 310 340 0 0 0.2 0.2 {}
+T {22 times the slewed reference, 440 uA at trk 32 at tt} 310 220 0 0 0.2 0.2 {}
+T {summing diode of 52 units of 4 fins: it takes this current and the fine one, about 0.5 mA, so that its noise stays small against the tails'} 310 340 0 0 0.2 0.2 {}
 T {code currents} 560 0 0 0 0.3 0.3 {}
-C {pfet.sym} 600 110 0 0 {name=N4 model=pmos_lvt l=40n nfin=21}
+C {pfet.sym} 600 110 0 0 {name=N4 model=pmos_lvt l=40n nfin=84}
 C {lab_pin.sym} 620 140 0 1 {name=l13 lab=vbm}
 C {lab_pin.sym} 580 110 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} 620 80 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 620 110 0 1 {name=l16 lab=vdd}
 T {21 units: s_max = 31/52} 710 100 0 0 0.2 0.2 {}
 T {band4, steering 1 to aux} 960 0 0 0 0.3 0.3 {}
-C {pfet.sym} 1000 110 0 0 {name=N5 model=pmos_lvt l=40n nfin=16}
+C {pfet.sym} 1000 110 0 0 {name=N5 model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 1020 140 0 1 {name=l17 lab=x4}
 C {lab_pin.sym} 980 110 0 0 {name=l18 lab=pb}
 C {lab_pin.sym} 1020 80 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1020 110 0 1 {name=l20 lab=vdd}
-C {pfet.sym} 1000 230 0 0 {name=N6 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 1000 230 0 0 {name=N6 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1020 260 0 1 {name=l21 lab=vba}
 C {lab_pin.sym} 980 230 0 0 {name=l22 lab=bandb4}
 C {lab_pin.sym} 1020 200 0 1 {name=l23 lab=x4}
 C {lab_pin.sym} 1020 230 0 1 {name=l24 lab=vdd}
-C {pfet.sym} 1000 350 0 0 {name=N7 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 1000 350 0 0 {name=N7 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1020 380 0 1 {name=l25 lab=vbm}
 C {lab_pin.sym} 980 350 0 0 {name=l26 lab=band4}
 C {lab_pin.sym} 1020 320 0 1 {name=l27 lab=x4}
@@ -74,17 +77,17 @@ C {lab_pin.sym} 980 590 0 0 {name=l34 lab=band4}
 C {lab_pin.sym} 1020 620 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 590 0 1 {name=l36 lab=vss}
 T {band3, steering 1 to aux} 1360 0 0 0 0.3 0.3 {}
-C {pfet.sym} 1400 110 0 0 {name=N10 model=pmos_lvt l=40n nfin=8}
+C {pfet.sym} 1400 110 0 0 {name=N10 model=pmos_lvt l=40n nfin=32}
 C {lab_pin.sym} 1420 140 0 1 {name=l37 lab=x3}
 C {lab_pin.sym} 1380 110 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 1420 80 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1420 110 0 1 {name=l40 lab=vdd}
-C {pfet.sym} 1400 230 0 0 {name=N11 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 1400 230 0 0 {name=N11 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1420 260 0 1 {name=l41 lab=vba}
 C {lab_pin.sym} 1380 230 0 0 {name=l42 lab=bandb3}
 C {lab_pin.sym} 1420 200 0 1 {name=l43 lab=x3}
 C {lab_pin.sym} 1420 230 0 1 {name=l44 lab=vdd}
-C {pfet.sym} 1400 350 0 0 {name=N12 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 1400 350 0 0 {name=N12 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1420 380 0 1 {name=l45 lab=vbm}
 C {lab_pin.sym} 1380 350 0 0 {name=l46 lab=band3}
 C {lab_pin.sym} 1420 320 0 1 {name=l47 lab=x3}
@@ -100,17 +103,17 @@ C {lab_pin.sym} 1380 590 0 0 {name=l54 lab=band3}
 C {lab_pin.sym} 1420 620 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1420 590 0 1 {name=l56 lab=vss}
 T {band2, steering 1 to aux} 1760 0 0 0 0.3 0.3 {}
-C {pfet.sym} 1800 110 0 0 {name=N15 model=pmos_lvt l=40n nfin=4}
+C {pfet.sym} 1800 110 0 0 {name=N15 model=pmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 1820 140 0 1 {name=l57 lab=x2}
 C {lab_pin.sym} 1780 110 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 1820 80 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1820 110 0 1 {name=l60 lab=vdd}
-C {pfet.sym} 1800 230 0 0 {name=N16 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1800 230 0 0 {name=N16 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1820 260 0 1 {name=l61 lab=vba}
 C {lab_pin.sym} 1780 230 0 0 {name=l62 lab=bandb2}
 C {lab_pin.sym} 1820 200 0 1 {name=l63 lab=x2}
 C {lab_pin.sym} 1820 230 0 1 {name=l64 lab=vdd}
-C {pfet.sym} 1800 350 0 0 {name=N17 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1800 350 0 0 {name=N17 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1820 380 0 1 {name=l65 lab=vbm}
 C {lab_pin.sym} 1780 350 0 0 {name=l66 lab=band2}
 C {lab_pin.sym} 1820 320 0 1 {name=l67 lab=x2}
@@ -126,17 +129,17 @@ C {lab_pin.sym} 1780 590 0 0 {name=l74 lab=band2}
 C {lab_pin.sym} 1820 620 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1820 590 0 1 {name=l76 lab=vss}
 T {band1, steering 1 to aux} 2160 0 0 0 0.3 0.3 {}
-C {pfet.sym} 2200 110 0 0 {name=N20 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 2200 110 0 0 {name=N20 model=pmos_lvt l=40n nfin=8}
 C {lab_pin.sym} 2220 140 0 1 {name=l77 lab=x1}
 C {lab_pin.sym} 2180 110 0 0 {name=l78 lab=pb}
 C {lab_pin.sym} 2220 80 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 2220 110 0 1 {name=l80 lab=vdd}
-C {pfet.sym} 2200 230 0 0 {name=N21 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 2200 230 0 0 {name=N21 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 2220 260 0 1 {name=l81 lab=vba}
 C {lab_pin.sym} 2180 230 0 0 {name=l82 lab=bandb1}
 C {lab_pin.sym} 2220 200 0 1 {name=l83 lab=x1}
 C {lab_pin.sym} 2220 230 0 1 {name=l84 lab=vdd}
-C {pfet.sym} 2200 350 0 0 {name=N22 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 2200 350 0 0 {name=N22 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 2220 380 0 1 {name=l85 lab=vbm}
 C {lab_pin.sym} 2180 350 0 0 {name=l86 lab=band1}
 C {lab_pin.sym} 2220 320 0 1 {name=l87 lab=x1}
@@ -152,17 +155,17 @@ C {lab_pin.sym} 2180 590 0 0 {name=l94 lab=band1}
 C {lab_pin.sym} 2220 620 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2220 590 0 1 {name=l96 lab=vss}
 T {band0, steering 1 to aux} 2560 0 0 0 0.3 0.3 {}
-C {pfet.sym} 2600 110 0 0 {name=N25 model=pmos_lvt l=40n nfin=1}
+C {pfet.sym} 2600 110 0 0 {name=N25 model=pmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 2620 140 0 1 {name=l97 lab=x0}
 C {lab_pin.sym} 2580 110 0 0 {name=l98 lab=pb}
 C {lab_pin.sym} 2620 80 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 2620 110 0 1 {name=l100 lab=vdd}
-C {pfet.sym} 2600 230 0 0 {name=N26 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 2600 230 0 0 {name=N26 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2620 260 0 1 {name=l101 lab=vba}
 C {lab_pin.sym} 2580 230 0 0 {name=l102 lab=bandb0}
 C {lab_pin.sym} 2620 200 0 1 {name=l103 lab=x0}
 C {lab_pin.sym} 2620 230 0 1 {name=l104 lab=vdd}
-C {pfet.sym} 2600 350 0 0 {name=N27 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 2600 350 0 0 {name=N27 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2620 380 0 1 {name=l105 lab=vbm}
 C {lab_pin.sym} 2580 350 0 0 {name=l106 lab=band0}
 C {lab_pin.sym} 2620 320 0 1 {name=l107 lab=x0}
@@ -178,13 +181,13 @@ C {lab_pin.sym} 2580 590 0 0 {name=l114 lab=band0}
 C {lab_pin.sym} 2620 620 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2620 590 0 1 {name=l116 lab=vss}
 T {tail references} 2960 0 0 0 0.3 0.3 {}
-C {nfet.sym} 3000 110 0 0 {name=N30 model=nmos_lvt l=40n nfin=6}
+C {nfet.sym} 3000 110 0 0 {name=N30 model=nmos_lvt l=40n nfin=70}
 C {lab_pin.sym} 3020 80 0 1 {name=l117 lab=vbm}
 C {lab_pin.sym} 2980 110 0 0 {name=l118 lab=vbm}
 C {lab_pin.sym} 3020 140 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 3020 110 0 1 {name=l120 lab=vss}
-T {6 fins: tails carry 4/3} 3110 100 0 0 0.2 0.2 {}
-C {nfet.sym} 3000 230 0 0 {name=N31 model=nmos_lvt l=40n nfin=6}
+T {70 fins: the diodes carry about 0.5 mA between them and each tail of 16 fins 16/70 of its line} 3110 100 0 0 0.2 0.2 {}
+C {nfet.sym} 3000 230 0 0 {name=N31 model=nmos_lvt l=40n nfin=70}
 C {lab_pin.sym} 3020 200 0 1 {name=l121 lab=vba}
 C {lab_pin.sym} 2980 230 0 0 {name=l122 lab=vba}
 C {lab_pin.sym} 3020 260 0 1 {name=l123 lab=vss}
@@ -203,67 +206,98 @@ C {lab_pin.sym} 3420 230 0 1 {name=l132 lab=vss}
 C {res.sym} 3400 350 0 0 {name=R1 value=\{100k*rfac\}}
 C {lab_pin.sym} 3400 320 0 1 {name=l133 lab=bgoodb}
 C {lab_pin.sym} 3400 380 0 1 {name=l134 lab=hold}
-C {capa.sym} 3400 460 0 0 {name=C1 value=\{150f*cfac\}}
+C {capa.sym} 3400 460 0 0 {name=C1 value=\{320f*cfac\}}
 C {lab_pin.sym} 3400 430 0 1 {name=l135 lab=hold}
 C {lab_pin.sym} 3400 490 0 1 {name=l136 lab=vss}
-T {15 ns, 22 ns at ss} 3490 450 0 0 0.2 0.2 {}
-C {nfet.sym} 3400 570 0 0 {name=N34 model=nmos_lvt l=20n nfin=2}
+T {32 ns, 20 ns at ff} 3490 450 0 0 0.2 0.2 {}
+C {nfet.sym} 3400 570 0 0 {name=N34 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 3420 540 0 1 {name=l137 lab=vba}
 C {lab_pin.sym} 3380 570 0 0 {name=l138 lab=hold}
 C {lab_pin.sym} 3420 600 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 3420 570 0 1 {name=l140 lab=vss}
 T {holds vba off until bgood, then lets go as hold decays} 3510 560 0 0 0.2 0.2 {}
-T {swing reference} 3960 0 0 0 0.3 0.3 {}
-C {pfet.sym} 4000 110 0 0 {name=N35 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 4020 140 0 1 {name=l141 lab=ref}
-C {lab_pin.sym} 3980 110 0 0 {name=l142 lab=ref}
-C {lab_pin.sym} 4020 80 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 4020 110 0 1 {name=l144 lab=vdd}
-T {2 fins at 5 uA: swing reference} 4110 100 0 0 0.2 0.2 {}
-C {nfet.sym} 4000 230 0 0 {name=N36 model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 4020 200 0 1 {name=l145 lab=ref}
-C {lab_pin.sym} 3980 230 0 0 {name=l146 lab=ibs}
-C {lab_pin.sym} 4020 260 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 4020 230 0 1 {name=l148 lab=vss}
-T {load replica} 4360 0 0 0 0.3 0.3 {}
-C {pfet.sym} 4400 110 0 0 {name=N37 model=pmos_lvt l=150n nfin=12}
+T {strong copy ahead of the slew RC, and the swing reference} 3960 0 0 0 0.3 0.3 {}
+C {nfet.sym} 4000 110 0 0 {name=N35 model=nmos_lvt l=160n nfin=352}
+C {lab_pin.sym} 4020 80 0 1 {name=l141 lab=pt}
+C {lab_pin.sym} 3980 110 0 0 {name=l142 lab=ibt}
+C {lab_pin.sym} 4020 140 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 4020 110 0 1 {name=l144 lab=vss}
+T {22 times the trimmed reference, so that the RC below is precharged through a low impedance} 4110 100 0 0 0.2 0.2 {}
+C {pfet.sym} 4000 230 0 0 {name=N36 model=pmos_lvt l=20n nfin=176}
+C {lab_pin.sym} 4020 260 0 1 {name=l145 lab=pt}
+C {lab_pin.sym} 3980 230 0 0 {name=l146 lab=pt}
+C {lab_pin.sym} 4020 200 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 4020 230 0 1 {name=l148 lab=vdd}
+T {pt is the swing reference: 176 fins at 20 nm run the density of the former 2-fin reference diode at 5 uA, so the swing is unchanged, and at 440 uA its noise stays small} 4110 220 0 0 0.2 0.2 {}
+C {pfet.sym} 4000 350 0 0 {name=N100 model=pmos_lvt l=20n nfin=176}
+C {lab_pin.sym} 4020 380 0 1 {name=l519 lab=nt}
+C {lab_pin.sym} 3980 350 0 0 {name=l520 lab=pt}
+C {lab_pin.sym} 4020 320 0 1 {name=l521 lab=vdd}
+C {lab_pin.sym} 4020 350 0 1 {name=l522 lab=vdd}
+C {nfet.sym} 4000 470 0 0 {name=N101 model=nmos_lvt l=160n nfin=352}
+C {lab_pin.sym} 4020 440 0 1 {name=l523 lab=nt}
+C {lab_pin.sym} 3980 470 0 0 {name=l524 lab=nt}
+C {lab_pin.sym} 4020 500 0 1 {name=l525 lab=vss}
+C {lab_pin.sym} 4020 470 0 1 {name=l526 lab=vss}
+T {the density of the ibr diode, 440 uA: about 200 ohm drives the slew capacitor while the bypass is on} 4110 460 0 0 0.2 0.2 {}
+T {load replica: one ring stage, four times over} 4360 0 0 0 0.3 0.3 {}
+C {pfet.sym} 4400 110 0 0 {name=N37 model=pmos_lvt l=150n nfin=192}
 C {lab_pin.sym} 4420 140 0 1 {name=l149 lab=rep}
 C {lab_pin.sym} 4380 110 0 0 {name=l150 lab=vbl}
 C {lab_pin.sym} 4420 80 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 4420 110 0 1 {name=l152 lab=vdd}
-T {12 fins 150n, as the loads: vbl sits near 0.15 V at ss and leaves trk room to raise the current} 4510 100 0 0 0.2 0.2 {}
-C {nfet.sym} 4400 230 0 0 {name=N38 model=nmos_lvt l=40n nfin=6}
+T {4 x 48 fins: the ring's loads run 8/7 of this density, so code 0 at vhi stays under 3.0 GHz at ff} 4510 100 0 0 0.2 0.2 {}
+C {nfet.sym} 4400 230 0 0 {name=N38 model=nmos_lvt l=20n nfin=368}
 C {lab_pin.sym} 4420 200 0 1 {name=l153 lab=rep}
-C {lab_pin.sym} 4380 230 0 0 {name=l154 lab=ibs}
-C {lab_pin.sym} 4420 260 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 4380 230 0 0 {name=l154 lab=vdd}
+C {lab_pin.sym} 4420 260 0 1 {name=l155 lab=repm}
 C {lab_pin.sym} 4420 230 0 1 {name=l156 lab=vss}
+T {main pair device held on, 4 x 92 fins} 4510 220 0 0 0.2 0.2 {}
+C {nfet.sym} 4400 350 0 0 {name=N92 model=nmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 4420 320 0 1 {name=l471 lab=repm}
+C {lab_pin.sym} 4380 350 0 0 {name=l472 lab=vbm}
+C {lab_pin.sym} 4420 380 0 1 {name=l473 lab=vss}
+C {lab_pin.sym} 4420 350 0 1 {name=l474 lab=vss}
+T {main tail on vbm, 4 x 16 fins, so that the replica's current follows the ring's through the same mirror (DR28)} 4510 340 0 0 0.2 0.2 {}
+C {nfet.sym} 4400 470 0 0 {name=N93 model=nmos_lvt l=20n nfin=368}
+C {lab_pin.sym} 4420 440 0 1 {name=l475 lab=rep}
+C {lab_pin.sym} 4380 470 0 0 {name=l476 lab=vdd}
+C {lab_pin.sym} 4420 500 0 1 {name=l477 lab=repa}
+C {lab_pin.sym} 4420 470 0 1 {name=l478 lab=vss}
+C {nfet.sym} 4400 590 0 0 {name=N94 model=nmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 4420 560 0 1 {name=l479 lab=repa}
+C {lab_pin.sym} 4380 590 0 0 {name=l480 lab=vba}
+C {lab_pin.sym} 4420 620 0 1 {name=l481 lab=vss}
+C {lab_pin.sym} 4420 590 0 1 {name=l482 lab=vss}
+T {auxiliary pair and tail on vba, as above} 4510 580 0 0 0.2 0.2 {}
 T {load amplifier} 4860 0 0 0 0.3 0.3 {}
-C {pfet.sym} 4900 110 0 0 {name=N39 model=pmos_lvt l=20n nfin=12}
+C {pfet.sym} 4900 110 0 0 {name=N39 model=pmos_lvt l=40n nfin=48}
 C {lab_pin.sym} 4920 140 0 1 {name=l157 lab=mir}
 C {lab_pin.sym} 4880 110 0 0 {name=l158 lab=mir}
 C {lab_pin.sym} 4920 80 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 4920 110 0 1 {name=l160 lab=vdd}
-C {pfet.sym} 4900 230 0 0 {name=N40 model=pmos_lvt l=20n nfin=12}
+C {pfet.sym} 4900 230 0 0 {name=N40 model=pmos_lvt l=40n nfin=48}
 C {lab_pin.sym} 4920 260 0 1 {name=l161 lab=vbl}
 C {lab_pin.sym} 4880 230 0 0 {name=l162 lab=mir}
 C {lab_pin.sym} 4920 200 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 4920 230 0 1 {name=l164 lab=vdd}
-C {nfet.sym} 4900 350 0 0 {name=N41 model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 4900 350 0 0 {name=N41 model=nmos_lvt l=40n nfin=48}
 C {lab_pin.sym} 4920 320 0 1 {name=l165 lab=mir}
 C {lab_pin.sym} 4880 350 0 0 {name=l166 lab=rep}
 C {lab_pin.sym} 4920 380 0 1 {name=l167 lab=tail}
 C {lab_pin.sym} 4920 350 0 1 {name=l168 lab=vss}
-C {nfet.sym} 4900 470 0 0 {name=N42 model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 4900 470 0 0 {name=N42 model=nmos_lvt l=40n nfin=48}
 C {lab_pin.sym} 4920 440 0 1 {name=l169 lab=vbl}
-C {lab_pin.sym} 4880 470 0 0 {name=l170 lab=ref}
+C {lab_pin.sym} 4880 470 0 0 {name=l170 lab=pt}
 C {lab_pin.sym} 4920 500 0 1 {name=l171 lab=tail}
 C {lab_pin.sym} 4920 470 0 1 {name=l172 lab=vss}
-T {12 fins each, 60 uA in the tail: vbl drives 16 loads of 42 fins at 150 nm and settles about 5 ns after en at ss, before the first reads} 5010 580 0 0 0.2 0.2 {}
-C {nfet.sym} 4900 590 0 0 {name=N43 model=nmos_lvt l=40n nfin=12}
+T {48 fins at 40 nm each: area against the amplifier's offset, which moves the swing (DR28)} 5010 340 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 590 0 0 {name=N43 model=nmos_lvt l=40n nfin=50}
 C {lab_pin.sym} 4920 560 0 1 {name=l173 lab=tail}
 C {lab_pin.sym} 4880 590 0 0 {name=l174 lab=ibs}
 C {lab_pin.sym} 4920 620 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 4920 590 0 1 {name=l176 lab=vss}
+T {250 uA in the tail: vbl follows the fine current well inside 10 ns, and the pair's noise stays small} 5010 580 0 0 0.2 0.2 {}
 C {capa.sym} 4900 710 0 0 {name=C50 value=\{100f*cfac\}}
 C {lab_pin.sym} 4900 680 0 1 {name=l469 lab=vbl}
 C {lab_pin.sym} 4900 740 0 1 {name=l470 lab=vss}
@@ -318,7 +352,7 @@ C {capa.sym} 6140 230 0 0 {name=C17 value=\{cw*wmul\}}
 C {lab_pin.sym} 6140 200 0 1 {name=l207 lab=bandb4}
 C {lab_pin.sym} 6140 260 0 1 {name=l208 lab=vss}
 C {capa.sym} 5300 350 0 0 {name=C18 value=\{cw*wmul\}}
-C {lab_pin.sym} 5300 320 0 1 {name=l209 lab=ref}
+C {lab_pin.sym} 5300 320 0 1 {name=l209 lab=nt}
 C {lab_pin.sym} 5300 380 0 1 {name=l210 lab=vss}
 C {capa.sym} 5420 350 0 0 {name=C19 value=\{cw*wmul\}}
 C {lab_pin.sym} 5420 320 0 1 {name=l211 lab=rep}
@@ -331,12 +365,12 @@ C {lab_pin.sym} 5660 320 0 1 {name=l215 lab=tail}
 C {lab_pin.sym} 5660 380 0 1 {name=l216 lab=vss}
 T {tracking trim: ibr scaled by trk ahead of the tails and the replica} 6400 -80 0 0 0.3 0.3 {}
 T {copy} 6400 0 0 0 0.3 0.3 {}
-C {nfet.sym} 6400 110 0 0 {name=N44 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 6400 110 0 0 {name=N44 model=nmos_lvt l=160n nfin=16}
 C {lab_pin.sym} 6420 80 0 1 {name=l217 lab=pd}
 C {lab_pin.sym} 6380 110 0 0 {name=l218 lab=ibr}
 C {lab_pin.sym} 6420 140 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 6420 110 0 1 {name=l220 lab=vss}
-T {4 fins: 20 uA, a copy of ibr; the trim nodes settle within a few ns of the bias} 6510 100 0 0 0.2 0.2 {}
+T {16 fins at 160 nm: 20 uA, a copy of ibr with the area of its diode} 6510 100 0 0 0.2 0.2 {}
 T {trim diode, a unit on for each trk bit at 0} 6800 0 0 0 0.3 0.3 {}
 C {pfet.sym} 6800 110 0 0 {name=N45 model=pmos_lvt l=320n nfin=252}
 C {lab_pin.sym} 6820 80 0 1 {name=l221 lab=vdd}
@@ -545,30 +579,30 @@ C {lab_pin.sym} 8780 1030 0 0 {name=l378 lab=trk0}
 C {lab_pin.sym} 8820 1060 0 1 {name=l379 lab=vss}
 C {lab_pin.sym} 8820 1030 0 1 {name=l380 lab=vss}
 T {trimmed reference and its slew} 9600 0 0 0 0.3 0.3 {}
-C {nfet.sym} 9600 110 0 0 {name=N85 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 9600 110 0 0 {name=N85 model=nmos_lvt l=160n nfin=16}
 C {lab_pin.sym} 9620 80 0 1 {name=l381 lab=ibt}
 C {lab_pin.sym} 9580 110 0 0 {name=l382 lab=ibt}
 C {lab_pin.sym} 9620 140 0 1 {name=l383 lab=vss}
 C {lab_pin.sym} 9620 110 0 1 {name=l384 lab=vss}
-T {4 fins at 20 uA: the density of the ibr diode, so the mirrors below keep their ratios} 9710 100 0 0 0.2 0.2 {}
-C {res.sym} 9600 230 0 0 {name=R2 value=\{20e6*rfac\}}
-C {lab_pin.sym} 9600 200 0 1 {name=l385 lab=ibt}
+T {16 fins at 160 nm at 20 uA: the density and area of the ibr diode} 9710 100 0 0 0.2 0.2 {}
+C {res.sym} 9600 230 0 0 {name=R2 value=\{100k*rfac\}}
+C {lab_pin.sym} 9600 200 0 1 {name=l385 lab=nt}
 C {lab_pin.sym} 9600 260 0 1 {name=l386 lab=ibs}
-C {capa.sym} 9600 340 0 0 {name=C22 value=\{50f*cfac\}}
+C {capa.sym} 9600 340 0 0 {name=C22 value=\{10p*cfac\}}
 C {lab_pin.sym} 9600 310 0 1 {name=l387 lab=ibs}
 C {lab_pin.sym} 9600 370 0 1 {name=l388 lab=vss}
-T {20 Mohm and 50 fF, 1 us: each trk step reaches the tails and the replica slowly enough for the loop to follow} 9690 330 0 0 0.2 0.2 {}
-C {nfet.sym} 9600 450 0 0 {name=N86 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 9620 420 0 1 {name=l389 lab=ibt}
+T {100 kohm and 10 pF, 1 us: each trk step reaches the tails and the replica slowly enough for the loop to follow, and kT/C on ibs is 20 uV} 9690 330 0 0 0.2 0.2 {}
+C {nfet.sym} 9600 450 0 0 {name=N86 model=nmos_lvt l=20n nfin=64}
+C {lab_pin.sym} 9620 420 0 1 {name=l389 lab=nt}
 C {lab_pin.sym} 9580 450 0 0 {name=l390 lab=lateb}
 C {lab_pin.sym} 9620 480 0 1 {name=l391 lab=ibs}
 C {lab_pin.sym} 9620 450 0 1 {name=l392 lab=vss}
-C {pfet.sym} 9600 570 0 0 {name=N87 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 9620 540 0 1 {name=l393 lab=ibt}
+C {pfet.sym} 9600 570 0 0 {name=N87 model=pmos_lvt l=20n nfin=64}
+C {lab_pin.sym} 9620 540 0 1 {name=l393 lab=nt}
 C {lab_pin.sym} 9580 570 0 0 {name=l394 lab=latebuf}
 C {lab_pin.sym} 9620 600 0 1 {name=l395 lab=ibs}
 C {lab_pin.sym} 9620 570 0 1 {name=l396 lab=vdd}
-T {2 fins each: shorts the slew RC until about 0.7 us after bgood, so the start-up settles in nanoseconds and is not slewed} 9710 560 0 0 0.2 0.2 {}
+T {64 fins each, about 100 ohm against the 10 pF: shorts the slew RC until about 0.7 us after bgood, so the start-up settles in nanoseconds and is not slewed} 9710 560 0 0 0.2 0.2 {}
 T {trim wire loads} 10400 0 0 0 0.3 0.3 {}
 C {capa.sym} 10400 110 0 0 {name=C23 value=\{cw*wmul\}}
 C {lab_pin.sym} 10400 80 0 1 {name=l397 lab=pd}
@@ -672,3 +706,58 @@ C {lab_pin.sym} 10520 620 0 1 {name=l466 lab=vss}
 C {capa.sym} 10640 590 0 0 {name=C49 value=\{cw*wmul\}}
 C {lab_pin.sym} 10640 560 0 1 {name=l467 lab=latebuf}
 C {lab_pin.sym} 10640 620 0 1 {name=l468 lab=vss}
+T {fine tuning: vctl to current, into the summing diode} 11400 0 0 0 0.3 0.3 {}
+C {res.sym} 11400 110 0 0 {name=R4 value=\{2.4k*rfac\}}
+C {lab_pin.sym} 11400 80 0 1 {name=l485 lab=vdd}
+C {lab_pin.sym} 11400 140 0 1 {name=l486 lab=vx}
+T {2.4 kohm: 1/Rs sets the fine gain, so that vlo to vhi covers 1.5 band steps at ss, and the loop gain follows R1/Rs} 11490 100 0 0 0.2 0.2 {}
+C {pfet.sym} 11400 230 0 0 {name=N95 model=pmos_lvt l=20n nfin=64}
+C {lab_pin.sym} 11420 200 0 1 {name=l487 lab=vx}
+C {lab_pin.sym} 11380 230 0 0 {name=l488 lab=vctl}
+C {lab_pin.sym} 11420 260 0 1 {name=l489 lab=vd}
+C {lab_pin.sym} 11420 230 0 1 {name=l490 lab=vx}
+T {follower on vctl at a fixed 10 uA, so vx sits a constant 0.15 to 0.2 V above vctl and the resistor current is linear in vctl; weak inversion keeps vx under vdd at vhi at ff} 11490 220 0 0 0.2 0.2 {}
+C {nfet.sym} 11400 350 0 0 {name=N96 model=nmos_lvt l=160n nfin=8}
+C {lab_pin.sym} 11420 320 0 1 {name=l491 lab=vd}
+C {lab_pin.sym} 11380 350 0 0 {name=l492 lab=ibs}
+C {lab_pin.sym} 11420 380 0 1 {name=l493 lab=vss}
+C {lab_pin.sym} 11420 350 0 1 {name=l494 lab=vss}
+T {10 uA} 11490 340 0 0 0.2 0.2 {}
+C {nfet.sym} 11400 470 0 0 {name=N97 model=nmos_lvt l=80n nfin=192}
+C {lab_pin.sym} 11420 440 0 1 {name=l495 lab=vx}
+C {lab_pin.sym} 11380 470 0 0 {name=l496 lab=vd}
+C {lab_pin.sym} 11420 500 0 1 {name=l497 lab=vss}
+C {lab_pin.sym} 11420 470 0 1 {name=l498 lab=vss}
+T {takes what the resistor gives beyond the follower, 10 to 130 uA; with the follower a flipped voltage follower. 192 fins keep vd low, so the follower keeps 0.1 V across it at vlo at ss} 11490 460 0 0 0.2 0.2 {}
+C {nfet.sym} 11400 590 0 0 {name=N98 model=nmos_lvt l=80n nfin=192}
+C {lab_pin.sym} 11420 560 0 1 {name=l499 lab=pb}
+C {lab_pin.sym} 11380 590 0 0 {name=l500 lab=vd}
+C {lab_pin.sym} 11420 620 0 1 {name=l501 lab=vss}
+C {lab_pin.sym} 11420 590 0 1 {name=l502 lab=vss}
+T {the fine current into the summing diode, 1:1; a higher vctl gives less current and a slower ring} 11490 580 0 0 0.2 0.2 {}
+T {pump reference} 11400 700 0 0 0.3 0.3 {}
+C {pfet.sym} 11400 810 0 0 {name=N99 model=pmos_lvt l=80n nfin=3}
+C {lab_pin.sym} 11420 780 0 1 {name=l503 lab=vdd}
+C {lab_pin.sym} 11380 810 0 0 {name=l504 lab=pb}
+C {lab_pin.sym} 11420 840 0 1 {name=l505 lab=ibcp}
+C {lab_pin.sym} 11420 810 0 1 {name=l506 lab=vdd}
+T {3 fins at 80 nm, about 1/130 of the summing current: ibcp follows the whole reference current, fine part included, and with the pump at 5 x ibcp the loop gain sits near 7.4 MHz} 11490 800 0 0 0.2 0.2 {}
+T {wire loads of the replica and the fine path} 12400 0 0 0 0.3 0.3 {}
+C {capa.sym} 12400 110 0 0 {name=C52 value=\{cw*wmul\}}
+C {lab_pin.sym} 12400 80 0 1 {name=l507 lab=repm}
+C {lab_pin.sym} 12400 140 0 1 {name=l508 lab=vss}
+C {capa.sym} 12520 110 0 0 {name=C53 value=\{cw*wmul\}}
+C {lab_pin.sym} 12520 80 0 1 {name=l509 lab=repa}
+C {lab_pin.sym} 12520 140 0 1 {name=l510 lab=vss}
+C {capa.sym} 12640 110 0 0 {name=C54 value=\{cw*wmul\}}
+C {lab_pin.sym} 12640 80 0 1 {name=l511 lab=vx}
+C {lab_pin.sym} 12640 140 0 1 {name=l512 lab=vss}
+C {capa.sym} 12760 110 0 0 {name=C55 value=\{cw*wmul\}}
+C {lab_pin.sym} 12760 80 0 1 {name=l513 lab=vd}
+C {lab_pin.sym} 12760 140 0 1 {name=l514 lab=vss}
+C {capa.sym} 12880 110 0 0 {name=C56 value=\{cw*wmul\}}
+C {lab_pin.sym} 12880 80 0 1 {name=l515 lab=vctl}
+C {lab_pin.sym} 12880 140 0 1 {name=l516 lab=vss}
+C {capa.sym} 13000 110 0 0 {name=C57 value=\{cw*wmul\}}
+C {lab_pin.sym} 13000 80 0 1 {name=l517 lab=ibcp}
+C {lab_pin.sym} 13000 140 0 1 {name=l518 lab=vss}
