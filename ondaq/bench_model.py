@@ -91,7 +91,7 @@ JITTER_ROW = "jitter"
 # Noise groups of the bias lines. The split's devices are told apart by their nets: the trk
 # slew resistor and its bypass switches, the replica and its amplifier, a V-to-I with its
 # gate on vctl and the resistor at its source, and every other mirror, switch and inverter.
-SLEW_NETS = {"nt", "ibs"}
+SLEW_NETS = {"nt", "ibc", "ibs"}
 REPLICA_NETS = {"rep", "repm", "repa", "mir", "tail"}
 VTOI_NETS = {"vx", "vd"}
 INSTANCE_GROUPS = {"xbias": "bias", "xring": "ring_loads"}
@@ -799,7 +799,7 @@ def split_groups(lines):
             drain, gate, source = nodes[:3]
             if gate == "vctl" or {drain, gate, source} & VTOI_NETS:
                 groups[name] = "vtoi"
-            elif {drain, source} == SLEW_NETS:
+            elif {drain, source} <= SLEW_NETS:
                 groups[name] = "slew_rc"
             elif {drain, gate, source} & REPLICA_NETS:
                 groups[name] = "replica"

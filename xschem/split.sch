@@ -587,11 +587,11 @@ C {lab_pin.sym} 9620 110 0 1 {name=l384 lab=vss}
 T {16 fins at 160 nm at 20 uA: the density and area of the ibr diode} 9710 100 0 0 0.2 0.2 {}
 C {res.sym} 9600 230 0 0 {name=R2 value=\{100k*rfac\}}
 C {lab_pin.sym} 9600 200 0 1 {name=l385 lab=nt}
-C {lab_pin.sym} 9600 260 0 1 {name=l386 lab=ibs}
+C {lab_pin.sym} 9600 260 0 1 {name=l386 lab=ibc}
 C {capa.sym} 9600 340 0 0 {name=C22 value=\{10p*cfac\}}
-C {lab_pin.sym} 9600 310 0 1 {name=l387 lab=ibs}
+C {lab_pin.sym} 9600 310 0 1 {name=l387 lab=ibc}
 C {lab_pin.sym} 9600 370 0 1 {name=l388 lab=vss}
-T {100 kohm and 10 pF, 1 us: each trk step reaches the tails and the replica slowly enough for the loop to follow, and kT/C on ibs is 20 uV} 9690 330 0 0 0.2 0.2 {}
+T {100 kohm and 10 pF, 1 us: each trk step reaches the tails and the replica slowly enough for the loop to follow, and kT/C is 20 uV. The capacitor sits on ibc and charges through R2 while the bypass drives ibs, since the 10 pF would take 10 to 20 ns to charge on ibs and the start-up would be slewed} 9690 330 0 0 0.2 0.2 {}
 C {nfet.sym} 9600 450 0 0 {name=N86 model=nmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 9620 420 0 1 {name=l389 lab=nt}
 C {lab_pin.sym} 9580 450 0 0 {name=l390 lab=lateb}
@@ -602,7 +602,7 @@ C {lab_pin.sym} 9620 540 0 1 {name=l393 lab=nt}
 C {lab_pin.sym} 9580 570 0 0 {name=l394 lab=latebuf}
 C {lab_pin.sym} 9620 600 0 1 {name=l395 lab=ibs}
 C {lab_pin.sym} 9620 570 0 1 {name=l396 lab=vdd}
-T {64 fins each, about 100 ohm against the 10 pF: shorts the slew RC until about 0.7 us after bgood, so the start-up settles in nanoseconds and is not slewed} 9710 560 0 0 0.2 0.2 {}
+T {64 fins each: shorts the slew RC until late, so the start-up settles in nanoseconds and is not slewed} 9710 560 0 0 0.2 0.2 {}
 T {trim wire loads} 10400 0 0 0 0.3 0.3 {}
 C {capa.sym} 10400 110 0 0 {name=C23 value=\{cw*wmul\}}
 C {lab_pin.sym} 10400 80 0 1 {name=l397 lab=pd}
@@ -668,13 +668,13 @@ C {capa.sym} 11000 470 0 0 {name=C45 value=\{cw*wmul\}}
 C {lab_pin.sym} 11000 440 0 1 {name=l441 lab=trkb0}
 C {lab_pin.sym} 11000 500 0 1 {name=l442 lab=vss}
 T {slew bypass release} 9600 700 0 0 0.3 0.3 {}
-C {res.sym} 9600 810 0 0 {name=R3 value=\{10e6*rfac\}}
+C {res.sym} 9600 810 0 0 {name=R3 value=\{100e6*rfac\}}
 C {lab_pin.sym} 9600 780 0 1 {name=l443 lab=bgood}
 C {lab_pin.sym} 9600 840 0 1 {name=l444 lab=late}
 C {capa.sym} 9600 920 0 0 {name=C46 value=\{100f*cfac\}}
 C {lab_pin.sym} 9600 890 0 1 {name=l445 lab=late}
 C {lab_pin.sym} 9600 950 0 1 {name=l446 lab=vss}
-T {1 us: bgood delayed past the bias and trim settling} 9690 910 0 0 0.2 0.2 {}
+T {10 us, 6.4 us at ff: late rises once the slew capacitor has charged through R2 to within 0.2 %} 9690 910 0 0 0.2 0.2 {}
 C {pfet.sym} 9600 1030 0 0 {name=N88 model=pmos_lvt l=80n nfin=1}
 C {lab_pin.sym} 9620 1000 0 1 {name=l447 lab=vdd}
 C {lab_pin.sym} 9580 1030 0 0 {name=l448 lab=late}
@@ -761,3 +761,18 @@ C {lab_pin.sym} 12880 140 0 1 {name=l516 lab=vss}
 C {capa.sym} 13000 110 0 0 {name=C57 value=\{cw*wmul\}}
 C {lab_pin.sym} 13000 80 0 1 {name=l517 lab=ibcp}
 C {lab_pin.sym} 13000 140 0 1 {name=l518 lab=vss}
+T {slew capacitor handover} 10000 1300 0 0 0.3 0.3 {}
+C {nfet.sym} 10000 1410 0 0 {name=N104 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 10020 1380 0 1 {name=l527 lab=ibc}
+C {lab_pin.sym} 9980 1410 0 0 {name=l528 lab=latebuf}
+C {lab_pin.sym} 10020 1440 0 1 {name=l529 lab=ibs}
+C {lab_pin.sym} 10020 1410 0 1 {name=l530 lab=vss}
+C {pfet.sym} 10000 1530 0 0 {name=N105 model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 10020 1500 0 1 {name=l531 lab=ibs}
+C {lab_pin.sym} 9980 1530 0 0 {name=l532 lab=lateb}
+C {lab_pin.sym} 10020 1560 0 1 {name=l533 lab=ibc}
+C {lab_pin.sym} 10020 1530 0 1 {name=l534 lab=vdd}
+T {16 fins each: joins the charged capacitor to ibs as the bypass opens; no DC current flows here} 10110 1470 0 0 0.2 0.2 {}
+C {capa.sym} 10760 590 0 0 {name=C58 value=\{cw*wmul\}}
+C {lab_pin.sym} 10760 560 0 1 {name=l535 lab=ibc}
+C {lab_pin.sym} 10760 620 0 1 {name=l536 lab=vss}
