@@ -306,6 +306,23 @@ Current-mode fine tuning, first cut
    from, and only the summing node carried 0.5 mA (the replica, its amplifier and the band
    mirrors still carry 30 to 60 uA unfiltered). The cut was not taken into the design.
 
+Slew capacitor on the trim line
+   With the 10 pF slew capacitor on ibs and the trim's own 20 uA diode behind it, the
+   held-open core at band 15 was still settling 20 ns after the start (own runs begun at
+   18:47 on 2026-12-23, branch s6-tune), so the ring bench's levels, read at 12 ns, and its
+   first map codes would have read a split that had not arrived. A 440 uA copy of the trim
+   line (nt) ahead of the RC and 64-fin bypass switches still left about 15 ns at ss,
+   because 440 uA slews 10 pF by only 44 mV a nanosecond (runs begun at 18:50). The
+   capacitor now sits on its own node (ibc), charges through R2 while the bypass drives
+   ibs, and is switched onto ibs when late rises, 10 us after bgood. The split then
+   settles within 2 ns at ss (run begun at 19:07).
+
+Follower headroom of the V-to-I
+   With 64-fin output devices in the flipped follower, vd sat near 0.32 V at ss and left
+   the follower 83 mV at vtl, and the local Kvco over vtl to vth at band 15 rose from
+   0.95 to 1.08 GHz/V, 1.14 times (run begun at 18:58). Output devices of 192 fins put vd
+   70 mV lower, and the same point reads 1.07 times (run begun at 19:07).
+
 Mode boundary
 -------------
 

@@ -181,13 +181,13 @@ C {lab_pin.sym} 2580 590 0 0 {name=l114 lab=band0}
 C {lab_pin.sym} 2620 620 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2620 590 0 1 {name=l116 lab=vss}
 T {tail references} 2960 0 0 0 0.3 0.3 {}
-C {nfet.sym} 3000 110 0 0 {name=N30 model=nmos_lvt l=40n nfin=70}
+C {nfet.sym} 3000 110 0 0 {name=N30 model=nmos_lvt l=40n nfin=56}
 C {lab_pin.sym} 3020 80 0 1 {name=l117 lab=vbm}
 C {lab_pin.sym} 2980 110 0 0 {name=l118 lab=vbm}
 C {lab_pin.sym} 3020 140 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 3020 110 0 1 {name=l120 lab=vss}
-T {70 fins: the diodes carry about 0.5 mA between them and each tail of 16 fins 16/70 of its line} 3110 100 0 0 0.2 0.2 {}
-C {nfet.sym} 3000 230 0 0 {name=N31 model=nmos_lvt l=40n nfin=70}
+T {56 fins: the diodes carry about 0.5 mA between them and each tail of 16 fins 2/7 of its line, so that code 0 at ss still runs above 2.2 GHz} 3110 100 0 0 0.2 0.2 {}
+C {nfet.sym} 3000 230 0 0 {name=N31 model=nmos_lvt l=40n nfin=56}
 C {lab_pin.sym} 3020 200 0 1 {name=l121 lab=vba}
 C {lab_pin.sym} 2980 230 0 0 {name=l122 lab=vba}
 C {lab_pin.sym} 3020 260 0 1 {name=l123 lab=vss}
