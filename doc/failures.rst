@@ -323,6 +323,14 @@ Follower headroom of the V-to-I
    0.95 to 1.08 GHz/V, 1.14 times (run begun at 18:58). Output devices of 192 fins put vd
    70 mV lower, and the same point reads 1.07 times (run begun at 19:07).
 
+Slow codes at ss with 70-fin tail diodes
+   With vbm and vba diodes of 70 fins each tail carried 16/70 of its line, and at ss code 0
+   ran 1.89 to 2.07 GHz and code 12 at vhi 2.88 GHz (ring bench at ss, run begun at 19:07
+   on 2026-12-23, branch s6-tune). The map's reads, 1 ns below code 12 and 0.65 ns above,
+   then held a single rising edge in five windows and the bench stopped with a band that
+   had no frequency. Diodes of 56 fins give the tails 2/7 of their lines, and code 0 at ss
+   runs 2.16 to 2.28 GHz with every window read (run begun at 19:25).
+
 Mode boundary
 -------------
 
