@@ -331,6 +331,15 @@ Slow codes at ss with 70-fin tail diodes
    had no frequency. Diodes of 56 fins give the tails 2/7 of their lines, and code 0 at ss
    runs 2.16 to 2.28 GHz with every window read (run begun at 19:25).
 
+Swing reference on the 440 uA trim copy (open)
+   With the swing reference taken from the 440 uA trim copy (pt, 176 fins at 20 nm), trk
+   reaches only -5.1/+4.1 % at ss, -8.2/+8.0 % at tt and -8.8/+9.1 % at ff, and the drift
+   margin is -3.6 % at ss, +1.7 % at tt and -3.5 % at ff (ring bench runs begun at 19:25 on
+   2026-12-23, commit 0843a99). At ff the hot end runs 21 % faster than the cold end at
+   code 0 and 4 % slower at code 16. Because pt follows trk, a higher trk also widens the
+   swing and cancels part of its own step. The cause of the hot end's speed at the low codes
+   is not yet shown by a run.
+
 Mode boundary
 -------------
 
