@@ -116,8 +116,9 @@ JITTER_ROW = "jitter"
 # slew resistor and its bypass switches, the replica and its amplifier, the V-to-I (gate on
 # vctl, and whatever sits on its source), and the mirrors, switches and inverters. A device
 # that none of these rules places goes into split_other, which is printed with its members.
-SLEW_NETS = {"ibt", "ibs"}
-REPLICA_NETS = {"rep", "ref", "mir", "tail"}
+SLEW_NETS = {"ibt", "ibs", "nt", "ibc"}
+REPLICA_NETS = {"rep", "ref", "repm", "repa", "mir", "tail"}
+VTOI_NETS = {"vx", "vd"}
 CONTROL_NETS = ("band", "trk", "bgood", "late", "hold", "en")
 RAILS = {"vdd", "vss"}
 INSTANCE_GROUPS = {"xbias": "bias", "xring": "ring_loads"}
@@ -1042,7 +1043,7 @@ def split_groups(lines):
             continue
         devices.append((fields[0].lower(), [node.lower() for node in fields[1:]]))
     mosfets = [(name, nodes[:3]) for name, nodes in devices if name[0] == "n" and len(nodes) >= 4]
-    vtoi_sources = {source for _, (_, gate, source) in mosfets if gate == "vctl"} - RAILS
+    vtoi_sources = ({source for _, (_, gate, source) in mosfets if gate == "vctl"} | VTOI_NETS) - RAILS
     diodes = {drain for _, (drain, gate, _) in mosfets if drain == gate}
 
     def control(net):
@@ -1054,7 +1055,7 @@ def split_groups(lines):
             drain, gate, source = nodes[:3]
             if gate == "vctl" or {drain, source} & vtoi_sources:
                 groups[name] = "vtoi"
-            elif {drain, source} == SLEW_NETS:
+            elif {drain, source} <= SLEW_NETS:
                 groups[name] = "slew_rc"
             elif {drain, gate, source} & REPLICA_NETS:
                 groups[name] = "replica"

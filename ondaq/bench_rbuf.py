@@ -128,8 +128,12 @@ def bias_line(setup, enable):
 
 
 def split_line(setup, band_nets):
+    """The split, and the pump's input diode on its ibcp where it has one."""
     nets = {**bits("band", 5, band_nets), **bits("trk", 6, drive.static_code("trk", 6, 32))}
-    return f"xsplit {connect(setup, 'split', nets)} split_mm"
+    line = f"xsplit {connect(setup, 'split', nets)} split_mm"
+    if "ibcp" in ports(setup, "split"):
+        line += "\n" + bench_band.IBCP_LOAD.replace("vss", "0")
+    return line
 
 
 def ring_line(setup):

@@ -24,6 +24,10 @@ SWEEP_TIME = 20e-9
 # tail current would flip the ring between two modes that are both stable.
 KICK = 0.05
 
+# The kicks were sized against a 6-fin reference diode; they keep that size in amperes a stage
+# whatever the split's diode carries.
+KICK_DIODE_FINS = 6
+
 
 # netlist pieces
 
@@ -67,7 +71,7 @@ def split_line(netlist, name, band, suffix, vctl):
     nodes = {f"band{bit}": "vdd" if (band >> bit) & 1 else "vss" for bit in range(5)}
     nodes |= {f"trk{bit}": "vdd" if (32 >> bit) & 1 else "vss" for bit in range(6)}
     nodes |= {"bgood": f"bgood{suffix}", "ibr": f"ibr{suffix}", "vbm": f"vbm{suffix}", "vba": f"vba{suffix}",
-              "vbl": f"vbl{suffix}", "vctl": vctl, "vdd": "vdd", "vss": "vss"}
+              "vbl": f"vbl{suffix}", "vctl": vctl, "ibcp": f"ibcps{suffix}", "vdd": "vdd", "vss": "vss"}
     return instance(netlist, "split", name, nodes)
 
 
@@ -84,6 +88,14 @@ def reference_diode(netlist):
         if len(fields) > 5 and fields[0][0] in "Nn" and fields[1] == fields[2] == "vbm":
             return "N{name} {node} {node} vss vss " + " ".join(fields[5:])
     raise sim.SimulationError("the split has no diode on vbm")
+
+
+def diode_fins(netlist):
+    """Fins of the split's diode on vbm."""
+    found = re.search(r"\bnfin=(\d+)", reference_diode(netlist))
+    if not found:
+        raise sim.SimulationError("the split's diode on vbm states no nfin")
+    return int(found.group(1))
 
 
 def buffer_inputs(*nodes):
@@ -139,7 +151,7 @@ def levels(header, cells, netlist, folder):
     deck = ["* ring bench: levels", f'.include "{header}"', cells, f"vdd vdd 0 {ramp}", f"vdrv vdrv 0 {ramp}",
             "vss vss 0 0", *drive.bit_source("en", [(0.0, 0), (bench_band.EN_AT, 1)]),
             bias_line(netlist, "xbias0", "0"), bias_line(netlist, "xbias1", "1"),
-            *buffer_inputs("ibbi0", "ibbq0", "ibb30", "ibbi1", "ibbq1", "ibb31"),
+            *buffer_inputs("ibbi0", "ibbq0", "ibb30", "ibbi1", "ibbq1", "ibb31", "ibcps0", "ibcps1"),
             split_line(netlist, "xsplit0", 0, "0", "vmid0"), split_line(netlist, "xsplit1", 31, "1", "vmid1"),
             ".ic v(xsplit0.hold)=0 v(xsplit1.hold)=0", bench_band.CARRIED_OPTIONS]
     deck += control([*sim.save_lines([f"v({name})" for name in LEVEL_NAMES]),
@@ -165,7 +177,7 @@ def levels(header, cells, netlist, folder):
     deck += control([
         f"dc vcm 0.05 {supply:.4g} 0.5m",
         *sim.wrdata_lines("tied.dat", ["i(vcm)"]),
-        "dc iprobe 0.5u 300u 0.5u",
+        "dc iprobe 2u 1.5m 2u",
         *sim.wrdata_lines("diode.dat", ["v(probe)"])])
     sim.run("\n".join(deck) + "\n", folder, "sweeps_dc")
 
@@ -189,6 +201,7 @@ def levels(header, cells, netlist, folder):
     result["total"] = total
     main, aux = (float(np.interp(result[name], voltage, current)) for name in ("vbm1", "vba1"))
     result["share_max"] = aux / (main + aux)
+    result["kick"] = KICK * total * KICK_DIODE_FINS / diode_fins(netlist)
     return result
 
 
@@ -369,8 +382,8 @@ def boundary_run(header, cells, netlist, folder, level, shares, dwell, name, det
             f"ibm vdd vbm pwl({schedule(lambda share: 1 - share)})", diode.format(name="refm", node="vbm"),
             f"iba vdd vba pwl({schedule(lambda share: share)})", diode.format(name="refa", node="vba"),
             "vddring vddring 0 {vdd}", ring_line(netlist, supply="vddring"),
-            *kick_lines("start", [0.2e-9], seeded_shape(1), KICK * total),
-            *kick_lines("slow", [moment + 0.5e-9 for moment in edges], mode_shape(modes.SLOW), KICK * total),
+            *kick_lines("start", [0.2e-9], seeded_shape(1), level["kick"]),
+            *kick_lines("slow", [moment + 0.5e-9 for moment in edges], mode_shape(modes.SLOW), level["kick"]),
             ".option method=trap"]
     vectors, names = PHASES + ["i(vddring)"], PHASE_NAMES + ["supply"]
     if detector:
@@ -941,9 +954,9 @@ def ramp_run(held, code, ramp, seed):
     """Every supply from zero over ramp with the band held at code; the mode and modedet at the end."""
     name = f"ramp_{code}_{ramp * 1e9:.0f}ns"
     stop = ramp + RAMP_AFTER
-    kicks = kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), KICK * held.level["total"])
+    kicks = kick_lines("seeded", [0.5 * ramp, ramp], seeded_shape(seed), held.level["kick"])
     kicks += kick_lines("slow", [ramp + delay for delay in RAMP_KICKS], mode_shape(modes.SLOW),
-                        KICK * held.level["total"])
+                        held.level["kick"])
     t, waves, cost = held.run(name, [(0.0, code)], None, stop, supply_ramp=ramp, kicks=kicks,
                               max_step=RAMP_STEP.get(sim.corner_name(), MAX_STEP))
     found = read_window(t, waves, stop - 1.5e-9, stop, held.vdd)
