@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, sim
+from . import bench_band, kit, sim
 
 TARGETS_UA = {"ibr": 20.0, "ibbi": 20.0, "ibbq": 20.0, "ibb3": 20.0, "ibcp": 10.0}
 OUTPUTS = tuple(TARGETS_UA)
@@ -45,7 +45,7 @@ MAX_STEP_PS = 5
 RINGING_WINDOW = 50e-12
 # The operating point of kit cells fails at the default solver and tolerances (an unforced
 # flop, or the bias block's gates on a supply at zero), as in the loop bench.
-KIT_OPTIONS = "klu rshunt=1e8 abstol=1e-10 itl1=500"
+KIT_OPTIONS = "klu rshunt=1e8 abstol=1e-10 itl1=500 cshunt=1e-17"
 
 
 def run_folder():
@@ -188,7 +188,7 @@ vmibr ibr held 0
 vmibbi ibbi held 0
 vmibbq ibbq held 0
 vmibb3 ibb3 held 0
-vmibcp ibcp held 0
+{"vmibcp ibcp held 0" if "ibcp" in OUTPUTS else ""}
 {transient(f"{MAX_STEP_PS}p {stop}n 0 {MAX_STEP_PS * 4}p", data, ["v(held)", *CURRENTS])}
 """
     text, _ = sim.run(deck, folder, name)
@@ -293,8 +293,19 @@ def measure_supply_ramp(header, cells, bench_kit, folder, ramp_ns):
             "ibr_final_ua": ibr_final * 1e6}
 
 
+def leave_out_ibcp():
+    """Decks for a bias block without ibcp, whose pump current now comes from the split."""
+    global OUTPUTS, BIAS_LINE, LOADS, CURRENTS
+    OUTPUTS = tuple(key for key in OUTPUTS if key != "ibcp")
+    BIAS_LINE = BIAS_LINE.replace(" ibcp ", " ")
+    LOADS = "\n".join(line for line in LOADS.splitlines() if "ibcp" not in line)
+    CURRENTS = [name for name in CURRENTS if "ibcp" not in name]
+
+
 def main():
     header, netlist, folder = sim.context(run_folder())
+    if "ibcp" not in bench_band.port_names(netlist, "bias"):
+        leave_out_ibcp()
     cells = sim.cells_text(netlist, folder)
     bench_kit = kit_text(folder)
     corner = sim.corner_name()
@@ -321,11 +332,12 @@ def main():
     print(f"startups_ok = {sum(window['started'] for window in starts)}")
     print(f"startups_run = {len(starts)}")
 
-    low, high = (ibcp_at(header, cells, bench_kit, folder, rfac) for rfac in (0.8, 1.2))
-    product_low, product_high = low * 0.8, high * 1.2
-    print(f"ibcp_rfac08_ua = {low * 1e6:.3f}")
-    print(f"ibcp_rfac12_ua = {high * 1e6:.3f}")
-    print(f"ibcp_r_drift_pct = {200 * (product_high - product_low) / (product_high + product_low):.3f}")
+    if "ibcp" in OUTPUTS:
+        low, high = (ibcp_at(header, cells, bench_kit, folder, rfac) for rfac in (0.8, 1.2))
+        product_low, product_high = low * 0.8, high * 1.2
+        print(f"ibcp_rfac08_ua = {low * 1e6:.3f}")
+        print(f"ibcp_rfac12_ua = {high * 1e6:.3f}")
+        print(f"ibcp_r_drift_pct = {200 * (product_high - product_low) / (product_high + product_low):.3f}")
 
     for key, value in regulation(header, cells, bench_kit, folder).items():
         print(f"{key}_spread_pct = {value:.3f}")

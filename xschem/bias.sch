@@ -47,30 +47,30 @@ C {lab_pin.sym} 180 600 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 220 570 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 220 600 0 1 {name=l20 lab=vdd}
 T {beta multiplier} 560 0 0 0 0.3 0.3 {}
-C {pfet.sym} 600 110 0 0 {name=N5 model=pmos_lvt l=160n nfin=3}
+C {pfet.sym} 600 110 0 0 {name=N5 model=pmos_lvt l=320n nfin=12}
 C {lab_pin.sym} 620 140 0 1 {name=l21 lab=vbn}
 C {lab_pin.sym} 580 110 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 620 80 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 620 110 0 1 {name=l24 lab=vdd}
-T {3 fins: 0.5 uA/fin} 710 100 0 0 0.2 0.2 {}
-C {pfet.sym} 600 230 0 0 {name=N6 model=pmos_lvt l=160n nfin=3}
+T {10 uA a branch; N6 sets the loop and every output, so long and large (2.2 mV sigma)} 710 100 0 0 0.2 0.2 {}
+C {pfet.sym} 600 230 0 0 {name=N6 model=pmos_lvt l=320n nfin=12}
 C {lab_pin.sym} 620 260 0 1 {name=l25 lab=vbp}
 C {lab_pin.sym} 580 230 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 620 200 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 620 230 0 1 {name=l28 lab=vdd}
-C {nfet.sym} 600 350 0 0 {name=N7 model=nmos_lvt l=40n nfin=10}
+C {nfet.sym} 600 350 0 0 {name=N7 model=nmos_lvt l=80n nfin=80}
 C {lab_pin.sym} 620 320 0 1 {name=l29 lab=vbn}
 C {lab_pin.sym} 580 350 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 620 380 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 350 0 1 {name=l32 lab=vss}
-T {weak inversion} 710 340 0 0 0.2 0.2 {}
-C {nfet.sym} 600 470 0 0 {name=N8 model=nmos_lvt l=40n nfin=80}
+T {weak inversion; its offset adds to I0 R of 60 mV, so 1.7 mV sigma} 710 340 0 0 0.2 0.2 {}
+C {nfet.sym} 600 470 0 0 {name=N8 model=nmos_lvt l=80n nfin=640}
 C {lab_pin.sym} 620 440 0 1 {name=l33 lab=vbp}
 C {lab_pin.sym} 580 470 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 620 500 0 1 {name=l35 lab=nr}
 C {lab_pin.sym} 620 470 0 1 {name=l36 lab=vss}
 T {8x N7} 710 460 0 0 0.2 0.2 {}
-C {res.sym} 600 590 0 0 {name=R0 value=\{12k*rfac\}}
+C {res.sym} 600 590 0 0 {name=R0 value=\{5.7k*rfac\}}
 C {lab_pin.sym} 600 560 0 1 {name=l37 lab=nr}
 C {lab_pin.sym} 600 620 0 1 {name=l38 lab=vss}
 T {sets I0} 690 580 0 0 0.2 0.2 {}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 980 230 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 1020 200 0 1 {name=l45 lab=su1}
 C {lab_pin.sym} 1020 230 0 1 {name=l46 lab=vdd}
 T {weak pull-up} 1110 220 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 350 0 0 {name=N12 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 1000 350 0 0 {name=N12 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1020 320 0 1 {name=l47 lab=su}
 C {lab_pin.sym} 980 350 0 0 {name=l48 lab=vbn}
 C {lab_pin.sym} 1020 380 0 1 {name=l49 lab=vss}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1020 620 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1020 590 0 1 {name=l58 lab=vss}
 T {kick} 1110 580 0 0 0.2 0.2 {}
 T {Vgs over R for ibcp} 1360 0 0 0 0.3 0.3 {}
-C {pfet.sym} 1400 110 0 0 {name=N15 model=pmos_lvt l=160n nfin=3}
+C {pfet.sym} 1400 110 0 0 {name=N15 model=pmos_lvt l=320n nfin=6}
 C {lab_pin.sym} 1420 140 0 1 {name=l59 lab=y}
 C {lab_pin.sym} 1380 110 0 0 {name=l60 lab=vbp}
 C {lab_pin.sym} 1420 80 0 1 {name=l61 lab=vdd}
@@ -114,6 +114,7 @@ C {lab_pin.sym} 1420 200 0 1 {name=l63 lab=y}
 C {lab_pin.sym} 1380 230 0 0 {name=l64 lab=x}
 C {lab_pin.sym} 1420 260 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1420 230 0 1 {name=l66 lab=vss}
+T {half of N6: 5 uA} 1510 100 0 0 0.2 0.2 {}
 T {Vgs flat over corners} 1510 220 0 0 0.2 0.2 {}
 C {nfet.sym} 1400 350 0 0 {name=N17 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1420 320 0 1 {name=l67 lab=vbq}
@@ -131,25 +132,25 @@ C {lab_pin.sym} 1380 580 0 0 {name=l74 lab=vbq}
 C {lab_pin.sym} 1420 550 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1420 580 0 1 {name=l76 lab=vdd}
 T {outputs} 1760 0 0 0 0.3 0.3 {}
-C {pfet.sym} 1800 110 0 0 {name=N19 model=pmos_lvt l=160n nfin=12}
+C {pfet.sym} 1800 110 0 0 {name=N19 model=pmos_lvt l=320n nfin=24}
 C {lab_pin.sym} 1820 140 0 1 {name=l77 lab=ibr}
 C {lab_pin.sym} 1780 110 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 1820 80 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1820 110 0 1 {name=l80 lab=vdd}
-T {20 uA} 1910 100 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 230 0 0 {name=N20 model=pmos_lvt l=160n nfin=12}
+T {20 uA, 1.5 mV sigma against N6} 1910 100 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 230 0 0 {name=N20 model=pmos_lvt l=320n nfin=24}
 C {lab_pin.sym} 1820 260 0 1 {name=l81 lab=ibbi}
 C {lab_pin.sym} 1780 230 0 0 {name=l82 lab=vbp}
 C {lab_pin.sym} 1820 200 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1820 230 0 1 {name=l84 lab=vdd}
 T {20 uA, I buffer} 1910 220 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 470 0 0 {name=N25 model=pmos_lvt l=160n nfin=12}
+C {pfet.sym} 1800 470 0 0 {name=N25 model=pmos_lvt l=320n nfin=24}
 C {lab_pin.sym} 1820 500 0 1 {name=l159 lab=ibbq}
 C {lab_pin.sym} 1780 470 0 0 {name=l160 lab=vbp}
 C {lab_pin.sym} 1820 440 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 1820 470 0 1 {name=l162 lab=vdd}
 T {20 uA, Q buffer} 1910 460 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 590 0 0 {name=N27 model=pmos_lvt l=160n nfin=12}
+C {pfet.sym} 1800 590 0 0 {name=N27 model=pmos_lvt l=320n nfin=24}
 C {lab_pin.sym} 1820 620 0 1 {name=l163 lab=ibb3}
 C {lab_pin.sym} 1780 590 0 0 {name=l164 lab=vbp}
 C {lab_pin.sym} 1820 560 0 1 {name=l165 lab=vdd}
@@ -164,13 +165,13 @@ C {lab_pin.sym} 1820 350 0 1 {name=l88 lab=vdd}
 T {10 uA} 1910 340 0 0 0.2 0.2 {}
 T {bias good} 2160 0 0 0 0.3 0.3 {}
 T {16 fins: 8 uA against 2, a 4x margin over 5 sigma of both mirrors} 2260 80 0 0 0.2 0.2 {}
-T {4 fins from vbn: 2 uA} 2260 200 0 0 0.2 0.2 {}
+T {0.2x N7 from vbn: 2 uA} 2260 200 0 0 0.2 0.2 {}
 C {pfet.sym} 2200 110 0 0 {name=N22 model=pmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 2220 140 0 1 {name=l89 lab=sen}
 C {lab_pin.sym} 2180 110 0 0 {name=l90 lab=vbq}
 C {lab_pin.sym} 2220 80 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2220 110 0 1 {name=l92 lab=vdd}
-C {nfet.sym} 2200 230 0 0 {name=N23 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 2200 230 0 0 {name=N23 model=nmos_lvt l=80n nfin=16}
 C {lab_pin.sym} 2220 200 0 1 {name=l93 lab=sen}
 C {lab_pin.sym} 2180 230 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 2220 260 0 1 {name=l95 lab=vss}
