@@ -6,7 +6,6 @@ S {}
 E {}
 C {ipin.sym} 0 40 0 0 {name=p1 lab=en}
 C {opin.sym} 0 80 0 0 {name=p2 lab=ibr}
-C {opin.sym} 0 120 0 0 {name=p3 lab=ibcp}
 C {opin.sym} 0 160 0 0 {name=p4 lab=ibbi}
 C {opin.sym} 0 200 0 0 {name=p11 lab=ibbq}
 C {opin.sym} 0 240 0 0 {name=p12 lab=ibb3}
@@ -103,7 +102,7 @@ C {lab_pin.sym} 980 590 0 0 {name=l56 lab=su}
 C {lab_pin.sym} 1020 620 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1020 590 0 1 {name=l58 lab=vss}
 T {kick} 1110 580 0 0 0.2 0.2 {}
-T {Vgs over R for ibcp} 1360 0 0 0 0.3 0.3 {}
+T {Vgs over R for bgood} 1360 0 0 0 0.3 0.3 {}
 C {pfet.sym} 1400 110 0 0 {name=N15 model=pmos_lvt l=320n nfin=6}
 C {lab_pin.sym} 1420 140 0 1 {name=l59 lab=y}
 C {lab_pin.sym} 1380 110 0 0 {name=l60 lab=vbp}
@@ -157,12 +156,6 @@ C {lab_pin.sym} 1820 560 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1820 590 0 1 {name=l166 lab=vdd}
 T {20 uA, stage-3 buffer copy} 1910 580 0 0 0.2 0.2 {}
 T {one mirror a buffer, each matched to ibr} 1760 680 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 350 0 0 {name=N21 model=pmos_lvt l=40n nfin=20}
-C {lab_pin.sym} 1820 380 0 1 {name=l85 lab=ibcp}
-C {lab_pin.sym} 1780 350 0 0 {name=l86 lab=vbq}
-C {lab_pin.sym} 1820 320 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 1820 350 0 1 {name=l88 lab=vdd}
-T {10 uA} 1910 340 0 0 0.2 0.2 {}
 T {bias good} 2160 0 0 0 0.3 0.3 {}
 T {16 fins: 8 uA against 2, a 4x margin over 5 sigma of both mirrors} 2260 80 0 0 0.2 0.2 {}
 T {0.2x N7 from vbn: 2 uA} 2260 200 0 0 0.2 0.2 {}
@@ -251,9 +244,6 @@ C {lab_pin.sym} 3220 260 0 1 {name=l140 lab=vss}
 C {capa.sym} 3340 230 0 0 {name=C11 value=\{cw*wmul\}}
 C {lab_pin.sym} 3340 200 0 1 {name=l141 lab=ibbi}
 C {lab_pin.sym} 3340 260 0 1 {name=l142 lab=vss}
-C {capa.sym} 3460 230 0 0 {name=C12 value=\{cw*wmul\}}
-C {lab_pin.sym} 3460 200 0 1 {name=l143 lab=ibcp}
-C {lab_pin.sym} 3460 260 0 1 {name=l144 lab=vss}
 C {capa.sym} 3580 230 0 0 {name=C13 value=\{cw*wmul\}}
 C {lab_pin.sym} 3580 200 0 1 {name=l145 lab=sen}
 C {lab_pin.sym} 3580 260 0 1 {name=l146 lab=vss}
