@@ -6,7 +6,7 @@ CONFIG := signoff/ondaq.toml
 CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
-SIGNOFF_BENCHES := ring loop model rbuf
+SIGNOFF_BENCHES := ring loop model rbuf modes
 BLOCK_BENCHES := pump bias div outbuf
 
 SHELL := /bin/bash

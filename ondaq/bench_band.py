@@ -263,9 +263,7 @@ def carried_deck(header, netlist, cells, name, schedule, vctl_points, stop, max_
 
     # bias, split and ring
     phases = " ".join(f"ph{k}{side}" for k in range(1, 9) for side in "pn")
-    lines += [f"xbias {enable} ibr ibcp ibbi ibbq ibb3 {taps} bgood vdd vss bias",
-              "nibcp ibcp ibcp vss vss nmos_lvt l=40n nfin=5 asej='5 * ajfin' adej='5 * ajfin' "
-              "psej='5 * pjfin + pjend' pdej='5 * pjfin + pjend'",
+    lines += [f"xbias {enable} ibr ibbi ibbq ibb3 {taps} bgood vdd vss bias",
               f"xsplit {band_bits} {trk_bits}bgood ibr {vctl} vbm vba vbl ibcps vdd vss split",
               IBCP_LOAD.replace("ibcp", "ibcps"),
               f"xring {phases} vbm vba vbl vring vss ring8"]

@@ -16,9 +16,12 @@ MSEL = 3
 F_REF = 250e6
 T_REF = 1 / F_REF
 
-# bandsearch trims icp so that the loop gain Icp R1 |Kvco| / (2 pi N), with the nominal ibcp
-# and R1, sits in the middle of the 6.1 to 8.8 MHz that the sampled model allows
-LOOP_GAIN = 7.4e6
+# icp is the ICP register's reset code: the pump already follows the ring's current, so
+# bandsearch leaves the ratio at its middle
+ICP_CODE = 16
+
+# the split's ibcp is read at the end of a start from ramped supplies
+IBCP_SETTLE = 20e-9
 
 # declared steps: the reference comes this much after ck_div's edge (error = fb - ref)
 SETTLING_PHASE_STEP = -200e-12
@@ -137,20 +140,33 @@ def ties(supply="vdrv"):
     return held("tie_one", 1, supply) + held("tie_zero", 0, supply)
 
 
-def icp_trim(kvco, n=N):
-    """bandsearch's icp code for the Kvco of its vlo and vhi counts: the fine trim of the pump's
-    ratio, 5 (48 + code)/64 of ibcp, that brings the loop gain nearest LOOP_GAIN, within 0 to 31."""
-    if not np.isfinite(kvco) or kvco == 0:
-        raise ValueError(f"Kvco {kvco!r} gives no icp code")
-    wanted = LOOP_GAIN * 2 * np.pi * n / (model.R1 * abs(kvco))
-    code = np.floor(wanted / (5 * bench_pump.IBCP / 64) - 48 + 0.5)
-    return int(np.clip(code, 0, 31))
+def pump_current(code, ibcp):
+    """The pump's current at a code from the ibcp that the split delivers."""
+    return ibcp * bench_pump.icp_ratio(code)
 
 
-def pump_current(code, rfac):
-    """The pump's nominal current at a code. bias's ibcp is a voltage over a resistor of R1's
-    type, so it scales with 1/rfac."""
-    return bench_pump.IBCP * bench_pump.icp_ratio(code) / rfac
+def split_ibcp(setup, band):
+    """ibcp of the bias block and split at the band, trk 32 and the preset vctl, into the
+    pump's input diode, read at the end of a start from ramped supplies."""
+    ramp = "pwl(0 0 100p {vdd})"
+    diode = "nibcp_in ibcp ibcp 0 0 nmos_lvt l=40n nfin=67 asej='67 * ajfin' adej='67 * ajfin' " \
+            "psej='67 * pjfin + pjend' pdej='67 * pjfin + pjend'"
+    lines = ["* ibcp of the split at the band", f'.include "{setup.header}"', setup.cells, OPTIONS,
+             f"vdd vdd 0 {ramp}", f"vdrv vdrv 0 {ramp}", *stepped("en", [(0.0, 0), (EN_AT, 1)]),
+             *held_code("band", 5, band["code"]), *held_code("trk", 6, 32), f"vctl vctl 0 {band['vctl']:.5f}",
+             "xbias en ibr ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias",
+             "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
+             "xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vctl vbm vba vbl ibcp_s "
+             "vdd 0 split", "vibcp_meter ibcp_s ibcp 0", diode, ".ic v(xsplit.hold)=0",
+             f".tran 5p {IBCP_SETTLE:.3g} 0 5p uic",
+             ".control", "run", "rusage all",
+             f"meas tran mean_ibcp avg i(vibcp_meter) from={IBCP_SETTLE - 1e-9:.4g} to={IBCP_SETTLE:.4g}",
+             "let ibcp_a = mean_ibcp", "print ibcp_a",
+             ".endc", ".end"]
+    _, found = setup.run("\n".join(lines) + "\n", "ibcp")
+    if "ibcp_a" not in found:
+        raise sim.SimulationError("the ibcp run printed no current")
+    return float(found["ibcp_a"])
 
 
 @dataclass
@@ -409,7 +425,7 @@ def choose_band(setup, target):
     vctl = min(inside, key=lambda root: abs(root - volts[1]))
     kvco = float(np.polyval(np.polyder(fit), vctl))
     window_kvco = (frequencies[2] - frequencies[0]) / (volts[2] - volts[0])
-    icp = icp_trim(window_kvco)
+    icp = ICP_CODE
     return {"code": code, "vctl": float(vctl), "kvco": kvco, "window_kvco": window_kvco, "icp": icp, "fit": fit,
             "volts": volts, "frequencies": frequencies, "checks": checks}
 
@@ -480,7 +496,7 @@ def transistor_runs(setup, band):
 
     # the model's response to the same step, with this run's band, pump code and filter
     rfac = sim.header_param(setup.header, "rfac")
-    gains = model.Gains(n=N, icp=pump_current(band["icp"], rfac), kvco=band["kvco"], vctl0=band["vctl"],
+    gains = model.Gains(n=N, icp=pump_current(band["icp"], band["ibcp"]), kvco=band["kvco"], vctl0=band["vctl"],
                         r1=model.R1 * rfac,
                         c1=model.C1 * sim.header_param(setup.header, "cfac"),
                         c2=model.C2 * sim.header_param(setup.header, "cfac"), div_delay=first["div_lag"])
@@ -533,7 +549,10 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
     lines += stepped("en", [(0.0, 0), (EN_AT, 1)])
     lines += clock("ref", F_REF, ref_at - setup.ref_delay - drive.EDGE / 2)
     lines += held_code("icp", 5, band["icp"]) + held_code("frc", 2, 0)
-    lines += ["xbias en ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias",
+    lines += held_code("band", 5, band["code"]) + held_code("trk", 6, 32)
+    lines += ["xbias en ibr ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias",
+              "xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vctl vbm vba vbl ibcp "
+              "vdd 0 split",
               "xpfd ref ck_div up upb dn dnb vdd 0 pfd",
               "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0 ibcp vctl vlo vmid vhi vdd 0 cp",
               "xlpf vctl 0 lpf",
@@ -543,8 +562,8 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
               f"bdiv ck_div 0 v=(time > {first_div - 1e-9:.6g} ? "
               f"{vdd / 2}*(1+tanh({sharp}*sin(2*pi*(v(cycles)-{delay_cycles:.6f})/{N}))) : 0)",
               # the ring's and buffers' bias inputs, as their diodes would load them
-              "rload_ibr ibr 0 10k", "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
-              f".ic v(vctl)={band['vctl']:.5f} v(xlpf.zero)={band['vctl']:.5f} v(cycles)=0 v(xpfd.qnr)={vdd} "
+              "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
+              f".ic v(vctl)={band['vctl']:.5f} v(xlpf.zero)={band['vctl']:.5f} v(cycles)=0 v(xsplit.hold)=0 v(xpfd.qnr)={vdd} "
               f"v(xpfd.qnf)={vdd} v(xpfd.x1.x)={vdd} v(xpfd.x2.x)={vdd}",
               f".tran {setup.settling_step:.3g} {stop:.6g} 0 {setup.settling_step:.3g}",
               ".control", *sim.save_lines(STAND_IN_VECTORS), "run", "rusage all",
@@ -637,10 +656,13 @@ def main():
     show("vctl_preset", band["vctl"])
     show("kvco_ghz_per_v", band["kvco"] / 1e9)
     show("kvco_window_ghz_per_v", band["window_kvco"] / 1e9)
+    band["ibcp"] = split_ibcp(setup, band)
+    icp = pump_current(band["icp"], band["ibcp"])
     show("icp_code", band["icp"])
-    show("icp_nominal_ua", bench_pump.IBCP * bench_pump.icp_ratio(band["icp"]) * 1e6)
-    show("loop_gain_nominal_mhz", bench_pump.IBCP * bench_pump.icp_ratio(band["icp"]) * model.R1
-         * abs(band["window_kvco"]) / (2 * np.pi * N) / 1e6)
+    show("ibcp_ua", band["ibcp"] * 1e6)
+    show("icp_ua", icp * 1e6)
+    show("loop_gain_mhz", icp * model.R1 * sim.header_param(header, "rfac") * abs(band["window_kvco"])
+         / (2 * np.pi * N) / 1e6)
 
     # transistor run: ten cycles in lock, on time and 30 ps late
     figures, first = transistor_runs(setup, band)

@@ -112,6 +112,9 @@ LIMITS = sim.ROOT / "signoff" / "ondaq.limits.toml"
 RING8 = sim.ROOT / "spice" / "ring8.spice"
 JITTER_ROW = "jitter"
 
+# the ICP register's reset code, which bandsearch leaves in place
+ICP_CODE = 16
+
 # Noise groups of the bias lines. The split's devices are told apart by their nets: the trk
 # slew resistor and its bypass switches, the replica and its amplifier, the V-to-I (gate on
 # vctl, and whatever sits on its source), and the mirrors, switches and inverters. A device
@@ -403,7 +406,7 @@ def fit_band(levels, frequencies, target, n):
     spread = model.count_spread(n, frequencies[0], frequencies[-1])
     return {"fit": fit, "window_kvco": window_kvco, "brackets": brackets, "vctl": float(vctl),
             "kvco": float(np.polyval(slope, vctl)), "frequencies": list(frequencies), "spread": spread,
-            "icp_code": model.icp_code(spread), "inner": points, "inner_kvco": np.polyval(slope, points)}
+            "icp_code": ICP_CODE, "inner": points, "inner_kvco": np.polyval(slope, points)}
 
 
 def choose_bands(setup, ring):
@@ -528,10 +531,9 @@ def pump_current(points, levels, currents):
 
 
 def edge_codes(spread):
-    """bandsearch's icp code for the count spread, and for the spread one edge off either way."""
-    sign = 1.0 if spread >= 0 else -1.0
-    return {"nominal": model.icp_code(spread), "more": model.icp_code(spread + sign),
-            "less": model.icp_code(spread - sign)}
+    """The icp codes to judge. The pump follows the ring's current and bandsearch leaves icp at
+    the ICP register's code, so a count one edge off no longer moves it."""
+    return {"nominal": ICP_CODE}
 
 
 def worst_peaking(responses):
@@ -1053,7 +1055,7 @@ def split_groups(lines):
     for name, nodes in devices:
         if name[0] == "n" and len(nodes) >= 4:
             drain, gate, source = nodes[:3]
-            if gate == "vctl" or {drain, source} & vtoi_sources:
+            if gate == "vctl" or gate in VTOI_NETS or {drain, source} & vtoi_sources:
                 groups[name] = "vtoi"
             elif {drain, source} <= SLEW_NETS:
                 groups[name] = "slew_rc"
@@ -1309,7 +1311,7 @@ def main():
     for n in bands:
         for name, _ in levels:
             show(f"icp_n{n}_{name}_ua", icp[name][codes[n]] * 1e6)
-    per_code = {name: icp[name][codes[18]] / codes[18] for name in ("vtl", "vth")}
+    per_unit = {name: icp[name][codes[18]] / (48 + codes[18]) for name in ("vtl", "vth")}
 
     # transfer at vmid: dead zone, reset pulse and the small-skew gain
     pump = pump_transfer(setup, bands[18]["code"], codes[18], WINDOW[1] * vdd, icp["vmid"][codes[18]], "pump_vmid")
@@ -1361,7 +1363,7 @@ def main():
             show(f"f_{key}_vlo_ghz", found[0] / 1e9)
             show(f"f_{key}_vhi_ghz", found[1] / 1e9)
         spread = model.count_spread(18, *found)
-        end[key] = {"kvco": kvco, "spread": spread, "code": model.icp_code(spread), "header": end_header_path,
+        end[key] = {"kvco": kvco, "spread": spread, "code": ICP_CODE, "header": end_header_path,
                     "vmid": WINDOW[1] * end_vdd}
         show(f"kvco_{key}_ghz_per_v", kvco / 1e9)
         show(f"icp_search_{key}", end[key]["code"])
@@ -1412,7 +1414,7 @@ def main():
     if all(value is not None for value in times.values()):
         show("lock_us", max(times.values()) * 1e6)
 
-    write_results(folder, record, vdd, bands, per_code, icp, pole)
+    write_results(folder, record, vdd, bands, per_unit, icp, pole)
     for run, cost in setup.costs.items():
         show(f"cpu_{run}_s", cost["cpu_s"])
         if "unsettled" in cost:
@@ -1424,7 +1426,7 @@ def main():
     return 0
 
 
-def write_results(folder, record, vdd, bands, per_code, icp, pole):
+def write_results(folder, record, vdd, bands, per_unit, icp, pole):
     """Band, levels, frequencies and icp code at each N, the pump's current at each code read
     and its mean a code at N = 18, and the tuning pole, as model_results.json for the tile data."""
     results = {**record, "vdd": vdd, "icp_per_code_ua": float(np.mean(list(per_code.values()))) * 1e6,

@@ -193,7 +193,7 @@ def levels(header, cells, folder):
             cells.line("xtied", "dcell", tied), f"vcm cm 0 dc {0.5 * supply:.4g}",
             "iprobe vdd probe dc 10u", diode.format(name="probe", node="probe")]
     deck += control([f"dc vcm 0.05 {supply:.4g} 0.5m", *sim.wrdata_lines("tied.dat", ["i(vcm)"]),
-                     "dc iprobe 0.5u 300u 0.5u", *sim.wrdata_lines("diode.dat", ["v(probe)"])])
+                     "dc iprobe 2u 1.5m 2u", *sim.wrdata_lines("diode.dat", ["v(probe)"])])
     sim.run("\n".join(deck) + "\n", folder, "levels_dc")
     held, data = sim.read_wrdata(folder / "tied.dat", ["current"])
     crossing = np.flatnonzero(np.diff(np.sign(data["current"])) != 0)
@@ -334,9 +334,9 @@ def boundary(header, cells, folder, level):
             *steering_lines(reference, "gm", "ga"),
             diode.format(name="rm", node="vbm_r"), diode.format(name="ra", node="vba_r"),
             cells.line("xring", "ring8", ring_nodes("vctl", "vbm_r", "vba_r", "vbl")),
-            *bench_ring.kick_lines("start", [KICK_AT], bench_ring.seeded_shape(1), bench_ring.KICK * total),
+            *bench_ring.kick_lines("start", [KICK_AT], bench_ring.seeded_shape(1), kick_size(cells, total)),
             *bench_ring.kick_lines("slow", [edge + 0.5e-9 for edge in edges], bench_ring.mode_shape(modes.SLOW),
-                                   bench_ring.KICK * total)]
+                                   kick_size(cells, total))]
     vectors = PHASE_VECTORS + ["i(vmeasm)", "i(vmeasa)"]
     names = PHASE_NAMES + ["main", "aux"]
     step = BOUNDARY_MAX_STEP
@@ -430,6 +430,11 @@ def held_run(cells, header, folder, name, band, trk, vctl, stop, windows, **opti
     return found, bench_ring.run_cost(name, log)
 
 
+def kick_size(cells, total):
+    """A kick of the ring bench's size a stage, whatever the split's diodes carry."""
+    return bench_ring.KICK * total * bench_ring.KICK_DIODE_FINS / bench_ring.diode_fins(cells.netlist)
+
+
 def sequenced(cells, header, folder, total):
     """Band 0 from the start with vba slewed in after bgood as the split does it, then every
     code up to 31 one at a time, and a slow-mode kick once 31 is reached."""
@@ -440,7 +445,7 @@ def sequenced(cells, header, folder, total):
         moment += SEQUENCE_STEP
     kick = moment + 0.5e-9
     stop = moment + SEQUENCE_HOLD
-    kicks = bench_ring.kick_lines("slow", [kick], bench_ring.mode_shape(modes.SLOW), bench_ring.KICK * total)
+    kicks = bench_ring.kick_lines("slow", [kick], bench_ring.mode_shape(modes.SLOW), kick_size(cells, total))
     found, cost = held_run(cells, header, folder, "sequenced", schedule, 32, "vmid", stop,
                            [SEQUENCE_FIRST_READ, (stop - SEQUENCE_READ, stop)], release=False, kicks=kicks)
     return found, cost

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench_band, drive, measure, sim
+from . import bench_band, bench_pump, drive, measure, sim
 
 BAND = 15
 CODES = (0, 16, 31, 32, 48, 62, 63)
@@ -73,9 +73,8 @@ def bias_lines(supply="vdd", enable=None):
     buffer on the supply unless another node is named."""
     lines = [] if enable else [f"xen vss {supply} {supply} en {drive.BUFFER}"]
     return lines + [
-            f"xbias {enable or 'en'} ibr ibcp ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood {supply} vss bias",
-            diode("ibbi", "ibbi", 20, "20n"), diode("ibbq", "ibbq", 20, "20n"), diode("ibb3", "ibb3", 20, "20n"),
-            diode("ibcp", "ibcp", 5)]
+            f"xbias {enable or 'en'} ibr ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood {supply} vss bias",
+            diode("ibbi", "ibbi", 20, "20n"), diode("ibbq", "ibbq", 20, "20n"), diode("ibb3", "ibb3", 20, "20n")]
 
 
 def ring_deck(header, netlist, folder, trk, name):
@@ -161,7 +160,7 @@ def kick_deck(header, netlist, folder, vctl, comparators, name):
     clocked by the reference through a kit buffer as in the core, or left out."""
     lines = [f"* vctl kickback, comparators {'in' if comparators else 'out'}", f'.include "{header}"',
              sim.cells_text(netlist, folder, [drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW, "INVx1_ASAP7_75t_R"]).rstrip(),
-             OPTIONS, *supplies("vdd", "vdrv"), *drive.ties(), *bias_lines(),
+             OPTIONS, *supplies("vdd", "vdrv"), *drive.ties(), *bias_lines(), *bench_pump.bias_source("ibcp", "vdd"),
              *drive.clock_source("ref", F_REF, KICK_REF_AT),
              f"xcp tie_zero tie_one tie_zero tie_one {drive.static_code('icp', 5, ICP_CODE)} tie_zero tie_zero "
              "ibcp vctl vlo vmid vhi vdd vss cp",

@@ -10,7 +10,7 @@
 + ck_i ck_ib ck_q ck_qb ck_div mode cmpout vctl_lo vctl_hi bgood vctl vdd vss
 
 * bias and band split
-xbias en ibr ibcp_bias ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss bias
+xbias en ibr ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss bias
 xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vctl vbm vba vbl ibcp vdd vss split
 
 * ring

@@ -23,33 +23,11 @@ def test_held_code_bits(code):
         assert levels[f"vicp{bit}_src"] == expected
 
 
-@pytest.mark.parametrize("kvco", [-0.5e9, -0.99e9, -1.98e9, -4.02e9])
-def test_icp_trim_centres_the_loop_gain(kvco):
-    code = bench_loop.icp_trim(kvco)
-    assert 0 <= code <= 31
-
-    def gain(code):
-        return bench_pump.IBCP * bench_pump.icp_ratio(code) * model.R1 * abs(kvco) / (2 * np.pi * bench_loop.N)
-
-    if 0 < code < 31:
-        assert abs(gain(code) - bench_loop.LOOP_GAIN) <= abs(gain(code + 1) - bench_loop.LOOP_GAIN)
-        assert abs(gain(code) - bench_loop.LOOP_GAIN) <= abs(gain(code - 1) - bench_loop.LOOP_GAIN)
-    elif code == 0:
-        assert gain(0) > bench_loop.LOOP_GAIN
-    else:
-        assert gain(31) < bench_loop.LOOP_GAIN
-
-
-def test_icp_trim_at_the_nominal_gain_is_code_16():
-    kvco = bench_loop.LOOP_GAIN * 2 * np.pi * bench_loop.N / (model.R1 * 5 * bench_pump.IBCP)
-    assert bench_loop.icp_trim(-kvco) == 16
-
-
-def test_icp_trim_refuses_no_slope():
-    with pytest.raises(ValueError):
-        bench_loop.icp_trim(0.0)
-    with pytest.raises(ValueError):
-        bench_loop.icp_trim(float("nan"))
+def test_pump_current_follows_ibcp():
+    assert bench_loop.ICP_CODE == 16
+    assert bench_loop.pump_current(16, 4e-6) == pytest.approx(20e-6)
+    assert bench_loop.pump_current(0, 4e-6) == pytest.approx(15e-6)
+    assert bench_loop.pump_current(31, 8e-6) == pytest.approx(2 * bench_loop.pump_current(31, 4e-6))
 
 
 def cells_with_div2(tmp_path, text):

@@ -72,9 +72,9 @@ def test_fit_band_slopes_across_the_inner_window_and_icp_code():
     assert band["inner_kvco"] == pytest.approx(curve.deriv()(band["inner"]), rel=1e-6)
     spread = 512 * (curve(0.21) - curve(0.42)) / (18 * 250e6)
     assert band["spread"] == pytest.approx(spread)
-    assert 21 < spread < 23 and band["icp_code"] == int(np.floor(512 / spread + 0.5))
-    # the same curve at N = 12 spreads the counts more, so the code falls
-    assert bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.30), 12)["icp_code"] < band["icp_code"]
+    assert 21 < spread < 23 and band["icp_code"] == bench_model.ICP_CODE
+    # the counts no longer move icp: N = 12 keeps the same code
+    assert bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.30), 12)["icp_code"] == band["icp_code"]
 
 
 def test_fit_band_refuses_a_short_read():
@@ -139,10 +139,9 @@ def test_pump_current_follows_vctl_between_the_levels():
         bench_model.pump_current([0.3], [0.266, 0.364], [1e-6])
 
 
-def test_edge_codes_move_one_edge_either_way():
-    # 512/20.48 = 25, 512/21.48 = 23.8 and 512/19.48 = 26.3
-    assert bench_model.edge_codes(20.48) == {"nominal": 25, "more": 24, "less": 26}
-    assert bench_model.edge_codes(-20.48) == {"nominal": 25, "more": 24, "less": 26}
+def test_edge_codes_keep_the_register_code():
+    assert bench_model.edge_codes(20.48) == {"nominal": bench_model.ICP_CODE}
+    assert bench_model.edge_codes(-20.48) == {"nominal": 16}
 
 
 def test_window_response_takes_the_pump_current_at_each_point():
@@ -362,11 +361,8 @@ def test_instances_follow_the_ports_of_the_netlists(tmp_path):
     controls = bench_model.pump_controls(21, 1, 0)
     assert bench_model.pump_line(path, controls).split()[1:10] == ["one", "zero", "zero", "one", "one", "zero", "one",
                                                                    "zero", "one"]
-    # today's split has no ibcp, so the bias block feeds the pump and a pump deck leaves the split out
-    assert bench_model.pump_feeder(None) == "bias"
-    lines = bench_model.bias_path(None, 23, 32)
-    assert not any(line.startswith("xsplit ") for line in lines) and "rload_ibr ibr 0 10k" in lines
-    assert any(line.startswith("xsplit ") for line in bench_model.bias_path(None, 23, 32, pump=False))
+    # the present split delivers ibcp, so it feeds the pump
+    assert bench_model.pump_feeder(None) == "split"
 
 
 def test_open_loop_with_the_tuning_pole_matches_the_sampled_charge():
