@@ -292,6 +292,12 @@ Ring noise, overlap and range
    tt, 0.79 to 1.00 at ss and 3.84 to 3.98 at ff, above the plan's window, because the
    fine device's gate is referred to the rails while vbl moves with the corner (listed).
 
+Settling wait after a vctl step
+   A fixed wait of six time constants (565 ps) after each vctl step made the tt map 172 ns
+   long and cost 1068 CPU-s (ring bench run begun at 18:41 on 2026-12-23, branch
+   s6-ringcpu). The map now waits until the settling left over a read is within 1 % of the
+   step on average, which gives 0.25 ns at tt and ff and 0.41 ns at ss.
+
 Current-mode fine tuning, first cut
    A first cut of the V-to-I (a PMOS on vctl with a 30 kohm source resistor, mirrored 25
    times into a summing diode at about 0.5 mA, a copy at 0.45 of vdd subtracted so that
@@ -447,8 +453,26 @@ bgood under mismatch
    after en before (bias bench at tt, 2026-12-23), which leaves the supply detector's
    item open.
 
+Bias mirrors with long devices
+   Our first resizing of the bias block for mismatch (N6 at 480 nm, outputs of 32 fins)
+   stretched ibr's settling from 2.4 to 11.2 ns at tt, past the 6.5 ns at which the
+   held-open benches start to read. Doubling the branch current to 10 uA with 320 nm
+   mirrors brought it back to 4.7 to 5.2 ns (bias bench run begun at 18:54 on 2026-12-23,
+   branch s6-modes). With the first resizing the bias bench at ff also lost the time step
+   at the en buffer's gate, which cshunt in the bench's options cured (run begun at 18:46).
+
 Dividers
 --------
+
+Ripple counter on the core's dff
+   A ripple counter of 14 of the core's own dff on ck_half counted 292 for 100 edges at ss
+   (own run begun at 19:22 on 2026-12-23, branch s6-count). A stage that has just gone to 1
+   keeps its clock, the qb of the stage below, high, and the dff then holds its input node
+   low on charge alone. At 125 C that node leaked up and the stage fell about 6.2 ns later,
+   which clocked the next stage. The same counter with the kit's static flip-flops in
+   stages 1 to 13 counted exactly at ss and at ff's top rate (runs begun at 19:33 and
+   19:54), but it brings their parasitic networks back into the core, so the counter is
+   not in the core and waits for a static flip-flop of our own.
 
 div2 floating at DC
    With ck low, node x of the TSPC stage had no operating point. A weak keeper on x and a
@@ -668,6 +692,17 @@ Band under bias mismatch
    Bias mismatch moved the ring by up to 15 % (seed 1 at 3.81 GHz and seed 2 at 5.02 GHz
    on band 13), so each seed moves its band as the search would until it runs within 2 %
    of 4.5 GHz.
+
+Band map on the whole rbuf deck
+   With the sensor, the comparator and 22 kit buffers in the deck, a seed's band map cost
+   about 11 CPU-s a simulated nanosecond (seed 1 at tt, run begun at 18:32 on 2026-12-23,
+   stopped at 15 ns). It now runs on the ring with its buffers and their loads only, about
+   100 CPU-s for 19.6 ns.
+
+Snapshot reader
+   The first reader of the binary snapshot let its name pattern run across lines and
+   counted one name too many, so every seed failed at tt (run begun at 18:37 on
+   2026-12-23). Matching spaces and tabs only fixed it.
 
 Simulator traps
 ---------------

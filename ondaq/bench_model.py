@@ -1428,9 +1428,10 @@ def main():
 
 def write_results(folder, record, vdd, bands, per_unit, icp, pole):
     """Band, levels, frequencies and icp code at each N, the pump's current at each code read
-    and its mean a code at N = 18, and the tuning pole, as model_results.json for the tile data."""
-    results = {**record, "vdd": vdd, "icp_per_code_ua": float(np.mean(list(per_code.values()))) * 1e6,
-               "icp_per_code_window_ua": {name: value * 1e6 for name, value in per_code.items()},
+    and its unit (Icp over 48 + code) at N = 18, and the tuning pole, as model_results.json for
+    the tile data."""
+    results = {**record, "vdd": vdd, "icp_unit_ua": float(np.mean(list(per_unit.values()))) * 1e6,
+               "icp_unit_window_ua": {name: value * 1e6 for name, value in per_unit.items()},
                "icp_ua": {level: {str(code): value * 1e6 for code, value in found.items()} for level, found in icp.items()},
                "vctl_pole_mhz": pole["pole_hz"] / 1e6,
                "bands": {str(n): {"code": int(band["code"]), "levels": [float(v) for v in band["levels"]],

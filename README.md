@@ -12,10 +12,10 @@ low-threshold FinFETs at 0.7 V.
                   ^                        |
                   |                        v
    ck_div <--- div69 <--- div2 <--- ring8 (8 x dcell) --ph1, ph5--> cml2cmos I, Q --> ck_i, ck_q
-                                     ^   ^            --ph3------> cml2cmos copy --> ck_3
-                     bias --ibr--> split  vctl                        |
+                                     ^                --ph3------> cml2cmos copy --> ck_3
+                     bias --ibr--> split <-- vctl                     |
                        |   (band[4:0], trk[5:0], bgood)   modedet (ck_q, ck_3 on ck_i)
-                       +--ibcp--> cp                      dsense --> comp
+                       |          +--ibcp--> cp           dsense --> comp
                        +--ibbi, ibbq, ibb3--> cml2cmos    vctl --> comp x2 (vtl, vth) --> vctl_lo, vctl_hi
                        +--vlo, vtl, vmid, vth, vhi
    ondaq_ctrl (rtl/): seq, bandsearch, lockdet, track, outcal, regs (APB3)
@@ -23,8 +23,12 @@ low-threshold FinFETs at 0.7 V.
 
 Each ring stage has a main input pair, driven by the stage before, and an auxiliary
 pair, driven by the stage three back. The band code splits a constant tail current
-between the two pairs, and a small PMOS on vctl beside each fixed triode load gives fine
-tuning. The auxiliary path also allows a second, slower oscillation mode, so the ring
+between the two pairs. Fine tuning is done in current: a V-to-I in split turns vctl into
+a current that is added to the trk-scaled reference after its 1 us slew RC, ahead of both
+the tails and the replica that sets the loads' gate, so a higher vctl lowers the
+frequency exactly as a lower trk does. The pump's reference ibcp is a copy of that summed
+current, so Icp follows the ring's current through trk and vctl, and icp[4:0] only trims
+the ratio, 5 (48 + code)/64 of ibcp. The auxiliary path also allows a second, slower oscillation mode, so the ring
 starts with the auxiliary pairs off and the split is stepped up to its code, while vba
 rises through an RC after bgood. modedet samples Q and stage 3 on I's rising edge, which
 tells the fast mode from both slow modes. The ring bench checks the mode of every code
@@ -122,7 +126,7 @@ The loop bench runs the two runs that the specification allows in place of the w
 transistor loop, which costs about 8.4 CPU-seconds a simulated nanosecond:
 
 - The settling run puts a behavioural ring and dividers around the transistor pfd, cp,
-  lpf and bias. The ring's frequency against vctl is fitted at the corner to the
+  lpf, bias and split, whose ibcp feeds the pump. The ring's frequency against vctl is fitted at the corner to the
   held-open core (the whole core with the dividers in reset and vctl from a source, at
   vlo, vmid and vhi), and ck_div lags the ring as the transistor dividers do. The
   reference is placed so that the first error is -200 ps (ck_div early), and lock_ns is
@@ -139,35 +143,49 @@ transistor loop, which costs about 8.4 CPU-seconds a simulated nanosecond:
 
 The band is chosen as bandsearch chooses it: a binary search at vmid (on the ring alone,
 which is cheap), then a bracket check on the held-open core, moving one band towards the
-target while the band does not bracket 4.5 GHz. icp is then set by the former pump's rule,
-the code nearest 512 over the spread of two 512-cycle ck_div counts at vlo and vhi.
+target while the band does not bracket 4.5 GHz. icp stays at the ICP register's code 16,
+as bandsearch leaves it, and the split's ibcp is read from a short run of the bias block
+and split at the band and the preset vctl. The ten-cycle runs and the pilot restart from
+the state of one warm-up run, and the held-open probes carry div2's clock inputs in place
+of the dividers.
 
 The ring bench runs the core held open as the loop carries it: the bias block, the split
 at trk 32, the ring, the I, Q and stage-3 buffers with div2 and 20 fF on every output,
-and modedet, with vctl from a source. It maps every code at vlo, vmid and vhi in one run,
-checks modedet at every read, past the mode boundary and after the four supply ramps,
-sweeps the frequency against trk, and prints Kvco for each band that covers 3.0 to
-4.5 GHz. modedet_misses counts the reads where modedet disagrees with the mode told by
+and modedet, with vctl from a source. A short probe at code 31 steps vctl by 20 mV and
+gives the tuning path's pole (vi_pole_mhz), and reads codes 0 and 31 to predict the
+covering bands. The map then reads every code at vlo, vmid and vhi in one run, with
+extra dwells at vtl and vth on the covering bands, and the bench prints for each of them
+Kvco and the ratio of its steeper to its shallower half-window Kvco over vtl to vth
+(kvco_linearity). It checks modedet at every read, past the mode boundary and after the
+four supply ramps, and sweeps the frequency against trk at tt only, where no other
+corner's row reads it. modedet_misses counts the reads where modedet disagrees with the mode told by
 the ring's I-to-Q and adjacent-stage lags, and a read with no mode counts as a miss. For the drift row it chooses the bands for 3.0 and 4.5 GHz at vmid and trk 32
-at one end of the temperature and supply ranges, from its own map where the corner is
-that end, and checks their reach over trk and vctl at the other.
+from its own map at one end of the temperature and supply ranges, and checks their reach
+at the other end with two short runs of those bands, at trk 63 and vlo and at trk 0 and
+vhi.
 
 The model bench takes Kvco per band for N = 12, 14, 16 and 18 from the held-open core
 (div2 and div69 give even N only), the pump's current at vtl and vth and its transfer from
 the bias-fed pump, and the dividers' delay, all at the corner. It gives bandwidth and
-peaking, the worst over vctl from vtl to vth (where tracking holds vctl while locked) and
-over the icp codes that the former pump's rule picks with the count exact and one edge off
-either way, and lock from reset. At ss, where the jitter row is read, it also runs the
+peaking, the worst over vctl from vtl to vth (where tracking holds vctl while locked) at
+the ICP register's code 16 with Icp read at vtl, vmid and vth, with the tuning path's pole
+from a vctl step on the held-open core in the ring's transfer, and lock from reset. At ss, where the jitter row is read, it also runs the
 ring's impulse sensitivity from charge kicks, the ring's sensitivity to vbm, vba and vbl
 from 2 mV steps, and .noise of the ring's devices, the pump and the bias and split blocks
 as drawn, with the ring's gates as their loads. Jitter is an estimate from the impulse
 sensitivity and .noise, labelled so, printed with each source's share.
 
 The rbuf bench runs the ring, both buffers, dsense and comp with a fixed-seed threshold
-mismatch on every device (seeds 1 to 4), replays the logic's calibration on the
+mismatch on every device (seeds 1 to 4). Each seed's band comes from a map of its own
+ring at the corner, made in one run, and the bench prints each seed's frequency at code
+16 and the ring's own ph1-to-ph5 error before the buffers. It replays the logic's calibration on the
 comparator's decisions and reads quadrature and duty after trim. A seed that can't be
 measured is reported with its reason, the other seeds still run, and the bench then
-fails. The logic bench runs 29 cocotb cases on Icarus around a cycle model of the tile
+fails. The modes bench runs the pairs' DC sweeps for the amplitude analysis, the mode
+boundary with the tails driven through transistor mirrors, the sequenced start to codes 0
+and 31, and the held-open ring with bias and split under seeds 1 to 4 at band 0's slow end
+and band 31's fast end, where range_mismatch counts the seeds that miss 3.0 or 4.5 GHz.
+The logic bench runs 29 cocotb cases on Icarus around a cycle model of the tile
 built on the loop model, the reset test, Yosys synthesis and the measurement tests, and
 fails when a run holds no case. The tile's band map, levels, trk sweep, pump current and
 icp codes come from `tests/cases/tile_gains.json`, which `make tile-data` writes from one
@@ -188,7 +206,7 @@ is
     make test
 
 One sign-off bench at one corner: `make ring CORNER=ss`, `make loop`, `make model`,
-`make rbuf`.
+`make rbuf`, `make modes`.
 `make logic` runs the logic bench. Block benches outside sign-off: `make pump`,
 `make bias`, `make div`, `make outbuf`, and `.venv/bin/python -m ondaq.bench_trk` for the tracking
 trim (frequency against trk, the slew of one step and the comparators' kickback on vctl).
