@@ -365,6 +365,16 @@ Quadrature sampler blind to a slow mode
    ring bench classifies by the I-to-Q lag and the stage 2 lag together, and modedet now
    samples stage 3 as well.
 
+Steering mirrors sized for the former split
+   The modes bench's boundary run steers I_tot between the two tails through transistor
+   mirrors that were drawn with 16 fins when I_tot was a tenth of today's. With the 0.5 mA
+   split they carried 78 uA of a 494 uA reference at tt, the ring did not oscillate at the
+   top code's share, and at ss the share did not rise with the steering gate (modes bench
+   runs begun at 22:24 on 2026-12-23). The mirrors now take 16 fins for every 40 uA of
+   I_tot, carry 440 of 494 uA at tt and 380 of 453 uA at ss at the top code's share, and
+   the ring leaves the fast mode at a share of 0.817 at tt and 0.811 at ss (own runs begun
+   at 22:28).
+
 pfd, cp and lpf
 ---------------
 

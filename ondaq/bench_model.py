@@ -1296,7 +1296,7 @@ def main():
     # what of a step is left where a plain read of the plateau would begin
     show("plateau_unsettled_pct", 100 * np.exp(-(PLATEAU - READ) / tau))
 
-    # Icp with the pump held up and down at vtl, vmid and vth, at every code the counts give. The
+    # Icp with the pump held up and down at vtl, vmid and vth, at the register's code. The
     # pump's feed comes before the band split, so N = 18's band serves every N.
     levels = [(name, tile.TAPS[name] * vdd) for name in ("vtl", "vmid", "vth")]
     volts = [level for _, level in levels]
@@ -1320,10 +1320,10 @@ def main():
     dead_zone = pump["dead_zone_ps"] * 1e-12
     reset = pump["reset_ps"] * 1e-12
 
-    # bandwidth and peaking at each N, worst over vtl to vth and over one edge of count error
+    # bandwidth and peaking at each N, worst over vtl to vth
     print("bw_mhz and peaking_db are the worst over vctl from vtl to vth at N = 12, 14, 16 and 18, with Icp read "
-          "at vtl, vmid and vth, the icp code that bandsearch's counts at vlo and vhi give and the codes that "
-          "they give one edge off either way, and the tuning path's pole in the ring's transfer", file=sys.stderr)
+          "at vtl, vmid and vth at the ICP register's code, which bandsearch leaves in place, and the tuning "
+          "path's pole in the ring's transfer", file=sys.stderr)
     gains = {}
     for n, band in bands.items():
         gains[n] = model.Gains(n=n, icp=float(icp_at([band["vctl"]], codes[n])[0]), kvco=band["kvco"],

@@ -269,17 +269,24 @@ def pair_sweeps(header, cells, folder, level):
 
 # boundary with the tails through transistor mirrors
 
-def steering_lines(total, gate_main, gate_aux):
+# fins of the steering mirrors for each STEERING_UNIT of I_tot, so that their overdrive and
+# headroom stay as they were drawn whatever the split's diodes carry
+STEERING_FINS = 16
+STEERING_UNIT = 40e-6
+
+
+def steering_lines(total, gate_main, gate_aux, sized_for=None):
     """I_tot mirrored into an NMOS pair that steers it between two PMOS mirrors, whose outputs
     feed the ring's tail diodes vbm_r and vba_r through ammeters. The share is measured, not set."""
+    fins = STEERING_FINS * max(1, math.ceil((sized_for or total) / STEERING_UNIT))
     lines = [f"iref vdd nref dc {total:.6g}",
-             device("ref", "nref", "nref", "vss", "vss", "nmos_lvt", "80n", 16),
-             device("tail", "st", "nref", "vss", "vss", "nmos_lvt", "80n", 16),
-             device("steerm", "pm", gate_main, "st", "vss", "nmos_lvt", "40n", 16),
-             device("steera", "pa", gate_aux, "st", "vss", "nmos_lvt", "40n", 16)]
+             device("ref", "nref", "nref", "vss", "vss", "nmos_lvt", "80n", fins),
+             device("tail", "st", "nref", "vss", "vss", "nmos_lvt", "80n", fins),
+             device("steerm", "pm", gate_main, "st", "vss", "nmos_lvt", "40n", fins),
+             device("steera", "pa", gate_aux, "st", "vss", "nmos_lvt", "40n", fins)]
     for side in "ma":
-        lines += [device(f"diode{side}", f"p{side}", f"p{side}", "vdd", "vdd", "pmos_lvt", "80n", 16),
-                  device(f"out{side}", f"o{side}", f"p{side}", "vdd", "vdd", "pmos_lvt", "80n", 16),
+        lines += [device(f"diode{side}", f"p{side}", f"p{side}", "vdd", "vdd", "pmos_lvt", "80n", fins),
+                  device(f"out{side}", f"o{side}", f"p{side}", "vdd", "vdd", "pmos_lvt", "80n", fins),
                   f"vmeas{side} o{side} vb{side}_r 0"]
     return lines
 
@@ -331,7 +338,7 @@ def boundary(header, cells, folder, level):
             cells.line("xsplit", "split", split_nodes(31, 32)), *split_loads(cells), *hold_ic(cells),
             "vctl vctl vmid 0",
             f"vgm gm 0 {gate:.6g}", f"vga ga 0 {bench_ring.bench_band.pwl(points)}",
-            *steering_lines(reference, "gm", "ga"),
+            *steering_lines(reference, "gm", "ga", sized_for=total),
             diode.format(name="rm", node="vbm_r"), diode.format(name="ra", node="vba_r"),
             cells.line("xring", "ring8", ring_nodes("vctl", "vbm_r", "vba_r", "vbl")),
             *bench_ring.kick_lines("start", [KICK_AT], bench_ring.seeded_shape(1), kick_size(cells, total)),
