@@ -1108,7 +1108,9 @@ def main():
     record = tile_data.run_record("ring")
     header, netlist, folder = sim.context()
     cells = cells_text(netlist, folder)
-    jobs = int(os.environ.get("RING_JOBS", "1"))
+    # Two runs at a time, so that the map's long run overlaps the boundary, ramp and reach runs.
+    # Each run keeps one thread.
+    jobs = int(os.environ.get("RING_JOBS", "2"))
     corner = sim.corner_name()
 
     level = levels(header, cells, netlist, folder)
