@@ -600,11 +600,58 @@ def map_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SET
     return schedule, points, windows, moment
 
 
+def pass_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE, start=bench_band.STARTED):
+    """The same reads as map_schedule, taken in passes at a fixed vctl: every code up at vlo, down
+    at vmid and up at vhi, then the dwell codes down at vth and up at vtl. The code moves one step
+    at a time and never with vctl. Returns what map_schedule returns."""
+    codes = list(codes)
+    if not codes or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("codes must rise, as the sequencer steps them")
+    dwell = [code for code in codes if code in dwell_codes]
+    passes = [("vlo", codes), ("vmid", codes[::-1]), ("vhi", codes)]
+    if dwell:
+        passes += [("vth", dwell[::-1]), ("vtl", dwell)]
+    schedule, points, windows = [(0.0, codes[0])], [(0.0, volts["vlo"])], []
+    moment = start - bench_band.CODE_SETTLE
+    current, moved = codes[0], moment
+    for tap, order in passes:
+        level_at = None
+        if points[-1][1] != volts[tap]:
+            points += [(moment, points[-1][1]), (moment + 20e-12, volts[tap])]
+            level_at = moment
+            moment += 20e-12
+        for code in order:
+            if code != current:
+                step = 1 if code > current else -1
+                for between in range(current + step, code + step, step):
+                    if between != code:
+                        schedule.append((moment, between))
+                        moment += bench_band.CODE_SETTLE
+                schedule.append((moment, code))
+                current, moved = code, moment
+            begin = moved + bench_band.CODE_SETTLE
+            if level_at is not None:
+                begin = max(begin, level_at + level_settle)
+            begin = max(begin, moment)
+            read = bench_band.read_time(code)
+            windows.append((code, tap, begin, begin + read))
+            moment = begin + read
+    return schedule, points, windows, moment
+
+
+def shorter_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE):
+    """The interleaved map or the passes at a fixed vctl, whichever ends first. Where the tuning
+    path is slow, a vctl step costs far more than a code step, and the passes save most of the
+    level waits."""
+    return min((map_schedule(codes, volts, dwell_codes, level_settle),
+                pass_schedule(codes, volts, dwell_codes, level_settle)), key=lambda found: found[3])
+
+
 def carried_map(held, name, codes=range(32), conditions=None, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE):
     """Frequency, mode and modedet of every code at vlo, vmid and vhi (and the dwell codes at vtl
     and vth), codes stepped up as the sequencer does."""
     volts = held.taps(conditions)
-    schedule, points, windows, stop = map_schedule(codes, volts, dwell_codes, level_settle)
+    schedule, points, windows, stop = shorter_schedule(codes, volts, dwell_codes, level_settle)
     t, waves, cost = held.run(name, schedule, points, stop, conditions, kicks=[bench_band.kick_line()])
     supply = held.vdd if conditions is None else conditions[1]
     table = {(code, tap): read_window(t, waves, start, end, supply) for code, tap, start, end in windows}

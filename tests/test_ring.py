@@ -243,3 +243,32 @@ def test_level_settle():
     assert bench_ring.level_settle(20e-12) == bench_band.LEVEL_SETTLE
     tau = 1.6e-9
     assert bench_ring.level_settle(tau) == pytest.approx(tau * math.log(100))
+
+
+def test_pass_schedule_reads_every_code_on_its_level():
+    codes = list(range(8))
+    _, _, interleaved, _ = bench_ring.map_schedule(codes, TAPS, dwell_codes=[3, 4, 5])
+    schedule, points, windows, stop = bench_ring.pass_schedule(codes, TAPS, dwell_codes=[3, 4, 5], level_settle=2e-9)
+    assert sorted((code, tap) for code, tap, _, _ in windows) == sorted((code, tap) for code, tap, _, _ in interleaved)
+    # the code moves one step at a time and never with vctl
+    moves = [code for _, code in schedule]
+    assert all(abs(b - a) == 1 for a, b in zip(moves, moves[1:]))
+    for moment, _ in schedule[1:]:
+        assert np.interp(moment, *zip(*points)) == pytest.approx(np.interp(moment + 0.1e-9, *zip(*points)))
+    for code, tap, start, end in windows:
+        assert np.interp(start, *zip(*points)) == pytest.approx(TAPS[tap])
+        assert np.interp(end, *zip(*points)) == pytest.approx(TAPS[tap])
+    # every read waits the level settle after a vctl step and the code settle after a code step
+    steps = [moment for moment, _ in points[1::2]]
+    for code, tap, start, end in windows:
+        assert all(not (step < start < step + 2e-9) for step in steps)
+    assert stop > windows[-1][3] - 1e-15
+
+
+def test_shorter_schedule_takes_the_passes_where_vctl_is_slow():
+    codes = list(range(32))
+    fast = bench_ring.shorter_schedule(codes, TAPS, level_settle=0.25e-9)
+    slow = bench_ring.shorter_schedule(codes, TAPS, level_settle=6e-9)
+    assert fast[3] == bench_ring.map_schedule(codes, TAPS, level_settle=0.25e-9)[3]
+    assert slow[3] == bench_ring.pass_schedule(codes, TAPS, level_settle=6e-9)[3]
+    assert slow[3] < bench_ring.map_schedule(codes, TAPS, level_settle=6e-9)[3] / 2
