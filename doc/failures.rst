@@ -298,6 +298,18 @@ Settling wait after a vctl step
    s6-ringcpu). The map now waits until the settling left over a read is within 1 % of the
    step on average, which gives 0.25 ns at tt and ff and 0.41 ns at ss.
 
+Ring map at ss past the run's time-out
+   With the V-to-I in split, the tuning path's pole at ss is 114 MHz, so the map waits
+   6.4 ns after every vctl step, and the interleaved map, which moves vctl between the
+   three taps at every code, ran 749 ns at ss. Its run had not finished after the 60
+   minutes that a simulation may take, under a load of about 10 on 8 cores (ring bench
+   at ss, own run begun at 22:26 on 2026-12-23). The map now takes whichever schedule
+   ends first: the interleaved one, or passes at a fixed vctl (every code up at vlo, down
+   at vmid, up at vhi, then the dwell codes at vth and vtl), which wait for vctl only five
+   times. At ss the map is 176 ns and 652 CPU-s, the bench 1774 CPU-s, and every ring row
+   but kvco_linearity is met (run begun at 23:32). At tt and ff the interleaved map is
+   still the shorter one.
+
 Current-mode fine tuning, first cut
    A first cut of the V-to-I (a PMOS on vctl with a 30 kohm source resistor, mirrored 25
    times into a summing diode at about 0.5 mA, a copy at 0.45 of vdd subtracted so that
