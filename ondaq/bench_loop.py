@@ -197,19 +197,16 @@ def spent(text):
 
 # transistor core
 
-def reduced_core(setup):
-    """core.spice with the dividers, held in reset, cut down to what ck_i, ck_q and ck_3 see:
-    div2's clocked devices, with their other terminals on the rail of their type. div69 goes,
-    since ck_half stays low in reset, and ck_div is held low as reset holds it."""
-    path = setup.folder / "core_reset.spice"
-    files = re.findall(r'(?im)^\.include\s+"([^"]+)"', setup.cells)
+def div2_input(cells):
+    """A div2_input subcircuit with div2's ports and only its clocked devices, their other
+    terminals on the rail of their type, and q and qb held low and high as reset holds them."""
+    files = re.findall(r'(?im)^\.include\s+"([^"]+)"', cells)
     found = [match for name in files for match in
              re.findall(r"(?ims)^\.subckt\s+div2\s+([^\n]*)\n(.*?)^\.ends", Path(name).read_text())]
     if len(found) != 1:
         raise sim.SimulationError(f"div2 is defined {len(found)} times among the cells")
     header, text = found[0]
-    header = "div2 " + header
-    ports = header.split()[1:]
+    ports = header.split()
     clock_port, rails = ports[0], {"nmos": ports[-1], "pmos": ports[-2]}
     devices = []
     for line in text.splitlines():
@@ -220,6 +217,16 @@ def reduced_core(setup):
             devices.append(" ".join([words[0], drain, words[2], source, *words[4:]]))
     if not devices:
         raise sim.SimulationError("div2 has no device on its clock input")
+    return "\n".join([f".subckt div2_input {' '.join(ports)}", *devices,
+                      f"rq {ports[2]} {rails['nmos']} 1k", f"rqb {ports[3]} {rails['pmos']} 1k", ".ends div2_input"])
+
+
+def reduced_core(setup):
+    """core.spice with the dividers, held in reset, cut down to what ck_i, ck_q and ck_3 see:
+    div2's clocked devices, with their other terminals on the rail of their type. div69 goes,
+    since ck_half stays low in reset, and ck_div is held low as reset holds it."""
+    path = setup.folder / "core_reset.spice"
+    subcircuit = div2_input(setup.cells)
     core = (sim.ROOT / "spice" / "core.spice").read_text()
     lines, replaced = [], set()
     for line in core.splitlines():
@@ -235,9 +242,7 @@ def reduced_core(setup):
             lines.append(line)
     if replaced != {"xdiv2", "xdivdummy", "xdiv3dummy", "xdiv69"}:
         raise sim.SimulationError(f"core.spice: only {sorted(replaced)} of the dividers found")
-    subcircuit = [f".subckt div2_input {' '.join(ports)}", *devices,
-                  f"rq {ports[2]} {rails['nmos']} 1k", f"rqb {ports[3]} {rails['pmos']} 1k", ".ends div2_input"]
-    path.write_text("\n".join(["* core with the dividers in reset reduced to their clock loads", *subcircuit,
+    path.write_text("\n".join(["* core with the dividers in reset reduced to their clock loads", subcircuit,
                                 *lines]) + "\n")
     return path
 

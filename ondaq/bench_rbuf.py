@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench_band, drive, measure, mismatch, search, sim
+from . import bench_band, bench_loop, drive, measure, mismatch, search, sim
 
 SEEDS = (1, 2, 3, 4)
 
@@ -33,40 +33,39 @@ MAP_SETTLE = 0.25e-9
 MAP_GUARD = 20e-12
 FIXED_CODE = 16
 
-# vctl dwells after the start, each settled for two cycles before its read
+# vctl dwells at the seed's band, each settled for two cycles before its read
 DWELL = 1.0e-9
 DWELL_SETTLE = 0.3e-9
 DWELL_ORDER = ("vtl", "vth", "vmid")
 
-# start from ramped supplies as the loop bench does; the ring holds its frequency from
-# about 5.5 ns at ss
+# The map starts from ramped supplies as the loop bench does. The dwells restart from the
+# map's last point, with bias and split long settled, and the band moves from 31 to the
+# seed's band at time zero, so the first dwell waits one map dwell more.
 RAMP = 100e-12
 EN_AT = 0.2e-9
 KICK_AT = 3e-9
-START = 7e-9
+START = MAP_DWELL
 
 # 1.99 ps, because an exact 2 ps lost the time step at code changes in the ring bench. The
-# map, the start, the stepped trims and the comparator runs need no edge timing and take
+# map, the start, the code reads and the comparator runs need no edge timing and take
 # 2.99 ps, which cshunt carries through -40 C as in the ring bench's map.
 STEP = 1.99e-12
 COARSE_STEP = 2.99e-12
 OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
 
-# Trims stepped one code a slot and read after the buffer has settled. The read window
-# must hold two rising edges of the ring at 4.5 GHz less the band tolerance.
+# Each code that the search tries is read in its own short run from the untrimmed run's end
+# state, after the buffer has settled. The read window must hold two rising edges of the
+# ring at 4.5 GHz less the band tolerance.
 CODE_SLOT = 0.6e-9
 CODE_SETTLE = 0.15e-9
 
-# Runs from the snapshot step vctl from vmid to the seed's own value at time zero, which
-# settles within two cycles, so the stepped trims hold their first code that much longer.
-STEP_LEAD = 0.45e-9
-
-# comparator runs: one evaluation in each chop state, read a quarter period after the edge
+# comparator runs: one evaluation in each chop state, read a quarter period after the edge.
+# The run stops once the second decision is read, with a margin for the clock buffer.
 COMP_PERIOD = 0.6e-9
 COMP_FIRST = 0.05e-9
 CHOP_AT = 0.42e-9
 DECISION_DELAY = 0.25e-9
-COMP_STOP = 1.0e-9
+COMP_STOP = COMP_FIRST + COMP_PERIOD + DECISION_DELAY + 0.05e-9
 
 # 20 cycles at the chosen codes, after the codes have settled
 FINAL_SETTLE = 0.5e-9
@@ -170,15 +169,11 @@ def vctl_source(vctl):
     return f"vctl vctl 0 {vctl:.5f}"
 
 
-def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),), clock=False, ic=(), start=False,
-         vectors=(), data="run.txt", snapshot=None, step=STEP, keep_from=None):
-    lines = [f"* rbuf {title}", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS]
-    if start:
-        lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
-        enable, driven = code_nets("en", 1, [(0.0, 0), (EN_AT, 1)])
-    else:
-        lines += ["vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
-        enable, driven = code_nets("en", 1, [(0.0, 1)])
+def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),), clock=False, ic=(),
+         vectors=(), data="run.txt", snapshot=None, step=STEP, keep_from=0.0, state=None):
+    lines = [f"* rbuf {title}", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS,
+             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
+    enable, driven = code_nets("en", 1, [(0.0, 1)])
     lines += driven + drive.ties()
     lines.append(vctl_source(vctl))
     nets = {}
@@ -201,12 +196,12 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
     lines += [f"xbufi ph1p ph1n {nets['dtrim_i']} {middle} ibbi ck_i ck_ib vdd 0 cml2cmos_i",
               f"xbufq ph5p ph5n {nets['dtrim_q']} {nets['strim_q']} ibbq ck_q ck_qb vdd 0 cml2cmos_q",
               "xdiv2 ck_i tie_one ck_half ck_halfb vdd 0 div2",
-              "xdivdummy ck_q 0 dummyq dummyqb vdd 0 div2",
+              "xdivdummy ck_q 0 dummyq dummyqb vdd 0 div2_input",
               "cfabric_i ck_i 0 20f", "cfabric_ib ck_ib 0 20f", "cfabric_q ck_q 0 20f", "cfabric_qb ck_qb 0 20f"]
 
     # stage 3's path to modedet loads the ring as in the core
     lines += ["xbuf3 ph3p ph3n vdd 0 0 0 vdd 0 0 0 ibb3 ck_3 ck_3b vdd 0 cml2cmos",
-              "xdiv3dummy ck_3 0 dummy3 dummy3b vdd 0 div2",
+              "xdiv3dummy ck_3 0 dummy3 dummy3b vdd 0 div2_input",
               "cfabric3 ck_3 0 20f",
               "xmodedet ck_i ck_q ck_3 mode vdd 0 modedet"]
 
@@ -215,27 +210,25 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
               f"xcomp vsp vsn {nets['cmpclk']} cmpout vdd 0 comp_mm",
               "xcmpload 0 vdd cmpout cmpout_load INVx1_ASAP7_75t_R"]
 
-    if start:
-        kept = stop - 4 * step if keep_from is None else keep_from
-        lines += [f"ikick 0 ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)", ".ic v(xsplit.hold)=0",
-                  f".tran {step:.4g} {stop:.6g} {kept:.6g} {step:.4g} uic"]
-    else:
-        for k in range(0, len(ic), 12):
-            lines.append(".ic " + " ".join(ic[k:k + 12]))
-        lines.append(f".tran {step:.4g} {stop:.6g} 0 {step:.4g}")
+    for k in range(0, len(ic), 12):
+        lines.append(".ic " + " ".join(ic[k:k + 12]))
+    lines.append(f".tran {step:.4g} {stop:.6g} {keep_from:.6g} {step:.4g}")
     lines += [".control"]
     if snapshot:
         # every vector stays, since the snapshot needs every node; only the kept span is stored
         lines += ["run", "rusage all", "set filetype=binary", f"write {snapshot}"]
     else:
         lines += [*sim.save_lines(vectors), "run", "rusage all", *sim.wrdata_lines(data, vectors)]
+    if state:
+        lines.append(f"wrnodev {state}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def map_deck(setup, seed_file, schedule, stop, step, data, vectors):
+def map_deck(setup, seed_file, schedule, stop, step, data, vectors, state):
     """Bias, split, ring and the three buffers at their middle trims with their outputs' loads,
-    band codes stepped from the ramped start and vctl on the vmid tap."""
+    band codes stepped from the ramped start and vctl on the vmid tap. The last point goes to
+    state for the dwells' restart."""
     lines = ["* rbuf map", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS,
              f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
              vctl_source("vmid")]
@@ -249,16 +242,16 @@ def map_deck(setup, seed_file, schedule, stop, step, data, vectors):
     lines += [f"xbufi ph1p ph1n {middle} {middle} ibbi ck_i ck_ib vdd 0 cml2cmos_i",
               f"xbufq ph5p ph5n {middle} {middle} ibbq ck_q ck_qb vdd 0 cml2cmos_q",
               "xdiv2 ck_i tie_one ck_half ck_halfb vdd 0 div2",
-              "xdivdummy ck_q 0 dummyq dummyqb vdd 0 div2",
+              "xdivdummy ck_q 0 dummyq dummyqb vdd 0 div2_input",
               "cfabric_i ck_i 0 20f", "cfabric_ib ck_ib 0 20f", "cfabric_q ck_q 0 20f", "cfabric_qb ck_qb 0 20f",
               "xbuf3 ph3p ph3n vdd 0 0 0 vdd 0 0 0 ibb3 ck_3 ck_3b vdd 0 cml2cmos",
-              "xdiv3dummy ck_3 0 dummy3 dummy3b vdd 0 div2",
+              "xdiv3dummy ck_3 0 dummy3 dummy3b vdd 0 div2_input",
               "cfabric3 ck_3 0 20f",
               "xmodedet ck_i ck_q ck_3 mode vdd 0 modedet",
               f"ikick 0 ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)", ".ic v(xsplit.hold)=0",
               f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
               ".control", *sim.save_lines(vectors), "run", "rusage all", *sim.wrdata_lines(data, vectors),
-              ".endc", ".end"]
+              f"wrnodev {state}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -299,6 +292,20 @@ def read_snapshot(path):
     if len(state) < 100:
         raise sim.SimulationError(f"snapshot holds only {len(state)} nodes")
     return state, values[:, 0], waves
+
+
+def read_state(path):
+    """wrnodev's last point as {node: volts}, without the models' internal nodes."""
+    path = Path(path)
+    if not path.exists():
+        raise sim.SimulationError(f"{path.name} was not written")
+    state = {}
+    for node, value in re.findall(r"(?im)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", path.read_text()):
+        if "#" not in node:
+            state[node.lower()] = float(value)
+    if len(state) < 100:
+        raise sim.SimulationError(f"{path.name} holds only {len(state)} nodes")
+    return state
 
 
 def ic_from(state, preset=None):
@@ -343,7 +350,7 @@ SENSOR = [f"v(xsense.{name})" for name in SENSOR_NAMES[:6]] + ["v(ph1p)", "v(ph1
 
 
 class Seed:
-    """Every run of one seed: start, untrimmed, stepped trims, comparator decisions, final."""
+    """Every run of one seed: start, untrimmed, code reads, comparator decisions, final."""
 
     def __init__(self, setup, netlist_text, seed, svt):
         self.setup, self.seed = setup, seed
@@ -377,17 +384,20 @@ class Seed:
         schedule = [(0.0, 0)] + [(MAP_START + (k - 1) * MAP_DWELL, code) for k, code in enumerate(MAP_CODES[1:], 1)]
         stop = MAP_START + (len(MAP_CODES) - 1) * MAP_DWELL
         vectors = RING + [f"v({tap})" for tap in TAPS]
-        self.run(map_deck(self.setup, self.file, schedule, stop, self.coarse, "map.txt", vectors), "map")
+        self.run(map_deck(self.setup, self.file, schedule, stop, self.coarse, "map.txt", vectors, "map.ic"), "map")
         t, wave = sim.read_wrdata(self.folder / "map.txt", RING_NAMES + list(TAPS))
         windows = [(MAP_START - MAP_DWELL + MAP_SETTLE, MAP_START - MAP_GUARD)]
         windows += [(moment + MAP_SETTLE, moment + MAP_DWELL - MAP_GUARD) for moment, _ in schedule[1:]]
         self.map_ghz = dict(zip(MAP_CODES, map_frequencies(t, wave["ph1p"] - wave["ph1n"], windows)))
         self.taps = {tap: mean_over(t, wave[tap], stop - MAP_DWELL, stop) for tap in TAPS}
         self.band = choose_code(self.map_ghz, F_TARGET / 1e9)
+        self.state = read_state(self.folder / "map.ic")
         return self.map_ghz
 
     def start(self):
-        """The start at the seed's band, then dwells at vtl, vth and vmid, whose frequencies give vctl."""
+        """Dwells at vtl, vth and vmid at the seed's band from the map's last point, whose
+        frequencies give vctl. The deck's own blocks that the map left out (the sensor, the
+        comparator and the code buffers) take their operating point with the rest held."""
         points = [(0.0, self.taps["vmid"])]
         windows = {}
         for index, tap in enumerate(DWELL_ORDER):
@@ -396,8 +406,8 @@ class Seed:
             windows[tap] = (begin + DWELL_SETTLE, begin + DWELL - MAP_GUARD)
         stop = START + len(DWELL_ORDER) * DWELL
         self.vctl = points
-        self.run(self.deck("start", stop, self.codes({}), 0, start=True, keep_from=START, snapshot="snapshot.raw",
-                           step=self.coarse), "start")
+        self.run(self.deck("start", stop, self.codes({}), 0, ic=ic_from(self.state), keep_from=START,
+                           snapshot="snapshot.raw", step=self.coarse), "start")
         self.state, t, wave = read_snapshot(self.folder / "snapshot.raw")
 
         # without bgood the split keeps pulling vba down and the ring never settles
@@ -422,10 +432,12 @@ class Seed:
 
     def untrimmed(self):
         """The seed's own map gives the band, the start gives vctl, and one run at the middle
-        codes gives the ring's and the clocks' figures before trim."""
+        codes gives the ring's and the clocks' figures before trim. Its last point, steady at
+        the seed's own vctl, is where every later run starts."""
         self.map()
         self.start()
-        found = self.clocks_run("untrimmed", {})
+        found = self.clocks_run("untrimmed", {}, state="untrimmed.ic")
+        self.state = read_state(self.folder / "untrimmed.ic")
         error = found["frequency"] / F_TARGET - 1
         self.frequency = (1 - F_TOLERANCE) * min(found["frequency"], F_TARGET)
         if abs(error) > F_TOLERANCE:
@@ -442,14 +454,14 @@ class Seed:
             codes[trim] = schedule
         return codes
 
-    def clocks_run(self, name, chosen, sel=0):
+    def clocks_run(self, name, chosen, sel=0, state=None):
         """Frequency and steadiness from the ring itself, then the clocks' figures over whole
         cycles. A buffer that does not switch at these codes leaves only the ring's figures and
         the reason in "clocks"."""
         stop = FINAL_SETTLE + (FINAL_CYCLES + 2.5) / self.frequency
         data = f"{name}.txt"
         self.run(self.deck(name, stop, self.codes(chosen), sel, ic=ic_from(self.state),
-                           vectors=CLOCKS + RING + QUARTER, data=data), name)
+                           vectors=CLOCKS + RING + QUARTER, data=data, state=state), name)
         t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + RING_NAMES + QUARTER_NAMES)
         ring = wave["ph1p"] - wave["ph1n"]
         first, last = whole_periods(t, ring, 0.0, FINAL_SETTLE, stop)
@@ -476,42 +488,37 @@ class Seed:
             found["clocks"] = f"{name}: {error}"
         return found
 
-    def stepped(self, trim, chosen):
-        """The trim through its 16 codes, one slot each, the sensor's mux outputs averaged per code."""
-        schedule = [(0.0, 0)] + [(STEP_LEAD + k * CODE_SLOT, k) for k in range(1, 16)]
-        stop = STEP_LEAD + 16 * CODE_SLOT
-        data = f"step_{trim.name}.txt"
+    def read_code(self, trim, code, chosen):
+        """The sensor's mux outputs averaged over whole periods of the ring at one code of the
+        trim, the other trims at their chosen codes."""
+        name = f"read_{trim.name}_{code}"
+        data = f"{name}.txt"
         half = self.setup.vdd / 2
         preset = {f"xsense.{node}": half for node in ("avg1_p", "avg_p", "avg1_n", "avg_n")}
-        self.run(self.deck(f"step {trim.name}", stop, self.codes(chosen, trim.name, schedule), trim.sel,
-                           ic=ic_from(self.state, preset), vectors=CLOCKS + SENSOR, data=data, step=self.coarse),
-                 f"step_{trim.name}")
+        self.run(self.deck(name, CODE_SLOT, self.codes({**chosen, trim.name: code}), trim.sel,
+                           ic=ic_from(self.state, preset), vectors=CLOCKS + SENSOR, data=data, step=self.coarse), name)
         t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + SENSOR_NAMES)
+
         # Means over whole periods of the ring itself, since a buffer may stop switching at
         # an end code; the clock figures of each code are only for the record.
-        ring = wave["ph1p"] - wave["ph1n"]
-        rows = []
-        for code in range(16):
-            begin = STEP_LEAD + code * CODE_SLOT
-            first, last = whole_periods(t, ring, 0.0, begin + CODE_SETTLE, begin + CODE_SLOT)
-            means = {name: mean_over(t, wave[name], first, last) for name in SENSOR_NAMES[:6]}
-            means["input_p"] = (means["mux_p"] + means["mux_p2"]) / 2
-            means["input_n"] = (means["mux_n"] + means["mux_n2"]) / 2
-            try:
-                figures = clock_figures(t, wave, half, first - 0.5 / self.frequency, last + 0.5 / self.frequency)
-            except ValueError:
-                figures = {"duty_i": float("nan"), "duty_q": float("nan"), "lag_deg": float("nan"),
-                           "frequency": float("nan")}
-            rows.append({"code": code, **means, **figures})
-        self.sensor[trim.name] = rows
-        return rows
+        first, last = whole_periods(t, wave["ph1p"] - wave["ph1n"], 0.0, CODE_SETTLE, CODE_SLOT)
+        means = {name: mean_over(t, wave[name], first, last) for name in SENSOR_NAMES[:6]}
+        means["input_p"] = (means["mux_p"] + means["mux_p2"]) / 2
+        means["input_n"] = (means["mux_n"] + means["mux_n2"]) / 2
+        try:
+            figures = clock_figures(t, wave, half, first - 0.5 / self.frequency, last + 0.5 / self.frequency)
+        except ValueError:
+            figures = {"duty_i": float("nan"), "duty_q": float("nan"), "lag_deg": float("nan"),
+                       "frequency": float("nan")}
+        rows = self.sensor.setdefault(trim.name, [])
+        rows.append({"code": code, **means, **figures})
+        rows.sort(key=lambda row: row["code"])
+        return rows[[row["code"] for row in rows].index(code)]
 
     def comparator(self, trim, chop, code, chosen):
         key = (trim.name, code)
-        if trim.name not in self.sensor:
-            check_slope(self.seed, trim, self.stepped(trim, chosen))
         if key not in self.decisions:
-            row = self.sensor[trim.name][code]
+            row = self.read_code(trim, code, chosen)
             preset = {"xsense.avg1_p": row["input_p"], "xsense.avg_p": row["input_p"],
                       "xsense.avg1_n": row["input_n"], "xsense.avg_n": row["input_n"]}
             name = f"comp_{trim.name}_{code}"
@@ -528,6 +535,9 @@ class Seed:
                 raise sim.SimulationError(f"{name}: {rises.size} comparator clock edges, 2 needed")
             bits = []
             for rise in rises[:2]:
+                if rise + DECISION_DELAY > t[-1]:
+                    raise sim.SimulationError(f"{name}: the run ends before the decision at "
+                                              f"{rise + DECISION_DELAY:.4g} s")
                 level = float(np.interp(rise + DECISION_DELAY, t, wave["cmpout"]))
                 if abs(level - half) < 0.3 * self.setup.vdd:
                     raise sim.SimulationError(f"{name}: comparator output at {level:.3f} V, no decision")
@@ -539,6 +549,9 @@ class Seed:
 def setup_from_environment(folder=None):
     header, netlist, folder = sim.context(folder)
     cells = sim.cells_text(netlist, folder, (drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW, "INVx1_ASAP7_75t_R"))
+
+    # the dummy dividers stay in reset, so ck_q and ck_3 see only their clocked devices
+    cells += "\n" + bench_loop.div2_input(cells)
     setup = Setup(header, cells, folder, sim.corner_name(), sim.header_vdd(header), netlist)
     return setup, mismatch.netlist_text(netlist)
 
@@ -593,9 +606,12 @@ def check_steady(what, rises):
 
 
 def check_slope(number, trim, rows):
-    """The trim must move its sensor the way outcal assumes."""
+    """The trim must move its sensor the way outcal assumes, over the codes its search read."""
+    if len(rows) < 2:
+        raise sim.SimulationError(f"seed {number}: {trim.name} read at {len(rows)} code, two needed for its slope")
+    codes = np.array([row["code"] for row in rows])
     difference = np.array([row["input_p"] - row["input_n"] for row in rows])
-    slope = np.polyfit(np.arange(16), difference, 1)[0]
+    slope = np.polyfit(codes, difference, 1)[0]
     print(f"seed{number}_{trim.name}_slope_mv = {slope * 1e3:.4g}")
     if (slope > 0) != trim.rising:
         raise sim.SimulationError(f"seed {number}: {trim.name} moves the sensor the wrong way "
@@ -630,13 +646,21 @@ def one_seed(setup, netlist_text, number, svt):
 
         # a refused search keeps the middle codes, and the seed is measured there
         outcome = search.calibrate(seed.comparator)
+        for trim in search.TRIMS:
+            if trim.name in seed.sensor:
+                check_slope(number, trim, seed.sensor[trim.name])
         result.update({
             "refused": int(outcome.refused),
             "refused_by": outcome.refused_by,
             "codes": outcome.codes,
             "searches": {f"{name}_chop{chop}": list(found) for (name, chop), found in outcome.searches.items()},
         })
-        after = seed.clocks_run("trimmed", outcome.codes)
+
+        # codes left at the middle, as a refused search leaves them, are the untrimmed run's own
+        if all(code == MIDDLE for code in outcome.codes.values()):
+            after = before
+        else:
+            after = seed.clocks_run("trimmed", outcome.codes)
         if after["clocks"]:
             raise sim.SimulationError(after["clocks"])
         if after["cycles"] < FINAL_CYCLES:

@@ -173,3 +173,58 @@ def test_read_raw_takes_the_last_point(tmp_path):
     state, t, waves = bench_rbuf.read_snapshot(tmp_path / "snap.raw")
     assert state["ph1p"] == values[-1, 1] and list(t) == list(values[:, 0])
     assert "time" not in state and len(state) == 121
+
+
+def test_state_keeps_nodes_and_drops_internal_ones(tmp_path):
+    path = tmp_path / "untrimmed.ic"
+    nodes = "\n".join(f".ic v(xring.n{k}) = {k / 1000}" for k in range(120))
+    path.write_text(f"* Intermediate Transient Solution\n{nodes}\n.ic v(xbufi.n1#dbody) = 0.1\n.ic v(PH1P) = 0.62\n")
+    state = bench_rbuf.read_state(path)
+    assert state["ph1p"] == pytest.approx(0.62) and state["xring.n7"] == pytest.approx(0.007)
+    assert not any("#" in node for node in state)
+    with pytest.raises(sim.SimulationError):
+        bench_rbuf.read_state(tmp_path / "missing.ic")
+    path.write_text(".ic v(a) = 1\n")
+    with pytest.raises(sim.SimulationError):
+        bench_rbuf.read_state(path)
+
+
+def test_slope_over_the_codes_read(capsys):
+    from ondaq import search
+    falling = search.Trim("dtrim_i", 0, False)
+    rows = [{"code": code, "input_p": 0.35 - 0.004 * code, "input_n": 0.35} for code in (8, 4, 2, 3)]
+    bench_rbuf.check_slope(1, falling, rows)
+    assert figures(capsys.readouterr().out)["seed1_dtrim_i_slope_mv"] == pytest.approx(-4.0)
+    with pytest.raises(sim.SimulationError):
+        bench_rbuf.check_slope(1, search.Trim("strim_q", 2, True), rows)
+    with pytest.raises(sim.SimulationError):
+        bench_rbuf.check_slope(1, falling, rows[:1])
+
+
+class MiddleSeed:
+    """A seed whose search is refused at once, so every trim stays at its middle code."""
+    runs = []
+
+    def __init__(self, setup, text, number, svt):
+        self.folder, self.sensor, self.decisions, self.cpu = setup.folder, {}, {}, 0.0
+
+    def untrimmed(self):
+        return {"frequency": 4.5e9, "lag_deg": 93.0, "duty_i": 0.52, "duty_q": 0.49, "cycles": 20, "clocks": "",
+                "ring_lag_deg": 91.0}
+
+    def comparator(self, trim, chop, code, chosen):
+        return 0
+
+    def clocks_run(self, name, chosen):
+        self.runs.append(name)
+        raise AssertionError("the middle codes need no run of their own")
+
+
+def test_middle_codes_take_the_untrimmed_figures(monkeypatch, tmp_path):
+    setup = bench_rbuf.Setup(tmp_path / "header.spice", "", tmp_path, "tt", 0.7)
+    monkeypatch.setattr(bench_rbuf, "Seed", MiddleSeed)
+    result = bench_rbuf.one_seed(setup, "", 1, 0.03)
+    assert MiddleSeed.runs == []
+    assert result["measured"] == 1 and result["refused"] == 1
+    assert result["quad_deg"] == result["quad_untrimmed_deg"] == pytest.approx(3.0)
+    assert result["duty_i_pct"] == pytest.approx(2.0)
