@@ -33,18 +33,18 @@ MAP_SETTLE = 0.25e-9
 MAP_GUARD = 20e-12
 FIXED_CODE = 16
 
-# vctl dwells at the seed's band, each settled for two cycles before its read
+# vctl dwells after the start, each settled for two cycles before its read
 DWELL = 1.0e-9
 DWELL_SETTLE = 0.3e-9
 DWELL_ORDER = ("vtl", "vth", "vmid")
 
-# The map starts from ramped supplies as the loop bench does. The dwells restart from the
-# map's last point, with bias and split long settled, and the band moves from 31 to the
-# seed's band at time zero, so the first dwell waits one map dwell more.
+# Start from ramped supplies as the loop bench does; the ring holds its frequency from
+# about 5.5 ns at ss. A start from the map's last point instead needed gmin stepping for
+# the blocks that the map leaves out, which cost more than the 7 ns it saved.
 RAMP = 100e-12
 EN_AT = 0.2e-9
 KICK_AT = 3e-9
-START = MAP_DWELL
+START = 7e-9
 
 # 1.99 ps, because an exact 2 ps lost the time step at code changes in the ring bench. The
 # map, the start, the code reads and the comparator runs need no edge timing and take
@@ -169,11 +169,15 @@ def vctl_source(vctl):
     return f"vctl vctl 0 {vctl:.5f}"
 
 
-def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),), clock=False, ic=(),
-         vectors=(), data="run.txt", snapshot=None, step=STEP, keep_from=0.0, state=None):
-    lines = [f"* rbuf {title}", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS,
-             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
-    enable, driven = code_nets("en", 1, [(0.0, 1)])
+def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),), clock=False, ic=(), start=False,
+         vectors=(), data="run.txt", snapshot=None, step=STEP, keep_from=None, state=None):
+    lines = [f"* rbuf {title}", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS]
+    if start:
+        lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})"]
+        enable, driven = code_nets("en", 1, [(0.0, 0), (EN_AT, 1)])
+    else:
+        lines += ["vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
+        enable, driven = code_nets("en", 1, [(0.0, 1)])
     lines += driven + drive.ties()
     lines.append(vctl_source(vctl))
     nets = {}
@@ -210,9 +214,14 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
               f"xcomp vsp vsn {nets['cmpclk']} cmpout vdd 0 comp_mm",
               "xcmpload 0 vdd cmpout cmpout_load INVx1_ASAP7_75t_R"]
 
-    for k in range(0, len(ic), 12):
-        lines.append(".ic " + " ".join(ic[k:k + 12]))
-    lines.append(f".tran {step:.4g} {stop:.6g} {keep_from:.6g} {step:.4g}")
+    if start:
+        kept = stop - 4 * step if keep_from is None else keep_from
+        lines += [f"ikick 0 ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)", ".ic v(xsplit.hold)=0",
+                  f".tran {step:.4g} {stop:.6g} {kept:.6g} {step:.4g} uic"]
+    else:
+        for k in range(0, len(ic), 12):
+            lines.append(".ic " + " ".join(ic[k:k + 12]))
+        lines.append(f".tran {step:.4g} {stop:.6g} 0 {step:.4g}")
     lines += [".control"]
     if snapshot:
         # every vector stays, since the snapshot needs every node; only the kept span is stored
@@ -225,10 +234,9 @@ def deck(setup, seed_file, band, vctl, title, stop, codes, sel, chop=((0.0, 0),)
     return "\n".join(lines) + "\n"
 
 
-def map_deck(setup, seed_file, schedule, stop, step, data, vectors, state):
+def map_deck(setup, seed_file, schedule, stop, step, data, vectors):
     """Bias, split, ring and the three buffers at their middle trims with their outputs' loads,
-    band codes stepped from the ramped start and vctl on the vmid tap. The last point goes to
-    state for the dwells' restart."""
+    band codes stepped from the ramped start and vctl on the vmid tap."""
     lines = ["* rbuf map", f'.include "{setup.header}"', setup.cells, f'.include "{seed_file}"', OPTIONS,
              f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vdrv vdrv 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
              vctl_source("vmid")]
@@ -251,7 +259,7 @@ def map_deck(setup, seed_file, schedule, stop, step, data, vectors, state):
               f"ikick 0 ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)", ".ic v(xsplit.hold)=0",
               f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
               ".control", *sim.save_lines(vectors), "run", "rusage all", *sim.wrdata_lines(data, vectors),
-              f"wrnodev {state}", ".endc", ".end"]
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -384,20 +392,17 @@ class Seed:
         schedule = [(0.0, 0)] + [(MAP_START + (k - 1) * MAP_DWELL, code) for k, code in enumerate(MAP_CODES[1:], 1)]
         stop = MAP_START + (len(MAP_CODES) - 1) * MAP_DWELL
         vectors = RING + [f"v({tap})" for tap in TAPS]
-        self.run(map_deck(self.setup, self.file, schedule, stop, self.coarse, "map.txt", vectors, "map.ic"), "map")
+        self.run(map_deck(self.setup, self.file, schedule, stop, self.coarse, "map.txt", vectors), "map")
         t, wave = sim.read_wrdata(self.folder / "map.txt", RING_NAMES + list(TAPS))
         windows = [(MAP_START - MAP_DWELL + MAP_SETTLE, MAP_START - MAP_GUARD)]
         windows += [(moment + MAP_SETTLE, moment + MAP_DWELL - MAP_GUARD) for moment, _ in schedule[1:]]
         self.map_ghz = dict(zip(MAP_CODES, map_frequencies(t, wave["ph1p"] - wave["ph1n"], windows)))
         self.taps = {tap: mean_over(t, wave[tap], stop - MAP_DWELL, stop) for tap in TAPS}
         self.band = choose_code(self.map_ghz, F_TARGET / 1e9)
-        self.state = read_state(self.folder / "map.ic")
         return self.map_ghz
 
     def start(self):
-        """Dwells at vtl, vth and vmid at the seed's band from the map's last point, whose
-        frequencies give vctl. The deck's own blocks that the map left out (the sensor, the
-        comparator and the code buffers) take their operating point with the rest held."""
+        """The start at the seed's band, then dwells at vtl, vth and vmid, whose frequencies give vctl."""
         points = [(0.0, self.taps["vmid"])]
         windows = {}
         for index, tap in enumerate(DWELL_ORDER):
@@ -406,8 +411,8 @@ class Seed:
             windows[tap] = (begin + DWELL_SETTLE, begin + DWELL - MAP_GUARD)
         stop = START + len(DWELL_ORDER) * DWELL
         self.vctl = points
-        self.run(self.deck("start", stop, self.codes({}), 0, ic=ic_from(self.state), keep_from=START,
-                           snapshot="snapshot.raw", step=self.coarse), "start")
+        self.run(self.deck("start", stop, self.codes({}), 0, start=True, keep_from=START, snapshot="snapshot.raw",
+                           step=self.coarse), "start")
         self.state, t, wave = read_snapshot(self.folder / "snapshot.raw")
 
         # without bgood the split keeps pulling vba down and the ring never settles
