@@ -352,7 +352,9 @@ RING = ["v(ph1p)", "v(ph1n)"]
 RING_NAMES = ["ph1p", "ph1n"]
 QUARTER = ["v(ph5p)", "v(ph5n)"]
 QUARTER_NAMES = ["ph5p", "ph5n"]
-# each average is fed through two paths, whose mean is what it settles to
+# Each average is fed through two paths, whose mean is what it settles to. The reads and the
+# comparator runs preset the sensor's reference (xsense.half) to its divider's value, half
+# the supply, because it settles with the averages far more slowly than the start runs.
 SENSOR_NAMES = ["mux_p", "mux_p2", "mux_n", "mux_n2", "avg1_p", "avg1_n", "ph1p", "ph1n"]
 SENSOR = [f"v(xsense.{name})" for name in SENSOR_NAMES[:6]] + ["v(ph1p)", "v(ph1n)"]
 
@@ -499,7 +501,7 @@ class Seed:
         name = f"read_{trim.name}_{code}"
         data = f"{name}.txt"
         half = self.setup.vdd / 2
-        preset = {f"xsense.{node}": half for node in ("avg1_p", "avg_p", "avg1_n", "avg_n")}
+        preset = {f"xsense.{node}": half for node in ("half", "avg1_p", "avg_p", "avg1_n", "avg_n")}
         self.run(self.deck(name, CODE_SLOT, self.codes({**chosen, trim.name: code}), trim.sel,
                            ic=ic_from(self.state, preset), vectors=CLOCKS + SENSOR, data=data, step=self.coarse), name)
         t, wave = sim.read_wrdata(self.folder / data, CLOCK_NAMES + SENSOR_NAMES)
@@ -524,7 +526,8 @@ class Seed:
         key = (trim.name, code)
         if key not in self.decisions:
             row = self.read_code(trim, code, chosen)
-            preset = {"xsense.avg1_p": row["input_p"], "xsense.avg_p": row["input_p"],
+            preset = {"xsense.half": self.setup.vdd / 2,
+                      "xsense.avg1_p": row["input_p"], "xsense.avg_p": row["input_p"],
                       "xsense.avg1_n": row["input_n"], "xsense.avg_n": row["input_n"]}
             name = f"comp_{trim.name}_{code}"
             data = f"{name}.txt"
