@@ -665,6 +665,25 @@ Tied codes in the snapshot
    left out of the snapshot forced gmin stepping of about 150 CPU-s a run, so they are
    driven again.
 
+Unsettled sensor reference in the rbuf bench
+   dsense reads duty against xsense.half, a 100 kohm divider that settles together with
+   the averaging RC much more slowly than the 10 ns start. The bench took it from the
+   start's snapshot, so on tt seed 1 mux_n, which follows it, averaged 0.338 to 0.340 V
+   over the stepped dtrim_q run instead of 0.35 V (run begun 22:23:31 on 2026-12-23,
+   commit 2f2476f), and at the end of an untrimmed run it had fallen to 0.236 V (run begun
+   22:44:32, stopped). The searches therefore compared each duty with a low and moving
+   reference, and dtrim_i's slope came out at -8.57 mV a code against -5.72 mV with the
+   reference in place (run begun 22:53:15). The code reads and comparator runs now preset
+   xsense.half to half the supply. Seed 1, which calibrated before, now ends dtrim_i on
+   code 0 and is refused.
+
+A start from the map's last point
+   Restarting the dwells from the map's last point would save the 7 ns start, but the
+   sensor, the comparator and the code buffers, which the map leaves out, needed dynamic
+   gmin stepping for the operating point (1008 of the run's 6079 iterations), and the run
+   took 79 CPU-s against 67 for the whole start (tt seed 1, run begun 22:41:27 on
+   2026-12-23, stopped). The start from ramped supplies stays.
+
 Duty sink on the buffer
    A fixed 24 uA sink on pre_b pulled pre's common mode down until the buffer stopped at
    ss (25.9 % duty at the middle code). The steered units replaced it.

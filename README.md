@@ -181,7 +181,56 @@ ring at the corner, made in one run, and the bench prints each seed's frequency 
 16 and the ring's own ph1-to-ph5 error before the buffers. It replays the logic's calibration on the
 comparator's decisions and reads quadrature and duty after trim. A seed that can't be
 measured is reported with its reason, the other seeds still run, and the bench then
-fails. The modes bench runs the pairs' DC sweeps for the amplitude analysis, the mode
+fails.
+
+A seed of the rbuf bench costs a map run from ramped supplies, a start run at the seed's
+band with dwells at vtl, vth and vmid, and the untrimmed run of 20 cycles at the middle
+codes, whose last point is where every later run of the seed starts. The search then
+reads only the codes that it tries. Each of them gets a 0.6 ns run that averages the
+sensor's mux outputs and a 0.95 ns comparator run with the averages preset to those
+means, and each trim's slope is fitted over the codes read. The trimmed run follows
+unless every trim kept its middle code, as a refused search leaves them, in which case
+the untrimmed run's figures stand. The dummy dividers on ck_q and ck_3 stay in reset, so
+they are reduced to their clocked devices as in the loop bench. The code reads and the
+comparator runs preset the sensor's reference (xsense.half) to half the supply, because
+it had not settled in the start's snapshot (see the failure notes). Before, each
+searched trim was stepped through all 16 codes in one 10 ns run from the start's
+snapshot, and each comparator run lasted 1 ns.
+
+The table gives each seed before and after at tt, and after at ss and ff. The runs were
+begun on 2026-12-23: tt before at 22:23:31 (commit 2f2476f, 2110.8 CPU-s), tt after at
+22:53:15 (commit 0f00957, 1166.9 CPU-s), ss after at 23:04:50 (1395.5 CPU-s) and ff
+after at 23:18:28 (1387.6 CPU-s), on 2 cores with --jobs 2. Other benches shared the
+machine (load average about 11 on 8 cores), and the same map deck took 57 to 80 CPU-s
+at tt from run to run, so the CPU figures carry that spread. The bench still takes more
+than twice its 9 CPU-minutes a corner. The map, start and untrimmed runs alone cost 140
+to 220 CPU-s a seed, and a seed that calibrates needs 12 to 18 comparator runs of 7 to
+10 CPU-s each, beside as many code reads of 4 to 7 CPU-s.
+
+| seed | run | band | quadrature untrimmed (deg) | quadrature (deg) | duty I, Q (%) | dtrim_i, dtrim_q, strim_q | CPU-s |
+|---|---|---|---|---|---|---|---|
+| 1 | tt before | 19 | -7.16 | -0.74 | -2.57, -0.82 | 4, 9, 8 | 644 |
+| 2 | tt before | 14 | -25.85 | -25.85 | -12.56, 0.23 | 8, 8, 8 (refused) | 390 |
+| 3 | tt before | 17 | 1.69 | -4.54 | -1.39, 0.07 | 9, 8, 5 | 644 |
+| 4 | tt before | 17 | 1.27 | 1.27 | 2.61, 1.26 | 8, 8, 8 (refused) | 433 |
+| 1 | tt after | 19 | -7.14 | -7.14 | -5.68, -0.07 | 8, 8, 8 (refused) | 201 |
+| 2 | tt after | 14 | -25.83 | -25.83 | -12.56, 0.25 | 8, 8, 8 (refused) | 202 |
+| 3 | tt after | 17 | 1.70 | -2.66 | 0.16, 0.54 | 7, 7, 5 | 467 |
+| 4 | tt after | 17 | 1.29 | 1.29 | 2.61, 1.28 | 8, 8, 8 (refused) | 296 |
+| 1 | ss after | 23 | -17.59 | 0.54 | 1.63, 1.83 | 3, 10, 1 | 340 |
+| 2 | ss after | 20 | -27.71 | -27.71 | -22.11, -0.58 | 8, 8, 8 (refused) | 193 |
+| 3 | ss after | 21 | -1.96 | -3.46 | 0.23, 2.14 | 5, 6, 2 | 402 |
+| 4 | ss after | 22 | 9.13 | -0.74 | 1.24, 0.49 | 11, 7, 5 | 461 |
+| 1 | ff after | 16 | -11.70 | -11.70 | -7.56, -3.86 | 8, 8, 8 (refused) | 289 |
+| 2 | ff after | 10 | -39.00 | -39.00 | -12.77, 1.00 | 8, 8, 8 (refused) | 269 |
+| 3 | ff after | 12 | 7.29 | -4.32 | 0.54, 0.90 | 9, 7, 3 | 531 |
+| 4 | ff after | 12 | -0.43 | -0.43 | 2.17, 2.83 | 8, 8, 8 (refused) | 298 |
+
+Seed 1 calibrated before only because the stepped run compared its duty with the low
+reference. The untrimmed figures moved by at most 0.02 degrees and 0.02 % with the
+dummy dividers reduced. AB_TEXT
+
+The modes bench runs the pairs' DC sweeps for the amplitude analysis, the mode
 boundary with the tails driven through transistor mirrors, the sequenced start to codes 0
 and 31, and the held-open ring with bias and split under seeds 1 to 4 at band 0's slow end
 and band 31's fast end, where range_mismatch counts the seeds that miss 3.0 or 4.5 GHz.
@@ -221,7 +270,8 @@ Runs outside CI, whose results are recorded here or in the documents:
   settling runs of the same benches gave 104, 104 and 212 ns. The ring, split and loop
   bench have changed since, and the whole loop has not run on the present design.
 - `make mismatch CORNER=tt` runs the rbuf bench on seeds 1 to 20. It has not been run; at
-  7 to 11 CPU-minutes a seed it needs about 3 CPU-hours a corner.
+  190 to 530 CPU-s a seed, as in the rbuf runs of 2026-12-23 above, it needs one to three
+  CPU-hours a corner.
 - `make crossings` runs the block benches and a short ring check at four crossings of the
   ranges. Its runs on the circuits of 2026-12-22 and on the tree with the core's own
   flip-flop (begun at 14:18 on 2026-12-23) are recorded in the crossings document.
