@@ -674,8 +674,9 @@ Unsettled sensor reference in the rbuf bench
    22:44:32, stopped). The searches therefore compared each duty with a low and moving
    reference, and dtrim_i's slope came out at -8.57 mV a code against -5.72 mV with the
    reference in place (run begun 22:53:15). The code reads and comparator runs now preset
-   xsense.half to half the supply. Seed 1, which calibrated before, now ends dtrim_i on
-   code 0 and is refused.
+   xsense.half to half the supply. Seed 1's dtrim_i then ends on code 1 instead of 4
+   (former bench with the preset, run begun 23:31:55), or on code 0 and is refused after
+   the bench's CPU cuts, where the comparator's decision at code 1 sits at its threshold.
 
 A start from the map's last point
    Restarting the dwells from the map's last point would save the 7 ns start, but the

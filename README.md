@@ -226,9 +226,24 @@ to 220 CPU-s a seed, and a seed that calibrates needs 12 to 18 comparator runs o
 | 3 | ff after | 12 | 7.29 | -4.32 | 0.54, 0.90 | 9, 7, 3 | 531 |
 | 4 | ff after | 12 | -0.43 | -0.43 | 2.17, 2.83 | 8, 8, 8 (refused) | 298 |
 
-Seed 1 calibrated before only because the stepped run compared its duty with the low
-reference. The untrimmed figures moved by at most 0.02 degrees and 0.02 % with the
-dummy dividers reduced. AB_TEXT
+The untrimmed figures moved by at most 0.02 degrees and 0.02 % with the dummy dividers
+reduced. To tell the cuts from the reference, the former bench was run once more at tt
+with only the reference preset added (begun at 23:31:55 on 2026-12-23, 1955.4 CPU-s).
+
+| seed | run | band | quadrature untrimmed (deg) | quadrature (deg) | duty I, Q (%) | dtrim_i, dtrim_q, strim_q | CPU-s |
+|---|---|---|---|---|---|---|---|
+| 1 | tt former, reference preset | 19 | -7.16 | 1.40 | 0.43, 0.96 | 1, 6, 8 | 570 |
+| 2 | tt former, reference preset | 14 | -25.85 | -25.85 | -12.56, 0.23 | 8, 8, 8 (refused) | 367 |
+| 3 | tt former, reference preset | 17 | 1.69 | -2.84 | 0.08, 0.53 | 7, 7, 5 | 621 |
+| 4 | tt former, reference preset | 17 | 1.27 | 1.27 | 2.61, 1.26 | 8, 8, 8 (refused) | 397 |
+
+Seeds 2, 3 and 4 made the same searches, trial for trial, as the bench after the cuts,
+and seed 3's trimmed figures differ by 0.18 degrees and 0.08 % because its trimmed run
+now starts from the untrimmed run's last point. The code reads agree with the stepped
+reads within 5.2 mV, and within 0.8 mV on seed 1's dtrim_i. Seed 1 parts at dtrim_i's
+code 1, where the sensor reads 0.45 mV after the cuts and 0.52 mV before, so close to
+the comparator's own threshold that it decided the other way, and the search ends on
+code 0 and is refused instead of ending on code 1.
 
 The modes bench runs the pairs' DC sweeps for the amplitude analysis, the mode
 boundary with the tails driven through transistor mirrors, the sequenced start to codes 0
