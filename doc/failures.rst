@@ -355,8 +355,33 @@ Swing reference on the 440 uA trim copy (open)
    margin is -3.6 % at ss, +1.7 % at tt and -3.5 % at ff (ring bench runs begun at 19:25 on
    2026-12-23, commit 0843a99). At ff the hot end runs 21 % faster than the cold end at
    code 0 and 4 % slower at code 16. Because pt follows trk, a higher trk also widens the
-   swing and cancels part of its own step. The cause of the hot end's speed at the low codes
-   is not yet shown by a run.
+   swing and cancels part of its own step.
+
+   A swing reference of its own (a 176-fin diode on a 440 uA mirror of the untrimmed ibr,
+   branch s7-drift, commit 02d7cc1) gave trk -10.5/+11.4 % at ff and -10.6/+11.9 % at ss
+   at the cold end, but only about -7/+6.5 % at the hot end, and moved the ff drift margin
+   from -3.41 to -1.57 % (ring bench at ff, runs begun at 23:29 and 23:04 on 2026-12-23).
+   It was not taken into the design: the loop bench's step error at tt rose from 18.50 to
+   20.37 %, over the step_agreement row (runs begun at 23:15 and 22:43), and the ring
+   bench's probe at ss fitted the tuning pole at 75 MHz against 114 MHz before (runs begun
+   at 23:11 and 23:13). Own held-open runs at ff and trk 32 on that branch (begun at 22:24
+   to 22:35) show where the hot end's speed at the low codes comes from:
+
+   * The ring's current at code 0 is 1.25 mA cold and 1.62 mA hot (+29 %). About 6 points
+     come from the fine current (78 uA cold, 111 uA hot at vmid), because the V-to-I's
+     follower sits in weak inversion and its Vsg falls from 0.237 to 0.135 V. The rest
+     reaches the tails from ibr through the trim and the mirrors.
+   * At code 0 the ring swings fully and follows the current and the swing, and the swing
+     reference falls with temperature as a diode does (0.326 to 0.292 V in the ring). The
+     hot end runs 22 % faster at code 0, 12 % at code 4 and 5 % at code 8.
+   * At code 16 the swing is not complete and the ring's own slowdown at 125 C wins, so
+     the hot end runs 3 % slower.
+   * At the hot end the replica amplifier runs out of headroom (its tail node at 57 to
+     91 mV, rep 18 to 39 mV below the reference against 3 to 4 mV cold), which is why trk
+     reaches only about 7 % there.
+
+   The next attempt is a swing reference whose voltage does not fall with temperature, or
+   a follower whose Vsg moves less, with the replica amplifier given headroom at the hot end.
 
 Mode boundary
 -------------
