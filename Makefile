@@ -7,7 +7,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 SIGNOFF_BENCHES := ring loop model rbuf modes
-BLOCK_BENCHES := pump bias div outbuf
+BLOCK_BENCHES := pump bias div outbuf count
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec

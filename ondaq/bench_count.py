@@ -1,0 +1,289 @@
+"""Ripple counter bench: hcount behind div2 at the corner's top and bottom ck_half rates, and held with ck_half stopped."""
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import drive, measure, sim, tile_data
+
+BITS = 14
+
+# The count is read 2 ns after the gate has surely closed (three ck_half periods after
+# count_run falls), well before the logic's read 20 ns after it.
+READ_WAIT = 2e-9
+RESET_CYCLES = 6
+STEPS_PER_PERIOD = 25
+
+# The bottom-rate run stopped at a step of 17 ps, with the step too small in the clock buffer
+MAX_STEP = 5e-12
+RAMP = "pwl(0 0 100p {vdd})"
+
+# The drive clock starts once the supplies are up
+CLOCK_DELAY = 0.3e-9
+BENCH_CELLS = (drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW, "INVx1_ASAP7_75t_R")
+
+# ck_half periods a window: the first reaches bit 6, the second ends on a long carry
+WINDOWS = {"top": (100, 31), "bottom": (24, 15)}
+
+# count_run is asynchronous to ck_half, so each window starts at a different phase of it
+PHASES = (0.37, 0.81)
+
+# Hold deck at the top rate: ck_half periods a window and the level ck_half then stops at.
+# 100 and 45 leave stages at 1 and at 0 with their clock high and with it low.
+HOLD_WINDOWS = ((100, 1), (45, 0))
+HOLD = 1.0e-6
+
+# A 20 ps limit lost the step in the supply ramp
+HOLD_MAX_STEP = 10e-12
+NAMES = ["ck_half", "gate", "gck", "vcount"] + [f"q{bit}" for bit in range(BITS)]
+
+
+def rates(corner, data=None):
+    """Top and bottom ck_half rates in Hz: the ring's band map at every vctl end, over 2."""
+    data = data or tile_data.load()
+    if corner not in data["corners"]:
+        raise tile_data.DataError(f"the band map has no {corner} corner")
+    found = [value for ends in data["corners"][corner]["f_ghz"].values() for value in ends]
+    if not found:
+        raise tile_data.DataError(f"the band map of {corner} is empty")
+    return max(found) * 1e9 / 2, min(found) * 1e9 / 2
+
+
+def schedule(frequency, windows):
+    """Times of count_rstn and count_run for the windows, and the read time after each."""
+    period = 1 / frequency
+    time_now = CLOCK_DELAY + RESET_CYCLES * period / 2 + 1e-9
+    clears, runs, reads = [], [], []
+    for edges, phase in zip(windows, PHASES):
+        clears.append((time_now, time_now + 1e-9))
+        start = time_now + 1e-9 + (4 + phase) * period
+        stop = start + edges * period
+        runs.append((start, stop))
+        reads.append(stop + 3 * period + READ_WAIT)
+        time_now = reads[-1] + 0.5e-9
+    return clears, runs, reads
+
+
+def hold_schedule(frequency):
+    """ck_half as (time, level) steps, with the clears, the run windows and the holds, each
+    hold (begin, end, level) starting once its window's gate has closed and the ripple settled."""
+    period = 1 / frequency
+    clock, clears, runs, holds = [(0.0, 0)], [], [], []
+    time_now = CLOCK_DELAY
+    for (edges, level), phase in zip(HOLD_WINDOWS, PHASES):
+        clear = time_now + RESET_CYCLES * period
+        clears.append((clear, clear + 1e-9))
+        start = clear + 1e-9 + (4 + phase) * period
+        stop = start + edges * period
+        runs.append((start, stop))
+        cycles = int(np.ceil((stop + 3 * period + READ_WAIT - time_now) / period))
+        for cycle in range(cycles):
+            clock += [(time_now + cycle * period, 1), (time_now + (cycle + 0.5) * period, 0)]
+        begin = time_now + cycles * period
+        if level:
+            clock.append((begin, 1))
+        holds.append((begin + READ_WAIT, begin + READ_WAIT + HOLD, level))
+        time_now = begin + READ_WAIT + HOLD + period
+    return clock, clears, runs, holds
+
+
+def bit_changes(pairs, idle):
+    """(time, level) steps of a bit that is idle outside each (on, off) pair."""
+    changes = [(0.0, idle)]
+    for on, off in pairs:
+        changes += [(on, 1 - idle), (off, idle)]
+    return changes
+
+
+def clear_changes(clears):
+    """count_rstn low from power-up to the end of the first clear, as the logic holds it
+    before its first count, then low again in each later clear."""
+    return [(0.0, 0)] + bit_changes(clears, 1)[2:]
+
+
+def word(levels, vdd):
+    """The count from q13 .. q0 at one time, or None when a bit sits between the rails."""
+    value = 0
+    for bit, level in enumerate(levels):
+        if 0.2 * vdd < level < 0.8 * vdd:
+            return None
+        value |= int(level > vdd / 2) << bit
+    return value
+
+
+def gated_edges(ck_rises, gate_rises, gate_falls):
+    """ck_half rising edges inside each window that the gate was open."""
+    return [int(np.count_nonzero((ck_rises > start) & (ck_rises < stop))) for start, stop in zip(gate_rises, gate_falls)]
+
+
+def head(header, cells, title):
+    return [title,
+            f'.include "{header}"',
+            cells,
+
+            # the loop bench's options: the divider bench's stopped the bottom-rate run
+            ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17",
+            f"vdd vdd 0 {RAMP}",
+            f"vdrv vdrv 0 {RAMP}",
+            f"vcount vdd_count 0 {RAMP}"]
+
+
+def counter():
+    outputs = " ".join(f"q{bit}" for bit in reversed(range(BITS)))
+    lines = [f"xcount ck_half count_run count_rstn {outputs} vdd_count 0 hcount"]
+
+    # each bit into the first gate of the logic's synchroniser
+    lines += [f"xload{bit} 0 vdd q{bit} q{bit}_load INVx1_ASAP7_75t_R" for bit in range(BITS)]
+    return lines
+
+
+def control(data, step, stop, max_step):
+    vectors = ["v(ck_half)", "v(xcount.gate)", "v(xcount.gck)", "i(vcount)"] + [f"v(q{bit})" for bit in range(BITS)]
+    return [".control",
+            *sim.save_lines(vectors),
+            f"tran {step:.4g} {stop:.6g} 0 {max_step:.4g}",
+            *sim.wrdata_lines(data, vectors),
+            "rusage all",
+            ".endc",
+            ".end"]
+
+
+def deck(header, cells, folder, frequency, name):
+    drive_frequency = 2 * frequency
+    clears, runs, reads = schedule(frequency, WINDOWS[name])
+    step = min(MAX_STEP, 1 / drive_frequency / STEPS_PER_PERIOD)
+    lines = head(header, cells, f"* hcount behind div2, ck_half at {frequency / 1e9:.3f} GHz")
+    lines += drive.clock_source("ck_drv", drive_frequency, CLOCK_DELAY)
+    lines += drive.bit_source("rstn", [(0.0, 0), (CLOCK_DELAY + RESET_CYCLES / drive_frequency, 1)])
+    lines += drive.bit_source("count_rstn", clear_changes(clears))
+    lines += drive.bit_source("count_run", bit_changes(runs, 0))
+    lines += drive.ties()
+    lines += ["xdiv2 ck_drv rstn ck_half ck_halfb vdd 0 div2",
+              f"xdiv69 ck_half {drive.static_code('msel', 2, 3)} rstn ck_div vdd 0 div69"]
+    lines += counter()
+    data = folder / f"{name}.txt"
+    lines += control(data, step, reads[-1] + 0.1e-9, step)
+    return "\n".join(lines) + "\n", data, runs, reads
+
+
+def hold_deck(header, cells, folder, frequency):
+    """ck_half from a source, so that it stops at a clean level: div2 would hold its own
+    state on charge with its clock stopped."""
+    clock, clears, runs, holds = hold_schedule(frequency)
+    step = min(MAX_STEP, 1 / frequency / STEPS_PER_PERIOD)
+    lines = head(header, cells, f"* hcount held with ck_half stopped, ck_half at {frequency / 1e9:.3f} GHz")
+
+    # with a 20 ps limit the kit buffer lost the step on the first clock edge
+    lines += [line for line in drive.bit_source("ck_half", clock) if not line.startswith("xck_half_buf")]
+    lines += ["rck_half ck_half_src ck_half 200"]
+    lines += drive.bit_source("count_rstn", clear_changes(clears))
+    lines += drive.bit_source("count_run", bit_changes(runs, 0))
+    lines += counter()
+    data = folder / "hold.txt"
+    lines += control(data, step, holds[-1][1] + 0.1e-9, HOLD_MAX_STEP)
+    return "\n".join(lines) + "\n", data, holds
+
+
+def counts(t, wave, vdd, frequency, reads, name):
+    """Checks each window's count at its read against the ck_half edges that the gate let through;
+    the expected counts, or None when the gate did not open and close once a window."""
+    level = vdd / 2
+    ck_rises = measure.crossings(t, wave["ck_half"], level, "rise")
+    gck_rises = measure.crossings(t, wave["gck"], level, "rise")
+    gate_rises = measure.crossings(t, wave["gate"], level, "rise")
+    gate_falls = measure.crossings(t, wave["gate"], level, "fall")
+    print(f"{name}_gate_windows = {min(gate_rises.size, gate_falls.size)}")
+    if gate_rises.size != len(reads) or gate_falls.size != len(reads):
+        return None, False
+    span = (t >= gate_rises[0]) & (t <= gate_falls[0])
+    power = -vdd * np.trapezoid(wave["vcount"][span], t[span]) / (gate_falls[0] - gate_rises[0])
+    print(f"{name}_power_uw = {power * 1e6:.2f}")
+
+    good = True
+    expected = gated_edges(ck_rises, gate_rises, gate_falls)
+    clocked = gated_edges(gck_rises, gate_rises, gate_falls + 0.5 / frequency)
+    for index, read in enumerate(reads):
+        at = np.searchsorted(t, read)
+        count = word([wave[f"q{bit}"][at] for bit in range(BITS)], vdd)
+        ok = count == expected[index] == clocked[index]
+        print(f"{name}_expected_{index} = {expected[index]}")
+        print(f"{name}_gck_edges_{index} = {clocked[index]}")
+        print(f"{name}_count_{index} = {-1 if count is None else count}")
+        print(f"{name}_ok_{index} = {int(ok)}")
+        good &= ok
+    return expected, good
+
+
+def rate_run(header, cells, folder, frequency, name, vdd):
+    """One deck; True when every window's count equals its gated ck_half edges, with CPU time and points."""
+    text, data, _, reads = deck(header, cells, folder, frequency, name)
+    log, _ = sim.run(text, folder, name)
+    seconds, points = sim.cpu_seconds(log)
+    t, wave = sim.read_wrdata(data, NAMES)
+    _, good = counts(t, wave, vdd, frequency, reads, name)
+    return good, seconds, points
+
+
+def hold_run(header, cells, folder, frequency, vdd):
+    """The hold deck; True when every count is exact and every bit keeps its rail through the
+    whole hold, with CPU time and points."""
+    text, data, holds = hold_deck(header, cells, folder, frequency)
+    log, _ = sim.run(text, folder, "hold")
+    seconds, points = sim.cpu_seconds(log)
+    t, wave = sim.read_wrdata(data, NAMES)
+    expected, good = counts(t, wave, vdd, frequency, [begin for begin, _, _ in holds], "hold")
+    if expected is None:
+        return False, seconds, points
+    for index, (begin, end, level) in enumerate(holds):
+        span = (t >= begin) & (t <= end)
+        bits = np.array([wave[f"q{bit}"][span] for bit in range(BITS)])
+        held = [word(column, vdd) for column in bits.T]
+        margin = np.minimum(bits, vdd - bits).max(axis=1).max()
+        stopped = wave["ck_half"][span]
+        clock_held = bool(np.all(stopped > 0.8 * vdd) if level else np.all(stopped < 0.2 * vdd))
+        ok = clock_held and len(held) > 1 and all(value == expected[index] for value in held)
+        print(f"hold_{index}_clock_level = {level}")
+        print(f"hold_{index}_us = {(end - begin) * 1e6:.3f}")
+        print(f"hold_{index}_count_end = {-1 if held[-1] is None else held[-1]}")
+        print(f"hold_{index}_off_rail_mv = {margin * 1e3:.1f}")
+        print(f"hold_{index}_ok = {int(ok)}")
+        good &= ok
+    return good, seconds, points
+
+
+def main():
+    begun = time.strftime("%Y-%m-%d %H:%M")
+    header, netlist, folder = sim.context()
+    header, folder = Path(header).resolve(), Path(folder).resolve()
+    vdd = sim.header_vdd(header)
+    cells = sim.cells_text(netlist, folder, BENCH_CELLS)
+    corner = sim.corner_name()
+    data = tile_data.load()
+    top, bottom = rates(corner, data)
+    ring = [run for run in data["runs"] if run.get("bench") == "ring" and run.get("corner") == corner]
+    source = f"ring run begun {ring[0]['begun']} on {ring[0]['commit'][:7]}" if ring else "no ring run named"
+    print(f"begun {begun}, corner {corner}, band map of the tile data from the {source}")
+    print(f"top_ghz = {top / 1e9:.3f}")
+    print(f"bottom_ghz = {bottom / 1e9:.3f}")
+
+    passed, total = True, 0.0
+    for name, frequency in (("top", top), ("bottom", bottom)):
+        ok, seconds, points = rate_run(header, cells, folder, frequency, name, vdd)
+        print(f"{name}_cpu_s = {seconds:.1f}")
+        print(f"{name}_points = {points}")
+        passed &= ok
+        total += seconds
+    ok, seconds, points = hold_run(header, cells, folder, top, vdd)
+    print(f"hold_cpu_s = {seconds:.1f}")
+    print(f"hold_points = {points}")
+    passed &= ok
+    total += seconds
+    print(f"count_cpu_s = {total:.1f}")
+    print(f"count {'pass' if passed else 'fail'} at {corner}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
