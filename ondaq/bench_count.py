@@ -118,13 +118,19 @@ def gated_edges(ck_rises, gate_rises, gate_falls):
     return [int(np.count_nonzero((ck_rises > start) & (ck_rises < stop))) for start, stop in zip(gate_rises, gate_falls)]
 
 
+def source_only(lines, node):
+    """A clock's source through 200 ohm in place of its kit buffer, whose inner node lost the step
+    first under trap."""
+    return [line for line in lines if not line.startswith(f"x{node}_buf")] + [f"r{node} {node}_src {node} 200"]
+
+
 def head(header, cells, title):
     return [title,
             f'.include "{header}"',
             cells,
 
-            # the loop bench's options: the divider bench's stopped the bottom-rate run
-            ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17",
+            # the loop bench's options under gear, since trap lost the step at ff's bottom rate
+            ".option method=gear klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17",
             f"vdd vdd 0 {RAMP}",
             f"vdrv vdrv 0 {RAMP}",
             f"vcount vdd_count 0 {RAMP}"]
@@ -155,7 +161,7 @@ def deck(header, cells, folder, frequency, name):
     clears, runs, reads = schedule(frequency, WINDOWS[name])
     step = min(MAX_STEP, 1 / drive_frequency / STEPS_PER_PERIOD)
     lines = head(header, cells, f"* hcount behind div2, ck_half at {frequency / 1e9:.3f} GHz")
-    lines += drive.clock_source("ck_drv", drive_frequency, CLOCK_DELAY)
+    lines += source_only(drive.clock_source("ck_drv", drive_frequency, CLOCK_DELAY), "ck_drv")
     lines += drive.bit_source("rstn", [(0.0, 0), (CLOCK_DELAY + RESET_CYCLES / drive_frequency, 1)])
     lines += drive.bit_source("count_rstn", clear_changes(clears))
     lines += drive.bit_source("count_run", bit_changes(runs, 0))
@@ -174,10 +180,7 @@ def hold_deck(header, cells, folder, frequency):
     clock, clears, runs, holds = hold_schedule(frequency)
     step = min(MAX_STEP, 1 / frequency / STEPS_PER_PERIOD)
     lines = head(header, cells, f"* hcount held with ck_half stopped, ck_half at {frequency / 1e9:.3f} GHz")
-
-    # with a 20 ps limit the kit buffer lost the step on the first clock edge
-    lines += [line for line in drive.bit_source("ck_half", clock) if not line.startswith("xck_half_buf")]
-    lines += ["rck_half ck_half_src ck_half 200"]
+    lines += source_only(drive.bit_source("ck_half", clock), "ck_half")
     lines += drive.bit_source("count_rstn", clear_changes(clears))
     lines += drive.bit_source("count_run", bit_changes(runs, 0))
     lines += counter()
