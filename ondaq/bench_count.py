@@ -20,6 +20,10 @@ STEPS_PER_PERIOD = 25
 MAX_STEP = 5e-12
 RAMP = "pwl(0 0 100p {vdd})"
 
+# ff's top-rate deck loses the step under gear at 3.07 ns and its bottom-rate deck under trap
+# at 10.4 ns, so a deck that loses it under one method runs again under the other
+METHODS = ("trap", "gear")
+
 # The drive clock starts once the supplies are up
 CLOCK_DELAY = 0.3e-9
 BENCH_CELLS = (drive.BUFFER, drive.TIE_HIGH, drive.TIE_LOW, "INVx1_ASAP7_75t_R")
@@ -119,18 +123,18 @@ def gated_edges(ck_rises, gate_rises, gate_falls):
 
 
 def source_only(lines, node):
-    """A clock's source through 200 ohm in place of its kit buffer, whose inner node lost the step
-    first under trap."""
-    return [line for line in lines if not line.startswith(f"x{node}_buf")] + [f"r{node} {node}_src {node} 200"]
+    """A clock straight from its source, without the kit buffer. Under trap the buffer's inner
+    node lost the step, and under gear so did the clock node when fed through 200 ohm."""
+    return [line.replace(f" {node}_src ", f" {node} ") for line in lines if not line.startswith(f"x{node}_buf")]
 
 
-def head(header, cells, title):
+def head(header, cells, title, method):
     return [title,
             f'.include "{header}"',
             cells,
 
-            # the loop bench's options under gear, since trap lost the step at ff's bottom rate
-            ".option method=gear klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17",
+            # the loop bench's options
+            f".option method={method} klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17",
             f"vdd vdd 0 {RAMP}",
             f"vdrv vdrv 0 {RAMP}",
             f"vcount vdd_count 0 {RAMP}"]
@@ -156,11 +160,11 @@ def control(data, step, stop, max_step):
             ".end"]
 
 
-def deck(header, cells, folder, frequency, name):
+def deck(header, cells, folder, frequency, name, method):
     drive_frequency = 2 * frequency
     clears, runs, reads = schedule(frequency, WINDOWS[name])
     step = min(MAX_STEP, 1 / drive_frequency / STEPS_PER_PERIOD)
-    lines = head(header, cells, f"* hcount behind div2, ck_half at {frequency / 1e9:.3f} GHz")
+    lines = head(header, cells, f"* hcount behind div2, ck_half at {frequency / 1e9:.3f} GHz", method)
     lines += source_only(drive.clock_source("ck_drv", drive_frequency, CLOCK_DELAY), "ck_drv")
     lines += drive.bit_source("rstn", [(0.0, 0), (CLOCK_DELAY + RESET_CYCLES / drive_frequency, 1)])
     lines += drive.bit_source("count_rstn", clear_changes(clears))
@@ -174,12 +178,12 @@ def deck(header, cells, folder, frequency, name):
     return "\n".join(lines) + "\n", data, runs, reads
 
 
-def hold_deck(header, cells, folder, frequency):
+def hold_deck(header, cells, folder, frequency, method):
     """ck_half from a source, so that it stops at a clean level: div2 would hold its own
     state on charge with its clock stopped."""
     clock, clears, runs, holds = hold_schedule(frequency)
     step = min(MAX_STEP, 1 / frequency / STEPS_PER_PERIOD)
-    lines = head(header, cells, f"* hcount held with ck_half stopped, ck_half at {frequency / 1e9:.3f} GHz")
+    lines = head(header, cells, f"* hcount held with ck_half stopped, ck_half at {frequency / 1e9:.3f} GHz", method)
     lines += source_only(drive.bit_source("ck_half", clock), "ck_half")
     lines += drive.bit_source("count_rstn", clear_changes(clears))
     lines += drive.bit_source("count_run", bit_changes(runs, 0))
@@ -219,10 +223,25 @@ def counts(t, wave, vdd, frequency, reads, name):
     return expected, good
 
 
+def run_deck(build, folder, name):
+    """Runs the deck that build(method) writes under each method in turn, until one keeps the
+    step; the log, and the rest of what build returned."""
+    for method in METHODS:
+        text, *rest = build(method)
+        try:
+            log, _ = sim.run(text, folder, name)
+        except sim.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or method == METHODS[-1]:
+                raise
+            print(f"{name} lost the step under {method}")
+            continue
+        print(f"{name} ran under {method}")
+        return log, rest
+
+
 def rate_run(header, cells, folder, frequency, name, vdd):
     """One deck; True when every window's count equals its gated ck_half edges, with CPU time and points."""
-    text, data, _, reads = deck(header, cells, folder, frequency, name)
-    log, _ = sim.run(text, folder, name)
+    log, (data, _, reads) = run_deck(lambda method: deck(header, cells, folder, frequency, name, method), folder, name)
     seconds, points = sim.cpu_seconds(log)
     t, wave = sim.read_wrdata(data, NAMES)
     _, good = counts(t, wave, vdd, frequency, reads, name)
@@ -232,8 +251,7 @@ def rate_run(header, cells, folder, frequency, name, vdd):
 def hold_run(header, cells, folder, frequency, vdd):
     """The hold deck; True when every count is exact and every bit keeps its rail through the
     whole hold, with CPU time and points."""
-    text, data, holds = hold_deck(header, cells, folder, frequency)
-    log, _ = sim.run(text, folder, "hold")
+    log, (data, holds) = run_deck(lambda method: hold_deck(header, cells, folder, frequency, method), folder, "hold")
     seconds, points = sim.cpu_seconds(log)
     t, wave = sim.read_wrdata(data, NAMES)
     expected, good = counts(t, wave, vdd, frequency, [begin for begin, _, _ in holds], "hold")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ondaq import bench_count, tile_data
+from ondaq import bench_count, drive, tile_data
 
 
 def band_map(ends):
@@ -69,3 +69,9 @@ def test_hold_schedule_stops_the_clock_at_each_level_after_the_gate_closes():
 
 def test_clear_changes_hold_the_clear_from_power_up():
     assert bench_count.clear_changes([(1, 2), (3, 4)]) == [(0.0, 0), (2, 1), (3, 0), (4, 1)]
+
+
+def test_source_only_drives_the_clock_node_without_a_buffer():
+    lines = bench_count.source_only(drive.clock_source("ck_drv", 1e9, 0.3e-9), "ck_drv")
+    assert len(lines) == 1
+    assert lines[0].startswith("vck_drv_src ck_drv 0 pulse(")
