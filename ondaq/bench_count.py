@@ -123,8 +123,8 @@ def gated_edges(ck_rises, gate_rises, gate_falls):
 
 
 def source_only(lines, node):
-    """A clock straight from its source, without the kit buffer. Under trap the buffer's inner
-    node lost the step, and under gear so did the clock node when fed through 200 ohm."""
+    """A drive straight from its source, without the kit buffer. Under trap the clock buffer's
+    inner node lost the step, and under gear so did the clock node when fed through 200 ohm."""
     return [line.replace(f" {node}_src ", f" {node} ") for line in lines if not line.startswith(f"x{node}_buf")]
 
 
@@ -185,8 +185,10 @@ def hold_deck(header, cells, folder, frequency, method):
     step = min(MAX_STEP, 1 / frequency / STEPS_PER_PERIOD)
     lines = head(header, cells, f"* hcount held with ck_half stopped, ck_half at {frequency / 1e9:.3f} GHz", method)
     lines += source_only(drive.bit_source("ck_half", clock), "ck_half")
-    lines += drive.bit_source("count_rstn", clear_changes(clears))
-    lines += drive.bit_source("count_run", bit_changes(runs, 0))
+
+    # ff lost the step in the kit buffer of count_rstn under trap and gear alike
+    lines += source_only(drive.bit_source("count_rstn", clear_changes(clears)), "count_rstn")
+    lines += source_only(drive.bit_source("count_run", bit_changes(runs, 0)), "count_run")
     lines += counter()
     data = folder / "hold.txt"
     lines += control(data, step, holds[-1][1] + 0.1e-9, HOLD_MAX_STEP)
