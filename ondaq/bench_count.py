@@ -39,8 +39,8 @@ PHASES = (0.37, 0.81)
 HOLD_WINDOWS = ((100, 1), (45, 0))
 HOLD = 1.0e-6
 
-# A 20 ps limit lost the step in the supply ramp
-HOLD_MAX_STEP = 10e-12
+# A 20 ps limit lost the step in the supply ramp at tt, 10 ps at ff's first counted edges
+HOLD_MAX_STEP = 5e-12
 NAMES = ["ck_half", "gate", "gck", "vcount"] + [f"q{bit}" for bit in range(BITS)]
 
 
