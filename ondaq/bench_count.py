@@ -235,7 +235,9 @@ def run_deck(build, folder, name):
         except sim.SimulationError as error:
             if "timestep too small" not in str(error).lower() or method == METHODS[-1]:
                 raise
-            print(f"{name} lost the step under {method}")
+            log = Path(folder) / f"{name}.log"
+            log.replace(log.with_name(f"{name}_{method}.log"))
+            print(f"{name} lost the step under {method}, see {name}_{method}.log")
             continue
         print(f"{name} ran under {method}")
         return log, rest
