@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 380 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 350 0 0 {name=l10 lab=cn}
 C {lab_pin.sym} 220 320 0 1 {name=l11 lab=cp}
 C {lab_pin.sym} 220 350 0 1 {name=l12 lab=vdd}
-T {2 fins: cp follows cn within a few ps} 310 340 0 0 0.2 0.2 {}
+T {2 fins: cp drives four gates, close behind cn} 310 340 0 0 0.2 0.2 {}
 C {nfet.sym} 200 470 0 0 {name=N4 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 220 440 0 1 {name=l13 lab=cp}
 C {lab_pin.sym} 180 470 0 0 {name=l14 lab=cn}
@@ -87,19 +87,19 @@ C {lab_pin.sym} 1020 260 0 1 {name=l45 lab=mf1}
 C {lab_pin.sym} 980 230 0 0 {name=l46 lab=cn}
 C {lab_pin.sym} 1020 200 0 1 {name=l47 lab=a}
 C {lab_pin.sym} 1020 230 0 1 {name=l48 lab=vdd}
-T {1 fin} 1110 220 0 0 0.2 0.2 {}
+T {1 fin, as N11} 1110 220 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 350 0 0 {name=N13 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1020 320 0 1 {name=l49 lab=a}
 C {lab_pin.sym} 980 350 0 0 {name=l50 lab=cp}
 C {lab_pin.sym} 1020 380 0 1 {name=l51 lab=mf2}
 C {lab_pin.sym} 1020 350 0 1 {name=l52 lab=vss}
-T {1 fin} 1110 340 0 0 0.2 0.2 {}
+T {1 fin, as N11} 1110 340 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 470 0 0 {name=N14 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1020 440 0 1 {name=l53 lab=mf2}
 C {lab_pin.sym} 980 470 0 0 {name=l54 lab=b}
 C {lab_pin.sym} 1020 500 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1020 470 0 1 {name=l56 lab=vss}
-T {1 fin} 1110 460 0 0 0.2 0.2 {}
+T {1 fin, as N11} 1110 460 0 0 0.2 0.2 {}
 T {slave, follows b with ck high} 1360 0 0 0 0.3 0.3 {}
 C {nfet.sym} 1400 110 0 0 {name=N15 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1420 80 0 1 {name=l57 lab=b}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1820 260 0 1 {name=l77 lab=sf1}
 C {lab_pin.sym} 1780 230 0 0 {name=l78 lab=q}
 C {lab_pin.sym} 1820 200 0 1 {name=l79 lab=c}
 C {lab_pin.sym} 1820 230 0 1 {name=l80 lab=vdd}
-T {1 fin} 1910 220 0 0 0.2 0.2 {}
+T {1 fin, as N19} 1910 220 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 350 0 0 {name=N21 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 380 0 1 {name=l81 lab=sf1}
 C {lab_pin.sym} 1780 350 0 0 {name=l82 lab=rstn}
@@ -157,13 +157,13 @@ C {lab_pin.sym} 1820 560 0 1 {name=l89 lab=sf2}
 C {lab_pin.sym} 1780 590 0 0 {name=l90 lab=q}
 C {lab_pin.sym} 1820 620 0 1 {name=l91 lab=sf3}
 C {lab_pin.sym} 1820 590 0 1 {name=l92 lab=vss}
-T {1 fin} 1910 580 0 0 0.2 0.2 {}
+T {1 fin, as N22} 1910 580 0 0 0.2 0.2 {}
 C {nfet.sym} 1800 710 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 680 0 1 {name=l93 lab=sf3}
 C {lab_pin.sym} 1780 710 0 0 {name=l94 lab=rstn}
 C {lab_pin.sym} 1820 740 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1820 710 0 1 {name=l96 lab=vss}
-T {1 fin} 1910 700 0 0 0.2 0.2 {}
+T {1 fin, as N22} 1910 700 0 0 0.2 0.2 {}
 T {output} 2160 0 0 0 0.3 0.3 {}
 C {pfet.sym} 2200 110 0 0 {name=N25 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2220 140 0 1 {name=l97 lab=vdd}
