@@ -87,15 +87,19 @@ trim and the fine current, so Icp follows trk by itself (DR25).
 The core's ripple counter
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The counter sits in the analog core beside div2 and is built of the core's own ``dff``
-cells. Its enable comes from the logic and is taken into the ck_half domain by two
-``dff`` on ck_half's rising edge, then a third ``dff`` on its falling edge (clocked by an
-inverted ck_half). The third one's q gates ck_half through a NAND and an inverter, so the
-gated clock can only open or close while ck_half is low and no runt pulse reaches the
-counter. The counter itself is 14 ``dff`` in toggle connection (d from qb), the first
+The counter (leaf ``hcount``) sits in the analog core beside div2 and is built of
+``sdff``, a static master-slave flip-flop of our own with an asynchronous reset. The TSPC
+``dff`` of the other leaves can't be used here, because a counter stage holds its state
+for up to a microsecond and the dff's input node leaks away at 125 C. Its enable comes
+from the logic and is taken into the ck_half domain by two ``sdff`` on ck_half's rising
+edge, then a third ``sdff`` on its falling edge (clocked by an inverted ck_half). The
+third one's q gates ck_half through a NAND and an inverter, so the gated clock can only
+open or close while ck_half is low and no runt pulse reaches the counter. The counter
+itself is 14 ``sdff`` in toggle connection (d from qb), the first
 clocked by the gated ck_half and each next one by the previous stage's qb, so q of the
 14 stages is the count, LSB first. ``count_rstn`` drives rstn of every one of the 17 flops.
-The top of 16383 edges in 2.048 us is a ring at 16 GHz, far above any band.
+The top of 16383 edges in 2.048 us is a ring at 16 GHz, far above any band. The leaf
+runs in its own block bench (``make count``) and is not placed in the core netlist yet.
 
 .. list-table::
    :header-rows: 1
