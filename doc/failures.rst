@@ -481,8 +481,16 @@ Ripple counter on the core's dff
    low on charge alone. At 125 C that node leaked up and the stage fell about 6.2 ns later,
    which clocked the next stage. The same counter with the kit's static flip-flops in
    stages 1 to 13 counted exactly at ss and at ff's top rate (runs begun at 19:33 and
-   19:54), but it brings their parasitic networks back into the core, so the counter is
-   not in the core and waits for a static flip-flop of our own.
+   19:54), but it brings their parasitic networks back into the core. Every flop of
+   hcount is now sdff, a static master-slave flip-flop of our own with clocked feedback,
+   so no node is left on charge at either level of its clock.
+
+Counter gate at power-up
+   The first tt run of hcount on sdff opened the gate three times for two windows (own
+   run begun at 22:39 on 2026-12-23, branch s7-sdff), although both counts were exact.
+   count_rstn was high from power-up, and the sdff of the gate came up at 1 with the
+   supply, so the ramp counted as an opening. The logic holds count_rstn low from its
+   reset until the first count, and the counter bench now does the same.
 
 div2 floating at DC
    With ck low, node x of the TSPC stage had no operating point. A weak keeper on x and a
@@ -730,6 +738,31 @@ Operating point with kit cells
 Kit flip-flops with the clock low
    DFFHQNx1 and DFFASRHQNx1 have no operating point at full supply with CLK low. The block
    benches start such chains from supplies ramped from zero.
+
+Counter bench step limits
+   The counter bench's bottom-rate deck at tt stopped with the step too small in the kit
+   buffer of the clock at a 17 ps step limit, under the divider bench's options and the
+   loop bench's alike (runs begun at 19:01 to 19:11 on 2026-12-23, branch s6-count). The
+   clock started at 0.3 ns and a 5 ps limit cured tt, but ff's bottom-rate deck still
+   stopped at 10.4 ns under trap, on kit flops (run begun at 19:54) and again on sdff (own
+   run begun at 22:49, branch s7-sdff), also with the clock fed through 200 ohm in place
+   of the buffer (22:54). Under gear it ran (22:56). ff's top-rate deck, which had run
+   under trap, then stopped at 3.07 ns under gear, with the clock fed through 200 ohm and
+   straight from its source alike (22:59 and 23:02), and ran under trap with the clock
+   straight from its source (23:04). The hold deck under trap with a 20 ps limit stopped
+   at 0.33 ns in the kit buffer of ck_half, and through 200 ohm at 66 ps in the supply
+   ramp (22:40 and 22:41, at tt). At a 10 ps limit it ran in the ss bench (23:05), but at ff
+   it lost the step under trap and then under gear, at 4.31 ns in the kit buffer of
+   count_rstn (23:05), and with count_rstn and count_run straight from their sources at
+   4.34 ns in the first stage's clock inverter (23:12), as the first counted edges
+   arrived. With those sources tt lost it too, at 6.1 ns under trap and 10.2 ns under
+   gear in the second synchroniser flop (23:38). The bench now drives the clocks, and in
+   the hold deck count_rstn and count_run, straight from their sources, limits every
+   deck's step to 5 ps, and runs each deck under trap, and again under gear when trap
+   loses the step. That hold deck ran at ff (23:14). The former deck with kit buffers at
+   10 ps, which had run at ss, also lost the step at tt, at 11.3 ns in the kit buffer of
+   count_rstn (23:40), so tt's 1 us hold has not run yet. At 5 ps it takes about
+   40 CPU-minutes.
 
 Repeated time points
    At ff, after each edge of the reference source ngspice restarted with steps far below

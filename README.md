@@ -35,7 +35,11 @@ tells the fast mode from both slow modes. The ring bench checks the mode of ever
 against the nonlinear amplitude analysis of the dual-mode ring study.
 The pfd, div69 and modedet are built on the core's own true single-phase flip-flop,
 `dff`, with an asynchronous reset, so that no kit flip-flop and its parasitic network
-sits in the core.
+sits in the core. The ripple counter that bandsearch reads (hcount, on div2's output) is
+built of `sdff` instead, a static master-slave flip-flop of our own with transmission
+gates, clocked feedback and an asynchronous reset, because its stages hold their state
+for up to a microsecond and a TSPC node leaks away in that time at 125 C. hcount is not
+in the core netlist yet.
 
 The ring drifts more over temperature and supply than its fine range covers, so a slow
 tracking path keeps vctl centred once the loop is locked. Two comparators clocked by the
@@ -208,8 +212,13 @@ is
 One sign-off bench at one corner: `make ring CORNER=ss`, `make loop`, `make model`,
 `make rbuf`, `make modes`.
 `make logic` runs the logic bench. Block benches outside sign-off: `make pump`,
-`make bias`, `make div`, `make outbuf`, and `.venv/bin/python -m ondaq.bench_trk` for the tracking
+`make bias`, `make div`, `make outbuf`, `make count`, and `.venv/bin/python -m ondaq.bench_trk` for the tracking
 trim (frequency against trk, the slew of one step and the comparators' kickback on vctl).
+`make count` runs hcount behind div2 at the corner's top and bottom ck_half rates from the
+tile data's band map and checks every count against the ck_half edges that the gate let
+through. A third deck drives ck_half from a source, counts two windows and stops the clock
+for 1 us after each, high after the first and low after the second, and every bit must
+keep its count through the whole stop.
 
 Runs outside CI, whose results are recorded here or in the documents:
 
@@ -225,6 +234,23 @@ Runs outside CI, whose results are recorded here or in the documents:
 - `make crossings` runs the block benches and a short ring check at four crossings of the
   ranges. Its runs on the circuits of 2026-12-22 and on the tree with the core's own
   flip-flop (begun at 14:18 on 2026-12-23) are recorded in the crossings document.
+- `make count CORNER=tt`, `ss` and `ff` ran on branch s7-sdff on 2026-12-23. Every count
+  equalled the ck_half edges that the gate let through, and no bit left its rail by more
+  than the figure below during either 1 us stop.
+
+  | corner | ck_half top / bottom | counts at the top rate | counts at the bottom rate | held, clock high / low | off the rail | runs begun |
+  |---|---|---|---|---|---|---|
+  | tt | 3.468 / 1.157 GHz | 100, 31 | 24, 15 | not run | | 23:32, 23:36 |
+  | ss (125 C) | 2.882 / 1.132 GHz | 100, 31 | 24, 15 | 100 / 45 | 0.8 mV | 23:05 |
+  | ff | 4.268 / 1.149 GHz | 100, 31 | 24, 15 | 100 / 45 | 0.4 mV | 23:05, hold 23:14 |
+
+  ss ran the whole bench on commit 61e8678, whose hold deck drives count_rstn and
+  count_run through kit buffers at a 10 ps step limit (1607 CPU-s, of which the hold took
+  1270). ff's rate decks ran in the same bench, where its hold deck lost the step, and
+  ff's bottom-rate deck ran under gear after trap lost it. ff's hold then ran alone on the
+  present deck (commit 7389069, 5 ps limit, 2332 CPU-s). tt's rate decks ran alone on
+  d141d33. tt's hold lost the step at 10 ps on both decks and has not run at 5 ps, which
+  takes about 40 CPU-minutes (see the design failures).
 - `make tile-data` writes `tests/cases/tile_gains.json` from one ring and one model run a
   corner (`TILE_RUNS` names the run folders). The committed file names its runs.
 
