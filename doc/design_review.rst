@@ -303,15 +303,26 @@ AC-coupled buffer concept at the three corners DR35.
        bandwidth reaches 14.5 MHz.
      - Current-mode fine tuning: a degenerated V-to-I on vctl adds to the trk-scaled
        reference ahead of the tails and the replica.
-     - not built yet (listed); the model bench's bandwidth row stays open at 13.89, 13.77
-       and 14.40 MHz at tt, ss and ff (own runs begun at 14:02 on 2026-12-23)
+     - built: a flipped-follower V-to-I in split adds (vdd - vctl - Vsg)/Rs to the
+       summing node after the slew RC, and dcell and ring8 have no vctl; short decks of
+       the held-open core read the local Kvco within 1.02 times at tt and 1.07 at ss at
+       band 15 (own runs of 2026-12-23, branch s6-tune); the ring bench prints
+       kvco_linearity and the tuning pole, 1.23, 1.16 and 1.24 times and 1359, 114 and
+       1904 MHz at tt, ss and ff in the CI run begun at 00:04 on 2026-12-24; the kvco_linearity
+       and bandwidth rows stay open (listed)
    * - DR25
      - serious
      - icp is chosen once from counts, so the bandwidth moves with Kvco over temperature
        after lock (bandwidth_drift 12.66, 1.46 and 29.63 MHz at tt, ss and ff).
      - A self-biased pump, whose unit mirrors the ring's whole reference current, with
        icp as a fine trim of the ratio and track no longer moving icp.
-     - not built yet; the model bench's bandwidth_drift row stays open (listed)
+     - built: ibcp is a copy of split's summing diode, cp gives 5 (48 + code)/64 of it
+       (pump bench, runs begun at 18:42 on 2026-12-23: -3.3 to +1.5 % from that ratio,
+       1.2 to 2.7 % over ibcp moved +-25 %), and track no longer moves icp; bandsearch
+       leaves icp at the register's code 16, because a trim from the counts would bring
+       the ring current's own spread back (logic document, listed as icp_trim); the
+       bandwidth_drift row stays open at 15.44, 29.51 and 7.13 MHz in the CI run begun at 00:04 on 2026-12-24
+       (listed)
    * - DR26
      - moderate
      - The count and icp steps reach 9 % and 12.5 %, the model bench reads Icp at vmid
@@ -320,8 +331,10 @@ AC-coupled buffer concept at the three corners DR35.
        18, and the counts' one-edge error folded into the worst bandwidth.
      - model bench: Icp at vtl and vth, N = 12, 14, 16 and 18, and the worst over the
        codes with the count one edge off (at ss that raised the worst bandwidth from 13.21
-       to 13.93 MHz, own run begun at 12:24 on 2026-12-23); the longer counts are not built
-       (listed)
+       to 13.93 MHz, own run begun at 12:24 on 2026-12-23); bandsearch counts ck_half
+       through a ripple counter (logic built, spread 159 to 913 edges); its leaf hcount is
+       drawn of sdff, a static flip-flop of our own, after the core's dff lost counts at ss,
+       and is not in the core yet (listed as count_resolution)
    * - DR27
      - serious
      - The kit flip-flops' parasitic networks put about 9k of the core's 11k equations
@@ -331,7 +344,7 @@ AC-coupled buffer concept at the three corners DR35.
        tt, ss and ff; loop bench at tt, ss and ff took 810, 806 and 1077 CPU-s where the
        kit flip-flops took 1518, 1500 and 1951 (own runs of 2026-12-23; 937, 918 and 1185 in
        the CI run begun at 14:46 on 2026-12-23); CI prints each bench's CPU and the total,
-       and the overrun (268.1 CPU-minutes) is listed
+       and the overrun (281.3 CPU-minutes in the CI run begun at 00:04 on 2026-12-24) is listed
    * - DR28
      - serious
      - Under mismatch at ff, band 9 runs 2.99 to 6.16 GHz across seeds 1 to 4, so one
@@ -339,7 +352,13 @@ AC-coupled buffer concept at the three corners DR35.
        current to the replica's, mirrored through separate small devices.
      - The replica becomes a copy of one ring stage on the ring's tail lines, and the
        mirrors that set the absolute current get area.
-     - not built yet (listed as range_mismatch)
+     - built: the replica is four copies of one stage on vbm and vba, the current-setting
+       mirrors have 16 fins at 160 nm, and the bias block's mirrors have area (its ibr
+       spread over seeds 1 to 4 fell from 58 to 15 % at tt and from 90 to 23 % at ff,
+       modes bench runs of 2026-12-23, branch s6-modes); the modes bench's range_mismatch
+       row, the seeds that miss 3.0 or 4.5 GHz, is 0 at tt, ss and ff in the CI run begun at 00:04 on 2026-12-24,
+       but band 31 still spreads 16.3 and 22.2 % over the seeds at tt and ff (listed as
+       frequency_spread)
    * - DR29
      - fatal
      - Every device whose current reaches all eight stages unfiltered adds about 2q/I of
@@ -347,15 +366,17 @@ AC-coupled buffer concept at the three corners DR35.
      - The shared path carries 0.5 mA or more, or its lines are filtered by 10 pF or
        more, and the jitter deck keeps every bias line as transistors.
      - model bench's jitter deck with bias and split as transistors, each source's share
-       printed (19.52 ps at ss, own run begun at 14:02 on 2026-12-23); the circuit fix is
-       not built (listed)
+       printed; with the shared path in split at 440 uA the jitter row is met at 4.21 ps
+       at ss in the CI run begun at 00:04 on 2026-12-24 (19.52 ps before, own run begun at 14:02 on
+       2026-12-23)
    * - DR30
      - serious
      - With Icp mirrored before the fine current and icp codes down to 8, the loop gain
        moves 3 % over trk and 3.5 % over the window, and the budget sums to 1.46 times.
      - ibcp mirrored after the fine current is added, with icp a fine trim of a fixed
        ratio, 1 + (code - 16)/64.
-     - not built yet (listed with DR25)
+     - built with DR25: ibcp is taken from the summing diode after the fine current is
+       added, and icp is a fine trim of a fixed ratio
    * - DR31
      - moderate
      - A 6-bit skew trim with 0.5 ps steps at ss reaches only 10.6 ps at ff.
@@ -373,7 +394,12 @@ AC-coupled buffer concept at the three corners DR35.
        drift row and boundary.
      - 3 ns a code, vtl and vth as extra dwells, the drift row's far end by short probes,
        and 12 CPU-minutes a corner for the ring.
-     - not built yet; CI prints each bench's CPU and the total (listed as ci_budget)
+     - built: 3 ns a code, vtl and vth as extra dwells on the covering bands, the drift
+       row's far end by two short runs, the trk sweep at tt only; the bench still took
+       1953 to 2058 CPU-s a corner in the CI run begun at 00:04 on 2026-12-24, because the held-open
+       core costs about 18 ms a time point, and at ss the map reads in passes at a fixed
+       vctl, since the tuning path's pole of 114 MHz makes each vctl step wait 6.4 ns
+       (listed as ci_budget)
    * - DR34
      - fatal
      - The bias lines add about 19 ps of random jitter at ss, led by the trk slew
@@ -383,7 +409,9 @@ AC-coupled buffer concept at the three corners DR35.
        filtered, and a jitter deck with every bias line as transistors.
      - model bench's jitter row at ss with every bias line as transistors: slew RC
        13.73 ps, replica 9.65, mirrors 9.19, 19.52 ps in all (own run begun at 14:02 on
-       2026-12-23); the circuit fix is not built, so the row is open (listed)
+       2026-12-23); with split's 100 kohm and 10 pF slew RC and 440 uA shared path it
+       is 4.21 ps (slew RC 0.91, replica 1.79, mirrors 1.72, ring 2.35 ps) in
+       the CI run begun at 00:04 on 2026-12-24, and the row is met
    * - DR35
      - moderate
      - With the ring stopped, every self-biased node of the AC-coupled buffer sits at its

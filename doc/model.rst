@@ -292,6 +292,16 @@ edges in bands of different periods.
 Results
 -------
 
+On the present tree, with the V-to-I in split and the self-biased pump at icp 16, the CI
+run begun at 00:04 on 2026-12-24 (commit d468865) gave bandwidth 15.07, 21.60 and
+15.07 MHz at tt, ss and ff, peaking 0.82, 1.02 and 1.04 dB, bandwidth_drift 15.44, 29.51
+and 7.13 MHz, lock from reset 8.00, 8.44 and 7.64 us, and a tuning pole of 767, 295 and
+1201 MHz, in 399, 507 and 393 CPU-s. The jitter at ss is 4.21 ps, which meets the row. By
+source, the ring's own devices give 2.35 ps, the pump 1.81, the replica 1.79, the mirrors
+1.72, R1 1.02, the slew RC 0.91, the bias block 0.91, the V-to-I 0.34 and the dividers
+and PFD 0.10. The 512-cycle counts spread 58, 47 and 67 edges at N = 18, so one edge is
+3.5, 4.2 and 3.0 % of Kvco. The runs below come from the trees before.
+
 Own runs of the bench on commit 4475c6f of the model branch, begun at 19:00 (tt) and
 19:08 (ss) on 2026-12-23, on today's tree (the fine PMOS in the dcells, the pump fed by the
 bias block), gave the figures below. Each plateau is read through the tuning pole.

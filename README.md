@@ -61,70 +61,73 @@ transistor runs at the corner (marked model). The table gives the figures of the
 
 | row | limit | from | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| range_low (f_low_ghz) | <= 3.0 GHz | schematic | 2.315 | 2.264 | 2.298 | met |
-| range_high (f_high_ghz) | >= 4.5 GHz | schematic | 6.936 | 5.764 | 8.537 | met |
-| band_overlap (overlap_min_pct, covering bands) | >= 20 % | schematic | 172.5 | 48.5 | 473.8 | met |
-| stage_delay (stage_delay_ps) | <= 13.9 ps at ss | schematic |  | 10.84 |  | met |
+| range_low (f_low_ghz) | <= 3.0 GHz | schematic | 2.280 | 2.164 | 2.397 | met |
+| range_high (f_high_ghz) | >= 4.5 GHz | schematic | 7.625 | 6.048 | 9.404 | met |
+| band_overlap (overlap_min_pct, covering bands) | >= 20 % | schematic | 139.0 | 40.3 | 155.3 | met |
+| stage_delay (stage_delay_ps) | <= 13.9 ps at ss | schematic |  | 10.33 |  | met |
 | fast_mode_codes (fast_codes) | 32 of 32 | schematic | 32 | 32 | 32 | met |
 | supply_ramp (ramp_fast_runs) | 4 of 4 | schematic | 4 | 4 | 4 | met |
-| mode_prediction (mode_boundary_err_pct) | <= 20 % | schematic | 2.62 | 1.27 | 3.03 | met |
-| drift_hold (drift_margin_pct, project row) | >= 0 % | schematic | 10.33 | 8.43 | 3.22 | met |
-| modedet_agreement (modedet_misses of 108 reads, project row) | 0 | schematic | 0 | 0 | 0 | met |
-| lock_typical, lock (lock_ns) | <= 1000 ns | settling run: transistor pfd, cp, lpf and bias, behavioural ring and dividers | 104 | 116 | 168 | met |
+| mode_prediction (mode_boundary_err_pct) | <= 20 % | schematic | 4.49 | 1.70 | 4.90 | met |
+| drift_hold (drift_margin_pct, project row) | >= 0 % | schematic | 3.75 | 9.88 | -3.41 | open |
+| kvco_linearity (project row) | <= 1.13 | schematic | 1.23 | 1.16 | 1.24 | open |
+| modedet_agreement (modedet_misses, project row) | 0 | schematic | 0 | 0 | 0 | met |
+| range_mismatch (failing seeds of 4, project row) | 0 | schematic, mismatch seeds 1 to 4 | 0 | 0 | 0 | met |
+| lock_typical, lock (lock_ns) | <= 1000 ns | settling run: transistor pfd, cp, lpf, bias and split, behavioural ring and dividers | 180 | 240 | 200 | met |
 | lock_count (count_err) | 0 cycles | schematic, ten-cycle runs | 0 | 0 | 0 | met |
 | lock_correction (correction_sign) | +1 | schematic, ten-cycle runs | +1 | +1 | +1 | met |
-| spur (spur_dbc) | <= -35 dBc | schematic, late ten-cycle run | -48.0 | -61.7 | -50.9 | met |
-| power (power_mw) | <= 13 mW at tt | schematic, late ten-cycle run | 2.09 |  |  | met |
-| step_agreement (step_err_pct) | <= 20 % | model against the schematic's ten-cycle runs | 7.2 | 1.5 | 2.1 | met |
-| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 14, 16, 18 and one count edge) | 8 to 12 MHz | model | 13.89 | 13.77 | 14.40 | open |
-| peaking (peaking_db, same cases) | <= 1.5 dB | model | 0.94 | 0.65 | 1.33 | met |
-| jitter (jitter_ps, estimate, every bias line as transistors) | <= 5 ps at ss | model, impulse sensitivity and .noise |  | 19.52 |  | open |
-| lock_from_reset (lock_us, stretch) | <= 10 us | model | 7.99 | 8.23 | 7.57 | met (stretch) |
-| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | model | 12.57 | 1.44 | 29.38 | open |
-| quadrature (quad_err_deg) | <= 2 deg | schematic, mismatch seeds 1 to 4 | 51.7 | 71.6 | none | open |
-| quadrature_untrimmed (quad_err_untrimmed_deg, stretch) | printed | schematic, mismatch seeds 1 to 4 | 51.7 | 71.6 | none | printed |
-| duty (duty_err_pct) | <= 1.5 % | schematic, mismatch seeds 1 to 4 | 18.2 | 41.4 | none | open |
-| logic_failures (failures of 31 cases) | 0 cases | RTL around the model | 0 |  |  | met; the bring-up run is not built yet |
+| spur (spur_dbc) | <= -35 dBc | schematic, late ten-cycle run | -44.9 | -53.4 | -46.1 | met |
+| power (power_mw) | <= 13 mW at tt | schematic, late ten-cycle run | 4.09 |  |  | met |
+| step_agreement (step_err_pct) | <= 20 % | model against the schematic's ten-cycle runs | 18.5 | 14.2 | 19.7 | met |
+| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 14, 16, 18) | 8 to 12 MHz | model | 15.07 | 21.60 | 15.07 | open |
+| peaking (peaking_db, same cases) | <= 1.5 dB | model | 0.82 | 1.02 | 1.04 | met |
+| jitter (jitter_ps, estimate, every bias line as transistors) | <= 5 ps at ss | model, impulse sensitivity and .noise |  | 4.21 |  | met |
+| lock_from_reset (lock_us, stretch) | <= 10 us | model | 8.00 | 8.44 | 7.64 | met (stretch) |
+| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | model | 15.44 | 29.51 | 7.13 | open |
+| quadrature (quad_err_deg) | <= 2 deg | schematic, mismatch seeds 1 to 4 | 25.83 | 27.71 | 39.00 | open |
+| quadrature_untrimmed (quad_err_untrimmed_deg, stretch) | printed | schematic, mismatch seeds 1 to 4 | 25.83 | 27.71 | 39.00 | printed |
+| duty (duty_err_pct) | <= 1.5 % | schematic, mismatch seeds 1 to 4 | 12.56 | 22.11 | 12.77 | open |
+| logic_failures (failures of 32 cases) | 0 cases | RTL around the model | 0 |  |  | met; the bring-up run is not built yet |
 | logic_setup, logic_hold, logic_drc | | | | | | flow not built |
 
-These are the figures of the CI run begun at 14:46 on 2026-12-23 on commit 4096e6d (2852 s
-of wall time and 268.1 CPU-minutes on 8 cores; `signoff run` ended SIGNOFF OPEN with 18 of
-26 items passed, and pytest passed 422 cases with one listed miss). The jitter row was
-shown met at 3.88 ps before, by a deck that held the bias lines on ideal sources. With
-bias and split as drawn the same estimate is 19.52 ps, led by the trk slew RC (13.73 ps),
-the replica (9.65 ps) and the unfiltered mirrors (9.19 ps), against 3.67 ps from the
-ring's own devices.
+These are the figures of the CI run begun at 00:04 on 2026-12-24 on commit d468865
+(4212 s of wall time and 281.3 CPU-minutes on 8 cores that two other runs shared;
+`signoff run` ended SIGNOFF OPEN with 19 of 28 items passed, and pytest passed 497 cases
+with one listed miss). The jitter estimate keeps bias and split as drawn. At ss it is
+4.21 ps, of which the ring's own devices give 2.35 ps, the pump 1.81, the replica 1.79,
+the mirrors 1.72, R1 1.02, the slew RC 0.91, the bias block 0.91 and the V-to-I 0.34.
+Before the 100 kohm and 10 pF slew RC and the 0.5 mA shared path it was 19.52 ps.
 
-The rbuf bench fails when any seed can't be measured, so its figures are the worst over
-the seeds that could be, as the bench printed them, and the bench's failure stands in
-pending with the rows. At tt seed 3 could not be measured (5.07 GHz after four band
-tries) and seed 4 was refused by the search (a trim ended on a rail code) and counts at
-its middle codes. At ss seeds 3 and 4 were refused, and seed 2 gave no untrimmed figure.
-At ff no seed was measured: seeds 1, 2 and 4 stopped after three or four band tries
-(seed 2 ran 4.83 GHz at band 0), because the bench searches bands from a typed-in map of
-a former ring, and seed 3 gave no crossing in its window. The trimmed and untrimmed
-quadrature are equal at tt and ss because the worst seed kept its middle codes.
+The rbuf bench fails when a seed is refused by the search, which then keeps the seed's
+middle codes, so the trimmed and untrimmed figures are equal where the worst seed was
+refused. Seeds 1, 2 and 4 were refused at tt and ff and seed 2 at ss. Every seed was
+measured, at its band from its own map, and the ring's own ph1-to-ph5 error was 3.15,
+2.10 and 4.70 degrees rms at tt, ss and ff. The buffers' input offset on the ring's swing
+gives more duty and skew error than the trims reach, which the next issue's AC-coupled
+buffer addresses.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band code at N = 18 (loop bench) | 17 | 23 | 14 |
-| vctl preset (V) | 0.239 | 0.304 | 0.325 |
-| Kvco over the tracking window at N = 18 (GHz/V) | -1.98 | -0.99 | -4.02 |
-| icp code (2 uA steps) | 11 | 23 | 5 |
-| settling run: first error (ps) | -200.5 | -200.5 | -201.7 |
-| settling run: static phase offset (ps) | -10.1 | 1.4 | -15.5 |
-| ring bench: N = 18 band and vctl (V) | 18, 0.301 | 23, 0.304 | 14, 0.325 |
-| ring bench: Kvco over the covering bands (GHz/V) | 1.71 to 1.99 | 0.78 to 1.00 | 3.83 to 3.98 |
-| ring bench: stage-3 sampler margin, top band (ps) | 17.7 | 21.3 | 14.3 |
-| ring bench: largest trk step (%) | 0.72 | 0.58 | 0.72 |
-| model: jitter, ring, pump and bias lines (ps) |  | 3.67, 1.06, 19.14 |  |
-| bench CPU (s): ring (with the drift row), loop | 1966, 937 | 1698, 918 | 1845, 1185 |
-| bench CPU (s): model, rbuf | 485, 1922 | 610, 1906 | 501, 1717 |
+| band code at N = 18 (loop bench) | 15 | 21 | 11 |
+| vctl preset (V) | 0.244 | 0.276 | 0.258 |
+| Kvco over the tracking window at N = 18 (GHz/V) | -2.26 | -1.28 | -2.59 |
+| ibcp (uA) and Icp at icp 16 (uA) | 4.49, 22.4 | 4.47, 22.3 | 4.85, 24.2 |
+| loop gain Icp R1 Kvco / (2 pi N) (MHz) | 8.96 | 6.06 | 8.87 |
+| settling run: first error (ps) | -200.7 | -200.4 | -200.9 |
+| settling run: static phase offset (ps) | -5.8 | 7.1 | -11.0 |
+| ring bench: N = 18 band and vctl (V) | 16, 0.317 | 21, 0.282 | 12, 0.340 |
+| ring bench: Kvco over the covering bands (GHz/V) | 1.54 to 2.01 | 0.85 to 1.21 | 1.89 to 2.51 |
+| ring bench: tuning path's pole (MHz) | 1359 | 114 | 1904 |
+| ring bench: stage-3 sampler margin, top band (ps) | 15.5 | 20.3 | 12.5 |
+| ring bench: largest trk step (%) | 0.44 |  |  |
+| modes bench: spread at band 0 slow end, band 31 fast end (%) | 8.97, 16.30 | 6.44, 9.32 | 8.57, 22.24 |
+| bench CPU (s): ring, loop | 2058, 1180 | 1975, 1161 | 1953, 1444 |
+| bench CPU (s): model, rbuf, modes | 399, 1356, 362 | 507, 1551, 355 | 393, 1373, 362 |
 
-The logic bench took 143 CPU-s. With the core's own flip-flop in place of the kit's, the
-loop bench takes about 60 % of its former CPU, although the settling run now needs a
-6 ps step at tt and ss (4 ps at ff), and the model bench runs its impulse sensitivity
-and .noise at ss alone.
+The logic bench took 94 CPU-s. The CI run took 281.3 CPU-minutes in all, against the
+plan's 160 (pending ci_budget). At ss the tuning path's pole of 114 MHz makes every vctl
+step of the ring's map wait 6.4 ns, so the map reads every code at one tap before it
+moves vctl to the next. The settling run needs a 6 ps step at tt and ss (4 ps at ff),
+and the model bench runs its impulse sensitivity and .noise at ss alone.
 
 The loop bench runs the two runs that the specification allows in place of the whole
 transistor loop, which costs about 8.4 CPU-seconds a simulated nanosecond:
