@@ -22,11 +22,6 @@ LEVEL_SETTLE = 12e-9
 LEVEL_STEP = 5e-12
 AVERAGE_SPAN = 1e-9
 
-# pair sweeps
-SHARES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
-SWEEP_SPAN = 1.2
-SWEEP_TIME = 20e-9
-
 # boundary staircase
 BOUNDARY_STEP = 0.04
 BOUNDARY_DWELL = 4e-9
@@ -218,53 +213,11 @@ def levels(header, cells, folder):
 # pair sweeps
 
 def pair_sweeps(header, cells, folder, level):
-    """DC transfer of the main and auxiliary pairs at each tail current, and the load R."""
-    diode = bench_ring.reference_diode(cells.netlist)
-    total, cm, span = level["total"], level["cm"], SWEEP_SPAN
-    deck = ["* modes bench: pair sweeps", f'.include "{header}"', cells.include, "vdd vdd 0 {vdd}", "vss vss 0 0",
-            f"vctl vctl 0 {level['vmid']:.6g}", f"vbl vbl 0 {level['vbl0']:.6g}", f"vcm cm 0 {cm:.6g}",
-            f"vip ip 0 pwl(0 {cm - span / 2:.6g} {SWEEP_TIME:.6g} {cm + span / 2:.6g})",
-            f"vin in 0 pwl(0 {cm + span / 2:.6g} {SWEEP_TIME:.6g} {cm - span / 2:.6g})",
-            f"vrp rp 0 pwl(0 {cm - span / 4:.6g} {SWEEP_TIME:.6g} {cm + span / 4:.6g})",
-            f"vrn rn 0 pwl(0 {cm + span / 4:.6g} {SWEEP_TIME:.6g} {cm - span / 4:.6g})"]
-    vectors = ["v(ip)", "v(in)", "v(rp)", "v(rn)"]
-    common = {"vctl": "vctl", "vbl": "vbl", "vdd": "vdd", "vss": "vss"}
-    for k, share in enumerate(SHARES):
-        for pair in ("m", "a"):
-            cell = f"{pair}{k}"
-            bias = f"b{cell}"
-            inputs = ({"inp": "ip", "inn": "in", "auxp": "cm", "auxn": "cm"} if pair == "m" else
-                      {"inp": "cm", "inn": "cm", "auxp": "ip", "auxn": "in"})
-            tails = {"vbm": bias, "vba": "vss"} if pair == "m" else {"vbm": "vss", "vba": bias}
-            deck += [f"i{bias} vdd {bias} dc {share * total:.6g}", diode.format(name=bias, node=bias),
-                     f"vop{cell} op{cell} 0 {cm:.6g}", f"von{cell} on{cell} 0 {cm:.6g}",
-                     cells.line(f"x{cell}", "dcell", common | inputs | tails | {"outp": f"op{cell}",
-                                                                               "outn": f"on{cell}"})]
-            vectors += [f"i(vop{cell})", f"i(von{cell})"]
-    share = level["share_max"]
-    deck += [f"ibrm vdd brm dc {(1 - share) * total:.6g}", diode.format(name="brm", node="brm"),
-             f"ibra vdd bra dc {share * total:.6g}", diode.format(name="bra", node="bra"),
-             cells.line("xload", "dcell", common | {"inp": "cm", "inn": "cm", "auxp": "cm", "auxn": "cm",
-                                                    "outp": "rp", "outn": "rn", "vbm": "brm", "vba": "bra"})]
-    vectors += ["i(vrp)", "i(vrn)"]
-    deck += control([*sim.save_lines(vectors), f"tran {SWEEP_TIME / 400:.4g} {SWEEP_TIME:.4g}",
-                     *sim.wrdata_lines("sweeps.dat", vectors)])
-    log, _ = sim.run("\n".join(deck) + "\n", folder, "sweeps")
-    _, data = sim.read_wrdata(folder / "sweeps.dat", vectors)
-    drive_in = data["v(ip)"] - data["v(in)"]
-    sweeps = {}
-    for pair in ("m", "a"):
-        sweeps[pair] = []
-        for k in range(len(SHARES)):
-            current = data[f"i(von{pair}{k})"] - data[f"i(vop{pair}{k})"]
-            sweeps[pair].append(current - np.interp(0.0, drive_in, current))
-    out = data["v(rp)"] - data["v(rn)"]
-    near = np.abs(out) <= 0.1
-    conductance = np.polyfit(out[near], (data["i(vrn)"] - data["i(vrp)"])[near], 1)[0]
-    if not conductance > 0:
-        raise sim.SimulationError(f"the cell's load conductance came out as {conductance:g} S")
-    currents = [share * total for share in SHARES]
-    return (currents, drive_in, sweeps["m"], sweeps["a"], 1.0 / conductance), [bench_ring.run_cost("sweeps", log)]
+    """The ring bench's DC transfer of the main and auxiliary pairs and the load R, with the
+    run's cost."""
+    sweeps = bench_ring.pair_sweeps(header, cells.include, cells.netlist, folder, level)
+    log = (folder / "sweeps.log").read_text(errors="replace")
+    return sweeps, [bench_ring.run_cost("sweeps", log)]
 
 
 # boundary with the tails through transistor mirrors
