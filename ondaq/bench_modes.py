@@ -104,17 +104,6 @@ class Cells:
         return any(re.search(rf"(?i)(^|\s){node}(\s|$)", line) for line in self.blocks[cell.lower()][1:])
 
 
-def control(lines):
-    return [".control", "set num_threads=1", *lines, "rusage all", ".endc", ".end"]
-
-
-def values(found, *names):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise sim.SimulationError(f"not printed: {', '.join(missing)}")
-    return [found[name] for name in names]
-
-
 def bias_nodes(cells, suffix="", enable="en"):
     nodes = {port: f"{port}{suffix}" for port in ("ibr", "ibcp", "ibbi", "ibbq", "ibb3", "vlo", "vtl", "vmid",
                                                    "vth", "vhi", "bgood")}
@@ -168,13 +157,13 @@ def levels(header, cells, folder):
     deck += [line.replace("xsplit.", f"xsplit{suffix}.") for suffix in "01" for line in hold_ic(cells)]
     read = [name if name[-1] in "01" else f"{name}0" for name in names]
     vectors = [f"v({node})" for node in read]
-    deck += control([*sim.save_lines(vectors),
+    deck += bench_ring.control([*sim.save_lines(vectors),
                      f"tran {LEVEL_STEP:.3g} {LEVEL_SETTLE:.4g} 0 {LEVEL_STEP:.3g} uic",
                      *[line for name, node in zip(names, read) for line in (
                          f"meas tran mean_{name} avg v({node}) from={LEVEL_SETTLE - AVERAGE_SPAN:.4g} "
                          f"to={LEVEL_SETTLE:.4g}", f"let {name} = mean_{name}", f"print {name}")]])
     log, found = sim.run("\n".join(deck) + "\n", folder, "levels")
-    level = dict(zip(names, values(found, *names)))
+    level = dict(zip(names, bench_ring.values(found, *names)))
     costs = [bench_ring.run_cost("levels", log)]
 
     # the ring's common mode, from a cell with its outputs on its inputs, and the diode's curve
@@ -187,7 +176,7 @@ def levels(header, cells, folder):
               if not name.startswith("vmid")], f"vvmid1 vmid1 0 {level['vmid']:.6g}",
             cells.line("xtied", "dcell", tied), f"vcm cm 0 dc {0.5 * supply:.4g}",
             "iprobe vdd probe dc 10u", diode.format(name="probe", node="probe")]
-    deck += control([f"dc vcm 0.05 {supply:.4g} 0.5m", *sim.wrdata_lines("tied.dat", ["i(vcm)"]),
+    deck += bench_ring.control([f"dc vcm 0.05 {supply:.4g} 0.5m", *sim.wrdata_lines("tied.dat", ["i(vcm)"]),
                      "dc iprobe 2u 1.5m 2u", *sim.wrdata_lines("diode.dat", ["v(probe)"])])
     sim.run("\n".join(deck) + "\n", folder, "levels_dc")
     held, data = sim.read_wrdata(folder / "tied.dat", ["current"])
@@ -252,7 +241,7 @@ def steering_curve(header, cells, folder, level):
     deck = ["* modes bench: steering pair", f'.include "{header}"', cells.include, "vdd vdd 0 {vdd}", "vss vss 0 0",
             f"vgm gm 0 {gate:.6g}", f"vga ga 0 {gate:.6g}", *steering_lines(level["total"], "gm", "ga"),
             diode.format(name="rm", node="vbm_r"), diode.format(name="ra", node="vba_r")]
-    deck += control([f"dc vga {gate - 0.25:.4g} {gate + 0.25:.4g} 1m",
+    deck += bench_ring.control([f"dc vga {gate - 0.25:.4g} {gate + 0.25:.4g} 1m",
                      *sim.wrdata_lines("steering.dat", ["i(vmeasm)", "i(vmeasa)"])])
     sim.run("\n".join(deck) + "\n", folder, "steering")
     gates, data = sim.read_wrdata(folder / "steering.dat", ["main", "aux"])
@@ -372,7 +361,7 @@ def held_deck(cells, header, name, band, trk, vctl, stop, seed_file=None, releas
         lines += hold_ic(cells)
     vectors = PHASE_VECTORS + ["i(vmibr)"]
     data = f"{name}.dat"
-    lines += control([*sim.save_lines(vectors),
+    lines += bench_ring.control([*sim.save_lines(vectors),
                       f"tran {HELD_MAX_STEP:.3g} {stop:.6g} 0 {HELD_MAX_STEP:.3g} uic",
                       *sim.wrdata_lines(data, vectors)])
     return "\n".join(lines) + "\n", data

@@ -161,7 +161,9 @@ at trk 32, the ring, the I, Q and stage-3 buffers with div2 and 20 fF on every o
 and modedet, with vctl from a source. A short probe at code 31 steps vctl by 20 mV and
 gives the tuning path's pole (vi_pole_mhz), and reads codes 0 and 31 to predict the
 covering bands. The map then reads every code at vlo, vmid and vhi in one run, with
-extra dwells at vtl and vth on the covering bands, and the bench prints for each of them
+extra dwells at vtl and vth on the covering bands, moving vctl between the taps at every
+code or, where the tuning path's pole makes a vctl step the longer wait (ss), reading
+every code at one tap before vctl moves, and the bench prints for each of them
 Kvco and the ratio of its steeper to its shallower half-window Kvco over vtl to vth
 (kvco_linearity). It checks modedet at every read, past the mode boundary and after the
 four supply ramps, and sweeps the frequency against trk at tt only, where no other
