@@ -211,8 +211,10 @@ def pair_sweeps(header, cells, folder, level):
 
 # boundary with the tails through transistor mirrors
 
-# fins of the steering mirrors for each STEERING_UNIT of I_tot, so that their overdrive and
-# headroom stay as they were drawn whatever the split's diodes carry
+# 16 fins of steering mirror for every 40 uA of I_tot. With 16 fins for every 100 uA the
+# mirrors carried only 273 of 453 uA at ss at the top code's share, and with 40 uA they carry
+# 380 of 453 uA (own runs of 2026-12-23); the boundary run then scales its reference to
+# bring the ring's total near I_tot.
 STEERING_FINS = 16
 STEERING_UNIT = 40e-6
 
