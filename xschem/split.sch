@@ -216,7 +216,7 @@ C {lab_pin.sym} 3380 570 0 0 {name=l138 lab=hold}
 C {lab_pin.sym} 3420 600 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 3420 570 0 1 {name=l140 lab=vss}
 T {holds vba off until bgood, then lets go as hold decays} 3510 560 0 0 0.2 0.2 {}
-T {strong copy ahead of the slew RC, and the swing reference} 3960 0 0 0 0.3 0.3 {}
+T {strong copy ahead of the slew RC} 3960 0 0 0 0.3 0.3 {}
 C {nfet.sym} 4000 110 0 0 {name=N35 model=nmos_lvt l=160n nfin=352}
 C {lab_pin.sym} 4020 80 0 1 {name=l141 lab=pt}
 C {lab_pin.sym} 3980 110 0 0 {name=l142 lab=ibt}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 4020 260 0 1 {name=l145 lab=pt}
 C {lab_pin.sym} 3980 230 0 0 {name=l146 lab=pt}
 C {lab_pin.sym} 4020 200 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 4020 230 0 1 {name=l148 lab=vdd}
-T {pt is the swing reference: 176 fins at 20 nm run the density of the former 2-fin reference diode at 5 uA, so the swing is unchanged, and at 440 uA its noise stays small} 4110 220 0 0 0.2 0.2 {}
+T {diode of the strong copy, 176 fins at 20 nm, as the swing reference below} 4110 220 0 0 0.2 0.2 {}
 C {pfet.sym} 4000 350 0 0 {name=N100 model=pmos_lvt l=20n nfin=176}
 C {lab_pin.sym} 4020 380 0 1 {name=l519 lab=nt}
 C {lab_pin.sym} 3980 350 0 0 {name=l520 lab=pt}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 4920 380 0 1 {name=l167 lab=tail}
 C {lab_pin.sym} 4920 350 0 1 {name=l168 lab=vss}
 C {nfet.sym} 4900 470 0 0 {name=N42 model=nmos_lvt l=40n nfin=48}
 C {lab_pin.sym} 4920 440 0 1 {name=l169 lab=vbl}
-C {lab_pin.sym} 4880 470 0 0 {name=l170 lab=pt}
+C {lab_pin.sym} 4880 470 0 0 {name=l170 lab=ps}
 C {lab_pin.sym} 4920 500 0 1 {name=l171 lab=tail}
 C {lab_pin.sym} 4920 470 0 1 {name=l172 lab=vss}
 T {48 fins at 40 nm each: area against the amplifier's offset, which moves the swing (DR28)} 5010 340 0 0 0.2 0.2 {}
@@ -776,3 +776,19 @@ T {16 fins each: joins the charged capacitor to ibs as the bypass opens; no DC c
 C {capa.sym} 10760 590 0 0 {name=C58 value=\{cw*wmul\}}
 C {lab_pin.sym} 10760 560 0 1 {name=l535 lab=ibc}
 C {lab_pin.sym} 10760 620 0 1 {name=l536 lab=vss}
+T {swing reference} 3960 700 0 0 0.3 0.3 {}
+C {nfet.sym} 4000 810 0 0 {name=N102 model=nmos_lvt l=160n nfin=352}
+C {lab_pin.sym} 4020 780 0 1 {name=l537 lab=ps}
+C {lab_pin.sym} 3980 810 0 0 {name=l538 lab=ibr}
+C {lab_pin.sym} 4020 840 0 1 {name=l539 lab=vss}
+C {lab_pin.sym} 4020 810 0 1 {name=l540 lab=vss}
+T {22 times the untrimmed ibr, 440 uA: the swing must not follow trk, or a trk step widens the swing and undoes part of itself} 4110 800 0 0 0.2 0.2 {}
+C {pfet.sym} 4000 930 0 0 {name=N103 model=pmos_lvt l=20n nfin=176}
+C {lab_pin.sym} 4020 960 0 1 {name=l541 lab=ps}
+C {lab_pin.sym} 3980 930 0 0 {name=l542 lab=ps}
+C {lab_pin.sym} 4020 900 0 1 {name=l543 lab=vdd}
+C {lab_pin.sym} 4020 930 0 1 {name=l544 lab=vdd}
+T {176 fins at 20 nm run the density of the former 2-fin reference diode at 5 uA, so the swing at trk 32 is unchanged, and at 440 uA its noise stays small} 4110 920 0 0 0.2 0.2 {}
+C {capa.sym} 12400 230 0 0 {name=C59 value=\{cw*wmul\}}
+C {lab_pin.sym} 12400 200 0 1 {name=l545 lab=ps}
+C {lab_pin.sym} 12400 260 0 1 {name=l546 lab=vss}
