@@ -270,28 +270,29 @@ C {lab_pin.sym} 4380 590 0 0 {name=l480 lab=vba}
 C {lab_pin.sym} 4420 620 0 1 {name=l481 lab=vss}
 C {lab_pin.sym} 4420 590 0 1 {name=l482 lab=vss}
 T {auxiliary pair and tail on vba, as above} 4510 580 0 0 0.2 0.2 {}
-T {load amplifier} 4860 0 0 0 0.3 0.3 {}
+T {load amplifier, both halves mirrored to vbl} 4860 0 0 0 0.3 0.3 {}
 C {pfet.sym} 4900 110 0 0 {name=N39 model=pmos_lvt l=40n nfin=48}
 C {lab_pin.sym} 4920 140 0 1 {name=l157 lab=mir}
 C {lab_pin.sym} 4880 110 0 0 {name=l158 lab=mir}
 C {lab_pin.sym} 4920 80 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 4920 110 0 1 {name=l160 lab=vdd}
+T {48 fins at 40 nm: each half's 125 uA, copied 1:1 (N40, N107)} 5010 100 0 0 0.2 0.2 {}
 C {pfet.sym} 4900 230 0 0 {name=N40 model=pmos_lvt l=40n nfin=48}
-C {lab_pin.sym} 4920 260 0 1 {name=l161 lab=vbl}
+C {lab_pin.sym} 4920 260 0 1 {name=l161 lab=nm}
 C {lab_pin.sym} 4880 230 0 0 {name=l162 lab=mir}
 C {lab_pin.sym} 4920 200 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 4920 230 0 1 {name=l164 lab=vdd}
-C {nfet.sym} 4900 350 0 0 {name=N41 model=nmos_lvt l=40n nfin=48}
+C {nfet.sym} 4900 350 0 0 {name=N41 model=nmos_lvt l=40n nfin=96}
 C {lab_pin.sym} 4920 320 0 1 {name=l165 lab=mir}
-C {lab_pin.sym} 4880 350 0 0 {name=l166 lab=rep}
+C {lab_pin.sym} 4880 350 0 0 {name=l166 lab=ps}
 C {lab_pin.sym} 4920 380 0 1 {name=l167 lab=tail}
 C {lab_pin.sym} 4920 350 0 1 {name=l168 lab=vss}
-C {nfet.sym} 4900 470 0 0 {name=N42 model=nmos_lvt l=40n nfin=48}
-C {lab_pin.sym} 4920 440 0 1 {name=l169 lab=vbl}
-C {lab_pin.sym} 4880 470 0 0 {name=l170 lab=ps}
+C {nfet.sym} 4900 470 0 0 {name=N42 model=nmos_lvt l=40n nfin=96}
+C {lab_pin.sym} 4920 440 0 1 {name=l169 lab=mir2}
+C {lab_pin.sym} 4880 470 0 0 {name=l170 lab=rep}
 C {lab_pin.sym} 4920 500 0 1 {name=l171 lab=tail}
 C {lab_pin.sym} 4920 470 0 1 {name=l172 lab=vss}
-T {48 fins at 40 nm each: area against the amplifier's offset, which moves the swing (DR28)} 5010 340 0 0 0.2 0.2 {}
+T {96 fins at 40 nm each: area against the offset, which moves the swing (DR28), and a Vgs low enough that the tail keeps 0.1 V at 125 C} 5010 340 0 0 0.2 0.2 {}
 C {nfet.sym} 4900 590 0 0 {name=N43 model=nmos_lvt l=40n nfin=50}
 C {lab_pin.sym} 4920 560 0 1 {name=l173 lab=tail}
 C {lab_pin.sym} 4880 590 0 0 {name=l174 lab=ibs}
@@ -301,6 +302,29 @@ T {250 uA in the tail: vbl follows the fine current well inside 10 ns, and the p
 C {capa.sym} 4900 710 0 0 {name=C50 value=\{100f*cfac\}}
 C {lab_pin.sym} 4900 680 0 1 {name=l469 lab=vbl}
 C {lab_pin.sym} 4900 740 0 1 {name=l470 lab=vss}
+C {pfet.sym} 4900 830 0 0 {name=N106 model=pmos_lvt l=40n nfin=48}
+C {lab_pin.sym} 4920 860 0 1 {name=l547 lab=mir2}
+C {lab_pin.sym} 4880 830 0 0 {name=l548 lab=mir2}
+C {lab_pin.sym} 4920 800 0 1 {name=l549 lab=vdd}
+C {lab_pin.sym} 4920 830 0 1 {name=l550 lab=vdd}
+C {pfet.sym} 4900 950 0 0 {name=N107 model=pmos_lvt l=40n nfin=48}
+C {lab_pin.sym} 4920 980 0 1 {name=l551 lab=vbl}
+C {lab_pin.sym} 4880 950 0 0 {name=l552 lab=mir2}
+C {lab_pin.sym} 4920 920 0 1 {name=l553 lab=vdd}
+C {lab_pin.sym} 4920 950 0 1 {name=l554 lab=vdd}
+T {pull-up: the rep half, 1:1} 5010 940 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 1070 0 0 {name=N108 model=nmos_lvt l=40n nfin=96}
+C {lab_pin.sym} 4920 1040 0 1 {name=l555 lab=nm}
+C {lab_pin.sym} 4880 1070 0 0 {name=l556 lab=nm}
+C {lab_pin.sym} 4920 1100 0 1 {name=l557 lab=vss}
+C {lab_pin.sym} 4920 1070 0 1 {name=l558 lab=vss}
+T {diode of the second mirror, as N109} 5010 1060 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 1190 0 0 {name=N109 model=nmos_lvt l=40n nfin=96}
+C {lab_pin.sym} 4920 1160 0 1 {name=l559 lab=vbl}
+C {lab_pin.sym} 4880 1190 0 0 {name=l560 lab=nm}
+C {lab_pin.sym} 4920 1220 0 1 {name=l561 lab=vss}
+C {lab_pin.sym} 4920 1190 0 1 {name=l562 lab=vss}
+T {pull-down: the ps half through a second mirror, 96 fins so vbl can fall to about 0.1 V at 125 C. With the pair's drain on vbl, vbl stopped near ps less a threshold, about 0.15 V hot, where the ring's loads need less} 5010 1180 0 0 0.2 0.2 {}
 T {100 fF: keeps the replica loop stable with no loads on vbl, as in the level runs; the loads add several hundred fF} 4990 700 0 0 0.2 0.2 {}
 T {wire loads} 5260 0 0 0 0.3 0.3 {}
 C {capa.sym} 5300 110 0 0 {name=C2 value=\{cw*wmul\}}
@@ -783,12 +807,22 @@ C {lab_pin.sym} 3980 810 0 0 {name=l538 lab=ibr}
 C {lab_pin.sym} 4020 840 0 1 {name=l539 lab=vss}
 C {lab_pin.sym} 4020 810 0 1 {name=l540 lab=vss}
 T {22 times the untrimmed ibr, 440 uA: the swing must not follow trk, or a trk step widens the swing and undoes part of itself} 4110 800 0 0 0.2 0.2 {}
-C {pfet.sym} 4000 930 0 0 {name=N103 model=pmos_lvt l=20n nfin=176}
+C {pfet.sym} 4000 930 0 0 {name=N103 model=pmos_lvt l=20n nfin=56}
 C {lab_pin.sym} 4020 960 0 1 {name=l541 lab=ps}
 C {lab_pin.sym} 3980 930 0 0 {name=l542 lab=ps}
 C {lab_pin.sym} 4020 900 0 1 {name=l543 lab=vdd}
 C {lab_pin.sym} 4020 930 0 1 {name=l544 lab=vdd}
-T {176 fins at 20 nm run the density of the former 2-fin reference diode at 5 uA, so the swing at trk 32 is unchanged, and at 440 uA its noise stays small} 4110 920 0 0 0.2 0.2 {}
+T {56 fins: with R5 beside it the swing reference sits near 0.32 V at trk 32 as before} 4110 920 0 0 0.2 0.2 {}
+C {res.sym} 4000 1050 0 0 {name=R5 value=\{1.2k*rfac\}}
+C {lab_pin.sym} 4000 1020 0 1 {name=l563 lab=vdd}
+C {lab_pin.sym} 4000 1080 0 1 {name=l564 lab=ps}
+T {1.2 kohm across the diode: ibr rises about 58 % from -40 to 125 C, and the resistor's share of it lifts the reference by about 4 % at ff where the diode alone fell 10 %. A flat reference left the hot end 11 % fast at band 3 at ff; more lift slows band 15 at tt at the hot end out of trk's reach} 4110 1040 0 0 0.2 0.2 {}
 C {capa.sym} 12400 230 0 0 {name=C59 value=\{cw*wmul\}}
 C {lab_pin.sym} 12400 200 0 1 {name=l545 lab=ps}
 C {lab_pin.sym} 12400 260 0 1 {name=l546 lab=vss}
+C {capa.sym} 12520 230 0 0 {name=C60 value=\{cw*wmul\}}
+C {lab_pin.sym} 12520 200 0 1 {name=l565 lab=mir2}
+C {lab_pin.sym} 12520 260 0 1 {name=l566 lab=vss}
+C {capa.sym} 12640 230 0 0 {name=C61 value=\{cw*wmul\}}
+C {lab_pin.sym} 12640 200 0 1 {name=l567 lab=nm}
+C {lab_pin.sym} 12640 260 0 1 {name=l568 lab=vss}
