@@ -380,8 +380,115 @@ Swing reference on the 440 uA trim copy (open)
      91 mV, rep 18 to 39 mV below the reference against 3 to 4 mV cold), which is why trk
      reaches only about 7 % there.
 
-   The next attempt is a swing reference whose voltage does not fall with temperature, or
-   a follower whose Vsg moves less, with the replica amplifier given headroom at the hot end.
+   The step error that kept b875abd out is not a change in the transistor loop. The two
+   loop bench runs (begun at 23:15 and 22:43) give the same ten-cycle difference within
+   0.56 ps at every reference edge, with changes of both signs. The model's response moved
+   the fast way by 0.11 to 0.36 ps at every edge after the first. The model takes Kvco at
+   the preset from a parabola through the held-open core at vlo, vmid and vhi, and with ps
+   the vlo point rose 0.19 % against 0.07 and 0.10 % for the other two, so the local Kvco
+   went from -2.269 to -2.329 GHz/V (2.7 %) while the window's slope moved 0.9 %. At edge 5
+   the model's 0.36 ps and 0.50 ps of scatter in the transistor runs add up, and the gap
+   there rose from 17.5 to 20.4 % of the step. On both trees the transistor loop takes the
+   step back more slowly than the model from edge 3 on (gaps of 14.4 to 18.5 % at edges 3
+   to 8 on the tree before it), and that common gap leaves the step_agreement row less than
+   2 points of room.
+
+   Third attempt (branch s8-drift, commit 208c82d). Decks of bias and split alone, 14 ns
+   from ramped supplies (own runs begun between 00:08 and 00:36 on 2026-12-24), read the
+   levels that the ring sees, since the ring only loads vbm, vba and vbl with gates. The
+   440 uA swing mirror carries 448 uA at -40 C and 710 uA at 125 C at ff (357 to 561 uA at
+   tt, 296 to 458 uA at ss), so ibr rises about 58 % over the range. At the hot end the
+   replica amplifier is held by vbl, not by its tail. With the pair's drain on vbl, vbl
+   can't fall much below ps less the pair's threshold, about 0.15 V at 125 C, where the
+   loads need 0.11 to 0.15 V. With the flat reference below, the error at ff, 125 C,
+   code 16 and trk 32 was 22.5 mV, and a pair of twice the fins at 40 or 20 nm, with or
+   without a 200-fin tail at 160 nm, left it at 23.0 to 36.6 mV. The
+   amplifier now mirrors both halves to vbl, the rep half through a PMOS mirror and the ps
+   half through a PMOS and an NMOS mirror (N106 to N109), so vbl can reach about 0.1 V. With
+   96-fin pair and pull-down devices the error at 125 C is 1.5 to 7.7 mV in the short ring
+   decks below, and 2.3 mV or less cold.
+
+   The swing reference was tried three ways in short held-open decks of the ring (bias,
+   split, ring, buffers and modedet from ramped supplies, each code held 1.5 ns and read
+   over its last nanosecond, own runs begun between 00:13 and 00:39). Each band is chosen
+   at vmid and trk 32 at the near end of the ranges and reached at the far end with trk 0
+   at vhi and trk 63 at vlo, as in the ring bench's drift row. The same deck on b875abd
+   gives -1.57 % at ff, as the bench did. Figures are drift margins in %.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 11 11 11 11 11 11
+
+      * - swing reference (its voltage at ff, -40 to 125 C)
+        - ff 3.0
+        - ff 4.5
+        - tt 3.0
+        - tt 4.5
+        - ss 3.0
+        - ss 4.5
+      * - b875abd, 176-fin diode (0.326 to 0.292 V)
+        - -1.57
+        - +9.15
+        - +5.73
+        - +3.35
+        -
+        -
+      * - 88 fins and 1.4 kohm across it (0.313 to 0.308 V)
+        - -1.32
+        - +8.42
+        - +5.86
+        - +7.15
+        -
+        -
+      * - 44 fins and 1.2 kohm (0.325 to 0.350 V)
+        - +4.29
+        - +3.90
+        - +8.50
+        - -1.00
+        -
+        -
+      * - 56 fins and 1.2 kohm, committed (0.317 to 0.333 V)
+        - +2.05
+        - +3.65
+        - +9.74
+        - +2.39
+        - +13.26
+        - +6.51
+
+   The rows after the first carry the new amplifier. How much faster the hot end runs
+   depends on the code far more than on the reference. At ff and trk 32 it runs 13.8, 11.5
+   and 9.4 % faster than the cold end at codes 2, 3 and 4 and 0.6 to 1.9 % slower at codes
+   11 to 13 with the flat reference, and 10.1 to 5.0 % faster and 6.1 to 7.5 % slower with
+   the rising one. A reference's temperature coefficient moves every code alike, so it
+   trades the band for 3.0 GHz at ff against the band for 4.5 GHz at tt, whose hot end is
+   the slow one. The committed reference rises about 5 % at ff and splits the two margins.
+
+   Bench runs of commit 208c82d:
+
+   * Ring bench at ff (begun at 00:41): drift margin +2.07 % (band 3 for 3.0 GHz +2.07 %,
+     band 12 for 4.5 GHz +7.52 %), kvco_linearity 1.21 (code 7), tuning pole 2188 MHz,
+     32 fast codes, 2.42 to 9.44 GHz, overlap 159.6 %, stage delay 6.62 ps, mode boundary
+     error 4.77 %, 4 of 4 ramps fast, 1707 CPU-s.
+   * Ring bench at ss (begun at 01:03, one simulation at a time beside the loop bench):
+     drift margin +6.50 % (band 10 for 3.0 GHz +13.10 %, band 22 for 4.5 GHz +6.50 %),
+     tuning pole 128 MHz (114 MHz on main), 32 fast codes, 2.09 to 5.97 GHz, overlap
+     41.7 %, stage delay 10.48 ps, mode boundary error 3.51 %, 4 of 4 ramps fast, 1602
+     CPU-s. kvco_linearity reads 1.24 (code 16) against 1.16 (code 15) on main (run begun
+     at 23:32 on 2026-12-23), so this row is worse at ss. Both runs read 1.00 to 1.06 at
+     most codes of the covering set and a few codes in its middle well above that (main
+     1.10 at code 12 and 1.16 at code 15, this tree 1.16, 1.17 and 1.24 at codes 14 to 16).
+     Held-open short decks at ss with vctl held at vtl, vmid and vth from the start and
+     read 12 to 13 ns in (own runs begun at 01:37) give 1.018 at code 15 and 1.022 at code
+     16, which points to the map's reads after its vctl steps rather than the ring's own
+     curve.
+   * Loop bench at tt (begun at 01:03): step error 18.86 % (edge 6), lock in 204 ns,
+     static phase offset -6.54 ps, no count error, correction in the right direction,
+     4.45 mW, 1222 CPU-s. It chose band 16 (band 15 on b875abd), with Kvco -2.047 GHz/V at
+     the preset and a loop gain of 7.42 MHz. The preset ran 0.96 % above 4.5 GHz (-0.17 %
+     on b875abd), and the on-time run's error drifted to -159 ps over its ten cycles. The
+     spur reads -37.6 dBc against -44.3 on b875abd. The held-open core's periods through
+     its 1.2 ns plateaus at band 15 move alike on both trees, so the runs do not show yet
+     why the preset misses by more than before.
 
 Mode boundary
 -------------

@@ -816,7 +816,7 @@ T {56 fins: with R5 beside it the swing reference sits near 0.32 V at trk 32 as 
 C {res.sym} 4000 1050 0 0 {name=R5 value=\{1.2k*rfac\}}
 C {lab_pin.sym} 4000 1020 0 1 {name=l563 lab=vdd}
 C {lab_pin.sym} 4000 1080 0 1 {name=l564 lab=ps}
-T {1.2 kohm across the diode: ibr rises about 58 % from -40 to 125 C, and the resistor's share of it lifts the reference by about 4 % at ff where the diode alone fell 10 %. A flat reference left the hot end 11 % fast at band 3 at ff; more lift slows band 15 at tt at the hot end out of trk's reach} 4110 1040 0 0 0.2 0.2 {}
+T {1.2 kohm across the diode: ibr rises about 58 % from -40 to 125 C, and the resistor's share of it lifts the reference by about 5 % at ff, where the diode alone fell 10 %. A flat reference left the hot end 11 % fast at band 3 at ff; more lift slows band 15 at tt at the hot end out of trk's reach} 4110 1040 0 0 0.2 0.2 {}
 C {capa.sym} 12400 230 0 0 {name=C59 value=\{cw*wmul\}}
 C {lab_pin.sym} 12400 200 0 1 {name=l545 lab=ps}
 C {lab_pin.sym} 12400 260 0 1 {name=l546 lab=vss}
