@@ -489,6 +489,21 @@ Swing reference on the 440 uA trim copy (open)
      spur reads -37.6 dBc against -44.3 on b875abd. The held-open core's periods through
      its 1.2 ns plateaus at band 15 move alike on both trees, so the runs do not show yet
      why the preset misses by more than before.
+   * Ring bench at tt (begun at 01:25, one simulation at a time): drift margin +2.54 %
+     (band 6 for 3.0 GHz +9.77 %, band 15 for 4.5 GHz +2.54 %), trk -9.83/+10.29 %, largest
+     trk step 0.54 % (31 to 32), tuning pole 1531 MHz, 32 fast codes, 2.26 to 7.58 GHz,
+     overlap 128.6 %, stage delay 8.25 ps, mode boundary error 4.71 %, 4 of 4 ramps fast,
+     1744 CPU-s. kvco_linearity reads 1.56 (code 12, with 1.31 to 1.37 at codes 10, 11
+     and 13 and 1.05 to 1.11 elsewhere). Held-open short decks at tt with vctl held from the
+     start (own runs begun at 01:58) give 1.000 at code 10 and 1.001 at code 12, so here too
+     the figure comes from the map's reads, which wait 0.29 ns after each vctl step. No
+     earlier tt ring bench of this row on the current-mode tuning is on record to compare.
+
+   The drift row now holds at all three corners in own bench runs, by 2.07 % at ff, 6.50 %
+   at ss and 2.54 % at tt. What stays open on this branch is kvco_linearity (1.21 at ff,
+   1.24 at ss and 1.56 at tt in the benches, where the codes checked with vctl held read
+   1.00 to 1.02), the step_agreement row's common gap of about 18 %, and the 0.96 % preset
+   miss at tt.
 
 Mode boundary
 -------------
