@@ -128,13 +128,6 @@ def clock(node, frequency, delay, supply="vdrv", edge=drive.EDGE):
             f"{period:.6g})", f"x{node}_drv 0 {supply} {node}_src {node} {DRIVER}"]
 
 
-def held_code(prefix, width, code, supply="vdrv"):
-    lines = []
-    for bit in range(width):
-        lines += held(f"{prefix}{bit}", (code >> bit) & 1, supply)
-    return lines
-
-
 def ties(supply="vdrv"):
     """tie_one and tie_zero for codes that never change."""
     return held("tie_one", 1, supply) + held("tie_zero", 0, supply)
@@ -153,11 +146,11 @@ def split_ibcp(setup, band):
             "psej='67 * pjfin + pjend' pdej='67 * pjfin + pjend'"
     lines = ["* ibcp of the split at the band", f'.include "{setup.header}"', setup.cells, OPTIONS,
              f"vdd vdd 0 {ramp}", f"vdrv vdrv 0 {ramp}", *stepped("en", [(0.0, 0), (EN_AT, 1)]),
-             *held_code("band", 5, band["code"]), *held_code("trk", 6, 32), f"vctl vctl 0 {band['vctl']:.5f}",
+             *ties(), f"vctl vctl 0 {band['vctl']:.5f}",
              "xbias en ibr ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias",
              "rload_ibbi ibbi 0 10k", "rload_ibbq ibbq 0 10k", "rload_ibb3 ibb3 0 10k",
-             "xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vctl vbm vba vbl ibcp_s "
-             "vdd 0 split", "vibcp_meter ibcp_s ibcp 0", diode, ".ic v(xsplit.hold)=0",
+             f"xsplit {drive.static_code('band', 5, band['code'])} {drive.static_code('trk', 6, 32)} bgood ibr vctl "
+             "vbm vba vbl ibcp_s vdd 0 split", "vibcp_meter ibcp_s ibcp 0", diode, ".ic v(xsplit.hold)=0",
              f".tran 5p {IBCP_SETTLE:.3g} 0 5p uic",
              ".control", "run", "rusage all",
              f"meas tran mean_ibcp avg i(vibcp_meter) from={IBCP_SETTLE - 1e-9:.4g} to={IBCP_SETTLE:.4g}",
@@ -553,13 +546,16 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
              OPTIONS, "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
     lines += stepped("en", [(0.0, 0), (EN_AT, 1)])
     lines += clock("ref", F_REF, ref_at - setup.ref_delay - drive.EDGE / 2)
-    lines += held_code("icp", 5, band["icp"]) + held_code("frc", 2, 0)
-    lines += held_code("band", 5, band["code"]) + held_code("trk", 6, 32)
+
+    # Fixed codes sit on the two tie nets, as in the core decks. A kit driver for each of the
+    # 18 bits took a large share of this long run's CPU.
+    lines += ties()
     lines += ["xbias en ibr ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias",
-              "xsplit band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0 bgood ibr vctl vbm vba vbl ibcp "
-              "vdd 0 split",
+              f"xsplit {drive.static_code('band', 5, band['code'])} {drive.static_code('trk', 6, 32)} bgood ibr vctl "
+              "vbm vba vbl ibcp vdd 0 split",
               "xpfd ref ck_div up upb dn dnb vdd 0 pfd",
-              "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0 ibcp vctl vlo vmid vhi vdd 0 cp",
+              f"xcp up upb dn dnb {drive.static_code('icp', 5, band['icp'])} {drive.static_code('frc', 2, 0)} ibcp vctl "
+              "vlo vmid vhi vdd 0 cp",
               "xlpf vctl 0 lpf",
               f"xring vctl cycles vdd 0 ringfit a0={a0:.8g} a1={a1:.8g} a2={a2:.8g}",
               # ck_div from the ring's phase, delayed as the transistor dividers are, and low

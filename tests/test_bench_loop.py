@@ -14,13 +14,24 @@ def test_drivers_feed_the_complement():
     assert "pulse({vdd} 0 1e-09" in source
 
 
+def settling_setup(tmp_path):
+    return bench_loop.Setup(tmp_path / "header", None, "", tmp_path, 0.7, ref_delay=8e-12)
+
+
 @pytest.mark.parametrize("code", [0, 5, 22, 31])
-def test_held_code_bits(code):
-    lines = bench_loop.held_code("icp", 5, code)
-    levels = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("v")}
-    for bit in range(5):
-        expected = "{0*vdd}" if (code >> bit) & 1 else "{1*vdd}"
-        assert levels[f"vicp{bit}_src"] == expected
+def test_settling_deck_holds_codes_on_the_ties(tmp_path, code):
+    band = {"code": code, "icp": 31 - code, "vctl": 0.3, "fit": (0.0, -2e9, 5e9)}
+    deck = bench_loop.stand_in_deck(settling_setup(tmp_path), band, 0.4, 11e-9, 11.2e-9, 20e-9)
+    drivers = [line.split()[0] for line in deck.splitlines() if line.endswith(bench_loop.DRIVER)]
+    assert sorted(drivers) == ["xen_drv", "xref_drv", "xtie_one_drv", "xtie_zero_drv"]
+    split = next(line for line in deck.splitlines() if line.startswith("xsplit")).split()
+    pump = next(line for line in deck.splitlines() if line.startswith("xcp")).split()
+    bits = [1 if net == "tie_one" else 0 for net in split[1:6]]
+    assert int("".join(map(str, bits)), 2) == code
+    assert split[6:12] == ["tie_one"] + ["tie_zero"] * 5
+    bits = [1 if net == "tie_one" else 0 for net in pump[5:10]]
+    assert int("".join(map(str, bits)), 2) == 31 - code
+    assert pump[10:12] == ["tie_zero", "tie_zero"]
 
 
 def test_pump_current_follows_ibcp():
