@@ -165,6 +165,28 @@ Settling run stopped at first lock
    lost the time step at ss at a part boundary. The run is one analysis of 125 cycles
    again (own runs, 2026-12-23).
 
+Settling step with the codes on tie nets
+   To cut the loop bench's CPU we ran the first 150 ns of the settling deck of the CI run
+   begun at 00:04 on 2026-12-24 (tt) at a 12 ps step limit. With a kit driver for each
+   code bit it lost the time step at 76 ns on the en driver's drain, after singular-matrix
+   warnings in the cp's kit cells and at a code driver's input. With the codes on the tie
+   nets it ran through at an average step of 11.6 ps, in 50 CPU-s against 84 at 6 ps, but
+   its errors differed from the 6 ps run's by up to 4.5 ps during the pull-in (own runs
+   begun at 03:08, 03:10 and 03:12 on 2026-12-24). The settling run keeps 6 ps, and the
+   tie nets went in at that step.
+
+Step agreement at ss after the swing reference
+   On the merge of branch s8-drift (31dc071, the symmetric load amplifier and the swing
+   reference) the loop bench at ss read step_err_pct 23.77 % against 20 % (own run begun at
+   03:23 on 2026-12-24, commit 114881a, whose change leaves the ten-cycle decks as they
+   were). The CI run begun at 00:04 on 2026-12-24 read 14.18 %. The preset moved from 0.276
+   to 0.207 V, Kvco at the preset from -1.24 to -1.67 GHz/V and the loop gain from 6.06 to
+   7.36 MHz, and the preset's frequency misses 4.5 GHz by -1.05 %. The difference of the
+   ten-cycle runs lags the model's from the second edge on (-16.6 against -9.9 ps at the
+   sixth). At tt the bench reads 18.86 % with the preset 0.96 % fast, so the on-time run's
+   error walks to -159 ps over its ten cycles (run begun at 03:07). The cause is not traced
+   and no fix is in.
+
 Ring
 ----
 

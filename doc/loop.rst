@@ -70,7 +70,7 @@ The runs below were begun at 18:42 (tt, ff) and 18:43 (ss) on 2026-12-23, on bra
 Restarted and reduced runs
 --------------------------
 
-Three measures keep the bench's CPU down.
+Four measures keep the bench's CPU down.
 
 - The pilot and both ten-cycle runs start from one warm-up run. It runs the ten-cycle deck
   to 7.3 ns, where the ring is steady and the dividers are still in reset, and writes every
@@ -85,6 +85,9 @@ Three measures keep the bench's CPU down.
   followed.
 - The core's time step is set per corner from a recorded run, as the bench's comments name
   (5 ps at tt and ss, 4 ps at ff, and 6 and 4 ps for the settling run).
+- The settling run and the ibcp run hold their fixed codes (band, trk, icp and frc) on the
+  tie_one and tie_zero nets, as the core decks do, in place of a kit inverter for each of
+  the 18 bits.
 
 ``python -m ondaq.bench_loop --full`` runs the former way, from zero and on the whole core.
 
@@ -149,6 +152,115 @@ The run with the restart and the reduced probes was begun at 18:43 and the ``--f
 Every loop figure moves by less than its own resolution. The core's time points fall by
 13 % (20419 against 23383). Cutting the dividers saves about 5 % of a held-open probe, since
 div69 is small now that it is built from the core's own flip-flop.
+
+Tie nets in the settling run
+----------------------------
+
+The settling run's deck is small (bias, split, pfd, cp and lpf around the behavioural
+ring), so its 18 code drivers, each a kit inverter with its parasitic network, took a
+large share of every Newton iteration. On the two tie nets the run keeps its time points
+and iterations and loses about a fifth of its CPU. Two runs of each form of the first
+50 ns of the tt settling deck, made one after the other, took 44.3 and 50.7 CPU-s with a
+driver for each bit and 37.4 and 35.8 CPU-s on the tie nets (own runs begun at 03:20 on
+2026-12-24, on the deck of the CI run begun at 00:04 on 2026-12-24). Over the first
+150 ns the tie-net form (own run begun at 03:12) put every error within 0.2 fs of the CI
+run's.
+
+At tt the whole bench ran before and after the change, on branch s9-loopcpu on
+2026-12-24: commit 31dc071 begun at 03:07 and commit 114881a begun at 03:28. At ss and
+ff the settling and ibcp decks of the changed bench (runs begun at 03:23 and 03:44) were
+written back into the former form, with a driver for each bit, and run again (begun at
+03:52 and 04:01). Every other deck of the bench is the same in both forms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - figure
+     - tt before
+     - tt after
+     - ss former
+     - ss after
+     - ff former
+     - ff after
+   * - ibcp (uA)
+     - 4.36312
+     - 4.36312
+     - 4.64662
+     - 4.64662
+     - 4.66164
+     - 4.66165
+   * - settling run: first error (ps)
+     - -200.905
+     - -200.905
+     - -200.490
+     - -200.490
+     - -201.104
+     - -201.104
+   * - static phase offset (ps)
+     - -6.5375
+     - -6.5373
+     - 13.0885
+     - 13.0881
+     - -11.5065
+     - -11.5066
+   * - lock_ns
+     - 204
+     - 204
+     - 160
+     - 160
+     - 212
+     - 212
+   * - step_err_pct
+     - 18.8576
+     - 18.8577
+     -
+     - 23.7679
+     -
+     - 11.1559
+   * - settling run: time points, iterations
+     - 86987, 237484
+     - 86987, 237436
+     - 86992, 194196
+     - 86992, 194175
+     - 129842, 336900
+     - 129842, 336831
+   * - settling run (CPU-s)
+     - 511.7
+     - 447.1
+     - 463.8
+     - 377.7
+     - 961.8
+     - 795.9
+   * - bench (CPU-s)
+     - 1210.5
+     - 1212.1
+     -
+     - 999.0
+     -
+     - 1752.7
+
+The figures that rows read agree to five digits, and the static phase offset moves by
+less than 1 fs. Other runs shared the machine (load average about 6 on 8 cores), and the
+unchanged ten-cycle runs took 495 CPU-s in the bench run before and 548 CPU-s in the
+run after, so the bench totals at tt hide the saving. Against its own bench run's
+ten-cycle runs, the settling run fell from 1.03 to 0.82 times their CPU.
+
+The bench is still well above the plan's 11 CPU-minutes a corner. Its CPU now sits in the
+two ten-cycle runs of the whole core, which must stay whole because the late run gives
+power and both must match for the difference, and in the settling run at its fixed step.
+Three more cuts were tried and left out.
+
+- Removing the tracking comparators, their clock buffer and dsense down to its XOR gates
+  from the held-open probe left it at 9907 and 10113 iterations against 9911, with no
+  saving that the machine's load let us see (own runs begun at 03:18 on 2026-12-24, on the
+  unchanged bench's probe deck at tt).
+- A shorter settling run moves lock_ns and the static phase offset, because the error
+  still drifts at the end of the run. Read up to 100 of its 125 cycles, the CI run begun at
+  00:04 on 2026-12-24 gives lock at 160, 168 and 188 ns and offsets of -3.7, +10.7 and
+  -9.9 ps at tt, ss and ff, against 180, 240 and 200 ns and -5.8, +7.1 and -11.0 ps.
+- A longer step limit for the settling run changed its errors by several picoseconds
+  (design failures, Settling step with the codes on tie nets).
 
 Today's misses
 --------------

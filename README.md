@@ -153,8 +153,9 @@ which is cheap), then a bracket check on the held-open core, moving one band tow
 target while the band does not bracket 4.5 GHz. icp stays at the ICP register's code 16,
 as bandsearch leaves it, and the split's ibcp is read from a short run of the bias block
 and split at the band and the preset vctl. The ten-cycle runs and the pilot restart from
-the state of one warm-up run, and the held-open probes carry div2's clock inputs in place
-of the dividers.
+the state of one warm-up run, the held-open probes carry div2's clock inputs in place of
+the dividers, and the settling and ibcp runs hold their fixed codes on two tie nets (Loop bench,
+Tie nets in the settling run).
 
 The ring bench runs the core held open as the loop carries it: the bias block, the split
 at trk 32, the ring, the I, Q and stage-3 buffers with div2 and 20 fF on every output,
