@@ -70,6 +70,29 @@ the corner's header and then set .temp and vdd, so the process stays the corner'
 pump's feed is read from the netlists: the split's ibcp once the split has that port, and
 the bias block's before. The pump's decks carry the split only when it feeds the pump.
 
+Held-open core
+--------------
+
+The bands' frequencies come from one run of the core with the loop held open: vctl is
+forced from a source, and the band steps one code every 0.1 ns as the sequencer moves it.
+The run starts at N = 12's band with vctl at vlo, and the first plateau begins 9 ns in,
+because the ring's frequency creeps for about 10 ns after the start (at ss it still rises
+1.5 % from 6 to 9 ns). Each band then holds vctl for 1.8 ns at each of the five taps, in
+rising order for one band and falling order for the next, so that vctl never moves by more
+than one tap at a time. A plateau is read over its last 0.8 ns.
+
+After a vctl step the frequency rings at about 0.45 ns and settles in about 1 ns, and
+while it rings the period alternates from cycle to cycle, the long periods on the rising
+edges when the short ones are on the falling edges. The read therefore averages whole
+periods of both edge kinds, with an even count of periods where it can. The bench prints
+as unsettled_<run>_pct the largest change of a read when it is taken half a read earlier.
+
+Before the fourth attempt at the bandwidth row, the plateaus were 0.9 ns long, began
+5.8 ns into the run, and were read as the frequency that a fit through the tuning pole
+settles to. At ss that read N = 18's band 2.5 % high at vlo, and the cubic's slope came out
+-3.50 GHz/V at the lock point against about -1.4 with vctl held (own runs of 2026-12-24,
+below and in the failures document).
+
 Tuning path's pole
 ------------------
 
@@ -82,8 +105,8 @@ pole. For each time constant on a log grid from 2 ps to 5 ns the fit is linear i
 phase, f0 and f1, and the best time constant is refined by a parabola. A best fit at 2 ps
 means that the path settles within the ring's own cycle, and the pole is then printed as
 that bound (80 GHz) with a note. The bench prints the pole (vctl_pole_mhz), the misfit in
-cycles, and the share of the step left where each plateau's read begins
-(plateau_unsettled_pct), since the plateaus are read 0.3 ns after each step.
+cycles, and the share of a step that such a pole alone would leave where each plateau's
+read begins (plateau_unsettled_pct).
 
 The pole enters the loop as 1/(1 + s tau) between vctl and the frequency. A unit charge on
 the filter then moves the count by Kvco times the integral g(t) of the filtered vctl, which
@@ -195,7 +218,7 @@ in power by group:
    * - ``vtoi``
      - a V-to-I with its gate on vctl, and every device and resistor on its source
    * - ``mirrors``
-     - the mirrors (a device on a diode's gate net or on the slew RC's output), the trk and band switches, the inverters and the release RCs
+     - the mirrors (a device on a diode's gate net or on the slew RC's output), a resistor across a diode (the swing reference's), the trk and band switches, the inverters and the release RCs
    * - ``split_other``
      - any device of the split that no rule above places, printed with its names
    * - ``bias``

@@ -36,16 +36,22 @@ MAP_STEP_NS = 2.5
 MAP_CODES = list(range(0, 29, 4)) + [31]
 CORE_OVER_RING = 1.06
 
-# Held-open core: vctl at vmid while the ring starts, then a plateau at each of vlo, vmid and
-# vhi for every band, read over its last READ seconds. Between bands the code steps up one
-# code every CODE_STEP, as the sequencer moves it. The ring holds its frequency from about
-# 4 ns below 0 C and 5.5 ns at 125 C, so cold runs start their plateaus sooner.
-FIRST_PLATEAU = 5.8e-9
-COLD_FIRST_PLATEAU = 4.6e-9
-PLATEAU = 0.9e-9
-READ = 0.6e-9
+# Held-open core: vctl at the first plateau's level while the ring starts, then a plateau at
+# each of vlo, vtl, vmid, vth and vhi for every band, read over its last READ seconds. Bands
+# alternate between rising and falling levels, so that no vctl step is longer than one tap.
+# Between bands the code steps up one code every CODE_STEP, as the sequencer moves it.
+#
+# The start is long because the ring's frequency creeps for about 10 ns after the kick (1.5 %
+# from 6 to 9 ns at ss and 0.5 % at tt, held-vctl runs begun at 03:15 and 03:19 on
+# 2026-12-24). After a vctl step the frequency rings at about 0.45 ns for about 1 ns, and the
+# period alternates from cycle to cycle between rising and falling edges, so a plateau is
+# read late and over whole periods of both edges rather than fitted through one pole.
+FIRST_PLATEAU = 9.0e-9
+COLD_FIRST_PLATEAU = 9.0e-9
+PLATEAU = 1.8e-9
+READ = 0.8e-9
 CODE_STEP = 0.1e-9
-CODE_SETTLE = 0.3e-9
+CODE_SETTLE = 0.6e-9
 CORE_VECTORS = ["v(ck_i)", "v(ck_div)", "v(mode)"]
 
 # The held-open core runs at the loop bench's own core steps, 5 ps and 4 ps below 0 C, which
@@ -60,11 +66,6 @@ POLE_HOLD = 1.5e-9
 POLE_BEFORE = 0.8e-9
 POLE_TAUS = (2e-12, 5e-9)
 POLE_GRID = 160
-
-# Each plateau is then read as the frequency it settles to through that pole, fitted to its
-# edges and those just ahead of its step. The pole read at ss on the present tree (about
-# 0.27 ns) left about 13 % of each vctl step out of a plain read of the plateau's end.
-SETTLE_LOOKBACK = 0.3e-9
 
 # bandwidth_drift: the counts at one end of the temperature and supply ranges choose icp, and
 # Kvco (vlo to vhi) and Icp come from the other
@@ -178,8 +179,8 @@ def aim(frequencies, target, ratio):
 def core_plan(codes, levels, first, pole=False):
     """vctl wave, code schedule, the read windows [(code, level index, start, stop)], the stop
     time, and with pole the moment of the vctl step that the pole is read from."""
-    points, schedule, reads = [(0.0, levels[len(levels) // 2])], [(0.0, codes[0])], []
-    moment, step_at = first, None
+    points, schedule, reads = [(0.0, levels[0])], [(0.0, codes[0])], []
+    moment, step_at, rising = first, None, True
     for index, code in enumerate(codes):
         if index:
             previous = codes[index - 1]
@@ -188,14 +189,18 @@ def core_plan(codes, levels, first, pole=False):
                 schedule.append((moment, step))
                 moment += CODE_STEP
             moment += CODE_SETTLE
-        for level_index, level in enumerate(levels):
-            points += [(moment, points[-1][1]), (moment + 20e-12, level)]
+        order = range(len(levels)) if rising else range(len(levels) - 1, -1, -1)
+        for level_index in order:
+            if points[-1][1] != levels[level_index]:
+                points += [(moment, points[-1][1]), (moment + 20e-12, levels[level_index])]
             reads.append((code, level_index, moment + PLATEAU - READ, moment + PLATEAU))
             moment += PLATEAU
+        rising = not rising
         if pole and index == 0:
             points += [(moment, points[-1][1]), (moment + 20e-12, levels[0])]
             step_at = moment + 10e-12
             moment += POLE_HOLD
+            rising = True
     wave = " ".join(f"{x:.6g} {y:.6g}" for x, y in points)
     return wave, schedule, reads, moment, step_at
 
@@ -215,13 +220,12 @@ def core_step(temperature):
     return COLD_CORE_STEP if temperature < 0 else CORE_STEP
 
 
-def core_run(setup, codes, name, levels=None, dividers=True, pole=False, tau=None):
+def core_run(setup, codes, name, levels=None, dividers=True, pole=False):
     """Frequencies of the held-open core at each code and level, with dividers the lag of ck_div
     behind ck_i and ck_div's slope, and with pole the tuning path's pole fit.
 
-    With the pole read in the same run, or its tau given, each plateau's frequency is the
-    settled one of a fit through that pole, and the plain reads' largest shortfall is kept
-    as "unsettled"."""
+    The largest change of a plateau's read when it is taken half a read earlier is kept as
+    "unsettled"."""
     levels = levels or [share * setup.vdd for share in LEVELS]
     first = COLD_FIRST_PLATEAU if sim.header_temp(setup.header) < 0 else FIRST_PLATEAU
     wave, schedule, reads, stop, step_at = core_plan(codes, levels, first, pole=pole)
@@ -236,12 +240,11 @@ def core_run(setup, codes, name, levels=None, dividers=True, pole=False, tau=Non
         edges = [measure.crossings(t, waves["ck_i"], level, kind, start=step_at - POLE_BEFORE,
                                    stop=step_at + POLE_HOLD - 10e-12) for kind in ("rise", "fall")]
         fitted = tuning_pole(edges, step_at)
-        tau = fitted["tau"]
     found, unsettled = {}, 0.0
     for code, level_index, start, end in reads:
-        plain = short_frequency(t, waves["ck_i"], level, start, end)
-        read = plain if tau is None else settled_frequency(t, waves["ck_i"], level, end - PLATEAU + 10e-12, end, tau)
-        unsettled = max(unsettled, abs(read / plain - 1))
+        read = plateau_frequency(t, waves["ck_i"], level, start, end)
+        early = plateau_frequency(t, waves["ck_i"], level, start - READ / 2, end - READ / 2)
+        unsettled = max(unsettled, abs(read / early - 1))
         found.setdefault(code, [None] * len(levels))[level_index] = read
         if np.mean(waves["mode"][(t >= start) & (t <= end)]) > level:
             raise sim.SimulationError(f"{name}: the held-open core reads the slow mode at band {code}")
@@ -255,14 +258,23 @@ def core_run(setup, codes, name, levels=None, dividers=True, pole=False, tau=Non
     return levels, found, divider_lag(clock, div_edges), slope, fitted
 
 
-def settled_frequency(t, wave, level, step_at, stop, tau):
-    """The frequency that a plateau settles to through the tuning pole, from its rising and
-    falling edges and those in SETTLE_LOOKBACK before its step."""
-    edges = [measure.crossings(t, wave, level, kind, start=step_at - SETTLE_LOOKBACK, stop=stop)
-             for kind in ("rise", "fall")]
-    if sum(np.count_nonzero(kind > step_at) for kind in edges) < 4 or any(len(kind) < 2 for kind in edges):
-        raise sim.SimulationError(f"too few ring edges on the plateau from {step_at * 1e9:.2f} ns")
-    return settled_phase(edges, step_at, tau)[1]
+def plateau_frequency(t, wave, level, start, stop):
+    """Whole periods between the first and last rising edge, and the same for the falling edges,
+    averaged. The period alternates from cycle to cycle after a step, so each kind is read over
+    an even count of periods where it has one."""
+    estimates = []
+    for kind in ("rise", "fall"):
+        try:
+            edges = measure.crossings(t, wave, level, kind, start=start, stop=stop)
+        except ValueError:
+            continue
+        if edges.size >= 4 and (edges.size - 1) % 2:
+            edges = edges[:-1]
+        if edges.size >= 2:
+            estimates.append((edges.size - 1) / (edges[-1] - edges[0]))
+    if len(estimates) < 2:
+        raise sim.SimulationError(f"too few ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.mean(estimates))
 
 
 def settled_phase(edges, step_at, tau):
@@ -420,8 +432,7 @@ def choose_bands(setup, ring):
         # the dividers and the pole's step run in the first run only, since a second one can
         # end before ck_div's first edge
         levels, found, lag_now, slope_now, pole_now = core_run(setup, wanted, f"core{attempt}",
-                                                               dividers=attempt == 0, pole=attempt == 0,
-                                                               tau=pole["tau"] if pole else None)
+                                                               dividers=attempt == 0, pole=attempt == 0)
         lag, slope = lag if lag is not None else lag_now, slope if slope is not None else slope_now
         pole = pole or pole_now
         for n, target in TARGETS.items():
@@ -554,13 +565,12 @@ def end_header(setup, temperature, vdd):
     return path
 
 
-def end_kvco(setup, code, temperature, vdd, name, tau):
-    """Window Kvco of one band at another temperature and supply, from vlo and vhi read through
-    the corner's tuning pole."""
+def end_kvco(setup, code, temperature, vdd, name):
+    """Window Kvco of one band at another temperature and supply, from vlo and vhi."""
     other = bench_loop.Setup(end_header(setup, temperature, vdd), setup.netlist, setup.cells, setup.folder, vdd,
                              step=core_step(temperature), costs=setup.costs)
     levels = [WINDOW[0] * vdd, WINDOW[2] * vdd]
-    levels, found, _, _, _ = core_run(other, [code], name, levels=levels, dividers=False, tau=tau)
+    levels, found, _, _, _ = core_run(other, [code], name, levels=levels, dividers=False)
     return (found[code][1] - found[code][0]) / (levels[1] - levels[0]), found[code]
 
 
@@ -1073,7 +1083,8 @@ def split_groups(lines):
                 groups[name] = "vtoi"
             elif ends & REPLICA_NETS:
                 groups[name] = "replica"
-            elif any(control(end) for end in ends):
+            elif any(control(end) for end in ends) or ends & diodes:
+                # a resistor across a diode (the swing reference's) goes with the diode
                 groups[name] = "mirrors"
             else:
                 groups[name] = "split_other"
@@ -1293,7 +1304,7 @@ def main():
     show("vctl_pole_misfit_cycles", pole["misfit_cycles"])
     show("vctl_pole_f_before_ghz", pole["f_before"] / 1e9)
     show("vctl_pole_f_after_ghz", pole["f_after"] / 1e9)
-    # what of a step is left where a plain read of the plateau would begin
+    # what of a step is left where the plateau's read begins, if the path were that pole alone
     show("plateau_unsettled_pct", 100 * np.exp(-(PLATEAU - READ) / tau))
 
     # Icp with the pump held up and down at vtl, vmid and vth, at the register's code. The
@@ -1358,7 +1369,7 @@ def main():
         if abs(end_temperature - temperature) < 1 and abs(end_vdd - vdd) < 1e-3:
             kvco, found, end_header_path = band["window_kvco"], [band["frequencies"][0], band["frequencies"][-1]], header
         else:
-            kvco, found = end_kvco(setup, band["code"], end_temperature, end_vdd, f"core_{key}", tau)
+            kvco, found = end_kvco(setup, band["code"], end_temperature, end_vdd, f"core_{key}")
             end_header_path = end_header(setup, end_temperature, end_vdd)
             show(f"f_{key}_vlo_ghz", found[0] / 1e9)
             show(f"f_{key}_vhi_ghz", found[1] / 1e9)

@@ -432,18 +432,25 @@ def test_core_plan_adds_the_pole_step_after_the_first_band():
     assert plain[4] is None
     assert stepped[3] == pytest.approx(plain[3] + bench_model.POLE_HOLD)
     assert stepped[4] == pytest.approx(5.8e-9 + 5 * bench_model.PLATEAU + 10e-12)
-    assert [read[:2] for read in stepped[2]] == [read[:2] for read in plain[2]]
+    # after the pole's step to vlo the next band rises again
+    assert sorted(read[:2] for read in stepped[2]) == sorted(read[:2] for read in plain[2])
+    assert [read[1] for read in stepped[2]][5:] == [0, 1, 2, 3, 4]
 
 
-def test_settled_frequency_reads_through_the_pole():
-    tau, step_at = 0.25e-9, 1e-9
-    t = np.arange(0, step_at + 0.9e-9, 0.2e-12)
-    after = np.clip(t - step_at, 0, None)
-    phase = 3.0e9 * t + 0.1e9 * (after - tau * (1 - np.exp(-after / tau)))
-    wave = 0.35 + 0.3 * np.sin(2 * np.pi * phase)
-    settled = bench_model.settled_frequency(t, wave, 0.35, step_at, t[-1], tau)
-    assert settled == pytest.approx(3.1e9, rel=2e-4)
-    # a plain read of the plateau's last 0.6 ns falls short of it
-    assert bench_model.short_frequency(t, wave, 0.35, t[-1] - 0.6e-9, t[-1]) < 3.09e9
+def test_plateau_frequency_cancels_alternating_periods():
+    # rising edges alternate 5 % long and short periods about 3.1 GHz, falling edges the other way
+    period, t = 1 / 3.1e9, np.arange(0, 3e-9, 0.2e-12)
+    wobble = 0.05 * period / (2 * np.pi) * np.sin(np.pi * t / period)
+    wave = 0.35 + 0.3 * np.sin(2 * np.pi * (t + wobble) / period)
+    assert bench_model.plateau_frequency(t, wave, 0.35, 0.2e-9, 2.9e-9) == pytest.approx(3.1e9, rel=2e-3)
     with pytest.raises(bench_model.sim.SimulationError):
-        bench_model.settled_frequency(t, wave, 0.35, step_at, step_at + 0.3e-9, tau)
+        bench_model.plateau_frequency(t, wave, 0.35, 1e-9, 1.2e-9)
+
+
+def test_core_plan_alternates_the_level_order():
+    levels = [0.2, 0.25, 0.3, 0.35, 0.4]
+    wave, _, reads, _, _ = bench_model.core_plan([10, 14, 18], levels, 9e-9)
+    assert [read[1] for read in reads] == [0, 1, 2, 3, 4, 4, 3, 2, 1, 0, 0, 1, 2, 3, 4]
+    assert wave.split()[1] == "0.2"
+    steps = np.abs(np.diff([float(x) for x in wave.split()[1::2]]))
+    assert steps.max() == pytest.approx(0.05)
