@@ -37,7 +37,7 @@ so their difference is not kept once the check is done.
 The search leaves icp alone. The pump mirrors the ring's whole reference current, taken
 after the fine current, so Icp already follows the ring and the loop gain Icp R1 Kvco /
 (2 pi N) holds to first order over N, band, trk and temperature. icp[4:0] trims the
-mirror ratio, Icp = 5 x ibcp x (48 + icp)/64, so code 16 is the plain ratio and one code
+mirror ratio, Icp = 4.59 x ibcp x (48 + icp)/64, so code 16 is the plain ratio and one code
 is 1.6 %. The code comes from the ICP register (reset 16) in automatic mode too, so
 software can still set the ratio trim, for example from a measurement at bring-up.
 

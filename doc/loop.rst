@@ -12,7 +12,8 @@ Pump code
 ---------
 
 The pump is self-biased. Its current is a fixed 48 units plus the code's, each unit
-5/64 of ibcp, so that Icp = 5 ibcp (48 + code)/64 and code 16 gives 5 x ibcp. We choose the
+about 5/70 of ibcp (5 fins against the 73-fin input diode), so that Icp = 4.59 ibcp
+(48 + code)/64 and code 16 gives 4.59 x ibcp. We choose the
 code as bandsearch does. The slope between the held-open core's frequencies at vlo and vhi
 (what bandsearch's two counts give) sets the code whose nominal Icp, with ibcp at 10 uA and
 R1 at 20 kohm, brings the loop gain Icp R1 |Kvco| / (2 pi N) nearest 7.4 MHz. That is the

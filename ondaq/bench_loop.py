@@ -149,8 +149,8 @@ def split_ibcp(setup, band):
     """ibcp of the bias block and split at the band, trk 32 and the preset vctl, into the
     pump's input diode, read at the end of a start from ramped supplies."""
     ramp = "pwl(0 0 100p {vdd})"
-    diode = "nibcp_in ibcp ibcp 0 0 nmos_lvt l=40n nfin=67 asej='67 * ajfin' adej='67 * ajfin' " \
-            "psej='67 * pjfin + pjend' pdej='67 * pjfin + pjend'"
+    diode = "nibcp_in ibcp ibcp 0 0 nmos_lvt l=40n nfin=73 asej='73 * ajfin' adej='73 * ajfin' " \
+            "psej='73 * pjfin + pjend' pdej='73 * pjfin + pjend'"
     lines = ["* ibcp of the split at the band", f'.include "{setup.header}"', setup.cells, OPTIONS,
              f"vdd vdd 0 {ramp}", f"vdrv vdrv 0 {ramp}", *stepped("en", [(0.0, 0), (EN_AT, 1)]),
              *held_code("band", 5, band["code"]), *held_code("trk", 6, 32), f"vctl vctl 0 {band['vctl']:.5f}",

@@ -23,6 +23,9 @@ PUMP_PORTS = "up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0"
 OPTIONS = ".option klu rshunt=1e12 abstol=1e-10"
 MAX_STEP = 5e-12
 
+# The input diode has 73 fins where 67 gave 5/64 of ibcp a unit, to lower the loop gain
+DIODE_SCALE = 67 / 73
+
 # The held decks' operating point failed at tt and ff (singular matrix in the pump's gate
 # switches) once the reference diode grew to 67 fins; a nodeset on the bias lines gets it.
 NODESET = {"ibcp": 0.36, "xcp.pbias": 0.64, "xcp.ptail": 0.57}
@@ -45,8 +48,9 @@ def static_inputs(code, up, dn, force=0):
 
 
 def icp_ratio(code):
-    """Icp over ibcp at an icp code: a fixed 48 units and the code's, 5/64 of ibcp each."""
-    return 5 * (48 + code) / 64
+    """Icp over ibcp at an icp code: a fixed 48 units and the code's, each 5/64 of ibcp
+    scaled by DIODE_SCALE."""
+    return 5 * (48 + code) / 64 * DIODE_SCALE
 
 
 def bias_source(node, supply, ramp=False):

@@ -18,7 +18,7 @@ COUNT_READ = 5
 COUNTER_BITS = 14
 TRK_MIDDLE = 32
 
-# The pump gives Icp = 5 ibcp (RATIO_BASE + code)/RATIO_UNITS, with ibcp mirrored from the
+# The pump gives Icp = 4.59 ibcp (RATIO_BASE + code)/RATIO_UNITS, with ibcp mirrored from the
 # ring's whole reference current, so code 16 is the plain ratio and a half step is 0.8 %.
 # The code is the ICP register's, reset to ICP_MIDDLE.
 RATIO_BASE = 48

@@ -25,8 +25,8 @@ def test_held_code_bits(code):
 
 def test_pump_current_follows_ibcp():
     assert bench_loop.ICP_CODE == 16
-    assert bench_loop.pump_current(16, 4e-6) == pytest.approx(20e-6)
-    assert bench_loop.pump_current(0, 4e-6) == pytest.approx(15e-6)
+    assert bench_loop.pump_current(16, 4e-6) == pytest.approx(20e-6 * 67 / 73)
+    assert bench_loop.pump_current(0, 4e-6) == pytest.approx(15e-6 * 67 / 73)
     assert bench_loop.pump_current(31, 8e-6) == pytest.approx(2 * bench_loop.pump_current(31, 4e-6))
 
 

@@ -107,7 +107,7 @@ def test_header_without_vdd_fails(tmp_path):
         sim.header_vdd(path)
 
 
-@pytest.mark.parametrize("code, ratio", [(0, 3.75), (16, 5.0), (31, 5 * 79 / 64)])
+@pytest.mark.parametrize("code, ratio", [(0, 3.75 * 67 / 73), (16, 5.0 * 67 / 73), (31, 5 * 79 / 64 * 67 / 73)])
 def test_icp_ratio(code, ratio):
     assert bench_pump.icp_ratio(code) == pytest.approx(ratio)
 
@@ -126,7 +126,7 @@ def test_ratio_read_in_rising_ibcp(tmp_path):
     figures = bench_pump.analyse_ratio({"up": found, "dn": {"i": -found["i"], "i_bcp": found["i_bcp"]}}, 16)
     assert figures["ratio_err_up_c16_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["ratio_spread_dn_c16_pct"] == pytest.approx(0, abs=1e-6)
-    assert figures["icp_up_c16_i125_ua"] == pytest.approx(5 * 12.5 * 1.02, rel=1e-6)
+    assert figures["icp_up_c16_i125_ua"] == pytest.approx(5 * 67 / 73 * 12.5 * 1.02, rel=1e-6)
 
 
 def test_ratio_error_is_signed(tmp_path):

@@ -23,14 +23,14 @@ C {ipin.sym} 0 640 0 0 {name=p16 lab=vhi}
 C {iopin.sym} 0 680 0 0 {name=p17 lab=vdd}
 C {iopin.sym} 0 720 0 0 {name=p18 lab=vss}
 T {reference} 160 0 0 0 0.3 0.3 {}
-C {nfet.sym} 200 110 0 0 {name=N1 model=nmos_lvt l=40n nfin=67}
+C {nfet.sym} 200 110 0 0 {name=N1 model=nmos_lvt l=40n nfin=73}
 C {lab_pin.sym} 220 80 0 1 {name=l1 lab=ibcp}
 C {lab_pin.sym} 180 110 0 0 {name=l2 lab=ibcp}
 C {lab_pin.sym} 220 140 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 110 0 1 {name=l4 lab=vss}
-T {10 uA in, 0.15 uA a fin: 5 fins make the unit, about 5/64 of ibcp} 310 100 0 0 0.2 0.2 {}
-T {67 fins, not 64, because the legs' drains sit 0.1 V or more above this diode's and carried 3.5 % more a fin} 310 125 0 0 0.2 0.2 {}
-T {at vmid with 64 (pump bench at tt, begun 18:38 on 2026-12-23)} 310 150 0 0 0.2 0.2 {}
+T {10 uA in, 0.14 uA a fin: 5 fins make the unit, about 5/70 of ibcp} 310 100 0 0 0.2 0.2 {}
+T {73 fins: 67 would give 5/64 (the legs' drains sit 0.1 V or more above this diode's and carry 3.5 % more a fin), and 6 more lower Icp by 8 %,} 310 125 0 0 0.2 0.2 {}
+T {which puts the bandwidth and bandwidth_drift inside 8 to 12 MHz at tt, ss and ff (model bench, own runs of 2026-12-24)} 310 150 0 0 0.2 0.2 {}
 C {nfet.sym} 200 230 0 0 {name=N2 model=nmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 220 200 0 1 {name=l5 lab=ptail}
 C {lab_pin.sym} 180 230 0 0 {name=l6 lab=ibcp}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 2300 690 0 1 {name=l412 lab=psum}
 C {lab_pin.sym} 2260 660 0 0 {name=l413 lab=pbias}
 C {lab_pin.sym} 2300 630 0 1 {name=l414 lab=vdd}
 C {lab_pin.sym} 2300 660 0 1 {name=l415 lab=vdd}
-T {48 units, 37.5 uA: code 16 adds 16 for 5 x ibcp} 2390 650 0 0 0.2 0.2 {}
+T {48 units, 34.4 uA: code 16 adds 16 for 4.59 x ibcp} 2390 650 0 0 0.2 0.2 {}
 C {nfet.sym} 2280 780 0 0 {name=N73 model=nmos_lvt l=40n nfin=240}
 C {lab_pin.sym} 2300 750 0 1 {name=l416 lab=nsum}
 C {lab_pin.sym} 2260 780 0 0 {name=l417 lab=ibcp}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 2700 270 0 1 {name=l105 lab=psum}
 C {lab_pin.sym} 2660 240 0 0 {name=l106 lab=gp0}
 C {lab_pin.sym} 2700 210 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 2700 240 0 1 {name=l108 lab=vdd}
-T {1 unit, 0.78 uA at 10 uA ibcp} 2790 230 0 0 0.2 0.2 {}
+T {1 unit, 0.72 uA at 10 uA ibcp} 2790 230 0 0 0.2 0.2 {}
 C {nfet.sym} 2680 360 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2700 330 0 1 {name=l109 lab=gp0}
 C {lab_pin.sym} 2660 360 0 0 {name=l110 lab=icp0}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 2700 690 0 1 {name=l121 lab=nsum}
 C {lab_pin.sym} 2660 720 0 0 {name=l122 lab=gn0}
 C {lab_pin.sym} 2700 750 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2700 720 0 1 {name=l124 lab=vss}
-T {1 unit, 0.78 uA at 10 uA ibcp} 2790 710 0 0 0.2 0.2 {}
+T {1 unit, 0.72 uA at 10 uA ibcp} 2790 710 0 0 0.2 0.2 {}
 C {nfet.sym} 2680 840 0 0 {name=N31 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2700 810 0 1 {name=l125 lab=gn0}
 C {lab_pin.sym} 2660 840 0 0 {name=l126 lab=icp0}
