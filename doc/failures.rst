@@ -761,6 +761,64 @@ Plateaus read before the tuning path settled
    that pole. At ss the settled read at vlo agrees with the end of the 1.5 ns hold within
    0.01 %, at tt within 0.54 %, where the path is not a single pole.
 
+Plateaus read through one pole (bandwidth, fourth attempt)
+   The bench fits a cubic through the held-open core's five reads of each band and takes
+   the loop's slopes from it. The plateaus were 0.9 ns long, the first began 5.8 ns into
+   the run, and each was read as the frequency that a fit through the tuning pole settles
+   to, with the edges of the 0.3 ns before its step in the fit. In an own run of the bench
+   at ss on commit 31dc071 (begun at 03:07 on 2026-12-24) N = 18's band 21 read 4.622,
+   4.423, 4.343, 4.276 and 4.199 GHz at vlo, vtl, vmid, vth and vhi. Short decks of the
+   core at band 21 with vctl held from the start and read 11 to 13 ns in (own runs begun
+   at 03:13 to 03:18) read 4.510, 4.439, 4.372, 4.305 and 4.227 GHz. The slope from vlo to
+   vtl was -3.73 GHz/V against -1.33 held, so the cubic gave -3.50 GHz/V at the lock point
+   and 18.6 MHz at vtl, where the held curve is nearly straight (-1.33 to -1.47 GHz/V).
+
+   Decks that stepped vctl from vmid to vlo, or the band from 17 to 21, 10 ns into the run
+   (own runs at ss begun at 03:15 and 03:18, and at tt at 03:19) show four causes. The
+   ring's frequency creeps for about 10 ns after the start (1.5 % from 6 to 9 ns at ss,
+   0.5 % at tt), so the first band was read before the ring had settled. After a vctl step
+   the frequency overshoots by about 0.7 % and rings at about 0.45 ns for about 1 ns,
+   which one pole does not describe. The code steps ahead of a band's first plateau move
+   the frequency where the fit takes it as constant. And while the ring rings, the period
+   alternates from cycle to cycle, long on the rising edges when it is short on the
+   falling ones, so a read over an odd count of one kind's periods is biased. The band
+   step itself settles within 0.7 ns of its last code.
+
+   The run now starts at vlo and holds it until its first plateau at 9 ns. Each plateau is
+   1.8 ns long and read over its last 0.8 ns, bands alternate between rising and falling
+   levels, so that no step is longer than one tap, and each read averages whole periods of
+   both edge kinds. The bench's run at ss then read band 21 within 0.03 % of the held
+   decks. The cubic's slope at N = 18 now changes 1.01, 1.05 and 1.04 times from vtl to
+   vth at tt, ss and ff. The held-open core costs more (365 CPU-s at tt against 226 on
+   commit 4475c6f), and the bench took 651, 860 and 643 CPU-s at tt, ss and ff (ss with a
+   second core run for a band that missed its bracket).
+
+   With these reads and the pump at its former ratio (own runs of the tree of commit
+   c375b0c, begun at 03:38 at tt and ss and 03:50 at ff) the bandwidth was 10.22 to 11.35,
+   9.32 to 10.29 and 10.61 to 12.22 MHz at tt, ss and ff, and bandwidth_drift 8.98 and
+   11.89, 9.38 and 12.76, and 8.98 and 11.25 MHz (cold to hot, hot to cold). ff's N = 12 at
+   vtl and ss's hot-to-cold case were over 12 MHz, and every figure fit inside 8 to
+   12 MHz with Icp 0.891 to 0.940 times its value. The pump's input diode now has 73
+   fins in place of 67, which lowers Icp by 8.0 % (19.61 against 21.32 uA at vmid, code
+   16 and N = 18's band at tt, own runs begun at 03:55).
+
+   Runs of commit 920d680 (model bench at ss, tt and ff begun at 04:03, 04:21 and 04:30,
+   loop bench at tt begun at 04:03 on 2026-12-24) meet both rows at every corner. The
+   bandwidth is 9.31 to 10.32, 8.49 to 9.36 and 9.73 to 11.17 MHz at tt, ss and ff,
+   bandwidth_drift 8.23 and 10.80, 8.55 and 11.56, and 8.30 and 10.31 MHz, and the peaking
+   at most 0.78, 0.64 and 1.07 dB. The loop bench at tt chose band 16 with a loop gain of
+   6.81 MHz (Icp 20.03 uA from 4.36 uA of ibcp) and gave a step error of 19.09 % (edge 6),
+   lock in 220 ns, no count error, the correction in the right direction, a spur of
+   -38.2 dBc and 4.45 mW, in 1553 CPU-s.
+
+   The jitter at ss rose with the honest reads, from 5.67 ps on commit 31dc071 (run begun
+   at 03:07) to 7.93 ps (run begun at 03:38) and 8.21 ps with the new diode (run begun at
+   04:03), because the loop at N = 18's lock point narrowed from 25.4 to 8.0 MHz and
+   passes more of the ring's and the bias lines' noise. The CI run begun at 00:04 on
+   2026-12-24 gave 4.21 ps on the tree before branch s8-drift, and that branch's bias
+   block raised the bias block's share from 0.91 to 3.31 ps (run begun at 03:07). The row
+   is open.
+
 Logic
 -----
 

@@ -315,7 +315,76 @@ edges in bands of different periods.
 Results
 -------
 
-On the present tree, with the V-to-I in split and the self-biased pump at icp 16, the CI
+Own runs of commit 920d680 on 2026-12-24 (ss begun at 04:03, tt at 04:21 and ff at
+04:30) carry the settled held-open reads and the pump's 73-fin input diode. Both loop rows
+are met at every corner, and the jitter row is not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band code for N = 12, 14, 16, 18
+     - 5, 9, 12, 15
+     - 10, 14, 18, 21
+     - 2, 5, 8, 11
+   * - Kvco at the lock point, N = 12 to 18 (GHz/V)
+     - -1.45, -1.70, -1.89, -2.10
+     - -1.02, -1.16, -1.32, -1.32
+     - -1.84, -2.07, -2.34, -2.62
+   * - slope at vtl and at vth, N = 18 (GHz/V)
+     - -2.09, -2.07
+     - -1.40, -1.46
+     - -2.64, -2.55
+   * - Icp at vmid, icp 16 (uA)
+     - 19.61
+     - 20.82
+     - 20.88
+   * - bandwidth over vtl to vth, every N (MHz)
+     - 9.31 to 10.32
+     - 8.49 to 9.36
+     - 9.73 to 11.17
+   * - bw_mhz, the worst (MHz)
+     - 9.31
+     - 8.49
+     - 11.17
+   * - peaking_db (dB)
+     - 0.78
+     - 0.64
+     - 1.07
+   * - bandwidth_drift, cold to hot and hot to cold (MHz)
+     - 8.23, 10.80
+     - 8.55, 11.56
+     - 8.30, 10.31
+   * - tuning pole (MHz)
+     - 928
+     - 437
+     - 1509
+   * - jitter (ps)
+     -
+     - 8.21
+     -
+   * - lock from reset, worst N (us)
+     - 8.02
+     - 8.43
+     - 7.59
+   * - bench CPU (s)
+     - 753
+     - 1034
+     - 672
+
+The slope now changes at most 1.05 times across vtl to vth, so the bandwidth spans about
+10 % over the window at most, and the loop gain follows the ring's current as the self-biased pump
+intends (the spread over N is 1.11 times at tt). The jitter at ss is 8.21 ps. The bias
+lines give 7.18 ps of it (the bias block 5.00, the mirrors 3.43, the replica 3.21, the slew
+RC 1.99) and the ring's own devices 3.84, because the loop at N = 18's lock point is
+8.0 MHz wide where the former reads made it 25.4 MHz. At ss a band missed its bracket in
+the first core run, and the second run adds 316 CPU-s.
+
+Before that, with the V-to-I in split and the self-biased pump at icp 16, the CI
 run begun at 00:04 on 2026-12-24 (commit d468865) gave bandwidth 15.07, 21.60 and
 15.07 MHz at tt, ss and ff, peaking 0.82, 1.02 and 1.04 dB, bandwidth_drift 15.44, 29.51
 and 7.13 MHz, lock from reset 8.00, 8.44 and 7.64 us, and a tuning pole of 767, 295 and
