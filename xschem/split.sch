@@ -765,7 +765,7 @@ C {lab_pin.sym} 11420 780 0 1 {name=l503 lab=vdd}
 C {lab_pin.sym} 11380 810 0 0 {name=l504 lab=pb}
 C {lab_pin.sym} 11420 840 0 1 {name=l505 lab=ibcp}
 C {lab_pin.sym} 11420 810 0 1 {name=l506 lab=vdd}
-T {3 fins at 80 nm, about 1/130 of the summing current: ibcp follows the whole reference current, fine part included, and with the pump at 5 x ibcp the loop gain sits near 7.4 MHz} 11490 800 0 0 0.2 0.2 {}
+T {3 fins at 80 nm, about 1/130 of the summing current: ibcp follows the whole reference current, fine part included, and with the pump at 4.59 x ibcp the loop gain sits near 6.8 MHz at tt (loop bench, own run begun at 04:03 on 2026-12-24)} 11490 800 0 0 0.2 0.2 {}
 T {wire loads of the replica and the fine path} 12400 0 0 0 0.3 0.3 {}
 C {capa.sym} 12400 110 0 0 {name=C52 value=\{cw*wmul\}}
 C {lab_pin.sym} 12400 80 0 1 {name=l507 lab=repm}
