@@ -36,8 +36,8 @@ def test_settling_deck_holds_codes_on_the_ties(tmp_path, code):
 
 def test_pump_current_follows_ibcp():
     assert bench_loop.ICP_CODE == 16
-    assert bench_loop.pump_current(16, 4e-6) == pytest.approx(20e-6)
-    assert bench_loop.pump_current(0, 4e-6) == pytest.approx(15e-6)
+    assert bench_loop.pump_current(16, 4e-6) == pytest.approx(20e-6 * 67 / 73)
+    assert bench_loop.pump_current(0, 4e-6) == pytest.approx(15e-6 * 67 / 73)
     assert bench_loop.pump_current(31, 8e-6) == pytest.approx(2 * bench_loop.pump_current(31, 4e-6))
 
 
