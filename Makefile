@@ -67,6 +67,13 @@ mismatch: venv netlist
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/mismatch_$(CORNER) $(PYTHON) -u -m ondaq.bench_rbuf --seeds 1-20; } \
 		2>&1 | tee build/runs/mismatch_$(CORNER)/mismatch.log
 
+# hcount counting in the whole core at the corner's top and bottom rates, outside CI
+.PHONY: count-core
+count-core: venv netlist
+	@mkdir -p build/runs/count_core_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/count_core_$(CORNER) $(PYTHON) -u -m ondaq.bench_count --core \
+		| tee build/runs/count_core_$(CORNER)/bench.log
+
 # block benches outside sign-off
 $(BLOCK_BENCHES): venv netlist
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m ondaq.bench_$@

@@ -1,4 +1,4 @@
-"""Ripple counter bench: hcount behind div2 at the corner's top and bottom ck_half rates, and held with ck_half stopped."""
+"""Ripple counter bench: hcount behind div2 at the corner's top and bottom ck_half rates, and held with ck_half stopped; with --core, hcount counting in the whole core."""
 
 import sys
 import time
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import drive, measure, sim, tile_data
+from . import bench_loop, drive, measure, sim, tile_data
 
 BITS = 14
 
@@ -42,6 +42,23 @@ HOLD = 1.0e-6
 # A 20 ps limit lost the step in the supply ramp at tt, 10 ps at ff's first counted edges
 HOLD_MAX_STEP = 5e-12
 NAMES = ["ck_half", "gate", "gck", "vcount"] + [f"q{bit}" for bit in range(BITS)]
+
+# Core check: the counter in the whole core, behind div2 on cml2cmos's edges, with count_run and
+# count_rstn from kit inverters as the logic drives them. The top rate is band 31 at vlo and the
+# bottom rate band 0 at vhi, held open. Each deck has one window of count_run, of a fixed length
+# and so at a phase of ck_half that the run sets.
+CORE_RATES = {"top": (31, 0), "bottom": (0, 2)}
+CORE_CLEAR = 0.5e-9
+CORE_WINDOW = 10e-9
+
+# The count is read this long after count_run falls: the gate closes within 2.5 ck_half
+# periods, which is 2.2 ns at the slowest band of ss, and the read must come at least
+# CORE_SETTLE after it closed.
+CORE_READ = {"top": 2.0e-9, "bottom": 4.0e-9}
+CORE_SETTLE = 0.5e-9
+CORE_NAMES = ["ck_i", "ck_half", "gate", "gck"] + [f"q{bit}" for bit in range(BITS)]
+CORE_VECTORS = ["v(ck_i)", "v(xcore.ck_half)", "v(xcore.xcount.gate)", "v(xcore.xcount.gck)"] + \
+    [f"v(half_count{bit})" for bit in range(BITS)]
 
 
 def rates(corner, data=None):
@@ -206,9 +223,10 @@ def counts(t, wave, vdd, frequency, reads, name):
     print(f"{name}_gate_windows = {min(gate_rises.size, gate_falls.size)}")
     if gate_rises.size != len(reads) or gate_falls.size != len(reads):
         return None, False
-    span = (t >= gate_rises[0]) & (t <= gate_falls[0])
-    power = -vdd * np.trapezoid(wave["vcount"][span], t[span]) / (gate_falls[0] - gate_rises[0])
-    print(f"{name}_power_uw = {power * 1e6:.2f}")
+    if "vcount" in wave:
+        span = (t >= gate_rises[0]) & (t <= gate_falls[0])
+        power = -vdd * np.trapezoid(wave["vcount"][span], t[span]) / (gate_falls[0] - gate_rises[0])
+        print(f"{name}_power_uw = {power * 1e6:.2f}")
 
     good = True
     expected = gated_edges(ck_rises, gate_rises, gate_falls)
@@ -278,7 +296,74 @@ def hold_run(header, cells, folder, frequency, vdd):
     return good, seconds, points
 
 
+def core_schedule(name):
+    """count_rstn and count_run changes for the core deck, the window, the read and the stop."""
+    clear = bench_loop.RELEASE + CORE_CLEAR
+    start = clear + CORE_CLEAR
+    stop = start + CORE_WINDOW
+    read = stop + CORE_READ[name]
+    changes = {"count_rstn": [(0.0, 0), (clear, 1)], "count_run": [(0.0, 0), (start, 1), (stop, 0)]}
+    return changes, (start, stop), read, read + 0.05e-9
+
+
+def core_run(setup, name):
+    """One window of the counter in the core; True when the read count equals the ck_half edges
+    that the gate let through and the gate had closed CORE_SETTLE before the read."""
+    code, tap = CORE_RATES[name]
+    vctl = bench_loop.WINDOW[tap] * setup.vdd
+    changes, (start, stop), read, end = core_schedule(name)
+    deck = bench_loop.core_deck(setup, f"ripple counter at the {name} rate", code, end,
+                                vctl_wave=f"0 {vctl:.5f} {end:.6g} {vctl:.5f}", release=bench_loop.RELEASE,
+                                vectors=CORE_VECTORS, data=f"core_{name}.txt", count=changes)
+    setup.run(deck, f"core_{name}")
+    t, wave = sim.read_wrdata(setup.folder / f"core_{name}.txt", CORE_NAMES)
+    vdd = setup.vdd
+    frequency = measure.frequency(t, wave["ck_half"], vdd / 2, start, stop)
+    print(f"core_{name}_band = {code}")
+    print(f"core_{name}_vctl = {vctl:.4f}")
+    print(f"core_{name}_ck_i_ghz = {measure.frequency(t, wave['ck_i'], vdd / 2, start, stop) / 1e9:.3f}")
+    print(f"core_{name}_ck_half_ghz = {frequency / 1e9:.3f}")
+    ck_rises = measure.crossings(t, wave["ck_half"], vdd / 2, "rise")
+    print(f"core_{name}_run_edges = {int(np.count_nonzero((ck_rises > start) & (ck_rises < stop)))}")
+    _, good = counts(t, wave, vdd, frequency, [read], f"core_{name}")
+    gate_falls = measure.crossings(t, wave["gate"], vdd / 2, "fall")
+    settled = bool(gate_falls.size) and read - gate_falls[-1] >= CORE_SETTLE
+    print(f"core_{name}_read_after_gate_ns = {(read - gate_falls[-1]) * 1e9 if gate_falls.size else -1:.3f}")
+    return good and settled
+
+
+def core_main():
+    begun = time.strftime("%Y-%m-%d %H:%M")
+    header, netlist, folder = sim.context()
+    vdd = sim.header_vdd(header)
+    cells = sim.cells_text(netlist, folder, extra_kit=[bench_loop.DRIVER, drive.BUFFER])
+    setup = bench_loop.Setup(Path(header), netlist, cells, Path(folder), vdd, step=bench_loop.CORE_STEP)
+    if sim.header_temp(header) < 0:
+        setup.step = bench_loop.COLD_CORE_STEP
+    corner = sim.corner_name()
+    print(f"begun {begun}, corner {corner}, hcount in the core")
+    print(f"core_max_step_ps = {setup.step * 1e12:g}")
+
+    passed = True
+    for name in CORE_RATES:
+        try:
+            ok = core_run(setup, name)
+        except sim.SimulationError as error:
+            print(f"core_{name} failed: {error}")
+            ok = False
+        print(f"core_{name}_ok = {int(ok)}")
+        passed &= ok
+    for run, cost in setup.costs.items():
+        print(f"{run}_cpu_s = {cost['cpu_s']:.1f}")
+        print(f"{run}_points = {cost['points']}")
+    print(f"core_cpu_s = {sum(cost['cpu_s'] for cost in setup.costs.values()):.1f}")
+    print(f"count in the core {'pass' if passed else 'fail'} at {corner}")
+    return 0 if passed else 1
+
+
 def main():
+    if "--core" in sys.argv:
+        return core_main()
     begun = time.strftime("%Y-%m-%d %H:%M")
     header, netlist, folder = sim.context()
     header, folder = Path(header).resolve(), Path(folder).resolve()

@@ -95,6 +95,9 @@ RING_PROBE_NS = 2.5
 # (against the 150 aF wire load) for the kit cells' internal nodes at -40 C.
 OPTIONS = ".option method=trap klu rshunt=1e8 abstol=1e-10 itl4=50 itl1=500 cshunt=1e-17"
 
+# bandsearch's ripple counter in the core
+COUNT_BITS = 14
+
 CORE_VECTORS = ["v(ref)", "v(ck_div)", "v(ck_i)", "v(vctl)", "v(xcore.xlpf.zero)", "i(vdd)", "v(mode)"]
 CORE_COLUMNS = ["ref", "ck_div", "ck_i", "vctl", "plate", "i_vdd", "mode"]
 PROBE_VECTORS = ["v(ck_i)", "v(mode)"]
@@ -223,15 +226,23 @@ def div2_input(cells):
 
 def reduced_core(setup):
     """core.spice with the dividers, held in reset, cut down to what ck_i, ck_q and ck_3 see:
-    div2's clocked devices, with their other terminals on the rail of their type. div69 goes,
-    since ck_half stays low in reset, and ck_div is held low as reset holds it."""
+    div2's clocked devices, with their other terminals on the rail of their type. div69 and
+    hcount go, since ck_half stays low in reset, and ck_div and the count are held low as
+    reset holds them."""
     path = setup.folder / "core_reset.spice"
     subcircuit = div2_input(setup.cells)
     core = (sim.ROOT / "spice" / "core.spice").read_text()
-    lines, replaced = [], set()
+    lines, replaced, skipping = [], set(), False
     for line in core.splitlines():
         name = line.split()[0].lower() if line.strip() else ""
-        if name in ("xdiv2", "xdivdummy", "xdiv3dummy"):
+        if skipping and name == "+":
+            continue
+        skipping = False
+        if name == "xcount":
+            lines += [f"rcount{bit} half_count{bit} vss 1k" for bit in range(COUNT_BITS)]
+            replaced.add(name)
+            skipping = True
+        elif name in ("xdiv2", "xdivdummy", "xdiv3dummy"):
             words = line.split()
             lines.append(" ".join(words[:-1] + ["div2_input"]))
             replaced.add(name)
@@ -240,8 +251,8 @@ def reduced_core(setup):
             replaced.add(name)
         else:
             lines.append(line)
-    if replaced != {"xdiv2", "xdivdummy", "xdiv3dummy", "xdiv69"}:
-        raise sim.SimulationError(f"core.spice: only {sorted(replaced)} of the dividers found")
+    if replaced != {"xdiv2", "xdivdummy", "xdiv3dummy", "xdiv69", "xcount"}:
+        raise sim.SimulationError(f"core.spice: only {sorted(replaced)} of the dividers and the counter found")
     path.write_text("\n".join(["* core with the dividers in reset reduced to their clock loads", subcircuit,
                                 *lines]) + "\n")
     return path
@@ -256,12 +267,14 @@ def read_state(path):
 
 
 def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, release=None, ref_at=None,
-              vectors=CORE_VECTORS, data="core.txt", stop_on_div=False, state=None, save_state=None):
+              vectors=CORE_VECTORS, data="core.txt", stop_on_div=False, state=None, save_state=None, count=None):
     """The whole core at a static band code. vctl_wave forces vctl from a source (held open);
     otherwise vctl starts at vctl on the filter. The dividers leave reset at release, and the
     reference's first rising edge is due at ref_at. With state the run restarts at RESTART from
     the node voltages in that file, and its times are counted from RESTART; save_state writes
-    the node voltages at the end. A held-open run carries the reduced core when setup.reduced."""
+    the node voltages at the end. A held-open run carries the reduced core when setup.reduced.
+    The ripple counter stays cleared and stopped unless count gives (time, bit) changes of
+    count_rstn and count_run."""
     fixed = {name: drive.static_code(name, width, value) for name, width, value in
              (("band", 5, code), ("icp", 5, icp), ("frc", 2, 0), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
     trims = " ".join([fixed["trim"]] * 4)
@@ -286,6 +299,15 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
         reset = "rstn"
         lines += stepped("rstn", [(0.0, 0), (release - start, 1)])
 
+    # ripple counter idle unless the deck counts, each count bit into a synchroniser's first gate
+    controls = "tie_zero tie_zero"
+    if count is not None:
+        controls = "count_run count_rstn"
+        for node in ("count_rstn", "count_run"):
+            lines += stepped(node, [(max(moment - start, 0.0), bit) for moment, bit in count[node]])
+        lines += [f"xcount_load{bit} 0 vdd half_count{bit} half_count{bit}_load {DRIVER}" for bit in range(COUNT_BITS)]
+    half_count = " ".join(f"half_count{bit}" for bit in reversed(range(COUNT_BITS)))
+
     # The reference buffer is in every deck, idle past the end where there is no reference,
     # so that decks differ only in when its first edge comes.
     first = ref_at if ref_at is not None else stop + 10e-9
@@ -295,7 +317,8 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
         lines.append(f"vctl vctl 0 pwl({vctl_wave})")
     lines += [f"xcore ref en {reset} {fixed['band']} {drive.static_code('trk', 6, 32)} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
               f"+ {trims}",
-              f"+ {fixed['sel']} tie_zero tie_zero ck_i ck_ib ck_q ck_qb ck_div mode cmpout vctl_lo vctl_hi bgood vctl vdd 0 core",
+              f"+ {fixed['sel']} tie_zero tie_zero {controls} ck_i ck_ib ck_q ck_qb ck_div",
+              f"+ {half_count} mode cmpout vctl_lo vctl_hi bgood vctl vdd 0 core",
               "cobs_i ck_i 0 20f", "cobs_ib ck_ib 0 20f", "cobs_q ck_q 0 20f", "cobs_qb ck_qb 0 20f"]
     if state is None:
         lines.append(f"ikick 0 xcore.ph1p pulse(0 20u {KICK_AT:.3g} 10p 10p 20p 1)")

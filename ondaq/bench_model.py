@@ -403,7 +403,7 @@ def fit_band(levels, frequencies, target, n):
         vctl = levels[0] if abs(frequencies[0] - target) < abs(frequencies[-1] - target) else levels[-1]
     inner = levels[1:-1] if len(levels) == 5 else levels
     points = np.linspace(inner[0], inner[-1], INNER_POINTS)
-    spread = model.count_spread(n, frequencies[0], frequencies[-1])
+    spread = model.half_spread(frequencies[0], frequencies[-1])
     return {"fit": fit, "window_kvco": window_kvco, "brackets": brackets, "vctl": float(vctl),
             "kvco": float(np.polyval(slope, vctl)), "frequencies": list(frequencies), "spread": spread,
             "icp_code": ICP_CODE, "inner": points, "inner_kvco": np.polyval(slope, points)}
@@ -1279,8 +1279,8 @@ def main():
         show(f"kvco_window_n{n}_ghz_per_v", band["window_kvco"] / 1e9)
         show(f"kvco_vtl_n{n}_ghz_per_v", band["inner_kvco"][0] / 1e9)
         show(f"kvco_vth_n{n}_ghz_per_v", band["inner_kvco"][-1] / 1e9)
-        show(f"count_spread_n{n}", band["spread"])
-        # one edge in each of the two counts
+        show(f"half_spread_n{n}", band["spread"])
+        # one edge in each of bandsearch's two counts of ck_half
         show(f"kvco_count_err_n{n}_pct", 200 / abs(band["spread"]) if band["spread"] else float("inf"))
 
     # the tuning path's pole, from the vctl step after the first band's plateaus

@@ -6,8 +6,10 @@
 + icp4 icp3 icp2 icp1 icp0 frc1 frc0 msel1 msel0
 + dtrimi3 dtrimi2 dtrimi1 dtrimi0 strimi3 strimi2 strimi1 strimi0
 + dtrimq3 dtrimq2 dtrimq1 dtrimq0 strimq3 strimq2 strimq1 strimq0
-+ sel1 sel0 chop cmpclk
-+ ck_i ck_ib ck_q ck_qb ck_div mode cmpout vctl_lo vctl_hi bgood vctl vdd vss
++ sel1 sel0 chop cmpclk count_run count_rstn
++ ck_i ck_ib ck_q ck_qb ck_div
++ half_count13 half_count12 half_count11 half_count10 half_count9 half_count8 half_count7 half_count6 half_count5 half_count4 half_count3 half_count2 half_count1 half_count0
++ mode cmpout vctl_lo vctl_hi bgood vctl vdd vss
 
 * bias and band split
 xbias en ibr ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd vss bias
@@ -27,6 +29,12 @@ xdivdummy ck_q vss dummyq dummyqb vdd vss div2
 * feedback divider
 xdiv2 ck_i rstn ck_half ck_halfb vdd vss div2
 xdiv69 ck_half msel1 msel0 rstn ck_div vdd vss div69
+
+* bandsearch's ripple counter. It hangs on ck_half beside div69 and loads it with two sdff
+* clocks, an inverter and a NAND input, so div2 sees that load in every run, counting or not.
+xcount ck_half count_run count_rstn
++ half_count13 half_count12 half_count11 half_count10 half_count9 half_count8 half_count7 half_count6 half_count5 half_count4 half_count3 half_count2 half_count1 half_count0
++ vdd vss hcount
 
 * phase detector, pump and filter
 xpfd ref ck_div up upb dn dnb vdd vss pfd

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ondaq import bench_count, drive, tile_data
+from ondaq import bench_count, bench_loop, drive, tile_data
 
 
 def band_map(ends):
@@ -75,3 +75,24 @@ def test_source_only_drives_the_clock_node_without_a_buffer():
     lines = bench_count.source_only(drive.clock_source("ck_drv", 1e9, 0.3e-9), "ck_drv")
     assert len(lines) == 1
     assert lines[0].startswith("vck_drv_src ck_drv 0 pulse(")
+
+
+@pytest.mark.parametrize("name", ["top", "bottom"])
+def test_core_schedule_clears_then_counts_one_window_after_release(name):
+    changes, (start, stop), read, end = bench_count.core_schedule(name)
+    clear = changes["count_rstn"][-1][0]
+    assert changes["count_rstn"][0] == (0.0, 0) and changes["count_run"][0] == (0.0, 0)
+    assert bench_loop.RELEASE < clear < start < stop < read < end
+    assert changes["count_run"][1:] == [(start, 1), (stop, 0)]
+    assert stop - start == pytest.approx(bench_count.CORE_WINDOW)
+    assert read - stop == pytest.approx(bench_count.CORE_READ[name])
+
+
+def test_core_bottom_read_waits_for_the_slowest_gate_close():
+    # 2.5 ck_half periods at the slowest band of ss is 2.2 ns
+    assert bench_count.CORE_READ["bottom"] >= 2.2e-9 + bench_count.CORE_SETTLE
+
+
+def test_core_rates_are_band_31_at_vlo_and_band_0_at_vhi():
+    assert bench_count.CORE_RATES == {"top": (31, 0), "bottom": (0, 2)}
+    assert bench_loop.WINDOW[0] < bench_loop.WINDOW[2]

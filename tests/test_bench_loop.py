@@ -55,6 +55,9 @@ def test_reduced_core_keeps_div2_clock_devices(tmp_path):
     assert "rdiv69 ck_div vss 1k" in lines
     assert not any(line.startswith("xdiv69") for line in lines)
     assert sum(line.startswith("x") and line.endswith(" div2_input") for line in lines) == 3
+    assert not any(line.startswith("xcount") or line.endswith(" hcount") for line in lines)
+    assert [line for line in lines if line.startswith("rcount")] == \
+        [f"rcount{bit} half_count{bit} vss 1k" for bit in range(bench_loop.COUNT_BITS)]
 
 
 def test_reduced_core_without_div2_fails(tmp_path):
@@ -85,3 +88,28 @@ def test_restarted_deck_counts_from_the_restart(tmp_path):
     fresh = bench_loop.core_deck(setup, "test", 17, 20e-9, icp=16, vctl=0.3, release=bench_loop.RELEASE,
                                  ref_at=9e-9, save_state="warm_up.ic")
     assert "ikick" in fresh and fresh.count("wrnodev warm_up.ic") == 1
+
+
+def test_counter_idle_unless_the_deck_counts(tmp_path):
+    setup = bench_loop.Setup(tmp_path / "header", None, "", tmp_path, 0.7)
+    idle = bench_loop.core_deck(setup, "test", 17, 20e-9, icp=16, vctl=0.3, release=bench_loop.RELEASE)
+    assert "+ tie_one tie_zero tie_zero tie_zero tie_zero tie_zero ck_i" in idle
+    assert "count_run" not in idle and "xcount_load" not in idle
+    changes = {"count_rstn": [(0.0, 0), (8e-9, 1)], "count_run": [(0.0, 0), (9e-9, 1), (12e-9, 0)]}
+    counting = bench_loop.core_deck(setup, "test", 17, 20e-9, vctl_wave="0 0.3 20e-9 0.3",
+                                    release=bench_loop.RELEASE, count=changes)
+    assert " count_run count_rstn ck_i " in counting
+    assert "vcount_run_src count_run_src 0 pwl(0 {1*vdd} 9e-09 {1*vdd}" in counting
+    assert counting.count("xcount_load") == bench_loop.COUNT_BITS
+    ports = " ".join(f"half_count{bit}" for bit in reversed(range(bench_loop.COUNT_BITS)))
+    assert f"+ {ports} mode " in idle and f"+ {ports} mode " in counting
+
+
+def test_core_ports_name_the_count_as_the_logic_does():
+    text = (sim.ROOT / "spice" / "core.spice").read_text()
+    header = text.split(".subckt core", 1)[1].split("\n\n", 1)[0].replace("\n+", " ").split()
+    assert header.index("count_run") == header.index("cmpclk") + 1
+    assert header.index("count_rstn") == header.index("count_run") + 1
+    bits = [f"half_count{bit}" for bit in reversed(range(bench_loop.COUNT_BITS))]
+    start = header.index("ck_div") + 1
+    assert header[start:start + len(bits)] == bits

@@ -70,9 +70,10 @@ def test_fit_band_slopes_across_the_inner_window_and_icp_code():
     assert band["vctl"] == pytest.approx(0.30, abs=1e-6)
     assert band["inner"][0] == pytest.approx(0.266) and band["inner"][-1] == pytest.approx(0.364)
     assert band["inner_kvco"] == pytest.approx(curve.deriv()(band["inner"]), rel=1e-6)
-    spread = 512 * (curve(0.21) - curve(0.42)) / (18 * 250e6)
+    # bandsearch counts ck_half, so the spread does not depend on N
+    spread = 512 * (curve(0.21) - curve(0.42)) / (2 * 250e6)
     assert band["spread"] == pytest.approx(spread)
-    assert 21 < spread < 23 and band["icp_code"] == bench_model.ICP_CODE
+    assert 190 < spread < 205 and band["icp_code"] == bench_model.ICP_CODE
     # the counts no longer move icp: N = 12 keeps the same code
     assert bench_model.fit_band(levels, [curve(v) for v in levels], curve(0.30), 12)["icp_code"] == band["icp_code"]
 
