@@ -334,7 +334,9 @@ AC-coupled buffer concept at the three corners DR35.
        to 13.93 MHz, own run begun at 12:24 on 2026-12-23); bandsearch counts ck_half
        through a ripple counter (logic built, spread 159 to 913 edges); its leaf hcount is
        drawn of sdff, a static flip-flop of our own, after the core's dff lost counts at ss,
-       and is not in the core yet (listed as count_resolution)
+       and sits in the core on ck_half, where make count-core counted exactly at tt, ss and
+       ff (own runs begun at 03:09, 03:16 and 03:23 on 2026-12-24, branch s9-count; what it
+       leaves is listed as count_bench_drive)
    * - DR27
      - serious
      - The kit flip-flops' parasitic networks put about 9k of the core's 11k equations

@@ -651,6 +651,13 @@ Counter gate at power-up
    supply, so the ramp counted as an opening. The logic holds count_rstn low from its
    reset until the first count, and the counter bench now does the same.
 
+Counter in the core without the comparators' clock buffer
+   The first run of hcount in the whole core stopped before its first time point on an
+   unknown subcircuit, the kit BUFx2 that clocks the vctl comparators (make count-core at
+   tt, begun at 03:08 on 2026-12-24, branch s9-count). Only core.spice places that cell,
+   not any leaf, so a bench that includes the core must ask for it with the kit cells it
+   needs, as the loop bench does. The core check now asks for it.
+
 div2 floating at DC
    With ck low, node x of the TSPC stage had no operating point. A weak keeper on x and a
    reset PMOS that sets x high fixed it, and made the reset asynchronous.
@@ -760,6 +767,16 @@ Plateaus read before the tuning path settled
    the plain reads were off by up to 1 %, most at vlo. The plateaus are now read through
    that pole. At ss the settled read at vlo agrees with the end of the 1.5 ns hold within
    0.01 %, at tt within 0.54 %, where the path is not a single pole.
+
+Jitter at ss after the swing reference change (open)
+   The model bench at ss on branch s9-count (own run begun at 03:36 on 2026-12-24)
+   estimated 5.67 ps of jitter against the 5 ps row, where the CI run begun at 00:04 on
+   2026-12-24 gave 4.21 ps. The bias block's share rose from 0.91 to 3.32 ps, the mirrors'
+   from 1.72 to 2.27 and the replica's from 1.79 to 2.12. The noise decks carry the bias
+   block and split as drawn but not the core netlist, so the counter placed in the core on
+   that branch is not in them. The split's swing reference changed between the two runs
+   (commits b875abd and 208c82d), and the runs have not yet shown which device gives the
+   rise. The item is on the pending list.
 
 Logic
 -----

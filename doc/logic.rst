@@ -98,8 +98,19 @@ open or close while ck_half is low and no runt pulse reaches the counter. The co
 itself is 14 ``sdff`` in toggle connection (d from qb), the first
 clocked by the gated ck_half and each next one by the previous stage's qb, so q of the
 14 stages is the count, LSB first. ``count_rstn`` drives rstn of every one of the 17 flops.
-The top of 16383 edges in 2.048 us is a ring at 16 GHz, far above any band. The leaf
-runs in its own block bench (``make count``) and is not placed in the core netlist yet.
+The top of 16383 edges in 2.048 us is a ring at 16 GHz, far above any band.
+
+In the core netlist the counter hangs on ck_half beside div69, with ``count_run``,
+``count_rstn`` and ``half_count[13:0]`` as core ports, so div2 drives its load in every
+core run. The loop and model benches hold it cleared and stopped (both controls low), and
+the loop bench's held-open probes, which reduce the dividers to their clock loads, leave
+it out.
+``make count`` runs the leaf alone on ideal drives, including the 1 us holds with ck_half
+stopped. ``make count-core`` checks it in the whole core: div2 runs on cml2cmos's edges,
+kit inverters drive the two controls as the logic's cells would, and one 10 ns window of
+``count_run`` is counted at band 31 with vctl at vlo and at band 0 with vctl at vhi, the
+corner's top and bottom rates. The read count must equal the ck_half rising edges that the
+gate let through.
 
 .. list-table::
    :header-rows: 1

@@ -26,19 +26,17 @@ bandwidth is where ``|H|`` on the unit circle falls 3 dB below 1, and the peakin
 ``|H|`` in dB. At 250 MHz the sampled loop is about 10 % wider than the continuous
 approximation Icp ``|Kvco|`` Z(s)/(N s), and a little more peaked (the model's tests check both).
 
-bandsearch counts ck_div over 512 reference cycles with vctl forced to vlo and to vhi. The
-difference of the two counts is 512 (f_vlo - f_vhi) / (N f_ref), which is Kvco/N times a
-constant, and icp is the code nearest 512 divided by it (``model.count_spread`` and
-``model.icp_code``). This holds Icp ``|Kvco|`` / N at 57 uA times 0.75 GHz/V over 18, in 2 uA
-steps, and puts the loop near 10 MHz when the slope at vmid equals the slope over vlo to
-vhi. The loop bench chooses its code the same way. Each count is good to one edge, so the
-spread is good to two (``kvco_count_err`` gives that share of the spread). Longer counts
-would take the search past the 10 us of the stretch row.
+bandsearch counts ck_half through the core's ripple counter over 512 reference cycles,
+with vctl forced to vlo and to vhi, and checks the band's bracket on the two counts. Their
+difference is 512 (f_vlo - f_vhi) / (2 f_ref) (``model.half_spread``), which the model
+bench prints as ``half_spread_nN`` at each N. Each count is good to one edge, so the
+difference is good to two, and ``kvco_count_err_nN_pct`` gives that share of it. For
+example, 1 GHz/V over a 0.2 V window spreads 205 edges, which is good to 1 %. A count of
+ck_div would spread N/2 times less (9 times at N = 18). Longer counts would take the
+search past the 10 us of the stretch row. The counts do not set icp, which bandsearch
+leaves at the ICP register's code 16.
 
-div2 followed by div69 gives even N only, so the bench judges N = 12, 14, 16 and 18. At
-each N it takes the code that the counts give and also the codes that they give with the
-spread one edge larger and one edge smaller, since either count can land one edge off.
-For example, a spread of 20.48 gives code 25, and 21.48 and 19.48 give 24 and 26.
+div2 followed by div69 gives even N only, so the bench judges N = 12, 14, 16 and 18.
 
 Bandwidth over the tracking window
 ----------------------------------

@@ -12,7 +12,7 @@ low-threshold FinFETs at 0.7 V.
                   ^                        |
                   |                        v
    ck_div <--- div69 <--- div2 <--- ring8 (8 x dcell) --ph1, ph5--> cml2cmos I, Q --> ck_i, ck_q
-                                     ^                --ph3------> cml2cmos copy --> ck_3
+              hcount <-+             ^                --ph3------> cml2cmos copy --> ck_3
                      bias --ibr--> split <-- vctl                     |
                        |   (band[4:0], trk[5:0], bgood)   modedet (ck_q, ck_3 on ck_i)
                        |          +--ibcp--> cp           dsense --> comp
@@ -38,8 +38,8 @@ The pfd, div69 and modedet are built on the core's own true single-phase flip-fl
 sits in the core. The ripple counter that bandsearch reads (hcount, on div2's output) is
 built of `sdff` instead, a static master-slave flip-flop of our own with transmission
 gates, clocked feedback and an asynchronous reset, because its stages hold their state
-for up to a microsecond and a TSPC node leaks away in that time at 125 C. hcount is not
-in the core netlist yet.
+for up to a microsecond and a TSPC node leaks away in that time at 125 C. hcount hangs on
+ck_half beside div69, and its controls and count are ports of the core.
 
 The ring drifts more over temperature and supply than its fine range covers, so a slow
 tracking path keeps vctl centred once the loop is locked. Two comparators clocked by the
@@ -287,7 +287,9 @@ trim (frequency against trk, the slew of one step and the comparators' kickback 
 tile data's band map and checks every count against the ck_half edges that the gate let
 through. A third deck drives ck_half from a source, counts two windows and stops the clock
 for 1 us after each, high after the first and low after the second, and every bit must
-keep its count through the whole stop.
+keep its count through the whole stop. `make count-core` checks hcount in the whole
+core with div2 on cml2cmos's edges (logic document, The core's ripple counter). It takes
+360 to 530 CPU-s a corner, so it is not part of CI.
 
 Runs outside CI, whose results are recorded here or in the documents:
 
@@ -321,6 +323,39 @@ Runs outside CI, whose results are recorded here or in the documents:
   present deck (commit 7389069, 5 ps limit, 2332 CPU-s). tt's rate decks ran alone on
   d141d33. tt's hold lost the step at 10 ps on both decks and has not run at 5 ps, which
   takes about 40 CPU-minutes (see the design failures).
+- `make count-core CORNER=tt`, `ss` and `ff` ran on the code of commit 938e46d (branch
+  s9-count), begun at 03:09, 03:16 and 03:23 on 2026-12-24. Each deck counts one 10 ns
+  window of count_run, held open at band 31 with vctl at vlo (top) and at band 0 with
+  vctl at vhi (bottom), at a 5 ps step limit (4 ps at ff). Every read count equalled the
+  ck_half rising edges that the gate let through and the edges of the counter's gated
+  clock, and the gate had closed 1.2 to 2.1 ns before the read.
+
+  | corner | top: ck_i / ck_half (GHz) | top count | bottom: ck_i / ck_half (GHz) | bottom count | CPU-s (top + bottom) |
+  |---|---|---|---|---|---|
+  | tt | 7.577 / 3.788 | 38 | 2.254 / 1.127 | 12 | 190.5 + 167.9 |
+  | ss | 5.953 / 2.976 | 30 | 2.084 / 1.042 | 11 | 188.8 + 202.4 |
+  | ff | 9.497 / 4.748 | 47 | 2.446 / 1.223 | 13 | 279.7 + 253.8 |
+
+- The loop bench at tt ran on commit 938e46d with hcount idle in the core (begun at 03:36
+  on 2026-12-24, beside the model bench at ss). Against the loop bench of branch s8-drift,
+  the same circuits without hcount (begun at 01:03), ck_div lags ck_i by 18 ps more with
+  the counter's load on ck_half, and the step error read 18.27 % against 18.86 %.
+  Lock, spur and the static phase offset came out as before, and the power rose by
+  0.01 mW. The ten-cycle runs took the same number of time points but more CPU time
+  (pending hcount_core_cost).
+
+  | figure | without hcount (01:03) | hcount idle (03:36) |
+  |---|---|---|
+  | band, vctl preset (V), Kvco at the preset (GHz/V) | 16, 0.282, -2.047 | 16, 0.282, -2.047 |
+  | preset error (%) | +0.96 | +0.96 |
+  | ck_div's lag behind ck_i (ps) | 105.0 | 123.0 |
+  | count_err, correction_sign | 0, +1 | 0, +1 |
+  | step_err_pct (edge) | 18.86 (6) | 18.27 (5) |
+  | spur (dBc) | -37.6 | -37.6 |
+  | power (mW) | 4.45 | 4.46 |
+  | lock (ns), static phase offset (ps) | 204, -6.54 | 204, -6.54 |
+  | bench CPU-s | 1222 | 1676 |
+
 - `make tile-data` writes `tests/cases/tile_gains.json` from one ring and one model run a
   corner (`TILE_RUNS` names the run folders). The committed file names its runs.
 
