@@ -957,8 +957,9 @@ Counter bench step limits
    deck's step to 5 ps, and runs each deck under trap, and again under gear when trap
    loses the step. That hold deck ran at ff (23:14). The former deck with kit buffers at
    10 ps, which had run at ss, also lost the step at tt, at 11.3 ns in the kit buffer of
-   count_rstn (23:40), so tt's 1 us hold has not run yet. At 5 ps it takes about
-   40 CPU-minutes.
+   count_rstn (23:40). The present deck's hold at tt then ran under trap at 5 ps in
+   2765 CPU-s (whole counter bench at tt, own run begun at 04:09 on 2026-12-24, branch
+   s9-count).
 
 Repeated time points
    At ff, after each edge of the reference source ngspice restarted with steps far below

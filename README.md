@@ -312,7 +312,7 @@ Runs outside CI, whose results are recorded here or in the documents:
 
   | corner | ck_half top / bottom | counts at the top rate | counts at the bottom rate | held, clock high / low | off the rail | runs begun |
   |---|---|---|---|---|---|---|
-  | tt | 3.468 / 1.157 GHz | 100, 31 | 24, 15 | not run | | 23:32, 23:36 |
+  | tt | 3.468 / 1.157 GHz | 100, 31 | 24, 15 | 100 / 45 | 0.5 mV | 23:32, 23:36, whole bench 04:09 on 2026-12-24 |
   | ss (125 C) | 2.882 / 1.132 GHz | 100, 31 | 24, 15 | 100 / 45 | 0.8 mV | 23:05 |
   | ff | 4.268 / 1.149 GHz | 100, 31 | 24, 15 | 100 / 45 | 0.4 mV | 23:05, hold 23:14 |
 
@@ -321,8 +321,10 @@ Runs outside CI, whose results are recorded here or in the documents:
   1270). ff's rate decks ran in the same bench, where its hold deck lost the step, and
   ff's bottom-rate deck ran under gear after trap lost it. ff's hold then ran alone on the
   present deck (commit 7389069, 5 ps limit, 2332 CPU-s). tt's rate decks ran alone on
-  d141d33. tt's hold lost the step at 10 ps on both decks and has not run at 5 ps, which
-  takes about 40 CPU-minutes (see the design failures).
+  d141d33. tt's hold lost the step at 10 ps on both decks (see the design failures), and
+  the whole bench then ran at tt on commit ac3f5f1 (branch s9-count, begun at 04:09 on
+  2026-12-24) at the 5 ps limit under trap: the same counts as before at both rates, and
+  both stops held, in 3219 CPU-s, of which the hold took 2765.
 - `make count-core CORNER=tt`, `ss` and `ff` ran on the code of commit 938e46d (branch
   s9-count), begun at 03:09, 03:16 and 03:23 on 2026-12-24. Each deck counts one 10 ns
   window of count_run, held open at band 31 with vctl at vlo (top) and at band 0 with
