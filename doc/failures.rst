@@ -673,6 +673,13 @@ Counter gate at power-up
    supply, so the ramp counted as an opening. The logic holds count_rstn low from its
    reset until the first count, and the counter bench now does the same.
 
+Counter in the core without the comparators' clock buffer
+   The first run of hcount in the whole core stopped before its first time point on an
+   unknown subcircuit, the kit BUFx2 that clocks the vctl comparators (make count-core at
+   tt, begun at 03:08 on 2026-12-24, branch s9-count). Only core.spice places that cell,
+   not any leaf, so a bench that includes the core must ask for it with the kit cells it
+   needs, as the loop bench does. The core check now asks for it.
+
 div2 floating at DC
    With ck low, node x of the TSPC stage had no operating point. A weak keeper on x and a
    reset PMOS that sets x high fixed it, and made the reset asynchronous.
@@ -1020,8 +1027,9 @@ Counter bench step limits
    deck's step to 5 ps, and runs each deck under trap, and again under gear when trap
    loses the step. That hold deck ran at ff (23:14). The former deck with kit buffers at
    10 ps, which had run at ss, also lost the step at tt, at 11.3 ns in the kit buffer of
-   count_rstn (23:40), so tt's 1 us hold has not run yet. At 5 ps it takes about
-   40 CPU-minutes.
+   count_rstn (23:40). The present deck's hold at tt then ran under trap at 5 ps in
+   2765 CPU-s (whole counter bench at tt, own run begun at 04:09 on 2026-12-24, branch
+   s9-count).
 
 Repeated time points
    At ff, after each edge of the reference source ngspice restarted with steps far below
