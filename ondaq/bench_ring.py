@@ -513,15 +513,18 @@ MAX_STEP = 2.99e-12
 # The ramp runs read only the mode and modedet at their end, so at tt they take twice the
 # step. The ramp at code 31 over 100 ns ended in the fast mode with modedet low and the same
 # lags at both steps, at 6.644 GHz with 2.99 ps and 6.626 GHz with 6 ps, in 457 and 298 CPU-s
-# (ring bench runs of 2026-12-23 begun at 18:16 and 18:41 on branch s6-ringcpu). The other
-# corners keep MAX_STEP until such a pair is run there.
-RAMP_STEP = {"tt": 6e-12}
+# (ring bench runs of 2026-12-23 begun at 18:16 and 18:41 on branch s6-ringcpu). ss takes
+# 6 ps too, and the failures document compares its ramps with the 2.99 ps ones of the ring
+# bench run begun at 01:03 on 2026-12-24 (branch s8-drift, the same circuit). ff keeps
+# MAX_STEP, because 6 ps lost a kit buffer's internal node at -40 C.
+RAMP_STEP = {"tt": 6e-12, "ss": 6e-12}
 
 # The trim settles more slowly than the ring: at tt a jump across the trk range takes about
 # 2 ns with some ringing after it and a single code about 1 ns, and after the start the
 # frequency still falls by 0.07 % from 5.6 ns (own runs at band 13). Each read waits longer.
 TRK_CODES = (0, 1, 31, 32, 33, 62, 63)
 TRK_CORNERS = ("tt",)
+TRK_SWITCH = "RING_TRK_SWEEP"
 TRK_SMALL_SETTLE = 3.0e-9
 TRK_LARGE_SETTLE = 6.0e-9
 TRIM_START = 2.5e-9
@@ -558,7 +561,6 @@ class Held:
 
 
 MAP_TAPS = ("vlo", "vmid", "vhi")
-DWELL_TAPS = TAPS
 
 
 # A read stops 20 ps short of the next code or trk step, whose buffered edge already moves
@@ -575,45 +577,40 @@ def read_window(t, waves, start, stop, supply):
     return found
 
 
-def map_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE, start=bench_band.STARTED):
-    """Codes stepped up from the first, each read at vlo, vmid and vhi, and the dwell codes also
-    at vtl and vth, in turn up and down so that vctl never jumps with the code. volts maps each
-    tap to its level. Returns the code schedule, vctl's points, the read windows
-    [(code, tap, start, stop), ...] and the stop time."""
-    codes = list(codes)
-    if not codes or any(b <= a for a, b in zip(codes, codes[1:])):
-        raise ValueError("codes must rise, as the sequencer steps them")
-    schedule, points, windows = [], [(0.0, volts["vlo"])], []
-    moment = start - bench_band.CODE_SETTLE
-    for position, code in enumerate(codes):
-        schedule.append((0.0 if position == 0 else moment, code))
-        taps = DWELL_TAPS if code in dwell_codes else MAP_TAPS
-        if position % 2:
-            taps = taps[::-1]
-        for rank, tap in enumerate(taps):
-            settle = bench_band.CODE_SETTLE if rank == 0 else level_settle
-            if points[-1][1] != volts[tap]:
-                points += [(moment, points[-1][1]), (moment + 20e-12, volts[tap])]
-            read = bench_band.read_time(code)
-            windows.append((code, tap, moment + settle, moment + settle + read))
-            moment += settle + read
-    return schedule, points, windows, moment
+# The held-open core still drifts slowly tens of nanoseconds after its start (at ff band 7
+# read 0.4 to 1.9 MHz above reads of the same code held from the start, more the later the
+# pass, own runs branch s9-ring, begun at 03:40 on 2026-12-24), so the vmid pass lies between
+# the vtl and vth passes, where a steady drift moves both half-windows alike.
+#
+# A code step that flips a heavy band bit sets the tuning path ringing, and the ringing grows
+# with the bit's weight: 16 to 15 left 1 % swings through the read of band 15 at tt after
+# 0.35 ns, where steps of bits 0 and 1 left 0.05 % (own ring bench run at tt, branch s9-ring,
+# begun at 03:15 on 2026-12-24). The inner reads of the dwell codes, from which
+# kvco_linearity is taken, wait code_wait after a step that flips bit 2 or above.
+INNER_TAPS = ("vtl", "vmid", "vth")
+HEAVY_BIT = 2
 
 
-def pass_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE, start=bench_band.STARTED):
-    """The same reads as map_schedule, taken in passes at a fixed vctl: every code up at vlo, down
-    at vmid and up at vhi, then the dwell codes down at vth and up at vtl. The code moves one step
-    at a time and never with vctl. Returns what map_schedule returns."""
+def pass_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE, start=bench_band.STARTED,
+                  code_wait=bench_band.CODE_SETTLE):
+    """Codes read in passes at a fixed vctl: every code up at vlo and down at vhi, then the dwell
+    codes down at vtl, every code down at vmid and the dwell codes down at vth (without dwell
+    codes, every code up at vmid). The code moves one step at a time and never with vctl. volts maps each tap to its level. A dwell code read at vtl, vmid or vth waits
+    code_wait after the last code step that flipped bit HEAVY_BIT or above. Returns the code
+    schedule, vctl's points, the read windows [(code, tap, start, stop), ...] and the stop
+    time."""
     codes = list(codes)
     if not codes or any(b <= a for a, b in zip(codes, codes[1:])):
         raise ValueError("codes must rise, as the sequencer steps them")
     dwell = [code for code in codes if code in dwell_codes]
-    passes = [("vlo", codes), ("vmid", codes[::-1]), ("vhi", codes)]
+    passes = [("vlo", codes), ("vhi", codes[::-1])]
     if dwell:
-        passes += [("vth", dwell[::-1]), ("vtl", dwell)]
+        passes += [("vtl", dwell[::-1]), ("vmid", codes[::-1]), ("vth", dwell[::-1])]
+    else:
+        passes.append(("vmid", codes))
     schedule, points, windows = [(0.0, codes[0])], [(0.0, volts["vlo"])], []
     moment = start - bench_band.CODE_SETTLE
-    current, moved = codes[0], moment
+    current, moved, shaken = codes[0], moment, moment
     for tap, order in passes:
         level_at = None
         if points[-1][1] != volts[tap]:
@@ -624,12 +621,15 @@ def pass_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SE
             if code != current:
                 step = 1 if code > current else -1
                 for between in range(current + step, code + step, step):
+                    schedule.append((moment, between))
+                    if ((between - step) ^ between) >> HEAVY_BIT:
+                        shaken = moment
                     if between != code:
-                        schedule.append((moment, between))
                         moment += bench_band.CODE_SETTLE
-                schedule.append((moment, code))
                 current, moved = code, moment
             begin = moved + bench_band.CODE_SETTLE
+            if tap in INNER_TAPS and code in dwell:
+                begin = max(begin, shaken + code_wait)
             if level_at is not None:
                 begin = max(begin, level_at + level_settle)
             begin = max(begin, moment)
@@ -639,19 +639,13 @@ def pass_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SE
     return schedule, points, windows, moment
 
 
-def shorter_schedule(codes, volts, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE):
-    """The interleaved map or the passes at a fixed vctl, whichever ends first. Where the tuning
-    path is slow, a vctl step costs far more than a code step, and the passes save most of the
-    level waits."""
-    return min((map_schedule(codes, volts, dwell_codes, level_settle),
-                pass_schedule(codes, volts, dwell_codes, level_settle)), key=lambda found: found[3])
-
-
-def carried_map(held, name, codes=range(32), conditions=None, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE):
+def carried_map(held, name, codes=range(32), conditions=None, dwell_codes=(), level_settle=bench_band.LEVEL_SETTLE,
+                code_wait=bench_band.CODE_SETTLE):
     """Frequency, mode and modedet of every code at vlo, vmid and vhi (and the dwell codes at vtl
-    and vth), codes stepped up as the sequencer does."""
+    and vth), read in passes at a fixed vctl, the first pass stepping the codes up as the
+    sequencer does."""
     volts = held.taps(conditions)
-    schedule, points, windows, stop = shorter_schedule(codes, volts, dwell_codes, level_settle)
+    schedule, points, windows, stop = pass_schedule(codes, volts, dwell_codes, level_settle, code_wait=code_wait)
     t, waves, cost = held.run(name, schedule, points, stop, conditions, kicks=[bench_band.kick_line()])
     supply = held.vdd if conditions is None else conditions[1]
     table = {(code, tap): read_window(t, waves, start, end, supply) for code, tap, start, end in windows}
@@ -819,6 +813,12 @@ def trk_figures(frequency, gain_by_code, middle_by_code, window_v):
             "trk_vctl_step_ratio": 3 * max(moves) / window_v}
 
 
+def trk_sweep_wanted(corner):
+    """The trk sweep runs at tt, where its rows are read, and at every corner with
+    RING_TRK_SWEEP=1, since the tile data needs it at all three."""
+    return corner in TRK_CORNERS or os.environ.get(TRK_SWITCH) == "1"
+
+
 # tuning path's pole and the map's dwell codes
 
 # A small vctl step at the top band, read from the settling of its period, then codes 31 and 0
@@ -831,9 +831,15 @@ POLE_BEFORE = 2e-9
 JUMP_SETTLE = 1.0e-9
 PROBE_SETTLE = 0.5e-9
 
-# Each vctl step of the map waits until what is left of the tuning path's settling, averaged
-# over a read, is within 1 % of the step, and never less than bench_band's level settle.
-SETTLED = 0.01
+# The tuning path rings after a vctl step (about 2.4 GHz with a 0.71 ns decay at tt, 3.3 GHz
+# and 1.26 ns at ff, fitted to the probes of the ring bench runs begun at 01:25 and 00:41 on
+# 2026-12-24, branch s8-drift), so a single pole fits it as a fast path and a wait sized from
+# that pole leaves a read inside the first swings. Each vctl step of the map waits until both
+# the ringing's envelope and a single pole's residue are within 0.3 % of the step. The
+# probe's hold must see the ringing decay, so a decay at the top of the grid fails the probe.
+SETTLED = 0.003
+RING_DECAYS = np.geomspace(50e-12, 5e-9, 81)
+RING_RATES = np.linspace(0.3e9, 6e9, 115)
 
 # The bands run close to a geometric series from code 0 to 31 (the series lies within two
 # codes of the covering set at tt, ss and ff in the ring runs begun at 12:18 on 2026-12-23),
@@ -864,13 +870,14 @@ def probe_run(held):
     keep = t <= POLE_AT + POLE_AFTER
     times, periods = period_samples(t[keep], (waves["ph1p"] - waves["ph1n"])[keep], POLE_AT - POLE_BEFORE)
     tau, step = pole_fit(times, periods, POLE_AT)
+    ringing = ring_fit(times, periods, POLE_AT)
     ends_found = {}
     for code, tap, start, stop in reads:
         entry = read_window(t, waves, start, stop, held.vdd)
         if entry["mode"] != "fast":
             raise sim.SimulationError(f"probe: band {code} at {tap} is not in the fast mode")
         ends_found[(code, tap)] = entry["f_ghz"]
-    return {"tau": tau, "period_step": step, "ends": ends_found, "cost": cost}
+    return {"tau": tau, "period_step": step, "ringing": ringing, "ends": ends_found, "cost": cost}
 
 
 def period_samples(t, wave, start):
@@ -916,9 +923,56 @@ def pole_fit(times, periods, step_at, taus=np.geomspace(1e-12, 20e-9, 500)):
     return tau, step
 
 
-def level_settle(tau, read=bench_band.READ):
-    """Wait after a vctl step for a first-order path of time constant tau."""
-    return max(bench_band.LEVEL_SETTLE, tau * math.log(min(1.0, tau / read) / SETTLED))
+def ring_fit(times, periods, step_at, decays=RING_DECAYS, rates=RING_RATES):
+    """Decay time, frequency and size (as a share of the step) of a damped ringing of the period
+    after a step at step_at. Each sample is fitted as a line (the slow drift), the settled step
+    and the ringing averaged over its own period, for every decay and frequency of the grid."""
+    times, periods = np.asarray(times, dtype=float), np.asarray(periods, dtype=float)
+    begin, end = times - periods / 2, times + periods / 2
+    keep = (end <= step_at) | (begin >= step_at)
+    times, periods, begin, end = times[keep], periods[keep], begin[keep], end[keep]
+    after = begin >= step_at
+    if after.sum() < 12 or (~after).sum() < 4:
+        raise ValueError(f"{(~after).sum()} periods before the vctl step and {after.sum()} after it, too few to fit")
+    spots = np.linspace(begin, end, 9, axis=1) - step_at
+    inside = spots >= 0
+    best = None
+    for decay in decays:
+        envelope = np.exp(-np.clip(spots, 0, None) / decay)
+        for rate in rates:
+            turn = 2 * np.pi * rate * spots
+            cosine = np.where(inside, envelope * np.cos(turn), 0).mean(axis=1)
+            sine = np.where(inside, envelope * np.sin(turn), 0).mean(axis=1)
+            basis = np.column_stack([np.ones_like(times), times - step_at, after.astype(float), cosine, sine])
+            fit, *_ = np.linalg.lstsq(basis, periods, rcond=None)
+            residual = float(np.sum((basis @ fit - periods) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, decay, rate, fit)
+    residual, decay, rate, fit = best
+    if decay >= decays[-1]:
+        raise ValueError(f"the ringing after the vctl step decays more slowly than {decay * 1e9:.1f} ns")
+    if not abs(fit[2]) > 0:
+        raise ValueError("the vctl step did not move the period")
+    return {"decay": decay, "rate": rate, "share": math.hypot(fit[3], fit[4]) / abs(fit[2]),
+            "spread": math.sqrt(residual / times.size) / abs(fit[2])}
+
+
+def ring_wait(ringing):
+    """Wait until the ringing's envelope is within SETTLED of its step, and never less than
+    bench_band's code settle."""
+    if ringing["share"] <= SETTLED:
+        return bench_band.CODE_SETTLE
+    return max(bench_band.CODE_SETTLE, ringing["decay"] * math.log(ringing["share"] / SETTLED))
+
+
+def level_settle(tau, ringing=None):
+    """Wait after a vctl step until a single pole of time constant tau and the ringing (decay and
+    share of the step) are both within SETTLED of the step, and never less than bench_band's
+    level settle."""
+    waits = [bench_band.LEVEL_SETTLE, tau * math.log(1 / SETTLED)]
+    if ringing:
+        waits.append(ring_wait(ringing))
+    return max(waits)
 
 
 def dwell_codes(ends_found, top=31, margin=DWELL_MARGIN):
@@ -1172,13 +1226,19 @@ def main():
         boundary = pool.submit(boundary_section, header, cells, netlist, folder, level)
         found = probe.result()
         costs.append(found["cost"])
-        settle = level_settle(found["tau"])
+        settle = level_settle(found["tau"], found["ringing"])
+        code_wait = ring_wait(found["ringing"])
         dwell = dwell_codes(found["ends"])
         figures.update({"vi_pole_mhz": 1e-6 / (2 * math.pi * found["tau"]), "vi_tau_ps": 1e12 * found["tau"],
-                        "vi_period_step_fs": 1e15 * found["period_step"], "map_level_settle_ps": 1e12 * settle,
+                        "vi_period_step_fs": 1e15 * found["period_step"],
+                        "vi_ring_mhz": 1e-6 * found["ringing"]["rate"],
+                        "vi_ring_decay_ps": 1e12 * found["ringing"]["decay"],
+                        "vi_ring_share": found["ringing"]["share"],
+                        "vi_ring_misfit": found["ringing"]["spread"], "map_level_settle_ps": 1e12 * settle,
+                        "map_code_wait_ps": 1e12 * code_wait,
                         "dwell_first_code": dwell[0], "dwell_last_code": dwell[-1]})
 
-        own = pool.submit(carried_map, held, "map", dwell_codes=dwell, level_settle=settle)
+        own = pool.submit(carried_map, held, "map", dwell_codes=dwell, level_settle=settle, code_wait=code_wait)
         ramps = {}
         for code, ramp in ((31, 100e-9), (0, 100e-9), (31, 10e-9), (0, 10e-9)):
             seed = 131 if (code, ramp) == (31, 100e-9) else code + int(ramp * 1e9)
@@ -1198,16 +1258,18 @@ def main():
         figures["kvco_linearity"] = max(ratio.values())
 
         frequency = {}
-        if corner in TRK_CORNERS:
+        sweep_wanted = trk_sweep_wanted(corner)
+        if sweep_wanted:
             sweep = pool.submit(trk_sweep, held, band["n18_band"])
         else:
-            print(f"trk sweep: not run at {corner}, since no row reads it there", file=sys.stderr, flush=True)
+            print(f"trk sweep: not run at {corner}, since no row reads it there ({TRK_SWITCH}=1 runs it)",
+                  file=sys.stderr, flush=True)
 
         drift, drift_costs = drift_section(held, own_map, pool, settle)
         figures.update(drift)
         costs += drift_costs
 
-        if corner in TRK_CORNERS:
+        if sweep_wanted:
             frequency, cost = sweep.result()
             costs.append(cost)
             for trk, value in frequency.items():

@@ -160,27 +160,23 @@ def test_bus_takes_still_bits_from_the_rails():
 TAPS = {"vlo": 0.21, "vtl": 0.26, "vmid": 0.315, "vth": 0.37, "vhi": 0.42}
 
 
-def test_map_schedule_dwells_only_on_the_dwell_codes():
-    schedule, points, windows, stop = bench_ring.map_schedule([0, 1, 2, 3], TAPS, dwell_codes=[1, 2])
-    assert [code for _, code in schedule] == [0, 1, 2, 3]
+def test_pass_schedule_dwells_only_on_the_dwell_codes():
+    schedule, points, windows, stop = bench_ring.pass_schedule([0, 1, 2, 3], TAPS, dwell_codes=[1, 2])
     assert [(code, tap) for code, tap, _, _ in windows] == [
-        (0, "vlo"), (0, "vmid"), (0, "vhi"),
-        (1, "vhi"), (1, "vth"), (1, "vmid"), (1, "vtl"), (1, "vlo"),
-        (2, "vlo"), (2, "vtl"), (2, "vmid"), (2, "vth"), (2, "vhi"),
-        (3, "vhi"), (3, "vmid"), (3, "vlo")]
-    # vctl never moves with a code step, and every read lies on its own level
-    steps = [moment for moment, _ in schedule[1:]]
-    assert all(np.interp(moment, *zip(*points)) == pytest.approx(np.interp(moment + 0.1e-9, *zip(*points)))
-               for moment in steps)
-    for code, tap, start, end in windows:
-        assert np.interp(start, *zip(*points)) == pytest.approx(TAPS[tap])
-        assert np.interp(end, *zip(*points)) == pytest.approx(TAPS[tap])
+        (0, "vlo"), (1, "vlo"), (2, "vlo"), (3, "vlo"),
+        (3, "vhi"), (2, "vhi"), (1, "vhi"), (0, "vhi"),
+        (2, "vtl"), (1, "vtl"),
+        (3, "vmid"), (2, "vmid"), (1, "vmid"), (0, "vmid"),
+        (2, "vth"), (1, "vth")]
+    # without dwell codes vmid is read on the way up
+    _, _, windows, _ = bench_ring.pass_schedule([0, 1, 2], TAPS)
+    assert [(code, tap) for code, tap, _, _ in windows][-3:] == [(0, "vmid"), (1, "vmid"), (2, "vmid")]
     assert stop > windows[-1][3] - 1e-15
 
 
-def test_map_schedule_waits_the_level_settle():
-    _, _, short, _ = bench_ring.map_schedule([12], TAPS, level_settle=0.25e-9)
-    _, _, long, _ = bench_ring.map_schedule([12], TAPS, level_settle=2e-9)
+def test_pass_schedule_waits_the_level_settle():
+    _, _, short, _ = bench_ring.pass_schedule([12], TAPS, level_settle=0.25e-9)
+    _, _, long, _ = bench_ring.pass_schedule([12], TAPS, level_settle=2e-9)
     assert long[1][2] - long[0][3] == pytest.approx(2e-9)
     assert short[1][2] - short[0][3] == pytest.approx(0.25e-9)
 
@@ -239,17 +235,46 @@ def test_instance_wires_ports_by_name(tmp_path):
 
 
 def test_level_settle():
-    # a fast path keeps bench_band's settle, a slow one waits until its mean residue is 1 %
+    # a fast path keeps bench_band's settle, a slow one waits until its residue is 0.3 %
     assert bench_ring.level_settle(20e-12) == bench_band.LEVEL_SETTLE
     tau = 1.6e-9
-    assert bench_ring.level_settle(tau) == pytest.approx(tau * math.log(100))
+    assert bench_ring.level_settle(tau) == pytest.approx(tau * math.log(1 / 0.003))
+    # a ringing path waits for its envelope, which here outlasts the pole
+    ringing = {"decay": 1.2e-9, "share": 1.2}
+    assert bench_ring.level_settle(100e-12, ringing) == pytest.approx(1.2e-9 * math.log(1.2 / 0.003))
+    assert bench_ring.level_settle(tau, {"decay": 1.2e-9, "share": 0.001}) == pytest.approx(tau * math.log(1 / 0.003))
+
+
+def _ringing_wave(step_at, decay, rate, share, step=2e-12):
+    t = np.arange(6e-9, 12.5e-9, 0.5e-12)
+    after = np.clip(t - step_at, 0, None)
+    ring = share * np.exp(-after / decay) * np.cos(2 * np.pi * rate * after)
+    period = 220e-12 + step * np.where(t > step_at, 1 - ring, 0)
+    return t, np.sin(2 * np.pi * np.cumsum(0.5e-12 / period))
+
+
+def test_ring_fit_reads_the_decay_and_rate():
+    t, wave = _ringing_wave(8.5e-9, 0.8e-9, 2.4e9, 1.0)
+    times, periods = bench_ring.period_samples(t, wave, 6.5e-9)
+    found = bench_ring.ring_fit(times, periods, 8.5e-9)
+    assert found["decay"] == pytest.approx(0.8e-9, rel=0.1)
+    assert found["rate"] == pytest.approx(2.4e9, rel=0.03)
+    assert found["share"] == pytest.approx(1.0, rel=0.2)
+
+
+def test_ring_fit_fails_on_a_ringing_that_outlasts_the_hold():
+    t, wave = _ringing_wave(8.5e-9, 50e-9, 2.4e9, 1.0)
+    times, periods = bench_ring.period_samples(t, wave, 6.5e-9)
+    with pytest.raises(ValueError):
+        bench_ring.ring_fit(times, periods, 8.5e-9)
 
 
 def test_pass_schedule_reads_every_code_on_its_level():
     codes = list(range(8))
-    _, _, interleaved, _ = bench_ring.map_schedule(codes, TAPS, dwell_codes=[3, 4, 5])
     schedule, points, windows, stop = bench_ring.pass_schedule(codes, TAPS, dwell_codes=[3, 4, 5], level_settle=2e-9)
-    assert sorted((code, tap) for code, tap, _, _ in windows) == sorted((code, tap) for code, tap, _, _ in interleaved)
+    wanted = [(code, tap) for code in codes for tap in ("vlo", "vmid", "vhi")]
+    wanted += [(code, tap) for code in (3, 4, 5) for tap in ("vtl", "vth")]
+    assert sorted((code, tap) for code, tap, _, _ in windows) == sorted(wanted)
     # the code moves one step at a time and never with vctl
     moves = [code for _, code in schedule]
     assert all(abs(b - a) == 1 for a, b in zip(moves, moves[1:]))
@@ -265,10 +290,36 @@ def test_pass_schedule_reads_every_code_on_its_level():
     assert stop > windows[-1][3] - 1e-15
 
 
-def test_shorter_schedule_takes_the_passes_where_vctl_is_slow():
-    codes = list(range(32))
-    fast = bench_ring.shorter_schedule(codes, TAPS, level_settle=0.25e-9)
-    slow = bench_ring.shorter_schedule(codes, TAPS, level_settle=6e-9)
-    assert fast[3] == bench_ring.map_schedule(codes, TAPS, level_settle=0.25e-9)[3]
-    assert slow[3] == bench_ring.pass_schedule(codes, TAPS, level_settle=6e-9)[3]
-    assert slow[3] < bench_ring.map_schedule(codes, TAPS, level_settle=6e-9)[3] / 2
+def test_pass_schedule_reads_the_inner_taps_after_alike_steps():
+    # vtl, vmid and vth of a dwell code all follow a step down from the code above it, so that
+    # what a code step leaves behind is alike in the three reads
+    codes = list(range(10))
+    dwell = [3, 4, 5, 6]
+    schedule, _, windows, _ = bench_ring.pass_schedule(codes, TAPS, dwell_codes=dwell, level_settle=2e-9)
+    for code, tap, start, _ in windows:
+        if tap in ("vtl", "vmid", "vth") and code in dwell[:-1]:
+            before = [step for moment, step in schedule if moment < start]
+            assert before[-2:] == [code + 1, code]
+
+
+
+def test_pass_schedule_waits_after_a_heavy_code_step():
+    codes = list(range(20))
+    dwell = [13, 14, 15, 16, 17]
+    schedule, _, windows, _ = bench_ring.pass_schedule(codes, TAPS, dwell_codes=dwell, level_settle=2e-9,
+                                                        code_wait=3e-9)
+    landed = {}
+    for moment, code in schedule:
+        landed.setdefault(code, []).append(moment)
+    reads = {(code, tap): (start, end) for code, tap, start, end in windows}
+    # 16 to 15 flips bit 4, so the inner reads of 15 wait; 15 to 14 flips bit 0 alone
+    for tap in ("vtl", "vmid", "vth"):
+        start = reads[(15, tap)][0]
+        step = max(moment for moment in landed[15] if moment < start)
+        assert start - step == pytest.approx(3e-9)
+        start = reads[(14, tap)][0]
+        step = max(moment for moment in landed[14] if moment < start)
+        assert start - step == pytest.approx(bench_band.CODE_SETTLE)
+    # the outer reads keep the code settle
+    start = reads[(16, "vlo")][0]
+    assert start - max(moment for moment in landed[16] if moment < start) == pytest.approx(bench_band.CODE_SETTLE)

@@ -124,9 +124,9 @@ buffer addresses.
 | bench CPU (s): model, rbuf, modes | 399, 1356, 362 | 507, 1551, 355 | 393, 1373, 362 |
 
 The logic bench took 94 CPU-s. The CI run took 281.3 CPU-minutes in all, against the
-plan's 160 (pending ci_budget). At ss the tuning path's pole of 114 MHz makes every vctl
-step of the ring's map wait 6.4 ns, so the map reads every code at one tap before it
-moves vctl to the next. The settling run needs a 6 ps step at tt and ss (4 ps at ff),
+plan's 160 (pending ci_budget). The ring's map reads every code at one tap before it
+moves vctl to the next, because the tuning path rings for several nanoseconds after a
+vctl step or a heavy code step. The settling run needs a 6 ps step at tt and ss (4 ps at ff),
 and the model bench runs its impulse sensitivity and .noise at ss alone.
 
 The loop bench runs the two runs that the specification allows in place of the whole
@@ -159,15 +159,19 @@ of the dividers.
 The ring bench runs the core held open as the loop carries it: the bias block, the split
 at trk 32, the ring, the I, Q and stage-3 buffers with div2 and 20 fF on every output,
 and modedet, with vctl from a source. A short probe at code 31 steps vctl by 20 mV and
-gives the tuning path's pole (vi_pole_mhz), and reads codes 0 and 31 to predict the
-covering bands. The map then reads every code at vlo, vmid and vhi in one run, with
-extra dwells at vtl and vth on the covering bands, moving vctl between the taps at every
-code or, where the tuning path's pole makes a vctl step the longer wait (ss), reading
-every code at one tap before vctl moves, and the bench prints for each of them
-Kvco and the ratio of its steeper to its shallower half-window Kvco over vtl to vth
+fits the period's settling twice, as a single pole (vi_pole_mhz) and as a damped ringing
+(vi_ring_mhz, vi_ring_decay_ps), and reads codes 0 and 31 to predict the covering bands.
+The map then reads every code at vlo, vmid and vhi in one run, with extra reads at vtl
+and vth on the covering bands. It reads every code at one tap before vctl moves, and
+waits after each vctl step until both fits leave less than 0.3 % of the step
+(map_level_settle_ps). The vtl, vmid and vth passes all step the code down, so that each
+inner read follows the same code step, and a step that flips band bit 2 or above sets
+the path ringing too, so the inner reads on the dwell codes wait for the ringing after
+it (map_code_wait_ps). For each covering band the bench prints Kvco and
+the ratio of its steeper to its shallower half-window Kvco over vtl to vth
 (kvco_linearity). It checks modedet at every read, past the mode boundary and after the
-four supply ramps, and sweeps the frequency against trk at tt only, where no other
-corner's row reads it. modedet_misses counts the reads where modedet disagrees with the mode told by
+four supply ramps, and sweeps the frequency against trk at tt, where the trk rows are
+read, and at ss and ff too when `RING_TRK_SWEEP=1` is set. modedet_misses counts the reads where modedet disagrees with the mode told by
 the ring's I-to-Q and adjacent-stage lags, and a read with no mode counts as a miss. For the drift row it chooses the bands for 3.0 and 4.5 GHz at vmid and trk 32
 from its own map at one end of the temperature and supply ranges, and checks their reach
 at the other end with two short runs of those bands, at trk 63 and vlo and at trk 0 and
@@ -262,7 +266,8 @@ The logic bench runs 29 cocotb cases on Icarus around a cycle model of the tile
 built on the loop model, the reset test, Yosys synthesis and the measurement tests, and
 fails when a run holds no case. The tile's band map, levels, trk sweep, pump current and
 icp codes come from `tests/cases/tile_gains.json`, which `make tile-data` writes from one
-ring and one model run at each corner and which names those runs.
+ring run with `RING_TRK_SWEEP=1` and one model run at each corner and which names those
+runs.
 
 ## Use
 
@@ -322,7 +327,9 @@ Runs outside CI, whose results are recorded here or in the documents:
   d141d33. tt's hold lost the step at 10 ps on both decks and has not run at 5 ps, which
   takes about 40 CPU-minutes (see the design failures).
 - `make tile-data` writes `tests/cases/tile_gains.json` from one ring and one model run a
-  corner (`TILE_RUNS` names the run folders). The committed file names its runs.
+  corner (`TILE_RUNS` names the run folders). The committed file names its runs. The ring
+  runs must carry the trk sweep at every corner, which CI runs at tt only, so run the ring
+  bench with `RING_TRK_SWEEP=1` for the tile data.
 
 | folder | contents |
 |---|---|
