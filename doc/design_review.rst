@@ -308,8 +308,11 @@ AC-coupled buffer concept at the three corners DR35.
        the held-open core read the local Kvco within 1.02 times at tt and 1.07 at ss at
        band 15 (own runs of 2026-12-23, branch s6-tune); the ring bench prints
        kvco_linearity and the tuning pole, 1.23, 1.16 and 1.24 times and 1359, 114 and
-       1904 MHz at tt, ss and ff in the CI run begun at 00:04 on 2026-12-24; the kvco_linearity
-       and bandwidth rows stay open (listed)
+       1904 MHz at tt, ss and ff in the CI run begun at 00:04 on 2026-12-24, where the map
+       read inside the tuning path's ringing; with the reads in passes that wait it out,
+       own ring bench runs give 1.017, 1.140 and 1.008 (branch s9-ring, begun at 03:47,
+       04:32 and 03:47 on 2026-12-24), and ss's band 12 still carries a slow part of its
+       code step's settling; the kvco_linearity and bandwidth rows stay open (listed)
    * - DR25
      - serious
      - icp is chosen once from counts, so the bandwidth moves with Kvco over temperature
@@ -397,9 +400,9 @@ AC-coupled buffer concept at the three corners DR35.
      - built: 3 ns a code, vtl and vth as extra dwells on the covering bands, the drift
        row's far end by two short runs, the trk sweep at tt only; the bench still took
        1953 to 2058 CPU-s a corner in the CI run begun at 00:04 on 2026-12-24, because the held-open
-       core costs about 18 ms a time point, and at ss the map reads in passes at a fixed
-       vctl, since the tuning path's pole of 114 MHz makes each vctl step wait 6.4 ns
-       (listed as ci_budget)
+       core costs about 18 ms a time point; the map now reads in passes at a fixed vctl at
+       every corner and waits out the tuning path's ringing after each vctl step and each
+       heavy code step, which made it 212 to 254 ns long (listed as ci_budget)
    * - DR34
      - fatal
      - The bias lines add about 19 ps of random jitter at ss, led by the trk slew

@@ -505,6 +505,101 @@ Swing reference on the 440 uA trim copy (open)
    1.00 to 1.02), the step_agreement row's common gap of about 18 %, and the 0.96 % preset
    miss at tt.
 
+kvco_linearity read inside the tuning path's ringing
+   The interleaved map read kvco_linearity 1.56 at tt (band 12), 1.24 at ss and 1.21 at
+   ff (ring bench runs begun at 01:25, 01:03 and 00:41 on 2026-12-24, branch s8-drift),
+   where decks with vctl held from the start read 1.00 to 1.02. Its reads of band 12 at
+   tt were 3.9213, 3.8450 and 3.7259 GHz at vtl, vmid and vth, and the half-period samples
+   through them swing by up to 2 % after every vctl step. The probe of the same run shows
+   the cause: after its 20 mV step the frequency overshoots by about half the step and
+   rings at 2.4 GHz, decaying in 0.71 ns (3.3 GHz and 1.26 ns at ff, 1.65 GHz and 0.37 ns
+   at ss, where a slower part follows that a single pole of 1.24 ns fits). The single-pole
+   fit took the path at tt and ff for a fast one (1531 and 2188 MHz), and the 0.25 to
+   0.29 ns that the map waited after each vctl step left every read inside the first
+   swings.
+
+   The map now reads in passes at a fixed vctl at every corner. The probe fits a damped
+   ringing next to the single pole, and each vctl step waits until both leave less than
+   0.3 % of the step (4.2 ns at tt, 7.5 ns at ff). A band code step rings as well, and
+   more the heavier the flipped bit. With the vctl waits alone, 16 to 15 left 1 % swings
+   through the reads of band 15 and the tt map read 1.148 there and 1.02 to 1.07 elsewhere
+   (own ring bench run at tt begun at 03:15). The inner reads of the dwell codes now wait
+   as long after a step that flips bit 2 or above, and the vtl, vmid and vth passes all
+   step the code down. Short decks of bands 13 to 17 at tt and 5 to 9 at ff with those
+   waits then read 1.009 to 1.018 and 1.017 to 1.032, against 1.000 to 1.001 for band 15
+   and 1.000 to 1.007 for band 7 held from the start (own runs begun at 03:33 and 03:38).
+   Each pass read a little higher than the held decks, and the later the pass the more
+   (band 7 at ff by 0.4, 1.2 and 1.9 MHz at vmid, vth and vtl, read in that order), which
+   is the held-open core's slow drift. The vmid pass now lies between the vtl and vth
+   passes, so that a steady drift moves both half-windows alike.
+
+   Ring bench runs of commit 3a28fbd with ``RING_TRK_SWEEP=1``, one simulation at a
+   time on a shared machine (tt and ff begun at 03:47, ss at 04:32 on 2026-12-24,
+   branch s9-ring):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - figure
+        - tt
+        - ss
+        - ff
+      * - kvco_linearity (worst code)
+        - 1.017 (14)
+        - 1.140 (12)
+        - 1.008 (6)
+      * - drift_margin_pct
+        - +2.54
+        - +6.50
+        - +2.07
+      * - vi_pole_mhz, ringing (MHz, ps)
+        - 1531, 2400 and 706
+        - 128, 1650 and 375
+        - 2188, 3300 and 1256
+      * - f_low_ghz to f_high_ghz
+        - 2.265 to 7.596
+        - 2.093 to 5.966
+        - 2.454 to 9.515
+      * - overlap_min_pct
+        - 150.7
+        - 84.5
+        - 175.3
+      * - stage_delay_ps
+        - 8.23
+        - 10.48
+        - 6.57
+      * - fast codes, ramps in the fast mode, modedet misses
+        - 32, 4, 0
+        - 32, 4, 0
+        - 32, 4, 0
+      * - mode_boundary_err_pct
+        - 4.71
+        - 3.51
+        - 4.77
+      * - bench_cpu_s (map)
+        - 2599 (1060)
+        - 2055 (966)
+        - 2898 (1328)
+
+   At tt and ff every covering band reads 1.000 to 1.017, as the held decks do. At ss
+   band 12 reads 1.140 and the others 1.007 to 1.034, where decks held from the start read
+   band 12 at 1.016 to 1.018 and band 16 at 1.018 to 1.020 (own runs begun at 04:53 and
+   04:45). At ss every code step leaves a slow part besides the ringing, the one that the
+   probe's single pole fits at 1.24 ns. Band 12's reads at vtl, vmid and vth still rise by
+   about 3 MHz through their 0.65 ns, and they lie 1.5 MHz below, 2.0 MHz above and
+   0.2 MHz below the held reads. The map's 0.35 ns code settle does not cover that part,
+   and codes below 12 read for 1 ns, which hides it better. A wait for the slow part after
+   every inner read at ss is not in this tree (attempt 2).
+
+   The honest reads cost time. The map is 219, 212 and 254 ns long at tt, ss and ff
+   (about 146 ns before at tt), and the drift row's map at tt takes the same passes and
+   waits. The ramps at ss now take 6 ps. They end in the fast mode with modedet low, at
+   2.147, 2.148, 5.792 and 5.792 GHz against 2.152, 2.152, 5.805 and 5.805 GHz at 2.99 ps
+   in the run begun at 01:03, with half the time points. The bench CPU rose from 1744,
+   1602 and 1707 CPU-s (runs of branch s8-drift, two simulations at a time) to the figures
+   above, which also carry the trk sweep at ss and ff and a heavier load on the machine.
+
 Mode boundary
 -------------
 

@@ -579,7 +579,7 @@ def read_window(t, waves, start, stop, supply):
 
 # The held-open core still drifts slowly tens of nanoseconds after its start (at ff band 7
 # read 0.4 to 1.9 MHz above reads of the same code held from the start, more the later the
-# pass, own runs branch s9-ring, begun at 03:40 on 2026-12-24), so the vmid pass lies between
+# pass, own runs branch s9-ring, begun at 03:38 on 2026-12-24), so the vmid pass lies between
 # the vtl and vth passes, where a steady drift moves both half-windows alike.
 #
 # A code step that flips a heavy band bit sets the tuning path ringing, and the ringing grows
