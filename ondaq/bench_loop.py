@@ -46,16 +46,18 @@ BAND_MOVES = 4
 
 # Transistor runs start from ramped supplies, because the operating point of the core does
 # not converge at ff. en rises at 0.2 ns, the bias is up by about 2 ns, and a kick at 3 ns
-# starts the ring, which holds its frequency from about 4 ns at tt and ff and 5.5 ns at ss.
+# starts the ring. Its frequency then creeps up for about 6 ns more (1.5 % from 6 to 9 ns at
+# ss), so nothing is read before SETTLED.
 RAMP = 100e-12
 EN_AT = 0.2e-9
 KICK_AT = 3e-9
-STEADY = 6.0e-9
-RELEASE = 7.5e-9
+SETTLED = 9.0e-9
 
 # The pilot and the ten-cycle runs restart from the state of one warm-up run at RESTART,
-# with the dividers still in reset and the ring steady.
-RESTART = 7.3e-9
+# with the dividers still in reset. The warm-up reads the preset's frequency from SETTLED
+# to RESTART.
+RESTART = 10.8e-9
+RELEASE = 11.0e-9
 
 # The loop's own core runs take 5 ps, and 4 ps below 0 C. With tie cells and code buffers
 # holding the codes they lost the time step at 4 ps (25 C) and 3 ps (-40 C) on those cells'
@@ -78,11 +80,12 @@ COLD_STEP = 2e-12
 SETTLING_STEP_MAX = 6e-12
 COLD_SETTLING_STEP_MAX = 4e-12
 
-# held-open probe: vctl at vmid for the start, then a plateau at each of vlo, vmid, vhi from
-# release on, because at ss the ring still runs 1.5 % slow at 6.5 ns. A vctl step settles
-# within two ring cycles, and a read of 0.85 ns holds three or more.
-PLATEAU = 1.2e-9
-PLATEAU_READ = 0.85e-9
+# held-open probe: vctl at vlo for the start, then a plateau at each of vlo, vmid, vhi from
+# SETTLED on. After a vctl step the frequency rings at about 0.45 ns for about 1 ns, and
+# rising and falling edges alternate in period, so each plateau is read over its last
+# PLATEAU_READ on both edges.
+PLATEAU = 1.8e-9
+PLATEAU_READ = 0.8e-9
 
 # The ring alone runs slower than the held-open core (by 5.4 to 6.5 % in the CI run begun
 # at 00:11 on 2026-12-23), so the search aims this much below the target. The ring alone
@@ -346,18 +349,19 @@ def probe(setup, code, name):
     """Frequency of the held-open core at vlo, vmid and vhi, from plateaus of one run."""
     vdd = setup.vdd
     volts = [share * vdd for share in WINDOW]
-    points, starts = [(0.0, volts[1])], []
-    moment = RELEASE
+    points, starts = [(0.0, volts[0])], []
+    moment = SETTLED
     for level in volts:
-        points += [(moment, points[-1][1]), (moment + 20e-12, level)]
+        if level != points[-1][1]:
+            points += [(moment, points[-1][1]), (moment + 20e-12, level)]
         starts.append(moment)
         moment += PLATEAU
     wave = " ".join(f"{x:.6g} {y:.6g}" for x, y in points)
     setup.run(core_deck(setup, "held open at vlo, vmid, vhi", code, moment, vctl_wave=wave,
                         vectors=PROBE_VECTORS, data=f"{name}.txt"), name)
     t, waves = sim.read_wrdata(setup.folder / f"{name}.txt", ["ck_i", "mode"])
-    frequencies = [measure.frequency(t, waves["ck_i"], vdd / 2, start + PLATEAU - PLATEAU_READ, start + PLATEAU)
-                   for start in starts]
+    frequencies = [measure.plateau_frequency(t, waves["ck_i"], vdd / 2, start + PLATEAU - PLATEAU_READ,
+                                             start + PLATEAU) for start in starts]
     mode = float(np.mean(waves["mode"][t > moment - PLATEAU]) > vdd / 2)
     return volts, frequencies, mode
 
@@ -434,7 +438,7 @@ def warm_up(setup, band):
     setup.run(core_deck(setup, "warm-up", band["code"], RESTART, icp=band["icp"], vctl=band["vctl"], release=RELEASE,
                         data="warm_up.txt", save_state="warm_up.ic"), "warm_up")
     t, waves = sim.read_wrdata(setup.folder / "warm_up.txt", CORE_COLUMNS)
-    return setup.folder / "warm_up.ic", measure.frequency(t, waves["ck_i"], setup.vdd / 2, STEADY, RESTART)
+    return setup.folder / "warm_up.ic", measure.plateau_frequency(t, waves["ck_i"], setup.vdd / 2, SETTLED, RESTART)
 
 
 def pilot(setup, band):
@@ -450,7 +454,7 @@ def pilot(setup, band):
     clock = measure.crossings(t, waves["ck_i"], vdd / 2, "rise", start=RELEASE - 2e-9 if state is None else RESTART)
     before = clock[clock < edges[0]]
     if frequency is None:
-        frequency = measure.frequency(t, waves["ck_i"], vdd / 2, STEADY, RELEASE)
+        frequency = measure.plateau_frequency(t, waves["ck_i"], vdd / 2, SETTLED, RELEASE)
     return {"first_div": float(edges[0]), "f_preset": frequency, "div_lag": float(edges[0] - before[-1]),
             "state": state}
 

@@ -85,6 +85,26 @@ def frequency(t, v, level, start=None, stop=None):
     return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
+def plateau_frequency(t, v, level, start=None, stop=None):
+    """Mean of the rising-edge and falling-edge frequencies over [start, stop], each over an
+    even count of whole periods where it has three or more."""
+    t, v = _trace(t, v)
+    level = _number(level, "level")
+    estimates = []
+
+    # After a vctl step the ring's period alternates from cycle to cycle and differs between
+    # its rising and falling edges, so both kinds are read over pairs of periods.
+    for edge in ("rise", "fall"):
+        times = _crossings(t, v, level, edge)
+        times = times[(times >= (-np.inf if start is None else start)) & (times <= (np.inf if stop is None else stop))]
+        if times.size >= 4 and (times.size - 1) % 2:
+            times = times[:-1]
+        if times.size < 2:
+            raise ValueError(f"{times.size} {edge} crossings in the window, 2 needed")
+        estimates.append((times.size - 1) / (times[-1] - times[0]))
+    return float(np.mean(estimates))
+
+
 def period_jitter(t, v, level, start=None, stop=None):
     """Rms deviation of the rising-to-rising periods from their mean, in seconds."""
     periods = np.diff(_periods(t, v, level, start, stop))
