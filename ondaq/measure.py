@@ -88,19 +88,16 @@ def frequency(t, v, level, start=None, stop=None):
 def plateau_frequency(t, v, level, start=None, stop=None):
     """Mean of the rising-edge and falling-edge frequencies over [start, stop], each over an
     even count of whole periods where it has three or more."""
-    t, v = _trace(t, v)
-    level = _number(level, "level")
     estimates = []
 
     # After a vctl step the ring's period alternates from cycle to cycle and differs between
     # its rising and falling edges, so both kinds are read over pairs of periods.
     for edge in ("rise", "fall"):
-        times = _crossings(t, v, level, edge)
-        times = times[(times >= (-np.inf if start is None else start)) & (times <= (np.inf if stop is None else stop))]
+        times = crossings(t, v, level, edge, start, stop)
         if times.size >= 4 and (times.size - 1) % 2:
             times = times[:-1]
         if times.size < 2:
-            raise ValueError(f"{times.size} {edge} crossings in the window, 2 needed")
+            raise ValueError(f"one {edge} crossing in the window, a whole period needs two")
         estimates.append((times.size - 1) / (times[-1] - times[0]))
     return float(np.mean(estimates))
 

@@ -92,6 +92,29 @@ def test_frequency_window():
     assert measure.frequency(t, v, MID, start=slow[-1]) == pytest.approx(F, rel=1e-9)
 
 
+def test_plateau_frequency_takes_pairs_of_periods():
+    t = grid(5e-9)
+    step = 4e-12
+    periods = np.tile([T + step, T - step], 10)
+    rises = 50e-12 + np.concatenate(([0.0], np.cumsum(periods)))
+    v = clock(t, rises, rises + 0.4 * T)
+
+    # an odd count of periods in the window would read the long period once too often
+    window = {"start": rises[2] - 10e-12, "stop": rises[9] + 10e-12}
+    assert measure.plateau_frequency(t, v, MID, **window) == pytest.approx(F, rel=1e-9)
+    assert measure.frequency(t, v, MID, **window) != pytest.approx(F, rel=1e-4)
+
+
+def test_plateau_frequency_averages_both_edges():
+    t = grid(5e-9)
+    rises = 50e-12 + np.arange(21) * T
+    falls = rises + 0.5 * T + np.where(rises < 2.5e-9, 0.0, 3e-12)
+    v = clock(t, rises, falls)
+    fall_rate = (falls[-1] - falls[0]) / (falls.size - 1)
+    expected = (F + 1 / fall_rate) / 2
+    assert measure.plateau_frequency(t, v, MID) == pytest.approx(expected, rel=1e-9)
+
+
 def test_period_jitter():
     t = grid(5e-9)
     step = 1e-12
@@ -429,6 +452,7 @@ def test_worst_rejects(values):
 MEASURES = {
     "crossings": lambda t, v, **window: measure.crossings(t, v, MID, **window),
     "frequency": lambda t, v, **window: measure.frequency(t, v, MID, **window),
+    "plateau_frequency": lambda t, v, **window: measure.plateau_frequency(t, v, MID, **window),
     "period_jitter": lambda t, v, **window: measure.period_jitter(t, v, MID, **window),
     "duty": lambda t, v, **window: measure.duty(t, v, MID, **window),
     "phase_lag": lambda t, v, **window: measure.phase_lag(t, v, v, MID, **window),
@@ -488,7 +512,7 @@ def test_garbled_input_raises(name, case):
         MEASURES[name](t, v, **window)
 
 
-@pytest.mark.parametrize("name", ["frequency", "period_jitter", "duty", "phase_lag", "phase_lag_differential", "spur_dbc"])
+@pytest.mark.parametrize("name", ["frequency", "plateau_frequency", "period_jitter", "duty", "phase_lag", "phase_lag_differential", "spur_dbc"])
 def test_one_crossing_is_no_period(name):
     t = grid(20e-9, seed=5)
     v, _ = square(t, delay=20e-12)
