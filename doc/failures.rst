@@ -184,8 +184,38 @@ Step agreement at ss after the swing reference
    7.36 MHz, and the preset's frequency misses 4.5 GHz by -1.05 %. The difference of the
    ten-cycle runs lags the model's from the second edge on (-16.6 against -9.9 ps at the
    sixth). At tt the bench reads 18.86 % with the preset 0.96 % fast, so the on-time run's
-   error walks to -159 ps over its ten cycles (run begun at 03:07). The cause is not traced
-   and no fix is in.
+   error walks to -159 ps over its ten cycles (run begun at 03:07).
+
+   The preset's miss came from the bench's reads. In the run begun at 03:23 the held-open
+   probe shows the ring at vmid still speeding up by about 0.35 % every 0.46 ns at 7 ns,
+   and the frequency rings after each vctl step, so the three plateaus from 7.5 ns were
+   read during both. vmid read 4.354 GHz where a plateau read after 10.8 ns gives 4.370, and
+   the parabola through the three reads put Kvco at the preset at -1.67 GHz/V where the
+   later reads give -1.34. The warm-up read the preset's frequency from 6.0 to 7.3 ns, when
+   the ring was still about 1 % slow, so the -1.05 % was a misread. The on-time run of
+   that bench ran at 4.495 to 4.500 GHz.
+
+   The probe now holds vctl at vlo from the start, begins its plateaus at 9 ns, holds each
+   for 1.8 ns and reads its last 0.8 ns over pairs of periods on both edges. The warm-up
+   runs to 10.8 ns and reads the preset from 9 ns, and the dividers leave reset at 11 ns.
+   With this bench (commit c4fbc3e, branch s9-preset, own runs begun at 04:20 at ss and
+   ff and at 04:41 at tt on 2026-12-24) the presets miss 4.5 GHz by -0.01, -0.06 and
+   +0.06 % at tt, ss and ff, and step_err_pct reads 14.95, 17.31 and 20.45 %. At ss the
+   difference of the ten-cycle runs moved by at most 1.3 ps at any edge from the run begun
+   at 03:23, and the model's by up to 3.3 ps, so the 23.77 % came from the model's Kvco
+   and not from the transistor loop. The on-time runs now end at -1.8, -4.6 and -15.4 ps,
+   where they had walked to -159, +8.8 and +82 ps. At ff the walk had hidden part of the
+   lag (11.16 % in the run begun at 03:44).
+
+   What is left is the pump's charge. Read cycle by cycle from C1's plate and vctl, the
+   charge by which the late run leads the on-time run is 0.71 to 0.80 of Icp times the
+   difference's error at ss, 0.59 to 0.65 at ff and 0.68 to 0.96 at tt, and 0.64 to 0.87
+   in the runs begun at 03:23, 03:28 and 03:44. The share does not fall as the error
+   shrinks, so it is not a fixed loss on every pulse. The sampled model with Icp scaled by
+   0.76, 0.70 and 0.62 at tt, ss and ff follows the transistor difference within 3.1, 1.0
+   and 3.0 % of the step. The bench gives the model the Icp of its ibcp run (the bias
+   block and split alone at the preset). The runs do not show yet why the pump in the core
+   delivers less, so no fix is in for that part, and step_agreement at ff stays open.
 
 Ring
 ----

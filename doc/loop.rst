@@ -73,11 +73,11 @@ Restarted and reduced runs
 Four measures keep the bench's CPU down.
 
 - The pilot and both ten-cycle runs start from one warm-up run. It runs the ten-cycle deck
-  to 7.3 ns, where the ring is steady and the dividers are still in reset, and writes every
-  node's voltage with ``wrnodev``. Each later run takes those voltages as ``.ic`` without
-  ``uic``, so ngspice solves the operating point with the nodes held, which gives the
-  models' internal nodes (they are left out of the file). Times of a restarted run are
-  counted from 7.3 ns, and the bench moves them back before it measures.
+  to 10.8 ns, where the ring has stopped creeping and the dividers are still in reset, and
+  writes every node's voltage with ``wrnodev``. Each later run takes those voltages as
+  ``.ic`` without ``uic``, so ngspice solves the operating point with the nodes held, which
+  gives the models' internal nodes (they are left out of the file). Times of a restarted
+  run are counted from 10.8 ns, and the bench moves them back before it measures.
 - The held-open probes, whose dividers stay in reset, carry a core in which div2 and its two
   dummies are cut to the devices on their clock input, with the other terminals on the rail
   of the device's type, and div69 is left out with ck_div held low. The bench writes that
@@ -261,6 +261,116 @@ Three more cuts were tried and left out.
   -9.9 ps at tt, ss and ff, against 180, 240 and 200 ns and -5.8, +7.1 and -11.0 ps.
 - A longer step limit for the settling run changed its errors by several picoseconds
   (design failures, Settling step with the codes on tie nets).
+
+Probe and preset reads
+----------------------
+
+After the kick the ring's frequency creeps for several nanoseconds (at ss it rises by about
+1.2 % from 6 to 9 ns in the probe of the ss run below), and after each vctl step it rings at
+about 0.45 ns, with the period alternating from cycle to cycle between rising and falling
+edges (at ff still by about 1 % at the end of the vmid plateau). The bench therefore reads
+nothing before 9 ns. The held-open probe holds vctl at vlo from the start and then gives
+each of vlo, vmid and vhi a plateau of 1.8 ns, read over its last 0.8 ns on both edges and
+over pairs of periods (``measure.plateau_frequency``). The warm-up runs to 10.8 ns and reads
+the preset's frequency from 9 ns, and the dividers leave reset at 11 ns.
+
+With the former reads from 7.5 ns the probe caught vmid low at ss, so the parabola through
+the three reads gave too steep a Kvco at the preset, and the warm-up read the preset during
+the creep, so the on-time runs walked (design failures, Step agreement at ss after the
+swing reference). The runs below compare the two. The former bench is commit 114881a on
+branch s9-loopcpu, begun at 03:28, 03:23 and 03:44 on 2026-12-24, and the present one is
+commit c4fbc3e on branch s9-preset, begun at 04:41, 04:20 and 04:20, all with other runs
+sharing the machine (load average about 6 to 7 on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - figure
+     - tt former
+     - tt
+     - ss former
+     - ss
+     - ff former
+     - ff
+   * - band, vctl preset (V)
+     - 16, 0.2815
+     - 15, 0.2151
+     - 21, 0.2073
+     - 21, 0.2055
+     - 11, 0.3029
+     - 11, 0.2943
+   * - Kvco at the preset, over the window (GHz/V)
+     - -2.047, -1.924
+     - -2.137, -2.114
+     - -1.674, -1.492
+     - -1.344, -1.429
+     - -2.278, -2.402
+     - -2.587, -2.547
+   * - preset error (%)
+     - +0.962
+     - -0.009
+     - -1.047
+     - -0.061
+     - -0.216
+     - +0.064
+   * - on-time error at the first and last edge (ps)
+     - -2.3, -158.6
+     - -2.6, -1.8
+     - -3.6, 8.8
+     - -3.6, -4.6
+     - -2.0, 82.0
+     - -2.0, -15.4
+   * - step_err_pct
+     - 18.86
+     - 14.95
+     - 23.77
+     - 17.31
+     - 11.16
+     - 20.45
+   * - lock_ns, static phase (ps)
+     - 204, -6.54
+     - 176, -3.25
+     - 160, 13.09
+     - 212, 14.65
+     - 212, -11.51
+     - 192, -11.40
+   * - spur (dBc), power (mW)
+     - -37.61, 4.450
+     - -52.65, 4.567
+     - -54.76, 3.902
+     - -52.23, 3.903
+     - -41.70, 5.102
+     - -47.64, 5.112
+   * - held-open probe: time points, CPU-s
+     - 2277, 52.5
+     - 2931, 84.2
+     - 2277, 56.6
+     - 2931, 70.5
+     - 2825, 68.0
+     - 3644, 100.2
+   * - warm-up: time points, CPU-s
+     - 1494, 42.7
+     - 2194, 72.8
+     - 1494, 42.3
+     - 2194, 77.7
+     - 1855, 64.5
+     - 2730, 111.9
+   * - bench (CPU-s)
+     - 1212
+     - 1486
+     - 999
+     - 1249
+     - 1753
+     - 1848
+
+The ten-cycle runs keep their time points, and the longer probe and warm-up add about 650
+and 700 points at tt and ss. At ss the difference of the ten-cycle runs moves by at most
+1.3 ps at any edge, while the model's response moves by up to 3.3 ps with the lower Kvco,
+which takes step_err_pct from 23.77 to 17.31 %. At ff the walk of the former on-time run had
+hidden part of the lag, and the row now reads 20.45 % against 20 %. In every pair the pump
+puts less charge on the filter than the model's Icp (0.59 to 0.96 of it), which the design
+failures entry gives in full.
 
 Today's misses
 --------------

@@ -46,8 +46,8 @@ BAND_MOVES = 4
 
 # Transistor runs start from ramped supplies, because the operating point of the core does
 # not converge at ff. en rises at 0.2 ns, the bias is up by about 2 ns, and a kick at 3 ns
-# starts the ring. Its frequency then creeps up for about 6 ns more (1.5 % from 6 to 9 ns at
-# ss), so nothing is read before SETTLED.
+# starts the ring. Its frequency then creeps for about 6 ns more (by 1.2 % from 6 to 9 ns in
+# the own loop bench run at ss begun at 04:20 on 2026-12-24), so nothing is read before SETTLED.
 RAMP = 100e-12
 EN_AT = 0.2e-9
 KICK_AT = 3e-9
