@@ -199,8 +199,9 @@ Step agreement at ss after the swing reference
    for 1.8 ns and reads its last 0.8 ns over pairs of periods on both edges. The warm-up
    runs to 10.8 ns and reads the preset from 9 ns, and the dividers leave reset at 11 ns.
    With this bench (commit c4fbc3e, branch s9-preset, own runs begun at 04:20 at ss and
-   ff and at 04:41 at tt on 2026-12-24) the presets miss 4.5 GHz by -0.01, -0.06 and
-   +0.06 % at tt, ss and ff, and step_err_pct reads 14.95, 17.31 and 20.45 %. At ss the
+   ff, and at 04:41 at tt on 65717d2, whose change leaves the reads as they were, on
+   2026-12-24) the presets miss 4.5 GHz by -0.01, -0.06 and +0.06 % at tt, ss and ff,
+   and step_err_pct reads 14.95, 17.31 and 20.45 %. At ss the
    difference of the ten-cycle runs moved by at most 1.3 ps at any edge from the run begun
    at 03:23, and the model's by up to 3.3 ps, so the 23.77 % came from the model's Kvco
    and not from the transistor loop. The on-time runs now end at -1.8, -4.6 and -15.4 ps,

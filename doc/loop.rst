@@ -279,8 +279,9 @@ the three reads gave too steep a Kvco at the preset, and the warm-up read the pr
 the creep, so the on-time runs walked (design failures, Step agreement at ss after the
 swing reference). The runs below compare the two. The former bench is commit 114881a on
 branch s9-loopcpu, begun at 03:28, 03:23 and 03:44 on 2026-12-24, and the present one is
-commit c4fbc3e on branch s9-preset, begun at 04:41, 04:20 and 04:20, all with other runs
-sharing the machine (load average about 6 to 7 on 8 cores).
+commit c4fbc3e on branch s9-preset (65717d2 at tt, whose change leaves the reads as they
+were), begun at 04:41, 04:20 and 04:20, all with other runs sharing the machine (load
+average about 6 to 7 on 8 cores).
 
 .. list-table::
    :header-rows: 1
