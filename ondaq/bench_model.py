@@ -259,22 +259,12 @@ def core_run(setup, codes, name, levels=None, dividers=True, pole=False):
 
 
 def plateau_frequency(t, wave, level, start, stop):
-    """Whole periods between the first and last rising edge, and the same for the falling edges,
-    averaged. The period alternates from cycle to cycle after a step, so each kind is read over
-    an even count of periods where it has one."""
-    estimates = []
-    for kind in ("rise", "fall"):
-        try:
-            edges = measure.crossings(t, wave, level, kind, start=start, stop=stop)
-        except ValueError:
-            continue
-        if edges.size >= 4 and (edges.size - 1) % 2:
-            edges = edges[:-1]
-        if edges.size >= 2:
-            estimates.append((edges.size - 1) / (edges[-1] - edges[0]))
-    if len(estimates) < 2:
-        raise sim.SimulationError(f"too few ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return float(np.mean(estimates))
+    """measure.plateau_frequency, with a short plateau reported as a failed run."""
+    try:
+        return measure.plateau_frequency(t, wave, level, start, stop)
+    except ValueError as error:
+        raise sim.SimulationError(f"too few ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns "
+                                  f"({error})") from None
 
 
 def settled_phase(edges, step_at, tau):
