@@ -841,6 +841,47 @@ Plateaus read through one pole (bandwidth, fourth attempt)
    block raised the bias block's share from 0.91 to 3.31 ps (run begun at 03:07). The row
    is open.
 
+Bias block's noise through the swing reference (jitter, attempt 2, open)
+   The swing reference (N102, N103 and R5) is a mirror of the untrimmed ibr with no filter,
+   so the noise of the bias block and of the ibr diode reached vbl through the replica
+   amplifier. In the model bench run begun at 04:03 on 2026-12-24 (commit 920d680) the bias
+   block gave 5.00 ps of the 8.21 ps at ss, and the ibr diode (N1) 1.90 ps of the mirrors'
+   3.43 (that run's line deck, split by device). Nothing fast needs ps, because neither
+   band nor trk moves it.
+
+   We tried a filter of the trk slew RC's kind on it (branch s9-jitter, not committed).
+   The diode's node became psd, and 100 kohm with 10 pF (R6, C62) fed ps through a pair of
+   64-fin handover switches that close when late rises, while a pair of 16-fin switches
+   joined psd to ps until then, as the slew RC does for ibs. The benches start the core
+   with late low, so their transients see the bypass and the swing follows ibr through the
+   start as before. The slew RC's own handover switches (N104, N105) went from 16 to 64
+   fins, because their channel noise reaches ibs unfiltered (1.23 and 1.15 ps in the run
+   begun at 04:03).
+
+   The model bench at ss on that circuit (own run begun at 04:50 on 2026-12-24, on
+   003109b with the change) read 5.96 ps against 5 ps. The lines gave 4.46 ps (replica
+   3.15, mirrors 2.79, slew RC 1.31, V-to-I 0.66, bias block 0.05), the ring 3.80, the
+   pump 0.95 and R1 0.57. bw_mhz stayed at 8.49 MHz, peaking at 0.64 dB, drift_bw_mhz at
+   11.47 MHz and lock_us at 8.44, and the tuning pole read 430 MHz against 437.
+
+   The ring bench at ss on the same circuit (own run begun at 04:50, one simulation at a
+   time) is compared with the run of commit 208c82d begun at 01:03. The drift margin read
+   +6.59 % (bands 10 and 22), the tuning pole 123 MHz against 128, with 32 fast codes,
+   2.09 to 5.96 GHz, an overlap of 42.6 %, a stage delay of 10.49 ps, a mode boundary
+   error of 3.54 % and 4 of 4 ramps fast, in 2040 CPU-s. kvco_linearity read 1.65 at
+   code 16 and 1.49 at code 15 against 1.24 there, and the other covering codes 1.01 to
+   1.21. These are the middle codes that read high before, where the map's reads carry
+   the tuning path's ringing, and the cause was not traced further.
+
+   The bias block's share is gone, and what is left sits on lines that the fine current
+   must reach quickly. By device, the replica's main and auxiliary tails and its load
+   (N92, N94, N37) give 1.88, 1.58 and 1.79 ps, the vba diode (N31) 1.80 ps and band 4's
+   mirror (N5) 1.32 ps. With the ring's 3.80 ps the lines must come to about 3.0 ps. In
+   the same line deck with the replica four times wider, at four times its current, the
+   lines gave 3.59 ps, about 5.3 ps in all (own run begun at 05:08). So the row also needs
+   more current in the auxiliary and main diodes or less of the ring's own noise, and the
+   split on main is left as it was.
+
 Logic
 -----
 
