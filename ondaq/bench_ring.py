@@ -893,15 +893,20 @@ def period_samples(t, wave, start):
     return times[order], periods[order]
 
 
+def whole_periods(times, periods, step_at):
+    """Samples, with each period's start and end, less those that span the step."""
+    times, periods = np.asarray(times, dtype=float), np.asarray(periods, dtype=float)
+    begin, end = times - periods / 2, times + periods / 2
+    keep = (end <= step_at) | (begin >= step_at)
+    return times[keep], periods[keep], begin[keep], end[keep]
+
+
 def pole_fit(times, periods, step_at, taus=np.geomspace(1e-12, 20e-9, 500)):
     """Time constant of a first-order settling of the period after a step at step_at, and the
     step in seconds. Each sample is fitted as a line (the trim's slow drift) plus the step's
     settled share averaged over its own period, for every time constant of the grid; periods
     across the step are left out."""
-    times, periods = np.asarray(times, dtype=float), np.asarray(periods, dtype=float)
-    begin, end = times - periods / 2, times + periods / 2
-    keep = (end <= step_at) | (begin >= step_at)
-    times, periods, begin, end = times[keep], periods[keep], begin[keep], end[keep]
+    times, periods, begin, end = whole_periods(times, periods, step_at)
     after = begin >= step_at
     if after.sum() < 6 or (~after).sum() < 4:
         raise ValueError(f"{(~after).sum()} periods before the vctl step and {after.sum()} after it, too few to fit")
@@ -927,10 +932,7 @@ def ring_fit(times, periods, step_at, decays=RING_DECAYS, rates=RING_RATES):
     """Decay time, frequency and size (as a share of the step) of a damped ringing of the period
     after a step at step_at. Each sample is fitted as a line (the slow drift), the settled step
     and the ringing averaged over its own period, for every decay and frequency of the grid."""
-    times, periods = np.asarray(times, dtype=float), np.asarray(periods, dtype=float)
-    begin, end = times - periods / 2, times + periods / 2
-    keep = (end <= step_at) | (begin >= step_at)
-    times, periods, begin, end = times[keep], periods[keep], begin[keep], end[keep]
+    times, periods, begin, end = whole_periods(times, periods, step_at)
     after = begin >= step_at
     if after.sum() < 12 or (~after).sum() < 4:
         raise ValueError(f"{(~after).sum()} periods before the vctl step and {after.sum()} after it, too few to fit")

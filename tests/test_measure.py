@@ -92,12 +92,16 @@ def test_frequency_window():
     assert measure.frequency(t, v, MID, start=slow[-1]) == pytest.approx(F, rel=1e-9)
 
 
-def test_plateau_frequency_takes_pairs_of_periods():
+def alternating_clock(step):
+    """A clock whose periods alternate T + step and T - step, with its rising edges."""
     t = grid(5e-9)
-    step = 4e-12
     periods = np.tile([T + step, T - step], 10)
     rises = 50e-12 + np.concatenate(([0.0], np.cumsum(periods)))
-    v = clock(t, rises, rises + 0.4 * T)
+    return t, rises, clock(t, rises, rises + 0.4 * T)
+
+
+def test_plateau_frequency_takes_pairs_of_periods():
+    t, rises, v = alternating_clock(4e-12)
 
     # an odd count of periods in the window would read the long period once too often
     window = {"start": rises[2] - 10e-12, "stop": rises[9] + 10e-12}
@@ -116,11 +120,8 @@ def test_plateau_frequency_averages_both_edges():
 
 
 def test_period_jitter():
-    t = grid(5e-9)
     step = 1e-12
-    periods = np.tile([T + step, T - step], 10)
-    rises = 50e-12 + np.concatenate(([0.0], np.cumsum(periods)))
-    v = clock(t, rises, rises + 0.4 * T)
+    t, rises, v = alternating_clock(step)
     assert measure.period_jitter(t, v, MID) == pytest.approx(step, rel=1e-6)
 
     clean, _ = square(t, delay=30e-12)
