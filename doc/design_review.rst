@@ -310,9 +310,11 @@ AC-coupled buffer concept at the three corners DR35.
        kvco_linearity and the tuning pole, 1.23, 1.16 and 1.24 times and 1359, 114 and
        1904 MHz at tt, ss and ff in the CI run begun at 00:04 on 2026-12-24, where the map
        read inside the tuning path's ringing; with the reads in passes that wait it out,
-       own ring bench runs give 1.017, 1.140 and 1.008 (branch s9-ring, begun at 03:47,
-       04:32 and 03:47 on 2026-12-24), and ss's band 12 still carries a slow part of its
-       code step's settling; the kvco_linearity and bandwidth rows stay open (listed)
+       the CI run begun at 06:18 on 2026-12-24 gives 1.017, 1.140 and 1.008, and ss's band
+       12 still carries a slow part of its code step's settling (kvco_linearity listed);
+       with the model bench's held-open reads taken after the ring settles and the pump's
+       input diode at 73 fins the bandwidth row is met at 9.34, 8.49 and 11.18 MHz in the
+       same run
    * - DR25
      - serious
      - icp is chosen once from counts, so the bandwidth moves with Kvco over temperature
@@ -324,8 +326,8 @@ AC-coupled buffer concept at the three corners DR35.
        1.2 to 2.7 % over ibcp moved +-25 %), and track no longer moves icp; bandsearch
        leaves icp at the register's code 16, because a trim from the counts would bring
        the ring current's own spread back (logic document, listed as icp_trim); the
-       bandwidth_drift row stays open at 15.44, 29.51 and 7.13 MHz in the CI run begun at 00:04 on 2026-12-24
-       (listed)
+       bandwidth_drift row is met at 8.24, 11.57 and 8.32 MHz in the CI run begun at 06:18
+       on 2026-12-24
    * - DR26
      - moderate
      - The count and icp steps reach 9 % and 12.5 %, the model bench reads Icp at vmid
@@ -349,7 +351,7 @@ AC-coupled buffer concept at the three corners DR35.
        tt, ss and ff; loop bench at tt, ss and ff took 810, 806 and 1077 CPU-s where the
        kit flip-flops took 1518, 1500 and 1951 (own runs of 2026-12-23; 937, 918 and 1185 in
        the CI run begun at 14:46 on 2026-12-23); CI prints each bench's CPU and the total,
-       and the overrun (281.3 CPU-minutes in the CI run begun at 00:04 on 2026-12-24) is listed
+       and the overrun (311.2 CPU-minutes in the CI run begun at 06:18 on 2026-12-24) is listed
    * - DR28
      - serious
      - Under mismatch at ff, band 9 runs 2.99 to 6.16 GHz across seeds 1 to 4, so one
@@ -371,9 +373,12 @@ AC-coupled buffer concept at the three corners DR35.
      - The shared path carries 0.5 mA or more, or its lines are filtered by 10 pF or
        more, and the jitter deck keeps every bias line as transistors.
      - model bench's jitter deck with bias and split as transistors, each source's share
-       printed; with the shared path in split at 440 uA the jitter row is met at 4.21 ps
-       at ss in the CI run begun at 00:04 on 2026-12-24 (19.52 ps before, own run begun at 14:02 on
-       2026-12-23)
+       printed; with the shared path in split at 440 uA the jitter row read 4.21 ps at ss
+       in the CI run begun at 00:04 on 2026-12-24 (19.52 ps before, own run begun at 14:02
+       on 2026-12-23), but that run's held-open reads put the loop at N = 18 at 25.4 MHz;
+       read after the ring settles, the loop is 8.0 MHz wide and the row reads 8.22 ps in
+       the CI run begun at 06:18 on 2026-12-24, with the swing reference's mirror carrying
+       the bias block's noise into vbl (jitter listed)
    * - DR30
      - serious
      - With Icp mirrored before the fine current and icp codes down to 8, the loop gain
@@ -416,7 +421,11 @@ AC-coupled buffer concept at the three corners DR35.
        13.73 ps, replica 9.65, mirrors 9.19, 19.52 ps in all (own run begun at 14:02 on
        2026-12-23); with split's 100 kohm and 10 pF slew RC and 440 uA shared path it
        is 4.21 ps (slew RC 0.91, replica 1.79, mirrors 1.72, ring 2.35 ps) in
-       the CI run begun at 00:04 on 2026-12-24, and the row is met
+       the CI run begun at 00:04 on 2026-12-24; with the held-open core read after it
+       settles and the swing reference of the drift row's third attempt it is 8.22 ps
+       (bias block 5.01, mirrors 3.43, replica 3.21, slew RC 1.99, ring 3.84 ps) in the CI
+       run begun at 06:18 on 2026-12-24, and a filter on the swing reference took it to
+       5.96 ps in an own run (branch s9-jitter, not merged); the row is open (listed)
    * - DR35
      - moderate
      - With the ring stopped, every self-biased node of the AC-coupled buffer sits at its

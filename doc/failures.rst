@@ -216,7 +216,10 @@ Step agreement at ss after the swing reference
    0.76, 0.70 and 0.62 at tt, ss and ff follows the transistor difference within 3.1, 1.0
    and 3.0 % of the step. The bench gives the model the Icp of its ibcp run (the bias
    block and split alone at the preset). The runs do not show yet why the pump in the core
-   delivers less, so no fix is in for that part, and step_agreement at ff stays open.
+   delivers less, so no fix is in for that part. With the pump's 73-fin input diode as
+   well, the CI run begun at 06:18 on 2026-12-24 read 16.55, 17.21 and 19.68 % at tt, ss
+   and ff, so the row is met at ff by 0.3 points and the pump's charge stays open
+   (pending, pump_charge_share).
 
 Ring
 ----
@@ -805,6 +808,15 @@ Counter in the core without the comparators' clock buffer
    tt, begun at 03:08 on 2026-12-24, branch s9-count). Only core.spice places that cell,
    not any leaf, so a bench that includes the core must ask for it with the kit cells it
    needs, as the loop bench does. The core check now asks for it.
+
+Counter missing from the sign-off cell lists
+   The CI run begun at 05:30 on 2026-12-24 (commit 7fc91f3) stopped the loop and model
+   benches at every corner before their first time point, on "unknown subckt hcount". The
+   benches had run by their own route, which includes every leaf in build, but sign-off
+   builds each bench's cells from its cell list in the sign-off configuration, and those
+   lists did not name sdff, hcount and the counter's kit cells (INVx2, NAND2xp5). The loop
+   and model benches now name them. The ring, rbuf and modes benches hold the counter only
+   in the reduced core or not at all, and ran.
 
 div2 floating at DC
    With ck low, node x of the TSPC stage had no operating point. A weak keeper on x and a

@@ -61,69 +61,70 @@ transistor runs at the corner (marked model). The table gives the figures of the
 
 | row | limit | from | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| range_low (f_low_ghz) | <= 3.0 GHz | schematic | 2.280 | 2.164 | 2.397 | met |
-| range_high (f_high_ghz) | >= 4.5 GHz | schematic | 7.625 | 6.048 | 9.404 | met |
-| band_overlap (overlap_min_pct, covering bands) | >= 20 % | schematic | 139.0 | 40.3 | 155.3 | met |
-| stage_delay (stage_delay_ps) | <= 13.9 ps at ss | schematic |  | 10.33 |  | met |
+| range_low (f_low_ghz) | <= 3.0 GHz | schematic | 2.265 | 2.093 | 2.454 | met |
+| range_high (f_high_ghz) | >= 4.5 GHz | schematic | 7.596 | 5.966 | 9.515 | met |
+| band_overlap (overlap_min_pct, covering bands) | >= 20 % | schematic | 150.7 | 84.5 | 175.3 | met |
+| stage_delay (stage_delay_ps) | <= 13.9 ps at ss | schematic |  | 10.48 |  | met |
 | fast_mode_codes (fast_codes) | 32 of 32 | schematic | 32 | 32 | 32 | met |
 | supply_ramp (ramp_fast_runs) | 4 of 4 | schematic | 4 | 4 | 4 | met |
-| mode_prediction (mode_boundary_err_pct) | <= 20 % | schematic | 4.49 | 1.70 | 4.90 | met |
-| drift_hold (drift_margin_pct, project row) | >= 0 % | schematic | 3.75 | 9.88 | -3.41 | open |
-| kvco_linearity (project row) | <= 1.13 | schematic | 1.23 | 1.16 | 1.24 | open |
+| mode_prediction (mode_boundary_err_pct) | <= 20 % | schematic | 4.71 | 3.51 | 4.77 | met |
+| drift_hold (drift_margin_pct, project row) | >= 0 % | schematic | 2.54 | 6.50 | 2.07 | met |
+| kvco_linearity (project row) | <= 1.13 | schematic | 1.017 | 1.140 | 1.008 | open |
 | modedet_agreement (modedet_misses, project row) | 0 | schematic | 0 | 0 | 0 | met |
 | range_mismatch (failing seeds of 4, project row) | 0 | schematic, mismatch seeds 1 to 4 | 0 | 0 | 0 | met |
-| lock_typical, lock (lock_ns) | <= 1000 ns | settling run: transistor pfd, cp, lpf, bias and split, behavioural ring and dividers | 180 | 240 | 200 | met |
+| lock_typical, lock (lock_ns) | <= 1000 ns | settling run: transistor pfd, cp, lpf, bias and split, behavioural ring and dividers | 196 | 228 | 204 | met |
 | lock_count (count_err) | 0 cycles | schematic, ten-cycle runs | 0 | 0 | 0 | met |
 | lock_correction (correction_sign) | +1 | schematic, ten-cycle runs | +1 | +1 | +1 | met |
-| spur (spur_dbc) | <= -35 dBc | schematic, late ten-cycle run | -44.9 | -53.4 | -46.1 | met |
-| power (power_mw) | <= 13 mW at tt | schematic, late ten-cycle run | 4.09 |  |  | met |
-| step_agreement (step_err_pct) | <= 20 % | model against the schematic's ten-cycle runs | 18.5 | 14.2 | 19.7 | met |
-| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 14, 16, 18) | 8 to 12 MHz | model | 15.07 | 21.60 | 15.07 | open |
-| peaking (peaking_db, same cases) | <= 1.5 dB | model | 0.82 | 1.02 | 1.04 | met |
-| jitter (jitter_ps, estimate, every bias line as transistors) | <= 5 ps at ss | model, impulse sensitivity and .noise |  | 4.21 |  | met |
-| lock_from_reset (lock_us, stretch) | <= 10 us | model | 8.00 | 8.44 | 7.64 | met (stretch) |
-| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | model | 15.44 | 29.51 | 7.13 | open |
-| quadrature (quad_err_deg) | <= 2 deg | schematic, mismatch seeds 1 to 4 | 25.83 | 27.71 | 39.00 | open |
-| quadrature_untrimmed (quad_err_untrimmed_deg, stretch) | printed | schematic, mismatch seeds 1 to 4 | 25.83 | 27.71 | 39.00 | printed |
-| duty (duty_err_pct) | <= 1.5 % | schematic, mismatch seeds 1 to 4 | 12.56 | 22.11 | 12.77 | open |
+| spur (spur_dbc) | <= -35 dBc | schematic, late ten-cycle run | -53.0 | -52.6 | -48.1 | met |
+| power (power_mw) | <= 13 mW at tt | schematic, late ten-cycle run | 4.57 |  |  | met |
+| step_agreement (step_err_pct) | <= 20 % | model against the schematic's ten-cycle runs | 16.6 | 17.2 | 19.7 | met |
+| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 14, 16, 18) | 8 to 12 MHz | model | 9.34 | 8.49 | 11.18 | met |
+| peaking (peaking_db, same cases) | <= 1.5 dB | model | 0.78 | 0.64 | 1.07 | met |
+| jitter (jitter_ps, estimate, every bias line as transistors) | <= 5 ps at ss | model, impulse sensitivity and .noise |  | 8.22 |  | open |
+| lock_from_reset (lock_us, stretch) | <= 10 us | model | 8.02 | 8.43 | 7.59 | met (stretch) |
+| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | model | 8.24 | 11.57 | 8.32 | met |
+| quadrature (quad_err_deg) | <= 2 deg | schematic, mismatch seeds 1 to 4 | 30.42 | 129.16 | 23.05 | open |
+| quadrature_untrimmed (quad_err_untrimmed_deg, stretch) | printed | schematic, mismatch seeds 1 to 4 | 30.42 | 129.16 | 23.05 | printed |
+| duty (duty_err_pct) | <= 1.5 % | schematic, mismatch seeds 1 to 4 | 12.47 | 39.51 | 10.95 | open |
 | logic_failures (failures of 32 cases) | 0 cases | RTL around the model | 0 |  |  | met; the bring-up run is not built yet |
 | logic_setup, logic_hold, logic_drc | | | | | | flow not built |
 
-These are the figures of the CI run begun at 00:04 on 2026-12-24 on commit d468865
-(4212 s of wall time and 281.3 CPU-minutes on 8 cores that two other runs shared;
-`signoff run` ended SIGNOFF OPEN with 19 of 28 items passed, and pytest passed 497 cases
-with one listed miss). The jitter estimate keeps bias and split as drawn. At ss it is
-4.21 ps, of which the ring's own devices give 2.35 ps, the pump 1.81, the replica 1.79,
-the mirrors 1.72, R1 1.02, the slew RC 0.91, the bias block 0.91 and the V-to-I 0.34.
-Before the 100 kohm and 10 pF slew RC and the 0.5 mA shared path it was 19.52 ps.
+These are the figures of the CI run begun at 06:18 on 2026-12-24 on commit 3142ac3
+(3405 s of wall time and 311.2 CPU-minutes on 8 cores; pytest passed 527 cases with one
+listed miss). `signoff run` ended SIGNOFF FAIL with 21 of 29 items passed, for one reason
+alone: the step_agreement row passed at every corner while the pending list still held
+it, and the row has since left that list. Every other failure is on it. The jitter
+estimate keeps bias and split as drawn. At ss it is 8.22 ps, of which the bias lines give
+7.19 ps (the bias block 5.01, the mirrors 3.43, the replica 3.21, the slew RC 1.99) and
+the ring's own devices 3.84. The former 4.21 ps came from held-open reads that made the
+loop at N = 18 three times wider than it is.
 
 The rbuf bench fails when a seed is refused by the search, which then keeps the seed's
 middle codes, so the trimmed and untrimmed figures are equal where the worst seed was
-refused. Seeds 1, 2 and 4 were refused at tt and ff and seed 2 at ss. Every seed was
-measured, at its band from its own map, and the ring's own ph1-to-ph5 error was 3.15,
-2.10 and 4.70 degrees rms at tt, ss and ff. The buffers' input offset on the ring's swing
-gives more duty and skew error than the trims reach, which the next issue's AC-coupled
-buffer addresses.
+refused. Every seed was refused at every corner. Every seed was measured, at its band
+from its own map, and the ring's own ph1-to-ph5 error was 3.36, 2.25 and 4.90 degrees
+rms at tt, ss and ff. The buffers' input offset on the ring's swing gives more duty and
+skew error than the trims reach, which the next issue's AC-coupled buffer addresses.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band code at N = 18 (loop bench) | 15 | 21 | 11 |
-| vctl preset (V) | 0.244 | 0.276 | 0.258 |
-| Kvco over the tracking window at N = 18 (GHz/V) | -2.26 | -1.28 | -2.59 |
-| ibcp (uA) and Icp at icp 16 (uA) | 4.49, 22.4 | 4.47, 22.3 | 4.85, 24.2 |
-| loop gain Icp R1 Kvco / (2 pi N) (MHz) | 8.96 | 6.06 | 8.87 |
-| settling run: first error (ps) | -200.7 | -200.4 | -200.9 |
-| settling run: static phase offset (ps) | -5.8 | 7.1 | -11.0 |
-| ring bench: N = 18 band and vctl (V) | 16, 0.317 | 21, 0.282 | 12, 0.340 |
-| ring bench: Kvco over the covering bands (GHz/V) | 1.54 to 2.01 | 0.85 to 1.21 | 1.89 to 2.51 |
-| ring bench: tuning path's pole (MHz) | 1359 | 114 | 1904 |
-| ring bench: stage-3 sampler margin, top band (ps) | 15.5 | 20.3 | 12.5 |
-| ring bench: largest trk step (%) | 0.44 |  |  |
-| modes bench: spread at band 0 slow end, band 31 fast end (%) | 8.97, 16.30 | 6.44, 9.32 | 8.57, 22.24 |
-| bench CPU (s): ring, loop | 2058, 1180 | 1975, 1161 | 1953, 1444 |
-| bench CPU (s): model, rbuf, modes | 399, 1356, 362 | 507, 1551, 355 | 393, 1373, 362 |
+| vctl preset (V) | 0.215 | 0.205 | 0.294 |
+| Kvco over the tracking window at N = 18 (GHz/V) | -2.11 | -1.43 | -2.55 |
+| ibcp (uA) and Icp at icp 16 (uA) | 4.59, 21.1 | 4.65, 21.4 | 4.70, 21.6 |
+| loop gain Icp R1 Kvco / (2 pi N) (MHz) | 7.87 | 6.48 | 7.77 |
+| settling run: first error (ps) | -200.5 | -200.4 | -201.2 |
+| settling run: static phase offset (ps) | -3.6 | 15.0 | -12.0 |
+| ring bench: N = 18 band and vctl (V) | 16, 0.299 | 22, 0.311 | 11, 0.298 |
+| ring bench: Kvco over the covering bands (GHz/V) | 1.58 to 2.06 | 1.01 to 1.42 | 1.97 to 2.48 |
+| ring bench: tuning path's pole (MHz) | 1531 | 128 | 2188 |
+| ring bench: stage-3 sampler margin, top band (ps) | 16.1 | 20.6 | 12.8 |
+| ring bench: largest trk step (%) | 0.54 |  |  |
+| modes bench: spread at band 0 slow end, band 31 fast end (%) | 13.07, 18.48 | 8.18, 9.37 | 19.67, 26.75 |
+| bench CPU (s): ring, loop | 2444, 1318 | 1744, 1173 | 2557, 1638 |
+| bench CPU (s): model, rbuf, modes | 897, 1129, 321 | 1207, 1273, 315 | 860, 1059, 332 |
 
-The logic bench took 94 CPU-s. The CI run took 281.3 CPU-minutes in all, against the
+The logic bench took 95 CPU-s. The CI run took 311.2 CPU-minutes in all, against the
 plan's 160 (pending ci_budget). The ring's map reads every code at one tap before it
 moves vctl to the next, because the tuning path rings for several nanoseconds after a
 vctl step or a heavy code step. The settling run needs a 6 ps step at tt and ss (4 ps at ff),
