@@ -370,12 +370,14 @@ The ten-cycle runs keep their time points, and the longer probe and warm-up add 
 and 700 points at tt and ss. At ss the difference of the ten-cycle runs moves by at most
 1.3 ps at any edge, while the model's response moves by up to 3.3 ps with the lower Kvco,
 which takes step_err_pct from 23.77 to 17.31 %. At ff the walk of the former on-time run had
-hidden part of the lag, and the row now reads 20.45 % against 20 %. In every pair the pump
+hidden part of the lag, and the row read 20.45 % against 20 % on that branch. With the
+pump's 73-fin input diode as well, the CI run begun at 06:18 on 2026-12-24 reads 16.55,
+17.21 and 19.68 % at tt, ss and ff. In every pair the pump
 puts less charge on the filter than the model's Icp (0.59 to 0.96 of it), which the design
 failures entry gives in full.
 
-Today's misses
---------------
+Misses of the former icp rule
+-----------------------------
 
 The loop rows at tt from the run begun at 18:43 are met except ``lock_correction``.
 The code clips at 0 (Icp 37.5 uA nominal) and the loop gain is 13.1 MHz against the
