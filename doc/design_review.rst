@@ -4,8 +4,10 @@ Design review
 The plan was reviewed twice before design work, by reading and hand calculation. The
 first review found ten faults (DR1 to DR10), and the plan was changed for each before
 any block was drawn. The second review added five cases (SR1 to SR5) against the plan as
-fixed, the review of the first loop added DR11 to DR20, and the review of the logic, model and corners DR21 to DR35. This table keeps the failing case, its severity, the fix, and the test or run
-that covers it. A case whose part is not built yet says so, and its rule is on the
+fixed, the review of the first loop added DR11 to DR20, the review of the logic, model
+and corners DR21 to DR35, and the review of the loop gain, noise and flip-flop landings
+DR36 to DR48. Each table keeps the failing case, its severity, the fix, and the test or
+run that covers it. A case whose part is not built yet says so, and its rule is on the
 pending list.
 
 First review
@@ -432,3 +434,123 @@ AC-coupled buffer concept at the three corners DR35.
        trip point, and the buffer draws 213 to 370 uA with its output undefined.
      - An enable that parks the self-biased nodes and the output while bgood is low.
      - not built yet (comes with the AC-coupled buffer, listed)
+
+Review of the loop gain, noise and flip-flop landings
+-----------------------------------------------------
+
+The landing of the self-biased pump, the current-mode tuning and the core's own
+flip-flops was read as netlists and as the waveforms of the ten-cycle runs, beside a CI run
+on a clean clone (commit c0bc788, begun at 08:24 on 2026-12-24), which ended SIGNOFF OPEN
+with 21 of 28 items and gave the figures of the CI run begun at 06:18. The pump was also
+run alone into its real filter. A later reading of these fixes, with nothing simulated,
+added DR42 to DR48. Where a later case changes an earlier one, the later one stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR36
+     - fatal
+     - The bandwidth rows are met in the model only. Into the real lpf the pump gives
+       0.80 and 0.76 of the held Icp at +-20 ps (tt, band 15, 0.215 V), so the model's
+       loop gain is 20 to 35 % high and the true bandwidth is about 7.1, 5.9 and 6.9 MHz
+       at tt, ss and ff.
+     - The pump's transfer is measured into the real lpf, the lost charge is traced and
+       removed, and the model takes the measured transfer at vtl, vmid and vth.
+     - pump bench and model bench's pump transfer into the real lpf
+   * - DR37
+     - serious
+     - The tuning path rings after a vctl step, overshooting about half the step at 2.4,
+       1.65 and 3.3 GHz at tt, ss and ff, which means about 30 degrees of phase margin
+       in a local loop. The ringing also sets the ring bench's long waits and the
+       kvco_linearity misread at ss.
+     - Every local loop keeps 45 degrees of phase margin or more with its real loads,
+       and the tuning path's pole sits at 300 MHz or more with no peaking over 1 dB.
+     - loops bench and row local_loop_margin; ring bench's probe
+   * - DR38
+     - serious
+     - Filtering alone can't close the jitter row. At ss the ring gives 3.80 ps and the
+       lines 4.46 ps with the swing reference filtered (5.96 ps in all).
+     - The ring and the split's shared path are scaled by k, with the filtered swing
+       reference.
+     - not built yet
+   * - DR39
+     - moderate
+     - The loop is locked where tracking never keeps it (0.215 V at tt and 0.205 V at
+       ss, just above vlo), because the loop bench and bandsearch keep the highest band
+       whose vmid count is below the target.
+     - The band whose vmid count is nearest the target, chosen the same way in the loop
+       bench.
+     - bandsearch keeps the band nearest the target; loop bench prints its preset vctl
+   * - DR40
+     - moderate
+     - CI takes 265 to 311 CPU-minutes, 133 to 156 minutes on a 2-core machine against
+       CI's 120.
+     - CI within 170 CPU-minutes, with the ringing removed and the waits cut, the ramps
+       and boundary reduced, and the idle blocks of the ten-cycle runs cut to their
+       input devices.
+     - CI prints each bench's CPU and the total (ci_budget)
+   * - DR41
+     - minor
+     - The slew bypass's release timer is a 100 Mohm and 100 fF RC in split (R3, C46),
+       which no process builds, and its 10 us moves with the passives (6.4 us at ff).
+     - seq releases the bypass by counting reference cycles once bgood is up, through a
+       core port.
+     - not built yet
+   * - DR42
+     - serious
+     - DR36's 5 % acceptance lies outside the loop-gain budget's 2 % for Icp, and a +-5
+       ps pair reads the static offset rather than the gain.
+     - The model's Icp is the slope of the charge into the real lpf, (Q(+e) - Q(-e)) /
+       2e at 5 and 20 ps, at vtl, vmid and vth. The two slopes agree within 5 %, the
+       spread over the window and the corners stays within +-2 %, and Q(0) is printed as
+       the static offset.
+     - pump bench and model bench's pump transfer into the real lpf
+   * - DR43
+     - serious
+     - Scaling the ring and the shared path by k alone halves Kvco, the fine range (0.9
+       band step) and the loop gain, and one trk step then moves vctl 32 mV against the
+       22 mV allowed at ss.
+     - The V-to-I scales with the ring, and ibcp's mirror ratio is divided by k.
+     - not built yet
+   * - DR44
+     - serious
+     - At k = 2 the total power reaches 12.8 to 13.2 mW against the 13 mW row.
+     - k is chosen from each block's measured power at tt and its jitter share, for
+       about 4.5 ps at ss and 10 mW or less at tt, and the loop bench prints the power
+       by block.
+     - not built yet
+   * - DR45
+     - moderate
+     - A local loop at 45 degrees of phase margin peaks 2.4 dB, so DR37's 1 dB limit on
+       the tuning path can't hold with it.
+     - The local loops keep 55 degrees or more at every corner (60 as the goal), read by
+       the row local_loop_margin.
+     - loops bench and row local_loop_margin; ring bench's probe
+   * - DR46
+     - moderate
+     - With the bracket at vtl and vth about 16 % of targets fall in no band's inner
+       window, and lock from reset reaches about 13 us.
+     - The band whose vmid count is nearest the target, with its bracket and Kvco read
+       at vlo and vhi as before, and DR41's count run during the band-0 start.
+     - bandsearch keeps the band nearest the target; loop bench prints its preset vctl
+   * - DR47
+     - moderate
+     - A search after a loss of lock or an NDIV write resets trk to 32 with the slew RC
+       engaged, so the first probe reads 1.7 % off and the counts read the slope 2 to 4
+       % wrong.
+     - seq engages the slew bypass at every search start and releases it by the same
+       count once the counts are done.
+     - not built yet
+   * - DR48
+     - moderate
+     - The CI budget leaves out the planted faults, about 35 CPU-minutes, so CI with the
+       faults, the flow and the loops bench comes to about 216 CPU-minutes.
+     - Today's CI within 155 CPU-minutes (140 as the goal), with the model's held-open
+       reads shortened and run on the core with its idle blocks reduced.
+     - CI prints each bench's CPU and the total (ci_budget)
