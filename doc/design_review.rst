@@ -462,7 +462,7 @@ added DR42 to DR48. Where a later case changes an earlier one, the later one sta
        at tt, ss and ff.
      - The pump's transfer is measured into the real lpf, the lost charge is traced and
        removed, and the model takes the measured transfer at vtl, vmid and vth.
-     - pump bench and model bench's pump transfer into the real lpf
+     - not built yet: the pump bench into the real lpf is on a branch, the fix in cp and the model's slope are not landed (pending pump_charge_share)
    * - DR37
      - serious
      - The tuning path rings after a vctl step, overshooting about half the step at 2.4,
@@ -471,7 +471,7 @@ added DR42 to DR48. Where a later case changes an earlier one, the later one sta
        kvco_linearity misread at ss.
      - Every local loop keeps 45 degrees of phase margin or more with its real loads,
        and the tuning path's pole sits at 300 MHz or more with no peaking over 1 dB.
-     - loops bench and row local_loop_margin; ring bench's probe
+     - not built yet: the loops bench and its row are not landed (pending tuning_path_ringing, local_loops)
    * - DR38
      - serious
      - Filtering alone can't close the jitter row. At ss the ring gives 3.80 ps and the
@@ -486,7 +486,7 @@ added DR42 to DR48. Where a later case changes an earlier one, the later one sta
        whose vmid count is below the target.
      - The band whose vmid count is nearest the target, chosen the same way in the loop
        bench.
-     - bandsearch keeps the band nearest the target; loop bench prints its preset vctl
+     - not built yet: bandsearch's nearest band is on a branch with one failing logic case, not landed (pending band_choice)
    * - DR40
      - moderate
      - CI takes 265 to 311 CPU-minutes, 133 to 156 minutes on a 2-core machine against
@@ -494,7 +494,7 @@ added DR42 to DR48. Where a later case changes an earlier one, the later one sta
      - CI within 170 CPU-minutes, with the ringing removed and the waits cut, the ramps
        and boundary reduced, and the idle blocks of the ten-cycle runs cut to their
        input devices.
-     - CI prints each bench's CPU and the total (ci_budget)
+     - .ci/run prints the total CPU; the reductions are on a branch, not landed (pending ci_budget)
    * - DR41
      - minor
      - The slew bypass's release timer is a 100 Mohm and 100 fF RC in split (R3, C46),
@@ -510,7 +510,7 @@ added DR42 to DR48. Where a later case changes an earlier one, the later one sta
        2e at 5 and 20 ps, at vtl, vmid and vth. The two slopes agree within 5 %, the
        spread over the window and the corners stays within +-2 %, and Q(0) is printed as
        the static offset.
-     - pump bench and model bench's pump transfer into the real lpf
+     - not built yet: the pump bench into the real lpf is on a branch, the fix in cp and the model's slope are not landed (pending pump_charge_share)
    * - DR43
      - serious
      - Scaling the ring and the shared path by k alone halves Kvco, the fine range (0.9
@@ -531,14 +531,14 @@ added DR42 to DR48. Where a later case changes an earlier one, the later one sta
        the tuning path can't hold with it.
      - The local loops keep 55 degrees or more at every corner (60 as the goal), read by
        the row local_loop_margin.
-     - loops bench and row local_loop_margin; ring bench's probe
+     - not built yet: the loops bench and its row are not landed (pending tuning_path_ringing, local_loops)
    * - DR46
      - moderate
      - With the bracket at vtl and vth about 16 % of targets fall in no band's inner
        window, and lock from reset reaches about 13 us.
      - The band whose vmid count is nearest the target, with its bracket and Kvco read
        at vlo and vhi as before, and DR41's count run during the band-0 start.
-     - bandsearch keeps the band nearest the target; loop bench prints its preset vctl
+     - not built yet: bandsearch's nearest band is on a branch with one failing logic case, not landed (pending band_choice)
    * - DR47
      - moderate
      - A search after a loss of lock or an NDIV write resets trk to 32 with the slew RC
@@ -553,4 +553,4 @@ added DR42 to DR48. Where a later case changes an earlier one, the later one sta
        faults, the flow and the loops bench comes to about 216 CPU-minutes.
      - Today's CI within 155 CPU-minutes (140 as the goal), with the model's held-open
        reads shortened and run on the core with its idle blocks reduced.
-     - CI prints each bench's CPU and the total (ci_budget)
+     - .ci/run prints the total CPU; the reductions are on a branch, not landed (pending ci_budget)
