@@ -194,6 +194,16 @@ Swing reference on the 440 uA trim copy
    5 % at ff and splits the margins of 3.0 and 4.5 GHz. Its ring bench runs read +2.07,
    +6.50 and +2.54 % at ff, ss and tt (begun at 00:41, 01:03 and 01:25 on 2026-12-24).
 
+Replica amplifier's loop near oscillation (open)
+   The ringing of the tuning path (DR37) is the replica's load amplifier with vbl. A first
+   loops bench of AC return-ratio runs (branch s10-loops, not committed, runs begun at 10:56,
+   11:01 and 11:03 on 2026-12-24) read its phase margin at 8.5, 28.2 and 1.9 degrees at tt, ss
+   and ff, with 13.9, 4.9 and 25.3 dB of peaking from vctl to vbl. The V-to-I's follower,
+   the bgood reference and the pump's matching amplifier and dummy follower kept 78 to 105
+   degrees. Trial decks with C50 on vbl at 300 fF in place of 100 fF and 500 ohm at the
+   replica's node rep gave 85.5 and 65.2 degrees at ss and ff (runs begun at 11:50), with
+   the tuning path's pole at 0.40 and 1.84 GHz. Not fixed in split yet (pending local_loops).
+
 Bias block's noise through the swing reference (jitter, attempt 2, open)
    The swing reference (N102, N103 and R5) mirrors the untrimmed ibr with no filter, so the
    noise of the bias block and the ibr diode reaches vbl through the replica amplifier. In
@@ -294,6 +304,16 @@ Pump charge in the core
    the model with Icp scaled by 0.76, 0.70 and 0.62 follows the transistors within 1 to
    3 % of the step. The cause was not traced. Not fixed (pending pump_charge_share), and
    step_agreement reads 19.68 % at ff in the CI run begun at 06:18 on 2026-12-24.
+
+Pump charge into the real filter (open)
+   Branch s10-pump drives cp from the real pfd, bias block and split into the netlisted lpf
+   (pump bench --filter, commit 20b5479). The charge's slope about lock over ibcp fell with
+   vctl, 3.71 to 3.58 at 5 ps over vtl to vth at tt (run begun at 11:05 on 2026-12-24), and
+   at ff it read 4.10 to 6.75 at 5 ps against 3.63 to 4.95 at 20 ps (run begun at 11:46).
+   The sum nodes carried vctl's move over to vdum when the switches steered away. One fin a
+   unit in every mirror and 8-fin output switches (commit a0b22cb) gave 4.79 to 4.86 at 5 ps
+   and 4.88 to 4.93 at 20 ps at tt (run begun at 11:48). That cp has not run at ss and ff or
+   in the model and loop benches. Not fixed on the landed tree (pending pump_charge_share).
 
 Bias
 ----
@@ -442,6 +462,14 @@ Band under bias mismatch
    Bias mismatch moved the ring by up to 15 % (seed 1 at 3.81 GHz and seed 2 at 5.02 GHz
    on band 13), so each seed moves its band as the search would until it runs within 2 %
    of 4.5 GHz.
+
+Nearest band lost to a count's edge (open)
+   Branch s10-logic keeps the band whose vmid count is nearest the target. Its logic bench
+   (run begun at 11:29 on 2026-12-24, commit d26b5ea) met every earlier case, but with bands
+   at 0.975 and 1.008 of 4.5 GHz the 64-cycle counts of ck_div tied at 63 and 65, so the
+   lower band was kept and vctl locked at 0.261 V, under vtl. A count reads one edge (1.6 %)
+   high or low. Comparing the pair on ck_half through hcount is not built (pending
+   band_choice).
 
 Band search between two bands
    Seed 3 moved back and forth between bands 13 and 14 until its tries ran out. A band is
@@ -673,6 +701,15 @@ Plateaus read through one pole (bandwidth, fourth attempt)
    04:03, 04:21 and 04:30) meet both bandwidth rows at every corner. The jitter at ss rose
    with these reads from 5.67 to 8.21 ps, because the loop at N = 18's lock point narrowed
    from 25.4 to 8.0 MHz.
+
+Idle blocks cut to their input devices (open)
+   Branch s10-cpu cut hcount, dsense, comp and the div2 copies held in reset to the
+   devices whose gates sit on moving nets, in the loop's ten-cycle runs and the model's
+   held-open core (commit d99cdbf). The A/B runs (begun at 10:52, 11:17, 11:46 and 12:07
+   on 2026-12-24) saved about a third of their CPU but moved step_err by about a point,
+   power by 0.8 % and the model's pole tau by 5 to 10 %, because the cut blocks' own
+   switching no longer loads the supply and the clocks. Not taken (pending
+   hcount_core_cost). The same cut in the ring's supply ramps kept every figure.
 
 Logic
 -----
