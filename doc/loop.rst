@@ -6,7 +6,7 @@ runs that the specification allows in place of the whole loop: ten reference cyc
 whole core started in lock, on time and 30 ps late, and a settling run of the transistor
 pfd, cp, lpf and bias around a behavioural ring and dividers. This document covers how the
 bench picks the pump code and how it keeps its CPU down. The settling run and the
-ten-cycle comparison are described in the README.
+ten-cycle comparison are described under Settling and ten-cycle runs, below.
 
 Pump code
 ---------
@@ -373,8 +373,8 @@ which takes step_err_pct from 23.77 to 17.31 %. At ff the walk of the former on-
 hidden part of the lag, and the row read 20.45 % against 20 % on that branch. With the
 pump's 73-fin input diode as well, the CI run begun at 06:18 on 2026-12-24 reads 16.55,
 17.21 and 19.68 % at tt, ss and ff. In every pair the pump
-puts less charge on the filter than the model's Icp (0.59 to 0.96 of it), which the design
-failures entry gives in full.
+puts less charge on the filter than the model's Icp, 0.59 to 0.96 of it (design
+failures, Pump charge in the core).
 
 Misses of the former icp rule
 -----------------------------
@@ -395,3 +395,132 @@ At ss (run begun at 19:23 on 2026-12-23, same bench) the code is 6 and the nomin
 -62.0 dBc and step_err 8.8 %, in 1187 CPU-s. ff was not run on this branch. With
 its window slope of -4.02 GHz/V (the CI run begun at 14:46) the code clips at 0 and the
 nominal loop gain is near 27 MHz.
+
+Settling and ten-cycle runs
+---------------------------
+
+The whole transistor loop costs about 8.4 CPU-s a simulated nanosecond, so the bench runs
+the two runs that the specification allows in its place.
+
+- The settling run puts a behavioural ring and dividers around the transistor pfd, cp,
+  lpf, bias and split, whose ibcp feeds the pump. The ring's frequency against vctl is
+  fitted at the corner to the held-open core (the whole core with the dividers in reset
+  and vctl from a source, at vlo, vmid and vhi), and ck_div lags the ring as the
+  transistor dividers do. The reference is placed so that the first error is -200 ps
+  (ck_div early), and lock_ns is the time to the first edge from which every error stays
+  within 10 ps of the settled value, for 20 edges at least.
+- The transistor runs start the whole core in lock at the chosen band and vctl, with the
+  reference placed from a pilot run that stops at ck_div's first edge. Ten reference
+  cycles run twice, once on time and once 30 ps late. The late run gives count_err (ring
+  cycles in each ck_div cycle against 18), spur and power. The difference of the two runs
+  gives correction_sign (+1 when the ring's period rises and C1's charge moves vctl
+  against Kvco, both of which cancel the late reference), and step_err_pct compares it
+  with the model's response to the same 30 ps step, with the run's own band, Kvco at the
+  preset, pump code and filter.
+
+The band is chosen as bandsearch chooses it. A binary search at vmid runs on the ring
+alone, which is cheap, and a bracket check on the held-open core then moves one band
+towards the target while the band does not bracket 4.5 GHz. icp stays at the ICP
+register's code 16, as bandsearch leaves it, and the split's ibcp is read from a short run
+of the bias block and split at the band and the preset vctl.
+
+The CI run begun at 06:18 on 2026-12-24 (commit 3142ac3) gave these figures beside the
+loop rows. The settling run takes a 6 ps step at tt and ss and 4 ps at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band code at N = 18
+     - 15
+     - 21
+     - 11
+   * - vctl preset (V)
+     - 0.215
+     - 0.205
+     - 0.294
+   * - Kvco over the tracking window at N = 18 (GHz/V)
+     - -2.11
+     - -1.43
+     - -2.55
+   * - ibcp and Icp at icp 16 (uA)
+     - 4.59, 21.1
+     - 4.65, 21.4
+     - 4.70, 21.6
+   * - loop gain Icp R1 Kvco / (2 pi N) (MHz)
+     - 7.87
+     - 6.48
+     - 7.77
+   * - settling run: first error (ps)
+     - -200.5
+     - -200.4
+     - -201.2
+   * - settling run: static phase offset (ps)
+     - -3.6
+     - 15.0
+     - -12.0
+   * - bench CPU (s)
+     - 1318
+     - 1173
+     - 1638
+
+Counter in the ten-cycle runs
+-----------------------------
+
+The loop bench at tt ran on commit 938e46d with hcount idle in the core (begun at 03:36 on
+2026-12-24, beside the model bench at ss), and is compared here with the bench of branch
+s8-drift on the same circuits without hcount (begun at 01:03). With the counter's load on
+ck_half, ck_div lags ck_i by 18 ps more. Lock, spur and the static phase offset came out
+as before, and the ten-cycle runs took the same number of time points but more CPU time
+(pending hcount_core_cost).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - figure
+     - without hcount (01:03)
+     - hcount idle (03:36)
+   * - band, vctl preset (V), Kvco at the preset (GHz/V)
+     - 16, 0.282, -2.047
+     - 16, 0.282, -2.047
+   * - preset error (%)
+     - +0.96
+     - +0.96
+   * - ck_div's lag behind ck_i (ps)
+     - 105.0
+     - 123.0
+   * - count_err, correction_sign
+     - 0, +1
+     - 0, +1
+   * - step_err_pct (edge)
+     - 18.86 (6)
+     - 18.27 (5)
+   * - spur (dBc)
+     - -37.6
+     - -37.6
+   * - power (mW)
+     - 4.45
+     - 4.46
+   * - lock (ns), static phase offset (ps)
+     - 204, -6.54
+     - 204, -6.54
+   * - bench CPU-s
+     - 1222
+     - 1676
+
+Whole transistor loop
+---------------------
+
+``make loop-whole`` runs the bench with the whole transistor loop settling from the
+200 ps step as well. Own runs on 2026-12-22, on the circuits before the tracking trim
+(commit aa39b64), settled from a first error of -200.0 ps in 32 ns at tt, 40 ns at ss and
+232 ns at ff, with static phase offsets of -2.1, 2.3 and -3.3 ps, in 5633, 5391 and
+7214 CPU-s for 508 simulated ns (tt and ss begun at 17:49 at a 3 ps step, ff begun at
+21:08 at 2 ps). The settling runs of the same benches gave 104, 104 and 212 ns. The ring,
+split and loop bench have changed since, and the whole loop has not run on the present
+design (pending loop_whole).

@@ -717,3 +717,14 @@ On that ring four causes stood out. The first and the last still hold on the pre
 - Kvco falls 2.8 to 3.4 times from the cold to the hot end (N = 18). A tile searched
   cold and warmed wants 45 to 48 codes hot, above the pump's 31, and the rate at which icp
   follows trk suits only one corner at a time.
+
+CI run on the current-mode tuning
+---------------------------------
+
+The CI run begun at 06:18 on 2026-12-24 (commit 3142ac3) gave bandwidth 9.34, 8.49 and
+11.18 MHz at tt, ss and ff, peaking 0.78, 0.64 and 1.07 dB, bandwidth_drift 8.24, 11.57
+and 8.32 MHz and lock from reset 8.02, 8.43 and 7.59 us, in 897, 1207 and 860 CPU-s. The
+jitter at ss is 8.22 ps with bias and split as drawn. The bias lines give 7.19 ps of it
+(the bias block 5.01, the mirrors 3.43, the replica 3.21, the slew RC 1.99) and the ring's
+own devices 3.84. The former 4.21 ps came from held-open reads that made the loop at
+N = 18 three times wider than it is.
