@@ -310,7 +310,8 @@ Pump charge into the real filter (open)
    (pump bench --filter, commit 20b5479). The charge's slope about lock over ibcp fell with
    vctl, 3.71 to 3.58 at 5 ps over vtl to vth at tt (run begun at 11:05 on 2026-12-24), and
    at ff it read 4.10 to 6.75 at 5 ps against 3.63 to 4.95 at 20 ps (run begun at 11:46).
-   The sum nodes carried vctl's move over to vdum when the switches steered away. One fin a
+   Meters on each branch at tt showed psum and nsum following vctl's step on C2 while a
+   switch is closed and handing that charge to vdum when it opens. One fin a
    unit in every mirror and 8-fin output switches (commit a0b22cb) gave 4.79 to 4.86 at 5 ps
    and 4.88 to 4.93 at 20 ps at tt (run begun at 11:48). That cp has not run at ss and ff or
    in the model and loop benches. Not fixed on the landed tree (pending pump_charge_share).
