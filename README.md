@@ -96,7 +96,9 @@ of wall time and 311.2 CPU-minutes on 8 cores, pending ci_budget, with the logic
 95 CPU-s and each other bench's CPU in its document). pytest passed 527 cases with one
 listed miss. `signoff run` ended SIGNOFF FAIL with 21 of 29 items passed, for one reason
 alone: the step_agreement row passed at every corner while the pending list still held it,
-and the row has since left that list. Every other failure is on it. The rbuf bench fails
+and the row has since left that list. Every other failure is on it. The design review reports a later clean-clone CI run of c0bc788 (begun at 08:24 on
+2026-12-24, 265 CPU-minutes, 3176 s on 8 cores) that ended SIGNOFF OPEN with 21 of 28 items
+and the same figures. That run is not in the project's own records. The rbuf bench fails
 when the search refuses a seed, which then keeps its middle codes, so the trimmed and
 untrimmed figures are equal where the worst seed was refused, and every seed was refused
 at every corner.
