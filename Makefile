@@ -74,6 +74,13 @@ count-core: venv netlist
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/count_core_$(CORNER) $(PYTHON) -u -m ondaq.bench_count --core \
 		| tee build/runs/count_core_$(CORNER)/bench.log
 
+# the band map at 125 C and 0.735 V at one corner, for the tile data, outside CI
+.PHONY: crossing-map
+crossing-map: venv netlist
+	@mkdir -p build/runs/crossing_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/crossing_$(CORNER) $(PYTHON) -u -m ondaq.bench_ring --crossing \
+		| tee build/runs/crossing_$(CORNER)/bench.log
+
 # block benches outside sign-off
 $(BLOCK_BENCHES): venv netlist
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m ondaq.bench_$@
@@ -89,6 +96,6 @@ logic: venv
 
 # the tile model's band map and gains from one ring and one model run at each of tt, ss and ff
 .PHONY: tile-data
-TILE_RUNS ?= $(wildcard build/runs/ring_* build/runs/model_*)
+TILE_RUNS ?= $(wildcard build/runs/ring_* build/runs/model_* build/runs/crossing_*)
 tile-data: venv
 	$(PYTHON) -m ondaq.tile_data $(TILE_RUNS)

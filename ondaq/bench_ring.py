@@ -502,6 +502,10 @@ COLD = (-40.0, 0.735)
 HOT = (125.0, 0.665)
 DRIFT_SPAN = 4
 
+# The ring runs fastest hot and at the high supply, so band 0's slow end is read there as well
+HOT_HIGH = (125.0, 0.735)
+CROSSING_NAME = "hot_high"
+
 # One step serves every temperature, since cshunt carries kit cells' internal nodes through
 # -40 C at 3 ps (the ff map at 2.99 ps lies within 0.12 % of the one at 1.99 ps, own runs of
 # 2026-12-23). Longer steps lose a kit buffer's internal node: 6 ps at -40 C and 20 ps at 25 C
@@ -1035,6 +1039,16 @@ def reach_run(held, name, codes, conditions, trk):
     return found, cost
 
 
+def crossing_map(held, conditions=HOT_HIGH):
+    """Every code at vlo, vmid and vhi and trk 32 at another temperature and supply, as the
+    band search would read them there."""
+    found = carried_map(held, f"map_{CROSSING_NAME}", conditions=conditions)
+    lost = [(code, tap) for (code, tap), entry in found["table"].items() if entry["mode"] != "fast"]
+    if lost:
+        raise sim.SimulationError(f"crossing map: {lost} not in the fast mode")
+    return found
+
+
 def drift_margin_pct(target, fastest, slowest):
     """How far inside the reach [slowest, fastest] the target lies, in % of the target; negative outside."""
     if not (fastest > slowest > 0 and target > 0):
@@ -1241,6 +1255,8 @@ def main():
                         "dwell_first_code": dwell[0], "dwell_last_code": dwell[-1]})
 
         own = pool.submit(carried_map, held, "map", dwell_codes=dwell, level_settle=settle, code_wait=code_wait)
+        # band 0 at vhi and trk 32 at 125 C and 0.735 V, on the bias block's own ibr
+        hot_high = pool.submit(reach_run, held, CROSSING_NAME, [0], HOT_HIGH, 32)
         ramps = {}
         for code, ramp in ((31, 100e-9), (0, 100e-9), (31, 10e-9), (0, 10e-9)):
             seed = 131 if (code, ramp) == (31, 100e-9) else code + int(ramp * 1e9)
@@ -1270,6 +1286,10 @@ def main():
         drift, drift_costs = drift_section(held, own_map, pool, settle)
         figures.update(drift)
         costs += drift_costs
+
+        found, cost = hot_high.result()
+        figures["hot_high_band0_vhi_ghz"] = found[0]
+        costs.append(cost)
 
         if sweep_wanted:
             frequency, cost = sweep.result()
@@ -1301,6 +1321,27 @@ def main():
     report(figures, costs, started)
 
 
+def crossing_main():
+    """The band map at 125 C and 0.735 V alone, for the tile data (make crossing-map)."""
+    started = time.process_time()
+    record = tile_data.run_record("ring_crossing")
+    header, netlist, folder = sim.context()
+    cells = cells_text(netlist, folder)
+    level = levels(header, cells, netlist, folder)
+    held = Held(header, netlist, folder, level)
+    found = crossing_map(held)
+    table = found["table"]
+    temp, supply = HOT_HIGH
+    results = {**record, "crossing": CROSSING_NAME, "temp": temp, "vdd": supply,
+               "levels": held.taps(HOT_HIGH), "codes": found["codes"],
+               "f_ghz": {tap: [table[(code, tap)]["f_ghz"] for code in found["codes"]] for tap in MAP_TAPS},
+               "mode": {tap: [table[(code, tap)]["mode"] for code in found["codes"]] for tap in MAP_TAPS}}
+    (folder / "crossing_results.json").write_text(json.dumps(results, indent=1, default=float))
+    figures = {f"{CROSSING_NAME}_band{code}_{tap}_ghz": table[(code, tap)]["f_ghz"]
+               for code in (0, 31) for tap in MAP_TAPS}
+    report(figures, [found["cost"]], started)
+
+
 def write_results(folder, record, level, own_map, frequency, figures, steps):
     """The map, the trk sweep and the boundary steps as ring_results.json, for the tile data."""
     table = own_map["table"]
@@ -1327,7 +1368,7 @@ def report(figures, costs, started):
 
 if __name__ == "__main__":
     try:
-        main()
+        crossing_main() if sys.argv[1:] == ["--crossing"] else main()
     except (sim.SimulationError, ValueError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)
