@@ -59,6 +59,11 @@ loop-whole: venv netlist
 crossings: venv netlist
 	$(PYTHON) -u -m ondaq.crossings | tee build/crossings.log
 
+# the held-open core's span at the ends of temperature and supply, tt, ss and ff, outside CI
+.PHONY: span
+span: venv netlist
+	$(PYTHON) -u -m ondaq.crossings --span-only -j 4 | tee build/span.log
+
 # the rbuf bench on seeds 1 to 20 at one corner (tt unless CORNER is given), outside CI; the
 # record is mismatch.log, which opens with the run's date and commit, and rbuf_seeds.json
 mismatch: venv netlist

@@ -21,7 +21,7 @@ C {lab_pin.sym} 220 140 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} 180 110 0 0 {name=l2 lab=vbl}
 C {lab_pin.sym} 220 80 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 110 0 1 {name=l4 lab=vdd}
-T {42 fins 150n, 7/8 of the fins that would match the replica's density: the ring slows, so code 0 at vhi stays under 3.0 GHz at ff} 310 100 0 0 0.2 0.2 {}
+T {42 fins 150n, 7/8 of the fins that would match the replica's density, which widens the swing and slows the ring} 310 100 0 0 0.2 0.2 {}
 C {pfet.sym} 200 230 0 0 {name=N8 model=pmos_lvt l=150n nfin=42}
 C {lab_pin.sym} 220 260 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 180 230 0 0 {name=l6 lab=vbl}
@@ -63,6 +63,18 @@ C {lab_pin.sym} 2080 200 0 1 {name=l37 lab=ta}
 C {lab_pin.sym} 2040 230 0 0 {name=l38 lab=vba}
 C {lab_pin.sym} 2080 260 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 2080 230 0 1 {name=l40 lab=vss}
+T {range capacitors} 2020 340 0 0 0.3 0.3 {}
+C {nfet.sym} 2060 450 0 0 {name=N9 model=nmos_lvt l=80n nfin=18}
+C {lab_pin.sym} 2080 420 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 2040 450 0 0 {name=l50 lab=outp}
+C {lab_pin.sym} 2080 480 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 2080 450 0 1 {name=l52 lab=vss}
+T {18 fins at 80 nm on each output, inverted over the whole swing: the ring runs 12 to 25 % slower, so band 0 at vhi stays under 3.0 GHz hot at 0.735 V on ff, while band 31 at vlo keeps 4.5 GHz with 14 % to spare at ss} 2170 440 0 0 0.2 0.2 {}
+C {nfet.sym} 2060 570 0 0 {name=N10 model=nmos_lvt l=80n nfin=18}
+C {lab_pin.sym} 2080 540 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 2040 570 0 0 {name=l54 lab=outn}
+C {lab_pin.sym} 2080 600 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 2080 570 0 1 {name=l56 lab=vss}
 T {wire loads} 2560 0 0 0 0.3 0.3 {}
 C {capa.sym} 2600 110 0 0 {name=C1 value=\{cw*wmul\}}
 C {lab_pin.sym} 2600 80 0 1 {name=l41 lab=outp}
