@@ -10,8 +10,9 @@ from ondaq import model, sim, tile_data
 F_REF = model.F_REF
 PERIOD = 1 / F_REF
 
-# Band map, levels, trk sweep and pump current a code at each corner, as the ring and model
-# benches measured them. tests/cases/tile_gains.json names the runs.
+# Band map, levels, trk sweep and pump current a code at each corner, and the band map at any
+# crossing of temperature and supply, as the ring and model benches measured them.
+# tests/cases/tile_gains.json names the runs.
 DATA = tile_data.load()
 CORNERS = tuple(DATA["corners"])
 
@@ -42,10 +43,21 @@ BGOOD_CYCLES = 50
 SENSE_SETTLE_CYCLES = 4
 
 
-def corner_data(corner):
-    if corner not in DATA["corners"]:
-        raise KeyError(f"no tile data at corner {corner}")
-    return DATA["corners"][corner]
+def process_corner(name):
+    """The process corner of a corner or crossing name."""
+    crossing = DATA.get("crossings", {}).get(name)
+    return name if crossing is None else crossing["corner"]
+
+
+def corner_data(name):
+    """A corner's data, or a crossing's supply, levels and band map over its corner's data."""
+    if name in DATA["corners"]:
+        return DATA["corners"][name]
+    crossing = DATA.get("crossings", {}).get(name)
+    if crossing is None:
+        raise KeyError(f"no tile data at corner or crossing {name}")
+    # The crossing's own trk sweep and pump were not run, so those stay the corner's.
+    return {**DATA["corners"][crossing["corner"]], **{key: crossing[key] for key in ("vdd", "levels", "f_ghz")}}
 
 
 def band_frequency(corner, code, end):
@@ -134,7 +146,8 @@ class Tile:
     def __post_init__(self):
         data = corner_data(self.corner)
         self.vdd = data["vdd"]
-        self.rfac, self.cfac = sim.CORNERS[self.corner]["rfac"], sim.CORNERS[self.corner]["cfac"]
+        passives = sim.CORNERS[process_corner(self.corner)]
+        self.rfac, self.cfac = passives["rfac"], passives["cfac"]
         self.levels = dict(data["levels"])
         self.pump_unit, self.pump_source = pump_unit(self.corner)
         self.half_edges = 0.0

@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import subprocess
 import sys
 import time
@@ -14,6 +15,8 @@ DATA = sim.ROOT / "tests" / "cases" / "tile_gains.json"
 CORNERS = ("tt", "ss", "ff")
 COMMAND = "make tile-data (python -m ondaq.tile_data)"
 RESULTS = {"ring": "ring_results.json", "model": "model_results.json"}
+CROSSING_RESULTS = {"ring_crossing": "crossing_results.json"}
+FILES = {**RESULTS, **CROSSING_RESULTS}
 ENDS = ("vlo", "vmid", "vhi")
 TRK_CODES = ("0", "32", "63")
 DIVISORS = ("12", "14", "16", "18")
@@ -71,9 +74,8 @@ def read_results(path):
     return found
 
 
-def ring_part(found):
-    """Levels, band map at vlo, vmid and vhi, and the trk sweep, from a ring run."""
-    where = f"ring run at {found['corner']}"
+def map_part(found, where):
+    """Levels and the band map at vlo, vmid and vhi, every code in the fast mode."""
     codes = found.get("codes")
     if codes != list(range(32)):
         raise DataError(f"{where}: the map holds codes {codes}, not 0 to 31")
@@ -86,16 +88,37 @@ def ring_part(found):
                   zip(codes, found.get("f_ghz", {}).get(end, []))] for end in ENDS}
     if any(len(values) != 32 for values in band.values()):
         raise DataError(f"{where}: the map is short")
-    trk = {code: finite(value, f"{where}: trk {code}") for code, value in found.get("trk_ghz", {}).items()}
-    if not all(code in trk for code in TRK_CODES):
-        raise DataError(f"{where}: the trk sweep lacks trk {', '.join(TRK_CODES)}")
     levels = {name: finite(found.get("levels", {}).get(name), f"{where}: {name}")
               for name in ("vlo", "vtl", "vmid", "vth", "vhi")}
     if not levels["vlo"] < levels["vtl"] < levels["vmid"] < levels["vth"] < levels["vhi"]:
         raise DataError(f"{where}: levels out of order {levels}")
-    return {"vdd": finite(found.get("vdd"), f"{where}: vdd"), "levels": levels, "f_ghz": band,
+    return {"levels": levels, "f_ghz": band}
+
+
+def ring_part(found):
+    """Levels, band map at vlo, vmid and vhi, and the trk sweep, from a ring run."""
+    where = f"ring run at {found['corner']}"
+    band_map = map_part(found, where)
+    trk = {code: finite(value, f"{where}: trk {code}") for code, value in found.get("trk_ghz", {}).items()}
+    if not all(code in trk for code in TRK_CODES):
+        raise DataError(f"{where}: the trk sweep lacks trk {', '.join(TRK_CODES)}")
+    return {"vdd": finite(found.get("vdd"), f"{where}: vdd"), **band_map,
             "trk_ghz": dict(sorted(trk.items(), key=lambda item: int(item[0]))),
             "trk_band": int(finite(found.get("trk_band"), f"{where}: trk band"))}
+
+
+def crossing_name(found):
+    crossing = found.get("crossing")
+    if not isinstance(crossing, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", crossing):
+        raise DataError(f"ring crossing run at {found['corner']}: crossing {crossing!r} is not a name")
+    return f"{found['corner']}_{crossing}"
+
+
+def crossing_part(found):
+    """Temperature, supply, levels and band map at one crossing, from a ring crossing run."""
+    where = f"ring crossing run {crossing_name(found)}"
+    return {"corner": found["corner"], "temp": finite(found.get("temp"), f"{where}: temp"),
+            "vdd": finite(found.get("vdd"), f"{where}: vdd"), **map_part(found, where)}
 
 
 def model_part(found):
@@ -122,17 +145,21 @@ def model_part(found):
 
 
 def generate(folders):
-    """The tile data from run folders that hold one ring and one model run at each corner."""
+    """The tile data from run folders that hold one ring and one model run at each corner, and
+    any ring crossing runs."""
     runs = {}
     for folder in folders:
-        held = [Path(folder) / name for name in RESULTS.values() if (Path(folder) / name).exists()]
+        held = [Path(folder) / name for name in FILES.values() if (Path(folder) / name).exists()]
         if not held:
-            raise DataError(f"{folder} holds no {' or '.join(RESULTS.values())}")
+            *others, last = FILES.values()
+            raise DataError(f"{folder} holds no {', '.join(others)} or {last}")
         for path in held:
             found = read_results(path)
-            key = (found["bench"], found["corner"])
-            if path.name != RESULTS.get(found["bench"]):
+            if path.name != FILES.get(found["bench"]):
                 raise DataError(f"{path} says it is from the {found['bench']} bench")
+            key = (found["bench"], found["corner"])
+            if found["bench"] in CROSSING_RESULTS:
+                key = (found["bench"], crossing_name(found))
             if key in runs:
                 raise DataError(f"two {key[0]} runs at {key[1]}")
             runs[key] = found
@@ -146,15 +173,23 @@ def generate(folders):
         if abs(ring.pop("vdd") - pump.pop("vdd")) > 1e-9:
             raise DataError(f"the ring and model runs at {corner} had different supplies")
         corners[corner] = {"vdd": runs[("ring", corner)]["vdd"], **ring, **pump}
-    named = [{key: found[key] for key in ("bench", "corner", "begun", "commit")} for _, found in sorted(runs.items())]
-    return {"generated": f"by {COMMAND} from the runs below; regenerate, don't edit", "runs": named,
+    crossings = {name: crossing_part(found) for (bench, name), found in sorted(runs.items())
+                 if bench in CROSSING_RESULTS}
+
+    named = [{key: found[key] for key in ("bench", "corner", "crossing", "begun", "commit") if key in found}
+             for _, found in sorted(runs.items())]
+    data = {"generated": f"by {COMMAND} from the runs below; regenerate, don't edit", "runs": named,
             "corners": corners}
+    if crossings:
+        data["crossings"] = crossings
+    return data
 
 
 # the generated file
 
-def load(path=DATA):
-    """The tile data as generated, with each corner's parts checked."""
+def load(path=None):
+    """The tile data as generated, with each corner's and crossing's parts checked."""
+    path = DATA if path is None else path
     try:
         found = json.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -173,12 +208,23 @@ def load(path=DATA):
                 raise DataError(f"{path}: {corner} has no {key}")
         if "icp_unit_ua" not in part and "icp_per_code_ua" not in part:
             raise DataError(f"{path}: {corner} has no pump current")
+    crossings = found.get("crossings", {})
+    if not isinstance(crossings, dict):
+        raise DataError(f"{path}: crossings is not a table")
+    for name, part in crossings.items():
+        if not isinstance(part, dict):
+            raise DataError(f"{path}: crossing {name} is not a table")
+        for key in ("corner", "temp", "vdd", "levels", "f_ghz"):
+            if key not in part:
+                raise DataError(f"{path}: crossing {name} has no {key}")
+        if part["corner"] not in CORNERS or not name.startswith(f"{part['corner']}_"):
+            raise DataError(f"{path}: crossing {name} names corner {part['corner']}")
     return found
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folders", nargs="+", help="run folders holding ring_results.json or model_results.json")
+    parser.add_argument("folders", nargs="+", help=f"run folders holding {', '.join(FILES.values())}")
     parser.add_argument("--output", type=Path, default=DATA)
     options = parser.parse_args(arguments)
     try:
@@ -189,7 +235,8 @@ def main(arguments=None):
     options.output.parent.mkdir(parents=True, exist_ok=True)
     options.output.write_text(json.dumps(data, indent=1) + "\n")
     for run in data["runs"]:
-        print(f"{run['bench']} {run['corner']}: begun {run['begun']}, commit {run['commit'][:7]}")
+        where = " ".join(run[key] for key in ("corner", "crossing") if key in run)
+        print(f"{run['bench']} {where}: begun {run['begun']}, commit {run['commit'][:7]}")
     print(f"wrote {options.output}")
     return 0
 

@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from ondaq import model, tile, tile_data
+from ondaq import model, sim, tile, tile_data
 
 DATA = tile_data.load()
 
@@ -53,6 +55,42 @@ def test_trk_follows_the_ring_sweep(corner):
     model.trk_slewed = 47.5
     between = (sweep["33"] + (sweep["62"] - sweep["33"]) * (47.5 - 33) / 29) / sweep["32"]
     assert model.fast_frequency(15, vmid) / middle == pytest.approx(between)
+
+
+@pytest.fixture
+def crossing_tile(tmp_path, monkeypatch):
+    """tile.DATA with a crossing ff_hot_high whose map is the ff map at 1.3 times the frequency."""
+    data = json.loads(tile_data.DATA.read_text())
+    ff = data["corners"]["ff"]
+    data["crossings"] = {"ff_hot_high": {
+        "corner": "ff", "temp": 125.0, "vdd": 0.75,
+        "levels": {name: level * 0.75 / ff["vdd"] for name, level in ff["levels"].items()},
+        "f_ghz": {end: [1.3 * value for value in values] for end, values in ff["f_ghz"].items()}}}
+    path = tmp_path / "tile_gains.json"
+    path.write_text(json.dumps(data))
+    monkeypatch.setattr(tile, "DATA", tile_data.load(path))
+    tile.trk_curve.cache_clear()
+    yield data
+    tile.trk_curve.cache_clear()
+
+
+def test_tile_at_a_crossing_takes_its_map_and_the_corner_trk(crossing_tile):
+    crossing, ff = crossing_tile["crossings"]["ff_hot_high"], crossing_tile["corners"]["ff"]
+    model = tile.Tile(corner="ff_hot_high")
+    assert model.vdd == 0.75
+    assert model.levels == crossing["levels"]
+    assert (model.rfac, model.cfac) == (sim.CORNERS["ff"]["rfac"], sim.CORNERS["ff"]["cfac"])
+    for code in (0, 31):
+        for end in ("vlo", "vmid", "vhi"):
+            expected = 1.3 * ff["f_ghz"][end][code] * 1e9
+            assert model.fast_frequency(code, model.levels[end]) == pytest.approx(expected)
+    assert model.pump_unit == tile.Tile(corner="ff").pump_unit
+    vmid = model.levels["vmid"]
+    middle = model.fast_frequency(15, vmid)
+    sweep = ff["trk_ghz"]
+    for trk in (0, 63):
+        model.trk_slewed = trk
+        assert model.fast_frequency(15, vmid) / middle == pytest.approx(sweep[str(trk)] / sweep["32"])
 
 
 def test_unknown_corner_is_refused():

@@ -25,6 +25,15 @@ def model_run(corner):
             "vdd": 0.7, "icp_per_code_ua": 1.9, "bands": bands}
 
 
+def crossing_run(corner, crossing="hot_high"):
+    """A ring crossing run whose map is the ring run's at 1.1 times the frequency."""
+    ring = ring_run(corner, scale=1.1)
+    return {"bench": "ring_crossing", "corner": corner, "begun": "2026-12-25 01:40", "commit": "c" * 40,
+            "modified": [], "crossing": crossing, "temp": 125.0, "vdd": 0.735,
+            "levels": {name: level * 1.05 for name, level in ring["levels"].items()},
+            "codes": list(range(32)), "f_ghz": ring["f_ghz"], "mode": ring["mode"]}
+
+
 def folders(tmp_path, change=None):
     made = []
     for corner in tile_data.CORNERS:
@@ -90,6 +99,59 @@ def test_generate_refuses(tmp_path, change, message):
         tile_data.generate(folders(tmp_path, change))
 
 
+def crossing_folder(tmp_path, run, name="crossing_ff"):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "crossing_results.json").write_text(json.dumps(run))
+    return folder
+
+
+def test_generate_takes_a_crossing_beside_the_corners(tmp_path):
+    output = tmp_path / "tile_gains.json"
+    made = [*folders(tmp_path), crossing_folder(tmp_path, crossing_run("ff"))]
+    assert tile_data.main([*map(str, made), "--output", str(output)]) == 0
+    data = tile_data.load(output)
+    crossing = data["crossings"]["ff_hot_high"]
+    assert set(crossing) == {"corner", "temp", "vdd", "levels", "f_ghz"}
+    assert (crossing["corner"], crossing["temp"], crossing["vdd"]) == ("ff", 125.0, 0.735)
+    assert crossing["levels"]["vmid"] == pytest.approx(0.315 * 1.05)
+    assert crossing["f_ghz"]["vmid"][10] == pytest.approx(4.4)
+    assert crossing["f_ghz"]["vhi"][0] == pytest.approx(3.2)
+    assert data["corners"]["ff"]["f_ghz"]["vmid"][10] == pytest.approx(4.0)
+    assert {"bench": "ring_crossing", "corner": "ff", "crossing": "hot_high", "begun": "2026-12-25 01:40",
+            "commit": "c" * 40} in data["runs"]
+    assert len(data["runs"]) == 7
+
+
+def test_generate_leaves_out_crossings_when_none_was_run(tmp_path):
+    assert "crossings" not in tile_data.generate(folders(tmp_path))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda run: run["mode"]["vmid"].__setitem__(7, "slow"), "codes \\[7\\] are not in the fast mode at vmid"),
+    (lambda run: run["f_ghz"]["vlo"].pop(), "the map is short"),
+    (lambda run: run["levels"].pop("vth"), "vth is None, not a number"),
+    (lambda run: run["levels"].update(vtl=0.5), "levels out of order"),
+    (lambda run: run.update(modified=["ondaq/bench_ring.py"]), "modified tree"),
+    (lambda run: run.update(corner="fs"), "corner fs is not one of"),
+    (lambda run: run.update(crossing=None), "is not a name"),
+    (lambda run: run.update(temp=float("inf")), "temp is inf"),
+])
+def test_generate_refuses_a_bad_crossing(tmp_path, change, message):
+    run = crossing_run("ff")
+    change(run)
+    with pytest.raises(tile_data.DataError, match=message):
+        tile_data.generate([*folders(tmp_path), crossing_folder(tmp_path, run)])
+
+
+def test_generate_takes_one_run_at_each_crossing(tmp_path):
+    made = [*folders(tmp_path), crossing_folder(tmp_path, crossing_run("ff"))]
+    with pytest.raises(tile_data.DataError, match="two ring_crossing runs at ff_hot_high"):
+        tile_data.generate([*made, crossing_folder(tmp_path, crossing_run("ff"), name="crossing_ff_again")])
+    other = crossing_folder(tmp_path, crossing_run("ss"), name="crossing_ss")
+    assert set(tile_data.generate([*made, other])["crossings"]) == {"ff_hot_high", "ss_hot_high"}
+
+
 def test_generate_refuses_a_missing_corner_and_a_garbled_file(tmp_path):
     made = folders(tmp_path)
     with pytest.raises(tile_data.DataError, match="no run of model at ff"):
@@ -115,4 +177,21 @@ def test_load_refuses_a_file_that_was_not_generated(tmp_path):
     part = {"vdd": 0.7, "levels": {}, "f_ghz": {}, "trk_ghz": {}, "n": {}}
     path.write_text(json.dumps({"generated": "by hand", "corners": {corner: part for corner in tile_data.CORNERS}}))
     with pytest.raises(tile_data.DataError, match="no pump current"):
+        tile_data.load(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda crossing: crossing.pop("f_ghz"), "ff_hot_high has no f_ghz"),
+    (lambda crossing: crossing.update(corner="ss"), "ff_hot_high names corner ss"),
+])
+def test_load_checks_each_crossing(tmp_path, change, message):
+    data = json.loads(tile_data.DATA.read_text())
+    crossing = {"corner": "ff", "temp": 125.0, "vdd": 0.735, "levels": data["corners"]["ff"]["levels"],
+                "f_ghz": data["corners"]["ff"]["f_ghz"]}
+    path = tmp_path / "tile_gains.json"
+    path.write_text(json.dumps({**data, "crossings": {"ff_hot_high": crossing}}))
+    assert tile_data.load(path)["crossings"]["ff_hot_high"]["temp"] == 125.0
+    change(crossing)
+    path.write_text(json.dumps({**data, "crossings": {"ff_hot_high": crossing}}))
+    with pytest.raises(tile_data.DataError, match=message):
         tile_data.load(path)

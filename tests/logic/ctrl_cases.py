@@ -168,7 +168,14 @@ async def cold_start(dut, corner, n, limit=6000):
     if n != 18:
         bench.check(await bench.write(NDIV, n) == 0, f"NDIV {n} refused")
     locked_at = await bench.run(limit, until=locked)
-    bench.check(locked_at is not None, f"no lock within {limit} cycles")
+    if locked_at is None:
+        # without a lock there is no lock time to print, so the case stops here
+        status = await bench.read(STATUS)
+        search = "ended in band_fail" if status & BAND_FAIL else "done" if status & BAND_DONE else "not done"
+        bench.check(False, f"no lock within {limit} cycles, band search {search} at band {bench.outputs['band']} "
+                           f"(STATUS {status:#04x})")
+        bench.finish()
+        return
     band, icp = bench.outputs["band"], bench.outputs["icp"]
     bench.check(target_bracketed(tile, n, band), f"band {band} does not bracket {n} x 250 MHz")
 
@@ -185,7 +192,7 @@ async def cold_start(dut, corner, n, limit=6000):
     status = await bench.read(STATUS)
     bench.check(status & LOCK and not status & LOL, f"lock not held after lock (STATUS {status:#04x})")
     bench.check(status & CAL_DONE and not status & CAL_REFUSED, f"calibration did not end well (STATUS {status:#04x})")
-    lock_us = (locked_at or 0) * PERIOD * 1e6
+    lock_us = locked_at * PERIOD * 1e6
     bench.check(await bench.read(ICP) == model.ICP_MIDDLE, "ICP does not read the reset code")
     note(f"cold start {corner} N = {n}: band {band}, spread {spread:.0f} edges, icp {icp}, "
          f"Icp {gains.icp * 1e6:.1f} uA from the {tile.pump_source}, loop gain "
@@ -254,6 +261,11 @@ async def cold_start_ff_n16(dut):
 @cocotb.test()
 async def cold_start_ff_n18(dut):
     await cold_start(dut, "ff", 18)
+
+
+@cocotb.test()
+async def cold_start_ff_hot_high_n12(dut):
+    await cold_start(dut, "ff_hot_high", 12)
 
 
 @cocotb.test()
