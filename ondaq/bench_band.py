@@ -290,11 +290,12 @@ def carried_deck(header, netlist, cells, name, schedule, vctl_points, stop, max_
 
 # Plateau lengths of the held-open map. A code step settles within one cycle and a vctl step
 # within two (own runs at tt, band 12 to 13). A read must hold two rising crossings, so the
-# codes below 12, which run down to 2.3 GHz at ss, read for longer.
+# codes below 12, whose band 0 runs down to about 1.25 GHz at ss, -40 C and 0.665 V, read for
+# two of those periods.
 CODE_SETTLE = 0.35e-9
 LEVEL_SETTLE = 0.25e-9
 READ = 0.65e-9
-SLOW_READ = 1.0e-9
+SLOW_READ = 2.0e-9
 SLOW_CODES = 12
 
 
