@@ -33,7 +33,9 @@ SUPPLY_RISE = 100e-12
 EN_AT = 0.2e-9
 KICK_AT = 3e-9
 HELD_MAX_STEP = 2.99e-12
-HELD_READ = (6.5e-9, 8e-9)
+# A read must hold two periods of band 0 at its slow end, which falls below 1.33 GHz under
+# mismatch at ff (seed 3 made no two rising crossings in 1.5 ns, own run of commit 7431765).
+HELD_READ = (6.5e-9, 9e-9)
 
 # Band 31 is reached from band 0 one code at a time after the kick, as the sequencer does,
 # because a ring held at the top code from the start can latch with no oscillation
