@@ -99,7 +99,8 @@ logic: venv
 	@mkdir -p build/runs/logic
 	SIGNOFF_DIR=build/runs/logic $(PYTHON) -u -m ondaq.bench_logic | tee build/runs/logic/bench.log
 
-# the tile model's band map and gains from one ring and one model run at each of tt, ss and ff
+# the tile model's band map and gains from one ring and one model run at each of tt, ss and ff,
+# and the band maps of make crossing-map
 .PHONY: tile-data
 TILE_RUNS ?= $(wildcard build/runs/ring_* build/runs/model_* build/runs/crossing_*)
 tile-data: venv

@@ -36,9 +36,54 @@ at four more points, once and outside CI.
      - 1.2
 
 The benches are the block benches outside sign-off (pump with the pfd, bias with modedet,
-the dividers, and the output path of cml2cmos, comp and dsense), and a ring check: the
-ring alone on an ideal 20 uA ibr at codes 0 and 31 with vctl at 0.30 and 0.60 of vdd. The
-ring check does not see the bias block, so it misses how ibr itself moves at a crossing.
+the dividers, and the output path of cml2cmos, comp and dsense). The two runs below also
+held a ring check of the ring alone on an ideal 20 uA ibr, which missed how ibr itself
+moves at a crossing. The ring's span (below) has replaced it.
+
+Ring span
+---------
+
+``make span`` runs the core held open as the ring bench does, with the bias block's own
+ibr and trk at 32, at -40 and 125 C and at 0.665 and 0.735 V, each with the models and
+passives of tt, ss and ff. It reads bands 0 and 31 at vlo, vmid and vhi, and a point is
+covered when band 0 at vhi reaches 3.0 GHz and band 31 at vlo reaches 4.5 GHz, both in
+the fast mode. The bands overlap by far more than 20 % of a step at every sign-off corner,
+so a covered point has a band that brackets every target between the two.
+
+The run begun at 01:48 on 2026-12-25 (commit 8715b07) covered every point and held the
+fast mode at every read. Its point at ff, -40 C and 0.665 V stopped with its device models
+unknown to ngspice, while three other runs rewrote ``.spiceinit`` in the same folder
+(design failures, Models lost in a shared run folder). An own rerun of that point (begun
+at 02:27, same tree) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Temperature, supply
+     - tt: band 0 at vhi, band 31 at vlo (GHz)
+     - ss
+     - ff
+   * - -40 C, 0.665 V
+     - 1.393, 5.895
+     - 1.250, 5.267
+     - 1.551, 6.580
+   * - -40 C, 0.735 V
+     - 1.612, 6.643
+     - 1.446, 5.942
+     - 1.791, 7.412
+   * - 125 C, 0.665 V
+     - 2.081, 5.877
+     - 1.782, 5.131
+     - 2.394, 6.646
+   * - 125 C, 0.735 V
+     - 2.368, 6.694
+     - 2.042, 5.885
+     - 2.707, 7.522
+
+Band 0's slow end is highest at ff, 125 C and 0.735 V, where the ring bench reads it for
+the row range_low_hot_high, and band 31's fast end is lowest at ss, 125 C and 0.665 V,
+the sign-off ss corner itself.
 
 The first run began at 23:30 on 2026-12-22 on the tree with the tracking trim and ended
 at about 01:10, at a low priority beside two CI runs. Of its 20 runs, two failed: the

@@ -554,3 +554,9 @@ added DR42 to DR48. Where a later case changes an earlier one, the later one sta
      - Today's CI within 155 CPU-minutes (140 as the goal), with the model's held-open
        reads shortened and run on the core with its idle blocks reduced.
      - .ci/run prints the total CPU; the reductions are on a branch, not landed (pending ci_budget)
+   * - DR49
+     - serious
+     - At ff, 125 C and 0.735 V band 0 at vhi and trk 32 ran 3.39 GHz, so N = 12 ended
+       in band_fail.
+     - MOS capacitors on each ring output lower the ring's range.
+     - ring bench row range_low_hot_high; make span; cold_start_ff_hot_high_n12

@@ -290,14 +290,18 @@ released, and its passive spread is each corner's.
 
 The tile model reads its figures from ``tests/cases/tile_gains.json``, which ``make
 tile-data`` generates from one ring bench run and one model bench run at each of tt, ss
-and ff. The file's first field gives the command, and its list of runs names each run's
+and ff, and from the crossing maps of ``make crossing-map``. The file's first field gives the command, and its list of runs names each run's
 bench, corner, start time and commit. The generator refuses a run begun on a modified
 tree, a map with a code out of the fast mode and a corner without both runs. The ring
 bench writes ``ring_results.json`` in its run folder and gives the supply, vlo to vhi,
 every band's frequency at vlo, vmid and vhi, and the frequency of the N = 18 band against
 trk. Between vlo, vmid and vhi the tuning is taken as straight, and every band follows the
 same trk curve. The model bench writes ``model_results.json`` and gives the pump's current,
-and the band, icp code, vctl and local Kvco at N = 12, 14, 16 and 18. A run of the
+and the band, icp code, vctl and local Kvco at N = 12, 14, 16 and 18. ``make crossing-map
+CORNER=ff`` runs the ring bench's map alone at 125 C and 0.735 V, the fastest end of the
+temperature and supply ranges, and writes ``crossing_results.json``, which becomes the
+crossing ``ff_hot_high``. A crossing keeps its corner's trk curve, pump and passives,
+since those were not run there. A run of the
 self-biased pump gives its unit as ``icp_unit_ua`` (Icp = unit x (48 + icp) at trk 32 and
 vmid), and the tile scales it by the ring's current against the search's, taken from the
 map and the trk curve through f ~ I^0.63, so it follows trk and vctl as the mirror does.
@@ -312,7 +316,8 @@ and 7.89 mV a degree of skew, with the trims moving duty from 69.4 to 28.7 % and
 from 79.9 to 93.8 ps over codes 0 to 15 (own run of 2026-12-23 begun at 13:08, ``make
 outbuf``). No run hands these to the tile yet, so the sensor is left as it was. To take new
 runs, run the two benches at the three corners into ``build/runs/ring_CORNER`` and
-``build/runs/model_CORNER``, or name the folders with ``TILE_RUNS``, then run ``make
+``build/runs/model_CORNER`` and the crossing map into ``build/runs/crossing_ff``, or name
+the folders with ``TILE_RUNS``, then run ``make
 tile-data`` and commit the file. The reset
 test (``tests/logic/reset_tb.sv``) fails on any output that is unknown or floating, in
 reset with the analog inputs unknown, for about 290 cycles after it with a bus read of
@@ -332,6 +337,9 @@ that no comparator decision is taken on a sensor still settling.
      - Lock from reset at tt, ss and ff with N = 12, 14, 16 and 18, a band that
        brackets the target, icp at 16 from reset to lock and ICP reading 16, lock held and
        calibration done
+   * - cold_start_ff_hot_high_n12
+     - The same at N = 12 on ff's map at 125 C and 0.735 V, where band 0 alone reaches
+       3.0 GHz
    * - odd_ndiv_refused
      - NDIV = 15 and a write of ID refused with PSLVERR
    * - calibration_refused

@@ -4,7 +4,10 @@ Ring and output path
 The ring (``ring8``) is eight differential dcell stages, each with a main pair driven by
 the stage before and an auxiliary pair driven by the stage three back. The band code
 splits a fixed tail current between the two pairs, and the split's V-to-I turns vctl into
-a current added ahead of the tails and the replica. I and Q are taken at stages 1 and 5
+a current added ahead of the tails and the replica. An 18-fin MOS capacitor on each
+stage output sets the range, so that band 0 at vhi still reaches 3.0 GHz at the fastest
+end of temperature and supply (ff, 125 C, 0.735 V) and band 31 at vlo still reaches
+4.5 GHz at the slowest (ss, 125 C, 0.665 V). I and Q are taken at stages 1 and 5
 through cml2cmos, stage 3 goes to a third buffer for modedet, and div2 on ck_i gives
 ck_half, which clocks div69 and hcount.
 
@@ -33,7 +36,10 @@ against trk is swept at tt, where the trk rows are read, and at ss and ff too wh
 ``RING_TRK_SWEEP=1`` is set. For the drift row the bench chooses the bands for 3.0 and
 4.5 GHz at vmid and trk 32 from its own map at one end of the temperature and supply
 ranges, and checks their reach at the other end with two short runs of those bands, at
-trk 63 and vlo and at trk 0 and vhi.
+trk 63 and vlo and at trk 0 and vhi. A third short run reads band 0 at vhi and trk 32 at
+125 C and 0.735 V for the row range_low_hot_high. ``make span`` reads bands 0 and 31 at
+vlo, vmid and vhi at both ends of temperature and supply at tt, ss and ff, outside CI
+(crossings document).
 
 The CI run begun at 06:18 on 2026-12-24 (commit 3142ac3) gave these ring bench figures
 beside its sign-off rows.

@@ -289,18 +289,22 @@ def carried_deck(header, netlist, cells, name, schedule, vctl_points, stop, max_
 
 
 # Plateau lengths of the held-open map. A code step settles within one cycle and a vctl step
-# within two (own runs at tt, band 12 to 13). A read must hold two rising crossings, so the
-# codes below 12, whose band 0 runs down to about 1.25 GHz at ss, -40 C and 0.665 V, read for
-# two of those periods.
+# within two (own runs at tt, band 12 to 13). A read must hold two rising crossings, and with
+# the range capacitors band 0 runs down to about 1.25 GHz (ss, -40 C, 0.665 V) and band 12 to
+# about 2.6 GHz at ss, so the slow codes read for two of their periods.
 CODE_SETTLE = 0.35e-9
 LEVEL_SETTLE = 0.25e-9
 READ = 0.65e-9
+MIDDLE_READ = 1.0e-9
 SLOW_READ = 2.0e-9
 SLOW_CODES = 12
+MIDDLE_CODES = 20
 
 
 def read_time(code):
-    return SLOW_READ if code < SLOW_CODES else READ
+    if code < SLOW_CODES:
+        return SLOW_READ
+    return MIDDLE_READ if code < MIDDLE_CODES else READ
 
 
 def kick_line(moment=KICK_AT):

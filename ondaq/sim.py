@@ -5,6 +5,7 @@ import os
 import re
 import signal
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -122,8 +123,15 @@ def _spiceinit(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return {}
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (Path(folder) / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+
+    # Runs of one bench share the folder, and an ngspice that starts while another run rewrites
+    # the file reads it empty and loads no models, so the file is replaced whole.
+    path = Path(folder) / ".spiceinit"
+    if not path.exists() or path.read_text() != text:
+        spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+        spare.write_text(text)
+        os.replace(spare, path)
     return {"SPICE_USERINIT_DIR": str(folder)}
 
 

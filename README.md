@@ -128,9 +128,11 @@ The longer runs stay outside CI, and their results are recorded in the documents
 |---|---|---|
 | `make loop-whole CORNER=tt` | the loop bench with the whole transistor loop settling from the 200 ps step | about 1.5 to 2 CPU-hours a corner |
 | `make mismatch CORNER=tt` | the rbuf bench on seeds 1 to 20 (not run yet) | one to three CPU-hours a corner |
-| `make crossings` | the block benches and a short ring check at four crossings of the ranges | 20 block runs, once |
+| `make crossings` | the block benches at four crossings of the ranges, and `make span` | 20 block runs and the span, once |
+| `make span` | bands 0 and 31 on the held-open core at both ends of temperature and supply, at tt, ss and ff | 12 runs, about 40 CPU-minutes |
 | `make count-core CORNER=tt` | hcount in the whole core, with div2 on cml2cmos's edges | 360 to 530 CPU-s a corner |
-| `make tile-data` | `tests/cases/tile_gains.json` from one ring run with `RING_TRK_SWEEP=1` and one model run a corner (`TILE_RUNS` names the run folders) | the two benches at three corners |
+| `make crossing-map CORNER=ff` | the held-open band map at 125 C and 0.735 V, for the tile data | about 700 CPU-s |
+| `make tile-data` | `tests/cases/tile_gains.json` from one ring run with `RING_TRK_SWEEP=1` and one model run a corner, and the crossing map (`TILE_RUNS` names the run folders) | the two benches at three corners |
 
 | folder | contents |
 |---|---|
