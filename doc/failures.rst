@@ -152,12 +152,6 @@ Reads too short for the slower ring
    12 for 2 ns and codes 12 to 19 for 1 ns, and the modes bench reads band 0's slow end for
    2.5 ns.
 
-Models lost in a shared run folder
-   One point of make span (ff, -40 C, 0.665 V, run begun at 01:48 on 2026-12-25) stopped
-   with "Unknown model type bsimcmg_va", while three other runs rewrote ``.spiceinit`` in
-   the same folder. Each run now writes the file under its own name and moves it into
-   place, and only when its text differs.
-
 Split and tracking trim
 -----------------------
 
@@ -781,8 +775,21 @@ Ratio trim from the counts
    branch s6-logic) it stopped at code 0 at tt and ff. icp is now the ICP register's code.
    The exponent and mirror errors are not trimmed (pending icp_trim).
 
+Mode jump unseen by the counts on the slower map
+   On the tile data of the range capacitors, mode_jump_counts fails: band 24 in the slow
+   mode at the tile's 0.75 of its fast frequency runs 3.603 GHz, above band 16's
+   3.583 GHz, so bandsearch's count test against the probe eight codes below sees no jump.
+   On the former map the case passed by 0.9 %. Not fixed, listed as a miss of the logic
+   bench (pending mode_jump_counts).
+
 Simulator traps
 ---------------
+
+Models lost in a shared run folder
+   One point of make span (ff, -40 C, 0.665 V, run begun at 01:48 on 2026-12-25) stopped
+   with "Unknown model type bsimcmg_va", while three other runs rewrote ``.spiceinit`` in
+   the same folder. Each run now writes the file under its own name and moves it into
+   place, and only when its text differs.
 
 Kit cell symbols
    Kit-cell symbols of type subcircuit made xschem write an empty .subckt for the cell,

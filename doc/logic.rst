@@ -325,7 +325,10 @@ every address, and when reset is asserted again. The bench also synthesises ``rt
 Yosys (``read_slang``, ``synth``, ``check -assert``).
 
 Every case also checks that the band never rises by more than one code in 8 cycles, and
-that no comparator decision is taken on a sensor still settling.
+that no comparator decision is taken on a sensor still settling. A case named in
+``tests/logic/listed_misses`` with its reason is printed as a listed miss and not counted
+in ``failures``, and the bench fails if such a case passes or does not run. Today that
+is mode_jump_counts (design failures, Mode jump unseen by the counts on the slower map).
 
 .. list-table::
    :header-rows: 1

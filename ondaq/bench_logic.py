@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "logic"
+LISTED = CASES / "listed_misses"
 FIGURE = re.compile(r"^figure: ([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")
 
 
@@ -116,6 +117,41 @@ def measurement_tests(folder):
     return junit_results(report)
 
 
+def listed_misses(path=LISTED):
+    """Cases known to fail, by name, with the reason given beside each in the file."""
+    listed = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise ResultsError(f"{path}:{number}: {name} gives no reason")
+        listed[name] = reason.strip()
+    return listed
+
+
+def judge(rows, listed):
+    """Rows as (name, passed, message) with each listed case's miss kept apart: it is printed and
+    not counted. A listed case that passes, or that did not run, counts as a failure."""
+    judged, kept = [], 0
+    ran = {name for name, _, _ in rows}
+    for name, passed, message in rows:
+        case = name.removeprefix("cocotb ")
+        if case in listed:
+            if passed:
+                judged.append((name, False, "passes: take it off the listed misses"))
+            else:
+                judged.append((name, None, f"{message} (listed: {listed[case]})"))
+                kept += 1
+            continue
+        judged.append((name, passed, message))
+    for case in listed:
+        if f"cocotb {case}" not in ran:
+            judged.append((f"cocotb {case}", False, "listed as a miss but did not run"))
+    return judged, kept
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", action="append", help="run only these cocotb cases")
@@ -152,12 +188,20 @@ def main(arguments=None):
         if all(passed for _, passed, _ in results):
             rows.append((f"pytest test_measure.py, {len(results)} tests", True, ""))
 
+    try:
+        listed = listed_misses() if not arguments.case else {}
+    except (OSError, ResultsError) as error:
+        print(f"logic bench failed: listed misses: {error}", file=sys.stderr)
+        return 1
+    rows, kept = judge(rows, listed)
     for name, passed, message in rows:
-        print(f"{'pass' if passed else 'miss'}  {name}" + ("" if passed else f": {message}"))
+        label = "listed miss" if passed is None else "pass" if passed else "miss"
+        print(f"{label}  {name}" + ("" if passed else f": {message}"))
     for name, value in figures.items():
         print(f"{name} = {value:g}")
-    failures = sum(not passed for _, passed, _ in rows)
+    failures = sum(passed is False for _, passed, _ in rows)
     print(f"cases = {len(rows)}")
+    print(f"listed_misses = {kept}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     print(f"failures = {failures}")

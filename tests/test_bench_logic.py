@@ -36,3 +36,30 @@ def test_bench_fails_on_a_results_file_without_cases(tmp_path, monkeypatch, caps
     monkeypatch.setattr(bench_logic, "reset_test", lambda folder: pytest.fail("ran on after the cases failed"))
     assert bench_logic.main([]) == 1
     assert "logic bench failed: no cocotb cases" in capsys.readouterr().err
+
+
+def test_listed_misses_are_counted_apart():
+    rows = [("cocotb a", True, ""), ("cocotb b", False, "no lock"), ("reset test", True, "")]
+    judged, kept = bench_logic.judge(rows, {"b": "known"})
+    assert kept == 1
+    assert [passed for _, passed, _ in judged] == [True, None, True]
+    assert "known" in judged[1][2]
+
+
+@pytest.mark.parametrize("rows, listed", [
+    ([("cocotb b", True, "")], {"b": "known"}),
+    ([("cocotb a", True, "")], {"b": "known"}),
+])
+def test_listed_case_that_passes_or_is_gone_fails(rows, listed):
+    judged, kept = bench_logic.judge(rows, listed)
+    assert kept == 0
+    assert any(passed is False for _, passed, _ in judged)
+
+
+def test_listed_misses_need_a_reason(tmp_path):
+    path = tmp_path / "listed"
+    path.write_text("# comment\ncase_a  its reason\n")
+    assert bench_logic.listed_misses(path) == {"case_a": "its reason"}
+    path.write_text("case_b\n")
+    with pytest.raises(bench_logic.ResultsError):
+        bench_logic.listed_misses(path)
