@@ -41,7 +41,7 @@ trk 63 and vlo and at trk 0 and vhi. A third short run reads band 0 at vhi and t
 vlo, vmid and vhi at both ends of temperature and supply at tt, ss and ff, outside CI
 (crossings document).
 
-The CI run begun at 06:18 on 2026-12-24 (commit 3142ac3) gave these ring bench figures
+The CI run begun at 03:09 on 2026-12-25 (commit ccef39d) gave these ring bench figures
 beside its sign-off rows.
 
 .. list-table::
@@ -53,29 +53,33 @@ beside its sign-off rows.
      - ss
      - ff
    * - band and vctl (V) for N = 18
-     - 16, 0.299
-     - 22, 0.311
-     - 11, 0.298
+     - 22, 0.305
+     - 27, 0.279
+     - 19, 0.353
    * - Kvco over the covering bands (GHz/V)
-     - 1.58 to 2.06
-     - 1.01 to 1.42
-     - 1.97 to 2.48
+     - 1.57 to 2.10
+     - 1.04 to 1.38
+     - 1.94 to 2.54
    * - tuning path's pole (MHz)
-     - 1531
-     - 128
-     - 2188
+     - 1593
+     - 131
+     - 2722
    * - stage-3 sampler margin, top band (ps)
-     - 16.1
-     - 20.6
-     - 12.8
+     - 19.5
+     - 23.9
+     - 16.5
    * - largest trk step (%)
      - 0.54
      -
      -
+   * - band 0 at vhi, 125 C and 0.735 V (GHz)
+     - 2.365
+     - 2.038
+     - 2.705
    * - bench CPU (s)
-     - 2444
-     - 1744
-     - 2557
+     - 2857
+     - 1962
+     - 2842
 
 The map reads in passes because the tuning path rings for several nanoseconds after a
 vctl step or a heavy code step (design failures, kvco_linearity read inside the tuning
@@ -89,10 +93,12 @@ with the tails driven through transistor mirrors, the sequenced start to codes 0
 and the held-open ring with bias and split under seeds 1 to 4 at band 0's slow end and
 band 31's fast end. range_mismatch counts the seeds that miss 3.0 or 4.5 GHz.
 
-In the CI run begun at 06:18 on 2026-12-24 the frequency at band 0's slow end spread
-13.07, 8.18 and 19.67 % over the seeds at tt, ss and ff, and at band 31's fast end 18.48,
-9.37 and 26.75 %, while every seed stayed inside its bands. The bench took 321, 315 and
-332 CPU-s.
+In the CI run begun at 03:09 on 2026-12-25 the frequency at band 0's slow end spread
+43.51, 21.01 and 74.26 % over the seeds at tt, ss and ff, and at band 31's fast end 27.29,
+15.78 and 38.00 %, while every seed stayed inside its bands. Before the range capacitors
+the same bench read 13.07, 8.18 and 19.67 % and 18.48, 9.37 and 26.75 % (CI run begun at
+06:18 on 2026-12-24), and the growth is not traced (pending frequency_spread). The bench
+took 423, 408 and 397 CPU-s.
 
 Buffers under mismatch
 ----------------------
@@ -117,10 +123,10 @@ as in the loop bench. The code reads and comparator runs preset the sensor's ref
 (xsense.half) to half the supply (design failures, Unsettled sensor reference in the rbuf
 bench).
 
-In the CI run begun at 06:18 on 2026-12-24 every seed was refused at every corner, and the
-ring's own ph1-to-ph5 error was 3.36, 2.25 and 4.90 degrees rms at tt, ss and ff. The
+In the CI run begun at 03:09 on 2026-12-25 every seed was refused at every corner, and the
+ring's own ph1-to-ph5 error was 3.09, 2.29 and 3.94 degrees rms at tt, ss and ff. The
 buffers' input offset on the ring's swing gives more duty and skew error than the trims
-reach, which the AC-coupled buffer is to address. The bench took 1129, 1273 and 1059 CPU-s.
+reach, which the AC-coupled buffer is to address. The bench took 1066, 1140 and 1119 CPU-s.
 
 The table below comes from own runs of 2026-12-23 on 2 cores with ``--jobs 2``, which
 brought in the reduced dividers, the code reads and the reference preset. The former bench

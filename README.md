@@ -23,7 +23,9 @@ low-threshold FinFETs at 0.7 V.
 
 Each ring stage has a main input pair, driven by the stage before, and an auxiliary pair,
 driven by the stage three back. The band code splits a constant tail current between the
-two pairs. Fine tuning is done in current: a V-to-I in split turns vctl into a current
+two pairs. A MOS capacitor on each stage output places the range, so that band 0 at vhi
+reaches 3.0 GHz at the fastest end of temperature and supply (ff, 125 C, 0.735 V) and
+band 31 at vlo reaches 4.5 GHz at the slowest. Fine tuning is done in current: a V-to-I in split turns vctl into a current
 that is added to the trk-scaled reference after its 1 us slew RC, ahead of both the tails
 and the replica that sets the loads' gate, so a higher vctl lowers the frequency as a
 lower trk does. The pump's reference ibcp is a copy of that summed current, so Icp
@@ -63,45 +65,42 @@ row not met, with its figure and cause.
 
 | row | limit | from | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| range_low (f_low_ghz) | <= 3.0 GHz | schematic | 2.265 | 2.093 | 2.454 | met |
-| range_high (f_high_ghz) | >= 4.5 GHz | schematic | 7.596 | 5.966 | 9.515 | met |
-| band_overlap (overlap_min_pct, covering bands) | >= 20 % | schematic | 150.7 | 84.5 | 175.3 | met |
-| stage_delay (stage_delay_ps) | <= 13.9 ps at ss | schematic |  | 10.48 |  | met |
+| range_low (f_low_ghz) | <= 3.0 GHz | schematic | 1.807 | 1.783 | 1.793 | met |
+| range_high (f_high_ghz) | >= 4.5 GHz | schematic | 6.273 | 5.131 | 7.413 | met |
+| range_low_hot_high (hot_high_band0_vhi_ghz, band 0 at vhi and trk 32 at 125 C and 0.735 V, project row) | <= 3.0 GHz | schematic | 2.365 | 2.038 | 2.705 | met |
+| band_overlap (overlap_min_pct, covering bands) | >= 20 % | schematic | 165.9 | 93.8 | 203.7 | met |
+| stage_delay (stage_delay_ps) | <= 13.9 ps at ss | schematic |  | 12.18 |  | met |
 | fast_mode_codes (fast_codes) | 32 of 32 | schematic | 32 | 32 | 32 | met |
 | supply_ramp (ramp_fast_runs) | 4 of 4 | schematic | 4 | 4 | 4 | met |
 | mode_prediction (mode_boundary_err_pct) | <= 20 % | schematic | 4.71 | 3.51 | 4.77 | met |
-| drift_hold (drift_margin_pct, project row) | >= 0 % | schematic | 2.54 | 6.50 | 2.07 | met |
-| kvco_linearity (project row) | <= 1.13 | schematic | 1.017 | 1.140 | 1.008 | open |
+| drift_hold (drift_margin_pct, project row) | >= 0 % | schematic | 4.22 | 8.43 | 6.74 | met |
+| kvco_linearity (project row) | <= 1.13 | schematic | 1.011 | 1.025 | 1.009 | met |
 | modedet_agreement (modedet_misses, project row) | 0 | schematic | 0 | 0 | 0 | met |
 | range_mismatch (failing seeds of 4, project row) | 0 | schematic, mismatch seeds 1 to 4 | 0 | 0 | 0 | met |
-| lock_typical, lock (lock_ns) | <= 1000 ns | settling run: transistor pfd, cp, lpf, bias and split, behavioural ring and dividers | 196 | 228 | 204 | met |
+| lock_typical, lock (lock_ns) | <= 1000 ns | settling run: transistor pfd, cp, lpf, bias and split, behavioural ring and dividers | 204 | 240 | 204 | met |
 | lock_count (count_err) | 0 cycles | schematic, ten-cycle runs | 0 | 0 | 0 | met |
 | lock_correction (correction_sign) | +1 | schematic, ten-cycle runs | +1 | +1 | +1 | met |
-| spur (spur_dbc) | <= -35 dBc | schematic, late ten-cycle run | -53.0 | -52.6 | -48.1 | met |
+| spur (spur_dbc) | <= -35 dBc | schematic, late ten-cycle run | -53.8 | -52.8 | -54.2 | met |
 | power (power_mw) | <= 13 mW at tt | schematic, late ten-cycle run | 4.57 |  |  | met |
-| step_agreement (step_err_pct) | <= 20 % | model against the schematic's ten-cycle runs | 16.6 | 17.2 | 19.7 | met |
-| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 14, 16, 18) | 8 to 12 MHz | model | 9.34 | 8.49 | 11.18 | met |
-| peaking (peaking_db, same cases) | <= 1.5 dB | model | 0.78 | 0.64 | 1.07 | met |
-| jitter (jitter_ps, estimate, every bias line as transistors) | <= 5 ps at ss | model, impulse sensitivity and .noise |  | 8.22 |  | open |
-| lock_from_reset (lock_us, stretch) | <= 10 us | model | 8.02 | 8.43 | 7.59 | met (stretch) |
-| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | model | 8.24 | 11.57 | 8.32 | met |
-| quadrature (quad_err_deg) | <= 2 deg | schematic, mismatch seeds 1 to 4 | 30.42 | 129.16 | 23.05 | open |
-| quadrature_untrimmed (quad_err_untrimmed_deg, stretch) | printed | schematic, mismatch seeds 1 to 4 | 30.42 | 129.16 | 23.05 | printed |
-| duty (duty_err_pct) | <= 1.5 % | schematic, mismatch seeds 1 to 4 | 12.47 | 39.51 | 10.95 | open |
-| logic_failures (failures of 32 cases) | 0 cases | RTL around the model | 0 |  |  | met; the bring-up run is not built yet |
+| step_agreement (step_err_pct) | <= 20 % | model against the schematic's ten-cycle runs | 13.5 | 13.4 | 14.7 | met |
+| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 14, 16, 18) | 8 to 12 MHz | model | 11.21 | 8.22 | 11.18 | met |
+| peaking (peaking_db, same cases) | <= 1.5 dB | model | 0.78 | 0.66 | 1.08 | met |
+| jitter (jitter_ps, estimate, every bias line as transistors) | <= 5 ps at ss | model, impulse sensitivity and .noise |  | 7.62 |  | open |
+| lock_from_reset (lock_us, stretch) | <= 10 us | model | 8.10 | 8.31 | 7.73 | met (stretch) |
+| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | model | 8.32 | 8.36 | 8.74 | met |
+| quadrature (quad_err_deg) | <= 2 deg | schematic, mismatch seeds 1 to 4 | 49.24 | 75.03 | 57.66 | open |
+| quadrature_untrimmed (quad_err_untrimmed_deg, stretch) | printed | schematic, mismatch seeds 1 to 4 | 49.24 | 75.03 | 57.66 | printed |
+| duty (duty_err_pct) | <= 1.5 % | schematic, mismatch seeds 1 to 4 | 17.83 | 33.63 | 17.84 | open |
+| logic_failures (failures of 33 cases) | 0 cases | RTL around the model | 0 |  |  | met, with one listed miss (mode_jump_counts); the bring-up run is not built yet |
 | logic_setup, logic_hold, logic_drc | | | | | | flow not built |
 
-These are the figures of the CI run begun at 06:18 on 2026-12-24 on commit 3142ac3 (3405 s
-of wall time and 311.2 CPU-minutes on 8 cores, pending ci_budget, with the logic bench at
-95 CPU-s and each other bench's CPU in its document). pytest passed 527 cases with one
-listed miss. `signoff run` ended SIGNOFF FAIL with 21 of 29 items passed, for one reason
-alone: the step_agreement row passed at every corner while the pending list still held it,
-and the row has since left that list. Every other failure is on it. The design review reports a later clean-clone CI run of c0bc788 (begun at 08:24 on
-2026-12-24, 265 CPU-minutes, 3176 s on 8 cores) that ended SIGNOFF OPEN with 21 of 28 items
-and the same figures. That run is not in the project's own records. The rbuf bench fails
-when the search refuses a seed, which then keeps its middle codes, so the trimmed and
-untrimmed figures are equal where the worst seed was refused, and every seed was refused
-at every corner.
+These are the figures of the CI run begun at 03:09 on 2026-12-25 on commit ccef39d (3816 s
+of wall time and 347.7 CPU-minutes on 8 cores, pending ci_budget). pytest passed 545 cases
+with one listed miss, and `signoff run` ended SIGNOFF OPEN with 23 of 29 items passed. Every
+failure is on the pending list. The rbuf bench fails when the search refuses a seed, which
+then keeps its middle codes, so the trimmed and untrimmed figures are equal where the worst
+seed was refused, and every seed was refused at every corner. `make span` (crossings
+document) covers 3.0 to 4.5 GHz at both ends of temperature and supply at tt, ss and ff.
 
 ## Use
 
