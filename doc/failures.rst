@@ -131,16 +131,17 @@ Band 0 above 3.0 GHz hot at the high supply
    the bias block's own ibr of 33.7 uA (make crossing-map CORNER=ff begun at 01:32 on
    2026-12-25, commit 400d440), and cold_start_ff_hot_high_n12 on that map ended in
    band_fail. The range had been set at the sign-off ff corner, which is cold (2.447 GHz
-   there). Own runs of the held-open core at tt show where the rise comes from: on a fixed
-   20 uA ibr band 0's slow end went from 2.110 GHz at -40 C to 2.565 GHz at 125 C, from
-   1.796 to 2.092 GHz between 0.665 and 0.735 V, and ibr's own rise with temperature
-   (15.7 to 26.0 uA) added about 17 %. A flat ibr alone would still have left ff's hot end
-   above 3.0 GHz. Loads of 36 fins, which widen the swing, slowed band 31 at ss by 20 % but
-   band 0 at ff's hot end by only 11 % (3.003 GHz). An 18-fin MOS capacitor on each dcell
-   output was taken instead. Over both ends of temperature and supply at tt, ss and ff,
-   band 0 at vhi now reaches 2.707 GHz at the worst point and band 31 at vlo 5.131 GHz
-   (make span begun at 01:48 on 2026-12-25, crossings document), and the ring bench reads
-   2.705 GHz at ff for range_low_hot_high (own run of commit 8715b07 begun at 01:48).
+   there). Own runs of the held-open core (begun from 01:17 to 01:25 on 2026-12-25, commit
+   929cb67) show where the rise comes from. At tt on a fixed 20 uA ibr, band 0's slow end
+   went from 2.110 GHz at -40 C to 2.565 GHz at 125 C, and on its own ibr at -40 C from
+   1.796 to 2.092 GHz between 0.665 and 0.735 V. ibr's own rise with temperature (15.7 to
+   26.0 uA) added about 17 %, so a flat ibr alone would still have left ff's hot end above
+   3.0 GHz. Loads of 36 fins, which widen the swing, slowed band 31 at ss by 20 % but band 0
+   at ff's hot end by only 11 % (3.003 GHz). An 18-fin MOS capacitor on each dcell output
+   was taken instead. Over both ends of temperature and supply at tt, ss and ff, band 0 at
+   vhi now reaches 2.707 GHz at the worst point and band 31 at vlo 5.131 GHz (make span
+   begun at 01:48 on 2026-12-25, crossings document), and the ring bench reads 2.705 GHz at
+   ff for range_low_hot_high (CI run begun at 03:09 on 2026-12-25).
 
 Reads too short for the slower ring
    With the range capacitors band 0 falls to about 1.25 GHz (ss, -40 C, 0.665 V). The ring
@@ -150,7 +151,9 @@ Reads too short for the slower ring
    bench at ss (commit 8715b07) still stopped with "a band has no frequency", since band 12
    runs near 2.6 GHz there against a 0.65 ns read. The held-open map now reads codes below
    12 for 2 ns and codes 12 to 19 for 1 ns, and the modes bench reads band 0's slow end for
-   2.5 ns.
+   2.5 ns. kvco_linearity at ss then read 1.025 (CI run begun at 03:09 on 2026-12-25)
+   against 1.140 before, on covering bands that the slower ring moved up and with the longer
+   reads, and the two causes were not run apart.
 
 Split and tracking trim
 -----------------------

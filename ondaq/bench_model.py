@@ -657,9 +657,9 @@ def pump_dc_deck(setup, header, band, trk, levels, codes):
         raise ValueError(f"the pump's DC levels {volts} must rise in equal steps")
     step = float(spacing[0]) if spacing.size else 1.0
     lines = ["* pump current held up and down, fed by bias and split", f'.include "{header}"', setup.cells,
-             # The operating point fails at -40 C without the shunt and the looser abstol, and
-             # at tt with band 21 without cshunt too (the pump's current moved by under 1 ppm with it at
-             # 125 C, own runs of the decks of commit 7431765).
+             # The operating point fails at -40 C without the shunt and the looser abstol, and at
+             # tt with band 21 without cshunt too. cshunt moved the pump's current by under 1 ppm
+             # at 125 C (own runs begun at 02:40 on 2026-12-25 of the decks of commit 7431765).
              ".option rshunt=1e12 abstol=1e-10 cshunt=1e-17",
              "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties(),
              *bias_path(setup.netlist, band, trk), f"vhold vctl 0 {volts[0]:.5f}",

@@ -69,7 +69,7 @@ C {lab_pin.sym} 2080 420 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 2040 450 0 0 {name=l50 lab=outp}
 C {lab_pin.sym} 2080 480 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 2080 450 0 1 {name=l52 lab=vss}
-T {18 fins at 80 nm on each output, inverted over the whole swing: the ring runs 14 to 27 % slower, so band 0 at vhi stays under 3.0 GHz hot at 0.735 V on ff, while band 31 at vlo keeps 4.5 GHz with 14 % to spare at ss} 2170 440 0 0 0.2 0.2 {}
+T {18 fins at 80 nm, gate on each output: the load makes the ring run 14 to 27 % slower (make span), so band 0 at vhi stays under 3.0 GHz hot at 0.735 V on ff, while band 31 at vlo keeps 4.5 GHz with 14 % to spare at ss} 2170 440 0 0 0.2 0.2 {}
 C {nfet.sym} 2060 570 0 0 {name=N10 model=nmos_lvt l=80n nfin=18}
 C {lab_pin.sym} 2080 540 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 2040 570 0 0 {name=l54 lab=outn}
