@@ -79,6 +79,15 @@ count-core: venv netlist
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/runs/count_core_$(CORNER) $(PYTHON) -u -m ondaq.bench_count --core \
 		| tee build/runs/count_core_$(CORNER)/bench.log
 
+# bandsearch's probe counts at vmid in the whole core, at the loop bench's band and the two
+# above it, outside CI; HOLD_LOW=1 keeps the pfd running, as it ran before hold
+.PHONY: forced-counts
+FORCED_RUN = build/runs/forced_$(CORNER)$(if $(HOLD_LOW),_holdlow)
+forced-counts: venv netlist
+	@mkdir -p $(FORCED_RUN)
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(FORCED_RUN) $(PYTHON) -u -m ondaq.bench_forced $(if $(HOLD_LOW),--hold-low) \
+		2>&1 | tee $(FORCED_RUN)/bench.log
+
 # the band map at 125 C and 0.735 V at one corner, for the tile data, outside CI
 .PHONY: crossing-map
 crossing-map: venv netlist

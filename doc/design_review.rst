@@ -560,3 +560,9 @@ added DR42 to DR48. Where a later case changes an earlier one, the later one sta
        in band_fail.
      - MOS capacitors on each ring output lower the ring's range.
      - ring bench row range_low_hot_high; make span; cold_start_ff_hot_high_n12
+   * - DR50
+     - serious
+     - The running pump pulled forced vctl through the 300 kohm string, and vctl took
+       1 us to settle, so counts misread bands.
+     - hold resets the pfd while frc forces, with a 2.5 kohm string.
+     - make forced-counts, forced_tap_error

@@ -785,6 +785,80 @@ Mode jump unseen by the counts on the slower map
    On the former map the case passed by 0.9 %. Not fixed, listed as a miss of the logic
    bench (pending mode_jump_counts).
 
+Forced counts pulled by the pump
+   While ``frc`` forced vctl through the 300 kohm string, the pfd and pump kept running on
+   ck_div, and the pump's current through the string closed the loop during each count.
+   ``make forced-counts`` at ss with the pfd running (``HOLD_LOW=1``, run begun at 12:52
+   on 2026-12-25, commit 632b688) counted bands 27, 28 and 29 as 64, 64 and 64 against
+   63.48, 65.30 and 67.12 held open at vmid, with vctl and the vmid tap pulled to 0.277,
+   0.370 and 0.459 V. In the logic bench with the tile's pump driving the string and the
+   former waits (run begun at 12:41 on branch s12-rtl), N = 18 ended in band_fail after
+   three mode jumps at tt and ff and locked band 28 after one at ss. The pfd now has a
+   ``hold`` input, high exactly while ``frc`` is not 00, which keeps both flip-flops in
+   reset. With it the same bench counted 63, 65 and 67 on those bands at ss, 61, 63 and 66
+   at tt and 63, 65 and 67 at ff, each within one edge of its band held open and on the same
+   side of 64 (loop document, Forced reads).
+
+Forced vctl settling through the string
+   A forced vctl reached its tap through the tap's 63 to 74 kohm and R1 into C1, about
+   0.8 us, while each count began 16 cycles (64 ns) after the move. On the 300 kohm string
+   the forced-read run put the mean vctl 145.6 and 162.7 mV off vmid over the first probe
+   at tt and ss, and up to 50.4 and 65.3 mV off the taps over the bracket counts (runs
+   begun at 14:04 on 2026-12-25, commit 97b7767, today's deck on commit 60dd050's bias
+   block). In the logic bench the case forced_settle_ss_n12 ended in band_fail at band 14
+   (run begun at 12:41). The string is now 2.5 kohm, and a count waits FORCE_SETTLE = 64
+   cycles after each move of ``frc``. The same deck now reads 0.28, 0.56 and 0.11 mV over
+   the bracket counts and 1.18, 2.39 and 0.34 mV over the first probe at tt, ss and ff
+   (loop bench runs begun at 14:33, commit 8413abe).
+
+Settling run lost with an OA21 hold gate
+   The first hold gate was an OA21 on the flip-flops' qn outputs with an inverter for hold.
+   With it the settling run at tt lost the time step 68 ns in at 6 and 5 ps, with
+   singular-matrix warnings at cp's nodes, and at 92 ns under gear at 6 ps. Without the
+   inverter it failed at the same 68 ns (loop bench run begun at 13:36 on 2026-12-25,
+   commit 1938316, and trial decks begun at 14:19 and 14:25). One AOI21 on the q outputs
+   ran the same deck at 6 ps past 270 ns, where the trial was stopped, and is now the gate.
+   The loop bench with it (runs begun at 14:33 on 2026-12-25, commit 8413abe) ran every
+   settling run at its first step, 6 ps at tt and ss and 4 ps at ff, and read step_err
+   16.86, 18.06 and 16.83 % at tt, ss and ff, where the CI run begun at 03:09 on commit
+   ccef39d read 13.5, 13.4 and 14.7 %. Why it rose was not traced.
+
+String switch on the start-up enable
+   The 2.5 kohm string's 512-fin switch first had its gate on enb beside the start-up
+   switches. At ff the loop bench then read step_err 23.30 % and spur -45.80 dBc with the
+   300 kohm string and that switch, against 14.68 % and -54.16 dBc on commit 60dd050 (runs
+   begun at 12:36 and 13:05 on 2026-12-25). A 512-fin PMOS alone hung on enb gave 23.84 %
+   and -44.41 dBc, and 1 fF more on the string's top 14.69 % and -54.16 dBc. With the gate
+   load, the split's ibcp 20 ns after a start from ramped supplies read 4.762 against
+   4.749 uA, so the load moved the start-up that the ten-cycle runs begin from (pending
+   held_open_start_drift). The switch now has its own inverter from en, and the loop bench
+   at ff reads 16.83 % and -57.82 dBc (run begun at 14:33, commit 8413abe).
+
+Pump decks lost with the hold gate and the stiff string
+   The CI run begun at 15:23 on 2026-12-25 (commit eda33fe) lost the model bench at ss and
+   ff. The pump's DC deck icp_cold_16 (ss models at -40 C) failed its operating point after
+   singular-matrix warnings at cp's MOS capacitors N15 and N21 with bands 27 and 28, and
+   went through with bands 26 and 30, with commit 60dd050's bias block, or with the string's
+   switch on enb. Solver options, nodesets of a few nodes, NMOS capacitors in place of N15
+   and N21 and a 1 Gohm-shunted seed each failed at one of those bands; ngspice's transient
+   operating point returned unsettled currents; plain capacitors carried the deck (trial
+   decks begun at 17:01 and from 17:27 to 17:36). A failed
+   operating point now reruns the deck from a .nodeset of the same circuit 20 ns after a
+   supply ramp; bands 27 and 28 then read Icp within 0.2 ppm of band 26 (runs begun at
+   17:36 and 17:38). The transfer deck pump_vmid at ff lost the time step at the first
+   reference edge, where ref and ck_div rise together and the AOI21 resets both flip-flops,
+   at 5 ps with bands 18 to 20 and at 2 ps with band 19, and went through at 1 ps (trial
+   decks begun at 17:03). It now repeats once at 1 ps after a lost step; the model bench at
+   ff took it (run begun at 17:10, pump_vmid_step_ps 1).
+
+Buffer stuck on a new mismatch draw
+   The bias block's two new transistors (X5) come before the buffers in the mismatch draw,
+   so every seed's buffers took new offsets. At ff, seed 2's I buffer then stayed high at
+   the middle codes, ck_i between 0.731 and 0.734 V while ph1 swung 0.53 to 0.73 V, and
+   the search refused it (rbuf bench run begun at 17:10 on 2026-12-25). The buffers' input
+   offset is of the order of the ring's swing (pending cml2cmos_swing); this seed was not
+   traced further. It stays in, unmeasured (pending quadrature and duty).
+
 Simulator traps
 ---------------
 

@@ -29,6 +29,21 @@ up, and a band whose slow end is above the target moves one code down, and the c
 repeated. When the moves reverse, or reach code 0 or the top code, no band brackets the
 target, and the search stops with ``band_fail`` and vctl held at vmid.
 
+While ``frc`` forces vctl, ``hold`` keeps both flip-flops of the pfd in reset, so up and dn
+stay low and the pump is off. The dividers already run during the search, and a pump left
+running on ck_div would push its current through the string's Thevenin resistance and close
+the loop through it, pulling every count towards the target. ``hold`` comes from its own
+flop in the sequencer and is high exactly while ``frc`` is not 00.
+
+A forced vctl reaches its tap through the string's Thevenin resistance Rth plus R1 into C1,
+so it settles with (Rth + R1) C1. Rth = x (1 - x) rstring at the tap's share x of vdd
+(0.30, 0.45 and 0.60). A count therefore waits FORCE_SETTLE = 64 cycles (256 ns) after
+``frc`` moves, and the first probe after a start waits as long, because at a restart the
+core's ``frc`` comes to vmid from 00. Band moves alone wait SETTLE = 16 cycles. The wait
+assumes a stiff string, whose Rth is small against R1 (20 kohm). vctl then follows the tap
+at once apart from the share Rth/(Rth + R1) of the step, which settles with a time constant
+near R1 C1 (190 ns at tt).
+
 Counting ck_half keeps the bracket check fine at 512 cycles. One edge in 256 x N counts
 (3072 to 4608) is 0.03 % or less, where a 512-cycle count of ck_div would resolve only
 0.2 %. The two reads add 10 cycles (40 ns) to the search. No register carries the counts,
@@ -192,6 +207,9 @@ Ports
    * - frc[1:0]
      - out
      - 00 loop, 01 vctl at vlo, 10 at vmid, 11 at vhi
+   * - hold
+     - out
+     - pfd's flip-flops in reset, high exactly while frc is not 00
    * - count_run, count_rstn
      - out
      - ripple counter's enable and clear (low)
@@ -286,7 +304,14 @@ builds ``tests/logic/tb_top.sv`` on Icarus and runs the cocotb cases of
 ``failures``. In the testbench a behavioural oscillator makes ck_div, and cocotb sets its
 half period once a reference cycle from the tile model in ``ondaq/tile.py``. The tile
 model carries vctl through the sampled loop of ``ondaq/model.py`` once the loop is
-released, and its passive spread is each corner's.
+released, and its passive spread is each corner's. While ``frc`` forces vctl, the tile
+drives it from the tap through Rth, with rstring and the tap shares read from the
+``.param`` line of ``xschem/bias.sch`` and R1, C1 and C2 from ``xschem/lpf.sch``. If
+``hold`` is low meanwhile, the tile also runs the pump on ck_div into the string through the
+sampled loop. ``Tile(exact_forcing=True)`` puts vctl on the tap at once instead, for
+comparison. ``--force-settle CYCLES`` builds the bench with another FORCE_SETTLE and
+``--hold-low`` shows the tile hold low whatever the RTL drives. Both are for comparison runs
+with ``--case`` only.
 
 The tile model reads its figures from ``tests/cases/tile_gains.json``, which ``make
 tile-data`` generates from one ring bench run and one model bench run at each of tt, ss
@@ -307,8 +332,8 @@ vmid), and the tile scales it by the ring's current against the search's, taken 
 map and the trk curve through f ~ I^0.63, so it follows trk and vctl as the mirror does.
 The file in the tree still holds runs of the former pump, which give ``icp_per_code_ua``
 (Icp = icp x unit), and until runs of the self-biased pump replace them the tile takes
-that pump's current at code 16 as the middle of the ratio. The trk slew,
-the taps and the slow mode's 0.75 of the fast frequency are design values kept in
+that pump's current at code 16 as the middle of the ratio. The trk slew
+and the slow mode's 0.75 of the fast frequency are design values kept in
 ``ondaq/tile.py``. The sensor's gains there are still those of the former dsense (2 vdd a
 unit of duty, and 10 % of duty and 16 degrees over the 16 trim codes). dsense now reads a
 clock against vdd/2, which gives vdd a unit, and the outbuf bench at tt read 0.684 V a unit
@@ -343,6 +368,13 @@ is mode_jump_counts (design failures, Mode jump unseen by the counts on the slow
    * - cold_start_ff_hot_high_n12
      - The same at N = 12 on ff's map at 125 C and 0.735 V, where band 0 alone reaches
        3.0 GHz
+   * - forced_counts_on_taps_CORNER
+     - Lock from reset at tt, ss and ff with N = 18, the pump driving the string whenever
+       hold is low: every probe count within 1.5 edges and every bracket count within 2 edges
+       of the count with vctl on its tap, band_done, no mode jump, a bracketing band
+   * - forced_settle_ss_n12
+     - The same at ss with N = 12 and the pump kept out of the string, so that the settling
+       through the string is judged alone
    * - odd_ndiv_refused
      - NDIV = 15 and a write of ID refused with PSLVERR
    * - calibration_refused

@@ -513,6 +513,132 @@ as before, and the ten-cycle runs took the same number of time points but more C
      - 1222
      - 1676
 
+Forced reads
+------------
+
+Every count of the band search is made with ``frc`` forcing vctl to a tap of the bias
+block's string and with ``hold`` keeping the pfd in reset (logic document, Band search).
+The string is 2.5 kohm, so a tap's Thevenin resistance (0.62 kohm or less) is small
+against R1 and vctl sits at its tap while C1 charges behind R1.
+
+The forced-read run checks this on transistors at each corner. It holds the bias block,
+split, pump and filter as ``core.spice`` wires them, with up and dn low as ``hold`` leaves
+them, and steps ``frc`` as bandsearch does, with the waits and count lengths read from
+``rtl/bandsearch.sv`` and ``rtl/seq.sv``. A second bias block that nothing loads gives the
+open taps. The run starts from zero supplies, so the first 64-cycle probe at vmid comes
+about 80 cycles after the search starts, while C1 still charges. Then come the 512-cycle
+counts at vlo and vhi and a second count at vlo, as after a missed bracket, which is the
+largest step. The figures are the mean vctl over each count against its open tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - figure (mV)
+     - tt
+     - ss
+     - ff
+   * - first probe at vmid (forced_probe_error, at most 5)
+     - 1.18
+     - 2.39
+     - 0.34
+   * - bracket counts at vlo, vhi and vlo again, worst (forced_tap_error, at most 1)
+     - 0.28
+     - 0.56
+     - 0.11
+
+One edge of a 512-cycle count of ck_half is 0.4 to 0.5 mV of vctl, and one edge of a
+64-cycle probe of ck_div about 28 mV, at the covering bands' Kvco of up to 2.54 GHz/V (ring
+bench in the CI run begun at 03:09 on 2026-12-25), which sets the two rows. The figures are from the loop bench runs begun at 14:33 on 2026-12-25 (commit 8413abe).
+
+``make forced-counts`` counts the probes on the whole transistor core. It takes the loop
+bench's band and the two above it at N = 18, holds vctl at vmid through ``frc`` with the
+reference and dividers running, and counts ck_div over bandsearch's probe window (SETTLE
+cycles, then 64). Each count must lie within one edge of the held-open core's frequency at
+vmid and on the same side of 64 (not judged where the expectation lies between 64 and 65).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner, band
+     - held open (GHz)
+     - expected
+     - count
+     - mean vctl (V)
+     - vmid tap (V)
+     - verdict
+   * - tt, 21
+     - 4.316
+     - 61.38
+     - 61
+     - 0.3128
+     - 0.3128
+     - met
+   * - tt, 22
+     - 4.474
+     - 63.62
+     - 63
+     - 0.3128
+     - 0.3128
+     - met
+   * - tt, 23
+     - 4.633
+     - 65.89
+     - 66
+     - 0.3128
+     - 0.3128
+     - met
+   * - ss, 27
+     - 4.463
+     - 63.47
+     - 63
+     - 0.2963
+     - 0.2963
+     - met
+   * - ss, 28
+     - 4.591
+     - 65.30
+     - 65
+     - 0.2963
+     - 0.2963
+     - met
+   * - ss, 29
+     - 4.719
+     - 67.12
+     - 67
+     - 0.2963
+     - 0.2963
+     - met
+   * - ff, 18
+     - 4.374
+     - 62.21
+     - 63
+     - 0.3289
+     - 0.3289
+     - met
+   * - ff, 19
+     - 4.552
+     - 64.74
+     - 65
+     - 0.3289
+     - 0.3289
+     - met
+   * - ff, 20
+     - 4.735
+     - 67.34
+     - 67
+     - 0.3289
+     - 0.3289
+     - met
+
+The runs were begun at 13:58 on 2026-12-25 at ss (commit 2ff5b21) and at 14:11 at tt and ff
+(commit e1c3c7e with the loop bench's settling retry and the documents not yet committed),
+on the pfd's former hold gate, an OA21 that held the reset exactly as the present AOI21
+does. They took 3.0, 3.1 and 3.9 CPU-hours at ss, tt and ff, partly beside other runs.
+With the pfd running (``HOLD_LOW=1``) the same bench at ss counted 64 on every band (design
+failures, Forced counts pulled by the pump).
+
 Whole transistor loop
 ---------------------
 

@@ -47,15 +47,17 @@ def junit_results(path):
     return results
 
 
-def cocotb_cases(folder, testcase=None):
-    """Build the testbench on Icarus and run the cocotb cases; returns (results, figures)."""
+def cocotb_cases(folder, testcase=None, force_settle=None, hold_low=False):
+    """Build the testbench on Icarus and run the cocotb cases; returns (results, figures).
+    force_settle and hold_low make the comparison builds of the options below."""
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
     build = folder / "sim_build"
+    defines = {} if force_settle is None else {"FORCE_SETTLE": int(force_settle)}
     runner.build(sources=[*RTL, CASES / "tb_top.sv"], hdl_toplevel="tb_top", build_dir=build,
-                 timescale=("1ps", "1fs"), build_args=["-Wall", "-Wno-timescale"], always=True,
-                 log_file=folder / "build.log")
+                 timescale=("1ps", "1fs"), build_args=["-Wall", "-Wno-timescale"], defines=defines,
+                 always=True, log_file=folder / "build.log")
     results_xml = folder / "results.xml"
     results_xml.unlink(missing_ok=True)
     log = folder / "cases.log"
@@ -65,7 +67,8 @@ def cocotb_cases(folder, testcase=None):
             sys.path.insert(0, path)
     try:
         runner.test(test_module="ctrl_cases", hdl_toplevel="tb_top", build_dir=build, test_dir=folder,
-                    results_xml=str(results_xml), seed=1, testcase=testcase, log_file=log)
+                    results_xml=str(results_xml), seed=1, testcase=testcase, log_file=log,
+                    extra_env={"LOGIC_HOLD_LOW": "1"} if hold_low else {})
     except SystemExit:
         pass
     if not results_xml.exists():
@@ -155,7 +158,16 @@ def judge(rows, listed):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", action="append", help="run only these cocotb cases")
+    parser.add_argument("--force-settle", type=int, metavar="CYCLES",
+                        help="comparison only: build with bandsearch's FORCE_SETTLE at CYCLES")
+    parser.add_argument("--hold-low", action="store_true",
+                        help="comparison only: the tile sees hold low whatever the RTL drives")
     arguments = parser.parse_args(arguments)
+    comparison = {}
+    if arguments.force_settle is not None:
+        comparison["force_settle"] = arguments.force_settle
+    if arguments.hold_low:
+        comparison["hold_low"] = True
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -164,7 +176,7 @@ def main(arguments=None):
     # a results file with no case stops the bench, where a crash only fails its row
     rows = []
     try:
-        results, figures = cocotb_cases(folder, arguments.case)
+        results, figures = cocotb_cases(folder, arguments.case, **comparison)
     except ResultsError as error:
         print(f"logic bench failed: no cocotb cases: {error}", file=sys.stderr)
         return 1
@@ -199,6 +211,8 @@ def main(arguments=None):
         print(f"{label}  {name}" + ("" if passed else f": {message}"))
     for name, value in figures.items():
         print(f"{name} = {value:g}")
+    if comparison:
+        print("comparison run: " + ", ".join(f"{name} {value}" for name, value in comparison.items()))
     failures = sum(passed is False for _, passed, _ in rows)
     print(f"cases = {len(rows)}")
     print(f"listed_misses = {kept}")

@@ -68,6 +68,12 @@ RELEASE = 11.0e-9
 CORE_STEP = 5e-12
 COLD_CORE_STEP = 4e-12
 
+# A lost time step repeats every core run 1 ps finer, once. With a former hold gate in the
+# pfd the late run at ff lost the step at 4 ps, 28 ns in, on the tie driver's internal node
+# (own loop bench run begun at 13:36 on 2026-12-25).
+CORE_STEP_RETRY = 1e-12
+CORE_STEP_RETRIES = 1
+
 # The model bench's held-open runs keep their own steps.
 MAX_STEP = 3e-12
 COLD_STEP = 2e-12
@@ -79,6 +85,11 @@ COLD_STEP = 2e-12
 # on 2026-12-23, and the 4 ps setting from its run at ff begun at 12:43.
 SETTLING_STEP_MAX = 6e-12
 COLD_SETTLING_STEP_MAX = 4e-12
+
+# A lost time step repeats the settling run up to twice, each time 1 ps finer. With a former
+# hold gate in the pfd it lost the step at tt at 6 and 5 ps, 68 ns in, on the en driver's
+# internal node, and went through at 4 ps (own runs begun at 13:36 and 14:08 on 2026-12-25).
+SETTLING_RETRIES = 2
 
 # held-open probe: vctl at vlo for the start, then a plateau at each of vlo, vmid, vhi from
 # SETTLED on. After a vctl step the frequency rings at about 0.45 ns for about 1 ns, and
@@ -263,16 +274,19 @@ def read_state(path):
 
 
 def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, release=None, ref_at=None,
-              vectors=CORE_VECTORS, data="core.txt", stop_on_div=False, state=None, save_state=None, count=None):
+              vectors=CORE_VECTORS, data="core.txt", stop_on_div=False, state=None, save_state=None, count=None,
+              frc=0, hold=None):
     """The whole core at a static band code. vctl_wave forces vctl from a source (held open);
     otherwise vctl starts at vctl on the filter. The dividers leave reset at release, and the
     reference's first rising edge is due at ref_at. With state the run restarts at RESTART from
     the node voltages in that file, and its times are counted from RESTART; save_state writes
     the node voltages at the end. A held-open run carries the reduced core when setup.reduced.
     The ripple counter stays cleared and stopped unless count gives (time, bit) changes of
-    count_rstn and count_run."""
+    count_rstn and count_run. frc forces vctl to a tap, and hold follows it as ondaq_ctrl
+    drives it unless given."""
     fixed = {name: drive.static_code(name, width, value) for name, width, value in
-             (("band", 5, code), ("icp", 5, icp), ("frc", 2, 0), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
+             (("band", 5, code), ("icp", 5, icp), ("frc", 2, frc), ("msel", 2, MSEL), ("trim", 4, 8), ("sel", 2, 2))}
+    hold_net = "tie_one" if (frc != 0 if hold is None else hold) else "tie_zero"
     trims = " ".join([fixed["trim"]] * 4)
     start = RESTART if state is not None else 0.0
     core = sim.ROOT / "spice" / "core.spice"
@@ -311,7 +325,8 @@ def core_deck(setup, title, code, stop, icp=0, vctl=None, vctl_wave=None, releas
 
     if vctl_wave is not None:
         lines.append(f"vctl vctl 0 pwl({vctl_wave})")
-    lines += [f"xcore ref en {reset} {fixed['band']} {drive.static_code('trk', 6, 32)} {fixed['icp']} {fixed['frc']} {fixed['msel']}",
+    lines += [f"xcore ref en {reset} {fixed['band']} {drive.static_code('trk', 6, 32)} {fixed['icp']} {fixed['frc']} {hold_net} "
+              f"{fixed['msel']}",
               f"+ {trims}",
               f"+ {fixed['sel']} tie_zero tie_zero {controls} ck_i ck_ib ck_q ck_qb ck_div",
               f"+ {half_count} mode cmpout vctl_lo vctl_hi bgood vctl vdd 0 core",
@@ -357,7 +372,7 @@ def reference_delay(setup):
     lines = ["* reference driver delay", f'.include "{setup.header}"', setup.cells, OPTIONS,
              "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *ties(),
              *clock("ref", F_REF, 1e-9),
-             "xpfd ref tie_zero up upb dn dnb vdd 0 pfd",
+             "xpfd ref tie_zero tie_zero up upb dn dnb vdd 0 pfd",
              f".ic v(xpfd.qnr)={vdd} v(xpfd.qnf)={vdd} v(xpfd.x1.x)={vdd} v(xpfd.x2.x)={vdd}",
              ".tran 1p 3n 0 1p",
              ".control", *sim.save_lines(["v(ref)"]), "run", "rusage all",
@@ -493,6 +508,18 @@ def mean_period(t, clock, level, start, stop):
     return 1.0 / measure.frequency(t, clock, level, start, stop)
 
 
+def stepped_runs(setup, band):
+    """transistor_runs, repeated whole at a step CORE_STEP_RETRY finer when a run loses the
+    time step, so that the on-time and late runs keep one step. Returns the retries too."""
+    for retries in range(CORE_STEP_RETRIES + 1):
+        try:
+            return (*transistor_runs(setup, band), retries)
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error) or retries == CORE_STEP_RETRIES:
+                raise
+            setup.step -= CORE_STEP_RETRY
+
+
 def transistor_runs(setup, band):
     """Ten reference cycles started in lock, on time and 30 ps late, and their difference."""
     first = pilot(setup, band)
@@ -580,7 +607,7 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
     lines += ["xbias en ibr ibbi ibbq ibb3 vlo vtl vmid vth vhi bgood vdd 0 bias",
               f"xsplit {drive.static_code('band', 5, band['code'])} {drive.static_code('trk', 6, 32)} bgood ibr vctl "
               "vbm vba vbl ibcp vdd 0 split",
-              "xpfd ref ck_div up upb dn dnb vdd 0 pfd",
+              "xpfd ref ck_div tie_zero up upb dn dnb vdd 0 pfd",
               f"xcp up upb dn dnb {drive.static_code('icp', 5, band['icp'])} {drive.static_code('frc', 2, 0)} ibcp vctl "
               "vlo vmid vhi vdd 0 cp",
               "xlpf vctl 0 lpf",
@@ -600,6 +627,107 @@ def stand_in_deck(setup, band, delay_cycles, first_div, ref_at, stop):
     return "\n".join(lines) + "\n"
 
 
+# forced reads
+
+FORCED_STEP = 1e-9
+FORCED_BIAS_UP = 10e-9
+
+# A kit driver loses the time step on the supply ramp and at each frc move at the steps
+# that the rest of the run takes, so an idle source puts a time point every 10 ps until the
+# bias is up and around each move.
+PACE_STEP = 10e-12
+PACE_AROUND = (-0.2e-9, 3e-9)
+
+
+def search_parameters():
+    """bandsearch's and seq's waits and count lengths, read from the RTL."""
+    names = {"bandsearch": ("SETTLE", "FORCE_SETTLE", "STEP_CYCLES", "SEARCH_LOG2", "KVCO_LOG2", "READ_WAIT"),
+             "seq": ("BIAS_WAIT",)}
+    try:
+        return {name: model.rtl_parameter(module, name) for module, found in names.items() for name in found}
+    except ValueError as error:
+        raise sim.SimulationError(str(error)) from None
+
+
+def forced_schedule(rtl):
+    """frc moves and count windows (s) as bandsearch makes them: the probes at vmid from the
+    search's start (the ramp to the first probe's code 8, then six probes), the bracket counts
+    at vlo and vhi, and a second count at vlo after a missed bracket, the largest step."""
+    cycle = T_REF
+    probe = (1 << rtl["SEARCH_LOG2"]) * cycle
+    count = (1 << rtl["KVCO_LOG2"]) * cycle
+    wait = (rtl["FORCE_SETTLE"] + 1) * cycle
+    first = max(8 * rtl["STEP_CYCLES"] + rtl["SETTLE"], rtl["FORCE_SETTLE"])
+    start = FORCED_BIAS_UP + (rtl["BIAS_WAIT"] + first + 1) * cycle
+    windows = [("vmid", start, start + probe)]
+    moment = start + 6 * probe + 5 * (rtl["SETTLE"] + 1) * cycle
+    moves = [(0.0, 2)]
+    for level, code in (("vlo", 1), ("vhi", 3), ("vlo2", 1)):
+        moves.append((moment, code))
+        windows.append((level, moment + wait, moment + wait + count))
+        moment += wait + count + (rtl["READ_WAIT"] + 1) * cycle
+    return moves, windows, windows[-1][2]
+
+
+def forced_deck(setup, band, moves, windows, stop):
+    """Bias block, split, pump and filter as core.spice wires them, the pump idle as hold leaves
+    it, frc stepped by kit buffers, and a second bias block that nothing loads for the open taps."""
+    from . import bench_model
+    netlist = setup.netlist
+    ramp = f"pwl(0 0 {RAMP:.3g} {{vdd}})"
+    frc = {bit: [(moment, (code >> bit) & 1) for moment, code in moves] for bit in (1, 0)}
+    controls = {f"icp{bit}": "tie_one" if (band["icp"] >> bit) & 1 else "tie_zero" for bit in range(5)}
+    controls |= {"up": "tie_zero", "upb": "tie_one", "dn": "tie_zero", "dnb": "tie_one", "frc1": "frc1", "frc0": "frc0"}
+    open_nodes = {port: f"open_{port}" for port in bench_model.ports(netlist, "bias")}
+    lines = ["* forced reads: bandsearch's frc moves with the pump idle", f'.include "{setup.header}"', setup.cells,
+             OPTIONS, ".option method=gear",
+             f"vdd vdd 0 {ramp}", f"vdrv vdrv 0 {ramp}", *ties(), *stepped("en", [(0.0, 0), (EN_AT, 1)]),
+             *stepped("frc1", frc[1]), *stepped("frc0", frc[0]),
+             pace([(0.0, FORCED_BIAS_UP)] + [(moment + PACE_AROUND[0], moment + PACE_AROUND[1]) for moment, _ in moves[1:]]),
+             *bench_model.bias_path(netlist, band["code"], 32, enable="en"),
+             bench_model.pump_line(netlist, controls), "xlpf vctl 0 lpf",
+             bench_model.wired(netlist, "bias", "xopen", open_nodes | {"en": "en", "vdd": "vdd", "vss": "0"}),
+             *[f"rload_open_{port} open_{port} 0 10k" for port in ("ibr", "ibbi", "ibbq", "ibb3", "ibcp")
+               if port in open_nodes],
+             f".tran 10p {stop:.6g} 0 {FORCED_STEP:.3g} uic", ".control", "run", "rusage all"]
+    for level, begin, end in windows:
+        tap = level.rstrip("2")
+        lines += [f"meas tran {level}_vctl avg v(vctl) from={begin:.6g} to={end:.6g}",
+                  f"meas tran {level}_open avg v(open_{tap}) from={begin:.6g} to={end:.6g}",
+                  f"meas tran {level}_tap avg v({tap}) from={begin:.6g} to={end:.6g}",
+                  f"let {level}_error = ({level}_vctl - {level}_open) * 1e3",
+                  f"let {level}_moved = ({level}_tap - {level}_open) * 1e3",
+                  f"print {level}_error {level}_moved"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pace(spans):
+    """An idle source with a corner every PACE_STEP over each (begin, end) span, and its load."""
+    points = []
+    for begin, end in spans:
+        corners = int(round((end - begin) / PACE_STEP))
+        points += [(begin + index * PACE_STEP, 1e-3 * (index % 2)) for index in range(corners + 1)]
+    return "vpace pace 0 pwl(" + " ".join(f"{moment:.7g} {value:g}" for moment, value in points) + ")\nrpace pace 0 1k"
+
+
+def forced_reads(setup, band):
+    """Mean vctl over each of bandsearch's forced counts against its tap left open (mV): the
+    first probe at vmid, made while C1 still charges from the start, and the bracket counts."""
+    moves, windows, stop = forced_schedule(search_parameters())
+    _, found = setup.run(forced_deck(setup, band, moves, windows, stop), "forced")
+    figures = {}
+    for level, _, _ in windows:
+        for kind in ("error", "moved"):
+            key = f"{level}_{kind}"
+            if key not in found:
+                raise sim.SimulationError(f"the forced-read run printed no {key}")
+            figures[f"forced_{level}_{'error' if kind == 'error' else 'tap_moved'}_mv"] = found[key]
+    figures["forced_probe_error_mv"] = abs(figures["forced_vmid_error_mv"])
+    figures["forced_tap_error_mv"] = max(abs(figures[f"forced_{level}_error_mv"]) for level, _, _ in windows[1:])
+    return figures
+
+
 def settling_run(setup, band, div_lag):
     """Settling from the declared step with the fitted ring and dividers: lock_ns. ck_div lags
     the ring's edge as the transistor dividers' does (modulo a ring period)."""
@@ -610,12 +738,20 @@ def settling_run(setup, band, div_lag):
     cycles = delay_cycles + N * np.ceil((SETTLING_START * f_preset - delay_cycles) / N)
     first_div = cycles / f_preset
     ref_at = first_div - SETTLING_PHASE_STEP
-    setup.run(stand_in_deck(setup, band, delay_cycles, first_div, ref_at, ref_at + (SETTLING_CYCLES + 0.25) * T_REF),
-              "settling")
+    for retries in range(SETTLING_RETRIES + 1):
+        try:
+            setup.run(stand_in_deck(setup, band, delay_cycles, first_div, ref_at,
+                                    ref_at + (SETTLING_CYCLES + 0.25) * T_REF), "settling")
+            break
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error) or retries == SETTLING_RETRIES:
+                raise
+            setup.settling_step -= CORE_STEP_RETRY
     t, waves = sim.read_wrdata(setup.folder / "settling.txt", ["ref", "ck_div", "vctl"])
     # the last reference edge may have no ck_div edge after it within the run
     edges, errors = measure.phase_error(t, waves["ref"], waves["ck_div"], setup.vdd / 2, stop=t[-1] - T_REF / 2)
-    figures = {"first_error_ps": errors[0] * 1e12, "settling_cycles": float(edges.size)}
+    figures = {"settling_retries": float(retries), "settling_step_ps": setup.settling_step * 1e12,
+               "first_error_ps": errors[0] * 1e12, "settling_cycles": float(edges.size)}
     if abs(errors[0] - SETTLING_PHASE_STEP) > STEP_TOLERANCE:
         raise sim.SimulationError(f"settling run: first error {errors[0] * 1e12:.1f} ps, "
                                   f"{SETTLING_PHASE_STEP * 1e12:.0f} ps declared")
@@ -693,8 +829,13 @@ def main():
          / (2 * np.pi * N) / 1e6)
 
     # transistor run: ten cycles in lock, on time and 30 ps late
-    figures, first = transistor_runs(setup, band)
+    figures, first, retries = stepped_runs(setup, band)
+    show("core_step_retries", retries)
+    show("core_step_ps", setup.step * 1e12)
     for name, value in figures.items():
+        show(name, value)
+
+    for name, value in forced_reads(setup, band).items():
         show(name, value)
 
     # settling run: behavioural ring and dividers fitted to the core above

@@ -75,6 +75,23 @@ ENDS = {"cold": (-40.0, 0.735), "hot": (125.0, 0.665)}
 # with two cycles on time and one skew a cycle (ck_div's edge minus the reference's) for the
 # dead zone and the reset pulse
 PUMP_WARMUP = 2
+
+# A lost time step repeats the pump's transfer run once at 1 ps. At ff it lost the step at
+# the first reference edge (singular matrix in the pump's capacitors N15 and N21) at 5 ps
+# with bands 18 to 20 and at 2 ps with band 19, and went through at 1 ps with each (own
+# runs begun at 17:03 on 2026-12-25).
+PUMP_RETRY_STEP = 1e-12
+
+# A pump DC deck whose operating point fails is run again from a seed: the same circuit
+# started from ramped supplies, whose state after SEED_TIME gives .nodeset values. At ss,
+# -40 C and bands 27 and 28 the operating point failed after singular-matrix warnings in the
+# pump's capacitors N15 and N21; no solver option tried carried it (own runs begun at 17:01
+# and from 17:27 to 17:32 on 2026-12-25 of the icp_cold_16 deck), and a seed 1 Gohm-shunted
+# DC deck failed at band 28 too. Seeded from 50 and 20 ns, bands 27 and 28 read Icp within
+# 0.2 ppm of band 26's, which needs no seed (runs begun at 17:36 and 17:38).
+SEED_TIME = 20e-9
+SEED_LAST = 40e-12
+OP_FAILED = "operating point could not be simulated"
 PUMP_CYCLES = [0.0] * PUMP_WARMUP + [x * 1e-12 for x in (0, -20, -5, 5, 20)]
 
 # ISF: small charge kicks into ph1p, spaced by a golden-ratio share of the period on top of
@@ -644,12 +661,14 @@ def pump_controls(code, up, dn, level_nodes=True):
     return {name: f"c_{name}" for name in held} | {"frc1": "tie_zero", "frc0": "tie_zero"}
 
 
-def pump_dc_deck(setup, header, band, trk, levels, codes):
+def pump_dc_deck(setup, header, band, trk, levels, codes, nodeset=(), seed=None):
     """The pump held down and then up at each vctl level and icp code, fed by the bias path.
 
     Each op from scratch needs gmin stepping (about a second here), so each code is one DC
     sweep, nested over vctl and a select line that turns dn off and up on; the later points
-    start from the earlier ones."""
+    start from the earlier ones. nodeset lines start the operating point. With seed (a file
+    name) the deck is instead a transient from ramped supplies, held at the first code, level
+    and select, which writes every vector of its last SEED_LAST to seed, for seed_nodeset."""
     vdd = sim.header_vdd(header)
     volts = [level for _, level in levels]
     spacing = np.diff(volts)
@@ -660,8 +679,9 @@ def pump_dc_deck(setup, header, band, trk, levels, codes):
              # The operating point fails at -40 C without the shunt and the looser abstol, and at
              # tt with band 21 without cshunt too. cshunt moved the pump's current by under 1 ppm
              # at 125 C (own runs begun at 02:40 on 2026-12-25 of the decks of commit 7431765).
-             ".option rshunt=1e12 abstol=1e-10 cshunt=1e-17",
-             "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", *drive.ties(),
+             ".option rshunt=1e12 abstol=1e-10 cshunt=1e-17", *nodeset,
+             *([f"vdd vdd 0 {bench_pump.RAMP}", f"vdrv vdrv 0 {bench_pump.RAMP}"] if seed is not None
+               else ["vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]), *drive.ties(),
              *bias_path(setup.netlist, band, trk), f"vhold vctl 0 {volts[0]:.5f}",
              pump_line(setup.netlist, pump_controls(0, 0, 0, level_nodes=False)),
              "vselect select 0 0",
@@ -669,6 +689,11 @@ def pump_dc_deck(setup, header, band, trk, levels, codes):
              f"bc_dn c_dn 0 v = {vdd:.4f} * (1 - v(select))", f"bc_dnb c_dnb 0 v = {vdd:.4f} * v(select)"]
     lines += [f"vc_icp{bit} c_icp{bit} 0 0" for bit in range(5)]
     lines += [".control"]
+    if seed is not None:
+        lines += [f"alter vc_icp{bit} dc = {((codes[0] >> bit) & 1) * vdd:.4f}" for bit in range(5)]
+        lines += [f"tran {SEED_LAST / 4:.6g} {SEED_TIME:.6g} {SEED_TIME - SEED_LAST:.6g}", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata {seed} all", "rusage all", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
     for code in codes:
         lines += [f"alter vc_icp{bit} dc = {((code >> bit) & 1) * vdd:.4f}" for bit in range(5)]
         lines.append(f"dc vhold {volts[0]:.5f} {volts[-1] + step / 4:.5f} {step:.5f} vselect 0 1 1")
@@ -685,7 +710,18 @@ def pump_currents(setup, header, band, trk, levels, codes, name):
     """Icp {level name: {code: A}} at each (name, volts) of levels, the mean of the pump held up
     and held down, so that the leakage on vctl cancels."""
     codes = sorted(set(int(code) for code in codes))
-    _, values = setup.run(pump_dc_deck(setup, header, band, trk, levels, codes), name)
+    deck = pump_dc_deck(setup, header, band, trk, levels, codes)
+    try:
+        _, values = setup.run(deck, name)
+    except sim.SimulationError:
+        if OP_FAILED not in (setup.folder / f"{name}.log").read_text(errors="replace"):
+            raise
+        # the same circuit started from ramped supplies, whose last state starts the real
+        # deck's operating point through .nodeset
+        setup.run(pump_dc_deck(setup, header, band, trk, levels, codes, seed=f"{name}_seed.txt"), f"{name}_seed")
+        nodeset = seed_nodeset(setup.folder / f"{name}_seed.txt", deck)
+        _, values = setup.run(pump_dc_deck(setup, header, band, trk, levels, codes, nodeset=nodeset), name)
+        show(f"{name}_seeded", 1)
     found = {}
     for level, _ in levels:
         for code in codes:
@@ -700,6 +736,26 @@ def pump_currents(setup, header, band, trk, levels, codes, name):
     return found
 
 
+def seed_nodeset(path, deck, per_line=8):
+    """.nodeset lines from the last point of a seed run's vectors (wrdata with its names),
+    leaving out the nodes that a source of the deck drives, and the simulator's internal nodes
+    and branch currents (their names hold '#' or '%')."""
+    if not path.exists():
+        raise sim.SimulationError(f"{path.name} was not written")
+    with open(path) as stream:
+        rows = [line.split() for line in stream if line.strip()]
+    names, last = (rows[0], rows[-1]) if len(rows) > 1 else ([], [None])
+    if not names or len(names) != len(last):
+        raise sim.SimulationError(f"{path.name}: {len(names)} names against {len(last)} values in its last row")
+    driven = {line.split()[1].lower() for line in deck.splitlines() if re.match(r"(?i)^[vb]\S*\s", line)}
+    pairs = [f"v({name})={float(value):.6g}" for name, value in zip(names, last)
+             if name.lower() != "time" and "#" not in name and "%" not in name
+             and name.lower() not in driven]
+    if not pairs:
+        raise sim.SimulationError(f"{path.name}: no node voltages")
+    return [".nodeset " + " ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line)]
+
+
 def skew_wave(vdd):
     """ck_div's stand-in: rising PUMP_CYCLES from the reference's edge, one a cycle after two on time."""
     points = [(0.0, 0.0)]
@@ -709,7 +765,7 @@ def skew_wave(vdd):
     return "pwl(" + " ".join(f"{x:.6g} {y:.4g}" for x, y in points) + ")"
 
 
-def pump_deck(setup, band, code, vhold, data):
+def pump_deck(setup, band, code, vhold, data, step=bench_pump.MAX_STEP):
     vdd = setup.vdd
     stop = 1e-9 + len(PUMP_CYCLES) * T_REF - T_REF / 4
     edge = drive.EDGE
@@ -724,10 +780,10 @@ def pump_deck(setup, band, code, vhold, data):
              f"xref_buf 0 vdrv ref_src ref {drive.BUFFER}",
              f"vfb_src fb_src 0 {skew_wave(vdd)}",
              f"xfb_buf 0 vdrv fb_src fb {drive.BUFFER}",
-             *bench_pump.levels(), "xpfd ref fb up upb dn dnb vpfd 0 pfd",
+             *bench_pump.levels(), "xpfd ref fb zero up upb dn dnb vpfd 0 pfd",
              pump_line(setup.netlist, pump_controls(code, 0, 0) | {port: port for port in ("up", "upb", "dn", "dnb")},
                        "vcp"),
-             ".control", f"tran 0.5p {stop:.6g} 0 {bench_pump.MAX_STEP:.3g}",
+             ".control", f"tran 0.5p {stop:.6g} 0 {step:.3g}",
              *sim.wrdata_lines(data, ["i(vhold)", "v(up)", "v(dn)"]),
              "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -736,7 +792,14 @@ def pump_deck(setup, band, code, vhold, data):
 def pump_transfer(setup, band, code, vhold, icp, name):
     """Dead zone, static offset and small-skew gain against the held pump's Icp, and the reset
     pulse's width, with vctl held at vhold."""
-    setup.run(pump_deck(setup, band, code, vhold, f"{name}.txt"), name)
+    for step in (bench_pump.MAX_STEP, PUMP_RETRY_STEP):
+        try:
+            setup.run(pump_deck(setup, band, code, vhold, f"{name}.txt", step), name)
+            break
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == PUMP_RETRY_STEP:
+                raise
+    show(f"{name}_step_ps", step * 1e12)
     t, columns = sim.read_wrdata(setup.folder / f"{name}.txt", ["i_out", "up", "dn"])
     charge = {}
     for cycle, offset in enumerate(PUMP_CYCLES):

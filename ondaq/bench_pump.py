@@ -137,7 +137,7 @@ def transfer_deck(header, cell_text, code, vdd, vhold):
              f"vfb_src fb_src 0 {fb_wave(vdd)}",
              f"xfb_buf 0 vdrv fb_src fb {drive.BUFFER}"]
     codes = " ".join("one" if held[name] else "zero" for name in PUMP_PORTS.split()[4:])
-    lines += [*levels(), "xpfd ref fb up upb dn dnb vpfd 0 pfd",
+    lines += [*levels(), "xpfd ref fb zero up upb dn dnb vpfd 0 pfd",
               f"xcp up upb dn dnb {codes} ibcp vctl vlo vmid vhi vcp 0 cp",
               ".control", f"tran 0.5p {stop:.6g} 0 {MAX_STEP:.3g}",
               "set wr_singlescale", "set wr_vecnames",

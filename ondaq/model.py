@@ -1,10 +1,15 @@
 """Sampled z-domain model of the Ondaq loop, with its gains taken from block simulations."""
 
+import functools
+import re
 from dataclasses import dataclass
+from pathlib import Path
 from typing import Callable, Optional
 
 import control
 import numpy as np
+
+RTL = Path(__file__).resolve().parent.parent / "rtl"
 
 F_REF = 250e6
 R1 = 20e3
@@ -223,7 +228,9 @@ class SampledLoop:
     edge there). The ring starts at vctl with ck_div's first edge on reference edge 0.
 
     Attributes: vctl (the pump's node, settable: setting it puts both plates of the filter
-    at that voltage, as frc does), frequency (the ring's frequency now, Hz), time (s).
+    at that voltage), frequency (the ring's frequency now, Hz), time (s), string (None, or
+    (tap, rth) while frc ties vctl to a tap of the bias block's string through its Thevenin
+    resistance rth, which the pump's current then flows through as well).
     """
 
     SUBSTEPS = 32
@@ -242,6 +249,7 @@ class SampledLoop:
         lead = period / 2 - gains.div_delay
         self.phase = -lead * gains.frequency(vctl) / gains.n
         self.next_count = 0
+        self.string = None
 
     @property
     def vctl(self):
@@ -260,6 +268,8 @@ class SampledLoop:
     def _filter(self, duration, current):
         """Plates after duration with current into vctl, and the integral of vctl over it."""
         g = self.gains
+        if self.string is not None:
+            return string_step(g.r1, g.c1, g.c2, *self.string, self.v1, self.v2, duration, current)
         total = g.c1 + g.c2
         tau = g.r1 * g.c1 * g.c2 / total
         mean = (g.c1 * self.v1 + g.c2 * self.v2) / total
@@ -396,6 +406,27 @@ class SampledLoop:
             self.pulse_start = self.time
 
 
+@functools.lru_cache(maxsize=64)
+def _string_modes(r1, c1, c2, rth):
+    coupling = np.array([[-1 / (r1 * c1), 1 / (r1 * c1)],
+                         [1 / (r1 * c2), -(1 / r1 + 1 / rth) / c2]])
+    rates, vectors = np.linalg.eig(coupling)
+    vectors = np.real(vectors)
+    return np.real(rates), vectors, np.linalg.inv(vectors)
+
+
+def string_step(r1, c1, c2, tap, rth, v1, v2, duration, current=0.0):
+    """C1's plate, vctl and the integral of vctl after duration, with vctl tied to tap through
+    rth and current into vctl. Both plates head for tap + current x rth."""
+    rates, vectors, inverse = _string_modes(r1, c1, c2, rth)
+    rest = tap + current * rth
+    weights = inverse @ np.array([v1 - rest, v2 - rest])
+    decay = np.exp(rates * duration)
+    new_v1, new_v2 = rest + vectors @ (weights * decay)
+    area = rest * duration + float(vectors[1] @ (weights * (decay - 1) / rates))
+    return float(new_v1), float(new_v2), area
+
+
 # phase noise and jitter
 
 @dataclass
@@ -475,13 +506,24 @@ LOCK_WINDOW = 256
 BAND_BITS = 5
 
 
+def rtl_parameter(module, name):
+    """An integer parameter's default in rtl/MODULE.sv."""
+    text = (RTL / f"{module}.sv").read_text()
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(-?\d+)", text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} parameters {name} in {module}.sv, not one")
+    return int(found[0])
+
+
 def search_cycles(code):
     """Reference cycles of the band search that ends on code.
 
     The ring starts at band 0, and every upward move is stepped one code per 8 cycles. A
     successive-approximation search tries each bit from the top with a 64-cycle count,
-    then two 512-cycle counts of ck_half at vlo and vhi, each read 5 cycles after it stops,
-    check that the band brackets the target. Returns (ramp, counts, kvco) cycles.
+    then two 512-cycle counts of ck_half at vlo and vhi check that the band brackets the
+    target. Each of those waits bandsearch's FORCE_SETTLE after frc moves and is read 5
+    cycles after it stops. The wait at the search's start lies within the ramp from band 0.
+    Returns (ramp, counts, kvco) cycles.
     """
     ramp, counts, current, found = 0, 0, 0, 0
     for bit in reversed(range(BAND_BITS)):
@@ -492,7 +534,8 @@ def search_cycles(code):
         if trial <= code:
             found = trial
     ramp += RAMP_CYCLES * max(0, found - current)
-    return ramp, counts, 2 * (KVCO_COUNT + COUNT_READ)
+    force_settle = rtl_parameter("bandsearch", "FORCE_SETTLE")
+    return ramp, counts, 2 * (force_settle + KVCO_COUNT + COUNT_READ)
 
 
 def settling_cycles(gains, vctl_start, phase_error, tolerance=10e-12, count=20, limit=20000):

@@ -1,7 +1,9 @@
 """Cycle-level model of the analog tile that ondaq_ctrl drives, around the sampled loop."""
 
 import functools
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -18,6 +20,12 @@ CORNERS = tuple(DATA["corners"])
 
 # Reference string taps of the bias block, as fractions of vdd (vtl to vth is 98 mV at 0.7 V)
 TAPS = {"vlo": 0.30, "vtl": 0.38, "vmid": 0.45, "vth": 0.52, "vhi": 0.60}
+
+SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# the pump's compliance: it stops pushing vctl this close to either rail
+PUMP_HEADROOM = 0.05
 
 # trk scales ibr by +-12 % over its 63 steps (the split's trim units), each step slewed through
 # about 1 us. The tile takes the frequency against trk from the ring bench's sweep instead.
@@ -41,6 +49,40 @@ BGOOD_CYCLES = 50
 
 # a decision taken this soon after a trim, sel or chop change reads an unsettled sensor
 SENSE_SETTLE_CYCLES = 4
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not found:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SPICE_SCALE.get(found.group(2), 1.0)
+
+
+@functools.cache
+def bias_string(path=SCHEMATICS / "bias.sch"):
+    """The reference string's total resistance (ohm, before rfac) and the shares of vdd at vlo,
+    vmid and vhi, from the .param line of the bias block's schematic."""
+    lines = re.findall(r"\.param\s+([^\"\n]*)", Path(path).read_text())
+    values = dict(pair.split("=", 1) for line in lines for pair in line.split() if "=" in pair)
+    names = {"vlo": "tap_lo", "vmid": "tap_mid", "vhi": "tap_hi"}
+    missing = [name for name in ("rstring", *names.values()) if name not in values]
+    if missing:
+        raise ValueError(f"{path} gives no {', '.join(missing)}")
+    shares = {tap: spice_number(values[name]) for tap, name in names.items()}
+    return spice_number(values["rstring"]), shares
+
+
+@functools.cache
+def loop_filter(path=SCHEMATICS / "lpf.sch"):
+    """R1, C1 and C2 before the corner's rfac and cfac, from the filter's schematic."""
+    text = Path(path).read_text()
+    values = {}
+    for name in ("R1", "C1", "C2"):
+        found = re.search(rf"\bname={name} value=\\{{([^*}}]+)\*[rc]fac\\}}", text)
+        if not found:
+            raise ValueError(f"{path} gives no value of {name}")
+        values[name.lower()] = spice_number(found.group(1))
+    return values
 
 
 def process_corner(name):
@@ -124,12 +166,15 @@ class Tile:
     """Bias, ring, dividers, pump and filter, modedet, dsense and comparators at one corner.
 
     cycle() takes ondaq_ctrl's outputs once a reference cycle and gives its inputs and the
-    half period of ck_div for the next cycle. While frc forces vctl the ring runs at the
-    forced voltage, and once frc is released the sampled loop of ondaq/model.py carries
-    vctl with the corner's passive spread. The pump's current is its unit times (48 + icp),
-    scaled by the ring's current against the search's, so it follows trk and vctl as the
-    mirror of the ring's reference does. The core's ripple counter counts ck_half while
-    count_run is high and holds 0 while count_rstn is low.
+    half period of ck_div for the next cycle. While frc forces vctl, the tap drives vctl
+    through the string's Thevenin resistance, so C1 follows it through that and R1. If hold
+    is low meanwhile, the pfd runs on ck_div and the pump's current flows into the string
+    too, which the sampled loop of ondaq/model.py carries with the string in it. Once frc is
+    released the sampled loop carries vctl alone. The filter is lpf.sch's and the string
+    bias.sch's, with the corner's passive spread. The pump's current is its unit times
+    (48 + icp), scaled by the ring's current against the search's, so it follows trk and vctl
+    as the mirror of the ring's reference does. The core's ripple counter counts ck_half
+    while count_run is high and holds 0 while count_rstn is low.
     """
     corner: str = "tt"
     seed: int = 1
@@ -142,12 +187,17 @@ class Tile:
     vtl_offset: float = 0.0
     vth_offset: float = 0.0
     sensor: Sensor = field(default_factory=Sensor)
+    exact_forcing: bool = False        # vctl on the tap at once while frc forces it
+    string_pump: bool = True           # the pump drives the string while frc forces and hold is low
 
     def __post_init__(self):
         data = corner_data(self.corner)
         self.vdd = data["vdd"]
         passives = sim.CORNERS[process_corner(self.corner)]
         self.rfac, self.cfac = passives["rfac"], passives["cfac"]
+        self.rstring, self.shares = bias_string()
+        parts = loop_filter()
+        self.r1, self.c1, self.c2 = parts["r1"] * self.rfac, parts["c1"] * self.cfac, parts["c2"] * self.cfac
         self.levels = dict(data["levels"])
         self.pump_unit, self.pump_source = pump_unit(self.corner)
         self.half_edges = 0.0
@@ -157,8 +207,9 @@ class Tile:
         self.slow = False
         self.trk_slewed = 32.0
         self.trk_seen = (None, 1.0)
-        self.vctl = self.levels["vmid"]
+        self.vctl = self.plate = self.levels["vmid"]
         self.loop = None
+        self.forced_loop = None
         self.loop_icp = None
         self.n = 18
         self.codes = {}
@@ -220,8 +271,44 @@ class Tile:
         """The loop's gains at the search's bias point."""
         return model.Gains(n=self.n, icp=self.pump_current(icp_code),
                            kvco=self.kvco(self.codes.get("band", 0)),
-                           r1=model.R1 * self.rfac, c1=model.C1 * self.cfac, c2=model.C2 * self.cfac,
-                           f_vco=self.frequency, vctl0=self.levels["vmid"])
+                           r1=self.r1, c1=self.c1, c2=self.c2, f_vco=self.frequency, vctl0=self.levels["vmid"])
+
+    # forced vctl
+
+    def string_resistance(self, tap):
+        """The string's Thevenin resistance at a tap, ohm."""
+        share = self.shares[tap]
+        return self.rstring * self.rfac * share * (1 - share)
+
+    def force(self, tap, outputs):
+        """One cycle with frc tying vctl to a tap."""
+        level = self.levels[tap]
+        if self.exact_forcing:
+            self.forced_loop = None
+            self.vctl = self.plate = level
+            return
+        resistance = self.string_resistance(tap)
+        if not (self.string_pump and outputs["rstn"] and not outputs["hold"]):
+            # the pfd is held in reset (or ck_div stopped), and starts afresh when hold falls
+            self.forced_loop = None
+            self.plate, self.vctl, _ = model.string_step(self.r1, self.c1, self.c2, level, resistance,
+                                                         self.plate, self.vctl, PERIOD)
+            return
+
+        loop = self.forced_loop
+        if loop is None or loop.gains.n != self.n:
+            gains = self.gains(outputs["icp"])
+            gains.rails = (PUMP_HEADROOM, self.vdd - PUMP_HEADROOM)
+            loop = self.forced_loop = model.SampledLoop(gains, self.vctl)
+            loop.v1 = self.plate
+            loop.string = (level, resistance)
+            loop.gains.icp = self.pump_current(outputs["icp"], loop.vctl)
+            loop.cycle(ref_shift_s=self.random.uniform(-0.45, 0.45) * PERIOD)
+        else:
+            loop.string = (level, resistance)
+            loop.gains.icp = self.pump_current(outputs["icp"], loop.vctl)
+            loop.cycle()
+        self.plate, self.vctl = loop.v1, loop.v2
 
     # one reference cycle
 
@@ -251,25 +338,30 @@ class Tile:
         # dividers
         self.n = 2 * (6 + outputs["msel"])
 
-        # vctl: forced, or carried by the closed loop
+        # vctl: at vmid until the bias is up, forced through the string, or carried by the loop
         forced = FORCED.get(outputs["frc"])
-        if forced is not None or not outputs["rstn"] or not bgood:
+        if not bgood or (forced is None and not outputs["rstn"]):
+            self.loop = self.forced_loop = None
+            self.vctl = self.plate = self.levels[forced or "vmid"]
+        elif forced is not None:
             self.loop = None
-            self.vctl = self.levels[forced or "vmid"]
+            self.force(forced, outputs)
         else:
+            self.forced_loop = None
             if self.loop is None or self.loop_icp != outputs["icp"] or self.loop.gains.n != self.n:
                 # release with ck_div at a random phase against the reference
-                vctl = self.vctl
-                self.loop = model.SampledLoop(self.gains(outputs["icp"]), vctl)
+                self.loop = model.SampledLoop(self.gains(outputs["icp"]), self.vctl)
+                self.loop.v1 = self.plate
                 self.loop_icp = outputs["icp"]
                 self.loop.cycle(ref_shift_s=self.random.uniform(-0.45, 0.45) * PERIOD)
             else:
                 self.loop.gains.icp = self.pump_current(outputs["icp"], self.loop.vctl)
                 self.loop.cycle()
             # the pump cannot take vctl past its rails
-            if not 0.05 <= self.loop.vctl <= self.vdd - 0.05:
-                self.loop.vctl = min(max(self.loop.vctl, 0.05), self.vdd - 0.05)
-            self.vctl = self.loop.vctl
+            low, high = PUMP_HEADROOM, self.vdd - PUMP_HEADROOM
+            if not low <= self.loop.vctl <= high:
+                self.loop.vctl = min(max(self.loop.vctl, low), high)
+            self.vctl, self.plate = self.loop.vctl, self.loop.v1
 
         # comparators on vctl, clocked by the reference
         vctl_lo = int(self.vctl < self.levels["vtl"] + self.vtl_offset)

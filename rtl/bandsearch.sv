@@ -5,13 +5,16 @@
 // 512 cycles at vlo and at vhi, and a band whose counts do not bracket the target is left
 // for its neighbour towards it. Every upward band move is stepped one code per 8 cycles,
 // and a mode jump sends the band to 0, caps the top code below the jump and starts again.
+// A count waits SETTLE cycles after a band move and FORCE_SETTLE cycles after frc moves or
+// the search starts, because vctl reaches a new tap only through the string and the filter.
 module bandsearch #(
-    parameter int SETTLE      = 16,    // reference cycles after a band or frc change
-    parameter int STEP_CYCLES = 8,     // reference cycles per upward band code
-    parameter int SEARCH_LOG2 = 6,     // 64-cycle counts for the binary search
-    parameter int KVCO_LOG2   = 9,     // 512-cycle counts of ck_half at vlo and vhi
-    parameter int COUNT_BITS  = 14,    // the core's ripple counter
-    parameter int READ_WAIT   = 5      // cycles from the counter's stop to its read
+    parameter int SETTLE       = 16,    // reference cycles after a band move
+    parameter int FORCE_SETTLE = 64,    // reference cycles after frc moves or the search starts
+    parameter int STEP_CYCLES  = 8,     // reference cycles per upward band code
+    parameter int SEARCH_LOG2  = 6,     // 64-cycle counts for the binary search
+    parameter int KVCO_LOG2    = 9,     // 512-cycle counts of ck_half at vlo and vhi
+    parameter int COUNT_BITS   = 14,    // the core's ripple counter
+    parameter int READ_WAIT    = 5      // cycles from the counter's stop to its read
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -35,6 +38,7 @@ module bandsearch #(
 );
     localparam logic [1:0] FRC_VLO = 2'b01, FRC_VMID = 2'b10, FRC_VHI = 2'b11;
     localparam int COUNT_W = KVCO_LOG2 + 3;
+    localparam int FORCE_W = $clog2(FORCE_SETTLE + 1);
 
     typedef enum logic [3:0] {
         IDLE, PROBE_MOVE, PROBE_COUNT, LOW_MOVE, LOW_COUNT, HIGH_MOVE, HIGH_COUNT,
@@ -131,7 +135,9 @@ module bandsearch #(
     logic searching;
     logic below;
     state_t state_last;
-    logic [4:0] hold;
+    logic [4:0] move_timer;
+    logic [1:0] frc_last;
+    logic [FORCE_W-1:0] force_timer;
     logic ready;
 
     assign searching = (state != IDLE);
@@ -168,14 +174,27 @@ module bandsearch #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state_last <= IDLE;
-            hold       <= '0;
+            move_timer <= '0;
         end else begin
             state_last <= state;
-            if (state != state_last) hold <= 5'(SETTLE - 1);
-            else if (hold != 0)      hold <= hold - 5'd1;
+            if (state != state_last)  move_timer <= 5'(SETTLE - 1);
+            else if (move_timer != 0) move_timer <= move_timer - 5'd1;
         end
 
-    assign ready = at_goal && (band == target) && (state == state_last) && (hold == 0);
+    // A start counts as a move of frc, because at a restart the core's frc comes to vmid
+    // from 00, which this module does not see.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            frc_last    <= FRC_VMID;
+            force_timer <= '0;
+        end else begin
+            frc_last <= frc;
+            if (start || frc != frc_last) force_timer <= FORCE_W'(FORCE_SETTLE - 1);
+            else if (force_timer != 0)    force_timer <= force_timer - 1'b1;
+        end
+
+    assign ready = at_goal && (band == target) && (state == state_last) && (move_timer == 0) &&
+                   (frc == frc_last) && (force_timer == 0);
 
     // ripple counter in the core: cleared until its count state, counting for the long
     // window one cycle later, then read once it has stopped and passed the synchroniser

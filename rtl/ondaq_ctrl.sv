@@ -30,6 +30,7 @@ module ondaq_ctrl (
     output logic [5:0] trk,
     output logic [4:0] icp,
     output logic [1:0] frc,
+    output logic       hold,           // pfd in reset, high exactly while frc is not 00
     output logic       count_run,
     output logic       count_rstn,
     output logic [1:0] msel,
@@ -91,7 +92,7 @@ module ondaq_ctrl (
         .search_done(search_done), .search_ok(band_done),
         .lock(lock), .lock_lost(lock_lost), .cal_finished(cal_finished),
         .en(en), .div_rstn(rstn), .clear(clear), .search_start(search_start),
-        .released(released), .cal_start(cal_start), .cal_abort(cal_abort),
+        .released(released), .hold(hold), .cal_start(cal_start), .cal_abort(cal_abort),
         .track_enable(track_enable), .track_center(track_center), .lol(lol_event)
     );
 
@@ -108,6 +109,8 @@ module ondaq_ctrl (
         .jump(jump)
     );
 
+    // search_frc is never 00, so hold (released's complement on its own flop in seq) is high
+    // exactly while frc forces vctl
     assign frc = released ? 2'b00 : search_frc;
 
     // lock

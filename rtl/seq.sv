@@ -27,6 +27,7 @@ module seq #(
     output logic clear,                // search and tracking back to their start
     output logic search_start,
     output logic released,             // frc at 00 and lockdet running
+    output logic hold,                 // pfd held in reset while frc forces vctl
     output logic cal_start,
     output logic cal_abort,
     output logic track_enable,
@@ -53,6 +54,7 @@ module seq #(
             clear        <= 1'b1;
             search_start <= 1'b0;
             released     <= 1'b0;
+            hold         <= 1'b1;
             cal_start    <= 1'b0;
             cal_abort    <= 1'b0;
             track_center <= 1'b1;
@@ -70,17 +72,20 @@ module seq #(
                 en       <= 1'b0;
                 div_rstn <= 1'b0;
                 released <= 1'b0;
+                hold     <= 1'b1;
                 clear    <= 1'b1;
                 cal_abort    <= 1'b1;
                 track_center <= 1'b1;
 
             end else if (restart) begin
                 released     <= 1'b0;
+                hold         <= 1'b1;
                 cal_abort    <= 1'b1;
                 track_center <= 1'b1;
                 if (manual) begin
                     state      <= RELEASE;
                     released   <= 1'b1;
+                    hold       <= 1'b0;
                     lock_timer <= '0;
                 end else begin
                     state        <= SEARCH;
@@ -107,6 +112,7 @@ module seq #(
                             div_rstn   <= 1'b1;
                             state      <= RELEASE;
                             released   <= 1'b1;
+                            hold       <= 1'b0;
                             lock_timer <= '0;
                         end else begin
                             div_rstn     <= 1'b1;
@@ -119,6 +125,7 @@ module seq #(
                             if (search_ok) begin
                                 state      <= RELEASE;
                                 released   <= 1'b1;
+                                hold       <= 1'b0;
                                 lock_timer <= '0;
                             end else begin
                                 state <= FAILED;
@@ -139,6 +146,7 @@ module seq #(
                             if (relock && !manual) begin
                                 state        <= SEARCH;
                                 released     <= 1'b0;
+                                hold         <= 1'b1;
                                 search_start <= 1'b1;
                                 track_center <= 1'b1;
                             end
@@ -154,6 +162,7 @@ module seq #(
                             if (relock && !manual) begin
                                 state        <= SEARCH;
                                 released     <= 1'b0;
+                                hold         <= 1'b1;
                                 search_start <= 1'b1;
                                 track_center <= 1'b1;
                             end else begin

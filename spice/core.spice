@@ -3,7 +3,7 @@
 
 .subckt core ref en rstn
 + band4 band3 band2 band1 band0 trk5 trk4 trk3 trk2 trk1 trk0
-+ icp4 icp3 icp2 icp1 icp0 frc1 frc0 msel1 msel0
++ icp4 icp3 icp2 icp1 icp0 frc1 frc0 hold msel1 msel0
 + dtrimi3 dtrimi2 dtrimi1 dtrimi0 strimi3 strimi2 strimi1 strimi0
 + dtrimq3 dtrimq2 dtrimq1 dtrimq0 strimq3 strimq2 strimq1 strimq0
 + sel1 sel0 chop cmpclk count_run count_rstn
@@ -37,7 +37,7 @@ xcount ck_half count_run count_rstn
 + vdd vss hcount
 
 * phase detector, pump and filter
-xpfd ref ck_div up upb dn dnb vdd vss pfd
+xpfd ref ck_div hold up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 frc1 frc0 ibcp vctl vlo vmid vhi vdd vss cp
 xlpf vctl vss lpf
 

@@ -124,3 +124,16 @@ def test_core_ports_name_the_count_as_the_logic_does():
     bits = [f"half_count{bit}" for bit in reversed(range(bench_loop.COUNT_BITS))]
     start = header.index("ck_div") + 1
     assert header[start:start + len(bits)] == bits
+
+
+def test_forced_schedule_follows_the_rtl():
+    rtl = bench_loop.search_parameters()
+    moves, windows, stop = bench_loop.forced_schedule(rtl)
+    assert [code for _, code in moves] == [2, 1, 3, 1]
+    assert [level for level, _, _ in windows] == ["vmid", "vlo", "vhi", "vlo2"]
+    cycle = bench_loop.T_REF
+    assert windows[0][2] - windows[0][1] == pytest.approx((1 << rtl["SEARCH_LOG2"]) * cycle)
+    for (moment, _), (_, begin, end) in zip(moves[1:], windows[1:]):
+        assert begin - moment == pytest.approx((rtl["FORCE_SETTLE"] + 1) * cycle)
+        assert end - begin == pytest.approx((1 << rtl["KVCO_LOG2"]) * cycle)
+    assert stop == windows[-1][2]

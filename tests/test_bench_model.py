@@ -455,3 +455,21 @@ def test_core_plan_alternates_the_level_order():
     assert wave.split()[1] == "0.2"
     steps = np.abs(np.diff([float(x) for x in wave.split()[1::2]]))
     assert steps.max() == pytest.approx(0.05)
+
+def test_seed_nodeset_takes_the_last_row_of_the_undriven_nodes(tmp_path):
+    path = tmp_path / "seed.txt"
+    path.write_text(" time vdd vctl xcp.vrep n.xcp.n15#di vhold#branch xcp.x1.x_pm%y.2 bgood\n"
+                    " 0 0 0 0 0 0 0 0\n"
+                    " 2e-8 0.7 0.315 0.61 0.7 -1e-6 0.3 0.699\n")
+    deck = "vdd vdd 0 {vdd}\nvhold vctl 0 0.315\nbc_up c_up 0 v = 0.7\nxcp a b cp\n"
+    lines = bench_model.seed_nodeset(path, deck)
+    assert lines == [".nodeset v(xcp.vrep)=0.61 v(bgood)=0.699"]
+
+
+def test_seed_nodeset_refuses_a_missing_or_short_file(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        bench_model.seed_nodeset(tmp_path / "absent.txt", "")
+    path = tmp_path / "seed.txt"
+    path.write_text(" time vdd\n")
+    with pytest.raises(sim.SimulationError):
+        bench_model.seed_nodeset(path, "")

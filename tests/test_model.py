@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -158,22 +157,61 @@ def test_bad_inputs_fail():
 
 
 def test_search_cycles():
-    assert model.search_cycles(0) == (8 * 16, 5 * 64, 1034)
+    wait = model.rtl_parameter("bandsearch", "FORCE_SETTLE")
+    assert model.search_cycles(0) == (8 * 16, 5 * 64, 2 * (wait + 512 + 5))
     ramp, counts, kvco = model.search_cycles(31)
     assert ramp == 8 * 31 and counts == 320
 
 
-def rtl_parameter(module, name):
-    text = (Path(__file__).resolve().parent.parent / "rtl" / f"{module}.sv").read_text()
-    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(-?\d+)", text)
-    assert len(found) == 1, f"{name} in {module}.sv"
-    return int(found[0])
+def test_search_cycles_follow_the_rtl(monkeypatch, tmp_path):
+    text = (model.RTL / "bandsearch.sv").read_text()
+    (tmp_path / "bandsearch.sv").write_text(re.sub(r"FORCE_SETTLE\s*=\s*\d+", "FORCE_SETTLE = 100", text))
+    monkeypatch.setattr(model, "RTL", tmp_path)
+    assert model.search_cycles(0)[2] == 2 * (100 + 512 + 5)
+    (tmp_path / "bandsearch.sv").write_text(re.sub(r"parameter int FORCE_SETTLE.*\n", "", text))
+    with pytest.raises(ValueError):
+        model.search_cycles(0)
 
 
 def test_rtl_holds_the_same_counts():
-    assert 1 << rtl_parameter("bandsearch", "KVCO_LOG2") == model.KVCO_COUNT
-    assert rtl_parameter("bandsearch", "READ_WAIT") == model.COUNT_READ
-    assert rtl_parameter("bandsearch", "COUNT_BITS") == model.COUNTER_BITS
+    assert 1 << model.rtl_parameter("bandsearch", "KVCO_LOG2") == model.KVCO_COUNT
+    assert model.rtl_parameter("bandsearch", "READ_WAIT") == model.COUNT_READ
+    assert model.rtl_parameter("bandsearch", "COUNT_BITS") == model.COUNTER_BITS
+
+
+def test_string_step_is_the_divider_into_c1():
+    # with C2 negligible, vctl = tap + (vC1 - tap) Rth/(Rth + R1) and C1 relaxes with (Rth + R1) C1
+    r1, c1, c2, rth, tap = 20e3, 9.5e-12, 1e-18, 60e3, 0.21
+    v1 = v2 = 0.315
+    tau = (rth + r1) * c1
+    for duration in (64e-9, 1e-6):
+        plate, vctl, _ = model.string_step(r1, c1, c2, tap, rth, v1, v2, duration)
+        expected_plate = tap + (v1 - tap) * np.exp(-duration / tau)
+        assert plate == pytest.approx(expected_plate, abs=1e-6)
+        assert vctl == pytest.approx(tap + (expected_plate - tap) * rth / (rth + r1), abs=1e-6)
+
+
+def test_string_step_integral_and_current():
+    r1, c1, c2, rth, tap = 20e3, 9.5e-12, 190e-15, 600.0, 0.21
+    plate, vctl, _ = model.string_step(r1, c1, c2, tap, rth, 0.3, 0.25, 5e-6, current=20e-6)
+    assert plate == pytest.approx(tap + 20e-6 * rth, abs=1e-5)
+    assert vctl == pytest.approx(tap + 20e-6 * rth, abs=1e-5)
+    times = np.linspace(0, 40e-9, 4001)
+    path = [model.string_step(r1, c1, c2, tap, rth, 0.3, 0.25, t, current=20e-6)[1] for t in times]
+    assert model.string_step(r1, c1, c2, tap, rth, 0.3, 0.25, 40e-9, current=20e-6)[2] == pytest.approx(
+        np.trapezoid(path, times), rel=1e-4)
+
+
+def test_sampled_loop_with_the_string_and_no_pump():
+    gains = model.scaled(18, -0.75e9)
+    loop = model.SampledLoop(gains, 0.3)
+    loop.string = (0.21, 20e3)
+    plate, vctl = 0.3, 0.3
+    for _ in range(50):
+        loop.cycle(pump=False)
+        plate, vctl, _ = model.string_step(gains.r1, gains.c1, gains.c2, 0.21, 20e3, plate, vctl, gains.period)
+    assert loop.vctl == pytest.approx(vctl, abs=1e-9)
+    assert loop.v1 == pytest.approx(plate, abs=1e-9)
 
 
 def test_frequency_noise_with_the_loop_open():

@@ -1,5 +1,7 @@
 import json
+import re
 
+import numpy as np
 import pytest
 
 from ondaq import model, sim, tile, tile_data
@@ -114,7 +116,7 @@ def test_sensor_ideal_code():
     assert sensor.ideal(0.7, "skew") == pytest.approx(10)
 
 
-OUTPUTS = dict(en=1, rstn=1, band=16, trk=32, icp=16, frc=2, count_run=0, count_rstn=0, msel=3, dtrimi=8,
+OUTPUTS = dict(en=1, rstn=1, band=16, trk=32, icp=16, frc=2, hold=1, count_run=0, count_rstn=0, msel=3, dtrimi=8,
                strimi=8, dtrimq=8, strimq=8, sel=0, chop=0, cmpclk=0, pslverr=0)
 
 
@@ -157,3 +159,88 @@ def test_pump_follows_the_ring_current():
     assert ring.pump_current(16, ring.levels["vlo"]) > searched > ring.pump_current(16, ring.levels["vhi"])
     ring.drift = 0.93
     assert ring.pump_current(16) == pytest.approx(searched)
+
+
+@pytest.mark.parametrize("text, value", [("300k", 300e3), ("2.5K", 2.5e3), ("9.5p", 9.5e-12), ("190f", 190e-15),
+                                         ("1meg", 1e6), ("0.45", 0.45), ("1e3", 1e3)])
+def test_spice_numbers(text, value):
+    assert tile.spice_number(text) == pytest.approx(value)
+
+
+def test_string_and_filter_come_from_the_schematics(tmp_path):
+    text = (tile.SCHEMATICS / "bias.sch").read_text()
+    line = re.search(r"\.param [^\"]*", text).group(0)
+    values = dict(pair.split("=") for pair in line.split()[1:])
+    rstring, shares = tile.bias_string()
+    assert rstring == tile.spice_number(values["rstring"])
+    assert shares == {"vlo": float(values["tap_lo"]), "vmid": float(values["tap_mid"]), "vhi": float(values["tap_hi"])}
+    assert shares == {tap: tile.TAPS[tap] for tap in shares}
+    assert (tile.TAPS["vtl"], tile.TAPS["vth"]) == (float(values["tap_tl"]), float(values["tap_th"]))
+    ring = tile.Tile(corner="ss")
+    share = shares["vlo"]
+    assert ring.string_resistance("vlo") == pytest.approx(rstring * sim.CORNERS["ss"]["rfac"] * share * (1 - share))
+
+    # the filter is the model's, with the corner's spread
+    assert (ring.r1, ring.c1, ring.c2) == pytest.approx((model.R1 * 1.2, model.C1 * 1.2, model.C2 * 1.2))
+
+    # a schematic without the string's values is refused
+    broken = tmp_path / "bias.sch"
+    broken.write_text(text.replace("rstring=", "rtotal="))
+    with pytest.raises(ValueError):
+        tile.bias_string(broken)
+
+
+def started(corner="tt", **options):
+    """A tile with the bias up and vctl forced to vmid."""
+    ring = tile.Tile(corner=corner, **options)
+    for _ in range(tile.BGOOD_CYCLES + 1):
+        ring.cycle(OUTPUTS)
+    return ring
+
+
+@pytest.mark.parametrize("corner", tile_data.CORNERS)
+def test_forced_vctl_settles_through_the_string(corner):
+    ring = started(corner)
+    assert ring.vctl == pytest.approx(ring.levels["vmid"])
+    vmid, vlo = ring.levels["vmid"], ring.levels["vlo"]
+    resistance = ring.string_resistance("vlo")
+    tau = (resistance + ring.r1) * ring.c1
+    for k in range(1, 301):
+        ring.cycle(dict(OUTPUTS, frc=1))
+        if k in (16, 64, 300):
+            plate = vlo + (vmid - vlo) * np.exp(-k * tile.PERIOD / tau)
+            expected = vlo + (plate - vlo) * resistance / (resistance + ring.r1)
+            # C2 (C1/50) moves the slow pole by about 2 %, which the divider leaves out
+            assert ring.vctl == pytest.approx(expected, abs=0.01 * (vmid - vlo))
+    exact = started(corner, exact_forcing=True)
+    exact.cycle(dict(OUTPUTS, frc=1))
+    assert exact.vctl == vlo
+
+
+def test_pump_pulls_forced_vctl_with_hold_low():
+    # band 16 runs below 4.5 GHz at tt, so up pulses pull vctl down through the string
+    held, running = started(), started()
+    target = 18 * model.F_REF
+    assert held.fast_frequency(16, held.levels["vmid"]) < target
+    for _ in range(200):
+        held.cycle(OUTPUTS)
+        running.cycle(dict(OUTPUTS, hold=0))
+    assert held.vctl == pytest.approx(held.levels["vmid"])
+    assert running.vctl < held.levels["vmid"] - 0.01
+    assert running.frequency() > held.frequency()
+
+    # not so without the pump into the string
+    quiet = started(string_pump=False)
+    for _ in range(200):
+        quiet.cycle(dict(OUTPUTS, hold=0))
+    assert quiet.vctl == pytest.approx(quiet.levels["vmid"])
+
+
+def test_release_keeps_the_plates():
+    ring = started()
+    for _ in range(20):
+        ring.cycle(dict(OUTPUTS, frc=3))
+    plate, vctl = ring.plate, ring.vctl
+    assert plate != pytest.approx(vctl)
+    ring.cycle(dict(OUTPUTS, frc=0, hold=0))
+    assert ring.loop is not None and ring.plate != pytest.approx(ring.vctl)

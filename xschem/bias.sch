@@ -185,10 +185,18 @@ C {lab_pin.sym} 2160 610 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 2160 630 0 0 {name=l107 lab=senb}
 C {lab_pin.sym} 2240 590 0 1 {name=l108 lab=bgood}
 T {reference string} 2560 0 0 0 0.3 0.3 {}
-C {code_shown.sym} 2600 80 0 0 {name=s1 only_toplevel=false value=".param tap_lo=0.30 tap_tl=0.38 tap_mid=0.45 tap_th=0.52 tap_hi=0.60 rstring=300k"}
-C {pfet.sym} 2600 210 0 0 {name=N26 model=pmos_lvt l=40n nfin=16}
+C {code_shown.sym} 2600 80 0 0 {name=s1 only_toplevel=false value=".param tap_lo=0.30 tap_tl=0.38 tap_mid=0.45 tap_th=0.52 tap_hi=0.60 rstring=2.5k"}
+T {2.5 kohm: each tap's 0.62 kohm or less is small against R1, so vctl forced through a switch sits at its tap while C1 charges} 2900 120 0 0 0.2 0.2 {}
+C {INVx1_ASAP7_75t_R.sym} 2400 210 0 0 {name=X5}
+C {lab_pin.sym} 2360 210 0 0 {name=l216 lab=vss}
+C {lab_pin.sym} 2360 230 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 2360 250 0 0 {name=l218 lab=en}
+C {lab_pin.sym} 2440 210 0 1 {name=l219 lab=stringb}
+T {own driver: on enb this gate moved the loop bench at ff (design failures)} 2900 240 0 0 0.2 0.2 {}
+C {pfet.sym} 2600 210 0 0 {name=N26 model=pmos_lvt l=40n nfin=512}
+T {512 fins for the string's 280 uA} 2900 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2620 240 0 1 {name=l109 lab=rtop}
-C {lab_pin.sym} 2580 210 0 0 {name=l110 lab=enb}
+C {lab_pin.sym} 2580 210 0 0 {name=l110 lab=stringb}
 C {lab_pin.sym} 2620 180 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 2620 210 0 1 {name=l112 lab=vdd}
 C {res.sym} 2600 330 0 0 {name=R2 value=\{rstring*(1-tap_hi)*rfac\}}
@@ -277,3 +285,6 @@ C {lab_pin.sym} 3700 380 0 1 {name=l213 lab=vss}
 C {capa.sym} 3820 350 0 0 {name=C24 value=\{cw*wmul\}}
 C {lab_pin.sym} 3820 320 0 1 {name=l214 lab=vth}
 C {lab_pin.sym} 3820 380 0 1 {name=l215 lab=vss}
+C {capa.sym} 3940 350 0 0 {name=C25 value=\{cw*wmul\}}
+C {lab_pin.sym} 3940 320 0 1 {name=l220 lab=stringb}
+C {lab_pin.sym} 3940 380 0 1 {name=l221 lab=vss}

@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} 0 40 0 0 {name=p1 lab=ref}
 C {ipin.sym} 0 80 0 0 {name=p2 lab=fb}
+C {ipin.sym} 0 100 0 0 {name=p9 lab=hold}
 C {opin.sym} 0 120 0 0 {name=p3 lab=up}
 C {opin.sym} 0 160 0 0 {name=p4 lab=upb}
 C {opin.sym} 0 200 0 0 {name=p5 lab=dn}
@@ -31,13 +32,16 @@ C {lab_pin.sym} 240 310 0 1 {name=l12 lab=qnf}
 C {lab_pin.sym} 160 390 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 160 410 0 0 {name=l14 lab=vss}
 T {reset and its delay} 560 0 0 0 0.3 0.3 {}
-T {The hold buffer stretches the reset so that both pump switches are fully on} 560 40 0 0 0.2 0.2 {}
-T {before it lands. That leaves no dead zone (68 to 132 ps against 7 to 14 ps of switching, pump bench at tt, ss and ff on 2026-12-23).} 560 65 0 0 0.2 0.2 {}
-C {OR2x2_ASAP7_75t_R.sym} 600 150 0 0 {name=X3}
+T {The delay cell stretches the reset so that both pump switches are fully on} 560 40 0 0 0.2 0.2 {}
+T {before it lands. That leaves no dead zone (77 and 107 ps against 14 and 19 ps of switching at tt and ss, pump bench runs begun at 14:33 on 2026-12-25).} 560 65 0 0 0.2 0.2 {}
+T {hold keeps both flip-flops in reset, so the pump stays idle while frc forces vctl} 560 90 0 0 0.2 0.2 {}
+T {AOI21 on q: an OA21 on qn lost the settling run's time step at tt (design failures)} 560 115 0 0 0.2 0.2 {}
+C {AOI21x1_ASAP7_75t_R.sym} 600 150 0 0 {name=X3}
 C {lab_pin.sym} 560 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 560 170 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} 560 190 0 0 {name=l17 lab=qnf}
-C {lab_pin.sym} 560 210 0 0 {name=l18 lab=qnr}
+C {lab_pin.sym} 560 190 0 0 {name=l66 lab=hold}
+C {lab_pin.sym} 560 210 0 0 {name=l18 lab=qr}
+C {lab_pin.sym} 560 230 0 0 {name=l17 lab=qf}
 C {lab_pin.sym} 640 150 0 1 {name=l19 lab=rst0}
 C {HB1xp67_ASAP7_75t_R.sym} 600 300 0 0 {name=X4}
 C {lab_pin.sym} 560 300 0 0 {name=l20 lab=vss}

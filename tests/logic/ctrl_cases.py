@@ -7,16 +7,22 @@ import numpy as np
 from cocotb.triggers import FallingEdge
 
 from ondaq import model, search, tile_data
-from ondaq.tile import PERIOD, Sensor, Tile
+from ondaq.tile import FORCED, PERIOD, Sensor, Tile
 
-FIELDS = (("en", 1), ("rstn", 1), ("band", 5), ("trk", 6), ("icp", 5), ("frc", 2), ("count_run", 1), ("count_rstn", 1), ("msel", 2),
-          ("dtrimi", 4), ("strimi", 4), ("dtrimq", 4), ("strimq", 4), ("sel", 2), ("chop", 1),
-          ("cmpclk", 1), ("pslverr", 1))
+FIELDS = (("en", 1), ("rstn", 1), ("band", 5), ("trk", 6), ("icp", 5), ("frc", 2), ("hold", 1), ("count_run", 1),
+          ("count_rstn", 1), ("msel", 2), ("dtrimi", 4), ("strimi", 4), ("dtrimq", 4), ("strimq", 4), ("sel", 2),
+          ("chop", 1), ("cmpclk", 1), ("pslverr", 1))
 
 CTRL, NDIV, BAND, ICP, TRK, TRIM_DI, TRIM_DQ, TRIM_SQ, STATUS, JUMPS, BANDMAX, ID = range(12)
 LOCK, LOL, BAND_DONE, BAND_FAIL, CAL_DONE, CAL_REFUSED, MODE_JUMP, TRACK_RAIL = (1 << bit for bit in range(8))
 
 TRACE = int(os.environ.get("LOGIC_TRACE", "0"))
+
+COUNT_TOLERANCE = {"probe": 1.5, "bracket": 2.0}
+
+# comparison runs only (bench_logic --hold-low): the tile sees hold low, so the pump runs
+# through the forced counts
+HOLD_LOW = os.environ.get("LOGIC_HOLD_LOW") == "1"
 
 
 def decode(value):
@@ -46,6 +52,7 @@ class Bench:
         self.highest_band = 0
         self.forced = set()
         self.icp_codes = set()
+        self.counts = []
         self.faults = []
 
     async def step(self):
@@ -65,6 +72,12 @@ class Bench:
         self.icp_codes.add(outputs["icp"])
         self.lock = int(self.dut.lock.value)
         self.lock_lost = int(self.dut.lock_lost.value)
+        if self.dut.probe_taken.value:
+            self.counts.append(("probe", outputs["band"], outputs["frc"], int(self.dut.probe_count.value)))
+        if self.dut.read_taken.value:
+            self.counts.append(("bracket", outputs["band"], outputs["frc"], int(self.dut.read_count.value)))
+        if HOLD_LOW:
+            outputs["hold"] = 0
         inputs, half = self.tile.cycle(outputs)
         if TRACE and self.cycle % TRACE == 0:
             shown = {name: outputs[name] for name in ("en", "rstn", "band", "frc", "icp", "trk", "sel", "chop")}
@@ -266,6 +279,68 @@ async def cold_start_ff_n18(dut):
 @cocotb.test()
 async def cold_start_ff_hot_high_n12(dut):
     await cold_start(dut, "ff_hot_high", 12)
+
+
+def tap_count(tile, n, kind, band, frc):
+    """The count that a band gives with vctl on the tap: ck_div over 64 cycles for a probe,
+    ck_half over 512 for a bracket check."""
+    f = tile.fast_frequency(band, tile.levels[FORCED[frc]])
+    if kind == "probe":
+        return 64 * f / (n * model.F_REF)
+    return model.KVCO_COUNT * f / 2 * PERIOD
+
+
+async def forced_counts(dut, corner, n, **options):
+    tile = Tile(corner=corner, seed=n, **options)
+    bench = Bench(dut, tile)
+    await bench.reset()
+    if n != 18:
+        bench.check(await bench.write(NDIV, n) == 0, f"NDIV {n} refused")
+    locked_at = await bench.run(8000, until=locked)
+    status = await bench.read(STATUS)
+    jumps = await bench.read(JUMPS)
+    band = bench.outputs["band"]
+    bench.check(locked_at is not None, f"no lock (STATUS {status:#04x}, band {band})")
+    bench.check(status & BAND_DONE and not status & BAND_FAIL, f"search not done (STATUS {status:#04x})")
+    bench.check(jumps == 0 and not status & MODE_JUMP, f"{jumps} mode jumps between fast-mode bands")
+    bench.check(target_bracketed(tile, n, band), f"band {band} does not bracket {n} x 250 MHz")
+
+    # every count against the tap's
+    worst = {"probe": 0.0, "bracket": 0.0}
+    shown = []
+    for kind, code, frc, count in bench.counts:
+        error = count - tap_count(tile, n, kind, code, frc)
+        worst[kind] = max(worst[kind], abs(error))
+        shown.append(f"{kind} {code}/{frc} {count} ({error:+.1f})")
+        bench.check(abs(error) <= COUNT_TOLERANCE[kind], f"{kind} count {count} at band {code}, frc {frc}, "
+                    f"{error:+.2f} edges off the tap's")
+    note(f"forced counts {corner} N = {n}, string {tile.rstring / 1e3:g} kohm: " + ", ".join(shown))
+    note(f"forced counts {corner} N = {n}: band {band}, JUMPS {jumps}, STATUS {status:#04x}, worst probe "
+         f"{worst['probe']:.2f}, bracket {worst['bracket']:.2f} edges")
+    print(f"figure: forced_probe_error_{corner}_n{n} = {worst['probe']:.2f}", flush=True)
+    print(f"figure: forced_bracket_error_{corner}_n{n} = {worst['bracket']:.2f}", flush=True)
+    bench.finish()
+
+
+@cocotb.test()
+async def forced_counts_on_taps_tt(dut):
+    await forced_counts(dut, "tt", 18)
+
+
+@cocotb.test()
+async def forced_counts_on_taps_ss(dut):
+    await forced_counts(dut, "ss", 18)
+
+
+@cocotb.test()
+async def forced_counts_on_taps_ff(dut):
+    await forced_counts(dut, "ff", 18)
+
+
+@cocotb.test()
+async def forced_settle_ss_n12(dut):
+    # the settling alone: the pump never reaches the string here
+    await forced_counts(dut, "ss", 12, string_pump=False)
 
 
 @cocotb.test()

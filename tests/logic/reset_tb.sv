@@ -10,7 +10,7 @@ module reset_tb;
     logic [13:0] half_count;
 
     wire [7:0] prdata;
-    wire pready, pslverr, en, rstn, chop, cmpclk, count_run, count_rstn;
+    wire pready, pslverr, en, rstn, hold, chop, cmpclk, count_run, count_rstn;
     wire [4:0] band, icp;
     wire [5:0] trk;
     wire [1:0] frc, msel, sel;
@@ -18,7 +18,7 @@ module reset_tb;
 
     ondaq_ctrl dut (.*);
 
-    wire [72:0] outputs = {prdata, pready, pslverr, en, rstn, band, trk, icp, frc, count_run, count_rstn,
+    wire [73:0] outputs = {prdata, pready, pslverr, en, rstn, band, trk, icp, frc, hold, count_run, count_rstn,
                            msel, dtrimi, strimi, dtrimq, strimq, sel, chop, cmpclk};
 
     integer errors = 0;

@@ -11,7 +11,7 @@ module tb_top;
     logic [13:0] half_count = '0;
 
     wire [7:0] prdata;
-    wire pready, pslverr, en, rstn, chop, cmpclk, count_run, count_rstn;
+    wire pready, pslverr, en, rstn, hold, chop, cmpclk, count_run, count_rstn;
     wire [4:0] band, icp;
     wire [5:0] trk;
     wire [1:0] frc, msel, sel;
@@ -37,10 +37,21 @@ module tb_top;
     ondaq_ctrl dut (.*);
 
     // outputs in one vector, read once a cycle
-    wire [44:0] tile_out = {en, rstn, band, trk, icp, frc, count_run, count_rstn, msel, dtrimi, strimi,
+    wire [45:0] tile_out = {en, rstn, band, trk, icp, frc, hold, count_run, count_rstn, msel, dtrimi, strimi,
                             dtrimq, strimq, sel, chop, cmpclk, pslverr};
 
     // lock and its loss, watched by the cases every cycle
     wire lock = dut.lock;
     wire lock_lost = dut.lol_event;
+
+    // the band search's counts, each in the cycle before it is taken
+    wire probe_taken = dut.search.window_end && !dut.search.window_long;
+    wire [11:0] probe_count = dut.search.count_total;
+    wire read_taken = dut.search.read_end;
+    wire [13:0] read_count = dut.search.half_count;
+
+`ifdef FORCE_SETTLE
+    // comparison builds only (bench_logic --force-settle)
+    defparam dut.search.FORCE_SETTLE = `FORCE_SETTLE;
+`endif
 endmodule

@@ -51,7 +51,9 @@ ibr, one code at a time, each step slewed through the RC of about 1 us so that t
 follows it.
 
 The control logic `ondaq_ctrl` runs the start-up sequence, the band search, lock
-detection, tracking and the output calibration. The documents in `doc/` describe the
+detection, tracking and the output calibration. While the band search counts, `frc` ties
+vctl to a tap of the bias block's 2.5 kohm string and `hold` keeps the pfd in reset, so each
+count reads the ring at its tap. The documents in `doc/` describe the
 logic, the loop bench, the loop model, the ring and output path, the crossings of the
 ranges, the design review and the design failures.
 
@@ -65,42 +67,45 @@ row not met, with its figure and cause.
 
 | row | limit | from | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| range_low (f_low_ghz) | <= 3.0 GHz | schematic | 1.807 | 1.783 | 1.793 | met |
-| range_high (f_high_ghz) | >= 4.5 GHz | schematic | 6.273 | 5.131 | 7.413 | met |
-| range_low_hot_high (hot_high_band0_vhi_ghz, band 0 at vhi and trk 32 at 125 C and 0.735 V, project row) | <= 3.0 GHz | schematic | 2.365 | 2.038 | 2.705 | met |
-| band_overlap (overlap_min_pct, covering bands) | >= 20 % | schematic | 165.9 | 93.8 | 203.7 | met |
+| range_low (f_low_ghz) | <= 3.0 GHz | schematic | 1.809 | 1.784 | 1.793 | met |
+| range_high (f_high_ghz) | >= 4.5 GHz | schematic | 6.274 | 5.132 | 7.414 | met |
+| range_low_hot_high (hot_high_band0_vhi_ghz, band 0 at vhi and trk 32 at 125 C and 0.735 V, project row) | <= 3.0 GHz | schematic | 2.366 | 2.040 | 2.706 | met |
+| band_overlap (overlap_min_pct, covering bands) | >= 20 % | schematic | 164.5 | 92.2 | 202.7 | met |
 | stage_delay (stage_delay_ps) | <= 13.9 ps at ss | schematic |  | 12.18 |  | met |
 | fast_mode_codes (fast_codes) | 32 of 32 | schematic | 32 | 32 | 32 | met |
 | supply_ramp (ramp_fast_runs) | 4 of 4 | schematic | 4 | 4 | 4 | met |
-| mode_prediction (mode_boundary_err_pct) | <= 20 % | schematic | 4.71 | 3.51 | 4.77 | met |
-| drift_hold (drift_margin_pct, project row) | >= 0 % | schematic | 4.22 | 8.43 | 6.74 | met |
-| kvco_linearity (project row) | <= 1.13 | schematic | 1.011 | 1.025 | 1.009 | met |
+| mode_prediction (mode_boundary_err_pct) | <= 20 % | schematic | 4.63 | 3.52 | 4.76 | met |
+| drift_hold (drift_margin_pct, project row) | >= 0 % | schematic | 4.24 | 8.27 | 6.70 | met |
+| kvco_linearity (project row) | <= 1.13 | schematic | 1.013 | 1.023 | 1.009 | met |
 | modedet_agreement (modedet_misses, project row) | 0 | schematic | 0 | 0 | 0 | met |
 | range_mismatch (failing seeds of 4, project row) | 0 | schematic, mismatch seeds 1 to 4 | 0 | 0 | 0 | met |
-| lock_typical, lock (lock_ns) | <= 1000 ns | settling run: transistor pfd, cp, lpf, bias and split, behavioural ring and dividers | 204 | 240 | 204 | met |
+| lock_typical, lock (lock_ns) | <= 1000 ns | settling run: transistor pfd, cp, lpf, bias and split, behavioural ring and dividers | 188 | 212 | 200 | met |
 | lock_count (count_err) | 0 cycles | schematic, ten-cycle runs | 0 | 0 | 0 | met |
 | lock_correction (correction_sign) | +1 | schematic, ten-cycle runs | +1 | +1 | +1 | met |
-| spur (spur_dbc) | <= -35 dBc | schematic, late ten-cycle run | -53.8 | -52.8 | -54.2 | met |
-| power (power_mw) | <= 13 mW at tt | schematic, late ten-cycle run | 4.57 |  |  | met |
-| step_agreement (step_err_pct) | <= 20 % | model against the schematic's ten-cycle runs | 13.5 | 13.4 | 14.7 | met |
-| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 14, 16, 18) | 8 to 12 MHz | model | 11.21 | 8.22 | 11.18 | met |
-| peaking (peaking_db, same cases) | <= 1.5 dB | model | 0.78 | 0.66 | 1.08 | met |
+| spur (spur_dbc) | <= -35 dBc | schematic, late ten-cycle run | -53.8 | -51.7 | -57.8 | met |
+| power (power_mw) | <= 13 mW at tt | schematic, late ten-cycle run | 4.77 |  |  | met |
+| step_agreement (step_err_pct) | <= 20 % | model against the schematic's ten-cycle runs | 16.9 | 18.1 | 16.8 | met |
+| forced_tap_error (mean vctl off its tap over the 512-cycle bracket counts, project row) | <= 1.0 mV | schematic, bias block, split, idle pump and filter | 0.28 | 0.56 | 0.11 | met |
+| forced_probe_error (mean vctl off vmid over the first 64-cycle probe, project row) | <= 5.0 mV | schematic, same deck | 1.18 | 2.39 | 0.34 | met |
+| bandwidth (bw_mhz, worst over vtl to vth at N = 12, 14, 16, 18) | 8 to 12 MHz | model | 11.21 | 8.20 | 11.17 | met |
+| peaking (peaking_db, same cases) | <= 1.5 dB | model | 0.78 | 0.66 | 1.07 | met |
 | jitter (jitter_ps, estimate, every bias line as transistors) | <= 5 ps at ss | model, impulse sensitivity and .noise |  | 7.62 |  | open |
-| lock_from_reset (lock_us, stretch) | <= 10 us | model | 8.10 | 8.31 | 7.73 | met (stretch) |
-| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | model | 8.32 | 8.36 | 8.74 | met |
-| quadrature (quad_err_deg) | <= 2 deg | schematic, mismatch seeds 1 to 4 | 49.24 | 75.03 | 57.66 | open |
-| quadrature_untrimmed (quad_err_untrimmed_deg, stretch) | printed | schematic, mismatch seeds 1 to 4 | 49.24 | 75.03 | 57.66 | printed |
-| duty (duty_err_pct) | <= 1.5 % | schematic, mismatch seeds 1 to 4 | 17.83 | 33.63 | 17.84 | open |
-| logic_failures (failures of 33 cases) | 0 cases | RTL around the model | 0 |  |  | met, with one listed miss (mode_jump_counts); the bring-up run is not built yet |
+| lock_from_reset (lock_us, stretch) | <= 10 us | model | 8.61 | 8.82 | 8.24 | met (stretch) |
+| bandwidth_drift (drift_bw_mhz, project row) | 8 to 12 MHz | model | 8.34 | 8.35 | 8.76 | met |
+| quadrature (quad_err_deg) | <= 2 deg | schematic, mismatch seeds 1 to 4 | 16.45 | 36.76 | 47.04 of 3 seeds | open |
+| quadrature_untrimmed (quad_err_untrimmed_deg, stretch) | printed | schematic, mismatch seeds 1 to 4 | 16.45 | 36.76 | 47.04 of 3 seeds | printed |
+| duty (duty_err_pct) | <= 1.5 % | schematic, mismatch seeds 1 to 4 | 15.48 | 25.43 | 17.42 of 3 seeds | open |
+| logic_failures (failures of 37 cases) | 0 cases | RTL around the model | 0 |  |  | met, with one listed miss (mode_jump_counts); the bring-up run is not built yet |
 | logic_setup, logic_hold, logic_drc | | | | | | flow not built |
 
-These are the figures of the CI run begun at 03:09 on 2026-12-25 on commit ccef39d (3816 s
-of wall time and 347.7 CPU-minutes on 8 cores, pending ci_budget). pytest passed 545 cases
-with one listed miss, and `signoff run` ended SIGNOFF OPEN with 23 of 29 items passed. Every
-failure is on the pending list. The rbuf bench fails when the search refuses a seed, which
-then keeps its middle codes, so the trimmed and untrimmed figures are equal where the worst
-seed was refused, and every seed was refused at every corner. `make span` (crossings
-document) covers 3.0 to 4.5 GHz at both ends of temperature and supply at tt, ss and ff.
+These are the figures of the CI run begun at 17:44 on 2026-12-25 on commit 032cc01 (3737 s
+of wall time and 352.7 CPU-minutes on 8 cores, pending ci_budget). pytest passed 585 cases
+with one listed miss, and `signoff run` ended SIGNOFF OPEN with 25 of 31 items passed. Every
+failure is on the pending list. A seed whose search the rbuf bench refuses keeps its middle
+codes (two seeds at tt, three at ss, four at ff). At ff seed 2's I buffer did not switch,
+so the bench printed the worst of three seeds and exited non-zero, and `signoff run` left
+quadrature and duty unmeasured. `make span` (crossings document) covers 3.0 to 4.5 GHz at
+both ends of temperature and supply at tt, ss and ff.
 
 ## Use
 
@@ -130,6 +135,7 @@ The longer runs stay outside CI, and their results are recorded in the documents
 | `make crossings` | the block benches at four crossings of the ranges, and `make span` | 20 block runs and the span, once |
 | `make span` | bands 0 and 31 on the held-open core at both ends of temperature and supply, at tt, ss and ff | 12 runs, about 40 CPU-minutes |
 | `make count-core CORNER=tt` | hcount in the whole core, with div2 on cml2cmos's edges | 360 to 530 CPU-s a corner |
+| `make forced-counts CORNER=ss` | bandsearch's 64-cycle counts at vmid in the whole core at the loop bench's band and the two above it, against the held-open ring (`HOLD_LOW=1` keeps the pfd running) | 3.0 to 3.9 CPU-hours a corner, about an hour of wall time on three cores |
 | `make crossing-map CORNER=ff` | the held-open band map at 125 C and 0.735 V, for the tile data | about 700 CPU-s |
 | `make tile-data` | `tests/cases/tile_gains.json` from one ring run with `RING_TRK_SWEEP=1` and one model run a corner, and the crossing map (`TILE_RUNS` names the run folders) | the two benches at three corners |
 
