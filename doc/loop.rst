@@ -549,7 +549,7 @@ largest step. The figures are the mean vctl over each count against its open tap
 
 One edge of a 512-cycle count of ck_half is 0.4 to 0.5 mV of vctl, and one edge of a
 64-cycle probe of ck_div about 28 mV, at the covering bands' Kvco of up to 2.54 GHz/V (ring
-bench in the CI run begun at 03:09 on 2026-12-25), which sets the two rows. The figures are from the loop bench runs begun at 14:33 on 2026-12-25 (commit 8413abe).
+bench in the CI run begun at 03:09 on 2026-12-25), which sets the two rows. The figures are from the loop bench runs begun at 14:33 on 2026-12-25 (commit 8413abe), and the CI run begun at 17:44 (commit 032cc01) read the same.
 
 ``make forced-counts`` counts the probes on the whole transistor core. It takes the loop
 bench's band and the two above it at N = 18, holds vctl at vmid through ``frc`` with the

@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import re
 import resource
 import subprocess
 import sys
@@ -14,7 +13,6 @@ import numpy as np
 
 from . import bench_loop, drive, measure, sim
 
-RTL = sim.ROOT / "rtl" / "bandsearch.sv"
 FRC_VMID = 2
 BANDS = 3
 
@@ -42,15 +40,6 @@ printing = threading.Lock()
 def say(text):
     with printing:
         print(text, flush=True)
-
-
-def rtl_parameters(path=RTL):
-    """bandsearch's integer parameters with their default values."""
-    found = dict(re.findall(r"\bparameter\s+int\s+(\w+)\s*=\s*(\d+)", path.read_text()))
-    missing = {"SETTLE", "SEARCH_LOG2"} - set(found)
-    if missing:
-        raise ValueError(f"{path.name}: no {', '.join(sorted(missing))} parameter")
-    return {name: int(value) for name, value in found.items()}
 
 
 def probe_window(reference_edges, settle, cycles):
@@ -188,7 +177,7 @@ def main(arguments=None):
     started = time.time()
     corner = sim.corner_name()
 
-    parameters = rtl_parameters()
+    parameters = bench_loop.search_parameters()
     settle, cycles = parameters["SETTLE"], 1 << parameters["SEARCH_LOG2"]
     if options.smoke:
         settle, cycles = SMOKE_SETTLE, SMOKE_CYCLES

@@ -1,27 +1,22 @@
-import re
-
 import numpy as np
 import pytest
 
-from ondaq import bench_forced, bench_loop
+from ondaq import bench_forced, bench_loop, model
 
 
 def test_parameters_come_from_the_rtl():
-    parameters = bench_forced.rtl_parameters()
-    text = bench_forced.RTL.read_text()
+    parameters = bench_loop.search_parameters()
     for name in ("SETTLE", "SEARCH_LOG2"):
-        assert re.search(rf"parameter\s+int\s+{name}\s*=\s*{parameters[name]}\b", text)
+        assert parameters[name] == model.rtl_parameter("bandsearch", name)
 
 
-def test_missing_parameter_is_an_error(tmp_path):
-    path = tmp_path / "bandsearch.sv"
-    path.write_text("module bandsearch #(parameter int SETTLE = 16) ();\nendmodule\n")
-    with pytest.raises(ValueError, match="SEARCH_LOG2"):
-        bench_forced.rtl_parameters(path)
+def test_missing_parameter_is_an_error():
+    with pytest.raises(ValueError, match="NO_SUCH"):
+        model.rtl_parameter("bandsearch", "NO_SUCH")
 
 
 def test_window_spans_the_cycles_after_settle():
-    parameters = bench_forced.rtl_parameters()
+    parameters = bench_loop.search_parameters()
     settle, cycles = parameters["SETTLE"], 1 << parameters["SEARCH_LOG2"]
     first = 12e-9
     edges = first + bench_loop.T_REF * np.arange(settle + cycles + 3)

@@ -192,9 +192,9 @@ C {lab_pin.sym} 2360 210 0 0 {name=l216 lab=vss}
 C {lab_pin.sym} 2360 230 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 2360 250 0 0 {name=l218 lab=en}
 C {lab_pin.sym} 2440 210 0 1 {name=l219 lab=stringb}
-T {own driver: on enb this gate moved the loop bench at ff (design failures)} 2900 240 0 0 0.2 0.2 {}
+T {own driver: on enb this gate moved the loop bench at ff (design failures); x1, as it switches only with en} 2900 240 0 0 0.2 0.2 {}
 C {pfet.sym} 2600 210 0 0 {name=N26 model=pmos_lvt l=40n nfin=512}
-T {512 fins for the string's 280 uA} 2900 210 0 0 0.2 0.2 {}
+T {512 fins for the string's 220 to 370 uA over the corners: it drops 4.9, 6.6 and 4.1 mV at tt, ss and ff, so every tap sits 0.6 to 1.0 % low (own DC runs begun at 19:00 on 2026-12-25)} 2900 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2620 240 0 1 {name=l109 lab=rtop}
 C {lab_pin.sym} 2580 210 0 0 {name=l110 lab=stringb}
 C {lab_pin.sym} 2620 180 0 1 {name=l111 lab=vdd}

@@ -35,7 +35,7 @@ T {reset and its delay} 560 0 0 0 0.3 0.3 {}
 T {The delay cell stretches the reset so that both pump switches are fully on} 560 40 0 0 0.2 0.2 {}
 T {before it lands. That leaves no dead zone (77 and 107 ps against 14 and 19 ps of switching at tt and ss, pump bench runs begun at 14:33 on 2026-12-25).} 560 65 0 0 0.2 0.2 {}
 T {hold keeps both flip-flops in reset, so the pump stays idle while frc forces vctl} 560 90 0 0 0.2 0.2 {}
-T {AOI21 on q: an OA21 on qn lost the settling run's time step at tt (design failures)} 560 115 0 0 0.2 0.2 {}
+T {AOI21 on q: an OA21 on qn lost the settling run's time step at tt (design failures); x1, as it drives only the delay cell} 560 115 0 0 0.2 0.2 {}
 C {AOI21x1_ASAP7_75t_R.sym} 600 150 0 0 {name=X3}
 C {lab_pin.sym} 560 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 560 170 0 0 {name=l16 lab=vdd}
