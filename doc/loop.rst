@@ -636,6 +636,9 @@ The runs were begun at 13:58 on 2026-12-25 at ss (commit 2ff5b21) and at 14:11 a
 (commit e1c3c7e with the loop bench's settling retry and the documents not yet committed),
 on the pfd's former hold gate, an OA21 that held the reset exactly as the present AOI21
 does. They took 3.0, 3.1 and 3.9 CPU-hours at ss, tt and ff, partly beside other runs.
+With the AOI21 the run at ss (begun at 19:00 on 2026-12-25, commit 3351306, 2.5 CPU-hours)
+counted 63, 65 and 67 again, with vctl 0.01 mV from the vmid tap; tt and ff were not run
+on it.
 With the pfd running (``HOLD_LOW=1``) the same bench at ss counted 64 on every band (design
 failures, Forced counts pulled by the pump).
 
